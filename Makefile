@@ -1,0 +1,36 @@
+# dolmen-clock: build, benches and tests. `make test` is the README's test command.
+SHELL := /bin/bash
+CXX ?= g++
+CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
+CORNER ?= tt
+KIT_R := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
+
+MEAS_SRC := $(wildcard meas/*.cpp)
+MEAS_BIN := $(patsubst meas/%.cpp,build/bin/%,$(MEAS_SRC))
+
+.PHONY: all tools bench loop test clean
+all: tools
+
+tools: build/kit/asap7sc7p5t_R.sp build/spice/.spiceinit $(MEAS_BIN)
+
+# The kit's cell netlists in ngspice's terms, as signoff writes them: M devices become N (OSDI
+# BSIM-CMG) and lose their width; only for block benches run by hand (signoff writes its own).
+build/kit/asap7sc7p5t_R.sp: $(KIT_R)
+	@mkdir -p $(@D)
+	sed -E 's/^M(\S+)/NM\1/; s/ W=[0-9.eE+-]+//' $< > $@
+
+build/spice/.spiceinit:
+	@mkdir -p $(@D)
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi %s\n' \
+	  "$(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi" > $@
+
+build/bin/%: meas/%.cpp $(wildcard meas/*.hpp)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $< 
+
+# One block bench at one corner: make bench B=pump CORNER=tt [TEMP=-40] [WIRE=2]
+bench: tools
+	benches/block.sh $(B) $(CORNER) $(TEMP) $(or $(WIRE),1)
+
+clean:
+	rm -rf build

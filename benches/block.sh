@@ -1,0 +1,18 @@
+#!/bin/bash
+# Runs one block bench (benches/blocks/NAME.sp) at one corner, as signoff would run a deck:
+# header.spice and cells.spice in a run folder of its own, one ngspice thread.
+# Usage: benches/block.sh NAME CORNER [TEMP] [WIRE]     (or: make bench B=NAME CORNER=tt)
+set -euo pipefail
+name=$1; corner=$2; temp=${3:-}; wire=${4:-1}
+root=$(cd "$(dirname "$0")/.." && pwd)
+run=$root/build/bench/$name/$corner${temp:+_$temp}_w$wire
+mkdir -p "$run"
+"$root/benches/corner.sh" "$corner" $temp $wire > "$run/header.spice"
+cat $(ls "$root"/circuits/*.sp | grep -v /dolmen_top.sp) "$root/build/kit/asap7sc7p5t_R.sp" > "$run/cells.spice"
+cp "$root/benches/blocks/$name.sp" "$run/deck.sp"
+cd "$run"
+SPICE_USERINIT_DIR=$root/build/spice stdbuf -oL ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' run.log; then
+  grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!' run.log | head -5; echo "see $run/run.log" >&2; exit 1
+fi
+grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log || true

@@ -1,0 +1,23 @@
+#!/bin/bash
+# Prints the header of one corner as signoff writes it ($SIGNOFF_HEADER), for block benches run by hand.
+# Usage: benches/corner.sh CORNER [TEMP] [WIRE]. The corner table is the one in the locked limits.
+set -eu
+corner=$1
+case "$corner" in
+  tt) proc=TT; vdd=0.70;  temp=25;  rfac=1.0; cfac=1.0 ;;
+  ss) proc=SS; vdd=0.665; temp=125; rfac=1.2; cfac=1.2 ;;
+  ff) proc=FF; vdd=0.735; temp=-40; rfac=0.8; cfac=0.8 ;;
+  *) echo "corner.sh: unknown corner $corner" >&2; exit 2 ;;
+esac
+temp=${2:-$temp}
+wire=${3:-1}
+cat <<H
+* $corner, $temp C, wire $wire (benches/corner.sh)
+.include $PDK_ROOT/asap7/models/ngspice/7nm_$proc.pm
+.option seed=1 pivrel=1e-5
+.temp $temp
+.param vdd=$vdd
+.param rfac=$rfac
+.param cfac=$cfac
+.param wire=$wire
+H
