@@ -1,8 +1,60 @@
 #!/bin/bash
-set -e
-cd "$SIGNOFF_DIR"
-cat "$SIGNOFF_HEADER" > h.sp
-cat "$SIGNOFF_NETLIST" > n.sp
-env | grep SIGNOFF >&2
-echo "kick_ps = 1"
-echo "residual_ps = 1"
+# The one script for the command benches of signoff/dolmen.toml: bash benches/run.sh BENCH.
+# signoff runs it from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and the
+# corner's SIGNOFF_* set; it prints "name = number" lines and exits non-zero when a run fails.
+# Shell only glues: decks are in benches/, figures come from C++ in meas/ (build/bin/).
+set -euo pipefail
+bench=$1
+root=$(pwd)
+bin=$root/build/bin
+dir=${SIGNOFF_DIR:?run by signoff, or set SIGNOFF_DIR}
+cd "$dir"
+cp "$SIGNOFF_HEADER" header.spice
+cp "$SIGNOFF_NETLIST" cells.spice
+vdd=$SIGNOFF_VDD
+
+# ngspice in batch mode; a run that aborts can exit 0, so its log is read for errors too.
+spice() {  # spice DECK LOG
+  stdbuf -oL ngspice -b "$1" > "$2" 2>&1 || { echo "ngspice failed on $1; see $dir/$2" >&2; tail -5 "$2" >&2; exit 1; }
+  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' "$2"; then
+    echo "ngspice reported an error on $1; see $dir/$2" >&2
+    grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!' "$2" | head -3 >&2; exit 1
+  fi
+}
+
+case "$bench" in
+  osc)
+    bash "$root/benches/osc/run.sh" "$dir"
+    ;;
+  loop)
+    # 1. The oscillator's tuning table at this corner (the osc bench's decks, run in a folder of
+    #    this call), and from it the band code and coarse voltage for 16 x 250 MHz.
+    mkdir -p osc && cp header.spice cells.spice osc/
+    bash "$root/benches/osc/run.sh" "$dir/osc" > osc.out
+    preset=$("$bin/loopprep" band osc/tune.dat 4.0e9)
+    read -r b0 b1 b2 b3 b4 vc0 <<< "$preset"
+    # 2. A short run with the pumps held off finds where the divider's edges fall, so that the
+    #    reference can be placed a kick ahead of them.
+    cp "$root/circuits/dolmen_top.sp" .
+    ringic=$(cat "$root/benches/loop/ring.ic")
+    fill() {  # fill OUT TSTOP TEN TREF0
+      sed -e "s/@B0@/$b0/; s/@B1@/$b1/; s/@B2@/$b2/; s/@B3@/$b3/; s/@B4@/$b4/" \
+          -e "s/@VC0@/$vc0/; s/@RINGIC@/$ringic/; s/@TDR@/1n/g; s/@TSTOP@/$2/g; s/@TEN@/$3/g" \
+          -e "s/@TREF0@/$4/; s/@TMAX@/4p/; s/@TPWR0@/$5/; s/@VDD@/$vdd/" \
+          "$root/benches/loop/loop.sp" > "$1"
+    }
+    fill start.sp 30n 1 0 20n
+    spice start.sp start.log
+    mv loop.dat start.dat
+    # 3. The closed loop: pump_en rises half a reference period before the first kicked edge pair.
+    start=$("$bin/loopprep" kick start.dat "$vdd" 20e-9 180e-12 4e-9)
+    read -r tref0 ten <<< "$start"
+    fill loop_run.sp 600n "$ten" "$tref0" 500n
+    spice loop_run.sp loop.log
+    grep -E '^power_mw' loop.log | sed 's/^power_mw/loop_power_mw/' || true
+    # 4. Figures from the PFD inputs and the controls.
+    "$bin/loopmeas" loop.dat "$vdd" "$ten" lock.dat
+    ;;
+  *)
+    echo "run.sh: unknown bench $bench" >&2; exit 2 ;;
+esac

@@ -1,0 +1,53 @@
+* loop: the whole dolmen-clock loop on transistors at one corner, from preset codes and voltages,
+* with a phase kick at the PFD, run until settled. benches/run.sh fills the @...@ fields from the
+* oscillator bench of the same call (band code, coarse voltage) and from the divider's start.
+.include header.spice
+.include cells.spice
+.include dolmen_top.sp
+.param fref=250e6
+.param tref={1/fref}
+vsup vdd 0 {vdd}
+* the reference: a 250 MHz source with 20 ps edges through a kit buffer (a real source impedance)
+vref refsrc 0 pulse(0 {vdd} @TREF0@ 20p 20p {tref/2-20p} {tref})
+xbref 0 vdd refsrc ref_in BUFx2_ASAP7_75t_R
+* the logic's static outputs, each through a kit buffer: band code, cal low; pump_en rises
+* between two reference edges, after the divider's reset is released
+vb0 b0s 0 {@B0@*vdd}
+vb1 b1s 0 {@B1@*vdd}
+vb2 b2s 0 {@B2@*vdd}
+vb3 b3s 0 {@B3@*vdd}
+vb4 b4s 0 {@B4@*vdd}
+vcal cals 0 0
+vpe pes 0 pwl(0 0 @TEN@ 0 {@TEN@+20p} {vdd})
+vdr drs 0 pwl(0 0 @TDR@ 0 {@TDR@+20p} {vdd})
+xbb0 0 vdd b0s band0 BUFx2_ASAP7_75t_R
+xbb1 0 vdd b1s band1 BUFx2_ASAP7_75t_R
+xbb2 0 vdd b2s band2 BUFx2_ASAP7_75t_R
+xbb3 0 vdd b3s band3 BUFx2_ASAP7_75t_R
+xbb4 0 vdd b4s band4 BUFx2_ASAP7_75t_R
+xbcal 0 vdd cals cal BUFx2_ASAP7_75t_R
+xbpe 0 vdd pes pump_en BUFx2_ASAP7_75t_R
+xbdr 0 vdd drs div_rstb BUFx2_ASAP7_75t_R
+xtop vdd 0 ref_in band0 band1 band2 band3 band4 cal pump_en div_rstb
++ clk0 clk90 clk180 clk270 refb fdiv phase_ok dolmen_top
+* the lanes: 20 fF each on the four quadrature clocks; the logic's inputs
+cl0   clk0   0 20f
+cl90  clk90  0 20f
+cl180 clk180 0 20f
+cl270 clk270 0 20f
+clr   refb   0 2f
+clf   fdiv   0 2f
+clp   phase_ok 0 2f
+* presets: the coarse control where the oscillator bench puts 16 x fref in this band with the fine
+* control at mid-rail; the ring started in its oscillating mode
+.ic v(xtop.vc)=@VC0@ @RINGIC@
+.tran 1p @TSTOP@ 0 @TMAX@
+.control
+set noaskquit
+run
+wrdata loop.dat v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)
+meas tran i_vdd avg i(vsup) from=@TPWR0@ to=@TSTOP@
+let power_mw = -1000 * i_vdd * @VDD@
+print power_mw
+.endc
+.end

@@ -1,0 +1,113 @@
+// pfd_meas: figures of the PFD bench from one ngspice wrdata file.
+// Columns (time, value pairs): ref fb en up upb dn dnb, all at the PFD's pins.
+// Usage: pfd_meas FILE VDD T_EN_HIGH
+//   reset_overlap   = narrowest up or dn pulse in a cycle whose |skew| <= 2 ps (both pumps on)
+//   skew_k          = t_fb(k) - t_ref(k), crossing of vdd/2 at the pins, per cycle after en rises
+//   net_k           = width(up) - width(dn) in that cycle
+//   gain            = least-squares slope of net against skew over |skew| <= 25 ps
+//   gain_resid_max  = largest distance of a point from that line (linearity near zero)
+//   en_low_max      = highest up or dn voltage before en rises (must stay near 0)
+//   pair_skew_max   = largest time between a crossing of up and the matching crossing of upb
+//                     (and dn/dnb): how far the complements are from crossing together
+// Prints `name = number` lines; any failure prints a line starting with ERROR and exits 1.
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+struct Wave { std::vector<double> t, v; };
+
+static void fail(const std::string& m) { std::printf("ERROR: pfd_meas: %s\n", m.c_str()); std::exit(1); }
+
+// Times where w crosses th; dir = +1 rising, -1 falling (linear interpolation).
+static std::vector<double> crossings(const Wave& w, double th, int dir) {
+  std::vector<double> out;
+  for (size_t i = 1; i < w.t.size(); ++i) {
+    double a = w.v[i - 1] - th, b = w.v[i] - th;
+    bool hit = dir > 0 ? (a < 0 && b >= 0) : (a > 0 && b <= 0);
+    if (hit) out.push_back(w.t[i - 1] + (w.t[i] - w.t[i - 1]) * a / (a - b));
+  }
+  return out;
+}
+
+// First crossing at or after t0 (NAN if none).
+static double first_after(const std::vector<double>& c, double t0) {
+  for (double x : c) if (x >= t0) return x;
+  return NAN;
+}
+
+int main(int argc, char** argv) {
+  if (argc != 4) fail("usage: pfd_meas FILE VDD T_EN_HIGH");
+  const double vdd = std::atof(argv[2]), t_en = std::atof(argv[3]), th = vdd / 2;
+  std::ifstream f(argv[1]);
+  if (!f) fail(std::string("cannot open ") + argv[1]);
+  const int n = 7;  // ref fb en up upb dn dnb
+  std::vector<Wave> w(n);
+  std::string line;
+  while (std::getline(f, line)) {
+    std::istringstream s(line);
+    std::vector<double> x; double d;
+    while (s >> d) x.push_back(d);
+    if (x.empty()) continue;
+    if ((int)x.size() != 2 * n) fail("expected 14 columns");
+    for (int k = 0; k < n; ++k) { w[k].t.push_back(x[2 * k]); w[k].v.push_back(x[2 * k + 1]); }
+  }
+  if (w[0].t.size() < 100) fail("too few points");
+  const Wave &ref = w[0], &fb = w[1], &up = w[3], &upb = w[4], &dn = w[5], &dnb = w[6];
+
+  // en low: up and dn held low
+  double en_low_max = 0;
+  for (size_t i = 0; i < up.t.size() && up.t[i] < t_en; ++i)
+    en_low_max = std::fmax(en_low_max, std::fmax(up.v[i], dn.v[i]));
+
+  auto rr = crossings(ref, th, +1), fr = crossings(fb, th, +1);
+  auto ur = crossings(up, th, +1), uf = crossings(up, th, -1);
+  auto dr = crossings(dn, th, +1), df = crossings(dn, th, -1);
+  auto ubf = crossings(upb, th, -1), ubr = crossings(upb, th, +1);
+  auto dbf = crossings(dnb, th, -1), dbr = crossings(dnb, th, +1);
+
+  std::vector<double> sk, net;
+  double overlap = INFINITY, pair = 0;
+  int cyc = 0;
+  for (double tr : rr) {
+    if (tr < t_en) continue;
+    // the fb edge nearest to this ref edge
+    double tf = NAN, best = INFINITY;
+    for (double x : fr) if (std::fabs(x - tr) < best) { best = std::fabs(x - tr); tf = x; }
+    if (std::isnan(tf) || best > 1e-9) continue;
+    double t0 = std::fmin(tr, tf) - 50e-12;
+    double a = first_after(ur, t0), b = first_after(uf, a);
+    double c = first_after(dr, t0), e = first_after(df, c);
+    if (std::isnan(a) || std::isnan(b) || std::isnan(c) || std::isnan(e))
+      fail("missing up or dn pulse in cycle at " + std::to_string(tr));
+    double wu = b - a, wd = e - c, s = tf - tr;
+    std::printf("cycle%d_skew_ps = %.2f\ncycle%d_up_ps = %.2f\ncycle%d_dn_ps = %.2f\n",
+                cyc, s * 1e12, cyc, wu * 1e12, cyc, wd * 1e12);
+    if (std::fabs(s) <= 2e-12) overlap = std::fmin(overlap, std::fmin(wu, wd));
+    if (std::fabs(s) <= 25e-12) { sk.push_back(s); net.push_back(wu - wd); }
+    // complements: up rise vs upb fall, up fall vs upb rise (same for dn)
+    double p[4] = {first_after(ubf, t0) - a, first_after(ubr, a) - b,
+                   first_after(dbf, t0) - c, first_after(dbr, c) - e};
+    for (double q : p) { if (std::isnan(q)) fail("missing complement edge"); pair = std::fmax(pair, std::fabs(q)); }
+    ++cyc;
+  }
+  if (!std::isfinite(overlap)) fail("no aligned cycle");
+  if (sk.size() < 5) fail("too few cycles near zero skew");
+  double mx = 0, my = 0;
+  for (size_t i = 0; i < sk.size(); ++i) { mx += sk[i]; my += net[i]; }
+  mx /= sk.size(); my /= sk.size();
+  double sxy = 0, sxx = 0;
+  for (size_t i = 0; i < sk.size(); ++i) { sxy += (sk[i] - mx) * (net[i] - my); sxx += (sk[i] - mx) * (sk[i] - mx); }
+  double g = sxy / sxx, off = my - g * mx, res = 0;
+  for (size_t i = 0; i < sk.size(); ++i) res = std::fmax(res, std::fabs(net[i] - (g * sk[i] + off)));
+  std::printf("reset_overlap_ps = %.2f\n", overlap * 1e12);
+  std::printf("gain = %.4f\n", g);
+  std::printf("gain_offset_ps = %.2f\n", off * 1e12);
+  std::printf("gain_resid_max_ps = %.2f\n", res * 1e12);
+  std::printf("en_low_max_v = %.4f\n", en_low_max);
+  std::printf("pair_skew_max_ps = %.2f\n", pair * 1e12);
+  return 0;
+}
