@@ -30,7 +30,7 @@ build/bin/%: meas/%.cpp $(wildcard meas/*.hpp)
 
 # One block bench at one corner: make bench B=pump CORNER=tt [TEMP=-40] [WIRE=2]
 bench: tools
-	benches/block.sh $(B) $(CORNER) $(TEMP) $(or $(WIRE),1)
+	benches/block.sh $(B) $(CORNER) "$(TEMP)" $(or $(WIRE),1)
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ name=$1; corner=$2; temp=${3:-}; wire=${4:-1}
 root=$(cd "$(dirname "$0")/.." && pwd)
 run=$root/build/bench/$name/$corner${temp:+_$temp}_w$wire
 mkdir -p "$run"
-"$root/benches/corner.sh" "$corner" $temp $wire > "$run/header.spice"
+"$root/benches/corner.sh" "$corner" "$temp" "$wire" > "$run/header.spice"
 cat $(ls "$root"/circuits/*.sp | grep -v /dolmen_top.sp) "$root/build/kit/asap7sc7p5t_R.sp" > "$run/cells.spice"
 cp "$root/benches/blocks/$name.sp" "$run/deck.sp"
 cd "$run"

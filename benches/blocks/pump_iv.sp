@@ -1,0 +1,96 @@
+* pump_iv bench: up and down current of cp_fine and cp_coarse against out swept 0 to vdd
+* (DC), each pump's dump held by its own dumpbuf at out. Four pump copies: fine with up held
+* on, fine with dn held on, coarse likewise; all outputs on one swept node through 0 V sensors.
+* Writes pump_iv_fine.txt and pump_iv_coarse.txt: columns v, i_up, i_dn (A), for the model.
+.include header.spice
+.include cells.spice
+vdd  vdd 0 {vdd}
+* bias: until the bias block lands, a 10 uA bench current into the reference diode it will hold
+ib   vdd nb 10u
+Nbr  nb nb 0 0 nmos_lvt l=40n nfin=2
+* logic levels through kit buffers (real drivers): hi = vdd, lo = 0
+vhi  ahi 0 {vdd}
+vlo  alo 0 0
+xbh  0 vdd ahi hi BUFx2_ASAP7_75t_R
+xbl  0 vdd alo lo BUFx2_ASAP7_75t_R
+* swept output voltage and the current sensors
+vsw  swp 0 dc 0.35
+vfu  swp ofu 0
+vfd  swp ofd 0
+vcu  swp ocu 0
+vcd  swp ocd 0
+* fine, up held on: up=hi upb=lo dn=lo dnb=hi
+xfu  vdd 0 hi lo lo hi nb ofu dfu cp_fine
+xbfu vdd 0 nb ofu dfu dumpbuf
+* fine, dn held on
+xfd  vdd 0 lo hi hi lo nb ofd dfd cp_fine
+xbfd vdd 0 nb ofd dfd dumpbuf
+* coarse, up held on
+xcu  vdd 0 hi lo lo hi nb ocu dcu cp_coarse
+xbcu vdd 0 nb ocu dcu dumpbuf
+* coarse, dn held on
+xcd  vdd 0 lo hi hi lo nb ocd dcd cp_coarse
+xbcd vdd 0 nb ocd dcd dumpbuf
+.dc vsw 0 {vdd} 0.005
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+run
+let i_up = -i(vfu)
+let i_dn = i(vfd)
+let mmf = 100*(i_up - i_dn)/((i_up + i_dn)/2)
+let mmfa = abs(mmf)
+let c_up = -i(vcu)
+let c_dn = i(vcd)
+let mmc = 100*(c_up - c_dn)/((c_up + c_dn)/2)
+let mmca = abs(mmc)
+let ddf = abs(v(dfd) - v(ofd))*1e3
+let ddc = abs(v(dcd) - v(ocd))*1e3
+wrdata pump_iv_fine.txt i_up i_dn
+let ci_up = c_up
+let ci_dn = c_dn
+wrdata pump_iv_coarse.txt ci_up ci_dn
+let i_up_ua_v = i_up*1e6
+meas dc fine_i_up_025_ua find i_up_ua_v at=0.25
+let i_up_ua_v = i_up*1e6
+meas dc fine_i_up_035_ua find i_up_ua_v at=0.35
+let i_up_ua_v = i_up*1e6
+meas dc fine_i_up_045_ua find i_up_ua_v at=0.45
+let i_dn_ua_v = i_dn*1e6
+meas dc fine_i_dn_025_ua find i_dn_ua_v at=0.25
+let i_dn_ua_v = i_dn*1e6
+meas dc fine_i_dn_035_ua find i_dn_ua_v at=0.35
+let i_dn_ua_v = i_dn*1e6
+meas dc fine_i_dn_045_ua find i_dn_ua_v at=0.45
+meas dc fine_mismatch_pct_max max mmfa from=0.25 to=0.45
+meas dc fine_mismatch_pct_at_max max mmf from=0.25 to=0.45
+meas dc fine_mismatch_pct_at_min min mmf from=0.25 to=0.45
+let c_up_ua_v = c_up*1e6
+meas dc coarse_i_up_020_ua find c_up_ua_v at=0.20
+let c_up_ua_v = c_up*1e6
+meas dc coarse_i_up_025_ua find c_up_ua_v at=0.25
+let c_up_ua_v = c_up*1e6
+meas dc coarse_i_up_035_ua find c_up_ua_v at=0.35
+let c_up_ua_v = c_up*1e6
+meas dc coarse_i_up_045_ua find c_up_ua_v at=0.45
+let c_up_ua_v = c_up*1e6
+meas dc coarse_i_up_050_ua find c_up_ua_v at=0.50
+let c_dn_ua_v = c_dn*1e6
+meas dc coarse_i_dn_020_ua find c_dn_ua_v at=0.20
+let c_dn_ua_v = c_dn*1e6
+meas dc coarse_i_dn_025_ua find c_dn_ua_v at=0.25
+let c_dn_ua_v = c_dn*1e6
+meas dc coarse_i_dn_035_ua find c_dn_ua_v at=0.35
+let c_dn_ua_v = c_dn*1e6
+meas dc coarse_i_dn_045_ua find c_dn_ua_v at=0.45
+let c_dn_ua_v = c_dn*1e6
+meas dc coarse_i_dn_050_ua find c_dn_ua_v at=0.50
+meas dc coarse_mismatch_pct_max max mmca from=0.2 to=0.5
+meas dc coarse_mismatch_pct_at_max max mmc from=0.2 to=0.5
+meas dc coarse_mismatch_pct_at_min min mmc from=0.2 to=0.5
+* dump-to-out difference of the dn-on copies (the dumpbuf then sources the whole up current)
+meas dc fine_dump_out_mv_max max ddf from=0.25 to=0.45
+meas dc coarse_dump_out_mv_max max ddc from=0.2 to=0.5
+.endc
+.end
