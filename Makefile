@@ -8,7 +8,7 @@ KIT_R := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 MEAS_SRC := $(wildcard meas/*.cpp)
 MEAS_BIN := $(patsubst meas/%.cpp,build/bin/%,$(MEAS_SRC))
 
-.PHONY: all tools bench loop test clean
+.PHONY: all tools bench test clean
 all: tools
 
 tools: build/kit/asap7sc7p5t_R.sp build/spice/.spiceinit $(MEAS_BIN)
@@ -34,3 +34,10 @@ bench: tools
 
 clean:
 	rm -rf build
+
+# The README's test command: everything built, then signoff run whole; the pending list is printed
+# whatever the verdict, and the verdict's exit code is kept.
+test: tools
+	signoff run signoff/dolmen.toml; rc=$$?; \
+	echo "== signoff/pending (what is not met or not built yet, with its reason)"; \
+	cat signoff/pending; exit $$rc

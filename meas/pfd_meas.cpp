@@ -6,7 +6,8 @@
 //   net_k           = width(up) - width(dn) in that cycle
 //   gain            = least-squares slope of net against skew over |skew| <= 25 ps
 //   gain_resid_max  = largest distance of a point from that line (linearity near zero)
-//   en_low_max      = highest up or dn voltage before en rises (must stay near 0)
+//   en_low_max      = highest up or dn voltage from 0.8 ns (supply up, ref and fb toggling)
+//                     until en rises (must stay near 0)
 //   pair_skew_max   = largest time between a crossing of up and the matching crossing of upb
 //                     (and dn/dnb): how far the complements are from crossing together
 // Prints `name = number` lines; any failure prints a line starting with ERROR and exits 1.
@@ -60,7 +61,7 @@ int main(int argc, char** argv) {
 
   // en low: up and dn held low
   double en_low_max = 0;
-  for (size_t i = 0; i < up.t.size() && up.t[i] < t_en; ++i)
+  for (size_t i = 0; i < up.t.size() && up.t[i] < t_en; ++i) if (up.t[i] > 0.8e-9)
     en_low_max = std::fmax(en_low_max, std::fmax(up.v[i], dn.v[i]));
 
   auto rr = crossings(ref, th, +1), fr = crossings(fb, th, +1);
@@ -70,7 +71,7 @@ int main(int argc, char** argv) {
   auto dbf = crossings(dnb, th, -1), dbr = crossings(dnb, th, +1);
 
   std::vector<double> sk, net;
-  double overlap = INFINITY, pair = 0;
+  double overlap = INFINITY, pair = 0, pk[4] = {0, 0, 0, 0};
   int cyc = 0;
   for (double tr : rr) {
     if (tr < t_en) continue;
@@ -91,7 +92,11 @@ int main(int argc, char** argv) {
     // complements: up rise vs upb fall, up fall vs upb rise (same for dn)
     double p[4] = {first_after(ubf, t0) - a, first_after(ubr, a) - b,
                    first_after(dbf, t0) - c, first_after(dbr, c) - e};
-    for (double q : p) { if (std::isnan(q)) fail("missing complement edge"); pair = std::fmax(pair, std::fabs(q)); }
+    for (int j = 0; j < 4; ++j) {
+      if (std::isnan(p[j])) fail("missing complement edge");
+      pair = std::fmax(pair, std::fabs(p[j]));
+      if (std::fabs(p[j]) > std::fabs(pk[j])) pk[j] = p[j];
+    }
     ++cyc;
   }
   if (!std::isfinite(overlap)) fail("no aligned cycle");
@@ -109,5 +114,8 @@ int main(int argc, char** argv) {
   std::printf("gain_resid_max_ps = %.2f\n", res * 1e12);
   std::printf("en_low_max_v = %.4f\n", en_low_max);
   std::printf("pair_skew_max_ps = %.2f\n", pair * 1e12);
+  // signed worst of each: upb fall - up rise, upb rise - up fall, dnb fall - dn rise, dnb rise - dn fall
+  std::printf("pair_skew_up_on_ps = %.2f\npair_skew_up_off_ps = %.2f\n", pk[0] * 1e12, pk[1] * 1e12);
+  std::printf("pair_skew_dn_on_ps = %.2f\npair_skew_dn_off_ps = %.2f\n", pk[2] * 1e12, pk[3] * 1e12);
   return 0;
 }

@@ -1,26 +1,27 @@
 * pfd bench: reset overlap, en hold, gain near zero (the architecture, section Blocks)
 .include header.spice
 .include cells.spice
-* ref at 250 MHz; fb follows with a set skew per cycle (ps), t_fb - t_ref:
-*   cycles 0-2 (en low): -1000; 3: 0; 4-12: -20..+20 step 5; 13: +50; 14: -50; 15: +200; 16: -200
+* the kit cell netlists hold 1e-5 ohm resistors: at the default abstol (1 pA) Newton cannot meet
+* the current tolerance through them and the step collapses (design notes); 10 pA is far below
+* any current that sets a logic edge here
+.option abstol=1e-11
+* ref at 500 MHz (the PFD's figures do not depend on the rate while its pulses are far shorter
+* than the period; a 2 ns period halves the run); fb follows with a set skew per cycle (ps),
+* t_fb - t_ref: cycles 0-1 (en low): -500; 2: 0; 3-9: -20, -10, -5, 0, +5, +10, +20.
 * Stimulus: ideal sources through kit buffers (real edges, real source impedance).
-Vdd vdd 0 {vdd}
+* supply ramps up from 0 (the run starts from all nodes at 0, uic: no operating point)
+Vdd vdd 0 PWL(0 0 200p {vdd})
 Vss vss 0 0
-Vref sref 0 PULSE(0 {vdd} 1990p 20p 20p 1980p 4n)
+Vref sref 0 PULSE(0 {vdd} 990p 20p 20p 980p 2n)
 Vfb sfb 0 PWL(
-+ 0 0 990p 0 1010p {vdd} 2990p {vdd} 3010p 0 4990p 0
-+ 5010p {vdd} 6990p {vdd} 7010p 0 8990p 0 9010p {vdd} 10990p {vdd}
-+ 11010p 0 13990p 0 14010p {vdd} 15990p {vdd} 16010p 0 17970p 0
-+ 17990p {vdd} 19970p {vdd} 19990p 0 21975p 0 21995p {vdd} 23975p {vdd}
-+ 23995p 0 25980p 0 26000p {vdd} 27980p {vdd} 28000p 0 29985p 0
-+ 30005p {vdd} 31985p {vdd} 32005p 0 33990p 0 34010p {vdd} 35990p {vdd}
-+ 36010p 0 37995p 0 38015p {vdd} 39995p {vdd} 40015p 0 42000p 0
-+ 42020p {vdd} 44000p {vdd} 44020p 0 46005p 0 46025p {vdd} 48005p {vdd}
-+ 48025p 0 50010p 0 50030p {vdd} 52010p {vdd} 52030p 0 54040p 0
-+ 54060p {vdd} 56040p {vdd} 56060p 0 57940p 0 57960p {vdd} 59940p {vdd}
-+ 59960p 0 62190p 0 62210p {vdd} 64190p {vdd} 64210p 0 65790p 0
-+ 65810p {vdd} 67790p {vdd} 67810p 0 )
-Ven sen 0 PWL(0 0 11990p 0 12010p {vdd})
++ 0 0 490p 0 510p {vdd} 1490p {vdd} 1510p 0 2490p 0
++ 2510p {vdd} 3490p {vdd} 3510p 0 4990p 0 5010p {vdd} 5990p {vdd}
++ 6010p 0 6970p 0 6990p {vdd} 7970p {vdd} 7990p 0 8980p 0
++ 9000p {vdd} 9980p {vdd} 10000p 0 10985p 0 11005p {vdd} 11985p {vdd}
++ 12005p 0 12990p 0 13010p {vdd} 13990p {vdd} 14010p 0 14995p 0
++ 15015p {vdd} 15995p {vdd} 16015p 0 17000p 0 17020p {vdd} 18000p {vdd}
++ 18020p 0 19010p 0 19030p {vdd} 20010p {vdd} 20030p 0 )
+Ven sen 0 PWL(0 0 4490p 0 4510p {vdd})
 xbr vss vdd sref ref BUFx2_ASAP7_75t_R
 xbf vss vdd sfb fb BUFx2_ASAP7_75t_R
 xbe vss vdd sen en BUFx2_ASAP7_75t_R
@@ -32,9 +33,10 @@ Cupb upb vss {8f*cfac}
 Cdn  dn  vss {8f*cfac}
 Cdnb dnb vss {8f*cfac}
 xld vdd vss ref fb up dn phase_ok lockdet
+.csparam vddc={vdd}
 .control
-tran 0.5p 70n 0 0.5p
+tran 1p 21n 0 1p uic
 wrdata pfd_wave.txt v(ref) v(fb) v(en) v(up) v(upb) v(dn) v(dnb)
-shell ../../../bin/pfd_meas pfd_wave.txt $(grep -o 'vdd=[0-9.]*' header.spice | cut -d= -f2) 12.2e-9
+shell ../../../bin/pfd_meas pfd_wave.txt $&vddc 4.7e-9
 .endc
 .end

@@ -5,9 +5,8 @@
 .include header.spice
 .include cells.spice
 vdd  vdd 0 {vdd}
-* bias: until the bias block lands, a 10 uA bench current into the reference diode it will hold
-ib   vdd nb 10u
-Nbr  nb nb 0 0 nmos_lvt l=40n nfin=2
+* bias: the bias block's nb (pb unused here)
+xbi  vdd 0 nb pb bias
 * logic levels through kit buffers (real drivers): hi = vdd, lo = 0
 vhi  ahi 0 {vdd}
 vlo  alo 0 0

@@ -1,82 +1,47 @@
-* pump_mm bench: both pumps driven by PFD-like pulses at 250 MHz (both on for 60 ps at every
-* reference edge), each dump held by its own dumpbuf, each pump into its load: fine into
-* 6.7 kohm to a 0.35 V node (the fine filter's mid-rail point) with 1 pF; coarse into 60 pF.
-* Copy A: up and dn equally long (the static offset: net charge per cycle). Copy B: up leads
-* by 10 ps (a phase error; the expected charge is I x 10 ps). Edges through kit buffers.
+* pump_mm bench: cp_fine driven by PFD-like pulses at 250 MHz into its real load, the
+* fine loop filter lf_fine (cal low), nb from the bias block, the dump held by a dumpbuf.
+* up and dn both on for tov = 60 ps at every reference edge, driven from the same two buffers:
+* the net charge per cycle is the pump's static offset.
+* Edges through kit buffers from PULSE sources (20 ps); reference edges at 1, 5 and 9 ns.
+* One pump a deck: a deck with two copies ran over 10 minutes (see the design notes).
+* The control block writes the waveforms and runs meas/pump_mm, which prints the figures of
+* the cycles from 4.9 ns on (LABEL_q_fc, LABEL_vbp_*, LABEL_out_pk_mv, LABEL_dump_out_mv_pk,
+* LABEL_power_uw) and a line for each cycle, so a start-up tail shows.
 .include header.spice
 .include cells.spice
-.param tref=4n tov=60p tlead=10p
+.param tref=4n tov=60p tlead=100p
 vdd  vdd 0 {vdd}
-* separate supplies for the pumps and their dumpbufs in copy A, to read their power
-vddf vddf 0 {vdd}
-vddc vddc 0 {vdd}
-ib   vdd nb 10u
-Nbr  nb nb 0 0 nmos_lvt l=40n nfin=2
-* PFD-like pulses (ideal stimulus through kit buffers): first edge at 1 ns, 20 ps edges
-vua  sua 0 pulse(0 {vdd} 1n 20p 20p {tov} {tref})
-vuba suba 0 pulse({vdd} 0 1n 20p 20p {tov} {tref})
+* own supply for the pump and its dumpbuf, to read their power
+vddp vddp 0 {vdd}
+* bias block: nb for the pump's sink and the dumpbuf's tail (pb unused here)
+xbi  vdd 0 nb pb bias
 vda  sda 0 pulse(0 {vdd} 1n 20p 20p {tov} {tref})
 vdba sdba 0 pulse({vdd} 0 1n 20p 20p {tov} {tref})
-vub  sub 0 pulse(0 {vdd} {1n-tlead} 20p 20p {tov+tlead} {tref})
-vubb subb 0 pulse({vdd} 0 {1n-tlead} 20p 20p {tov+tlead} {tref})
-xb1  0 vdd sua  ua  BUFx2_ASAP7_75t_R
-xb2  0 vdd suba uba BUFx2_ASAP7_75t_R
-xb3  0 vdd sda  da  BUFx2_ASAP7_75t_R
-xb4  0 vdd sdba dba BUFx2_ASAP7_75t_R
-xb5  0 vdd sub  ub  BUFx2_ASAP7_75t_R
-xb6  0 vdd subb ubb BUFx2_ASAP7_75t_R
-* copy A, fine: out through a 0 V sensor into 6.7 kohm to 0.35 V, 1 pF to vss
-xfa  vddf 0 ua uba da dba nb ofa dfa cp_fine
-xbfa vddf 0 nb ofa dfa dumpbuf
-vsfa ofa lfa 0
-rfa  lfa mid {6.7k*rfac}
-cfa  lfa 0 {1p*cfac}
-vmid mid 0 0.35
-* copy A, coarse: 60 pF from 0.35 V
-xca  vddc 0 ua uba da dba nb oca dca cp_coarse
-xbca vddc 0 nb oca dca dumpbuf
-vsca oca lca 0
-cca  lca 0 {60p*cfac} ic=0.35
-* copy B: up leads by tlead
-xfb  vdd 0 ub ubb da dba nb ofb dfb cp_fine
-xbfb vdd 0 nb ofb dfb dumpbuf
-vsfb ofb lfb 0
-rfb  lfb mid {6.7k*rfac}
-cfb  lfb 0 {1p*cfac}
-xcb  vdd 0 ub ubb da dba nb ocb dcb cp_coarse
-xbcb vdd 0 nb ocb dcb dumpbuf
-vscb ocb lcb 0
-ccb  lcb 0 {60p*cfac} ic=0.35
-.ic v(lfa)=0.35 v(lfb)=0.35 v(lca)=0.35 v(lcb)=0.35
-.tran 1p 17n
+xb1  0 vdd sda  dn  BUFx2_ASAP7_75t_R
+xb2  0 vdd sdba dnb BUFx2_ASAP7_75t_R
+xp   vddp 0 dn dnb dn dnb nb out dump cp_fine
+xbp  vddp 0 nb out dump dumpbuf
+* load through a 0 V current sensor
+vs   out lo 0
+* cal low by a kit tie cell; with cal low vm carries only the off ties' leakage, so it is tied
+* to the filter's own vmref (the unloaded replica divider) rather than through the vm dumpbuf
+xtl  0 vdd cal TIELOx1_ASAP7_75t_R
+xlf  vdd 0 lo vf vm cal vm lf_fine
+* Start: the operating point of these decks does not converge (gmin and source stepping end in
+* NaN; see the design notes), so the run starts from initial conditions (uic): supplies, logic
+* levels and the slow nodes at their tt operating-point values from a converging one-pump
+* deck (tt only); the rest settle before the first edge at 1 ns.
+.ic v(vdd)=0.7 v(vddp)=0.7 v(nb)=0.369 v(xbi.nbi)=0.369 v(pb)=0.293 v(xbi.pbi)=0.293
+.ic v(dn)=0 v(dnb)=0.7
+.ic v(out)=0.3443 v(lo)=0.3443 v(dump)=0.3443 v(xp.vbp)=0.4557
+.ic v(xlf.vq)=0.6887 v(vm)=0.3443 v(vf)=0.3443
+.tran 1p 13n uic
 .control
 set noaskquit
+set wr_singlescale
 run
-* charge per cycle, averaged over cycles 3 and 4 (8.9 ns to 16.9 ns), in fC
-meas tran qfa integ i(vsfa) from=8.9n to=16.9n
-meas tran qca integ i(vsca) from=8.9n to=16.9n
-meas tran qfb integ i(vsfb) from=8.9n to=16.9n
-meas tran qcb integ i(vscb) from=8.9n to=16.9n
-let fine_q_equal_fc = qfa/2*1e15
-let coarse_q_equal_fc = qca/2*1e15
-let fine_q_lead10_fc = qfb/2*1e15
-let coarse_q_lead10_fc = qcb/2*1e15
-echo "fine_q_equal_fc = $&fine_q_equal_fc"
-echo "coarse_q_equal_fc = $&coarse_q_equal_fc"
-echo "fine_q_lead10_fc = $&fine_q_lead10_fc"
-echo "coarse_q_lead10_fc = $&coarse_q_lead10_fc"
-* dump-to-out excursion of copy A during the pulses
-let ddfa = abs(v(dfa)-v(ofa))*1e3
-let ddca = abs(v(dca)-v(oca))*1e3
-meas tran fine_dump_out_mv_pk max ddfa from=8.9n to=16.9n
-meas tran coarse_dump_out_mv_pk max ddca from=8.9n to=16.9n
-* power of copy A (pump and its dumpbuf)
-meas tran ifa avg i(vddf) from=8.9n to=16.9n
-meas tran ica avg i(vddc) from=8.9n to=16.9n
-meas tran vsup avg v(vddf) from=8.9n to=16.9n
-let fine_power_uw = -ifa*vsup*1e6
-let coarse_power_uw = -ica*vsup*1e6
-echo "fine_power_uw = $&fine_power_uw"
-echo "coarse_power_uw = $&coarse_power_uw"
+wrdata pump_mm.txt i(vs) v(xp.vbp) v(out) v(dump) i(vddp)
+let vsup = v(vdd)[0]
+shell ../../../bin/pump_mm pump_mm.txt 1e-9 4e-9 $&vsup 4.8e-9 fine_equal
 .endc
 .end

@@ -38,10 +38,13 @@ cl270 clk270 0 20f
 clr   refb   0 2f
 clf   fdiv   0 2f
 clp   phase_ok 0 2f
-* presets: the coarse control where the oscillator bench puts 16 x fref in this band with the fine
-* control at mid-rail; the ring started in its oscillating mode
-.ic v(xtop.vc)=@VC0@ @RINGIC@
-.tran 1p @TSTOP@ 0 @TMAX@
+* presets (ic.spice, written by prep.sp in the same call): the slow nodes at their operating
+* points at this corner (bias gate lines, the RC copy of vdd, the mid-rail dividers and the fine
+* filter), and the coarse control where the oscillator bench puts 16 x fref in this band with the
+* fine control at mid-rail. Every other node starts at 0 V with the supply up: the kit cells'
+* netlists keep ngspice's operating point from converging on the whole loop (design notes).
+.include ic.spice
+.tran 1p @TSTOP@ 0 @TMAX@ uic
 .control
 set noaskquit
 run

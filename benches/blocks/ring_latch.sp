@@ -1,0 +1,85 @@
+* ring_latch: the ring must leave both latched states of its even loop unaided
+.include header.spice
+.include cells.spice
+* The ring's eight inverters form one even loop (p0 -> n1 -> p2 -> n3 -> n0 -> p1 -> n2 -> p3 ->
+* p0), whose static states are p_k = n_k: A (p0=n0=p2=n2 high, p1=n1=p3=n3 low) and B (its
+* complement). Two copies of the ring run side by side in one transient, copy a started in state
+* A and copy b in state B, every ring node set by .ic and nothing else acting; each is fed as in
+* the ring f(I) bench (pmos_lvt mirror, 4 : 80, of a bench current) and loaded by its own eight
+* tap buffers with the lane, divider and dummy loads. Run at the lowest and highest bench
+* currents of the ring f(I) bench. Prints osc_<state><current> (1 = oscillating at the end) and
+* tstart_ns_<state><current> (time to reach half the final swing).
+vdd vdd 0 {vdd}
+vddt vddt 0 {vdd}
+* copy a
+ia pda 0 4u
+Npda pda pda vdd vdd pmos_lvt l=40n nfin=4
+Npma vsa pda vdd vdd pmos_lvt l=40n nfin=80
+vsa vsa vra 0
+xra vra 0 ap0 ap1 ap2 ap3 an0 an1 an2 an3 vco_ring
+xta0 vddt 0 ap0 an0 aclk0 tapbuf
+xta1 vddt 0 ap1 an1 aclk45 tapbuf
+xta2 vddt 0 ap2 an2 aclk90 tapbuf
+xta3 vddt 0 ap3 an3 aclk135 tapbuf
+xta4 vddt 0 an0 ap0 aclk180 tapbuf
+xta5 vddt 0 an1 ap1 aclk225 tapbuf
+xta6 vddt 0 an2 ap2 aclk270 tapbuf
+xta7 vddt 0 an3 ap3 aclk315 tapbuf
+cla0 aclk0 0 {20f*cfac}
+cla2 aclk90 0 {20f*cfac}
+cla4 aclk180 0 {20f*cfac}
+cla6 aclk270 0 {20f*cfac}
+cla1 aclk45 0 {1f*cfac}
+xda1 0 vddt aclk45 aq1 aq1 DFFHQNx1_ASAP7_75t_R
+cla3 aclk135 0 {1f*cfac}
+xda3 0 vddt aclk135 aq3 aq3 DFFHQNx1_ASAP7_75t_R
+cla5 aclk225 0 {1f*cfac}
+xda5 0 vddt aclk225 aq5 aq5 DFFHQNx1_ASAP7_75t_R
+cla7 aclk315 0 {1f*cfac}
+xda7 0 vddt aclk315 aq7 aq7 DFFHQNx1_ASAP7_75t_R
+* copy b
+ib pdb 0 4u
+Npdb pdb pdb vdd vdd pmos_lvt l=40n nfin=4
+Npmb vsb pdb vdd vdd pmos_lvt l=40n nfin=80
+vsb vsb vrb 0
+xrb vrb 0 bp0 bp1 bp2 bp3 bn0 bn1 bn2 bn3 vco_ring
+xtb0 vddt 0 bp0 bn0 bclk0 tapbuf
+xtb1 vddt 0 bp1 bn1 bclk45 tapbuf
+xtb2 vddt 0 bp2 bn2 bclk90 tapbuf
+xtb3 vddt 0 bp3 bn3 bclk135 tapbuf
+xtb4 vddt 0 bn0 bp0 bclk180 tapbuf
+xtb5 vddt 0 bn1 bp1 bclk225 tapbuf
+xtb6 vddt 0 bn2 bp2 bclk270 tapbuf
+xtb7 vddt 0 bn3 bp3 bclk315 tapbuf
+clb0 bclk0 0 {20f*cfac}
+clb2 bclk90 0 {20f*cfac}
+clb4 bclk180 0 {20f*cfac}
+clb6 bclk270 0 {20f*cfac}
+clb1 bclk45 0 {1f*cfac}
+xdb1 0 vddt bclk45 bq1 bq1 DFFHQNx1_ASAP7_75t_R
+clb3 bclk135 0 {1f*cfac}
+xdb3 0 vddt bclk135 bq3 bq3 DFFHQNx1_ASAP7_75t_R
+clb5 bclk225 0 {1f*cfac}
+xdb5 0 vddt bclk225 bq5 bq5 DFFHQNx1_ASAP7_75t_R
+clb7 bclk315 0 {1f*cfac}
+xdb7 0 vddt bclk315 bq7 bq7 DFFHQNx1_ASAP7_75t_R
+* State A on copy a, state B on copy b (0.4 V is near vr at these currents).
+.ic v(ap0)=0.4 v(an0)=0.4 v(ap2)=0.4 v(an2)=0.4 v(ap1)=0 v(an1)=0 v(ap3)=0 v(an3)=0 v(vra)=0.4
+.ic v(bp0)=0 v(bn0)=0 v(bp2)=0 v(bn2)=0 v(bp1)=0.4 v(bn1)=0.4 v(bp3)=0.4 v(bn3)=0.4 v(vrb)=0.4
+* uic: the run starts from the .ic state (nodes not named start at 0), with no operating point.
+.tran 1p 6n 0 1p uic
+.control
+foreach ir 4u 25u
+  alter ia dc=$ir
+  alter ib dc=$ir
+  run
+  set wr_singlescale
+  wrdata st_a v(ap0) v(an0) v(vra)
+  wrdata st_b v(bp0) v(bn0) v(vrb)
+  echo ibench_a = $ir
+  shell ../../../bin/ring_start st_a a$ir
+  shell ../../../bin/ring_start st_b b$ir
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,84 @@
+* osc, part 2: the ring's side (the architecture, section Benches). The real bias, vco_src and
+* ring, the ring loaded by its eight real tap buffers (20 fF lanes on 0/90/180/270, 2 fF - a
+* divider stage's input - on 45 and on the dummies 135/225/315), at operating points set by band
+* and vc with vf at mid-rail. Each run: 3.5 ns from a snapshot of the travelling wave; the
+* reduction (meas/osc.cpp) measures f, the mean ring current (at the ring's own vss pin, a bench
+* supply source) and the mean vr over whole periods after 1.2 ns.
+*   ring<k>: points spanning the whole current range (band 0 and 31 at vc 0.2 and 0.5, and every
+*            fourth band at mid-rail): the ring's vr(I) and f(I)
+*   chk<k>:  three points off that set, to check the prediction from the DC table
+* Each file: time, p0, vr, ring current, band, vc, vf. Band bits: bench sources through 1 kohm.
+.include header.spice
+.include cells.spice
+Vdd vdd 0 {vdd}
+xb vdd 0 nb pb bias
+Vb0 sb0 0 0
+Vb1 sb1 0 0
+Vb2 sb2 0 0
+Vb3 sb3 0 0
+Vb4 sb4 0 0
+Rb0 sb0 b0 1k
+Rb1 sb1 b1 1k
+Rb2 sb2 b2 1k
+Rb3 sb3 b3 1k
+Rb4 sb4 b4 1k
+Vc vc 0 {vdd/2}
+Vf vf 0 {vdd/2}
+Vssr vssr 0 0
+xs vdd 0 b0 b1 b2 b3 b4 vc vf nb vr vco_src
+xr vr vssr p0 p1 p2 p3 n0 n1 n2 n3 vco_ring
+xt0 vdd 0 p0 n0 clk0 tapbuf
+xt1 vdd 0 p1 n1 clk45 tapbuf
+xt2 vdd 0 p2 n2 clk90 tapbuf
+xt3 vdd 0 p3 n3 clk135 tapbuf
+xt4 vdd 0 n0 p0 clk180 tapbuf
+xt5 vdd 0 n1 p1 clk225 tapbuf
+xt6 vdd 0 n2 p2 clk270 tapbuf
+xt7 vdd 0 n3 p3 clk315 tapbuf
+Cl0 clk0 0 {20f*cfac}
+Cl2 clk90 0 {20f*cfac}
+Cl4 clk180 0 {20f*cfac}
+Cl6 clk270 0 {20f*cfac}
+Cl1 clk45 0 {2f*cfac}
+Cl3 clk135 0 {2f*cfac}
+Cl5 clk225 0 {2f*cfac}
+Cl7 clk315 0 {2f*cfac}
+.ic v(p0)=0.4 v(p1)=0.4 v(p2)=0 v(p3)=0 v(n0)=0 v(n1)=0 v(n2)=0.4 v(n3)=0.4
+.control
+op
+let vm = v(vf)
+let vdv = v(vdd)
+* points: name, band, vc (m = mid-rail)
+compose pband values 0  0   4 8 12 16 20 24 28 31  31  6    14   26
+compose pvc   values 0.2 0.5 0 0 0  0  0  0  0  0.2 0.5 0.25 0.45 0.3
+foreach sj 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  let j = $sj
+  let rest = pband[j]
+  let code = pband[j]
+  let vcv = pvc[j]
+  if vcv = 0
+    let vcv = vm
+  end
+  set svc = "$&vcv"
+  alter Vc dc=$svc
+  foreach k 0 1 2 3 4
+    let bit = rest - 2*floor(rest/2)
+    let rest = floor(rest/2)
+    let lv = bit*vdv
+    set slv = "$&lv"
+    alter Vb$k dc=$slv
+  end
+  set scode = "$&code"
+  if j < 11
+    set fname = ring$sj
+  else
+    set fname = chk$sj
+  end
+  tran 1p 3.5n 0 1p
+  let bandv = 0*time + $scode
+  wrdata $fname v(p0) v(vr) i(Vssr) bandv v(vc) v(vf)
+  setplot op1
+end
+echo "osc_ring_done = 1"
+.endc
+.end

@@ -1,0 +1,60 @@
+* bias: band unit current IU ~ 10 uA for the oscillator source and the pumps (the architecture,
+* section Blocks; design review, fault R6).
+* IU is the sum of two currents, each through its own resistor (R2 = 2 x R1):
+*   a diode voltage over R1:           Vgs1 / R1          (a Vgs-referenced loop, N1 and N2)
+*   vdd less a diode voltage over R2:  (vdd - Vgs6) / R2  (R2 into the diode N6)
+* N1 and N6 are the same device at nearly the same current density, so Vgs1 ~ Vgs6 = Vd and
+*   IU * R1 = Vd + (vdd - Vd) / 2 = (vdd + Vd) / 2
+* A plain resistor into a diode (IU * R = vdd - Vd) moves x0.65 to x1.4 over the six points; here
+* the corners partly cancel (ss: vdd low, Vd high; ff: the reverse) and the rest is halved:
+* +-5.1 % over the six points (bias_pts). The price is a supply term: 1.4 /V at DC, removed at
+* 100 MHz by the output filters.
+* The R2 branch always conducts, and its copy N7 pulls on the summing diode pe, which feeds the
+* loop: the loop has no zero-current state, so no separate start-up path is needed (bias_pts
+* ramps vdd from 0 and reads the settling time).
+* Outputs: nb, gate of a diode-connected nmos_lvt (2 fins, l=40n) carrying IU, and pb, gate of a
+* diode-connected pmos_lvt (2 fins, l=40n) carrying IU, each through an RC low-pass (50 kohm,
+* 2 pF: corner 1.6 MHz, 36 dB at 100 MHz, IU within 2 % in 0.34-0.89 us) so that a vdd tone
+* does not reach the mirrors; nb's capacitor goes to vss and pb's to vdd, the rail each gate is
+* referenced to.
+.subckt bias vdd vss nb pb
+* --- (vdd - Vgs6) / R2 branch
+R2   vdd a    {98k*rfac}
+* N6: slvt, 4 fins, l=100n, ~4.4 uA: weak inversion, Vgs ~0.27 V; same device and density as N1
+N6   a    a    vss vss nmos_slvt l=100n nfin=4
+* N7: copy of N6 into the summing diode; l=100n keeps DIBL small (its Vds is ~0.2 V higher;
+* at l=40n the copy ran 7 % high at ff 125 C)
+N7   pe   a    vss vss nmos_slvt l=100n nfin=4
+* --- Vgs1 / R1 branch: N1 sets its Vgs across R1; N2 follows, carries Vgs1/R1 into pe
+* R1 = 49 kohm, R2 = 98 kohm: IU = 10 uA at tt
+R1   g    vss  {49k*rfac}
+* N1: slvt 4 fins l=100n as N6; it gets 5/12 of the sum from Np1, ~4.2 uA, the density of N6
+N1   d    g    vss vss nmos_slvt l=100n nfin=4
+* N2: slvt follower, 4 fins: low Vgs keeps d = Vgs1 + Vgs2 ~0.45 V below vdd - Vsd(Np1)
+N2   pe   d    g   vss nmos_slvt l=40n nfin=4
+* d is the loop's high-impedance node: 50 fF puts its pole well below the others
+Cd   d    vss  {50f*cfac}
+* --- summing diode and copies: pmos_slvt, l=100n (DIBL), 12 fins, ~0.8 uA a fin: the low Vsg
+* keeps pe high, so N2 and N7 keep their Vds
+Npe  pe   pe   vdd vdd pmos_slvt l=100n nfin=12
+* Np1: 5/12 of the sum into N1
+Np1  d    pe   vdd vdd pmos_slvt l=100n nfin=5
+* Np3: 1:1 copy of the sum into the nb diode
+Np3  nbi  pe   vdd vdd pmos_slvt l=100n nfin=12
+* --- outputs: the team's reference devices (2 fins, l=40n, lvt), each carrying IU
+Nnb  nbi  nbi  vss vss nmos_lvt l=40n nfin=2
+Npbs pbi  nbi  vss vss nmos_lvt l=40n nfin=2
+Nppb pbi  pbi  vdd vdd pmos_lvt l=40n nfin=2
+* --- gate-line filters: 50 kohm and 2 pF, tau 0.1 us
+Rfn  nbi  nb   {50k*rfac}
+Cfn  nb   vss  {2p*cfac}
+Rfp  pbi  pb   {50k*rfac}
+Cfp  pb   vdd  {2p*cfac}
+* wire loads of local nets
+Cwa   a    vss {0.15f*wire}
+Cwg   g    vss {0.15f*wire}
+Cwd   d    vss {0.15f*wire}
+Cwpe  pe   vss {0.15f*wire}
+Cwnbi nbi  vss {0.15f*wire}
+Cwpbi pbi  vss {0.15f*wire}
+.ends

@@ -1,0 +1,64 @@
+* div2: true single-phase clock (TSPC) divide-by-two with active-low reset (the architecture,
+* section Blocks). Four in series divide the 45-degree tap by 16; in is full swing.
+* Yuan-Svensson positive-edge flip-flop with its inverted output q fed back to D, so q toggles on
+* every rising edge of in. Stage 1 (n1) is transparent while in is low, stage 2 (n2) precharges
+* while in is low and evaluates while it is high, stage 3 (q) follows n2 while in is high.
+* The dynamic nodes (n1 low, n2 and q) would leak at 125 C over the half period of the slowest
+* stage (2.2 ns at 225 MHz out), so each has a weak keeper inverter; keepers are rvt, 1 fin at
+* l=60n, so that every switching device (lvt, 2 fins, l=20n) overrides them several times over.
+* Reset: rstb low pulls q low and cuts q's pull-up: out low, outb high, independent of in (the
+* stages after the first get no clock while the first is held).
+.subckt div2 vdd vss rstb in out outb
+* local reset
+Nrip rst rstb vdd vdd pmos_lvt l=20n nfin=1
+Nrin rst rstb vss vss nmos_lvt l=20n nfin=1
+* stage 1: n1 = not D while in is low (D = q)
+Np1 x q vdd vdd pmos_lvt l=20n nfin=2
+Np2 n1 in x vdd pmos_lvt l=20n nfin=2
+Nn1 n1 q vss vss nmos_lvt l=20n nfin=2
+* n1 keeper: n1b = not n1, weak inverter back onto n1 (n1 floats while in is high). A keeper
+* gated by n2 or q would fight n1 at the rising edge (both still hold the old state): see the
+* design notes
+Nk1ip n1b n1 vdd vdd pmos_lvt l=20n nfin=1
+Nk1in n1b n1 vss vss nmos_lvt l=20n nfin=1
+Nk1p n1 n1b vdd vdd pmos_rvt l=60n nfin=1
+Nk1n n1 n1b vss vss nmos_rvt l=60n nfin=1
+* stage 2: n2 precharged high while in is low, n2 = not n1 once in rises
+Np3 n2 in vdd vdd pmos_lvt l=20n nfin=2
+Nn2 n2 n1 y vss nmos_lvt l=20n nfin=2
+Nn3 y in vss vss nmos_lvt l=20n nfin=2
+* n2 keeper: n2b = not n2, weak inverter back onto n2 (n2 floats while in is high)
+Nk2ip n2b n2 vdd vdd pmos_lvt l=20n nfin=1
+Nk2in n2b n2 vss vss nmos_lvt l=20n nfin=1
+Nk2p n2 n2b vdd vdd pmos_rvt l=60n nfin=1
+Nk2n n2 n2b vss vss nmos_rvt l=60n nfin=1
+* stage 3: q = not n2 while in is high; series PMOS and NMOS clamp take the reset
+Np4 z n2 vdd vdd pmos_lvt l=20n nfin=2
+Npr q rst z vdd pmos_lvt l=20n nfin=2
+Nn4 q in w vss nmos_lvt l=20n nfin=2
+Nn5 w n2 vss vss nmos_lvt l=20n nfin=2
+Nnr q rst vss vss nmos_lvt l=20n nfin=2
+* q keeper: qi = not q, weak inverter back onto q (holds q while in is low)
+Nqip qi q vdd vdd pmos_lvt l=20n nfin=1
+Nqin qi q vss vss nmos_lvt l=20n nfin=1
+Nk3p q qi vdd vdd pmos_rvt l=60n nfin=1
+Nk3n q qi vss vss nmos_rvt l=60n nfin=1
+* outputs: out follows q, outb its complement; 3 fins drive the next stage's clock devices
+* (about 10 fins of gate) or the PFD's fb input and the logic (~5 fF)
+Nop out qi vdd vdd pmos_lvt l=20n nfin=3
+Non out qi vss vss nmos_lvt l=20n nfin=3
+Nobp outb q vdd vdd pmos_lvt l=20n nfin=2
+Nobn outb q vss vss nmos_lvt l=20n nfin=2
+* wire load on every local net
+Cw1 rst vss {0.15f*wire}
+Cw2 x vss {0.15f*wire}
+Cw3 n1 vss {0.15f*wire}
+Cw4 n1b vss {0.15f*wire}
+Cw5 n2 vss {0.15f*wire}
+Cw6 y vss {0.15f*wire}
+Cw7 n2b vss {0.15f*wire}
+Cw8 z vss {0.15f*wire}
+Cw9 q vss {0.15f*wire}
+Cw10 w vss {0.15f*wire}
+Cw11 qi vss {0.15f*wire}
+.ends div2

@@ -1,0 +1,93 @@
+// div_meas: figures of the divider bench (four div2 in series) from one ngspice wrdata file.
+// Columns (time, value pairs): in rstb o1 o2 o3 o4 ob4, at the pins.
+// Usage: div_meas FILE VDD T_COUNT T_RST_LO T_RST_HI TAG
+//   From T_COUNT (after the first reset) to T_RST_LO every stage k must see exactly two rising
+//   edges of its input between two rising edges of its output (the count), and o4 exactly 16.
+//   While rstb is low (T_RST_LO + 200 ps to T_RST_HI) o1..o4 must stay below vdd/10 and ob4 above
+//   0.9 vdd; after T_RST_HI o4 must count again.
+// Prints TAG-named `name = number` lines; any failure to measure prints ERROR and exits 1.
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+struct Wave { std::vector<double> t, v; };
+static void fail(const std::string& m) { std::printf("ERROR: div_meas: %s\n", m.c_str()); std::exit(1); }
+
+static std::vector<double> rising(const Wave& w, double th) {
+  std::vector<double> out;
+  for (size_t i = 1; i < w.t.size(); ++i)
+    if (w.v[i - 1] < th && w.v[i] >= th)
+      out.push_back(w.t[i - 1] + (w.t[i] - w.t[i - 1]) * (th - w.v[i - 1]) / (w.v[i] - w.v[i - 1]));
+  return out;
+}
+
+static int count_in(const std::vector<double>& e, double a, double b) {
+  int n = 0;
+  for (double x : e) if (x > a && x <= b) ++n;
+  return n;
+}
+
+int main(int argc, char** argv) {
+  if (argc != 7) fail("usage: div_meas FILE VDD T_COUNT T_RST_LO T_RST_HI TAG");
+  const double vdd = std::atof(argv[2]), t0 = std::atof(argv[3]), tl = std::atof(argv[4]),
+               th = std::atof(argv[5]);
+  const std::string tag = argv[6];
+  std::ifstream f(argv[1]);
+  if (!f) fail(std::string("cannot open ") + argv[1]);
+  const int n = 7;
+  std::vector<Wave> w(n);
+  std::string line;
+  while (std::getline(f, line)) {
+    std::istringstream s(line);
+    std::vector<double> x; double d;
+    while (s >> d) x.push_back(d);
+    if (x.empty()) continue;
+    if ((int)x.size() != 2 * n) fail("expected 14 columns");
+    for (int k = 0; k < n; ++k) { w[k].t.push_back(x[2 * k]); w[k].v.push_back(x[2 * k + 1]); }
+  }
+  if (w[0].t.size() < 100) fail("too few points");
+  std::vector<std::vector<double>> e(5);
+  e[0] = rising(w[0], vdd / 2);
+  for (int k = 1; k <= 4; ++k) e[k] = rising(w[k + 1], vdd / 2);
+
+  // count: every stage, every output period in the window
+  int bad = 0, periods = 0;
+  for (int k = 1; k <= 4; ++k) {
+    std::vector<double> o;
+    for (double x : e[k]) if (x > t0 && x < tl) o.push_back(x);
+    if (o.size() < 2) fail("stage " + std::to_string(k) + " has fewer than two rising edges in the count window");
+    for (size_t i = 1; i < o.size(); ++i) { ++periods; if (count_in(e[k - 1], o[i - 1], o[i]) != 2) ++bad; }
+  }
+  std::vector<double> o4;
+  for (double x : e[4]) if (x > t0 && x < tl) o4.push_back(x);
+  int ratio = count_in(e[0], o4[0], o4[1]);
+  double tin = (e[0].back() - e[0].front()) / (e[0].size() - 1);
+  double tout = o4[1] - o4[0];
+
+  // reset
+  double omax = 0, obmin = vdd;
+  for (size_t i = 0; i < w[0].t.size(); ++i) {
+    double t = w[0].t[i];
+    if (t < tl + 200e-12 || t > th) continue;
+    for (int k = 2; k <= 5; ++k) omax = std::fmax(omax, w[k].v[i]);
+    obmin = std::fmin(obmin, w[6].v[i]);
+  }
+  int after = count_in(e[4], th, 1e9);
+  int reset_ok = (omax < 0.1 * vdd && obmin > 0.9 * vdd && after >= 1) ? 1 : 0;
+  int count_ok = (bad == 0 && ratio == 16) ? 1 : 0;
+
+  std::printf("f_in_%s_ghz = %.3f\n", tag.c_str(), 1e-9 / tin);
+  std::printf("div_ratio_%s = %d\n", tag.c_str(), ratio);
+  std::printf("f_out_%s_mhz = %.2f\n", tag.c_str(), 1e-6 / tout);
+  std::printf("count_errors_%s = %d\n", tag.c_str(), bad);
+  std::printf("periods_checked_%s = %d\n", tag.c_str(), periods);
+  std::printf("reset_out_max_%s_v = %.4f\n", tag.c_str(), omax);
+  std::printf("reset_outb_min_%s_v = %.4f\n", tag.c_str(), obmin);
+  std::printf("reset_ok_%s = %d\n", tag.c_str(), reset_ok);
+  std::printf("f_in_%s_ok = %d\n", tag.c_str(), count_ok && reset_ok);
+  return 0;
+}

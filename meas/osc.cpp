@@ -1,0 +1,317 @@
+// osc: reduction of the oscillator bench (benches/osc; the architecture, section Benches).
+//
+// In a run folder that holds the two parts' outputs:
+//   dc<b>, df<b>   the source's DC current into vr, I(vr, vc) and I(vr, vf), band b = 0..31
+//   ring<k>        transients of the real chain at points spanning the current range
+//   chk<k>         transients at three other points
+// For every band and vc (vf at mid-rail) the operating point is where the source's current at vr
+// meets the ring's measured mean current at that vr; f follows from the ring's measured f(I).
+//
+//   f(band, vc, vf) = f_ring( I* ),  I* : I_src(band, vc, vf; vr) = I_ring(vr)
+//
+// Prints: bands_3g6, bands_4g0, bands_4g4 (bands whose vc = 0.2..0.5 V span holds the frequency,
+// vf at mid-rail), gain_ratio = Kc / Kf at vc = vf = mid-rail in the band nearest 4.0 GHz,
+// kc_mhz_per_v, kf_mhz_per_v, f_min_ghz (lowest band, vc = 0.2 V), f_max_ghz (highest band,
+// vc = 0.5 V), check_err_pct (largest |predicted - transient| / transient at the chk points),
+// ring_points_osc (ring points that oscillate), span_steps_min and span_steps_4g0 (the coarse
+// span over vc 0.2..0.5 V in band steps: the smallest over the bands, and in the band nearest
+// 4.0 GHz). Writes tune.dat: band, vc (V), f (GHz).
+// Exits non-zero when a file is missing or unreadable, or when too few points oscillate to
+// build f(I): a bench that cannot measure fails.
+//
+// Usage: osc VDD     (the corner's supply; mid-rail vm = VDD/2, the value the decks used)
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+[[noreturn]] void fail(const std::string& why) {
+    std::fprintf(stderr, "osc: %s\n", why.c_str());
+    std::exit(1);
+}
+
+// ngspice wrdata: every vector as a (scale, value) column pair on one row.
+std::vector<std::vector<double>> read_rows(const std::string& name, size_t cols) {
+    std::ifstream in(name);
+    if (!in) fail("missing " + name);
+    std::vector<std::vector<double>> rows;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream ls(line);
+        std::vector<double> r;
+        double v;
+        while (ls >> v) r.push_back(v);
+        if (r.empty()) continue;
+        if (r.size() != cols) fail("bad row in " + name);
+        rows.push_back(r);
+    }
+    if (rows.size() < 2) fail("empty " + name);
+    return rows;
+}
+
+// y(x) by straight lines between sorted knots; outside, the end segment carries on.
+double interp(const std::vector<double>& x, const std::vector<double>& y, double at) {
+    size_t n = x.size();
+    if (n == 1) return y[0];
+    size_t i = 1;
+    while (i < n - 1 && x[i] < at) ++i;
+    double t = (at - x[i - 1]) / (x[i] - x[i - 1]);
+    return y[i - 1] + t * (y[i] - y[i - 1]);
+}
+
+// One transient point of the real chain.
+struct Point {
+    double band = 0, vc = 0, vf = 0;
+    double i = 0, vr = 0, f = 0;  // mean ring current (A), mean vr (V), frequency (Hz); f = 0: none
+};
+
+// Mean of y over [a, b] by trapezoids on the simulator's own time steps.
+double mean_over(const std::vector<double>& t, const std::vector<double>& y, double a, double b) {
+    double s = 0;
+    for (size_t k = 1; k < t.size(); ++k) {
+        double t0 = std::max(t[k - 1], a), t1 = std::min(t[k], b);
+        if (t1 <= t0) continue;
+        auto at = [&](double tt) {
+            return y[k - 1] + (y[k] - y[k - 1]) * (tt - t[k - 1]) / (t[k] - t[k - 1]);
+        };
+        s += 0.5 * (at(t0) + at(t1)) * (t1 - t0);
+    }
+    return s / (b - a);
+}
+
+Point read_point(const std::string& name) {
+    auto rows = read_rows(name, 12);  // time p0, time vr, time i, time band, time vc, time vf
+    const double t_settle = 1.2e-9;
+    std::vector<double> t, p0, vr, ir;
+    for (auto& r : rows) {
+        t.push_back(r[0]);
+        p0.push_back(r[1]);
+        vr.push_back(r[3]);
+        ir.push_back(r[5]);
+    }
+    Point p;
+    p.band = rows.back()[7];
+    p.vc = rows.back()[9];
+    p.vf = rows.back()[11];
+    // threshold: middle of p0's swing after settling
+    double lo = 1e9, hi = -1e9;
+    for (size_t k = 0; k < t.size(); ++k)
+        if (t[k] >= t_settle) lo = std::min(lo, p0[k]), hi = std::max(hi, p0[k]);
+    double th = 0.5 * (lo + hi);
+    std::vector<double> rise;
+    if (hi - lo > 0.1) {
+        for (size_t k = 1; k < t.size(); ++k)
+            if (t[k - 1] >= t_settle && p0[k - 1] < th && p0[k] >= th)
+                rise.push_back(t[k - 1] + (th - p0[k - 1]) * (t[k] - t[k - 1]) / (p0[k] - p0[k - 1]));
+    }
+    if (rise.size() >= 3) {  // two whole periods at least
+        double a = rise.front(), b = rise.back();
+        p.f = (rise.size() - 1) / (b - a);
+        p.i = mean_over(t, ir, a, b);
+        p.vr = mean_over(t, vr, a, b);
+    } else {  // no oscillation: f = 0; means over the settled part
+        p.i = mean_over(t, ir, t_settle, t.back());
+        p.vr = mean_over(t, vr, t_settle, t.back());
+    }
+    return p;
+}
+
+// The source's DC table for one band: current into vr over (vr, x), x = vc or vf.
+struct Table {
+    std::vector<double> xs;                          // vc or vf values, ascending
+    std::vector<std::vector<double>> vr, cur;        // per x: vr ascending, current
+};
+
+Table read_table(const std::string& name) {
+    auto rows = read_rows(name, 6);  // scale vr, scale x, scale I
+    Table tb;
+    for (auto& r : rows) {
+        double x = r[3];
+        size_t j = 0;
+        while (j < tb.xs.size() && std::fabs(tb.xs[j] - x) > 1e-6) ++j;
+        if (j == tb.xs.size()) {
+            tb.xs.push_back(x);
+            tb.vr.emplace_back();
+            tb.cur.emplace_back();
+        }
+        tb.vr[j].push_back(r[1]);
+        tb.cur[j].push_back(r[5]);
+    }
+    // sort by x
+    std::vector<size_t> idx(tb.xs.size());
+    for (size_t k = 0; k < idx.size(); ++k) idx[k] = k;
+    std::sort(idx.begin(), idx.end(), [&](size_t a, size_t b) { return tb.xs[a] < tb.xs[b]; });
+    Table s;
+    for (size_t k : idx) {
+        s.xs.push_back(tb.xs[k]);
+        s.vr.push_back(tb.vr[k]);
+        s.cur.push_back(tb.cur[k]);
+    }
+    return s;
+}
+
+struct Ring {
+    std::vector<double> vr, i;   // oscillating points, by vr: the ring's load line
+    std::vector<double> fi, ff;  // by current: f(I)
+    double i_dead = -1;          // highest current of a point that did not oscillate (-1: none)
+};
+
+// Operating point: the source's I(vr) meets the ring's I(vr); returns the current there.
+double meet(const std::vector<double>& vr_s, const std::vector<double>& i_s, const Ring& rg) {
+    // d(vr) = I_src(vr) - I_ring(vr) falls with vr; find its zero on the source's vr grid
+    double prev_v = 0, prev_d = 0;
+    for (size_t k = 0; k < vr_s.size(); ++k) {
+        double d = i_s[k] - interp(rg.vr, rg.i, vr_s[k]);
+        if (k > 0 && prev_d > 0 && d <= 0) {
+            double v = prev_v + prev_d * (vr_s[k] - prev_v) / (prev_d - d);
+            return interp(rg.vr, rg.i, v);
+        }
+        prev_v = vr_s[k];
+        prev_d = d;
+    }
+    return -1;  // no crossing inside the table's vr range
+}
+
+double f_of_i(const Ring& rg, double i) {
+    if (i < 0) return 0;
+    if (rg.i_dead >= 0 && i <= rg.i_dead) return 0;  // at or below a point that did not start
+    return interp(rg.fi, rg.ff, i);
+}
+
+// f at (band table, x) with x between table columns: f at the two columns, then a line.
+double f_at(const Table& tb, const Ring& rg, double x) {
+    size_t n = tb.xs.size();
+    size_t j = 1;
+    while (j < n - 1 && tb.xs[j] < x) ++j;
+    double f0 = f_of_i(rg, meet(tb.vr[j - 1], tb.cur[j - 1], rg));
+    double f1 = f_of_i(rg, meet(tb.vr[j], tb.cur[j], rg));
+    double t = (x - tb.xs[j - 1]) / (tb.xs[j] - tb.xs[j - 1]);
+    return f0 + t * (f1 - f0);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) fail("usage: osc VDD");
+    const double vm = 0.5 * std::atof(argv[1]);
+    if (!(vm > 0.2 && vm < 0.5)) fail("mid-rail out of range");
+    const int nbands = 32, nring = 11, nchk = 3;
+
+    // the ring's side
+    std::vector<Point> pts;
+    for (int k = 0; k < nring; ++k) pts.push_back(read_point("ring" + std::to_string(k)));
+    Ring rg;
+    std::vector<Point> osc;
+    for (auto& p : pts) {
+        if (p.f > 0)
+            osc.push_back(p);
+        else
+            rg.i_dead = std::max(rg.i_dead, p.i);
+    }
+    std::printf("ring_points_osc = %zu\n", osc.size());
+    if (osc.size() < 4) fail("fewer than 4 ring points oscillate: no f(I)");
+    std::sort(osc.begin(), osc.end(), [](const Point& a, const Point& b) { return a.vr < b.vr; });
+    for (auto& p : osc) rg.vr.push_back(p.vr), rg.i.push_back(p.i);
+    std::sort(osc.begin(), osc.end(), [](const Point& a, const Point& b) { return a.i < b.i; });
+    for (auto& p : osc) rg.fi.push_back(p.i), rg.ff.push_back(p.f);
+    for (size_t k = 1; k < rg.vr.size(); ++k)
+        if (rg.i[k] <= rg.i[k - 1]) fail("ring current not rising with vr: no load line");
+
+    // the source's side, and the grid at vf = mid-rail
+    std::vector<Table> tc, tf;
+    for (int b = 0; b < nbands; ++b) {
+        tc.push_back(read_table("dc" + std::to_string(b)));
+        tf.push_back(read_table("df" + std::to_string(b)));
+    }
+    const std::vector<double>& vcs = tc[0].xs;
+    std::vector<std::vector<double>> f(nbands, std::vector<double>(vcs.size()));
+    FILE* td = std::fopen("tune.dat", "w");
+    if (!td) fail("cannot write tune.dat");
+    std::fprintf(td, "# band vc_V f_GHz   (osc bench, vf at mid-rail %.4f V; f = 0: no oscillation)\n", vm);
+    for (int b = 0; b < nbands; ++b)
+        for (size_t j = 0; j < vcs.size(); ++j) {
+            f[b][j] = f_of_i(rg, meet(tc[b].vr[j], tc[b].cur[j], rg));
+            std::fprintf(td, "%d %.4f %.5f\n", b, vcs[j], f[b][j] * 1e-9);
+        }
+    std::fclose(td);
+
+    // range counts: the frequency lies in the band's span over vc 0.2..0.5 V
+    auto count = [&](double F) {
+        int n = 0;
+        for (int b = 0; b < nbands; ++b) {
+            double lo = 1e30, hi = 0;
+            for (size_t j = 0; j < vcs.size(); ++j) {
+                if (vcs[j] < 0.2 - 1e-6 || vcs[j] > 0.5 + 1e-6 || f[b][j] <= 0) continue;
+                lo = std::min(lo, f[b][j]);
+                hi = std::max(hi, f[b][j]);
+            }
+            if (lo <= F && F <= hi) ++n;
+        }
+        return n;
+    };
+
+    // gains at mid-rail in the band nearest 4.0 GHz
+    int best = -1;
+    double bestd = 1e30;
+    for (int b = 0; b < nbands; ++b) {
+        double fm = f_at(tc[b], rg, vm);
+        if (fm > 0 && std::fabs(fm - 4e9) < bestd) bestd = std::fabs(fm - 4e9), best = b;
+    }
+    if (best < 0) fail("no band oscillates at mid-rail");
+    const double dv = 0.025;
+    double kc = (f_at(tc[best], rg, vm + dv) - f_at(tc[best], rg, vm - dv)) / (2 * dv);
+    double kf = (f_at(tf[best], rg, vm + dv) - f_at(tf[best], rg, vm - dv)) / (2 * dv);
+    if (!(kf > 0) || !(kc > 0)) fail("oscillator gain not positive at mid-rail");
+
+    double fmin = 1e30, fmax = 0;
+    for (int b = 0; b < nbands; ++b) {
+        if (f[b].front() > 0) fmin = std::min(fmin, f[b].front());
+        fmax = std::max(fmax, f[b].back());
+    }
+    if (fmin > 1e29) fail("no band oscillates at vc = 0.2 V");
+
+    // coarse span over vc 0.2..0.5 V in band steps (the step at mid-rail to the next band);
+    // the smallest over the bands that oscillate over the whole span, and at band_4g0
+    double span_min = 1e30, span_4g0 = 0;
+    for (int b = 0; b + 1 < nbands; ++b) {
+        if (f[b].front() <= 0) continue;
+        double step = f_at(tc[b + 1], rg, vm) - f_at(tc[b], rg, vm);
+        if (!(step > 0)) continue;
+        double sp = (f[b].back() - f[b].front()) / step;
+        span_min = std::min(span_min, sp);
+        if (b == best) span_4g0 = sp;
+    }
+    if (span_min > 1e29) fail("no band step to measure the coarse span against");
+
+    // check: the prediction against transients off the ring set
+    double err = 0;
+    for (int k = 0; k < nchk; ++k) {
+        Point c = read_point("chk" + std::to_string(nring + k));
+        int b = static_cast<int>(std::lround(c.band));
+        if (b < 0 || b >= nbands || std::fabs(c.vf - vm) > 1e-3) fail("check point off the grid");
+        double fp = f_at(tc[b], rg, c.vc);
+        double e = (c.f > 0) ? std::fabs(fp - c.f) / c.f * 100 : 100;
+        std::printf("check_%d: band %d vc %.3f f_tran_ghz %.4f f_pred_ghz %.4f\n", k, b, c.vc,
+                    c.f * 1e-9, fp * 1e-9);
+        err = std::max(err, e);
+    }
+
+    std::printf("bands_3g6 = %d\n", count(3.6e9));
+    std::printf("bands_4g0 = %d\n", count(4.0e9));
+    std::printf("bands_4g4 = %d\n", count(4.4e9));
+    std::printf("gain_ratio = %.3f\n", kc / kf);
+    std::printf("band_4g0 = %d\n", best);
+    std::printf("kc_mhz_per_v = %.1f\n", kc * 1e-6);
+    std::printf("kf_mhz_per_v = %.1f\n", kf * 1e-6);
+    std::printf("f_min_ghz = %.4f\n", fmin * 1e-9);
+    std::printf("f_max_ghz = %.4f\n", fmax * 1e-9);
+    std::printf("span_steps_min = %.2f\n", span_min);
+    std::printf("span_steps_4g0 = %.2f\n", span_4g0);
+    std::printf("check_err_pct = %.2f\n", err);
+    return 0;
+}

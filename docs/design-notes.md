@@ -15,3 +15,579 @@ the model, the schematic or an extracted layout (nothing here is extracted: ther
   signoff's [spice] options carry pivrel=1e-5, and benches/corner.sh writes the same option into
   the header of every block bench run by hand.
 
+
+## vco_ring, tapbuf
+
+### Ring f(I) and vr(I), first cut (for the vco_src and bias designer)
+
+Schematic, bench ring_fi (benches/block.sh ring_fi CORNER TEMP 1), wire 1. The ring (first cut:
+main inverters 30 fins, latch inverters 12 fins, all l=40n, 6.5 fF node capacitors) is fed from
+vdd by a pmos_lvt mirror of a bench current and loaded by its eight tap buffers (first cut) and
+the lane and divider loads. I is the mean ring current (into vr), vr the mean of vr, over whole
+cycles after 2.5 ns. Sizes will still move; this table is replaced below when they do.
+
+| I (uA) tt 25 C | f (GHz) | vr (V) | | I (uA) ss 125 C | f (GHz) | vr (V) |
+|---|---|---|---|---|---|---|
+| 81 | 2.14 | 0.340 | | 82 | 1.92 | 0.331 |
+| 121 | 2.82 | 0.367 | | 120 | 2.48 | 0.367 |
+| 159 | 3.40 | 0.389 | | 156 | 2.92 | 0.395 |
+| 196 | 3.92 | 0.408 | | 189 | 3.30 | 0.418 |
+| 249 | 4.59 | 0.433 | | 232 | 3.74 | 0.445 |
+| 299 | 5.16 | 0.454 | | 269 | 4.09 | 0.466 |
+| 359 | 5.78 | 0.477 | | 308 | 4.42 | 0.487 |
+| 425 | 6.39 | 0.500 | | 345 | 4.72 | 0.506 |
+
+Roughly f ~ 12-13 GHz/mA at tt near 4 GHz; the ring is a load of about 2 kohm (vr/I) there.
+
+### Failure: the ring rested in its latched states (ring latch bench, tt)
+
+- What failed: the first-cut ring (main 30 fins, latch 12 fins, no breakers) did not oscillate
+  from a start with p_k = n_k: ring latch bench at tt 25 C, schematic, bench currents 4 uA and
+  25 uA (ring about 80 and 430 uA): osc = 0 in all four runs (that bench version started every
+  node at 0, see the bench note below); the ring sat at p0 = n0 = 19 mV (4 uA) and 32 mV (25 uA)
+  for the whole 6 ns. A hand-run deck outside the project (tt, bench loads as 5 fF, state A set
+  with numeric .ic) held p0 = n0 = 0.276 V for 4 ns with the 12-fin latch; with 40-fin latches it
+  switched, slowly. 18 to 30 fins were judged with a start criterion that was wrong at the time
+  (too many crossings asked for in too short a window) and nothing is claimed for them.
+- Cause: the ring is symmetric under the exchange p <-> n, so the set p_k = n_k is invariant: a
+  start inside it never gets a differential component, and inside it the ring is an even loop of
+  four inverters, which latches. The latched state is unstable in the differential mode: the
+  same hand-run deck with p0 and n0 started 20 mV apart oscillated after about 1 ns. Silicon
+  noise would start it too, but the ring must start unaided and by design, not by noise or by
+  the simulator's rounding; a stronger latch alone cannot help, because it acts inside the
+  invariant set as well.
+- Fix: an even-mode breaker on every stage: two 1-fin NMOS in series (gates p_k and n_k) pull p_k
+  down when both are high, two 1-fin PMOS in series pull it up when both are low. That gives the
+  latched state a differential component, and the ring's differential gain does the rest.
+  Result with 1-fin breakers, ring latch bench, tt 25 C, schematic, wire 1: start at 1.54 ns
+  (state A) and 1.50 ns (state B) at 4 uA, 2.57 and 2.22 ns at 25 uA. Not enough at ss: next note.
+
+- Bench note: `.ic v(node)={param}` is not evaluated by ngspice 45 (the node starts at 0), and
+  `alterparam` with `reset` does not change it. The first version of the ring latch bench relied
+  on it, so both its runs started from all nodes at 0 (their first rows are equal), still a
+  p_k = n_k state. Fix: the bench runs two copies of the ring side by side, one per state, with
+  numeric .ic values.
+
+- Make note (for the lead): `make bench B=NAME CORNER=tt` without TEMP passes an empty TEMP to
+  benches/block.sh, which then takes the wire value as the temperature (run folder tt_1_w1, a run
+  at 1 C). Benches here were run as `benches/block.sh NAME CORNER TEMP WIRE` with all four given.
+
+### Failure: 1-fin breakers left the ring latched at ss 125 C (ring latch bench, ss)
+
+- What failed: with 1-fin breakers, ring latch bench at ss 125 C, wire 1, schematic, bench
+  current 4 uA (ring about 80 uA, vr 0.287 V): osc = 0 from both states; state A sat at
+  p0 = 0.2552 V, n0 = 0.2570 V for 6 ns (the breaker's 1.8 mV offset did not grow).
+- Cause: at low vr and high temperature the latched state is stable in the differential mode
+  too, not only held by symmetry, so a small push decays; the breaker must push the pair out of
+  the latched state's basin, not just off the symmetric set.
+- Fix: breakers of 6 fins. A hand-run deck outside the project (ss 125 C, 4 uA, ring with 1.5 fF
+  node loads in place of the taps, two copies for states A and B) gave: 1 fin no start; 2 fins
+  start at 4.0 ns (A) and 2.1 ns (B); 4 fins 1.3 and 0.9 ns; 8 fins 0.7 and 0.5 ns. 6 fins taken
+  for margin at lower currents. The ring latch bench results for 6 fins are in the table of
+  results below.
+
+### Ring f(I) and vr(I), current design (replaces the first cut above)
+
+Schematic, bench ring_fi, wire 1, run as `benches/block.sh ring_fi CORNER TEMP 1`. Ring: main
+inverters 30 fins, latch inverters 12 fins, even-mode breakers 6 fins, all l=40n, 4 fF node
+capacitors; loaded by the eight tap buffers (AC-coupled, self-biased) and the lane, divider and
+dummy loads. Bench current x 20 through a pmos_lvt mirror; I is the measured mean ring current,
+vr the mean of vr over whole cycles after 2.5 ns. At the top bench current the bench mirror runs
+out of headroom (ss: 349 uA for 500 uA asked); the real source is vco_src. With 1-fin breakers
+(a version no longer kept) the ring ran about 6 % faster at the same current.
+
+| bench I | tt 25 C: I (uA) | f (GHz) | vr (V) | ss 125 C: I (uA) | f (GHz) | vr (V) | ff -40 C: I (uA) | f (GHz) | vr (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 4 uA | 82 | 2.21 | 0.336 | 82 | 2.11 | 0.327 | 82 | 2.26 | 0.338 |
+| 6 uA | 121 | 2.97 | 0.363 | 120 | 2.74 | 0.363 | 122 | 3.13 | 0.360 |
+| 8 uA | 159 | 3.61 | 0.386 | 156 | 3.24 | 0.391 | 161 | 3.88 | 0.377 |
+| 10 uA | 196 | 4.17 | 0.405 | 189 | 3.66 | 0.413 | 199 | 4.54 | 0.392 |
+| 13 uA | 249 | 4.89 | 0.430 | 234 | 4.16 | 0.441 | 256 | 5.43 | 0.412 |
+| 16 uA | 300 | 5.50 | 0.450 | 271 | 4.55 | 0.462 | 312 | 6.20 | 0.429 |
+| 20 uA | 361 | 6.17 | 0.473 | 311 | 4.93 | 0.484 | 385 | 7.10 | 0.450 |
+| 25 uA | 427 | 6.82 | 0.496 | 349 | 5.26 | 0.503 | 471 | 8.05 | 0.472 |
+
+Near 4 GHz: df/dI ~ 14 GHz/mA (tt), 11 (ss), 17 (ff); the ring is a load of about 2.1 kohm (vr/I) there,
+dvr/dI ~ 0.4-0.6 V/mA. The eight tap buffers draw 0.54 mA at tt 4.2 GHz (itap, same runs).
+
+### Results of the current design (schematic, wire 1; datasheet figures)
+
+All from `benches/block.sh BENCH CORNER TEMP 1` on the current circuits/vco_ring.sp and
+circuits/tapbuf.sp (6-fin breakers), schematic with wire loads, no mismatch, no layout.
+
+Ring latch bench (ring_latch; two ring copies started in state A and in state B; osc 1 means
+running at the end of 6 ns; tstart = time to half the final differential swing):
+
+| corner | 4 uA (ring ~80 uA): A | B | 25 uA (ring ~350-430 uA): A | B |
+|---|---|---|---|---|
+| tt 25 C | osc 1, 0.30 ns | osc 1, 0.27 ns | osc 1, 0.13 ns | osc 1, 0.16 ns |
+| ss 125 C | osc 1, 1.00 ns | osc 1, 0.57 ns | osc 1, 0.32 ns | osc 1, 0.26 ns |
+| ff -40 C | LATCHFF |
+
+Tap duty bench (tap_duty; ring and eight taps at bench currents chosen from ring_fi of the same
+corner; duty of clk0/90/180/270 at vdd/2, quadrature error = largest |step - 90 deg| of the rising
+edges; the runs' logs label the bench current iref_ua_k but print it in amperes):
+
+| corner | f (GHz) | duty min-max (%) | quad error (deg) |
+|---|---|---|---|
+| tt 25 C | 3.610 | 50.45-50.54 | 0.20 |
+| tt 25 C | 4.009 | 50.50-50.58 | 0.20 |
+| tt 25 C | 4.412 | 50.55-50.63 | 0.21 |
+| ss 125 C | 3.604 | 49.79-49.90 | 0.16 |
+| ss 125 C | 4.011 | 49.70-49.81 | 0.17 |
+| ss 125 C | 4.412 | 49.56-49.68 | 0.18 |
+| ff -40 C | 3.437 | 50.53-50.73 | 0.28 |
+| ff -40 C | 3.661 | 50.56-50.76 | 0.28 |
+| ff -40 C | 3.877 | 50.59-50.78 | 0.27 |
+| ff -40 C | 4.085 | 50.62-50.80 | 0.27 |
+| ff -40 C | 4.286 | 50.65-50.83 | 0.27 |
+
+At ff the bench currents were set before the ff f(I) of this ring version existed and reach only
+4.29 GHz: ff at 4.4 GHz is not measured (the trend is +0.03 % of duty per 0.2 GHz).
+Power at tt 25 C, 4.17 GHz (ring_fi, 10 uA bench): ring 196 uA from vr (0.14 mW drawn from a
+0.7 V supply), eight tap buffers 0.54 mA (0.38 mW): about 0.52 mW in all, within the 2 mW asked.
+
+Choices: all ring devices at l=40n (2 x Lmin) for flicker; the ring has speed to spare, so the
+4 fF node capacitors set f(I). Tap buffers at l=20n: they switch rail to rail and their noise
+matters only near the crossing.
+
+Not run: ring_fi at wire 2 (asked: tt, ss, ff and wire 2), the ring latch bench at wire 2, any
+mismatch run of the ring, the quad bench, phase noise, supply sensitivity. Not checked directly:
+the 45-degree phases (p1, p3 and their taps); the 0/90/180/270 order and spacing are checked by
+tap_duty.
+
+### Open: tap buffer mismatch is above the quadrature limit (estimate, not the quad bench)
+
+- What fails: a hand-run deck outside the project (tt 25 C, schematic, four tapbuf copies driven
+  by ideal 4 GHz sines of 0..0.39 V in quadrature, 20 fF loads, no ring) with a threshold offset
+  on every tap transistor (sigma 15 mV / sqrt(fins), 12 fixed-seed draws, the ring without
+  mismatch): quadrature error 2.0 to 7.4 deg (9 of the 12 draws above 4 deg), duty 47.4 to
+  52.2 %. One 2-fin first-stage NMOS moved by 10.6 mV (one
+  sigma) alone gives 1.7 deg and +0.5 % duty; the replica inverter's NMOS at 15 mV gives 0.27 deg.
+  The quad bench (30 seeds, ring and taps) has not been run; this estimate says it would miss
+  quad_error (4 deg), while duty (46-54 %) has margin.
+- Cause: the first stage decides at the trip point of a 2-fin inverter; its offset over the ring
+  node's slope at the crossing (about 3.8 mV/ps at 4 GHz) is the phase error.
+- Fix (not done): more fins in the first stage and its latch pair (phase sigma falls as
+  1/sqrt(fins): about 4x the fins for 2x), coupling capacitors grown with the gate load and the
+  ring's 4 fF node capacitors cut by the same amount so f(I) holds; the first stage's static
+  current grows with it (tap budget 1 mW; now 0.38 mW at tt 4 GHz). Then rerun ring_fi,
+  tap_duty and the quad bench.
+
+## cp_fine, cp_coarse, dumpbuf
+
+All figures here are from the schematic (no layout), hand-run block benches through
+benches/block.sh at tt 25 C, ss 125 C, ff -40 C, wire 1. The DC figures of the first bullets
+were made with nb from a 10 uA bench current into a 2-fin l=40n nmos_lvt diode (the bias block
+was not in circuits/ yet); pump_iv and the pump_mm benches now take nb from the bias block.
+pump_iv at tt with the bias block: fine i_up/i_dn 285.1/285.2, 296.4/296.5, 303.2/303.2 uA at
+0.25/0.35/0.45 V, mismatch max 0.0065 % over 0.25 to 0.45 V; coarse 29.64/29.65 uA at 0.35 V,
+mismatch max 0.026 % over 0.2 to 0.5 V (at 0.2 V); dump - out up to 60 mV (fine, the dumpbuf
+sinking the whole I1 with dn held on, at 0.25 V). pump_iv was not rerun at ss and ff with the
+bias block.
+
+- **Plain mirrors cannot hold the coarse mismatch.** A hand-run DC sweep (tt) of a 2-fin l=40n
+  nmos_lvt at the bias gate voltage gave 9.29 uA at 0.2 V and 10.30 uA at 0.5 V (~10 %); longer
+  channels (80n, 160n) were no better. A PMOS mirror moving the other way doubles that, so a
+  plain up/dn pair fails the 5 % limit over vc = 0.2 to 0.5 V; a cascode needs ~0.1 V more at each
+  rail than 0.5 V leaves at ss (0.665 V). Fix: a replica branch (sink, switch, switch, source,
+  always on) whose middle node a small OTA holds at out's voltage by setting the PMOS gate.
+- **The replica OTA clipped at the top of the range.** First cut: lvt PMOS source, 6 fins at 30 uA
+  (Vsg ~0.4 V), 4-fin steering switches. pump_iv at tt gave coarse mismatch 12 % at 0.495 V; the
+  PMOS gate sat at 0.28 V, below the OTA's tail node, so the OTA had no gain. Then at ss, with an
+  slvt 12-fin source, the 4-fin PMOS switch dropped 93 mV at 125 C and mismatch was 9.6 % at
+  0.495 V. Fix: 12-fin slvt switches (x10 in the fine pump), slvt sources at 1.25 uA a fin
+  (24 fins, 240 in the fine pump), a 32-fin OTA pair on a 5 uA tail, OTA load diodes at the
+  source's current density. Result: coarse mismatch max 1.12 % (ss, at 0.495 V), fine 0.10 %.
+- **dumpbuf: the input pair ran out of headroom at in = 0.5 V.** First cut (class-A-like sink copy
+  of the diode side x16, 80 uA idle) sank only ~16 uA beyond idle before the pair steered fully:
+  127 mV error at 150 uA sink (tt, in = 0.35). An inverter output stage (both devices on the
+  high-gain node x) fixed the drive, but with lvt load diodes the pair's diode node d sat at
+  0.35 V, 12 mV above the tail node at in = 0.5 V: 42 mV offset (tt), 170 mV (ss). Fix: slvt load
+  diodes (d ~0.45 V), a 24-fin slvt pair, and an output inverter (rvt NMOS l=40n against slvt
+  PMOS) whose trip point (~0.43 V) sits near d, so x and d balance. Offset now <= 1.65 mV over
+  0.2 to 0.5 V at all three corners.
+- **dumpbuf sinking at ss is weak (open).** At ss 125 C the follower error at 150 uA sink is
+  25 to 32 mV over 0.25 to 0.45 V and 42 mV when sourcing at 0.45 V (tt: <= 6 mV). The rvt sink
+  device is slow at ss; a larger output stage raises the idle current (63 to 100 uA now).
+  Not worked on further; the dumpbuf bench still takes nb from the bench current.
+- **pump_mm did not finish.** The first version (41 ns, 1 ps steps, eight pump and dumpbuf
+  copies) ran 16 minutes at tt without ending and was stopped. Cut to 17 ns with four copies,
+  it did not start: the operating point failed (below); with two copies (fine, equal and
+  100 ps lead, into lf_fine) and a start from initial conditions it ran over 10 minutes at tt
+  and was stopped. Fix: one pump a deck, 13 ns (reference edges at 1, 5, 9 ns; figures from
+  the cycles starting at 4.9 and 8.9 ns): pump_mm (fine, equal), pump_mm_pe (fine, up 100 ps
+  longer), pump_mm_pe10 (fine, up 10 ps longer), pump_mm_coarse (coarse, equal),
+  pump_mm_coarse_pe (coarse, up 100 ps longer). pump_mm and pump_mm_pe ran 2.5 and 8 minutes at
+  tt; pump_mm_pe10 ran over 10 minutes in that form on the loaded machine and was stopped, cut
+  to 9 ns (one cycle in the figures), and ran over 10 minutes again and was stopped: no figure.
+  pump_mm_coarse_pe is written and has not been run.
+  The per-cycle reduction is meas/pump_mm (its ringing figure was changed from a percentage to
+  mV after the runs; the figures below are the same runs' waveforms reduced again with it).
+- **The operating point of a pump with its dumpbuf and real load does not converge.** A deck
+  with the bias block, cp_fine, its dumpbuf and lf_fine converged (dynamic gmin stepping) with
+  three kit buffers; adding two more kit buffers that drive nothing, or a second dumpbuf (the
+  vm buffer), made gmin stepping, source stepping and the transient ramp all end in NaN at tt
+  (also with KLU, other pivrel, gmin = 1e-10, rshunt, nodesets at the converged values). Cause
+  not found: the failure follows the size of the netlist, not a node. Work-around in the
+  benches: the transient starts from initial conditions (uic) with the supplies, logic levels
+  and slow nodes (bias gate lines, vq, vbp, out, dump, the coarse capacitor) at their tt values
+  from the converging deck; the first cycle shows the start-up tail. The initial values are tt
+  values, so these decks are tt-only as written. The loop's top level will likely meet the same
+  failure. In the fine benches vm is tied to lf_fine's own vmref (cal is low, so vm carries only
+  the off ties' leakage) instead of through the vm dumpbuf.
+- **pump_mm figures (schematic; tt, 25 C, wire 1; nb from the bias block; hand runs of
+  pump_mm, pump_mm_pe and pump_mm_coarse through benches/block.sh, reduced by meas/pump_mm;
+  each over the two cycles starting at 4.9 and 8.9 ns).** Net charge per cycle with up and dn
+  equally long (60 ps): fine
+  0.085 fC (cycles 0.127 and 0.043 fC; 0.5 % of I1 x 60 ps, ~0.3 ps of phase at I1), coarse
+  0.0005 fC (0.005 and -0.004 fC). Replica loop (vbp): no ringing (largest excursion past the
+  cycle-end value after the peak 0.09 mV fine, 0 coarse); the start from initial conditions
+  settles as one overdamped tail of ~3 ns (1.4 mV in all, flat within 0.01 mV by 12 ns); the
+  last cycle moved vbp by 0.10 mV (fine) and 0.10 mV (coarse), ~0.3 % of the current by a
+  weak-inversion estimate of the source PMOS (gm/I ~ 28 /V), not a simulated figure.
+  dump - out peaks at 27 mV (fine) and 10 mV (coarse) with equal pulses. Power, pump and its
+  dumpbuf: fine 277 uW, coarse 95 uW.
+- **The fine pump delivers 75 % of its charge at a 100 ps phase error (open).** pump_mm_pe (tt):
+  22.3 fC a cycle against I1 x 100 ps = 29.6 fC (I1 = 296 uA from pump_iv, tt). Cause, as
+  read from the waveforms (the two parts were not separated by a run): lf_fine's C1 (80 fF)
+  takes the charge first, so out jumps by 254 mV (0.34 to 0.60 V) within the pulse and the
+  source PMOS loses headroom; and the dumpbuf (unity gain ~0.4 GHz by its hand estimate) cannot
+  follow a 300 uA step of its current in 100 ps: dump - out reaches 400 mV, so the steering
+  devices' common nodes share charge into out when the switches change (design review, fault
+  R3, at large errors). The replica loop stays quiet (vbp moves 0.8 mV, no ringing, back
+  within 0.5 mV 2.7 ns after the edge). At lock the errors are a few ps, so this should be a
+  gain compression in acquisition only; the 10 ps case (pump_mm_pe10) that would show it did
+  not finish, so that is not shown. Not fixed: a larger C1 (lf_fine) or a faster dumpbuf (more
+  idle current) would reduce it.
+
+## refbuf, pfd, div2, lockdet
+
+All figures here are from the schematic (transistor netlists and the kit's cell netlists), from
+block benches run by hand with benches/block.sh; nothing is extracted.
+
+- **make bench without TEMP runs at 1 C, not at the corner's temperature.** `make bench B=pfd
+  CORNER=tt` passes an empty $(TEMP), so WIRE's value lands in the temperature slot: the run
+  folder was tt_1_w1 and the header said `.temp 1`. Cause: the Makefile's bench rule passes
+  positional arguments. Workaround used here: `benches/block.sh NAME CORNER "" WIRE`. Fix needed
+  in the Makefile (the lead's file).
+- **The PFD bench crawled: 28 fs steps, 20 Newton iterations a step.** At ss a 50 ps stretch
+  took 224 steps and 4750 iterations with every node static; a 1 ns run did not end in 100 s.
+  pivrel 1e-3, 1e-4, 1e-6, gear and KLU did not cure it. Cause: the kit's cell netlists hold
+  1e-5 ohm resistors; a current tolerance of 1 pA (abstol) through 1e5 S is a voltage below the
+  round-off of a 0.7 V node, so the device current check can never be met. Fix: the block benches
+  of these four blocks set `.option abstol=1e-11` (10 pA, far below any current that sets a logic
+  edge): the same stretch then took 108 steps and 214 iterations.
+- **The operating point with several kit flip-flops fails at tt 25 C even with pivrel=1e-5**
+  (one BUFx2 alone failed at tt 25 C; ran at ss and ff; pivrel 1e-4 or 1e-6 cured the buffer but
+  not the PFD deck). Fix: these benches start from all nodes at 0 with the supply ramped over
+  200 ps (uic), which is a power-up and needs no operating point; every block is reset or
+  settled before its first measured edge.
+- **div2 first cut did not divide (ss, 125 C, wire 2, 7 GHz).** Stage 1 stayed at out = 0.
+  Cause: the keeper on n1 was an NMOS pull-down gated by n2 and in; at the rising edge n2 is
+  still precharged high, so the keeper pulled n1 (floating high) down before n2 could discharge,
+  and the flip-flop never took a 1 (the q-gated keeper on n2 had the same race). Fix: each
+  dynamic node (n1, n2, q) keeps itself: its own small inverter and a weak rvt, l=60n inverter
+  back onto it, which only holds the present state and is overridden by the switching devices.
+- **PFD reset overlap 124 ps at tt (first cut), limit 40 to 80 ps.** First cut: flip-flops
+  cleared through RESETN by NOR(QN, QN), a four-inverter delay line and NOR(delayed, not en)
+  (pfd bench, tt, schematic). Cause: the kit flip-flop itself is slow. A scratch characterisation
+  deck, not kept in the project (one DFFASRHQNx1_ASAP7_75t_R fed by BUFx2_ASAP7_75t_R, 1 fF on
+  QN, schematic, hand-run at each corner)
+  gave CLK-to-QN 68 / 98 / 48 ps, RESETN-to-QN 73 / 103 / 52 ps and SETN-to-QN 47 / 69 / 33 ps
+  at tt / ss / ff, so the loop alone is past the window. Fix: clear the flip-flops through SETN
+  (D low, QN high = pump request), one AOI21 gate for "both high or en low", no delay line:
+  overlap 69 ps at tt. Not fixed: 91 ps at ss (over 80 ps); the overlap at ss cannot go below
+  the AOI gate plus SETN-to-QN (~80 ps) with this flip-flop. The brief's second condition, reset
+  delay >= 3 x the flip-flop's reset-to-Q at the slowest point (3 x 69 ps = 207 ps with SETN),
+  contradicts the 80 ps ceiling for every kit flip-flop with an asynchronous clear; it is unmet
+  and needs a decision (a faster flip-flop of our own, or a changed architecture budget).
+- **PFD complements skewed 11 ps at ss** (pfd bench, ss, schematic; 3.4 ps at tt): upb falls
+  7.5 ps before up rises and rises 10.6 ps after up falls, so for ~8-11 ps on each edge neither
+  up nor upb is high. Cause: the inverter path and the transmission-gate path slow differently
+  at ss, and the 1-fin l=40n cross-coupled pair is too weak to pull them together. Not fixed
+  yet; next step: cross-coupled pair at l=20n, 1 fin, and equal first stages in both paths.
+- **Lock detector window and its delay** (lockdet bench with the real pfd, schematic). The delay
+  lines are 22 inverters (l=40n, 1 fin), D ~ 100 ps at tt, chosen from the PFD's overlap at tt
+  (69 ps) plus ~30 ps. At tt, skews of 0 and +-10 ps gave phase_ok = 1 and +-50 and +-200 ps gave
+  0, fdiv leading and lagging alike (the case of the architecture's first lock detector, which
+  sampled both at a delayed refb, is the -50 and -200 ps rows). The same seven results at ss
+  (125 C) and ff (-40 C), wire 1. The window edges between 10 and 50 ps were not searched. The
+  bench's .meas param lines print a second, "failed" copy after the run (ngspice re-reads the
+  substituted line); the first copy is the figure.
+
+## lf_fine, lf_coarse, behavioural loop
+
+Figures are from the schematic (no layout) or from the behavioural loop, as each says; block
+benches run by hand through benches/block.sh (wire 1, each corner at its own temperature).
+
+### Sizing (first cut)
+
+- **lf_fine.** Rp = R4 || R5 = 6.7 kohm (R4 = R5 = 13.4 k). vq: Rq = 400 ohm, Cq = 330 pF; the
+  divider and its replica (2 x 134 k) draw 28.7 uA, so vq drops 1.6 % of vdd at every corner (every
+  R scales with rfac). C1 = 80 fF on `in`, R3 = 15 k and C3 = 40 fF to vf. With a given pair of
+  filter poles the vf step per pump charge is fixed; R3 >> Rp, C3 << C1 keeps the two poles apart
+  so that the lower one stays above 12 wc = 84 MHz with R and C at 1.2 x. Cal ties: slvt
+  transmission gates (2 + 2 fins) on `in` and vf, calb from an inverter inside.
+- **lf_coarse.** Cc = 70 pF: wz = 1.5e-4 / Cc = wc/20.5 at tt, wc/16.4 with C at 0.8 x (ff),
+  for Kc/Kf = 10. At Kc/Kf = 14 (the top of the gain_ratio row) and ff it is wc/11.7, under the
+  wc/15 target: the ratio must stay near 10, or Cc grow to ~90 pF (slower coarse settling).
+  Tie: one nmos_slvt, 8 fins.
+
+### Block bench figures (schematic)
+
+lf_fine bench (benches/blocks/lf_fine.sp; pump stand-in: an ideal current source, 20 fF at `in`
+for the pump's drains and the dumpbuf input, 2 fF at vf):
+
+| figure | tt 25 C | ss 125 C | ff -40 C | target |
+|---|---|---|---|---|
+| vq drop, % of vdd | 1.62 | 1.62 | 1.62 | <= 2 |
+| vq corner, MHz | 1.19 | 0.82 | 1.85 | <= 2 |
+| vmref - in, mV | 0.00 | 0.00 | 0.00 | (replica) |
+| |Zt| at 7 MHz, kohm | 6.69 | 8.02 | 5.36 | Rp = 6.7 x rfac |
+| phase lag of Zt at 7 MHz, deg | 4.13 | 5.73 | 2.84 | <= 9.5 (two poles at 12 wc) |
+| vf -3 dB, MHz | 117 | 82.5 | 177 | |
+| vf step for 2.4 fC into `in`, mV | 9.9 | 8.4 | 12.1 | |
+| cal tie, kohm | 2.27 | 3.34 | 1.62 | |
+
+The phase lag stands in for the two poles (ngspice's .pz gave up on this network); 5.73 deg at
+ss is what two poles at 90 and 330 MHz give, so the lower pole is above 84 MHz with 20 fF of pump
+load, not with much more. vf's step per charge sets the ripple: <= 10 mV pk needs <= ~2.4 fC of
+net pump charge a cycle in lock (tt).
+
+lf_coarse bench (benches/blocks/lf_coarse.sp): Cc 70.0 / 84.0 / 56.0 pF (tt / ss / ff); tie on
+resistance at mid-rail 1.06 / 1.56 / 0.73 kohm; vc from 0 V to within 1 mV of vm in 422 / 725 /
+238 ns; off leakage at vc = 0.2 V and 0.5 V <= 0.25 nA (ss), i.e. < 0.1 ps of static offset
+against I2.
+
+### Design failures and findings
+
+- **The behavioural loop's time step collapsed (kit cells).** The loop deck ran 2 ns in more than
+  5 minutes. Cause: a kit buffer (BUFx2_ASAP7_75t_R) whose output sits low: the cell netlist's
+  1e-5 ohm resistors keep its currents from converging to ngspice's default abstol (1 pA), and
+  the step falls to femtoseconds (bisected: only buffers with a low output did it). Fix:
+  `.option abstol=1e-11` in the loop deck (10 pA, 1e-6 of the coarse pump current); 0.2 ns went
+  from > 100 s to 1.4 s. Any bench holding a kit cell's output low may meet the same (the lf_fine
+  bench, with its cal buffer low, takes ~25 s; pump_mm's long run may be this; neither checked).
+- **Behavioural outputs too stiff.** A follower's 20 ohm into a 0.15 fF wire load (3 fs) made
+  trap ring and the step collapse. Fix: every behavioural output has a time constant of a few ps
+  (dumpbuf 200 fF, vco_src's vr 50 fF, bias 100 fF).
+- **Singular matrix on behavioural state nodes** (a capacitor fed only by a gated current). Fix:
+  1 Gohm from each state node to vss.
+- **vf and vc started off the lock point.** The behavioural oscillator's mid-rail was vdd/2, while
+  vm = vq/2 is 5.7 mV lower: a 22 MHz frequency error at the start instead of a pure phase kick.
+  Fix: vco_src's vmid = vq/2 (vdd/2 less 1.6 %).
+- **Phase error quantized to the 2 ps time step.** The behavioural edges are sharper than a step
+  and start on the step grid, so the loop's phase error moves in 2 ps steps (1 ps steps cost 2 x
+  run time). Softened thresholds (ring gain 2, tap buffer over +-0.2 V, divider and PFD at 0.05 V,
+  linear outputs) removed the steps in a 24 ns check (0.5 ps shift of the reference moved the
+  error by 0.2-0.8 ps), but the full run then lost lock at 500 ns (tt) and 450 ns (ss): the last
+  divider's output sat at 0.14 / 0.56 V instead of 0 / 0.7 V, and the PFD's dn state crept up
+  between edges (its soft set term never reached zero), sinking vf to the rail. Reverted to the
+  sharp blocks; the 2 ps quantization of the behavioural residual stays (open; a fix would keep
+  the sharp output squaring and soften only the input thresholds, not yet tried).
+- **The kick clips in the fine filter.** With C1 = 80 fF, a 180 ps kick puts 54 fC on `in`
+  within the up pulse: `in` rises from 0.344 to 0.68 V and the pump clips near vdd (behavioural
+  loop, tt). The fine path is linear only for pump pulses up to ~80 ps (~25 fC into ~100 fF).
+  This follows from the poles >= 12 wc (C1 <= ~0.2 pF at Rp = 6.7 k), not from a sizing slip; the
+  loop still settles (below), and the model must take the pump's measured I-V (design review, R5).
+- **`shell loopmeas ... $&vdd` got 600 000 arguments.** In a deck with a node named vdd, `&vdd`
+  is that node's vector. Fix: `.csparam vddv={vdd}`.
+
+## bias, vco_src, osc
+
+All figures here are from the schematic (bias, vco_src, and the ring and tap buffers of the
+"vco_ring, tapbuf" section as they stood at 07:51, frozen for the final runs: md5 84f4df56 for
+vco_ring.sp, 506ded4b for tapbuf.sp); nothing is extracted. A later ring or tap buffer moves
+every oscillator figure below: rerun the osc bench. Runs were made by hand with a private copy of the block runner
+(same header from benches/corner.sh, cells.spice holding only bias, vco_src, vco_ring, tapbuf and
+the kit cells), because the shared cells.spice did not parse while other leaves were being
+edited. The osc bench ran through its own driver, benches/osc/run.sh, in such a folder.
+
+### bias
+
+IU = Vgs1/R1 + (vdd - Vgs6)/R2 with R2 = 2 R1: a Vgs-referenced loop (N1, N2) puts a diode
+voltage over R1, a resistor R2 from vdd into the same kind of diode (N6) adds vdd less that
+voltage, and both are summed in one PMOS diode. IU R1 = (vdd + Vd)/2: the ss point (vdd low, Vd
+high) and the ff point (vdd high, Vd low) pull against each other. The R2 branch always conducts
+and feeds the loop, so there is no zero-current state.
+
+Bench bias_pts (schematic), each (corner, temperature) at the corner's vdd; IU read through
+replicas of the output devices; R = R1 = 49 kohm x rfac:
+
+| point | iu_ua | ir_mv | ir_mv at 0.95 vdd | ir_mv at 1.05 vdd | t_start_ns |
+|---|---|---|---|---|---|
+| tt -40 C | 10.01 | 490.5 | 466.7 | 514.1 | 598 |
+| tt 125 C | 10.11 | 495.5 | 470.1 | 520.8 | 571 |
+| ss -40 C | 7.97 | 468.4 | 444.6 | 491.3 | 893 |
+| ss 125 C | 8.02 | 471.3 | 446.5 | 495.8 | 859 |
+| ff -40 C | 13.07 | 512.2 | 487.5 | 537.0 | 360 |
+| ff 125 C | 13.24 | 519.0 | 492.5 | 545.4 | 341 |
+
+I R over the six points: 468.4 to 519.0 mV, 493.7 mV +-5.1 % (limit +-10 %). Over vdd +-5 % at
+one point it moves +-4.9 % (1.4 /V at DC; the output filters remove it at 100 MHz). With vdd at
+0.95 x ss and 1.05 x ff at once (beyond the corner table) the spread is 444.6 to 545.4 mV,
++-10.2 %. IU itself follows 1/rfac (8.0 uA at ss, 13.2 uA at ff): the resistors' 20 % spread
+is the specification's and I R, not I, is what the bias holds. t_start: from the end of a 100 ns
+supply ramp until IU stays within 2 %; the RC filters (50 kohm, 2 pF) set most of it.
+
+Failures on the way:
+- **I R spread +-10.1 % (first cut: R1 = R2 = 70 kohm, all devices l=40n).** Cause: the copies
+  of the two branch currents (N7, with 0.2 V more Vds than N6; Np3 against the summing diode)
+  ran 5 to 13 % high at hot and fast corners from DIBL in weak inversion, and the equal weights
+  left the whole +-5 % of vdd in I R. Fix: l=100n on the core mirrors (N1, N6, N7, Npe, Np1,
+  Np3) and R2 = 2 R1: +-5.1 %.
+- **Cascodes on N7 and Np3 (tried)** removed the copy errors but left the vdd term (+-7.7 %) and
+  stretched the start at -40 C to 2.9 us. Dropped.
+
+### vco_src
+
+Every current is an NMOS sink on vss summed into one PMOS diode (pg) on vdd: 5 binary band
+bits (1 fin of nb = IU/2 in the sum, IU in the ring), a base of 6 units plus the cascode bias's
+IU, and the coarse and fine converters (slvt NMOS, gate at vc or vf, degenerated by 5.9 kohm
+and 59 kohm; the fine one is an exact 1/10 copy of the coarse one, so the gain ratio is 10 by
+construction). A cascoded 1:2 PMOS copy (240 fins a device, l=40n) feeds vr. The band sinks
+reach pg through one slvt cascode; the PMOS cascode gate is pc = pg - IU x 8 kohm (80 mV at
+every corner, since I R holds); pg and pc carry 1 pF to vdd.
+
+Failures on the way:
+- **dI/I/dV = 0.29 /V at tt (first cut: one PMOS at l=40n into vr, sinks straight on pg).**
+  src_supply split the tone: 0.25 /V with the tone on the source alone, 0.09 /V with it on
+  everything but the source. Cause: pg follows vdd, so the sinks' drains (l=40n, DIBL) turned
+  the tone into band current; and the output PMOS at Vsd ~0.25 V has 0.6 to 0.9 /V of output
+  conductance over I. Fix: one slvt cascode under pg for the band sinks, a PMOS cascode on the
+  output with a matching one in the diode branch, 1 pF from pg and pc to vdd: 0.163 /V (tt,
+  band 8 of that cut, 3.7 GHz), then 0.177 /V at band 10 (3.98 GHz).
+- **A cascode gate from a fixed diode let pg fall onto it at the top bands**: at tt, band 31,
+  Npo had 42 mV of Vsd and went triode (the output current fell 10 % between vr 0.40 and
+  0.50 V at ss). Fix: pc hangs 80 mV below pg (IU through 8 kohm), so Npo and Npd keep the same
+  Vsd in every band; and the output devices went from 160 to 240 fins.
+- **range_3g6 failed at ff 125 C (cut with a base of 8 units + IU): bands_3g6 = 0**, the lowest
+  band at 3.67 GHz with vc at 0.2 V. Cause: the fastest of the six points is ff 125 C, not
+  ff -40 C (as the design review, fault R6, warns), and the base had been raised for the top
+  band at ss. Fix: base back to 6 units + IU, and the coarse gain raised to the plan's (Rc 7.5 to
+  5.9 kohm), which widens both ends of every band's span.
+- **Top band short of 1.1 x 4.4 GHz at the slowest point** (4.55 GHz at ss 125 C, wire 2, with
+  a base of 6 units and 160-fin outputs). Fix tried: base 8 units + IU and 240-fin outputs gave
+  4.88 GHz with the ring as it stood at 07:43; the ring changed at 07:50 (larger breaker
+  devices) and the same source now reaches 4.60 GHz there. Open: see below.
+- **Supply sensitivity at ss.** src_supply at ss 125 C (band 21, the band nearest 4.0 GHz
+  there): see the table; with the tone on everything but the source it is 0.075 /V, so the
+  source carries the rest. Cause: headroom. At ss vdd is 0.665 V and the ring needs vr ~0.44 V
+  at 4 GHz, which leaves 0.22 V for two PMOS at 125 C, where weak-inversion saturation wants
+  ~4 kT/q = 0.14 V each; the cascode's own Vsd (~0.13 V) is too small for it to have gain
+  (DC, nb held: x followed vdd at 89 % instead of ~100 %). Not fixed; see below.
+
+### osc bench
+
+benches/osc/run.sh RUN_DIR runs benches/osc/dc.sp (the source's DC current into a bench-held
+vr over vr 0.2-0.65 V x vc 0.2-0.5 V, and x vf mid-rail +-0.05 V, for all 32 bands) and
+benches/osc/ring.sp (14 transients, 3.5 ns each, of the real bias + vco_src + ring + eight tap
+buffers with lane and divider loads: 11 points spanning the current range, 3 check points), then
+build/bin/osc (meas/osc.cpp): each grid point's operating point is where the source's I(vr)
+meets the ring's measured mean I(vr), and f follows from the ring's measured f(I). check_err_pct
+is the largest difference between that prediction and a transient at the three check points
+(band 6 vc 0.25, band 14 vc 0.45, band 26 vc 0.3). About 4.5 min of one CPU a point.
+
+Failures of the bench on the way:
+- **ss -40 C: the DC table lost its operating point** ("timestep too small", node xb.a) when the
+  nested sweep took vr from 0.65 back to 0.2 V at a new vf; the driver exited non-zero, as it
+  must. Fix: vr is the outer sweep; the ss -40 C run then went clean.
+- The lowest ring point (1.7 GHz) read as "not oscillating"
+  because the first cut wanted four rising edges in 1.8 ns; runs are now 3.5 ns and two whole
+  periods suffice.
+
+Results (osc bench, schematic; ring and tap buffers as frozen at 07:51; "band_4g0" is the band
+nearest 4.0 GHz at vc = vf = mid-rail, where the gains are taken; span_steps_min is the smallest
+coarse span over vc 0.2-0.5 V, in band steps, over all bands).
+
+The committed vco_src (base 6 units + IU, Rc 5.9 kohm, Rf 59 kohm), at the range ends:
+
+| point | bands_3g6 | bands_4g0 | bands_4g4 | gain_ratio | band_4g0 | kc_mhz_per_v | kf_mhz_per_v | f_min_ghz | f_max_ghz | span_steps_min | check_err_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff 125 C wire 1 | 2 | 4 | 7 | 9.962 | 0 | 4384.4 | 440.1 | 3.3394 | 7.5780 | 7.20 | 0.74 |
+| ss 125 C wire 2 | 9 | 10 | 6 | 9.990 | 22 | 1651.8 | 165.3 | 1.9180 | 4.5990 | 7.63 | 0.76 |
+
+The cut before it (base 8 units + IU, Rc 7.5 kohm, Rf 75 kohm, otherwise the same), at every
+point it reached; its ff 125 C row is the failure that made the last change. These rows are not
+the committed circuit's and must be rerun:
+
+| point | bands_3g6 | bands_4g0 | bands_4g4 | gain_ratio | band_4g0 | kc_mhz_per_v | kf_mhz_per_v | f_min_ghz | f_max_ghz | span_steps_min | check_err_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 25 C wire 1 | 7 | 7 | 7 | 10.617 | 8 | 2732.4 | 257.4 | 2.5522 | 6.3129 | 6.35 | 0.74 |
+| tt -40 C wire 1 | 6 | 7 | 7 | 10.054 | 8 | 2980.0 | 296.4 | 2.4172 | 6.6088 | 6.32 | 1.04 |
+| tt 125 C wire 1 | 6 | 7 | 7 | 10.000 | 6 | 2363.1 | 236.3 | 2.8489 | 6.0584 | 6.24 | 0.37 |
+| ss -40 C wire 1 | 7 | 7 | 7 | 9.988 | 18 | 2142.1 | 214.5 | 1.8639 | 5.2208 | 6.49 | 0.92 |
+| ss 125 C wire 1 | 7 | 8 | 8 | 9.991 | 19 | 1427.8 | 142.9 | 2.2012 | 4.7346 | 6.38 | 0.26 |
+| ff -40 C wire 1 | 3 | 5 | 6 | 9.994 | 1 | 4224.3 | 422.7 | 3.1616 | 8.2690 | 6.32 | 1.01 |
+| ff 125 C wire 1 | 0 | 3 | 5 | 10.182 | 0 | 3373.4 | 331.3 | 3.6706 | 7.5773 | 5.95 | 0.24 |
+| ss 125 C wire 2 | 8 | 8 | 6 | 9.992 | 21 | 1354.9 | 135.6 | 2.1337 | 4.5953 | 6.38 | 0.24 |
+
+Supply sensitivity, bench src_supply (schematic, the cut before the last change: base 8 units +
+IU, Rc 7.5 kohm; the output stage and cascodes are the committed ones; 10 mV pp, 100 MHz on vdd; vc on 60 pF, vf on
+1 pF + 6.7 kohm from the RC copy of vdd; ring current at the ring's vss pin; limit 0.2 /V). The
+committed deck holds band 8, the band nearest 4.0 GHz at tt in that cut (with the committed
+cut the band nearest 4.0 GHz at tt was not measured); the ss and ff rows ran copies of it
+with the band nearest 4.0 GHz at that point (from the osc bench):
+
+| point | band | f_ghz | i_ring_ua | didv_per_v |
+|---|---|---|---|---|
+| tt 25 C | 8 | 4.044 | 187.4 | 0.191 |
+| ss 125 C | 21 | 4.120 | 229.1 | 0.722 (fails) |
+| ff -40 C | 1 | 4.026 | 169.0 | 0.130 |
+
+Not run: ss -40 C, ff 125 C, tt at -40 and 125 C. With the tone on everything but the source
+(ss 125 C, band 18, this source, the ring as it stood at 07:43): 0.075 /V against 0.606 /V with
+the tone on everything; the source carries the rest.
+
+### Open (bias, vco_src, osc)
+
+- **Supply sensitivity at ss fails (src_supply).** Limit 0.2 /V; see the table above. Cause:
+  headroom (section vco_src above). Ways out, none tried: a ring whose vr at 4.4 GHz stays near
+  0.40 V at ss (the ring's designer), a regulated cascode (an amplifier holding Npo's drain), or
+  a decoupling capacitor on vr, which also puts a pole in the tuning path (about 12 pF for
+  100 MHz/10; a pole below 84 MHz costs phase margin).
+- **Range margins: thin.** With the committed source the specification's rows (two bands at
+  3.6, 4.0, 4.4 GHz) hold at the two points run, but range_3g6 at ff 125 C has exactly two bands
+  (limit 2), and the architecture's margins are missed at both ends: the bottom band reaches
+  3.34 GHz at ff 125 C, wire 1 (target <= 0.9 x 3.6 = 3.24 GHz), the top band 4.60 GHz at ss
+  125 C, wire 2 (target >= 1.1 x 4.4 = 4.84 GHz). The ratio asked for, 4.84/3.24 = 1.49, against
+  4.60/3.34 = 1.38 reached: the ring's own spread over the corners and IU following 1/rfac (x0.83
+  at ss, x1.25 at ff) take it, and the top is squeezed at ss (headroom, as for the supply
+  sensitivity). Ways out: a ring with less corner spread or lower vr, a band unit that does not
+  follow 1/rfac, more headroom for the source. An extracted ring will run at 0.45-0.8 of this
+  schematic (the architecture), so the range must be set again from the extracted ring anyway.
+- **Oscillator gain spread.** Kf runs from 165 MHz/V (ss 125 C, wire 2) to 440 MHz/V (ff 125 C)
+  with the committed source (136 to 423 MHz/V in the cut before), x2.7, against the plan's x/÷1.3 for the loop bandwidth. The gain ratio holds (9.96-10.6 at every point run). The
+  converters' gain follows 1/rfac (x1.5 from ss to ff), the ring's df/dI about x1.6, and the
+  squeeze at ss the rest. At tt 25 C the cut before the last change gave Kc 2.73 GHz/V and Kf
+  257 MHz/V, below the plan's 3.5 GHz/V and 350 MHz/V once the ring grew at 07:50; Rc = 5.9 kohm
+  and Rf = 59 kohm (committed) should restore about x1.27, not measured at tt. The loop model
+  must take Kf from this bench at each point, not the plan's value.
+- **Not run with the committed vco_src:** the osc bench at tt (all), ss -40 C, ss 125 C wire 1,
+  ff -40 C (both wires), ff 125 C wire 2, and every wire-2 point but ss 125 C; src_supply at every
+  point. They need a run before the rows can be called met.
+- bias_pts and src_supply ran through a private copy of the block runner, not `make bench`;
+  `make bench B=bias_pts` and `make bench B=src_supply` were not run.
+
+### Behavioural loop (benches/behav/loop_behav.sp)
+
+Behavioural refbuf, pfd, pumps, dumpbufs, bias, vco_src + vco_ring (ideal, 4.0 GHz at band 16 with
+vc = vf = vm), tap buffers, div2 and lockdet; transistor lf_fine and lf_coarse; wiring
+circuits/dolmen_top.sp. 250 MHz reference through a kit buffer, first compared edge ~180 ps
+before the divider's, 1.2 us (300 cycles), trap, 2 ps maximum step. Figures from build/bin/loopmeas
+on the run's wrdata (behavioural loop, not transistors):
+
+| figure | tt 25 C | ss 125 C |
+|---|---|---|
+| kick_ps (sign +1: divider late) | 180.3 | 176.3 |
+| residual_ps (last 10 cycles) | 1.77 | 1.77 |
+| skew_mean_ps | -0.37 | -0.17 |
+| settle_ns (within 20 ps from the kick) | 52 | 52 |
+| vf_peak_mv (from vf_final) | 117.7 | 102.9 |
+| vf_final / vc_final, V | 0.3429 / 0.3446 | 0.3271 / 0.3274 |
+
+The residual is the 2 ps step quantization above (the error alternates 0.23 / -1.77 ps), not a
+loop figure. The ff corner has not been run. lockdet's phase_ok was not recorded in these runs.
+The vf excursion (118 mV) exceeds the fine path's +-0.1 V linear window (design review, R5) on a
+180 ps kick: the clipping at `in` described above.
