@@ -14,7 +14,7 @@ wire=${3:-1}
 cat <<H
 * $corner, $temp C, wire $wire (benches/corner.sh)
 .include $PDK_ROOT/asap7/models/ngspice/7nm_$proc.pm
-.option seed=1 pivrel=1e-5
+.option seed=1 pivrel=1e-5 abstol=1e-11
 .temp $temp
 .param vdd=$vdd
 .param rfac=$rfac

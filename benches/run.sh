@@ -8,9 +8,17 @@ bench=$1
 root=$(pwd)
 bin=$root/build/bin
 dir=${SIGNOFF_DIR:?run by signoff, or set SIGNOFF_DIR}
-cd "$dir"
-cp "$SIGNOFF_HEADER" header.spice
-cp "$SIGNOFF_NETLIST" cells.spice
+# Each bench runs in work/ under signoff's folder: header.spice is signoff's header; cells.spice is
+# signoff's netlist of the bench's cells followed by the kit's cell library in ngspice's terms
+# (build/kit, made by the Makefile as signoff makes its own), since the benches' stimulus and loads
+# use kit cells that no leaf names. ngspice keeps a subcircuit's first definition.
+kit=$root/build/kit/asap7sc7p5t_R.sp
+[ -f "$kit" ] || { echo "run.sh: $kit is missing (make tools)" >&2; exit 1; }
+mkdir -p "$dir/work"
+cp "$SIGNOFF_HEADER" "$dir/work/header.spice"
+cat "$SIGNOFF_NETLIST" "$kit" > "$dir/work/cells.spice"
+cd "$dir/work"
+dir=$dir/work
 vdd=$SIGNOFF_VDD
 
 # ngspice in batch mode; a run that aborts can exit 0, so its log is read for errors too.
@@ -25,6 +33,17 @@ spice() {  # spice DECK LOG
 case "$bench" in
   osc)
     bash "$root/benches/osc/run.sh" "$dir"
+    ;;
+  block)
+    # A block bench deck of benches/blocks/, run as by hand (benches/block.sh) but on signoff's
+    # header and netlist; its decks call build/bin tools three folders up, as from build/bench/B/C.
+    name=$2
+    ln -sfn "$bin" bin
+    mkdir -p b/"$name"/run && mv header.spice cells.spice b/"$name"/run/
+    cd b/"$name"/run
+    cp "$root/benches/blocks/$name.sp" deck.sp
+    spice deck.sp run.log
+    grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log | sed -E 's/^([A-Za-z0-9_]+) *= *([-+0-9.eE]+).*/\1 = \2/'
     ;;
   loop)
     # 1. The oscillator's tuning table at this corner (the osc bench's decks, run in a folder of
