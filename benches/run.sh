@@ -52,26 +52,29 @@ case "$bench" in
     bash "$root/benches/osc/run.sh" "$dir/osc" > osc.out
     preset=$("$bin/loopprep" band osc/tune.dat 4.0e9)
     read -r b0 b1 b2 b3 b4 vc0 <<< "$preset"
-    # 2. A short run with the pumps held off finds where the divider's edges fall, so that the
-    #    reference can be placed a kick ahead of them.
+    echo "loop preset: band bits (LSB first) $b0 $b1 $b2 $b3 $b4, vc $vc0 V" >&2
+    # 2. The slow nodes' operating points at this corner (bias, the fine filter's dividers).
+    sed "s/@VC0@/$vc0/g" "$root/benches/loop/prep.sp" > prep.sp
+    spice prep.sp prep.log
+    [ -s ic.spice ] || { echo "run.sh: prep.sp wrote no ic.spice" >&2; exit 1; }
+    # 3. A run with the pumps held off finds where the divider's edges fall, so that the reference
+    #    can be placed a kick ahead of them; the closed run repeats it with the pumps enabled half a
+    #    reference period before the kicked edge pair.
     cp "$root/circuits/dolmen_top.sp" .
-    ringic=$(cat "$root/benches/loop/ring.ic")
-    fill() {  # fill OUT TSTOP TEN TREF0
+    fill() {  # fill OUT TSTOP TEN TREF0 TPWR0
       sed -e "s/@B0@/$b0/; s/@B1@/$b1/; s/@B2@/$b2/; s/@B3@/$b3/; s/@B4@/$b4/" \
-          -e "s/@VC0@/$vc0/; s/@RINGIC@/$ringic/; s/@TDR@/1n/g; s/@TSTOP@/$2/g; s/@TEN@/$3/g" \
-          -e "s/@TREF0@/$4/; s/@TMAX@/4p/; s/@TPWR0@/$5/; s/@VDD@/$vdd/" \
+          -e "s/@TDR@/1n/g; s/@TSTOP@/$2/g; s/@TEN@/$3/g; s/@TREF0@/$4/; s/@TPWR0@/$5/; s/@VDD@/$vdd/" \
           "$root/benches/loop/loop.sp" > "$1"
     }
-    fill start.sp 30n 1 0 20n
+    fill start.sp 25n 1 0 20n
     spice start.sp start.log
     mv loop.dat start.dat
-    # 3. The closed loop: pump_en rises half a reference period before the first kicked edge pair.
     start=$("$bin/loopprep" kick start.dat "$vdd" 20e-9 180e-12 4e-9)
     read -r tref0 ten <<< "$start"
-    fill loop_run.sp 600n "$ten" "$tref0" 500n
+    fill loop_run.sp 140n "$ten" "$tref0" 100n
     spice loop_run.sp loop.log
-    grep -E '^power_mw' loop.log | sed 's/^power_mw/loop_power_mw/' || true
-    # 4. Figures from the PFD inputs and the controls.
+    sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/loop_power_mw = \1/p' loop.log
+    # 4. Figures from the PFD inputs and the controls, from the closing of the loop on.
     "$bin/loopmeas" loop.dat "$vdd" "$ten" lock.dat
     ;;
   *)

@@ -1,7 +1,9 @@
 // loopmeas: the closed loop's phase error per reference cycle, from an ngspice wrdata file.
 //
-//   loopmeas FILE VDD [CYCLES_OUT]
+//   loopmeas FILE VDD FROM [CYCLES_OUT]
 //
+// FROM (s) is when the loop closes (pump_en rises): edges before it are not compared, and vf's
+// excursion is taken from then on.
 // FILE holds (time, value) column pairs of, in this order, the PFD inputs refb and fdiv, then the
 // fine and coarse controls vf and vc (`wrdata FILE v(refb) v(fdiv) v(vf) v(vc) ...`; further
 // columns are ignored). Rising edges of refb and fdiv are taken at VDD/2. Each reference edge is
@@ -14,14 +16,15 @@
 //   vf_peak_mv    largest |vf - vf_final| over the whole run (design review, R5)
 //   vf_final, vc_final   means over the last reference cycle (V)
 //   cycles        reference edges in the file; pairs: those compared
-//   settle_ns     time from the first pair after which |err| stays within 20 ps
+//   settled       1 when |err| is within 20 ps at the last pair, else 0
+//   settle_ns     (only when settled) time from the first pair after which |err| stays within 20 ps
 //   tref_ns       the reference period (median edge spacing)
 // CYCLES_OUT (optional) gets one row per pair: t_ns phase_err_ps vf vc (vf, vc: means over the
 // cycle that starts at that reference edge), for a plot.
 // It fails (message on stderr starting with "Error:", exit status 1) on an unreadable file, a
 // missing column, fewer than 20 reference edges, fewer than 10 pairs, an unpaired edge (a divider
 // edge farther than half a period from every reference edge, or one left out between pairs: a
-// cycle slip), or a run that has not settled (|err| > 20 ps at its last pair).
+// cycle slip). A run that has not settled is measured all the same: its figures say so.
 #include "common.hpp"
 
 #include <algorithm>
@@ -43,11 +46,13 @@ void figure(const char* name, double x) { std::printf("%s = %.6g\n", name, x); }
 }  // namespace
 
 int run(int argc, char** argv) {
-    if (argc < 3 || argc > 4) fail("usage: loopmeas FILE VDD [CYCLES_OUT]");
+    if (argc < 4 || argc > 5) fail("usage: loopmeas FILE VDD FROM [CYCLES_OUT]");
     const std::string path = argv[1];
     char* end = nullptr;
     const double vdd = std::strtod(argv[2], &end);
     if (end == argv[2] || *end != '\0' || !(vdd > 0)) fail(std::string("bad VDD '") + argv[2] + "'");
+    const double from = std::strtod(argv[3], &end);
+    if (end == argv[3] || *end != '\0' || !(from >= 0)) fail(std::string("bad FROM '") + argv[3] + "'");
 
     dolmen::Waves w;
     try {
@@ -63,8 +68,12 @@ int run(int argc, char** argv) {
     const auto& vf = w.v[2];
     const auto& vc = w.v[3];
 
-    const auto R = dolmen::rising_edges(t, refb, vdd / 2);
-    const auto D = dolmen::rising_edges(t, fdiv, vdd / 2);
+    auto after = [from](std::vector<double> e) {
+        e.erase(e.begin(), std::lower_bound(e.begin(), e.end(), from));
+        return e;
+    };
+    const auto R = after(dolmen::rising_edges(t, refb, vdd / 2));
+    const auto D = after(dolmen::rising_edges(t, fdiv, vdd / 2));
     if (R.size() < kMinEdges) fail(std::to_string(R.size()) + " reference edges; need at least 20");
     if (D.empty()) fail("no divider edge");
 
@@ -112,7 +121,8 @@ int run(int argc, char** argv) {
     const double vf_final = dolmen::mean_over(t, vf, tlast0, tlast1);
     const double vc_final = dolmen::mean_over(t, vc, tlast0, tlast1);
     double vf_peak = 0;
-    for (double x : vf) vf_peak = std::max(vf_peak, std::fabs(x - vf_final));
+    for (size_t k = 0; k < t.size(); ++k)
+        if (t[k] >= from) vf_peak = std::max(vf_peak, std::fabs(vf[k] - vf_final));
     size_t last_out = n;   // index of the last pair outside the window
     for (size_t k = 0; k < n; ++k)
         if (std::fabs(err[k]) > kWindowPs) last_out = k;
@@ -128,9 +138,9 @@ int run(int argc, char** argv) {
     figure("pairs", static_cast<double>(n));
     figure("tref_ns", tref * 1e9);
 
-    if (argc == 4) {
-        std::FILE* f = std::fopen(argv[3], "w");
-        if (!f) fail(std::string("cannot write ") + argv[3]);
+    if (argc == 5) {
+        std::FILE* f = std::fopen(argv[4], "w");
+        if (!f) fail(std::string("cannot write ") + argv[4]);
         std::fprintf(f, "# t_ns phase_err_ps vf vc  (loopmeas, from %s)\n", path.c_str());
         for (size_t k = 0; k < n; ++k) {
             double a = tp[k], b = std::min(a + tref, t.back());
@@ -140,8 +150,9 @@ int run(int argc, char** argv) {
         std::fclose(f);
     }
 
-    if (last_out == n - 1) fail("not settled: |error| > 20 ps at the last pair");
-    figure("settle_ns", ((last_out == n ? tp[0] : tp[last_out + 1]) - tp[0]) * 1e9);
+    const bool settled = last_out != n - 1;
+    figure("settled", settled ? 1 : 0);
+    if (settled) figure("settle_ns", ((last_out == n ? tp[0] : tp[last_out + 1]) - tp[0]) * 1e9);
     return 0;
 }
 

@@ -68,6 +68,6 @@ clp   phase_ok 0 2f
 set noaskquit
 run
 wrdata loop.dat v(refb) v(fdiv) v(xtop.vf) v(xtop.vc)
-shell ../../bin/loopmeas loop.dat $&vddv loop_cycles.dat
+shell ../../bin/loopmeas loop.dat $&vddv 0 loop_cycles.dat
 .endc
 .end
