@@ -50,7 +50,7 @@ case "$bench" in
     #    this call), and from it the band code and coarse voltage for 16 x 250 MHz.
     mkdir -p osc && cp header.spice cells.spice osc/
     bash "$root/benches/osc/run.sh" "$dir/osc" > osc.out
-    preset=$("$bin/loopprep" band osc/tune.dat 4.0e9)
+    preset=$("$bin/loopprep" band osc/tune.dat 4.0)   # GHz, as the osc bench writes f
     read -r b0 b1 b2 b3 b4 vc0 <<< "$preset"
     echo "loop preset: band bits (LSB first) $b0 $b1 $b2 $b3 $b4, vc $vc0 V" >&2
     # 2. The slow nodes' operating points at this corner (bias, the fine filter's dividers).

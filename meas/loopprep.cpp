@@ -1,6 +1,7 @@
 // loopprep: the presets of the loop bench, from simulations of the same call.
 //   loopprep band TUNE FTARGET
-//       TUNE holds rows "band vc f_hz" from the oscillator bench (fine control at mid-rail).
+//       TUNE holds rows "band vc f" from the oscillator bench (fine control at mid-rail; '#' lines
+//       are comments, f = 0 where the ring did not oscillate); FTARGET is in the unit of its f.
 //       Prints the band code's five bits (LSB first) and the coarse voltage that give FTARGET:
 //       of the bands that reach it with vc in 0.2..0.5 V, the one whose vc lies nearest the middle
 //       of that window (most coarse range left either way).
