@@ -8,7 +8,7 @@ KIT_R := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 MEAS_SRC := $(wildcard meas/*.cpp)
 MEAS_BIN := $(patsubst meas/%.cpp,build/bin/%,$(MEAS_SRC))
 
-.PHONY: all tools bench test clean
+.PHONY: all tools bench test plots clean
 all: tools
 
 tools: build/kit/asap7sc7p5t_R.sp build/spice/.spiceinit $(MEAS_BIN)
@@ -41,3 +41,10 @@ test: tools
 	signoff run signoff/dolmen.toml; rc=$$?; \
 	echo "== signoff/pending (what is not met or not built yet, with its reason)"; \
 	cat signoff/pending; exit $$rc
+
+# The README's plots, from a signoff run's folders (default: the last `signoff run`). The tuning
+# curves come from the loop bench's own osc run at tt (25 C), the lock transient from its lock.dat.
+RUN ?= build/signoff/dolmen
+plots:
+	gnuplot -e "data='$(RUN)/spec/loop/tt/work/osc/tune.dat'; out='docs/img/tuning_tt.png'; label='loop bench, osc run'" docs/plots/tuning.gp
+	gnuplot -e "data='$(RUN)/spec/loop/tt/work/lock.dat'; out='docs/img/lock_tt.png'; label='loop bench, 180 ps kick'" docs/plots/lock.gp

@@ -1,70 +1,165 @@
 * pfd: tri-state phase-frequency detector (the architecture, section Blocks).
-* Two kit flip-flops with asynchronous set, D tied low: ref rising clears Q (QN = up goes high),
-* fb rising raises dn the same way. When both are high, one AOI gate pulls both flip-flops' SETN
-* low and QN falls, so both pumps are on together for the reset loop's delay (no dead zone).
-* Why set and not reset: in the kit's DFFASRHQNx1 SETN-to-QN is the faster path (47/69/33 ps at
-* tt/ss/ff against 73/103/52 ps for RESETN-to-QN, schematic, a scratch characterisation deck
-* not kept in the project). The loop has no added delay line: the loop alone is already past
-* the 80 ps limit at ss (design notes: the reset delay limit is not met with the kit's flip-flop).
-* en low holds both flip-flops set (QN low: no pump request) (design review, fault R1).
-* Each output pair (up/upb, dn/dnb) is made from QN by two matched paths (an inverter against an
-* always-on transmission gate) into equal drivers, with weak cross-coupled inverters pulling the
-* two edges together, so the current-steering switches see complements with little skew.
+* Two kit flip-flops with asynchronous set, D tied low: ref rising clears Q (QN = qnu goes high),
+* fb rising raises qnd the same way. up = qnu and not blank, dn = qnd and not blank.
+* Reset: a C-element of qnu and qnd (c rises when both are high, falls only when both are low)
+* through a delay line of our own gates raises blank; blank ends both output pulses at once and
+* pulls both flip-flops' SETN low; blank falls again only after both QN have fallen (the
+* C-element holds it), so SETN stays low until both flip-flops are set, and no output can
+* glitch while the two QN fall at different times.
+* Why the pulse is ended by blank and not by QN: the kit flip-flop's SETN-to-QN (47 / 69 / 33 ps
+* at tt / ss / ff) alone spans x2.1 from ff to ss, and no overlap window of 40-80 ps holds a
+* loop with that spread in it (x2.0 at most); the slvt gates of the delay line spread x1.55
+* (scratch characterisation deck, not kept; design notes). The flip-flop's set now runs in
+* parallel with the pulse and only limits how soon the next edge is seen.
+* en low pulls SETN low: both QN low, so up = dn = 0 (design review, fault R1).
+* Each output pair (up/upb, dn/dnb) is made from one node s = not(up) by two paths (inverter
+* against an always-on transmission gate), with cross-coupled inverters at both levels pulling
+* the complements together, into equal drivers.
 .subckt pfd vdd vss en ref fb up upb dn dnb
-* state: kit flip-flops, QN high = pump request
+* ---- state: kit flip-flops, QN high = pump request
 xffu vss vdd ref vss vdd setn qnu DFFASRHQNx1_ASAP7_75t_R
 xffd vss vdd fb  vss vdd setn qnd DFFASRHQNx1_ASAP7_75t_R
-* reset (through SETN): setn = not(qnu and qnd, or en low), one gate for the shortest loop
-xenb vss vdd en enb INVx1_ASAP7_75t_R
-xset vss vdd qnd qnu enb setn AOI21xp5_ASAP7_75t_R
-* up pair from qnu (= up). Path A: inverter (au1 = not up) then inverter (au2 = up)
-Nau1p au1 qnu vdd vdd pmos_lvt l=20n nfin=1
-Nau1n au1 qnu vss vss nmos_lvt l=20n nfin=1
-Nau2p au2 au1 vdd vdd pmos_lvt l=20n nfin=2
-Nau2n au2 au1 vss vss nmos_lvt l=20n nfin=2
-* Path B: always-on transmission gate (delay ~ one inverter, bu1 = up) then inverter (bu2 = not up)
-Ntup qnu vss bu1 vdd pmos_lvt l=20n nfin=1
-Ntun qnu vdd bu1 vss nmos_lvt l=20n nfin=1
-Nbu2p bu2 bu1 vdd vdd pmos_lvt l=20n nfin=2
-Nbu2n bu2 bu1 vss vss nmos_lvt l=20n nfin=2
-* weak cross-coupled pair (1 fin, l=40n: a quarter of the path strength) aligns au2 and bu2
-Nxu1p bu2 au2 vdd vdd pmos_lvt l=40n nfin=1
-Nxu1n bu2 au2 vss vss nmos_lvt l=40n nfin=1
-Nxu2p au2 bu2 vdd vdd pmos_lvt l=40n nfin=1
-Nxu2n au2 bu2 vss vss nmos_lvt l=40n nfin=1
-* drivers: 4 fins each for ~10 fF (two pump switch gates, lock detector input, wire)
-Nup_p upb au2 vdd vdd pmos_lvt l=20n nfin=4
-Nup_n upb au2 vss vss nmos_lvt l=20n nfin=4
-Nupbp up bu2 vdd vdd pmos_lvt l=20n nfin=4
-Nupbn up bu2 vss vss nmos_lvt l=20n nfin=4
-* dn pair from qnd, same as the up pair
-Nad1p ad1 qnd vdd vdd pmos_lvt l=20n nfin=1
-Nad1n ad1 qnd vss vss nmos_lvt l=20n nfin=1
-Nad2p ad2 ad1 vdd vdd pmos_lvt l=20n nfin=2
-Nad2n ad2 ad1 vss vss nmos_lvt l=20n nfin=2
-Ntdp qnd vss bd1 vdd pmos_lvt l=20n nfin=1
-Ntdn qnd vdd bd1 vss nmos_lvt l=20n nfin=1
-Nbd2p bd2 bd1 vdd vdd pmos_lvt l=20n nfin=2
-Nbd2n bd2 bd1 vss vss nmos_lvt l=20n nfin=2
-Nxd1p bd2 ad2 vdd vdd pmos_lvt l=40n nfin=1
-Nxd1n bd2 ad2 vss vss nmos_lvt l=40n nfin=1
-Nxd2p ad2 bd2 vdd vdd pmos_lvt l=40n nfin=1
-Nxd2n ad2 bd2 vss vss nmos_lvt l=40n nfin=1
-Ndn_p dnb ad2 vdd vdd pmos_lvt l=20n nfin=4
-Ndn_n dnb ad2 vss vss nmos_lvt l=20n nfin=4
-Ndnbp dn bd2 vdd vdd pmos_lvt l=20n nfin=4
-Ndnbn dn bd2 vss vss nmos_lvt l=20n nfin=4
-* wire load on every local net
-Cw1 qnu vss {0.15f*wire}
-Cw2 qnd vss {0.15f*wire}
-Cw8 enb vss {0.15f*wire}
-Cw9 setn vss {0.15f*wire}
-Cw10 au1 vss {0.15f*wire}
-Cw11 au2 vss {0.15f*wire}
-Cw12 bu1 vss {0.15f*wire}
-Cw13 bu2 vss {0.15f*wire}
-Cw14 ad1 vss {0.15f*wire}
-Cw15 ad2 vss {0.15f*wire}
-Cw16 bd1 vss {0.15f*wire}
-Cw17 bd2 vss {0.15f*wire}
+* ---- C-element (inverting, cb): 2-high slvt stacks, 2 fins, so the later QN edge sets it fast
+Ncp1 cp1 qnu vdd vdd pmos_slvt l=20n nfin=2
+Ncp2 cb  qnd cp1 vdd pmos_slvt l=20n nfin=2
+Ncn1 cb  qnu cn1 vss nmos_slvt l=20n nfin=2
+Ncn2 cn1 qnd vss vss nmos_slvt l=20n nfin=2
+* c = not cb; weak keeper (rvt, l=40n, 1 fin: a fraction of the stacks' current) holds cb
+* while only one QN is high
+Ncip c   cb  vdd vdd pmos_slvt l=20n nfin=2
+Ncin c   cb  vss vss nmos_slvt l=20n nfin=2
+Nckp cb  c   vdd vdd pmos_rvt  l=40n nfin=1
+Nckn cb  c   vss vss nmos_rvt  l=40n nfin=1
+* ---- delay line: four slvt inverters, 1 fin, each loaded by slvt gate capacitors (n to vss,
+* p to vdd) of 3 fins each: gate capacitance tracks the corner with the drive, so a stage spreads
+* x1.55 from ff to ss against x1.75 for the same stage loaded by wire (scratch deck)
+Nd1p d1 c  vdd vdd pmos_slvt l=20n nfin=1
+Nd1n d1 c  vss vss nmos_slvt l=20n nfin=1
+Nd2p d2 d1 vdd vdd pmos_slvt l=20n nfin=1
+Nd2n d2 d1 vss vss nmos_slvt l=20n nfin=1
+Nd3p d3 d2 vdd vdd pmos_slvt l=20n nfin=1
+Nd3n d3 d2 vss vss nmos_slvt l=20n nfin=1
+Nd4p cd d3 vdd vdd pmos_slvt l=20n nfin=1
+Nd4n cd d3 vss vss nmos_slvt l=20n nfin=1
+Nk1n vss d1 vss vss nmos_slvt l=20n nfin=3
+Nk1p vdd d1 vdd vdd pmos_slvt l=20n nfin=3
+Nk2n vss d2 vss vss nmos_slvt l=20n nfin=3
+Nk2p vdd d2 vdd vdd pmos_slvt l=20n nfin=3
+Nk3n vss d3 vss vss nmos_slvt l=20n nfin=3
+Nk3p vdd d3 vdd vdd pmos_slvt l=20n nfin=3
+Nk4n vss cd vss vss nmos_slvt l=20n nfin=3
+Nk4p vdd cd vdd vdd pmos_slvt l=20n nfin=3
+* ---- bdn = not(c and cd): blank rises one line delay after c, falls one gate after c falls
+* (so SETN is released soon after both flip-flops are set)
+Nbnp1 bdn c  vdd vdd pmos_slvt l=20n nfin=2
+Nbnp2 bdn cd vdd vdd pmos_slvt l=20n nfin=2
+Nbnn1 bdn c  bn1 vss nmos_slvt l=20n nfin=2
+Nbnn2 bn1 cd vss vss nmos_slvt l=20n nfin=2
+* bd = blank
+Nbdp bd bdn vdd vdd pmos_slvt l=20n nfin=2
+Nbdn bd bdn vss vss nmos_slvt l=20n nfin=2
+* ---- setn = not(blank or not en): drives both flip-flops' SETN (~1 fF each), 3 fins
+Nenp enb en vdd vdd pmos_slvt l=20n nfin=1
+Nenn enb en vss vss nmos_slvt l=20n nfin=1
+Nsp1 sp1  bd  vdd vdd pmos_slvt l=20n nfin=3
+Nsp2 setn enb sp1 vdd pmos_slvt l=20n nfin=3
+Nsn1 setn bd  vss vss nmos_slvt l=20n nfin=3
+Nsn2 setn enb vss vss nmos_slvt l=20n nfin=3
+* ---- up pair. su = not(qnu and bdn) = not up; slvt NAND, 3 fins (drives two paths)
+Nsup1 su qnu vdd vdd pmos_slvt l=20n nfin=3
+Nsup2 su bdn vdd vdd pmos_slvt l=20n nfin=3
+Nsun1 su qnu su1 vss nmos_slvt l=20n nfin=3
+Nsun2 su1 bdn vss vss nmos_slvt l=20n nfin=3
+* path A: inverter (au1 = up), inverter (au2 = not up)
+Nau1p au1 su  vdd vdd pmos_slvt l=20n nfin=2
+Nau1n au1 su  vss vss nmos_slvt l=20n nfin=2
+Nau2p au2 au1 vdd vdd pmos_slvt l=20n nfin=3
+Nau2n au2 au1 vss vss nmos_slvt l=20n nfin=3
+* path B: transmission gate (bu1 = not up, ~ one inverter's delay), inverter (bu2 = up)
+Ntup su  vss bu1 vdd pmos_slvt l=20n nfin=2
+Ntun su  vdd bu1 vss nmos_slvt l=20n nfin=2
+Nbu2p bu2 bu1 vdd vdd pmos_slvt l=20n nfin=3
+Nbu2n bu2 bu1 vss vss nmos_slvt l=20n nfin=3
+* cross-coupled inverters, first level (au1 against bu1) and second (au2 against bu2): the
+* earlier path pulls the later one, so the complements cross together
+Nxu1p bu1 au1 vdd vdd pmos_slvt l=20n nfin=1
+Nxu1n bu1 au1 vss vss nmos_slvt l=20n nfin=1
+Nxu2p au1 bu1 vdd vdd pmos_slvt l=20n nfin=1
+Nxu2n au1 bu1 vss vss nmos_slvt l=20n nfin=1
+Nxu3p bu2 au2 vdd vdd pmos_slvt l=20n nfin=2
+Nxu3n bu2 au2 vss vss nmos_slvt l=20n nfin=2
+Nxu4p au2 bu2 vdd vdd pmos_slvt l=20n nfin=2
+Nxu4n au2 bu2 vss vss nmos_slvt l=20n nfin=2
+* drivers: 10 fins each for a pump switch pair (one 120-fin and one 12-fin slvt gate, ~10 fF)
+* plus the lock detector's input on up and dn
+Nup_p up  au2 vdd vdd pmos_slvt l=20n nfin=10
+Nup_n up  au2 vss vss nmos_slvt l=20n nfin=10
+Nupbp upb bu2 vdd vdd pmos_slvt l=20n nfin=10
+Nupbn upb bu2 vss vss nmos_slvt l=20n nfin=10
+* output cross-coupled inverters, 4 fins (see the dn pair)
+Nxu5p upb up  vdd vdd pmos_slvt l=20n nfin=4
+Nxu5n upb up  vss vss nmos_slvt l=20n nfin=4
+Nxu6p up  upb vdd vdd pmos_slvt l=20n nfin=4
+Nxu6n up  upb vss vss nmos_slvt l=20n nfin=4
+* ---- dn pair from qnd, the same as the up pair
+Nsdp1 sd qnd vdd vdd pmos_slvt l=20n nfin=3
+Nsdp2 sd bdn vdd vdd pmos_slvt l=20n nfin=3
+Nsdn1 sd qnd sd1 vss nmos_slvt l=20n nfin=3
+Nsdn2 sd1 bdn vss vss nmos_slvt l=20n nfin=3
+Nad1p ad1 sd  vdd vdd pmos_slvt l=20n nfin=2
+Nad1n ad1 sd  vss vss nmos_slvt l=20n nfin=2
+Nad2p ad2 ad1 vdd vdd pmos_slvt l=20n nfin=3
+Nad2n ad2 ad1 vss vss nmos_slvt l=20n nfin=3
+Ntdp sd  vss bd1 vdd pmos_slvt l=20n nfin=2
+Ntdn sd  vdd bd1 vss nmos_slvt l=20n nfin=2
+Nbd2p bd2 bd1 vdd vdd pmos_slvt l=20n nfin=3
+Nbd2n bd2 bd1 vss vss nmos_slvt l=20n nfin=3
+Nxd1p bd1 ad1 vdd vdd pmos_slvt l=20n nfin=1
+Nxd1n bd1 ad1 vss vss nmos_slvt l=20n nfin=1
+Nxd2p ad1 bd1 vdd vdd pmos_slvt l=20n nfin=1
+Nxd2n ad1 bd1 vss vss nmos_slvt l=20n nfin=1
+Nxd3p bd2 ad2 vdd vdd pmos_slvt l=20n nfin=2
+Nxd3n bd2 ad2 vss vss nmos_slvt l=20n nfin=2
+Nxd4p ad2 bd2 vdd vdd pmos_slvt l=20n nfin=2
+Nxd4n ad2 bd2 vss vss nmos_slvt l=20n nfin=2
+Ndn_p dn  ad2 vdd vdd pmos_slvt l=20n nfin=10
+Ndn_n dn  ad2 vss vss nmos_slvt l=20n nfin=10
+Ndnbp dnb bd2 vdd vdd pmos_slvt l=20n nfin=10
+Ndnbn dnb bd2 vss vss nmos_slvt l=20n nfin=10
+* output cross-coupled inverters (4 fins against the 10-fin drivers): the two pump switch
+* gates load each pair unequally (an out and a dump switch), and this pair holds the crossings
+* together after the loads
+Nxd5p dnb dn  vdd vdd pmos_slvt l=20n nfin=4
+Nxd5n dnb dn  vss vss nmos_slvt l=20n nfin=4
+Nxd6p dn  dnb vdd vdd pmos_slvt l=20n nfin=4
+Nxd6n dn  dnb vss vss nmos_slvt l=20n nfin=4
+* ---- wire load on every local net
+Cw1  qnu  vss {0.15f*wire}
+Cw2  qnd  vss {0.15f*wire}
+Cw3  cp1  vss {0.15f*wire}
+Cw4  cb   vss {0.15f*wire}
+Cw5  cn1  vss {0.15f*wire}
+Cw6  c    vss {0.15f*wire}
+Cw7  d1   vss {0.15f*wire}
+Cw8  d2   vss {0.15f*wire}
+Cw9  d3   vss {0.15f*wire}
+Cw10 cd   vss {0.15f*wire}
+Cw11 bdn  vss {0.15f*wire}
+Cw12 bn1  vss {0.15f*wire}
+Cw13 bd   vss {0.15f*wire}
+Cw14 enb  vss {0.15f*wire}
+Cw15 sp1  vss {0.15f*wire}
+Cw16 setn vss {0.15f*wire}
+Cw17 su   vss {0.15f*wire}
+Cw18 su1  vss {0.15f*wire}
+Cw19 au1  vss {0.15f*wire}
+Cw20 au2  vss {0.15f*wire}
+Cw21 bu1  vss {0.15f*wire}
+Cw22 bu2  vss {0.15f*wire}
+Cw23 sd   vss {0.15f*wire}
+Cw24 sd1  vss {0.15f*wire}
+Cw25 ad1  vss {0.15f*wire}
+Cw26 ad2  vss {0.15f*wire}
+Cw27 bd1  vss {0.15f*wire}
+Cw28 bd2  vss {0.15f*wire}
 .ends pfd

@@ -1,4 +1,4 @@
-* pfd bench: reset overlap, en hold, gain near zero (the architecture, section Blocks)
+* pfd bench: reset overlap, complements' skew, en hold, gain near zero skew (the architecture, section Blocks)
 .include header.spice
 .include cells.spice
 * the kit cell netlists hold 1e-5 ohm resistors: at the default abstol (1 pA) Newton cannot meet
@@ -26,13 +26,24 @@ xbr vss vdd sref ref BUFx2_ASAP7_75t_R
 xbf vss vdd sfb fb BUFx2_ASAP7_75t_R
 xbe vss vdd sen en BUFx2_ASAP7_75t_R
 xdut vdd vss en ref fb up upb dn dnb pfd
-* loads: one fine and one coarse pump switch set on each output (~4 fF a pin)
-* and the lock detector on up and dn (its flip-flop D inputs)
-Cup  up  vss {8f*cfac}
-Cupb upb vss {8f*cfac}
-Cdn  dn  vss {8f*cfac}
-Cdnb dnb vss {8f*cfac}
+* loads: the real next stages. One cp_fine and one cp_coarse take up, upb, dn, dnb on their
+* switch gates (120 + 12 fins of slvt a pin); the lock detector takes up and dn.
+* The pumps' nb comes from the real bias block; their out and dump sit on bench capacitors
+* (20 pF, from mid-rail) standing for the loop filters and the dump followers: the pumps here
+* are loads, their currents are not measured.
+xbi vdd vss nb pb bias
+xpf vdd vss up upb dn dnb nb outf dumpf cp_fine
+xpc vdd vss up upb dn dnb nb outc dumpc cp_coarse
+Cof outf  vss {20p*cfac}
+Cdf dumpf vss {20p*cfac}
+Coc outc  vss {20p*cfac}
+Cdc dumpc vss {20p*cfac}
 xld vdd vss ref fb up dn phase_ok lockdet
+* bias nodes start at their tt operating point (the bias block's filters take ~0.5 us to
+* settle from 0; the switch gates' load barely depends on the pump current), filter and dump
+* nodes at mid-rail
+.ic v(nb)=0.369 v(xbi.nbi)=0.369 v(pb)=0.293 v(xbi.pbi)=0.293
+.ic v(outf)=0.35 v(dumpf)=0.35 v(outc)=0.35 v(dumpc)=0.35
 .csparam vddc={vdd}
 .control
 tran 1p 21n 0 1p uic
