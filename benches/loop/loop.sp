@@ -47,10 +47,10 @@ clp   phase_ok 0 2f
 * netlists keep ngspice's operating point from converging on the whole loop (design notes).
 .include ic.spice
 * KLU: the loop's matrix is large and sparse. The maximum step is 2 ps (125 steps a ring cycle),
-* and 0.5 ps through the ring's start-up: the edges of vstep, a source that drives nothing but a
-* resistor, are breakpoints every 0.5 ps for the first 12 ns. With larger steps the step collapsed
+* and 1 ps through the ring's start-up: the corners of vstep, a source that drives nothing but a
+* resistor, are breakpoints every 1 ps for the first 12 ns. With larger steps the step collapsed
 * to 1e-24 s as the ring began to oscillate (at 3 and 4 ps at tt, at 2 ps at ff; design notes).
-vstep nstep 0 pulse(0 1m 0 0.25p 0.25p 0.25p 1p 12000)
+vstep nstep 0 pulse(0 1m 0 1p 1p 1p 4p 3000)
 rstep nstep 0 1meg
 .option klu
 .tran 1p @TSTOP@ 0 2p uic
