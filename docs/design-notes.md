@@ -122,7 +122,7 @@ running at the end of 6 ns; tstart = time to half the final differential swing):
 |---|---|---|---|---|
 | tt 25 C | osc 1, 0.30 ns | osc 1, 0.27 ns | osc 1, 0.13 ns | osc 1, 0.16 ns |
 | ss 125 C | osc 1, 1.00 ns | osc 1, 0.57 ns | osc 1, 0.32 ns | osc 1, 0.26 ns |
-| ff -40 C | LATCHFF |
+| ff -40 C | osc 1, 0.24 ns | osc 1, 0.16 ns | osc 1, 0.09 ns | osc 1, 0.08 ns |
 
 Tap duty bench (tap_duty; ring and eight taps at bench currents chosen from ring_fi of the same
 corner; duty of clk0/90/180/270 at vdd/2, quadrature error = largest |step - 90 deg| of the rising
@@ -173,6 +173,53 @@ tap_duty.
   ring's 4 fF node capacitors cut by the same amount so f(I) holds; the first stage's static
   current grows with it (tap budget 1 mW; now 0.38 mW at tt 4 GHz). Then rerun ring_fi,
   tap_duty and the quad bench.
+
+### Self-loaded ring for the source's headroom and the range (2026-12-20)
+
+_This second cut is not in the committed circuits: it is on the branch osc-second-cut until the
+loop bench has run on it at every corner. The circuits on main are the first cut above._
+
+
+Sizes changed by the vco_src designer (task: range margins and the source's supply rejection at
+ss): main inverters 30 -> 48 fins, latch inverters 12 -> 20, even-mode breakers 6 -> 10 fins
+(the same ratios), all l=40n lvt as before; the eight 4 fF node capacitors removed. Ports, phase
+order, breakers and the all-nodes-alike loading are unchanged. The ring f(I), ring latch and
+tap duty tables above are of the earlier ring and no longer hold.
+
+- **What failed: the source had no headroom at ss, and the range spread too far over the
+  points.** With 4 fF of linear capacitor on every node the ring needed vr ~0.44 V at 4 GHz and
+  ~0.48 V at 4.84 GHz at ss 125 C, which left ~0.2 V for the source's two stacked PMOS (section
+  "bias, vco_src, osc"); and the node capacitors follow cfac (x1.2 at ss, x0.8 at ff) while the
+  band current follows 1/rfac, so a band's f moved with 1/(rfac cfac), x2.25 from ss to ff.
+- **Fix: the ring loads itself.** Without node capacitors f(vr) is set by the devices alone (the
+  fin count sets only the current at a given f), a given f is reached at a lower vr, and f(I)
+  hardly moves over the corners. A hand-run deck outside the project (ring and its eight tap
+  buffers with the lane and divider loads, vr held by a bench voltage, f from p0 - n0 crossings,
+  mean current at the ring's vss pin; schematic) gave for this ring:
+
+| vr (V) | tt 25 C w1: f (GHz) / I (uA) | ss 125 C w2 | ff 125 C w1 | ff -40 C w1 |
+|---|---|---|---|---|
+| 0.28 | no figure (slower than the 2.5 ns window) | no figure | 3.46 / 123 | no figure |
+| 0.32 | 3.00 / 101 | 3.35 / 120 | 4.77 / 207 | no figure |
+| 0.36 | 4.56 / 184 | 4.41 / 187 | 6.11 / 320 | 4.61 / 195 |
+| 0.40 | 6.20 / 298 | 5.49 / 271 | 7.44 / 461 | 6.91 / 355 |
+| 0.44 | 7.83 / 441 | 6.54 / 371 | 8.72 / 630 | 9.19 / 564 |
+
+  At 150 uA f is 3.8-3.9 GHz at tt, ss 125 C and ff 125 C (interpolated; the earlier ring at
+  ~155 uA, ring_fi table above: 3.2-3.9 GHz over tt, ss 125 C, ff -40 C). 4.84 GHz at ss
+  125 C, wire 2 is reached near vr = 0.38 V (earlier 0.48 V). df/dI near 4 GHz: ~18 GHz/mA at tt, ~16 at ss 125 C and ff 125 C. The
+  same deck with the 30-fin ring and no node capacitors ran ~0.7 x the current at the same f;
+  48 fins keep the ring's current at 4 GHz (~150 uA at tt) near that of the earlier ring
+  (~180 uA), so its noise should not rise much (not simulated).
+- Cost: the ring's swing is lower (vr ~0.33-0.38 V at 3.6-4.4 GHz, earlier ~0.38-0.44 V).
+  The tap buffers are AC-coupled and self-biased, and the osc bench's transients ran with them,
+  but their duty and quadrature (tap_duty, the quad bench) have not been rerun on this ring.
+- Ring latch bench on this ring (benches/block.sh ring_latch CORNER TEMP 1, schematic, wire 1;
+  both states, bench currents 4 and 25 uA, ring ~80 and ~400 uA): ss 125 C: osc 1 in all four,
+  tstart 0.45 / 0.36 ns (A / B, 4 uA) and 0.12 / 0.14 ns (25 uA).
+  tt 25 C: osc 1 in all four, 0.22 / 0.16 ns and 0.08 / 0.08 ns; ff -40 C: osc 1 in all four,
+  0.11 / 0.13 ns and 0.07 / 0.06 ns (the earlier ring at ss 125 C, 4 uA: 1.00 / 0.57 ns).
+- Not rerun on this ring: ring_fi, tap_duty, the quad bench, wire 2 of the ring latch bench.
 
 ## cp_fine, cp_coarse, dumpbuf
 
@@ -315,6 +362,53 @@ block benches run by hand with benches/block.sh; nothing is extracted.
   (125 C) and ff (-40 C), wire 1. The window edges between 10 and 50 ps were not searched. The
   bench's .meas param lines print a second, "failed" copy after the run (ngspice re-reads the
   substituted line); the first copy is the figure.
+
+### pfd, second cut: reset overlap and complement skew (2026-12-20)
+
+Figures in this sub-heading are from the schematic (the pfd bench, benches/block.sh pfd CORNER ""
+1, wire 1, each corner at its own temperature), with the real next stages as loads (one cp_fine,
+one cp_coarse, the lock detector; the pumps' nb from the bias block). Nothing is extracted.
+
+- **Reset overlap 91 ps at ss (first cut), limit 40 to 80 ps at every corner.** Cause: the pulse
+  was ended by the flip-flops' own set, so the kit flip-flop's SETN-to-QN (47 / 69 / 33 ps at
+  tt / ss / ff) sat in the overlap, and it spreads x2.1 from ff to ss, more than the window's
+  x2.0. Fix: the output pulses are ended by our own gates, not by QN: up = qnu and not blank,
+  dn = qnd and not blank; blank is a C-element of qnu and qnd (rises when both are high, falls
+  only when both are low) through a four-stage delay line, and it also pulls both SETN low and
+  holds them low until both QN have fallen, so the set pulse cannot be cut short and no output
+  glitches while the two QN fall apart. The delay line is slvt inverters loaded by slvt gate
+  capacitors, which spread x1.55 from ff to ss (against x1.75 for the same stage on wire load
+  and x1.96 for rvt; scratch characterisation deck of 10-stage chains, not kept). Overlap now
+  54.0 / 69.4 / 44.2 ps at tt / ss / ff (table below).
+- **First try of that structure: 69 / 88 ps at tt / ss** (delay-line load 6 fins a stage). Cause:
+  sized from the chain's delay alone; the C-element, the NAND and the output gates add ~22 ps
+  at tt. Fix: load 3 fins a stage.
+- **Complements skewed 4.1 ps (dn/dnb, tt and ss) with the real pumps as load.** Cause: the
+  pair's two pins load different switches (out against dump) and only dn carries the lock
+  detector. Fix: cross-coupled inverters at both inner levels and at the outputs (4 fins
+  against the 10-fin drivers); with 3 fins at the outputs ff still gave 3.08 ps (that run's
+  bench held the pumps' out and dump on 20 pF without cfac; the table's runs use 20 pF x cfac).
+- **The architecture's "reset delay >= 3 x reset-to-Q at the slowest point" cannot hold with
+  40-80 ps.** With this flip-flop 3 x SETN-to-QN at ss is 3 x 69 = 207 ps (3 x 103 = 309 ps
+  through RESETN), past the 80 ps ceiling at every kit flip-flop with an asynchronous clear.
+  What that rule protects (a set pulse long enough to clear both flip-flops) is kept here by
+  the handshake: SETN is released only after both QN have fallen. The rule is not met as
+  written and needs the lead's decision on the architecture's wording.
+
+| figure (pfd bench, schematic) | tt 25 C | ss 125 C | ff -40 C | target |
+|---|---|---|---|---|
+| reset_overlap_ps | 53.97 | 69.41 | 44.21 | 40 to 80 |
+| pair_skew_max_ps (up/upb, dn/dnb) | 2.17 | 2.25 | 2.74 | <= 3 |
+| gain (net width per skew, +-20 ps) | 1.031 | 1.038 | 1.031 | 1 |
+| gain_offset_ps (net width at zero skew) | -0.34 | -0.87 | -0.18 | |
+| gain_resid_max_ps | 0.34 | 0.42 | 0.54 | |
+| en_low_max_v (up, dn while en low) | 0.0007 | 0.0008 | 0.0008 | ~0 |
+
+Not measured: how soon after a reset the next edge is seen (blind time; by construction the
+overlap, then SETN-to-QN, then the C-element's fall and two gates: ~150 ps at ss, estimated,
+not run), power, wire 2, and the -40 / 125 C points of tt. The lock detector's delay D (~100
+ps at tt) was set against the first cut's 69 ps overlap; with 54 ps the window D - Tr grows to
+~45 ps at tt: the lockdet bench has not been rerun with this pfd.
 
 ## lf_fine, lf_coarse, behavioural loop
 
@@ -570,6 +664,136 @@ the tone on everything; the source carries the rest.
 - bias_pts and src_supply ran through a private copy of the block runner, not `make bench`;
   `make bench B=bias_pts` and `make bench B=src_supply` were not run.
 
+### Range margins and supply rejection, second cut (2026-12-20)
+
+_This second cut is not in the committed circuits: it is on the branch osc-second-cut until the
+loop bench has run on it at every corner. The circuits on main are the first cut above._
+
+
+First improvement, verified at the two range-end points (osc bench, schematic, run folders
+build/h8/c1_ff_125_w1 and build/h8/c1_ss_125_w2, 09:15; self-loaded ring, vco_src with a base of 3
+units, Rc 9.1 kohm, l=80n cascodes, Rb 16 kohm, Cvk): ff 125 C wire 1: bands_3g6 / 4g0 / 4g4 =
+5 / 5 / 5, f_min 2.66 GHz (target <= 3.24), Kf 375 MHz/V; ss 125 C wire 2: 6 / 6 / 7, f_max
+5.55 GHz (target >= 4.84), Kf 208 MHz/V. src_supply at ss 125 C (build/h8/sup2_ss125, band 13,
+4.02 GHz): 0.182 /V (was 0.722). The full table follows.
+
+Changes (circuits/vco_src.sp, circuits/vco_ring.sp; bias unchanged):
+- the ring loads itself (no node capacitors, 48-fin main inverters: section "vco_ring, tapbuf",
+  sub-heading of this date): vr at 4.0 GHz at ss 125 C ~0.35 V (was ~0.44 V), at 4.84 GHz
+  ~0.38 V (was ~0.48 V), and f(I) nearly the same at every point;
+- base 6 -> 3 fins (5 IU in the ring with the cascode bias's IU) and Rc / Rf 5.9 / 59 ->
+  9.1 / 91 kohm (~100 uS in the sum, Kc ~3.1 GHz/V at tt with the new ring's df/dI): the ring
+  needs less current for the same f;
+- supply rejection: the sinks' cascode gate vk gets 2 pF to vss; Nbb (the cascode bias's IU
+  sink) gets its own cascode Nbc; Rb 8 -> 16 kohm (Npo and Npd at ~160 mV Vsd); the PMOS
+  cascodes Npc / Npdc at l=80n with twice the fins.
+
+Failures and findings on the way:
+- **Base of 4 fins: only three bands at 3.6 GHz at ff 125 C** (osc bench, schematic, first
+  version of this cut with Rc 9.1 kohm, the l=40n cascodes and Rb 8 kohm: bands_3g6 = 3, band 0
+  from 3.00 to 4.04 GHz over vc 0.2-0.5 V, band 3 from 3.61 GHz). Cause: the bottom bands were
+  the only ones reaching 3.6 GHz there, 0.2 GHz a step. Fix: base 3 fins (one step lower).
+- **The cascode's gate followed vdd.** Source-only AC analysis at 100 MHz (a hand-run deck
+  outside the project: bias and vco_src, vr held at 0.345 V, band 11, vc on 60 pF, vf from the
+  RC copy of vdd; ss 125 C, schematic): dI/I/dV 0.19 /V, of which the band sinks' path gave
+  0.056 x 2 (the sum is mirrored 1:2), because vk moved 0.13 V per volt of vdd at 100 MHz.
+  Cause: vk is a diode fed by a PMOS copy (Ncp) of a PMOS diode (Npb) fed by an NMOS sink
+  (Nbk); both copies sit at Vds that follow vdd, and in weak inversion at l=40n their DIBL
+  turns that into a few % of current per 10 mV; the diode passes it on as vk, kd follows, and
+  the sinks (l=40n, DIBL) change their current. Longer Ncp and Npb (l=100n) made it worse
+  (0.21 /V; not analysed further). Fix: Cvk = 2 pF (pole near 20 MHz): 0.14 /V.
+- **The output cascode passed the tone at Vsd = 80 mV.** Npc's source followed vdd at 96 % at
+  100 MHz: Npo's Vsd moved by 4 % of the tone and its output conductance at 80 mV
+  (~2.3 kT/q at 125 C) made that a current. Rb 8 -> 16 kohm (Vsd 160 mV) with Cvk and Nbc:
+  0.106 /V; the cascodes at l=80n (fins doubled to hold Vsg): 0.094 /V. Rb 20 kohm gave no more
+  (0.095 /V). Rb 12 or 16 kohm alone, the cascodes at l=80n alone (0.24 /V: their higher Vsg
+  took Npo's Vsd), Nc/Nf at l=80n, Nkc at l=80n: each 0.16-0.24 /V, not kept.
+- The same AC deck with the bias on a clean supply gave the same figure within 2 %: the bias's
+  filters hold.
+
+Results on the committed circuits (runs made with circuits/vco_src.sp md5 07832616, whose
+comments were then corrected to these figures (md5 e05ddb8b, devices and values unchanged),
+circuits/vco_ring.sp md5 3cb93199, bias and tap buffers unchanged, tapbuf.sp md5 ef2337b1). osc bench, schematic, benches/osc/run.sh in run folders made as the block runner does
+(header from benches/corner.sh CORNER TEMP WIRE, cells.spice = every circuit but dolmen_top plus
+the kit cells), 09:16-09:43, all fourteen runs exit 0 with 11 of 11 ring points oscillating. The
+twelve points asked for (tt, ss, ff x -40, 125 C x wire 1, 2) and tt 25 C:
+
+| point | bands_3g6 | bands_4g0 | bands_4g4 | gain_ratio | band_4g0 | kc_mhz_per_v | kf_mhz_per_v | f_min_ghz | f_max_ghz | span_steps_min | check_err_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 25 C wire 1 | 6 | 6 | 6 | 10.000 | 10 | 3099.5 | 310.0 | 1.8115 | 6.6760 | 4.99 | 0.54 |
+| tt 25 C wire 2 | 6 | 6 | 6 | 10.000 | 10 | 3019.8 | 302.0 | 1.7537 | 6.4856 | 4.98 | 0.54 |
+| tt -40 C wire 1 | 6 | 5 | 6 | 10.000 | 10 | 3124.9 | 312.5 | 1.5906 | 6.8739 | 5.14 | 2.59 |
+| tt -40 C wire 2 | 6 | 6 | 6 | 10.000 | 11 | 3038.9 | 303.9 | 1.5403 | 6.6714 | 5.13 | 2.58 |
+| tt 125 C wire 1 | 5 | 6 | 6 | 10.063 | 8 | 2664.2 | 264.8 | 2.2313 | 6.5645 | 4.92 | 0.36 |
+| tt 125 C wire 2 | 6 | 6 | 6 | 10.000 | 9 | 2632.4 | 263.2 | 2.1605 | 6.3879 | 4.91 | 0.33 |
+| ss -40 C wire 1 | 6 | 6 | 6 | 9.990 | 15 | 2365.8 | 236.8 | 1.3472 | 6.0451 | 5.06 | 2.57 |
+| ss -40 C wire 2 | 6 | 6 | 6 | 10.053 | 16 | 2304.7 | 229.2 | 1.2981 | 5.8395 | 5.05 | 2.56 |
+| ss 125 C wire 1 | 6 | 6 | 6 | 9.994 | 13 | 2144.3 | 214.6 | 1.8638 | 5.7284 | 5.08 | 0.43 |
+| ss 125 C wire 2 | 6 | 6 | 7 | 9.994 | 14 | 2081.7 | 208.3 | 1.7973 | 5.5493 | 5.08 | 0.42 |
+| ff -40 C wire 1 | 6 | 6 | 6 | 9.801 | 6 | 4455.7 | 454.6 | 1.9052 | 7.8412 | 5.07 | 2.43 |
+| ff -40 C wire 2 | 5 | 5 | 6 | 10.349 | 7 | 3382.2 | 326.8 | 1.8557 | 7.6491 | 5.05 | 2.43 |
+| ff 125 C wire 1 | 5 | 5 | 5 | 9.010 | 4 | 3377.7 | 374.9 | 2.6644 | 7.4784 | 4.77 | 0.11 |
+| ff 125 C wire 2 | 5 | 5 | 5 | 9.140 | 4 | 3278.2 | 358.7 | 2.5944 | 7.3118 | 4.78 | 0.11 |
+
+- Range rows: bands_3g6, bands_4g0, bands_4g4 >= 5 at every point (limit 2, aim 3); the
+  smallest coarse span is 4.77 band steps (ff 125 C; >= 3 asked). Range ends, from the points
+  themselves: the fastest point for the bottom is ff 125 C, wire 1: f_min 2.66 GHz against
+  <= 3.24 GHz (0.9 x 3.6); the slowest for the top is ss 125 C, wire 2: f_max 5.55 GHz against
+  >= 4.84 GHz (1.1 x 4.4). Before (same bench, the previous circuits, rerun at 08:52 with
+  identical figures to the table above): 3.34 GHz and 4.60 GHz.
+- gain_ratio 9.01-10.35 (7-14 asked). The converters are exact 1:10 copies and the DC table
+  says so: at ff 125 C, band 4, vr 0.40 V, the current moves 204 uS (ring side) with vc and
+  20.4 uS with vf (dc4 and df4 of that run). The bench's ratio departs from 10 where the ring's
+  f(I) has a knot (its eleven transient points, joined by straight lines) inside the coarse
+  step but not inside the fine one: ff 125 C (9.0, 9.1) and ff -40 C (9.8, 10.3) are that,
+  not the circuit.
+- Kf: 310 MHz/V at tt 25 C (plan ~350; was 257 in the cut before the last one, not measured for
+  the last one), 208 (ss 125 C, wire 2) to 455 MHz/V (ff -40 C, wire 1): x2.2 (was x2.7, 165 to
+  440 with the previous circuits at the two points run). The ff -40 C pair (455 and 327 MHz/V
+  for wire 1 and 2, Kc 4456 and 3382) is not a wire effect: f(vc) in band 6 (wire 1) bends at a
+  ring point near vc = 0.4 V (slope 4.5 GHz/V below, 3.4 above), and the -40 C runs predict their
+  check points 2.4-2.6 % off (0.1-0.5 % at 25 and 125 C): at -40 C the bench's gains are good to
+  about +-15 %. Lowering Rc / Rf to 8.2 / 82 kohm should bring tt to ~340 MHz/V (x1.1, all
+  points alike); not done, since it needs all points rerun.
+- The remaining Kf spread: the converters' gain follows 1/rfac (x1.5 from ss to ff), the
+  ring's df/dI the rest.
+
+Supply sensitivity, src_supply (schematic; benches/blocks/src_supply.sp as changed here: the
+deck finds the band nearest 4.0 GHz by a successive approximation of its own, and also prints
+didv_src_per_v, the same reduction of the source's own output current; wire 1 but the last row;
+run folders made as above, 09:30-10:05; limit 0.2 /V on didv_per_v):
+
+| point | band_4g0 | f_ghz | i_ring_ua | didv_per_v | didv_src_per_v |
+|---|---|---|---|---|---|
+| tt 25 C | 9 | 3.932 | 147.7 | 0.142 | 0.050 |
+| tt -40 C | 10 | 3.989 | 151.1 | 0.138 | 0.043 |
+| tt 125 C | 8 | 4.050 | 155.4 | 0.143 | 0.064 |
+| ss -40 C | 14 | 3.943 | 142.2 | 0.165 | 0.051 |
+| ss 125 C | 13 | 4.020 | 152.5 | 0.182 | 0.095 |
+| ff -40 C | 6 | 3.959 | 158.6 | 0.116 | 0.045 |
+| ff 125 C | 4 | 4.086 | 160.9 | 0.123 | 0.063 |
+| ss 125 C, wire 2 | 14 | 3.986 | 158.9 | 0.183 | 0.103 |
+
+- ss 125 C was 0.722 /V. The source's own share (didv_src_per_v) is 0.043-0.103 /V; the rest of
+  the ring-pin figure comes from outside the source: with the tone on everything but the source
+  (a hand-run copy of the deck, ss 125 C, band 11, the first version of this cut) it was
+  0.118 /V; the tone on the bias alone moves the source by < 2 % of its share (AC, above). The
+  tap buffers sit on the same vdd and couple into the ring nodes through their 4 fF input
+  capacitors; that path was not isolated by a run.
+- Margin: the worst point, ss 125 C, holds 0.18 /V against 0.2 /V: about 10 %.
+- Not run: src_supply at wire 2 except ss 125 C.
+
+The items of "Open (bias, vco_src, osc)" above, as they stand after this cut: the supply
+sensitivity at ss is met at the points run (table above); the range margins are met at all
+twelve points; the oscillator gain spread is x2.2 (open); the osc bench has now run with the
+committed circuits at all twelve points; bias_pts was not rerun (the bias is unchanged).
+
+Not done or not run with the committed circuits: ring_fi (the ring's f(I) bench), tap_duty and
+the quad bench on the new ring (its swing is lower: vr ~0.33-0.38 V at 3.6-4.4 GHz); the osc
+bench's f(I) is built from eleven ring points, which limits its gain figures at -40 C (above);
+`make bench` and signoff were not run for these benches (the block runner's folders were made
+by hand as described).
+
 ### Behavioural loop (benches/behav/loop_behav.sp)
 
 Behavioural refbuf, pfd, pumps, dumpbufs, bias, vco_src + vco_ring (ideal, 4.0 GHz at band 16 with
@@ -591,3 +815,33 @@ The residual is the 2 ps step quantization above (the error alternates 0.23 / -1
 loop figure. The ff corner has not been run. lockdet's phase_ok was not recorded in these runs.
 The vf excursion (118 mV) exceeds the fine path's +-0.1 V linear window (design review, R5) on a
 180 ps kick: the clipping at `in` described above.
+
+## The loop on transistors (dolmen_top, loop bench)
+
+- **The whole loop's operating point does not converge.** With every leaf on transistors and the
+  kit buffers, ngspice's dynamic and true gmin stepping, source stepping and the transient ramp all
+  end in nan (tt, hand-run loop deck; pivrel 1e-5, abstol 1e-10 and 1e-11, and the kit's 1e-5 ohm
+  resistors raised to 1 mohm made no difference). The pump designers met the same with a pump, its
+  dump follower and a few kit cells. Cause not found: it follows the size of the netlist, not one
+  block. Fix: the loop bench starts from a power-up (supply ramped from 0 in 0.5 ns, uic) with the
+  slow nodes preset from their own blocks' operating points in the same call (benches/loop/prep.sp:
+  the bias's nb, the RC copy of vdd, the mid-rail dividers and the fine filter) and the coarse
+  control from the osc bench. Starting from uic with the supply already up put the nodes with
+  capacitors to vdd at their preset plus vdd (the bias's pb at 0.99 V), so the ramp is needed.
+- **The step collapsed to 1e-24 s when the ring started.** Hand-run loop deck at tt, uic start:
+  with a maximum step of 4 ps the run stopped at 4.4 to 5.1 ns, with 3 ps at 6.7 ns, always as the
+  ring began to oscillate ("trouble with node" named a different node each time: a kit buffer's
+  internal node, band0, vco_src's cascode gate); gear integration, trtol, rshunt, chgtol and
+  abstol 1e-9 to 1e-11 made no difference, and removing every kit cell (the PFD, the lock detector
+  and the stimulus buffers) did not either; disconnecting the tap buffers from the ring did. With
+  2 ps (and 1 ps) the same deck ran through 20 ns. Then in the first CI rehearsal the ff corner's
+  start run collapsed at 5.8 ns with 2 ps. Fix: the loop deck's maximum step is 2 ps (125 steps a
+  ring cycle) and 1 ps through the first 12 ns (breakpoints of a source that drives only a
+  resistor), with the KLU solver, which took the 20 ns from 7.9 to 4.8 CPU minutes. Cause not
+  isolated further.
+- **The loop's presets read the tuning table in the wrong unit.** loopprep took f in Hz; the osc
+  bench writes GHz, so no band reached 4.0e9 and the bench stopped before the loop ran (first CI
+  rehearsal, stopped by hand). Fix: the target is given in the table's unit.
+- **Run time.** The transistor loop costs about 14 CPU seconds a simulated ns at tt (KLU, 2 ps):
+  the bench closes the loop at about 20 ns and stops at 140 ns (30 reference cycles closed), which
+  the behavioural loop showed to be enough (settled 52 ns after a 180 ps kick).
