@@ -71,7 +71,7 @@ case "$bench" in
     mv loop.dat start.dat
     start=$("$bin/loopprep" kick start.dat "$vdd" 20e-9 180e-12 4e-9)
     read -r tref0 ten <<< "$start"
-    fill loop_run.sp 140n "$ten" "$tref0" 100n
+    fill loop_run.sp 130n "$ten" "$tref0" 90n
     spice loop_run.sp loop.log
     sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/loop_power_mw = \1/p' loop.log
     # 4. Figures from the PFD inputs and the controls, from the closing of the loop on.

@@ -46,12 +46,9 @@ clp   phase_ok 0 2f
 * fine control at mid-rail. Every other node starts at 0 V with the supply ramping up: the kit cells
 * netlists keep ngspice's operating point from converging on the whole loop (design notes).
 .include ic.spice
-* KLU: the loop's matrix is large and sparse. The maximum step is 2 ps (125 steps a ring cycle),
-* and 1 ps through the ring's start-up: the corners of vstep, a source that drives nothing but a
-* resistor, are breakpoints every 1 ps for the first 12 ns. With larger steps the step collapsed
-* to 1e-24 s as the ring began to oscillate (at 3 and 4 ps at tt, at 2 ps at ff; design notes).
-vstep nstep 0 pulse(0 1m 0 1p 1p 1p 4p 3000)
-rstep nstep 0 1meg
+* KLU: the loop's matrix is large and sparse. The maximum step, 2 ps (125 steps a ring cycle), is
+* the largest with which the ring's start-up ran through at tt and ss: at 3 and 4 ps the step
+* collapsed to 1e-24 s within the first 7 ns at tt, and at 2 ps it still does at ff (design notes).
 .option klu
 .tran 1p @TSTOP@ 0 2p uic
 .control
