@@ -6,6 +6,7 @@
 //   While rstb is low (T_RST_LO + 200 ps to T_RST_HI) o1..o4 must stay below vdd/10 and ob4 above
 //   0.9 vdd; after T_RST_HI o4 must count again.
 // Prints TAG-named `name = number` lines; any failure to measure prints ERROR and exits 1.
+#include "common.hpp"
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -36,19 +37,16 @@ int main(int argc, char** argv) {
   const double vdd = std::atof(argv[2]), t0 = std::atof(argv[3]), tl = std::atof(argv[4]),
                th = std::atof(argv[5]);
   const std::string tag = argv[6];
-  std::ifstream f(argv[1]);
-  if (!f) fail(std::string("cannot open ") + argv[1]);
   const int n = 7;
-  std::vector<Wave> w(n);
-  std::string line;
-  while (std::getline(f, line)) {
-    std::istringstream s(line);
-    std::vector<double> x; double d;
-    while (s >> d) x.push_back(d);
-    if (x.empty()) continue;
-    if ((int)x.size() != 2 * n) fail("expected 14 columns");
-    for (int k = 0; k < n; ++k) { w[k].t.push_back(x[2 * k]); w[k].v.push_back(x[2 * k + 1]); }
+  dolmen::Waves all;
+  try {
+    all = dolmen::read_wrdata(argv[1]);
+  } catch (const std::exception& e) {
+    fail(e.what());
   }
+  if ((int)all.signals() != n) fail("expected 7 vectors");
+  std::vector<Wave> w(n);
+  for (int k = 0; k < n; ++k) { w[k].t = all.t; w[k].v = all.v[k]; }
   if (w[0].t.size() < 100) fail("too few points");
   std::vector<std::vector<double>> e(5);
   e[0] = rising(w[0], vdd / 2);

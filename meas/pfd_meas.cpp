@@ -11,6 +11,7 @@
 //   pair_skew_max   = largest time between a crossing of up and the matching crossing of upb
 //                     (and dn/dnb): how far the complements are from crossing together
 // Prints `name = number` lines; any failure prints a line starting with ERROR and exits 1.
+#include "common.hpp"
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -43,19 +44,16 @@ static double first_after(const std::vector<double>& c, double t0) {
 int main(int argc, char** argv) {
   if (argc != 4) fail("usage: pfd_meas FILE VDD T_EN_HIGH");
   const double vdd = std::atof(argv[2]), t_en = std::atof(argv[3]), th = vdd / 2;
-  std::ifstream f(argv[1]);
-  if (!f) fail(std::string("cannot open ") + argv[1]);
   const int n = 7;  // ref fb en up upb dn dnb
-  std::vector<Wave> w(n);
-  std::string line;
-  while (std::getline(f, line)) {
-    std::istringstream s(line);
-    std::vector<double> x; double d;
-    while (s >> d) x.push_back(d);
-    if (x.empty()) continue;
-    if ((int)x.size() != 2 * n) fail("expected 14 columns");
-    for (int k = 0; k < n; ++k) { w[k].t.push_back(x[2 * k]); w[k].v.push_back(x[2 * k + 1]); }
+  dolmen::Waves all;
+  try {
+    all = dolmen::read_wrdata(argv[1]);
+  } catch (const std::exception& e) {
+    fail(e.what());
   }
+  if ((int)all.signals() != n) fail("expected 7 vectors");
+  std::vector<Wave> w(n);
+  for (int k = 0; k < n; ++k) { w[k].t = all.t; w[k].v = all.v[k]; }
   if (w[0].t.size() < 100) fail("too few points");
   const Wave &ref = w[0], &fb = w[1], &up = w[3], &upb = w[4], &dn = w[5], &dnb = w[6];
 
