@@ -10,6 +10,7 @@
 //       source's delay at 0. Prints the reference source's delay that puts a refb rising edge KICK
 //       seconds ahead of the first fdiv rising edge after TAFTER, and the time at which to raise
 //       pump_en: half a reference period before that refb edge.
+#include "common.hpp"
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -24,27 +25,16 @@
     std::exit(1);
 }
 
-// Rising crossings of column `col` (0-based value column of a wrdata file) through `level`,
-// linearly interpolated.
+// Rising crossings of vector `col` (0-based) of a wrdata file through `level`.
 static std::vector<double> rising(const std::string &path, int col, double level) {
-    std::ifstream in(path);
-    if (!in) fail("cannot read " + path);
-    std::vector<double> edges;
-    std::string line;
-    double t0 = 0, v0 = 0;
-    bool first = true;
-    while (std::getline(in, line)) {
-        std::istringstream row(line);
-        std::vector<double> cells;
-        double x;
-        while (row >> x) cells.push_back(x);
-        if (cells.empty()) continue;
-        if ((int)cells.size() < 2 * (col + 1)) fail(path + " has too few columns");
-        double t = cells[2 * col], v = cells[2 * col + 1];
-        if (!first && v0 < level && v >= level) edges.push_back(t0 + (level - v0) * (t - t0) / (v - v0));
-        t0 = t; v0 = v; first = false;
+    dolmen::Waves w;
+    try {
+        w = dolmen::read_wrdata(path);
+    } catch (const std::exception &e) {
+        fail(e.what());
     }
-    return edges;
+    if ((int)w.signals() <= col) fail(path + " has too few columns");
+    return dolmen::rising_edges(w.t, w.v[col], level);
 }
 
 static int band(const std::string &path, double target) {
