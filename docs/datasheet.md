@@ -6,7 +6,36 @@ loop model yet (it is not written). What is not met or not built is on signoff/p
 
 ## Figures
 
-@FIGURES@
+The specification's rows, the project's own rows and the runs that made them are in the README's
+results table. The blocks' own figures, from their block benches (benches/blocks/, run by hand
+through benches/block.sh at each corner's own temperature, wire 1 unless noted; schematic):
+
+| block | figure | tt 25 C | ss 125 C | ff -40 C | bench |
+|---|---|---|---|---|---|
+| bias | band unit current IU | 10.0 uA | 8.0 uA | 13.2 uA | bias_pts |
+| bias | I*R over the six points (corner x -40/125 C) | within +-5.1 % | | | bias_pts |
+| cp_fine | up / dn current at 0.35 V | 296.4 / 296.5 uA | 293.7 / 293.4 uA | 298.4 / 298.4 uA | pump_iv |
+| cp_fine | up/dn mismatch, out 0.25 to 0.45 V | 0.006 % | 0.099 % | 0.005 % | pump_iv |
+| cp_coarse | up / dn current at 0.35 V | 29.7 / 29.7 uA | 29.4 / 29.4 uA | 29.8 / 29.8 uA | pump_iv |
+| cp_coarse | up/dn mismatch, vc 0.2 to 0.5 V | 0.026 % | 1.12 % | 0.018 % | pump_iv |
+| dumpbuf | offset, in 0.2 to 0.5 V | 0.86 mV | 1.65 mV | 0.90 mV | dumpbuf |
+| dumpbuf | error at +-150 uA, in 0.25 to 0.45 V | <= 6.0 mV | 25 to 42 mV (open) | <= 2.3 mV | dumpbuf |
+| pfd | reset overlap (both pumps on) | 54.0 ps | 69.4 ps | 44.2 ps | pfd |
+| pfd | worst up/upb, dn/dnb skew | 2.17 ps | 2.25 ps | 2.74 ps | pfd |
+| lf_fine | vq drop / vq corner | 1.62 % / 1.19 MHz | 1.62 % / 0.82 MHz | 1.62 % / 1.85 MHz | lf_fine |
+| lf_coarse | Cc | 70 pF | 84 pF | 56 pF | lf_coarse |
+| vco_src | dI/I over dVDD at 100 MHz (limit 0.2 /V) | 0.19 /V (band 8) | 0.72 /V (band 21, open) | 0.13 /V (band 1) | src_supply |
+| vco_ring + tapbuf | tap duty, no mismatch, 3.6/4.0/4.4 GHz | 50.45 to 50.63 % | 49.56 to 49.90 % | 50.53 to 50.83 % (to 4.29 GHz) | tap_duty |
+| vco_ring + tapbuf | quadrature error, no mismatch | <= 0.21 deg | <= 0.18 deg | <= 0.28 deg | tap_duty |
+| vco_ring | leaves both latched states (4 and 25 uA bench current) | yes | yes | yes | ring_latch |
+| div2 x 4 | divides by 16 at 7 GHz in, holds state at 3.2 GHz in | yes | yes (wire 2) | yes | div2 |
+| refbuf | duty at 250 MHz | 50.00 % | 49.96 % | 50.01 % | refbuf |
+
+Power at tt, 4 GHz, from the block benches' operating points (not an averaged transient of the
+whole IP): ring 0.14 mW and eight tap buffers 0.38 mW (tap_duty, 4.17 GHz); fine pump with its
+dump follower 0.28 mW, coarse pump with its follower 0.10 mW (pump_mm). The whole loop's supply
+power at tt is in the README (loop bench, loop_power_mw); the specification's power row needs the
+supply bench, which is not built.
 
 ## Changes from the original design
 

@@ -834,14 +834,59 @@ The vf excursion (118 mV) exceeds the fine path's +-0.1 V linear window (design 
   internal node, band0, vco_src's cascode gate); gear integration, trtol, rshunt, chgtol and
   abstol 1e-9 to 1e-11 made no difference, and removing every kit cell (the PFD, the lock detector
   and the stimulus buffers) did not either; disconnecting the tap buffers from the ring did. With
-  2 ps (and 1 ps) the same deck ran through 20 ns. Then in the first CI rehearsal the ff corner's
-  start run collapsed at 5.8 ns with 2 ps. Fix: the loop deck's maximum step is 2 ps (125 steps a
-  ring cycle) and 1 ps through the first 12 ns (breakpoints of a source that drives only a
-  resistor), with the KLU solver, which took the 20 ns from 7.9 to 4.8 CPU minutes. Cause not
-  isolated further.
+  2 ps (and 1 ps) the same deck ran through 20 ns. Fix: the loop deck's maximum step is 2 ps (125
+  steps a ring cycle), with the KLU solver, which took the 20 ns from 7.9 to 4.8 CPU minutes.
+  Cause not isolated further.
+- **At ff the step still collapses at 2 ps (open).** CI rehearsal on commit d8b8ab1: the ff
+  corner's start run stopped at 5.8 ns ("timestep too small", as the ring started); tt and ss ran
+  through. Attempt: breakpoints every 1 ps for the first 12 ns (a pulse source driving only a
+  resistor) to hold the step at 1 ps through the start-up. ngspice then stepped at about a tenth
+  of the breakpoint spacing: the 25 ns start run had taken over 17 CPU minutes without ending, at
+  all three corners, and was stopped; the change was taken out. The same ff start deck with a
+  1 ps maximum step ran through its 25 ns (hand run in the rehearsal's folder), so a maximum step
+  set by corner (1 ps at ff) is the next attempt; it doubles the ff run's cost (about 75 CPU
+  minutes). lock_corners and its kick row stay on the pending list for ff.
 - **The loop's presets read the tuning table in the wrong unit.** loopprep took f in Hz; the osc
   bench writes GHz, so no band reached 4.0e9 and the bench stopped before the loop ran (first CI
   rehearsal, stopped by hand). Fix: the target is given in the table's unit.
 - **Run time.** The transistor loop costs about 14 CPU seconds a simulated ns at tt (KLU, 2 ps):
   the bench closes the loop at about 20 ns and stops at 140 ns (30 reference cycles closed), which
   the behavioural loop showed to be enough (settled 52 ns after a 180 ps kick).
+
+## lockdet after the PFD's second cut
+
+- **The lock window grew past 50 ps at ss.** The lock detector's window is D - Tr (its delay line
+  less the PFD's reset loop). The PFD's second cut shortened Tr at ss from 91 to 69 ps, so with
+  the 22-stage line the lockdet bench at ss (real pfd, second cut) gave phase_ok = 1 at +-50 ps
+  (CI rehearsal on commit d8b8ab1; tt and ff still 0 there). Attempt: an 18-stage line (D about
+  83 ps at tt): lockdet bench, hand runs at tt, ss, ff: ss now right (+-50 ps give 0), but at ff the
+  window fell below zero (phase_ok = 0 even when aligned) and at tt -10 ps was already outside.
+  Cause: D is a chain of lvt inverters at l=40n and Tr now ends in the PFD's slvt delay line; the
+  two spread differently from ff to ss (Tr x1.57 by the PFD bench; D more, as the two runs imply:
+  D itself was not measured), so no stage count fits every corner. Fix (not done): build D from the PFD's own blank-line stages so that D - Tr holds over the
+  corners. The 22-stage line stays; rows lockdet_fdiv_leads and lockdet_refb_leads stand on the
+  pending list with the ss figure.
+
+## The first closed loop on transistors does not lock yet (open)
+
+- **What failed.** Loop bench, `signoff sim signoff/dolmen.toml loop --corner tt,ss` on commit
+  6f582ef (schematic, every leaf on transistors, 130 ns run). tt: band code 9, vc preset 0.3457 V
+  from the bench's own osc run; pump_en rose at 20.66 ns; the first pair after it had the divider
+  418 ps late (180 ps was planned), and the divider fell behind by 122 ps in the first cycle,
+  decreasing to 84 ps a cycle by 86 ns, while vf drifted from 0.344 to 0.330 V and vc stayed at
+  0.3454-0.3457 V; at 86 ns a cycle slipped and loopmeas stopped the bench ("unpaired edge"). ss:
+  the same, slip at 106 ns. Figures read from the run's loop.dat (refb, fdiv, vf, vc).
+- **What is known.** (1) The ring in the loop runs about 3 % below 16 x fref at the preset: the osc
+  bench predicts f from the source's DC table and the ring's f(I) with eight tap buffers, while in
+  the loop the divider's first stage and the dummy loads and the fine filter's real vf act too.
+  (2) The reference was placed 240 ps off plan: loopprep took the start run's first refb edge,
+  which comes during the supply ramp, as the phase of every later edge; it should take an edge
+  after the ramp. (3) The fine control moved down while the divider lagged, which is the wrong
+  way (a late divider makes up pulses, which source current into vf's node): either the pumps did
+  not act on vf, or something else pulled vf down harder. The block benches show the right
+  polarity for each block alone (pfd: dn longer when fb leads; cp_fine: up sources into out;
+  vco_src: Kf positive). Not looked at yet: up, dn and the pump nodes in the loop run (the bench
+  saved only refb, fdiv, vf, vc, phase_ok).
+- **Next.** Save up, dn, pf, dumpf in the loop deck; fix loopprep's reference phase; take the
+  preset from a short run of the loop itself with cal high (vc and vf tied to vm) rather than
+  from the osc bench's prediction; then find why vf falls.
