@@ -887,6 +887,13 @@ The vf excursion (118 mV) exceeds the fine path's +-0.1 V linear window (design 
   polarity for each block alone (pfd: dn longer when fb leads; cp_fine: up sources into out;
   vco_src: Kf positive). Not looked at yet: up, dn and the pump nodes in the loop run (the bench
   saved only refb, fdiv, vf, vc, phase_ok).
-- **Next.** Save up, dn, pf, dumpf in the loop deck; fix loopprep's reference phase; take the
+- **A first look at the pumps in the loop.** Hand run of the same tt deck to 31 ns, saving up, dn,
+  pf (the fine pump's output), vf and dumpf (its dump node): the PFD does make up pulses of 476
+  and 598 ps against dn pulses of 54 ps in the first two cycles, yet during them pf falls from
+  0.344 to 0.198 V and the dump node rises from 0.34 to 0.48 V. So the fine pump's up current goes
+  into its dump and something sinks from its output: at the pump's switches up and upb act as if
+  swapped or not complementary, although each block alone shows the right polarity. upb was not
+  saved; it is the first thing to look at.
+- **Next.** Probe upb and dnb at the pumps in the loop deck; fix loopprep's reference phase; take the
   preset from a short run of the loop itself with cal high (vc and vf tied to vm) rather than
   from the osc bench's prediction; then find why vf falls.
