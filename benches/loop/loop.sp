@@ -43,7 +43,7 @@ clp   phase_ok 0 2f
 * presets (ic.spice, written by prep.sp in the same call): the slow nodes at their operating
 * points at this corner (bias gate lines, the RC copy of vdd, the mid-rail dividers and the fine
 * filter), and the coarse control where the oscillator bench puts 16 x fref in this band with the
-* fine control at mid-rail. Every other node starts at 0 V with the supply ramping up: the kit cells
+* fine control at mid-rail. Every other node starts at 0 V with the supply ramping up: the kit cells'
 * netlists keep ngspice's operating point from converging on the whole loop (design notes).
 .include ic.spice
 * KLU: the loop's matrix is large and sparse. The maximum step, 2 ps (125 steps a ring cycle), is
