@@ -1,0 +1,43 @@
+// dolmen_model: the loop model's command line
+#include <cmath>
+#include <cstdlib>
+#include <iostream>
+#include <stdexcept>
+
+#include "commands.hpp"
+
+namespace model {
+
+double number_arg(const std::string& text, const std::string& what) {
+    char* end = nullptr;
+    double x = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || !std::isfinite(x))
+        throw std::runtime_error(what + ": not a number: '" + text + "'");
+    return x;
+}
+
+}  // namespace model
+
+int main(int argc, char** argv) {
+    const char* usage =
+        "usage: dolmen_model cold PARAMS FREF_HZ\n"
+        "       dolmen_model ac PARAMS FREF_HZ\n"
+        "       dolmen_model step PARAMS --fref F --band B --vc V --vf V [--kick-ps K] [--foff-hz D]"
+        " --cycles N --out FILE\n";
+    if (argc < 2) {
+        std::cerr << usage;
+        return 2;
+    }
+    std::string command = argv[1];
+    model::Args args(argv + 2, argv + argc);
+    try {
+        if (command == "ac") return model::run_ac(args);
+        if (command == "cold") return model::run_cold(args);
+        if (command == "step") return model::run_step(args);
+        std::cerr << "dolmen_model: unknown command '" << command << "'\n" << usage;
+        return 2;
+    } catch (const std::exception& e) {
+        std::cerr << "dolmen_model " << command << ": " << e.what() << "\n";
+        return 1;
+    }
+}

@@ -1,0 +1,17 @@
+// Operating point for a reference: the searched band, vc there, vf at vm
+#pragma once
+#include "osc.hpp"
+#include "params.hpp"
+
+namespace model {
+
+struct OperatingPoint {
+    double fref, target;
+    int band;
+    double vc, vf;
+};
+
+// throws when the nearest band cannot reach the target with vc on the rail
+OperatingPoint operating_point(const Params& p, const Oscillator& osc, double fref);
+
+}  // namespace model

@@ -1,0 +1,31 @@
+// Oscillator tuning table f(band, vc, vf)
+#pragma once
+#include <vector>
+
+#include "params.hpp"
+
+namespace model {
+
+class Oscillator {
+public:
+    explicit Oscillator(const Params& p);
+
+    double f(int band, double vc, double vf) const;
+    // partial derivatives of the interpolant at (vc, vf), Hz/V
+    double kc(int band, double vc, double vf) const;
+    double kf(int band, double vc, double vf) const;
+
+    int bands() const { return static_cast<int>(table_.size()); }
+    // band whose f at vc = vf = vm is nearest to target (what the search picks)
+    int nearest_band(double target, double vm) const;
+    // vc giving target in this band with vf fixed; false when out of reach
+    bool solve_vc(int band, double target, double vf, double& vc) const;
+
+private:
+    std::vector<double> vc_, vf_;
+    std::vector<std::vector<std::vector<double>>> table_;  // [band][vc][vf]
+
+    void cell(double v, const std::vector<double>& grid, size_t& k, double& w) const;
+};
+
+}  // namespace model
