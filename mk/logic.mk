@@ -1,0 +1,17 @@
+# Logic: lint, reset test and the sequence check of dolmen_ctrl
+RTL_SRC := rtl/dolmen_count.sv rtl/dolmen_ctrl.sv
+
+.PHONY: lint logic-reset logic-seq
+
+lint:
+	verilator --lint-only -Wall --top-module dolmen_ctrl $(RTL_SRC)
+
+logic-reset:
+	bash benches/logic/reset.sh
+
+# The sequence check fails unless it prints "failures = 0".
+logic-seq:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/seq.vvp $(RTL_SRC) tests/logic/dolmen_ctrl_seq_tb.sv
+	vvp -n build/logic/seq.vvp | tee build/logic/seq.log
+	grep -qx 'failures = 0' build/logic/seq.log
