@@ -1,7 +1,7 @@
 # Logic: lint, reset test and the sequence check of dolmen_ctrl
-RTL_SRC := rtl/dolmen_count.sv rtl/dolmen_ctrl.sv
+RTL_SRC := rtl/dolmen_ctrl.sv
 
-.PHONY: lint logic-reset logic-seq
+.PHONY: lint logic-reset logic-reset-fault logic-seq
 
 lint:
 	verilator --lint-only -Wall --top-module dolmen_ctrl $(RTL_SRC)
@@ -15,3 +15,6 @@ logic-seq:
 	iverilog -g2012 -o build/logic/seq.vvp $(RTL_SRC) tests/logic/dolmen_ctrl_seq_tb.sv
 	vvp -n build/logic/seq.vvp | tee build/logic/seq.log
 	grep -qx 'failures = 0' build/logic/seq.log
+
+logic-reset-fault:
+	bash tests/logic/reset_fault.sh

@@ -7,7 +7,7 @@ out=build/logic/reset
 mkdir -p "$out"
 
 echo "reset: compiling with iverilog" >&2
-iverilog -g2012 -o "$out/reset.vvp" rtl/dolmen_count.sv rtl/dolmen_ctrl.sv \
+iverilog -g2012 -o "$out/reset.vvp" rtl/dolmen_ctrl.sv \
     tests/logic/dolmen_ctrl_reset_tb.sv
 
 echo "reset: running vvp" >&2
