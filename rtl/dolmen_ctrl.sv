@@ -101,7 +101,10 @@ module dolmen_ctrl #(
             gray_hold   <= gray_sample;
         end
 
-    assign fdiv_count = from_gray(gray_hold);
+    // Decode on the rising edge, leaving the window arithmetic a whole cycle
+    always_ff @(posedge clk_ref or negedge rst_ref_n)
+        if (!rst_ref_n) fdiv_count <= '0;
+        else            fdiv_count <= from_gray(gray_hold);
 
     // refb toggle for the watchdog
     logic ref_toggle;
@@ -399,10 +402,9 @@ module dolmen_ctrl #(
 
     always_ff @(posedge clk_ref or negedge rst_ref_n)
         if (!rst_ref_n) begin
-            win_busy   <= 1'b0;
-            win_tick   <= '0;
-            win_mark   <= '0;
-            last_count <= '0;
+            win_busy <= 1'b0;
+            win_tick <= '0;
+            win_mark <= '0;
         end else if (state_n == START) begin
             win_busy <= 1'b0;
         end else if (win_start) begin
@@ -410,13 +412,16 @@ module dolmen_ctrl #(
             win_tick <= '0;
             win_mark <= fdiv_count;
         end else if (win_done) begin
-            win_busy   <= tracking && (state_n == ACQUIRE || state_n == LOCKED);
-            win_tick   <= '0;
-            win_mark   <= fdiv_count;
-            last_count <= win_count;
+            win_busy <= tracking && (state_n == ACQUIRE || state_n == LOCKED);
+            win_tick <= '0;
+            win_mark <= fdiv_count;
         end else if (win_busy) begin
             win_tick <= win_tick + 1'b1;
         end
+
+    always_ff @(posedge clk_ref or negedge rst_ref_n)
+        if (!rst_ref_n)    last_count <= '0;
+        else if (win_done) last_count <= win_count;
 
     always_ff @(posedge clk_ref or negedge rst_ref_n)
         if (!rst_ref_n) begin

@@ -60,9 +60,20 @@ module dolmen_ctrl_seq_tb;
     end
 
     // Loop model: lock after acquire_ns of pumping on a band within reach
-    always @(posedge pump_en) begin
-        #(acquire_ns);
-        if (pump_en && mode == FREE && (ratio(band) - 1.0) ** 2 < reach ** 2) begin
+    realtime pump_rose;
+
+    always @(posedge pump_en) pump_rose = $realtime;
+
+    // Knock the loop out of lock until the next close
+    task automatic unlock();
+        pump_rose = 1.0e12;
+        mode      = FREE;
+        phase_ok  = 1'b0;
+    endtask
+
+    always #10 begin
+        if (pump_en && mode == FREE && $realtime - pump_rose >= acquire_ns
+            && (ratio(band) - 1.0) ** 2 < reach ** 2) begin
             mode     = LOCKED;
             phase_ok = 1'b1;
         end
@@ -103,9 +114,23 @@ module dolmen_ctrl_seq_tb;
         failures++;
     end
 
+    // Lock only after an exact window and 64 cycles of phase_ok
+    int phase_run = 0;
+
+    always @(posedge clk_ref) phase_run = phase_ok ? phase_run + 1 : 0;
+
+    always @(posedge lock) begin
+        if (phase_run < 64 || dut.last_count != WINDOW) begin
+            $display("FAIL: lock with phase_ok run %0d and count %0d at %0t", phase_run,
+                     dut.last_count, $time);
+            failures++;
+        end
+    end
+
     // Helpers
     task automatic check(input string what, input bit ok);
-        $display("%s: %s (t = %0t, band %0d)", ok ? "pass" : "FAIL", what, $time, band);
+        $display("%s: %s (t = %0t, band %0d, last count %0d)", ok ? "pass" : "FAIL", what, $time,
+                 band, dut.last_count);
         if (!ok) failures++;
     endtask
 
@@ -137,8 +162,9 @@ module dolmen_ctrl_seq_tb;
         return best;
     endfunction
 
-    bit ok;
-    int count;
+    bit  ok;
+    int  count;
+    real saved_offset;
 
     initial begin
         // Reset and first lock
@@ -153,21 +179,48 @@ module dolmen_ctrl_seq_tb;
         check("last count is W in lock", count == WINDOW);
         check("no err_noband", !err_noband && !lol);
 
-        // Slow slip
+        // Slip with phase_ok lost
         $display("step: slip out of lock");
         #1000;
-        mode = FREE;
-        phase_ok = 1'b0;
+        unlock();
         wait (lol === 1'b1);
         check("lol on slip", !lock);
         wait_lock(15000.0, ok);
         check("relock after slip", ok && !lol);
 
+        // Slow slip, one cycle in two windows, with phase_ok still high
+        $display("step: slow slip with phase_ok high");
+        #1000;
+        saved_offset = offset;
+        offset = 1.0 + 0.5 / WINDOW - step * band;
+        unlock();
+        phase_ok = 1'b1;
+        fork
+            begin wait (lol === 1'b1); ok = 1'b1; end
+            begin #(4 * WINDOW * REF_PERIOD); ok = 1'b0; end
+        join_any
+        disable fork;
+        check("lol on a slow slip within two windows", ok && !lock);
+        offset = saved_offset;
+        wait_lock(15000.0, ok);
+        check("relock after the slow slip", ok);
+
+        // Acquire timeout
+        $display("step: acquire timeout");
+        acquire_ns = 1.0e6;
+        write_reg(4'h0, 8'd0);
+        wait (pump_en === 1'b1);
+        wait (cal === 1'b1);
+        check("acquire times out back to search", !pump_en && !lock);
+        acquire_ns = 300.0;
+        wait_lock(15000.0, ok);
+        check("lock after the timeout", ok);
+
         // Reference stops
         $display("step: reference stops");
         #1000;
         ref_run = 1'b0;
-        mode = FREE;
+        unlock();
         #300;
         check("lock drops and lol rises with no reference", !lock && lol);
         ref_run = 1'b1;
@@ -178,8 +231,8 @@ module dolmen_ctrl_seq_tb;
         // Divider stops
         $display("step: divider stops");
         #1000;
+        unlock();
         mode = STOPPED;
-        phase_ok = 1'b0;
         wait (lol === 1'b1);
         check("lol with the divider stopped", !lock);
         wait (err_noband === 1'b1);
@@ -206,8 +259,7 @@ module dolmen_ctrl_seq_tb;
         // No band fits
         $display("step: no band fits");
         offset = 1.25;
-        mode = FREE;
-        phase_ok = 1'b0;
+        unlock();
         write_reg(4'h0, 8'd0);
         wait (err_noband === 1'b1);
         check("err_noband when no band fits", !lock);
