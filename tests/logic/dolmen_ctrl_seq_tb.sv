@@ -22,11 +22,12 @@ module dolmen_ctrl_seq_tb;
     always #(REF_PERIOD / 2) if (ref_run) clk_ref = ~clk_ref;
 
     // Divider: f(band) = fref * (offset + step * band), locked once the loop is closed long
-    // enough on a band within the coarse reach.
+    // enough on a band within the coarse reach. Steps of 3.9 % and a reach of 7.8 % are about
+    // the band step at 4 GHz and the smallest coarse half-span of the osc bench.
     typedef enum {FREE, LOCKED, STOPPED} mode_t;
 
     mode_t mode = FREE;
-    real   offset = 0.75, step = 0.0129, reach = 0.03;
+    real   offset = 0.45, step = 0.039, reach = 0.078;
     real   acquire_ns = 300.0;
     int    failures = 0;
 
@@ -246,15 +247,15 @@ module dolmen_ctrl_seq_tb;
 
         // Override
         $display("step: band override");
-        write_reg(4'h1, 8'd21);
+        write_reg(4'h1, 8'd15);
         write_reg(4'h0, 8'd1);
         wait_lock(15000.0, ok);
-        check("lock on the override band", ok && band == 5'd21);
+        check("lock on the override band", ok && band == 5'd15);
         addr = 4'h1;
-        #1 check("override readback", rdata == 8'd21);
+        #1 check("override readback", rdata == 8'd15);
         write_reg(4'h0, 8'd0);
         wait_lock(15000.0, ok);
-        check("lock after the override is cleared", ok && band != 5'd21);
+        check("lock after the override is cleared", ok && band == nearest_band());
 
         // No band fits
         $display("step: no band fits");

@@ -1,0 +1,72 @@
+# dolmen_ctrl
+
+dolmen_ctrl is the PLL's control logic. It runs on refb (clk_ref, 225 to 275 MHz) and counts fdiv in fdiv's own clock domain. After reset it waits for the bias, searches the 32 oscillator bands with the loop open, closes the loop and then watches for loss of lock. Every flop is reset by rst_n (asserted asynchronously, released on refb).
+
+## Operation
+
+| state | code | cal | pump_en | div_rstb | leaves when |
+|---|---|---|---|---|---|
+| bias wait | 0 | 1 | 0 | 0 | BIAS_WAIT cycles have passed |
+| search | 1 to 5 | 1 | 0 | 1 | the best band is picked |
+| close | 6 | 0 | 0 | 0 | CLOSE_WAIT cycles have passed |
+| acquire | 7 | 0 | 1 | 1 | lock, or ACQUIRE_TIMEOUT cycles (back to search) |
+| locked | 8 | 0 | 1 | 1 | loss of lock (back to search) |
+
+During the search, cal holds both controls at mid-rail and the PFD is held in reset. Each band is given SETTLE cycles and then fdiv is counted over a window of WINDOW refb cycles. A successive approximation over the five band bits (a higher code gives a higher frequency) is followed by a count of each neighbour of the best band not yet counted, so a search takes at most seven windows. The band whose count is nearest WINDOW is kept. If it misses WINDOW by more than COARSE_SPAN counts, err_noband is asserted and the search starts again with the controls still held. Otherwise err_noband is cleared and the loop is closed.
+
+To close the loop, cal is dropped and the divider is held in reset. After CLOSE_WAIT cycles, pump_en is raised and div_rstb released on the same refb edge. The divider resets with its output high, so fdiv first rises one reference period after release, in phase with the next refb edge.
+
+fdiv is counted by a Gray-coded counter clocked by fdiv. The count is sampled on the falling refb edge, which is half a cycle from every fdiv edge when the loop is locked, so the count is exact in lock. Lock is asserted at the end of a window that counts exactly WINDOW edges, when phase_ok has been high for the last LOCK_RUN cycles.
+
+Loss of lock is detected in three ways:
+
+- a window in lock that does not count exactly WINDOW edges,
+- phase_ok low for LOL_RUN consecutive cycles,
+- refb missing for WATCHDOG fdiv cycles.
+
+Each one drops lock, asserts lol and starts a new search. lol stays asserted until lock is regained. The refb watchdog runs on fdiv, which keeps running when the reference stops, and it clears lock and asserts lol directly, without a refb edge. A stopped divider cannot hang the logic because the refb side waits on no signal from fdiv. Its windows count zero, so lock is lost and the searches that follow end with err_noband.
+
+## Parameters
+
+| parameter | default | unit | meaning |
+|---|---|---|---|
+| WINDOW | 64 | refb cycles | count window W (8 to 128) |
+| BIAS_WAIT | 300 | refb cycles | wait from reset to the first search, 1.09 us at 275 MHz |
+| SETTLE | 32 | refb cycles | wait after each band change before counting |
+| CLOSE_WAIT | 8 | refb cycles | cal low and divider in reset before pump_en |
+| ACQUIRE_TIMEOUT | 1024 | refb cycles | acquire time before a new search, 3.7 us at 275 MHz |
+| LOCK_RUN | 64 | refb cycles | phase_ok run needed for lock |
+| LOL_RUN | 8 | refb cycles | phase_ok low run that ends lock |
+| COARSE_SPAN | 4 | counts | largest miss of the best band without err_noband |
+| WATCHDOG | 16 | fdiv cycles | refb silence that ends lock |
+
+BIAS_WAIT must cover the pumps' bias start-up and the settling of vq, vm and nb at the slowest corner. 300 cycles give 1.09 us at 275 MHz and 1.33 us at 225 MHz.
+
+COARSE_SPAN is the coarse path's reach from mid-rail, in counts, less one count for the count's own uncertainty. The osc bench (schematic, the twelve points and tt 25 C) gives a smallest coarse gain of 2.08 GHz/V (ss 125 C, wire 2), so vc moving 0.15 V either side of mid-rail reaches at least 7.8 % at 4 GHz, or 5 counts with W = 64. The same bench gives band steps of about 3.9 % at 4 GHz and five or more bands covering each frequency, so a working search misses by at most two counts. Scale COARSE_SPAN with WINDOW if you change it.
+
+## Registers
+
+Writes take effect at a rising clk_ref edge with sel and we high. rdata follows addr combinationally. A write to CTRL or OVERRIDE starts a new search (after the bias wait), so a new override is applied at once.
+
+| address | name | access | bits | reset |
+|---|---|---|---|---|
+| 0x0 | CTRL | read/write | [0] band override enable | 0x00 |
+| 0x1 | OVERRIDE | read/write | [4:0] override band | 0x10 |
+| 0x2 | STATUS | read | [0] lock, [1] lol, [2] err_noband, [3] refb missing, [7:4] state | 0x00 |
+| 0x3 | BAND | read | [4:0] band in use | 0x10 |
+| 0x4 | COUNT | read | last window count [7:0] | 0x00 |
+| 0x5 | COUNT_HIGH | read | [1:0] last window count [9:8] | 0x00 |
+| 0x6 to 0xF | | read | reads 0 | 0x00 |
+
+With the override enabled, the search counts the override band once, sets err_noband from that count, and closes the loop on that band.
+
+## Checks
+
+| command | what it runs |
+|---|---|
+| `make lint` | Verilator lint with -Wall |
+| `make logic-reset` | the reset test in Icarus, printing x_outputs (unknown output bits after reset) |
+| `make logic-reset-fault` | the reset test on a copy with a planted reset fault, which must report 6 unknown bits |
+| `make logic-seq` | the sequence check in Icarus against a divider whose frequency follows the band |
+
+The sequence check covers the first lock, a slip with phase_ok lost, a slow slip with phase_ok high, an acquire timeout, a stopped reference, a stopped divider, the band override and a case where no band fits.
