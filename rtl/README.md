@@ -42,7 +42,7 @@ Each one drops lock, asserts lol and starts a new search. lol stays asserted unt
 
 BIAS_WAIT must cover the pumps' bias start-up and the settling of vq, vm and nb at the slowest corner. 300 cycles give 1.09 us at 275 MHz and 1.33 us at 225 MHz.
 
-COARSE_SPAN is the coarse path's reach from mid-rail, in counts, less one count for the count's own uncertainty. The osc bench (schematic, the twelve points and tt 25 C) gives a smallest coarse gain of 2.08 GHz/V (ss 125 C, wire 2), so vc moving 0.15 V either side of mid-rail reaches at least 7.8 % at 4 GHz, or 5 counts with W = 64. The same bench gives band steps of about 3.9 % at 4 GHz and five or more bands covering each frequency, so a working search misses by at most two counts. Scale COARSE_SPAN with WINDOW if you change it.
+COARSE_SPAN is the coarse path's reach from mid-rail, in counts, less one count for the count's own uncertainty. The osc bench (schematic, its thirteen points in the design notes, section bias, vco_src, osc) gives a smallest coarse gain of 2.08 GHz/V (ss 125 C, wire 2), so vc moving 0.15 V either side of mid-rail reaches at least 7.8 % at 4 GHz, or 5 counts with W = 64. The same bench gives band steps of about 3.9 % at 4 GHz and five or more bands covering each frequency, so a working search misses by at most half a step (1.25 counts) plus one count of quantisation. Scale COARSE_SPAN with WINDOW if you change it.
 
 ## Registers
 
