@@ -903,7 +903,7 @@ The vf excursion (118 mV) exceeds the fine path's +-0.1 V linear window (design 
 The logic is one module in rtl/dolmen_ctrl.sv, described with its register map and parameters in rtl/README.md. Its checks are Icarus runs against a divider written in the testbench (f proportional to 0.45 + 0.039 x band of fref, locking 300 ns after pump_en on a band within 7.8 %), not the loop model and not the schematic.
 
 - **Run.** `make lint` (Verilator 5.046, -Wall): no warning. `make logic-reset` (Icarus 13): `x_outputs = 0`, in reset with fdiv still and 40 ns after release, every output and rdata at all 16 addresses. `make logic-reset-fault`: the planted watchdog fault gives `x_outputs = 6`. `make logic-seq` at 250 MHz: 21 of 21 checks pass, first lock at 4.37 us (bias wait 1.2 us, seven search windows, the testbench's 300 ns acquire, one window). Yosys (read_slang, generic synth, no kit cells) maps it to 195 flops and about 820 gates.
-- **Two files broke the model's build.** The crossing was first a second module in its own file; a build that reads rtl/dolmen_ctrl.sv alone would not find it, and a second module in the same file trips Verilator's DECLFILENAME. Fix: the crossing is a section of dolmen_ctrl itself.
+- **A second file for the crossing.** The crossing was first a module in its own file. A build that reads rtl/dolmen_ctrl.sv alone would not find it (the model's build was not yet on its branch to try), and a second module in the same file trips Verilator's DECLFILENAME under -Wall (seen). Fix: the crossing is a section of dolmen_ctrl itself.
 - **The count of the window that ended lock was lost.** The window block cleared itself on the way back to search before it stored the count, so COUNT still read 64 after a slow slip ended lock on 65 (sequence check, slow slip step). Fix: last_count has its own register, written at every window end.
 - **A stopped reference passed for the wrong reason.** The testbench's locked divider waited on refb edges, so it stopped with the reference and the watchdog never ran; lock stayed high and the check failed. Fix in the testbench: the divider runs free whenever its mode changes, as the oscillator does. With that, lock falls and lol rises within 300 ns while refb is stopped.
 - **COARSE_SPAN of 2 counts was too tight.** It came from reading the coarse span as three band steps of about 1.3 %. The osc bench (schematic, section bias, vco_src, osc) has band steps of about 3.9 % at 4 GHz, so a good band can miss by 1.25 counts plus one of quantisation at W = 64, and a smallest coarse half-span of 7.8 % (ss 125 C, wire 2), which is 5 counts. Fix: COARSE_SPAN = 4.

@@ -1,6 +1,6 @@
 # dolmen_ctrl
 
-dolmen_ctrl is the PLL's control logic. It runs on refb (clk_ref, 225 to 275 MHz) and counts fdiv in fdiv's own clock domain. After reset it waits for the bias, searches the 32 oscillator bands with the loop open, closes the loop and then watches for loss of lock. Every flop is reset by rst_n (asserted asynchronously, released on refb).
+dolmen_ctrl is the PLL's control logic. It runs on refb (clk_ref, 225 to 275 MHz) and counts fdiv in fdiv's own clock domain. After reset it waits for the bias, searches the 32 oscillator bands with the loop open, closes the loop and then watches for loss of lock. Every flop is reset by rst_n, asserted asynchronously. The release is synchronised to refb, except in the fdiv counter, which is released while div_rstb holds the divider still.
 
 ## Operation
 
