@@ -1,7 +1,7 @@
 # Loop model: model/*.cpp around the Verilator-built dolmen_ctrl, its tests and the logic bench
 VERILATOR ?= verilator
 VERILATOR_ROOT_DIR := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
-RTL_SRC := $(wildcard rtl/*.sv)
+MODEL_RTL := $(wildcard rtl/*.sv)
 VL_DIR := build/verilator
 VL_LIB := $(VL_DIR)/Vdolmen_ctrl__ALL.a $(VL_DIR)/libverilated.a
 
@@ -15,10 +15,10 @@ tools: build/bin/dolmen_model
 model: build/bin/dolmen_model
 
 # The logic, verilated; its own make builds the library with Verilator's default flags.
-$(VL_LIB) &: $(RTL_SRC)
-	@test -n "$(RTL_SRC)" || { echo "model: rtl/dolmen_ctrl.sv is missing" >&2; exit 1; }
+$(VL_LIB) &: $(MODEL_RTL)
+	@test -n "$(MODEL_RTL)" || { echo "model: rtl/dolmen_ctrl.sv is missing" >&2; exit 1; }
 	@mkdir -p $(VL_DIR)
-	$(VERILATOR) --cc --build -j 1 --top-module dolmen_ctrl --Mdir $(VL_DIR) $(RTL_SRC)
+	$(VERILATOR) --cc --build -j 1 --top-module dolmen_ctrl --Mdir $(VL_DIR) $(MODEL_RTL)
 
 build/model/%.o: model/%.cpp $(wildcard model/*.hpp) $(VL_LIB)
 	@mkdir -p $(@D)

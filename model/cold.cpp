@@ -7,6 +7,7 @@
 #include "logic.hpp"
 #include "loop.hpp"
 #include "params.hpp"
+#include "settle.hpp"
 
 namespace model {
 
@@ -37,39 +38,37 @@ int run_cold(const Args& args) {
     // run until the flag has held a while
     std::cerr << "cold: " << p.ndiv * fref / 1e9 << " GHz from power-up\n";
     double t = 0;
-    int last_band = -1;
-    bool last_cal = true, last_pump = false, last_lock = false;
+    Controls shown;
+    shown.band = -1;
     while (t < kLongest) {
         t += 0.25e-6;
         loop.run_until(t);
-        const Controls& c = loop.controls();
-        if (c.band != last_band || c.cal != last_cal || c.pump_en != last_pump || c.lock != last_lock) {
-            std::cerr << "cold: " << t * 1e6 << " us: band " << c.band << ", cal " << c.cal << ", pump_en "
-                      << c.pump_en << ", lock " << c.lock << ", vc " << loop.state()[3] << " V\n";
-            last_band = c.band;
-            last_cal = c.cal;
-            last_pump = c.pump_en;
-            last_lock = c.lock;
+        const Controls& now = loop.controls();
+        if (now.band != shown.band || now.cal != shown.cal || now.pump_en != shown.pump_en || now.lock != shown.lock) {
+            std::cerr << "cold: " << t * 1e6 << " us: band " << now.band << ", cal " << now.cal << ", pump_en "
+                      << now.pump_en << ", lock " << now.lock << ", vc " << loop.state()[3] << " V\n";
+            shown = now;
         }
         if (loop.lock_rose >= 0 && t > loop.lock_rose + kHoldAfterFlag) break;
     }
 
     // phase lock: the error stays within 20 ps from this cycle to the end
     std::vector<double> err = phase_errors(loop);
-    long last_bad = -1;
-    for (long n = 0; n < static_cast<long>(err.size()); ++n) {
-        bool good = loop.samples[n].pump_en && !std::isnan(err[n]) && std::fabs(err[n]) <= kLockError;
-        if (!good) last_bad = n;
-    }
-    long cycles = static_cast<long>(err.size());
+    std::vector<bool> enabled;
+    for (const Sample& sample : loop.samples) enabled.push_back(sample.pump_en);
+    long from = settled_from(err, enabled, kLockError);
+
+    // last window's count from the COUNT registers
     const Controls& c = loop.controls();
+    int count = logic.read(0x4) | (logic.read(0x5) & 0x3) << 8;
     std::cout << "band = " << c.band << "\n";
+    std::cout << "count = " << count << "\n";
     if (c.err_noband) std::cerr << "cold: err_noband is set\n";
-    if (last_bad >= cycles - 1) {
+    if (from < 0) {
         std::cerr << "cold: the phase error is not within 20 ps at the end of " << t * 1e6 << " us\n";
         return 1;
     }
-    double lock_s = loop.ref_rises[last_bad + 1];
+    double lock_s = loop.ref_rises[from];
     std::cout << "lock_us = " << lock_s * 1e6 << "\n";
     if (loop.lock_rose < 0) {
         std::cerr << "cold: the lock flag did not rise within " << kLongest * 1e6 << " us\n";

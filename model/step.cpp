@@ -11,6 +11,7 @@
 #include "loop.hpp"
 #include "osc.hpp"
 #include "params.hpp"
+#include "settle.hpp"
 
 namespace model {
 
@@ -70,19 +71,19 @@ int run_step(const Args& args) {
     std::ofstream out(opt["--out"]);
     if (!out) throw std::runtime_error("cannot write " + opt["--out"]);
     out << "# t_s err_ps vf_v vc_v (model: dolmen_model step)\n" << std::setprecision(10);
-    double peak = 0, vf_excursion = 0;
+    double vf_excursion = 0;
     for (long n = 0; n < cycles; ++n) {
         const Sample& s = loop.samples[n];
         if (std::isnan(err[n])) throw std::runtime_error("cycle " + std::to_string(n) + ": no fdiv rise within half a period (cycle slip)");
         out << s.t << " " << err[n] * 1e12 << " " << s.vf << " " << s.vc << "\n";
-        if (std::fabs(err[n]) > std::fabs(peak)) peak = err[n];
         if (std::fabs(s.vf - vf) > std::fabs(vf_excursion)) vf_excursion = s.vf - vf;
     }
     if (!out) throw std::runtime_error("write failed on " + opt["--out"]);
     std::cerr << "step: wrote " << opt["--out"] << "\n";
 
     std::cout << "err_first_ps = " << err[0] * 1e12 << "\n";
-    std::cout << "err_peak_ps = " << peak * 1e12 << "\n";
+    err.resize(cycles);
+    std::cout << "err_peak_ps = " << peak(err) * 1e12 << "\n";
     std::cout << "err_last_ps = " << err[cycles - 1] * 1e12 << "\n";
     std::cout << "vf_excursion_mv = " << vf_excursion * 1e3 << "\n";
     std::cout << "vc_last_v = " << loop.samples[cycles - 1].vc << "\n";

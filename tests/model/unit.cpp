@@ -1,0 +1,169 @@
+// Model unit tests
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <string>
+
+#include "closed.hpp"
+#include "expm.hpp"
+#include "filter.hpp"
+#include "loop.hpp"
+#include "osc.hpp"
+#include "params.hpp"
+#include "pfd.hpp"
+#include "pump.hpp"
+#include "sampled.hpp"
+#include "settle.hpp"
+
+using namespace model;
+
+namespace {
+
+int failures = 0;
+
+void check(bool ok, const std::string& what) {
+    std::cerr << (ok ? "  pass  " : "  FAIL  ") << what << "\n";
+    if (!ok) ++failures;
+}
+
+bool near(double x, double want, double tolerance) { return std::fabs(x - want) <= tolerance; }
+
+const char* kParams = "tests/cases/params_tt.txt";
+
+// phase-error sequence of a closed-loop run from the tt operating point at 250 MHz
+struct Run {
+    std::vector<double> err;
+    std::vector<Sample> samples;
+};
+
+Run closed_run(const Params& p, double kick, double foff, long cycles, double& vc0) {
+    Oscillator osc(p);
+    int band = osc.nearest_band(4e9, p.vm);
+    osc.solve_vc(band, 4e9, p.vm, vc0);
+    Loop loop(p, nullptr);
+    loop.foff = foff;
+    start_closed(loop, p, osc, 250e6, band, vc0, p.vm, kick);
+    loop.run_until(loop.reference.first + (cycles - 0.5) * loop.reference.period);
+    return {phase_errors(loop), loop.samples};
+}
+
+}  // namespace
+
+int main() {
+    Params p = read_params(kParams);
+
+    std::cerr << "unit: matrix exponential\n";
+    {
+        // dx/dt = -x / tau, phase' = 4 GHz: e^-1 after one tau, phase 4e9 tau
+        Mat m{};
+        double tau = 1e-9;
+        m[kVq][kVq] = -1 / tau;
+        m[kPhase][kOne] = 4e9;
+        Vec x{};
+        x[kVq] = 1;
+        x[kOne] = 1;
+        Vec y = times(expm(m, tau), x);
+        check(near(y[kVq], std::exp(-1.0), 1e-12), "RC decay reaches e^-1 after one time constant");
+        check(near(y[kPhase], 4.0, 1e-12), "phase grows by f t");
+    }
+
+    std::cerr << "unit: sampled loop gain, closed-form case\n";
+    {
+        // proportional path alone through Rp (C1, C3 negligible): L = K / (N s), K = Kf I1 Rp,
+        // so wc = K / N and PM = 90 deg - wc Tref / 2
+        LoopGain g;
+        g.kf = 300e6;
+        g.kc = 0;
+        g.i1 = 300e-6;
+        g.i2 = 0;
+        g.fine = {400, 330e-12, 13.4e3, 13.4e3, 1e-21, 1.0, 1e-21};
+        g.cc = 70e-12;
+        g.ndiv = 16;
+        g.tref = 4e-9;
+        Margin m = margin(g);
+        double wc = g.kf * g.i1 * 6.7e3 / 16;
+        check(near(m.bw_hz, wc / (2 * M_PI), 1e-3 * wc / (2 * M_PI)), "bandwidth = Kf I1 Rp / (2 pi N) = 5.998 MHz (got " + std::to_string(m.bw_hz / 1e6) + ")");
+        double pm = 90 - wc * g.tref / 2 * 180 / M_PI;
+        check(near(m.pm_deg, pm, 0.05), "phase margin = 90 - wc Tref/2 = 85.68 deg (got " + std::to_string(m.pm_deg) + ")");
+        check(near(std::abs(zf(p.fine, {0, 1.0})), 6.7e3, 1), "fine filter's DC transimpedance is R4 || R5");
+    }
+
+    std::cerr << "unit: pumps and PFD\n";
+    {
+        Pump fine(p.iv_fine);
+        double i, g;
+        fine.current(p.vm, true, false, i, g);
+        check(i > 250e-6 && i < 350e-6, "fine up current sources about 300 uA into out");
+        fine.current(p.vm, false, true, i, g);
+        check(i < -250e-6 && i > -350e-6, "fine down current sinks about 300 uA from out");
+        fine.current(p.vdd, true, false, i, g);
+        check(std::fabs(i) < 1e-9, "up current clips to zero at vdd");
+
+        Pfd pfd(50e-12, 0);
+        pfd.enable(true, 0);
+        pfd.ref_edge(1e-9, 1e-9);
+        check(pfd.up() && !pfd.dn(), "refb first sets up");
+        pfd.fb_edge(1.1e-9, 1.1e-9);
+        check(pfd.up() && pfd.dn() && near(pfd.reset_at(), 1.15e-9, 1e-18), "both on for the reset overlap after fdiv");
+        check(near(pfd.pair_skew(), 100e-12, 1e-18), "pair skew positive when fdiv is late");
+        pfd.reset(1.15e-9);
+        check(!pfd.up() && !pfd.dn(), "reset clears both");
+        pfd.enable(false, 2e-9);
+        pfd.enable(true, 3e-9);
+        pfd.ref_edge(3e-9, 3e-9);
+        check(!pfd.up(), "the refb edge that raised pump_en is not seen");
+    }
+
+    std::cerr << "unit: divider from release\n";
+    {
+        Loop loop(p, nullptr);
+        loop.reference.period = 4e-9;
+        loop.reference.first = 4e-9;
+        loop.set_state(vq_dc(p), p.vm, p.vm, p.vm, 0.3);
+        Controls c;
+        c.band = 9;
+        c.cal = true;
+        c.div_rstb = true;
+        loop.set_controls(c);
+        loop.run_until(40e-9);
+        double f = Oscillator(p).f(9, p.vm, p.vm);
+        bool enough = loop.fdiv_rises.size() >= 3;
+        check(enough, "fdiv rises while the divider runs");
+        if (enough) {
+            check(near(loop.fdiv_rises[0], 16 / f + p.div_delay - 0.3 / f, 1e-12), "first fdiv rise 16 input edges after release");
+            double period = loop.fdiv_rises[2] - loop.fdiv_rises[1];
+            check(near(period * f, 16, 16e-4), "fdiv period is 16 oscillator cycles (got " + std::to_string(period * f) + ")");
+        }
+    }
+
+    std::cerr << "unit: step responses' signs\n";
+    {
+        double vc0;
+        Run late = closed_run(p, 150e-12, 0, 100, vc0);
+        check(near(late.err[0], 150e-12, 1e-12), "kick +150 ps: first error +150 ps");
+        check(late.samples[1].vf > p.vm + 1e-3, "kick +150 ps: divider late, vf rises");
+        check(late.err[10] < late.err[0] / 2 && late.err[10] > 0, "kick +150 ps: error falls toward zero");
+        Run early = closed_run(p, -150e-12, 0, 100, vc0);
+        check(early.samples[1].vf < p.vm - 1e-3, "kick -150 ps: divider early, vf falls");
+        check(early.err[10] > early.err[0] / 2 && early.err[10] < 0, "kick -150 ps: error rises toward zero");
+        Run step = closed_run(p, 0, 60e6, 600, vc0);
+        check(step.err[3] < -20e-12, "frequency step +60 MHz: divider runs early");
+        check(step.samples.back().vc < vc0 - 0.01, "frequency step +60 MHz: vc falls to take it");
+        check(std::fabs(step.err.back()) < 5e-12, "frequency step +60 MHz: settles within 5 ps");
+    }
+
+    std::cerr << "unit: lock time and peak, both orders\n";
+    {
+        std::vector<bool> on(4, true);
+        check(settled_from({30e-12, 0, 0, 0}, on, 20e-12) == 1, "late error first: settles at 1");
+        check(settled_from({0, 0, 30e-12, 0}, on, 20e-12) == 3, "late error third: settles at 3");
+        check(settled_from({0, 0, 0, 30e-12}, on, 20e-12) == -1, "error at the end: not settled");
+        check(settled_from({0, 0, 0, 0}, {true, false, true, true}, 20e-12) == 2, "pumps off counts as not locked");
+        check(settled_from({0, std::nan(""), 0, 0}, on, 20e-12) == 2, "a missing fdiv edge counts as not locked");
+        check(peak({-5, 10}) == 10 && peak({10, -5}) == 10, "peak +10 in both orders");
+        check(peak({5, -10}) == -10 && peak({-10, 5}) == -10, "peak -10 in both orders, sign kept");
+    }
+
+    std::cout << "unit_failures = " << failures << "\n";
+    return failures == 0 ? 0 : 1;
+}
