@@ -11,8 +11,8 @@ MODEL_CXXFLAGS := $(CXXFLAGS) -Imodel -isystem $(VL_DIR) -isystem $(VERILATOR_RO
 MODEL_LIBS := $(VL_LIB) -pthread
 
 .PHONY: model model-test
-tools: build/bin/dolmen_model
-model: build/bin/dolmen_model
+tools: build/bin/dolmen_model build/bin/dolmen_logic_bench
+model: build/bin/dolmen_model build/bin/dolmen_logic_bench
 
 # The logic, verilated; its own make builds the library with Verilator's default flags.
 $(VL_LIB) &: $(MODEL_RTL)
@@ -36,3 +36,7 @@ build/bin/model_unit: tests/model/unit.cpp $(MODEL_OBJ) $(VL_LIB) $(wildcard mod
 model-test: build/bin/dolmen_model build/bin/model_unit
 	build/bin/model_unit
 	bash tests/model/run.sh
+
+build/bin/dolmen_logic_bench: benches/logic/logic_bench.cpp $(MODEL_OBJ) $(VL_LIB) $(wildcard model/*.hpp)
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_OBJ) $(MODEL_LIBS)

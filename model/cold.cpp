@@ -55,7 +55,7 @@ int run_cold(const Args& args) {
     // phase lock: the error stays within 20 ps from this cycle to the end
     std::vector<double> err = phase_errors(loop);
     std::vector<bool> enabled;
-    for (const Sample& sample : loop.samples) enabled.push_back(sample.pump_en);
+    for (size_t n = 0; n < err.size(); ++n) enabled.push_back(loop.samples[n].pump_en);
     long from = settled_from(err, enabled, kLockError);
 
     // last window's count from the COUNT registers

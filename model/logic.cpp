@@ -27,8 +27,8 @@ void Logic::ref_edge(bool level, bool phase_ok) {
     top_->phase_ok = phase_ok;
     top_->clk_ref = level;
     top_->eval();
-    // release the bus one half cycle after the write was clocked
-    if (!level && write_pending_) {
+    // the rising edge after write() has clocked it: release the bus
+    if (level && write_pending_) {
         top_->sel = top_->we = 0;
         top_->eval();
         write_pending_ = false;

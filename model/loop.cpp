@@ -42,7 +42,7 @@ void Loop::start_divider(double next_phase, bool rise) {
 }
 
 double Loop::frequency() const {
-    return osc_.f(controls_.band, x_[kVc], x_[kVf]) + foff + foff_rate * t_;
+    return osc_.f(controls_.band, x_[kVc], x_[kVf]) + foff + (drift ? drift(t_) : 0.0);
 }
 
 // dx/dt = M x over the next interval: pumps and oscillator linearised at its start
@@ -235,6 +235,7 @@ std::vector<double> phase_errors(const Loop& loop) {
     const auto& f = loop.fdiv_rises;
     double half = loop.reference.period / 2;
     for (double r : loop.ref_rises) {
+        if (r + half > loop.time()) break;
         auto it = std::lower_bound(f.begin(), f.end(), r);
         double best = std::nan("");
         if (it != f.end()) best = *it - r;

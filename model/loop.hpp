@@ -36,7 +36,8 @@ public:
 
     // stimulus
     Reference reference;
-    double foff = 0, foff_rate = 0;                 // Hz, Hz/s added to the oscillator
+    double foff = 0;                                // Hz added to the oscillator
+    std::function<double(double)> drift;            // Hz added at time t (a slow drift)
     double divider_stops = std::numeric_limits<double>::infinity();
     double up_ready = 0;                            // no up current before this (pump start-up)
     std::function<void(Loop&, long)> on_ref_rise;   // after the logic has seen refb rise n
@@ -88,7 +89,7 @@ private:
 };
 
 // err = t(fdiv rise) - t(refb rise) for the fdiv rise nearest each refb rise; NaN where none is
-// within half a period
+// within half a period. A refb rise in the last half period of the run is left out.
 std::vector<double> phase_errors(const Loop& loop);
 
 }  // namespace model

@@ -1,0 +1,17 @@
+#!/bin/bash
+# Logic bench: dolmen_ctrl around the loop model, then its reset test in Icarus
+# The logic is simulated at one corner, tt, on the example parameters of tests/cases/params_tt.txt
+# (hand-made, not a measurement): the scenarios check the logic's sequences, not the loop's figures.
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+bench=build/bin/dolmen_logic_bench
+params=tests/cases/params_tt.txt
+[ -x "$bench" ] || { echo "logic: $bench is missing (make tools)" >&2; exit 1; }
+[ -f "$params" ] || { echo "logic: $params is missing" >&2; exit 1; }
+[ -f benches/logic/reset.sh ] || { echo "logic: benches/logic/reset.sh is missing" >&2; exit 1; }
+
+echo "logic: scenarios around the loop model (example parameters at tt)" >&2
+"$bench" "$params"
+
+echo "logic: reset test" >&2
+bash benches/logic/reset.sh
