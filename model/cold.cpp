@@ -4,6 +4,7 @@
 #include <stdexcept>
 
 #include "commands.hpp"
+#include "filter.hpp"
 #include "logic.hpp"
 #include "loop.hpp"
 #include "params.hpp"
@@ -46,7 +47,7 @@ int run_cold(const Args& args) {
         const Controls& now = loop.controls();
         if (now.band != shown.band || now.cal != shown.cal || now.pump_en != shown.pump_en || now.lock != shown.lock) {
             std::cerr << "cold: " << t * 1e6 << " us: band " << now.band << ", cal " << now.cal << ", pump_en "
-                      << now.pump_en << ", lock " << now.lock << ", vc " << loop.state()[3] << " V\n";
+                      << now.pump_en << ", lock " << now.lock << ", vc " << loop.state()[kVc] << " V\n";
             shown = now;
         }
         if (loop.lock_rose >= 0 && t > loop.lock_rose + kHoldAfterFlag) break;

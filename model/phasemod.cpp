@@ -14,8 +14,8 @@ namespace model {
 namespace {
 
 constexpr double kAmplitude = 2e-12;  // s peak: well inside the linear window
-constexpr double kSettle = 1.5e-6;
-constexpr int kPeriods = 6;
+constexpr double kSettle = 6e-6;
+constexpr int kPeriods = 8;
 
 std::complex<double> measure(const Params& p, const OperatingPoint& op, int cycles_per_period) {
     Oscillator osc(p);
@@ -58,8 +58,8 @@ Margin phase_modulation_margin(const Params& p, const OperatingPoint& op, double
                                std::ostream& progress) {
     // cycles per modulation period, from half to twice the guess
     std::vector<int> grid;
-    for (int k = -4; k <= 4; ++k) {
-        int m = static_cast<int>(std::lround(op.fref / (bw_guess_hz * std::pow(2.0, k / 4.0))));
+    for (int k = -8; k <= 8; ++k) {
+        int m = static_cast<int>(std::lround(op.fref / (bw_guess_hz * std::pow(2.0, k / 8.0))));
         if (m >= 6 && (grid.empty() || m != grid.back())) grid.push_back(m);
     }
 

@@ -1,4 +1,5 @@
 // dolmen_ctrl around the loop model: self-checking scenarios
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <iostream>
@@ -6,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "filter.hpp"
 #include "logic.hpp"
 #include "loop.hpp"
 #include "operating.hpp"
@@ -96,6 +98,16 @@ void lock_at(Result& r, const Params& p, double fref) {
     Oscillator osc(p);
     OperatingPoint op = operating_point(p, osc, fref);
     Bench b(p, fref);
+
+    // controls against vm while STATUS says search (states 1 to 5)
+    double worst = 0;
+    int search_cycles = 0;
+    b.loop.on_ref_rise = [&](Loop& l, long) {
+        int state = l.logic()->read(kStatus) >> 4;
+        if (state < 1 || state > 5) return;
+        ++search_cycles;
+        worst = std::max({worst, std::fabs(l.state()[kVf] - p.vm), std::fabs(l.state()[kVc] - p.vm)});
+    };
     double t_flag = b.run_until(20e-6, locked);
     r.expect(t_flag > 0, "lock within 20 us");
     if (t_flag < 0) return;
@@ -104,7 +116,9 @@ void lock_at(Result& r, const Params& p, double fref) {
     LockTimes lt = lock_times(b.loop, 0);
     const Controls& c = b.loop.controls();
     r.detail << "band " << c.band << " (nearest " << op.band << "), phase lock " << lt.phase * 1e6 << " us, flag "
-             << lt.flag * 1e6 << " us, count " << b.count();
+             << lt.flag * 1e6 << " us, count " << b.count() << ", vf and vc within " << worst * 1e3
+             << " mV of vm over " << search_cycles << " search cycles";
+    r.expect(search_cycles > 0 && worst <= 10e-3, "vf and vc within 10 mV of vm throughout the search");
     r.expect(c.lock && lt.flag > 0, "lock held for 2 us");
     r.expect(lt.phase > 0 && lt.phase <= kLockLimit, "phase error within 20 ps by 10 us");
     r.expect(lt.flag >= lt.phase, "lock flag no earlier than phase lock");

@@ -1,0 +1,86 @@
+# Loop model
+
+dolmen_model is the event-driven model of the dolmen-clock loop. Reference and divider edges are
+events. Between two events the fine filter, the coarse capacitor and the oscillator's phase form
+one linear system, which is advanced in closed form by its matrix exponential. The pump currents
+and the oscillator's gains are taken from the corner's tables at the start of each interval, and
+an interval is cut short so that no node moves by more than 20 mV in it, so the tables' curvature
+and the rails are followed. The control logic is the Verilator-built dolmen_ctrl (rtl/), clocked
+by the model's refb and fdiv edges.
+
+## Equations
+
+Each file holds one part of the loop.
+
+| file | what it models |
+|---|---|
+| filter.cpp | vq = RC copy of vdd (Rq, Cq); the pump node (C1) held at vq/2 by R4 and R5; R3-C3 to vf; Cc for vc; the cal ties of the pump node, vf and vc to vm through their on-resistances; Zf(s) = Z_in(s) / (1 + s R3 C3) with Z_in the Thevenin resistance R4 \|\| R5 beside C1 and the R3-C3 branch |
+| pump.cpp | up current sourced into the output and down current sunk from it, each from the measured I-V table against the output's own voltage, linear between rows and flat beyond the rail; linearised over an interval as i + g (v - v0) |
+| osc.cpp | f(band, vc, vf), bilinear in vc and vf for each band; Kc and Kf are the interpolant's partial derivatives |
+| loop.cpp | state x = (vq, vin, vf, vc, phase, 1) with dx/dt = M x over an interval, phase' = f0 + Kc (vc - vc0) + Kf (vf - vf0); x(t) = exp(M t) x(0); a divider threshold is found by Newton's method on the closed form; vin, vf and vc clip at 0 and vdd |
+| expm.cpp | exp(M t) by scaling and squaring with a Taylor series |
+| pfd.cpp | tri-state PFD; pump_en low holds it in reset, and a refb edge that raises pump_en is not seen; both outputs stay on for the reset overlap after the second edge; the static offset delays the refb side (offset > 0, fdiv late in lock) or the fdiv side |
+| divider.hpp | fdiv edges every ndiv/2 oscillator cycles, plus the divider's delay; after div_rstb rises the first fdiv rise comes first_rise_edges oscillator edges later; div_rstb low is an asynchronous reset to the reset level (high when first_rise_edges > ndiv/2) |
+| reference.hpp | refb edges at a fixed period, with an optional sinusoidal phase modulation and stretches without edges |
+| logic.cpp | dolmen_ctrl on refb and fdiv; the register bus |
+| sampled.cpp | L(s) = [Kf I1 Zf(s) + Kc I2 / (s Cc)] / (N s) and Ls(s) = L(s) exp(-s Tref / 2); bandwidth where \|Ls\| = 1, phase margin = 180 deg + arg Ls there |
+| phasemod.cpp | the cross-check: the event-driven loop with the reference's phase modulated by 2 ps at up to 17 frequencies around the expected bandwidth; L = -(E + R) / E from the DFT of the phase error E and of the modulation R over eight whole periods after 6 us of settling |
+| operating.cpp | the operating point for a reference: the band whose f at vc = vf = vm is nearest 16 x fref (what the search picks), vc giving 16 x fref there with vf at vm |
+| closed.cpp | a closed loop started from a given band, vc and vf, with the first compared fdiv edge a chosen time after refb |
+| settle.cpp | lock time (first cycle from which the error stays within the limit with the pumps enabled) and the peak error |
+
+The lock detector is modelled by its window: phase_ok is high at a refb rise when the last edge pair
+at the PFD completed within 1.5 reference periods and its skew is within 30 ps, the lockdet
+circuit's D - Tr at tt. The pumps give no up current before pump_startup_s after power-up (cold
+start only). The phase error is err = t(fdiv rise) - t(refb rise), taken with the fdiv rise nearest
+each refb rise, so it is positive when the divider is late.
+
+## Running it
+
+Build with `make model` (or `make tools`) and run the tests with `make model-test`.
+
+| command | what it does | prints |
+|---|---|---|
+| `dolmen_model ac PARAMS FREF_HZ` | the sampled loop at the operating point for 16 x FREF, and the phase-modulation cross-check | band, vc_v, bw_mhz, pm_deg, i1_ua, i2_ua, kf_mhz_per_v, kc_mhz_per_v, bw_pm_mhz, pm_pm_deg |
+| `dolmen_model cold PARAMS FREF_HZ` | power-up with every node at 0 V and dolmen_ctrl acting (bias wait, search, close, acquire, locked), run until the lock flag has held for 2 us (40 us at most) | band, count (COUNT register, the last window), lock_us (the phase error stays within 20 ps from then on), lock_flag_us |
+| `dolmen_model step PARAMS --fref F --band B --vc V --vf V [--kick-ps K] [--foff-hz D] --cycles N --out FILE` | the closed loop from the given state (pump_en high, cal low, no logic acting), with the first compared fdiv edge K ps late or D Hz added to the oscillator | err_first_ps, err_peak_ps, err_last_ps, vf_excursion_mv, vc_last_v; FILE has one row a reference cycle: t_s err_ps vf_v vc_v |
+
+Figures go to stdout as `name = number` lines, progress goes to stderr. A bad parameter file, a
+band that cannot reach the target, a cold start that does not lock in 40 us, or a step run that
+slips a cycle ends the program with a non-zero exit code.
+
+## Parameter file
+
+One corner a file, written by benches/model/params.sh from the block benches of that corner.
+The file is plain text with `#` comments and one record a line, the first word being its tag. Units
+are SI. Every record below must be present. A record that is missing, repeated (except iv and osc),
+misspelt or has a field that is not a number stops the reader, which names the file and line.
+
+| record | fields |
+|---|---|
+| `corner NAME` | corner name |
+| `temp T` | temperature, C |
+| `vdd V` | supply |
+| `vm V` | mid-rail of the cal ties and of the fine node in lock |
+| `ndiv N` | division ratio (even) |
+| `lf_fine rq RQ cq CQ r4 R4 r5 R5 c1 C1 r3 R3 c3 C3` | fine filter at the corner (ohm, F; rfac and cfac applied) |
+| `lf_coarse cc CC` | coarse capacitor, F |
+| `cal_r fine R` | on-resistance of the fine cal ties, ohm |
+| `cal_r coarse R` | on-resistance of the coarse cal tie, ohm |
+| `pfd overlap_s T offset_s T` | reset overlap (both pumps on); static offset of the PFD inputs, positive when fdiv is late in lock |
+| `div delay_s T first_rise_edges N` | clk45 edge to fdiv edge; input edges from div_rstb release to the first fdiv rise |
+| `pump_startup_s T` | supply ramp start to the slower pump's up current within 5 % of final |
+| `iv fine V IUP IDN` | one row per output voltage, rising from 0 to vdd; IUP sourced into out, IDN sunk from out, both positive, A |
+| `iv coarse V IUP IDN` | the same for the coarse pump |
+| `osc BAND VC VF F` | f in Hz on a full grid: every band from 0 up, each vc and vf from 0 to vdd |
+
+tests/cases/params_tt.txt is a hand-made example with the sizes of the first cut, written by
+tests/cases/make_params_tt.sh. It is not a measurement: the model's tests and the logic bench use
+it, and a figure from it says so.
+
+## What it leaves out
+
+The jitter estimate (ring ISF and the blocks' .noise) is not built, so no random jitter is given.
+vm is a constant, while on the chip it follows vq/2 as vq charges. Pump leakage with pump_en low
+and the cal switches' charge injection are not modelled. The replica divider's load on vq is left
+out of the filter. The ac analysis takes vq as an AC ground (Cq is 80 ohm at 6 MHz).
