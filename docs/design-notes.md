@@ -908,3 +908,54 @@ The logic is one module in rtl/dolmen_ctrl.sv, described with its register map a
 - **A stopped reference passed for the wrong reason.** The testbench's locked divider waited on refb edges, so it stopped with the reference and the watchdog never ran; lock stayed high and the check failed. Fix in the testbench: the divider runs free whenever its mode changes, as the oscillator does. With that, lock falls and lol rises within 300 ns while refb is stopped.
 - **COARSE_SPAN of 2 counts was too tight.** It came from reading the coarse span as three band steps of about 1.3 %. The osc bench (schematic, section bias, vco_src, osc) has band steps of about 3.9 % at 4 GHz, so a good band can miss by 1.25 counts plus one of quantisation at W = 64, and a smallest coarse half-span of 7.8 % (ss 125 C, wire 2), which is 5 counts. Fix: COARSE_SPAN = 4.
 - **Not done.** The scenario bench around the loop model, timing through the kit's OpenROAD flow, and the logic's power are not run here.
+
+## Loop model (model/) and the logic bench
+
+Every figure in this section is from the model on the hand-made example parameters at tt
+(tests/cases/params_tt.txt, not a measurement), built on commit d74a42b with the Verilator-built
+dolmen_ctrl of the logic merged there.
+
+- **The kick first went the wrong way.** `dolmen_model step` with a 150 ps kick (divider late):
+  the error grew from 150 to 505 ps over 40 cycles and vf fell 4 mV before the loop turned round.
+  Cause: the pumps' start-up (no up current for pump_startup_s = 0.2 us after power-up, review
+  L1) was applied to every run, so a loop started in lock had only its down current for 0.2 us.
+  Fix: the start-up delay is a setting of the run (`Loop::up_ready`), set only by the cold start and
+  the logic bench. The same run now settles from 150 ps to within 20 ps by 56 ns, and a +60 MHz
+  frequency step pulls vc down 19 mV and settles to 0.25 ps.
+- **A locked loop read as unlocked at the end of a run.** Logic bench, scenario lol_relock: the
+  loop relocked 2.0 us after the reference returned, but the lock time came out as "never". Cause:
+  the last refb rise of the run was paired with no fdiv rise, because its fdiv edge (0.4 ps late)
+  fell after the run's end. Fix: the phase error leaves out a refb rise in the last half period
+  of the run.
+- **A fast drift is a slip, not a slow slip.** The slow-slip scenario first drifted the oscillator
+  by 100 MHz/us. The loop slipped 0.12 us after the drift began, at only 12 MHz of offset,
+  because the coarse pump must then carry Cc dvc/dt = 70 pF x 32 mV/us = 2.3 uA on average, which
+  needs about 300 ps of static phase error at I2 = 30 uA, outside the fine path's window. The
+  coarse path tracks a drift while phase_ok holds (30 ps window) only up to about
+  I2 x (30 ps / Tref) / Cc x Kc, some 10 MHz/us here, far faster than any thermal drift. The
+  scenario now drifts at 4 MHz/us (12 ps of tracking error) up to 1 GHz: vc runs into its rail
+  and the loop slips at 140.7 us, lol follows 18 ns later, and the loop relocks in band 6 (was 9).
+- **The two bandwidths differ by 3 %.** `dolmen_model ac` at 250 MHz: Ls(s) gives 6.16 MHz and
+  79.4 deg; the phase-modulation run gives 5.99 MHz and 81.9 deg. The difference does not move
+  with the modulation depth (0.5 or 2 ps), but it moves by about 1 % with the settling time before
+  the analysis window (1.5, 4 or 6 us), because the start from the operating point is not an exact
+  equilibrium of the coarse path. The check now settles for 6 us and analyses eight periods.
+  The rest of the difference is the continuous approximation exp(-s Tref/2) of the sampled loop.
+- **A kick with the divider early drives the pump node into its rail.** With the divider 150 ps
+  early, vf was already 48 mV below vm at the first refb rise: 300 uA for 150 ps into C1 = 80 fF
+  would move the pump node 0.56 V, so it clips and the pump's I-V table takes over. The model
+  follows this (cut intervals, clipped nodes); a comparison with the transistor settling run must
+  use the same kick sign.
+
+Figures of the example parameters, for orientation only (model, example parameters):
+
+| run | 3.6 GHz (225 MHz) | 4.0 GHz (250 MHz) | 4.4 GHz (275 MHz) |
+|---|---|---|---|
+| `dolmen_model ac`: band, bw_mhz, pm_deg | 7, 5.63, 79.3 | 9, 6.16, 79.4 | 11, 6.68, 79.4 |
+| `dolmen_model ac`: bw_pm_mhz, pm_pm_deg | 5.56, 82.1 | 5.99, 81.9 | 6.53, 82.1 |
+| `dolmen_model cold`: lock_us, lock_flag_us | 4.32, 4.67 | 3.22, 3.69 | 3.27, 3.59 |
+
+The logic bench (`bash benches/logic/run.sh`) runs eight scenarios, all passing on this commit.
+In the lock scenarios vf and vc stay within 0.014 mV of vm through the search (review R1). The
+model has no pump leakage, so this checks the sequence (pump_en low while cal is high), not the
+circuits.
