@@ -38,7 +38,8 @@ Oscillator::Oscillator(const Params& p) {
             for (double f : row)
                 if (std::isnan(f)) throw std::runtime_error("osc grid incomplete at band " + std::to_string(b));
 
-    if (vc_.front() > 1e-9 || vc_.back() < p.vdd - 1e-9 || vf_.front() > 1e-9 || vf_.back() < p.vdd - 1e-9)
+    // span 0 to vdd within 1 mV (the writer rounds the grid)
+    if (vc_.front() > 1e-3 || vc_.back() < p.vdd - 1e-3 || vf_.front() > 1e-3 || vf_.back() < p.vdd - 1e-3)
         throw std::runtime_error("osc grid must span vc and vf from 0 to vdd");
 }
 

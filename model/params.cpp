@@ -166,9 +166,9 @@ Params read_params(const std::string& path) {
     for (const auto& k : needed)
         if (!seen.count(k)) throw std::runtime_error(path + ": missing record '" + k + "'");
 
-    // tables span the rail
+    // tables span the rail within 1 mV (the writer rounds the sweep)
     auto spans = [&](const IvTable& t, const std::string& name) {
-        if (t.v.size() < 2 || t.v.front() > 1e-9 || t.v.back() < p.vdd - 1e-9)
+        if (t.v.size() < 2 || t.v.front() > 1e-3 || t.v.back() < p.vdd - 1e-3)
             throw std::runtime_error(path + ": iv " + name + " must run from 0 to vdd");
     };
     spans(p.iv_fine, "fine");

@@ -43,6 +43,8 @@ must_fail "repeated vdd" "repeated record 'vdd'" "$work/repeated.txt"
 grep -v '^osc 5 0.30 ' "$params" > "$work/hole.txt"
 must_fail "osc grid with a hole" "osc grid incomplete at band 5" "$work/hole.txt"
 must_fail "missing file" "cannot open" "$work/none.txt"
+awk '!/^iv fine 0.700 /' "$params" > "$work/short_iv.txt"
+must_fail "fine I-V table short of vdd" "iv fine must run from 0 to vdd" "$work/short_iv.txt"
 
 echo "run: step with a missing option" >&2
 if "$model" step "$params" --fref 250e6 --band 9 --vc 0.345 --vf 0.3444 --cycles 10 2>/dev/null; then

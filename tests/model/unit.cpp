@@ -152,6 +152,21 @@ int main() {
         check(std::fabs(step.err.back()) < 5e-12, "frequency step +60 MHz: settles within 5 ps");
     }
 
+    std::cerr << "unit: PFD offset sets the settled error, both signs\n";
+    {
+        // matched pumps: the loop settles where the PFD's inputs align, so err = offset_s
+        Params q = p;
+        q.iv_fine.dn = q.iv_fine.up;
+        q.iv_coarse.dn = q.iv_coarse.up;
+        for (double offset : {10e-12, -10e-12}) {
+            q.pfd_offset = offset;
+            double vc0;
+            Run run = closed_run(q, 0, 0, 3000, vc0);
+            check(near(run.err.back(), offset, 0.5e-12), "offset_s " + std::to_string(offset * 1e12) +
+                  " ps: settled error " + std::to_string(run.err.back() * 1e12) + " ps");
+        }
+    }
+
     std::cerr << "unit: lock time and peak, both orders\n";
     {
         std::vector<bool> on(4, true);
