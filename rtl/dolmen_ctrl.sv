@@ -55,7 +55,7 @@ module dolmen_ctrl #(
         STEP_ONE  = 2'd3
     } step_t;
 
-    // Reset release on refb
+    // Release reset on refb
     logic [1:0] rst_sync;
     logic       rst_ref_n;
 
@@ -65,7 +65,7 @@ module dolmen_ctrl #(
 
     assign rst_ref_n = rst_sync[1];
 
-    // fdiv count and watchdog
+    // Count fdiv and watch refb
     logic [CW-1:0] fdiv_count;
     logic          ref_missing, ref_lost;
 
@@ -80,7 +80,7 @@ module dolmen_ctrl #(
         return value;
     endfunction
 
-    // fdiv edges, Gray-coded in fdiv's own domain
+    // Count fdiv edges in Gray code, in fdiv's own domain
     logic [CW-1:0] gray_fdiv;
 
     always_ff @(posedge fdiv or negedge rst_n)
@@ -106,7 +106,7 @@ module dolmen_ctrl #(
         if (!rst_ref_n) fdiv_count <= '0;
         else            fdiv_count <= from_gray(gray_hold);
 
-    // refb toggle for the watchdog
+    // Toggle on refb for the watchdog
     logic ref_toggle;
 
     always_ff @(posedge clk_ref or negedge rst_ref_n)
@@ -147,7 +147,7 @@ module dolmen_ctrl #(
 
     assign ref_lost = missing_sync[1] & ~missing_sync[2];
 
-    // phase_ok into refb
+    // Synchronise phase_ok
     logic [1:0] phase_sync;
     logic       phase_good;
 
@@ -157,7 +157,7 @@ module dolmen_ctrl #(
 
     assign phase_good = phase_sync[1];
 
-    // Registers
+    // Hold the registers
     logic       override_en;
     logic [4:0] override_band;
     logic       reg_write, restart;
@@ -192,7 +192,7 @@ module dolmen_ctrl #(
     logic          lol_q, lol_n;
     logic          win_start;
 
-    // Count window
+    // Count over the window
     logic          win_busy;
     logic [KW-1:0] win_tick;
     logic [CW-1:0] win_mark;
@@ -205,14 +205,14 @@ module dolmen_ctrl #(
     assign win_miss  = win_count >= CW'(WINDOW) ? win_count - CW'(WINDOW)
                                                 : CW'(WINDOW) - win_count;
 
-    // phase_ok runs
+    // Count phase_ok runs
     logic [RW-1:0] good_run, lost_run;
     logic          good_full, lost_full;
 
     assign good_full = good_run >= RW'(LOCK_RUN);
     assign lost_full = lost_run >= RW'(LOL_RUN);
 
-    // Next state
+    // Pick the next state
     logic [4:0] pick_band;
     logic [CW-1:0] pick_miss;
     logic [4:0] accepted;
@@ -234,7 +234,7 @@ module dolmen_ctrl #(
         lol_n       = lol_q;
         win_start   = 1'b0;
 
-        // best so far, this count included
+        // Take the best band so far, this count included
         pick_band = best_band;
         pick_miss = best_miss;
         if (win_done && win_miss < best_miss) begin
@@ -298,7 +298,7 @@ module dolmen_ctrl #(
                     endcase
                 end
 
-            // Neighbours of the SAR result not yet counted
+            // Count the neighbours of the SAR result not yet counted
             NEIGHBOUR: begin
                 timer_n = '0;
                 if (step == STEP_LOW) begin
@@ -316,7 +316,7 @@ module dolmen_ctrl #(
                 end
             end
 
-            // No band fits: flag it and search again with the controls still held.
+            // Keep the best band. If none fits, flag it and search again with cal held.
             PICK: begin
                 band_n  = best_band;
                 err_n   = best_miss > CW'(COARSE_SPAN);
@@ -438,7 +438,7 @@ module dolmen_ctrl #(
             if (!lost_full) lost_run <= lost_run + 1'b1;
         end
 
-    // Outputs
+    // Drive the outputs
     assign band       = band_q;
     assign lock       = lock_q & ~ref_missing;
     assign lol        = lol_q | ref_missing;
