@@ -88,7 +88,10 @@ module dolmen_ctrl_seq_tb;
     // Close order and pumps off while cal holds the controls
     time cal_fell;
 
-    always @(negedge cal) cal_fell = $time;
+    always @(negedge cal) begin
+        cal_fell = $time;
+        $display("close: cal falls at %0.3f us, band %0d", $realtime / 1000.0, band);
+    end
 
     always @(posedge pump_en) begin
         #0.001;
@@ -130,7 +133,8 @@ module dolmen_ctrl_seq_tb;
 
     // Helpers
     task automatic check(input string what, input bit ok);
-        $display("%s: %s (t = %0t, band %0d, last count %0d)", ok ? "pass" : "FAIL", what, $time,
+        $display("%s: %s (t = %0.3f us, band %0d, last count %0d)", ok ? "pass" : "FAIL", what,
+                 $realtime / 1000.0,
                  band, dut.last_count);
         if (!ok) failures++;
     endtask
