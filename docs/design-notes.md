@@ -907,4 +907,5 @@ The logic is one module in rtl/dolmen_ctrl.sv, described with its register map a
 - **The count of the window that ended lock was lost.** The window block cleared itself on the way back to search before it stored the count, so COUNT still read 64 after a slow slip ended lock on 65 (sequence check, slow slip step). Fix: last_count has its own register, written at every window end.
 - **A stopped reference passed for the wrong reason.** The testbench's locked divider waited on refb edges, so it stopped with the reference and the watchdog never ran; lock stayed high and the check failed. Fix in the testbench: the divider runs free whenever its mode changes, as the oscillator does. With that, lock falls and lol rises within 300 ns while refb is stopped.
 - **COARSE_SPAN of 2 counts was too tight.** It came from reading the coarse span as three band steps of about 1.3 %. The osc bench (schematic, section bias, vco_src, osc) has band steps of about 3.9 % at 4 GHz, so a good band can miss by 1.25 counts plus one of quantisation at W = 64, and a smallest coarse half-span of 7.8 % (ss 125 C, wire 2), which is 5 counts. Fix: COARSE_SPAN = 4.
+- **With the loop model.** `dolmen_model cold tests/cases/params_tt.txt FREF` (model, the model's example tt parameters, this logic verilated, on the merge of the model into this branch) from power-up: at 225 MHz the search picks band 7, the phase error settles at 4.32 us and lock rises at 4.67 us; at 250 MHz band 9, 3.22 and 3.69 us; at 275 MHz band 11, 3.27 and 3.59 us. In each the flag rises after the phase error has settled.
 - **Not done.** The scenario bench around the loop model, timing through the kit's OpenROAD flow, and the logic's power are not run here.
