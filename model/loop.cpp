@@ -126,9 +126,12 @@ void Loop::run_until(double t_end) {
         schedule_ref();
         ref_scheduled_ = true;
     }
-    // interval boundaries where the equations change
+    // interval boundaries where the equations change, each queued once
     for (double at : {divider_stops, up_ready})
-        if (std::isfinite(at) && at > t_) queue_.emplace(at, Event{Kind::Wake, 0, false, 0});
+        if (std::isfinite(at) && at > t_ && !boundaries_.count(at)) {
+            boundaries_.insert(at);
+            queue_.emplace(at, Event{Kind::Wake, 0, false, 0});
+        }
 
     while (true) {
         double t_next = t_end;

@@ -3,6 +3,7 @@
 #include <functional>
 #include <limits>
 #include <map>
+#include <set>
 #include <vector>
 
 #include "divider.hpp"
@@ -78,6 +79,7 @@ private:
     long next_ref_ = 0;
     bool ref_scheduled_ = false;
     std::multimap<double, Event> queue_;
+    std::set<double> boundaries_;
 
     void build(Mat& m) const;
     bool advance(double t_target);
