@@ -47,6 +47,7 @@ int run_step(const Args& args) {
     if (cycles_value != std::floor(cycles_value) || cycles_value < 1)
         throw std::runtime_error("--cycles must be a positive integer");
     if (fref <= 0) throw std::runtime_error("--fref must be positive");
+    if (std::fabs(kick) >= 0.5 / fref) throw std::runtime_error("--kick-ps must be within half a reference period");
     int band = static_cast<int>(band_value);
     long cycles = static_cast<long>(cycles_value);
 

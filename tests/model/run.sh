@@ -53,6 +53,12 @@ else
     pass "step without --out: rejected"
 fi
 
+if "$model" step "$params" --fref 250e6 --band 9 --vc 0.345 --vf 0.3444 --kick-ps 2500 --cycles 10 --out "$work/k.txt" 2>/dev/null; then
+    fail "step with a 2.5 ns kick at 250 MHz: accepted"
+else
+    pass "step with a 2.5 ns kick at 250 MHz: rejected"
+fi
+
 echo "run: ac at 4.0 GHz against the proportional path's closed form" >&2
 if ! "$model" ac "$params" 250e6 > "$work/ac.txt" 2> "$work/ac.log"; then
     fail "ac did not run (see $work/ac.log)"
