@@ -4,7 +4,7 @@ dolmen_model is the event-driven model of the dolmen-clock loop. Reference and d
 events. Between two events the fine filter, the coarse capacitor and the oscillator's phase form
 one linear system, which is advanced in closed form by its matrix exponential. The pump currents
 and the oscillator's gains are taken from the corner's tables at the start of each interval, and
-an interval is cut short so that no node moves by more than 20 mV in it, so the tables' curvature
+an interval is cut short so that no node moves by more than about 20 mV in it, so the tables' curvature
 and the rails are followed. The control logic is the Verilator-built dolmen_ctrl (rtl/), clocked
 by the model's refb and fdiv edges.
 
