@@ -86,6 +86,19 @@ int main() {
         double pm = 90 - wc * g.tref / 2 * 180 / M_PI;
         check(near(m.pm_deg, pm, 0.05), "phase margin = 90 - wc Tref/2 = 85.68 deg (got " + std::to_string(m.pm_deg) + ")");
         check(near(std::abs(zf(p.fine, {0, 1.0})), 6.7e3, 1), "fine filter's DC transimpedance is R4 || R5");
+
+        // with the coarse integrator: L = (K / N s)(1 + wz / s), wz = Kc I2 / (K Cc); |L| = 1 gives
+        // wc^2 = [k^2 + sqrt(k^4 + 4 k^2 wz^2)] / 2 with k = K / N, PM = 90 - atan(wz / wc) - wc Tref / 2
+        g.kc = 3e9;
+        g.i2 = 30e-6;
+        double k = g.kf * g.i1 * 6.7e3 / 16;
+        double wz = g.kc * g.i2 / (g.kf * g.i1 * 6.7e3 * g.cc);
+        double wc2 = std::sqrt((k * k + std::sqrt(k * k * k * k + 4 * k * k * wz * wz)) / 2);
+        Margin both = margin(g);
+        check(near(both.bw_hz, wc2 / (2 * M_PI), 1e-3 * wc2 / (2 * M_PI)),
+              "with the coarse path: bandwidth " + std::to_string(wc2 / 2e6 / M_PI) + " MHz (got " + std::to_string(both.bw_hz / 1e6) + ")");
+        double pm2 = 90 - std::atan(wz / wc2) * 180 / M_PI - wc2 * g.tref / 2 * 180 / M_PI;
+        check(near(both.pm_deg, pm2, 0.05), "with the coarse path: phase margin " + std::to_string(pm2) + " deg (got " + std::to_string(both.pm_deg) + ")");
     }
 
     std::cerr << "unit: pumps and PFD\n";
