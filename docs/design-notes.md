@@ -941,7 +941,8 @@ dolmen_ctrl of the logic merged there.
   with the modulation depth (0.5 or 2 ps), but it moves by about 1 % with the settling time before
   the analysis window (1.5, 4 or 6 us), because the start from the operating point is not an exact
   equilibrium of the coarse path. The check now settles for 6 us and analyses eight periods.
-  The rest of the difference is the continuous approximation exp(-s Tref/2) of the sampled loop.
+  The remaining 3 % and 2.5 deg were not traced further. Ls(s) is the more pessimistic of the
+  two, and its exp(-s Tref/2) is itself an approximation of the sampled loop.
 - **A kick with the divider early drives the pump node into its rail.** With the divider 150 ps
   early, vf was already 48 mV below vm at the first refb rise: 300 uA for 150 ps into C1 = 80 fF
   would move the pump node 0.56 V, so it clips and the pump's I-V table takes over. The model
