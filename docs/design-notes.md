@@ -913,8 +913,8 @@ The logic is one module in rtl/dolmen_ctrl.sv, described with its register map a
 ## Loop model (model/) and the logic bench
 
 Every figure in this section is from the model on the hand-made example parameters at tt
-(tests/cases/params_tt.txt, not a measurement), built on commit d74a42b with the Verilator-built
-dolmen_ctrl of the logic merged there.
+(tests/cases/params_tt.txt, not a measurement), with the Verilator-built dolmen_ctrl merged on
+this branch; the table below was rerun on commit 57611e9.
 
 - **The kick first went the wrong way.** `dolmen_model step` with a 150 ps kick (divider late):
   the error grew from 150 to 505 ps over 40 cycles and vf fell 4 mV before the loop turned round.
@@ -954,7 +954,7 @@ Figures of the example parameters, for orientation only (model, example paramete
 | run | 3.6 GHz (225 MHz) | 4.0 GHz (250 MHz) | 4.4 GHz (275 MHz) |
 |---|---|---|---|
 | `dolmen_model ac`: band, bw_mhz, pm_deg | 7, 5.63, 79.3 | 9, 6.16, 79.4 | 11, 6.68, 79.4 |
-| `dolmen_model ac`: bw_pm_mhz, pm_pm_deg | 5.56, 82.1 | 5.99, 81.9 | 6.53, 82.1 |
+| `dolmen_model ac`: bw_pm_mhz, pm_pm_deg | 5.45, 82.1 | 5.99, 81.9 | 6.47, 82.5 |
 | `dolmen_model cold`: lock_us, lock_flag_us | 4.32, 4.67 | 3.22, 3.69 | 3.27, 3.59 |
 
 The logic bench (`bash benches/logic/run.sh`) runs eight scenarios, all passing on this commit.
