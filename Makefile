@@ -8,7 +8,7 @@ KIT_R := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 MEAS_SRC := $(wildcard meas/*.cpp)
 MEAS_BIN := $(patsubst meas/%.cpp,build/bin/%,$(MEAS_SRC))
 
-.PHONY: all tools bench test plots clean
+.PHONY: all tools bench test unit-tests plots clean loop-full
 all: tools
 
 tools: build/kit/asap7sc7p5t_R.sp build/spice/.spiceinit $(MEAS_BIN)
@@ -37,10 +37,13 @@ clean:
 
 # The README's test command: everything built, then signoff run whole; the pending list is printed
 # whatever the verdict, and the verdict's exit code is kept.
-test: tools
+test: tools unit-tests
 	signoff run signoff/dolmen.toml; rc=$$?; \
 	echo "== signoff/pending (what is not met or not built yet, with its reason)"; \
 	cat signoff/pending; exit $$rc
+
+# The short tests of the model, the logic and the measurement code
+unit-tests: model-test lint
 
 # The README's plots, from a signoff run's folders (default: the last `signoff run`). The tuning
 # curves come from the loop bench's own osc run at tt (25 C), the lock transient from its lock.dat.
@@ -51,3 +54,7 @@ plots:
 
 # Parts with make fragments of their own (logic, model, parameters)
 -include $(wildcard mk/*.mk)
+
+# The whole-transistor settle from a kick (outside CI: about an hour a corner)
+loop-full: tools
+	benches/command.sh loop $(CORNER) full

@@ -24,9 +24,9 @@ vdd=$SIGNOFF_VDD
 # ngspice in batch mode; a run that aborts can exit 0, so its log is read for errors too.
 spice() {  # spice DECK LOG
   stdbuf -oL ngspice -b "$1" > "$2" 2>&1 || { echo "ngspice failed on $1; see $dir/$2" >&2; tail -5 "$2" >&2; exit 1; }
-  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' "$2"; then
+  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!|IC on non-existent node' "$2"; then
     echo "ngspice reported an error on $1; see $dir/$2" >&2
-    grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!' "$2" | head -3 >&2; exit 1
+    grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!|IC on non-existent' "$2" | head -3 >&2; exit 1
   fi
 }
 
@@ -46,36 +46,123 @@ case "$bench" in
     grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log | sed -E 's/^([A-Za-z0-9_]+) *= *([-+0-9.eE]+).*/\1 = \2/'
     ;;
   loop)
-    # 1. The oscillator's tuning table at this corner (the osc bench's decks, run in a folder of
-    #    this call), and from it the band code and coarse voltage for 16 x 250 MHz.
+    say() { echo "loop [$SIGNOFF_CORNER]: $*" >&2; }
+    calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
+    ftarget=4.0e9   # 16 x 250 MHz
+    tref=4e-9
+    # ff: the step collapses at 2 ps as the ring starts (design notes)
+    tmax=2p; [ "$SIGNOFF_CORNER" = ff ] && tmax=1p
+
+    # band and coarse voltage from the oscillator bench
+    say "osc bench: tuning table"
     mkdir -p osc && cp header.spice cells.spice osc/
     bash "$root/benches/osc/run.sh" "$dir/osc" > osc.out
-    preset=$("$bin/loopprep" band osc/tune.dat 4.0)   # GHz, as the osc bench writes f
-    read -r b0 b1 b2 b3 b4 vc0 <<< "$preset"
-    echo "loop preset: band bits (LSB first) $b0 $b1 $b2 $b3 $b4, vc $vc0 V" >&2
-    # 2. The slow nodes' operating points at this corner (bias, the fine filter's dividers).
-    sed "s/@VC0@/$vc0/g" "$root/benches/loop/prep.sp" > prep.sp
+    read -r b0 b1 b2 b3 b4 vc0 <<< "$("$bin/loopprep" band osc/tune.dat 4.0)"
+    say "band bits (LSB first) $b0 $b1 $b2 $b3 $b4, vc $vc0 V"
+
+    # slow nodes' operating points
+    say "presets: operating points"
+    sed -e "s/@VC0@/$vc0/g; s/@VR0@/0.4/; s/@B0@/$b0/; s/@B1@/$b1/; s/@B2@/$b2/; s/@B3@/$b3/; s/@B4@/$b4/" \
+        "$root/benches/loop/prep.sp" > prep.sp
     spice prep.sp prep.log
-    [ -s ic.spice ] || { echo "run.sh: prep.sp wrote no ic.spice" >&2; exit 1; }
-    # 3. A run with the pumps held off finds where the divider's edges fall, so that the reference
-    #    can be placed a kick ahead of them; the closed run repeats it with the pumps enabled half a
-    #    reference period before the kicked edge pair.
+    "$bin/loopprep" pre prep_all.txt > pre.dat
+    grep -E '^prep_[a-z_]+ = ' prep.log | sed 's/^prep_/loop_prep_/'
+    vf0=$(awk '$1 == "xtop.vf" {print $2}' pre.dat)
     cp "$root/circuits/dolmen_top.sp" .
-    fill() {  # fill OUT TSTOP TEN TREF0 TPWR0
+    saves=$("$bin/loopprep" saves pre.dat)
+
+    # fill OUT.sp: TSTOP TEN TDR TREF0 SAVE [BEHAV] [EXTRA]
+    fill() {
+      local out=$1 tstop=$2 ten=$3 tdr=$4 tref0=$5 save=$6 behav=${7:-} extra=${8:-}
       sed -e "s/@B0@/$b0/; s/@B1@/$b1/; s/@B2@/$b2/; s/@B3@/$b3/; s/@B4@/$b4/" \
-          -e "s/@TDR@/1n/g; s/@TSTOP@/$2/g; s/@TEN@/$3/g; s/@TREF0@/$4/; s/@TPWR0@/$5/; s/@VDD@/$vdd/" \
-          "$root/benches/loop/loop.sp" > "$1"
+          -e "s/@TSTOP@/$tstop/g; s/@TEN@/$ten/g; s/@TDR@/$tdr/g; s/@TREF0@/$tref0/; s/@TPWR0@/0/" \
+          -e "s/@TMAX@/$tmax/; s/@VDD@/$vdd/g; s/@OUT@/$out.dat/; s|@SAVE@|$save|" \
+          -e "s|@BEHAV@|$behav|; s|@EXTRA@|$extra|" "$root/benches/loop/loop.sp" > "$out.sp"
+      sed -i "s/^\.include ic.spice/.include $out.ic/" "$out.sp"
     }
-    fill start.sp 25n 1 0 20n
+
+    # the slow nodes' drift over the start, the whole deck idle
+    say "start: drift of the slow nodes"
+    "$bin/loopprep" ic pre.dat > start.ic
+    fill start 1.5n 1 1 1n "$saves"
+    sed -i "s|^wrdata start.dat .*|&\nwrdata dref.dat v(refsrc) v(refb)|" start.sp
     spice start.sp start.log
-    mv loop.dat start.dat
-    start=$("$bin/loopprep" kick start.dat "$vdd" 20e-9 180e-12 4e-9)
-    read -r tref0 ten <<< "$start"
-    fill loop_run.sp 130n "$ten" "$tref0" 90n
-    spice loop_run.sp loop.log
-    sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/loop_power_mw = \1/p' loop.log
-    # 4. Figures from the PFD inputs and the controls, from the closing of the loop on.
-    "$bin/loopmeas" loop.dat "$vdd" "$ten" lock.dat
+    dref=$("$bin/loopprep" delay dref.dat "$vdd")
+
+    # the oscillator alone with the loop's loads (pumps off): f, kc, kf, flatness, divider delay
+    vc2=$(calc "$vc0 + 0.015"); vf3=$(calc "$vf0 + 0.05")
+    say "oscillator alone: three runs (vc $vc0, vc $vc2, vf $vf3)"
+    osave="v(xtop.xosc.clk45) v(fdiv) v(refb) v(xtop.nb) v(xtop.vc) v(xtop.vf)"
+    "$bin/loopprep" ic pre.dat start.dat > p1.ic
+    "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vc2" "xtop.xcore.dumpc=$vc2" > p2.ic
+    "$bin/loopprep" ic pre.dat start.dat "xtop.vf=$vf3" "xtop.xcore.pf=$vf3" "xtop.xcore.dumpf=$vf3" > p3.ic
+    # releases a third of a ring cycle apart: one lies well between two clk45 edges
+    fill p1 14n 1 2.50n 1n "$osave"
+    fill p2 14n 1 2.58n 1n "$osave"
+    fill p3 14n 1 2.66n 1n "$osave" "" "vfx vfxs 0 $vf3\nrfx vfxs xtop.vf 10"
+    spice p1.sp p1.log & pid1=$!
+    spice p2.sp p2.log & pid2=$!
+    spice p3.sp p3.log & pid3=$!
+    wait $pid1 && wait $pid2 && wait $pid3 || { echo "run.sh: an oscillator run failed" >&2; exit 1; }
+    "$bin/loopprep" fit "$vdd" "$ftarget" p1.dat "$vc0" "$vf0" 2.5e-9 p2.dat "$vc2" "$vf0" 2.58e-9 \
+        p3.dat "$vc0" "$vf3" 2.66e-9 > fit.out
+    sed 's/^/loop_osc_/' fit.out
+    get() { awk -v k="$1" '$1 == k {print $3}' fit.out; }
+    f1=$(get f_hz); kc=$(get kc_hz_per_v); kf=$(get kf_hz_per_v); vcl=$(get vc_lock); ddiv=$(get div_delay_s)
+
+    # settling runs: behavioural oscillator and divider fitted above, everything else on
+    # transistors; a kick of ~200 ps, and a frequency step as large as the search can leave
+    kick=200e-12
+    tcl=$(calc "6e-9 + $dref + $kick + $tref * 0.05 / 6.283185307")
+    tcf=$(calc "6e-9 + $dref + $tref * 0.05 / 6.283185307")
+    dfs=$(calc "$("$bin/loopprep" searcherr osc/tune.dat "$vf0" 64) * 1e9")   # 64: the logic's count window
+    vcf=$(calc "$vcl - $dfs / $kc")
+    say "settling runs: vc $vcl with a ~200 ps kick; vc $vcf ($dfs Hz slow)"
+    "$bin/loopprep" ic pre.dat start.dat --drop xtop.xosc "xtop.vc=$vcl" "xtop.xcore.dumpc=$vcl" > settle.ic
+    "$bin/loopprep" ic pre.dat start.dat --drop xtop.xosc "xtop.vc=$vcf" "xtop.xcore.dumpc=$vcf" > settlef.ic
+    behav=".include $root/benches/behav/dolmen_osc.sp\n.param osc_f0=$f1 osc_vc0=$vc0 osc_vf0=$vf0 osc_kc=$kc osc_kf=$kf"
+    lsave="v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)"
+    fill settle 406n "$tcl" "$tcl" 2n "$lsave" "$behav"
+    fill settlef 806n "$tcf" "$tcf" 2n "$lsave" "$behav"
+    TIMEFORMAT=%U
+    { time spice settle.sp settle.log; } 2> settle.cpu & pida=$!
+    { time spice settlef.sp settlef.log; } 2> settlef.cpu & pidb=$!
+    wait $pida && wait $pidb || { echo "run.sh: a settling run failed" >&2; cat settle.cpu settlef.cpu >&2; exit 1; }
+    "$bin/loopmeas" settle.dat "$vdd" "$tcl" lock.dat > settle.out
+    "$bin/loopmeas" settlef.dat "$vdd" "$tcf" lockf.dat > settlef.out
+    cat settle.out
+    sed 's/^/freq_/' settlef.out
+    vfs=$(awk '$1 == "vf_final" {print $3}' settle.out); vcs=$(awk '$1 == "vc_final" {print $3}' settle.out)
+
+    # the model on the same kick and frequency step, its oscillator the fitted one
+    say "model: parameters at this corner, then the kick and the frequency step"
+    mkdir -p params && cp header.spice cells.spice params/
+    bash "$root/benches/model/params.sh" "$dir/params" "$dir/osc"
+    "$bin/loopprep" oscfit params/params.txt "$f1" "$vc0" "$vf0" "$kc" "$kf" "$vdd" > model.txt
+    band=$((b0 + 2 * b1 + 4 * b2 + 8 * b3 + 16 * b4))
+    k0=$(awk '$1 == "kick_ps" {k = $3} $1 == "kick_sign" {s = $3} END {print k * s}' settle.out)
+    k1=$(awk '$1 == "kick_ps" {k = $3} $1 == "kick_sign" {s = $3} END {print k * s}' settlef.out)
+    ncyc=$(awk '$1 == "pairs" {print $3}' settle.out); ncycf=$(awk '$1 == "pairs" {print $3}' settlef.out)
+    { time "$bin/dolmen_model" step model.txt --fref 250e6 --band "$band" --vc "$vcl" --vf "$vf0" \
+        --kick-ps "$k0" --cycles "$ncyc" --out model_kick.dat > model_kick.out; } 2> model_kick.cpu
+    "$bin/dolmen_model" step model.txt --fref 250e6 --band "$band" --vc "$vcf" --vf "$vf0" \
+        --kick-ps "$k1" --cycles "$ncycf" --out model_freq.dat > model_freq.out
+    "$bin/loopagree" lock.dat model_kick.dat | sed -n 's/^agree_pct/agree_phase_pct/p'
+    "$bin/loopagree" lockf.dat model_freq.dat | sed -n 's/^agree_pct/agree_freq_pct/p'
+    echo "freq_step_mhz = $(calc "$dfs / 1e6")"
+    echo "cpu_ratio = $(calc "$(tail -1 settle.cpu) / ($(tail -1 model_kick.cpu) + 0.001)")"
+
+    # whole transistor deck: ten reference cycles from lock, ~30 ps late
+    say "whole transistor deck: vc $vcs, vf $vfs, 30 ps error, ten cycles"
+    read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5n "$tref" 30e-12 "$dref" "$ddiv" \
+        p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$vcs" "$vfs")"
+    "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vcs" "xtop.xcore.dumpc=$vcs" "xtop.vf=$vfs" \
+        "xtop.xcore.pf=$vfs" "xtop.xcore.dumpf=$vfs" > tr.ic
+    tstop=$(calc "$tdr + 4.5e-9 + 10.5 * $tref")
+    fill tr "$tstop" "$ten" "$tdr" "$tref0" "v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)"
+    spice tr.sp tr.log
+    sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/loop_power_mw = \1/p' tr.log
+    "$bin/loopprep" tr tr.dat "$vdd" "$ten" "$tref"
     ;;
   *)
     echo "run.sh: unknown bench $bench" >&2; exit 2 ;;

@@ -1,15 +1,44 @@
-// loopprep: the presets of the loop bench, from simulations of the same call.
+// loopprep
 //   loopprep band TUNE FTARGET
-//       TUNE holds rows "band vc f" from the oscillator bench (fine control at mid-rail; '#' lines
-//       are comments, f = 0 where the ring did not oscillate); FTARGET is in the unit of its f.
-//       Prints the band code's five bits (LSB first) and the coarse voltage that give FTARGET:
-//       of the bands that reach it with vc in 0.2..0.5 V, the one whose vc lies nearest the middle
-//       of that window (most coarse range left either way).
-//   loopprep kick RUN VDD TAFTER KICK TREF
-//       RUN is wrdata of v(refb) v(fdiv) ... from a run with the pumps held off and the reference
-//       source's delay at 0. Prints the reference source's delay that puts a refb rising edge KICK
-//       seconds ahead of the first fdiv rising edge after TAFTER, and the time at which to raise
-//       pump_en: half a reference period before that refb edge.
+//       TUNE: rows "band vc f" of the oscillator bench (vf at mid-rail). Prints the band's five
+//       bits (LSB first) and the vc giving FTARGET (in TUNE's unit): of the bands that reach it
+//       with vc in 0.2..0.5 V, the one whose vc lies nearest the window's middle.
+//   loopprep searcherr TUNE VM W
+//       The largest error (in TUNE's unit) that the band search can leave at 3.6, 4.0 and
+//       4.4 GHz: half the band step at vc = VM, and half a count of its W-cycle window.
+//   loopprep oscfit PARAMS F0 VC0 VF0 KC KF VDD
+//       PARAMS (the model's parameter file) with its osc records replaced by the fitted linear
+//       oscillator in every band.
+//   loopprep pre PRINT_ALL
+//       PRINT_ALL: ngspice's `print all` of the preset deck. Writes its node voltages as rows
+//       "node value speed" under the loop deck's names (PRE below), slow for the slow nodes.
+//   loopprep saves PRE
+//       Prints the wrdata vectors that read PRE's slow nodes back, in PRE's order.
+//   loopprep ic PRE [START] [--drop PREFIX] [NODE=V ...]
+//       Writes the .ic lines of every node of PRE (NODE=V sets one), each slow node moved
+//       against its drift over the start in START, wrdata of the `saves` vectors:
+//       v = want - (end - pre). --drop leaves out the nodes that start with PREFIX.
+//   loopprep fit VDD FTARGET P1 VC1 VF1 TREL1 P2 VC2 VF2 TREL2 P3 VC3 VF3 TREL3
+//       Pk: wrdata of v(clk45) v(fdiv) ... from the oscillator alone (pumps off) at (VCk, VFk),
+//       the divider released at TRELk; P2 moves vc, P3 moves vf. Prints the ring's f (Hz) at P1,
+//       kc and kf (Hz/V), flat_pct (largest change of f over reference-length windows from
+//       1.5 ns, against the last), vc_lock (vc giving FTARGET at VF1), and div_delay_s: fdiv's
+//       first rise after the 16th clk45 edge from release, which must lie within two ring
+//       cycles (the divider resets out high).
+//   loopprep place VDD TREL TREF ERR DREF DDIV P1 VC1 VF1 P2 VC2 VF2 P3 VC3 VF3 VC VF
+//       The whole deck at (VC, VF): clk45 edges from P1 moved linearly by P2 and P3. The
+//       divider is released at the middle of the ring cycle after TREL, so fdiv first rises
+//       DDIV after the 16th clk45 edge; the reference is placed so that the edge it is compared
+//       with leads that fdiv edge by ERR, its source DREF ahead of refb. Prints the source's
+//       delay, pump_en's time (30 ps after the reference edge before) and the release time.
+//   loopprep delay FILE VDD
+//       FILE: wrdata of v(refsrc) v(refb). Prints refb's first rising edge after the supply ramp
+//       less the source's pulse start (its 50 % point, 10 ps into a 20 ps edge).
+//   loopprep tr FILE VDD FROM TREF
+//       FILE: wrdata of v(refb) v(fdiv) v(vf) ... of the whole transistor deck, closed at FROM.
+//       Prints tr_edges (fdiv edges in the ten reference cycles from the first compared refb
+//       edge), tr_err_first_ps, tr_err_last_ps and tr_sign: 1 when vf moved to cut the first
+//       error (up for a late divider) and the error shrank, else 0.
 #include "common.hpp"
 #include <cmath>
 #include <cstdio>
@@ -25,22 +54,35 @@
     std::exit(1);
 }
 
-// Rising crossings of vector `col` (0-based) of a wrdata file through `level`.
-static std::vector<double> rising(const std::string &path, int col, double level) {
+static double number(const char *s) {
+    char *end = nullptr;
+    double x = std::strtod(s, &end);
+    if (end == s || *end != '\0' || !std::isfinite(x)) fail(std::string("not a number: ") + s);
+    return x;
+}
+
+static dolmen::Waves waves(const std::string &path, size_t need) {
     dolmen::Waves w;
     try {
         w = dolmen::read_wrdata(path);
     } catch (const std::exception &e) {
         fail(e.what());
     }
-    if ((int)w.signals() <= col) fail(path + " has too few columns");
-    return dolmen::rising_edges(w.t, w.v[col], level);
+    if (w.signals() < need) fail(path + " has too few columns");
+    return w;
 }
 
-static int band(const std::string &path, double target) {
+static std::vector<double> after(std::vector<double> e, double t0) {
+    e.erase(e.begin(), std::lower_bound(e.begin(), e.end(), t0));
+    return e;
+}
+
+using Tuning = std::map<int, std::vector<std::pair<double, double>>>;   // band -> (vc, f)
+
+static Tuning tuning(const std::string &path) {
     std::ifstream in(path);
     if (!in) fail("cannot read " + path);
-    std::map<int, std::vector<std::pair<double, double>>> curve;  // band -> (vc, f)
+    Tuning curve;
     std::string line;
     while (std::getline(in, line)) {
         if (line.empty() || line[0] == '#') continue;
@@ -50,6 +92,60 @@ static int band(const std::string &path, double target) {
         curve[b].push_back({vc, f});
     }
     if (curve.empty()) fail(path + " holds no tuning curve");
+    return curve;
+}
+
+// The largest frequency error that the search can leave at 3.6, 4.0 and 4.4 GHz: half the band
+// step there (bands at vc = VM) and half a count of a W-cycle window, the count's resolution.
+static int search_error(const std::string &path, double vm, double window) {
+    auto curve = tuning(path);
+    std::vector<std::pair<int, double>> fm;   // band, f at vc = vm
+    for (auto &[b, pts] : curve)
+        for (size_t i = 1; i < pts.size(); ++i) {
+            auto [v0, f0] = pts[i - 1];
+            auto [v1, f1] = pts[i];
+            if (v0 <= vm && v1 >= vm && v1 > v0 && f0 > 0 && f1 > 0) {
+                fm.push_back({b, f0 + (vm - v0) * (f1 - f0) / (v1 - v0)});
+                break;
+            }
+        }
+    double worst = 0;
+    for (double target : {3.6, 4.0, 4.4}) {
+        double step = -1;
+        for (size_t i = 1; i < fm.size(); ++i)
+            if (fm[i].first == fm[i - 1].first + 1 && (fm[i - 1].second - target) * (fm[i].second - target) <= 0)
+                step = std::fabs(fm[i].second - fm[i - 1].second);
+        if (step < 0) fail("no pair of bands around the target at vc = vm in " + path);
+        worst = std::max(worst, step / 2 + target / (2 * window));
+    }
+    std::printf("%.6e\n", worst);
+    return 0;
+}
+
+// PARAMS with its osc records replaced by the fitted oscillator, f = f0 + kc (vc - vc0) +
+// kf (vf - vf0) in every band, on the corners of the rail (the model interpolates bilinearly).
+static int oscfit(char **argv) {
+    std::ifstream in(argv[2]);
+    if (!in) fail(std::string("cannot read ") + argv[2]);
+    double f0 = number(argv[3]), vc0 = number(argv[4]), vf0 = number(argv[5]);
+    double kc = number(argv[6]), kf = number(argv[7]), vdd = number(argv[8]);
+    std::string line;
+    int osc = 0;
+    while (std::getline(in, line)) {
+        if (line.rfind("osc ", 0) == 0) { ++osc; continue; }
+        std::printf("%s\n", line.c_str());
+    }
+    if (osc == 0) fail(std::string(argv[2]) + " holds no osc record");
+    std::printf("# osc: the settling run's behavioural oscillator, fitted to the transistor oscillator\n");
+    for (int b = 0; b < 32; ++b)
+        for (double vc : {0.0, vdd})
+            for (double vf : {0.0, vdd})
+                std::printf("osc %d %.6f %.6f %.6e\n", b, vc, vf, f0 + kc * (vc - vc0) + kf * (vf - vf0));
+    return 0;
+}
+
+static int band(const std::string &path, double target) {
+    auto curve = tuning(path);
     int best = -1; double bestvc = 0, bestdist = 1e9;
     for (auto &[b, pts] : curve) {
         for (size_t i = 1; i < pts.size(); ++i) {
@@ -67,25 +163,260 @@ static int band(const std::string &path, double target) {
     return 0;
 }
 
-static int kick(const std::string &path, double vdd, double after, double lead, double tref) {
-    auto refb = rising(path, 0, vdd / 2), fdiv = rising(path, 1, vdd / 2);
-    if (refb.empty()) fail("no refb edge in " + path);
-    double tf = -1;
-    for (double t : fdiv) if (t > after) { tf = t; break; }
-    if (tf < 0) fail("no fdiv edge after the given time in " + path);
-    // refb edges of this run sit at refb[0] + k tref; the source's delay moves them all.
-    double want = tf - lead;
-    double delay = std::fmod(want - refb[0], tref);
-    if (delay < 0) delay += tref;
-    double edge = refb[0] + delay + std::floor((want - refb[0] - delay) / tref + 0.5) * tref;
-    std::printf("%.6e %.6e\n", delay, edge - tref / 2);
+struct Preset { std::string node; double value; bool slow; };
+
+// The loop's slow nodes: their drift over the start is taken out of their presets.
+static const char *kSlow[] = {"xtop.nb", "xtop.xcore.pb", "xtop.xcore.xlff.vq", "xtop.vc",
+                              "xtop.xcore.xcpf.vbp", "xtop.xcore.xcpc.vbp"};
+
+// PRE: rows "node value speed", speed slow or fast.
+static std::vector<Preset> presets(const std::string &path) {
+    std::ifstream in(path);
+    if (!in) fail("cannot read " + path);
+    std::vector<Preset> rows;
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream row(line);
+        std::string node, value, speed, extra;
+        if (!(row >> node >> value >> speed) || (row >> extra) || (speed != "slow" && speed != "fast"))
+            fail("unparsed line in " + path + ": " + line);
+        rows.push_back({node, number(value.c_str()), speed == "slow"});
+    }
+    if (rows.empty()) fail(path + " holds no node");
+    return rows;
+}
+
+// ngspice's `print all` of the preset deck, under the loop deck's names: its instances sit in
+// dolmen_core (the source in dolmen_osc), its top nets are dolmen_top's.
+static int pre(const std::string &path) {
+    static const std::map<std::string, std::string> nets = {
+        {"nb", "xtop.nb"}, {"vc", "xtop.vc"}, {"vf", "xtop.vf"}, {"vr", "xtop.xosc.vr"},
+        {"pb", "xtop.xcore.pb"}, {"pf", "xtop.xcore.pf"}, {"dumpf", "xtop.xcore.dumpf"},
+        {"dumpc", "xtop.xcore.dumpc"}, {"vmref", "xtop.xcore.vmref"}, {"vm", "xtop.xcore.vm"}};
+    static const char *skip[] = {"vdd", "lo", "hi", "vcs", "b0", "b1", "b2", "b3", "b4"};
+    std::ifstream in(path);
+    if (!in) fail("cannot read " + path);
+    std::string line;
+    int n = 0;
+    std::vector<std::string> seen;
+    while (std::getline(in, line)) {
+        if (line.empty()) continue;
+        std::istringstream row(line);
+        std::string name, eq, value;
+        if (!(row >> name >> eq >> value) || eq != "=") fail("unparsed line in " + path + ": " + line);
+        if (name.rfind("n.", 0) == 0 || name.find('#') != std::string::npos) continue;   // device internals, currents
+        if (std::find(std::begin(skip), std::end(skip), name) != std::end(skip)) continue;
+        std::string node;
+        if (nets.count(name)) node = nets.at(name);
+        else if (name.rfind("xsrc.", 0) == 0) node = "xtop.xosc." + name;
+        else if (name.rfind("x", 0) == 0 && name.find('.') != std::string::npos) node = "xtop.xcore." + name;
+        else fail("node " + name + " of " + path + " has no place in the loop deck");
+        bool slow = std::find(std::begin(kSlow), std::end(kSlow), node) != std::end(kSlow);
+        std::printf("%s %.9g %s\n", node.c_str(), number(value.c_str()), slow ? "slow" : "fast");
+        seen.push_back(node);
+        ++n;
+    }
+    for (auto *s : kSlow)
+        if (std::find(seen.begin(), seen.end(), s) == seen.end()) fail(std::string("no slow node ") + s + " in " + path);
+    return 0;
+}
+
+// The wrdata vectors that read PRE's slow nodes back in a run, in PRE's order.
+static int saves(const std::string &path) {
+    for (auto &p : presets(path))
+        if (p.slow) std::printf("v(%s) ", p.node.c_str());
+    std::printf("\n");
+    return 0;
+}
+
+static int ic(int argc, char **argv) {
+    auto pre = presets(argv[2]);
+    std::vector<double> drift(pre.size(), 0.0);
+    std::map<std::string, double> set;
+    std::string drop;
+    bool start = false;
+    for (int k = 3; k < argc; ++k) {
+        std::string a = argv[k];
+        if (a == "--drop" && k + 1 < argc) { drop = argv[++k]; continue; }
+        auto eq = a.find('=');
+        if (eq != std::string::npos) { set[a.substr(0, eq)] = number(a.c_str() + eq + 1); continue; }
+        if (start) fail("two start files");
+        start = true;
+        size_t nslow = 0;
+        for (auto &p : pre) nslow += p.slow;
+        auto w = waves(a, nslow);
+        if (w.signals() != nslow) fail(a + ": one column a slow node expected");
+        for (size_t i = 0, k = 0; i < pre.size(); ++i)
+            if (pre[i].slow) drift[i] = w.v[k++].back() - pre[i].value;
+    }
+    for (auto &[node, v] : set) {
+        bool known = false;
+        for (auto &r : pre) known |= r.node == node;
+        if (!known) fail("no preset node " + node);
+    }
+    std::printf(".ic");
+    for (size_t i = 0; i < pre.size(); ++i) {
+        const auto &p = pre[i];
+        if (!drop.empty() && p.node.rfind(drop, 0) == 0) continue;
+        double x = (set.count(p.node) ? set[p.node] : p.value) - drift[i];
+        std::printf("\n+ v(%s)=%.6f", p.node.c_str(), x);
+    }
+    std::printf("\n");
+    return 0;
+}
+
+// One oscillator run: clk45 edges from TSTART, the divider's release and first rise.
+struct OscRun {
+    std::vector<double> clk;   // clk45 rising edges from TSTART
+    double first_rise = -1;     // first fdiv rising edge after TSTART
+    double vc = 0, vf = 0;
+};
+
+static OscRun osc_run(const std::string &path, double vdd, double tstart, double vc, double vf) {
+    auto w = waves(path, 2);
+    OscRun r;
+    r.clk = after(dolmen::rising_edges(w.t, w.v[0], vdd / 2), tstart);
+    auto fd = after(dolmen::rising_edges(w.t, w.v[1], vdd / 2), tstart);
+    if (r.clk.size() < 40) fail(path + ": fewer than 40 clk45 edges");
+    if (!fd.empty()) r.first_rise = fd[0];
+    r.vc = vc; r.vf = vf;
+    return r;
+}
+
+constexpr double kRampEnd = 0.5e-9;
+
+// Edges are counted from here in every oscillator run, so index i is the same edge in each.
+constexpr double kStart = 1.5e-9;
+
+static double mean_freq(const std::vector<double> &e, size_t a, size_t b) {
+    return (b - a) / (e[b] - e[a]);
+}
+
+// Edges at (vc, vf), linear in both from P1, P2 (vc moved) and P3 (vf moved); index by index.
+static std::vector<double> edges_at(const OscRun &p1, const OscRun &p2, const OscRun &p3, double vc, double vf) {
+    size_t n = std::min({p1.clk.size(), p2.clk.size(), p3.clk.size()});
+    std::vector<double> e(n);
+    double tvco = (p1.clk.back() - p1.clk.front()) / (p1.clk.size() - 1);
+    for (size_t i = 0; i < n; ++i)
+        if (std::fabs(p2.clk[i] - p1.clk[i]) > tvco / 4 || std::fabs(p3.clk[i] - p1.clk[i]) > tvco / 4)
+            fail("oscillator runs drift apart by more than a quarter cycle at edge " + std::to_string(i));
+    for (size_t i = 0; i < n; ++i)
+        e[i] = p1.clk[i] + (vc - p1.vc) * (p2.clk[i] - p1.clk[i]) / (p2.vc - p1.vc)
+                         + (vf - p1.vf) * (p3.clk[i] - p1.clk[i]) / (p3.vf - p1.vf);
+    return e;
+}
+
+static int fit(char **argv) {
+    double vdd = number(argv[2]), target = number(argv[3]);
+    OscRun p[3];
+    double trel[3];
+    for (int k = 0; k < 3; ++k) {
+        p[k] = osc_run(argv[4 + 4 * k], vdd, kStart, number(argv[5 + 4 * k]), number(argv[6 + 4 * k]));
+        trel[k] = number(argv[7 + 4 * k]);
+    }
+    if (p[1].vc == p[0].vc || p[2].vf == p[0].vf) fail("P2 must move vc and P3 vf");
+    const auto &e = p[0].clk;
+    double f1 = mean_freq(e, 0, e.size() - 1);
+    double f2 = mean_freq(p[1].clk, 0, p[1].clk.size() - 1);
+    double f3 = mean_freq(p[2].clk, 0, p[2].clk.size() - 1);
+
+    // flatness over windows of 16 ring cycles (one reference cycle)
+    std::vector<double> fw;
+    for (size_t a = 0; a + 16 < e.size(); a += 16) fw.push_back(mean_freq(e, a, a + 16));
+    if (fw.size() < 2) fail("too few reference-length windows for the flatness");
+    double flat = 0;
+    for (double x : fw) flat = std::max(flat, std::fabs(x / fw.back() - 1));
+
+    // divider: fdiv's first rise against the 16th clk45 edge after release, from the run whose
+    // release lies farthest from a clk45 edge
+    double best_margin = -1, ddiv = 0;
+    for (int k = 0; k < 3; ++k) {
+        const auto &c = p[k].clk;
+        size_t j = std::lower_bound(c.begin(), c.end(), trel[k]) - c.begin();
+        if (j == 0 || j + 15 >= c.size()) fail("release outside an oscillator run");
+        if (p[k].first_rise < 0) fail("the divider never rose in an oscillator run");
+        double margin = std::min(c[j] - trel[k], trel[k] - c[j - 1]);
+        if (margin > best_margin) { best_margin = margin; ddiv = p[k].first_rise - c[j + 15]; }
+    }
+    double tvco = 1 / f1;
+    if (ddiv <= 0 || ddiv > 2 * tvco)
+        fail("fdiv's first rise is not 16 clk45 edges after release (" + std::to_string(ddiv * 1e12) + " ps after the 16th)");
+    double kc = (f2 - f1) / (p[1].vc - p[0].vc), kf = (f3 - f1) / (p[2].vf - p[0].vf);
+    if (!(kc > 0) || !(kf > 0)) fail("the oscillator's gains are not positive");
+    std::printf("f_hz = %.6e\nkc_hz_per_v = %.6e\nkf_hz_per_v = %.6e\nflat_pct = %.4f\n", f1, kc, kf, flat * 100);
+    std::printf("vc_lock = %.6f\ndiv_delay_s = %.6e\nrelease_margin_s = %.3e\n", p[0].vc + (target - f1) / kc, ddiv, best_margin);
+    return 0;
+}
+
+static int place(char **argv) {
+    double vdd = number(argv[2]), trel = number(argv[3]), tref = number(argv[4]);
+    double err = number(argv[5]), dref = number(argv[6]), ddiv = number(argv[7]);
+    OscRun p[3];
+    for (int k = 0; k < 3; ++k)
+        p[k] = osc_run(argv[8 + 3 * k], vdd, kStart, number(argv[9 + 3 * k]), number(argv[10 + 3 * k]));
+    auto e = edges_at(p[0], p[1], p[2], number(argv[17]), number(argv[18]));
+    size_t j = std::lower_bound(e.begin(), e.end(), trel) - e.begin();
+    if (j == 0 || j + 15 >= e.size()) fail("release time outside the oscillator run");
+    double tdr = 0.5 * (e[j - 1] + e[j]);
+    double tfirst = e[j + 15] + ddiv;
+    double tcmp = tfirst - err;                  // the refb edge compared with it
+    double tsrc = std::fmod(tcmp - dref, tref);  // the source's delay
+    if (tsrc < 0) tsrc += tref;
+    std::printf("%.6e %.6e %.6e\n", tsrc, tcmp - tref + 30e-12, tdr);
+    return 0;
+}
+
+static int delay(char **argv) {
+    double vdd = number(argv[3]);
+    auto w = waves(argv[2], 2);
+    auto a = after(dolmen::rising_edges(w.t, w.v[0], vdd / 2), kRampEnd);
+    if (a.empty()) fail("no source edge after the supply ramp");
+    auto b = after(dolmen::rising_edges(w.t, w.v[1], vdd / 2), a[0]);
+    if (b.empty()) fail("no refb edge after the source's");
+    std::printf("%.6e\n", b[0] - a[0] + 10e-12);
+    return 0;
+}
+
+static int tr(char **argv) {
+    double vdd = number(argv[3]), from = number(argv[4]), tref = number(argv[5]);
+    auto w = waves(argv[2], 3);
+    auto R = after(dolmen::rising_edges(w.t, w.v[0], vdd / 2), from);
+    auto D = after(dolmen::rising_edges(w.t, w.v[1], vdd / 2), from);
+    if (D.empty()) fail("no divider edge after the loop closed");
+    // the first compared reference edge: the one nearest the first divider edge
+    size_t i0 = 0;
+    while (i0 + 1 < R.size() && std::fabs(R[i0 + 1] - D[0]) < std::fabs(R[i0] - D[0])) ++i0;
+    if (R.size() < i0 + 11) fail("fewer than ten reference cycles after the first compared edge");
+    double t0 = R[i0] - tref / 2, t1 = R[i0 + 10] - tref / 2;
+    int edges = 0;
+    for (double d : D) edges += d >= t0 && d < t1;
+    if (edges < 10) fail("the divider gave " + std::to_string(edges) + " edges in ten reference cycles");
+    auto err = [&](size_t i) {
+        size_t k = std::lower_bound(D.begin(), D.end(), R[i] - tref / 2) - D.begin();
+        if (k == D.size()) fail("no divider edge near a reference edge");
+        return D[k] - R[i];
+    };
+    double e0 = err(i0), e9 = err(i0 + 9);
+    double vf0 = dolmen::mean_over(w.t, w.v[2], R[i0], R[i0 + 1]);
+    double vf9 = dolmen::mean_over(w.t, w.v[2], R[i0 + 9], R[i0 + 10]);
+    bool sign = (vf9 - vf0) * e0 > 0 && std::fabs(e9) < std::fabs(e0);
+    std::printf("tr_edges = %d\ntr_err_first_ps = %.3f\ntr_err_last_ps = %.3f\n", edges, e0 * 1e12, e9 * 1e12);
+    std::printf("tr_vf_move_mv = %.3f\ntr_sign = %d\n", (vf9 - vf0) * 1e3, sign ? 1 : 0);
     return 0;
 }
 
 int main(int argc, char **argv) {
     std::string mode = argc > 1 ? argv[1] : "";
-    if (mode == "band" && argc == 4) return band(argv[2], std::atof(argv[3]));
-    if (mode == "kick" && argc == 7)
-        return kick(argv[2], std::atof(argv[3]), std::atof(argv[4]), std::atof(argv[5]), std::atof(argv[6]));
-    fail("usage: loopprep band TUNE FTARGET | loopprep kick RUN VDD TAFTER KICK TREF");
+    if (mode == "band" && argc == 4) return band(argv[2], number(argv[3]));
+    if (mode == "ic" && argc >= 3) return ic(argc, argv);
+    if (mode == "saves" && argc == 3) return saves(argv[2]);
+    if (mode == "pre" && argc == 3) return pre(argv[2]);
+    if (mode == "searcherr" && argc == 5) return search_error(argv[2], number(argv[3]), number(argv[4]));
+    if (mode == "oscfit" && argc == 9) return oscfit(argv);
+    if (mode == "fit" && argc == 16) return fit(argv);
+    if (mode == "place" && argc == 19) return place(argv);
+    if (mode == "tr" && argc == 6) return tr(argv);
+    if (mode == "delay" && argc == 4) return delay(argv);
+    fail("usage: loopprep band TUNE F | ic PRE [RAMP] [--drop P] [N=V..] | fit ... | place ... | tr FILE VDD FROM TREF");
 }
