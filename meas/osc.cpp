@@ -2,6 +2,7 @@
 //
 // In a run folder that holds the two parts' outputs:
 //   dc<b>, df<b>   the source's DC current into vr, I(vr, vc) and I(vr, vf), band b = 0..31
+//   dcw<b>, dfw<b> the same over the whole rail (vc or vf 0..vdd, the other at mid-rail)
 //   ring<k>        transients of the real chain at points spanning the current range
 //   chk<k>         transients at three other points
 // For every band and vc (vf at mid-rail) the operating point is where the source's current at vr
@@ -15,7 +16,8 @@
 // vc = 0.5 V), check_err_pct (largest |predicted - transient| / transient at the chk points),
 // ring_points_osc (ring points that oscillate), span_steps_min and span_steps_4g0 (the coarse
 // span over vc 0.2..0.5 V in band steps: the smallest over the bands, and in the band nearest
-// 4.0 GHz). Writes tune.dat: band, vc (V), f (GHz).
+// 4.0 GHz). Writes tune.dat: band, vc (V), f (GHz), and from part 3 (dcw<b>, dfw<b>: the source's
+// DC current over the whole rail) tune3.dat: band, vc (V), vf (V), f (GHz), for the loop model.
 // Exits non-zero when a file is missing or unreadable, or when too few points oscillate to
 // build f(I): a bench that cannot measure fails.
 //
@@ -300,6 +302,47 @@ int main(int argc, char** argv) {
                     c.f * 1e-9, fp * 1e-9);
         err = std::max(err, e);
     }
+
+    // whole-rail table for the loop model (part 3): the coarse and fine V-to-I are separate
+    // branches into vr, so the source's current is taken as
+    //   I(vr; vc, vf) = I(vr; vc, mid) + I(vr; mid, vf) - I(vr; mid, mid)
+    // a first cut that leaves out any interaction of the two branches through vr's headroom.
+    // Outside the ring points' current range f(I) carries on along its end segment (f >= 0).
+    FILE* t3 = std::fopen("tune3.dat", "w");
+    if (!t3) fail("cannot write tune3.dat");
+    std::fprintf(t3, "# band vc_V vf_V f_GHz   (osc bench, part 3: I(vc, mid) + I(mid, vf) - I(mid, mid);"
+                     " f = 0: no oscillation)\n");
+    double worst3 = 0;
+    for (int b = 0; b < nbands; ++b) {
+        Table wc = read_table("dcw" + std::to_string(b));
+        Table wf = read_table("dfw" + std::to_string(b));
+        auto mid = [&](const Table& tb) {
+            for (size_t j = 0; j < tb.xs.size(); ++j)
+                if (std::fabs(tb.xs[j] - vm) < 1e-6) return j;
+            fail("part 3 grid has no mid-rail column");
+        };
+        size_t jc = mid(wc), jf = mid(wf);
+        const std::vector<double>& vr = wc.vr[jc];
+        for (auto* tb : {&wc, &wf})
+            for (size_t j = 0; j < tb->xs.size(); ++j)
+                if (tb->vr[j] != vr) fail("part 3 tables on different vr grids");
+        for (size_t j = 0; j < wc.xs.size(); ++j)
+            for (size_t k = 0; k < wf.xs.size(); ++k) {
+                std::vector<double> cur(vr.size());
+                for (size_t r = 0; r < vr.size(); ++r) cur[r] = wc.cur[j][r] + wf.cur[k][r] - wc.cur[jc][r];
+                double fr = std::max(0.0, f_of_i(rg, meet(vr, cur, rg)));
+                std::fprintf(t3, "%d %.5f %.5f %.5f\n", b, wc.xs[j], wf.xs[k], fr * 1e-9);
+                // the same point from part 1, where both cover it
+                if (k == jf && wc.xs[j] >= 0.2 - 1e-6 && wc.xs[j] <= 0.5 + 1e-6) {
+                    double f1 = f_at(tc[b], rg, wc.xs[j]);
+                    if (f1 > 0) worst3 = std::max(worst3, std::fabs(fr - f1) / f1 * 100);
+                }
+            }
+        std::fflush(t3);
+    }
+    std::fclose(t3);
+    std::fprintf(stderr, "osc: tune3.dat against part 1 at vf mid-rail, vc 0.2-0.5 V: largest difference %.3f %%\n",
+                 worst3);
 
     std::printf("bands_3g6 = %d\n", count(3.6e9));
     std::printf("bands_4g0 = %d\n", count(4.0e9));

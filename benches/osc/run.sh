@@ -1,5 +1,5 @@
 #!/bin/bash
-# osc bench driver: runs the two decks of benches/osc in a run folder that holds header.spice (a
+# osc bench driver: runs the three decks of benches/osc in a run folder that holds header.spice (a
 # corner's header) and cells.spice (the leaf circuits and kit cells), then the reduction
 # build/bin/osc (meas/osc.cpp; `make tools`). Prints the bench's figures as name = number.
 # Usage: benches/osc/run.sh RUN_DIR
@@ -16,10 +16,11 @@ done
 export SPICE_USERINIT_DIR=${SPICE_USERINIT_DIR:-$root/build/spice}
 vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)
 [ -n "$vdd" ] || { echo "osc: no vdd in header.spice" >&2; exit 1; }
-cp "$here/dc.sp" "$here/ring.sp" "$run/"
+cp "$here/dc.sp" "$here/dcw.sp" "$here/ring.sp" "$run/"
 cd "$run"
-rm -f dc[0-9]* df[0-9]* ring[0-9]* chk[0-9]* tune.dat
-for deck in dc ring; do
+rm -f dc[0-9]* df[0-9]* dcw[0-9]* dfw[0-9]* ring[0-9]* chk[0-9]* tune.dat tune3.dat
+for deck in dc dcw ring; do
+  echo "osc: $deck.sp" >&2
   ngspice -b $deck.sp > $deck.log 2>&1 || { tail -20 $deck.log >&2; echo "osc: ngspice failed on $deck.sp" >&2; exit 1; }
   if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' $deck.log; then
     grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!' $deck.log | head -5 >&2

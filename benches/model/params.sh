@@ -1,0 +1,106 @@
+#!/bin/bash
+# Loop model parameters at one corner
+# Usage: benches/model/params.sh RUN_DIR [OSC_DIR]
+# RUN_DIR holds header.spice (the corner's header) and cells.spice (leaf circuits and kit cells);
+# OSC_DIR, if given, is a folder where the osc bench already ran in this call. Writes
+# RUN_DIR/params.txt; exits non-zero, leaving no params.txt, when any run or reduction fails.
+set -euo pipefail
+run=$(cd "${1:?usage: benches/model/params.sh RUN_DIR [OSC_DIR]}" && pwd)
+osc_dir=${2:-}
+[ -z "$osc_dir" ] || osc_dir=$(cd "$osc_dir" && pwd)
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+bin=$root/build/bin
+for f in "$run/header.spice" "$run/cells.spice" "$bin/params" "$bin/pfd_meas" "$bin/osc"; do
+  [ -e "$f" ] || { echo "params: missing $f" >&2; exit 1; }
+done
+export SPICE_USERINIT_DIR=${SPICE_USERINIT_DIR:-$root/build/spice}
+rm -f "$run/params.txt"
+
+# corner from the header
+vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)
+temp=$(sed -n 's/^\.temp *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)
+process=$(sed -n 's/^\.include .*7nm_\([A-Z]*\)\.pm.*/\1/p' "$run/header.spice" | head -1 | tr A-Z a-z)
+corner=${SIGNOFF_CORNER:-$process}
+[ -n "$vdd" ] && [ -n "$temp" ] && [ -n "$corner" ] || { echo "params: no vdd, temp or corner in header.spice" >&2; exit 1; }
+echo "params: corner $corner, $temp C, vdd $vdd V" >&2
+
+# ngspice in batch mode; a run that aborts can exit 0, so its log is read for errors and for
+# the deck's last line
+spice() {  # spice DECK DONE_NAME
+  local log=${1%.sp}.log
+  ngspice -b "$1" > "$log" 2>&1 || { tail -5 "$log" >&2; echo "params: ngspice failed on $1 (see $PWD/$log)" >&2; exit 1; }
+  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' "$log"; then
+    grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!' "$log" | head -3 >&2
+    echo "params: $1 did not run clean (see $PWD/$log)" >&2; exit 1
+  fi
+  grep -q "^$2 = 1" "$log" || { echo "params: $1 stopped early (see $PWD/$log)" >&2; exit 1; }
+}
+
+cd "$run"
+cp "$here/lf.sp" "$here/pump_iv.sp" "$here/pfd.sp" "$here/div.sp" .
+out=params.part
+: > $out
+
+# filters, cal ties and vm
+echo "params: lf.sp (filters, cal ties, vm)" >&2
+spice lf.sp lf_done
+"$bin/params" lf lf.log >> $out
+
+# pump I-V
+echo "params: pump_iv.sp" >&2
+spice pump_iv.sp pump_iv_done
+"$bin/params" iv iv.txt "$vdd" >> $out
+
+# PFD overlap and offset
+echo "params: pfd.sp" >&2
+spice pfd.sp pfd_wave_done
+"$bin/pfd_meas" pfd_wave.txt "$vdd" 0.7e-9 > pfd.meas || { cat pfd.meas >&2; exit 1; }
+"$bin/params" pfd pfd.meas >> $out
+
+# divider delay and first edge
+echo "params: div.sp" >&2
+spice div.sp div_wave_done
+"$bin/params" div div.txt "$vdd" >> $out
+
+# pump start-up from a supply ramp, a block bench of its own (its decks call tools three folders
+# up, as from build/bench/B/C)
+if [ -f "$root/benches/blocks/pump_start.sp" ]; then
+  echo "params: pump_start.sp" >&2
+  ln -sfn "$bin" bin
+  mkdir -p b/pump_start/run
+  cp header.spice cells.spice b/pump_start/run/
+  cp "$root/benches/blocks/pump_start.sp" b/pump_start/run/deck.sp
+  (cd b/pump_start/run && ngspice -b deck.sp > deck.log 2>&1) || { echo "params: ngspice failed on pump_start.sp" >&2; exit 1; }
+  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' b/pump_start/run/deck.log; then
+    echo "params: pump_start.sp did not run clean (see $run/b/pump_start/run/deck.log)" >&2; exit 1
+  fi
+  "$bin/params" startup b/pump_start/run/deck.log >> $out
+else
+  echo "params: benches/blocks/pump_start.sp is not there yet: no pump_startup_s record" >&2
+fi
+
+# oscillator over the whole rail
+if [ -n "$osc_dir" ]; then
+  echo "params: osc table from $osc_dir" >&2
+else
+  osc_dir=$run/osc
+  echo "params: osc bench in $osc_dir" >&2
+  mkdir -p "$osc_dir"
+  cp header.spice cells.spice "$osc_dir/"
+  bash "$root/benches/osc/run.sh" "$osc_dir" > "$osc_dir/osc.out"
+fi
+"$bin/params" osc "$osc_dir/tune3.dat" "$vdd" >> $out
+
+# the file, whole or not at all
+{
+  echo "# loop model parameters, written by benches/model/params.sh from block benches at this corner"
+  echo "corner $corner"
+  echo "temp $temp"
+  echo "vdd $vdd"
+  echo "ndiv 16"
+  cat $out
+} > params.tmp
+mv params.tmp params.txt
+rm -f $out
+echo "params: wrote $run/params.txt" >&2

@@ -1,0 +1,54 @@
+* osc, part 3: the source's DC current table over the whole rail, for the loop model.
+* As part 1, with vc and vf each swept from 0 to vdd in 14 steps (the other held at mid-rail
+* vdd/2, which is on both grids) and vr from 25 mV to vdd. Writes dcw<band> (vr, vc, I) and
+* dfw<band> (vr, vf, I); meas/osc.cpp sums the two into tune3.dat.
+.include header.spice
+.include cells.spice
+Vdd vdd 0 {vdd}
+xb vdd 0 nb pb bias
+Vb0 sb0 0 0
+Vb1 sb1 0 0
+Vb2 sb2 0 0
+Vb3 sb3 0 0
+Vb4 sb4 0 0
+Rb0 sb0 b0 1k
+Rb1 sb1 b1 1k
+Rb2 sb2 b2 1k
+Rb3 sb3 b3 1k
+Rb4 sb4 b4 1k
+Vc vc 0 {vdd/2}
+Vf vf 0 {vdd/2}
+Vr vr 0 0.4
+xs vdd 0 b0 b1 b2 b3 b4 vc vf nb vr vco_src
+.control
+op
+let vm = v(vc)
+let vdv = v(vdd)
+let step = vdv / 14
+let stop = vdv + step / 2
+set svm = "$&vm"
+set sstep = "$&step"
+set sstop = "$&stop"
+set svdd = "$&vdv"
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let rest = $code
+  foreach k 0 1 2 3 4
+    let bit = rest - 2*floor(rest/2)
+    let rest = floor(rest/2)
+    let lv = bit*vdv
+    set slv = "$&lv"
+    alter Vb$k dc=$slv
+  end
+  alter Vc dc=$svm
+  alter Vf dc=$svm
+  dc Vc 0 $sstop $sstep Vr 0.025 $svdd 0.025
+  let iout = i(Vr)
+  wrdata dcw$code v(vr) v(vc) iout
+  dc Vf 0 $sstop $sstep Vr 0.025 $svdd 0.025
+  let iout = i(Vr)
+  wrdata dfw$code v(vr) v(vf) iout
+  setplot op1
+end
+echo "osc_dcw_done = 1"
+.endc
+.end
