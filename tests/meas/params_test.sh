@@ -1,12 +1,14 @@
 #!/bin/bash
-# Tests of the model parameter reductions (build/bin/params)
+# Tests of the model bench reductions (build/bin/params, build/bin/model_figures)
 # Known answers tight enough to catch a factor of 2 or a swapped sign or column; missing and
 # garbled inputs must fail. The lf case runs benches/model/lf.sp on ideal stand-in cells.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 params=$root/build/bin/params
 cases=$root/tests/cases/params
-[ -x "$params" ] || { echo "params_test: $params missing (make tools)" >&2; exit 1; }
+for tool in "$params" "$root/build/bin/model_figures"; do
+  [ -x "$tool" ] || { echo "params_test: $tool missing (make tools)" >&2; exit 1; }
+done
 command -v ngspice > /dev/null || { echo "params_test: ngspice missing" >&2; exit 1; }
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
@@ -157,6 +159,34 @@ check startup_coarse_slower "$("$params" startup "$work/st1" | awk '{print $2}')
 check startup_fine_slower "$("$params" startup "$work/st2" | awk '{print $2}')" 210e-9 1e-6
 printf 't_up_fine_ns = 150\n' > "$work/st3"
 must_fail "startup missing coarse" "$params" startup "$work/st3"
+
+# model figures: worst of unequal runs, in both orders
+echo "params_test: model figures" >&2
+figures=$root/build/bin/model_figures
+printf 'lock_us = 3.1\nband = 7\ncount = 128\n' > "$work/c225"
+printf 'lock_us = 7.2\nband = 9\ncount = 128\n' > "$work/c250"
+printf 'lock_us = 5.0\nband = 12\ncount = 128\n' > "$work/c275"
+printf 'bw_mhz = 6.5\npm_deg = 61\n' > "$work/a225"
+printf 'bw_mhz = 9.5\npm_deg = 58\n' > "$work/a275"
+"$figures" cold 225e6 "$work/c225" cold 250e6 "$work/c250" cold 275e6 "$work/c275" \
+  ac 225e6 "$work/a225" ac 275e6 "$work/a275" > "$work/fig1" || { echo "FAIL figures: failed" >&2; fails=$((fails + 1)); }
+"$figures" ac 275e6 "$work/a275" ac 225e6 "$work/a225" cold 275e6 "$work/c275" \
+  cold 250e6 "$work/c250" cold 225e6 "$work/c225" > "$work/fig2" || { echo "FAIL figures: failed" >&2; fails=$((fails + 1)); }
+for f in fig1 fig2; do
+  get() { awk -v k="$1" '$1 == k {print $3}' "$work/$f"; }
+  check "$f lock_us" "$(get lock_us)" 7.2 1e-6
+  check "$f bw_min_mhz" "$(get bw_min_mhz)" 6.5 1e-6
+  check "$f bw_max_mhz" "$(get bw_max_mhz)" 9.5 1e-6
+  check "$f pm_min_deg" "$(get pm_min_deg)" 58 1e-6
+  check "$f band_250" "$(get band_250)" 9 0
+  check "$f lock_us_275" "$(get lock_us_275)" 5.0 1e-6
+done
+printf 'band = 7\n' > "$work/c_nolock"
+must_fail "figures missing lock_us" "$figures" cold 225e6 "$work/c_nolock" ac 225e6 "$work/a225"
+printf 'lock_us = nan\nband = 7\n' > "$work/c_nan"
+must_fail "figures lock_us not a number" "$figures" cold 225e6 "$work/c_nan" ac 225e6 "$work/a225"
+must_fail "figures no ac run" "$figures" cold 225e6 "$work/c225"
+must_fail "figures missing file" "$figures" cold 225e6 "$work/none" ac 225e6 "$work/a225"
 
 if [ "$fails" -ne 0 ]; then echo "params_test: $fails failed" >&2; exit 1; fi
 echo "params_test: all passed" >&2

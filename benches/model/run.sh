@@ -1,0 +1,34 @@
+#!/bin/bash
+# Model bench: parameters from block benches at the corner, then the loop model
+# Usage: benches/model/run.sh RUN_DIR [OSC_DIR]
+# RUN_DIR holds header.spice and cells.spice (benches/run.sh or benches/block.sh make them).
+# Prints lock_us (worst of 225, 250 and 275 MHz), bw_min_mhz, bw_max_mhz, pm_min_deg and the
+# figures of each reference as name = number; exits non-zero when any step fails.
+set -euo pipefail
+run=$(cd "${1:?usage: benches/model/run.sh RUN_DIR [OSC_DIR]}" && pwd)
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+bin=$root/build/bin
+for f in "$bin/dolmen_model" "$bin/model_figures"; do
+  [ -x "$f" ] || { echo "model: missing $f (make tools)" >&2; exit 1; }
+done
+
+# parameters at this corner
+bash "$here/params.sh" "$run" ${2:+"$2"}
+cd "$run"
+
+# cold starts at the ends and middle of the reference range, loop figures at both ends
+args=()
+for fref in 225e6 250e6 275e6; do
+  echo "model: cold start at $fref Hz" >&2
+  "$bin/dolmen_model" cold params.txt $fref > cold_$fref.out 2> cold_$fref.log \
+    || { tail -5 cold_$fref.log >&2; echo "model: cold start at $fref Hz failed" >&2; exit 1; }
+  args+=(cold $fref cold_$fref.out)
+done
+for fref in 225e6 275e6; do
+  echo "model: sampled loop at $fref Hz" >&2
+  "$bin/dolmen_model" ac params.txt $fref > ac_$fref.out 2> ac_$fref.log \
+    || { tail -5 ac_$fref.log >&2; echo "model: ac at $fref Hz failed" >&2; exit 1; }
+  args+=(ac $fref ac_$fref.out)
+done
+"$bin/model_figures" "${args[@]}"

@@ -1,0 +1,93 @@
+// model_figures: the model bench's figures from the loop model's runs
+//
+// Usage: model_figures {cold|ac} FREF_HZ FILE [{cold|ac} FREF_HZ FILE ...]
+// Each FILE is one dolmen_model run's stdout (name = number lines). Prints lock_us (worst of the
+// cold starts), bw_min_mhz, bw_max_mhz and pm_min_deg (over the ac runs), then per reference
+// lock_us_<MHz>, band_<MHz>, bw_<MHz>_mhz and pm_<MHz>_deg. A missing run, figure or number fails.
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+[[noreturn]] void fail(const std::string& why) {
+    std::fprintf(stderr, "model_figures: %s\n", why.c_str());
+    std::exit(1);
+}
+
+std::map<std::string, double> read_figures(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) fail("cannot open " + path);
+    std::map<std::string, double> out;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream ls(line);
+        std::string name, eq, value, rest;
+        if (!(ls >> name >> eq >> value) || eq != "=" || (ls >> rest)) continue;
+        char* end = nullptr;
+        double x = std::strtod(value.c_str(), &end);
+        if (*end != '\0' || !std::isfinite(x)) fail(path + ": " + name + " is not a finite number: " + value);
+        out[name] = x;
+    }
+    return out;
+}
+
+double need(const std::map<std::string, double>& f, const std::string& name, const std::string& path) {
+    auto it = f.find(name);
+    if (it == f.end()) fail(path + ": no " + name);
+    return it->second;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 4 || (argc - 1) % 3 != 0) fail("usage: model_figures {cold|ac} FREF_HZ FILE ...");
+    struct Cold { int mhz; double lock_us, band; };
+    struct Ac { int mhz; double bw, pm; };
+    std::vector<Cold> cold;
+    std::vector<Ac> ac;
+    for (int a = 1; a < argc; a += 3) {
+        std::string kind = argv[a], path = argv[a + 2];
+        double fref = std::atof(argv[a + 1]);
+        if (!(fref > 1e6)) fail("bad reference frequency " + std::string(argv[a + 1]));
+        int mhz = static_cast<int>(std::lround(fref * 1e-6));
+        auto f = read_figures(path);
+        if (kind == "cold") {
+            cold.push_back({mhz, need(f, "lock_us", path), need(f, "band", path)});
+        } else if (kind == "ac") {
+            ac.push_back({mhz, need(f, "bw_mhz", path), need(f, "pm_deg", path)});
+        } else {
+            fail("unknown run kind " + kind);
+        }
+    }
+    if (cold.empty() || ac.empty()) fail("need at least one cold and one ac run");
+
+    // worst over the references
+    double lock = cold[0].lock_us, bw_min = ac[0].bw, bw_max = ac[0].bw, pm_min = ac[0].pm;
+    for (auto& c : cold) lock = std::fmax(lock, c.lock_us);
+    for (auto& r : ac) {
+        bw_min = std::fmin(bw_min, r.bw);
+        bw_max = std::fmax(bw_max, r.bw);
+        pm_min = std::fmin(pm_min, r.pm);
+    }
+    std::printf("lock_us = %.4g\n", lock);
+    std::printf("bw_min_mhz = %.4g\n", bw_min);
+    std::printf("bw_max_mhz = %.4g\n", bw_max);
+    std::printf("pm_min_deg = %.4g\n", pm_min);
+
+    // each reference
+    for (auto& c : cold) {
+        std::printf("lock_us_%d = %.4g\n", c.mhz, c.lock_us);
+        std::printf("band_%d = %.0f\n", c.mhz, c.band);
+    }
+    for (auto& r : ac) {
+        std::printf("bw_%d_mhz = %.4g\n", r.mhz, r.bw);
+        std::printf("pm_%d_deg = %.4g\n", r.mhz, r.pm);
+    }
+    return 0;
+}
