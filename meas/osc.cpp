@@ -21,7 +21,11 @@
 // Exits non-zero when a file is missing or unreadable, or when too few points oscillate to
 // build f(I): a bench that cannot measure fails.
 //
-// Usage: osc VDD     (the corner's supply; mid-rail vm = VDD/2, the value the decks used)
+// Also writes edges.txt: the (band, vc) points that decide each count, the counted band with the
+// least margin and the missed band nearest to counting. `osc VDD edges` compares those points'
+// predictions with transients there (edge<k>, benches/osc/edges.sh).
+//
+// Usage: osc VDD [edges]     (the corner's supply; mid-rail vm = VDD/2, the value the decks used)
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -199,7 +203,8 @@ double f_at(const Table& tb, const Ring& rg, double x) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 2) fail("usage: osc VDD");
+    const bool edges = argc == 3 && std::string(argv[2]) == "edges";
+    if (argc != 2 && !edges) fail("usage: osc VDD [edges]");
     const double vm = 0.5 * std::atof(argv[1]);
     if (!(vm > 0.2 && vm < 0.5)) fail("mid-rail out of range");
     const int nbands = 32, nring = 11, nchk = 3;
@@ -215,7 +220,7 @@ int main(int argc, char** argv) {
         else
             rg.i_dead = std::max(rg.i_dead, p.i);
     }
-    std::printf("ring_points_osc = %zu\n", osc.size());
+    if (!edges) std::printf("ring_points_osc = %zu\n", osc.size());
     if (osc.size() < 4) fail("fewer than 4 ring points oscillate: no f(I)");
     std::sort(osc.begin(), osc.end(), [](const Point& a, const Point& b) { return a.vr < b.vr; });
     for (auto& p : osc) rg.vr.push_back(p.vr), rg.i.push_back(p.i);
@@ -232,15 +237,16 @@ int main(int argc, char** argv) {
     }
     const std::vector<double>& vcs = tc[0].xs;
     std::vector<std::vector<double>> f(nbands, std::vector<double>(vcs.size()));
-    FILE* td = std::fopen("tune.dat", "w");
-    if (!td) fail("cannot write tune.dat");
-    std::fprintf(td, "# band vc_V f_GHz   (osc bench, vf at mid-rail %.4f V; f = 0: no oscillation)\n", vm);
     for (int b = 0; b < nbands; ++b)
-        for (size_t j = 0; j < vcs.size(); ++j) {
-            f[b][j] = f_of_i(rg, meet(tc[b].vr[j], tc[b].cur[j], rg));
-            std::fprintf(td, "%d %.4f %.5f\n", b, vcs[j], f[b][j] * 1e-9);
-        }
-    std::fclose(td);
+        for (size_t j = 0; j < vcs.size(); ++j) f[b][j] = f_of_i(rg, meet(tc[b].vr[j], tc[b].cur[j], rg));
+    if (!edges) {
+        FILE* td = std::fopen("tune.dat", "w");
+        if (!td) fail("cannot write tune.dat");
+        std::fprintf(td, "# band vc_V f_GHz   (osc bench, vf at mid-rail %.4f V; f = 0: no oscillation)\n", vm);
+        for (int b = 0; b < nbands; ++b)
+            for (size_t j = 0; j < vcs.size(); ++j) std::fprintf(td, "%d %.4f %.5f\n", b, vcs[j], f[b][j] * 1e-9);
+        std::fclose(td);
+    }
 
     // range counts: the frequency lies in the band's span over vc 0.2..0.5 V
     auto count = [&](double F) {
@@ -256,6 +262,61 @@ int main(int argc, char** argv) {
         }
         return n;
     };
+
+    // The points that decide each count: for every band the margin by which F lies inside its
+    // span (negative: outside), at the span end nearer F; the counted band with the least margin
+    // and the missed band with the least shortfall.
+    struct Edge { double F; int band; double vc, fpred; };
+    std::vector<Edge> deciding;
+    for (double F : {3.6e9, 4.0e9, 4.4e9}) {
+        Edge in{F, -1, 0, 0}, out{F, -1, 0, 0};
+        double m_in = 1e30, m_out = -1e30;
+        for (int b = 0; b < nbands; ++b) {
+            size_t jlo = 0, jhi = 0;
+            bool any = false;
+            for (size_t j = 0; j < vcs.size(); ++j) {
+                if (vcs[j] < 0.2 - 1e-6 || vcs[j] > 0.5 + 1e-6) continue;
+                if (!any) jlo = j;
+                jhi = j;
+                any = true;
+            }
+            if (!any || f[b][jlo] <= 0) continue;
+            double dlo = F - f[b][jlo], dhi = f[b][jhi] - F;
+            size_t j = dlo < dhi ? jlo : jhi;
+            double m = std::min(dlo, dhi);
+            if (m >= 0 && m < m_in) m_in = m, in = {F, b, vcs[j], f[b][j]};
+            if (m < 0 && m > m_out) m_out = m, out = {F, b, vcs[j], f[b][j]};
+        }
+        if (in.band >= 0) deciding.push_back(in);
+        if (out.band >= 0) deciding.push_back(out);
+    }
+    if (edges) {
+        // transients at the deciding points (benches/osc/edges.sh): edge<k> in the order above
+        double worst = 0;
+        int flips = 0;
+        for (size_t k = 0; k < deciding.size(); ++k) {
+            const Edge& e = deciding[k];
+            Point c = read_point("edge" + std::to_string(k));
+            if (std::lround(c.band) != e.band || std::fabs(c.vc - e.vc) > 1e-3 || std::fabs(c.vf - vm) > 1e-3)
+                fail("edge" + std::to_string(k) + " is not at its deciding point");
+            if (!(c.f > 0)) fail("edge" + std::to_string(k) + " does not oscillate");
+            double err = (e.fpred - c.f) / c.f * 100;
+            bool flip = (e.fpred >= e.F) != (c.f >= e.F);
+            std::printf("edge_%zu: %.1f GHz band %d vc %.3f f_pred_ghz %.4f f_tran_ghz %.4f err_pct %.3f%s\n", k,
+                        e.F * 1e-9, e.band, e.vc, e.fpred * 1e-9, c.f * 1e-9, err, flip ? " (other side)" : "");
+            worst = std::max(worst, std::fabs(err));
+            flips += flip;
+        }
+        std::printf("edge_points = %zu\n", deciding.size());
+        std::printf("edge_err_pct = %.3f\n", worst);
+        std::printf("edge_flips = %d\n", flips);
+        return 0;
+    }
+    FILE* te = std::fopen("edges.txt", "w");
+    if (!te) fail("cannot write edges.txt");
+    std::fprintf(te, "# F_GHz band vc_V f_pred_GHz   (points deciding bands_3g6/4g0/4g4; vf at mid-rail)\n");
+    for (auto& e : deciding) std::fprintf(te, "%.1f %d %.4f %.5f\n", e.F * 1e-9, e.band, e.vc, e.fpred * 1e-9);
+    std::fclose(te);
 
     // gains at mid-rail in the band nearest 4.0 GHz
     int best = -1;
