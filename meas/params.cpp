@@ -152,10 +152,23 @@ int iv(const std::string& path, double vdd) {
         positive(up, std::string(p ? "coarse" : "fine") + " up current at mid-rail");
         positive(dn, std::string(p ? "coarse" : "fine") + " down current at mid-rail");
     }
-    for (int p = 0; p < 2; ++p)
+    // A pump pushing against the rail it drives toward can pass a small reverse current; the
+    // format takes magnitudes, so one under 1 % of the mid-rail current is written as 0 and a
+    // larger one fails.
+    for (int p = 0; p < 2; ++p) {
+        double floor_a = 0;
         for (size_t r = 0; r < n; ++r)
-            std::printf("iv %s %.6g %.6g %.6g\n", p ? "coarse" : "fine", vo[r], w.v[1 + 2 * p][r],
-                        w.v[2 + 2 * p][r]);
+            floor_a = std::max({floor_a, w.v[1 + 2 * p][r], w.v[2 + 2 * p][r]});
+        floor_a *= 0.01;
+        for (size_t r = 0; r < n; ++r) {
+            double i[2] = {w.v[1 + 2 * p][r], w.v[2 + 2 * p][r]};
+            for (double& x : i) {
+                if (x < -floor_a) fail(path + ": reverse current " + std::to_string(x) + " A at " + std::to_string(vo[r]) + " V");
+                x = std::max(x, 0.0);
+            }
+            std::printf("iv %s %.6g %.6g %.6g\n", p ? "coarse" : "fine", vo[r], i[0], i[1]);
+        }
+    }
     return 0;
 }
 

@@ -78,6 +78,12 @@ sed '5s/^ *[^ ]*/x/' "$work/iv.txt" > "$work/iv_bad.txt"
 must_fail "iv garbled row" "$params" iv "$work/iv_bad.txt" 0.7
 awk '{ $8 = -$8; print }' "$work/iv.txt" > "$work/iv_sign.txt"
 must_fail "iv coarse up of the wrong sign" "$params" iv "$work/iv_sign.txt" 0.7
+awk 'NR == 21 { $4 = -2e-6 } NR == 1 { $10 = -0.1e-6 } { print }' "$work/iv.txt" > "$work/iv_rev.txt"
+"$params" iv "$work/iv_rev.txt" 0.7 > "$work/iv_rev.out" || { echo "FAIL iv: small reverse current refused" >&2; fails=$((fails + 1)); }
+check iv_small_reverse_up "$(awk '$2 == "fine" && $3 == 0.7 {print $4}' "$work/iv_rev.out")" 0 0
+check iv_small_reverse_dn "$(awk '$2 == "coarse" && $3 == 0 {print $5}' "$work/iv_rev.out")" 0 0
+awk 'NR == 21 { $4 = -5e-6 } { print }' "$work/iv.txt" > "$work/iv_rev2.txt"
+must_fail "iv reverse current over 1 %" "$params" iv "$work/iv_rev2.txt" 0.7
 must_fail "iv missing file" "$params" iv "$work/none.txt" 0.7
 
 # pfd: net = gain * skew + offset; zero at skew = -offset / gain (fdiv late positive)
