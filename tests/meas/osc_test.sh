@@ -1,0 +1,113 @@
+#!/bin/bash
+# Tests of the osc reduction's whole-rail table and range edges (build/bin/osc)
+# A synthetic run folder with a known answer: the ring draws I = 1 mS (vr - 0.2 V) and runs at
+# f = 20 GHz/mA x I; the source gives A(band, vc, vf) - 0.1 mS (vr - 0.4 V) with
+# A = 100 uA + 5 uA band + 200 uA (vc - vm) + 20 uA (vf - vm), so
+#   I* = 1 mS (vr* - 0.2),  vr* = (A + 40 uA + 200 uA) / 1.1 mS.
+set -uo pipefail
+root=$(cd "$(dirname "$0")/../.." && pwd)
+osc=$root/build/bin/osc
+[ -x "$osc" ] || { echo "osc_test: $osc missing (make tools)" >&2; exit 1; }
+work=$(mktemp -d)
+[ -n "${KEEP:-}" ] || trap 'rm -rf "$work"' EXIT; echo "osc_test: in $work" >&2
+fails=0
+vdd=0.7
+
+check() {
+  if awk -v g="$2" -v w="$3" -v t="$4" 'BEGIN { d = g - w; if (d < 0) d = -d; a = w < 0 ? -w : w;
+                                              exit !(g != "" && d <= t * a) }'; then
+    echo "ok   $1 = $2 (want $3)" >&2
+  else
+    echo "FAIL $1 = '$2' (want $3 within $4)" >&2; fails=$((fails + 1))
+  fi
+}
+
+# known frequency in GHz
+fknown() { awk -v b="$1" -v vc="$2" -v vf="$3" 'BEGIN { vm = 0.35; a = 100e-6 + 5e-6 * b + 200e-6 * (vc - vm) + 20e-6 * (vf - vm);
+  vr = (a + 40e-6 + 200e-6) / 1.1e-3; printf "%.6f", 2e13 * 1e-3 * (vr - 0.2) * 1e-9 }'; }
+
+# ring and check transients: a sine on p0 at the ring's f for the point's vr
+echo "osc_test: writing the synthetic run folder" >&2
+point() {  # point FILE VR BAND VC VF
+  awk -v vr="$2" -v b="$3" -v vc="$4" -v vf="$5" 'BEGIN { i = 1e-3 * (vr - 0.2); f = 2e13 * i;
+    for (k = 0; k <= 3500; ++k) { t = k * 1e-12;
+      printf "%.4e %.6f %.4e %.6f %.4e %.6e %.4e %d %.4e %.4f %.4e %.4f\n", t, 0.2 + 0.2 * sin(2 * 3.14159265358979 * f * t),
+        t, vr, t, i, t, b, t, vc, t, vf } }' > "$1"
+}
+for k in $(seq 0 10); do point "$work/ring$k" "$(awk -v k="$k" 'BEGIN { print 0.3 + 0.03 * k }')" 0 0.35 0.35; done
+# checks: the vr that the source and ring meet at, for band 6 vc 0.25, band 14 vc 0.45, band 26 vc 0.3
+for spec in "11 6 0.25" "12 14 0.45" "13 26 0.3"; do
+  set -- $spec
+  vr=$(awk -v b="$2" -v vc="$3" 'BEGIN { a = 100e-6 + 5e-6 * b + 200e-6 * (vc - 0.35); printf "%.6f", (a + 240e-6) / 1.1e-3 }')
+  point "$work/chk$1" "$vr" "$2" "$3" 0.35
+done
+
+# source tables: rows "vr vr x x i" pairs as ngspice's wrdata (x inner, vr outer)
+table() {  # table FILE BAND AXIS(vc|vf) X0 X1 STEP VR0 VR1 VRSTEP
+  awk -v b="$2" -v ax="$3" -v x0="$4" -v x1="$5" -v dx="$6" -v r0="$7" -v r1="$8" -v dr="$9" 'BEGIN {
+    for (vr = r0; vr <= r1 + 1e-9; vr += dr) for (x = x0; x <= x1 + 1e-9; x += dx) {
+      vc = ax == "vc" ? x : 0.35; vf = ax == "vf" ? x : 0.35
+      i = 100e-6 + 5e-6 * b + 200e-6 * (vc - 0.35) + 20e-6 * (vf - 0.35) - 1e-4 * (vr - 0.4)
+      printf "%.6e %.6e %.6e %.6e %.6e %.6e\n", x, vr, x, x, x, i } }' > "$1"
+}
+for b in $(seq 0 31); do
+  table "$work/dc$b" "$b" vc 0.2 0.5 0.025 0.2 0.65 0.025
+  table "$work/df$b" "$b" vf 0.3 0.4 0.025 0.2 0.65 0.025
+  table "$work/dcw$b" "$b" vc 0 0.7 0.05 0.025 0.7 0.025
+  table "$work/dfw$b" "$b" vf 0 0.7 0.05 0.025 0.7 0.025
+done
+
+# the reduction
+echo "osc_test: osc $vdd" >&2
+(cd "$work" && "$osc" $vdd > osc.out 2> osc.err) || { cat "$work/osc.err" >&2; echo "FAIL osc: reduction failed" >&2; fails=$((fails + 1)); }
+t3() { awk -v b="$1" -v vc="$2" -v vf="$3" '$1 == b && $2 == vc && $3 == vf {print $4}' "$work/tune3.dat"; }
+check "tune3 rows" "$(grep -vc '^#' "$work/tune3.dat")" $((32 * 15 * 15)) 0
+check "tune3 band 5 vc 0.7 vf 0" "$(t3 5 0.70000 0.00000)" "$(fknown 5 0.7 0)" 1e-4
+check "tune3 band 5 vc 0 vf 0.7" "$(t3 5 0.00000 0.70000)" "$(fknown 5 0 0.7)" 1e-4
+check "tune3 band 31 vc 0.7 vf 0.7" "$(t3 31 0.70000 0.70000)" "$(fknown 31 0.7 0.7)" 1e-4
+check "tune3 band 0 vc 0 vf 0" "$(t3 0 0.00000 0.00000)" "$(fknown 0 0 0)" 1e-4
+check "tune band 9 vc 0.3" "$(awk '$1 == 9 && $2 == 0.3000 {print $3}' "$work/tune.dat")" "$(fknown 9 0.3 0.35)" 1e-4
+check "check_err_pct" "$(awk '$1 == "check_err_pct" {print $3}' "$work/osc.out")" 0 1
+# Kc = 20 GHz/mA x 200 uA/V / 1.1 = 3636 MHz/V, Kf a tenth of it
+check "kc_mhz_per_v" "$(awk '$1 == "kc_mhz_per_v" {print $3}' "$work/osc.out")" 3636.4 1e-3
+check "kf_mhz_per_v" "$(awk '$1 == "kf_mhz_per_v" {print $3}' "$work/osc.out")" 363.64 1e-3
+# f over vc 0.2..0.5 V is (1.8 + 0.1 band) / 1.1 to (3.0 + 0.1 band) / 1.1 GHz: bands 10 to 21 hold
+# 3.6 GHz; band 10 at 0.5 V is counted by the least margin, band 22 at 0.2 V missed by the least
+check "bands_3g6" "$(awk '$1 == "bands_3g6" {print $3}' "$work/osc.out")" 12 0
+check "edge 3.6 counted band" "$(awk '!/^#/ && NR == 2 {print $2}' "$work/edges.txt")" 10 0
+check "edge 3.6 counted vc" "$(awk '!/^#/ && NR == 2 {print $3}' "$work/edges.txt")" 0.5 1e-6
+check "edge 3.6 counted f" "$(awk '!/^#/ && NR == 2 {print $4}' "$work/edges.txt")" 3.63636 1e-4
+check "edge 3.6 missed band" "$(awk '!/^#/ && NR == 3 {print $2}' "$work/edges.txt")" 22 0
+check "edge 3.6 missed vc" "$(awk '!/^#/ && NR == 3 {print $3}' "$work/edges.txt")" 0.2 1e-6
+
+# edges mode: transients at the listed points, exact except edge0 (band 10, vc 0.5 V, predicted
+# 3.636 GHz) run at 3.5 GHz: 3.896 % off and on the other side of 3.6 GHz
+echo "osc_test: osc $vdd edges" >&2
+k=0
+while read -r fg band vc fp; do
+  vr=$(awk -v b="$band" -v vc="$vc" 'BEGIN { a = 100e-6 + 5e-6 * b + 200e-6 * (vc - 0.35); printf "%.6f", (a + 240e-6) / 1.1e-3 }')
+  [ $k -eq 0 ] && vr=0.375
+  point "$work/edge$k" "$vr" "$band" "$vc" 0.35
+  k=$((k + 1))
+done < <(grep -v '^#' "$work/edges.txt")
+(cd "$work" && "$osc" $vdd edges > edges.out 2> edges.err) || { cat "$work/edges.err" >&2; echo "FAIL osc edges: failed" >&2; fails=$((fails + 1)); }
+check "edge_points" "$(awk '$1 == "edge_points" {print $3}' "$work/edges.out")" "$k" 0
+check "edge_err_pct" "$(awk '$1 == "edge_err_pct" {print $3}' "$work/edges.out")" 3.896 1e-3
+check "edge_flips" "$(awk '$1 == "edge_flips" {print $3}' "$work/edges.out")" 1 0
+point "$work/edge1" 0.4 3 0.2 0.35
+(cd "$work" && "$osc" $vdd edges > /dev/null 2>&1) && { echo "FAIL osc edges: accepted a transient off its point" >&2; fails=$((fails + 1)); } \
+  || echo "ok   osc edges: refused a transient off its point" >&2
+
+# a missing or garbled part-3 table fails
+cp -r "$work" "$work.miss"
+rm "$work.miss/dfw7"
+(cd "$work.miss" && "$osc" $vdd > /dev/null 2>&1) && { echo "FAIL osc: accepted a missing dfw7" >&2; fails=$((fails + 1)); } \
+  || echo "ok   osc: refused a missing dfw7" >&2
+cp -r "$work" "$work.bad"
+sed -i '40s/^ *[^ ]*/0.1x/' "$work.bad/dcw3"
+(cd "$work.bad" && "$osc" $vdd > /dev/null 2>&1) && { echo "FAIL osc: accepted a garbled dcw3" >&2; fails=$((fails + 1)); } \
+  || echo "ok   osc: refused a garbled dcw3" >&2
+rm -rf "$work.miss" "$work.bad"
+
+if [ "$fails" -ne 0 ]; then echo "osc_test: $fails failed" >&2; exit 1; fi
+echo "osc_test: all passed" >&2
