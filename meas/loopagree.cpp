@@ -1,0 +1,118 @@
+// loopagree: the loop model against the transistors
+//
+//   loopagree SPICE_CYCLES MODEL_CYCLES
+//
+// SPICE_CYCLES is loopmeas's per-cycle file, MODEL_CYCLES the model's (dolmen_model step).
+// Cycle k of one is compared with cycle k of the other, from the first row of each, over the
+// cycles both hold. The figure is the largest difference over the response, in % of its peak:
+//     agree_pct = 100 max_k |err_model[k] - err_spice[k]| / max_k |err_spice[k]|
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+constexpr size_t kMinCycles = 10;
+constexpr double kPeriodTolerance = 0.01;
+
+[[noreturn]] void fail(const std::string& msg) {
+    std::cerr << "Error: loopagree: " << msg << "\n";
+    std::exit(1);
+}
+
+struct Cycles {
+    std::vector<double> t, err;   // reference edge (s), phase error (ps)
+};
+
+// Read a per-cycle file whose header line starts with `header`: rows of four numbers, the time
+// in units of `unit` seconds first and the phase error second.
+Cycles read_cycles(const std::string& path, const std::string& header, double unit) {
+    std::ifstream in(path);
+    if (!in) fail("cannot open " + path);
+    Cycles c;
+    std::string line;
+    size_t lineno = 0;
+    while (std::getline(in, line)) {
+        ++lineno;
+        const std::string where = path + ":" + std::to_string(lineno) + ": ";
+
+        // header
+        if (lineno == 1) {
+            if (line.compare(0, header.size(), header) != 0)
+                fail(where + "header is not '" + header + " ...'");
+            continue;
+        }
+
+        // t err vf vc
+        std::istringstream row(line);
+        std::string field;
+        std::vector<double> x;
+        while (row >> field) {
+            char* end = nullptr;
+            double v = std::strtod(field.c_str(), &end);
+            if (end == field.c_str() || *end != '\0' || !std::isfinite(v))
+                fail(where + "not a number: '" + field + "'");
+            x.push_back(v);
+        }
+        if (x.size() != 4) fail(where + std::to_string(x.size()) + " fields; need t err vf vc");
+        if (!c.t.empty() && !(x[0] * unit > c.t.back())) fail(where + "time does not increase");
+        c.t.push_back(x[0] * unit);
+        c.err.push_back(x[1]);
+    }
+    if (lineno == 0) fail(path + ": empty");
+    return c;
+}
+
+double median_period(const Cycles& c, size_t n) {
+    std::vector<double> d;
+    for (size_t k = 1; k < n; ++k) d.push_back(c.t[k] - c.t[k - 1]);
+    std::nth_element(d.begin(), d.begin() + d.size() / 2, d.end());
+    return d[d.size() / 2];
+}
+
+void figure(const char* name, double x) { std::printf("%s = %.6g\n", name, x); }
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 3) fail("usage: loopagree SPICE_CYCLES MODEL_CYCLES");
+    const Cycles spice = read_cycles(argv[1], "# t_ns phase_err_ps", 1e-9);
+    const Cycles model = read_cycles(argv[2], "# t_s err_ps", 1.0);
+
+    // common cycles
+    const size_t n = std::min(spice.err.size(), model.err.size());
+    if (n < kMinCycles)
+        fail(std::to_string(n) + " common cycles; need at least " + std::to_string(kMinCycles));
+
+    // Both runs must be at the same reference, or the cycles do not line up.
+    const double tspice = median_period(spice, n), tmodel = median_period(model, n);
+    if (std::fabs(tmodel / tspice - 1) > kPeriodTolerance)
+        fail("reference periods differ: " + std::to_string(tspice * 1e9) + " ns in " + argv[1] + ", " +
+             std::to_string(tmodel * 1e9) + " ns in " + argv[2]);
+
+    // peak and largest difference
+    double peak = 0, diff = 0;
+    size_t worst = 0;
+    for (size_t k = 0; k < n; ++k) {
+        peak = std::max(peak, std::fabs(spice.err[k]));
+        const double d = std::fabs(model.err[k] - spice.err[k]);
+        if (d > diff) {
+            diff = d;
+            worst = k;
+        }
+    }
+    if (peak == 0) fail(std::string(argv[1]) + ": the response's peak is zero");
+
+    figure("agree_pct", 100 * diff / peak);
+    figure("diff_ps", diff);
+    figure("peak_ps", peak);
+    figure("worst_cycle", static_cast<double>(worst));
+    figure("cycles", static_cast<double>(n));
+    return 0;
+}
