@@ -21,7 +21,7 @@ wave() {
     local out=$1 errs=$2 drop=${3:--1} extra=${4:--1} vectors=${5:-4}
     awk -v errs="$errs" -v drop="$drop" -v extra="$extra" '
         function ramp(w, t0, lo, hi) { corner(w, t0 - 10e-12, lo); corner(w, t0 + 10e-12, hi) }
-        function corner(w, t, v) { print w, t, v }
+        function corner(w, t, v) { printf "%d %.15e %.9f\n", w, t, v }
         BEGIN {
             vdd = 0.7; T = 4e-9; n = split(errs, e, " "); tend = 1e-9 + n * T
             corner(1, 0, 0); corner(2, 0, 0)
@@ -36,24 +36,8 @@ wave() {
             corner(4, 0, 0.345); corner(4, tend, 0.345)
         }' > "$work/corners"
 
-    # every wave at every corner time, by linear interpolation
     awk '{ print $2 }' "$work/corners" | sort -g -u > "$work/times"
-    awk -v vectors="$vectors" '
-        NR == FNR { m = ++count[$1]; ct[$1, m] = $2; cv[$1, m] = $3; next }
-        {
-            t = $1; line = ""
-            for (w = 1; w <= vectors; w++) {
-                while (at[w] < count[w] && ct[w, at[w] + 1] <= t) at[w]++
-                if (at[w] == 0) v = cv[w, 1]
-                else if (at[w] == count[w]) v = cv[w, count[w]]
-                else {
-                    a = at[w]
-                    v = cv[w, a] + (cv[w, a + 1] - cv[w, a]) * (t - ct[w, a]) / (ct[w, a + 1] - ct[w, a])
-                }
-                line = line sprintf(" %.15e %.9f", t, v)
-            }
-            print substr(line, 2)
-        }' "$work/corners" "$work/times" > "$out"
+    awk -v vectors="$vectors" -f tests/meas/loop_wrdata.awk "$work/corners" "$work/times" > "$out"
 }
 
 # expect NAME OUTPUT FIGURE=VALUE...: each figure of OUTPUT within 1e-3
