@@ -1,11 +1,4 @@
 // loopagree: the loop model against the transistors
-//
-//   loopagree SPICE_CYCLES MODEL_CYCLES
-//
-// SPICE_CYCLES is loopmeas's per-cycle file, MODEL_CYCLES the model's (dolmen_model step).
-// Cycle k of one is compared with cycle k of the other, from the first row of each, over the
-// cycles both hold. The figure is the largest difference over the response, in % of its peak:
-//     agree_pct = 100 max_k |err_model[k] - err_spice[k]| / max_k |err_spice[k]|
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -30,8 +23,7 @@ struct Cycles {
     std::vector<double> t, err;   // reference edge (s), phase error (ps)
 };
 
-// Read a per-cycle file whose header line starts with `header`: rows of four numbers, the time
-// in units of `unit` seconds first and the phase error second.
+// Header line, then rows "t err vf vc" with t in `unit` seconds and err in ps.
 Cycles read_cycles(const std::string& path, const std::string& header, double unit) {
     std::ifstream in(path);
     if (!in) fail("cannot open " + path);
@@ -42,14 +34,14 @@ Cycles read_cycles(const std::string& path, const std::string& header, double un
         ++lineno;
         const std::string where = path + ":" + std::to_string(lineno) + ": ";
 
-        // header
+        // check the header
         if (lineno == 1) {
             if (line.compare(0, header.size(), header) != 0)
                 fail(where + "header is not '" + header + " ...'");
             continue;
         }
 
-        // t err vf vc
+        // read t err vf vc
         std::istringstream row(line);
         std::string field;
         std::vector<double> x;
@@ -81,11 +73,12 @@ void figure(const char* name, double x) { std::printf("%s = %.6g\n", name, x); }
 }  // namespace
 
 int main(int argc, char** argv) {
+    // read loopmeas's and the model's per-cycle files
     if (argc != 3) fail("usage: loopagree SPICE_CYCLES MODEL_CYCLES");
     const Cycles spice = read_cycles(argv[1], "# t_ns phase_err_ps", 1e-9);
     const Cycles model = read_cycles(argv[2], "# t_s err_ps", 1.0);
 
-    // common cycles
+    // keep the cycles both hold, cycle 0 being each file's first row
     const size_t n = std::min(spice.err.size(), model.err.size());
     if (n < kMinCycles)
         fail(std::to_string(n) + " common cycles; need at least " + std::to_string(kMinCycles));
@@ -96,7 +89,8 @@ int main(int argc, char** argv) {
         fail("reference periods differ: " + std::to_string(tspice * 1e9) + " ns in " + argv[1] + ", " +
              std::to_string(tmodel * 1e9) + " ns in " + argv[2]);
 
-    // peak and largest difference
+    // Take the largest |err_model - err_spice| over the common cycles, in % of the largest
+    // |err_spice| over them: the agreement figure of the model's step-response rows.
     double peak = 0, diff = 0;
     size_t worst = 0;
     for (size_t k = 0; k < n; ++k) {
