@@ -83,14 +83,14 @@ int main(int argc, char** argv) {
     if (n < kMinCycles)
         fail(std::to_string(n) + " common cycles; need at least " + std::to_string(kMinCycles));
 
-    // Both runs must be at the same reference, or the cycles do not line up.
+    // refuse runs at different references, whose cycles do not line up
     const double tspice = median_period(spice, n), tmodel = median_period(model, n);
     if (std::fabs(tmodel / tspice - 1) > kPeriodTolerance)
         fail("reference periods differ: " + std::to_string(tspice * 1e9) + " ns in " + argv[1] + ", " +
              std::to_string(tmodel * 1e9) + " ns in " + argv[2]);
 
     // Take the largest |err_model - err_spice| over the common cycles, in % of the largest
-    // |err_spice| over them: the agreement figure of the model's step-response rows.
+    // |err_spice| over them: the agreement of the model's step responses.
     double peak = 0, diff = 0;
     size_t worst = 0;
     for (size_t k = 0; k < n; ++k) {
