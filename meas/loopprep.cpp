@@ -37,8 +37,9 @@
 //   loopprep tr FILE VDD FROM TREF
 //       FILE: wrdata of v(refb) v(fdiv) v(vf) ... of the whole transistor deck, closed at FROM.
 //       Prints tr_edges (fdiv edges in the ten reference cycles from the first compared refb
-//       edge), tr_err_first_ps, tr_err_last_ps and tr_sign: 1 when vf moved to cut the first
-//       error (up for a late divider) and the error shrank, else 0.
+//       edge: exactly 10 in lock), tr_err_first_ps, tr_err_last_ps and tr_sign: 1 when vf moved
+//       to cut the first error (up for a late divider) and the error shrank, else 0. A
+//       reference edge with no divider edge within half a period fails.
 #include "common.hpp"
 #include <cmath>
 #include <cstdio>
@@ -87,9 +88,11 @@ static Tuning tuning(const std::string &path) {
     while (std::getline(in, line)) {
         if (line.empty() || line[0] == '#') continue;
         std::istringstream row(line);
-        int b; double vc, f;
-        if (!(row >> b >> vc >> f)) fail("unparsed line in " + path + ": " + line);
-        curve[b].push_back({vc, f});
+        std::string tb, tv, tf, extra;
+        if (!(row >> tb >> tv >> tf) || (row >> extra)) fail("unparsed line in " + path + ": " + line);
+        double b = number(tb.c_str());
+        if (b != std::floor(b) || b < 0) fail("band is not a code in " + path + ": " + line);
+        curve[static_cast<int>(b)].push_back({number(tv.c_str()), number(tf.c_str())});
     }
     if (curve.empty()) fail(path + " holds no tuning curve");
     return curve;
@@ -167,7 +170,7 @@ struct Preset { std::string node; double value; bool slow; };
 
 // The loop's slow nodes: their drift over the start is taken out of their presets.
 static const char *kSlow[] = {"xtop.nb", "xtop.xcore.pb", "xtop.xcore.xlff.vq", "xtop.vc",
-                              "xtop.xcore.xcpf.vbp", "xtop.xcore.xcpc.vbp"};
+                              "xtop.xcore.xcpf.vbp", "xtop.xcore.xcpc.vbp", "xtop.xosc.xsrc.pc"};
 
 // PRE: rows "node value speed", speed slow or fast.
 static std::vector<Preset> presets(const std::string &path) {
@@ -391,10 +394,9 @@ static int tr(char **argv) {
     double t0 = R[i0] - tref / 2, t1 = R[i0 + 10] - tref / 2;
     int edges = 0;
     for (double d : D) edges += d >= t0 && d < t1;
-    if (edges < 10) fail("the divider gave " + std::to_string(edges) + " edges in ten reference cycles");
     auto err = [&](size_t i) {
         size_t k = std::lower_bound(D.begin(), D.end(), R[i] - tref / 2) - D.begin();
-        if (k == D.size()) fail("no divider edge near a reference edge");
+        if (k == D.size() || D[k] >= R[i] + tref / 2) fail("no divider edge within half a period of a reference edge");
         return D[k] - R[i];
     };
     double e0 = err(i0), e9 = err(i0 + 9);
@@ -406,7 +408,7 @@ static int tr(char **argv) {
     return 0;
 }
 
-int main(int argc, char **argv) {
+static int run(int argc, char **argv) {
     std::string mode = argc > 1 ? argv[1] : "";
     if (mode == "band" && argc == 4) return band(argv[2], number(argv[3]));
     if (mode == "ic" && argc >= 3) return ic(argc, argv);
@@ -419,4 +421,12 @@ int main(int argc, char **argv) {
     if (mode == "tr" && argc == 6) return tr(argv);
     if (mode == "delay" && argc == 4) return delay(argv);
     fail("usage: loopprep band TUNE F | ic PRE [RAMP] [--drop P] [N=V..] | fit ... | place ... | tr FILE VDD FROM TREF");
+}
+
+int main(int argc, char **argv) {
+    try {
+        return run(argc, argv);
+    } catch (const std::exception &e) {
+        fail(e.what());
+    }
 }

@@ -144,7 +144,12 @@ expect "closed at 8.5 ns: cycles 2 to 11" \
 
 echo "loop_prep: tr, edges lost and gained" >&2
 tr_waves "$work/t_lost.dat" "$late" 0.37 5
-must_fail "tr: divider edge lost at cycle 5" "gave 9 edges" tr "$work/t_lost.dat" 0.7 0.5e-9 4e-9
+if out=$("$prep" tr "$work/t_lost.dat" 0.7 0.5e-9 4e-9 2> "$work/stderr") &&
+   [[ $(awk '$1 == "tr_edges" { print $3 }' <<< "$out") == 9 ]]; then
+    pass "tr: divider edge lost at cycle 5 reads as 9 edges"
+else
+    fail "tr: divider edge lost at cycle 5 does not read as 9 edges ($(grep tr_edges <<< "$out")$(cat "$work/stderr"))"
+fi
 tr_waves "$work/t_gained.dat" "$late" 0.37 -1 5
 if out=$("$prep" tr "$work/t_gained.dat" 0.7 0.5e-9 4e-9 2> "$work/stderr") &&
    [[ $(awk '$1 == "tr_edges" { print $3 }' <<< "$out") == 10 ]]; then
