@@ -66,7 +66,7 @@ case "$bench" in
         "$root/benches/loop/prep.sp" > prep.sp
     spice prep.sp prep.log
     "$bin/loopprep" pre prep_all.txt > pre.dat
-    grep -E '^prep_[a-z_]+ = ' prep.log | sed 's/^prep_/loop_prep_/'
+    grep -E '^prep_[a-z_]+ = ' prep.log
     vf0=$(awk '$1 == "xtop.vf" {print $2}' pre.dat)
     cp "$root/circuits/dolmen_top.sp" .
     saves=$("$bin/loopprep" saves pre.dat)
@@ -79,6 +79,7 @@ case "$bench" in
           -e "s/@TMAX@/$tmax/; s/@VDD@/$vdd/g; s/@OUT@/$out.dat/; s|@SAVE@|$save|" \
           -e "s|@BEHAV@|$behav|; s|@EXTRA@|$extra|" "$root/benches/loop/loop.sp" > "$out.sp"
       sed -i "s/^\.include ic.spice/.include $out.ic/" "$out.sp"
+      [ -z "$behav" ] || sed -i "s/^\.include dolmen_top.sp/.include dolmen_top_behav.sp/" "$out.sp"
     }
 
     # the slow nodes' drift over the start, the whole deck idle
@@ -106,9 +107,21 @@ case "$bench" in
     wait $pid1 && wait $pid2 && wait $pid3 || { echo "run.sh: an oscillator run failed" >&2; exit 1; }
     "$bin/loopprep" fit "$vdd" "$ftarget" p1.dat "$vc0" "$vf0" 2.5e-9 p2.dat "$vc2" "$vf0" 2.58e-9 \
         p3.dat "$vc0" "$vf3" 2.66e-9 > fit.out
-    sed 's/^/loop_osc_/' fit.out
+    sed 's/^/osc_/' fit.out
     get() { awk -v k="$1" '$1 == k {print $3}' fit.out; }
     f1=$(get f_hz); kc=$(get kc_hz_per_v); kf=$(get kf_hz_per_v); vcl=$(get vc_lock); ddiv=$(get div_delay_s)
+
+    # the whole-transistor settle (make loop-full; outside CI): a 180 ps kick, 50 cycles
+    if [ "${2:-}" = full ]; then
+      say "whole transistor deck: vc $vcl, 180 ps kick, 50 cycles"
+      read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 180e-12 "$dref" "$ddiv" \
+          p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$vcl" "$vf0")"
+      "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vcl" "xtop.xcore.dumpc=$vcl" > full.ic
+      fill full "$(calc "$tdr + 4.5e-9 + 50 * $tref")" "$ten" "$tdr" "$tref0" "v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)"
+      spice full.sp full.log
+      "$bin/loopmeas" full.dat "$vdd" "$ten" lock_full.dat
+      exit 0
+    fi
 
     # settling runs: behavioural oscillator and divider fitted above, everything else on
     # transistors; a kick of ~200 ps, and a frequency step as large as the search can leave
@@ -120,6 +133,8 @@ case "$bench" in
     say "settling runs: vc $vcl with a ~200 ps kick; vc $vcf ($dfs Hz slow)"
     "$bin/loopprep" ic pre.dat start.dat --drop xtop.xosc "xtop.vc=$vcl" "xtop.xcore.dumpc=$vcl" > settle.ic
     "$bin/loopprep" ic pre.dat start.dat --drop xtop.xosc "xtop.vc=$vcf" "xtop.xcore.dumpc=$vcf" > settlef.ic
+    sed '/^xosc /s/ dolmen_osc$/ dolmen_osc_behav/' dolmen_top.sp > dolmen_top_behav.sp
+    grep -q '^xosc .* dolmen_osc_behav$' dolmen_top_behav.sp || { echo "run.sh: no xosc line to swap" >&2; exit 1; }
     behav=".include $root/benches/behav/dolmen_osc.sp\n.param osc_f0=$f1 osc_vc0=$vc0 osc_vf0=$vf0 osc_kc=$kc osc_kf=$kf"
     lsave="v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)"
     fill settle 406n "$tcl" "$tcl" 2n "$lsave" "$behav"
@@ -154,14 +169,14 @@ case "$bench" in
 
     # whole transistor deck: ten reference cycles from lock, ~30 ps late
     say "whole transistor deck: vc $vcs, vf $vfs, 30 ps error, ten cycles"
-    read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5n "$tref" 30e-12 "$dref" "$ddiv" \
+    read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 30e-12 "$dref" "$ddiv" \
         p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$vcs" "$vfs")"
     "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vcs" "xtop.xcore.dumpc=$vcs" "xtop.vf=$vfs" \
         "xtop.xcore.pf=$vfs" "xtop.xcore.dumpf=$vfs" > tr.ic
     tstop=$(calc "$tdr + 4.5e-9 + 10.5 * $tref")
     fill tr "$tstop" "$ten" "$tdr" "$tref0" "v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)"
     spice tr.sp tr.log
-    sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/loop_power_mw = \1/p' tr.log
+    sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/power_mw = \1/p' tr.log
     "$bin/loopprep" tr tr.dat "$vdd" "$ten" "$tref"
     ;;
   *)

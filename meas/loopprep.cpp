@@ -301,9 +301,9 @@ static std::vector<double> edges_at(const OscRun &p1, const OscRun &p2, const Os
     size_t n = std::min({p1.clk.size(), p2.clk.size(), p3.clk.size()});
     std::vector<double> e(n);
     double tvco = (p1.clk.back() - p1.clk.front()) / (p1.clk.size() - 1);
-    for (size_t i = 0; i < n; ++i)
-        if (std::fabs(p2.clk[i] - p1.clk[i]) > tvco / 4 || std::fabs(p3.clk[i] - p1.clk[i]) > tvco / 4)
-            fail("oscillator runs drift apart by more than a quarter cycle at edge " + std::to_string(i));
+    // the same start: the first edges line up, later ones part at the runs' frequency difference
+    if (std::fabs(p2.clk[0] - p1.clk[0]) > tvco / 4 || std::fabs(p3.clk[0] - p1.clk[0]) > tvco / 4)
+        fail("the oscillator runs do not start alike: their first clk45 edges lie a quarter cycle apart");
     for (size_t i = 0; i < n; ++i)
         e[i] = p1.clk[i] + (vc - p1.vc) * (p2.clk[i] - p1.clk[i]) / (p2.vc - p1.vc)
                          + (vf - p1.vf) * (p3.clk[i] - p1.clk[i]) / (p3.vf - p1.vf);

@@ -1,10 +1,10 @@
-* dolmen_osc, behavioural
+* dolmen_osc_behav
 * The oscillator and the /16 divider as one quadrature oscillator at f/16, so the settling run
 * has no 4 GHz edges. f = f0 + kc (vc - vc0) + kf (vf - vf0), fitted by the loop bench to the
 * transistor oscillator at its corner. Held at phase thrst while div_rstb is low; fdiv is high
 * there, as the transistor divider's reset leaves it, and first rises one fdiv period after
 * release.
-.subckt dolmen_osc vdd vss band0 band1 band2 band3 band4 vc vf nb div_rstb
+.subckt dolmen_osc_behav vdd vss band0 band1 band2 band3 band4 vc vf nb div_rstb
 + clk0 clk90 clk180 clk270 fdiv f0={osc_f0} vc0={osc_vc0} vf0={osc_vf0} kc={osc_kc} kf={osc_kf}
 + ndiv=16 thrst=0.05
 * release gate
@@ -32,4 +32,4 @@ Rc0  clk0 vss 1k
 Rc1  clk90 vss 1k
 Rc2  clk180 vss 1k
 Rc3  clk270 vss 1k
-.ends dolmen_osc
+.ends dolmen_osc_behav

@@ -1,7 +1,7 @@
 * loop
 * One run of the loop bench at one corner; benches/run.sh fills the @...@ fields. Runs: the
-* oscillator alone (pump_en never rises), the settling run (behavioural oscillator and divider
-* included ahead of the top level, so they take its place) and the whole transistor deck.
+* oscillator alone (pump_en never rises), the settling run (a copy of the top level whose
+* oscillator and divider are behavioural) and the whole transistor deck.
 .include header.spice
 .include cells.spice
 @BEHAV@
