@@ -179,6 +179,9 @@ case "$bench" in
     sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/power_mw = \1/p' tr.log
     "$bin/loopprep" tr tr.dat "$vdd" "$ten" "$tref"
     ;;
+  model)
+    bash "$root/benches/model/run.sh" "$dir"
+    ;;
   *)
     echo "run.sh: unknown bench $bench" >&2; exit 2 ;;
 esac
