@@ -6,16 +6,20 @@
 * The dynamic nodes (n1 low, n2 and q) would leak at 125 C over the half period of the slowest
 * stage (2.2 ns at 225 MHz out), so each has a weak keeper inverter; keepers are rvt, 1 fin at
 * l=60n, so that every switching device (lvt, 2 fins, l=20n) overrides them several times over.
-* Reset: rstb low pulls q low and cuts q's pull-up: out low, outb high, independent of in (the
-* stages after the first get no clock while the first is held).
+* Reset: rstb low holds n1 and q high and cuts their pull-downs, so out is high whatever in does
+* and fdiv first rises on the 16th rising edge of in after the release (design review, L4). In
+* reset n2 still follows in (low while in is high), which is the state right after a rising edge:
+* stages 2 to 4, whose clock is held high, then move nothing at the release, and a dummy in reset
+* loads its clock as before. Forcing q alone would leave n2 high in those stages, and the release
+* would toggle them.
 .subckt div2 vdd vss rstb in out outb
-* local reset
-Nrip rst rstb vdd vdd pmos_lvt l=20n nfin=1
-Nrin rst rstb vss vss nmos_lvt l=20n nfin=1
 * stage 1: n1 = not D while in is low (D = q)
 Np1 x q vdd vdd pmos_lvt l=20n nfin=2
 Np2 n1 in x vdd pmos_lvt l=20n nfin=2
-Nn1 n1 q vss vss nmos_lvt l=20n nfin=2
+Nn1 n1 q r1 vss nmos_lvt l=20n nfin=2
+* n1 high in reset: pull-down cut (4 fins keep the stack fast), weak pull-up
+Nr1 r1 rstb vss vss nmos_lvt l=20n nfin=4
+Nrp1 n1 rstb vdd vdd pmos_lvt l=20n nfin=1
 * n1 keeper: n1b = not n1, weak inverter back onto n1 (n1 floats while in is high). A keeper
 * gated by n2 or q would fight n1 at the rising edge (both still hold the old state): see the
 * design notes
@@ -32,12 +36,14 @@ Nk2ip n2b n2 vdd vdd pmos_lvt l=20n nfin=1
 Nk2in n2b n2 vss vss nmos_lvt l=20n nfin=1
 Nk2p n2 n2b vdd vdd pmos_rvt l=60n nfin=1
 Nk2n n2 n2b vss vss nmos_rvt l=60n nfin=1
-* stage 3: q = not n2 while in is high; series PMOS and NMOS clamp take the reset
-Np4 z n2 vdd vdd pmos_lvt l=20n nfin=2
-Npr q rst z vdd pmos_lvt l=20n nfin=2
-Nn4 q in w vss nmos_lvt l=20n nfin=2
+* stage 3: q = not n2 while in is high
+Np4 q n2 vdd vdd pmos_lvt l=20n nfin=2
+* q high in reset: pull-down cut at q's end, so that Nn4 (on in) sees low nodes as before the
+* cut and the clock load of a stage in reset stays; 4 fins keep the stack fast
+Nr3 q rstb r3 vss nmos_lvt l=20n nfin=4
+Nrp3 q rstb vdd vdd pmos_lvt l=20n nfin=1
+Nn4 r3 in w vss nmos_lvt l=20n nfin=2
 Nn5 w n2 vss vss nmos_lvt l=20n nfin=2
-Nnr q rst vss vss nmos_lvt l=20n nfin=2
 * q keeper: qi = not q, weak inverter back onto q (holds q while in is low)
 Nqip qi q vdd vdd pmos_lvt l=20n nfin=1
 Nqin qi q vss vss nmos_lvt l=20n nfin=1
@@ -50,14 +56,14 @@ Non out qi vss vss nmos_lvt l=20n nfin=3
 Nobp outb q vdd vdd pmos_lvt l=20n nfin=2
 Nobn outb q vss vss nmos_lvt l=20n nfin=2
 * wire load on every local net
-Cw1 rst vss {0.15f*wire}
+Cw1 r1 vss {0.15f*wire}
 Cw2 x vss {0.15f*wire}
 Cw3 n1 vss {0.15f*wire}
 Cw4 n1b vss {0.15f*wire}
 Cw5 n2 vss {0.15f*wire}
 Cw6 y vss {0.15f*wire}
 Cw7 n2b vss {0.15f*wire}
-Cw8 z vss {0.15f*wire}
+Cw8 r3 vss {0.15f*wire}
 Cw9 q vss {0.15f*wire}
 Cw10 w vss {0.15f*wire}
 Cw11 qi vss {0.15f*wire}

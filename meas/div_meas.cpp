@@ -1,10 +1,13 @@
 // div_meas: figures of the divider bench (four div2 in series) from one ngspice wrdata file.
 // Columns (time, value pairs): in rstb o1 o2 o3 o4 ob4, at the pins.
 // Usage: div_meas FILE VDD T_COUNT T_RST_LO T_RST_HI TAG
-//   From T_COUNT (after the first reset) to T_RST_LO every stage k must see exactly two rising
+//   From T_COUNT (after the first reset) to T_RST_LO (or rstb's fall, if earlier: the reset
+//   raises every out, and those edges are not counted) every stage k must see exactly two rising
 //   edges of its input between two rising edges of its output (the count), and o4 exactly 16.
-//   While rstb is low (T_RST_LO + 200 ps to T_RST_HI) o1..o4 must stay below vdd/10 and ob4 above
-//   0.9 vdd; after T_RST_HI o4 must count again.
+//   While rstb is low (T_RST_LO + 200 ps to T_RST_HI) o1..o4 must stay above 0.9 vdd and ob4
+//   below vdd/10 (reset holds every out high); after T_RST_HI o4 must count again. The first
+//   rising edge of o4 after rstb's release (its rising vdd/2 crossing after T_RST_LO) is given in
+//   input periods: every stage starts high, so it comes on the 16th rising edge of in.
 // Prints TAG-named `name = number` lines; any failure to measure prints ERROR and exits 1.
 #include "common.hpp"
 #include <cmath>
@@ -26,6 +29,12 @@ static std::vector<double> rising(const Wave& w, double th) {
   return out;
 }
 
+static std::vector<double> falling(const Wave& w, double th) {
+  Wave m{w.t, w.v};
+  for (double& x : m.v) x = -x;
+  return rising(m, -th);
+}
+
 static int count_in(const std::vector<double>& e, double a, double b) {
   int n = 0;
   for (double x : e) if (x > a && x <= b) ++n;
@@ -34,8 +43,8 @@ static int count_in(const std::vector<double>& e, double a, double b) {
 
 int main(int argc, char** argv) {
   if (argc != 7) fail("usage: div_meas FILE VDD T_COUNT T_RST_LO T_RST_HI TAG");
-  const double vdd = std::atof(argv[2]), t0 = std::atof(argv[3]), tl = std::atof(argv[4]),
-               th = std::atof(argv[5]);
+  const double vdd = std::atof(argv[2]), t0 = std::atof(argv[3]), th = std::atof(argv[5]);
+  double tl = std::atof(argv[4]);
   const std::string tag = argv[6];
   const int n = 7;
   dolmen::Waves all;
@@ -53,6 +62,8 @@ int main(int argc, char** argv) {
   for (int k = 1; k <= 4; ++k) e[k] = rising(w[k + 1], vdd / 2);
 
   // count: every stage, every output period in the window
+  for (double x : falling(w[1], vdd / 2))
+    if (x > t0) { tl = std::fmin(tl, x); break; }
   int bad = 0, periods = 0;
   for (int k = 1; k <= 4; ++k) {
     std::vector<double> o;
@@ -66,16 +77,27 @@ int main(int argc, char** argv) {
   double tin = (e[0].back() - e[0].front()) / (e[0].size() - 1);
   double tout = o4[1] - o4[0];
 
-  // reset
-  double omax = 0, obmin = vdd;
+  // reset: every out high, ob4 low
+  double omin = vdd, obmax = 0;
+  int inside = 0;
   for (size_t i = 0; i < w[0].t.size(); ++i) {
     double t = w[0].t[i];
     if (t < tl + 200e-12 || t > th) continue;
-    for (int k = 2; k <= 5; ++k) omax = std::fmax(omax, w[k].v[i]);
-    obmin = std::fmin(obmin, w[6].v[i]);
+    ++inside;
+    for (int k = 2; k <= 5; ++k) omin = std::fmin(omin, w[k].v[i]);
+    obmax = std::fmax(obmax, w[6].v[i]);
   }
+  if (inside == 0) fail("no samples inside the reset window");
   int after = count_in(e[4], th, 1e9);
-  int reset_ok = (omax < 0.1 * vdd && obmin > 0.9 * vdd && after >= 1) ? 1 : 0;
+  int reset_ok = (omin > 0.9 * vdd && obmax < 0.1 * vdd && after >= 1) ? 1 : 0;
+
+  // release to the first rise of o4
+  double t_rel = -1;
+  for (double x : rising(w[1], vdd / 2)) if (x > tl) { t_rel = x; break; }
+  if (t_rel < 0) fail("rstb is not released after T_RST_LO");
+  double t_first = -1;
+  for (double x : e[4]) if (x > t_rel) { t_first = x; break; }
+  if (t_first < 0) fail("o4 does not rise after the release");
   int count_ok = (bad == 0 && ratio == 16) ? 1 : 0;
 
   std::printf("f_in_%s_ghz = %.3f\n", tag.c_str(), 1e-9 / tin);
@@ -83,8 +105,9 @@ int main(int argc, char** argv) {
   std::printf("f_out_%s_mhz = %.2f\n", tag.c_str(), 1e-6 / tout);
   std::printf("count_errors_%s = %d\n", tag.c_str(), bad);
   std::printf("periods_checked_%s = %d\n", tag.c_str(), periods);
-  std::printf("reset_out_max_%s_v = %.4f\n", tag.c_str(), omax);
-  std::printf("reset_outb_min_%s_v = %.4f\n", tag.c_str(), obmin);
+  std::printf("reset_out_min_%s_v = %.4f\n", tag.c_str(), omin);
+  std::printf("reset_outb_max_%s_v = %.4f\n", tag.c_str(), obmax);
+  std::printf("first_rise_periods_%s = %.2f\n", tag.c_str(), (t_first - t_rel) / tin);
   std::printf("reset_ok_%s = %d\n", tag.c_str(), reset_ok);
   std::printf("f_in_%s_ok = %d\n", tag.c_str(), count_ok && reset_ok);
   return 0;

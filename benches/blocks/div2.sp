@@ -4,6 +4,8 @@
 * stage then runs at 200 MHz out, below the 225 MHz reference), holding state at the corner's
 * temperature. Each run: reset low to 0.3 ns; count window 1 ns .. tl (three periods of the
 * last stage); reset low again from tl to th while in keeps toggling; count again after th.
+* Reset holds every out high, so fdiv first rises on the 16th input edge after the release: each
+* run goes on for 16 input periods after th, and 0.5 ns for the ripple through the four stages.
 .include header.spice
 .include cells.spice
 * the kit cell netlists hold 1e-5 ohm resistors: at the default abstol (1 pA) Newton cannot meet
@@ -31,13 +33,13 @@ xlf vss vdd o4 vdd vdd vdd lq DFFASRHQNx1_ASAP7_75t_R
 Clog o4 vss {5f*cfac}
 .control
 * run 1: 7 GHz; tl = 1n + 50/7 GHz = 8.143 ns, th = 9.143 ns
-tran 0.5p 11.2n 0 0.5p uic
+tran 0.5p 12n 0 0.5p uic
 wrdata div_max.txt v(in) v(rstb) v(o1) v(o2) v(o3) v(o4) v(ob4)
 shell ../../../bin/div_meas div_max.txt $&vddc 1e-9 8.143e-9 9.143e-9 max
 * run 2: 3.2 GHz; tl = 1n + 50/3.2 GHz = 16.625 ns, th = 17.625 ns
 alterparam fin=3.2e9
 reset
-tran 0.5p 19.7n 0 0.5p uic
+tran 0.5p 23.2n 0 0.5p uic
 wrdata div_min.txt v(in) v(rstb) v(o1) v(o2) v(o3) v(o4) v(ob4)
 shell ../../../bin/div_meas div_min.txt $&vddc 1e-9 16.625e-9 17.625e-9 min
 .endc

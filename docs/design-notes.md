@@ -897,3 +897,52 @@ The vf excursion (118 mV) exceeds the fine path's +-0.1 V linear window (design 
 - **Next.** Probe upb and dnb at the pumps in the loop deck; fix loopprep's reference phase; take the
   preset from a short run of the loop itself with cal high (vc and vf tied to vm) rather than
   from the osc bench's prediction; then find why vf falls.
+
+## Divider reset and pump start-up (design review, L1 and L4)
+
+Figures here are from the schematic (transistor netlists and the kit's cell netlists), from
+block benches run by hand with benches/block.sh; nothing is extracted.
+
+### div2 reset to out high
+
+- **The old reset made fdiv rise 0.7 input periods after the release.** div2 bench with the new
+  first-rise row on the old div2 (tt, 25 C, wire 1, 3.2 GHz run): `first_rise_periods_min =
+  0.71`. Cause: every stage reset to out low, so the first rising edge of clk45 after the release
+  toggled stage 1 high, which toggled stage 2, and so on through all four. Fix: reset to out
+  high, so the first rising edge of fdiv needs 16 input edges.
+- **Forcing q high alone would toggle stages 2 to 4 at the release.** Their clock (the previous
+  out) is held high during reset. With in high and q high the flip-flop's own state is n2 low (q
+  has just risen); a reset that left n2 precharged high would let n2 pull q down through Nn4 and
+  Nn5 as soon as the reset lets go. Fix: the reset holds n1 high (its pull-down Nn1 cut, a 1-fin
+  pull-up), so n2 evaluates low whenever in is high, and holds q high (its pull-down stack cut,
+  a 1-fin pull-up). Stages with in held high then sit in the state right after a rising edge and
+  move nothing at the release.
+- **A first cut that pulled n2 low in reset halved a dummy's clock load.** It cut n2's precharge
+  and pulled n2 low, so q was driven high by Np4. It counted and released correctly (div2 bench
+  at tt 25 C, ss 125 C and ff -40 C, wire 1, and ss 125 C, wire 2), but the three div2 copies
+  held in reset as dummy loads of clk135, clk225 and clk315 drew 0.135 fC a cycle from their
+  clock against 0.267 fC before (div2_load bench, tt, 4 GHz). Cause: with n2 static, the Miller
+  charge of the clock devices whose drains used to swing was gone. The cut of q's pull-down
+  placed at the bottom of the stack (under Nn5) still gave 0.234 fC, because Nn4's channel then
+  sat between q high and a floating node instead of between two low nodes. Fix: n2 keeps
+  following in during reset (n1 held high), and the cut device sits between q and Nn4.
+- **Result** (div2 bench, schematic, each run named by corner, temperature and wire): the count
+  holds (16, no count errors) at 7 GHz and 3.2 GHz, every out stays above 0.9 vdd in reset, and
+  fdiv first rises this many input periods after the release:
+
+  | run | 7 GHz | 3.2 GHz |
+  |---|---|---|
+  | tt, 25 C, wire 1 | 17.00 | 16.43 |
+  | ss, 125 C, wire 1 | 17.42 | 16.63 |
+  | ff, -40 C, wire 1 | 16.74 | 16.31 |
+  | ss, 125 C, wire 2 | 17.78 | 16.79 |
+
+  Above 16 the release came too close before an input edge for stage 1 to take it, so the count
+  starts one edge later; at 7 GHz that is most of a period. The clock charge a cycle (div2_load
+  bench, tt, 25 C, wire 1, 4 GHz) is 0.265 fC for a div2 held in reset (0.267 fC before) and
+  0.216 fC for the running first stage (0.215 fC before).
+- **The bench's reduction assumed the old reset.** div_meas checked out low in reset and counted
+  any out edge up to T_RST_LO, and the runs stopped 2 ns after the release (enough for the old
+  ripple, 14 input periods at 7 GHz). Now it checks out high, ends the count window at rstb's
+  fall (the reset raises every out), and the runs go on 16 input periods and 0.5 ns past the
+  release.
