@@ -14,9 +14,10 @@
 * ramps vdd from 0 and reads the settling time).
 * Outputs: nb, gate of a diode-connected nmos_lvt (2 fins, l=40n) carrying IU, and pb, gate of a
 * diode-connected pmos_lvt (2 fins, l=40n) carrying IU, each through an RC low-pass (50 kohm,
-* 2 pF: corner 1.6 MHz, 36 dB at 100 MHz, IU within 2 % in 0.34-0.89 us) so that a vdd tone
-* does not reach the mirrors; nb's capacitor goes to vss and pb's to vdd, the rail each gate is
-* referenced to.
+* 2 pF: corner 1.6 MHz, 36 dB at 100 MHz) so that a vdd tone does not reach the mirrors; nb's
+* capacitor goes to vss and pb's to vdd, the rail each gate is referenced to. nb's filter is
+* bypassed for the first 0.2 to 0.4 us after power-up: IU within 2 % 0.04 to 0.18 us after the end
+* of a 100 ns ramp (bias_pts; 0.34 to 0.89 us without the bypass).
 .subckt bias vdd vss nb pb
 * --- (vdd - Vgs6) / R2 branch
 R2   vdd a    {98k*rfac}
@@ -50,6 +51,18 @@ Rfn  nbi  nb   {50k*rfac}
 Cfn  nb   vss  {2p*cfac}
 Rfp  pbi  pb   {50k*rfac}
 Cfp  pb   vdd  {2p*cfac}
+* --- nb start-up bypass. Through Rfn alone nb took 0.5 to 1.2 us to come within 0.1 % after
+* power-up, and every mirror (pump currents, bands) waits on it (pump_start bench). The switch
+* ties nb to nbi until the timer node su has charged (0.17 to 0.39 us over the corners), then
+* opens for good. Decks that preset the bias from its operating point must preset su at vdd too,
+* or the filter is bypassed for their first 0.4 us.
+* timer: 400 kohm, 1 pF
+Rsu  vdd  su   {400k*rfac}
+Csu  su   vss  {1p*cfac}
+Nsip sun  su   vdd vdd pmos_lvt l=20n nfin=1
+Nsin sun  su   vss vss nmos_lvt l=20n nfin=1
+* switch: slvt, 4 fins: nb within 0.04 mV of nbi as it opens; off, its gate sits at vss
+Nsw  nbi  sun  nb  vss nmos_slvt l=20n nfin=4
 * wire loads of local nets
 Cwa   a    vss {0.15f*wire}
 Cwg   g    vss {0.15f*wire}
@@ -57,4 +70,6 @@ Cwd   d    vss {0.15f*wire}
 Cwpe  pe   vss {0.15f*wire}
 Cwnbi nbi  vss {0.15f*wire}
 Cwpbi pbi  vss {0.15f*wire}
+Cwsu  su   vss {0.15f*wire}
+Cwsn  sun  vss {0.15f*wire}
 .ends

@@ -35,7 +35,7 @@ xlf  vdd 0 lo vf vm cal vm lf_fine
 * NaN; see the design notes), so the run starts from initial conditions (uic): supplies, logic
 * levels and the slow nodes at their tt operating-point values from a converging one-pump
 * deck (tt only); the rest settle before the first edge at 1 ns.
-.ic v(vdd)=0.7 v(vddp)=0.7 v(nb)=0.369 v(xbi.nbi)=0.369 v(pb)=0.293 v(xbi.pbi)=0.293
+.ic v(vdd)=0.7 v(vddp)=0.7 v(nb)=0.369 v(xbi.nbi)=0.369 v(pb)=0.293 v(xbi.pbi)=0.293 v(xbi.su)=0.7
 .ic v(dn)=0 v(dnb)=0.7 v(up)=0 v(upb)=0.7
 .ic v(out)=0.3443 v(lo)=0.3443 v(dump)=0.3443 v(xp.vbp)=0.4557
 .ic v(xlf.vq)=0.6887 v(vm)=0.3443 v(vf)=0.3443

@@ -946,3 +946,62 @@ block benches run by hand with benches/block.sh; nothing is extracted.
   ripple, 14 input periods at 7 GHz). Now it checks out high, ends the count window at rstb's
   fall (the reset raises every out), and the runs go on 16 input periods and 0.5 ns past the
   release.
+
+### Pump start-up
+
+The pump_start bench ramps the supply from 0 in 0.5 ns with every node at 0 V and holds each
+pump's up switch on with its output at half the supply; the figures are the times from the start
+of the ramp until each up current is within 5 % of its final value, nb within 0.1 % and lf_fine's
+vq within 0.5 % (runs: pump_start at tt 25 C, ss 125 C, ss -40 C, ff -40 C and ff 125 C, wire 1,
+schematic).
+
+- **From a cold start the pumps waited on nb, not on their own OTA.** Before any change:
+
+  | run | t_up_fine_ns | t_up_coarse_ns | t_nb_ns | t_vq_ns |
+  |---|---|---|---|---|
+  | tt, 25 C | 527.7 | 527.7 | 802.9 | 688.4 |
+  | ss, 125 C | 750.8 | 750.8 | 1186.9 | 991.2 |
+  | ss, -40 C | 778.6 | 778.6 | 1144.6 | 991.2 |
+  | ff, -40 C | 340.1 | 340.1 | 504.5 | 440.7 |
+  | ff, 125 C | 326.9 | 326.9 | 523.8 | 440.7 |
+
+  The review's 0.2 to 0.4 us for vbp came from runs with nb preset. From 0 V, nb comes up through
+  the bias's 50 kohm, 2 pF filter (nb 0.21 V at 100 ns and 0.34 V at 300 ns at tt), the OTA's
+  tail follows nb, and the up current can only be as close as the replica's sink, which is nb's
+  mirror. Doubling the OTA tail (2 fins, mirror load 4 fins) moved the up-current times by under
+  1 % (527 ns at tt, 749 ns at ss 125 C), so the pumps were left as they were.
+- **Fix: a start-up bypass of nb's filter.** A slvt switch (4 fins) across Rfn, held on by an
+  inverter from a 400 kohm, 1 pF timer, ties nb to nbi until the timer opens it, at 166 to 388 ns
+  over the five runs; nb is then within 0.04 mV of its final value, so the filter takes over
+  without a step. After the fix:
+
+  | run | t_up_fine_ns | t_up_coarse_ns | t_nb_ns | t_vq_ns | vbp (op) |
+  |---|---|---|---|---|---|
+  | tt, 25 C | 284.6 | 284.4 | 172.2 | 688.4 | 0.4555 V |
+  | ss, 125 C | 363.4 | 363.2 | 286.6 | 991.2 | 0.4653 V |
+  | ss, -40 C | 483.0 | 482.7 | 256.5 | 991.2 | 0.3951 V |
+  | ff, -40 C | 190.0 | 189.8 | 98.2 | 440.7 | 0.4632 V |
+  | ff, 125 C | 145.1 | 145.0 | 114.8 | 440.7 | 0.5319 V |
+
+  The up currents now wait on the OTA's slew (vbp from vdd down to its operating point at about
+  1.25 V/us), which is inside the budget. IU and I*R at the six bias points are unchanged by the
+  bypass (bias_pts; the switch is off at the operating point), and IU comes within 2 % 44 to
+  185 ns after the end of bias_pts' 100 ns ramp, against 341 to 893 ns before. pump_iv at tt
+  25 C and ss 125 C and pump_mm (fine) at tt 25 C and ss 125 C give the same figures before and
+  after within 0.02 % (up/dn mismatch at most 0.0065 % fine and 0.026 % coarse at tt, 0.050 % and
+  0.49 % at ss; pump_mm's charge a cycle 0.0851 fC at tt, 8.707 against 8.706 fC at ss).
+- **Not fixed: vq needs 0.99 us at ss.** lf_fine's vq is an RC copy of vdd (400 ohm, 330 pF,
+  tau 190 ns at ss with R and C at 1.2 x) and needs 5.3 time constants to come within 0.5 %. It
+  is under a 1.0 us bias wait by 9 ns at ss, both temperatures. A bypass of Rq (a large PMOS
+  switch from vdd to vq for the first 0.2 to 0.4 us; vq would then start about 1.7 % high and
+  fall to its final value) would bring it to about 0.6 us at ss (a hand estimate); lf_fine was not changed here.
+- **Decks that start the bias from its operating point must preset su.** With uic the timer node
+  su starts at 0 V, so the bypass is on for the deck's first 0.2 to 0.4 us and nb's filter is not
+  in the circuit. The loop's preset (prep.sp) and the pump_mm and pfd decks now preset su at
+  vdd, the operating point. A slow supply ramp lets the timer expire before the supply is up;
+  nb then tracks the ramp through the filter and is within about 1 % at the end of a 10 us ramp
+  (a hand estimate from tau 0.1 us, not simulated).
+- **The bench's transient stopped at ff -40 C, then at ss -40 C.** With ngspice's default
+  tolerances ff -40 C stopped at 313 ns (time step too small at the bias's node a); reltol 1e-4
+  fixed it, but then ss -40 C stopped during the ramp (0.24 ns, node a). reltol 1e-4 with
+  chgtol 1e-16 runs all five points; reltol 1e-4 is also what a 0.1 % band on nb needs.
