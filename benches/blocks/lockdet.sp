@@ -1,45 +1,52 @@
-* lockdet bench: phase_ok against the phase error at the PFD's inputs, both signs
-* (the architecture, section Blocks; design review, fault R9). The real pfd (en high) drives
-* the lock detector; refb at 500 MHz (a 2 ns period halves the run; the detector's timing
-* is set by edges, not by the rate), fdiv with a set skew t_fdiv - t_refb held for two cycles:
-*   0 (three cycles: settle), +10, -10, +50, -50, +200, -200 ps.
-* phase_ok is read 0.3 ns before the first refb edge of the next skew, i.e. after the retiming
-* flip-flop has taken the first cycle's samples at this skew. Positive skew: refb leads (up
-* pulses); negative: fdiv leads (dn pulses). Both large errors must give phase_ok = 0.
+* lockdet bench: phase_ok against the phase error
+* The real pfd (en high) drives the lock detector. refb runs at 500 MHz (the detector is timed by
+* edges, not by the rate). fdiv is skewed by t_fdiv - t_refb, each skew held for two cycles: 0 for
+* three cycles to settle, then +10, +10, -10, -10, +20, ... up to +-50 and +-200 ps. A positive
+* skew means refb leads (up pulses). phase_ok is read 0.3 ns before the next skew, after the
+* retiming flip-flop has taken the first cycle's samples at this skew.
 .include header.spice
 .include cells.spice
-* the kit cell netlists hold 1e-5 ohm resistors: at the default abstol (1 pA) Newton cannot meet
-* the current tolerance through them and the step collapses (design notes)
+
+* Raise abstol to 10 pA. The kit cell netlists hold 1e-5 ohm resistors, and at 1 pA Newton cannot
+* meet the current tolerance through them, so the step collapses (design notes).
 .option abstol=1e-11
-* supply ramps up from 0 (the run starts from all nodes at 0, uic: no operating point)
+
+* supply ramp from 0 (uic, no operating point)
 Vdd vdd 0 PWL(0 0 200p {vdd})
 Vss vss 0 0
-* stimulus: ideal sources through kit buffers (equal paths, so the skew at the pins is the set one;
-* the measured skew is printed as well)
+
+* stimulus through equal kit buffers
 Vref sref 0 PULSE(0 {vdd} 990p 20p 20p 980p 2n)
 Vfb sfb 0 PWL(
-+ 0 0 990p 0 1010p {vdd} 1990p {vdd} 2010p 0 2990p 0
-+ 3010p {vdd} 3990p {vdd} 4010p 0 4990p 0 5010p {vdd} 5990p {vdd}
-+ 6010p 0 7000p 0 7020p {vdd} 8000p {vdd} 8020p 0 9000p 0
-+ 9020p {vdd} 10000p {vdd} 10020p 0 10980p 0 11000p {vdd} 11980p {vdd}
-+ 12000p 0 12980p 0 13000p {vdd} 13980p {vdd} 14000p 0 15040p 0
-+ 15060p {vdd} 16040p {vdd} 16060p 0 17040p 0 17060p {vdd} 18040p {vdd}
-+ 18060p 0 18940p 0 18960p {vdd} 19940p {vdd} 19960p 0 20940p 0
-+ 20960p {vdd} 21940p {vdd} 21960p 0 23190p 0 23210p {vdd} 24190p {vdd}
-+ 24210p 0 25190p 0 25210p {vdd} 26190p {vdd} 26210p 0 26790p 0
-+ 26810p {vdd} 27790p {vdd} 27810p 0 28790p 0 28810p {vdd} 29790p {vdd}
-+ 29810p 0 )
++ 0 0 990p 0 1010p {vdd} 1990p {vdd} 2010p 0 2990p 0 3010p {vdd} 3990p {vdd} 4010p 0 4990p 0
++ 5010p {vdd} 5990p {vdd} 6010p 0 7000p 0 7020p {vdd} 8000p {vdd} 8020p 0 9000p 0 9020p {vdd}
++ 10000p {vdd} 10020p 0 10980p 0 11000p {vdd} 11980p {vdd} 12000p 0 12980p 0 13000p {vdd}
++ 13980p {vdd} 14000p 0 15010p 0 15030p {vdd} 16010p {vdd} 16030p 0 17010p 0 17030p {vdd}
++ 18010p {vdd} 18030p 0 18970p 0 18990p {vdd} 19970p {vdd} 19990p 0 20970p 0 20990p {vdd}
++ 21970p {vdd} 21990p 0 23020p 0 23040p {vdd} 24020p {vdd} 24040p 0 25020p 0 25040p {vdd}
++ 26020p {vdd} 26040p 0 26960p 0 26980p {vdd} 27960p {vdd} 27980p 0 28960p 0 28980p {vdd}
++ 29960p {vdd} 29980p 0 31030p 0 31050p {vdd} 32030p {vdd} 32050p 0 33030p 0 33050p {vdd}
++ 34030p {vdd} 34050p 0 34950p 0 34970p {vdd} 35950p {vdd} 35970p 0 36950p 0 36970p {vdd}
++ 37950p {vdd} 37970p 0 39040p 0 39060p {vdd} 40040p {vdd} 40060p 0 41040p 0 41060p {vdd}
++ 42040p {vdd} 42060p 0 42940p 0 42960p {vdd} 43940p {vdd} 43960p 0 44940p 0 44960p {vdd}
++ 45940p {vdd} 45960p 0 47190p 0 47210p {vdd} 48190p {vdd} 48210p 0 49190p 0 49210p {vdd}
++ 50190p {vdd} 50210p 0 50790p 0 50810p {vdd} 51790p {vdd} 51810p 0 52790p 0 52810p {vdd}
++ 53790p {vdd} 53810p 0 )
 xbr vss vdd sref refb BUFx2_ASAP7_75t_R
 xbf vss vdd sfb fdiv BUFx2_ASAP7_75t_R
+
+* pfd with its pump switch gates (~4 fF a pin, one fine and one coarse pump)
 xpfd vdd vss vdd refb fdiv up upb dn dnb pfd
-* pump switch gates on the PFD outputs (~4 fF a pin, one fine and one coarse pump)
 Cup  up  vss {8f*cfac}
 Cupb upb vss {8f*cfac}
 Cdn  dn  vss {8f*cfac}
 Cdnb dnb vss {8f*cfac}
+
+* detector and the logic's input
 xdut vdd vss refb fdiv up dn phase_ok lockdet
-* the logic's input
 Clog phase_ok vss {2f*cfac}
+
+* skew at the pins and phase_ok, per skew
 .meas tran skew_p0_s trig v(refb) val={vdd/2} rise=2 targ v(fdiv) val={vdd/2} rise=2
 .meas tran phase_ok_v_p0 find v(phase_ok) at=6700p
 .meas tran phase_ok_p0 param='phase_ok_v_p0 > vdd/2 ? 1 : 0'
@@ -49,19 +56,43 @@ Clog phase_ok vss {2f*cfac}
 .meas tran skew_m10_s trig v(refb) val={vdd/2} rise=6 targ v(fdiv) val={vdd/2} rise=6
 .meas tran phase_ok_v_m10 find v(phase_ok) at=14700p
 .meas tran phase_ok_m10 param='phase_ok_v_m10 > vdd/2 ? 1 : 0'
-.meas tran skew_p50_s trig v(refb) val={vdd/2} rise=8 targ v(fdiv) val={vdd/2} rise=8
-.meas tran phase_ok_v_p50 find v(phase_ok) at=18700p
+.meas tran skew_p20_s trig v(refb) val={vdd/2} rise=8 targ v(fdiv) val={vdd/2} rise=8
+.meas tran phase_ok_v_p20 find v(phase_ok) at=18700p
+.meas tran phase_ok_p20 param='phase_ok_v_p20 > vdd/2 ? 1 : 0'
+.meas tran skew_m20_s trig v(refb) val={vdd/2} rise=10 targ v(fdiv) val={vdd/2} rise=10
+.meas tran phase_ok_v_m20 find v(phase_ok) at=22700p
+.meas tran phase_ok_m20 param='phase_ok_v_m20 > vdd/2 ? 1 : 0'
+.meas tran skew_p30_s trig v(refb) val={vdd/2} rise=12 targ v(fdiv) val={vdd/2} rise=12
+.meas tran phase_ok_v_p30 find v(phase_ok) at=26700p
+.meas tran phase_ok_p30 param='phase_ok_v_p30 > vdd/2 ? 1 : 0'
+.meas tran skew_m30_s trig v(refb) val={vdd/2} rise=14 targ v(fdiv) val={vdd/2} rise=14
+.meas tran phase_ok_v_m30 find v(phase_ok) at=30700p
+.meas tran phase_ok_m30 param='phase_ok_v_m30 > vdd/2 ? 1 : 0'
+.meas tran skew_p40_s trig v(refb) val={vdd/2} rise=16 targ v(fdiv) val={vdd/2} rise=16
+.meas tran phase_ok_v_p40 find v(phase_ok) at=34700p
+.meas tran phase_ok_p40 param='phase_ok_v_p40 > vdd/2 ? 1 : 0'
+.meas tran skew_m40_s trig v(refb) val={vdd/2} rise=18 targ v(fdiv) val={vdd/2} rise=18
+.meas tran phase_ok_v_m40 find v(phase_ok) at=38700p
+.meas tran phase_ok_m40 param='phase_ok_v_m40 > vdd/2 ? 1 : 0'
+.meas tran skew_p50_s trig v(refb) val={vdd/2} rise=20 targ v(fdiv) val={vdd/2} rise=20
+.meas tran phase_ok_v_p50 find v(phase_ok) at=42700p
 .meas tran phase_ok_p50 param='phase_ok_v_p50 > vdd/2 ? 1 : 0'
-.meas tran skew_m50_s trig v(refb) val={vdd/2} rise=10 targ v(fdiv) val={vdd/2} rise=10
-.meas tran phase_ok_v_m50 find v(phase_ok) at=22700p
+.meas tran skew_m50_s trig v(refb) val={vdd/2} rise=22 targ v(fdiv) val={vdd/2} rise=22
+.meas tran phase_ok_v_m50 find v(phase_ok) at=46700p
 .meas tran phase_ok_m50 param='phase_ok_v_m50 > vdd/2 ? 1 : 0'
-.meas tran skew_p200_s trig v(refb) val={vdd/2} rise=12 targ v(fdiv) val={vdd/2} rise=12
-.meas tran phase_ok_v_p200 find v(phase_ok) at=26700p
+.meas tran skew_p200_s trig v(refb) val={vdd/2} rise=24 targ v(fdiv) val={vdd/2} rise=24
+.meas tran phase_ok_v_p200 find v(phase_ok) at=50700p
 .meas tran phase_ok_p200 param='phase_ok_v_p200 > vdd/2 ? 1 : 0'
-.meas tran skew_m200_s trig v(refb) val={vdd/2} rise=14 targ v(fdiv) val={vdd/2} rise=14
-.meas tran phase_ok_v_m200 find v(phase_ok) at=30700p
+.meas tran skew_m200_s trig v(refb) val={vdd/2} rise=26 targ v(fdiv) val={vdd/2} rise=26
+.meas tran phase_ok_v_m200 find v(phase_ok) at=54700p
 .meas tran phase_ok_m200 param='phase_ok_v_m200 > vdd/2 ? 1 : 0'
+* the window's two sides at zero skew: refb to the up sampler's clock (D), refb to up's fall (Tf)
+.meas tran delay_line_s trig v(refb) val={vdd/2} rise=3 targ v(xdut.rd) val={vdd/2} rise=1 td=5n
+.meas tran up_fall_s trig v(refb) val={vdd/2} rise=3 targ v(up) val={vdd/2} fall=1 td=5n
+
 .control
-tran 1p 31n 0 1p uic
+echo "lockdet bench: 55 ns transient, 13 skews"
+tran 1p 55n 0 1p uic
+echo "lockdet bench: done"
 .endc
 .end
