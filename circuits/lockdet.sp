@@ -1,173 +1,173 @@
 * lockdet: phase lock detector (design review, fault R9)
-* up is sampled one line delay D after refb, dn one D after fdiv: a lead of either input by tau
-* holds its request high until the later edge + Tf (the PFD's edge-to-reset), so it is seen when
-* tau > D - Tf. Sampling dn at a delayed refb would miss every fdiv lead.
 .subckt lockdet vdd vss refb fdiv up dn phase_ok
 
-* refb line: the PFD's delay stage, so D tracks its reset path; 20 x ~8 ps at tt
+* refb line: 20 of the PFD's delay stages, ~8 ps each at tt
+* D 159 ps, refb to the fall of up 146 ps (tt); the sampler adds ~15 ps
 Nr1p r1 refb vdd vdd pmos_slvt l=20n nfin=1
 Nr1n r1 refb vss vss nmos_slvt l=20n nfin=1
-* gate-capacitor load, 3 fins each side, as in the PFD
-Nr1k vss r1 vss vss nmos_slvt l=20n nfin=3
-Nr1j vdd r1 vdd vdd pmos_slvt l=20n nfin=3
+* 3-fin gate loads: they track the drive over the corners, as in the PFD
+Nr1kn vss r1 vss vss nmos_slvt l=20n nfin=3
+Nr1kp vdd r1 vdd vdd pmos_slvt l=20n nfin=3
 Nr2p r2 r1 vdd vdd pmos_slvt l=20n nfin=1
 Nr2n r2 r1 vss vss nmos_slvt l=20n nfin=1
-Nr2k vss r2 vss vss nmos_slvt l=20n nfin=3
-Nr2j vdd r2 vdd vdd pmos_slvt l=20n nfin=3
+Nr2kn vss r2 vss vss nmos_slvt l=20n nfin=3
+Nr2kp vdd r2 vdd vdd pmos_slvt l=20n nfin=3
 Nr3p r3 r2 vdd vdd pmos_slvt l=20n nfin=1
 Nr3n r3 r2 vss vss nmos_slvt l=20n nfin=1
-Nr3k vss r3 vss vss nmos_slvt l=20n nfin=3
-Nr3j vdd r3 vdd vdd pmos_slvt l=20n nfin=3
+Nr3kn vss r3 vss vss nmos_slvt l=20n nfin=3
+Nr3kp vdd r3 vdd vdd pmos_slvt l=20n nfin=3
 Nr4p r4 r3 vdd vdd pmos_slvt l=20n nfin=1
 Nr4n r4 r3 vss vss nmos_slvt l=20n nfin=1
-Nr4k vss r4 vss vss nmos_slvt l=20n nfin=3
-Nr4j vdd r4 vdd vdd pmos_slvt l=20n nfin=3
+Nr4kn vss r4 vss vss nmos_slvt l=20n nfin=3
+Nr4kp vdd r4 vdd vdd pmos_slvt l=20n nfin=3
 Nr5p r5 r4 vdd vdd pmos_slvt l=20n nfin=1
 Nr5n r5 r4 vss vss nmos_slvt l=20n nfin=1
-Nr5k vss r5 vss vss nmos_slvt l=20n nfin=3
-Nr5j vdd r5 vdd vdd pmos_slvt l=20n nfin=3
+Nr5kn vss r5 vss vss nmos_slvt l=20n nfin=3
+Nr5kp vdd r5 vdd vdd pmos_slvt l=20n nfin=3
 Nr6p r6 r5 vdd vdd pmos_slvt l=20n nfin=1
 Nr6n r6 r5 vss vss nmos_slvt l=20n nfin=1
-Nr6k vss r6 vss vss nmos_slvt l=20n nfin=3
-Nr6j vdd r6 vdd vdd pmos_slvt l=20n nfin=3
+Nr6kn vss r6 vss vss nmos_slvt l=20n nfin=3
+Nr6kp vdd r6 vdd vdd pmos_slvt l=20n nfin=3
 Nr7p r7 r6 vdd vdd pmos_slvt l=20n nfin=1
 Nr7n r7 r6 vss vss nmos_slvt l=20n nfin=1
-Nr7k vss r7 vss vss nmos_slvt l=20n nfin=3
-Nr7j vdd r7 vdd vdd pmos_slvt l=20n nfin=3
+Nr7kn vss r7 vss vss nmos_slvt l=20n nfin=3
+Nr7kp vdd r7 vdd vdd pmos_slvt l=20n nfin=3
 Nr8p r8 r7 vdd vdd pmos_slvt l=20n nfin=1
 Nr8n r8 r7 vss vss nmos_slvt l=20n nfin=1
-Nr8k vss r8 vss vss nmos_slvt l=20n nfin=3
-Nr8j vdd r8 vdd vdd pmos_slvt l=20n nfin=3
+Nr8kn vss r8 vss vss nmos_slvt l=20n nfin=3
+Nr8kp vdd r8 vdd vdd pmos_slvt l=20n nfin=3
 Nr9p r9 r8 vdd vdd pmos_slvt l=20n nfin=1
 Nr9n r9 r8 vss vss nmos_slvt l=20n nfin=1
-Nr9k vss r9 vss vss nmos_slvt l=20n nfin=3
-Nr9j vdd r9 vdd vdd pmos_slvt l=20n nfin=3
+Nr9kn vss r9 vss vss nmos_slvt l=20n nfin=3
+Nr9kp vdd r9 vdd vdd pmos_slvt l=20n nfin=3
 Nr10p r10 r9 vdd vdd pmos_slvt l=20n nfin=1
 Nr10n r10 r9 vss vss nmos_slvt l=20n nfin=1
-Nr10k vss r10 vss vss nmos_slvt l=20n nfin=3
-Nr10j vdd r10 vdd vdd pmos_slvt l=20n nfin=3
+Nr10kn vss r10 vss vss nmos_slvt l=20n nfin=3
+Nr10kp vdd r10 vdd vdd pmos_slvt l=20n nfin=3
 Nr11p r11 r10 vdd vdd pmos_slvt l=20n nfin=1
 Nr11n r11 r10 vss vss nmos_slvt l=20n nfin=1
-Nr11k vss r11 vss vss nmos_slvt l=20n nfin=3
-Nr11j vdd r11 vdd vdd pmos_slvt l=20n nfin=3
+Nr11kn vss r11 vss vss nmos_slvt l=20n nfin=3
+Nr11kp vdd r11 vdd vdd pmos_slvt l=20n nfin=3
 Nr12p r12 r11 vdd vdd pmos_slvt l=20n nfin=1
 Nr12n r12 r11 vss vss nmos_slvt l=20n nfin=1
-Nr12k vss r12 vss vss nmos_slvt l=20n nfin=3
-Nr12j vdd r12 vdd vdd pmos_slvt l=20n nfin=3
+Nr12kn vss r12 vss vss nmos_slvt l=20n nfin=3
+Nr12kp vdd r12 vdd vdd pmos_slvt l=20n nfin=3
 Nr13p r13 r12 vdd vdd pmos_slvt l=20n nfin=1
 Nr13n r13 r12 vss vss nmos_slvt l=20n nfin=1
-Nr13k vss r13 vss vss nmos_slvt l=20n nfin=3
-Nr13j vdd r13 vdd vdd pmos_slvt l=20n nfin=3
+Nr13kn vss r13 vss vss nmos_slvt l=20n nfin=3
+Nr13kp vdd r13 vdd vdd pmos_slvt l=20n nfin=3
 Nr14p r14 r13 vdd vdd pmos_slvt l=20n nfin=1
 Nr14n r14 r13 vss vss nmos_slvt l=20n nfin=1
-Nr14k vss r14 vss vss nmos_slvt l=20n nfin=3
-Nr14j vdd r14 vdd vdd pmos_slvt l=20n nfin=3
+Nr14kn vss r14 vss vss nmos_slvt l=20n nfin=3
+Nr14kp vdd r14 vdd vdd pmos_slvt l=20n nfin=3
 Nr15p r15 r14 vdd vdd pmos_slvt l=20n nfin=1
 Nr15n r15 r14 vss vss nmos_slvt l=20n nfin=1
-Nr15k vss r15 vss vss nmos_slvt l=20n nfin=3
-Nr15j vdd r15 vdd vdd pmos_slvt l=20n nfin=3
+Nr15kn vss r15 vss vss nmos_slvt l=20n nfin=3
+Nr15kp vdd r15 vdd vdd pmos_slvt l=20n nfin=3
 Nr16p r16 r15 vdd vdd pmos_slvt l=20n nfin=1
 Nr16n r16 r15 vss vss nmos_slvt l=20n nfin=1
-Nr16k vss r16 vss vss nmos_slvt l=20n nfin=3
-Nr16j vdd r16 vdd vdd pmos_slvt l=20n nfin=3
+Nr16kn vss r16 vss vss nmos_slvt l=20n nfin=3
+Nr16kp vdd r16 vdd vdd pmos_slvt l=20n nfin=3
 Nr17p r17 r16 vdd vdd pmos_slvt l=20n nfin=1
 Nr17n r17 r16 vss vss nmos_slvt l=20n nfin=1
-Nr17k vss r17 vss vss nmos_slvt l=20n nfin=3
-Nr17j vdd r17 vdd vdd pmos_slvt l=20n nfin=3
+Nr17kn vss r17 vss vss nmos_slvt l=20n nfin=3
+Nr17kp vdd r17 vdd vdd pmos_slvt l=20n nfin=3
 Nr18p r18 r17 vdd vdd pmos_slvt l=20n nfin=1
 Nr18n r18 r17 vss vss nmos_slvt l=20n nfin=1
-Nr18k vss r18 vss vss nmos_slvt l=20n nfin=3
-Nr18j vdd r18 vdd vdd pmos_slvt l=20n nfin=3
+Nr18kn vss r18 vss vss nmos_slvt l=20n nfin=3
+Nr18kp vdd r18 vdd vdd pmos_slvt l=20n nfin=3
 Nr19p r19 r18 vdd vdd pmos_slvt l=20n nfin=1
 Nr19n r19 r18 vss vss nmos_slvt l=20n nfin=1
-Nr19k vss r19 vss vss nmos_slvt l=20n nfin=3
-Nr19j vdd r19 vdd vdd pmos_slvt l=20n nfin=3
+Nr19kn vss r19 vss vss nmos_slvt l=20n nfin=3
+Nr19kp vdd r19 vdd vdd pmos_slvt l=20n nfin=3
 Nr20p rd r19 vdd vdd pmos_slvt l=20n nfin=1
 Nr20n rd r19 vss vss nmos_slvt l=20n nfin=1
-Nr20k vss rd vss vss nmos_slvt l=20n nfin=3
-Nr20j vdd rd vdd vdd pmos_slvt l=20n nfin=3
+Nr20kn vss rd vss vss nmos_slvt l=20n nfin=3
+Nr20kp vdd rd vdd vdd pmos_slvt l=20n nfin=3
 
+* dn is timed from fdiv, not refb. When fdiv leads, dn ends a fixed time after refb whatever
+* the lead, so a sample at a delayed refb never sees it.
 * fdiv line, the same
 Nf1p f1 fdiv vdd vdd pmos_slvt l=20n nfin=1
 Nf1n f1 fdiv vss vss nmos_slvt l=20n nfin=1
-Nf1k vss f1 vss vss nmos_slvt l=20n nfin=3
-Nf1j vdd f1 vdd vdd pmos_slvt l=20n nfin=3
+Nf1kn vss f1 vss vss nmos_slvt l=20n nfin=3
+Nf1kp vdd f1 vdd vdd pmos_slvt l=20n nfin=3
 Nf2p f2 f1 vdd vdd pmos_slvt l=20n nfin=1
 Nf2n f2 f1 vss vss nmos_slvt l=20n nfin=1
-Nf2k vss f2 vss vss nmos_slvt l=20n nfin=3
-Nf2j vdd f2 vdd vdd pmos_slvt l=20n nfin=3
+Nf2kn vss f2 vss vss nmos_slvt l=20n nfin=3
+Nf2kp vdd f2 vdd vdd pmos_slvt l=20n nfin=3
 Nf3p f3 f2 vdd vdd pmos_slvt l=20n nfin=1
 Nf3n f3 f2 vss vss nmos_slvt l=20n nfin=1
-Nf3k vss f3 vss vss nmos_slvt l=20n nfin=3
-Nf3j vdd f3 vdd vdd pmos_slvt l=20n nfin=3
+Nf3kn vss f3 vss vss nmos_slvt l=20n nfin=3
+Nf3kp vdd f3 vdd vdd pmos_slvt l=20n nfin=3
 Nf4p f4 f3 vdd vdd pmos_slvt l=20n nfin=1
 Nf4n f4 f3 vss vss nmos_slvt l=20n nfin=1
-Nf4k vss f4 vss vss nmos_slvt l=20n nfin=3
-Nf4j vdd f4 vdd vdd pmos_slvt l=20n nfin=3
+Nf4kn vss f4 vss vss nmos_slvt l=20n nfin=3
+Nf4kp vdd f4 vdd vdd pmos_slvt l=20n nfin=3
 Nf5p f5 f4 vdd vdd pmos_slvt l=20n nfin=1
 Nf5n f5 f4 vss vss nmos_slvt l=20n nfin=1
-Nf5k vss f5 vss vss nmos_slvt l=20n nfin=3
-Nf5j vdd f5 vdd vdd pmos_slvt l=20n nfin=3
+Nf5kn vss f5 vss vss nmos_slvt l=20n nfin=3
+Nf5kp vdd f5 vdd vdd pmos_slvt l=20n nfin=3
 Nf6p f6 f5 vdd vdd pmos_slvt l=20n nfin=1
 Nf6n f6 f5 vss vss nmos_slvt l=20n nfin=1
-Nf6k vss f6 vss vss nmos_slvt l=20n nfin=3
-Nf6j vdd f6 vdd vdd pmos_slvt l=20n nfin=3
+Nf6kn vss f6 vss vss nmos_slvt l=20n nfin=3
+Nf6kp vdd f6 vdd vdd pmos_slvt l=20n nfin=3
 Nf7p f7 f6 vdd vdd pmos_slvt l=20n nfin=1
 Nf7n f7 f6 vss vss nmos_slvt l=20n nfin=1
-Nf7k vss f7 vss vss nmos_slvt l=20n nfin=3
-Nf7j vdd f7 vdd vdd pmos_slvt l=20n nfin=3
+Nf7kn vss f7 vss vss nmos_slvt l=20n nfin=3
+Nf7kp vdd f7 vdd vdd pmos_slvt l=20n nfin=3
 Nf8p f8 f7 vdd vdd pmos_slvt l=20n nfin=1
 Nf8n f8 f7 vss vss nmos_slvt l=20n nfin=1
-Nf8k vss f8 vss vss nmos_slvt l=20n nfin=3
-Nf8j vdd f8 vdd vdd pmos_slvt l=20n nfin=3
+Nf8kn vss f8 vss vss nmos_slvt l=20n nfin=3
+Nf8kp vdd f8 vdd vdd pmos_slvt l=20n nfin=3
 Nf9p f9 f8 vdd vdd pmos_slvt l=20n nfin=1
 Nf9n f9 f8 vss vss nmos_slvt l=20n nfin=1
-Nf9k vss f9 vss vss nmos_slvt l=20n nfin=3
-Nf9j vdd f9 vdd vdd pmos_slvt l=20n nfin=3
+Nf9kn vss f9 vss vss nmos_slvt l=20n nfin=3
+Nf9kp vdd f9 vdd vdd pmos_slvt l=20n nfin=3
 Nf10p f10 f9 vdd vdd pmos_slvt l=20n nfin=1
 Nf10n f10 f9 vss vss nmos_slvt l=20n nfin=1
-Nf10k vss f10 vss vss nmos_slvt l=20n nfin=3
-Nf10j vdd f10 vdd vdd pmos_slvt l=20n nfin=3
+Nf10kn vss f10 vss vss nmos_slvt l=20n nfin=3
+Nf10kp vdd f10 vdd vdd pmos_slvt l=20n nfin=3
 Nf11p f11 f10 vdd vdd pmos_slvt l=20n nfin=1
 Nf11n f11 f10 vss vss nmos_slvt l=20n nfin=1
-Nf11k vss f11 vss vss nmos_slvt l=20n nfin=3
-Nf11j vdd f11 vdd vdd pmos_slvt l=20n nfin=3
+Nf11kn vss f11 vss vss nmos_slvt l=20n nfin=3
+Nf11kp vdd f11 vdd vdd pmos_slvt l=20n nfin=3
 Nf12p f12 f11 vdd vdd pmos_slvt l=20n nfin=1
 Nf12n f12 f11 vss vss nmos_slvt l=20n nfin=1
-Nf12k vss f12 vss vss nmos_slvt l=20n nfin=3
-Nf12j vdd f12 vdd vdd pmos_slvt l=20n nfin=3
+Nf12kn vss f12 vss vss nmos_slvt l=20n nfin=3
+Nf12kp vdd f12 vdd vdd pmos_slvt l=20n nfin=3
 Nf13p f13 f12 vdd vdd pmos_slvt l=20n nfin=1
 Nf13n f13 f12 vss vss nmos_slvt l=20n nfin=1
-Nf13k vss f13 vss vss nmos_slvt l=20n nfin=3
-Nf13j vdd f13 vdd vdd pmos_slvt l=20n nfin=3
+Nf13kn vss f13 vss vss nmos_slvt l=20n nfin=3
+Nf13kp vdd f13 vdd vdd pmos_slvt l=20n nfin=3
 Nf14p f14 f13 vdd vdd pmos_slvt l=20n nfin=1
 Nf14n f14 f13 vss vss nmos_slvt l=20n nfin=1
-Nf14k vss f14 vss vss nmos_slvt l=20n nfin=3
-Nf14j vdd f14 vdd vdd pmos_slvt l=20n nfin=3
+Nf14kn vss f14 vss vss nmos_slvt l=20n nfin=3
+Nf14kp vdd f14 vdd vdd pmos_slvt l=20n nfin=3
 Nf15p f15 f14 vdd vdd pmos_slvt l=20n nfin=1
 Nf15n f15 f14 vss vss nmos_slvt l=20n nfin=1
-Nf15k vss f15 vss vss nmos_slvt l=20n nfin=3
-Nf15j vdd f15 vdd vdd pmos_slvt l=20n nfin=3
+Nf15kn vss f15 vss vss nmos_slvt l=20n nfin=3
+Nf15kp vdd f15 vdd vdd pmos_slvt l=20n nfin=3
 Nf16p f16 f15 vdd vdd pmos_slvt l=20n nfin=1
 Nf16n f16 f15 vss vss nmos_slvt l=20n nfin=1
-Nf16k vss f16 vss vss nmos_slvt l=20n nfin=3
-Nf16j vdd f16 vdd vdd pmos_slvt l=20n nfin=3
+Nf16kn vss f16 vss vss nmos_slvt l=20n nfin=3
+Nf16kp vdd f16 vdd vdd pmos_slvt l=20n nfin=3
 Nf17p f17 f16 vdd vdd pmos_slvt l=20n nfin=1
 Nf17n f17 f16 vss vss nmos_slvt l=20n nfin=1
-Nf17k vss f17 vss vss nmos_slvt l=20n nfin=3
-Nf17j vdd f17 vdd vdd pmos_slvt l=20n nfin=3
+Nf17kn vss f17 vss vss nmos_slvt l=20n nfin=3
+Nf17kp vdd f17 vdd vdd pmos_slvt l=20n nfin=3
 Nf18p f18 f17 vdd vdd pmos_slvt l=20n nfin=1
 Nf18n f18 f17 vss vss nmos_slvt l=20n nfin=1
-Nf18k vss f18 vss vss nmos_slvt l=20n nfin=3
-Nf18j vdd f18 vdd vdd pmos_slvt l=20n nfin=3
+Nf18kn vss f18 vss vss nmos_slvt l=20n nfin=3
+Nf18kp vdd f18 vdd vdd pmos_slvt l=20n nfin=3
 Nf19p f19 f18 vdd vdd pmos_slvt l=20n nfin=1
 Nf19n f19 f18 vss vss nmos_slvt l=20n nfin=1
-Nf19k vss f19 vss vss nmos_slvt l=20n nfin=3
-Nf19j vdd f19 vdd vdd pmos_slvt l=20n nfin=3
+Nf19kn vss f19 vss vss nmos_slvt l=20n nfin=3
+Nf19kp vdd f19 vdd vdd pmos_slvt l=20n nfin=3
 Nf20p fd f19 vdd vdd pmos_slvt l=20n nfin=1
 Nf20n fd f19 vss vss nmos_slvt l=20n nfin=1
-Nf20k vss fd vss vss nmos_slvt l=20n nfin=3
-Nf20j vdd fd vdd vdd pmos_slvt l=20n nfin=3
+Nf20kn vss fd vss vss nmos_slvt l=20n nfin=3
+Nf20kp vdd fd vdd vdd pmos_slvt l=20n nfin=3
 
 * samplers: QN high = that request was low
 xsu vss vdd rd up qun DFFHQNx1_ASAP7_75t_R
