@@ -961,3 +961,87 @@ The logic bench (`bash benches/logic/run.sh`) runs eight scenarios, all passing 
 In the lock scenarios vf and vc stay within 0.014 mV of vm through the search (review R1). The
 model has no pump leakage, so this checks the sequence (pump_en low while cal is high), not the
 circuits.
+
+## Model parameters (params.sh, model bench)
+
+`benches/model/params.sh RUN_DIR [OSC_DIR]` runs the block benches that the loop model reads, at
+the corner of RUN_DIR's header, and writes RUN_DIR/params.txt. `benches/model/run.sh RUN_DIR`
+runs it and then the model (cold starts at 225, 250 and 275 MHz, the sampled loop at 225 and
+275 MHz). Each record and where it comes from:
+
+| record | deck | measured as |
+|---|---|---|
+| vm | lf.sp | operating point of bias, lf_fine's replica divider and dumpbuf, cal low |
+| lf_fine | lf.sp | Rq from the vq drop; R4 and R5 from the divider ratio and R4 \|\| R5 (a pump-current step, vq's move taken out); R3 from a test current into vf; Cq from vq/vdd at 100 kHz; C1 and C3 from node equations at 100 MHz |
+| lf_coarse | lf.sp | Cc from 1 A AC into vc at 100 MHz, cal low |
+| cal_r | lf.sp | test current into vf (in held at vm, R3's share taken out) and into vc, cal high, at vm |
+| iv | pump_iv.sp | benches/blocks/pump_iv.sp's four pump copies, out swept 0 to vdd in 70 steps |
+| pfd | pfd.sp | pfd_meas on a shortened PFD bench: overlap at zero skew, offset = -(net at zero skew) / gain |
+| div | div.sp | four div2 at 4.0 GHz in: each fdiv rise traced back stage by stage to its input edge |
+| osc | osc bench, part 3 | tune3.dat (below) |
+
+The filter values include what sits inside the blocks (the cal ties' drains add 0.045 fF to C1 at
+tt), not the pump's drains or the V-to-I gates, which belong to other blocks.
+
+### Whole-rail tuning table (osc bench, part 3)
+
+The osc bench's part 1 covers vc 0.2 to 0.5 V with vf at mid-rail, and vf only 50 mV either side.
+The model needs f(band, vc, vf) over the whole rail, because the pumps clip vf and vc there in
+acquisition. Part 3 (benches/osc/dcw.sp) sweeps vc and vf each from 0 to vdd in 14 steps, the
+other at mid-rail, with vr from 25 mV to vdd. The coarse and fine V-to-I are separate branches
+into vr, so the source's current is taken as I(vr; vc, mid) + I(vr; mid, vf) - I(vr; mid, mid).
+This first cut leaves out any interaction of the two branches through vr's headroom; it was not
+checked against a DC point with both controls away from mid-rail. Outside the ring points'
+current range f(I) follows its end segment. The osc bench's printed figures and tune.dat were
+unchanged by part 3 (osc bench at tt run before and after, schematic: every line identical). At
+vf = mid-rail the new table agrees with part 1 within 0.023 % (tt), 0.047 % (ss) and 0.096 % (ff)
+over vc 0.2 to 0.5 V (schematic, osc bench runs of params.sh).
+
+### Run time of the decks
+
+The PFD block bench costs 191 s at tt (21 ns at a 1 ps step). The model's copy runs eight
+cycles at 1 GHz from 0.6 ns (8.8 ns) at a 2 ps step, in 43 s. At tt it gave an overlap of
+53.69 ps and an offset of 0.88 ps, against 53.97 ps and 0.33 ps from the block bench and 53.51 ps
+and 0.67 ps from the short deck at 1 ps (schematic). The divider deck at a 2 ps step moved the
+delay by 0.4 ps against a 0.5 ps step (230.59 against 230.22 ps at tt). params.sh took 5 min 52 s
+at ff and 5 min 41 s at ss with its own osc bench run, two runs sharing the machine.
+
+### Findings
+
+- **The divider's delay exceeds an input period at ss.** clk45 to fdiv is 181 ps (ff), 231 ps
+  (tt) and 311 ps (ss, 125 C) at 4.0 GHz in (schematic, div.sp), against a 250 ps period. The
+  reduction traces each fdiv rise back through o3, o2 and o1 to the input edge that caused it,
+  so the edge count from release stays right. It is 1 on this divider (reset holds out low); a
+  divider whose reset holds out high should give 16.
+- **The fine pump's up current collapses near out = 0.** With out at 0 V the fine pump sources
+  3.3 uA at tt (16 uA at ss, 0.6 uA at ff), rising to 26 uA at 10 mV and 217 uA at 0.1 V
+  (schematic, pump_iv.sp). The replica OTA's slvt pair, with one input on out, runs out of gate
+  drive at the bottom rail. The model reads this from the I-V table.
+- **Reverse current at the rails.** Each pump passes a small reverse current at the rail it
+  pushes toward (fine up at out = vdd: -0.10 uA at tt, -2.3 uA at ss). The format takes
+  magnitudes and the model refuses a negative value, so params writes a reverse current under
+  1 % of the pump's largest current as 0 and fails on a larger one.
+- **The range counts hold at their deciding points.** benches/osc/edges.sh runs transients at
+  the points that decide bands_3g6, bands_4g0 and bands_4g4: for each frequency the counted band
+  with the least margin and the missed band with the least shortfall, at the span end nearer the
+  frequency. See the table below (schematic). No transient fell on the other side of its frequency
+  from the prediction. The prediction reads low at every point, by 0.23 to 0.64 % at tt.
+
+| point (osc bench, edges.sh) | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| 3.6 GHz, counted: band, vc, predicted / transient (GHz) | 9, 0.2, 3.5499 / 3.5725 | 9, 0.5, 3.6205 / 3.6285 | 4, 0.2, 3.5521 / 3.6021 |
+| 3.6 GHz, missed | 1, 0.5, 3.5658 / 3.5887 | 18, 0.2, 3.6449 / 3.6528 | 5, 0.2, 3.7527 / 3.7981 |
+| 4.0 GHz, counted | 12, 0.2, 3.9243 / 3.9356 | 15, 0.5, 4.0167 / 4.0224 | 6, 0.2, 3.9364 / 3.9877 |
+| 4.0 GHz, missed | 4, 0.5, 3.9581 / 3.9671 | 24, 0.2, 4.0102 / 4.0159 | 7, 0.2, 4.1146 / 4.1711 |
+| 4.4 GHz, counted | 8, 0.5, 4.4107 / 4.4244 | 23, 0.5, 4.4299 / 4.4333 | 1, 0.5, 4.4851 / 4.5322 |
+| 4.4 GHz, missed | 17, 0.2, 4.4644 / 4.4770 | 22, 0.5, 4.3867 / 4.3883 | 9, 0.2, 4.4740 / 4.5215 |
+| largest error (edge_err_pct) | 0.64 % | 0.22 % | 1.39 % |
+
+- **At ff one counted band is not counted by its transient.** Band 4 at vc = 0.2 V is predicted
+  at 3.5521 GHz, so the osc bench counts it for 3.6 GHz; the transient runs at 3.6021 GHz, above
+  3.6 GHz, so the band does not reach it (schematic, edges.sh at ff -40 C, wire 1). bands_3g6 at
+  ff is then 4 rather than the printed 5, still above the specification's 2. The prediction runs
+  1.0 to 1.4 % low at ff, as the osc bench's own check points do (check_err_pct 1.36 at ff, 0.77
+  at ss, 0.32 at tt): f(I) is interpolated linearly between ring points, and the low bands that
+  hold 3.6 to 4.4 GHz at ff lie between sparse points. More ring points in that current range
+  would close the gap; edges.sh is not yet part of the signed-off osc bench.
