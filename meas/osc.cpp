@@ -3,6 +3,7 @@
 // In a run folder that holds the two parts' outputs:
 //   dc<b>, df<b>   the source's DC current into vr, I(vr, vc) and I(vr, vf), band b = 0..31
 //   dcw<b>, dfw<b> the same over the whole rail (vc or vf 0..vdd, the other at mid-rail)
+//   dxw<k>         the current with both controls at a rail, bands 0, 16, 31 (k = 4 b + 2 c + f)
 //   ring<k>        transients of the real chain at points spanning the current range
 //   chk<k>         transients at three other points
 // For every band and vc (vf at mid-rail) the operating point is where the source's current at vr
@@ -373,7 +374,7 @@ int main(int argc, char** argv) {
     if (!t3) fail("cannot write tune3.dat");
     std::fprintf(t3, "# band vc_V vf_V f_GHz   (osc bench, part 3: I(vc, mid) + I(mid, vf) - I(mid, mid);"
                      " f = 0: no oscillation)\n");
-    double worst3 = 0;
+    double worst3 = 0, worst_sum = 0;
     for (int b = 0; b < nbands; ++b) {
         Table wc = read_table("dcw" + std::to_string(b));
         Table wf = read_table("dfw" + std::to_string(b));
@@ -400,10 +401,41 @@ int main(int argc, char** argv) {
                 }
             }
         std::fflush(t3);
+
+        // the sum against the source with both controls at a rail (bands 0, 16, 31)
+        if (b != 0 && b != 16 && b != 31) continue;
+        for (int c = 0; c < 2; ++c)
+            for (int d = 0; d < 2; ++d) {
+                std::string name = "dxw" + std::to_string(4 * b + 2 * c + d);
+                auto rows = read_rows(name, 8);  // scale vr: vc, vf, band, I
+                double vc = rows[0][1], vf = rows[0][3];
+                if (std::lround(rows[0][5]) != b || std::fabs(vc - c * 2 * vm) > 1e-6 || std::fabs(vf - d * 2 * vm) > 1e-6)
+                    fail(name + " is not at its band and rail point");
+                if (rows.size() != vr.size()) fail(name + " not on part 3's vr grid");
+                std::vector<double> direct, sum;
+                size_t j = 0, k = 0;
+                while (j < wc.xs.size() && std::fabs(wc.xs[j] - vc) > 1e-6) ++j;
+                while (k < wf.xs.size() && std::fabs(wf.xs[k] - vf) > 1e-6) ++k;
+                if (j == wc.xs.size() || k == wf.xs.size()) fail(name + ": rail point not on part 3's grid");
+                for (size_t r = 0; r < vr.size(); ++r) {
+                    if (std::fabs(rows[r][0] - vr[r]) > 1e-9) fail(name + " not on part 3's vr grid");
+                    direct.push_back(rows[r][7]);
+                    sum.push_back(wc.cur[j][r] + wf.cur[k][r] - wc.cur[jc][r]);
+                }
+                double fd = std::max(0.0, f_of_i(rg, meet(vr, direct, rg)));
+                double fs = std::max(0.0, f_of_i(rg, meet(vr, sum, rg)));
+                if (!(fd > 0)) fail(name + ": no oscillation with both controls at a rail");
+                double e = (fs - fd) / fd * 100;
+                std::fprintf(stderr, "osc: tune3 sum check band %d vc %.3f vf %.3f: f_sum_ghz %.4f f_direct_ghz %.4f err_pct %.3f\n",
+                             b, vc, vf, fs * 1e-9, fd * 1e-9, e);
+                worst_sum = std::max(worst_sum, std::fabs(e));
+            }
     }
     std::fclose(t3);
     std::fprintf(stderr, "osc: tune3.dat against part 1 at vf mid-rail, vc 0.2-0.5 V: largest difference %.3f %%\n",
                  worst3);
+    std::fprintf(stderr, "osc: tune3.dat's sum against both controls at a rail: largest difference %.3f %%\n",
+                 worst_sum);
 
     std::printf("bands_3g6 = %d\n", count(3.6e9));
     std::printf("bands_4g0 = %d\n", count(4.0e9));

@@ -1,7 +1,8 @@
 * osc, part 3: the source's DC current table over the whole rail, for the loop model.
 * As part 1, with vc and vf each swept from 0 to vdd in 14 steps (the other held at mid-rail
 * vdd/2, which is on both grids) and vr from 25 mV to vdd. Writes dcw<band> (vr, vc, I) and
-* dfw<band> (vr, vf, I); meas/osc.cpp sums the two into tune3.dat.
+* dfw<band> (vr, vf, I); meas/osc.cpp sums the two into tune3.dat. dxw<k> holds the current
+* with both controls at a rail (bands 0, 16, 31), to check that sum.
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
@@ -48,6 +49,35 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let iout = i(Vr)
   wrdata dfw$code v(vr) v(vf) iout
   setplot op1
+end
+* both controls at a rail at once, bands 0, 16 and 31: the check of the sum (dxw<4 band + 2 c + f>,
+* c and f 0 for 0 V, 1 for vdd)
+foreach code 0 16 31
+  let rest = $code
+  foreach k 0 1 2 3 4
+    let bit = rest - 2*floor(rest/2)
+    let rest = floor(rest/2)
+    let lv = bit*vdv
+    set slv = "$&lv"
+    alter Vb$k dc=$slv
+  end
+  foreach c 0 1
+    foreach f 0 1
+      let vcv = $c*vdv
+      let vfv = $f*vdv
+      set sc = "$&vcv"
+      set sf = "$&vfv"
+      alter Vc dc=$sc
+      alter Vf dc=$sf
+      dc Vr 0.025 $svdd 0.025
+      let iout = i(Vr)
+      let bandv = 0*v(vr) + $code
+      let idx = 4*$code + 2*$c + $f
+      set sidx = "$&idx"
+      wrdata dxw$sidx v(vc) v(vf) bandv iout
+      setplot op1
+    end
+  end
 end
 echo "osc_dcw_done = 1"
 .endc

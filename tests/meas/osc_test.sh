@@ -57,6 +57,20 @@ for b in $(seq 0 31); do
   table "$work/dfw$b" "$b" vf 0 0.7 0.05 0.025 0.7 0.025
 done
 
+# both controls at a rail: the same source, except band 16 at vc = vf = vdd, which carries 11 uA
+# more than the sum (I* 10 uA higher: 5.236 GHz against the sum's 5.036 GHz, -3.820 %)
+for b in 0 16 31; do
+  for c in 0 1; do
+    for f in 0 1; do
+      awk -v b="$b" -v c="$c" -v f="$f" 'BEGIN { vc = 0.7 * c; vf = 0.7 * f
+        for (vr = 0.025; vr <= 0.7 + 1e-9; vr += 0.025) {
+          i = 100e-6 + 5e-6 * b + 200e-6 * (vc - 0.35) + 20e-6 * (vf - 0.35) - 1e-4 * (vr - 0.4)
+          if (b == 16 && c == 1 && f == 1) i += 11e-6
+          printf "%.6e %.6e %.6e %.6e %.6e %d %.6e %.6e\n", vr, vc, vr, vf, vr, b, vr, i } }' > "$work/dxw$((4 * b + 2 * c + f))"
+    done
+  done
+done
+
 # the reduction
 echo "osc_test: osc $vdd" >&2
 (cd "$work" && "$osc" $vdd > osc.out 2> osc.err) || { cat "$work/osc.err" >&2; echo "FAIL osc: reduction failed" >&2; fails=$((fails + 1)); }
@@ -67,6 +81,9 @@ check "tune3 band 5 vc 0 vf 0.7" "$(t3 5 0.00000 0.70000)" "$(fknown 5 0 0.7)" 1
 check "tune3 band 31 vc 0.7 vf 0.7" "$(t3 31 0.70000 0.70000)" "$(fknown 31 0.7 0.7)" 1e-4
 check "tune3 band 0 vc 0 vf 0" "$(t3 0 0.00000 0.00000)" "$(fknown 0 0 0)" 1e-4
 check "tune band 9 vc 0.3" "$(awk '$1 == 9 && $2 == 0.3000 {print $3}' "$work/tune.dat")" "$(fknown 9 0.3 0.35)" 1e-4
+check "sum check band 16 at both rails" "$(awk '/sum check band 16 vc 0.700 vf 0.700/ {print $NF}' "$work/osc.err")" -3.820 1e-3
+check "sum check band 31 at both rails" "$(awk '/sum check band 31 vc 0.700 vf 0.700/ {print $NF}' "$work/osc.err")" 0 0
+check "sum check largest" "$(awk '/sum against both controls/ {print $(NF - 1)}' "$work/osc.err")" 3.820 1e-3
 check "check_err_pct" "$(awk '$1 == "check_err_pct" {print $3}' "$work/osc.out")" 0 1
 # Kc = 20 GHz/mA x 200 uA/V / 1.1 = 3636 MHz/V, Kf a tenth of it
 check "kc_mhz_per_v" "$(awk '$1 == "kc_mhz_per_v" {print $3}' "$work/osc.out")" 3636.4 1e-3
@@ -103,6 +120,11 @@ cp -r "$work" "$work.miss"
 rm "$work.miss/dfw7"
 (cd "$work.miss" && "$osc" $vdd > /dev/null 2>&1) && { echo "FAIL osc: accepted a missing dfw7" >&2; fails=$((fails + 1)); } \
   || echo "ok   osc: refused a missing dfw7" >&2
+cp -r "$work" "$work.cross"
+rm "$work.cross/dxw67"
+(cd "$work.cross" && "$osc" $vdd > /dev/null 2>&1) && { echo "FAIL osc: accepted a missing dxw67" >&2; fails=$((fails + 1)); } \
+  || echo "ok   osc: refused a missing dxw67" >&2
+rm -rf "$work.cross"
 cp -r "$work" "$work.bad"
 sed -i '40s/^ *[^ ]*/0.1x/' "$work.bad/dcw3"
 (cd "$work.bad" && "$osc" $vdd > /dev/null 2>&1) && { echo "FAIL osc: accepted a garbled dcw3" >&2; fails=$((fails + 1)); } \
