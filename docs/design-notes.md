@@ -990,8 +990,10 @@ The model needs f(band, vc, vf) over the whole rail, because the pumps clip vf a
 acquisition. Part 3 (benches/osc/dcw.sp) sweeps vc and vf each from 0 to vdd in 14 steps, the
 other at mid-rail, with vr from 25 mV to vdd. The coarse and fine V-to-I are separate branches
 into vr, so the source's current is taken as I(vr; vc, mid) + I(vr; mid, vf) - I(vr; mid, mid).
-This first cut leaves out any interaction of the two branches through vr's headroom; it was not
-checked against a DC point with both controls away from mid-rail. Outside the ring points'
+This first cut leaves out any interaction of the two branches through vr's headroom. Part 3 also
+sweeps vr with both controls at a rail at once (vc and vf each 0 or vdd, bands 0, 16 and 31), and
+the reduction compares f from the sum with f from that current: the largest difference was
+0.132 % at tt, 0.113 % at ss and 0.145 % at ff (schematic, printed on stderr). Outside the ring points'
 current range f(I) follows its end segment. The osc bench's printed figures and tune.dat were
 unchanged by part 3 (osc bench at tt run before and after, schematic: every line identical). At
 vf = mid-rail the new table agrees with part 1 within 0.023 % (tt), 0.047 % (ss) and 0.096 % (ff)
@@ -1011,8 +1013,10 @@ at ff and 5 min 41 s at ss with its own osc bench run, two runs sharing the mach
 - **The divider's delay exceeds an input period at ss.** clk45 to fdiv is 181 ps (ff), 231 ps
   (tt) and 311 ps (ss, 125 C) at 4.0 GHz in (schematic, div.sp), against a 250 ps period. The
   reduction traces each fdiv rise back through o3, o2 and o1 to the input edge that caused it,
-  so the edge count from release stays right. It is 1 on this divider (reset holds out low); a
-  divider whose reset holds out high should give 16.
+  so the edge count from release stays right. It is 1 on this divider (reset holds out low).
+  With the div2 that resets to out high (design review, L4) in place of this one, div.sp at tt
+  gave first_rise_edges 16 and a delay of 174 ps (schematic, hand run of the deck on that
+  div2).
 - **The fine pump's up current collapses near out = 0.** With out at 0 V the fine pump sources
   3.3 uA at tt (16 uA at ss, 0.6 uA at ff), rising to 26 uA at 10 mV and 217 uA at 0.1 V
   (schematic, pump_iv.sp). The replica OTA's slvt pair, with one input on out, runs out of gate
