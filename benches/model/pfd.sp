@@ -39,7 +39,7 @@ xld vdd vss ref fb up dn phase_ok lockdet
 * bias nodes start at their tt operating point (the bias block's filters take ~0.5 us to
 * settle from 0; the switch gates' load barely depends on the pump current), filter and dump
 * nodes at mid-rail
-.ic v(nb)=0.369 v(xbi.nbi)=0.369 v(pb)=0.293 v(xbi.pbi)=0.293
+.ic v(nb)=0.369 v(xbi.nbi)=0.369 v(pb)=0.293 v(xbi.pbi)=0.293 v(xbi.su)=0.7
 .ic v(outf)=0.35 v(dumpf)=0.35 v(outc)=0.35 v(dumpc)=0.35
 .csparam vddc={vdd}
 .control
