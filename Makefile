@@ -43,7 +43,7 @@ test: tools unit-tests
 	cat signoff/pending; exit $$rc
 
 # The short tests of the model, the logic and the measurement code
-unit-tests: model-test lint meas-test params-test
+unit-tests: model-test lint meas-test params-test blocks-meas-test logic-reset-fault
 
 # The README's plots, from a signoff run's folders (default: the last `signoff run`). The tuning
 # curves come from the loop bench's own osc run at tt (25 C), the lock transient from its lock.dat.
