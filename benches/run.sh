@@ -51,7 +51,8 @@ case "$bench" in
     ftarget=4.0e9   # 16 x 250 MHz
     tref=4e-9
     # ff: the step collapses at 2 ps as the ring starts (design notes)
-    tmax=2p; [ "$SIGNOFF_CORNER" = ff ] && tmax=1p
+    tmax_ring=2p; [ "$SIGNOFF_CORNER" = ff ] && tmax_ring=1p
+    tmax=$tmax_ring
 
     # band and coarse voltage from the oscillator bench
     say "osc bench: tuning table"
@@ -137,8 +138,11 @@ case "$bench" in
     grep -q '^xosc .* dolmen_osc_behav$' dolmen_top_behav.sp || { echo "run.sh: no xosc line to swap" >&2; exit 1; }
     behav=".include $root/benches/behav/dolmen_osc.sp\n.param osc_f0=$f1 osc_vc0=$vc0 osc_vf0=$vf0 osc_kc=$kc osc_kf=$kf"
     lsave="v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)"
-    fill settle 406n "$tcl" "$tcl" 2n "$lsave" "$behav"
-    fill settlef 806n "$tcf" "$tcf" 2n "$lsave" "$behav"
+    # no ring edges here: the step is set by the reference, PFD and pump edges
+    tmax=10p
+    fill settle 246n "$tcl" "$tcl" 2n "$lsave" "$behav"
+    fill settlef 446n "$tcf" "$tcf" 2n "$lsave" "$behav"
+    tmax=$tmax_ring
     TIMEFORMAT=%U
     { time spice settle.sp settle.log; } 2> settle.cpu & pida=$!
     { time spice settlef.sp settlef.log; } 2> settlef.cpu & pidb=$!
