@@ -138,8 +138,9 @@ case "$bench" in
     grep -q '^xosc .* dolmen_osc_behav$' dolmen_top_behav.sp || { echo "run.sh: no xosc line to swap" >&2; exit 1; }
     behav=".include $root/benches/behav/dolmen_osc.sp\n.param osc_f0=$f1 osc_vc0=$vc0 osc_vf0=$vf0 osc_kc=$kc osc_kf=$kf"
     lsave="v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)"
-    # no ring edges here: the step is set by the reference, PFD and pump edges
-    tmax=10p
+    # no ring edges here: the step is set by the reference, PFD and pump edges (10 ps failed
+    # as the kit cells start)
+    tmax=5p
     fill settle 246n "$tcl" "$tcl" 2n "$lsave" "$behav"
     fill settlef 446n "$tcf" "$tcf" 2n "$lsave" "$behav"
     tmax=$tmax_ring
