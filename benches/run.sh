@@ -51,8 +51,7 @@ case "$bench" in
     ftarget=4.0e9   # 16 x 250 MHz
     tref=4e-9
     # ff: the step collapses at 2 ps as the ring starts (design notes)
-    tmax_ring=2p; [ "$SIGNOFF_CORNER" = ff ] && tmax_ring=1p
-    tmax=$tmax_ring
+    tmax=2p; [ "$SIGNOFF_CORNER" = ff ] && tmax=1p
 
     # band and coarse voltage from the oscillator bench
     say "osc bench: tuning table"
@@ -138,12 +137,9 @@ case "$bench" in
     grep -q '^xosc .* dolmen_osc_behav$' dolmen_top_behav.sp || { echo "run.sh: no xosc line to swap" >&2; exit 1; }
     behav=".include $root/benches/behav/dolmen_osc.sp\n.param osc_f0=$f1 osc_vc0=$vc0 osc_vf0=$vf0 osc_kc=$kc osc_kf=$kf"
     lsave="v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)"
-    # no ring edges here: the step is set by the reference, PFD and pump edges (10 ps failed
-    # as the kit cells start)
-    tmax=5p
+    # the ring's maximum step here too: at 5 and 10 ps the kit buffers stopped the run
     fill settle 246n "$tcl" "$tcl" 2n "$lsave" "$behav"
     fill settlef 446n "$tcf" "$tcf" 2n "$lsave" "$behav"
-    tmax=$tmax_ring
     TIMEFORMAT=%U
     { time spice settle.sp settle.log; } 2> settle.cpu & pida=$!
     { time spice settlef.sp settlef.log; } 2> settlef.cpu & pidb=$!
