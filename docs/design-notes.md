@@ -1113,8 +1113,11 @@ The PFD block bench costs 191 s at tt (21 ns at a 1 ps step). The model's copy r
 cycles at 1 GHz from 0.6 ns (8.8 ns) at a 2 ps step, in 43 s. At tt it gave an overlap of
 53.69 ps and an offset of 0.88 ps, against 53.97 ps and 0.33 ps from the block bench and 53.51 ps
 and 0.67 ps from the short deck at 1 ps (schematic). The divider deck at a 2 ps step moved the
-delay by 0.4 ps against a 0.5 ps step (230.59 against 230.22 ps at tt). params.sh took 5 min 52 s
-at ff and 5 min 41 s at ss with its own osc bench run, two runs sharing the machine.
+delay by 0.4 ps against a 0.5 ps step (230.59 against 230.22 ps at tt). The whole model bench
+(benches/model/run.sh with its own osc bench run) took 7 min 6 s at tt and 6 min 59 s at ss, and
+params.sh 7 min 42 s at ff, on a machine shared with a dozen other ngspice runs. At ff the osc
+bench's transients took 5 min 27 s of that, the PFD deck 65 s, the divider 25 s, the pump
+start-up 7 s and the DC decks 38 s; the model's five runs take under a second together.
 
 ### Findings
 
@@ -1157,3 +1160,33 @@ at ff and 5 min 41 s at ss with its own osc bench run, two runs sharing the mach
   at ss, 0.32 at tt): f(I) is interpolated linearly between ring points, and the low bands that
   hold 3.6 to 4.4 GHz at ff lie between sparse points. More ring points in that current range
   would close the gap; edges.sh is not yet part of the signed-off osc bench.
+
+### Parameters and model figures at the three corners
+
+Runs of benches/model/run.sh on this tree (the div2 that resets high and the pump start-up bench
+merged), wire 1, schematic parameters; the model figures are from the model. At ff the script's
+parent was ended from outside after params.sh had started, so its five model runs were made by
+hand on the same params.txt with the same command lines.
+
+| record | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| vm (V) | 0.3440 | 0.3262 | 0.3612 |
+| Rq, Cq | 400 ohm, 330 pF | 480 ohm, 396 pF | 320 ohm, 264 pF |
+| R4 = R5, R3 | 13.40 k, 15.0 k | 16.08 k, 18.0 k | 10.72 k, 12.0 k |
+| C1, C3, Cc | 80.0 f, 40.0 f, 70.0 p | 96.0 f, 48.0 f, 84.0 p | 64.0 f, 32.0 f, 56.0 p |
+| cal_r fine, coarse (ohm) | 2701, 1073 | 3963, 1566 | 1840, 740 |
+| fine up / dn at vm (uA) | 295.6 / 295.6 | 235.5 / 235.4 | 388.4 / 388.4 |
+| coarse up / dn at vm (uA) | 29.6 / 29.6 | 23.5 / 23.5 | 38.8 / 38.8 |
+| pfd overlap, offset (ps) | 53.69, 0.88 | 69.07, 1.41 | 43.99, 0.72 |
+| div delay (ps), first rise (edges) | 174.0, 16 | 234.2, 16 | 136.6, 16 |
+| pump_startup_s (ns) | 284.6 | 363.4 | 190.0 |
+
+| model figure | tt | ss | ff |
+|---|---|---|---|
+| lock_us (worst of 225, 250, 275 MHz) | 4.55 | 4.88 | 4.58 |
+| band at 225 / 250 / 275 MHz | 6 / 9 / 12 | 14 / 20 / 29 | 1 / 2 / 5 |
+| bw_min_mhz, bw_max_mhz | 6.07, 7.00 | 2.56, 3.76 | 10.86, 11.51 |
+| pm_min_deg | 78.1 | 80.7 | 74.3 |
+
+The bandwidth at ss misses the specification's 4 MHz at both ends of the range, as review L7
+predicted from the osc bench's Kf (174 MHz/V at ss against 358 at tt and 521 at ff).
