@@ -1121,13 +1121,12 @@ start-up 7 s and the DC decks 38 s; the model's five runs take under a second to
 
 ### Findings
 
-- **The divider's delay exceeds an input period at ss.** clk45 to fdiv is 181 ps (ff), 231 ps
-  (tt) and 311 ps (ss, 125 C) at 4.0 GHz in (schematic, div.sp), against a 250 ps period. The
-  reduction traces each fdiv rise back through o3, o2 and o1 to the input edge that caused it,
-  so the edge count from release stays right. It is 1 on this divider (reset holds out low).
-  With the div2 that resets to out high (design review, L4) in place of this one, div.sp at tt
-  gave first_rise_edges 16 and a delay of 174 ps (schematic, hand run of the deck on that
-  div2).
+- **The divider's delay can exceed an input period.** On the div2 that reset out low, clk45 to
+  fdiv was 181 ps (ff), 231 ps (tt) and 311 ps (ss, 125 C) at 4.0 GHz in (schematic, div.sp),
+  against a 250 ps period, and fdiv first rose 1 input edge after release. The reduction traces
+  each fdiv rise back through o3, o2 and o1 to the input edge that caused it, so the edge count
+  stays right whatever the delay. The div2 that resets out high (design review, L4) gives 137,
+  174 and 234 ps and 16 edges at ff, tt and ss (table below).
 - **The fine pump's up current collapses near out = 0.** With out at 0 V the fine pump sources
   3.3 uA at tt (16 uA at ss, 0.6 uA at ff), rising to 26 uA at 10 mV and 217 uA at 0.1 V
   (schematic, pump_iv.sp). The replica OTA's slvt pair, with one input on out, runs out of gate
