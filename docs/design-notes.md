@@ -1138,8 +1138,10 @@ start-up 7 s and the DC decks 38 s; the model's five runs take under a second to
 - **The range counts hold at their deciding points.** benches/osc/edges.sh runs transients at
   the points that decide bands_3g6, bands_4g0 and bands_4g4: for each frequency the counted band
   with the least margin and the missed band with the least shortfall, at the span end nearer the
-  frequency. See the table below (schematic). No transient fell on the other side of its frequency
-  from the prediction. The prediction reads low at every point, by 0.23 to 0.64 % at tt.
+  frequency. See the table below (schematic; run before the bias's start-up bypass was merged,
+  which left every osc bench figure as it was). At tt and ss no transient fell on the other side
+  of its frequency from the prediction; at ff one did (next item). The prediction reads low at
+  every point, by 0.23 to 0.64 % at tt.
 
 | point (osc bench, edges.sh) | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
