@@ -17,9 +17,9 @@ done
 export SPICE_USERINIT_DIR=${SPICE_USERINIT_DIR:-$root/build/spice}
 rm -f "$run/params.txt"
 
-# corner from the header
+# corner from signoff's variables, else from the header
 vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)
-temp=$(sed -n 's/^\.temp *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)
+temp=${SIGNOFF_TEMP:-$(sed -n 's/^\.temp *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)}
 process=$(sed -n 's/^\.include .*7nm_\([A-Z]*\)\.pm.*/\1/p' "$run/header.spice" | head -1 | tr A-Z a-z)
 corner=${SIGNOFF_CORNER:-$process}
 [ -n "$vdd" ] && [ -n "$temp" ] && [ -n "$corner" ] || { echo "params: no vdd, temp or corner in header.spice" >&2; exit 1; }
