@@ -1113,18 +1113,20 @@ The PFD block bench costs 191 s at tt (21 ns at a 1 ps step). The model's copy r
 cycles at 1 GHz from 0.6 ns (8.8 ns) at a 2 ps step, in 43 s. At tt it gave an overlap of
 53.69 ps and an offset of 0.88 ps, against 53.97 ps and 0.33 ps from the block bench and 53.51 ps
 and 0.67 ps from the short deck at 1 ps (schematic). The divider deck at a 2 ps step moved the
-delay by 0.4 ps against a 0.5 ps step (230.59 against 230.22 ps at tt). params.sh took 5 min 52 s
-at ff and 5 min 41 s at ss with its own osc bench run, two runs sharing the machine.
+delay by 0.4 ps against a 0.5 ps step (230.59 against 230.22 ps at tt). The whole model bench
+(benches/model/run.sh with its own osc bench run) took 7 min 6 s at tt and 6 min 59 s at ss, and
+params.sh 7 min 42 s at ff, on a machine shared with a dozen other ngspice runs. At ff the osc
+bench's transients took 5 min 27 s of that, the PFD deck 65 s, the divider 25 s, the pump
+start-up 7 s and the DC decks 38 s; the model's five runs take under a second together.
 
 ### Findings
 
-- **The divider's delay exceeds an input period at ss.** clk45 to fdiv is 181 ps (ff), 231 ps
-  (tt) and 311 ps (ss, 125 C) at 4.0 GHz in (schematic, div.sp), against a 250 ps period. The
-  reduction traces each fdiv rise back through o3, o2 and o1 to the input edge that caused it,
-  so the edge count from release stays right. It is 1 on this divider (reset holds out low).
-  With the div2 that resets to out high (design review, L4) in place of this one, div.sp at tt
-  gave first_rise_edges 16 and a delay of 174 ps (schematic, hand run of the deck on that
-  div2).
+- **The divider's delay can exceed an input period.** On the div2 that reset out low, clk45 to
+  fdiv was 181 ps (ff), 231 ps (tt) and 311 ps (ss, 125 C) at 4.0 GHz in (schematic, div.sp),
+  against a 250 ps period, and fdiv first rose 1 input edge after release. The reduction traces
+  each fdiv rise back through o3, o2 and o1 to the input edge that caused it, so the edge count
+  stays right whatever the delay. The div2 that resets out high (design review, L4) gives 137,
+  174 and 234 ps and 16 edges at ff, tt and ss (table below).
 - **The fine pump's up current collapses near out = 0.** With out at 0 V the fine pump sources
   3.3 uA at tt (16 uA at ss, 0.6 uA at ff), rising to 26 uA at 10 mV and 217 uA at 0.1 V
   (schematic, pump_iv.sp). The replica OTA's slvt pair, with one input on out, runs out of gate
@@ -1136,8 +1138,10 @@ at ff and 5 min 41 s at ss with its own osc bench run, two runs sharing the mach
 - **The range counts hold at their deciding points.** benches/osc/edges.sh runs transients at
   the points that decide bands_3g6, bands_4g0 and bands_4g4: for each frequency the counted band
   with the least margin and the missed band with the least shortfall, at the span end nearer the
-  frequency. See the table below (schematic). No transient fell on the other side of its frequency
-  from the prediction. The prediction reads low at every point, by 0.23 to 0.64 % at tt.
+  frequency. See the table below (schematic; run before the bias's start-up bypass was merged,
+  which left every osc bench figure as it was). At tt and ss no transient fell on the other side
+  of its frequency from the prediction; at ff one did (next item). The prediction reads low at
+  every point, by 0.23 to 0.64 % at tt.
 
 | point (osc bench, edges.sh) | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
@@ -1157,3 +1161,33 @@ at ff and 5 min 41 s at ss with its own osc bench run, two runs sharing the mach
   at ss, 0.32 at tt): f(I) is interpolated linearly between ring points, and the low bands that
   hold 3.6 to 4.4 GHz at ff lie between sparse points. More ring points in that current range
   would close the gap; edges.sh is not yet part of the signed-off osc bench.
+
+### Parameters and model figures at the three corners
+
+Runs of benches/model/run.sh on this tree (the div2 that resets high and the pump start-up bench
+merged), wire 1, schematic parameters; the model figures are from the model. At ff the script's
+parent was ended from outside after params.sh had started, so its five model runs were made by
+hand on the same params.txt with the same command lines.
+
+| record | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| vm (V) | 0.3440 | 0.3262 | 0.3612 |
+| Rq, Cq | 400 ohm, 330 pF | 480 ohm, 396 pF | 320 ohm, 264 pF |
+| R4 = R5, R3 | 13.40 k, 15.0 k | 16.08 k, 18.0 k | 10.72 k, 12.0 k |
+| C1, C3, Cc | 80.0 f, 40.0 f, 70.0 p | 96.0 f, 48.0 f, 84.0 p | 64.0 f, 32.0 f, 56.0 p |
+| cal_r fine, coarse (ohm) | 2701, 1073 | 3963, 1566 | 1840, 740 |
+| fine up / dn at vm (uA) | 295.6 / 295.6 | 235.5 / 235.4 | 388.4 / 388.4 |
+| coarse up / dn at vm (uA) | 29.6 / 29.6 | 23.5 / 23.5 | 38.8 / 38.8 |
+| pfd overlap, offset (ps) | 53.69, 0.88 | 69.07, 1.41 | 43.99, 0.72 |
+| div delay (ps), first rise (edges) | 174.0, 16 | 234.2, 16 | 136.6, 16 |
+| pump_startup_s (ns) | 284.6 | 363.4 | 190.0 |
+
+| model figure | tt | ss | ff |
+|---|---|---|---|
+| lock_us (worst of 225, 250, 275 MHz) | 4.55 | 4.88 | 4.58 |
+| band at 225 / 250 / 275 MHz | 6 / 9 / 12 | 14 / 20 / 29 | 1 / 2 / 5 |
+| bw_min_mhz, bw_max_mhz | 6.07, 7.00 | 2.56, 3.76 | 10.86, 11.51 |
+| pm_min_deg | 78.1 | 80.7 | 74.3 |
+
+The bandwidth at ss misses the specification's 4 MHz at both ends of the range, as review L7
+predicted from the osc bench's Kf (174 MHz/V at ss against 358 at tt and 521 at ff).
