@@ -131,29 +131,49 @@ case "$bench" in
     dfs=$(calc "$("$bin/loopprep" searcherr osc/tune.dat "$vf0" 64) * 1e9")   # 64: the logic's count window
     vcf=$(calc "$vcl - $dfs / $kc")
     say "settling runs: vc $vcl with a ~200 ps kick; vc $vcf ($dfs Hz slow)"
-    "$bin/loopprep" ic pre.dat start.dat --drop xtop.xosc "xtop.vc=$vcl" "xtop.xcore.dumpc=$vcl" > settle.ic
-    "$bin/loopprep" ic pre.dat start.dat --drop xtop.xosc "xtop.vc=$vcf" "xtop.xcore.dumpc=$vcf" > settlef.ic
     sed '/^xosc /s/ dolmen_osc$/ dolmen_osc_behav/' dolmen_top.sp > dolmen_top_behav.sp
     grep -q '^xosc .* dolmen_osc_behav$' dolmen_top_behav.sp || { echo "run.sh: no xosc line to swap" >&2; exit 1; }
     behav=".include $root/benches/behav/dolmen_osc.sp\n.param osc_f0=$f1 osc_vc0=$vc0 osc_vf0=$vf0 osc_kc=$kc osc_kf=$kf"
     lsave="v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)"
-    # the ring's maximum step here too: at 5 and 10 ps the kit buffers stopped the run
-    fill settle 246n "$tcl" "$tcl" 2n "$lsave" "$behav"
-    fill settlef 446n "$tcf" "$tcf" 2n "$lsave" "$behav"
+    # No ring edges here, so 4 ps steps; at 5 and 10 ps a kit buffer stopped the run, so a run
+    # that stops is repeated at the ring's step.
+    settle_run() {  # settle_run NAME TSTOP TCLOSE VC
+      "$bin/loopprep" ic pre.dat start.dat --drop xtop.xosc "xtop.vc=$4" "xtop.xcore.dumpc=$4" > "$1.ic"
+      local keep=$tmax; tmax=4p
+      fill "$1" "$2" "$3" "$3" 2n "$lsave" "$behav"
+      tmax=$keep
+      if ! ( spice "$1.sp" "$1.log" ) 2> "$1.err"; then
+        say "$1: stopped at 4 ps steps ($(grep -m1 -o 'Timestep too small.*' "$1.log" || true)); again at $tmax"
+        fill "$1" "$2" "$3" "$3" 2n "$lsave" "$behav"
+        spice "$1.sp" "$1.log"
+      fi
+    }
     TIMEFORMAT=%U
-    { time spice settle.sp settle.log; } 2> settle.cpu & pida=$!
-    { time spice settlef.sp settlef.log; } 2> settlef.cpu & pidb=$!
-    wait $pida && wait $pidb || { echo "run.sh: a settling run failed" >&2; cat settle.cpu settlef.cpu >&2; exit 1; }
+    { time settle_run settle 136n "$tcl" "$vcl"; } 2> settle.cpu
     "$bin/loopmeas" settle.dat "$vdd" "$tcl" lock.dat > settle.out
-    "$bin/loopmeas" settlef.dat "$vdd" "$tcf" lockf.dat > settlef.out
     cat settle.out
-    sed 's/^/freq_/' settlef.out
     vfs=$(awk '$1 == "vf_final" {print $3}' settle.out); vcs=$(awk '$1 == "vc_final" {print $3}' settle.out)
 
-    # the model on the same kick and frequency step, its oscillator the fitted one
-    say "model: parameters at this corner, then the kick and the frequency step"
+    # in parallel: the model's parameters at this corner, the frequency step, and ten cycles of
+    # the whole transistor deck from lock
+    say "model parameters; frequency step"
     mkdir -p params && cp header.spice cells.spice params/
-    bash "$root/benches/model/params.sh" "$dir/params" "$dir/osc"
+    bash "$root/benches/model/params.sh" "$dir/params" "$dir/osc" & pidp=$!
+    settle_run settlef 246n "$tcf" "$vcf" & pidf=$!
+    say "whole transistor deck: vc $vcs, vf $vfs, 30 ps error, ten cycles"
+    read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 30e-12 "$dref" "$ddiv" \
+        p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$vcs" "$vfs")"
+    "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vcs" "xtop.xcore.dumpc=$vcs" "xtop.vf=$vfs" \
+        "xtop.xcore.pf=$vfs" "xtop.xcore.dumpf=$vfs" > tr.ic
+    fill tr "$(calc "$tdr + 4.5e-9 + 10.5 * $tref")" "$ten" "$tdr" "$tref0" "$lsave"
+    spice tr.sp tr.log & pidt=$!
+    wait $pidf || { echo "run.sh: the frequency-step settling run failed" >&2; exit 1; }
+    "$bin/loopmeas" settlef.dat "$vdd" "$tcf" lockf.dat > settlef.out
+    sed 's/^/freq_/' settlef.out
+
+    # the model on the same kick and frequency step, its oscillator the fitted one
+    wait $pidp || { echo "run.sh: the model's parameters failed" >&2; exit 1; }
+    say "model: the kick and the frequency step"
     "$bin/loopprep" oscfit params/params.txt "$f1" "$vc0" "$vf0" "$kc" "$kf" "$vdd" > model.txt
     band=$((b0 + 2 * b1 + 4 * b2 + 8 * b3 + 16 * b4))
     k0=$(awk '$1 == "kick_ps" {k = $3} $1 == "kick_sign" {s = $3} END {print k * s}' settle.out)
@@ -168,15 +188,7 @@ case "$bench" in
     echo "freq_step_mhz = $(calc "$dfs / 1e6")"
     echo "cpu_ratio = $(calc "$(tail -1 settle.cpu) / ($(tail -1 model_kick.cpu) + 0.001)")"
 
-    # whole transistor deck: ten reference cycles from lock, ~30 ps late
-    say "whole transistor deck: vc $vcs, vf $vfs, 30 ps error, ten cycles"
-    read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 30e-12 "$dref" "$ddiv" \
-        p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$vcs" "$vfs")"
-    "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vcs" "xtop.xcore.dumpc=$vcs" "xtop.vf=$vfs" \
-        "xtop.xcore.pf=$vfs" "xtop.xcore.dumpf=$vfs" > tr.ic
-    tstop=$(calc "$tdr + 4.5e-9 + 10.5 * $tref")
-    fill tr "$tstop" "$ten" "$tdr" "$tref0" "v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)"
-    spice tr.sp tr.log
+    wait $pidt || { echo "run.sh: the whole transistor deck failed" >&2; exit 1; }
     sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/power_mw = \1/p' tr.log
     "$bin/loopprep" tr tr.dat "$vdd" "$ten" "$tref"
     ;;
