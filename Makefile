@@ -50,7 +50,7 @@ unit-tests: model-test lint meas-test params-test blocks-meas-test logic-reset-f
 RUN ?= build/signoff/dolmen
 plots:
 	gnuplot -e "data='$(RUN)/spec/loop/tt/work/osc/tune.dat'; out='docs/img/tuning_tt.png'; label='loop bench, osc run'" docs/plots/tuning.gp
-	gnuplot -e "data='$(RUN)/spec/loop/tt/work/lock.dat'; out='docs/img/lock_tt.png'; label='loop bench, 180 ps kick'" docs/plots/lock.gp
+	gnuplot -e "dir='$(RUN)/spec/loop/tt/work'; out='docs/img/lock_tt.png'" docs/plots/lock.gp
 
 # Parts with make fragments of their own (logic, model, parameters)
 -include $(wildcard mk/*.mk)

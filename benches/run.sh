@@ -190,7 +190,7 @@ case "$bench" in
 
     wait $pidt || { echo "run.sh: the whole transistor deck failed" >&2; exit 1; }
     sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/power_mw = \1/p' tr.log
-    "$bin/loopprep" tr tr.dat "$vdd" "$ten" "$tref"
+    "$bin/loopprep" tr tr.dat "$vdd" "$ten" "$tref" lock_tr.dat
     ;;
   model)
     bash "$root/benches/model/run.sh" "$dir"

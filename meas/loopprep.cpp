@@ -34,12 +34,13 @@
 //   loopprep delay FILE VDD
 //       FILE: wrdata of v(refsrc) v(refb). Prints refb's first rising edge after the supply ramp
 //       less the source's pulse start (its 50 % point, 10 ps into a 20 ps edge).
-//   loopprep tr FILE VDD FROM TREF
+//   loopprep tr FILE VDD FROM TREF [CYCLES_OUT]
 //       FILE: wrdata of v(refb) v(fdiv) v(vf) ... of the whole transistor deck, closed at FROM.
 //       Prints tr_edges (fdiv edges in the ten reference cycles from the first compared refb
 //       edge: exactly 10 in lock), tr_err_first_ps, tr_err_last_ps and tr_sign: 1 when vf moved
 //       to cut the first error (up for a late divider) and the error shrank, else 0. A
-//       reference edge with no divider edge within half a period fails.
+//       reference edge with no divider edge within half a period fails. CYCLES_OUT gets the ten
+//       cycles: t_ns phase_err_ps vf.
 #include "common.hpp"
 #include <cmath>
 #include <cstdio>
@@ -381,7 +382,7 @@ static int delay(char **argv) {
     return 0;
 }
 
-static int tr(char **argv) {
+static int tr(char **argv, const char *out) {
     double vdd = number(argv[3]), from = number(argv[4]), tref = number(argv[5]);
     auto w = waves(argv[2], 3);
     auto R = after(dolmen::rising_edges(w.t, w.v[0], vdd / 2), from);
@@ -405,6 +406,14 @@ static int tr(char **argv) {
     bool sign = (vf9 - vf0) * e0 > 0 && std::fabs(e9) < std::fabs(e0);
     std::printf("tr_edges = %d\ntr_err_first_ps = %.3f\ntr_err_last_ps = %.3f\n", edges, e0 * 1e12, e9 * 1e12);
     std::printf("tr_vf_move_mv = %.3f\ntr_sign = %d\n", (vf9 - vf0) * 1e3, sign ? 1 : 0);
+    if (out) {
+        std::FILE *f = std::fopen(out, "w");
+        if (!f) fail(std::string("cannot write ") + out);
+        std::fprintf(f, "# t_ns phase_err_ps vf  (loopprep tr, from %s)\n", argv[2]);
+        for (size_t i = i0; i < i0 + 10; ++i)
+            std::fprintf(f, "%.4f %.3f %.6f\n", R[i] * 1e9, err(i) * 1e12, dolmen::mean_over(w.t, w.v[2], R[i], R[i + 1]));
+        std::fclose(f);
+    }
     return 0;
 }
 
@@ -418,7 +427,7 @@ static int run(int argc, char **argv) {
     if (mode == "oscfit" && argc == 9) return oscfit(argv);
     if (mode == "fit" && argc == 16) return fit(argv);
     if (mode == "place" && argc == 19) return place(argv);
-    if (mode == "tr" && argc == 6) return tr(argv);
+    if (mode == "tr" && (argc == 6 || argc == 7)) return tr(argv, argc == 7 ? argv[6] : nullptr);
     if (mode == "delay" && argc == 4) return delay(argv);
     fail("usage: loopprep band TUNE F | ic PRE [RAMP] [--drop P] [N=V..] | fit ... | place ... | tr FILE VDD FROM TREF");
 }

@@ -818,85 +818,46 @@ The vf excursion (118 mV) exceeds the fine path's +-0.1 V linear window (design 
 
 ## The loop on transistors (dolmen_top, loop bench)
 
-- **The whole loop's operating point does not converge.** With every leaf on transistors and the
-  kit buffers, ngspice's dynamic and true gmin stepping, source stepping and the transient ramp all
-  end in nan (tt, hand-run loop deck; pivrel 1e-5, abstol 1e-10 and 1e-11, and the kit's 1e-5 ohm
-  resistors raised to 1 mohm made no difference). The pump designers met the same with a pump, its
-  dump follower and a few kit cells. Cause not found: it follows the size of the netlist, not one
-  block. Fix: the loop bench starts from a power-up (supply ramped from 0 in 0.5 ns, uic) with the
-  slow nodes preset from their own blocks' operating points in the same call (benches/loop/prep.sp:
-  the bias's nb, the RC copy of vdd, the mid-rail dividers and the fine filter) and the coarse
-  control from the osc bench. Starting from uic with the supply already up put the nodes with
-  capacitors to vdd at their preset plus vdd (the bias's pb at 0.99 V), so the ramp is needed.
-- **The step collapsed to 1e-24 s when the ring started.** Hand-run loop deck at tt, uic start:
-  with a maximum step of 4 ps the run stopped at 4.4 to 5.1 ns, with 3 ps at 6.7 ns, always as the
-  ring began to oscillate ("trouble with node" named a different node each time: a kit buffer's
-  internal node, band0, vco_src's cascode gate); gear integration, trtol, rshunt, chgtol and
-  abstol 1e-9 to 1e-11 made no difference, and removing every kit cell (the PFD, the lock detector
-  and the stimulus buffers) did not either; disconnecting the tap buffers from the ring did. With
-  2 ps (and 1 ps) the same deck ran through 20 ns. Fix: the loop deck's maximum step is 2 ps (125
-  steps a ring cycle), with the KLU solver, which took the 20 ns from 7.9 to 4.8 CPU minutes.
-  Cause not isolated further.
-- **At ff the step still collapses at 2 ps (open).** CI rehearsal on commit d8b8ab1: the ff
-  corner's start run stopped at 5.8 ns ("timestep too small", as the ring started); tt and ss ran
-  through. Attempt: breakpoints every 1 ps for the first 12 ns (a pulse source driving only a
-  resistor) to hold the step at 1 ps through the start-up. ngspice then stepped at about a tenth
-  of the breakpoint spacing: the 25 ns start run had taken over 17 CPU minutes without ending, at
-  all three corners, and was stopped; the change was taken out. The same ff start deck with a
-  1 ps maximum step ran through its 25 ns (hand run in the rehearsal's folder), so a maximum step
-  set by corner (1 ps at ff) is the next attempt; it doubles the ff run's cost (about 75 CPU
-  minutes). lock_corners and its kick row stay on the pending list for ff.
-- **The loop's presets read the tuning table in the wrong unit.** loopprep took f in Hz; the osc
-  bench writes GHz, so no band reached 4.0e9 and the bench stopped before the loop ran (first CI
-  rehearsal, stopped by hand). Fix: the target is given in the table's unit.
-- **Run time.** The transistor loop costs about 14 CPU seconds a simulated ns at tt (KLU, 2 ps):
-  the bench closes the loop at about 20 ns and stops at 140 ns (30 reference cycles closed), which
-  the behavioural loop showed to be enough (settled 52 ns after a 180 ps kick).
+The loop bench makes the specification's two runs. It fits a behavioural oscillator and divider
+to three transient runs of the transistor oscillator with the loop's loads, makes the settling run
+with them in place of dolmen_osc, then runs ten reference cycles of the whole transistor deck
+started in lock. Figures here are from the schematic.
 
-## lockdet after the PFD's second cut
-
-- **The lock window grew past 50 ps at ss.** The lock detector's window is D - Tr (its delay line
-  less the PFD's reset loop). The PFD's second cut shortened Tr at ss from 91 to 69 ps, so with
-  the 22-stage line the lockdet bench at ss (real pfd, second cut) gave phase_ok = 1 at +-50 ps
-  (CI rehearsal on commit d8b8ab1; tt and ff still 0 there). Attempt: an 18-stage line (D about
-  83 ps at tt): lockdet bench, hand runs at tt, ss, ff: ss now right (+-50 ps give 0), but at ff the
-  window fell below zero (phase_ok = 0 even when aligned) and at tt -10 ps was already outside.
-  Cause: D is a chain of lvt inverters at l=40n and Tr now ends in the PFD's slvt delay line; the
-  two spread differently from ff to ss (Tr x1.57 by the PFD bench; D more, as the two runs imply:
-  D itself was not measured), so no stage count fits every corner. Fix (not done): build D from the PFD's own blank-line stages so that D - Tr holds over the
-  corners. The 22-stage line stays; rows lockdet_fdiv_leads and lockdet_refb_leads stand on the
-  pending list with the ss figure.
-
-## The first closed loop on transistors does not lock yet (open)
-
-- **What failed.** Loop bench, `signoff sim signoff/dolmen.toml loop --corner tt,ss` on commit
-  6f582ef (schematic, every leaf on transistors, 130 ns run). tt: band code 9, vc preset 0.3457 V
-  from the bench's own osc run; pump_en rose at 20.66 ns; the first pair after it had the divider
-  418 ps late (180 ps was planned), and the divider fell behind by 122 ps in the first cycle,
-  decreasing to 84 ps a cycle by 86 ns, while vf drifted from 0.344 to 0.330 V and vc stayed at
-  0.3454-0.3457 V; at 86 ns a cycle slipped and loopmeas stopped the bench ("unpaired edge"). ss:
-  the same, slip at 106 ns. Figures read from the run's loop.dat (refb, fdiv, vf, vc).
-- **What is known.** (1) The ring in the loop runs about 3 % below 16 x fref at the preset: the osc
-  bench predicts f from the source's DC table and the ring's f(I) with eight tap buffers, while in
-  the loop the divider's first stage and the dummy loads and the fine filter's real vf act too.
-  (2) The reference was placed 240 ps off plan: loopprep took the start run's first refb edge,
-  which comes during the supply ramp, as the phase of every later edge; it should take an edge
-  after the ramp. (3) The fine control moved down while the divider lagged, which is the wrong
-  way (a late divider makes up pulses, which source current into vf's node): either the pumps did
-  not act on vf, or something else pulled vf down harder. The block benches show the right
-  polarity for each block alone (pfd: dn longer when fb leads; cp_fine: up sources into out;
-  vco_src: Kf positive). Not looked at yet: up, dn and the pump nodes in the loop run (the bench
-  saved only refb, fdiv, vf, vc, phase_ok).
-- **A first look at the pumps in the loop.** Hand run of the same tt deck to 31 ns, saving up, dn,
-  pf (the fine pump's output), vf and dumpf (its dump node): the PFD does make up pulses of 476
-  and 598 ps against dn pulses of 54 ps in the first two cycles, yet during them pf falls from
-  0.344 to 0.198 V and the dump node rises from 0.34 to 0.48 V. So the fine pump's up current goes
-  into its dump and something sinks from its output: at the pump's switches up and upb act as if
-  swapped or not complementary, although each block alone shows the right polarity. upb was not
-  saved; it is the first thing to look at.
-- **Next.** Probe upb and dnb at the pumps in the loop deck; fix loopprep's reference phase; take the
-  preset from a short run of the loop itself with cal high (vc and vf tied to vm) rather than
-  from the osc bench's prediction; then find why vf falls.
+- **The whole loop's operating point does not converge.** gmin and source stepping end in nan
+  (tt, pivrel 1e-5, abstol 1e-10 and 1e-11; the kit cells' 1e-5 ohm resistors raised to 1 mohm
+  made no difference). Cause not found; it follows the size of the netlist, not one block. Fix:
+  every run starts with uic from presets (next note).
+- **The first loop slipped cycles (review L1, L2).** The pumps' vbp was not preset and took
+  0.2 to 0.4 us to come down, so the closed run had no up current; the supply ramp and the
+  un-preset bias start pulled nb 2.6 mV low, and the ring ran 3 % slow. Fix: the supply is up from
+  the start (`.ic v(vdd)`), and every node of the core and the source starts at the operating
+  point of benches/loop/prep.sp, which holds the bias, both pumps with their dump followers, the
+  filters and vco_src at the preset band (written under the loop deck's names by loopprep pre).
+- **The ring crept 0.45 % over its first 10 ns even so.** vco_src's cascode gate pc (8 kohm and
+  1 pF, 8 ns) jumped 3.7 mV as the ring started and relaxed back. Fix: a 1.5 ns start run of the
+  idle whole deck gives the drift of each slow node (nb, pb, vq, vc, both vbp, pc), which comes off
+  its preset. The oscillator alone is then flat to 0.053 % from its first reference cycle (tt;
+  row loop_osc_flat, limit 0.1 %).
+- **The oscillator bench's prediction is 1.2 % off the loop.** At the bench's preset (band 9,
+  vc 0.3457 V) the osc bench predicts 4.016 GHz; the transistor oscillator with the divider,
+  the dummies and the real vf runs 3.952 GHz (tt). Fix: the presets and the behavioural
+  oscillator's fit (kc 3.24 GHz/V, kf 333 MHz/V at tt) come from those transients; vc for
+  16 x fref is 0.3604 V.
+- **The divider's reset broke the phase-aligned close (review L4).** Fix in div2 (section
+  "Divider reset and pump start-up"); the bench checks that fdiv first rises 16 clk45 edges after
+  release (167 ps after the 16th at tt) and fails otherwise.
+- **The step collapsed as the ring started.** At 3 and 4 ps the runs stopped within 7 ns at tt,
+  and at 2 ps at ff (then started from a supply ramp). The ring runs use 2 ps, 1 ps at ff.
+  Breakpoints every 1 ps instead made ngspice step at a tenth of their spacing (17 CPU minutes
+  for 25 ns).
+- **The settling run stopped at larger steps.** It has no ring edges, but at 5 and 10 ps a kit
+  buffer's internal node stopped it (21 ps and 22 ns into the tt run); 4 ps ran. A settling run
+  that stops is repeated at the ring runs' step.
+- **A second definition of dolmen_osc lost its parameters.** With the behavioural subcircuit
+  included ahead of dolmen_top.sp under the same name, ngspice reported its parameters as
+  undefined. Fix: the behavioural one is dolmen_osc_behav, swapped in on a copy of the top level.
+- **Run time.** The whole deck costs about 14 CPU s a simulated ns at tt (2 ps); the settling
+  run about 2 CPU s a ns at 4 ps.
 
 ## Control logic (dolmen_ctrl)
 
