@@ -32,10 +32,12 @@
 .csparam vddv={vdd}
 .param fref=250e6
 .param tref={1/fref}
-* first reference edge; the divider's first edge follows at ~2.07 ns (its reset is released at
-* 1.9 ns, before the tap's edge at 2.03 ns), so tref0 = 1.85 ns gives a kick of ~ +200 ps
-.param tref0=1.85n
-.param ten=1.0n
+* first reference edge. The divider's reset is released at 1.9 ns, before the tap's edge at
+* 2.03 ns; every stage starts high, so fdiv first rises on the 16th tap edge, at 5.80 ns. The
+* second reference edge, at 5.62 ns at refb, gives the kick of ~ +180 ps; pump_en rises between
+* the first two reference edges, so the first is not compared.
+.param tref0=1.60n
+.param ten=3.6n
 .param tdr=1.9n
 vsup vdd 0 {vdd}
 * the reference: 20 ps edges through a kit buffer (a real source impedance)

@@ -946,6 +946,14 @@ block benches run by hand with benches/block.sh; nothing is extracted.
   ripple, 14 input periods at 7 GHz). Now it checks out high, ends the count window at rstb's
   fall (the reset raises every out), and the runs go on 16 input periods and 0.5 ns past the
   release.
+- **The behavioural div2 and loop follow the new reset.** The behavioural div2 now holds q and its
+  master m at 1 in reset (m at 1 is its state right after a rising edge). In the div2 bench with
+  the behavioural div2 in place of the transistor one (tt, 25 C, hand run) it counts 16 at both
+  rates and fdiv first rises 15.93 and 15.94 input periods after the release. In loop_behav the
+  first fdiv rise moves from 2.05 ns to 5.80 ns, so its first reference edge moves to 1.60 ns
+  and pump_en to 3.6 ns: the first compared pair is again 180 ps apart, and the next two pairs
+  (162 and 144 ps) match the old deck's (40 ns runs of both decks at tt, behavioural; the full
+  1.2 us run was not repeated).
 
 ### Pump start-up
 
