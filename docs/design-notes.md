@@ -941,6 +941,16 @@ block benches run by hand with benches/block.sh; nothing is extracted.
   starts one edge later; at 7 GHz that is most of a period. The clock charge a cycle (div2_load
   bench, tt, 25 C, wire 1, 4 GHz) is 0.265 fC for a div2 held in reset (0.267 fC before) and
   0.216 fC for the running first stage (0.215 fC before).
+- **A release close to an input edge gives 15 to 17 periods.** div_rstb comes from the logic,
+  asynchronous to clk45. The div2_release bench (7 GHz, release at eight phases an input period
+  apart by 17.9 ps) gives 16.25 to 17.13 periods at tt 25 C and 16.67 to 17.54 at ss 125 C, wire
+  1, with the count one edge later when the release falls in the last eighth before an edge; the
+  second rise always follows 16 periods after the first. A copy of the deck with the release
+  stepped by 2.2 ps across that eighth (hand run, not kept) gave at tt 16.25, 16.24, 15.22,
+  17.21, 16.19, 16.18, 17.16 and 17.14, and at ss a clean step from 16.59 to 17.58: within about
+  10 ps of the edge stage 1 can take a partial state, and fdiv may come one period early or
+  late. The second rise still followed 16 periods after the first in every run, and 15 periods
+  is the least the close needs (design review, L4).
 - **The bench's reduction assumed the old reset.** div_meas checked out low in reset and counted
   any out edge up to T_RST_LO, and the runs stopped 2 ns after the release (enough for the old
   ripple, 14 input periods at 7 GHz). Now it checks out high, ends the count window at rstb's
