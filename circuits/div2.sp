@@ -7,7 +7,8 @@
 * stage (2.2 ns at 225 MHz out), so each has a weak keeper inverter; keepers are rvt, 1 fin at
 * l=60n, so that every switching device (lvt, 2 fins, l=20n) overrides them several times over.
 * Reset: rstb low holds n1 and q high and cuts their pull-downs, so out is high whatever in does
-* and fdiv first rises on the 16th rising edge of in after the release (design review, L4). In
+* and fdiv first rises 16 input edges after the release, or one edge either way when the release
+* falls within about 10 ps of an edge (design review, L4; div2_release bench). In
 * reset n2 still follows in (low while in is high), which is the state right after a rising edge:
 * stages 2 to 4, whose clock is held high, then move nothing at the release, and a dummy in reset
 * loads its clock as before. Forcing q alone would leave n2 high in those stages, and the release
