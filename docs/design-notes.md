@@ -936,6 +936,8 @@ block benches run by hand with benches/block.sh; nothing is extracted.
   | ss, 125 C, wire 1 | 17.42 | 16.63 |
   | ff, -40 C, wire 1 | 16.74 | 16.31 |
   | ss, 125 C, wire 2 | 17.78 | 16.79 |
+  | ss, -40 C, wire 1 | 17.20 | 16.52 |
+  | ff, 125 C, wire 1 | 16.87 | 16.37 |
 
   Above 16 the release came too close before an input edge for stage 1 to take it, so the count
   starts one edge later; at 7 GHz that is most of a period. The clock charge a cycle (div2_load
