@@ -961,16 +961,36 @@ block benches run by hand with benches/block.sh; nothing is extracted.
   | ss, 125 C, wire 1 | 17.42 | 16.63 |
   | ff, -40 C, wire 1 | 16.74 | 16.31 |
   | ss, 125 C, wire 2 | 17.78 | 16.79 |
+  | ss, -40 C, wire 1 | 17.20 | 16.52 |
+  | ff, 125 C, wire 1 | 16.87 | 16.37 |
 
   Above 16 the release came too close before an input edge for stage 1 to take it, so the count
   starts one edge later; at 7 GHz that is most of a period. The clock charge a cycle (div2_load
   bench, tt, 25 C, wire 1, 4 GHz) is 0.265 fC for a div2 held in reset (0.267 fC before) and
   0.216 fC for the running first stage (0.215 fC before).
+- **A release close to an input edge gives 15 to 17 periods.** div_rstb comes from the logic,
+  asynchronous to clk45. The div2_release bench (7 GHz, release at eight phases an input period
+  apart by 17.9 ps) gives 16.25 to 17.13 periods at tt 25 C and 16.67 to 17.54 at ss 125 C, wire
+  1, with the count one edge later when the release falls in the last eighth before an edge; the
+  second rise always follows 16 periods after the first. A copy of the deck with the release
+  stepped by 2.2 ps across that eighth (hand run, not kept) gave at tt 16.25, 16.24, 15.22,
+  17.21, 16.19, 16.18, 17.16 and 17.14, and at ss a clean step from 16.59 to 17.58: within about
+  10 ps of the edge stage 1 can take a partial state, and fdiv may come one period early or
+  late. The second rise still followed 16 periods after the first in every run, and 15 periods
+  is the least the close needs (design review, L4).
 - **The bench's reduction assumed the old reset.** div_meas checked out low in reset and counted
   any out edge up to T_RST_LO, and the runs stopped 2 ns after the release (enough for the old
   ripple, 14 input periods at 7 GHz). Now it checks out high, ends the count window at rstb's
   fall (the reset raises every out), and the runs go on 16 input periods and 0.5 ns past the
   release.
+- **The behavioural div2 and loop follow the new reset.** The behavioural div2 now holds q and its
+  master m at 1 in reset (m at 1 is its state right after a rising edge). In the div2 bench with
+  the behavioural div2 in place of the transistor one (tt, 25 C, hand run) it counts 16 at both
+  rates and fdiv first rises 15.93 and 15.94 input periods after the release. In loop_behav the
+  first fdiv rise moves from 2.05 ns to 5.80 ns, so its first reference edge moves to 1.60 ns
+  and pump_en to 3.6 ns: the first compared pair is again 180 ps apart, and the next two pairs
+  (162 and 144 ps) match the old deck's (40 ns runs of both decks at tt, behavioural; the full
+  1.2 us run was not repeated).
 
 ### Pump start-up
 
