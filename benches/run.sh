@@ -160,11 +160,13 @@ case "$bench" in
     mkdir -p params && cp header.spice cells.spice params/
     bash "$root/benches/model/params.sh" "$dir/params" "$dir/osc" & pidp=$!
     settle_run settlef 246n "$tcf" "$vcf" & pidf=$!
-    say "whole transistor deck: vc $vcs, vf $vfs, 30 ps error, ten cycles"
+    # With the pumps idle until the close, the fine node relaxes to its own level vf0 within ns, so
+    # the settled frequency is carried by vc alone: vc moves by kf/kc of vf's offset from vf0.
+    vct=$(calc "$vcs + $kf / $kc * ($vfs - $vf0)")
+    say "whole transistor deck: vc $vct (settled $vcs, vf $vfs), 30 ps error, ten cycles"
     read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 30e-12 "$dref" "$ddiv" \
-        p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$vcs" "$vfs")"
-    "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vcs" "xtop.xcore.dumpc=$vcs" "xtop.vf=$vfs" \
-        "xtop.xcore.pf=$vfs" "xtop.xcore.dumpf=$vfs" > tr.ic
+        p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$vct" "$vf0")"
+    "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vct" "xtop.xcore.dumpc=$vct" > tr.ic
     fill tr "$(calc "$tdr + 4.5e-9 + 10.5 * $tref")" "$ten" "$tdr" "$tref0" "$lsave"
     spice tr.sp tr.log & pidt=$!
     wait $pidf || { echo "run.sh: the frequency-step settling run failed" >&2; exit 1; }
@@ -179,14 +181,17 @@ case "$bench" in
     k0=$(awk '$1 == "kick_ps" {k = $3} $1 == "kick_sign" {s = $3} END {print k * s}' settle.out)
     k1=$(awk '$1 == "kick_ps" {k = $3} $1 == "kick_sign" {s = $3} END {print k * s}' settlef.out)
     ncyc=$(awk '$1 == "pairs" {print $3}' settle.out); ncycf=$(awk '$1 == "pairs" {print $3}' settlef.out)
-    { time "$bin/dolmen_model" step model.txt --fref 250e6 --band "$band" --vc "$vcl" --vf "$vf0" \
-        --kick-ps "$k0" --cycles "$ncyc" --out model_kick.dat > model_kick.out; } 2> model_kick.cpu
+    "$bin/dolmen_model" step model.txt --fref 250e6 --band "$band" --vc "$vcl" --vf "$vf0" \
+        --kick-ps "$k0" --cycles "$ncyc" --out model_kick.dat > model_kick.out
+    # the model's CPU time on the same kick, over 100 runs (one is under the timer's millisecond)
+    { time for run in $(seq 100); do "$bin/dolmen_model" step model.txt --fref 250e6 --band "$band" \
+        --vc "$vcl" --vf "$vf0" --kick-ps "$k0" --cycles "$ncyc" --out model_kick_t.dat > /dev/null 2>&1; done; } 2> model_kick.cpu
     "$bin/dolmen_model" step model.txt --fref 250e6 --band "$band" --vc "$vcf" --vf "$vf0" \
         --kick-ps "$k1" --cycles "$ncycf" --out model_freq.dat > model_freq.out
     "$bin/loopagree" lock.dat model_kick.dat | sed -n 's/^agree_pct/agree_phase_pct/p'
     "$bin/loopagree" lockf.dat model_freq.dat | sed -n 's/^agree_pct/agree_freq_pct/p'
     echo "freq_step_mhz = $(calc "$dfs / 1e6")"
-    echo "cpu_ratio = $(calc "$(tail -1 settle.cpu) / ($(tail -1 model_kick.cpu) + 0.001)")"
+    echo "cpu_ratio = $(calc "$(tail -1 settle.cpu) / ($(tail -1 model_kick.cpu) / 100)")"
 
     wait $pidt || { echo "run.sh: the whole transistor deck failed" >&2; exit 1; }
     sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/power_mw = \1/p' tr.log

@@ -37,8 +37,9 @@
 //   loopprep tr FILE VDD FROM TREF [CYCLES_OUT]
 //       FILE: wrdata of v(refb) v(fdiv) v(vf) ... of the whole transistor deck, closed at FROM.
 //       Prints tr_edges (fdiv edges in the ten reference cycles from the first compared refb
-//       edge: exactly 10 in lock), tr_err_first_ps, tr_err_last_ps and tr_sign: 1 when vf moved
-//       to cut the first error (up for a late divider) and the error shrank, else 0. A
+//       edge: exactly 10 in lock), tr_err_first_ps, tr_err_last_ps, tr_vf_move_mv (vf's mean
+//       over the ten cycles less its mean over the half period before them) and tr_sign: 1 when
+//       vf moved to cut the first error (up for a late divider) and the error shrank, else 0. A
 //       reference edge with no divider edge within half a period fails. CYCLES_OUT gets the ten
 //       cycles: t_ns phase_err_ps vf.
 #include "common.hpp"
@@ -401,11 +402,12 @@ static int tr(char **argv, const char *out) {
         return D[k] - R[i];
     };
     double e0 = err(i0), e9 = err(i0 + 9);
-    double vf0 = dolmen::mean_over(w.t, w.v[2], R[i0], R[i0 + 1]);
-    double vf9 = dolmen::mean_over(w.t, w.v[2], R[i0 + 9], R[i0 + 10]);
-    bool sign = (vf9 - vf0) * e0 > 0 && std::fabs(e9) < std::fabs(e0);
+    // vf's move: its mean over the ten cycles against its idle level in the half period before
+    double idle = dolmen::mean_over(w.t, w.v[2], R[i0] - tref / 2, R[i0]);
+    double move = dolmen::mean_over(w.t, w.v[2], R[i0], R[i0 + 10]) - idle;
+    bool sign = move * e0 > 0 && std::fabs(e9) < std::fabs(e0);
     std::printf("tr_edges = %d\ntr_err_first_ps = %.3f\ntr_err_last_ps = %.3f\n", edges, e0 * 1e12, e9 * 1e12);
-    std::printf("tr_vf_move_mv = %.3f\ntr_sign = %d\n", (vf9 - vf0) * 1e3, sign ? 1 : 0);
+    std::printf("tr_vf_move_mv = %.3f\ntr_sign = %d\n", move * 1e3, sign ? 1 : 0);
     if (out) {
         std::FILE *f = std::fopen(out, "w");
         if (!f) fail(std::string("cannot write ") + out);

@@ -126,20 +126,20 @@ grows="30 31 32 33 34 35 36 37 38 40 41 42 42 42 42"
 
 echo "loop_prep: tr, the first ten cycles of the whole deck" >&2
 tr_waves "$work/t_late_up.dat" "$late" 0.37
-expect "late, vf up" "tr_edges=10 tr_err_first_ps=30 tr_err_last_ps=12 tr_vf_move_mv=20 tr_sign=1" 1e-3 \
+expect "late, vf up" "tr_edges=10 tr_err_first_ps=30 tr_err_last_ps=12 tr_vf_move_mv=10 tr_sign=1" 1e-3 \
     tr "$work/t_late_up.dat" 0.7 0.5e-9 4e-9
 tr_waves "$work/t_early_down.dat" "$early" 0.33
-expect "early, vf down" "tr_edges=10 tr_err_first_ps=-30 tr_err_last_ps=-12 tr_vf_move_mv=-20 tr_sign=1" 1e-3 \
+expect "early, vf down" "tr_edges=10 tr_err_first_ps=-30 tr_err_last_ps=-12 tr_vf_move_mv=-10 tr_sign=1" 1e-3 \
     tr "$work/t_early_down.dat" 0.7 0.5e-9 4e-9
 tr_waves "$work/t_late_down.dat" "$late" 0.33
-expect "late, vf down" "tr_vf_move_mv=-20 tr_sign=0" 1e-3 tr "$work/t_late_down.dat" 0.7 0.5e-9 4e-9
+expect "late, vf down" "tr_vf_move_mv=-10 tr_sign=0" 1e-3 tr "$work/t_late_down.dat" 0.7 0.5e-9 4e-9
 tr_waves "$work/t_early_up.dat" "$early" 0.37
-expect "early, vf up" "tr_vf_move_mv=20 tr_sign=0" 1e-3 tr "$work/t_early_up.dat" 0.7 0.5e-9 4e-9
+expect "early, vf up" "tr_vf_move_mv=10 tr_sign=0" 1e-3 tr "$work/t_early_up.dat" 0.7 0.5e-9 4e-9
 tr_waves "$work/t_grows.dat" "$grows" 0.37
 expect "late, vf up, error grows" "tr_err_first_ps=30 tr_err_last_ps=40 tr_sign=0" 1e-3 \
     tr "$work/t_grows.dat" 0.7 0.5e-9 4e-9
 expect "closed at 8.5 ns: cycles 2 to 11" \
-    "tr_edges=10 tr_err_first_ps=24 tr_err_last_ps=10 tr_vf_move_mv=16.25 tr_sign=1" 1e-3 \
+    "tr_edges=10 tr_err_first_ps=24 tr_err_last_ps=10 tr_vf_move_mv=12 tr_sign=1" 1e-3 \
     tr "$work/t_late_up.dat" 0.7 8.5e-9 4e-9
 
 echo "loop_prep: tr, edges lost and gained" >&2
