@@ -16,8 +16,10 @@
 //       Prints the wrdata vectors that read PRE's slow nodes back, in PRE's order.
 //   loopprep ic PRE [START] [--drop PREFIX] [NODE=V ...]
 //       Writes the .ic lines of every node of PRE (NODE=V sets one), each slow node moved
-//       against its drift over the start in START, wrdata of the `saves` vectors:
-//       v = want - (end - pre). --drop leaves out the nodes that start with PREFIX.
+//       against its drift in START, wrdata of the `saves` vectors from a start at the presets:
+//       v = want - drift, the drift being v(0.2 ns) - pre, or v(end) - pre for a node that has
+//       come back within half of that by the end. --drop leaves out the nodes that start with
+//       PREFIX.
 //   loopprep fit VDD FTARGET P1 VC1 VF1 TREL1 P2 VC2 VF2 TREL2 P3 VC3 VF3 TREL3
 //       Pk: wrdata of v(clk45) v(fdiv) ... from the oscillator alone (pumps off) at (VCk, VFk),
 //       the divider released at TRELk; P2 moves vc, P3 moves vf. Prints the ring's f (Hz) at P1,
@@ -171,6 +173,7 @@ static int band(const std::string &path, double target) {
 struct Preset { std::string node; double value; bool slow; };
 
 // The loop's slow nodes: their drift over the start is taken out of their presets.
+constexpr double kDriftAt = 0.2e-9;
 static const char *kSlow[] = {"xtop.nb", "xtop.xcore.pb", "xtop.xcore.xlff.vq", "xtop.vc",
                               "xtop.xcore.xcpf.vbp", "xtop.xcore.xcpc.vbp", "xtop.xosc.xsrc.pc"};
 
@@ -252,8 +255,17 @@ static int ic(int argc, char **argv) {
         for (auto &p : pre) nslow += p.slow;
         auto w = waves(a, nslow);
         if (w.signals() != nslow) fail(a + ": one column a slow node expected");
-        for (size_t i = 0, k = 0; i < pre.size(); ++i)
-            if (pre[i].slow) drift[i] = w.v[k++].back() - pre[i].value;
+        // drift: the un-preset nodes' first picoseconds step each slow node. A node that its own
+        // loop pulls back by the run's end (the pumps' vbp) keeps the end's drift; one still
+        // displaced (nb, or the source's cascode gate relaxing over ns) takes its step at 0.2 ns.
+        size_t at = std::lower_bound(w.t.begin(), w.t.end(), kDriftAt) - w.t.begin();
+        if (at == w.t.size()) fail(a + " ends before " + std::to_string(kDriftAt * 1e9) + " ns");
+        for (size_t i = 0, k = 0; i < pre.size(); ++i) {
+            if (!pre[i].slow) continue;
+            double early = w.v[k][at] - pre[i].value, end = w.v[k].back() - pre[i].value;
+            drift[i] = std::fabs(end) < std::fabs(early) / 2 ? end : early;
+            ++k;
+        }
     }
     for (auto &[node, v] : set) {
         bool known = false;
