@@ -125,12 +125,12 @@ case "$bench" in
 
     # settling runs: behavioural oscillator and divider fitted above, everything else on
     # transistors; a kick of ~200 ps, and a frequency step as large as the search can leave
-    kick=140e-12   # lands about 175 ps at the PFD inputs (200 ps aimed gave 234 ps at tt)
+    kick=128e-12   # lands about 165 ps at the PFD inputs (200 ps aimed gave 234 ps at tt, 238 at ss)
     tcl=$(calc "6e-9 + $dref + $kick + $tref * 0.05 / 6.283185307")
     tcf=$(calc "6e-9 + $dref + $tref * 0.05 / 6.283185307")
     dfs=$(calc "$("$bin/loopprep" searcherr osc/tune.dat "$vf0" 64) * 1e9")   # 64: the logic's count window
     vcf=$(calc "$vcl - $dfs / $kc")
-    say "settling runs: vc $vcl with a ~175 ps kick; vc $vcf ($dfs Hz slow)"
+    say "settling runs: vc $vcl with a ~165 ps kick; vc $vcf ($dfs Hz slow)"
     sed '/^xosc /s/ dolmen_osc$/ dolmen_osc_behav/' dolmen_top.sp > dolmen_top_behav.sp
     grep -q '^xosc .* dolmen_osc_behav$' dolmen_top_behav.sp || { echo "run.sh: no xosc line to swap" >&2; exit 1; }
     behav=".include $root/benches/behav/dolmen_osc.sp\n.param osc_f0=$f1 osc_vc0=$vc0 osc_vf0=$vf0 osc_kc=$kc osc_kf=$kf"
@@ -149,7 +149,9 @@ case "$bench" in
       fi
     }
     TIMEFORMAT=%U
-    { time settle_run settle 136n "$tcl" "$vcl"; } 2> settle.cpu
+    # 32 reference cycles; 48 at ss, where the fine path's bandwidth is lowest
+    tsettle=136n; [ "$SIGNOFF_CORNER" = ss ] && tsettle=202n
+    { time settle_run settle "$tsettle" "$tcl" "$vcl"; } 2> settle.cpu
     "$bin/loopmeas" settle.dat "$vdd" "$tcl" lock.dat > settle.out
     cat settle.out
     vfs=$(awk '$1 == "vf_final" {print $3}' settle.out); vcs=$(awk '$1 == "vc_final" {print $3}' settle.out)
