@@ -1,11 +1,16 @@
 * lockdet: phase lock detector (design review, fault R9)
 .subckt lockdet vdd vss refb fdiv up dn phase_ok
 
-* refb line: 20 of the PFD's delay stages, ~8 ps each at tt
-* D 159 ps, refb to the fall of up 146 ps (tt); the sampler adds ~15 ps
-Nr1p r1 refb vdd vdd pmos_slvt l=20n nfin=1
-Nr1n r1 refb vss vss nmos_slvt l=20n nfin=1
-* 3-fin gate loads: they track the drive over the corners, as in the PFD
+* refb line, built like the PFD's path from refb to the fall of up (kit flip-flop, then its
+* slvt delay stage), so D tracks that path over process and temperature
+* 3 kit buffers (rvt, as the flip-flop), ~16 ps each at tt
+xrb1 vss vdd refb rb1 BUFx2_ASAP7_75t_R
+xrb2 vss vdd rb1 rb2 BUFx2_ASAP7_75t_R
+xrb3 vss vdd rb2 rb3 BUFx2_ASAP7_75t_R
+* 14 of the PFD's delay stages, ~8 ps each at tt
+Nr1p r1 rb3 vdd vdd pmos_slvt l=20n nfin=1
+Nr1n r1 rb3 vss vss nmos_slvt l=20n nfin=1
+* 3-fin gate loads, as in the PFD
 Nr1kn vss r1 vss vss nmos_slvt l=20n nfin=3
 Nr1kp vdd r1 vdd vdd pmos_slvt l=20n nfin=3
 Nr2p r2 r1 vdd vdd pmos_slvt l=20n nfin=1
@@ -56,40 +61,19 @@ Nr13p r13 r12 vdd vdd pmos_slvt l=20n nfin=1
 Nr13n r13 r12 vss vss nmos_slvt l=20n nfin=1
 Nr13kn vss r13 vss vss nmos_slvt l=20n nfin=3
 Nr13kp vdd r13 vdd vdd pmos_slvt l=20n nfin=3
-Nr14p r14 r13 vdd vdd pmos_slvt l=20n nfin=1
-Nr14n r14 r13 vss vss nmos_slvt l=20n nfin=1
-Nr14kn vss r14 vss vss nmos_slvt l=20n nfin=3
-Nr14kp vdd r14 vdd vdd pmos_slvt l=20n nfin=3
-Nr15p r15 r14 vdd vdd pmos_slvt l=20n nfin=1
-Nr15n r15 r14 vss vss nmos_slvt l=20n nfin=1
-Nr15kn vss r15 vss vss nmos_slvt l=20n nfin=3
-Nr15kp vdd r15 vdd vdd pmos_slvt l=20n nfin=3
-Nr16p r16 r15 vdd vdd pmos_slvt l=20n nfin=1
-Nr16n r16 r15 vss vss nmos_slvt l=20n nfin=1
-Nr16kn vss r16 vss vss nmos_slvt l=20n nfin=3
-Nr16kp vdd r16 vdd vdd pmos_slvt l=20n nfin=3
-Nr17p r17 r16 vdd vdd pmos_slvt l=20n nfin=1
-Nr17n r17 r16 vss vss nmos_slvt l=20n nfin=1
-Nr17kn vss r17 vss vss nmos_slvt l=20n nfin=3
-Nr17kp vdd r17 vdd vdd pmos_slvt l=20n nfin=3
-Nr18p r18 r17 vdd vdd pmos_slvt l=20n nfin=1
-Nr18n r18 r17 vss vss nmos_slvt l=20n nfin=1
-Nr18kn vss r18 vss vss nmos_slvt l=20n nfin=3
-Nr18kp vdd r18 vdd vdd pmos_slvt l=20n nfin=3
-Nr19p r19 r18 vdd vdd pmos_slvt l=20n nfin=1
-Nr19n r19 r18 vss vss nmos_slvt l=20n nfin=1
-Nr19kn vss r19 vss vss nmos_slvt l=20n nfin=3
-Nr19kp vdd r19 vdd vdd pmos_slvt l=20n nfin=3
-Nr20p rd r19 vdd vdd pmos_slvt l=20n nfin=1
-Nr20n rd r19 vss vss nmos_slvt l=20n nfin=1
-Nr20kn vss rd vss vss nmos_slvt l=20n nfin=3
-Nr20kp vdd rd vdd vdd pmos_slvt l=20n nfin=3
+Nr14p rd r13 vdd vdd pmos_slvt l=20n nfin=1
+Nr14n rd r13 vss vss nmos_slvt l=20n nfin=1
+Nr14kn vss rd vss vss nmos_slvt l=20n nfin=3
+Nr14kp vdd rd vdd vdd pmos_slvt l=20n nfin=3
 
 * dn is timed from fdiv, not refb. When fdiv leads, dn ends a fixed time after refb whatever
 * the lead, so a sample at a delayed refb never sees it.
 * fdiv line, the same
-Nf1p f1 fdiv vdd vdd pmos_slvt l=20n nfin=1
-Nf1n f1 fdiv vss vss nmos_slvt l=20n nfin=1
+xfb1 vss vdd fdiv fb1 BUFx2_ASAP7_75t_R
+xfb2 vss vdd fb1 fb2 BUFx2_ASAP7_75t_R
+xfb3 vss vdd fb2 fb3 BUFx2_ASAP7_75t_R
+Nf1p f1 fb3 vdd vdd pmos_slvt l=20n nfin=1
+Nf1n f1 fb3 vss vss nmos_slvt l=20n nfin=1
 Nf1kn vss f1 vss vss nmos_slvt l=20n nfin=3
 Nf1kp vdd f1 vdd vdd pmos_slvt l=20n nfin=3
 Nf2p f2 f1 vdd vdd pmos_slvt l=20n nfin=1
@@ -140,34 +124,10 @@ Nf13p f13 f12 vdd vdd pmos_slvt l=20n nfin=1
 Nf13n f13 f12 vss vss nmos_slvt l=20n nfin=1
 Nf13kn vss f13 vss vss nmos_slvt l=20n nfin=3
 Nf13kp vdd f13 vdd vdd pmos_slvt l=20n nfin=3
-Nf14p f14 f13 vdd vdd pmos_slvt l=20n nfin=1
-Nf14n f14 f13 vss vss nmos_slvt l=20n nfin=1
-Nf14kn vss f14 vss vss nmos_slvt l=20n nfin=3
-Nf14kp vdd f14 vdd vdd pmos_slvt l=20n nfin=3
-Nf15p f15 f14 vdd vdd pmos_slvt l=20n nfin=1
-Nf15n f15 f14 vss vss nmos_slvt l=20n nfin=1
-Nf15kn vss f15 vss vss nmos_slvt l=20n nfin=3
-Nf15kp vdd f15 vdd vdd pmos_slvt l=20n nfin=3
-Nf16p f16 f15 vdd vdd pmos_slvt l=20n nfin=1
-Nf16n f16 f15 vss vss nmos_slvt l=20n nfin=1
-Nf16kn vss f16 vss vss nmos_slvt l=20n nfin=3
-Nf16kp vdd f16 vdd vdd pmos_slvt l=20n nfin=3
-Nf17p f17 f16 vdd vdd pmos_slvt l=20n nfin=1
-Nf17n f17 f16 vss vss nmos_slvt l=20n nfin=1
-Nf17kn vss f17 vss vss nmos_slvt l=20n nfin=3
-Nf17kp vdd f17 vdd vdd pmos_slvt l=20n nfin=3
-Nf18p f18 f17 vdd vdd pmos_slvt l=20n nfin=1
-Nf18n f18 f17 vss vss nmos_slvt l=20n nfin=1
-Nf18kn vss f18 vss vss nmos_slvt l=20n nfin=3
-Nf18kp vdd f18 vdd vdd pmos_slvt l=20n nfin=3
-Nf19p f19 f18 vdd vdd pmos_slvt l=20n nfin=1
-Nf19n f19 f18 vss vss nmos_slvt l=20n nfin=1
-Nf19kn vss f19 vss vss nmos_slvt l=20n nfin=3
-Nf19kp vdd f19 vdd vdd pmos_slvt l=20n nfin=3
-Nf20p fd f19 vdd vdd pmos_slvt l=20n nfin=1
-Nf20n fd f19 vss vss nmos_slvt l=20n nfin=1
-Nf20kn vss fd vss vss nmos_slvt l=20n nfin=3
-Nf20kp vdd fd vdd vdd pmos_slvt l=20n nfin=3
+Nf14p fd f13 vdd vdd pmos_slvt l=20n nfin=1
+Nf14n fd f13 vss vss nmos_slvt l=20n nfin=1
+Nf14kn vss fd vss vss nmos_slvt l=20n nfin=3
+Nf14kp vdd fd vdd vdd pmos_slvt l=20n nfin=3
 
 * samplers: QN high = that request was low
 xsu vss vdd rd up qun DFFHQNx1_ASAP7_75t_R
@@ -178,26 +138,26 @@ xok vss vdd qun qdn okn NAND2xp5_ASAP7_75t_R
 xrt vss vdd refb okn phase_ok DFFHQNx1_ASAP7_75t_R
 
 * wire load
-Cw1 r1 vss {0.15f*wire}
-Cw2 r2 vss {0.15f*wire}
-Cw3 r3 vss {0.15f*wire}
-Cw4 r4 vss {0.15f*wire}
-Cw5 r5 vss {0.15f*wire}
-Cw6 r6 vss {0.15f*wire}
-Cw7 r7 vss {0.15f*wire}
-Cw8 r8 vss {0.15f*wire}
-Cw9 r9 vss {0.15f*wire}
-Cw10 r10 vss {0.15f*wire}
-Cw11 r11 vss {0.15f*wire}
-Cw12 r12 vss {0.15f*wire}
-Cw13 r13 vss {0.15f*wire}
-Cw14 r14 vss {0.15f*wire}
-Cw15 r15 vss {0.15f*wire}
-Cw16 r16 vss {0.15f*wire}
-Cw17 r17 vss {0.15f*wire}
-Cw18 r18 vss {0.15f*wire}
-Cw19 r19 vss {0.15f*wire}
-Cw20 rd vss {0.15f*wire}
+Cw1 rb1 vss {0.15f*wire}
+Cw2 rb2 vss {0.15f*wire}
+Cw3 rb3 vss {0.15f*wire}
+Cw4 r1 vss {0.15f*wire}
+Cw5 r2 vss {0.15f*wire}
+Cw6 r3 vss {0.15f*wire}
+Cw7 r4 vss {0.15f*wire}
+Cw8 r5 vss {0.15f*wire}
+Cw9 r6 vss {0.15f*wire}
+Cw10 r7 vss {0.15f*wire}
+Cw11 r8 vss {0.15f*wire}
+Cw12 r9 vss {0.15f*wire}
+Cw13 r10 vss {0.15f*wire}
+Cw14 r11 vss {0.15f*wire}
+Cw15 r12 vss {0.15f*wire}
+Cw16 r13 vss {0.15f*wire}
+Cw17 rd vss {0.15f*wire}
+Cw18 fb1 vss {0.15f*wire}
+Cw19 fb2 vss {0.15f*wire}
+Cw20 fb3 vss {0.15f*wire}
 Cw21 f1 vss {0.15f*wire}
 Cw22 f2 vss {0.15f*wire}
 Cw23 f3 vss {0.15f*wire}
@@ -211,14 +171,8 @@ Cw30 f10 vss {0.15f*wire}
 Cw31 f11 vss {0.15f*wire}
 Cw32 f12 vss {0.15f*wire}
 Cw33 f13 vss {0.15f*wire}
-Cw34 f14 vss {0.15f*wire}
-Cw35 f15 vss {0.15f*wire}
-Cw36 f16 vss {0.15f*wire}
-Cw37 f17 vss {0.15f*wire}
-Cw38 f18 vss {0.15f*wire}
-Cw39 f19 vss {0.15f*wire}
-Cw40 fd vss {0.15f*wire}
-Cw41 qun vss {0.15f*wire}
-Cw42 qdn vss {0.15f*wire}
-Cw43 okn vss {0.15f*wire}
+Cw34 fd vss {0.15f*wire}
+Cw35 qun vss {0.15f*wire}
+Cw36 qdn vss {0.15f*wire}
+Cw37 okn vss {0.15f*wire}
 .ends lockdet
