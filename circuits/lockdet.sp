@@ -8,6 +8,7 @@ xrb1 vss vdd refb rb1 BUFx2_ASAP7_75t_R
 xrb2 vss vdd rb1 rb2 BUFx2_ASAP7_75t_R
 xrb3 vss vdd rb2 rb3 BUFx2_ASAP7_75t_R
 * 14 of the PFD's delay stages, ~8 ps each at tt
+* D 160 ps against 146 ps from refb to the fall of up (tt); the samplers add ~10 ps
 Nr1p r1 rb3 vdd vdd pmos_slvt l=20n nfin=1
 Nr1n r1 rb3 vss vss nmos_slvt l=20n nfin=1
 * 3-fin gate loads, as in the PFD

@@ -897,3 +897,44 @@ The vf excursion (118 mV) exceeds the fine path's +-0.1 V linear window (design 
 - **Next.** Probe upb and dnb at the pumps in the loop deck; fix loopprep's reference phase; take the
   preset from a short run of the loop itself with cal high (vc and vf tied to vm) rather than
   from the osc bench's prediction; then find why vf falls.
+
+## lockdet on the PFD's delay stages
+
+Figures in this section are from the schematic: the lockdet bench with the real pfd (second cut),
+`benches/block.sh lockdet CORNER TEMP 1`, wire 1. Nothing is extracted. The bench now steps the
+skew through +-10, +-20, +-30, +-40, +-50 and +-200 ps, so the window's edge is known to 10 ps, and
+it prints two times at zero skew: D (refb to the up sampler's clock, `delay_line_s`) and Tf (refb
+to the fall of up, `up_fall_s`). The window is D - Tf plus the samplers' own timing.
+
+- **Why the lvt line failed.** A copy of the old bench with those two measures added, run on
+  commit 3fb48a7 (22 lvt stages), gave D = 172.9 / 242.5 ps and Tf = 145.8 / 195.8 ps at tt /
+  ss 125 C. The lvt line grows x1.40 from tt to ss and Tf only x1.34, so D - Tf grew from 27 to
+  47 ps.
+- **First fix: 20 of the PFD's slvt delay stages** (1 fin, 3-fin gate loads; commit 9c52a2c,
+  netlist unchanged in 8b289ea). D - Tf held at 12 to 17 ps over tt, ss 125 C and ff -40 C, but
+  fell to 3.2 ps at ss -40 C and rose to 21.8 ps at ff 125 C (table). The window was 10-20 ps at
+  ss -40 C and 30-40 ps at ff 125 C. Cause: Tf starts with the kit flip-flop's clock-to-QN, whose
+  rvt devices slow less with heat than slvt. From -40 to 125 C at ss the line grew 18 % and Tf
+  13.5 %.
+- **Fix: three kit buffers, then 14 slvt stages.** The line is now built like Tf's own path (a kit
+  rvt cell, then the PFD's slvt stage). The count came from the 20-stage runs and a scratch deck
+  of ten BUFx2_ASAP7_75t_R in a chain (16.3 / 22.5 / 12.0 / 20.5 / 13.5 ps a buffer at tt / ss
+  125 C / ff -40 C / ss -40 C / ff 125 C, not kept), fitting D - Tf flat over the five points.
+  The rows lockdet_fdiv_leads, lockdet_refb_leads and lockdet_aligned hold at every point run.
+  The ss -40 C and ff 125 C runs were made on this netlist from a copy of circuits/ before commit
+  06f2797; the other three on that commit.
+
+| point | D, 20 slvt (ps) | Tf (ps) | window, 20 slvt | D, 3 kit + 14 slvt (ps) | Tf (ps) | window, 3 kit + 14 slvt |
+|---|---|---|---|---|---|---|
+| tt 25 C | 159.2 | 145.7 | 20-30 | 160.5 | 146.3 | 20-30 |
+| ss 125 C | 207.2 | 195.7 | 30-40 (+), 20-30 (-) | 212.6 | 196.7 | 30-40 |
+| ff -40 C | 129.2 | 112.4 | 20-30 | 126.3 | 112.7 | 20-30 |
+| ss -40 C | 175.6 | 172.4 | 10-20 | 184.6 | 173.3 | 20-30 |
+| ff 125 C | 150.7 | 128.9 | 30-40 | 145.8 | 129.4 | 20-30 |
+
+A window of 20-30 means phase_ok = 1 at +-20 ps and 0 at +-30 ps; (+) is refb leading. Both signs
+agree except where marked; the skews measured at the pins are within 1.6 ps of the set ones.
+With the final line the window's edge lies 4 to 24 ps beyond D - Tf (the union of each point's
+10 ps bracket): that is the samplers' own timing, not measured apart. At ss 125 C the edge is
+between 30 and 40 ps, past the 20-30 ps aimed at but 10 ps or more inside 50 ps. Not run: wire 2,
+tt at -40 and 125 C, mismatch, and the loop bench with this lockdet.
