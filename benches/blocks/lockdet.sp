@@ -1,7 +1,7 @@
 * lockdet bench: phase_ok against the phase error
 * The real pfd (en high) drives the lock detector. refb runs at 500 MHz (the detector is timed by
-* edges, not by the rate). fdiv is skewed by t_fdiv - t_refb, each skew held for two cycles: 0 for
-* three cycles to settle, then +10, +10, -10, -10, +20, ... up to +-50 and +-200 ps. A positive
+* edges, not by the rate). fdiv is skewed by t_fdiv - t_refb: 0 for three cycles to settle, then
+* +10, -10, +20, -20, ... +50, -50, +200, -200 ps, each held for two cycles. A positive
 * skew means refb leads (up pulses). phase_ok is read 0.3 ns before the next skew, after the
 * retiming flip-flop has taken the first cycle's samples at this skew.
 .include header.spice
