@@ -922,7 +922,9 @@ to the fall of up, `up_fall_s`). The window is D - Tf plus the samplers' own tim
   125 C / ff -40 C / ss -40 C / ff 125 C, not kept), fitting D - Tf flat over the five points.
   The rows lockdet_fdiv_leads, lockdet_refb_leads and lockdet_aligned hold at every point run.
   The ss -40 C and ff 125 C runs were made on this netlist from a copy of circuits/ before commit
-  06f2797; the other three on that commit.
+  06f2797; the other three on that commit. `signoff sim signoff/dolmen.toml lockdet --corner ss`
+  on commit 06f2797 and `--corner tt,ff` on commit 521f52f (same netlist) gave the same phase_ok
+  figures and read the three rows as met at tt, ss and ff.
 
 | point | D, 20 slvt (ps) | Tf (ps) | window, 20 slvt | D, 3 kit + 14 slvt (ps) | Tf (ps) | window, 3 kit + 14 slvt |
 |---|---|---|---|---|---|---|
