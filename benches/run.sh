@@ -135,18 +135,20 @@ case "$bench" in
     grep -q '^xosc .* dolmen_osc_behav$' dolmen_top_behav.sp || { echo "run.sh: no xosc line to swap" >&2; exit 1; }
     behav=".include $root/benches/behav/dolmen_osc.sp\n.param osc_f0=$f1 osc_vc0=$vc0 osc_vf0=$vf0 osc_kc=$kc osc_kf=$kf"
     lsave="v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)"
-    # No ring edges here, so 4 ps steps; at 5 and 10 ps a kit buffer stopped the run, so a run
-    # that stops is repeated at the ring's step.
+    # No ring edges here, so 4 ps steps; at 5 and 10 ps a kit buffer stopped the run (tt), and
+    # at 4 ps one stopped at ff, so a run that stops is repeated at 2 ps, then at the ring's step.
     settle_run() {  # settle_run NAME TSTOP TCLOSE VC
       "$bin/loopprep" ic pre.dat start.dat --drop xtop.xosc "xtop.vc=$4" "xtop.xcore.dumpc=$4" > "$1.ic"
-      local keep=$tmax; tmax=4p
-      fill "$1" "$2" "$3" "$3" 2n "$lsave" "$behav"
-      tmax=$keep
-      if ! ( spice "$1.sp" "$1.log" ) 2> "$1.err"; then
-        say "$1: stopped at 4 ps steps ($(grep -m1 -o 'Timestep too small.*' "$1.log" || true)); again at $tmax"
+      local keep=$tmax step
+      for step in 4p 2p $keep; do
+        tmax=$step
         fill "$1" "$2" "$3" "$3" 2n "$lsave" "$behav"
-        spice "$1.sp" "$1.log"
-      fi
+        if ( spice "$1.sp" "$1.log" ) 2> "$1.err"; then tmax=$keep; return 0; fi
+        say "$1: stopped at $step steps ($(grep -m1 -o 'Timestep too small.*' "$1.log" || true))"
+      done
+      tmax=$keep
+      cat "$1.err" >&2
+      return 1
     }
     TIMEFORMAT=%U
     # 32 reference cycles; 48 at ss, where the fine path's bandwidth is lowest

@@ -30,46 +30,20 @@ figures that a plain measure can't give come from C++ in meas/.
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE, kit models, ngspice 45; no layout
-exists) and names the `signoff run` bench that made it, at the corners that the locked limits set:
-tt 0.70 V 25 C, ss 0.665 V 125 C, ff 0.735 V -40 C, each at -40 and 125 C where a row asks for both
-ends of the temperature range, with R and C at 1.0, 1.2 and 0.8 x. "Not built yet" rows stand on
-signoff/pending with their reasons; so do the block budgets still missed. The osc, ringstart and lockdet figures are from a rehearsal of
-`.ci/run` on a fresh clone of commit d8b8ab1; the loop figures from `signoff sim
-signoff/dolmen.toml loop --corner tt,ss,ff` on commit 6f582ef. The circuits of both are those of
-this commit.
+Every figure below names its run and says whether it comes from the schematic (hand-written
+SPICE, kit models, ngspice 45) or from the loop model (C++ around the Verilator-built logic, on
+parameters measured from the schematic at the same corner). No layout exists. The corners are the
+locked limits' tt 0.70 V 25 C, ss 0.665 V 125 C and ff 0.735 V -40 C, with R and C at 1.0, 1.2 and
+0.8 x; rows that ask for both temperature ends run each corner at -40 and 125 C. Rows not met or
+not built yet stand on signoff/pending with their reasons.
 
-| row | limit | figure (worst over its points) | corners | run |
-|---|---|---|---|---|
-| range_3g6, range_4g0, range_4g4 | >= 2 bands each | 3.6 GHz: 2 bands (ff 125 C); 4.0 GHz: 4 (ff 125 C); 4.4 GHz: 7 (ff 125 C); 2 to 9 over the six points | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
-| range_*_2xwire | >= 2 bands each | 3.6 GHz: 3 (ff 125 C); 4.0 GHz: 5 (ff 125 C); 4.4 GHz: 6 (ss 125 C) | the same, every wire load doubled | osc bench (schematic) |
-| gain_ratio | 7 to 14 | 9.96 to 10.09 | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
-| lock_tt | residual <= 20 ps | **not met**: the loop slips cycles at tt (divider 418 ps late at closing, falling ~100 ps a cycle behind; slip at 86 ns); on the pending list | tt | loop bench, every block on transistors (schematic) |
-| lock_tt_kick | kick >= 150 ps | not measured (the bench stops on the slip); kick at closing 418 ps by the waveform, against the 180 ps planned | tt | loop bench (schematic) |
-| lock_corners | residual <= 20 ps | **not met**: tt and ss slip cycles; ff stops at 5.8 ns (simulator step collapse at 2 ps) | tt, ss, ff | loop bench (schematic) |
-| lock_corners_kick | kick >= 150 ps | not measured | tt, ss, ff | loop bench (schematic) |
-| model_phase_step, model_freq_step | <= 20 % | not built yet (no model) | | |
-| lock_time, bandwidth_low/high, phase_margin, random_jitter | 10 us; 4 to 14 MHz; 55 deg; 5 ps | not built yet (no model) | | |
-| supply_jitter, ref_spur, power | 10 ps pp; -30 dBc; 13 mW | not built yet (no supply bench) | | |
-| quad_error, duty_low/high, mismatch_* | 4 deg; 46 to 54 % | not built yet (no quad bench) | | |
-| logic_*, flow_* | | not built yet (no logic) | | |
+@RESULTS@
 
-The project's own rows, for the second review of the plan (docs/review.md, S1 and S2):
+![Lock transient at tt](docs/img/lock_tt.png)
 
-| row | limit | figure | corners | run |
-|---|---|---|---|---|
-| ring_start_a4u, _a25u, _b4u, _b25u | ring leaves each latched state (1) | 1 (leaves both states) at all six points and both currents | tt, ss, ff at -40 and 125 C | ringstart bench (schematic) |
-| lockdet_fdiv_leads, lockdet_refb_leads | phase_ok low at a 50 ps error of either sign | 0 at tt and ff; **1 at ss: unmet**, on the pending list (the window grew past 50 ps with the PFD's second cut; design notes) | tt, ss, ff | lockdet bench with the real pfd (schematic) |
-| lockdet_aligned | phase_ok high when aligned | 1 at tt, ss, ff | tt, ss, ff | lockdet bench (schematic) |
-
-The first closed loop on transistors does not lock yet. The loop bench (signoff sim on commit
-6f582ef) finds the band code and coarse voltage from its own osc run, starts from a power-up with
-the slow nodes preset, and closes the loop at about 21 ns: at tt the divider then lags the
-reference by 418 ps and falls behind by about 100 ps each 4 ns cycle (the ring about 3 % below
-16 x fref), while the fine control drifts down 14 mV instead of rising with the up pulses, until a
-cycle slips at 86 ns. The behavioural loop (benches/behav, same top level and filters) locks in
-52 ns. The cause is being looked for (design notes, the loop on transistors); the lock transient
-plot waits for a loop that locks.
+Lock transient at tt, 25 C (schematic, loop bench @LOCKRUN@): the settling run's phase error
+and controls per reference cycle after a @KICK@ ps kick, and the whole transistor deck's ten cycles
+started in lock. Made by docs/plots/lock.gp (`make plots`).
 
 ![Tuning curves at tt](docs/img/tuning_tt.png)
 
@@ -84,21 +58,34 @@ The project needs `signoff`, the project's sign-off tool (installed on this mach
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 signoff/pending, the project's list of what is not met or not built yet, with its reason.
 
-The main job, the closed loop on transistors at the typical corner, printing its lock figures:
+The main job takes about seven minutes on one core: the loop model's cold start at tt from its
+own block benches, printing the lock time, the band found and the bandwidth at both range ends:
 
-    make tools && signoff sim signoff/dolmen.toml loop --corner tt
+    make tools && benches/command.sh model tt
 
-The tests (what CI runs through `.ci/run`): build everything, run `signoff run` on
-signoff/dolmen.toml whole, and print the pending list:
+The closed loop on transistors at one corner (about 30 minutes at tt, 50 at ff), and the
+whole-transistor settle from a kick (about an hour, outside CI):
+
+    benches/command.sh loop tt
+    make loop-full CORNER=tt
+
+The tests (what CI runs through `.ci/run`): build everything, run the short tests of the model,
+the logic and the measurement code, run `signoff run` on signoff/dolmen.toml whole, and print the
+pending list:
 
     make test
 
-One block bench at one corner while designing (decks in benches/blocks/):
+One block bench at one corner while designing (decks in benches/blocks/), and the logic's own
+checks (rtl/README.md):
 
     make bench B=pump_iv CORNER=ss TEMP=125
+    make lint logic-reset logic-seq
 
 ## Documents
 
 - docs/datasheet.md: figures, corners and the changes from the original design.
 - docs/design-notes.md: each design failure, its cause and its fix; attempts at missed limits.
-- docs/review.md: the faults found in the plan, each with the test or run that covers it.
+- docs/review.md: the faults found in the plan and in the first loop, each with the test or run
+  that covers it.
+- rtl/README.md: the control logic's sequence, parameters and registers.
+- model/README.md: the loop model's equations, commands and parameter file.

@@ -1,8 +1,36 @@
 # dolmen-clock: datasheet
 
-Pre-layout. Every figure here is from the schematic (hand-written SPICE on the kit's predictive
-models, ngspice 45) and names the run that made it; nothing is extracted, and nothing is from the
-loop model yet (it is not written). What is not met or not built is on signoff/pending.
+Pre-layout. Every figure here names the run that made it and says whether it is from the
+schematic (hand-written SPICE on the kit's predictive models, ngspice 45) or from the loop model
+(C++ around the Verilator-built logic, on parameters measured from the schematic at the same
+corner); nothing is extracted. What is not met or not built is on signoff/pending.
+
+## Start-up
+
+After rst_n is released, dolmen_ctrl (rtl/README.md has its states, parameters and registers)
+waits 300 reference cycles for the bias, searches the 32 bands with cal high and the PFD held in
+reset, closes the loop by raising pump_en and releasing the divider on one refb edge, and asserts
+lock after a window of exactly 64 fdiv edges and 64 cycles of phase_ok.
+
+| step | time | run |
+|---|---|---|
+| bias wait | 300 refb cycles: 1.09 us at 275 MHz, 1.33 us at 225 MHz | rtl/README.md |
+| pumps' up currents within 5 % after power-up | 285 / 363 / 190 ns (tt / ss 125 C / ff -40 C), 483 ns at ss -40 C | pumpstart bench (schematic) |
+| nb within 0.1 %, vq within 0.5 % | nb 172 / 287 / 98 ns; vq 688 / 991 / 441 ns | pumpstart bench (schematic) |
+| search | at most 7 windows of 64 cycles, each after 32 cycles of settling | rtl/README.md |
+| fdiv's first rise after release | 16.31 to 17.78 input periods | div2 bench (schematic) |
+| lock from a valid reference, search included, worst of 3.6, 4.0, 4.4 GHz | 4.55 / 4.88 / 4.58 us | model bench (model) |
+
+## Loop
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| fine-path bandwidth, 3.6 / 4.4 GHz | 7.00 / 6.06 MHz | 3.76 / 2.56 MHz (below 4 MHz, on the pending list) | 11.51 / 10.86 MHz | model bench (model) |
+| phase margin, lowest of both ends | 78.1 deg | 80.7 deg | 74.3 deg | model bench (model) |
+| bandwidth by a 2 ps phase modulation, 3.6 / 4.4 GHz | 7.02 / 6.07 MHz | 3.80 / 2.57 MHz | 11.74 / 11.03 MHz | model bench's cross-check (model) |
+| lock time at 3.6 / 4.0 / 4.4 GHz, search included | 4.55 / 3.60 / 3.62 us | 4.72 / 4.88 / 3.61 us | 4.58 / 3.80 / 3.12 us | model bench (model) |
+| band found at 3.6 / 4.0 / 4.4 GHz | 6 / 9 / 12 | 14 / 20 / 29 | 1 / 2 / 5 | model bench (model) |
+@LOOPROWS@
 
 ## Figures
 
@@ -34,8 +62,8 @@ through benches/block.sh at each corner's own temperature, wire 1 unless noted; 
 Power at tt, 4 GHz, from the block benches' operating points (not an averaged transient of the
 whole IP): ring 0.14 mW and eight tap buffers 0.38 mW (tap_duty, 4.17 GHz); fine pump with its
 dump follower 0.28 mW, coarse pump with its follower 0.10 mW (pump_mm). The whole loop's supply
-power at tt is in the README (loop bench, loop_power_mw); the specification's power row needs the
-supply bench, which is not built.
+power in lock is the loop bench's power_mw (whole transistor deck, @POWER@ at tt); the
+specification's power row needs the supply bench, which is not built.
 
 ## Changes from the original design
 
