@@ -9,7 +9,7 @@ set multiplot layout 3,1 title "Loop bench at tt, 25 C (schematic)"
 set grid
 set key off
 set ylabel "phase error (ps)"
-set title "settling run (behavioural oscillator and divider fitted at the corner), 200 ps kick"
+set title "settling run (behavioural oscillator and divider fitted at the corner), after a kick"
 set arrow from graph 0, first 20 to graph 1, first 20 nohead dt 2 lc rgb "red"
 set arrow from graph 0, first -20 to graph 1, first -20 nohead dt 2 lc rgb "red"
 plot dir.'/lock.dat' using 1:2 with linespoints pt 7 ps 0.5

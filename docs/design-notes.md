@@ -834,10 +834,13 @@ started in lock. Figures here are from the schematic.
   point of benches/loop/prep.sp, which holds the bias, both pumps with their dump followers, the
   filters and vco_src at the preset band (written under the loop deck's names by loopprep pre).
 - **The ring crept 0.45 % over its first 10 ns even so.** vco_src's cascode gate pc (8 kohm and
-  1 pF, 8 ns) jumped 3.7 mV as the ring started and relaxed back. Fix: a 1.5 ns start run of the
-  idle whole deck gives the drift of each slow node (nb, pb, vq, vc, both vbp, pc), which comes off
-  its preset. The oscillator alone is then flat to 0.053 % from its first reference cycle (tt;
-  row loop_osc_flat, limit 0.1 %).
+  1 pF, 8 ns) jumped 3.7 mV in the first picoseconds, as the nodes that start at 0 V settled, and
+  relaxed back. Fix: a 1.5 ns start run of the idle whole deck gives each slow node's drift (nb,
+  pb, vq, vc, both vbp, pc), which comes off its preset. Taking the drift at the run's end left ff
+  at 0.100 % (pc had half relaxed by then); its step at 0.2 ns is taken now, except for a node that
+  its own loop has pulled back by the end (the pumps' vbp). The oscillator alone is flat to
+  0.029 % (tt), 0.050 % (ss) and 0.024 % (ff) from its first reference cycle (row loop_osc_flat,
+  limit 0.1 %).
 - **The oscillator bench's prediction is 1.2 % off the loop.** At the bench's preset (band 9,
   vc 0.3457 V) the osc bench predicts 4.016 GHz; the transistor oscillator with the divider,
   the dummies and the real vf runs 3.952 GHz (tt). Fix: the presets and the behavioural
@@ -856,8 +859,22 @@ started in lock. Figures here are from the schematic.
 - **A second definition of dolmen_osc lost its parameters.** With the behavioural subcircuit
   included ahead of dolmen_top.sp under the same name, ngspice reported its parameters as
   undefined. Fix: the behavioural one is dolmen_osc_behav, swapped in on a copy of the top level.
+- **The settling run's error crosses zero and settles on the other side.** After a 162 ps kick
+  (tt) the error passes zero at about 80 ns and reaches -14 ps, since the coarse path has
+  integrated the kick and is taken back slowly (1/wz is about 0.5 us); with a 234 ps kick the same
+  tail reached -20.1 ps at the end of the run, just outside the 20 ps window. The model shows the
+  same tail (agreement 3.4 % on that run). The kick now lands at about 165 ps, and the run lasts
+  32 reference cycles (48 at ss, where the bandwidth is lowest: 32 left 50 ps there).
+- **The whole deck drifts early after the close (open).** Started at the settled frequency, the
+  ten cycles run from 30 ps to -10 ps at tt with vf 5 mV up: the correction has the right sign, but
+  the error ends about 3 ps a cycle earlier each cycle, so the deck runs about 0.07 % fast once the
+  pumps switch. Before the close the oscillator runs at the fitted frequency (the first compared
+  edge lands within 2 ps of where the oscillator runs predict it). Not traced; the pumps' switching
+  coupling into nb is a candidate. Starting from the settling run's own vc and vf, with vf then
+  relaxing to its idle level before the close, made it 3.5 ps a cycle more (28 ps to -26 ps).
 - **Run time.** The whole deck costs about 14 CPU s a simulated ns at tt (2 ps); the settling
-  run about 2 CPU s a ns at 4 ps.
+  run about 3 CPU s a ns at 4 ps. The loop bench took 38 minutes at tt on a machine running about
+  ten other simulations.
 
 ## Control logic (dolmen_ctrl)
 
