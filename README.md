@@ -47,11 +47,11 @@ corner, come from the CI run that is recorded at the end of this section.
 |---|---|---|---|---|
 | lock_tt, lock_corners | residual <= 20 ps | 14.2 ps (tt), 11.7 ps (ss) | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic) |
 | lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.3 ps (tt), 165.9 ps (ss) | tt, ss, ff | loop bench, settling run (schematic) |
-| loop_tr_edges (own) | exactly 10 | 10 (tt), @SSEDGES@ (ss) | tt, ss, ff | loop bench, whole transistor deck (schematic) |
-| loop_tr_sign (own) | 1 | 1 (tt: 29.9 ps to -10.0 ps in ten cycles, vf 5.3 mV up), @SSSIGN@ (ss) | tt, ss, ff | loop bench, whole transistor deck (schematic) |
+| loop_tr_edges (own) | exactly 10 | 10 (tt), 10 (ss) | tt, ss, ff | loop bench, whole transistor deck (schematic) |
+| loop_tr_sign (own) | 1 | 1 (tt: 29.9 ps to -10.0 ps in ten cycles, vf 5.3 mV up), 1 (30.1 ps to -20.3 ps, vf 5.2 mV up) (ss) | tt, ss, ff | loop bench, whole transistor deck (schematic) |
 | loop_osc_flat (own) | <= 0.1 % | 0.029 % (tt), 0.050 % (ss), 0.024 % (ff) | tt, ss, ff | loop bench, oscillator alone (schematic) |
-| model_phase_step | <= 20 % | 4.1 % (tt), @SSAGP@ (ss) | tt, ss, ff | loop bench: model against the settling run |
-| model_freq_step | <= 20 % | 1.5 % (tt, 92 MHz step), @SSAGF@ (ss, 63 MHz) | tt, ss, ff | loop bench: model against the settling run |
+| model_phase_step | <= 20 % | 4.1 % (tt), 4.2 % (ss) | tt, ss, ff | loop bench: model against the settling run |
+| model_freq_step | <= 20 % | 1.5 % (tt, 92 MHz step), 0.7 % (ss, 63 MHz) | tt, ss, ff | loop bench: model against the settling run |
 | lock_time | <= 10 us | 4.55 us (tt), 4.88 (ss), 4.58 (ff), worst of 3.6, 4.0, 4.4 GHz | tt, ss, ff | model bench (model) |
 | bandwidth_low | >= 4 MHz | 6.06 MHz (tt), 10.86 (ff); **2.56 MHz at ss: not met**, on the pending list (review L7) | tt, ss, ff | model bench (model) |
 | bandwidth_high | <= 14 MHz | 7.00 MHz (tt), 3.76 (ss), 11.51 (ff) | tt, ss, ff | model bench (model) |
@@ -68,10 +68,10 @@ corner, come from the CI run that is recorded at the end of this section.
 | quad_error, duty_low/high, mismatch_* | 4 deg; 46 to 54 % | not built yet (on the pending list) | | |
 | flow_* | | not built yet (on the pending list) | | |
 
-The settling run's error passes zero about 80 ns after the kick and settles 10 to 12 ps on the
-other side while the coarse path takes back what it integrated during the kick (skew_mean_ps
--11.4 at tt, -8.4 at ss); the ten whole-deck cycles show the same drift, about 3 ps a cycle at
-their end (design notes, the loop on transistors). The whole-transistor settle from a 180 ps kick
+The settling run's error passes zero about 80 ns after the kick and settles near -10 ps (mean
+PFD-input skew over the last ten cycles -11.4 ps at tt, -8.4 ps at ss), a static phase offset over
+the architecture's 5 ps budget (on the pending list); the ten whole-deck cycles head for the same
+offset (design notes, the loop on transistors). The whole-transistor settle from a 180 ps kick
 (`make loop-full CORNER=tt`, outside CI): @FULL@.
 
 @CI@

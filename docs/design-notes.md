@@ -865,13 +865,16 @@ started in lock. Figures here are from the schematic.
   tail reached -20.1 ps at the end of the run, just outside the 20 ps window. The model shows the
   same tail (agreement 3.4 % on that run). The kick now lands at about 165 ps, and the run lasts
   32 reference cycles (48 at ss, where the bandwidth is lowest: 32 left 50 ps there).
-- **The whole deck drifts early after the close (open).** Started at the settled frequency, the
-  ten cycles run from 30 ps to -10 ps at tt with vf 5 mV up: the correction has the right sign, but
-  the error ends about 3 ps a cycle earlier each cycle, so the deck runs about 0.07 % fast once the
-  pumps switch. Before the close the oscillator runs at the fitted frequency (the first compared
-  edge lands within 2 ps of where the oscillator runs predict it). Not traced; the pumps' switching
-  coupling into nb is a candidate. Starting from the settling run's own vc and vf, with vf then
-  relaxing to its idle level before the close, made it 3.5 ps a cycle more (28 ps to -26 ps).
+- **The loop settles about 10 ps early, over R4's budget (open).** The settling run's mean
+  PFD-input skew over its last ten cycles is -11.4 ps at tt and -8.4 ps at ss, and the whole
+  deck's ten cycles from lock run from +30 ps to -10 ps (tt) and -20 ps (ss): the correction has
+  the right sign and the error heads for that offset. Before the close the oscillator runs at the
+  fitted frequency (the first compared edge lands within 2 ps of where the oscillator runs put
+  it). The architecture budgets 5 ps of static offset at three sigma (review R4). Cause not
+  isolated: the pumps' charge injection at each edge pair and their up/down mismatch during the
+  reset overlap are the candidates. Starting the whole deck from the settling run's own vc and vf
+  (vf then relaxes to its idle level before the close) added about 3.5 ps a cycle of drift
+  (28 ps to -26 ps); the frequency is now carried by vc alone.
 - **Run time.** The whole deck costs about 14 CPU s a simulated ns at tt (2 ps); the settling
   run about 3 CPU s a ns at 4 ps. The loop bench took 38 minutes at tt on a machine running about
   ten other simulations.
