@@ -144,7 +144,7 @@ case "$bench" in
         tmax=$step
         fill "$1" "$2" "$3" "$3" 2n "$lsave" "$behav"
         if ( spice "$1.sp" "$1.log" ) 2> "$1.err"; then tmax=$keep; return 0; fi
-        say "$1: stopped at $step steps ($(grep -m1 -o 'Timestep too small.*' "$1.log" || true))"
+        say "$1: stopped at $step steps, at $(grep -m1 -o 'time = [-+0-9.e]*' "$1.log" || echo 'an unread time')"
       done
       tmax=$keep
       cat "$1.err" >&2

@@ -21,6 +21,9 @@ Vc vc 0 {vdd/2}
 Vf vf 0 {vdd/2}
 Vr vr 0 0.4
 xs vdd 0 b0 b1 b2 b3 b4 vc vf nb vr vco_src
+* 500 iterations a sweep point: with the bias's start-up switch the sweep's return to vr = 0.2 V
+* did not converge at ss -40 C in 50
+.option itl2=500
 .control
 op
 let vm = v(vc)

@@ -37,21 +37,24 @@ locked limits' tt 0.70 V 25 C, ss 0.665 V 125 C and ff 0.735 V -40 C, with R and
 0.8 x; rows that ask for both temperature ends run each corner at -40 and 125 C. Rows not met or
 not built yet stand on signoff/pending with their reasons.
 
-Hand runs of the command benches (`benches/command.sh BENCH CORNER`, as signoff runs them) on
-commit 17434d7 give the loop figures at tt and ss; the model figures come from the model bench on
-commit c85263c, whose circuits are this commit's but for the lock detector's lines, which the
-model does not read. The other rows name their runs. The ff loop figures, and every row at every
-corner, come from the CI run that is recorded at the end of this section.
+The loop, model, logic, lockdet, pumpstart and div2 figures come from `signoff run` in a
+fresh-clone CI run of commit ba88903, whose circuits are this commit's; the loop figures at tt and
+ss are the same in hand runs of `benches/command.sh loop` on commit 17434d7. In that CI run the osc
+bench stopped at ss -40 C (the DC sweep did not converge with the bias's new start-up switch; it
+now takes 500 iterations a point) and the loop bench's ff run was read as failed for a message it
+printed (a settling run repeated at a smaller step); the ff loop figures below are from that run's
+log, and both faults are mended in this commit. The osc figures at the other points are from the
+same CI run.
 
 | row | limit | figure | corners | run |
 |---|---|---|---|---|
-| lock_tt, lock_corners | residual <= 20 ps | 14.2 ps (tt), 11.7 ps (ss) | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic) |
-| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.3 ps (tt), 165.9 ps (ss) | tt, ss, ff | loop bench, settling run (schematic) |
-| loop_tr_edges (own) | exactly 10 | 10 (tt), 10 (ss) | tt, ss, ff | loop bench, whole transistor deck (schematic) |
-| loop_tr_sign (own) | 1 | 1 (tt: 29.9 ps to -10.0 ps in ten cycles, vf 5.3 mV up), 1 (30.1 ps to -20.3 ps, vf 5.2 mV up) (ss) | tt, ss, ff | loop bench, whole transistor deck (schematic) |
+| lock_tt, lock_corners | residual <= 20 ps | 14.2 ps (tt), 11.7 ps (ss), 15.6 ps (ff) | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic) |
+| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.3 ps (tt), 165.9 ps (ss), 158.6 ps (ff) | tt, ss, ff | loop bench, settling run (schematic) |
+| loop_tr_edges (own) | exactly 10 | 10 (tt), 10 (ss), 10 (ff) | tt, ss, ff | loop bench, whole transistor deck (schematic) |
+| loop_tr_sign (own) | 1 | 1 (tt: 29.9 ps to -10.0 ps in ten cycles, vf 5.3 mV up), 1 (30.1 ps to -20.3 ps, vf 5.2 mV up) (ss), 1 (30.0 ps to -3.9 ps, vf 4.9 mV up) (ff) | tt, ss, ff | loop bench, whole transistor deck (schematic) |
 | loop_osc_flat (own) | <= 0.1 % | 0.029 % (tt), 0.050 % (ss), 0.024 % (ff) | tt, ss, ff | loop bench, oscillator alone (schematic) |
-| model_phase_step | <= 20 % | 4.1 % (tt), 4.2 % (ss) | tt, ss, ff | loop bench: model against the settling run |
-| model_freq_step | <= 20 % | 1.5 % (tt, 92 MHz step), 0.7 % (ss, 63 MHz) | tt, ss, ff | loop bench: model against the settling run |
+| model_phase_step | <= 20 % | 4.1 % (tt), 4.2 % (ss), 4.6 % (ff) | tt, ss, ff | loop bench: model against the settling run |
+| model_freq_step | <= 20 % | 1.5 % (tt, 92 MHz step), 0.7 % (ss, 63 MHz), 1.9 % (ff, 130 MHz) | tt, ss, ff | loop bench: model against the settling run |
 | lock_time | <= 10 us | 4.55 us (tt), 4.88 (ss), 4.58 (ff), worst of 3.6, 4.0, 4.4 GHz | tt, ss, ff | model bench (model) |
 | bandwidth_low | >= 4 MHz | 6.06 MHz (tt), 10.86 (ff); **2.56 MHz at ss: not met**, on the pending list (review L7) | tt, ss, ff | model bench (model) |
 | bandwidth_high | <= 14 MHz | 7.00 MHz (tt), 3.76 (ss), 11.51 (ff) | tt, ss, ff | model bench (model) |
@@ -62,19 +65,20 @@ corner, come from the CI run that is recorded at the end of this section.
 | div2_first_rise_7g, _3g2 (own) | >= 15 input periods | 16.74 and 16.31 (ff -40 C) | tt, ss, ff | div2 bench (schematic), hand runs |
 | lockdet_fdiv_leads, lockdet_refb_leads, lockdet_aligned (own) | 0 at +-50 ps; 1 aligned | met; window edge 20 to 30 ps, 30 to 40 ps at ss 125 C | tt, ss, ff | lockdet bench with the real pfd (schematic) |
 | ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at all six points and both currents | tt, ss, ff at -40 and 125 C | ringstart bench (schematic) |
-| range_3g6, range_4g0, range_4g4 | >= 2 bands each | 8, 8, 9 at tt 25 C; fewest 4 at ff 125 C for 3.6 GHz by transients at its band edges | tt, ss, ff at -40 and 125 C, wire 1 and 2 | osc bench (schematic) |
-| gain_ratio | 7 to 14 | 9.6 at tt 25 C | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
+| range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 2 (3.6 GHz), 4 (4.0 GHz), 7 (4.4 GHz), all at ff 125 C, wire 1; ss -40 C not read in that run (above) | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
+| range_*_2xwire | >= 2 bands each | fewest 3 (3.6 GHz, ff 125 C), 5 (4.0 GHz, ff 125 C), 6 (4.4 GHz, ss 125 C) | the same, every wire load doubled | osc bench (schematic) |
+| gain_ratio | 7 to 14 | 9.64 to 10.09 | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
 | random_jitter, supply_jitter, ref_spur, power | 5 ps; 10 ps pp; -30 dBc; 13 mW | not built yet (on the pending list); the loop draws 1.05 mW in lock at tt (whole transistor deck) | | |
 | quad_error, duty_low/high, mismatch_* | 4 deg; 46 to 54 % | not built yet (on the pending list) | | |
 | flow_* | | not built yet (on the pending list) | | |
 
 The settling run's error passes zero about 80 ns after the kick and settles near -10 ps (mean
-PFD-input skew over the last ten cycles -11.4 ps at tt, -8.4 ps at ss), a static phase offset over
+PFD-input skew over the last ten cycles -11.4 ps at tt, -8.4 ps at ss, -15.4 ps at ff), a static phase offset over
 the architecture's 5 ps budget (on the pending list); the ten whole-deck cycles head for the same
 offset (design notes, the loop on transistors). The whole-transistor settle from a 180 ps kick
-(`make loop-full CORNER=tt`, outside CI): @FULL@.
+(`make loop-full CORNER=tt`, outside CI) had not finished when this commit was made; its
+result goes into the design notes.
 
-@CI@
 
 
 ![Lock transient at tt](docs/img/lock_tt.png)

@@ -30,14 +30,15 @@ lock after a window of exactly 64 fdiv edges and 64 cycles of phase_ok.
 | bandwidth by a 2 ps phase modulation, 3.6 / 4.4 GHz | 7.02 / 6.07 MHz | 3.80 / 2.57 MHz | 11.74 / 11.03 MHz | model bench's cross-check (model) |
 | lock time at 3.6 / 4.0 / 4.4 GHz, search included | 4.55 / 3.60 / 3.62 us | 4.72 / 4.88 / 3.61 us | 4.58 / 3.80 / 3.12 us | model bench (model) |
 | band found at 3.6 / 4.0 / 4.4 GHz | 6 / 9 / 12 | 14 / 20 / 29 | 1 / 2 / 5 | model bench (model) |
-| kick / largest error over the last ten cycles | 162.3 / 14.2 ps | 165.9 / 11.7 ps | see the README | loop bench, settling run (schematic) |
-| settled mean PFD-input skew (last ten cycles) | -11.4 ps | -8.4 ps | see the README | loop bench, settling run (schematic) |
-| vf's peak excursion on the kick | 115 mV | 94 mV | see the README | loop bench, settling run (schematic) |
+| kick / largest error over the last ten cycles | 162.3 / 14.2 ps | 165.9 / 11.7 ps | 158.6 / 15.6 ps | loop bench, settling run (schematic) |
+| settled mean PFD-input skew (last ten cycles) | -11.4 ps | -8.4 ps | -15.4 ps | loop bench, settling run (schematic) |
+| vf's peak excursion on the kick | 115 mV | 94 mV | 149 mV | loop bench, settling run (schematic) |
 | oscillator f, kc, kf at the bench's preset (band 9 at tt, 20 at ss) | 3.953 GHz, 3.24 GHz/V, 333 MHz/V | 3.957 GHz, 1.65 GHz/V, 168 MHz/V | 3.996 GHz, 5.12 GHz/V, 534 MHz/V | loop bench, oscillator alone (schematic) |
 | divider: fdiv after the 16th clk45 edge from release | 168 ps | 219 ps | 134 ps | loop bench, oscillator alone (schematic) |
 
-The loop bench's figures are from hand runs of benches/command.sh on commit 17434d7; the model's
-from the model bench on commit c85263c.
+The loop bench's figures are from a fresh-clone CI run of commit ba88903 (tt and ss also from
+hand runs of benches/command.sh on commit 17434d7, with the same figures); the model's from the
+model bench in the same CI run.
 
 ## Figures
 

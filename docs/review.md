@@ -11,8 +11,8 @@ those parts stand on signoff/pending.
 | R1 | the pumps ran during band search | pfd block bench: en low holds up and dn low while ref and fb toggle. The logic bench's lock scenarios check vf and vc against vm while the search runs. A transistor search run is not built: the model has no pump leakage | up, dn <= 0.8 mV with en low at tt, ss, ff (pfd bench, schematic); vf and vc within 0.014 mV of vm through every search at 3.6, 4.0, 4.4 GHz (logic bench, model on example parameters) |
 | R2 | tap buffers sliced the ring at vdd/2 | tapbuf is AC-coupled and self-biased at an inverter's trip point; tap_duty block bench without mismatch at 3.6, 4.0, 4.4 GHz (ff to 4.29 GHz). The quad bench over three frequencies: not built yet | duty 49.6 to 50.8 %, quadrature <= 0.28 deg at tt, ss, ff (tap_duty); quad bench not built yet |
 | R3 | the mid-rail node had no driver | dumpbuf follows each pump's output at its dump, and buffers vm from the replica divider; dumpbuf block bench (offset over 0.2 to 0.5 V); pump_mm (dump - out) | offset <= 1.65 mV at tt, ss, ff; dump - out 27 mV peak (fine), 10 mV (coarse) at tt; 150 uA sink error 25 to 32 mV at ss (open, on the pending list) |
-| R4 | coarse pump mismatch set the static phase offset | pump_iv block bench: coarse up/dn mismatch over vc 0.2 to 0.5 V; the loop bench's settling run prints the mean PFD-input skew over its last ten cycles (skew_mean_ps). The 30-seed pump mismatch bench (L5): not built yet | mismatch <= 1.12 % (ss, 0.495 V) at tt, ss, ff (pump_iv, schematic); skew_mean_ps -11.4 ps at tt, -8.4 ps at ss (loop bench, schematic): over the 5 ps budget, on the pending list (static_offset) |
-| R5 | the fine path's linear window was smaller than the kick | the loop bench kicks >= 150 ps (rows lock_tt_kick, lock_corners_kick), prints vf's peak excursion, and compares the model with the settling run on the kick and on a frequency step as large as the search can leave (rows model_phase_step, model_freq_step) | kick 162 ps (tt), 166 ps (ss), settled within 14.2 and 11.7 ps; vf's peak excursion 115 mV (tt), 94 mV (ss), past the +-0.1 V window as the fine pump clips; the model agrees within 4.1 % (tt) and 4.2 % (ss) on the kick and 1.5 % and 0.7 % on the 92 and 63 MHz frequency steps (loop bench, schematic against the model) |
+| R4 | coarse pump mismatch set the static phase offset | pump_iv block bench: coarse up/dn mismatch over vc 0.2 to 0.5 V; the loop bench's settling run prints the mean PFD-input skew over its last ten cycles (skew_mean_ps). The 30-seed pump mismatch bench (L5): not built yet | mismatch <= 1.12 % (ss, 0.495 V) at tt, ss, ff (pump_iv, schematic); skew_mean_ps -11.4 ps at tt, -8.4 ps at ss, -15.4 ps at ff (loop bench, schematic): over the 5 ps budget, on the pending list (static_offset) |
+| R5 | the fine path's linear window was smaller than the kick | the loop bench kicks >= 150 ps (rows lock_tt_kick, lock_corners_kick), prints vf's peak excursion, and compares the model with the settling run on the kick and on a frequency step as large as the search can leave (rows model_phase_step, model_freq_step) | kick 162, 166, 159 ps (tt, ss, ff), settled within 14.2, 11.7, 15.6 ps; vf's peak excursion 115, 94, 149 mV, past the +-0.1 V window as the fine pump clips; the model agrees within 4.1, 4.2, 4.6 % on the kick and 1.5, 0.7, 1.9 % on the 92, 63, 130 MHz frequency steps (loop bench, schematic against the model) |
 | R6 | range and bandwidth moved with the bias headroom | bias_pts block bench at the six points; the osc bench's range rows at both temperature ends of every corner, wire 1 and 2. The 50 K drift run of the model: not built yet | I*R within +-5.1 % over the six points; range rows met at all twelve points: 3.6 GHz in 2 to 9 bands (fewest at ff 125 C), 4.4 GHz in 6 to 10 (fewest at ss 125 C, wire 2) (osc bench, CI rehearsal on commit d8b8ab1); the drift run is not built yet |
 | R7 | phase margin without the sampling lag | the model bench: bandwidth and PM from Ls(s) = L(s) exp(-s Tref/2) at 3.6 GHz with 225 MHz and 4.4 GHz with 275 MHz, each corner's R and C (1.44 x RC at ss), cross-checked by a 2 ps phase modulation in the event-driven model | PM >= 74.3 deg (ff), 78.1 (tt), 80.7 (ss); bandwidth 6.07 to 7.00 MHz at tt, 10.86 to 11.51 at ff, 2.56 to 3.76 at ss (below 4 MHz: L7) (model bench, model) |
 | R8 | supply ripple reached the ring | vco_src takes NMOS V-to-I referenced to vss, mirrored by PMOS whose gates follow vdd; src_supply block bench (dI/I against 100 MHz on vdd). The supply bench: not built yet | 0.19 /V at tt, 0.13 /V at ff -40 C, 0.72 /V at ss 125 C against 0.2 /V (open, on the pending list) |
@@ -21,7 +21,7 @@ those parts stand on signoff/pending.
 | S2 | the four-stage ring could power up latched | the even-mode breakers in vco_ring; the project's rows ring_start_a4u, _a25u, _b4u, _b25u (ringstart bench: the ring started in each latched state at the lowest and highest search currents) at both temperature ends of tt, ss, ff. No mismatch is applied yet | met: the ring oscillates from both states at both currents at all six points (ringstart bench, CI rehearsal on commit d8b8ab1) |
 | L1 | the pumps' PMOS gate settled 0.2 us after power-up | the bias bypasses nb's filter for its first 0.2 to 0.4 us (a timer and a switch), since from a cold start the pumps waited on nb, not on their amplifier; the pumpstart bench (supply from 0: both up currents within 5 %, nb within 0.1 %, vq within 0.5 %) at both temperature ends of tt, ss, ff, against the sequencer's 300-cycle wait; the loop bench presets vbp with every other node | up currents within 483 ns, nb within 287 ns, vq within 991 ns (ss), row pump_start <= 1000 ns met (pumpstart bench, schematic) |
 | L2 | the oscillator preset was 3 % off | the loop bench presets every node of the core and the source from their operating point, with the supply up from the start, and takes out each slow node's drift over a short start run; its behavioural oscillator is fitted to three transients of the transistor oscillator with the loop's loads; row loop_osc_flat (<= 0.1 %) | the oscillator alone is flat to 0.029 % (tt), 0.050 % (ss), 0.024 % (ff); the presets land 16 x fref at tt and ss, where the loop locks (loop bench, schematic) |
-| L3 | a whole-transistor settle costs over 30 minutes a corner | the loop bench makes the specification's two runs (settling run with the fitted behavioural oscillator and divider; ten cycles of the whole transistor deck from lock: rows loop_tr_edges, loop_tr_sign); the whole-transistor settle is `make loop-full`, run outside CI | @L3@ |
+| L3 | a whole-transistor settle costs over 30 minutes a corner | the loop bench makes the specification's two runs (settling run with the fitted behavioural oscillator and divider; ten cycles of the whole transistor deck from lock: rows loop_tr_edges, loop_tr_sign); the whole-transistor settle is `make loop-full`, run outside CI | loop_tr_edges 10 and loop_tr_sign 1 at tt, ss, ff (loop bench, schematic); the whole-transistor settle at tt had not finished when this table was written (design notes) |
 | L4 | the divider's reset broke the phase-aligned close | div2 resets out high, with n1 held so stages clocked by a held-high input do not toggle at release; div2 bench rows div2_first_rise_7g and _3g2 (>= 15 input periods); the loop bench checks fdiv's first rise 16 clk45 edges after release | 16.31 to 17.78 periods at tt, ss, ff (div2 bench, schematic) |
 | L5 | the coarse pump's random mismatch was about 13.5 % | the 30-seed pump mismatch bench: not built yet (bench_pump_mismatch on the pending list) | not built yet |
 | L6 | the oscillator's source and bias noise alone passed the jitter row | the ISF and .noise benches feeding the model's jitter estimate: not built yet (bench_isf_noise, random_jitter on the pending list) | not built yet |
