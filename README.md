@@ -76,8 +76,10 @@ The settling run's error passes zero about 80 ns after the kick and settles near
 PFD-input skew over the last ten cycles -11.4 ps at tt, -8.4 ps at ss, -15.4 ps at ff), a static phase offset over
 the architecture's 5 ps budget (on the pending list); the ten whole-deck cycles head for the same
 offset (design notes, the loop on transistors). The whole-transistor settle from a 180 ps kick
-(`make loop-full CORNER=tt`, outside CI) had not finished when this commit was made; its
-result goes into the design notes.
+(`make loop-full CORNER=tt`, outside CI, hand run on commit 17434d7): a 180.0 ps kick, and after
+50 cycles the error sits at -29 ps (largest over the last ten cycles 29.6 ps, mean -28.7 ps), so
+the whole transistor loop does not settle within 20 ps: its static offset is about 18 ps larger
+than the settling run's (design notes, on the pending list as static_offset).
 
 
 

@@ -875,6 +875,14 @@ started in lock. Figures here are from the schematic.
   reset overlap are the candidates. Starting the whole deck from the settling run's own vc and vf
   (vf then relaxes to its idle level before the close) added about 3.5 ps a cycle of drift
   (28 ps to -26 ps); the frequency is now carried by vc alone.
+- **The whole-transistor settle does not come within 20 ps (open).** `make loop-full CORNER=tt`
+  (hand run on commit 17434d7, schematic, 50 cycles, about 60 CPU minutes): kick 180.0 ps, then
+  the error heads for about -29 ps (mean -28.7 ps over the last ten cycles, largest 29.6 ps),
+  where the settling run with the behavioural oscillator settles near -11 ps. The 18 ps between
+  them is what the ten whole-deck cycles show too: with the loop closed, the transistor
+  oscillator runs about 0.07 % faster than with the pumps idle, and the fine path holds vf about
+  9 mV low to pull it back. The behavioural oscillator cannot show it. A candidate is the pumps'
+  switching, which shares nb with the band current sinks; not simulated apart yet.
 - **Run time.** The whole deck costs about 14 CPU s a simulated ns at tt (2 ps); the settling
   run about 3 CPU s a ns at 4 ps. The loop bench took 38 minutes at tt on a machine running about
   ten other simulations.

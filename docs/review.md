@@ -21,7 +21,7 @@ those parts stand on signoff/pending.
 | S2 | the four-stage ring could power up latched | the even-mode breakers in vco_ring; the project's rows ring_start_a4u, _a25u, _b4u, _b25u (ringstart bench: the ring started in each latched state at the lowest and highest search currents) at both temperature ends of tt, ss, ff. No mismatch is applied yet | met: the ring oscillates from both states at both currents at all six points (ringstart bench, CI rehearsal on commit d8b8ab1) |
 | L1 | the pumps' PMOS gate settled 0.2 us after power-up | the bias bypasses nb's filter for its first 0.2 to 0.4 us (a timer and a switch), since from a cold start the pumps waited on nb, not on their amplifier; the pumpstart bench (supply from 0: both up currents within 5 %, nb within 0.1 %, vq within 0.5 %) at both temperature ends of tt, ss, ff, against the sequencer's 300-cycle wait; the loop bench presets vbp with every other node | up currents within 483 ns, nb within 287 ns, vq within 991 ns (ss), row pump_start <= 1000 ns met (pumpstart bench, schematic) |
 | L2 | the oscillator preset was 3 % off | the loop bench presets every node of the core and the source from their operating point, with the supply up from the start, and takes out each slow node's drift over a short start run; its behavioural oscillator is fitted to three transients of the transistor oscillator with the loop's loads; row loop_osc_flat (<= 0.1 %) | the oscillator alone is flat to 0.029 % (tt), 0.050 % (ss), 0.024 % (ff); the presets land 16 x fref at tt and ss, where the loop locks (loop bench, schematic) |
-| L3 | a whole-transistor settle costs over 30 minutes a corner | the loop bench makes the specification's two runs (settling run with the fitted behavioural oscillator and divider; ten cycles of the whole transistor deck from lock: rows loop_tr_edges, loop_tr_sign); the whole-transistor settle is `make loop-full`, run outside CI | loop_tr_edges 10 and loop_tr_sign 1 at tt, ss, ff (loop bench, schematic); the whole-transistor settle at tt had not finished when this table was written (design notes) |
+| L3 | a whole-transistor settle costs over 30 minutes a corner | the loop bench makes the specification's two runs (settling run with the fitted behavioural oscillator and divider; ten cycles of the whole transistor deck from lock: rows loop_tr_edges, loop_tr_sign); the whole-transistor settle is `make loop-full`, run outside CI | loop_tr_edges 10 and loop_tr_sign 1 at tt, ss, ff (loop bench, schematic); the whole-transistor settle at tt (make loop-full, hand run): kick 180 ps, error settling near -29 ps, 29.6 ps over the last ten of 50 cycles: not within 20 ps (static_offset on the pending list) |
 | L4 | the divider's reset broke the phase-aligned close | div2 resets out high, with n1 held so stages clocked by a held-high input do not toggle at release; div2 bench rows div2_first_rise_7g and _3g2 (>= 15 input periods); the loop bench checks fdiv's first rise 16 clk45 edges after release | 16.31 to 17.78 periods at tt, ss, ff (div2 bench, schematic) |
 | L5 | the coarse pump's random mismatch was about 13.5 % | the 30-seed pump mismatch bench: not built yet (bench_pump_mismatch on the pending list) | not built yet |
 | L6 | the oscillator's source and bias noise alone passed the jitter row | the ISF and .noise benches feeding the model's jitter estimate: not built yet (bench_isf_noise, random_jitter on the pending list) | not built yet |
