@@ -65,9 +65,9 @@ same CI run.
 | div2_first_rise_7g, _3g2 (own) | >= 15 input periods | 16.74 and 16.31 (ff -40 C) | tt, ss, ff | div2 bench (schematic), hand runs |
 | lockdet_fdiv_leads, lockdet_refb_leads, lockdet_aligned (own) | 0 at +-50 ps; 1 aligned | met; window edge 20 to 30 ps, 30 to 40 ps at ss 125 C | tt, ss, ff | lockdet bench with the real pfd (schematic) |
 | ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at all six points and both currents | tt, ss, ff at -40 and 125 C | ringstart bench (schematic) |
-| range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 2 (3.6 GHz), 4 (4.0 GHz), 7 (4.4 GHz), all at ff 125 C, wire 1; ss -40 C not read in that run (above) | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
+| range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 2 (3.6 GHz), 4 (4.0 GHz), 7 (4.4 GHz), all at ff 125 C, wire 1; ss -40 C gives 9, 9, 9 in the CI run of 8b36d04 | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
 | range_*_2xwire | >= 2 bands each | fewest 3 (3.6 GHz, ff 125 C), 5 (4.0 GHz, ff 125 C), 6 (4.4 GHz, ss 125 C) | the same, every wire load doubled | osc bench (schematic) |
-| gain_ratio | 7 to 14 | 9.64 to 10.09 | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
+| gain_ratio | 7 to 14 | 9.64 to 10.09 (9.99 at ss -40 C, CI run of 8b36d04) | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
 | random_jitter, supply_jitter, ref_spur, power | 5 ps; 10 ps pp; -30 dBc; 13 mW | not built yet (on the pending list); the loop draws 1.05 mW in lock at tt (whole transistor deck) | | |
 | quad_error, duty_low/high, mismatch_* | 4 deg; 46 to 54 % | not built yet (on the pending list) | | |
 | flow_* | | not built yet (on the pending list) | | |
