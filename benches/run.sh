@@ -124,7 +124,7 @@ case "$bench" in
     fi
 
     # settling runs: behavioural oscillator and divider fitted above, everything else on
-    # transistors; a kick of ~200 ps, and a frequency step as large as the search can leave
+    # transistors; a kick of ~165 ps, and a frequency step as large as the search can leave
     kick=128e-12   # lands about 165 ps at the PFD inputs (200 ps aimed gave 234 ps at tt, 238 at ss)
     tcl=$(calc "6e-9 + $dref + $kick + $tref * 0.05 / 6.283185307")
     tcf=$(calc "6e-9 + $dref + $tref * 0.05 / 6.283185307")
