@@ -1,6 +1,7 @@
-# Loop bench measurements: short tests of loopmeas, loopagree and loopprep's tr and delay
+# Loop bench measurements and the mismatch copies: short tests
 .PHONY: meas-test
-meas-test: build/bin/loopmeas build/bin/loopagree build/bin/loopprep
+meas-test: build/bin/loopmeas build/bin/loopagree build/bin/loopprep build/bin/mismatch
 	bash tests/meas/loop_meas.sh
 	bash tests/meas/loop_agree.sh
 	bash tests/meas/loop_prep.sh
+	bash tests/meas/mismatch.sh

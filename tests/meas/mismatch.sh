@@ -1,0 +1,69 @@
+#!/bin/bash
+# mismatch tests
+set -uo pipefail
+root=$(cd "$(dirname "$0")/../.." && pwd)
+bin=$root/build/bin/mismatch
+[ -x "$bin" ] || { echo "mismatch tests: $bin is missing (make tools)" >&2; exit 1; }
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+fails=0
+ok() { echo "  pass  $1"; }
+bad() { echo "  FAIL  $1"; fails=$((fails + 1)); }
+
+# write a cell of 2000 four-fin and 2000 one-fin devices
+echo "mismatch: writing the cases into $work" >&2
+{
+  echo ".subckt pair a b vss"
+  for i in $(seq 2000); do
+    echo "N4_$i a b vss vss nmos_lvt l=20n nfin=4"
+    echo "N1_$i a b vss vss nmos_lvt"
+    echo "+ l=20n nfin=1"
+  done
+  echo ".ends"
+  echo ".subckt wire a b"
+  echo "R1 a b 1k"
+  echo ".ends"
+} > "$work/cells.sp"
+
+# sigma scales as one over the root of the fins
+echo "mismatch: known answers" >&2
+"$bin" 11 15 pair:2 < "$work/cells.sp" > "$work/out.sp" 2> "$work/err" || bad "a plain run exits 0"
+read -r s4 s1 m4 n <<< "$(awk '/^\.subckt pair_m0/ {on = 1} /^\.ends/ {on = 0}
+  on && /delvtrand/ { match($0, /delvtrand=[-+0-9.eE]+/); v = substr($0, RSTART + 10, RLENGTH - 10) * 1000
+    if ($0 ~ /nfin=4/) { a += v * v; m += v; k4++ } else { b += v * v; k1++ } }
+  END { printf "%.3f %.3f %.3f %d\n", sqrt(a / k4), sqrt(b / k1), m / k4, k4 + k1 }' "$work/out.sp")"
+awk -v s="$s4" 'BEGIN { exit !(s > 7.1 && s < 7.9) }' && ok "four fins: sigma $s4 mV (7.5)" || bad "four fins: sigma $s4 mV (7.5)"
+awk -v s="$s1" 'BEGIN { exit !(s > 14.2 && s < 15.8) }' && ok "one fin: sigma $s1 mV (15)" || bad "one fin: sigma $s1 mV (15)"
+awk -v m="$m4" 'BEGIN { exit !(m > -0.5 && m < 0.5) }' && ok "four fins: mean $m4 mV (0)" || bad "four fins: mean $m4 mV (0)"
+[ "$n" = 4000 ] && ok "every device of a copy offset ($n)" || bad "every device of a copy offset ($n)"
+grep -q '^\.subckt pair_m1 a b vss$' "$work/out.sp" && ok "second copy keeps the ports" || bad "second copy keeps the ports"
+grep -q '^\.subckt pair a b vss$' "$work/out.sp" && ! sed -n '/^\.subckt pair /,/^\.ends/p' "$work/out.sp" | grep -q delvtrand \
+  && ok "the plain cell passes unchanged" || bad "the plain cell passes unchanged"
+
+# copies and seeds differ, a seed repeats
+a=$(sed -n '/^\.subckt pair_m0/,/^\.ends/p' "$work/out.sp" | grep -o 'delvtrand=.*' | head -5)
+b=$(sed -n '/^\.subckt pair_m1/,/^\.ends/p' "$work/out.sp" | grep -o 'delvtrand=.*' | head -5)
+[ "$a" != "$b" ] && ok "two copies draw apart" || bad "two copies draw apart"
+"$bin" 11 15 pair:2 < "$work/cells.sp" 2> /dev/null | cmp -s - "$work/out.sp" && ok "seed 11 repeats" || bad "seed 11 repeats"
+"$bin" 12 15 pair:2 < "$work/cells.sp" 2> /dev/null | cmp -s - "$work/out.sp" && bad "seed 12 differs from 11" || ok "seed 12 differs from 11"
+
+# inputs that must fail
+echo "mismatch: inputs that must fail" >&2
+refuse() {
+  local name=$1; shift
+  if "$bin" "$@" < "$work/in.sp" > /dev/null 2> "$work/err"; then bad "$name: accepted"
+  else ok "$name: rejected ($(head -1 "$work/err"))"; fi
+}
+cp "$work/cells.sp" "$work/in.sp"
+refuse "cell not in the netlist" 1 15 absent
+refuse "cell without devices" 1 15 wire
+refuse "seed not whole" 1.5 15 pair
+refuse "sigma garbled" 1 15x pair
+refuse "copy count zero" 1 15 pair:0
+refuse "one argument" 1
+printf '.subckt odd a\nN1 a a 0 0 nmos_lvt l=20n\n.ends\n' > "$work/in.sp"
+refuse "device without nfin" 1 15 odd
+printf '.subckt odd a\nN1 a a 0 0 nmos_lvt l=20n nfin=2 delvtrand=0.01\n.ends\n' > "$work/in.sp"
+refuse "device already offset" 1 15 odd
+
+[ "$fails" = 0 ] && echo "mismatch: all pass" || { echo "mismatch: $fails failed"; exit 1; }
