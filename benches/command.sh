@@ -1,7 +1,7 @@
 #!/bin/bash
 # Command bench by hand
 # Runs a command bench of signoff/dolmen.toml at one corner outside signoff, with the header and
-# netlist that signoff would give it: benches/command.sh BENCH CORNER [ARGS...]
+# netlist that signoff would give it: [TEMP=t] [WIRE=w] benches/command.sh BENCH CORNER [ARGS...]
 set -euo pipefail
 bench=$1; corner=$2; shift 2
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -11,12 +11,13 @@ case "$corner" in
   ff) vdd=0.735; temp=-40 ;;
   *) echo "command.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
-run=$root/build/command/$bench${1:+-$1}/$corner
+temp=${TEMP:-$temp}; wire=${WIRE:-1}
+run=$root/build/command/$bench${1:+-$1}/$corner${TEMP:+_$TEMP}${WIRE:+_w$WIRE}
 rm -rf "$run"; mkdir -p "$run"
-"$root/benches/corner.sh" "$corner" > "$run/header.spice"
+"$root/benches/corner.sh" "$corner" "$temp" "$wire" > "$run/header.spice"
 cat $(ls "$root"/circuits/*.sp | grep -v /dolmen_top.sp) > "$run/netlist.spice"
 export SIGNOFF_DIR=$run SIGNOFF_HEADER=$run/header.spice SIGNOFF_NETLIST=$run/netlist.spice
-export SIGNOFF_CORNER=$corner SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp SIGNOFF_WIRE=1
+export SIGNOFF_CORNER=$corner SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp SIGNOFF_WIRE=$wire
 export SPICE_USERINIT_DIR=$root/build/spice
 cd "$root"
 bash benches/run.sh "$bench" "$@"
