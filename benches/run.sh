@@ -48,6 +48,9 @@ case "$bench" in
   loop)
     say() { echo "loop [$SIGNOFF_CORNER]: $*" >&2; }
     calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
+    # stop the runs still going when the bench exits
+    kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
+    trap 'for p in $(jobs -p); do kill_tree "$p"; done' EXIT
     ftarget=4.0e9   # 16 x 250 MHz
     tref=4e-9
     # ff: the step collapses at 2 ps as the ring starts (design notes)
@@ -56,7 +59,7 @@ case "$bench" in
     # band and coarse voltage from the oscillator bench
     say "osc bench: tuning table"
     mkdir -p osc && cp header.spice cells.spice osc/
-    bash "$root/benches/osc/run.sh" "$dir/osc" > osc.out
+    bash "$root/benches/osc/run.sh" "$dir/osc" 3 > osc.out
     read -r b0 b1 b2 b3 b4 vc0 <<< "$("$bin/loopprep" band osc/tune.dat 4.0)"
     say "band bits (LSB first) $b0 $b1 $b2 $b3 $b4, vc $vc0 V"
 
@@ -135,44 +138,66 @@ case "$bench" in
     grep -q '^xosc .* dolmen_osc_behav$' dolmen_top_behav.sp || { echo "run.sh: no xosc line to swap" >&2; exit 1; }
     behav=".include $root/benches/behav/dolmen_osc.sp\n.param osc_f0=$f1 osc_vc0=$vc0 osc_vf0=$vf0 osc_kc=$kc osc_kf=$kf"
     lsave="v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)"
-    # No ring edges here, so 4 ps steps; at 5 and 10 ps a kit buffer stopped the run (tt), and
-    # at 4 ps one stopped at ff, so a run that stops is repeated at 2 ps, then at the ring's step.
+    # No ring edges here, so 4 ps steps (3 ps at ff, where 4 ps stopped at the pumps' first
+    # pulse); at 5 and 10 ps a kit buffer stopped the run (tt). A run that stops is repeated at
+    # 2 ps, then at the ring's step.
+    first=4p; [ "$SIGNOFF_CORNER" = ff ] && first=3p
     settle_run() {  # settle_run NAME TSTOP TCLOSE VC
       "$bin/loopprep" ic pre.dat start.dat --drop xtop.xosc "xtop.vc=$4" "xtop.xcore.dumpc=$4" > "$1.ic"
       local keep=$tmax step
-      for step in 4p 2p $keep; do
+      for step in $first 2p $keep; do
         tmax=$step
         fill "$1" "$2" "$3" "$3" 2n "$lsave" "$behav"
         if ( spice "$1.sp" "$1.log" ) 2> "$1.err"; then tmax=$keep; return 0; fi
-        say "$1: stopped at $step steps, at $(grep -m1 -o 'time = [-+0-9.e]*' "$1.log" || echo 'an unread time')"
+        echo "loop [$SIGNOFF_CORNER]: $1: stopped at $step steps, at $(grep -m1 -o 'time = [-+0-9.e]*' "$1.log" || echo 'an unread time')" >> "$1.stops"
       done
       tmax=$keep
       cat "$1.err" >&2
       return 1
     }
-    TIMEFORMAT=%U
-    # 32 reference cycles; 48 at ss, where the fine path's bandwidth is lowest
-    tsettle=136n; [ "$SIGNOFF_CORNER" = ss ] && tsettle=202n
-    { time settle_run settle "$tsettle" "$tcl" "$vcl"; } 2> settle.cpu
-    "$bin/loopmeas" settle.dat "$vdd" "$tcl" lock.dat > settle.out
-    cat settle.out
-    vfs=$(awk '$1 == "vf_final" {print $3}' settle.out); vcs=$(awk '$1 == "vc_final" {print $3}' settle.out)
 
-    # in parallel: the model's parameters at this corner, the frequency step, and ten cycles of
-    # the whole transistor deck from lock
+    # ten cycles of the whole transistor deck from lock: run beside the settling run, from the
+    # fit's lock point; the settling run's settled point must confirm it (below)
+    tr_run() {  # tr_run VC
+      read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 30e-12 "$dref" "$ddiv" \
+          p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$1" "$vf0")"
+      "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$1" "xtop.xcore.dumpc=$1" > tr.ic
+      fill tr "$(calc "$tdr + 4.5e-9 + 10.5 * $tref")" "$ten" "$tdr" "$tref0" "$lsave"
+      spice tr.sp tr.log & pidt=$!
+    }
+    say "whole transistor deck: vc $vcl (the fit's lock point), 30 ps error, ten cycles"
+    tr_run "$vcl"
+
+    # in parallel: the model's parameters at this corner and the frequency step
     say "model parameters; frequency step"
     mkdir -p params && cp header.spice cells.spice params/
     bash "$root/benches/model/params.sh" "$dir/params" "$dir/osc" & pidp=$!
     settle_run settlef 246n "$tcf" "$vcf" & pidf=$!
+
+    TIMEFORMAT=%U
+    # 32 reference cycles; 48 at ss, where the fine path's bandwidth is lowest
+    tsettle=136n; [ "$SIGNOFF_CORNER" = ss ] && tsettle=202n
+    { time settle_run settle "$tsettle" "$tcl" "$vcl"; } 2> settle.cpu
+    [ ! -f settle.stops ] || cat settle.stops >&2
+    "$bin/loopmeas" settle.dat "$vdd" "$tcl" lock.dat > settle.out
+    cat settle.out
+    vfs=$(awk '$1 == "vf_final" {print $3}' settle.out); vcs=$(awk '$1 == "vc_final" {print $3}' settle.out)
+
     # With the pumps idle until the close, the fine node relaxes to its own level vf0 within ns, so
     # the settled frequency is carried by vc alone: vc moves by kf/kc of vf's offset from vf0.
+    # The whole deck's start is run again from the settled point if the two lie over 1 MHz apart
+    # (10 ps over its ten cycles, were the loop idle).
     vct=$(calc "$vcs + $kf / $kc * ($vfs - $vf0)")
-    say "whole transistor deck: vc $vct (settled $vcs, vf $vfs), 30 ps error, ten cycles"
-    read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 30e-12 "$dref" "$ddiv" \
-        p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$vct" "$vf0")"
-    "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vct" "xtop.xcore.dumpc=$vct" > tr.ic
-    fill tr "$(calc "$tdr + 4.5e-9 + 10.5 * $tref")" "$ten" "$tdr" "$tref0" "$lsave"
-    spice tr.sp tr.log & pidt=$!
+    dstart=$(calc "$kc * ($vcl - $vct) / 1e6")
+    echo "tr_start_mhz = $dstart"
+    if awk -v d="$dstart" 'BEGIN { exit !(d > 1 || d < -1) }'; then
+      say "whole transistor deck: the fit's lock point lies $dstart MHz from the settled one; run again from vc $vct"
+      kill_tree "$pidt"; wait "$pidt" 2> /dev/null || true
+      tr_run "$vct"
+      echo "tr_rerun = 1"
+    else
+      echo "tr_rerun = 0"
+    fi
     wait $pidf || { echo "run.sh: the frequency-step settling run failed" >&2; exit 1; }
     "$bin/loopmeas" settlef.dat "$vdd" "$tcf" lockf.dat > settlef.out
     sed 's/^/freq_/' settlef.out

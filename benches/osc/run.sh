@@ -2,11 +2,12 @@
 # osc bench driver: runs the three decks of benches/osc in a run folder that holds header.spice (a
 # corner's header) and cells.spice (the leaf circuits and kit cells), then the reduction
 # build/bin/osc (meas/osc.cpp; `make tools`). Prints the bench's figures as name = number.
-# Usage: benches/osc/run.sh RUN_DIR
+# Usage: benches/osc/run.sh RUN_DIR [JOBS]   (JOBS: ring runs at once, default 1)
 # Any failure - a missing file or tool, an ngspice error or abort, a reduction that cannot
 # measure - exits non-zero.
 set -euo pipefail
-run=${1:?usage: benches/osc/run.sh RUN_DIR}
+run=${1:?usage: benches/osc/run.sh RUN_DIR [JOBS]}
+jobs=${2:-1}
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 bin=$root/build/bin/osc
@@ -18,14 +19,31 @@ vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | h
 [ -n "$vdd" ] || { echo "osc: no vdd in header.spice" >&2; exit 1; }
 cp "$here/dc.sp" "$here/dcw.sp" "$here/ring.sp" "$run/"
 cd "$run"
-rm -f dc[0-9]* df[0-9]* dcw[0-9]* dfw[0-9]* ring[0-9]* chk[0-9]* tune.dat tune3.dat
-for deck in dc dcw ring; do
-  echo "osc: $deck.sp" >&2
-  ngspice -b $deck.sp > $deck.log 2>&1 || { tail -20 $deck.log >&2; echo "osc: ngspice failed on $deck.sp" >&2; exit 1; }
-  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' $deck.log; then
-    grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!' $deck.log | head -5 >&2
-    echo "osc: $deck.sp did not run clean (see $run/$deck.log)" >&2; exit 1
+rm -f dc[0-9]* df[0-9]* dcw[0-9]* dfw[0-9]* ring[0-9]* chk[0-9]* ring_[0-9]*.sp ring_[0-9]*.log tune.dat tune3.dat
+
+# run DECK NAME: one ngspice run, read for errors and for its last line
+run_deck() {
+  ngspice -b $1.sp > $1.log 2>&1 || { tail -20 $1.log >&2; echo "osc: ngspice failed on $1.sp" >&2; return 1; }
+  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' $1.log; then
+    grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!' $1.log | head -5 >&2
+    echo "osc: $1.sp did not run clean (see $run/$1.log)" >&2; return 1
   fi
-  grep -q "^osc_${deck}_done = 1" $deck.log || { echo "osc: $deck.sp stopped early" >&2; exit 1; }
+  grep -q "^osc_$2_done = 1" $1.log || { echo "osc: $1.sp stopped early" >&2; return 1; }
+}
+for deck in dc dcw; do
+  echo "osc: $deck.sp" >&2
+  run_deck $deck $deck || exit 1
 done
+
+# ring runs: the 14 points dealt out over JOBS copies of ring.sp
+echo "osc: ring.sp ($jobs at once)" >&2
+pids=()
+for ((k = 0; k < jobs; k++)); do
+  points=$(seq -s ' ' $k $jobs 13)
+  sed "s/^foreach sj .*/foreach sj $points/" ring.sp > ring_$k.sp
+  grep -q "^foreach sj $points\$" ring_$k.sp || { echo "osc: no point list to split in ring.sp" >&2; exit 1; }
+  run_deck ring_$k ring & pids+=($!)
+done
+for p in "${pids[@]}"; do wait "$p" || exit 1; done
+cat ring_*.log > ring.log
 "$bin" "$vdd"
