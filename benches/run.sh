@@ -199,6 +199,7 @@ case "$bench" in
       echo "tr_rerun = 0"
     fi
     wait $pidf || { echo "run.sh: the frequency-step settling run failed" >&2; exit 1; }
+    [ ! -f settlef.stops ] || cat settlef.stops >&2
     "$bin/loopmeas" settlef.dat "$vdd" "$tcf" lockf.dat > settlef.out
     sed 's/^/freq_/' settlef.out
 
