@@ -30,6 +30,80 @@ spice() {  # spice DECK LOG
   fi
 }
 
+# The loop's whole transistor deck, shared by the loop and supply benches: the oscillator
+# bench's band and vc for 4.0 GHz, every slow node's operating point and start drift, and three
+# runs of the oscillator alone with the loop's loads (P_LENGTH each) fitted for f, kc, kf and
+# the divider's delay.
+say() { echo "$bench [$SIGNOFF_CORNER]: $*" >&2; }
+calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
+# stop the runs still going when the bench exits
+kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
+deck_prep() {  # deck_prep P_LENGTH
+  trap 'for p in $(jobs -p); do kill_tree "$p"; done' EXIT
+  ftarget=4.0e9   # 16 x 250 MHz
+  tref=4e-9
+  # ff: the step collapses at 2 ps as the ring starts (design notes)
+  tmax=2p; [ "$SIGNOFF_CORNER" = ff ] && tmax=1p
+
+  # band and coarse voltage from the oscillator bench
+  say "osc bench: tuning table"
+  mkdir -p osc && cp header.spice cells.spice osc/
+  bash "$root/benches/osc/run.sh" "$dir/osc" 3 > osc.out
+  read -r b0 b1 b2 b3 b4 vc0 <<< "$("$bin/loopprep" band osc/tune.dat 4.0)"
+  say "band bits (LSB first) $b0 $b1 $b2 $b3 $b4, vc $vc0 V"
+
+  # slow nodes' operating points
+  say "presets: operating points"
+  sed -e "s/@VC0@/$vc0/g; s/@VR0@/0.4/; s/@B0@/$b0/; s/@B1@/$b1/; s/@B2@/$b2/; s/@B3@/$b3/; s/@B4@/$b4/" \
+      "$root/benches/loop/prep.sp" > prep.sp
+  spice prep.sp prep.log
+  "$bin/loopprep" pre prep_all.txt > pre.dat
+  grep -E '^prep_[a-z_]+ = ' prep.log
+  vf0=$(awk '$1 == "xtop.vf" {print $2}' pre.dat)
+  cp "$root/circuits/dolmen_top.sp" .
+  saves=$("$bin/loopprep" saves pre.dat)
+
+  # fill OUT.sp: TSTOP TEN TDR TREF0 SAVE [BEHAV] [EXTRA]
+  fill() {
+    local out=$1 tstop=$2 ten=$3 tdr=$4 tref0=$5 save=$6 behav=${7:-} extra=${8:-}
+    sed -e "s/@B0@/$b0/; s/@B1@/$b1/; s/@B2@/$b2/; s/@B3@/$b3/; s/@B4@/$b4/" \
+        -e "s/@TSTOP@/$tstop/g; s/@TEN@/$ten/g; s/@TDR@/$tdr/g; s/@TREF0@/$tref0/; s/@TPWR0@/0/" \
+        -e "s/@TMAX@/$tmax/; s/@VDD@/$vdd/g; s/@OUT@/$out.dat/; s|@SAVE@|$save|" \
+        -e "s|@BEHAV@|$behav|; s|@EXTRA@|$extra|" "$root/benches/loop/loop.sp" > "$out.sp"
+    sed -i "s/^\.include ic.spice/.include $out.ic/" "$out.sp"
+    [ -z "$behav" ] || sed -i "s/^\.include dolmen_top.sp/.include dolmen_top_behav.sp/" "$out.sp"
+  }
+
+  # the slow nodes' drift over the start, the whole deck idle
+  say "start: drift of the slow nodes"
+  "$bin/loopprep" ic pre.dat > start.ic
+  fill start 1.5n 1 1 1n "$saves"
+  sed -i -e "s|^wrdata start.dat .*|&\nwrdata dref.dat v(refsrc) v(refb)|" -e "s|^\.save .*|& v(refsrc)|" start.sp
+  spice start.sp start.log
+  dref=$("$bin/loopprep" delay dref.dat "$vdd")
+
+  # the oscillator alone with the loop's loads (pumps off): f, kc, kf, flatness, divider delay
+  vc2=$(calc "$vc0 + 0.015"); vf3=$(calc "$vf0 + 0.05")
+  say "oscillator alone: three runs (vc $vc0, vc $vc2, vf $vf3)"
+  osave="v(xtop.xosc.clk45) v(fdiv) v(refb) v(xtop.nb) v(xtop.vc) v(xtop.vf)"
+  "$bin/loopprep" ic pre.dat start.dat > p1.ic
+  "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vc2" "xtop.xcore.dumpc=$vc2" > p2.ic
+  "$bin/loopprep" ic pre.dat start.dat "xtop.vf=$vf3" "xtop.xcore.pf=$vf3" "xtop.xcore.dumpf=$vf3" > p3.ic
+  # releases a third of a ring cycle apart: one lies well between two clk45 edges
+  fill p1 "$1" 1 2.50n 1n "$osave"
+  fill p2 "$1" 1 2.58n 1n "$osave"
+  fill p3 "$1" 1 2.66n 1n "$osave" "" "vfx vfxs 0 $vf3\nrfx vfxs xtop.vf 10"
+  spice p1.sp p1.log & pid1=$!
+  spice p2.sp p2.log & pid2=$!
+  spice p3.sp p3.log & pid3=$!
+  wait $pid1 && wait $pid2 && wait $pid3 || { echo "run.sh: an oscillator run failed" >&2; exit 1; }
+  "$bin/loopprep" fit "$vdd" "$ftarget" p1.dat "$vc0" "$vf0" 2.5e-9 p2.dat "$vc2" "$vf0" 2.58e-9 \
+      p3.dat "$vc0" "$vf3" 2.66e-9 > fit.out
+  sed 's/^/osc_/' fit.out
+  get() { awk -v k="$1" '$1 == k {print $3}' fit.out; }
+  f1=$(get f_hz); kc=$(get kc_hz_per_v); kf=$(get kf_hz_per_v); vcl=$(get vc_lock); ddiv=$(get div_delay_s)
+}
+
 case "$bench" in
   osc)
     bash "$root/benches/osc/run.sh" "$dir"
@@ -46,73 +120,7 @@ case "$bench" in
     grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log | sed -E 's/^([A-Za-z0-9_]+) *= *([-+0-9.eE]+).*/\1 = \2/'
     ;;
   loop)
-    say() { echo "loop [$SIGNOFF_CORNER]: $*" >&2; }
-    calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
-    # stop the runs still going when the bench exits
-    kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
-    trap 'for p in $(jobs -p); do kill_tree "$p"; done' EXIT
-    ftarget=4.0e9   # 16 x 250 MHz
-    tref=4e-9
-    # ff: the step collapses at 2 ps as the ring starts (design notes)
-    tmax=2p; [ "$SIGNOFF_CORNER" = ff ] && tmax=1p
-
-    # band and coarse voltage from the oscillator bench
-    say "osc bench: tuning table"
-    mkdir -p osc && cp header.spice cells.spice osc/
-    bash "$root/benches/osc/run.sh" "$dir/osc" 3 > osc.out
-    read -r b0 b1 b2 b3 b4 vc0 <<< "$("$bin/loopprep" band osc/tune.dat 4.0)"
-    say "band bits (LSB first) $b0 $b1 $b2 $b3 $b4, vc $vc0 V"
-
-    # slow nodes' operating points
-    say "presets: operating points"
-    sed -e "s/@VC0@/$vc0/g; s/@VR0@/0.4/; s/@B0@/$b0/; s/@B1@/$b1/; s/@B2@/$b2/; s/@B3@/$b3/; s/@B4@/$b4/" \
-        "$root/benches/loop/prep.sp" > prep.sp
-    spice prep.sp prep.log
-    "$bin/loopprep" pre prep_all.txt > pre.dat
-    grep -E '^prep_[a-z_]+ = ' prep.log
-    vf0=$(awk '$1 == "xtop.vf" {print $2}' pre.dat)
-    cp "$root/circuits/dolmen_top.sp" .
-    saves=$("$bin/loopprep" saves pre.dat)
-
-    # fill OUT.sp: TSTOP TEN TDR TREF0 SAVE [BEHAV] [EXTRA]
-    fill() {
-      local out=$1 tstop=$2 ten=$3 tdr=$4 tref0=$5 save=$6 behav=${7:-} extra=${8:-}
-      sed -e "s/@B0@/$b0/; s/@B1@/$b1/; s/@B2@/$b2/; s/@B3@/$b3/; s/@B4@/$b4/" \
-          -e "s/@TSTOP@/$tstop/g; s/@TEN@/$ten/g; s/@TDR@/$tdr/g; s/@TREF0@/$tref0/; s/@TPWR0@/0/" \
-          -e "s/@TMAX@/$tmax/; s/@VDD@/$vdd/g; s/@OUT@/$out.dat/; s|@SAVE@|$save|" \
-          -e "s|@BEHAV@|$behav|; s|@EXTRA@|$extra|" "$root/benches/loop/loop.sp" > "$out.sp"
-      sed -i "s/^\.include ic.spice/.include $out.ic/" "$out.sp"
-      [ -z "$behav" ] || sed -i "s/^\.include dolmen_top.sp/.include dolmen_top_behav.sp/" "$out.sp"
-    }
-
-    # the slow nodes' drift over the start, the whole deck idle
-    say "start: drift of the slow nodes"
-    "$bin/loopprep" ic pre.dat > start.ic
-    fill start 1.5n 1 1 1n "$saves"
-    sed -i "s|^wrdata start.dat .*|&\nwrdata dref.dat v(refsrc) v(refb)|" start.sp
-    spice start.sp start.log
-    dref=$("$bin/loopprep" delay dref.dat "$vdd")
-
-    # the oscillator alone with the loop's loads (pumps off): f, kc, kf, flatness, divider delay
-    vc2=$(calc "$vc0 + 0.015"); vf3=$(calc "$vf0 + 0.05")
-    say "oscillator alone: three runs (vc $vc0, vc $vc2, vf $vf3)"
-    osave="v(xtop.xosc.clk45) v(fdiv) v(refb) v(xtop.nb) v(xtop.vc) v(xtop.vf)"
-    "$bin/loopprep" ic pre.dat start.dat > p1.ic
-    "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vc2" "xtop.xcore.dumpc=$vc2" > p2.ic
-    "$bin/loopprep" ic pre.dat start.dat "xtop.vf=$vf3" "xtop.xcore.pf=$vf3" "xtop.xcore.dumpf=$vf3" > p3.ic
-    # releases a third of a ring cycle apart: one lies well between two clk45 edges
-    fill p1 14n 1 2.50n 1n "$osave"
-    fill p2 14n 1 2.58n 1n "$osave"
-    fill p3 14n 1 2.66n 1n "$osave" "" "vfx vfxs 0 $vf3\nrfx vfxs xtop.vf 10"
-    spice p1.sp p1.log & pid1=$!
-    spice p2.sp p2.log & pid2=$!
-    spice p3.sp p3.log & pid3=$!
-    wait $pid1 && wait $pid2 && wait $pid3 || { echo "run.sh: an oscillator run failed" >&2; exit 1; }
-    "$bin/loopprep" fit "$vdd" "$ftarget" p1.dat "$vc0" "$vf0" 2.5e-9 p2.dat "$vc2" "$vf0" 2.58e-9 \
-        p3.dat "$vc0" "$vf3" 2.66e-9 > fit.out
-    sed 's/^/osc_/' fit.out
-    get() { awk -v k="$1" '$1 == k {print $3}' fit.out; }
-    f1=$(get f_hz); kc=$(get kc_hz_per_v); kf=$(get kf_hz_per_v); vcl=$(get vc_lock); ddiv=$(get div_delay_s)
+    deck_prep 14n
 
     # the whole-transistor settle (make loop-full; outside CI): a 180 ps kick, 50 cycles
     if [ "${2:-}" = full ]; then
@@ -226,6 +234,30 @@ case "$bench" in
     wait $pidt || { echo "run.sh: the whole transistor deck failed" >&2; exit 1; }
     sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/power_mw = \1/p' tr.log
     "$bin/loopprep" tr tr.dat "$vdd" "$ten" "$tref" lock_tr.dat
+    ;;
+  supply)
+    deck_prep 12n
+
+    # the whole transistor deck in lock from the fit's lock point, the reference placed on the
+    # divider's first edge, with a 10 mV pp, 100 MHz tone on vdd from the start
+    say "whole transistor deck in lock: vc $vcl, 10 mV pp at 100 MHz on vdd, 40 ns"
+    read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 0 "$dref" "$ddiv" \
+        p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$vcl" "$vf0")"
+    tcmp=$(calc "$ten - 30e-12 + $tref")   # the first compared reference edge
+    tend=$(calc "$tcmp + 40e-9")           # four tone periods, ten reference cycles
+    "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vcl" "xtop.xcore.dumpc=$vcl" > supply.ic
+    fill supply "$(calc "$tend + 0.3e-9")" "$ten" "$tdr" "$tref0" "v(clk0) v(refb) v(fdiv) v(xtop.vf) v(xtop.vc)"
+    sed -i -e 's/^vsup vdd 0 {vdd}$/vsup vdd 0 sin({vdd} 5m 100e6)/' \
+        -e "s/^meas tran i_vdd avg i(vsup) .*/meas tran i_vdd avg i(vsup) from=$tcmp to=$tend/" supply.sp
+    grep -q '^vsup vdd 0 sin' supply.sp && grep -q "from=$tcmp to=$tend" supply.sp \
+      || { echo "run.sh: no supply line or power measure to set in supply.sp" >&2; exit 1; }
+    spice supply.sp supply.log
+    sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/power_mw = \1/p' supply.log
+    "$bin/supply" supply.dat "$vdd" "$tcmp" 40e-9 100e6 250e6 > supply.out
+    cat supply.out
+    # in lock: clk0 at 16 x 250 MHz within 0.05 %
+    awk '$1 == "f_out_ghz" { exit !($3 > 3.998 && $3 < 4.002) }' supply.out \
+      || { echo "run.sh: the deck is not in lock (clk0 at $(awk '$1 == "f_out_ghz" {print $3}' supply.out) GHz)" >&2; exit 1; }
     ;;
   model)
     bash "$root/benches/model/run.sh" "$dir"

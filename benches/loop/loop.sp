@@ -51,6 +51,8 @@ clp   phase_ok 0 2f
 .ic v(vdd)=@VDD@
 .include ic.spice
 
+* keep only what is written: a whole deck saved at every node takes gigabytes
+.save @SAVE@ i(vsup)
 .option klu
 .tran 1p @TSTOP@ 0 @TMAX@ uic
 .control
