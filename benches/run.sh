@@ -78,7 +78,7 @@ deck_prep() {  # deck_prep P_LENGTH
   say "start: drift of the slow nodes"
   "$bin/loopprep" ic pre.dat > start.ic
   fill start 1.5n 1 1 1n "$saves"
-  sed -i -e "s|^wrdata start.dat .*|&\nwrdata dref.dat v(refsrc) v(refb)|" -e "s|^\.save .*|& v(refsrc)|" start.sp
+  sed -i -e "s|^wrdata start.dat .*|&\nwrdata dref.dat v(refsrc) v(refb)|" -e "s|^\.save .*|& v(refsrc) v(refb)|" start.sp
   spice start.sp start.log
   dref=$("$bin/loopprep" delay dref.dat "$vdd")
 
