@@ -170,7 +170,7 @@ case "$bench" in
       read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 30e-12 "$dref" "$ddiv" \
           p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$1" "$vf0")"
       "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$1" "xtop.xcore.dumpc=$1" > tr.ic
-      fill tr "$(calc "$tdr + 4.5e-9 + 10.5 * $tref")" "$ten" "$tdr" "$tref0" "$lsave"
+      fill tr "$(calc "$tdr + 4.5e-9 + 10.1 * $tref")" "$ten" "$tdr" "$tref0" "$lsave"
       spice tr.sp tr.log & pidt=$!
     }
     say "whole transistor deck: vc $vcl (the fit's lock point), 30 ps error, ten cycles"
