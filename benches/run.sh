@@ -146,14 +146,14 @@ case "$bench" in
     grep -q '^xosc .* dolmen_osc_behav$' dolmen_top_behav.sp || { echo "run.sh: no xosc line to swap" >&2; exit 1; }
     behav=".include $root/benches/behav/dolmen_osc.sp\n.param osc_f0=$f1 osc_vc0=$vc0 osc_vf0=$vf0 osc_kc=$kc osc_kf=$kf"
     lsave="v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)"
-    # No ring edges here, so 4 ps steps (3 ps at ff, where 4 ps stopped at the pumps' first
-    # pulse); at 5 and 10 ps a kit buffer stopped the run (tt). A run that stops is repeated at
-    # 2 ps, then at the ring's step.
-    first=4p; [ "$SIGNOFF_CORNER" = ff ] && first=3p
-    settle_run() {  # settle_run NAME TSTOP TCLOSE VC
+    # No ring edges here, so 4 ps steps; at 5 and 10 ps a kit buffer stopped the run (tt). At ff
+    # 4 ps stopped at the pumps' first pulse and 3 ps the frequency step at 119 ns, so there the
+    # kick starts at 3 ps and the frequency step at 2 ps. A run that stops is repeated at 2 ps,
+    # then at the ring's step.
+    settle_run() {  # settle_run NAME TSTOP TCLOSE VC FIRST_STEP
       "$bin/loopprep" ic pre.dat start.dat --drop xtop.xosc "xtop.vc=$4" "xtop.xcore.dumpc=$4" > "$1.ic"
       local keep=$tmax step
-      for step in $first 2p $keep; do
+      for step in $5 2p $keep; do
         tmax=$step
         fill "$1" "$2" "$3" "$3" 2n "$lsave" "$behav"
         if ( spice "$1.sp" "$1.log" ) 2> "$1.err"; then tmax=$keep; return 0; fi
@@ -180,12 +180,14 @@ case "$bench" in
     say "model parameters; frequency step"
     mkdir -p params && cp header.spice cells.spice params/
     bash "$root/benches/model/params.sh" "$dir/params" "$dir/osc" & pidp=$!
-    settle_run settlef 246n "$tcf" "$vcf" & pidf=$!
+    ffirst=4p; [ "$SIGNOFF_CORNER" = ff ] && ffirst=2p
+    settle_run settlef 166n "$tcf" "$vcf" $ffirst & pidf=$!   # 40 reference cycles
 
     TIMEFORMAT=%U
     # 32 reference cycles; 48 at ss, where the fine path's bandwidth is lowest
     tsettle=136n; [ "$SIGNOFF_CORNER" = ss ] && tsettle=202n
-    { time settle_run settle "$tsettle" "$tcl" "$vcl"; } 2> settle.cpu
+    kfirst=4p; [ "$SIGNOFF_CORNER" = ff ] && kfirst=3p
+    { time settle_run settle "$tsettle" "$tcl" "$vcl" $kfirst; } 2> settle.cpu
     [ ! -f settle.stops ] || cat settle.stops >&2
     "$bin/loopmeas" settle.dat "$vdd" "$tcl" lock.dat > settle.out
     cat settle.out
