@@ -248,18 +248,20 @@ case "$bench" in
     tcmp=$(calc "$ten - 30e-12 + $tref")   # the first compared reference edge
     tend=$(calc "$tcmp + 40e-9")           # four tone periods, ten reference cycles
     "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vcl" "xtop.xcore.dumpc=$vcl" > supply.ic
-    fill supply "$(calc "$tend + 0.3e-9")" "$ten" "$tdr" "$tref0" "v(clk0) v(refb) v(fdiv) v(xtop.vf) v(xtop.vc)"
+    fill supply "$(calc "$tend + 0.3e-9")" "$ten" "$tdr" "$tref0" "v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(clk0)"
     sed -i -e 's/^vsup vdd 0 {vdd}$/vsup vdd 0 sin({vdd} 5m 100e6)/' \
-        -e "s/^meas tran i_vdd avg i(vsup) .*/meas tran i_vdd avg i(vsup) from=$tcmp to=$tend/" supply.sp
-    grep -q '^vsup vdd 0 sin' supply.sp && grep -q "from=$tcmp to=$tend" supply.sp \
-      || { echo "run.sh: no supply line or power measure to set in supply.sp" >&2; exit 1; }
+        -e "s/^meas tran i_vdd avg i(vsup) .*/meas tran i_vdd avg i(vsup) from=$tcmp to=$tend/" \
+        -e 's/^wrdata supply.dat .*/&\nwrdata clk0.dat v(clk0)/' supply.sp
+    grep -q '^vsup vdd 0 sin' supply.sp && grep -q "from=$tcmp to=$tend" supply.sp && grep -q '^wrdata clk0.dat' supply.sp \
+      || { echo "run.sh: no supply line, power measure or clk0 file to set in supply.sp" >&2; exit 1; }
     spice supply.sp supply.log
     sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/power_mw = \1/p' supply.log
-    "$bin/supply" supply.dat "$vdd" "$tcmp" 40e-9 100e6 250e6 > supply.out
-    cat supply.out
-    # in lock: clk0 at 16 x 250 MHz within 0.05 %
-    awk '$1 == "f_out_ghz" { exit !($3 > 3.998 && $3 < 4.002) }' supply.out \
-      || { echo "run.sh: the deck is not in lock (clk0 at $(awk '$1 == "f_out_ghz" {print $3}' supply.out) GHz)" >&2; exit 1; }
+    "$bin/supply" clk0.dat "$vdd" "$tcmp" 40e-9 100e6 250e6
+    # in lock: ten divider edges in the ten reference cycles, the phase error within 100 ps
+    "$bin/loopprep" tr supply.dat "$vdd" "$ten" "$tref" lock_supply.dat | sed 's/^tr_/lock_/' > lock.out
+    cat lock.out
+    awk '$1 == "lock_edges" { e = $3 } $1 == "lock_err_last_ps" { x = $3 } END { exit !(e == 10 && x < 100 && x > -100) }' lock.out \
+      || { echo "run.sh: the deck did not hold lock over the ten cycles" >&2; exit 1; }
     ;;
   model)
     bash "$root/benches/model/run.sh" "$dir"
