@@ -258,7 +258,7 @@ case "$bench" in
     sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/power_mw = \1/p' supply.log
     "$bin/supply" clk0.dat "$vdd" "$tcmp" 40e-9 100e6 250e6
     # in lock: ten divider edges in the ten reference cycles, the phase error within 100 ps
-    "$bin/loopprep" tr supply.dat "$vdd" "$ten" "$tref" lock_supply.dat | sed 's/^tr_/lock_/' > lock.out
+    "$bin/loopprep" tr supply.dat "$vdd" "$ten" "$tref" lock_supply.dat | sed -n 's/^tr_\(edges\|err_first_ps\|err_last_ps\) /lock_\1 /p' > lock.out
     cat lock.out
     awk '$1 == "lock_edges" { e = $3 } $1 == "lock_err_last_ps" { x = $3 } END { exit !(e == 10 && x < 100 && x > -100) }' lock.out \
       || { echo "run.sh: the deck did not hold lock over the ten cycles" >&2; exit 1; }
