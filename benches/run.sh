@@ -33,12 +33,12 @@ spice() {  # spice DECK LOG
 # The loop's whole transistor deck, shared by the loop and supply benches: the oscillator
 # bench's band and vc for 4.0 GHz, every slow node's operating point and start drift, and three
 # runs of the oscillator alone with the loop's loads (P_LENGTH each) fitted for f, kc, kf and
-# the divider's delay.
+# the divider's delay; with FLAT_LENGTH, a fourth run like the first and longer for the flatness.
 say() { echo "$bench [$SIGNOFF_CORNER]: $*" >&2; }
 calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
 # stop the runs still going when the bench exits
 kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
-deck_prep() {  # deck_prep P_LENGTH
+deck_prep() {  # deck_prep P_LENGTH [FLAT_LENGTH]
   trap 'for p in $(jobs -p); do kill_tree "$p"; done' EXIT
   ftarget=4.0e9   # 16 x 250 MHz
   tref=4e-9
@@ -93,6 +93,12 @@ deck_prep() {  # deck_prep P_LENGTH
   fill p1 "$1" 1 2.50n 1n "$osave"
   fill p2 "$1" 1 2.58n 1n "$osave"
   fill p3 "$1" 1 2.66n 1n "$osave" "" "vfx vfxs 0 $vf3\nrfx vfxs xtop.vf 10"
+  # and P1 to FLAT_LENGTH beside them, for the flatness only (read later)
+  if [ -n "${2:-}" ]; then
+    cp p1.ic p4.ic
+    fill p4 "$2" 1 2.50n 1n "$osave"
+    spice p4.sp p4.log & pid4=$!
+  fi
   spice p1.sp p1.log & pid1=$!
   spice p2.sp p2.log & pid2=$!
   spice p3.sp p3.log & pid3=$!
@@ -120,7 +126,7 @@ case "$bench" in
     grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log | sed -E 's/^([A-Za-z0-9_]+) *= *([-+0-9.eE]+).*/\1 = \2/'
     ;;
   loop)
-    deck_prep 14n
+    deck_prep 8n 14n
 
     # the whole-transistor settle (make loop-full; outside CI): a 180 ps kick, 50 cycles
     if [ "${2:-}" = full ]; then
@@ -233,12 +239,15 @@ case "$bench" in
     echo "freq_step_mhz = $(calc "$dfs / 1e6")"
     echo "cpu_ratio = $(calc "$(tail -1 settle.cpu) / ($(tail -1 model_kick.cpu) / 100)")"
 
+    wait $pid4 || { echo "run.sh: the oscillator's flatness run failed" >&2; exit 1; }
+    "$bin/loopprep" flat p4.dat "$vdd" | sed 's/^/osc_/'
+
     wait $pidt || { echo "run.sh: the whole transistor deck failed" >&2; exit 1; }
     sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/power_mw = \1/p' tr.log
     "$bin/loopprep" tr tr.dat "$vdd" "$ten" "$tref" lock_tr.dat
     ;;
   supply)
-    deck_prep 12n
+    deck_prep 8n
 
     # the whole transistor deck in lock from the fit's lock point, the reference placed on the
     # divider's first edge, with a 10 mV pp, 100 MHz tone on vdd from the start

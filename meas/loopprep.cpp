@@ -23,10 +23,12 @@
 //   loopprep fit VDD FTARGET P1 VC1 VF1 TREL1 P2 VC2 VF2 TREL2 P3 VC3 VF3 TREL3
 //       Pk: wrdata of v(clk45) v(fdiv) ... from the oscillator alone (pumps off) at (VCk, VFk),
 //       the divider released at TRELk; P2 moves vc, P3 moves vf. Prints the ring's f (Hz) at P1,
-//       kc and kf (Hz/V), flat_pct (largest change of f over reference-length windows from
-//       1.5 ns, against the last), vc_lock (vc giving FTARGET at VF1), and div_delay_s: fdiv's
+//       kc and kf (Hz/V), vc_lock (vc giving FTARGET at VF1), and div_delay_s: fdiv's
 //       first rise after the 16th clk45 edge from release, which must lie within two ring
 //       cycles (the divider resets out high).
+//   loopprep flat P VDD
+//       P: a longer oscillator run like P1. Prints flat_pct, the largest change of f over
+//       reference-length windows from 1.5 ns against the last (at least three windows).
 //   loopprep place VDD TREL TREF ERR DREF DDIV P1 VC1 VF1 P2 VC2 VF2 P3 VC3 VF3 VC VF
 //       The whole deck at (VC, VF): clk45 edges from P1 moved linearly by P2 and P3. The
 //       divider is released at the middle of the ring cycle after TREL, so fdiv first rises
@@ -295,7 +297,7 @@ static OscRun osc_run(const std::string &path, double vdd, double tstart, double
     OscRun r;
     r.clk = after(dolmen::rising_edges(w.t, w.v[0], vdd / 2), tstart);
     auto fd = after(dolmen::rising_edges(w.t, w.v[1], vdd / 2), tstart);
-    if (r.clk.size() < 40) fail(path + ": fewer than 40 clk45 edges");
+    if (r.clk.size() < 24) fail(path + ": fewer than 24 clk45 edges");
     if (!fd.empty()) r.first_rise = fd[0];
     r.vc = vc; r.vf = vf;
     return r;
@@ -338,13 +340,6 @@ static int fit(char **argv) {
     double f2 = mean_freq(p[1].clk, 0, p[1].clk.size() - 1);
     double f3 = mean_freq(p[2].clk, 0, p[2].clk.size() - 1);
 
-    // flatness over windows of 16 ring cycles (one reference cycle)
-    std::vector<double> fw;
-    for (size_t a = 0; a + 16 < e.size(); a += 16) fw.push_back(mean_freq(e, a, a + 16));
-    if (fw.size() < 2) fail("too few reference-length windows for the flatness");
-    double flat = 0;
-    for (double x : fw) flat = std::max(flat, std::fabs(x / fw.back() - 1));
-
     // divider: fdiv's first rise against the 16th clk45 edge after release, from the run whose
     // release lies farthest from a clk45 edge
     double best_margin = -1, ddiv = 0;
@@ -361,8 +356,21 @@ static int fit(char **argv) {
         fail("fdiv's first rise is not 16 clk45 edges after release (" + std::to_string(ddiv * 1e12) + " ps after the 16th)");
     double kc = (f2 - f1) / (p[1].vc - p[0].vc), kf = (f3 - f1) / (p[2].vf - p[0].vf);
     if (!(kc > 0) || !(kf > 0)) fail("the oscillator's gains are not positive");
-    std::printf("f_hz = %.6e\nkc_hz_per_v = %.6e\nkf_hz_per_v = %.6e\nflat_pct = %.4f\n", f1, kc, kf, flat * 100);
+    std::printf("f_hz = %.6e\nkc_hz_per_v = %.6e\nkf_hz_per_v = %.6e\n", f1, kc, kf);
     std::printf("vc_lock = %.6f\ndiv_delay_s = %.6e\nrelease_margin_s = %.3e\n", p[0].vc + (target - f1) / kc, ddiv, best_margin);
+    return 0;
+}
+
+// Flatness over windows of 16 ring cycles (one reference cycle) from kStart, against the last.
+static int flat(char **argv) {
+    auto r = osc_run(argv[2], number(argv[3]), kStart, 0, 0);
+    const auto &e = r.clk;
+    std::vector<double> fw;
+    for (size_t a = 0; a + 16 < e.size(); a += 16) fw.push_back(mean_freq(e, a, a + 16));
+    if (fw.size() < 3) fail("fewer than three reference-length windows for the flatness");
+    double worst = 0;
+    for (double x : fw) worst = std::max(worst, std::fabs(x / fw.back() - 1));
+    std::printf("flat_pct = %.4f\nflat_windows = %zu\n", worst * 100, fw.size());
     return 0;
 }
 
@@ -441,6 +449,7 @@ static int run(int argc, char **argv) {
     if (mode == "oscfit" && argc == 9) return oscfit(argv);
     if (mode == "fit" && argc == 16) return fit(argv);
     if (mode == "place" && argc == 19) return place(argv);
+    if (mode == "flat" && argc == 4) return flat(argv);
     if (mode == "tr" && (argc == 6 || argc == 7)) return tr(argv, argc == 7 ? argv[6] : nullptr);
     if (mode == "delay" && argc == 4) return delay(argv);
     fail("usage: loopprep band TUNE F | ic PRE [RAMP] [--drop P] [N=V..] | fit ... | place ... | tr FILE VDD FROM TREF");
