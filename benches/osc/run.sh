@@ -35,11 +35,13 @@ for deck in dc dcw; do
   run_deck $deck $deck || exit 1
 done
 
-# ring runs: the 14 points dealt out over JOBS copies of ring.sp
+# ring runs: the deck's points dealt out over JOBS copies of ring.sp
 echo "osc: ring.sp ($jobs at once)" >&2
+all=$(sed -n 's/^foreach sj //p' ring.sp)
+[ -n "$all" ] || { echo "osc: no point list in ring.sp" >&2; exit 1; }
 pids=()
 for ((k = 0; k < jobs; k++)); do
-  points=$(seq -s ' ' $k $jobs 13)
+  points=$(tr ' ' '\n' <<< "$all" | awk -v k=$k -v n=$jobs 'NF && (NR - 1) % n == k' | paste -sd ' ')
   sed "s/^foreach sj .*/foreach sj $points/" ring.sp > ring_$k.sp
   grep -q "^foreach sj $points\$" ring_$k.sp || { echo "osc: no point list to split in ring.sp" >&2; exit 1; }
   run_deck ring_$k ring & pids+=($!)
