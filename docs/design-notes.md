@@ -883,9 +883,24 @@ started in lock. Figures here are from the schematic.
   oscillator runs about 0.07 % faster than with the pumps idle, and the fine path holds vf about
   9 mV low to pull it back. The behavioural oscillator cannot show it. A candidate is the pumps'
   switching, which shares nb with the band current sinks; not simulated apart yet.
-- **Run time.** The whole deck costs about 14 CPU s a simulated ns at tt (2 ps); the settling
-  run about 3 CPU s a ns at 4 ps. The loop bench took 38 minutes at tt on a machine running about
-  ten other simulations.
+- **Run time.** The whole deck costs about 14 CPU s a simulated ns at tt (2 ps) and 29 at ff
+  (1 ps); the settling run about 3 CPU s a ns at 4 ps (tt) and 4.2 at 3 ps (ff). The loop bench
+  took 38 minutes at tt on a machine running about ten other simulations.
+- **The loop bench ran about 55 minutes at ff.** The whole deck's ten cycles (49 ns at 1 ps,
+  about 22 CPU minutes) waited for the settling run; at ff the settling runs stopped at 4 ps and
+  ran again at 2 ps, and the frequency step ran 59 cycles at 2 ps (over 20 minutes). Fix: the ten
+  cycles start from the oscillator fit's lock point beside the settling runs, and the settling
+  run's settled point is checked against it afterwards (tr_start_mhz, the two points' distance in
+  frequency; the ten cycles run again from the settled point if it is over 1 MHz, 10 ps over the
+  ten cycles were the loop idle). Hand run at ff on commit 29f2984: 0.08 MHz, and the ten cycles
+  go from 30.0 ps to -4.4 ps with 10 divider edges, as from the settled point before (30.0 to
+  -3.9 ps). At ff the kick run starts at 3 ps (kick 157.6 ps, residual 15.3 ps, skew -15.0 ps in
+  the same run, against 158.6, 15.6 and -15.4 ps at 2 ps) and the frequency step at 2 ps, since
+  3 ps stopped it at 119 ns; the frequency step runs 40 cycles. The oscillator fit uses three 8 ns
+  runs (at ff f moves 0.009 %, kc and kf 1 % against 14 ns runs, the lock point 0.08 mV) and a
+  fourth run of 14 ns beside them gives the flatness. The osc part's ring runs go three at once,
+  and the decks save only the vectors they write (a whole deck saved at every node took about
+  50 MB a simulated ns).
 
 ## Control logic (dolmen_ctrl)
 
