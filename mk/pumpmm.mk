@@ -1,0 +1,5 @@
+# Pump mismatch bench: short tests of its reduction
+.PHONY: pumpmm-test
+pumpmm-test: build/bin/pumpmm
+	bash tests/meas/pumpmm.sh
+unit-tests: pumpmm-test

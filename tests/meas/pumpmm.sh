@@ -1,0 +1,72 @@
+#!/bin/bash
+# pumpmm tests
+set -uo pipefail
+root=$(cd "$(dirname "$0")/../.." && pwd)
+bin=$root/build/bin/pumpmm
+[ -x "$bin" ] || { echo "pumpmm tests: $bin is missing (make tools)" >&2; exit 1; }
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+fails=0
+ok() { echo "  pass  $1"; }
+bad() { echo "  FAIL  $1"; fails=$((fails + 1)); }
+near() { awk -v a="$1" -v b="$2" -v t="$3" 'BEGIN { d = a - b; exit !(d < t && d > -t) }'; }
+get() { awk -v k="$1" '$1 == k {print $3}' "$2"; }
+
+# sweep 0.15 to 0.55 V in wrdata pairs; the awk program sets fu fd cu cd from v
+sweep() {  # sweep FILE 'awk statements'
+  awk "BEGIN { for (i = 0; i <= 80; i++) { v = 0.15 + 0.005 * i; fu = 3e-4; fd = 3e-4; cu = 3e-5; cd = 3e-5
+    $2
+    printf \"%.4f %.6e %.4f %.6e %.4f %.6e %.4f %.6e\\n\", v, fu, v, fd, v, cu, v, cd } }" > "$1"
+}
+
+echo "pumpmm: writing the cases into $work" >&2
+# a: coarse dn 10 % high at 0.30 V, fine up 5 % high at 0.35 V; both far off outside their ranges
+sweep "$work/a.txt" 'if (i == 30) cd = 3.3e-5; if (i == 40) fu = 3.15e-4; if (i == 1) { cd = 6e-5; fd = 6e-4 } if (i == 10) fd = 9e-4'
+# b: coarse up 20 % high at 0.45 V
+sweep "$work/b.txt" 'if (i == 60) cu = 3.6e-5'
+
+echo "pumpmm: known answers" >&2
+"$bin" 50 7:"$work/a.txt" > "$work/a.out" 2> /dev/null || bad "a plain run exits 0"
+near "$(get coarse_mm_pct "$work/a.out")" 9.5238 0.001 && ok "coarse 10 % dn high: 9.524 % of the mean" || bad "coarse mismatch $(get coarse_mm_pct "$work/a.out") (9.524)"
+near "$(get coarse_mm_signed_pct "$work/a.out")" -9.5238 0.001 && ok "dn high is negative" || bad "coarse sign $(get coarse_mm_signed_pct "$work/a.out") (-9.524)"
+near "$(get offset_signed_ps "$work/a.out")" 5.0 0.001 && ok "50 ps x 10 %: +5 ps" || bad "offset $(get offset_signed_ps "$work/a.out") (+5)"
+near "$(get fine_mm_pct "$work/a.out")" 4.878 0.001 && ok "fine 5 % up high, outside points ignored" || bad "fine mismatch $(get fine_mm_pct "$work/a.out") (4.878)"
+[ "$(get seeds "$work/a.out")" = 1 ] && ok "one seed counted" || bad "seeds $(get seeds "$work/a.out") (1)"
+
+# the worst seed, in both orders
+for order in "3:$work/a.txt 9:$work/b.txt" "9:$work/b.txt 3:$work/a.txt"; do
+  # shellcheck disable=SC2086
+  "$bin" 50 $order > "$work/ab.out" 2> /dev/null || bad "two seeds exit 0"
+  near "$(get coarse_mm_pct "$work/ab.out")" 18.1818 0.001 && [ "$(get coarse_mm_seed "$work/ab.out")" = 9 ] \
+    && ok "worst coarse is seed 9 ($order)" || bad "worst coarse $(get coarse_mm_pct "$work/ab.out") seed $(get coarse_mm_seed "$work/ab.out") ($order)"
+  near "$(get offset_ps "$work/ab.out")" 8.3333 0.001 && near "$(get offset_signed_ps "$work/ab.out")" -8.3333 0.001 \
+    && [ "$(get offset_seed "$work/ab.out")" = 9 ] && ok "worst offset -8.33 ps, seed 9 ($order)" \
+    || bad "worst offset $(get offset_signed_ps "$work/ab.out") seed $(get offset_seed "$work/ab.out") ($order)"
+  near "$(get fine_mm_pct "$work/ab.out")" 4.878 0.001 && [ "$(get fine_mm_seed "$work/ab.out")" = 3 ] \
+    && ok "worst fine is seed 3 ($order)" || bad "worst fine seed $(get fine_mm_seed "$work/ab.out") ($order)"
+done
+near "$(get coarse_mm_rms_pct "$work/ab.out")" 14.5135 0.001 && ok "rms of 9.52 and 18.18 %" || bad "rms $(get coarse_mm_rms_pct "$work/ab.out") (14.514)"
+
+# inputs that must fail
+echo "pumpmm: inputs that must fail" >&2
+must_fail() {  # must_fail LABEL ARGS...
+  local label=$1; shift
+  if "$bin" "$@" > "$work/f.out" 2> /dev/null; then bad "$label fails"
+  elif grep -q '^ERROR' "$work/f.out"; then ok "$label fails"
+  else bad "$label fails with an ERROR line"; fi
+}
+sed '12s/.*/0.2050 3.0e-04 0.2050 x 0.2050 3.0e-05 0.2050 3.0e-05/' "$work/a.txt" > "$work/garbled.txt"
+awk '{ print $1, $2, $3, $4, $5, $6 }' "$work/a.txt" > "$work/three.txt"
+awk '$1 >= 0.3' "$work/a.txt" > "$work/short.txt"
+sweep "$work/zero.txt" 'if (i == 20) cu = 0'
+must_fail "no files" 50
+must_fail "a missing file" 50 1:"$work/none.txt"
+must_fail "a garbled line" 50 1:"$work/garbled.txt"
+must_fail "three vectors" 50 1:"$work/three.txt"
+must_fail "a sweep short of the range" 50 1:"$work/short.txt"
+must_fail "a zero current" 50 1:"$work/zero.txt"
+must_fail "a bad overlap" 0 1:"$work/a.txt"
+must_fail "a seed that is not a number" 50 x:"$work/a.txt"
+must_fail "no seed" 50 "$work/a.txt"
+
+[ "$fails" -eq 0 ] && echo "pumpmm tests: all passed" || { echo "pumpmm tests: $fails failed"; exit 1; }
