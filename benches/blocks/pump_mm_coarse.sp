@@ -27,10 +27,10 @@ cc   lo 0 {60p*cfac}
 * Start: the operating point of these decks does not converge (gmin and source stepping end in
 * NaN; see the design notes), so the run starts from initial conditions (uic): supplies, logic
 * levels and the slow nodes at their tt operating-point values from a converging one-pump
-* deck (tt only); the rest settle before the first edge at 1 ns.
+* deck (tt only; vbp from the pump_start bench); the rest settle before the first edge at 1 ns.
 .ic v(vdd)=0.7 v(vddp)=0.7 v(nb)=0.369 v(xbi.nbi)=0.369 v(pb)=0.293 v(xbi.pbi)=0.293 v(xbi.su)=0.7
 .ic v(dn)=0 v(dnb)=0.7
-.ic v(out)=0.35 v(lo)=0.35 v(dump)=0.35 v(xp.vbp)=0.4557
+.ic v(out)=0.35 v(lo)=0.35 v(dump)=0.35 v(xp.vbp)=0.4490
 .tran 1p 13n uic
 .control
 set noaskquit

@@ -61,10 +61,10 @@ cw8 fdiv  0 {0.15f*wire}
 set noaskquit
 run
 let th = v(vdd)[0] / 2
-meas tran sk1 trig v(refb) val=th rise=3 targ v(fdiv) val=th rise=3
-meas tran sk2 trig v(refb) val=th rise=4 targ v(fdiv) val=th rise=4
-meas tran sk3 trig v(refb) val=th rise=5 targ v(fdiv) val=th rise=5
-meas tran sk4 trig v(refb) val=th rise=6 targ v(fdiv) val=th rise=6
+meas tran sk1 trig v(refb) val=th td=8n rise=1 targ v(fdiv) val=th td=8n rise=1
+meas tran sk2 trig v(refb) val=th td=12n rise=1 targ v(fdiv) val=th td=12n rise=1
+meas tran sk3 trig v(refb) val=th td=16n rise=1 targ v(fdiv) val=th td=16n rise=1
+meas tran sk4 trig v(refb) val=th td=20n rise=1 targ v(fdiv) val=th td=20n rise=1
 meas tran qc1 integ i(vsc) from=8n to=12n
 meas tran qc2 integ i(vsc) from=12n to=16n
 meas tran qc3 integ i(vsc) from=16n to=20n
@@ -74,10 +74,10 @@ meas tran qf2 integ i(vsf) from=12n to=16n
 meas tran qf3 integ i(vsf) from=16n to=20n
 meas tran qf4 integ i(vsf) from=20n to=24n
 * pulse widths at the pumps' gates (vdd/2) in the two zero-skew cycles
-meas tran wu1 trig v(up) val=th rise=3 targ v(up) val=th fall=3
-meas tran wd1 trig v(dn) val=th rise=3 targ v(dn) val=th fall=3
-meas tran wu4 trig v(up) val=th rise=6 targ v(up) val=th fall=6
-meas tran wd4 trig v(dn) val=th rise=6 targ v(dn) val=th fall=6
+meas tran wu1 trig v(up) val=th td=8n rise=1 targ v(up) val=th td=8n fall=1
+meas tran wd1 trig v(dn) val=th td=8n rise=1 targ v(dn) val=th td=8n fall=1
+meas tran wu4 trig v(up) val=th td=20n rise=1 targ v(up) val=th td=20n fall=1
+meas tran wd4 trig v(dn) val=th td=20n rise=1 targ v(dn) val=th td=20n fall=1
 * nb's dip at the last pulse, from its level just before
 meas tran nb_pre find v(nb) at=20.95n
 meas tran nb_min min v(nb) from=20.95n to=22n
