@@ -1243,3 +1243,110 @@ With the final line the window's edge lies 4 to 24 ps beyond D - Tf (the union o
 10 ps bracket): that is the samplers' own timing, not measured apart. At ss 125 C the edge is
 between 30 and 40 ps, past the 20-30 ps aimed at but 10 ps or more inside 50 ps. Not run: wire 2,
 tt at -40 and 125 C, mismatch, and the loop bench with this lockdet.
+
+## Pump matching and static offset
+
+Figures in this section are from the schematic (no layout), wire 1, at each corner's own
+temperature unless noted. The random mismatch is the specification's threshold offset, 15 mV at
+one fin over the square root of the fins, drawn by meas/mismatch for every device of both pumps
+(replicas and OTAs included); resistors and capacitors carry none.
+
+### The pumpmm bench
+
+benches/pumpmm/run.sh runs the pfd block bench for the reset overlap, then one DC sweep of out
+(0.15 to 0.55 V) for each of 30 fixed seeds. Each sweep holds one offset copy of each pump twice,
+up held on in one instance and dn in the other, so both currents come from the same draws.
+meas/pumpmm prints the worst up/dn mismatch of the coarse pump over vc 0.2 to 0.5 V and of the
+fine pump over 0.25 to 0.45 V, and the static offset overlap x (I_dn / I_up - 1) at the worst
+seed. The coarse path integrates, so in lock its net charge is zero and the phase settles where
+this offset puts it. The fine path has a DC path to mid-rail (R4, R5), so its mismatch moves vf
+and leaves the phase alone. A tt run takes about 6 minutes, most of it the pfd bench.
+
+### cp_coarse: from 12.6 to 2.5 % rms
+
+Every run in this list is the bench's 30 seeds at tt. The earlier ones were made by a hand loop
+over the same deck and reduction, with the overlap taken as 54 ps from the pfd bench.
+
+- **The first pump gave 15.3 ps (review L5).** The coarse mismatch was 12.6 % rms and 24.8 % at
+  the worst seed, which is 15.3 ps at 54 ps of overlap. The fine pump's worst was 23.3 %. Cause:
+  four single devices carry it, the live and replica sinks (6 fins, 7.8 % a sigma each) and the
+  live and replica PMOS sources (24 fins, 5.4 %). The current density is fixed by nb and by the
+  OTA's headroom, so more fins alone would have raised I2.
+- **Stacked l=40n devices at the same W/L.** A stack of k devices of k times the fins draws k
+  offsets, and its area grows as k squared. Sinks of 4 x 24 and sources of 3 x 72 fins gave
+  4.3 % rms and 12.0 % at the worst seed (6.1 ps). Sinks of 6 x 36 and sources of 4 x 96 gave
+  3.8 % rms and 8.4 % (4.7 ps). Sinks of 8 x 48 and sources of 6 x 144 gave 2.5 % rms and 6.1 %.
+  In a stack the device at the drain carries the most: with one device at a time moved by one
+  sigma (tt, vc 0.35 V), 0.66 % for the top of the 8-high sink and 0.19 to 0.47 % for the others.
+- **Source resistors moved I2 over the corners.** 2 kohm under each sink stack (60 mV at tt, with
+  56-fin devices) took the rms to 3.4 %, but the drop follows rfac and temperature while the
+  bias's diode does not. pump_iv with the bias block gave 32.0 to 32.5 uA at ff -40 C against
+  36.2 to 40.0 uA for the first pump. Not kept.
+- **The stacks loaded nb.** With the sinks on nb the line carried 800 fins of gate instead of 12,
+  and pumpstart at tt 25 C gave nb within 0.1 % after 351 ns against 172 ns before. Fix: a
+  local reference. A 6-fin l=40n copy of the old sink takes nb's current (as the old sink did, so
+  I2 still tracks the band unit over the corners), a PMOS pair turns it up into an 8 x 55 diode
+  stack, and both sink stacks hang on that node. nb is back at 172 ns, and the sinks' switching
+  no longer reaches nb through their gates. The cost is 60 uA at tt: the coarse pump and its
+  dump follower draw 136.5 uW (pump_mm_coarse, tt) against 95 uW. The copy and the PMOS pair
+  set I2's own value but not the up/dn match: one sigma moves I2 by 7.4 % (the copy) and 5.0 and
+  5.3 % (each PMOS), 10.4 % together, against 7.8 % for the first pump's sink (tt, one device
+  at a time).
+- **Result.** pumpmm at tt: reset overlap 54.00 ps; coarse mismatch 2.48 % rms, 5.40 % at the
+  worst seed (21), static offset 2.84 ps against 5 ps. The one-device-at-a-time sum in quadrature
+  is 1.97 % at vc 0.35 V. pump_iv with the bias block, up current at vc 0.2 / 0.5 V: 29.2 /
+  29.8 uA at tt (the first pump 27.5 / 30.5), 23.6 / 24.5 at ss (21.7 / 24.3), 38.3 / 39.0 at ff
+  (36.2 / 40.0). Mismatch without offsets is at most 0.019 % (tt), 0.28 % (ss) and 0.012 % (ff)
+  over 0.2 to 0.5 V. pumpstart (six points) still ends on vq: 688, 991 and 441 ns at tt, ss and
+  ff. The coarse up current comes within 5 % after 317 / 243 ns (tt -40 / 125 C), 488 / 371 ns
+  (ss) and 194 / 150 ns (ff). pump_mm_coarse (tt) shows no ringing of vbp.
+- **The fine pump is unchanged.** Its worst seed is 20.6 % (seed 12, tt), and one device at a
+  time gives 9.8 % a sigma, mostly the 1/10 replica (sink 7.5 %, source 5.5 %). It moves vf and
+  not the phase. An estimate at the worst seed: 0.2 x 296 uA x 54 ps is 3.2 fC a cycle, or
+  0.8 uA, which is 5 mV on vf through Rp. Stacking it the same way would need 8 x 520 and
+  6 x 1440 fin live devices and a local reference at I1, which would take I1's own spread from
+  2.4 to about 11 % a sigma.
+
+### The static offset at lock
+
+The loop bench's settling run ends with a mean PFD-input skew of -11.4 ps (tt), -8.4 ps (ss)
+and -15.4 ps (ff) over its last ten cycles. There is no mismatch in that run.
+
+- **The PFD and the pumps put the balance within 1 ps of zero skew.** The pump_zero block bench
+  drives the real pfd, both pumps, their dump followers, lf_fine, lf_coarse, the lock detector
+  and the bias block, with refb and fdiv from two equal kit buffers, and integrates each pump's
+  output current over whole cycles at skews of about 0, -11 and +9 ps. At tt 25 C the coarse
+  pump's net charge is zero at fdiv - refb = +0.84 ps and the fine pump's at +0.65 ps. Of that,
+  +0.62 ps is at the pumps' gates already: the up pulse is 1.55 ps narrower than the dn pulse at
+  -0.93 ps of skew (its rising edge 0.4 ps later after its input, its fall 0.2 ps earlier). The
+  pumps' own share (injection, feedthrough, the switches' crossing) is about 0.2 ps. The coarse
+  zero is at +0.48 ps at ss 125 C (+1.16 ps at the gates) and +1.05 ps at ff -40 C (+0.59 ps at
+  the gates). The fine pump was still settling from the tt presets at ss (its two zero-skew
+  cycles differ by 0.25 fC). Between pulses neither output moves (0.3 aC and 2.4 aC over 2 ns
+  at tt). The pumps are not what holds the loop at -11 ps, so nothing in them was changed for
+  it.
+- **The pumps barely disturb nb.** nb dips 69, 63 and 80 uV (tt, ss, ff) at each pulse and recovers
+  within the cycle. Over a cycle this is at most 0.15 ps of the ring's phase at 70 MHz per mV
+  (an estimate from the bias block's nb in pump_zero; the ring is not in that bench). The dip
+  pulls the ring slow, so it cannot be the 0.07 % speed-up that the whole-transistor settle shows.
+- **The fine pump gives 80 % of I1 near zero skew.** From the +-10 ps cycles of pump_zero:
+  0.237 fC/ps at tt against I1 = 296 uA, 0.177 fC/ps (75 %) at ss and 0.308 fC/ps (79 %) at
+  ff. The coarse pump gives 94, 96 and 91 %. The model takes the pumps' DC currents.
+- **Most of the -11.4 ps is the coarse integrator's tail, not an offset.** After the kick the
+  coarse path has integrated charge, and the fine path holds the phase the other way until the
+  coarse path gives it back, with a time constant near 1/wz. The model with ideal pumps and no
+  static offset, on the same kick and parameters (model.txt of the same loop bench run), gives
+  -6.2 ps over the same last ten of 32 cycles (-8.1 ps at ff, against -15.4 ps). Its tail
+  bottoms at -7.7 ps near 160 ns and is -2.3 ps at 630 ns (tt).
+- **The transistor tail is larger and slower (open).** The loop bench's settling run at tt
+  (circuits of commit 8b36d04, the CI run's own deck and presets) run to 636 ns instead of
+  136 ns: the error bottoms at -15.1 ps near 170 ns, then -13.1 ps at 298 ns, -10.0 ps at
+  426 ns and -7.4 ps at 630 ns (mean of the last ten cycles -7.7 ps, largest 8.0 ps). It was
+  still falling in size. An exponential through the part after 200, 250 or 300 ns puts the end
+  at -1.3, -4.5 or -5.9 ps, so the end value is not known from this run. The model with the
+  fine pump's current scaled to 78 % gives -9.3 ps at cycle 30 against -7.6 ps, so the fine
+  pump's low gain near zero explains part of the larger tail, not all of it.
+- **The new cp_coarse leaves the settling run as it was.** The same 136 ns deck and presets at
+  tt with this cp_coarse (its own nodes preset from a DC operating point at vc 0.36 V): kick
+  162.35 ps, largest error over the last ten cycles 14.18 ps against 14.21 ps, mean -11.35 ps
+  against -11.41 ps. The loop bench itself was not rerun.
