@@ -30,7 +30,7 @@ cc   lo 0 {60p*cfac}
 * deck (tt only; vbp from the pump_start bench); the rest settle before the first edge at 1 ns.
 .ic v(vdd)=0.7 v(vddp)=0.7 v(nb)=0.369 v(xbi.nbi)=0.369 v(pb)=0.293 v(xbi.pbi)=0.293 v(xbi.su)=0.7
 .ic v(dn)=0 v(dnb)=0.7
-.ic v(out)=0.35 v(lo)=0.35 v(dump)=0.35 v(xp.vbp)=0.4490
+.ic v(out)=0.35 v(lo)=0.35 v(dump)=0.35 v(xp.vbp)=0.4522
 .tran 1p 13n uic
 .control
 set noaskquit

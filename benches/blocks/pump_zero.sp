@@ -55,7 +55,7 @@ cw8 fdiv  0 {0.15f*wire}
 .ic v(vdd)={vdd} v(nb)=0.369 v(xbi.nbi)=0.369 v(pb)=0.293 v(xbi.pbi)=0.293 v(xbi.su)=0.7
 .ic v(xlff.vq)=0.6887 v(vm)=0.3443 v(pf)=0.3443 v(pfo)=0.3443 v(vf)=0.3443 v(dumpf)=0.3443
 .ic v(vc)=0.3606 v(vco)=0.3606 v(dumpc)=0.3606
-.ic v(xcpf.vbp)=0.4555 v(xcpc.vbp)=0.4490 v(xcpf.rep)=0.3443 v(xcpc.rep)=0.3606
+.ic v(xcpf.vbp)=0.4555 v(xcpc.vbp)=0.4522 v(xcpf.rep)=0.3443 v(xcpc.rep)=0.3606
 .tran 1p 25n uic
 .control
 set noaskquit

@@ -1288,24 +1288,28 @@ over the same deck and reduction, with the overlap taken as 54 ps from the pfd b
   I2 still tracks the band unit over the corners), a PMOS pair turns it up into an 8 x 55 diode
   stack, and both sink stacks hang on that node. nb is back at 172 ns, and the sinks' switching
   no longer reaches nb through their gates. The cost is 60 uA at tt: the coarse pump and its
-  dump follower draw 136.5 uW (pump_mm_coarse, tt) against 95 uW. The copy and the PMOS pair
+  dump follower draw 137.0 uW (pump_mm_coarse, tt) against 95 uW. The copy and the PMOS pair
   set I2's own value but not the up/dn match: one sigma moves I2 by 7.4 % (the copy) and 5.0 and
   5.3 % (each PMOS), 10.4 % together, against 7.8 % for the first pump's sink (tt, one device
   at a time).
 - **Result.** pumpmm at tt: reset overlap 54.00 ps; coarse mismatch 2.48 % rms, 5.40 % at the
-  worst seed (21), static offset 2.84 ps against 5 ps. The one-device-at-a-time sum in quadrature
+  worst seed (21), static offset 2.84 ps against 5 ps. At ss 125 C: 69.45 ps, 2.54 %, 4.73 %
+  (seed 21), 3.21 ps. At ff -40 C: 44.22 ps, 2.85 %, 6.12 % (seed 21), 2.63 ps. The runs took
+  5.7, 8.0 and 7.6 minutes beside other work. The one-device-at-a-time sum in quadrature
   is 1.97 % at vc 0.35 V. pump_iv with the bias block, up current at vc 0.2 / 0.5 V: 29.2 /
   29.8 uA at tt (the first pump 27.5 / 30.5), 23.6 / 24.5 at ss (21.7 / 24.3), 38.3 / 39.0 at ff
   (36.2 / 40.0). Mismatch without offsets is at most 0.019 % (tt), 0.28 % (ss) and 0.012 % (ff)
   over 0.2 to 0.5 V. pumpstart (six points) still ends on vq: 688, 991 and 441 ns at tt, ss and
-  ff. The coarse up current comes within 5 % after 317 / 243 ns (tt -40 / 125 C), 488 / 371 ns
-  (ss) and 194 / 150 ns (ff). pump_mm_coarse (tt) shows no ringing of vbp.
-- **The fine pump is unchanged.** Its worst seed is 20.6 % (seed 12, tt), and one device at a
-  time gives 9.8 % a sigma, mostly the 1/10 replica (sink 7.5 %, source 5.5 %). It moves vf and
-  not the phase. An estimate at the worst seed: 0.2 x 296 uA x 54 ps is 3.2 fC a cycle, or
-  0.8 uA, which is 5 mV on vf through Rp. Stacking it the same way would need 8 x 520 and
-  6 x 1440 fin live devices and a local reference at I1, which would take I1's own spread from
-  2.4 to about 11 % a sigma.
+  ff. The coarse up current comes within 5 % after 317 / 290 / 243 ns (tt -40 / 25 / 125 C),
+  488 / 371 ns (ss) and 194 / 150 ns (ff). pump_mm_coarse (tt): no ringing of vbp, and
+  -0.009 fC net in its last cycle with equal pulses (-0.033 fC over the two cycles it uses,
+  the first still settling from the preset).
+- **The fine pump is unchanged.** Its worst seed is 20.6 % (seed 12, tt), 16.9 % (ss) and
+  24.3 % (ff), and one device at a time gives 9.8 % a sigma, mostly the 1/10 replica (sink
+  7.5 %, source 5.5 %). It moves vf and not the phase. An estimate at the worst seed: 0.2 x
+  296 uA x 54 ps is 3.2 fC a cycle, or 0.8 uA, which is 5 mV on vf through Rp. Stacking it the
+  same way would need 8 x 520 and 6 x 1440 fin live devices and a local reference at I1, which
+  by the coarse pump's figures would take I1's own spread from 2.4 to about 10 % a sigma.
 
 ### The static offset at lock
 
