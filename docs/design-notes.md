@@ -1319,37 +1319,38 @@ and -15.4 ps (ff) over its last ten cycles. There is no mismatch in that run.
 - **The PFD and the pumps put the balance within 1 ps of zero skew.** The pump_zero block bench
   drives the real pfd, both pumps, their dump followers, lf_fine, lf_coarse, the lock detector
   and the bias block, with refb and fdiv from two equal kit buffers, and integrates each pump's
-  output current over whole cycles at skews of about 0, -11 and +9 ps. At tt 25 C the coarse
-  pump's net charge is zero at fdiv - refb = +0.84 ps and the fine pump's at +0.65 ps. Of that,
-  +0.62 ps is at the pumps' gates already: the up pulse is 1.55 ps narrower than the dn pulse at
-  -0.93 ps of skew (its rising edge 0.4 ps later after its input, its fall 0.2 ps earlier). The
-  pumps' own share (injection, feedthrough, the switches' crossing) is about 0.2 ps. The coarse
-  zero is at +0.48 ps at ss 125 C (+1.16 ps at the gates) and +1.05 ps at ff -40 C (+0.59 ps at
-  the gates). The fine pump was still settling from the tt presets at ss (its two zero-skew
-  cycles differ by 0.25 fC). Between pulses neither output moves (0.3 aC and 2.4 aC over 2 ns
-  at tt). The pumps are not what holds the loop at -11 ps, so nothing in them was changed for
-  it.
-- **The pumps barely disturb nb.** nb dips 69, 63 and 80 uV (tt, ss, ff) at each pulse and recovers
-  within the cycle. Over a cycle this is at most 0.15 ps of the ring's phase at 70 MHz per mV
+  output current over whole cycles at skews of about 0, -11 and +9 ps. The coarse pump's net
+  charge is zero at fdiv - refb = +0.49 ps (tt 25 C), +0.54 ps (ss 125 C) and +0.93 ps
+  (ff -40 C). Most of it is at the pumps' gates already, where up and dn are equally wide at
+  +0.62, +1.16 and +0.59 ps: at tt the up pulse starts 0.4 ps later after its input and ends
+  0.2 ps earlier. The pumps' own share (injection, feedthrough, the switches' crossing) is
+  within 0.6 ps either way. The fine pump's zero is at +0.65 ps (tt) and +0.80 ps (ff); at ss
+  it was still settling from the tt presets (its two zero-skew cycles differ by 0.25 fC).
+  Between pulses neither output moves (under 3 aC over 2 ns). A first run whose coarse vbp
+  preset was 3 mV off gave +0.84 ps at tt, the replica loop still settling. The pumps are not
+  what holds the loop at -11 ps, so nothing in them was changed for it.
+- **The pumps barely disturb nb.** nb dips 69, 63 and 80 uV (tt, ss, ff) at each pulse and
+  recovers within the cycle. Over a cycle this is at most 0.15 ps of the ring's phase at 70 MHz per mV
   (an estimate from the bias block's nb in pump_zero; the ring is not in that bench). The dip
   pulls the ring slow, so it cannot be the 0.07 % speed-up that the whole-transistor settle shows.
 - **The fine pump gives 80 % of I1 near zero skew.** From the +-10 ps cycles of pump_zero:
   0.237 fC/ps at tt against I1 = 296 uA, 0.177 fC/ps (75 %) at ss and 0.308 fC/ps (79 %) at
-  ff. The coarse pump gives 94, 96 and 91 %. The model takes the pumps' DC currents.
+  ff. The coarse pump gives 92, 96 and 91 %. The model takes the pumps' DC currents.
 - **Most of the -11.4 ps is the coarse integrator's tail, not an offset.** After the kick the
   coarse path has integrated charge, and the fine path holds the phase the other way until the
   coarse path gives it back, with a time constant near 1/wz. The model with ideal pumps and no
   static offset, on the same kick and parameters (model.txt of the same loop bench run), gives
-  -6.2 ps over the same last ten of 32 cycles (-8.1 ps at ff, against -15.4 ps). Its tail
-  bottoms at -7.7 ps near 160 ns and is -2.3 ps at 630 ns (tt).
-- **The transistor tail is larger and slower (open).** The loop bench's settling run at tt
-  (circuits of commit 8b36d04, the CI run's own deck and presets) run to 636 ns instead of
-  136 ns: the error bottoms at -15.1 ps near 170 ns, then -13.1 ps at 298 ns, -10.0 ps at
+  -6.2 ps over the same last ten of 32 cycles (at ff, -8.1 ps against the settling run's
+  -15.4 ps). At tt its tail bottoms at -7.7 ps near 160 ns and is -2.3 ps at 630 ns.
+- **The transistor tail is larger and slower (open).** The settling run at tt of a fresh-clone
+  CI run of commit 8b36d04 (its deck, presets and circuits) was run by hand to 636 ns instead
+  of 136 ns (34 CPU minutes). The error bottoms at -15.1 ps near 170 ns, then -13.1 ps at 298 ns, -10.0 ps at
   426 ns and -7.4 ps at 630 ns (mean of the last ten cycles -7.7 ps, largest 8.0 ps). It was
   still falling in size. An exponential through the part after 200, 250 or 300 ns puts the end
-  at -1.3, -4.5 or -5.9 ps, so the end value is not known from this run. The model with the
-  fine pump's current scaled to 78 % gives -9.3 ps at cycle 30 against -7.6 ps, so the fine
-  pump's low gain near zero explains part of the larger tail, not all of it.
+  at -1.3, -4.5 or -5.9 ps, so the end value is not known from this run; about 2 us would
+  settle it. The model with the fine pump's I-V table scaled to 78 % gives -9.3 ps at cycle 30
+  against -7.6 ps, so the fine pump's low gain near zero explains part of the larger tail, not
+  all of it (it also slows the first 60 ns, which the transistor run does not show).
 - **The new cp_coarse leaves the settling run as it was.** The same 136 ns deck and presets at
   tt with this cp_coarse (its own nodes preset from a DC operating point at vc 0.36 V): kick
   162.35 ps, largest error over the last ten cycles 14.18 ps against 14.21 ps, mean -11.35 ps
