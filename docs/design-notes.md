@@ -1264,8 +1264,9 @@ and leaves the phase alone. A tt run takes about 6 minutes, most of it the pfd b
 
 ### cp_coarse: from 12.6 to 2.5 % rms
 
-Every run in this list is the bench's 30 seeds at tt. The earlier ones were made by a hand loop
-over the same deck and reduction, with the overlap taken as 54 ps from the pfd bench.
+Mismatch figures in this list are the bench's 30 seeds at tt unless noted. The earlier ones were
+made by a hand loop over the same deck and reduction, with the overlap taken as 54 ps from the
+pfd bench.
 
 - **The first pump gave 15.3 ps (review L5).** The coarse mismatch was 12.6 % rms and 24.8 % at
   the worst seed, which is 15.3 ps at 54 ps of overlap. The fine pump's worst was 23.3 %. Cause:
@@ -1292,7 +1293,8 @@ over the same deck and reduction, with the overlap taken as 54 ps from the pfd b
   set I2's own value but not the up/dn match: one sigma moves I2 by 7.4 % (the copy) and 5.0 and
   5.3 % (each PMOS), 10.4 % together, against 7.8 % for the first pump's sink (tt, one device
   at a time).
-- **Result.** pumpmm at tt: reset overlap 54.00 ps; coarse mismatch 2.48 % rms, 5.40 % at the
+- **Result.** Hand runs of benches/pumpmm/run.sh on the circuits of commit 05eda5f (this
+  branch's), at tt: reset overlap 54.00 ps; coarse mismatch 2.48 % rms, 5.40 % at the
   worst seed (21), static offset 2.84 ps against 5 ps. At ss 125 C: 69.45 ps, 2.54 %, 4.73 %
   (seed 21), 3.21 ps. At ff -40 C: 44.22 ps, 2.85 %, 6.12 % (seed 21), 2.63 ps. The runs took
   5.7, 8.0 and 7.6 minutes beside other work. The one-device-at-a-time sum in quadrature
