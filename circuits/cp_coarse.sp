@@ -16,8 +16,8 @@
 Nbc  pd   nb   vss  vss nmos_lvt  l=40n nfin=6
 Npd  pd   pd   vdd  vdd pmos_slvt l=40n nfin=24
 Npm  nbs  pd   vdd  vdd pmos_slvt l=40n nfin=24
-* diode stack, 8 x 55 fins: 55 against the sinks' 52 trims I2 back to the bias copy (the PMOS pair
-* runs ~5 % high at vdd - nbs)
+* diode stack, 8 x 55 fins: 55 against the sinks' 52 trims I2 back to the first pump's (with 52
+* the sinks ran 5 % high)
 Ndk1 nbs  nbs  dk1  vss nmos_lvt  l=40n nfin=55
 Ndk2 dk1  nbs  dk2  vss nmos_lvt  l=40n nfin=55
 Ndk3 dk2  nbs  dk3  vss nmos_lvt  l=40n nfin=55

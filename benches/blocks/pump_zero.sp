@@ -1,7 +1,8 @@
 * pump_zero bench: net charge per reference cycle of both pumps near zero phase error
 * The real pfd drives both pumps and the lock detector, as in dolmen_core; refb and fdiv come from
-* two equal kit buffers, so the skew at the PFD's pins is set by the sources alone. Each pump
-* output reaches its filter through a 0 V sensor. Reference edges every 4 ns from 1 ns;
+* two equal kit buffers, and the deck measures the skew at the PFD's pins (the two pins' loads
+* differ, -0.93 ps at tt with equal sources). Each pump output reaches its filter through a 0 V
+* sensor. Reference edges every 4 ns from 1 ns;
 * fdiv - refb = 0, 0, 0, -10, +10, 0 ps. The first two cycles let the replica loops settle from
 * the initial conditions. Each cycle's charge is taken from 1 ns before its reference edge to
 * 3 ns after it, so leakage between pulses counts as well.
