@@ -275,6 +275,9 @@ case "$bench" in
   model)
     bash "$root/benches/model/run.sh" "$dir"
     ;;
+  pumpmm)
+    bash "$root/benches/pumpmm/run.sh" "$dir"
+    ;;
   *)
     echo "run.sh: unknown bench $bench" >&2; exit 2 ;;
 esac
