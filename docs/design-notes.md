@@ -1372,3 +1372,23 @@ and -15.4 ps (ff) over its last ten cycles. There is no mismatch in that run.
   tt with this cp_coarse (its own nodes preset from a DC operating point at vc 0.36 V): kick
   162.35 ps, largest error over the last ten cycles 14.18 ps against 14.21 ps, mean -11.35 ps
   against -11.41 ps. The loop bench itself was not rerun.
+
+## Supply bench (review R8)
+
+The supply bench runs the whole transistor deck in lock at a 250 MHz reference with a 10 mV pp,
+100 MHz sine on vdd. It shares the loop bench's preparation (the osc bench's band and vc, the
+operating points and start drift, and the oscillator-alone fit), starts from the fit's lock point
+with the reference placed on the divider's first edge, and measures clk0's edge times over the
+next 40 ns (four tone periods, ten reference cycles). meas/supply.cpp fits a line and both
+sinusoids (100 and 250 MHz) to the edge times together: a line fitted alone takes part of a
+sinusoid with it even over whole periods (5 ps at 100 MHz read as 9.6 ps pp in its test).
+Power is the supply's mean over the same ten cycles; the logic is not in the deck.
+
+- **clk0's mean frequency is not a lock test over 40 ns.** At tt it read 4.00184 GHz, 0.046 %
+  high, because the static offset's settling moves the phase by about 18 ps over the window.
+  Fix: lock is ten divider edges in the ten reference cycles with the phase error within 100 ps
+  (loopprep tr on the same run).
+- Hand runs before the oscillator's noise redesign (schematic): at tt (commit 8898af6) 1.37 ps pp,
+  -58.9 dBc, 1.05 mW, phase error -0.2 ps to -18.6 ps over the ten cycles; at ff (commit
+  293cd4a, 12 ns oscillator runs) 0.99 ps pp, -62.9 dBc, 1.31 mW, -0.1 ps to -7.5 ps. At ff the
+  bench took 58 minutes on a machine running about ten other simulations (48 CPU minutes).
