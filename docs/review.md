@@ -11,11 +11,11 @@ those parts stand on signoff/pending.
 | R1 | the pumps ran during band search | pfd block bench: en low holds up and dn low while ref and fb toggle. The logic bench's lock scenarios check vf and vc against vm while the search runs. A transistor search run is not built: the model has no pump leakage | up, dn <= 0.8 mV with en low at tt, ss, ff (pfd bench, schematic); vf and vc within 0.014 mV of vm through every search at 3.6, 4.0, 4.4 GHz (logic bench, model on example parameters) |
 | R2 | tap buffers sliced the ring at vdd/2 | tapbuf is AC-coupled and self-biased at an inverter's trip point; tap_duty block bench without mismatch at 3.6, 4.0, 4.4 GHz (ff to 4.29 GHz). The quad bench over three frequencies: not built yet | duty 49.6 to 50.8 %, quadrature <= 0.28 deg at tt, ss, ff (tap_duty); quad bench not built yet |
 | R3 | the mid-rail node had no driver | dumpbuf follows each pump's output at its dump, and buffers vm from the replica divider; dumpbuf block bench (offset over 0.2 to 0.5 V); pump_mm (dump - out) | offset <= 1.65 mV at tt, ss, ff; dump - out 27 mV peak (fine), 10 mV (coarse) at tt; 150 uA sink error 25 to 32 mV at ss (open, on the pending list) |
-| R4 | coarse pump mismatch set the static phase offset | pump_iv block bench: coarse up/dn mismatch over vc 0.2 to 0.5 V; the loop bench's settling run prints the mean PFD-input skew over its last ten cycles (skew_mean_ps). The 30-seed pump mismatch bench (L5): not built yet | mismatch <= 1.12 % (ss, 0.495 V) at tt, ss, ff (pump_iv, schematic); skew_mean_ps -11.4 ps at tt, -8.4 ps at ss, -15.4 ps at ff (loop bench, schematic): over the 5 ps budget, on the pending list (static_offset) |
+| R4 | coarse pump mismatch set the static phase offset | pump_iv block bench: coarse up/dn mismatch over vc 0.2 to 0.5 V; the pumpmm bench (30 seeds of threshold offset on both pumps, rows pump_offset and pump_coarse_mm_rms); pump_zero block bench (each pump's charge a cycle near zero skew behind the real PFD); the loop bench's settling run prints the mean PFD-input skew over its last ten cycles (skew_mean_ps) | worst-seed static offset 2.84 ps (tt), 3.21 (ss), 2.63 (ff) against 5 ps (pumpmm, hand runs, schematic); the pumps balance within +0.49 / +0.54 / +0.93 ps of zero skew (pump_zero); skew_mean_ps -11.4 / -8.4 / -15.4 ps is mostly the coarse path's slow tail (the tt settling deck carried to 636 ns reaches -7.4 ps, still shrinking), on the pending list (static_offset) |
 | R5 | the fine path's linear window was smaller than the kick | the loop bench kicks >= 150 ps (rows lock_tt_kick, lock_corners_kick), prints vf's peak excursion, and compares the model with the settling run on the kick and on a frequency step as large as the search can leave (rows model_phase_step, model_freq_step) | kick 162, 166, 159 ps (tt, ss, ff), settled within 14.2, 11.7, 15.6 ps; vf's peak excursion 115, 94, 149 mV, past the +-0.1 V window as the fine pump clips; the model agrees within 4.1, 4.2, 4.6 % on the kick and 1.5, 0.7, 1.9 % on the 92, 63, 130 MHz frequency steps (loop bench, schematic against the model) |
 | R6 | range and bandwidth moved with the bias headroom | bias_pts block bench at the six points; the osc bench's range rows at both temperature ends of every corner, wire 1 and 2. The 50 K drift run of the model: not built yet | I*R within +-5.1 % over the six points; range rows met at all twelve points: 3.6 GHz in 2 to 9 bands (fewest at ff 125 C), 4.4 GHz in 6 to 10 (fewest at ss 125 C, wire 2) (osc bench, CI rehearsal on commit d8b8ab1); the drift run is not built yet |
 | R7 | phase margin without the sampling lag | the model bench: bandwidth and PM from Ls(s) = L(s) exp(-s Tref/2) at 3.6 GHz with 225 MHz and 4.4 GHz with 275 MHz, each corner's R and C (1.44 x RC at ss), cross-checked by a 2 ps phase modulation in the event-driven model | PM >= 74.3 deg (ff), 78.1 (tt), 80.7 (ss); bandwidth 6.07 to 7.00 MHz at tt, 10.86 to 11.51 at ff, 2.56 to 3.76 at ss (below 4 MHz: L7) (model bench, model) |
-| R8 | supply ripple reached the ring | vco_src takes NMOS V-to-I referenced to vss, mirrored by PMOS whose gates follow vdd; src_supply block bench (dI/I against 100 MHz on vdd). The supply bench: not built yet | 0.19 /V at tt, 0.13 /V at ff -40 C, 0.72 /V at ss 125 C against 0.2 /V (open, on the pending list) |
+| R8 | supply ripple reached the ring | vco_src takes NMOS V-to-I referenced to vss, mirrored by PMOS whose gates follow vdd; src_supply block bench (dI/I against 100 MHz on vdd). The supply bench: the whole transistor deck in lock at 250 MHz and 4.0 GHz with 10 mV pp at 100 MHz on vdd (rows supply_jitter, ref_spur, power) | 0.19 /V at tt, 0.13 /V at ff -40 C, 0.72 /V at ss 125 C against 0.2 /V (open, on the pending list); supply bench before the noise redesign: 1.37 ps pp and -58.9 dBc at tt, 0.99 ps pp and -62.9 dBc at ff (hand runs, schematic) |
 | R9 | lock declared on a +-1 count window | lockdet samples up at a delayed refb and dn at a delayed fdiv (S1); dolmen_ctrl locks on a count of exactly W and 64 cycles of phase_ok, and loses lock on a wrong window, lost phase_ok or a refb watchdog in the fdiv domain; the logic bench's scenarios: slow slip, reference gone for 1 us, stopped divider, no band fits | lockdet rows met (see S1); all eight logic bench scenarios pass (logic bench, model on example parameters at tt) |
 | S1 | the lock detector could not see fdiv leading refb | the project's rows lockdet_fdiv_leads, lockdet_refb_leads, lockdet_aligned (lockdet bench with the real pfd, skews 0 to +-50 and +-200 ps); its lines copy the PFD's own path to up's fall (kit buffers, then the PFD's slvt stages), so the window tracks the PFD over the corners | met at tt, ss, ff, and at ss -40 C and ff 125 C by hand; window edge 20 to 30 ps, 30 to 40 ps at ss 125 C (lockdet bench, schematic) |
 | S2 | the four-stage ring could power up latched | the even-mode breakers in vco_ring; the project's rows ring_start_a4u, _a25u, _b4u, _b25u (ringstart bench: the ring started in each latched state at the lowest and highest search currents) at both temperature ends of tt, ss, ff. No mismatch is applied yet | met: the ring oscillates from both states at both currents at all six points (ringstart bench, CI rehearsal on commit d8b8ab1) |
@@ -23,6 +23,6 @@ those parts stand on signoff/pending.
 | L2 | the oscillator preset was 3 % off | the loop bench presets every node of the core and the source from their operating point, with the supply up from the start, and takes out each slow node's drift over a short start run; its behavioural oscillator is fitted to three transients of the transistor oscillator with the loop's loads; row loop_osc_flat (<= 0.1 %) | the oscillator alone is flat to 0.029 % (tt), 0.050 % (ss), 0.024 % (ff); the presets land 16 x fref at tt and ss, where the loop locks (loop bench, schematic) |
 | L3 | a whole-transistor settle costs over 30 minutes a corner | the loop bench makes the specification's two runs (settling run with the fitted behavioural oscillator and divider; ten cycles of the whole transistor deck from lock: rows loop_tr_edges, loop_tr_sign); the whole-transistor settle is `make loop-full`, run outside CI | loop_tr_edges 10 and loop_tr_sign 1 at tt, ss, ff (loop bench, schematic); the whole-transistor settle at tt (make loop-full, hand run): kick 180 ps, error settling near -29 ps, 29.6 ps over the last ten of 50 cycles: not within 20 ps (static_offset on the pending list) |
 | L4 | the divider's reset broke the phase-aligned close | div2 resets out high, with n1 held so stages clocked by a held-high input do not toggle at release; div2 bench rows div2_first_rise_7g and _3g2 (>= 15 input periods); the loop bench checks fdiv's first rise 16 clk45 edges after release | 16.31 to 17.78 periods at tt, ss, ff (div2 bench, schematic) |
-| L5 | the coarse pump's random mismatch was about 13.5 % | the 30-seed pump mismatch bench: not built yet (bench_pump_mismatch on the pending list) | not built yet |
+| L5 | the coarse pump's random mismatch was about 13.5 % | cp_coarse's sinks and sources are stacks of l=40n segments on a local diode stack, so each segment draws its own offset; the pumpmm bench, 30 fixed seeds at 15 mV / sqrt(nfin) on both pumps and their replicas, rows pump_offset <= 5 ps and pump_coarse_mm_rms <= 3 % at tt, ss, ff | coarse mismatch 2.48 / 2.54 / 2.85 % rms (was 12.6 % at tt), worst seed 5.40 / 4.73 / 6.12 %, static offset 2.84 / 3.21 / 2.63 ps (tt / ss / ff; hand runs of the pumpmm bench, schematic); the fine pump's worst seed is 20.6 % at tt, which moves vf only (not resized) |
 | L6 | the oscillator's source and bias noise alone passed the jitter row | the ISF and .noise benches feeding the model's jitter estimate: not built yet (bench_isf_noise, random_jitter on the pending list) | not built yet |
 | L7 | the fine-path bandwidth fell below 4 MHz at ss 125 C | the model bench's bw_min_mhz and bw_max_mhz at every corner, both range ends | not met at ss: 2.56 MHz at 275 MHz, 3.76 at 225 MHz (Kf 174 MHz/V against 358 at tt); 6.07 at tt, 10.86 at ff (model bench, model); bandwidth_low on the pending list |
