@@ -1392,3 +1392,9 @@ Power is the supply's mean over the same ten cycles; the logic is not in the dec
   -58.9 dBc, 1.05 mW, phase error -0.2 ps to -18.6 ps over the ten cycles; at ff (commit
   293cd4a, 12 ns oscillator runs) 0.99 ps pp, -62.9 dBc, 1.31 mW, -0.1 ps to -7.5 ps. At ff the
   bench took 58 minutes on a machine running about ten other simulations (48 CPU minutes).
+
+### lockdet bench at 2 ps steps
+The lockdet bench's 55 ns transient took 16 minutes a corner in CI at 1 ps. At 2 ps (hand runs on
+commit 2e6a4d5's circuits, schematic) every phase_ok decision is the same as at 1 ps at ss 125 C and
+ff -40 C, the skews agree within 0.02 ps and the delay line within 0.8 ps, and the run takes 387 s
+against 707 s at ss. The bench now runs at 2 ps.
