@@ -1395,6 +1395,6 @@ Power is the supply's mean over the same ten cycles; the logic is not in the dec
 
 ### lockdet bench at 2 ps steps
 The lockdet bench's 55 ns transient took 16 minutes a corner in CI at 1 ps. At 2 ps (hand runs on
-commit 2e6a4d5's circuits, schematic) every phase_ok decision is the same as at 1 ps at ss 125 C and
+commit f38ad94, schematic) every phase_ok decision is the same as at 1 ps at ss 125 C and
 ff -40 C, the skews agree within 0.02 ps and the delay line within 0.8 ps, and the run takes 387 s
 against 707 s at ss. The bench now runs at 2 ps.
