@@ -13,11 +13,11 @@
 * loop: the loop has no zero-current state, so no separate start-up path is needed (bias_pts
 * ramps vdd from 0 and reads the settling time).
 * Outputs: nb, gate of a diode-connected nmos_lvt (2 fins, l=40n) carrying IU, and pb, gate of a
-* diode-connected pmos_lvt (2 fins, l=40n) carrying IU, each through an RC low-pass (50 kohm,
-* 2 pF: corner 1.6 MHz, 36 dB at 100 MHz) so that a vdd tone does not reach the mirrors; nb's
-* capacitor goes to vss and pb's to vdd, the rail each gate is referenced to. nb's filter is
-* bypassed for the first 0.2 to 0.4 us after power-up: IU within 2 % 0.04 to 0.18 us after the end
-* of a 100 ns ramp (bias_pts; 0.34 to 0.89 us without the bypass).
+* diode-connected pmos_lvt (2 fins, l=40n) carrying IU, each through an RC low-pass so that a vdd
+* tone does not reach the mirrors; nb's capacitor goes to vss and pb's to vdd, the rail each gate
+* is referenced to. nb's corner sits near 100 kHz, far below the loop's 7 MHz, so the noise of the
+* bias core and of the filter resistor itself stays out of the oscillator's band; the filter is
+* bypassed after power-up until a timer runs out.
 .subckt bias vdd vss nb pb
 * --- (vdd - Vgs6) / R2 branch
 R2   vdd a    {98k*rfac}
@@ -46,23 +46,26 @@ Np3  nbi  pe   vdd vdd pmos_slvt l=100n nfin=12
 Nnb  nbi  nbi  vss vss nmos_lvt l=40n nfin=2
 Npbs pbi  nbi  vss vss nmos_lvt l=40n nfin=2
 Nppb pbi  pbi  vdd vdd pmos_lvt l=40n nfin=2
-* --- gate-line filters: 50 kohm and 2 pF, tau 0.1 us
-Rfn  nbi  nb   {50k*rfac}
-Cfn  nb   vss  {2p*cfac}
+* --- gate-line filters
+* nb: 400 kohm, 4 pF, 100 kHz; the resistor's own noise at 1 MHz is 8 nV/rtHz
+Rfn  nbi  nb   {400k*rfac}
+Cfn  nb   vss  {4p*cfac}
+* pb: 50 kohm, 2 pF
 Rfp  pbi  pb   {50k*rfac}
 Cfp  pb   vdd  {2p*cfac}
-* --- nb start-up bypass. Through Rfn alone nb took 0.5 to 1.2 us to come within 0.1 % after
-* power-up, and every mirror (pump currents, bands) waits on it (pump_start bench). The switch
-* ties nb to nbi until the timer node su has charged (0.17 to 0.39 us over the corners), then
-* opens for good. Decks that preset the bias from its operating point must preset su at vdd too,
-* or the filter is bypassed for their first 0.4 us.
-* timer: 400 kohm, 1 pF
-Rsu  vdd  su   {400k*rfac}
+* --- nb start-up bypass. Through Rfn alone nb would take several us to settle after power-up,
+* and every mirror (pump currents, bands) waits on it (pump_start bench). The switch ties nb to
+* nbi until the timer node su has charged, then opens for good. The timer must outlast the core's
+* own settling at every corner: with 400 kohm the switch opened while nbi still rose at 125 C and
+* nb was left 5 mV low, to creep up through Rfn. Decks that preset the bias from its operating
+* point must preset su at vdd too, or the filter is bypassed for their first 0.6 us.
+* timer: 600 kohm, 1 pF
+Rsu  vdd  su   {600k*rfac}
 Csu  su   vss  {1p*cfac}
 Nsip sun  su   vdd vdd pmos_lvt l=20n nfin=1
 Nsin sun  su   vss vss nmos_lvt l=20n nfin=1
-* switch: slvt, 4 fins: nb within 0.04 mV of nbi as it opens; off, its gate sits at vss
-Nsw  nbi  sun  nb  vss nmos_slvt l=20n nfin=4
+* switch: slvt, 12 fins, ~2 kohm on: 8 ns into Cfn; off, its gate sits at vss
+Nsw  nbi  sun  nb  vss nmos_slvt l=20n nfin=12
 * wire loads of local nets
 Cwa   a    vss {0.15f*wire}
 Cwg   g    vss {0.15f*wire}
