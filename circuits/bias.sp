@@ -40,16 +40,17 @@ Cd   d    vss  {50f*cfac}
 Npe  pe   pe   vdd vdd pmos_slvt l=100n nfin=12
 * Np1: 5/12 of the sum into N1
 Np1  d    pe   vdd vdd pmos_slvt l=100n nfin=5
-* Np3: 1:1 copy of the sum into the nb diode
-Np3  nbi  pe   vdd vdd pmos_slvt l=100n nfin=12
-* --- outputs: the team's reference devices (2 fins, l=40n, lvt), each carrying IU
-Nnb  nbi  nbi  vss vss nmos_lvt l=40n nfin=2
+* Np3: 5:1 copy of the sum into the nb diode
+Np3  nbi  pe   vdd vdd pmos_slvt l=100n nfin=60
+* --- outputs at the team's reference density (2 fins, l=40n, lvt, at IU)
+* nb diode: 10 fins at 5 IU, so nbi can charge Cfn in about 80 ns at power-up
+Nnb  nbi  nbi  vss vss nmos_lvt l=40n nfin=10
 Npbs pbi  nbi  vss vss nmos_lvt l=40n nfin=2
 Nppb pbi  pbi  vdd vdd pmos_lvt l=40n nfin=2
 * --- gate-line filters
-* nb: 400 kohm, 4 pF, 100 kHz; the resistor's own noise at 1 MHz is 8 nV/rtHz
-Rfn  nbi  nb   {400k*rfac}
-Cfn  nb   vss  {4p*cfac}
+* nb: 160 kohm, 10 pF, 100 kHz; the resistor's own noise at 1 MHz is 5 nV/rtHz
+Rfn  nbi  nb   {160k*rfac}
+Cfn  nb   vss  {10p*cfac}
 * pb: 50 kohm, 2 pF
 Rfp  pbi  pb   {50k*rfac}
 Cfp  pb   vdd  {2p*cfac}

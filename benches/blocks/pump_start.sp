@@ -12,8 +12,8 @@ vsup vdd 0 dc {vdd} pwl(0 0 0.5n {vdd})
 
 * bias and its loads
 xbi  vdd 0 nb pb bias
-* oscillator source's nb gates (band sinks and its two bias mirrors: 41 fins, l=40n)
-Nsrc vdd nb 0 0 nmos_lvt l=40n nfin=41
+* oscillator source's nb gates (band sinks and its two bias mirrors: 142 fins, l=40n)
+Nsrc vdd nb 0 0 nmos_lvt l=40n nfin=142
 xdbm vdd 0 nb vmref vm dumpbuf
 
 * mid-rail and the output current sensors
