@@ -12,10 +12,10 @@
 * The R2 branch always conducts, and its copy N7 pulls on the summing diode pe, which feeds the
 * loop: the loop has no zero-current state, so no separate start-up path is needed (bias_pts
 * ramps vdd from 0 and reads the settling time).
-* Outputs: nb, gate of a diode-connected nmos_lvt (2 fins, l=40n) carrying IU, and pb, gate of a
-* diode-connected pmos_lvt (2 fins, l=40n) carrying IU, each through an RC low-pass so that a vdd
-* tone does not reach the mirrors; nb's capacitor goes to vss and pb's to vdd, the rail each gate
-* is referenced to. nb's corner sits near 100 kHz, far below the loop's 7 MHz, so the noise of the
+* Outputs: nb, gate of a diode-connected nmos_lvt at the reference density (2 fins, l=40n at IU),
+* and pb, gate of a diode-connected pmos_lvt (2 fins, l=40n) carrying IU, each through an RC
+* low-pass so that a vdd tone does not reach the mirrors; nb's capacitor goes to vss and pb's to
+* vdd, the rail each gate is referenced to. nb's corner sits near 100 kHz, far below the loop's 7 MHz, so the noise of the
 * bias core and of the filter resistor itself stays out of the oscillator's band; the filter is
 * bypassed after power-up until a timer runs out.
 .subckt bias vdd vss nb pb

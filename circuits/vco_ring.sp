@@ -10,7 +10,7 @@
 * capacitors needed vr ~0.44 V at 4 GHz at ss 125 C, which left the source no headroom, and its
 * f moved with 1/(rfac cfac).
 .subckt vco_ring vr vss p0 p1 p2 p3 n0 n1 n2 n3
-* main inverters: 192 fins each side, ~0.6 mA at 4 GHz (tt); equal P and N fins
+* main inverters: 192 fins each side, ~0.53 mA at 4 GHz (tt); equal P and N fins
 Nm0p p0 p3 vr vr pmos_lvt l=40n nfin=192
 Nm0n p0 p3 vss vss nmos_lvt l=40n nfin=192
 Nm4p n0 n3 vr vr pmos_lvt l=40n nfin=192
@@ -49,7 +49,7 @@ Nl3bn p3 n3 vss vss nmos_lvt l=40n nfin=80
 * even-mode breakers: in a latched state p_k = n_k, a stack of two NMOS pulls p_k down when both
 * are high and a stack of two PMOS pulls it up when both are low; the ring's own differential gain
 * does the rest. While running they conduct only near the crossing, in weak inversion.
-* 40 fins: 0.2 of the main inverter, as in the cut that started in 0.45 ns at ss 125 C
+* 40 fins, 0.2 of the main inverter; 64 or 96 fins only load the nodes (ring latch bench, ss 125 C)
 Nb0n1 p0 n0 bn0 vss nmos_lvt l=40n nfin=40
 Nb0n2 bn0 p0 vss vss nmos_lvt l=40n nfin=40
 Nb0p1 p0 n0 bp0 vr pmos_lvt l=40n nfin=40

@@ -5,7 +5,7 @@
 * 4 IU in the ring. The controls see only gates; their capacitors go to vss, as do the
 * converters' sources, so a vdd tone does not move the converter currents. The fine V-to-I is an
 * exact 1/10 copy of the coarse one, so the gain ratio is 10 at every corner.
-* Sizes are 4 x those of the first cut (ring current ~0.6 mA at 4 GHz, tt): the source's own
+* Sizes are 4 x those of the first cut (ring ~0.53 mA at 4 GHz, tt): the source's own
 * noise is mostly white, so its share of the ring current falls as the current rises.
 .subckt vco_src vdd vss band0 band1 band2 band3 band4 vc vf nb vr
 * band sinks: nmos_lvt l=40n at nb, 4 fins a unit
