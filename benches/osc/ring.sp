@@ -4,8 +4,11 @@
 * and vc with vf at mid-rail. Each run: 3.5 ns from a snapshot of the travelling wave; the
 * reduction (meas/osc.cpp) measures f, the mean ring current (at the ring's own vss pin, a bench
 * supply source) and the mean vr over whole periods after 1.2 ns.
-*   ring<k>: points spanning the whole current range (band 0 and 31 at vc 0.2 and 0.5, and every
-*            fourth band at mid-rail): the ring's vr(I) and f(I)
+*   ring<k>: points spanning the whole current range (band 0 at vc 0.2, band 31 at vc 0.5, and
+*            bands 0 to 12 every second band, 16 and 22 at mid-rail): the ring's vr(I) and f(I).
+*            The points are dense where 3.6 to 4.4 GHz lie at some corner, since the fine gain
+*            there is read from the slope of f(I) between two of them; band 0 at vc 0.5 sat
+*            within 25 uA of band 4 at mid-rail and added nothing
 *   chk<k>:  three points off that set, to check the prediction from the DC table
 * Each file: time, p0, vr, ring current, band, vc, vf. Band bits: bench sources through 1 kohm.
 .include header.spice
@@ -49,8 +52,8 @@ op
 let vm = v(vf)
 let vdv = v(vdd)
 * points: name, band, vc (m = mid-rail)
-compose pband values 0  0   4 8 12 16 20 24 28 31  31  6    14   26
-compose pvc   values 0.2 0.5 0 0 0  0  0  0  0  0.2 0.5 0.25 0.45 0.3
+compose pband values 0   0 2 4 6 8 10 12 16 22 31  6    14   26
+compose pvc   values 0.2 0 0 0 0 0 0  0  0  0  0.5 0.25 0.45 0.3
 foreach sj 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   let j = $sj
   let rest = pband[j]
