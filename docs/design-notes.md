@@ -1243,3 +1243,216 @@ With the final line the window's edge lies 4 to 24 ps beyond D - Tf (the union o
 10 ps bracket): that is the samplers' own timing, not measured apart. At ss 125 C the edge is
 between 30 and 40 ps, past the 20-30 ps aimed at but 10 ps or more inside 50 ps. Not run: wire 2,
 tt at -40 and 125 C, mismatch, and the loop bench with this lockdet.
+
+## Oscillator noise redesign
+
+The first cut's random jitter (design review, L6) came mostly from the oscillator's source and
+bias line, and its fine-path bandwidth fell below 4 MHz at ss (L7). This redesign changes bias,
+vco_src and vco_ring and leaves their ports as they were. Every figure here is from the
+schematic (there is no layout) unless it says model. The runs were made on branch oscnoise with
+`benches/command.sh` (osc, model) and `benches/block.sh` (pump_start, src_supply, bias_pts,
+ring_latch) unless a hand-run deck is named.
+
+### Design
+
+| block | first cut | now |
+|---|---|---|
+| bias, nb filter | 50 kohm, 2 pF (1.6 MHz) | 160 kohm, 10 pF (100 kHz); nb diode 10 fins at 5 IU (Np3 60 fins), same density as the 2-fin reference |
+| bias, start-up bypass | timer 400 kohm, 1 pF; 4-fin switch | timer 600 kohm, 1 pF; 12-fin switch |
+| vco_ring | 30-fin inverters, 12-fin latch, 6-fin breakers, 4 fF on every node | 192-fin inverters, 80-fin latch, 40-fin breakers, no node capacitors |
+| vco_src, band unit | 1 fin of nb (IU/2 in the sum) | 4 fins (2 IU in the sum, 4 IU in the ring) |
+| vco_src, converters | coarse 10 fins / 5.9 kohm, fine 1 fin / 59 kohm | coarse 40 fins / 1.72 kohm, fine 4 fins / 17.2 kohm |
+| vco_src, PMOS mirror | 120 / 240 fins, l=40n, cascodes l=40n, Rb 8 kohm | 480 / 960 fins over 100 / 50 ohm, cascodes l=80n with twice the fins, Rb 13 kohm |
+| vco_src, supply paths | 1 pF on pg and pc | 4 pF on pg and pc, 2 pF on the sinks' cascode gate vk, Nbb under its own cascode |
+
+The ring loads itself: without node capacitors its f(vr) is set by the devices alone, so a given
+frequency needs less vr (about 0.34 V at 4 GHz at tt, 0.33 V at ss 125 C) and f(I) hardly moves
+over the corners. The fin count then sets the current at a given f, and the source scales with
+it. The source's own noise is mostly white (the flicker part of every device was under 10 % of it
+at 10 MHz, hand-run .noise below), so its share of the ring current falls as the current rises.
+The nb filter removes the bias core's noise and its own resistor's noise from the loop's band;
+the resistor's noise above the corner goes as 1/(tau C), so the capacitor was made large rather
+than the resistor.
+
+Currents and power at 4.0 GHz, tt 25 C (osc bench, ring point band 8 at vc = vf = mid-rail): the
+ring draws 532 uA from vr (first cut: about 185 uA, design review L6), so 2.9 x. The source draws
+0.816 mA from vdd in all, ring included: 0.571 mW (hand-run operating point of bias and vco_src,
+band 8, vr held at 0.339 V; the first cut at band 9, vr 0.40 V: 0.298 mA, 0.208 mW). The nb
+diode's extra 40 uA adds 0.03 mW to the bias. The architecture's line for ring and source
+(1 mW) should read 0.6 mW at 4 GHz; at 4.4 GHz (band 12 at tt: 660 uA in the ring) it comes to
+about 0.7 mW, scaled from the ring current (not run).
+
+### Failures and attempts on the way
+
+- **The bypass opened before nbi had settled (nb filter 400 kohm, 4 pF, first try).** With the
+  old timer (400 kohm, 1 pF) and 4-fin switch, pump_start failed at tt -40 C, tt 125 C, ss -40 C,
+  ss 125 C and ff 125 C ("nb still moves over the last 20 % of the run") and gave t_nb 1585 ns at
+  ff -40 C. At tt 125 C nb lagged nbi by 5 mV through the switch while the bias was still rising
+  and was left there when the switch opened, to creep up through Rfn with a 1.6 us time constant.
+  Fix: timer 600 kohm and a 12-fin switch: t_nb 177 to 499 ns over the six points.
+- **The filter resistor was the largest noise source of the source current.** A hand-run .noise
+  deck outside the project (bias and vco_src, vr held by a bench source, band 9, vc = vf =
+  mid-rail, tt 25 C; BSIM-CMG's default noise parameters, since the kit's cards carry none; an
+  estimate) on the first cut gave 2.95e-21 A2/Hz at 1 MHz and 2.35e-22 A2/Hz at 10 MHz at
+  186 uA, as review L6 found; 58 % of it at 1 MHz came from Rfn (50 kohm), the rest from the
+  bias core's mirrors and, at 10 MHz, from the source's PMOS diode (29 %) and output (15 %). With
+  the 4 x source and Rfn at 400 kohm and 4 pF, Rfn was again 69 % at 1 MHz (2.35e-21 A2/Hz at
+  564 uA): nb's noise reaches the band current through the sinks' gm, which grows with their
+  current, so the bias line's share does not fall with scaling. Fix: 160 kohm and 10 pF.
+- **A 10 pF capacitor did not charge within the bypass.** pump_start failed at all six points
+  ("up_fine still moves over the last 20 % of the run"): nbi, fed by IU alone, charged Cfn at
+  about 10 uA (nb 0.276 V at 0.28 us against 0.369 V final, tt 25 C). Fix: the nb diode at
+  10 fins and its mirror Np3 at 60 fins carry 5 IU at the reference density, so nb's voltage and
+  every copy of it are unchanged and Cfn charges five times faster: t_nb 107 to 318 ns.
+- **Degeneration buys little in weak inversion.** Same .noise deck, 4 x source, band 9,
+  vr 0.36 V (564 uA), jitter estimate from the source's noise alone (below, here at 4.7 GHz/mA):
+  1.51 ps with 100 / 50 ohm under the PMOS mirror (27 mV at 4 GHz), 1.44 ps with 150 / 75,
+  1.38 ps with 200 / 100, 1.29 ps with 300 / 150. Cause: at gm R near 1 the resistor's own 4kT/R replaces about half of
+  the device's 2qI. The 100 / 50 ohm pair was kept, since each 10 mV comes out of the source's
+  headroom at ss (vdd 0.665 V, vr 0.40 V at the top band).
+- **ringstart at 4 uA: osc = 0** (ring latch bench as committed, ring as now; table below). The
+  ring does start: hand copies of the deck run 12 ns at 4 uA gave osc = 1 from both states at
+  tt 25 C, ss 125 C and ff -40 C, tstart 0.26 to 1.10 ns. The bench feeds the ring 80 uA (4 uA
+  through its 4:80 mirror), about the lowest search current of the first cut; the 192-fin ring
+  runs near 1.1 to 1.2 GHz there, so the last third of the 6 ns run holds two rising crossings
+  where the reduction asks for three. The lowest search current of this source is about 280 uA
+  (band 0, vc = vf = mid-rail, tt). A hand copy at ss 125 C with the bench's mirror at 4:240
+  (240 uA and 1.5 mA) gave osc = 1 in all four, tstart 0.61 / 0.47 ns (A / B, 4 uA) and
+  0.20 / 0.20 ns (25 uA). Breakers of 64 or 96 fins (hand copy, ss 125 C, 6 ns, 4 uA) gave
+  osc = 0 in both states. Not fixed here: the bench's run must grow to 12 ns at 80 uA (or its
+  currents follow the source), since ring_latch.sp is outside this change.
+- **The osc bench read the fine gain from a coarse f(I).** With the 4 x source, ring point band 0
+  at vc 0.5 V sat within 25 uA of band 4 at mid-rail (ff -40 C: 493 and 518 uA), while the
+  segment below it spanned 195 to 493 uA, where f(I) bends; the band nearest 3.6 GHz at ff lay on
+  it. Fix: ring points every second band from 0 to 12 at mid-rail, then 16, 22 and band 31 at
+  vc 0.5 V. The model bench before and after, at ff -40 C: bw 9.23 / 11.55 MHz and Kf 622 MHz/V
+  (osc bench) against 9.01 / 11.28 MHz and 577 MHz/V; tt 7.47 / 7.67 against 7.15 / 7.50 MHz; ss
+  5.00 / 5.83 against 4.96 / 5.91 MHz.
+
+### Results
+
+osc bench (schematic; the ring point set of this section; "band_4g0" is the band nearest 4.0 GHz
+at vc = vf = mid-rail, where the gains are taken). The tt 25 C, ss 125 C and ff -40 C rows at
+wire 1 are the osc runs inside the model bench runs below; the others are
+`TEMP=t WIRE=w benches/command.sh osc CORNER`, 21:19 to 22:05:
+
+| point | bands_3g6 | bands_4g0 | bands_4g4 | gain_ratio | band_4g0 | kc_mhz_per_v | kf_mhz_per_v | f_min_ghz | f_max_ghz | span_steps_min | check_err_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 25 C wire 1 | 7 | 7 | 8 | 10.059 | 8 | 4024.1 | 400.0 | 1.7356 | 7.0488 | 6.50 | 0.73 |
+| tt -40 C wire 1 | 7 | 8 | 7 | 10.000 | 9 | 4072.5 | 407.3 | 1.4912 | 7.3031 | 6.01 | 1.67 |
+| tt -40 C wire 2 | 7 | 7 | 7 | 10.000 | 9 | 4042.1 | 404.2 | 1.4782 | 7.2454 | 6.01 | 1.68 |
+| tt 125 C wire 1 | 7 | 7 | 7 | 10.000 | 7 | 3450.4 | 345.0 | 2.1597 | 6.8252 | 6.14 | 0.61 |
+| tt 125 C wire 2 | 7 | 7 | 7 | 10.000 | 7 | 3428.3 | 342.8 | 2.1408 | 6.7758 | 6.15 | 0.61 |
+| ss -40 C wire 1 | 8 | 7 | 7 | 9.978 | 13 | 3858.2 | 386.7 | 1.2701 | 6.4311 | 6.31 | 1.76 |
+| ss -40 C wire 2 | 8 | 8 | 8 | 9.978 | 13 | 3825.8 | 383.4 | 1.2573 | 6.3721 | 6.31 | 1.76 |
+| ss 125 C wire 1 | 8 | 7 | 8 | 9.993 | 11 | 2709.8 | 271.2 | 1.8041 | 5.9551 | 6.43 | 0.48 |
+| ss 125 C wire 2 | 7 | 7 | 7 | 10.025 | 12 | 2691.8 | 268.5 | 1.7860 | 5.9047 | 6.44 | 0.48 |
+| ff -40 C wire 1 | 7 | 7 | 7 | 9.970 | 5 | 5751.0 | 576.9 | 1.7764 | 8.2992 | 6.27 | 1.61 |
+| ff -40 C wire 2 | 7 | 7 | 7 | 9.969 | 5 | 5715.8 | 573.3 | 1.7640 | 8.2445 | 6.28 | 1.61 |
+| ff 125 C wire 1 | 5 | 7 | 7 | 9.960 | 3 | 4521.0 | 453.9 | 2.5775 | 7.7594 | 6.38 | 0.53 |
+| ff 125 C wire 2 | 5 | 7 | 7 | 9.959 | 3 | 4496.6 | 451.5 | 2.5587 | 7.7132 | 6.38 | 0.53 |
+
+- Range rows: 5 or more bands at 3.6, 4.0 and 4.4 GHz at every point (limit 2), with both wire
+  loads. Range ends: the fastest point for the bottom is ff 125 C, wire 1: f_min 2.58 GHz against
+  0.9 x 3.6 = 3.24 GHz; the slowest for the top is ss 125 C, wire 2: f_max 5.90 GHz against
+  1.1 x 4.4 = 4.84 GHz. The smallest coarse span is 6.0 band steps (3 asked).
+- gain_ratio 9.96 to 10.06 at every point (7 to 14).
+- Kf 269 (ss 125 C, wire 2) to 577 MHz/V (ff -40 C, wire 1), x2.1 (the first cut's model bench
+  read 174 to 521 MHz/V, x3.0, the ring's node capacitors following cfac). The
+  ring's df/dI near 4 GHz is now about 4.4 to 4.9 GHz/mA at tt 25 C, ss 125 C and ff -40 C alike
+  (ring points of the model runs); what is left is the converter: its resistor follows rfac
+  (x1.5 from ss to ff) and its device's 1/gm, in series with Rf, is 31 % of the total at tt,
+  35 % at ss 125 C and 27 % at ff -40 C (hand-run DC deck of the 4-fin converter at vf = vdd/2:
+  1/Geff 24.7, 31.7 and 18.8 kohm against Rf 17.2, 20.6 and 13.8 kohm). 16 fins would cut the
+  ss-to-ff ratio of Geff from 1.69 to 1.61 only (same deck), so it was not done.
+- At -40 C the bench's check points are 1.6 to 1.8 % off (0.5 to 0.7 % at 25 and 125 C).
+
+Model bench (`benches/command.sh model CORNER`, 21:08 to 21:27; parameters from the schematic,
+figures from the model):
+
+| figure | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| lock_us (worst of 225, 250, 275 MHz) | 4.556 | 5.311 | 4.169 |
+| bw_225_mhz / bw_275_mhz | 7.497 / 7.150 | 5.906 / 4.955 | 11.28 / 9.011 |
+| pm_min_deg | 77.63 | 78.53 | 74.65 |
+| band at 225 / 250 / 275 MHz | 6 / 8 / 11 | 8 / 12 / 16 | 4 / 5 / 7 |
+| pump_startup_s (ns) | 287.9 | 369.2 | 191.7 |
+
+The fine-path bandwidth now runs from 4.96 to 11.28 MHz over the three corners and both range
+ends (first cut: 2.56 to 11.51 MHz), geometric centre 7.48 MHz, so bandwidth_low and
+bandwidth_high hold with 24 % and 19 % to spare. At ss the 4.4 GHz end is 16 % below the 3.6 GHz
+end: the ring's f(I) bends, so df/dI falls as the band current rises.
+
+pump_start (`benches/block.sh pump_start CORNER TEMP 1`; t_start_ns is the largest of the four
+settling times, and vq, lf_fine's RC copy of vdd, sets it at every point):
+
+| point | t_nb_ns | t_start_ns |
+|---|---|---|
+| tt -40 C | 177.7 | 688.4 |
+| tt 125 C | 203.4 | 688.4 |
+| ss -40 C | 290.8 | 991.2 |
+| ss 125 C | 318.4 | 991.2 |
+| ff -40 C | 106.9 | 440.7 |
+| ff 125 C | 125.5 | 440.7 |
+
+src_supply (`benches/block.sh src_supply CORNER TEMP WIRE`, 10 mV pp at 100 MHz on vdd; the deck
+picks the highest band at or below 4.0 GHz; limit 0.2 /V on didv_per_v):
+
+| point | band_4g0 | f_ghz | i_ring_ua | didv_per_v | didv_src_per_v |
+|---|---|---|---|---|---|
+| tt 25 C wire 1 | 8 | 3.988 | 531.4 | 0.069 | 0.048 |
+| tt -40 C wire 1 | 8 | 3.875 | 512.4 | 0.067 | 0.043 |
+| tt 125 C wire 1 | 6 | 3.918 | 518.4 | 0.078 | 0.057 |
+| ss -40 C wire 1 | 12 | 3.891 | 493.6 | 0.073 | 0.044 |
+| ss 125 C wire 1 | 11 | 3.962 | 526.3 | 0.102 | 0.081 |
+| ss 125 C wire 2 | 11 | 3.925 | 526.3 | 0.104 | 0.082 |
+| ff -40 C wire 1 | 5 | 3.970 | 560.1 | 0.063 | 0.046 |
+| ff 125 C wire 1 | 2 | 3.860 | 513.0 | 0.074 | 0.060 |
+
+The first cut gave 0.72 /V at ss 125 C. The lost second cut reached 0.18 /V there with the same
+supply fixes (Cvk, Nbc, Rb, l=80n cascodes) on the self-loaded ring; the degeneration now adds
+to the output's impedance.
+
+bias_pts (`benches/block.sh bias_pts CORNER TEMP 1`): iu_ua and ir_mv as in section "bias" at all
+six points (468.3 to 519.0 mV, +-5.1 %); t_start_ns 50 to 208 ns.
+
+ring_latch as committed (`benches/block.sh ring_latch CORNER TEMP 1`, ring as now):
+
+| point | osc_a4u | osc_b4u | osc_a25u, tstart (ns) | osc_b25u, tstart (ns) | 12 ns hand copy, 4 uA: tstart A / B (ns) |
+|---|---|---|---|---|---|
+| tt 25 C | 0 | 0 | 1, 0.143 | 1, 0.121 | 0.491 / 0.378 |
+| ss 125 C | 1, 1.097 | 0 | 1, 0.241 | 1, 0.246 | 1.097 / 0.767 |
+| ff -40 C | 0 | 0 | 1, 0.129 | 1, 0.098 | 0.261 / 0.282 |
+
+Noise estimate (hand-run .noise deck outside the project as above, tt 25 C, band 9, vc = vf =
+mid-rail, vr held; BSIM-CMG's default noise parameters; an estimate, not the model's rj_ps). The
+jitter column integrates each spectrum from 1 to 100 MHz at 4.0 GHz through df/dI (14 GHz/mA for
+the first cut, design review L6; 4.9 GHz/mA now, ring points of the tt model run) and a
+second-order high-pass at 7 MHz standing in for the loop; it counts the source and bias only,
+not the ring. It is a coarser sum than the one behind review L6's 5.8 ps, so only the ratio
+between the rows carries over:
+
+| deck | current into vr | S_i at 1 / 10 / 100 MHz (A2/Hz) | estimate: bias, source, both (ps) |
+|---|---|---|---|
+| first cut, band 9, vr 0.38 V | 186 uA | 2.95e-21 / 2.35e-22 / 1.32e-22 | 2.36, 2.72, 3.62 |
+| now, band 9, vr 0.36 V | 564 uA | 1.34e-21 / 4.50e-22 / 3.11e-22 | 0.27, 1.57, 1.60 |
+
+Relative to the current, the noise at 10 MHz fell from 8.2e-8 to 3.8e-8 /rtHz, and at 1 MHz from
+2.9e-7 to 6.5e-8 /rtHz. Review L6 put the first cut's bias line at 4.9 ps and its source at 3.1 ps;
+scaled by these ratios they would be about 0.6 and 1.8 ps, against the architecture's 1.5 ps for
+the two together. In the new source the PMOS mirror with its resistors gives about 60 % of the noise power
+at 10 MHz and the band sinks (nk3, nkb) most of the rest.
+
+### Not done
+
+- The ring's own noise and the whole jitter estimate (model rj_ps): not run here.
+- ringstart at ss 125 C, state B, 4 uA misses with the bench as committed (above); the bench's
+  run length or currents must change with this ring. Not changed here.
+- tap_duty, the quad bench, ring_fi and the loop bench were not rerun on this ring and source.
+  The ring swings to vr, 0.33 to 0.36 V at 4 GHz (first cut about 0.40 V), into the same tap
+  buffers.
+- The loop bench presets every node of the source and bias from its own operating point; nb now
+  recovers from the supply ramp's pull (review L2) with a 1.6 us time constant instead of 0.1 us,
+  so a deck that does not preset nb at its operating point will see the oscillator creep.
+- Kf's spread over the corners was narrowed from x3.0 to x2.1 and the bandwidth centred; the
+  converter's resistor still follows rfac.
