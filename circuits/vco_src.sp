@@ -45,7 +45,8 @@ Nf   pg  vf  fs  vss nmos_slvt l=40n nfin=4
 Rf   fs  vss {17.2k*rfac}
 
 * summing diode and output, 1:2, pmos_slvt l=40n, each over its own resistor
-* 100 / 50 ohm: ~30 mV at 4 GHz, so gm R ~1 and the devices' own noise is about halved
+* 100 / 50 ohm: ~27 mV at 4 GHz, gm R near 1; more bought little (the resistors' own noise) and
+* comes out of the headroom at ss
 Rsd  vdd ad  {100*rfac}
 Rso  vdd ao  {50*rfac}
 Npd  y   pg  ad  vdd pmos_slvt l=40n nfin=480
