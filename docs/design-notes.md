@@ -1424,6 +1424,9 @@ ring_latch as committed (`benches/block.sh ring_latch CORNER TEMP 1`, ring as no
 | ss 125 C | 1, 1.097 | 0 | 1, 0.241 | 1, 0.246 | 1.097 / 0.767 |
 | ff -40 C | 0 | 0 | 1, 0.129 | 1, 0.098 | 0.261 / 0.282 |
 
+The whole deck with only its run lengthened to 12 ns (hand copy, both currents) gave osc = 1 in
+all four at tt 25 C and ss 125 C, with the tstart figures above; ff -40 C ran at 4 uA only.
+
 Noise estimate (hand-run .noise deck outside the project as above, tt 25 C, band 9, vc = vf =
 mid-rail, vr held; BSIM-CMG's default noise parameters; an estimate, not the model's rj_ps). The
 jitter column integrates each spectrum from 1 to 100 MHz at 4.0 GHz through df/dI (14 GHz/mA for
