@@ -67,7 +67,9 @@ xdb7 0 vddt bclk315 bq7 bq7 DFFHQNx1_ASAP7_75t_R
 .ic v(ap0)=0.4 v(an0)=0.4 v(ap2)=0.4 v(an2)=0.4 v(ap1)=0 v(an1)=0 v(ap3)=0 v(an3)=0 v(vra)=0.4
 .ic v(bp0)=0 v(bn0)=0 v(bp2)=0 v(bn2)=0 v(bp1)=0.4 v(bn1)=0.4 v(bp3)=0.4 v(bn3)=0.4 v(vrb)=0.4
 * uic: the run starts from the .ic state (nodes not named start at 0), with no operating point.
-.tran 1p 6n 0 1p uic
+* 12 ns: at the 80 uA case the four-times ring runs near 1.1 GHz, and 6 ns left two rising
+* crossings in the last third
+.tran 1p 12n 0 1p uic
 .control
 foreach ir 4u 25u
   alter ia dc=$ir
