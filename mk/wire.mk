@@ -18,8 +18,12 @@ wire2-runs: tools
 	  WIRE=2 benches/command.sh model tt 2>&1 | tee $(WIRE2)/model/tt_w2/command.log; \
 	  cp build/command/model/tt_w2/header.spice $(WIRE2)/model/tt_w2/
 
-# Write the report from a signoff run (RUN) and the hand runs
-report-2xwire: wire2-runs build/bin/wire_report
+# Write the report from a signoff run (RUN) and the hand runs. The run's benches are looked for
+# first, so a run without them stops before the hand runs' twenty minutes.
+report-2xwire: build/bin/wire_report
+	@for bench in osc quad model supply; do test -d $(RUN)/spec/$$bench \
+	  || { echo "report-2xwire: $(RUN) has no $$bench bench (spec/$$bench)" >&2; exit 1; }; done
+	$(MAKE) --no-print-directory wire2-runs
 	@echo "report-2xwire: docs/wire_report.md from $(RUN) and $(WIRE2)" >&2
 	build/bin/wire_report $(RUN) $(WIRE2) > build/wire_report.md
 	mv build/wire_report.md docs/wire_report.md
