@@ -124,7 +124,7 @@ std::string cell(const Value& v, int digits) {
     return v.at.empty() ? fixed(v.x, digits) : fixed(v.x, digits) + " (" + v.at + ")";
 }
 
-// osc bench points: six (corner, temperature) pairs at each wire
+// Find the osc bench points, six (corner, temperature) pairs at each wire
 struct Point {
     std::string name;
     Log log;
@@ -169,7 +169,7 @@ std::map<int, std::vector<Point>> osc_points(const fs::path& run) {
     return points;
 }
 
-// Lowest or highest of a figure over points; a tie keeps the first point.
+// Pick the lowest or highest of a figure over points; a tie keeps the first point.
 Value pick(const std::vector<Point>& points, const std::string& name, bool lowest) {
     Value best;
     for (size_t i = 0; i < points.size(); ++i) {
@@ -179,7 +179,7 @@ Value pick(const std::vector<Point>& points, const std::string& name, bool lowes
     return best;
 }
 
-// tap_duty: one set of figures a bench current, labelled 1, 2, ...
+// Take the worst of tap_duty's figures, one set a bench current, labelled 1, 2, ...
 struct TapDuty {
     double quad_max = 0, duty_min = 0, duty_max = 0, f_low = 0, f_high = 0;
     int currents = 0;
@@ -211,7 +211,7 @@ TapDuty tap_duty(const Log& log) {
     return t;
 }
 
-// power estimates are at the supply bench's 16 x 250 MHz
+// Estimate power at the supply bench's 16 x 250 MHz
 constexpr double supply_bench_ghz = 4.0;
 
 }  // namespace
@@ -226,7 +226,7 @@ int main(int argc, char** argv) {
     try {
         std::vector<Row> rows;
 
-        // osc bench: worst of its six points at each wire
+        // Pick the osc bench's worst of six points at each wire
         std::cerr << "wire_report: osc bench points in " << (spec / "osc").string() << "\n";
         auto points = osc_points(run);
         const std::string osc_run = "osc bench, fewest or worst of six points";
@@ -249,7 +249,7 @@ int main(int argc, char** argv) {
         rows.push_back({"Highest band at 0.5 V, lowest of the points (GHz)", 4.84, std::nullopt, ">= 4.84 (architecture)",
                         3, pick(points[1], "f_max_ghz", true), pick(points[2], "f_max_ghz", true), osc_run});
 
-        // quad bench at tt: worst of its seeds
+        // Read the quad bench at tt, worst of its seeds
         std::cerr << "wire_report: quad bench at tt\n";
         const Log quad1 = open_run(spec / "quad" / "tt", "command.log", 1);
         const Log quad2 = open_run(spec / "quad" / "tt_wire_2", "command.log", 2);
@@ -263,7 +263,7 @@ int main(int argc, char** argv) {
         rows.push_back({"Duty, highest (%)", std::nullopt, 54.0, "<= 54", 2, {figure(quad1, "duty_max_pct"), ""},
                         {figure(quad2, "duty_max_pct"), ""}, quad_run});
 
-        // tap_duty at tt: no mismatch, worst of its bench currents
+        // Read tap_duty at tt, no mismatch
         std::cerr << "wire_report: tap_duty block bench at tt\n";
         const TapDuty taps1 = tap_duty(open_run(hand / "tap_duty" / "tt_25_w1", "run.log", 1));
         const TapDuty taps2 = tap_duty(open_run(hand / "tap_duty" / "tt_25_w2", "run.log", 2));
@@ -281,19 +281,19 @@ int main(int argc, char** argv) {
         rows.push_back({"Duty, highest, no mismatch (%)", std::nullopt, 54.0, "<= 54", 2, {taps1.duty_max, ""},
                         {taps2.duty_max, ""}, taps_run});
 
-        // model bench at tt: random jitter estimate
+        // Read the model bench's jitter estimate at tt
         std::cerr << "wire_report: model bench at tt\n";
         const Log model1 = open_run(spec / "model" / "tt", "command.log", 1);
         const Log model2 = open_run(hand / "model" / "tt_w2", "command.log", 2);
         rows.push_back({"Random jitter, estimate (ps rms)", std::nullopt, 5.0, "<= 5", 3, {figure(model1, "rj_ps"), ""},
                         {figure(model2, "rj_ps"), ""}, "model bench, tt, on parameters measured at the wire"});
 
-        // src_supply at tt: vco_src's supply sensitivity and the ring's current
+        // Read vco_src's supply sensitivity and the ring's current at tt
         std::cerr << "wire_report: src_supply block bench at tt\n";
         const fs::path supply1_dir = hand / "src_supply" / "tt_25_w1", supply2_dir = hand / "src_supply" / "tt_25_w2";
         const Log source1 = open_run(supply1_dir, "run.log", 1), source2 = open_run(supply2_dir, "run.log", 2);
         const std::string source_run = "src_supply block bench, tt";
-        rows.push_back({"vco_src dI/I over dVDD at 100 MHz (/V)", std::nullopt, 0.2, "<= 0.2 (block budget)", 3,
+        rows.push_back({"vco_src dI/I over dVDD at 100 MHz (/V)", std::nullopt, 0.2, "<= 0.2 (architecture)", 3,
                         {figure(source1, "didv_per_v"), ""}, {figure(source2, "didv_per_v"), ""}, source_run});
         const double current1 = figure(source1, "i_ring_ua"), current2 = figure(source2, "i_ring_ua");
         const double f1 = figure(source1, "f_ghz"), f2 = figure(source2, "f_ghz");
@@ -301,7 +301,7 @@ int main(int argc, char** argv) {
                         source_run});
         rows.push_back({"Ring frequency (GHz)", std::nullopt, std::nullopt, "", 3, {f1, ""}, {f2, ""}, source_run});
 
-        // supply bench at tt: power at wire 1; at wire 2 the ring's extra current for the same frequency
+        // Add the ring's extra current for the same frequency to the wire-1 power
         std::cerr << "wire_report: supply bench at tt\n";
         const Log supply1 = open_run(spec / "supply" / "tt", "command.log", 1);
         const double vdd = header_param(supply1_dir, "vdd");
@@ -312,17 +312,19 @@ int main(int argc, char** argv) {
         rows.push_back({"Power (mW)", std::nullopt, 13.0, "<= 13", 3, {power1, ""}, {power1 + 1e-3 * vdd * extra_ua, "estimate"},
                         "supply bench, tt; wire 2 is an estimate (below)"});
 
-        // the report
+        // Print the report
         std::printf("# Doubled-wire report\n\n");
         std::printf("Generated by meas/wire_report.cpp (`make report-2xwire`) from the signoff run in %s and the "
                     "hand runs in %s.\n\n",
                     run.string().c_str(), hand.string().c_str());
-        std::printf("The ring and its tap buffers are the blocks most sensitive to parasitics. This report sets each "
-                    "of their margins at wire 1 (0.15 fF on every local net) beside the same figure with every wire "
-                    "load doubled (wire 2). Every figure is from the schematic. The osc bench's rows give the fewest "
-                    "or the worst over its six points (tt, ss and ff, each at -40 and 125 C) with the point that gave "
-                    "it, and the other rows are at tt and 25 C. Margin is the distance to the nearer limit, in the "
-                    "row's unit.\n\n");
+        std::printf("The ring and its tap buffers are the blocks most sensitive to parasitics, so their benches are "
+                    "run again with every wire load doubled. The table sets each margin at wire 1 (0.15 fF on every "
+                    "local net) beside the same figure at wire 2. Every figure is from the schematic. The osc bench's "
+                    "rows give the fewest or the worst of its six points (tt, ss and ff, each at -40 and 125 C) with "
+                    "the point that gave it, and the other rows are at tt and 25 C. A margin is the distance to the "
+                    "nearer limit in the row's unit, negative where the limit is missed. Limits marked architecture "
+                    "are the architecture's targets for the blocks, not rows of the specification.\n\n"
+                    "To regenerate the report after a signoff run, use `make report-2xwire RUN=folder`.\n\n");
         std::printf("| Figure | Limit | Wire 1 | Wire 2 | Change | Margin, wire 1 | Margin, wire 2 | Run (schematic) |\n");
         std::printf("|---|---|---|---|---|---|---|---|\n");
         for (const Row& row : rows) {
