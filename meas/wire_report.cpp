@@ -256,11 +256,11 @@ int main(int argc, char** argv) {
         const double seeds1 = figure(quad1, "seeds"), seeds2 = figure(quad2, "seeds");
         const std::string quad_run = "quad bench, tt, worst of " + fixed(seeds1, 0) +
                                      (seeds2 == seeds1 ? "" : " and " + fixed(seeds2, 0)) + " seeds";
-        rows.push_back({"Quadrature error (deg)", std::nullopt, 4.0, "<= 4", 2, {figure(quad1, "quad_err_deg"), ""},
+        rows.push_back({"Quadrature error (deg)", std::nullopt, 4.0, "<= 4", 3, {figure(quad1, "quad_err_deg"), ""},
                         {figure(quad2, "quad_err_deg"), ""}, quad_run});
-        rows.push_back({"Duty, lowest (%)", 46.0, std::nullopt, ">= 46", 2, {figure(quad1, "duty_min_pct"), ""},
+        rows.push_back({"Duty, lowest (%)", 46.0, std::nullopt, ">= 46", 3, {figure(quad1, "duty_min_pct"), ""},
                         {figure(quad2, "duty_min_pct"), ""}, quad_run});
-        rows.push_back({"Duty, highest (%)", std::nullopt, 54.0, "<= 54", 2, {figure(quad1, "duty_max_pct"), ""},
+        rows.push_back({"Duty, highest (%)", std::nullopt, 54.0, "<= 54", 3, {figure(quad1, "duty_max_pct"), ""},
                         {figure(quad2, "duty_max_pct"), ""}, quad_run});
 
         // Read tap_duty at tt, no mismatch
@@ -274,11 +274,11 @@ int main(int argc, char** argv) {
         if (taps2.currents != taps1.currents)
             throw std::runtime_error("tap_duty: " + std::to_string(taps1.currents) + " bench currents at wire 1, " +
                                      std::to_string(taps2.currents) + " at wire 2");
-        rows.push_back({"Quadrature error, no mismatch (deg)", std::nullopt, 4.0, "<= 4", 2, {taps1.quad_max, ""},
+        rows.push_back({"Quadrature error, no mismatch (deg)", std::nullopt, 4.0, "<= 4", 3, {taps1.quad_max, ""},
                         {taps2.quad_max, ""}, taps_run});
-        rows.push_back({"Duty, lowest, no mismatch (%)", 46.0, std::nullopt, ">= 46", 2, {taps1.duty_min, ""},
+        rows.push_back({"Duty, lowest, no mismatch (%)", 46.0, std::nullopt, ">= 46", 3, {taps1.duty_min, ""},
                         {taps2.duty_min, ""}, taps_run});
-        rows.push_back({"Duty, highest, no mismatch (%)", std::nullopt, 54.0, "<= 54", 2, {taps1.duty_max, ""},
+        rows.push_back({"Duty, highest, no mismatch (%)", std::nullopt, 54.0, "<= 54", 3, {taps1.duty_max, ""},
                         {taps2.duty_max, ""}, taps_run});
 
         // Read the model bench's jitter estimate at tt
