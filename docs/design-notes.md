@@ -1392,3 +1392,41 @@ Power is the supply's mean over the same ten cycles; the logic is not in the dec
   -58.9 dBc, 1.05 mW, phase error -0.2 ps to -18.6 ps over the ten cycles; at ff (commit
   293cd4a, 12 ns oscillator runs) 0.99 ps pp, -62.9 dBc, 1.31 mW, -0.1 ps to -7.5 ps. At ff the
   bench took 58 minutes on a machine running about ten other simulations (48 CPU minutes).
+
+## Doubled-wire report
+
+The specification asks for the ring and its tap buffers to be rerun with every wire load doubled,
+with a report of how each margin moves. `make report-2xwire RUN=folder` writes docs/wire_report.md
+through meas/wire_report.cpp. It reads the signoff run's osc bench at its six points at both wires,
+the quad bench at tt at both wires, and the model and supply benches at tt. Beside them it runs
+what signoff makes at wire 1 only: src_supply and tap_duty at tt at both wires, and the model bench
+at tt at wire 2 (build/wire2, about twenty minutes on one ngspice process). A missing file, a
+missing or repeated figure, a value that is not one finite number, or a run whose header is at
+the other wire stops it.
+
+- **Power at wire 2 is an estimate.** The supply bench runs at wire 1 only, and by hand it needs
+  four ngspice processes for over an hour. The report adds to its wire-1 power the ring current
+  that src_supply's slower ring would need to reach 4.0 GHz again, taking the frequency as
+  proportional to the ring's current, and says so in the table.
+- **The quad bench's wire-2 folder is assumed to be spec/quad/tt_wire_2.** The name follows the
+  osc bench's points (tt_temp_125_wire_2). No signoff run held the quad bench yet, so the name
+  is not confirmed. The generator stops on the missing file if it differs.
+- Hand runs (schematic, `make wire2-runs`, circuits as at commit 6a7e4b5): src_supply at tt keeps
+  the ring at 177.7 uA at both wires while its frequency falls from 3.901 to 3.784 GHz (-3.0 %),
+  and dI/I over dVDD moves from 0.182 to 0.185 /V. tap_duty at tt, at the same three bench
+  currents, runs at 3.61, 4.01 and 4.41 GHz at wire 1 and 3.50, 3.89 and 4.28 GHz at wire 2. Its
+  quadrature error without mismatch is 0.204 to 0.206 deg at wire 1 and 0.181 to 0.183 deg at
+  wire 2, and its duty 50.45 to 50.63 % at wire 1 and 50.45 to 50.62 % at wire 2. The model bench
+  at tt at wire 2 gives a lock time of 4.38 us, a bandwidth of 5.90 to 6.82 MHz and a phase margin
+  of 78.3 deg, on its own osc run's Kf of 308.7 MHz/V at 25 C. It prints no rj_ps, since the model
+  has no jitter estimate on this commit.
+- The osc part was tried on the folder of a CI run of commit 8b36d04 (schematic, signoff's osc
+  bench at six points). Doubling the wire load cuts the highest band's frequency at ss 125 C from
+  4.738 to 4.599 GHz (-2.9 %, as src_supply's ring) and the lowest Kf from 174.2 to 165.3 MHz/V
+  (ss 125 C). The fewest bands reaching 3.6 GHz rise from 2 to 3 (ff 125 C) and those reaching
+  4.4 GHz fall from 7 to 6. On that commit the architecture's range targets were missed at both
+  wires: the highest band reached 4.738 and 4.599 GHz against 4.84 GHz at ss 125 C, and the lowest
+  band 3.339 and 3.248 GHz against 3.24 GHz at ff 125 C. The range rows of the specification were
+  met there.
+- Not done: docs/wire_report.md is not generated. No signoff run holds the quad or supply bench
+  yet, and the model bench prints no rj_ps on this commit.
