@@ -1404,8 +1404,8 @@ at tt at wire 2 (build/wire2, about twenty minutes on one ngspice process). A mi
 missing or repeated figure, a value that is not one finite number, or a run whose header is at
 the other wire stops it.
 
-- **Power at wire 2 is an estimate.** The supply bench runs at wire 1 only, and by hand it needs
-  four ngspice processes for over an hour. The report adds to its wire-1 power the ring current
+- **Power at wire 2 is an estimate.** The supply bench runs at wire 1 only, and by hand it runs
+  four ngspice processes at once (58 minutes at ff in its first hand run). The report adds to its wire-1 power the ring current
   that src_supply's slower ring would need to reach 4.0 GHz again, taking the frequency as
   proportional to the ring's current, and says so in the table.
 - **The quad bench's wire-2 folder is assumed to be spec/quad/tt_wire_2.** The name follows the
