@@ -1417,9 +1417,16 @@ the other wire stops it.
   currents, runs at 3.61, 4.01 and 4.41 GHz at wire 1 and 3.50, 3.89 and 4.28 GHz at wire 2. Its
   quadrature error without mismatch is 0.204 to 0.206 deg at wire 1 and 0.181 to 0.183 deg at
   wire 2, and its duty 50.45 to 50.63 % at wire 1 and 50.45 to 50.62 % at wire 2. The model bench
-  at tt at wire 2 gives a lock time of 4.38 us, a bandwidth of 5.90 to 6.82 MHz and a phase margin
-  of 78.3 deg, on its own osc run's Kf of 308.7 MHz/V at 25 C. It prints no rj_ps, since the model
-  has no jitter estimate on this commit.
+  at tt (the same circuits, `benches/command.sh model tt` at wire 1 and 2) gives:
+
+  | figure | wire 1 | wire 2 |
+  |---|---|---|
+  | lock time, worst of 225, 250, 275 MHz (us) | 4.547 | 4.38 |
+  | bandwidth, lower and higher end (MHz) | 6.065, 7.00 | 5.896, 6.819 |
+  | phase margin, lowest (deg) | 78.08 | 78.25 |
+  | its osc run at 25 C: Kf (MHz/V), Kc/Kf | 358.2, 9.620 | 308.7, 10.000 |
+
+  It prints no rj_ps, since the model has no jitter estimate on this commit.
 - The osc part was tried on the folder of a CI run of commit 8b36d04 (schematic, signoff's osc
   bench at six points). Doubling the wire load cuts the highest band's frequency at ss 125 C from
   4.738 to 4.599 GHz (-2.9 %, as src_supply's ring) and the lowest Kf from 174.2 to 165.3 MHz/V
