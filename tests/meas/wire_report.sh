@@ -2,7 +2,7 @@
 # wire_report tests
 # The written case in tests/cases/wire_report holds a signoff run folder (run) and the hand runs
 # (hand). Its worst values sit at the first point, the last point and in between, at one wire
-# and the other, and one pick is a tie; the expected cells below were worked out by hand.
+# and the other, and one pick is a tie. The expected cells follow from the case's values.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 bin=$root/build/bin/wire_report
