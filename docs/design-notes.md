@@ -1614,3 +1614,48 @@ at 10 MHz and the band sinks (nk3, nkb) most of the rest.
   so a deck that does not preset nb at its operating point will see the oscillator creep.
 - Kf's spread over the corners was narrowed from x3.0 to x2.1 and the bandwidth centred; the
   converter's resistor still follows rfac.
+
+## Doubled-wire report
+
+The specification asks for the ring and its tap buffers to be rerun with every wire load doubled,
+with a report of how each margin moves. `make report-2xwire RUN=folder` writes docs/wire_report.md
+through meas/wire_report.cpp. It reads the signoff run's osc bench at its six points at both wires,
+the quad bench at tt at both wires, and the model and supply benches at tt. Beside them it runs
+what signoff makes at wire 1 only: src_supply and tap_duty at tt at both wires, and the model bench
+at tt at wire 2 (build/wire2, about twenty minutes on one ngspice process). A missing file, a
+missing or repeated figure, a value that is not one finite number, or a run whose header is at
+the other wire stops it.
+
+- **Power at wire 2 is an estimate.** The supply bench runs at wire 1 only, and by hand it runs
+  four ngspice processes at once (58 minutes at ff in its first hand run). The report adds to its wire-1 power the ring current
+  that src_supply's slower ring would need to reach 4.0 GHz again, taking the frequency as
+  proportional to the ring's current, and says so in the table.
+- **The quad bench's wire-2 folder is assumed to be spec/quad/tt_wire_2.** The name follows the
+  osc bench's points (tt_temp_125_wire_2). No signoff run held the quad bench yet, so the name
+  is not confirmed. The generator stops on the missing file if it differs.
+- Hand runs (schematic, `make wire2-runs`, circuits as at commit 6a7e4b5): src_supply at tt keeps
+  the ring at 177.7 uA at both wires while its frequency falls from 3.901 to 3.784 GHz (-3.0 %),
+  and dI/I over dVDD moves from 0.182 to 0.185 /V. tap_duty at tt, at the same three bench
+  currents, runs at 3.61, 4.01 and 4.41 GHz at wire 1 and 3.50, 3.89 and 4.28 GHz at wire 2. Its
+  quadrature error without mismatch is 0.204 to 0.206 deg at wire 1 and 0.181 to 0.183 deg at
+  wire 2, and its duty 50.45 to 50.63 % at wire 1 and 50.45 to 50.62 % at wire 2. The model bench
+  at tt (the same circuits, `benches/command.sh model tt` at wire 1 and 2) gives:
+
+  | figure | wire 1 | wire 2 |
+  |---|---|---|
+  | lock time, worst of 225, 250, 275 MHz (us) | 4.547 | 4.38 |
+  | bandwidth, lower and higher end (MHz) | 6.065, 7.00 | 5.896, 6.819 |
+  | phase margin, lowest (deg) | 78.08 | 78.25 |
+  | its osc run at 25 C: Kf (MHz/V), Kc/Kf | 358.2, 9.620 | 308.7, 10.000 |
+
+  It prints no rj_ps, since the model has no jitter estimate on this commit.
+- The osc part was tried on the folder of a CI run of commit 8b36d04 (schematic, signoff's osc
+  bench at six points). Doubling the wire load cuts the highest band's frequency at ss 125 C from
+  4.738 to 4.599 GHz (-2.9 %, as src_supply's ring) and the lowest Kf from 174.2 to 165.3 MHz/V
+  (ss 125 C). The fewest bands reaching 3.6 GHz rise from 2 to 3 (ff 125 C) and those reaching
+  4.4 GHz fall from 7 to 6. On that commit the architecture's range targets were missed at both
+  wires: the highest band reached 4.738 and 4.599 GHz against 4.84 GHz at ss 125 C, and the lowest
+  band 3.339 and 3.248 GHz against 3.24 GHz at ff 125 C. The range rows of the specification were
+  met there.
+- Not done: docs/wire_report.md is not generated. No signoff run holds the quad or supply bench
+  yet, and the model bench prints no rj_ps on this commit.
