@@ -9,7 +9,8 @@ int main(int argc, char** argv) {
         "usage: dolmen_model cold PARAMS FREF_HZ\n"
         "       dolmen_model ac PARAMS FREF_HZ\n"
         "       dolmen_model step PARAMS --fref F --band B --vc V --vf V [--kick-ps K] [--foff-hz D]"
-        " --cycles N --out FILE\n";
+        " --cycles N --out FILE\n"
+        "       dolmen_model rj PARAMS NOISE FREF_HZ [TABLE]\n";
     if (argc < 2) {
         std::cerr << usage;
         return 2;
@@ -20,6 +21,7 @@ int main(int argc, char** argv) {
         if (command == "ac") return model::run_ac(args);
         if (command == "cold") return model::run_cold(args);
         if (command == "step") return model::run_step(args);
+        if (command == "rj") return model::run_rj(args);
         std::cerr << "dolmen_model: unknown command '" << command << "'\n" << usage;
         return 2;
     } catch (const std::exception& e) {

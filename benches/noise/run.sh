@@ -1,0 +1,128 @@
+#!/bin/bash
+# Noise benches: ring ISF, .noise of the loop's sources
+# Usage: benches/noise/run.sh RUN_DIR PARAMS
+# RUN_DIR holds header.spice and cells.spice; PARAMS is the loop model's parameter file of the same
+# corner (benches/model/params.sh), which gives the operating point at 4.0 GHz (the band the search
+# picks, its vc, vf at vm) and the PFD's reset overlap. Writes RUN_DIR/noise/noise.txt, the model's
+# noise records, and prints the benches' figures. Every spectrum uses BSIM-CMG's default noise
+# parameters (the kit's model cards carry none), so every figure is an estimate.
+set -euo pipefail
+run=$(cd "${1:?usage: benches/noise/run.sh RUN_DIR PARAMS}" && pwd)
+params=$(cd "$(dirname "${2:?usage: benches/noise/run.sh RUN_DIR PARAMS}")" && pwd)/$(basename "$2")
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+bin=$root/build/bin
+for f in "$run/header.spice" "$run/cells.spice" "$params" "$bin/isf" "$bin/noise" "$bin/dolmen_model"; do
+  [ -e "$f" ] || { echo "noise: missing $f" >&2; exit 1; }
+done
+export SPICE_USERINIT_DIR=${SPICE_USERINIT_DIR:-$root/build/spice}
+say() { echo "noise: $*" >&2; }
+
+# ngspice in batch mode; a run that aborts can exit 0, so its log is read for errors and for the
+# deck's last line
+spice() {  # spice DECK DONE_NAME
+  local log=${1%.sp}.log
+  ngspice -b "$1" > "$log" 2>&1 || { tail -5 "$log" >&2; say "ngspice failed on $1 (see $PWD/$log)"; return 1; }
+  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' "$log"; then
+    grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!' "$log" | head -3 >&2
+    say "$1 did not run clean (see $PWD/$log)"; return 1
+  fi
+  grep -q "^$2 = 1" "$log" || { say "$1 stopped early (see $PWD/$log)"; return 1; }
+}
+# both of two runs, at once
+pair() {  # pair DECK1 DONE1 DECK2 DONE2
+  spice "$1" "$2" & local a=$!
+  spice "$3" "$4" & local b=$!
+  local ok=0
+  wait $a || ok=1
+  wait $b || ok=1
+  return $ok
+}
+value() { awk -v k="$1" '$1 == k {print $3; exit}' "$2"; }
+
+mkdir -p "$run/noise"
+cd "$run/noise"
+cp ../header.spice ../cells.spice .
+rm -f noise.txt ./*.raw
+
+# operating point at 4.0 GHz: the model's searched band and vc, vf at vm
+vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' header.spice | head -1)
+"$bin/dolmen_model" ac "$params" 250e6 > op.out 2> op.log || { tail -3 op.log >&2; say "no operating point"; exit 1; }
+band=$(value band op.out); vc=$(value vc_v op.out)
+vm=$(awk '$1 == "vm" {print $2}' "$params")
+overlap=$(awk '$1 == "pfd" {print $3}' "$params")
+[ -n "$vdd" ] && [ -n "$band" ] && [ -n "$vc" ] && [ -n "$vm" ] && [ -n "$overlap" ] \
+  || { say "no vdd, band, vc, vm or PFD overlap"; exit 1; }
+bits=()
+for k in 0 1 2 3 4; do bits+=("$(( (band >> k) & 1 ))"); done
+level() { [ "$1" = 1 ] && echo "$vdd" || echo 0; }
+say "band $band, vc $vc V, vf $vm V"
+fill() {  # fill TEMPLATE OUT [SED...]
+  local in=$1 out=$2; shift 2
+  sed -e "s/@B0@/$(level "${bits[0]}")/; s/@B1@/$(level "${bits[1]}")/; s/@B2@/$(level "${bits[2]}")/" \
+      -e "s/@B3@/$(level "${bits[3]}")/; s/@B4@/$(level "${bits[4]}")/; s/@VC@/$vc/g; s/@VF@/$vm/g" \
+      "$@" "$here/$in" > "$out"
+}
+
+# kicks: 20 in one run a node, 4.64 cycles of 4.0 GHz apart so their places spread over the cycle
+first=2.5e-9; spacing=1.16e-9; count=20
+tstop=$(awk -v a=$first -v s=$spacing -v n=$count 'BEGIN { printf "%.4gn", (a + n * s + 1e-9) * 1e9 }')
+kicks() {  # kicks NODE CHARGE > file: 2 ps triangles
+  awk -v node="$1" -v q="$2" -v t0=$first -v dt=$spacing -v n=$count 'BEGIN {
+    printf "Ikick 0 %s PWL(0 0", node
+    for (k = 0; k < n; ++k) { t = t0 + k * dt; printf "\n+ %.6e 0 %.6e %.6e %.6e 0", t, t + 1e-12, q / 1e-12, t + 2e-12 }
+    print ")" }'
+}
+# charges: a few % of a stage node's swing charge, more on vr, whose capacitance is larger
+qp=0.2e-15; qv=0.5e-15
+mkdir -p p0 vr
+for node in p0 vr; do
+  q=$qp; [ $node = vr ] && q=$qv
+  cp header.spice cells.spice $node/
+  kicks $node $q > $node/kicks.spice
+  fill isf.sp $node/isf.sp -e "s/@TSTOP@/$tstop/; s/@OUT@/wave.dat/"
+done
+say "ISF: $count kicks on p0 and on vr, $tstop each"
+( cd p0 && spice isf.sp isf_done ) & pp=$!
+( cd vr && spice isf.sp isf_done ) & pv=$!
+ok=0; wait $pp || ok=1; wait $pv || ok=1
+[ $ok = 0 ] || { say "an ISF run failed"; exit 1; }
+"$bin/isf" p0/wave.dat $qp $first $spacing $count isf_p0.txt snap.txt 24 > isf_p0.out
+"$bin/isf" vr/wave.dat $qv $first $spacing $count isf_vr.txt > isf_vr.out
+f0=$(value f_hz isf_p0.out)
+echo "isf_f_ghz = $(awk -v f="$f0" 'BEGIN { printf "%.6g", f / 1e9 }')"
+rm -f p0/wave.dat vr/wave.dat p0/cells.spice vr/cells.spice
+
+# ring devices at 24 places of the cycle: three .noise runs each
+say "ring devices: .noise at 24 snapshots"
+awk 'BEGIN { r = 0 } /^#/ { next } { j = NR - 2; split("p0 p1 p2 p3 n0 n1 n2 n3 vr", n, " ")
+  for (m = 1; m <= 9; ++m) printf "alter V%s dc = %s\n", n[m], $(m + 1)
+  split("v(op) v(ov) v(op,ov)", o, " "); split("p v pv", s, " ")
+  for (m = 1; m <= 3; ++m) { ++r; printf "noise %s Vp0 dec 5 1e5 1e10 1\nsetplot noise%d\nwrite ring%d_%s.raw\n", o[m], 2 * r - 1, j, s[m] } }' \
+  snap.txt > snap.spice
+sed -e '/@SNAP@/{r snap.spice' -e 'd}' "$here/ring_noise.sp" > ring_noise.sp
+vr=$(awk '!/^#/ { s += $10; n++ } END { printf "%.4f", s / n }' snap.txt)
+
+# source and bias into vr at the ring's mean vr; the pumps in lock
+fill src_noise.sp src_noise.sp -e "s/@VR@/$vr/g"
+fill pump_noise.sp pump_noise.sp
+cp "$here/lf_noise.sp" "$here/ref_noise.sp" .
+say "ring, vco_src and bias (vr $vr V)"
+pair ring_noise.sp ring_noise_done src_noise.sp src_noise_done || exit 1
+say "pumps, fine filter"
+pair pump_noise.sp pump_noise_done lf_noise.sp lf_noise_done || exit 1
+say "refbuf"
+spice ref_noise.sp ref_noise_done || exit 1
+
+# noise records for the model
+duty=$(awk -v o="$overlap" 'BEGIN { printf "%.6g", o * 250e6 }')
+slew=$(sed -n 's/^ref_slew = \([-+0-9.eE]*\).*/\1/p' ref_noise.log)
+[ -n "$slew" ] || { say "no input slew in ref_noise.log"; exit 1; }
+"$bin/noise" ring "$f0" isf_p0.txt isf_vr.txt snap.txt ring noise.txt
+"$bin/noise" src "$f0" isf_vr.txt src_total.raw src_own.raw noise.txt
+"$bin/noise" pump fine "$duty" pump_fine_on.raw pump_fine_off.raw noise.txt
+"$bin/noise" pump coarse "$duty" pump_coarse_on.raw pump_coarse_off.raw noise.txt
+"$bin/noise" filter lf_vf.raw noise.txt
+"$bin/noise" ref "$slew" ref_in.raw noise.txt
+rm -f ring[0-9]*_*.raw
+say "wrote $run/noise/noise.txt"

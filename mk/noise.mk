@@ -1,0 +1,13 @@
+# Noise benches and jitter estimate: short tests of their reductions and of the model's rj
+.PHONY: noise-test
+unit-tests: noise-test
+
+build/bin/rj_unit: tests/model/rj_unit.cpp $(MODEL_OBJ) $(VL_LIB) $(wildcard model/*.hpp)
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_OBJ) $(MODEL_LIBS)
+
+noise-test: build/bin/isf build/bin/noise build/bin/rj_unit
+	bash tests/meas/isf.sh
+	bash tests/meas/noise.sh
+	@mkdir -p build/model-test
+	build/bin/rj_unit
