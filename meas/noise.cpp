@@ -271,7 +271,7 @@ int src(const std::vector<std::string>& a) {
     record(out, "phase", "bias", f, vr_phase(hv, f, sb, f0));
     figures("src_in", f, st);
     figures("src_own_in", f, ss);
-    std::printf("kvr_ghz_per_ma = %.6g\n", hv.dc / (2 * M_PI) * 1e-6);
+    std::printf("kvr_ghz_per_ma = %.6g\n", hv.dc / (2 * M_PI) * 1e-12);
     return 0;
 }
 

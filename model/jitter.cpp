@@ -87,9 +87,10 @@ int run_rj(const Args& args) {
     if (args.size() == 4) {
         std::ofstream out(args[3]);
         if (!out) throw std::runtime_error("cannot write " + args[3]);
-        out << "# f_hz";
+        // a header of plain names (gnuplot's columnhead); every column is L = S/2 in dBc/Hz
+        out << "f_hz";
         for (auto& [name, source] : sources) out << " " << name;
-        out << " total  (L = S/2 at the output, dBc/Hz)\n";
+        out << " total\n";
         for (int k = 0; k <= 80; ++k) {
             double f = f1 * std::pow(f2 / f1, k / 80.0), sum = 0;
             out << f;

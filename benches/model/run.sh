@@ -3,13 +3,16 @@
 # Usage: benches/model/run.sh RUN_DIR [OSC_DIR]
 # RUN_DIR holds header.spice and cells.spice (benches/run.sh or benches/block.sh make them).
 # Prints lock_us (worst of 225, 250 and 275 MHz), bw_min_mhz, bw_max_mhz, pm_min_deg and the
-# figures of each reference as name = number; exits non-zero when any step fails.
+# figures of each reference, then the noise benches' figures and rj_ps (random jitter, 1 to
+# 100 MHz at 4.0 GHz, an estimate from the ring's ISF and the blocks' .noise with BSIM-CMG's
+# default noise parameters) with rj by source, as name = number; exits non-zero when any step
+# fails. Writes phase_noise.dat, the output phase noise by source at 4.0 GHz, for the plot.
 set -euo pipefail
 run=$(cd "${1:?usage: benches/model/run.sh RUN_DIR [OSC_DIR]}" && pwd)
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 bin=$root/build/bin
-for f in "$bin/dolmen_model" "$bin/model_figures"; do
+for f in "$bin/dolmen_model" "$bin/model_figures" "$bin/isf" "$bin/noise"; do
   [ -x "$f" ] || { echo "model: missing $f (make tools)" >&2; exit 1; }
 done
 
@@ -32,3 +35,10 @@ for fref in 225e6 275e6; do
   args+=(ac $fref ac_$fref.out)
 done
 "$bin/model_figures" "${args[@]}"
+
+# random jitter: the noise benches at this corner, through the sampled loop at 250 MHz
+echo "model: noise benches" >&2
+bash "$root/benches/noise/run.sh" "$run" "$run/params.txt"
+echo "model: random jitter estimate" >&2
+"$bin/dolmen_model" rj params.txt noise/noise.txt 250e6 phase_noise.dat 2> rj.log \
+  || { tail -5 rj.log >&2; echo "model: rj failed" >&2; exit 1; }

@@ -1,24 +1,21 @@
 * noise bench: refbuf at its switching point
 * The input is held where out crosses vdd/2 (both inverters near their trip points), and the
 * noise is referred to the input; the input's slew there comes from a transient of the refbuf
-* bench's drive (an ideal pulse through the kit buffer), loads as in the design.
+* bench's drive (an ideal pulse through the kit buffer). The load is its capacitance, 15 fF
+* (PFD, lock detector and logic): their kit flip-flops stop the DC sweep from converging.
 .include header.spice
 .include cells.spice
 .csparam vddv={vdd}
 Vdd vdd 0 {vdd}
 Vin in 0 {vdd/2} ac 1
 xr vdd 0 in out refbuf
-xpfd vdd 0 0 out 0 up upb dn dnb pfd
-xld vdd 0 out 0 up dn phase_ok lockdet
-Cl out 0 {10f*cfac}
+Cl out 0 {15f*cfac}
 
 * drive of the slew run
 Vp sp 0 PULSE(0 {vdd} 100p 20p 20p 1.98n 4n)
 xbi 0 vdd sp ip BUFx2_ASAP7_75t_R
 xri vdd 0 ip oi refbuf
-xpfdi vdd 0 0 oi 0 upi upbi dni dnbi pfd
-xldi vdd 0 oi 0 upi dni poki lockdet
-Cli oi 0 {10f*cfac}
+Cli oi 0 {15f*cfac}
 
 .control
 set filetype=ascii
