@@ -186,10 +186,13 @@ int ring(const std::vector<std::string>& a) {
     }
     if (xs.size() < 4) fail(a[3] + ": fewer than 4 snapshots");
 
-    // per device, per snapshot: g at every frequency
+    // every device's share of the three outputs at every snapshot
+    struct Shares {
+        std::vector<double> p, v, pv;
+    };
     std::vector<double> f;
-    std::map<std::string, std::vector<std::vector<double>>> g;
-    std::set<std::string> seen_vr;
+    std::vector<std::map<std::string, Shares>> snaps(xs.size());
+    double top = 0;
     for (size_t j = 0; j < xs.size(); ++j) {
         std::string base = a[4] + std::to_string(j);
         dolmen::Raw rp = raw(base + "_p.raw"), rv = raw(base + "_v.raw"), rpv = raw(base + "_pv.raw");
@@ -197,31 +200,35 @@ int ring(const std::vector<std::string>& a) {
         if (rp["frequency"] != f || rv["frequency"] != f || rpv["frequency"] != f) fail(base + ": frequency grids differ");
         auto dp = devices(rp), dv = devices(rv), dpv = devices(rpv);
         if (dp.empty()) fail(base + "_p.raw: no device spectra (noise needs its summary count)");
-        double top = 0;
-        for (auto& [name, s] : dp)
-            for (double x : s) top = std::max(top, x);
+        if (j > 0 && dp.size() != snaps[0].size()) fail(base + ": a different set of devices");
         for (auto& [name, sp] : dp) {
-            bool reaches = false;
-            for (double x : sp) reaches |= x > 1e-6 * top;
-            if (!reaches) {
-                seen_vr.insert(name);
-                continue;
-            }
             if (!dv.count(name) || !dpv.count(name)) fail(base + ": device " + name + " missing from an output");
-            auto& row = g[name];
-            row.resize(xs.size());
-            std::vector<double>& out = row[j];
-            out.resize(f.size());
-            for (size_t k = 0; k < f.size(); ++k) {
-                double sp_ = sp[k], sv = dv[name][k], spv = dpv[name][k];
-                double tp = std::sqrt(sp_), tv = std::sqrt(sv) * (sp_ + sv - spv >= 0 ? 1 : -1);
-                out[k] = hp(xs[j]) * tp + hv(xs[j]) * tv;
-            }
+            snaps[j][name] = {sp, dv[name], dpv[name]};
+            for (double x : sp) top = std::max(top, x);
         }
     }
-    for (auto& [name, rows] : g)
-        for (auto& r : rows)
-            if (r.empty()) fail("device " + name + " reaches p0 at some snapshots only");
+
+    // p0's devices: those whose noise reaches p0 at some place in the cycle; g at every frequency
+    std::map<std::string, std::vector<std::vector<double>>> g;
+    for (auto& [name, first] : snaps[0]) {
+        bool reaches = false;
+        for (auto& snap : snaps) {
+            if (!snap.count(name)) fail("device " + name + " missing at a snapshot");
+            for (double x : snap[name].p) reaches |= x > 1e-6 * top;
+        }
+        if (!reaches) continue;
+        auto& rows = g[name];
+        for (size_t j = 0; j < xs.size(); ++j) {
+            const Shares& d = snaps[j][name];
+            std::vector<double> out(f.size());
+            for (size_t k = 0; k < f.size(); ++k) {
+                double tp = std::sqrt(d.p[k]), tv = std::sqrt(d.v[k]) * (d.p[k] + d.v[k] - d.pv[k] >= 0 ? 1 : -1);
+                out[k] = hp(xs[j]) * tp + hv(xs[j]) * tv;
+            }
+            rows.push_back(out);
+        }
+    }
+    if (g.empty()) fail("no device reaches p0");
 
     size_t w = nearest(f, f0);
     std::vector<double> sdot(f.size(), 0);

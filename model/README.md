@@ -28,6 +28,8 @@ Each file holds one part of the loop.
 | operating.cpp | the operating point for a reference: the band whose f at vc = vf = vm is nearest 16 x fref (what the search picks), vc giving 16 x fref there with vf at vm |
 | closed.cpp | a closed loop started from a given band, vc and vf, with the first compared fdiv edge a chosen time after refb |
 | settle.cpp | lock time (first cycle from which the error stays within the limit with the pumps enabled) and the peak error |
+| noise.cpp | the noise benches' spectra, one source a name, each with the point where it enters the loop |
+| jitter.cpp | output phase noise of each source through the sampled loop Ls at the operating point for 16 x fref: oscillator phase times \|1/(1 + Ls)\|^2; a current into the fine pump node through 2 pi Kf Zf(s) / s, into Cc through 2 pi Kc / (s^2 Cc), a voltage on vf through 2 pi Kf / s, each then times \|1/(1 + Ls)\|^2; a reference edge time times (2 pi N fref)^2 \|Ls/(1 + Ls)\|^2. Random jitter is the root of the output phase noise integrated over 1 to 100 MHz, over 2 pi N fref |
 
 The lock detector is modelled by its window: phase_ok is high at a refb rise when the last edge pair
 at the PFD completed within 1.5 reference periods and its skew is within 30 ps, the lockdet
@@ -43,6 +45,7 @@ Build with `make model` (or `make tools`) and run the tests with `make model-tes
 |---|---|---|
 | `dolmen_model ac PARAMS FREF_HZ` | the sampled loop at the operating point for 16 x FREF, and the phase-modulation cross-check | band, vc_v, bw_mhz, pm_deg, i1_ua, i2_ua, kf_mhz_per_v, kc_mhz_per_v, bw_pm_mhz, pm_pm_deg |
 | `dolmen_model cold PARAMS FREF_HZ` | power-up with every node at 0 V and dolmen_ctrl acting (bias wait, search, close, acquire, locked), run until the lock flag has held for 2 us (40 us at most) | band, count (COUNT register, the last window), lock_us (the phase error stays within 20 ps from then on), lock_flag_us |
+| `dolmen_model rj PARAMS NOISE FREF_HZ [TABLE]` | random jitter at 16 x FREF from the noise benches' spectra (an estimate: the kit carries no noise parameters, so BSIM-CMG's defaults are used) | rj_NAME_ps for every source, rj_ps (their root sum of squares); TABLE gets the output phase noise by source, L in dBc/Hz |
 | `dolmen_model step PARAMS --fref F --band B --vc V --vf V [--kick-ps K] [--foff-hz D] --cycles N --out FILE` | the closed loop from the given state (pump_en high, cal low, no logic acting), with the first compared fdiv edge K ps late or D Hz added to the oscillator | err_first_ps, err_peak_ps, err_last_ps, vf_excursion_mv, vc_last_v; FILE has one row a reference cycle: t_s err_ps vf_v vc_v |
 
 Figures go to stdout as `name = number` lines, progress goes to stderr. A bad parameter file, a
@@ -74,13 +77,22 @@ misspelt or has a field that is not a number stops the reader, which names the f
 | `iv coarse V IUP IDN` | the same for the coarse pump |
 | `osc BAND VC VF F` | f in Hz on a full grid: every band from 0 up, each vc and vf from 0 to vdd |
 
+The noise file (benches/noise/run.sh writes it) holds one line a point, `KIND NAME F S`, with f
+rising for each name and S a one-sided spectrum: `phase` is the free-running oscillator's phase
+noise (rad^2/Hz), `fine` and `coarse` a current into the fine pump node or the coarse capacitor
+(A^2/Hz), `vf` the fine control's open-loop noise voltage (V^2/Hz) and `ref` the time noise of the
+reference edge (s^2/Hz). Between points the spectrum is interpolated log-log; an offset outside
+a source's points, a name with two kinds or a bad number stops the reader.
+
 tests/cases/params_tt.txt is a hand-made example with the sizes of the first cut, written by
 tests/cases/make_params_tt.sh. It is not a measurement: the model's tests and the logic bench use
 it, and a figure from it says so.
 
 ## What it leaves out
 
-The jitter estimate (ring ISF and the blocks' .noise) is not built, so no random jitter is given.
+The jitter estimate treats every source as independent: the bias's nb noise reaches the pumps
+and the oscillator source together, and that correlation is left out. The loop transfer is the
+linear sampled one, so the pumps' noise is taken as their time-averaged current noise.
 vm is a constant, while on the chip it follows vq/2 as vq charges. Pump leakage with pump_en low
 and the cal switches' charge injection are not modelled. The replica divider's load on vq is left
 out of the filter. The ac analysis takes vq as an AC ground (Cq is 80 ohm at 6 MHz).
