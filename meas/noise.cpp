@@ -9,6 +9,9 @@
 //       a pump's output current with both switches on and with both steered to dump
 //   noise filter RAW OUT          open-loop noise voltage on vf
 //   noise ref SLEW_V_PER_S RAW OUT   refbuf, input-referred at its switching point
+//   noise jitter CYCLES FROM_NS
+//       rms of the phase error per reference cycle (loopmeas's rows t_ns err_ps ...) from FROM_NS
+//       on, its mean and slope removed: prints rj_ps and cycles
 //
 // OUT gets records "KIND NAME F S" (appended): phase (free-running phase noise at F0, rad2/Hz),
 // fine and coarse (A2/Hz into the filter), vf (V2/Hz), ref (s2/Hz of the reference edge). Figures
@@ -326,6 +329,32 @@ int reference(const std::vector<std::string>& a) {
     return 0;
 }
 
+int jitter(const std::vector<std::string>& a) {
+    if (a.size() != 2) fail("usage: noise jitter CYCLES FROM_NS");
+    double from = number(a[1], "FROM_NS");
+    std::ifstream in(a[0]);
+    if (!in) fail("cannot open " + a[0]);
+    std::vector<double> t, e;
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream s(line);
+        std::string tw, ew;
+        if (!(s >> tw >> ew)) fail(a[0] + ": bad row: " + line);
+        double tn = number(tw, a[0]), ep = number(ew, a[0]);
+        if (tn >= from) t.push_back(tn), e.push_back(ep);
+    }
+    if (t.size() < 20) fail(a[0] + ": fewer than 20 cycles after " + a[1] + " ns");
+
+    // least-squares line, then the rms of what is left
+    double n = t.size(), st = 0, se = 0, stt = 0, ste = 0;
+    for (size_t k = 0; k < t.size(); ++k) st += t[k], se += e[k], stt += t[k] * t[k], ste += t[k] * e[k];
+    double slope = (n * ste - st * se) / (n * stt - st * st), offset = (se - slope * st) / n, sum = 0;
+    for (size_t k = 0; k < t.size(); ++k) sum += std::pow(e[k] - offset - slope * t[k], 2);
+    std::printf("rj_ps = %.4g\ncycles = %zu\n", std::sqrt(sum / n), t.size());
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -337,5 +366,6 @@ int main(int argc, char** argv) {
     if (what == "pump") return pump(a);
     if (what == "filter") return filter(a);
     if (what == "ref") return reference(a);
+    if (what == "jitter") return jitter(a);
     fail("unknown part " + what);
 }

@@ -50,9 +50,12 @@ double rms_jitter(const NoiseSource& source, const LoopGain& g, double f1, doubl
 }
 
 int run_rj(const Args& args) {
-    const char* usage = "usage: dolmen_model rj PARAMS NOISE FREF_HZ [TABLE]";
-    if (args.size() != 3 && args.size() != 4) throw std::runtime_error(usage);
+    const char* usage = "usage: dolmen_model rj PARAMS NOISE FREF_HZ [TABLE [F1_HZ F2_HZ]]";
+    if (args.size() != 3 && args.size() != 4 && args.size() != 6) throw std::runtime_error(usage);
     double fref = number_arg(args[2], "FREF_HZ");
+    double f1 = 1e6, f2 = 100e6;  // the specification's band
+    if (args.size() == 6) f1 = number_arg(args[4], "F1_HZ"), f2 = number_arg(args[5], "F2_HZ");
+    if (!(f1 > 0 && f2 > f1)) throw std::runtime_error("the band must rise from above 0 Hz");
     std::cerr << "rj: reading " << args[0] << " and " << args[1] << "\n";
     Params p = read_params(args[0]);
     auto sources = read_noise(args[1]);
@@ -73,8 +76,7 @@ int run_rj(const Args& args) {
     double fout = p.ndiv * fref;
     std::cerr << "rj: " << fout / 1e9 << " GHz in band " << op.band << ", " << sources.size() << " sources\n";
 
-    // each source over 1 to 100 MHz, then their root sum of squares
-    const double f1 = 1e6, f2 = 100e6;
+    // each source over the band, then their root sum of squares
     double total = 0;
     for (auto& [name, source] : sources) {
         double rj = rms_jitter(source, g, f1, f2, fout);
@@ -84,7 +86,7 @@ int run_rj(const Args& args) {
     std::cout << "rj_ps = " << std::sqrt(total) * 1e12 << "\n";
 
     // phase noise by source, dBc/Hz, for the plot
-    if (args.size() == 4) {
+    if (args.size() >= 4) {
         std::ofstream out(args[3]);
         if (!out) throw std::runtime_error("cannot write " + args[3]);
         // a header of plain names (gnuplot's columnhead); every column is L = S/2 in dBc/Hz

@@ -10,7 +10,7 @@ int main(int argc, char** argv) {
         "       dolmen_model ac PARAMS FREF_HZ\n"
         "       dolmen_model step PARAMS --fref F --band B --vc V --vf V [--kick-ps K] [--foff-hz D]"
         " --cycles N --out FILE\n"
-        "       dolmen_model rj PARAMS NOISE FREF_HZ [TABLE]\n";
+        "       dolmen_model rj PARAMS NOISE FREF_HZ [TABLE [F1_HZ F2_HZ]]\n";
     if (argc < 2) {
         std::cerr << usage;
         return 2;

@@ -75,6 +75,13 @@ raw "$work/ref.raw" "onoise_spectrum=1 inoise_spectrum=1e-9"
 "$noise" ref 1e10 "$work/ref.raw" "$work/out.txt" > /dev/null || bad "ref failed"
 near "refbuf edge at 1 MHz" "$(rec ref refbuf 1e6)" 1e-38 1e-3
 
+# jitter: a ramp plus +-3 ps alternating from 100 ns on gives 3 ps; the rows before are left out
+awk 'BEGIN { for (k = 0; k < 200; ++k) { t = 4 * k; e = (t < 100 ? 500 : 0.01 * t + (k % 2 ? 3 : -3)); print t, e, 0.35, 0.35 } }' > "$work/cycles.dat"
+out=$("$noise" jitter "$work/cycles.dat" 100) || bad "jitter failed"
+near "jitter rj_ps" "$(awk '$1 == "rj_ps" {print $3}' <<< "$out")" 3 0.01
+near "jitter cycles" "$(awk '$1 == "cycles" {print $3}' <<< "$out")" 175 0
+"$noise" jitter "$work/cycles.dat" 790 2> /dev/null && bad "jitter on 3 cycles accepted" || ok "jitter on too few cycles refused"
+
 # refused inputs
 "$noise" src 4e9 "$work/hv.txt" "$work/none.raw" "$work/own.raw" "$work/x.txt" 2> /dev/null && bad "missing raw accepted" || ok "missing raw refused"
 sed 's/^\t1.0000000000e-10$/\tgarbled/' "$work/total.raw" > "$work/garbled.raw"

@@ -45,7 +45,7 @@ Build with `make model` (or `make tools`) and run the tests with `make model-tes
 |---|---|---|
 | `dolmen_model ac PARAMS FREF_HZ` | the sampled loop at the operating point for 16 x FREF, and the phase-modulation cross-check | band, vc_v, bw_mhz, pm_deg, i1_ua, i2_ua, kf_mhz_per_v, kc_mhz_per_v, bw_pm_mhz, pm_pm_deg |
 | `dolmen_model cold PARAMS FREF_HZ` | power-up with every node at 0 V and dolmen_ctrl acting (bias wait, search, close, acquire, locked), run until the lock flag has held for 2 us (40 us at most) | band, count (COUNT register, the last window), lock_us (the phase error stays within 20 ps from then on), lock_flag_us |
-| `dolmen_model rj PARAMS NOISE FREF_HZ [TABLE]` | random jitter at 16 x FREF from the noise benches' spectra (an estimate: the kit carries no noise parameters, so BSIM-CMG's defaults are used) | rj_NAME_ps for every source, rj_ps (their root sum of squares); TABLE gets the output phase noise by source, L in dBc/Hz |
+| `dolmen_model rj PARAMS NOISE FREF_HZ [TABLE [F1_HZ F2_HZ]]` | random jitter at 16 x FREF from the noise benches' spectra, over 1 to 100 MHz or F1 to F2 (an estimate: the kit carries no noise parameters, so BSIM-CMG's defaults are used) | rj_NAME_ps for every source, rj_ps (their root sum of squares); TABLE gets the output phase noise by source, L in dBc/Hz |
 | `dolmen_model step PARAMS --fref F --band B --vc V --vf V [--kick-ps K] [--foff-hz D] --cycles N --out FILE` | the closed loop from the given state (pump_en high, cal low, no logic acting), with the first compared fdiv edge K ps late or D Hz added to the oscillator | err_first_ps, err_peak_ps, err_last_ps, vf_excursion_mv, vc_last_v; FILE has one row a reference cycle: t_s err_ps vf_v vc_v |
 
 Figures go to stdout as `name = number` lines, progress goes to stderr. A bad parameter file, a
