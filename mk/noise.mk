@@ -11,3 +11,10 @@ noise-test: build/bin/isf build/bin/noise build/bin/rj_unit
 	bash tests/meas/noise.sh
 	@mkdir -p build/model-test
 	build/bin/rj_unit
+
+# The jitter cross-check at tt, outside CI (about an hour and a half): the model bench, then the
+# settling run with seeded oscillator noise in its folder
+.PHONY: noise-crosscheck
+noise-crosscheck: tools
+	benches/command.sh model tt
+	bash benches/noise/crosscheck.sh build/command/model/tt/work

@@ -1243,3 +1243,104 @@ With the final line the window's edge lies 4 to 24 ps beyond D - Tf (the union o
 10 ps bracket): that is the samplers' own timing, not measured apart. At ss 125 C the edge is
 between 30 and 40 ps, past the 20-30 ps aimed at but 10 ps or more inside 50 ps. Not run: wire 2,
 tt at -40 and 125 C, mismatch, and the loop bench with this lockdet.
+
+## Random jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random
+jitter is an estimate built from two kinds of run. The kit's model cards carry no noise
+parameters: every .noise figure below uses BSIM-CMG's default noise parameters, and every jitter
+figure is an estimate from them.
+
+- **Ring ISF (benches/noise/isf.sp, schematic).** The real bias, vco_src and ring with its eight
+  tap buffers and their loads, at the band and vc that the model's search picks for 4.0 GHz, vf at
+  vm. One transient a node kind takes 20 kicks of 2 ps (0.2 fC on p0, 0.5 fC on vr) 4.64 cycles
+  apart. meas/isf.cpp fits a line through the zero crossings of p0 - n0 between kicks (the first
+  crossing after a kick is left out) and reads each kick's phase step at its centre. The eight
+  stage nodes load alike, so p0 stands for all of them.
+- **Ring devices (benches/noise/ring_noise.sp).** The ring alone with its nine ports held at their
+  voltages at 24 places of one cycle of the ISF run. Three .noise runs a place give each device's
+  share of the current into p0, into vr and into their difference, so the sign of its share in vr
+  is known. meas/noise.cpp weights each share by the ISF of its node at that place. Slow noise
+  (flicker) enters through the cycle mean of that product and noise near the harmonics through
+  the rest of its mean square, at the grid point nearest the ring's frequency.
+- **Source, bias, pumps, filter, refbuf.** vco_src into vr held at the ring's mean level, once
+  with the real bias and once with nb held by an ideal source (the difference is the bias's
+  share); both pumps with out held at its lock level, both switches on and both off, weighted by
+  the PFD's reset overlap over the reference period; lf_fine's open-loop noise on vf with the
+  pump port open and cal low; refbuf referred to its input at the switching point, over the input
+  slew of the refbuf bench's drive. The source's and bias's current turns into phase through the
+  vr ISF.
+- **Model.** `dolmen_model rj` takes every spectrum through its own transfer in the sampled loop
+  at 4.0 GHz (model README) and integrates 1 to 100 MHz.
+
+### Checks of the method
+
+- The vr ISF's cycle mean is 0.0902 rad/fC at tt, that is a ring gain of 14.36 GHz/mA for a current
+  into vr. The oscillator bench's f(I) gives about 14 GHz/mA there (review L6). The vr ISF is flat
+  within 4 % over the cycle, with the eightfold ripple of the ring's edges.
+- vco_src's noise current into vr at tt, band 9, 185 uA: 2.94e-21 A^2/Hz at 1 MHz and 2.34e-22 at
+  10 MHz, the figures of review L6 (2.9e-21 and 2.3e-22).
+- The ring's phase noise falls as 1/f^2 from 1 to 100 MHz within 1 %: its flicker corner lies
+  below 1 MHz with the default noise parameters.
+
+### Failures and fixes
+
+- **The kicks' sign.** The first reduction read a kick that advances the ring as a negative step
+  (h < 0 just after p0 rises, where charge into a rising node must advance it). Cause: the two
+  lines' phases were differenced the wrong way round. Fixed; the ISF test's known answer (a
+  phase that steps forward at every kick) now fixes the sign.
+- **refbuf's DC sweep.** With the real PFD and lock detector as its load, the .noise deck's
+  operating point failed gmin and source stepping and fell back to a transient operating point
+  that ran for minutes (tt). Cause: the kit flip-flops. Fix: the load is its capacitance, 15 fF.
+- **ff -40 C.** The ring reduction stopped: an even-mode breaker's share of p0's noise fell to
+  nothing at some places of the cycle and the reduction took it as a different device set. Fix: a
+  device belongs to p0's group when its noise reaches p0 anywhere in the cycle.
+- **The cross-check's noise sequences.** With a 0.4 ns step, a trrandom breakpoint fell on a
+  reference edge and the settling run stopped there (timestep too small in a PFD flip-flop, tt,
+  also with both sequences at zero). Fix: a step of 0.4013 ns.
+
+### Figures at the three corners (circuits of commit dac12c3)
+
+Noise benches run by hand (`benches/noise/run.sh` on the folder that `benches/model/params.sh`
+filled at the corner), then `dolmen_model rj` on that folder; the ff run on commit 7923310, tt and
+ss on the working tree before it, whose noise code differs only in the ff fix above, which does
+not change their figures. ISF and .noise figures are from the schematic, rj from the model; all
+use BSIM-CMG's default noise parameters.
+
+| | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| band, ring f in the ISF run | 9, 4.005 GHz | 20, 4.005 GHz | 3, 4.052 GHz |
+| ISF p0 rms, mean (rad/fC) | 0.0752, 0.0437 | 0.0602, 0.0321 | 0.0909, 0.0536 |
+| ISF vr rms, mean (rad/fC) | 0.0902, 0.0902 | 0.0637, 0.0637 | 0.1091, 0.1090 |
+| src_in at 1, 10, 100 MHz (A^2/Hz) | 2.94e-21, 2.34e-22, 1.31e-22 | 3.76e-21, 2.62e-22, 1.23e-22 | 2.12e-21, 2.55e-22, 1.37e-22 |
+| ring phase noise at 1 MHz, free running (rad^2/Hz) | 8.31e-9 | 7.91e-9 | 1.07e-8 |
+| fine-path bandwidth at 250 MHz (model) | 7.05 MHz | 3.19 MHz | 10.52 MHz |
+| rj ring | 1.76 ps | 2.38 ps | 1.68 ps |
+| rj source | 3.56 ps | 4.01 ps | 3.51 ps |
+| rj bias | 5.27 ps | 7.24 ps | 4.49 ps |
+| rj fine pump | 0.18 ps | 0.15 ps | 0.17 ps |
+| rj coarse pump | 0.02 ps | 0.02 ps | 0.03 ps |
+| rj fine filter | 0.13 ps | 0.11 ps | 0.12 ps |
+| rj refbuf | 0.0002 ps | 0.0003 ps | 0.0001 ps |
+| **rj total (model.rj_ps)** | **6.60 ps** | **8.61 ps** | **5.94 ps** |
+
+The random jitter row (5 ps at the worst corner) is not met on these circuits: 8.61 ps at ss,
+where the loop's bandwidth is lowest (3.19 MHz) and passes most of the oscillator's noise. The
+bias's nb line is the largest source at every corner and the source's own devices come second, as
+review L6 found; the ring is near its 2 ps budget (1.68 to 2.38 ps). The bias's noise current is
+low-passed by the nb filter at 1.6 MHz, so it is largest at the bottom of the band, where the
+loop removes only part of it (review L6's fix filters nb near 100 kHz). At ff the ISF run's ring ran 1.3 % above 4.0 GHz
+(the model's tuning table at that band and vc), and the figure is read there.
+
+### What the estimate leaves out
+
+- Every source is taken as independent: nb's noise reaches the pumps and the oscillator source
+  together, and that correlation is left out.
+- The pumps' noise is their time-averaged current noise (the on state over the reset overlap), not
+  a cyclostationary analysis.
+- refbuf's wideband thermal noise folded by the reference's sampling is left out. Folding a per-edge
+  jitter of 20 fs into the loop's bandwidth would add about 0.005 ps.
+- Not included: the tap buffers' and the divider's own jitter, the PFD's and the lock detector's
+  noise, the dumpbufs' noise on the dump nodes, and lf_coarse's cal switch.
+- The ring's figure assumes the eight stage nodes are alike and that the ISF of vr repeats every
+  eighth of a cycle. Kicks and snapshots sample the cycle at 20 and 24 places.
