@@ -18,3 +18,9 @@ noise-test: build/bin/isf build/bin/noise build/bin/rj_unit
 noise-crosscheck: tools
 	benches/command.sh model tt
 	bash benches/noise/crosscheck.sh build/command/model/tt/work
+
+# docs/img/phase_noise_tt.png from a signoff run's model bench at tt (make plots RUN=...)
+.PHONY: noise-plot
+plots: noise-plot
+noise-plot:
+	gnuplot -e "data='$(RUN)/spec/model/tt/work/phase_noise.dat'; out='docs/img/phase_noise_tt.png'; label='model bench'" docs/plots/phase_noise.gp

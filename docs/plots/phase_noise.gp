@@ -1,5 +1,6 @@
 # Generator of docs/img/phase_noise_tt.png: the closed loop's output phase noise by source at
 # 4.0 GHz, from the model bench's phase_noise.dat (model, on the noise benches' spectra).
+# make plots RUN=<signoff run folder> feeds it the model bench at tt; by hand:
 # Usage: gnuplot -e "data='phase_noise.dat'; out='phase_noise_tt.png'; label='...'" docs/plots/phase_noise.gp
 set terminal pngcairo size 720,480 font ",10"
 set output out
