@@ -39,6 +39,6 @@ done
 # random jitter: the noise benches at this corner, through the sampled loop at 250 MHz
 echo "model: noise benches" >&2
 bash "$root/benches/noise/run.sh" "$run" "$run/params.txt"
-echo "model: random jitter estimate" >&2
+echo "model: random jitter estimate (from BSIM-CMG's default noise parameters; the kit's cards carry none)" >&2
 "$bin/dolmen_model" rj params.txt noise/noise.txt 250e6 phase_noise.dat 2> rj.log \
   || { tail -5 rj.log >&2; echo "model: rj failed" >&2; exit 1; }

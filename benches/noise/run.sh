@@ -40,6 +40,7 @@ pair() {  # pair DECK1 DONE1 DECK2 DONE2
 }
 value() { awk -v k="$1" '$1 == k {print $3; exit}' "$2"; }
 
+say "the kit's model cards carry no noise parameters: every spectrum uses BSIM-CMG's defaults, an estimate"
 mkdir -p "$run/noise"
 cd "$run/noise"
 cp ../header.spice ../cells.spice .
