@@ -1282,6 +1282,10 @@ figure is an estimate from them.
   10 MHz, the figures of review L6 (2.9e-21 and 2.3e-22).
 - The ring's phase noise falls as 1/f^2 from 1 to 100 MHz within 1 %: its flicker corner lies
   below 1 MHz with the default noise parameters.
+- Hand reruns at tt in the model bench's folder (commit 7923310, schematic): twice the charge
+  (0.4 fC on p0, 1 fC on vr) moves the ISF's rms and mean by 0.7 to 1.3 %, so the kicks are
+  small-signal; 40 kicks instead of 20 move them by 0.1 %; 48 snapshots instead of 24 move the
+  ring's phase noise by 0.2 %.
 
 ### Failures and fixes
 
