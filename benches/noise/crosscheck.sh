@@ -70,11 +70,13 @@ spice prep.sp prep.log
 sed '/^xosc /s/ dolmen_osc$/ dolmen_osc_behav/' "$root/circuits/dolmen_top.sp" > dolmen_top_behav.sp
 grep -q '^xosc .* dolmen_osc_behav$' dolmen_top_behav.sp || { say "no xosc line to swap"; exit 1; }
 tcl=$(calc "6e-9 + 25e-12 + 4e-9 * 0.05 / 6.283185307")
+# keep only what is read: every node of a microsecond run filled 6 GB by its middle (tt)
+keep=".save v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) vsup#branch"
 behav=".include $here/osc_noise.sp\n.param osc_f0=4e9 osc_vc0=$vc osc_vf0=$vm osc_kc=$kc osc_kf=$kf\n.param noise_ts=$ts noise_sw=$sw noise_sb=$sb noise_fb=$fb"
 sed -e "s/@B0@/${b[0]}/; s/@B1@/${b[1]}/; s/@B2@/${b[2]}/; s/@B3@/${b[3]}/; s/@B4@/${b[4]}/" \
     -e "s/@TSTOP@/$tstop/g; s/@TEN@/$tcl/g; s/@TDR@/$tcl/g; s/@TREF0@/2n/; s/@TPWR0@/0/" \
     -e "s/@TMAX@/4p/; s/@VDD@/$vdd/g; s/@OUT@/xcheck.dat/; s|@SAVE@|v(refb) v(fdiv) v(xtop.vf) v(xtop.vc)|" \
-    -e "s|@BEHAV@|$behav|; s|@EXTRA@||" -e "s/^\.include ic.spice/.include xcheck.ic/" \
+    -e "s|@BEHAV@|$behav|; s|@EXTRA@|$keep|" -e "s/^\.include ic.spice/.include xcheck.ic/" \
     -e "s/^\.include dolmen_top.sp/.include dolmen_top_behav.sp/" "$root/benches/loop/loop.sp" > xcheck.sp
 say "settling run with seeded noise, $tstop"
 spice xcheck.sp xcheck.log
