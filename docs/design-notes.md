@@ -1339,6 +1339,26 @@ low-passed by the nb filter at 1.6 MHz, so it is largest at the bottom of the ba
 loop removes only part of it (review L6's fix filters nb near 100 kHz). At ff the ISF run's ring ran 1.3 % above 4.0 GHz
 (the model's tuning table at that band and vc), and the figure is read there.
 
+### Cross-check: settling run with seeded noise (tt, outside CI)
+
+`benches/noise/crosscheck.sh` on the model bench's folder of `benches/command.sh model tt` (commit
+7923310's benches, the cross-check script of commit 9f57f98): the loop bench's settling run
+(every block on transistors but the oscillator and divider, which are behavioural) for 1.2 us at
+4 ps steps, with the oscillator's three main sources added to its frequency as seeded trrandom
+sequences (seed 1 of the corner header, a 0.4013 ns step): white frequency noise of 41.7e3
+Hz^2/Hz for the ring and the source, and 0.916e6 Hz^2/Hz low-passed at 1.28 MHz for the bias,
+both fitted to the noise records at 1 and 10 MHz. The PFD-input error per reference cycle from
+400 ns to 1.2 us (199 cycles), its mean and slope removed, has an rms of **7.26 ps** (schematic
+with behavioural oscillator and injected noise). The model gives **6.27 ps** for the same three
+sources over the band that window sees (1.25 to 125 MHz), so the two agree within 16 %, inside
+the 2 x asked of them. One seed was run; the bias's share lies below about 2 MHz, so the window
+holds only a few independent samples of it, and the noiseless run's own settling tail was not
+subtracted. The run took 73 minutes of one CPU. It kept every node (about 10 GB at its end), and
+the script was edited while it ran, so bash stopped after the simulation; loopmeas, `noise
+jitter` and `dolmen_model rj` were then run by hand with the script's own arguments. The script
+now saves only the vectors it reads (commit 532049f); `make noise-crosscheck` runs it after the
+model bench at tt.
+
 ### What the estimate leaves out
 
 - Every source is taken as independent: nb's noise reaches the pumps and the oscillator source
