@@ -39,7 +39,8 @@ each refb rise, so it is positive when the divider is late.
 
 ## Running it
 
-Build with `make model` (or `make tools`) and run the tests with `make model-test`.
+Build with `make model` (or `make tools`) and run the tests with `make model-test` (the jitter
+estimate's with `make noise-test`).
 
 | command | what it does | prints |
 |---|---|---|
