@@ -1309,10 +1309,11 @@ Noise benches run by hand (`benches/noise/run.sh` on the folder that `benches/mo
 filled at the corner), then `dolmen_model rj` on that folder; the ff run on commit 7923310, tt and
 ss on the working tree before it, whose noise code differs only in the ff fix above, which does
 not change their figures. ISF and .noise figures are from the schematic, rj from the model; all
-use BSIM-CMG's default noise parameters. The whole model bench at tt (`benches/command.sh model
-tt`, commit 7923310) printed the same tt figures in 9 min 42 s, about 2.5 min of it the noise
-benches (two ngspice runs at a time); the phase noise plot (docs/img/phase_noise_tt.png) is from
-that run.
+use BSIM-CMG's default noise parameters. The whole model bench (`benches/command.sh model
+CORNER`) printed the same figures at every corner: tt on commit 7923310 in 9 min 42 s, ff on
+commit 532049f in 9 min 49 s and ss on commit 5554298 in 11 min 11 s, about 2.5 min of each the
+noise benches (two ngspice runs at a time). The phase noise plot (docs/img/phase_noise_tt.png) is
+from the tt run.
 
 | | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
