@@ -1659,3 +1659,132 @@ the other wire stops it.
   met there.
 - Not done: docs/wire_report.md is not generated. No signoff run holds the quad or supply bench
   yet, and the model bench prints no rj_ps on this commit.
+
+## Random jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random
+jitter is an estimate built from two kinds of run. The kit's model cards carry no noise
+parameters: every .noise figure below uses BSIM-CMG's default noise parameters, and every jitter
+figure is an estimate from them.
+
+- **Ring ISF (benches/noise/isf.sp, schematic).** The real bias, vco_src and ring with its eight
+  tap buffers and their loads, at the band and vc that the model's search picks for 4.0 GHz, vf at
+  vm. One transient a node kind takes 20 kicks of 2 ps (0.2 fC on p0, 0.5 fC on vr) 4.64 cycles
+  apart. meas/isf.cpp fits a line through the zero crossings of p0 - n0 between kicks (the first
+  crossing after a kick is left out) and reads each kick's phase step at its centre. The eight
+  stage nodes load alike, so p0 stands for all of them.
+- **Ring devices (benches/noise/ring_noise.sp).** The ring alone with its nine ports held at their
+  voltages at 24 places of one cycle of the ISF run. Three .noise runs a place give each device's
+  share of the current into p0, into vr and into their difference, so the sign of its share in vr
+  is known. meas/noise.cpp weights each share by the ISF of its node at that place. Slow noise
+  (flicker) enters through the cycle mean of that product and noise near the harmonics through
+  the rest of its mean square, at the grid point nearest the ring's frequency.
+- **Source, bias, pumps, filter, refbuf.** vco_src into vr held at the ring's mean level, once
+  with the real bias and once with nb held by an ideal source (the difference is the bias's
+  share); both pumps with out held at its lock level, both switches on and both off, weighted by
+  the PFD's reset overlap over the reference period; lf_fine's open-loop noise on vf with the
+  pump port open and cal low; refbuf referred to its input at the switching point, over the input
+  slew of the refbuf bench's drive. The source's and bias's current turns into phase through the
+  vr ISF.
+- **Model.** `dolmen_model rj` takes every spectrum through its own transfer in the sampled loop
+  at 4.0 GHz (model README) and integrates 1 to 100 MHz.
+
+### Checks of the method
+
+- The vr ISF's cycle mean is 0.0902 rad/fC at tt, that is a ring gain of 14.36 GHz/mA for a current
+  into vr. The oscillator bench's f(I) gives about 14 GHz/mA there (review L6). The vr ISF is flat
+  within 4 % over the cycle, with the eightfold ripple of the ring's edges.
+- vco_src's noise current into vr at tt, band 9, 185 uA: 2.94e-21 A^2/Hz at 1 MHz and 2.34e-22 at
+  10 MHz, the figures of review L6 (2.9e-21 and 2.3e-22).
+- The ring's phase noise falls as 1/f^2 from 1 to 100 MHz within 1 %: its flicker corner lies
+  below 1 MHz with the default noise parameters.
+- Hand reruns at tt in the model bench's folder (commit 7923310, schematic): twice the charge
+  (0.4 fC on p0, 1 fC on vr) moves the ISF's rms and mean by 0.7 to 1.3 %, so the kicks are
+  small-signal; 40 kicks instead of 20 move them by 0.1 %; 48 snapshots instead of 24 move the
+  ring's phase noise by 0.2 %.
+
+### Failures and fixes
+
+- **The kicks' sign.** The first reduction read a kick that advances the ring as a negative step
+  (h < 0 just after p0 rises, where charge into a rising node must advance it). Cause: the two
+  lines' phases were differenced the wrong way round. Fixed; the ISF test's known answer (a
+  phase that steps forward at every kick) now fixes the sign.
+- **refbuf's DC sweep.** With the real PFD and lock detector as its load, the .noise deck's
+  operating point failed gmin and source stepping and fell back to a transient operating point
+  that ran for minutes (tt). Cause: the kit flip-flops. Fix: the load is its capacitance, 15 fF.
+- **ff -40 C.** The ring reduction stopped: an even-mode breaker's share of p0's noise fell to
+  nothing at some places of the cycle and the reduction took it as a different device set. Fix: a
+  device belongs to p0's group when its noise reaches p0 anywhere in the cycle.
+- **The cross-check's noise sequences.** With a 0.4 ns step, a trrandom breakpoint fell on a
+  reference edge and the settling run stopped there (timestep too small in a PFD flip-flop, tt,
+  also with both sequences at zero). Fix: a step of 0.4013 ns.
+
+### Figures at the three corners (circuits of commit dac12c3)
+
+Noise benches run by hand (`benches/noise/run.sh` on the folder that `benches/model/params.sh`
+filled at the corner), then `dolmen_model rj` on that folder; the ff run on commit 7923310, tt and
+ss on the working tree before it, whose noise code differs only in the ff fix above, which does
+not change their figures. ISF and .noise figures are from the schematic, rj from the model; all
+use BSIM-CMG's default noise parameters. The whole model bench (`benches/command.sh model
+CORNER`) printed the same figures at every corner: tt on commit 7923310 in 9 min 42 s, ff on
+commit 532049f in 9 min 49 s and ss on commit 5554298 in 11 min 11 s, about 2.5 min of each the
+noise benches (two ngspice runs at a time). The phase noise plot (docs/img/phase_noise_tt.png) is
+from the tt run.
+
+| | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| band, ring f in the ISF run | 9, 4.005 GHz | 20, 4.005 GHz | 3, 4.052 GHz |
+| ISF p0 rms, mean (rad/fC) | 0.0752, 0.0437 | 0.0602, 0.0321 | 0.0909, 0.0536 |
+| ISF vr rms, mean (rad/fC) | 0.0902, 0.0902 | 0.0637, 0.0637 | 0.1091, 0.1090 |
+| src_in at 1, 10, 100 MHz (A^2/Hz) | 2.94e-21, 2.34e-22, 1.31e-22 | 3.76e-21, 2.62e-22, 1.23e-22 | 2.12e-21, 2.55e-22, 1.37e-22 |
+| ring phase noise at 1 MHz, free running (rad^2/Hz) | 8.31e-9 | 7.91e-9 | 1.07e-8 |
+| fine-path bandwidth at 250 MHz (model) | 7.05 MHz | 3.19 MHz | 10.52 MHz |
+| rj ring | 1.76 ps | 2.38 ps | 1.68 ps |
+| rj source | 3.56 ps | 4.01 ps | 3.51 ps |
+| rj bias | 5.27 ps | 7.24 ps | 4.49 ps |
+| rj fine pump | 0.18 ps | 0.15 ps | 0.17 ps |
+| rj coarse pump | 0.02 ps | 0.02 ps | 0.03 ps |
+| rj fine filter | 0.13 ps | 0.11 ps | 0.12 ps |
+| rj refbuf | 0.0002 ps | 0.0003 ps | 0.0001 ps |
+| **rj total (model.rj_ps)** | **6.60 ps** | **8.61 ps** | **5.94 ps** |
+
+The random jitter row (5 ps at the worst corner) is not met on these circuits: 8.61 ps at ss,
+where the loop's bandwidth is lowest (3.19 MHz) and passes most of the oscillator's noise. The
+bias's nb line is the largest source at every corner and the source's own devices come second, as
+review L6 found; the ring is near its 2 ps budget (1.68 to 2.38 ps). The bias's noise current is
+low-passed by the nb filter at 1.6 MHz, so it is largest at the bottom of the band, where the
+loop removes only part of it (review L6's fix filters nb near 100 kHz). At ff the ISF run's ring ran 1.3 % above 4.0 GHz
+(the model's tuning table at that band and vc), and the figure is read there.
+
+### Cross-check: settling run with seeded noise (tt, outside CI)
+
+`benches/noise/crosscheck.sh` on the model bench's folder of `benches/command.sh model tt` (commit
+7923310's benches, the cross-check script of commit 9f57f98): the loop bench's settling run
+(every block on transistors but the oscillator and divider, which are behavioural) for 1.2 us at
+4 ps steps, with the oscillator's three main sources added to its frequency as seeded trrandom
+sequences (seed 1 of the corner header, a 0.4013 ns step): white frequency noise of 41.7e3
+Hz^2/Hz for the ring and the source, and 0.916e6 Hz^2/Hz low-passed at 1.28 MHz for the bias,
+both fitted to the noise records at 1 and 10 MHz. The PFD-input error per reference cycle from
+400 ns to 1.2 us (199 cycles), its mean and slope removed, has an rms of **7.26 ps** (schematic
+with behavioural oscillator and injected noise). The model gives **6.27 ps** for the same three
+sources over the band that window sees (1.25 to 125 MHz), so the two agree within 16 %, inside
+the 2 x asked of them. One seed was run; the bias's share lies below about 2 MHz, so the window
+holds only a few independent samples of it, and the noiseless run's own settling tail was not
+subtracted. The run took 73 minutes of one CPU. It kept every node (about 10 GB at its end), and
+the script was edited while it ran, so bash stopped after the simulation; loopmeas, `noise
+jitter` and `dolmen_model rj` were then run by hand with the script's own arguments. The script
+now saves only the vectors it reads (commit 532049f); `make noise-crosscheck` runs it after the
+model bench at tt.
+
+### What the estimate leaves out
+
+- Every source is taken as independent: nb's noise reaches the pumps and the oscillator source
+  together, and that correlation is left out.
+- The pumps' noise is their time-averaged current noise (the on state over the reset overlap), not
+  a cyclostationary analysis.
+- refbuf's wideband thermal noise folded by the reference's sampling is left out. Folding a per-edge
+  jitter of 20 fs into the loop's bandwidth would add about 0.005 ps.
+- Not included: the tap buffers' and the divider's own jitter, the PFD's and the lock detector's
+  noise, the dumpbufs' noise on the dump nodes, and lf_coarse's cal switch.
+- The ring's figure assumes the eight stage nodes are alike and that the ISF of vr repeats every
+  eighth of a cycle. Kicks and snapshots sample the cycle at 20 and 24 places.
