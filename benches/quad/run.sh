@@ -1,0 +1,151 @@
+#!/bin/bash
+# quad bench
+# benches/quad/run.sh RUN_DIR, where RUN_DIR holds header.spice and cells.spice. QUAD_JOBS sets
+# how many ngspice runs go at once (4).
+set -euo pipefail
+run=${1:?usage: benches/quad/run.sh RUN_DIR}
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+bin=$root/build/bin
+jobs=${QUAD_JOBS:-4}
+seeds=30
+sigma=15
+vcmin=0.2
+vcmax=0.5
+tol=0.002
+labels=(3g6 4g0 4g4)
+targets=(3.6e9 4.0e9 4.4e9)
+say() { echo "quad: $*" >&2; }
+
+for f in "$run/header.spice" "$run/cells.spice" "$bin/quad" "$bin/mismatch"; do
+  [ -e "$f" ] || { say "missing $f"; exit 1; }
+done
+export SPICE_USERINIT_DIR=${SPICE_USERINIT_DIR:-$root/build/spice}
+vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)
+wire=$(sed -n 's/^\.param wire *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)
+[ -n "$vdd" ] && [ -n "$wire" ] || { say "no vdd or wire in header.spice"; exit 1; }
+cp "$here/osc.sp" "$here/source.sp" "$run/"
+cd "$run"
+rm -f src_* ./*.out ./*.dat q_*.sp q_*.log mm_*.spice
+say "vdd $vdd V, wire $wire, $jobs runs at once"
+
+# ngspice in batch mode; a run that aborts can exit 0, so its log is read too
+spice() {  # spice DECK LOG
+  if ! ngspice -b "$1" > "$2" 2>&1; then
+    tail -5 "$2" >&2; echo "quad: ngspice failed on $1 (see $PWD/$2)" >&2; return 1
+  fi
+  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!|IC on non-existent node' "$2"; then
+    grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!|IC on non-existent' "$2" | head -3 >&2
+    echo "quad: $1 did not run clean (see $PWD/$2)" >&2; return 1
+  fi
+  grep -q '^quad_[a-z]*_*done = 1' "$2" || { echo "quad: $1 stopped early" >&2; return 1; }
+}
+
+# decks' cells: the plain ones, or a seed's offset copies beside them
+cells() { [ "$1" = 0 ] && echo cells.spice || echo "cells.spice\n.include mm_$1.spice"; }
+suffix() { [ "$1" = 0 ] || echo "_m$2"; }
+
+# one transient: NAME CODE VC TSTOP DRAW (0 or the seed)
+one() {
+  local name=$1 code=$2 vc=$3 tstop=$4 draw=$5 k
+  local expr="s|@CELLS@|$(cells "$draw")|; s/@M@/$(suffix "$draw" 0)/g; s/@VC@/$vc/; s/@VDD@/$vdd/g"
+  expr="$expr; s/@TSTOP@/$tstop/; s/@OUT@/q_$name.dat/"
+  for k in 0 1 2 3 4; do expr="$expr; s/@B$k@/$((code >> k & 1))/"; done
+  for k in 0 1 2 3 4 5 6 7; do expr="$expr; s/@T$k@/$(suffix "$draw" $k)/"; done
+  sed -e "$expr" osc.sp > "q_$name.sp"
+  spice "q_$name.sp" "q_$name.log" || return 1
+  "$bin/quad" run "q_$name.dat" 1.2e-9 "$vdd" > "$name.out" || { echo "quad: no figures from run $name" >&2; return 1; }
+  rm -f "q_$name.dat"
+  echo "quad: $name (band $code, vc $vc V, draw $draw): $(awk '$1 == "f_hz" {printf "%.4f GHz", $3 * 1e-9}' "$name.out")" >&2
+}
+
+# the source's DC table: DRAW CODES...
+source_table() {
+  local draw=$1; shift
+  sed -e "s|@CELLS@|$(cells "$draw")|; s/@M@/$(suffix "$draw" 0)/g; s/@CODES@/$*/; s/@OUT@/src_${draw}_/" \
+    source.sp > "q_src$draw.sp"
+  spice "q_src$draw.sp" "q_src$draw.log" || return 1
+  local code
+  for code in "$@"; do awk '{ print $2, $1, $3 }' "src_${draw}_$code"; done > "src$draw.dat"
+}
+export -f spice cells suffix one source_table
+export bin vdd
+
+# runs in parallel, one per line of stdin
+batch() { xargs -P "$jobs" -L 1 bash -c '"$@"' job; }
+
+# settle 1.2 ns from the operating point, then five periods
+tstop() { awk -v f="$1" 'BEGIN { printf "%.4e", 1.2e-9 + 5 / f }'; }
+
+# source current by band over vc, vr held at 0.4 V
+say "source current: 32 bands, vc $vcmin to $vcmax V"
+source_table 0 $(seq 0 31)
+
+# ring frequency at three bands, vc mid-range
+say "ring frequency at bands 2, 15, 29, vc 0.35 V"
+printf 'one probe%s %s 0.35 3.0e-9 0\n' 2 2 15 15 29 29 | batch
+for code in 2 15 29; do echo "probe$code $code 0.35"; done > runs.dat
+points() { while read -r name code vc; do echo "$code $vc $(awk '$1 == "f_hz" {print $3}' "$name.out")"; done < runs.dat; }
+
+# band and vc for each target: secant over the source current, every run shared
+declare -A chosen
+for round in 1 2 3 4 5; do
+  points > points.dat
+  todo=
+  for i in 0 1 2; do
+    [ -z "${chosen[$i]:-}" ] || continue
+    read -r verdict code vc <<< "$("$bin/quad" pick src0.dat points.dat "${targets[$i]}" "$tol" "$vcmin" "$vcmax")"
+    if [ "$verdict" = done ]; then chosen[$i]="$code $vc"; continue; fi
+    todo="${todo}one s${labels[$i]}_$round $code $vc $(tstop "${targets[$i]}") 0\n"
+  done
+  [ -n "$todo" ] || break
+  say "search round $round"
+  printf "$todo" | batch
+  printf "$todo" | awk '{ print $2, $3, $4 }' >> runs.dat
+done
+for i in 0 1 2; do
+  [ -n "${chosen[$i]:-}" ] || { say "no band and vc within $tol of ${targets[$i]} Hz after five rounds"; exit 1; }
+done
+
+# nominal figures: the search's run at each chosen point
+for i in 0 1 2; do
+  read -r code vc <<< "${chosen[$i]}"
+  name=$(awk -v c="$code" -v v="$vc" '$2 == c && $3 + 0 == v + 0 { n = $1 } END { print n }' runs.dat)
+  [ -n "$name" ] || { say "no run at band $code, vc $vc"; exit 1; }
+  cp "$name.out" "nom_${labels[$i]}.out"
+  echo "band_${labels[$i]} = $code"
+  echo "vc_${labels[$i]} = $vc"
+done
+
+# offset copies, one set a seed, shared by the three frequencies
+say "threshold offsets: $seeds seeds, $sigma mV at one fin"
+for seed in $(seq 1 $seeds); do
+  "$bin/mismatch" "$seed" "$sigma" bias vco_src vco_ring tapbuf:8 < cells.spice 2> /dev/null \
+    | sed -n '/^\* offset copies/,$p' > "mm_$seed.spice"
+  grep -q '^\.subckt tapbuf_m7 ' "mm_$seed.spice" || { say "no offset copies for seed $seed"; exit 1; }
+done
+
+# each seed's source retuned to the nominal current (the loop would pull it there)
+codes=$(for i in 0 1 2; do read -r c v <<< "${chosen[$i]}"; seq $((c - 3)) $((c + 3)); done | awk '$1 >= 0 && $1 <= 31' | sort -un | paste -sd ' ')
+say "source current of every seed: bands $codes"
+for seed in $(seq 1 $seeds); do echo "source_table $seed $codes"; done | batch
+say "mismatch runs: $((3 * seeds))"
+for seed in $(seq 1 $seeds); do
+  for i in 0 1 2; do
+    read -r code vc <<< "${chosen[$i]}"
+    read -r c v <<< "$("$bin/quad" match src0.dat "src$seed.dat" "$code" "$vc" "$vcmin" "$vcmax")"
+    echo "one mm_${labels[$i]}_$seed $c $v $(tstop "${targets[$i]}") $seed"
+  done
+done | batch
+
+# figures: worst of the draws, worst of each frequency, nominal
+"$bin/quad" worst mm_*.out | awk '$1 ~ /^(quad|duty)/ { print } $1 ~ /^f_m/ { sub(/^f_/, "f_mm_", $1); print }'
+for i in 0 1 2; do
+  "$bin/quad" worst mm_"${labels[$i]}"_*.out | awk -v l="${labels[$i]}" '$1 ~ /^(quad|duty)/ { print $1 "_" l, $2, $3 }'
+done
+"$bin/quad" worst nom_*.out | awk '$1 ~ /^(quad|duty|taps)/ { print $1 "_nom", $2, $3 }'
+for i in 0 1 2; do
+  awk -v l="${labels[$i]}" '$1 == "f_hz" { printf "f_%s_ghz = %.4f\n", l, $3 * 1e-9 }' "nom_${labels[$i]}.out"
+done
+echo "seeds = $(ls mm_*_*.out | sed 's/^mm_[^_]*_//; s/\.out$//' | sort -un | wc -l)"
+echo "sigma_1fin_mv = $sigma"
