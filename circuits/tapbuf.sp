@@ -6,40 +6,39 @@
 * where in and inb cross. Two more stages square the edges and drive the lane.
 .subckt tapbuf vdd vss in inb out
 * Replica inverter, input tied to output: its output vb is the trip point of the first-stage
-* inverters (same P:N ratio and length). 1 fin each: it only sets a voltage.
+* inverters (same P:N ratio and length). 1 fin each: it only sets a voltage, and its offset
+* moves both gates alike.
 Nbp vb vb vdd vdd pmos_lvt l=20n nfin=1
 Nbn vb vb vss vss nmos_lvt l=20n nfin=1
-* Coupling capacitors 4 fF: several times the first-stage gate and wire capacitance, so most of
-* the ring swing reaches the gates, yet small beside the ring's own node capacitance.
-Cca in g1 {4f*cfac}
-Ccb inb g2 {4f*cfac}
-* Bias resistors 100 kohm: with about 5 fF on each gate, a time constant near 0.5 ns, longer than
-* a ring period; the droop it gives is the same on both half cycles, so it costs no duty.
-Rfa vb g1 {100k*rfac}
-Rfb vb g2 {100k*rfac}
-* Stage 1, 2 fins: twice the replica (same trip point), enough gain at the trip point to
-* reach near rail from a 0.25-0.45 V input swing. Open: its threshold mismatch sets the tap's
-* share of quadrature error, above the limit in an estimate (design notes, "vco_ring, tapbuf").
-N1xp x g1 vdd vdd pmos_lvt l=20n nfin=2
-N1xn x g1 vss vss nmos_lvt l=20n nfin=2
-N1yp y g2 vdd vdd pmos_lvt l=20n nfin=2
-N1yn y g2 vss vss nmos_lvt l=20n nfin=2
+* Coupling capacitors 8 fF: about twice the first stage's gate load (with its Miller part), so
+* most of the ring swing reaches the gates.
+Cca in g1 {8f*cfac}
+Ccb inb g2 {8f*cfac}
+* Bias resistors 50 kohm: about 0.5 ns with the gate load, longer than a ring period; the droop
+* is the same on both half cycles, so it costs no duty.
+Rfa vb g1 {50k*rfac}
+Rfb vb g2 {50k*rfac}
+* Stage 1, 8 fins: its threshold offset over the gate's slope is the tap's share of quadrature
+* error. 2 fins gave 1.1 to 4.0 deg over 12 draws, 8 fins 0.4 to 1.9 (quad bench deck, tt).
+N1xp x g1 vdd vdd pmos_lvt l=20n nfin=8
+N1xn x g1 vss vss nmos_lvt l=20n nfin=8
+N1yp y g2 vdd vdd pmos_lvt l=20n nfin=8
+N1yn y g2 vss vss nmos_lvt l=20n nfin=8
 * Latch pair on x and y, half the stage: holds them complementary without hysteresis that would
 * stop a small swing from flipping them.
-N2xp x y vdd vdd pmos_lvt l=20n nfin=1
-N2xn x y vss vss nmos_lvt l=20n nfin=1
-N2yp y x vdd vdd pmos_lvt l=20n nfin=1
-N2yn y x vss vss nmos_lvt l=20n nfin=1
-* Stage 2, 4 fins: a fanout near 3 between the 2-fin first stage and the 22-fin driver; a second
-* latch pair keeps u and w crossing together.
-N3up u x vdd vdd pmos_lvt l=20n nfin=4
-N3un u x vss vss nmos_lvt l=20n nfin=4
-N3wp w y vdd vdd pmos_lvt l=20n nfin=4
-N3wn w y vss vss nmos_lvt l=20n nfin=4
-N4up u w vdd vdd pmos_lvt l=20n nfin=1
-N4un u w vss vss nmos_lvt l=20n nfin=1
-N4wp w u vdd vdd pmos_lvt l=20n nfin=1
-N4wn w u vss vss nmos_lvt l=20n nfin=1
+N2xp x y vdd vdd pmos_lvt l=20n nfin=4
+N2xn x y vss vss nmos_lvt l=20n nfin=4
+N2yp y x vdd vdd pmos_lvt l=20n nfin=4
+N2yn y x vss vss nmos_lvt l=20n nfin=4
+* Stage 2, 8 fins, and its latch pair, a quarter: keeps u and w crossing together.
+N3up u x vdd vdd pmos_lvt l=20n nfin=8
+N3un u x vss vss nmos_lvt l=20n nfin=8
+N3wp w y vdd vdd pmos_lvt l=20n nfin=8
+N3wn w y vss vss nmos_lvt l=20n nfin=8
+N4up u w vdd vdd pmos_lvt l=20n nfin=2
+N4un u w vss vss nmos_lvt l=20n nfin=2
+N4wp w u vdd vdd pmos_lvt l=20n nfin=2
+N4wn w u vss vss nmos_lvt l=20n nfin=2
 * Driver: 20 fF lane at 4.4 GHz. NMOS 10 fins; PMOS 12 fins balances the
 * weaker pmos_lvt so rise and fall delays match over the corners (duty figures: the tap duty
 * bench, design notes, section "vco_ring, tapbuf").

@@ -43,14 +43,15 @@ xd7 0 vddt clk315 q7 q7 DFFHQNx1_ASAP7_75t_R
 * f(I) bench of the same corner; the corner is told by the supply. ring_taps prints the frequency
 * each run actually reached beside its duty and quadrature figures.
 let vv = @vdd[dc]
-* ff: five currents spanning the estimate (the ff f(I) of this ring version was run after).
+* Currents from the ring f(I) of the same corner with the 8-fin tap first stage (the ring runs
+* 10 to 20 % slower at a given current than with the 2-fin one).
 if vv > 0.72
-  set ilist = ( 6.8u 7.4u 8u 8.6u 9.2u )
+  set ilist = ( 9.05u 10.4u 11.8u )
 else
   if vv < 0.68
-    set ilist = ( 9.7u 12u 14.85u )
+    set ilist = ( 12u 15u 18.7u )
   else
-    set ilist = ( 8u 9.4u 10.95u )
+    set ilist = ( 9.2u 10.8u 12.6u )
   end
 end
 let k = 0
