@@ -26,7 +26,7 @@ wire=$(sed -n 's/^\.param wire *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" |
 [ -n "$vdd" ] && [ -n "$wire" ] || { say "no vdd or wire in header.spice"; exit 1; }
 cp "$here/osc.sp" "$here/source.sp" "$run/"
 cd "$run"
-rm -f src_* ./*.out ./*.dat q_*.sp q_*.log mm_*.spice
+rm -f src_* ./*.out ./*.dat q_*.sp q_*.log mm_*.spice mm_jobs.txt
 say "vdd $vdd V, wire $wire, $jobs runs at once"
 
 # ngspice in batch mode; a run that aborts can exit 0, so its log is read too
@@ -126,17 +126,18 @@ for seed in $(seq 1 $seeds); do
 done
 
 # each seed's source retuned to the nominal current (the loop would pull it there)
-codes=$(for i in 0 1 2; do read -r c v <<< "${chosen[$i]}"; seq $((c - 3)) $((c + 3)); done | awk '$1 >= 0 && $1 <= 31' | sort -un | paste -sd ' ')
-say "source current of every seed: bands $codes"
-for seed in $(seq 1 $seeds); do echo "source_table $seed $codes"; done | batch
-say "mismatch runs: $((3 * seeds))"
+say "source current of every seed: 32 bands"
+for seed in $(seq 1 $seeds); do echo "source_table $seed $(seq -s ' ' 0 31)"; done | batch
 for seed in $(seq 1 $seeds); do
   for i in 0 1 2; do
     read -r code vc <<< "${chosen[$i]}"
-    read -r c v <<< "$("$bin/quad" match src0.dat "src$seed.dat" "$code" "$vc" "$vcmin" "$vcmax")"
-    echo "one mm_${labels[$i]}_$seed $c $v $(tstop "${targets[$i]}") $seed"
+    point=$("$bin/quad" match src0.dat "src$seed.dat" "$code" "$vc" "$vcmin" "$vcmax") \
+      || { say "seed $seed: its source reaches no band and vc for ${targets[$i]} Hz"; exit 1; }
+    echo "one mm_${labels[$i]}_$seed $point $(tstop "${targets[$i]}") $seed"
   done
-done | batch
+done > mm_jobs.txt
+say "mismatch runs: $(wc -l < mm_jobs.txt)"
+batch < mm_jobs.txt
 
 # figures: worst of the draws, worst of each frequency, nominal
 "$bin/quad" worst mm_*.out | awk '$1 ~ /^(quad|duty)/ { print } $1 ~ /^f_m/ { sub(/^f_/, "f_mm_", $1); print }'
