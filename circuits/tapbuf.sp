@@ -19,7 +19,7 @@ Ccb inb g2 {8f*cfac}
 Rfa vb g1 {50k*rfac}
 Rfb vb g2 {50k*rfac}
 * Stage 1, 8 fins: its threshold offset over the gate's slope is the tap's share of quadrature
-* error. 2 fins gave 1.1 to 4.0 deg over 12 draws, 8 fins 0.4 to 1.9 (quad bench deck, tt).
+* error. 2 fins gave 1.1 to 4.0 deg over 12 draws, 8 fins 0.3 to 1.9 (quad bench deck, tt).
 N1xp x g1 vdd vdd pmos_lvt l=20n nfin=8
 N1xn x g1 vss vss nmos_lvt l=20n nfin=8
 N1yp y g2 vdd vdd pmos_lvt l=20n nfin=8

@@ -26,7 +26,7 @@ wire=$(sed -n 's/^\.param wire *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" |
 [ -n "$vdd" ] && [ -n "$wire" ] || { say "no vdd or wire in header.spice"; exit 1; }
 cp "$here/osc.sp" "$here/source.sp" "$run/"
 cd "$run"
-rm -f src_* ./*.out ./*.dat q_*.sp q_*.log mm_*.spice mm_jobs.txt
+rm -f src_* ./*.out ./*.dat ./*.held q_*.sp q_*.log q_*.err mm_*.spice mm_jobs.txt
 say "vdd $vdd V, wire $wire, $jobs runs at once"
 
 # ngspice in batch mode; a run that aborts can exit 0, so its log is read too
@@ -53,7 +53,15 @@ one() {
   for k in 0 1 2 3 4; do expr="$expr; s/@B$k@/$((code >> k & 1))/"; done
   for k in 0 1 2 3 4 5 6 7; do expr="$expr; s/@T$k@/$(suffix "$draw" $k)/"; done
   sed -e "$expr" osc.sp > "q_$name.sp"
-  spice "q_$name.sp" "q_$name.log" || return 1
+  if ! spice "q_$name.sp" "q_$name.log" 2> "q_$name.err"; then
+    grep -q 'operating point could not be simulated' "q_$name.log" || { cat "q_$name.err" >&2; return 1; }
+    # Newton found no operating point at the ring's mid-point: hold the eight ring nodes at 0.19 V
+    # (about their running mean) for it. Both inputs of every tap then start alike.
+    echo "quad: $name: no operating point; rerun with the ring held at 0.19 V" >&2
+    sed -i 's/^\.control$/.ic v(p0)=0.19 v(p1)=0.19 v(p2)=0.19 v(p3)=0.19 v(n0)=0.19 v(n1)=0.19 v(n2)=0.19 v(n3)=0.19\n.control/' "q_$name.sp"
+    spice "q_$name.sp" "q_$name.log" || return 1
+    touch "$name.held"
+  fi
   "$bin/quad" run "q_$name.dat" 1.2e-9 "$vdd" > "$name.out" || { echo "quad: no figures from run $name" >&2; return 1; }
   rm -f "q_$name.dat"
   echo "quad: $name (band $code, vc $vc V, draw $draw): $(awk '$1 == "f_hz" {printf "%.4f GHz", $3 * 1e-9}' "$name.out")" >&2
@@ -150,3 +158,4 @@ for i in 0 1 2; do
 done
 echo "seeds = $(ls mm_*_*.out | sed 's/^mm_[^_]*_//; s/\.out$//' | sort -un | wc -l)"
 echo "sigma_1fin_mv = $sigma"
+echo "runs_ring_held = $(ls | grep -c '\.held$' || true)"
