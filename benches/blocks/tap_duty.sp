@@ -43,8 +43,9 @@ xd7 0 vddt clk315 q7 q7 DFFHQNx1_ASAP7_75t_R
 * f(I) bench of the same corner; the corner is told by the supply. ring_taps prints the frequency
 * each run actually reached beside its duty and quadrature figures.
 let vv = @vdd[dc]
-* Currents from the ring f(I) of the same corner with the 8-fin tap first stage (the ring runs
-* 10 to 20 % slower at a given current than with the 2-fin one).
+* ss and ff: currents found by runs of this bench with the 8-fin tap first stage (the ring runs
+* 10 to 20 % slower at a given current than with the 2-fin one). tt: scaled from those runs and
+* not yet run; the quad bench covers tt.
 if vv > 0.72
   set ilist = ( 9.05u 10.4u 11.8u )
 else
