@@ -1243,3 +1243,126 @@ With the final line the window's edge lies 4 to 24 ps beyond D - Tf (the union o
 10 ps bracket): that is the samplers' own timing, not measured apart. At ss 125 C the edge is
 between 30 and 40 ps, past the 20-30 ps aimed at but 10 ps or more inside 50 ps. Not run: wire 2,
 tt at -40 and 125 C, mismatch, and the loop bench with this lockdet.
+
+## Quadrature and duty under mismatch
+
+### The quad bench
+
+`benches/quad/run.sh RUN_DIR` runs at the corner and wire of the header it is given (signoff runs
+it at tt, wire 1 and wire 2). Its deck is the oscillator as in dolmen_osc: bias, vco_src, the ring
+and the eight tap buffers, with 20 fF lanes on 0/90/180/270, the /16 divider running on 45 and a
+div2 held in reset on each of 135/225/315. vf sits at mid-rail. The taps have their own supply
+source, so the taps' power (lane loads included) is read from the same runs.
+
+The bench finds its own operating points, so it reruns unchanged on a new ring or source:
+
+1. A DC run of bias and vco_src (vr held at 0.4 V) gives the current into vr for every band over
+   vc 0.2 to 0.5 V.
+2. Three transients (bands 2, 15 and 29 at vc 0.35 V) give the ring's f against that current.
+3. For each of 3.6, 4.0 and 4.4 GHz, the band whose vc for the needed current lies nearest
+   0.35 V is run, and vc is corrected by a secant over the current until f is within 0.2 % of
+   the target (every run so far refines f against current).
+4. Each of 30 seeds (1 to 30) gets its own threshold-offset copies of bias, vco_src, vco_ring and
+   eight tapbuf (build/bin/mismatch, 15 mV over the square root of the fins). Its own DC table
+   gives the band and vc at which its source delivers the nominal current, and the three runs
+   are made there.
+
+Every transient starts from the operating point, so the bias filters, the source's gates and the
+taps' coupling capacitors start where they run, and the ring is started by a 20 uA, 20 ps kick
+into p0. Figures are read over five periods after 1.2 ns, with a 1 ps maximum step. Duty is read
+at vdd/2 on the four lanes. Quadrature error is the largest departure from 90 deg of the four
+rising-edge steps 0-90-180-270-360. The reduction is meas/quad.cpp (tests in tests/meas/quad.sh).
+
+- **Failure: no operating point with offsets on the taps.** Seed 1 stopped at the operating point
+  (gmin and source stepping failed, "trouble with node b3"). Bisecting the draws put it on the
+  tap buffers, and one tap alone with both inputs at 0.2 V needed source stepping. Cause: the
+  first stage and its latch pair form a high-gain bistable at the trip point, which has no
+  operating point Newton finds once the halves are unequal. Fix: the deck holds every tap's x, y,
+  u and w in one latched state for the operating point (.ic) and releases them at the start, and
+  the first ring edges set them. The deck therefore names these four internal nodes of tapbuf.
+- **Failure: the offsets moved the frequency.** At the nominal band and vc, seed 1 ran at
+  3.417 GHz and seed 2 at 3.316 GHz for the 3.6 GHz point (tt, wire 1, schematic, first tap
+  buffer). Cause: the band sinks are 1 to 16 fins and their mirror reference 2 fins, so the band
+  current moves by several percent. In the product the loop retunes vc. Fix: each seed's own DC
+  table, as in step 4 above. The ring's own offsets are not retuned, and the seeds' frequencies are
+  printed (f_mm_min_ghz, f_mm_max_ghz).
+- **Failure: no operating point at the ring's mid-point.** At wire 2, seed 27 at the 3.6 GHz
+  point (band 9, vc 0.356 V) stopped at the operating point again ("trouble with node b2") with
+  the taps' latches held. The other 89 runs of that call and all 90 at wire 1 ran. Holding the
+  eight ring nodes at 0.19 V for the operating point found it. Fix: a run whose operating point
+  is not found is rerun once that way, and the bench prints how many were (runs_ring_held). The
+  nominal 4.0 GHz point at wire 2 gave 0.240 deg, duty 50.39 to 50.53 % and 4.0076 GHz from the
+  mid-point, and 0.270 deg, 50.37 to 50.52 % and 4.0021 GHz with the ring held.
+
+### Tap buffer first stage
+
+All runs here are schematic, tt 25 C, wire 1. Exploration runs used the quad bench's deck at one
+point (band 9, vc 0.3584 V, 4.0 GHz with the 2-fin taps) with offsets on some cells only, 12 or 6
+seeds, so their frequency moved with the tap load.
+
+| variant | offsets on | f (GHz) | quadrature error over the draws (deg) | duty (%) | taps, highest (mW) |
+|---|---|---|---|---|---|
+| 2-fin stage 1, 1-fin latch, 4 fF, 100 kohm (first cut) | taps, 12 seeds | 4.00 | 1.10 to 3.99 | 49.23 to 51.89 | 0.33 |
+| first cut | ring, 6 seeds | 4.00 | 0.17 to 1.16 | 50.19 to 50.74 | 0.32 |
+| 8-fin stage 1, 4-fin latch, 8-fin stage 2, 12 fF, 33 kohm | taps, 12 seeds | 3.38 | 0.38 to 1.83 | 49.68 to 51.07 | 0.39 |
+| 8-fin stage 1, 4-fin latch, 8-fin stage 2, 8 fF, 50 kohm (kept) | taps, 12 seeds | 3.50 | 0.29 to 1.93 | 49.71 to 51.11 | 0.40 |
+
+- **What failed:** the first cut's 2-fin first stage reached 4.0 deg of quadrature error from
+  the taps' offsets alone (12 draws), against 2 deg for the taps in the architecture's budget.
+- **Cause:** the tap decides where in and inb cross the two first-stage trip points, so the
+  difference of their threshold offsets over the gate's slope is a timing error.
+- **Fix:** first stage 8 fins (offset halved), its latch pair 4 fins, stage 2 8 fins with a
+  2-fin latch pair, coupling capacitors 8 fF and bias resistors 50 kohm (the gate time constant
+  stays near 0.5 ns). With 12 fF the error was no lower and the ring ran slower.
+- **Cost:** the first stage's gate load slows the ring by 10 to 20 % at a given current: bands
+  2, 15 and 29 at vc 0.35 V ran 2.65, 4.07 and 5.16 GHz (first cut 3.08, 4.61, 5.77), and
+  tap_duty needed 15 uA at ss 125 C and 10.4 uA at ff -40 C for 4.0 GHz (first cut about 12 and
+  8.4 uA). The range rows of the osc bench have not been rerun with these taps.
+
+### Results (schematic, tt 25 C)
+
+Quad bench, `benches/quad/run.sh` on a run folder made as benches/command.sh makes one
+(benches/corner.sh tt 25 WIRE, the circuits and the kit's cells), two runs at once. Wire 1 ran on
+commit 9903eff, wire 2 on commit 0f0ec8a (the same circuits). Figures are the worst of 30 seeds
+and the three frequencies, and nominal is the same deck without offsets.
+
+| figure | wire 1 | wire 2 |
+|---|---|---|
+| band, vc for 3.6 GHz | 10, 0.357 V (3.604 GHz) | 12, 0.336 V (3.602 GHz) |
+| band, vc for 4.0 GHz | 14, 0.361 V (4.001 GHz) | 16, 0.348 V (4.008 GHz) |
+| band, vc for 4.4 GHz | 19, 0.342 V (4.400 GHz) | 21, 0.342 V (4.401 GHz) |
+| quadrature error, 30 seeds (deg) | 2.61 | 2.61 |
+| duty, 30 seeds (%) | 49.80 to 51.18 | 49.76 to 51.21 |
+| quadrature error, nominal (deg) | 0.28 | 0.26 |
+| duty, nominal (%) | 50.34 to 50.61 | 50.30 to 50.57 |
+| seeds' frequencies (GHz) | 3.564 to 4.414 | 3.572 to 4.414 |
+| taps' power, nominal, lanes included (mW) | 0.47 at 4.4 GHz | 0.48 at 4.4 GHz |
+| runs started with the ring held (runs_ring_held) | none needed it (no such retry yet) | 1 |
+
+Per frequency the worst quadrature errors were 2.47, 2.61 and 2.43 deg at wire 1 and 2.46, 2.42
+and 2.61 deg at wire 2 (3.6, 4.0, 4.4 GHz). The run held at wire 2 (seed 27, 3.6 GHz) gave
+1.32 deg. The first cut of the tap buffer, in a trial of the same bench with seeds 1 and 2
+only, gave 4.54, 4.73 and 4.85 deg.
+
+The retune is large: the band that gives the nominal current spans 5 to 19 for 3.6 GHz, 9 to 26
+for 4.0 GHz and 12 to 31 for 4.4 GHz over the 30 seeds (nominal 10, 14 and 19), with vc 0.32 to
+0.38 V. Seeds 17 and 30 need band 31 for 4.4 GHz. The spread comes from the offsets in bias and
+vco_src: with offsets on the ring alone (6 seeds) f moved by under 0.5 %. The osc bench judges
+the range rows without offsets, so nothing checks that a die at a few sigma still reaches
+4.4 GHz at ss 125 C, wire 2.
+
+Tap duty bench (tap_duty, no offsets, wire 1, `benches/block.sh tap_duty CORNER TEMP 1`):
+
+| corner | f (GHz) | duty (%) | quadrature error (deg) |
+|---|---|---|---|
+| ss 125 C | 3.608 | 49.61 to 49.74 | 0.16 |
+| ss 125 C | 4.008 | 49.50 to 49.63 | 0.18 |
+| ss 125 C | 4.380 | 49.37 to 49.49 | 0.19 |
+| ff -40 C | 3.602 | 50.47 to 50.65 | 0.25 |
+| ff -40 C | 3.999 | 50.52 to 50.69 | 0.25 |
+| ff -40 C | 4.386 | 50.57 to 50.73 | 0.26 |
+
+Not run: tap_duty at tt with these taps (the quad bench's nominal runs stand at tt), the ring
+latch and ring f(I) benches with these taps, the osc bench's range rows with these taps, and the
+quad bench at ss or ff. The quad bench took 32 minutes at wire 1 with two runs at once on a
+shared machine (about 45 s a transient). With four at once it was not timed here.
