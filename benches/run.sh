@@ -278,6 +278,9 @@ case "$bench" in
   pumpmm)
     bash "$root/benches/pumpmm/run.sh" "$dir"
     ;;
+  quad)
+    bash "$root/benches/quad/run.sh" "$dir"
+    ;;
   *)
     echo "run.sh: unknown bench $bench" >&2; exit 2 ;;
 esac
