@@ -50,28 +50,37 @@ through benches/block.sh at each corner's own temperature, wire 1 unless noted; 
 |---|---|---|---|---|---|
 | bias | band unit current IU | 10.0 uA | 8.0 uA | 13.2 uA | bias_pts |
 | bias | I*R over the six points (corner x -40/125 C) | within +-5.1 % | | | bias_pts |
-| cp_fine | up / dn current at 0.35 V | 296.4 / 296.5 uA | 293.7 / 293.4 uA | 298.4 / 298.4 uA | pump_iv |
-| cp_fine | up/dn mismatch, out 0.25 to 0.45 V | 0.006 % | 0.099 % | 0.005 % | pump_iv |
-| cp_coarse | up / dn current at 0.35 V | 29.7 / 29.7 uA | 29.4 / 29.4 uA | 29.8 / 29.8 uA | pump_iv |
-| cp_coarse | up/dn mismatch, vc 0.2 to 0.5 V | 0.026 % | 1.12 % | 0.018 % | pump_iv |
+| cp_fine | up / dn current at 0.35 V (bias block) | 296.4 / 296.5 uA | 237.6 / 237.5 uA | 387.6 / 387.6 uA | pump_iv |
+| cp_fine | up/dn mismatch, out 0.25 to 0.45 V | 0.006 % | 0.050 % | 0.008 % | pump_iv |
+| cp_fine | random up/dn mismatch, worst of 30 seeds | 20.6 % | 16.9 % | 24.3 % | pumpmm |
+| cp_coarse | up / dn current at 0.35 V (bias block) | 29.7 / 29.7 uA | 24.5 / 24.5 uA | 38.8 / 38.8 uA | pump_iv |
+| cp_coarse | up/dn mismatch, vc 0.2 to 0.5 V | 0.019 % | 0.28 % | 0.012 % | pump_iv |
+| cp_coarse | random up/dn mismatch, 30 seeds, rms / worst | 2.48 / 5.40 % | 2.54 / 4.73 % | 2.85 / 6.12 % | pumpmm |
+| pfd + pumps | skew at zero coarse charge a cycle | +0.49 ps | +0.54 ps | +0.93 ps | pump_zero |
 | dumpbuf | offset, in 0.2 to 0.5 V | 0.86 mV | 1.65 mV | 0.90 mV | dumpbuf |
 | dumpbuf | error at +-150 uA, in 0.25 to 0.45 V | <= 6.0 mV | 25 to 42 mV (open) | <= 2.3 mV | dumpbuf |
 | pfd | reset overlap (both pumps on) | 54.0 ps | 69.4 ps | 44.2 ps | pfd |
 | pfd | worst up/upb, dn/dnb skew | 2.17 ps | 2.25 ps | 2.74 ps | pfd |
 | lf_fine | vq drop / vq corner | 1.62 % / 1.19 MHz | 1.62 % / 0.82 MHz | 1.62 % / 1.85 MHz | lf_fine |
 | lf_coarse | Cc | 70 pF | 84 pF | 56 pF | lf_coarse |
-| vco_src | dI/I over dVDD at 100 MHz (limit 0.2 /V) | 0.19 /V (band 8) | 0.72 /V (band 21, open) | 0.13 /V (band 1) | src_supply |
-| vco_ring + tapbuf | tap duty, no mismatch, 3.6/4.0/4.4 GHz | 50.45 to 50.63 % | 49.56 to 49.90 % | 50.53 to 50.83 % (to 4.29 GHz) | tap_duty |
-| vco_ring + tapbuf | quadrature error, no mismatch | <= 0.21 deg | <= 0.18 deg | <= 0.28 deg | tap_duty |
+| vco_src | dI/I over dVDD at 100 MHz (limit 0.2 /V) | 0.069 /V | 0.102 /V | 0.063 /V | src_supply |
+| vco_ring + tapbuf | tap duty, no mismatch, 3.6/4.0/4.4 GHz | 50.34 to 50.61 % (quad bench, nominal) | 49.37 to 49.74 % | 50.47 to 50.73 % | tap_duty |
+| vco_ring + tapbuf | quadrature error, no mismatch | 0.28 deg (quad bench, nominal) | <= 0.19 deg | <= 0.26 deg | tap_duty |
 | vco_ring | leaves both latched states (4 and 25 uA bench current) | yes | yes | yes | ring_latch |
 | div2 x 4 | divides by 16 at 7 GHz in, holds state at 3.2 GHz in | yes | yes (wire 2) | yes | div2 |
 | refbuf | duty at 250 MHz | 50.00 % | 49.96 % | 50.01 % | refbuf |
 
-Power at tt, 4 GHz, from the block benches' operating points (not an averaged transient of the
-whole IP): ring 0.14 mW and eight tap buffers 0.38 mW (tap_duty, 4.17 GHz); fine pump with its
-dump follower 0.28 mW, coarse pump with its follower 0.10 mW (pump_mm). The whole loop's supply
-power in lock is the loop bench's power_mw (whole transistor deck, 1.05 mW at tt); the
-specification's power row needs the supply bench, which is not built.
+Power at tt, 4 GHz, from the block benches' operating points: ring and source 0.57 mW (ring
+532 uA, osc bench operating point), eight tap buffers 0.47 mW at 4.4 GHz with their lanes (quad
+bench, nominal); fine pump with its dump follower 0.28 mW, coarse pump with its follower
+0.14 mW (pump_mm_coarse). The supply bench averages the whole transistor deck's supply power
+over ten reference cycles in lock (the README's results table, row power); the logic is not in
+that deck (the architecture's budget for it is 0.5 mW).
+
+The block figures above come from the blocks' own hand runs (design notes), after the
+oscillator's noise redesign (nb filtered at 100 kHz, ring and source at four times the current),
+the stacked coarse pump and the 8-fin tap buffer, each on its own branch before they were joined;
+the README's results table holds the figures of the joined design.
 
 ## Changes from the original design
 
