@@ -1911,3 +1911,25 @@ Not run: tap_duty at tt with these taps (the quad bench's nominal runs stand at 
 latch and ring f(I) benches with these taps, the osc bench's range rows with these taps, and the
 quad bench at ss or ff. The quad bench took 32 minutes at wire 1 with two runs at once on a
 shared machine (about 45 s a transient). With four at once it was not timed here.
+
+## The joined design: hand runs before CI
+
+The oscillator's noise redesign, the stacked coarse pump and the 8-fin tap buffer were designed on
+separate branches, each against the others' earlier circuits. Hand runs of the joined design
+(schematic):
+
+- Quad bench at tt, wire 1 (commit 3736499, four runs at once on a loaded machine, 28 minutes):
+  3.38 deg worst of 30 seeds (3.02 at 3.6 GHz, 3.30 at 4.0, 3.38 at 4.4), duty 49.66 to
+  51.20 %, nominal 0.27 deg and 50.32 to 50.52 %, taps 0.48 mW. The larger ring moved the worst
+  seed from 2.61 deg on the first-cut ring; the limit is 4 deg.
+- osc bench at the range's tightest points (commit 3736499): ss 125 C wire 2 gives 7, 8, 8 bands at 3.6, 4.0,
+  4.4 GHz (f_max 5.74 GHz), ff 125 C wire 1 gives 5, 7, 7 (f_min 2.44 GHz); gain ratio 9.98 to
+  9.99.
+- Model bench before the tap merge (commit 4b62e49): rj 2.26 / 2.73 / 1.94 ps (tt / ss / ff; ring 1.06 / 1.49 /
+  0.91, source 1.90 / 2.19 / 1.62, bias 0.58 / 0.63 / 0.53 ps), bandwidth 7.15 to 7.50 (tt),
+  4.96 to 5.91 (ss), 9.01 to 11.28 MHz (ff), PM >= 74.7 deg, lock 4.55 / 5.26 / 4.17 us.
+- Supply bench at ss before the tap merge (commit a8a57ab): 1.58 ps pp, -74.7 dBc, phase error 0.8 ps to -3.9 ps
+  over the ten cycles, 21 minutes.
+- Loop bench at ff before the tap merge (commit a8a57ab): kick run residual 15.3 ps, skew -15.1 ps, model
+  agreement 4.5 % (kick) and 1.6 % (146 MHz step), flatness 0.022 %, tr_start_mhz 0.07 (the
+  whole deck's ten cycles were stopped for CI's cores).
