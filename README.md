@@ -37,14 +37,15 @@ locked limits' tt 0.70 V 25 C, ss 0.665 V 125 C and ff 0.735 V -40 C, with R and
 0.8 x; rows that ask for both temperature ends run each corner at -40 and 125 C. Rows not met or
 not built yet stand on signoff/pending with their reasons.
 
-The loop, model, logic, lockdet, pumpstart and div2 figures come from `signoff run` in a
-fresh-clone CI run of commit ba88903, whose circuits are this commit's; the loop figures at tt and
-ss are the same in hand runs of `benches/command.sh loop` on commit 17434d7. In that CI run the osc
-bench stopped at ss -40 C (the DC sweep did not converge with the bias's new start-up switch; it
-now takes 500 iterations a point) and the loop bench's ff run was read as failed for a message it
-printed (a settling run repeated at a smaller step); the ff loop figures below are from that run's
-log, and both faults are mended in this commit. The osc figures at the other points are from the
-same CI run.
+The design changed in this round: the oscillator was redesigned for noise (nb filtered at
+100 kHz, ring and source at four times the current, Kf's spread narrowed), the coarse pump's
+devices were stacked for matching, and the tap buffer's first stage grew to 8 fins. The figures
+below say which run made them: the fresh-clone CI run of commit aeabc97 (the joined design) where
+it had finished a bench before this README was written, otherwise hand runs of the same benches
+named in the design notes ("The joined design: hand runs before CI" and each block's section).
+In that CI run the osc bench's ring runs found no operating point at tt -40 C with the new tap
+buffer's latch; the decks now hold each tap's latch for the operating point (the quad bench's
+fix), which the next CI run checks.
 
 | row | limit | figure | corners | run |
 |---|---|---|---|---|
