@@ -1933,3 +1933,10 @@ separate branches, each against the others' earlier circuits. Hand runs of the j
 - Loop bench at ff before the tap merge (commit a8a57ab): kick run residual 15.3 ps, skew -15.1 ps, model
   agreement 4.5 % (kick) and 1.6 % (146 MHz step), flatness 0.022 %, tr_start_mhz 0.07 (the
   whole deck's ten cycles were stopped for CI's cores).
+- **The osc bench found no operating point at tt -40 C with the 8-fin tap buffer.** In the CI run
+  of commit aeabc97 the ring runs stopped at the first transient's operating point (trouble at the
+  bias's node a) at tt -40 C, wire 1 and 2; the other ten points ran. The tap buffer's first-stage
+  latch has an operating point that Newton does not find there, as the quad bench had found under
+  threshold offsets. Fix: ring.sp and src_supply.sp hold each tap's latch in one state for the
+  operating point (x and w at 0 V, y and u at 0.6 V), released at the transient's start. Hand
+  runs with the fix at tt -40 C: src_supply 0.091 /V (544.5 uA, 3.87 GHz).
