@@ -86,15 +86,23 @@ than the settling run's (design notes, on the pending list as static_offset).
 
 ![Lock transient at tt](docs/img/lock_tt.png)
 
-Lock transient at tt, 25 C (schematic, loop bench by hand on commit 17434d7): the settling run's phase error
-and controls per reference cycle after a 162 ps kick, and the whole transistor deck's ten cycles
-started in lock. Made by docs/plots/lock.gp (`make plots`).
+Lock transient at tt, 25 C (schematic, loop bench by hand on commit 17434d7, before this round's
+redesign): the settling run's phase error and controls per reference cycle after a 162 ps kick,
+and the whole transistor deck's ten cycles started in lock. Made by docs/plots/lock.gp
+(`make plots`).
 
 ![Tuning curves at tt](docs/img/tuning_tt.png)
 
-Tuning curves at tt, 25 C (schematic; the osc run inside the same loop bench run): f
-against the coarse control for the 32 bands, fine control at mid-rail; the dashed lines are 3.6,
-4.0 and 4.4 GHz. Made by docs/plots/tuning.gp (`make plots`).
+Tuning curves at tt, 25 C (schematic; the osc run inside the loop bench of the CI run of commit
+aeabc97, the redesigned oscillator): f against the coarse control for the 32 bands, fine control
+at mid-rail; the dashed lines are 3.6, 4.0 and 4.4 GHz. Made by docs/plots/tuning.gp
+(`make plots`).
+
+![Phase noise by source at tt](docs/img/phase_noise_tt.png)
+
+Output phase noise by source at tt, 4.0 GHz (model estimate on the noise benches' spectra,
+BSIM-CMG's default noise parameters since the kit's cards carry none; model bench of the CI run
+of commit aeabc97). Made by docs/plots/phase_noise.gp (`make plots`).
 
 ## Using it
 
