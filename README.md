@@ -49,40 +49,48 @@ fix), which the next CI run checks.
 
 | row | limit | figure | corners | run |
 |---|---|---|---|---|
-| lock_tt, lock_corners | residual <= 20 ps | 14.2 ps (tt), 11.7 ps (ss), 15.6 ps (ff) | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic) |
-| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.3 ps (tt), 165.9 ps (ss), 158.6 ps (ff) | tt, ss, ff | loop bench, settling run (schematic) |
-| loop_tr_edges (own) | exactly 10 | 10 (tt), 10 (ss), 10 (ff) | tt, ss, ff | loop bench, whole transistor deck (schematic) |
-| loop_tr_sign (own) | 1 | 1 (tt: 29.9 ps to -10.0 ps in ten cycles, vf 5.3 mV up), 1 (30.1 ps to -20.3 ps, vf 5.2 mV up) (ss), 1 (30.0 ps to -3.9 ps, vf 4.9 mV up) (ff) | tt, ss, ff | loop bench, whole transistor deck (schematic) |
-| loop_osc_flat (own) | <= 0.1 % | 0.029 % (tt), 0.050 % (ss), 0.024 % (ff) | tt, ss, ff | loop bench, oscillator alone (schematic) |
-| model_phase_step | <= 20 % | 4.1 % (tt), 4.2 % (ss), 4.6 % (ff) | tt, ss, ff | loop bench: model against the settling run |
-| model_freq_step | <= 20 % | 1.5 % (tt, 92 MHz step), 0.7 % (ss, 63 MHz), 1.9 % (ff, 130 MHz) | tt, ss, ff | loop bench: model against the settling run |
-| lock_time | <= 10 us | 4.55 us (tt), 4.88 (ss), 4.58 (ff), worst of 3.6, 4.0, 4.4 GHz | tt, ss, ff | model bench (model) |
-| bandwidth_low | >= 4 MHz | 6.06 MHz (tt), 10.86 (ff); **2.56 MHz at ss: not met**, on the pending list (review L7) | tt, ss, ff | model bench (model) |
-| bandwidth_high | <= 14 MHz | 7.00 MHz (tt), 3.76 (ss), 11.51 (ff) | tt, ss, ff | model bench (model) |
-| phase_margin | >= 55 deg | 78.1 deg (tt), 80.7 (ss), 74.3 (ff) | tt, ss, ff | model bench (model) |
-| logic_failures, logic_scenarios | 0 failed; >= 6 run | 0 of 8 | tt | logic bench (model on example parameters) |
+| lock_tt, lock_corners | residual <= 20 ps | 14.2 ps (tt), 15.3 ps (ff) on the redesigned oscillator; 11.7 ps (ss) before it | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic), hand runs (design notes) |
+| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 ps (tt), 157.7 ps (ff); 165.9 ps (ss) before the redesign | tt, ss, ff | loop bench, settling run (schematic), hand runs |
+| loop_tr_edges (own) | exactly 10 | 10 at tt (redesigned oscillator), 10 at ss and ff (before it) | tt, ss, ff | loop bench, whole transistor deck (schematic), hand runs and the CI run of 8b36d04 |
+| loop_tr_sign (own) | 1 | 1 at tt (30.3 ps to 7.2 ps in ten cycles, redesigned oscillator), 1 at ff from the fit's lock point (30.0 ps to -4.4 ps, before it), 1 at ss (30.1 ps to -20.3 ps, CI run of 8b36d04) | tt, ss, ff | loop bench, whole transistor deck (schematic) |
+| loop_osc_flat (own) | <= 0.1 % | 0.010 % (tt), 0.022 % (ff) on the redesigned oscillator | tt, ss, ff | loop bench, oscillator alone (schematic), hand runs |
+| model_phase_step | <= 20 % | 4.3 % (tt), 4.5 % (ff) | tt, ss, ff | loop bench: model against the settling run, hand runs |
+| model_freq_step | <= 20 % | 1.4 % (tt, 114 MHz step), 1.6 % (ff, 146 MHz) | tt, ss, ff | loop bench: model against the settling run, hand runs |
+| lock_time | <= 10 us | 4.10 us (tt), 5.11 (ss), worst of 3.6, 4.0, 4.4 GHz | tt, ss, ff | model bench (model), CI run of aeabc97 |
+| bandwidth_low | >= 4 MHz | 6.19 MHz (tt), 4.27 (ss); 9.01 (ff, hand run before the tap merge) | tt, ss, ff | model bench (model), CI run of aeabc97 |
+| bandwidth_high | <= 14 MHz | 7.45 MHz (tt), 5.63 (ss); 11.28 (ff, hand run) | tt, ss, ff | model bench (model), CI run of aeabc97 |
+| phase_margin | >= 55 deg | 77.7 deg (tt), 78.7 (ss); 74.7 (ff, hand run) | tt, ss, ff | model bench (model), CI run of aeabc97 |
+| random_jitter | <= 5 ps (stretch 4 ps) | 2.33 ps (tt), 2.57 (ss); 1.94 (ff, hand run before the tap merge) | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise with BSIM-CMG's default noise parameters (model), CI run of aeabc97 |
+| supply_jitter | <= 10 ps pp | 1.58 ps (ss, redesigned oscillator); 1.37 (tt), 0.99 (ff) before it | tt, ss, ff | supply bench, whole transistor deck in lock (schematic), hand runs |
+| ref_spur | <= -30 dBc (stretch -35) | -74.7 dBc (ss); -58.9 (tt), -62.9 (ff) before the redesign | tt, ss, ff | supply bench (schematic), hand runs |
+| power | <= 13 mW | 1.05 mW at tt before the redesign (the transistor deck; the logic is not in it); the redesign adds about 0.4 mW (loop bench's whole deck: 1.45 mW) | tt | supply bench and loop bench (schematic), hand runs |
+| quad_error | <= 4 deg | 3.38 deg, worst of 30 seeds (2.61 at wire 2 on the first-cut ring) | tt | quad bench (schematic), hand run of the joined design |
+| duty_low, duty_high | 46 to 54 % | 49.66 to 51.20 % (49.76 to 51.21 at wire 2 on the first-cut ring) | tt | quad bench (schematic), hand run |
+| mismatch_seeds, mismatch_sigma | 30 seeds; 15 mV | 30; 15 mV at one fin, over sqrt(nfin) | tt | quad bench |
+| logic_failures, logic_scenarios | 0 failed; >= 6 run | 0 of 8 | tt | logic bench (model on example parameters), CI run of 8b36d04 |
 | logic_reset | 0 unknown bits | 0 | tt | logic bench, Icarus |
-| pump_start (own) | <= 1000 ns | 991 ns at ss (vq); up currents within 483 ns | tt, ss, ff at -40 and 125 C | pumpstart bench (schematic), hand runs |
-| div2_first_rise_7g, _3g2 (own) | >= 15 input periods | 16.74 and 16.31 (ff -40 C) | tt, ss, ff | div2 bench (schematic), hand runs |
-| lockdet_fdiv_leads, lockdet_refb_leads, lockdet_aligned (own) | 0 at +-50 ps; 1 aligned | met; window edge 20 to 30 ps, 30 to 40 ps at ss 125 C | tt, ss, ff | lockdet bench with the real pfd (schematic) |
-| ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at all six points and both currents | tt, ss, ff at -40 and 125 C | ringstart bench (schematic) |
-| range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 2 (3.6 GHz), 4 (4.0 GHz), 7 (4.4 GHz), all at ff 125 C, wire 1; ss -40 C gives 9, 9, 9 in the CI run of 8b36d04 | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
-| range_*_2xwire | >= 2 bands each | fewest 3 (3.6 GHz, ff 125 C), 5 (4.0 GHz, ff 125 C), 6 (4.4 GHz, ss 125 C) | the same, every wire load doubled | osc bench (schematic) |
-| gain_ratio | 7 to 14 | 9.64 to 10.09 (9.99 at ss -40 C, CI run of 8b36d04) | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
-| random_jitter, supply_jitter, ref_spur, power | 5 ps; 10 ps pp; -30 dBc; 13 mW | not built yet (on the pending list); the loop draws 1.05 mW in lock at tt (whole transistor deck) | | |
-| quad_error, duty_low/high, mismatch_* | 4 deg; 46 to 54 % | not built yet (on the pending list) | | |
+| pump_offset (own) | <= 5 ps | 2.84 ps (tt), 3.21 (ss), 2.63 (ff) at the worst of 30 seeds | tt, ss, ff | pumpmm bench (schematic), hand runs |
+| pump_coarse_mm_rms (own) | <= 3 % | 2.48 % (tt), 2.54 (ss), 2.85 (ff) | tt, ss, ff | pumpmm bench (schematic), hand runs |
+| src_supply_rejection (own) | <= 0.2 /V | 0.069 (tt), 0.102 (ss 125 C), 0.063 /V (ff -40 C); 0.091 /V at tt -40 C with the joined design | tt, ss, ff | srcsupply bench (src_supply block deck, schematic), hand runs |
+| pump_start (own) | <= 1000 ns | 991 ns at ss (vq); up currents within 488 ns | tt, ss, ff at -40 and 125 C | pumpstart bench (schematic), hand runs |
+| div2_first_rise_7g, _3g2 (own) | >= 15 input periods | 16.74 and 16.31 (ff -40 C) | tt, ss, ff | div2 bench (schematic), CI run of 8b36d04 |
+| lockdet_fdiv_leads, lockdet_refb_leads, lockdet_aligned (own) | 0 at +-50 ps; 1 aligned | met; window edge 20 to 30 ps, 30 to 40 ps at ss 125 C (2 ps steps: the same decisions as 1 ps at ss and ff) | tt, ss, ff | lockdet bench with the real pfd (schematic) |
+| ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at tt and ss (12 ns runs, redesigned ring, first-cut taps); at ff -40 C the 4 uA case | tt, ss, ff at -40 and 125 C | ringstart bench (schematic), hand runs |
+| range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz, tt 125 C), 7 (4.4 GHz) over the ten points that ran; tt -40 C found no operating point (fixed since, see above) | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of aeabc97 |
+| range_*_2xwire | >= 2 bands each | fewest 6 (3.6 GHz, ff 125 C), 7 (4.0 GHz), 7 (4.4 GHz) | the same, every wire load doubled | osc bench (schematic), CI run of aeabc97 |
+| gain_ratio | 7 to 14 | 9.80 to 10.10 | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of aeabc97 |
 | flow_* | | not built yet (on the pending list) | | |
 
-The settling run's error passes zero about 80 ns after the kick and settles near -10 ps (mean
-PFD-input skew over the last ten cycles -11.4 ps at tt, -8.4 ps at ss, -15.4 ps at ff), a static phase offset over
-the architecture's 5 ps budget (on the pending list); the ten whole-deck cycles head for the same
-offset (design notes, the loop on transistors). The whole-transistor settle from a 180 ps kick
-(`make loop-full CORNER=tt`, outside CI, hand run on commit 17434d7): a 180.0 ps kick, and after
-50 cycles the error sits at -29 ps (largest over the last ten cycles 29.6 ps, mean -28.7 ps), so
-the whole transistor loop does not settle within 20 ps: its static offset is about 18 ps larger
-than the settling run's (design notes, on the pending list as static_offset).
-
-
+The settling run's error passes zero about 80 ns after the kick and ends its 32 cycles near
+-12 ps (mean PFD-input skew over the last ten cycles -12.3 ps at tt and -15.1 ps at ff on the
+redesigned oscillator). That is mostly the coarse path's slow tail, not a static offset of the
+pumps: the PFD and pumps balance within +0.5 to +0.9 ps of zero skew (pump_zero block bench), and
+the same tt settling deck carried to 636 ns reaches -7.4 ps and is still shrinking (design notes,
+"Pump matching and static offset"; on the pending list as static_offset). The whole-transistor
+settle from a 180 ps kick (`make loop-full CORNER=tt`, outside CI, hand run on commit 17434d7,
+before the redesign): after 50 cycles the error sits at -29 ps (largest over the last ten cycles
+29.6 ps), so the whole transistor loop did not settle within 20 ps there; the transistor
+oscillator runs about 0.07 % fast with the pumps switching, not isolated yet.
 
 ![Lock transient at tt](docs/img/lock_tt.png)
 
