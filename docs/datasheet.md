@@ -25,20 +25,19 @@ lock after a window of exactly 64 fdiv edges and 64 cycles of phase_ok.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| fine-path bandwidth, 3.6 / 4.4 GHz | 7.00 / 6.06 MHz | 3.76 / 2.56 MHz (below 4 MHz, on the pending list) | 11.51 / 10.86 MHz | model bench (model) |
-| phase margin, lowest of both ends | 78.1 deg | 80.7 deg | 74.3 deg | model bench (model) |
-| bandwidth by a 2 ps phase modulation, 3.6 / 4.4 GHz | 7.02 / 6.07 MHz | 3.80 / 2.57 MHz | 11.74 / 11.03 MHz | model bench's cross-check (model) |
-| lock time at 3.6 / 4.0 / 4.4 GHz, search included | 4.55 / 3.60 / 3.62 us | 4.72 / 4.88 / 3.61 us | 4.58 / 3.80 / 3.12 us | model bench (model) |
-| band found at 3.6 / 4.0 / 4.4 GHz | 6 / 9 / 12 | 14 / 20 / 29 | 1 / 2 / 5 | model bench (model) |
-| kick / largest error over the last ten cycles | 162.3 / 14.2 ps | 165.9 / 11.7 ps | 158.6 / 15.6 ps | loop bench, settling run (schematic) |
-| settled mean PFD-input skew (last ten cycles) | -11.4 ps | -8.4 ps | -15.4 ps | loop bench, settling run (schematic) |
-| vf's peak excursion on the kick | 115 mV | 94 mV | 149 mV | loop bench, settling run (schematic) |
-| oscillator f, kc, kf at the bench's preset (band 9 at tt, 20 at ss) | 3.953 GHz, 3.24 GHz/V, 333 MHz/V | 3.957 GHz, 1.65 GHz/V, 168 MHz/V | 3.996 GHz, 5.12 GHz/V, 534 MHz/V | loop bench, oscillator alone (schematic) |
-| divider: fdiv after the 16th clk45 edge from release | 168 ps | 219 ps | 134 ps | loop bench, oscillator alone (schematic) |
+| fine-path bandwidth, lowest / highest of both range ends | 6.19 / 7.45 MHz | 4.27 / 5.63 MHz | 9.01 / 11.28 MHz | model bench (model) |
+| phase margin, lowest of both ends | 77.7 deg | 78.7 deg | 74.7 deg | model bench (model) |
+| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | 4.10 us | 5.11 us | 4.17 us | model bench (model) |
+| random jitter 1 to 100 MHz at 4.0 GHz (estimate, BSIM-CMG default noise parameters) | 2.33 ps | 2.57 ps | 1.94 ps | model bench (model on ISF and .noise) |
+| kick / largest error over the last ten cycles | 162.4 / 14.2 ps | 165.9 / 11.7 ps (first cut) | 157.7 / 15.3 ps | loop bench, settling run (schematic) |
+| mean PFD-input skew over the last ten cycles | -12.3 ps | -8.4 ps (first cut) | -15.1 ps | loop bench, settling run (schematic) |
+| oscillator f, kc, kf at the bench's preset | 4.015 GHz, 3.73 GHz/V, 376 MHz/V | | | loop bench, oscillator alone (schematic) |
+| supply tone 10 mV pp at 100 MHz: jitter / reference spur | 1.37 ps pp / -58.9 dBc (first cut) | 1.58 ps pp / -74.7 dBc | 0.99 ps pp / -62.9 dBc (first cut) | supply bench (schematic) |
 
-The loop bench's figures are from a fresh-clone CI run of commit ba88903 (tt and ss also from
-hand runs of benches/command.sh on commit 17434d7, with the same figures); the model's from the
-model bench in the same CI run.
+The tt and ss model figures are from the model bench in the CI run of commit aeabc97; the ff model
+figures, the loop bench's and the supply bench's are from hand runs of the redesigned oscillator
+before the tap buffer's merge (design notes, "The joined design: hand runs before CI"), except
+where the row says first cut (the circuits before this round's redesign).
 
 ## Figures
 
