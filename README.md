@@ -64,9 +64,9 @@ fix), which the next CI run checks.
 | supply_jitter | <= 10 ps pp | 1.58 ps (ss, redesigned oscillator); 1.37 (tt), 0.99 (ff) before it | tt, ss, ff | supply bench, whole transistor deck in lock (schematic), hand runs |
 | ref_spur | <= -30 dBc (stretch -35) | -74.7 dBc (ss); -58.9 (tt), -62.9 (ff) before the redesign | tt, ss, ff | supply bench (schematic), hand runs |
 | power | <= 13 mW | 1.05 mW at tt before the redesign (the transistor deck; the logic is not in it); the redesign adds about 0.4 mW (loop bench's whole deck: 1.45 mW) | tt | supply bench and loop bench (schematic), hand runs |
-| quad_error | <= 4 deg | 3.38 deg, worst of 30 seeds (2.61 at wire 2 on the first-cut ring) | tt | quad bench (schematic), hand run of the joined design |
-| duty_low, duty_high | 46 to 54 % | 49.66 to 51.20 % (49.76 to 51.21 at wire 2 on the first-cut ring) | tt | quad bench (schematic), hand run |
-| mismatch_seeds, mismatch_sigma | 30 seeds; 15 mV | 30; 15 mV at one fin, over sqrt(nfin) | tt | quad bench |
+| quad_error | <= 4 deg | 3.38 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 3.54 deg with every wire load doubled (stretch row) | tt | quad bench (schematic), CI run of aeabc97 |
+| duty_low, duty_high | 46 to 54 % | 49.66 to 51.20 %; 49.63 to 51.27 % at wire 2 (stretch rows) | tt | quad bench (schematic), CI run of aeabc97 |
+| mismatch_seeds, mismatch_sigma | 30 seeds; 15 mV | 30; 15 mV at one fin, over sqrt(nfin) | tt | quad bench, CI run of aeabc97 |
 | logic_failures, logic_scenarios | 0 failed; >= 6 run | 0 of 8 | tt | logic bench (model on example parameters), CI run of 8b36d04 |
 | logic_reset | 0 unknown bits | 0 | tt | logic bench, Icarus |
 | pump_offset (own) | <= 5 ps | 2.84 ps (tt), 3.21 (ss), 2.63 (ff) at the worst of 30 seeds | tt, ss, ff | pumpmm bench (schematic), hand runs |
@@ -76,7 +76,7 @@ fix), which the next CI run checks.
 | div2_first_rise_7g, _3g2 (own) | >= 15 input periods | 16.74 and 16.31 (ff -40 C) | tt, ss, ff | div2 bench (schematic), CI run of 8b36d04 |
 | lockdet_fdiv_leads, lockdet_refb_leads, lockdet_aligned (own) | 0 at +-50 ps; 1 aligned | met; window edge 20 to 30 ps, 30 to 40 ps at ss 125 C (2 ps steps: the same decisions as 1 ps at ss and ff) | tt, ss, ff | lockdet bench with the real pfd (schematic) |
 | ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at tt and ss (12 ns runs, redesigned ring, first-cut taps); at ff -40 C the 4 uA case | tt, ss, ff at -40 and 125 C | ringstart bench (schematic), hand runs |
-| range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz, tt 125 C), 7 (4.4 GHz) over the ten points that ran; tt -40 C found no operating point (fixed since, see above) | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of aeabc97 |
+| range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz, tt 125 C), 7 (4.4 GHz) over the ten points that ran; tt -40 C found no operating point there, and with the latch held (see above) gives 7, 8, 7 at wire 1 (hand run) | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of aeabc97 |
 | range_*_2xwire | >= 2 bands each | fewest 6 (3.6 GHz, ff 125 C), 7 (4.0 GHz), 7 (4.4 GHz) | the same, every wire load doubled | osc bench (schematic), CI run of aeabc97 |
 | gain_ratio | 7 to 14 | 9.80 to 10.10 | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of aeabc97 |
 | flow_* | | not built yet (on the pending list) | | |
