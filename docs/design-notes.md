@@ -1940,3 +1940,8 @@ separate branches, each against the others' earlier circuits. Hand runs of the j
   threshold offsets. Fix: ring.sp and src_supply.sp hold each tap's latch in one state for the
   operating point (x and w at 0 V, y and u at 0.6 V), released at the transient's start. Hand
   runs with the fix at tt -40 C: src_supply 0.091 /V (544.5 uA, 3.87 GHz).
+  With the fix, the osc bench at tt -40 C, wire 1 (hand run with the decks of commit d6b327c) gives 7, 8
+  and 7 bands at 3.6, 4.0 and 4.4 GHz, gain ratio 10.06, Kf 397 MHz/V.
+- **Quad bench in the CI run of aeabc97 (joined design, tt):** 3.38 deg worst of 30 seeds, duty
+  49.66 to 51.20 % at wire 1; 3.54 deg, 49.63 to 51.27 % at wire 2; one run a wire needed the
+  ring held for its operating point.
