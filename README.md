@@ -56,11 +56,11 @@ fix), which the next CI run checks.
 | loop_osc_flat (own) | <= 0.1 % | 0.010 % (tt), 0.022 % (ff) on the redesigned oscillator | tt, ss, ff | loop bench, oscillator alone (schematic), hand runs |
 | model_phase_step | <= 20 % | 4.3 % (tt), 4.5 % (ff) | tt, ss, ff | loop bench: model against the settling run, hand runs |
 | model_freq_step | <= 20 % | 1.4 % (tt, 114 MHz step), 1.6 % (ff, 146 MHz) | tt, ss, ff | loop bench: model against the settling run, hand runs |
-| lock_time | <= 10 us | 4.10 us (tt), 5.11 (ss), worst of 3.6, 4.0, 4.4 GHz | tt, ss, ff | model bench (model), CI run of aeabc97 |
-| bandwidth_low | >= 4 MHz | 6.19 MHz (tt), 4.27 (ss); 9.01 (ff, hand run before the tap merge) | tt, ss, ff | model bench (model), CI run of aeabc97 |
-| bandwidth_high | <= 14 MHz | 7.45 MHz (tt), 5.63 (ss); 11.28 (ff, hand run) | tt, ss, ff | model bench (model), CI run of aeabc97 |
-| phase_margin | >= 55 deg | 77.7 deg (tt), 78.7 (ss); 74.7 (ff, hand run) | tt, ss, ff | model bench (model), CI run of aeabc97 |
-| random_jitter | <= 5 ps (stretch 4 ps) | 2.33 ps (tt), 2.57 (ss); 1.94 (ff, hand run before the tap merge) | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise with BSIM-CMG's default noise parameters (model), CI run of aeabc97 |
+| lock_time | <= 10 us | 4.10 us (tt), 5.11 (ss), 4.16 (ff), worst of 3.6, 4.0, 4.4 GHz | tt, ss, ff | model bench (model), CI run of aeabc97 |
+| bandwidth_low | >= 4 MHz | 6.19 MHz (tt), 4.27 (ss), 8.80 (ff) | tt, ss, ff | model bench (model), CI run of aeabc97 |
+| bandwidth_high | <= 14 MHz | 7.45 MHz (tt), 5.63 (ss), 11.15 (ff) | tt, ss, ff | model bench (model), CI run of aeabc97 |
+| phase_margin | >= 55 deg | 77.7 deg (tt), 78.7 (ss), 74.8 (ff) | tt, ss, ff | model bench (model), CI run of aeabc97 |
+| random_jitter | <= 5 ps (stretch 4 ps) | 2.33 ps (tt), 2.57 (ss), 2.05 (ff) | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise with BSIM-CMG's default noise parameters (model), CI run of aeabc97 |
 | supply_jitter | <= 10 ps pp | 1.58 ps (ss, redesigned oscillator); 1.37 (tt), 0.99 (ff) before it | tt, ss, ff | supply bench, whole transistor deck in lock (schematic), hand runs |
 | ref_spur | <= -30 dBc (stretch -35) | -74.7 dBc (ss); -58.9 (tt), -62.9 (ff) before the redesign | tt, ss, ff | supply bench (schematic), hand runs |
 | power | <= 13 mW | 1.05 mW at tt before the redesign (the transistor deck; the logic is not in it); the redesign adds about 0.4 mW (loop bench's whole deck: 1.45 mW) | tt | supply bench and loop bench (schematic), hand runs |

@@ -24,5 +24,5 @@ those parts stand on signoff/pending.
 | L3 | a whole-transistor settle costs over 30 minutes a corner | the loop bench makes the specification's two runs (settling run with the fitted behavioural oscillator and divider; ten cycles of the whole transistor deck from lock: rows loop_tr_edges, loop_tr_sign); the whole-transistor settle is `make loop-full`, run outside CI | loop_tr_edges 10 and loop_tr_sign 1 at tt, ss, ff (loop bench, schematic); the whole-transistor settle at tt (make loop-full, hand run): kick 180 ps, error settling near -29 ps, 29.6 ps over the last ten of 50 cycles: not within 20 ps (static_offset on the pending list) |
 | L4 | the divider's reset broke the phase-aligned close | div2 resets out high, with n1 held so stages clocked by a held-high input do not toggle at release; div2 bench rows div2_first_rise_7g and _3g2 (>= 15 input periods); the loop bench checks fdiv's first rise 16 clk45 edges after release | 16.31 to 17.78 periods at tt, ss, ff (div2 bench, schematic) |
 | L5 | the coarse pump's random mismatch was about 13.5 % | cp_coarse's sinks and sources are stacks of l=40n segments on a local diode stack, so each segment draws its own offset; the pumpmm bench, 30 fixed seeds at 15 mV / sqrt(nfin) on both pumps and their replicas, rows pump_offset <= 5 ps and pump_coarse_mm_rms <= 3 % at tt, ss, ff | coarse mismatch 2.48 / 2.54 / 2.85 % rms (was 12.6 % at tt), worst seed 5.40 / 4.73 / 6.12 %, static offset 2.84 / 3.21 / 2.63 ps (tt / ss / ff; hand runs of the pumpmm bench, schematic); the fine pump's worst seed is 20.6 % at tt, which moves vf only (not resized) |
-| L6 | the oscillator's source and bias noise alone passed the jitter row | nb filtered at 100 kHz (160 kohm, 10 pF) with its start-up bypass; the ring and source at 4 x their current, the source's PMOS mirror degenerated; the ISF bench (charge kicks on the ring's nodes) and the .noise benches (ring, source and bias, pumps, filter, refbuf) feed the model's jitter estimate, model.rj_ps at every corner (model bench), with the source's noise current at 1, 10 and 100 MHz printed; a seeded-noise settling run at tt outside CI cross-checks it | first-cut circuits: 6.60 / 8.61 / 5.94 ps (tt / ss / ff), the nb line and the source dominating; the seeded-noise settling run at tt gave 7.26 ps against the model's 6.27 ps for the same sources (within 2 x); redesigned circuits: 2.33 ps (tt) and 2.57 ps (ss) in the CI run of aeabc97, 1.94 ps (ff) in a hand run, against 5 ps (model estimate) |
-| L7 | the fine-path bandwidth fell below 4 MHz at ss 125 C | the fine converter's gain is set by its degeneration resistor, so Kf spreads 269 to 577 MHz/V over the osc bench's points (x2.1, was x3.0); the model bench's bw_min_mhz and bw_max_mhz at every corner, both range ends (rows bandwidth_low, bandwidth_high) | 6.19 to 7.45 MHz (tt) and 4.27 to 5.63 MHz (ss) in the CI run of aeabc97 (the 8-fin tap buffer's load took ss from 4.96 MHz in the hand run before it), 9.01 to 11.28 MHz (ff, hand run); the first cut gave 2.56 MHz at ss |
+| L6 | the oscillator's source and bias noise alone passed the jitter row | nb filtered at 100 kHz (160 kohm, 10 pF) with its start-up bypass; the ring and source at 4 x their current, the source's PMOS mirror degenerated; the ISF bench (charge kicks on the ring's nodes) and the .noise benches (ring, source and bias, pumps, filter, refbuf) feed the model's jitter estimate, model.rj_ps at every corner (model bench), with the source's noise current at 1, 10 and 100 MHz printed; a seeded-noise settling run at tt outside CI cross-checks it | first-cut circuits: 6.60 / 8.61 / 5.94 ps (tt / ss / ff), the nb line and the source dominating; the seeded-noise settling run at tt gave 7.26 ps against the model's 6.27 ps for the same sources (within 2 x); redesigned circuits: 2.33 ps (tt) and 2.57 ps (ss) in the CI run of aeabc97, 2.05 ps (ff), against 5 ps (model estimate) |
+| L7 | the fine-path bandwidth fell below 4 MHz at ss 125 C | the fine converter's gain is set by its degeneration resistor, so Kf spreads 269 to 577 MHz/V over the osc bench's points (x2.1, was x3.0); the model bench's bw_min_mhz and bw_max_mhz at every corner, both range ends (rows bandwidth_low, bandwidth_high) | 6.19 to 7.45 MHz (tt) and 4.27 to 5.63 MHz (ss) and 8.80 to 11.15 MHz (ff) in the CI run of aeabc97 (the 8-fin tap buffer's load took ss from 4.96 MHz in the hand run before it); the first cut gave 2.56 MHz at ss |
