@@ -49,21 +49,21 @@ fix), which the next CI run checks.
 
 | row | limit | figure | corners | run |
 |---|---|---|---|---|
-| lock_tt, lock_corners | residual <= 20 ps | 14.2 ps (tt), 15.3 ps (ff) on the redesigned oscillator; 11.7 ps (ss) before it | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic), hand runs (design notes) |
-| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 ps (tt), 157.7 ps (ff); 165.9 ps (ss) before the redesign | tt, ss, ff | loop bench, settling run (schematic), hand runs |
-| loop_tr_edges (own) | exactly 10 | 10 at tt (redesigned oscillator), 10 at ss and ff (before it) | tt, ss, ff | loop bench, whole transistor deck (schematic), hand runs and the CI run of 8b36d04 |
-| loop_tr_sign (own) | 1 | 1 at tt (30.3 ps to 7.2 ps in ten cycles, redesigned oscillator), 1 at ff from the fit's lock point (30.0 ps to -4.4 ps, before it), 1 at ss (30.1 ps to -20.3 ps, CI run of 8b36d04) | tt, ss, ff | loop bench, whole transistor deck (schematic) |
-| loop_osc_flat (own) | <= 0.1 % | 0.010 % (tt), 0.022 % (ff) on the redesigned oscillator | tt, ss, ff | loop bench, oscillator alone (schematic), hand runs |
-| model_phase_step | <= 20 % | 4.3 % (tt), 4.5 % (ff) | tt, ss, ff | loop bench: model against the settling run, hand runs |
-| model_freq_step | <= 20 % | 1.4 % (tt, 114 MHz step), 1.6 % (ff, 146 MHz) | tt, ss, ff | loop bench: model against the settling run, hand runs |
+| lock_tt, lock_corners | residual <= 20 ps | 14.4 ps (tt), 14.6 ps (ss), 15.5 ps (ff) | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic), CI run of aeabc97 |
+| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 ps (tt), 165.9 ps (ss), 157.7 ps (ff) | tt, ss, ff | loop bench, settling run (schematic), CI run of aeabc97 |
+| loop_tr_edges (own) | exactly 10 | 10 (tt), 10 (ss); ff: 10 in a hand run before the redesign (the CI run's ff deck had not ended) | tt, ss, ff | loop bench, whole transistor deck (schematic), CI run of aeabc97 |
+| loop_tr_sign (own) | 1 | 1 (tt: 30.1 ps to 8.0 ps in ten cycles), 1 (ss: 30.0 ps to 17.7 ps); ff: 1 in a hand run before the redesign (30.0 ps to -4.4 ps) | tt, ss, ff | loop bench, whole transistor deck (schematic), CI run of aeabc97 |
+| loop_osc_flat (own) | <= 0.1 % | 0.019 % (tt), 0.054 % (ss); 0.022 % (ff, hand run) | tt, ss, ff | loop bench, oscillator alone (schematic), CI run of aeabc97 |
+| model_phase_step | <= 20 % | 4.3 % (tt), 4.4 % (ss); 4.5 % (ff, hand run) | tt, ss, ff | loop bench: model against the settling run, CI run of aeabc97 |
+| model_freq_step | <= 20 % | 1.4 % (tt, 110 MHz step), 0.5 % (ss, 93 MHz); 1.6 % (ff, 146 MHz, hand run) | tt, ss, ff | loop bench: model against the settling run, CI run of aeabc97 |
 | lock_time | <= 10 us | 4.10 us (tt), 5.11 (ss), 4.16 (ff), worst of 3.6, 4.0, 4.4 GHz | tt, ss, ff | model bench (model), CI run of aeabc97 |
 | bandwidth_low | >= 4 MHz | 6.19 MHz (tt), 4.27 (ss), 8.80 (ff) | tt, ss, ff | model bench (model), CI run of aeabc97 |
 | bandwidth_high | <= 14 MHz | 7.45 MHz (tt), 5.63 (ss), 11.15 (ff) | tt, ss, ff | model bench (model), CI run of aeabc97 |
 | phase_margin | >= 55 deg | 77.7 deg (tt), 78.7 (ss), 74.8 (ff) | tt, ss, ff | model bench (model), CI run of aeabc97 |
 | random_jitter | <= 5 ps (stretch 4 ps) | 2.33 ps (tt), 2.57 (ss), 2.05 (ff) | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise with BSIM-CMG's default noise parameters (model), CI run of aeabc97 |
-| supply_jitter | <= 10 ps pp | 1.58 ps (ss, redesigned oscillator); 1.37 (tt), 0.99 (ff) before it | tt, ss, ff | supply bench, whole transistor deck in lock (schematic), hand runs |
-| ref_spur | <= -30 dBc (stretch -35) | -74.7 dBc (ss); -58.9 (tt), -62.9 (ff) before the redesign | tt, ss, ff | supply bench (schematic), hand runs |
-| power | <= 13 mW | 1.05 mW at tt before the redesign (the transistor deck; the logic is not in it); the redesign adds about 0.4 mW (loop bench's whole deck: 1.45 mW) | tt | supply bench and loop bench (schematic), hand runs |
+| supply_jitter | <= 10 ps pp | 1.45 ps (ss); 1.37 (tt), 0.99 (ff) in hand runs before the redesign | tt, ss, ff | supply bench, whole transistor deck in lock (schematic), CI run of aeabc97 |
+| ref_spur | <= -30 dBc (stretch -35) | -66.9 dBc (ss); -58.9 (tt), -62.9 (ff) in hand runs before the redesign | tt, ss, ff | supply bench (schematic), CI run of aeabc97 |
+| power | <= 13 mW | 1.05 mW at tt in a hand run before the redesign; the redesigned transistor deck draws 1.66 mW in lock at tt (loop bench) and 1.44 mW at ss (supply bench); the logic is not in the deck | tt | supply and loop benches (schematic), CI run of aeabc97 |
 | quad_error | <= 4 deg | 3.38 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 3.54 deg with every wire load doubled (stretch row) | tt | quad bench (schematic), CI run of aeabc97 |
 | duty_low, duty_high | 46 to 54 % | 49.66 to 51.20 %; 49.63 to 51.27 % at wire 2 (stretch rows) | tt | quad bench (schematic), CI run of aeabc97 |
 | mismatch_seeds, mismatch_sigma | 30 seeds; 15 mV | 30; 15 mV at one fin, over sqrt(nfin) | tt | quad bench, CI run of aeabc97 |
@@ -75,15 +75,15 @@ fix), which the next CI run checks.
 | pump_start (own) | <= 1000 ns | 991 ns at ss (vq); up currents within 488 ns | tt, ss, ff at -40 and 125 C | pumpstart bench (schematic), hand runs |
 | div2_first_rise_7g, _3g2 (own) | >= 15 input periods | 16.74 and 16.31 (ff -40 C) | tt, ss, ff | div2 bench (schematic), CI run of 8b36d04 |
 | lockdet_fdiv_leads, lockdet_refb_leads, lockdet_aligned (own) | 0 at +-50 ps; 1 aligned | met; window edge 20 to 30 ps, 30 to 40 ps at ss 125 C (2 ps steps: the same decisions as 1 ps at ss and ff) | tt, ss, ff | lockdet bench with the real pfd (schematic) |
-| ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at tt and ss (12 ns runs, redesigned ring, first-cut taps); at ff -40 C the 4 uA case | tt, ss, ff at -40 and 125 C | ringstart bench (schematic), hand runs |
-| range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz, tt 125 C), 7 (4.4 GHz) over the ten points that ran; tt -40 C found no operating point there, and with the latch held (see above) gives 7, 8, 7 at wire 1 (hand run) | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of aeabc97 |
+| ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at tt -40 and 125 C (CI run of aeabc97, 12 ns runs); 1 at ss in hand runs of the redesigned ring | tt, ss, ff at -40 and 125 C | ringstart bench (schematic) |
+| range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz, tt 125 C), 7 (4.4 GHz) over the ten points that ran; tt -40 C found no operating point there, and with the latch held (see above) gives 7, 8, 7 at wire 1 and 7, 7, 8 at wire 2 (hand runs) | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of aeabc97 |
 | range_*_2xwire | >= 2 bands each | fewest 6 (3.6 GHz, ff 125 C), 7 (4.0 GHz), 7 (4.4 GHz) | the same, every wire load doubled | osc bench (schematic), CI run of aeabc97 |
 | gain_ratio | 7 to 14 | 9.80 to 10.10 | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of aeabc97 |
 | flow_* | | not built yet (on the pending list) | | |
 
 The settling run's error passes zero about 80 ns after the kick and ends its 32 cycles near
--12 ps (mean PFD-input skew over the last ten cycles -12.3 ps at tt and -15.1 ps at ff on the
-redesigned oscillator). That is mostly the coarse path's slow tail, not a static offset of the
+-12 ps (mean PFD-input skew over the last ten cycles -12.1 ps at tt, -13.2 ps at ss and -15.4 ps
+at ff, CI run of aeabc97). That is mostly the coarse path's slow tail, not a static offset of the
 pumps: the PFD and pumps balance within +0.5 to +0.9 ps of zero skew (pump_zero block bench), and
 the same tt settling deck carried to 636 ns reaches -7.4 ps and is still shrinking (design notes,
 "Pump matching and static offset"; on the pending list as static_offset). The whole-transistor
