@@ -29,14 +29,15 @@ lock after a window of exactly 64 fdiv edges and 64 cycles of phase_ok.
 | phase margin, lowest of both ends | 77.7 deg | 78.7 deg | 74.8 deg | model bench (model) |
 | lock time, search included, worst of 3.6, 4.0, 4.4 GHz | 4.10 us | 5.11 us | 4.16 us | model bench (model) |
 | random jitter 1 to 100 MHz at 4.0 GHz (estimate, BSIM-CMG default noise parameters) | 2.33 ps | 2.57 ps | 2.05 ps | model bench (model on ISF and .noise) |
-| kick / largest error over the last ten cycles | 162.4 / 14.2 ps | 165.9 / 11.7 ps (first cut) | 157.7 / 15.3 ps | loop bench, settling run (schematic) |
-| mean PFD-input skew over the last ten cycles | -12.3 ps | -8.4 ps (first cut) | -15.1 ps | loop bench, settling run (schematic) |
+| kick / largest error over the last ten cycles | 162.4 / 14.4 ps | 165.9 / 14.6 ps | 157.7 / 15.5 ps | loop bench, settling run (schematic) |
+| mean PFD-input skew over the last ten cycles | -12.1 ps | -13.2 ps | -15.4 ps | loop bench, settling run (schematic) |
 | oscillator f, kc, kf at the bench's preset | 4.015 GHz, 3.73 GHz/V, 376 MHz/V | | | loop bench, oscillator alone (schematic) |
-| supply tone 10 mV pp at 100 MHz: jitter / reference spur | 1.37 ps pp / -58.9 dBc (first cut) | 1.58 ps pp / -74.7 dBc | 0.99 ps pp / -62.9 dBc (first cut) | supply bench (schematic) |
+| supply tone 10 mV pp at 100 MHz: jitter / reference spur | 1.37 ps pp / -58.9 dBc (first cut) | 1.45 ps pp / -66.9 dBc | 0.99 ps pp / -62.9 dBc (first cut) | supply bench (schematic) |
+| whole transistor deck's supply power in lock | 1.66 mW | 1.44 mW | | loop and supply benches (schematic) |
 
-The model figures are from the model bench in the CI run of commit aeabc97; the loop bench's and the supply bench's are from hand runs of the redesigned oscillator
-before the tap buffer's merge (design notes, "The joined design: hand runs before CI"), except
-where the row says first cut (the circuits before this round's redesign).
+The figures are from the CI run of commit aeabc97 (model, loop and supply benches), except the
+oscillator row (a hand run of the redesigned oscillator before the tap buffer's merge, design
+notes) and where the row says first cut (a hand run on the circuits before this round's redesign).
 
 ## Figures
 
