@@ -68,7 +68,7 @@ Roughly f ~ 12-13 GHz/mA at tt near 4 GHz; the ring is a load of about 2 kohm (v
   p_k = n_k state. Fix: the bench runs two copies of the ring side by side, one per state, with
   numeric .ic values.
 
-- Make note (for the lead): `make bench B=NAME CORNER=tt` without TEMP passes an empty TEMP to
+- Make note: `make bench B=NAME CORNER=tt` without TEMP passes an empty TEMP to
   benches/block.sh, which then takes the wire value as the temperature (run folder tt_1_w1, a run
   at 1 C). Benches here were run as `benches/block.sh NAME CORNER TEMP WIRE` with all four given.
 
@@ -317,7 +317,7 @@ block benches run by hand with benches/block.sh; nothing is extracted.
   CORNER=tt` passes an empty $(TEMP), so WIRE's value lands in the temperature slot: the run
   folder was tt_1_w1 and the header said `.temp 1`. Cause: the Makefile's bench rule passes
   positional arguments. Workaround used here: `benches/block.sh NAME CORNER "" WIRE`. Fix needed
-  in the Makefile (the lead's file).
+  in the Makefile.
 - **The PFD bench crawled: 28 fs steps, 20 Newton iterations a step.** At ss a 50 ps stretch
   took 224 steps and 4750 iterations with every node static; a 1 ns run did not end in 100 s.
   pivrel 1e-3, 1e-4, 1e-6, gear and KLU did not cure it. Cause: the kit's cell netlists hold
@@ -345,7 +345,7 @@ block benches run by hand with benches/block.sh; nothing is extracted.
   at tt / ss / ff, so the loop alone is past the window. Fix: clear the flip-flops through SETN
   (D low, QN high = pump request), one AOI21 gate for "both high or en low", no delay line:
   overlap 69 ps at tt. Not fixed: 91 ps at ss (over 80 ps); the overlap at ss cannot go below
-  the AOI gate plus SETN-to-QN (~80 ps) with this flip-flop. The brief's second condition, reset
+  the AOI gate plus SETN-to-QN (~80 ps) with this flip-flop. The plan's second condition, reset
   delay >= 3 x the flip-flop's reset-to-Q at the slowest point (3 x 69 ps = 207 ps with SETN),
   contradicts the 80 ps ceiling for every kit flip-flop with an asynchronous clear; it is unmet
   and needs a decision (a faster flip-flop of our own, or a changed architecture budget).
@@ -393,7 +393,7 @@ one cp_coarse, the lock detector; the pumps' nb from the bias block). Nothing is
   through RESETN), past the 80 ps ceiling at every kit flip-flop with an asynchronous clear.
   What that rule protects (a set pulse long enough to clear both flip-flops) is kept here by
   the handshake: SETN is released only after both QN have fallen. The rule is not met as
-  written and needs the lead's decision on the architecture's wording.
+  written and needs a decision on the architecture's wording.
 
 | figure (pfd bench, schematic) | tt 25 C | ss 125 C | ff -40 C | target |
 |---|---|---|---|---|
