@@ -53,17 +53,17 @@ fix), which the next CI run checks.
 | lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 ps (tt), 165.9 ps (ss), 157.7 ps (ff) | tt, ss, ff | loop bench, settling run (schematic), CI run of aeabc97 |
 | loop_tr_edges (own) | exactly 10 | 10 (tt), 10 (ss); ff: 10 in a hand run before the redesign (the CI run's ff deck had not ended) | tt, ss, ff | loop bench, whole transistor deck (schematic), CI run of aeabc97 |
 | loop_tr_sign (own) | 1 | 1 (tt: 30.1 ps to 8.0 ps in ten cycles), 1 (ss: 30.0 ps to 17.7 ps); ff: 1 in a hand run before the redesign (30.0 ps to -4.4 ps) | tt, ss, ff | loop bench, whole transistor deck (schematic), CI run of aeabc97 |
-| loop_osc_flat (own) | <= 0.1 % | 0.019 % (tt), 0.054 % (ss); 0.022 % (ff, hand run) | tt, ss, ff | loop bench, oscillator alone (schematic), CI run of aeabc97 |
-| model_phase_step | <= 20 % | 4.3 % (tt), 4.4 % (ss); 4.5 % (ff, hand run) | tt, ss, ff | loop bench: model against the settling run, CI run of aeabc97 |
-| model_freq_step | <= 20 % | 1.4 % (tt, 110 MHz step), 0.5 % (ss, 93 MHz); 1.6 % (ff, 146 MHz, hand run) | tt, ss, ff | loop bench: model against the settling run, CI run of aeabc97 |
+| loop_osc_flat (own) | <= 0.1 % | 0.019 % (tt), 0.054 % (ss), 0.027 % (ff) | tt, ss, ff | loop bench, oscillator alone (schematic), CI run of aeabc97 |
+| model_phase_step | <= 20 % | 4.3 % (tt), 4.4 % (ss), 4.4 % (ff) | tt, ss, ff | loop bench: model against the settling run, CI run of aeabc97 |
+| model_freq_step | <= 20 % | 1.4 % (tt, 110 MHz step), 0.5 % (ss, 93 MHz), 1.6 % (ff) | tt, ss, ff | loop bench: model against the settling run, CI run of aeabc97 |
 | lock_time | <= 10 us | 4.10 us (tt), 5.11 (ss), 4.16 (ff), worst of 3.6, 4.0, 4.4 GHz | tt, ss, ff | model bench (model), CI run of aeabc97 |
 | bandwidth_low | >= 4 MHz | 6.19 MHz (tt), 4.27 (ss), 8.80 (ff) | tt, ss, ff | model bench (model), CI run of aeabc97 |
 | bandwidth_high | <= 14 MHz | 7.45 MHz (tt), 5.63 (ss), 11.15 (ff) | tt, ss, ff | model bench (model), CI run of aeabc97 |
 | phase_margin | >= 55 deg | 77.7 deg (tt), 78.7 (ss), 74.8 (ff) | tt, ss, ff | model bench (model), CI run of aeabc97 |
 | random_jitter | <= 5 ps (stretch 4 ps) | 2.33 ps (tt), 2.57 (ss), 2.05 (ff) | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise with BSIM-CMG's default noise parameters (model), CI run of aeabc97 |
-| supply_jitter | <= 10 ps pp | 1.45 ps (ss); 1.37 (tt), 0.99 (ff) in hand runs before the redesign | tt, ss, ff | supply bench, whole transistor deck in lock (schematic), CI run of aeabc97 |
-| ref_spur | <= -30 dBc (stretch -35) | -66.9 dBc (ss); -58.9 (tt), -62.9 (ff) in hand runs before the redesign | tt, ss, ff | supply bench (schematic), CI run of aeabc97 |
-| power | <= 13 mW | 1.05 mW at tt in a hand run before the redesign; the redesigned transistor deck draws 1.66 mW in lock at tt (loop bench) and 1.44 mW at ss (supply bench); the logic is not in the deck | tt | supply and loop benches (schematic), CI run of aeabc97 |
+| supply_jitter | <= 10 ps pp | 1.31 ps (tt), 1.45 ps (ss); 0.99 (ff) in a hand run before the redesign | tt, ss, ff | supply bench, whole transistor deck in lock (schematic), CI run of aeabc97 |
+| ref_spur | <= -30 dBc (stretch -35) | -59.3 dBc (tt), -66.9 dBc (ss); -62.9 (ff) in a hand run before the redesign | tt, ss, ff | supply bench (schematic), CI run of aeabc97 |
+| power | <= 13 mW | 1.65 mW at tt, averaged over ten reference cycles in lock (the transistor deck; the logic is not in it, its budget is 0.5 mW) | tt | supply bench (schematic), CI run of aeabc97 |
 | quad_error | <= 4 deg | 3.38 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 3.54 deg with every wire load doubled (stretch row) | tt | quad bench (schematic), CI run of aeabc97 |
 | duty_low, duty_high | 46 to 54 % | 49.66 to 51.20 %; 49.63 to 51.27 % at wire 2 (stretch rows) | tt | quad bench (schematic), CI run of aeabc97 |
 | mismatch_seeds, mismatch_sigma | 30 seeds; 15 mV | 30; 15 mV at one fin, over sqrt(nfin) | tt | quad bench, CI run of aeabc97 |
@@ -75,7 +75,7 @@ fix), which the next CI run checks.
 | pump_start (own) | <= 1000 ns | 991 ns at ss (vq); up currents within 488 ns | tt, ss, ff at -40 and 125 C | pumpstart bench (schematic), hand runs |
 | div2_first_rise_7g, _3g2 (own) | >= 15 input periods | 16.74 and 16.31 (ff -40 C) | tt, ss, ff | div2 bench (schematic), CI run of 8b36d04 |
 | lockdet_fdiv_leads, lockdet_refb_leads, lockdet_aligned (own) | 0 at +-50 ps; 1 aligned | met; window edge 20 to 30 ps, 30 to 40 ps at ss 125 C (2 ps steps: the same decisions as 1 ps at ss and ff) | tt, ss, ff | lockdet bench with the real pfd (schematic) |
-| ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at tt -40 and 125 C (CI run of aeabc97, 12 ns runs); 1 at ss in hand runs of the redesigned ring | tt, ss, ff at -40 and 125 C | ringstart bench (schematic) |
+| ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at the five points that had finished (tt and ss at -40 and 125 C, ff -40 C; ff 125 C was still running) | tt, ss, ff at -40 and 125 C | ringstart bench (schematic, 12 ns runs), CI run of aeabc97 |
 | range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz, tt 125 C), 7 (4.4 GHz) over the ten points that ran; tt -40 C found no operating point there, and with the latch held (see above) gives 7, 8, 7 at wire 1 and 7, 7, 8 at wire 2 (hand runs) | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of aeabc97 |
 | range_*_2xwire | >= 2 bands each | fewest 6 (3.6 GHz, ff 125 C), 7 (4.0 GHz), 7 (4.4 GHz) | the same, every wire load doubled | osc bench (schematic), CI run of aeabc97 |
 | gain_ratio | 7 to 14 | 9.80 to 10.10 | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of aeabc97 |
