@@ -32,8 +32,8 @@ lock after a window of exactly 64 fdiv edges and 64 cycles of phase_ok.
 | kick / largest error over the last ten cycles | 162.4 / 14.4 ps | 165.9 / 14.6 ps | 157.7 / 15.5 ps | loop bench, settling run (schematic) |
 | mean PFD-input skew over the last ten cycles | -12.1 ps | -13.2 ps | -15.4 ps | loop bench, settling run (schematic) |
 | oscillator f, kc, kf at the bench's preset | 4.015 GHz, 3.73 GHz/V, 376 MHz/V | | | loop bench, oscillator alone (schematic) |
-| supply tone 10 mV pp at 100 MHz: jitter / reference spur | 1.37 ps pp / -58.9 dBc (first cut) | 1.45 ps pp / -66.9 dBc | 0.99 ps pp / -62.9 dBc (first cut) | supply bench (schematic) |
-| whole transistor deck's supply power in lock | 1.66 mW | 1.44 mW | | loop and supply benches (schematic) |
+| supply tone 10 mV pp at 100 MHz: jitter / reference spur | 1.31 ps pp / -59.3 dBc | 1.45 ps pp / -66.9 dBc | 0.99 ps pp / -62.9 dBc (first cut) | supply bench (schematic) |
+| whole transistor deck's supply power in lock | 1.65 mW | 1.44 mW | | supply bench (schematic) |
 
 The figures are from the CI run of commit aeabc97 (model, loop and supply benches), except the
 oscillator row (a hand run of the redesigned oscillator before the tap buffer's merge, design
