@@ -51,8 +51,8 @@ fix), which the next CI run checks.
 |---|---|---|---|---|
 | lock_tt, lock_corners | residual <= 20 ps | 14.4 ps (tt), 14.6 ps (ss), 15.5 ps (ff) | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic), CI run of aeabc97 |
 | lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 ps (tt), 165.9 ps (ss), 157.7 ps (ff) | tt, ss, ff | loop bench, settling run (schematic), CI run of aeabc97 |
-| loop_tr_edges (own) | exactly 10 | 10 (tt), 10 (ss); ff: 10 in a hand run before the redesign (the CI run's ff deck had not ended) | tt, ss, ff | loop bench, whole transistor deck (schematic), CI run of aeabc97 |
-| loop_tr_sign (own) | 1 | 1 (tt: 30.1 ps to 8.0 ps in ten cycles), 1 (ss: 30.0 ps to 17.7 ps); ff: 1 in a hand run before the redesign (30.0 ps to -4.4 ps) | tt, ss, ff | loop bench, whole transistor deck (schematic), CI run of aeabc97 |
+| loop_tr_edges (own) | exactly 10 | 10 (tt), 10 (ss), 10 (ff) | tt, ss, ff | loop bench, whole transistor deck (schematic), CI run of aeabc97 |
+| loop_tr_sign (own) | 1 | 1 (tt: 30.1 ps to 8.0 ps in ten cycles), 1 (ss: 30.0 ps to 17.7 ps), 1 (ff: 30.3 ps to 5.0 ps) | tt, ss, ff | loop bench, whole transistor deck (schematic), CI run of aeabc97 |
 | loop_osc_flat (own) | <= 0.1 % | 0.019 % (tt), 0.054 % (ss), 0.027 % (ff) | tt, ss, ff | loop bench, oscillator alone (schematic), CI run of aeabc97 |
 | model_phase_step | <= 20 % | 4.3 % (tt), 4.4 % (ss), 4.4 % (ff) | tt, ss, ff | loop bench: model against the settling run, CI run of aeabc97 |
 | model_freq_step | <= 20 % | 1.4 % (tt, 110 MHz step), 0.5 % (ss, 93 MHz), 1.6 % (ff) | tt, ss, ff | loop bench: model against the settling run, CI run of aeabc97 |
