@@ -25,16 +25,7 @@ int run_ac(const Args& args) {
               << op.vf << " V\n";
 
     // gains there
-    Pump fine(p.iv_fine), coarse(p.iv_coarse);
-    LoopGain g;
-    g.kf = osc.kf(op.band, op.vc, op.vf);
-    g.kc = osc.kc(op.band, op.vc, op.vf);
-    g.i1 = 0.5 * (fine.up(op.vf) + fine.dn(op.vf));
-    g.i2 = 0.5 * (coarse.up(op.vc) + coarse.dn(op.vc));
-    g.fine = p.fine;
-    g.cc = p.cc;
-    g.ndiv = p.ndiv;
-    g.tref = 1 / fref;
+    LoopGain g = loop_gain(p, osc, op);
 
     std::cerr << "ac: Ls(s) crossover\n";
     Margin m = margin(g);

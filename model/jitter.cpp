@@ -63,16 +63,7 @@ int run_rj(const Args& args) {
 
     // the loop at the searched operating point, as ac
     OperatingPoint op = operating_point(p, osc, fref);
-    Pump fine(p.iv_fine), coarse(p.iv_coarse);
-    LoopGain g;
-    g.kf = osc.kf(op.band, op.vc, op.vf);
-    g.kc = osc.kc(op.band, op.vc, op.vf);
-    g.i1 = 0.5 * (fine.up(op.vf) + fine.dn(op.vf));
-    g.i2 = 0.5 * (coarse.up(op.vc) + coarse.dn(op.vc));
-    g.fine = p.fine;
-    g.cc = p.cc;
-    g.ndiv = p.ndiv;
-    g.tref = 1 / fref;
+    LoopGain g = loop_gain(p, osc, op);
     double fout = p.ndiv * fref;
     std::cerr << "rj: " << fout / 1e9 << " GHz in band " << op.band << ", " << sources.size() << " sources\n";
 

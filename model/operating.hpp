@@ -2,6 +2,7 @@
 #pragma once
 #include "osc.hpp"
 #include "params.hpp"
+#include "sampled.hpp"
 
 namespace model {
 
@@ -13,5 +14,8 @@ struct OperatingPoint {
 
 // throws when the nearest band cannot reach the target with vc on the rail
 OperatingPoint operating_point(const Params& p, const Oscillator& osc, double fref);
+
+// the loop's gains there: oscillator slopes, the pumps' mean up/dn currents, filters, N, Tref
+LoopGain loop_gain(const Params& p, const Oscillator& osc, const OperatingPoint& op);
 
 }  // namespace model
