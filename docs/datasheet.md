@@ -1,49 +1,231 @@
 # dolmen-clock: datasheet
 
+dolmen-clock multiplies a 225 to 275 MHz reference by 16 and hands the transmit lanes four
+quadrature phases at 3.6 to 4.4 GHz. It is a biased dual loop: a fast fine path whose filter node
+an equal divider holds at mid-rail from an RC-filtered copy of the supply, beside a slow coarse
+path that integrates onto one on-chip capacitor. The oscillator is a four-stage ring tuned by 32
+current bands, and a small logic block searches the band, closes the loop and reports lock.
+
 Pre-layout. Every figure here names the run that made it and says whether it is from the
 schematic (hand-written SPICE on the kit's predictive models, ngspice 45) or from the loop model
 (C++ around the Verilator-built logic, on parameters measured from the schematic at the same
-corner); nothing is extracted. What is not met or not built is on signoff/pending.
+corner). Nothing is extracted. What is not met or not built stands on the pending list that CI
+prints.
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| reference (ref_in) | 225 to 275 MHz, rail to rail from a CMOS buffer |
+| output | 16 x reference, 3.6 to 4.4 GHz, phases 0, 90, 180 and 270 deg |
+| supply (vdd) | 0.7 V +-5 % |
+| temperature | -40 to 125 C |
+| lane load | 20 fF on each of clk0, clk90, clk180 and clk270 |
+| corner tt | 0.70 V, 25 C, R and C at 1.0 x |
+| corner ss | 0.665 V, 125 C, R and C at 1.2 x |
+| corner ff | 0.735 V, -40 C, R and C at 0.8 x |
+
+Rows that ask for both temperature ends run each corner at -40 and 125 C. Every local net carries
+0.15 fF times the wire factor (1, or 2 with every wire load doubled). The outputs are untrimmed,
+and the design contains no per-lane phase interpolator or duty-cycle corrector.
+
+## Ports
+
+The analog part is the subcircuit dolmen_top. The control logic is the SystemVerilog module
+dolmen_ctrl, clocked by refb. You connect the pins of the same name between them.
+
+| dolmen_top pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | the only supply. The mid-rail bias takes its own RC-filtered copy inside |
+| ref_in | input | reference clock |
+| band0 to band4 | input | oscillator band, 0 to 31, a higher code gives a higher frequency |
+| cal | input | high ties the coarse and fine controls (vc, vf) to mid-rail for the band search |
+| pump_en | input | low holds the PFD in reset with both pumps steered to their dumps |
+| div_rstb | input | low holds the /16 divider in reset with its output high |
+| clk0, clk90, clk180, clk270 | output | quadrature clocks to the lanes |
+| refb | output | buffered reference, the logic's clock |
+| fdiv | output | the oscillator divided by 16 |
+| phase_ok | output | high when the lock detector sees the phase error inside its window |
+
+| dolmen_ctrl port | direction | description |
+|---|---|---|
+| clk_ref | input | refb |
+| rst_n | input | reset, active low, asserted asynchronously and released on refb |
+| fdiv | input | divider output, counted in its own clock domain |
+| phase_ok | input | from the lock detector, synchronised to clk_ref |
+| sel, we | input | register access and write enable |
+| addr[3:0], wdata[7:0] | input | register address and write data |
+| rdata[7:0] | output | read data, combinational on addr |
+| band[4:0], cal, pump_en, div_rstb | output | to dolmen_top |
+| lock | output | loop locked |
+| lol | output | loss of lock, held until lock returns |
+| err_noband | output | the best band missed the target by more than COARSE_SPAN |
+
+## Registers
+
+Writes take effect at a rising clk_ref edge with sel and we high. A write to CTRL or OVERRIDE
+starts a new search, so a new override applies at once. With the override enabled the search
+counts only the override band, sets err_noband from that count, and closes the loop on it.
+
+| address | name | access | bits | reset |
+|---|---|---|---|---|
+| 0x0 | CTRL | read/write | [0] band override enable | 0x00 |
+| 0x1 | OVERRIDE | read/write | [4:0] override band | 0x10 |
+| 0x2 | STATUS | read | [0] lock, [1] lol, [2] err_noband, [3] reference missing, [7:4] state | 0x00 |
+| 0x3 | BAND | read | [4:0] band in use | 0x10 |
+| 0x4 | COUNT | read | last window's fdiv count [7:0] | 0x00 |
+| 0x5 | COUNT_HIGH | read | [1:0] last window's fdiv count [9:8] | 0x00 |
+| 0x6 to 0xF | | read | reads 0 | 0x00 |
+
+The sequencer's parameters are set when the logic is built:
+
+| parameter | default | unit | meaning |
+|---|---|---|---|
+| WINDOW | 64 | refb cycles | count window W (8 to 128) |
+| BIAS_WAIT | 300 | refb cycles | wait from reset to the first search |
+| SETTLE | 32 | refb cycles | wait after each band change before counting |
+| CLOSE_WAIT | 8 | refb cycles | cal low and divider in reset before pump_en |
+| ACQUIRE_TIMEOUT | 1024 | refb cycles | acquire time before a new search |
+| LOCK_RUN | 64 | refb cycles | phase_ok run needed for lock |
+| LOL_RUN | 8 | refb cycles | phase_ok low run that ends lock |
+| COARSE_SPAN | 4 | counts | largest miss of the best band without err_noband |
+| WATCHDOG | 16 | fdiv cycles | refb silence that ends lock |
 
 ## Start-up
 
-After rst_n is released, dolmen_ctrl (rtl/README.md has its states, parameters and registers)
-waits 300 reference cycles for the bias, searches the 32 bands with cal high and the PFD held in
-reset, closes the loop by raising pump_en and releasing the divider on one refb edge, and asserts
-lock after a window of exactly 64 fdiv edges and 64 cycles of phase_ok.
+Release rst_n once vdd is up. The bias wait counts from the release, and the start-up times
+below are measured from the start of a 0.5 ns supply ramp.
 
-| step | time | run |
-|---|---|---|
-| bias wait | 300 refb cycles: 1.09 us at 275 MHz, 1.33 us at 225 MHz | rtl/README.md |
-| pumps' up currents within 5 % after power-up | 285 / 363 / 190 ns (tt / ss 125 C / ff -40 C), 483 ns at ss -40 C | pumpstart bench (schematic) |
-| nb within 0.1 %, vq within 0.5 % | nb 172 / 287 / 98 ns; vq 688 / 991 / 441 ns | pumpstart bench (schematic) |
-| search | at most 7 windows of 64 cycles, each after 32 cycles of settling | rtl/README.md |
-| fdiv's first rise after release | 16.31 to 17.78 input periods | div2 bench (schematic) |
-| lock from a valid reference, search included, worst of 3.6, 4.0, 4.4 GHz | 4.55 / 4.88 / 4.58 us | model bench (model) |
+The sequencer first waits for the bias. It then searches the bands with cal high and the PFD held
+in reset. A successive approximation over the five band bits is followed by a count of each
+neighbour of the best band, and the band whose count is nearest W is kept. To close the loop, cal
+is dropped with the divider held in reset, and after CLOSE_WAIT cycles pump_en is raised and
+div_rstb released on the same refb edge. Because the divider resets with its output high, fdiv
+first rises 16 input periods later, in phase with the next refb edge. Lock is asserted at the end
+of a window that counts exactly W fdiv edges, once phase_ok has been high for the last 64 cycles.
 
-## Loop
+| state (STATUS[7:4]) | cal | pump_en | div_rstb | length | at 275 MHz | at 225 MHz |
+|---|---|---|---|---|---|---|
+| bias wait (0) | 1 | 0 | 0 | 300 cycles | 1.09 us | 1.33 us |
+| search (1 to 5) | 1 | 0 | 1 | at most 7 bands, each 32 cycles of settling and a 64-cycle window | about 2.4 us | about 3.0 us |
+| close (6) | 0 | 0 | 0 | 8 cycles | 29 ns | 36 ns |
+| acquire (7) | 0 | 1 | 1 | until lock, at most 1024 cycles | 3.72 us | 4.55 us |
+| locked (8) | 0 | 1 | 1 | until loss of lock | | |
+
+The bias wait must cover the start-up of the bias and the pumps at the slowest corner. The
+pumpstart bench ramps the supply from 0 with every node at 0 V and times each pump's up current to
+within 5 % of its final value, nb (the band unit current's gate line) to within 0.1 % and lf_fine's
+vq to within 0.5 %. All runs are by hand (schematic), on the design of their day:
+
+| point | fine up current | coarse up current | nb | vq |
+|---|---|---|---|---|
+| tt -40 C | not run | 317 ns | 177.7 ns | 688.4 ns |
+| tt 25 C | 284.6 ns | 290 ns | 172.2 ns (before the noise redesign) | 688.4 ns |
+| tt 125 C | not run | 243 ns | 203.4 ns | 688.4 ns |
+| ss -40 C | 483.0 ns | 488 ns | 290.8 ns | 991.2 ns |
+| ss 125 C | 363.4 ns | 371 ns | 318.4 ns | 991.2 ns |
+| ff -40 C | 190.0 ns | 194 ns | 106.9 ns | 440.7 ns |
+| ff 125 C | 145.1 ns | 150 ns | 125.5 ns | 440.7 ns |
+
+The fine pump's column is from the runs after the start-up bypass of nb's filter, the coarse
+pump's from the runs of the stacked coarse pump, and the nb column from the runs of the
+oscillator's noise redesign (160 kohm, 10 pF filter), except where marked. vq is the same in all
+of them. No pumpstart run of the joined design is recorded yet. vq at ss sets the longest time,
+991 ns, so the 300-cycle wait covers it by 0.10 us at 275 MHz. The band unit current comes within
+2 % 50 to 208 ns after the end of a 100 ns supply ramp over the six points (bias_pts, hand runs of
+the noise redesign, schematic).
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| fine-path bandwidth, lowest / highest of both range ends | 6.19 / 7.45 MHz | 4.27 / 5.63 MHz | 8.80 / 11.15 MHz | model bench (model) |
-| phase margin, lowest of both ends | 77.7 deg | 78.7 deg | 74.8 deg | model bench (model) |
-| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | 4.10 us | 5.11 us | 4.16 us | model bench (model) |
-| random jitter 1 to 100 MHz at 4.0 GHz (estimate, BSIM-CMG default noise parameters) | 2.33 ps | 2.57 ps | 2.05 ps | model bench (model on ISF and .noise) |
-| kick / largest error over the last ten cycles | 162.4 / 14.4 ps | 165.9 / 14.6 ps | 157.7 / 15.5 ps | loop bench, settling run (schematic) |
-| mean PFD-input skew over the last ten cycles | -12.1 ps | -13.2 ps | -15.4 ps | loop bench, settling run (schematic) |
-| oscillator f, kc, kf at the bench's preset | 4.015 GHz, 3.73 GHz/V, 376 MHz/V | | | loop bench, oscillator alone (schematic) |
-| supply tone 10 mV pp at 100 MHz: jitter / reference spur | 1.31 ps pp / -59.3 dBc | 1.45 ps pp / -66.9 dBc | 0.99 ps pp / -62.9 dBc (first cut) | supply bench (schematic) |
-| whole transistor deck's supply power in lock | 1.65 mW | 1.44 mW | | supply bench (schematic) |
+| fdiv's first rise after release | 17.00 / 16.43 | 17.42 / 16.63 (17.78 / 16.79 at wire 2) | 16.74 / 16.31 input periods | div2 bench at 7 / 3.2 GHz in, hand runs (schematic) |
+| lock from a valid reference, search included, worst of 3.6, 4.0 and 4.4 GHz | 4.10 us | 5.11 us | 4.16 us | model bench, CI run of aeabc97 (model) |
+| the same before the noise redesign | 4.55 us | 4.88 us | 4.58 us | model bench, hand runs on the first circuits (model) |
+
+The lock time is when the phase error comes within 20 ps and stays there. The lock flag rises
+after it.
+
+## Loss of lock
+
+| cause | detected after |
+|---|---|
+| a window in lock that does not count exactly W edges | the end of that window |
+| phase_ok low | LOL_RUN (8) consecutive refb cycles |
+| refb missing | WATCHDOG (16) fdiv cycles, counted on fdiv, so no refb edge is needed |
+
+Each cause drops lock, asserts lol and starts a new search. lol stays high until lock returns. A
+stopped divider counts zero in every window, so lock is lost and the searches that follow end
+with err_noband. In the logic's sequence check (Icarus, against a divider written in the
+testbench, 250 MHz) lock falls and lol rises within 300 ns of the reference stopping.
+
+## Loop
+
+| figure | specification | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| fine-path bandwidth, lowest / highest of both range ends | 4 to 14 MHz | 6.19 / 7.45 MHz | 4.27 / 5.63 MHz | 8.80 / 11.15 MHz | model bench (model) |
+| phase margin, lowest of both ends | >= 55 deg | 77.7 deg | 78.7 deg | 74.8 deg | model bench (model) |
+| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | <= 10 us | 4.10 us | 5.11 us | 4.16 us | model bench (model) |
+| random jitter 1 to 100 MHz at 4.0 GHz (estimate, BSIM-CMG default noise parameters) | <= 5 ps rms | 2.33 ps | 2.57 ps | 2.05 ps | model bench (model on ISF and .noise) |
+| kick / largest error over the last ten cycles | >= 150 ps / <= 20 ps | 162.4 / 14.4 ps | 165.9 / 14.6 ps | 157.7 / 15.5 ps | loop bench, settling run (schematic) |
+| mean PFD-input skew over the last ten cycles | | -12.1 ps | -13.2 ps | -15.4 ps | loop bench, settling run (schematic) |
+| model against the settling run: kick / frequency step | <= 20 % | 4.3 / 1.4 % (110 MHz step) | 4.4 / 0.5 % (93 MHz step) | 4.4 / 1.6 % | loop bench (model against schematic) |
+| whole transistor deck, ten cycles from lock: divider edges, phase error | 10 edges | 10, 30.1 to 8.0 ps | 10, 30.0 to 17.7 ps | 10, 30.3 to 5.0 ps | loop bench, whole transistor deck (schematic) |
+| oscillator alone, largest frequency change from its start | <= 0.1 % (project's row) | 0.019 % | 0.054 % | 0.027 % | loop bench, oscillator alone (schematic) |
+| oscillator f, kc, kf at the bench's preset | | 4.015 GHz, 3.73 GHz/V, 376 MHz/V | | | loop bench, oscillator alone (schematic) |
+| supply tone 10 mV pp at 100 MHz: jitter / reference spur | <= 10 ps pp / <= -30 dBc | 1.31 ps pp / -59.3 dBc | 1.45 ps pp / -66.9 dBc | 0.99 ps pp / -62.9 dBc (first cut) | supply bench (schematic) |
+| whole transistor deck's supply power in lock | <= 13 mW at tt | 1.65 mW | 1.44 mW | | supply bench (schematic) |
 
 The figures are from the CI run of commit aeabc97 (model, loop and supply benches), except the
-oscillator row (a hand run of the redesigned oscillator before the tap buffer's merge, design
-notes) and where the row says first cut (a hand run on the circuits before this round's redesign).
+oscillator's preset row (a hand run of the redesigned oscillator before the tap buffer's merge,
+design notes) and where the row says first cut (a hand run on the circuits before the noise
+redesign). The settling run's skew is mostly the coarse integrator's slow tail, not a static
+offset of the pumps (design notes, section Pump matching and static offset). The whole-transistor
+settle (`make loop-full`, hand run at tt on commit 17434d7, before the noise redesign) sits near
+-29 ps, 29.6 ps at most over its last ten of 50 cycles, so it did not come within 20 ps.
 
-## Figures
+The random jitter splits by source as follows (model estimate, BSIM-CMG default noise parameters,
+model bench on commit 4b62e49 before the tap buffer's merge):
 
-The specification's rows, the project's own rows and the runs that made them are in the README's
-results table. The blocks' own figures, from their block benches (benches/blocks/, run by hand
-through benches/block.sh at each corner's own temperature, wire 1 unless noted; schematic):
+| source | tt | ss | ff |
+|---|---|---|---|
+| ring | 1.06 ps | 1.49 ps | 0.91 ps |
+| vco_src | 1.90 ps | 2.19 ps | 1.62 ps |
+| bias | 0.58 ps | 0.63 ps | 0.53 ps |
+| total | 2.26 ps | 2.73 ps | 1.94 ps |
+
+## Quadrature and duty
+
+| figure | specification | wire 1 | wire 2 | run |
+|---|---|---|---|---|
+| quadrature error, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz | <= 4 deg | 3.38 deg | 3.54 deg | quad bench at tt, CI run of aeabc97 (schematic) |
+| duty, worst of 30 seeds | 46 to 54 % | 49.66 to 51.20 % | 49.63 to 51.27 % | quad bench at tt, CI run of aeabc97 (schematic) |
+| quadrature error without mismatch | | 0.27 deg | | quad bench at tt, hand run of the joined design (schematic) |
+
+The seeds are threshold offsets of 15 mV at one fin over the square root of the fins, on every
+device of bias, vco_src, the ring and the eight tap buffers. The quad bench runs at tt only, and
+tap_duty gives the ss and ff figures without mismatch (Blocks, below).
+
+## Oscillator
+
+| figure | tt 25 C | ss 125 C | ff -40 C | run |
+|---|---|---|---|---|
+| bands reaching 3.6 / 4.0 / 4.4 GHz, wire 1 | 7 / 7 / 8 | 8 / 7 / 8 | 7 / 7 / 7 | osc bench, hand runs of the noise redesign before the tap buffer's merge (schematic) |
+| Kc, Kf at the band nearest 4.0 GHz | 4024.1 MHz/V, 400.0 MHz/V | 2709.8 MHz/V, 271.2 MHz/V | 5751.0 MHz/V, 576.9 MHz/V | the same runs |
+| lowest / highest frequency over all bands | 1.7356 / 7.0488 GHz | 1.8041 / 5.9551 GHz | 1.7764 / 8.2992 GHz | the same runs |
+
+Over every corner at both temperature ends, the CI run of aeabc97 (osc bench, schematic) found at
+least 5 bands reaching 3.6 GHz (ff 125 C), 6 reaching 4.0 GHz (tt 125 C) and 7 reaching 4.4 GHz
+at wire 1, and 6, 7 and 7 at wire 2, against 2 in the specification. The gain ratio Kc/Kf was
+9.80 to 10.10. Those figures cover ten of the twelve points, because the ring runs found no
+operating point at tt -40 C. With each tap's latch held for the operating point, tt -40 C gives 7,
+8 and 7 bands at wire 1 and 7, 7 and 8 at wire 2 (hand runs with the decks of commit d6b327c,
+schematic). On the joined design the lowest band reaches down to 2.44 GHz at ff 125 C, wire 1,
+and the highest up to 5.74 GHz at ss 125 C, wire 2 (osc bench, hand runs on commit 3736499,
+schematic).
+
+## Blocks
+
+The blocks' own figures, from their block benches run by hand at each corner's own temperature,
+wire 1 unless noted (schematic):
 
 | block | figure | tt 25 C | ss 125 C | ff -40 C | bench |
 |---|---|---|---|---|---|
@@ -55,11 +237,13 @@ through benches/block.sh at each corner's own temperature, wire 1 unless noted; 
 | cp_coarse | up / dn current at 0.35 V (bias block) | 29.7 / 29.7 uA | 24.5 / 24.5 uA | 38.8 / 38.8 uA | pump_iv |
 | cp_coarse | up/dn mismatch, vc 0.2 to 0.5 V | 0.019 % | 0.28 % | 0.012 % | pump_iv |
 | cp_coarse | random up/dn mismatch, 30 seeds, rms / worst | 2.48 / 5.40 % | 2.54 / 4.73 % | 2.85 / 6.12 % | pumpmm |
+| cp_coarse | static phase offset at the worst seed | 2.84 ps | 3.21 ps | 2.63 ps | pumpmm |
 | pfd + pumps | skew at zero coarse charge a cycle | +0.49 ps | +0.54 ps | +0.93 ps | pump_zero |
 | dumpbuf | offset, in 0.2 to 0.5 V | 0.86 mV | 1.65 mV | 0.90 mV | dumpbuf |
 | dumpbuf | error at +-150 uA, in 0.25 to 0.45 V | <= 6.0 mV | 25 to 42 mV (open) | <= 2.3 mV | dumpbuf |
 | pfd | reset overlap (both pumps on) | 54.0 ps | 69.4 ps | 44.2 ps | pfd |
 | pfd | worst up/upb, dn/dnb skew | 2.17 ps | 2.25 ps | 2.74 ps | pfd |
+| lockdet | phase_ok window edge (high inside, low outside) | 20 to 30 ps | 30 to 40 ps | 20 to 30 ps | lockdet |
 | lf_fine | vq drop / vq corner | 1.62 % / 1.19 MHz | 1.62 % / 0.82 MHz | 1.62 % / 1.85 MHz | lf_fine |
 | lf_coarse | Cc | 70 pF | 84 pF | 56 pF | lf_coarse |
 | vco_src | dI/I over dVDD at 100 MHz (limit 0.2 /V) | 0.069 /V | 0.102 /V | 0.063 /V | src_supply |
@@ -69,23 +253,30 @@ through benches/block.sh at each corner's own temperature, wire 1 unless noted; 
 | div2 x 4 | divides by 16 at 7 GHz in, holds state at 3.2 GHz in | yes | yes (wire 2) | yes | div2 |
 | refbuf | duty at 250 MHz | 50.00 % | 49.96 % | 50.01 % | refbuf |
 
+The block figures come from the blocks' own hand runs (design notes), after the oscillator's
+noise redesign (nb filtered at 100 kHz, ring and source at four times the current), the stacked
+coarse pump and the 8-fin tap buffer, each on its own branch before they were joined. The
+lock detector's window was bracketed in 10 ps steps. The Loop, Quadrature and duty, and
+Oscillator sections hold the figures of the joined design where a run of it exists.
+
 Power at tt, 4 GHz, from the block benches' operating points: ring and source 0.57 mW (ring
 532 uA, osc bench operating point), eight tap buffers 0.47 mW at 4.4 GHz with their lanes (quad
-bench, nominal); fine pump with its dump follower 0.28 mW, coarse pump with its follower
-0.14 mW (pump_mm_coarse). The supply bench averages the whole transistor deck's supply power
-over ten reference cycles in lock (the README's results table, row power); the logic is not in
-that deck (the architecture's budget for it is 0.5 mW).
+bench, nominal), fine pump with its dump follower 0.28 mW, coarse pump with its follower 0.14 mW
+(pump_mm_coarse). The supply bench averages the whole transistor deck's supply power over ten
+reference cycles in lock (Loop, above). The logic is not in that deck, and the architecture's
+budget for it is 0.5 mW.
 
-The block figures above come from the blocks' own hand runs (design notes), after the
-oscillator's noise redesign (nb filtered at 100 kHz, ring and source at four times the current),
-the stacked coarse pump and the 8-fin tap buffer, each on its own branch before they were joined;
-the README's results table holds the figures of the joined design.
+## Doubled wire loads
+
+The ring and its tap buffers are the blocks most sensitive to parasitics, so their benches are
+also run with every wire load doubled. The table of how each of their margins moves from wire 1
+to wire 2 is generated by `make report-2xwire` from a sign-off run. It is not generated yet.
 
 ## Changes from the original design
 
 The original is the 8 to 12 GHz SiGe BiCMOS fractional-N synthesizer of "An Integrated 8-12 GHz
 Fractional-N Frequency Synthesizer in SiGe BiCMOS for Satellite Communications" (sections 2 and
-3.6); its biased dual loop is kept.
+3.6). Its biased dual loop is kept.
 
 | original | here | reason |
 |---|---|---|
