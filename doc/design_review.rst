@@ -11,9 +11,9 @@ dolmen-clock design review
      - fix, or the reason for none
      - test or run that covers it
    * - R1
-     - The pumps ran during band search, since pump_en reached no block. On the first trials,
-       with fdiv tens of percent off, the PFD pumped into vf and vc against the cal ties, the
-       controls moved by hundreds of mV and the wrong band was picked.
+     - The pumps run during band search, since pump_en reaches no block. On the first trials,
+       with fdiv tens of percent off, the PFD pumps into vf and vc against the cal ties, the
+       controls move by hundreds of mV and the wrong band is picked.
      - high
      - The pfd takes en, and en low holds both flip-flops in reset with both pumps steered to
        dump. The logic drops cal, then raises pump_en and releases the divider reset on one
@@ -23,8 +23,8 @@ dolmen-clock design review
        every search (model, example parameters). No transistor search run exists and the
        model has no pump leakage, so leakage during the search is not tested.
    * - R2
-     - Tap buffers on vdd sliced ring nodes that swing from 0 to vr. With (vdd - vr)/2 at 50 to
-       100 mV and about 1.3 % of duty for each 10 mV, the duty rows failed at 4.4 GHz and at
+     - Tap buffers on vdd slice ring nodes that swing from 0 to vr. With (vdd - vr)/2 at 50 to
+       100 mV and about 1.3 % of duty for each 10 mV, the duty rows fail at 4.4 GHz and at
        ss and ff without mismatch. Later the first tap buffer's 2-fin first stage reached
        4.0 deg of quadrature error from the taps' own offsets (12 draws, hand runs, schematic).
      - high
@@ -36,7 +36,7 @@ dolmen-clock design review
        tap_duty block bench without mismatch (hand runs, schematic): 49.37 to 49.74 % at ss,
        50.47 to 50.73 % at ff. The quad bench runs at tt only.
    * - R3
-     - The mid-rail node had no driver, though it was the pumps' dump level and the cal tie
+     - The mid-rail node has no driver, though it is the pumps' dump level and the cal tie
        point. In lock 10 to 25 uA of pump mismatch flows into it, and about I1/2 in
        acquisition, which moves a passive divider by 0.1 to 0.25 V.
      - high
@@ -49,7 +49,7 @@ dolmen-clock design review
    * - R4
      - The coarse integrator forces its net charge to zero, so the static phase offset is
        about the coarse pump's mismatch times the reset overlap. At ss with 80 ps of overlap,
-       25 % of mismatch gave 20 ps and failed lock_corners.
+       25 % of mismatch gives 20 ps, which fails lock_corners.
      - high
      - A replica branch whose OTA holds the PMOS gate keeps the coarse up/dn mismatch within
        5 % over vc 0.2 to 0.5 V. The random part is cut as in L5.
@@ -58,9 +58,9 @@ dolmen-clock design review
        5 ps. pump_zero block bench: the pumps balance at +0.49, +0.54 and +0.93 ps of skew.
        All hand runs, schematic. The loop bench's settling run prints skew_mean_ps (see F2).
    * - R5
-     - With the first plan's I1 Rp near 6 V, vf's +-0.1 V held only about +-67 ps at 250 MHz,
-       while the loop bench kicked 200 ps and a search leaves 60 to 90 MHz. A model with
-       constant currents and a linear filter could not match the clipped transistor response.
+     - With the first plan's I1 Rp near 6 V, vf's +-0.1 V holds only about +-67 ps at 250 MHz,
+       while the loop bench kicks 200 ps and a search leaves 60 to 90 MHz. A model with
+       constant currents and a linear filter cannot match the clipped transistor response.
      - high
      - Kf near 350 MHz/V, so I1 Rp is near 2 V and the window about +-200 ps. The kick row
        was set at 150 ps or more before the limits were locked. The model uses the pumps'
@@ -71,9 +71,9 @@ dolmen-clock design review
        within 1.4 % (110 MHz step), 0.5 % (93 MHz) and 1.6 % on the frequency step.
    * - R6
      - A plain resistor into a diode gives I R = vdd - Vd, about 0.20 V at ss -40 C and
-       0.42 V at ff 125 C, so band currents and I1 Rp moved by x0.65 to x1.4. range_4g4
-       failed at ss -40 C, range_3g6 at ff 125 C and bandwidth_low at ss -40 C. A 10 MHz/K
-       drift after lock used up the coarse window in about 10 K.
+       0.42 V at ff 125 C, so band currents and I1 Rp move by x0.65 to x1.4. range_4g4
+       fails at ss -40 C, range_3g6 at ff 125 C and bandwidth_low at ss -40 C. A 10 MHz/K
+       drift after lock uses up the coarse window in about 10 K.
      - high
      - The bias sums a diode voltage over one resistor with vdd less a diode voltage over
        another, which holds I R within +-10 % over the six points. Range ends are taken from
@@ -84,9 +84,9 @@ dolmen-clock design review
        the ten points that ran, and 6, 7 and 7 at wire 2. tt -40 C is F3. The model run of a
        locked loop under a 50 K ramp is not built (pending row model_drift).
    * - R7
-     - Phase margin from the continuous L(s) left out the sampling lag (about 9 deg at
+     - Phase margin from the continuous L(s) leaves out the sampling lag (about 9 deg at
        225 MHz and 11 MHz) and the fine poles' 1.44 x move toward crossover at ss. The first
-       split gave about 49 deg at tt and 40 deg at ss.
+       split gives about 49 deg at tt and 40 deg at ss.
      - high
      - wz at most wc/15, fine poles at least 12 wc, and bandwidth and PM from
        Ls(s) = L(s) exp(-s Tref/2) at each range end with its own reference.
@@ -96,9 +96,9 @@ dolmen-clock design review
        at 250 MHz against 6.16 MHz and 79.4 deg from Ls(s) (model, example parameters). The
        3 % between them is not traced.
    * - R8
-     - PMOS V-to-I converters with their capacitors to vss turned a 10 mV pp supply tone into
+     - PMOS V-to-I converters with their capacitors to vss turn a 10 mV pp supply tone into
        (Kc + Kf) x 10 mV of frequency, about 5 ps pp alone, and with the bias and the band
-       source the supply jitter passed 10 ps pp. The first vco_src still gave 0.722 /V at
+       source the supply jitter exceeds 10 ps pp. The first vco_src still gave 0.722 /V at
        ss 125 C against a budget of 0.2 /V (src_supply, hand run, schematic).
      - high
      - NMOS-input V-to-I referenced to vss like their capacitors, mirrored by PMOS whose gates
@@ -110,9 +110,9 @@ dolmen-clock design review
        -59.3 dBc at tt, 1.45 ps pp and -66.9 dBc at ss. At ff only a hand run before the
        oscillator's redesign exists (0.99 ps pp, -62.9 dBc).
    * - R9
-     - Lock was declared on a +-1 count window, which passes a loop 0.8 % off (31 MHz, more
-       than the fine range) or one that slips a cycle a window. A missing reference stopped
-       the logic with lock high, and a handshake crossing hung on a stopped divider.
+     - Lock is declared on a +-1 count window, which passes a loop 0.8 % off (31 MHz, more
+       than the fine range) or one that slips a cycle a window. A missing reference stops
+       the logic with lock high, and a handshake crossing hangs on a stopped divider.
      - high
      - An exact Gray count sampled on the falling refb edge. Lock needs a count of exactly W
        and 64 cycles of phase_ok. A wrong window, lost phase_ok or a refb watchdog in the fdiv
@@ -204,10 +204,10 @@ dolmen-clock design review
        rms at tt, ss and ff, with 5.40, 4.73 and 6.12 % at the worst seed. The fine pump's
        worst seed is 20.6 % at tt.
    * - L6
-     - The oscillator's source and bias alone passed the jitter row. .noise of the current
-       into vr at tt gave about 4.9 ps rms from the bias line and 3.1 ps from the source, and
-       with about 2.2 ps from the ring about 6.2 ps at tt and 10 ps at ss, against 5 ps
-       (estimate on BSIM-CMG's default noise parameters).
+     - The oscillator's source and bias noise alone exceeded the 5 ps jitter row. .noise of
+       the current into vr at tt gave about 4.9 ps rms from the bias line and 3.1 ps from the
+       source, 5.8 ps together, and with about 2.2 ps from the ring about 6.2 ps at tt and
+       10 ps at ss (estimate on BSIM-CMG's default noise parameters).
      - high
      - nb filtered at 100 kHz (160 kohm, 10 pF) with a start-up bypass, the ring and the
        source scaled up in fins and current, and the source's PMOS mirror degenerated.
@@ -242,7 +242,8 @@ dolmen-clock design review
    * - F2
      - The settling run's error passes zero about 80 ns after the kick and ends near -12 ps,
        because the coarse path gives back the integrated kick with a time constant near 1/wz
-       (about 0.5 us). A 234 ps kick ended at -20.1 ps, just outside the 20 ps window.
+       (about 0.5 us). A 234 ps kick ended at -20.1 ps, just outside the 20 ps window (loop
+       bench at tt, hand run, schematic).
      - medium
      - None in the circuits. The run lasts 32 reference cycles (48 at ss) and its kick lands
        near 165 ps, above the row's 150 ps. The model with ideal pumps shows a smaller tail
@@ -341,11 +342,11 @@ dolmen-clock design review
 
 R1 to R9 were found in the plan before design work, S1 and S2 in a second reading of the plan,
 and L1 to L7 in the first loop to land, with every leaf on transistors and the loop not yet
-locked. F1 to F11 come from the runs recorded since, in the design notes and on the pending
-list. The changes made
-since L1 to L7 (the oscillator's noise redesign, the PFD's second cut, the stacked coarse pump,
-the 8-fin tap buffer and the lock detector on the PFD's delay stages) have no review of their
-own on record.
+locked. The failing cases of R1 to R9 are worked from the plan's own numbers, not simulated.
+F1 to F11 come from the runs recorded since, in the design notes and on the pending list. The
+changes made since L1 to L7 (the oscillator's noise redesign, the PFD's second cut, the stacked
+coarse pump, the 8-fin tap buffer and the lock detector on the PFD's delay stages) have no review
+of their own on record.
 
 A case is high when a binding row of the specification fails, or cannot be judged, at some
 corner. It is medium when a budget of the architecture or a row of the project fails, or a risk
