@@ -168,7 +168,7 @@ testbench, 250 MHz) lock falls and lol rises within 300 ns of the reference stop
 | kick / largest error over the last ten cycles | >= 150 ps / <= 20 ps | 162.4 / 14.4 ps | 165.9 / 14.6 ps | 157.7 / 15.5 ps | loop bench, settling run (schematic) |
 | mean PFD-input skew over the last ten cycles | | -12.1 ps | -13.2 ps | -15.4 ps | loop bench, settling run (schematic) |
 | model against the settling run: kick / frequency step | <= 20 % | 4.3 / 1.4 % (110 MHz step) | 4.4 / 0.5 % (93 MHz step) | 4.4 / 1.6 % | loop bench (model against schematic) |
-| whole transistor deck, ten cycles from lock: divider edges, phase error | 10 edges | 10, 30.1 to 8.0 ps | 10, 30.0 to 17.7 ps | 10, 30.3 to 5.0 ps | loop bench, whole transistor deck (schematic) |
+| whole transistor deck, ten cycles from lock: divider edges, phase error | 10 edges (project's row) | 10, 30.1 to 8.0 ps | 10, 30.0 to 17.7 ps | 10, 30.3 to 5.0 ps | loop bench, whole transistor deck (schematic) |
 | oscillator alone, largest frequency change from its start | <= 0.1 % (project's row) | 0.019 % | 0.054 % | 0.027 % | loop bench, oscillator alone (schematic) |
 | oscillator f, kc, kf at the bench's preset | | 4.015 GHz, 3.73 GHz/V, 376 MHz/V | | | loop bench, oscillator alone (schematic) |
 | supply tone 10 mV pp at 100 MHz: jitter / reference spur | <= 10 ps pp / <= -30 dBc | 1.31 ps pp / -59.3 dBc | 1.45 ps pp / -66.9 dBc | 0.99 ps pp / -62.9 dBc (first cut) | supply bench (schematic) |
