@@ -98,11 +98,12 @@ below are measured from the start of a 0.5 ns supply ramp.
 
 The sequencer first waits for the bias. It then searches the bands with cal high and the PFD held
 in reset. A successive approximation over the five band bits is followed by a count of each
-neighbour of the best band not yet counted, and the band whose count is nearest W is kept. To
-close the loop, cal is dropped with the divider held in reset, and after CLOSE_WAIT cycles
-pump_en is raised and div_rstb released on the same refb edge. Because the divider resets with its output high, fdiv
-first rises 16 input periods later, in phase with the next refb edge. Lock is asserted at the end
-of a window that counts exactly W fdiv edges, once phase_ok has been high for the last 64 cycles.
+neighbour of the best band not yet counted, and the band whose count is nearest W is kept. To close
+the loop, cal is dropped with the divider held in reset, and after CLOSE_WAIT cycles pump_en is
+raised and div_rstb released on the same refb edge. Because the divider resets with its output
+high, fdiv first rises 16 input periods later, in phase with the next refb edge. Lock is asserted
+at the end of a window that counts exactly W fdiv edges, once phase_ok has been high for the last
+64 cycles.
 
 | state (STATUS[7:4]) | cal | pump_en | div_rstb | length | at 275 MHz | at 225 MHz |
 |---|---|---|---|---|---|---|
