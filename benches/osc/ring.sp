@@ -47,12 +47,12 @@ Cl3 clk135 0 {2f*cfac}
 Cl5 clk225 0 {2f*cfac}
 Cl7 clk315 0 {2f*cfac}
 .ic v(p0)=0.4 v(p1)=0.4 v(p2)=0 v(p3)=0 v(n0)=0 v(n1)=0 v(n2)=0.4 v(n3)=0.4
-* hold each tap's latch in one state for the operating point (the 8-fin first stage's latch has
-* none that Newton finds at tt -40 C); released at the transient's start
-.ic v(xt0.x)=0 v(xt0.y)=0.6 v(xt0.u)=0.6 v(xt0.w)=0 v(xt1.x)=0 v(xt1.y)=0.6 v(xt1.u)=0.6 v(xt1.w)=0
-.ic v(xt2.x)=0 v(xt2.y)=0.6 v(xt2.u)=0.6 v(xt2.w)=0 v(xt3.x)=0 v(xt3.y)=0.6 v(xt3.u)=0.6 v(xt3.w)=0
-.ic v(xt4.x)=0 v(xt4.y)=0.6 v(xt4.u)=0.6 v(xt4.w)=0 v(xt5.x)=0 v(xt5.y)=0.6 v(xt5.u)=0.6 v(xt5.w)=0
-.ic v(xt6.x)=0 v(xt6.y)=0.6 v(xt6.u)=0.6 v(xt6.w)=0 v(xt7.x)=0 v(xt7.y)=0.6 v(xt7.u)=0.6 v(xt7.w)=0
+* hold each tap's latch at the rails for the operating point (Newton finds none at tt -40 C
+* unheld, nor at ff -40 C held at 0.6 V); released at the transient's start
+.ic v(xt0.x)=0 v(xt0.y)={vdd} v(xt0.u)={vdd} v(xt0.w)=0 v(xt1.x)=0 v(xt1.y)={vdd} v(xt1.u)={vdd} v(xt1.w)=0
+.ic v(xt2.x)=0 v(xt2.y)={vdd} v(xt2.u)={vdd} v(xt2.w)=0 v(xt3.x)=0 v(xt3.y)={vdd} v(xt3.u)={vdd} v(xt3.w)=0
+.ic v(xt4.x)=0 v(xt4.y)={vdd} v(xt4.u)={vdd} v(xt4.w)=0 v(xt5.x)=0 v(xt5.y)={vdd} v(xt5.u)={vdd} v(xt5.w)=0
+.ic v(xt6.x)=0 v(xt6.y)={vdd} v(xt6.u)={vdd} v(xt6.w)=0 v(xt7.x)=0 v(xt7.y)={vdd} v(xt7.u)={vdd} v(xt7.w)=0
 .control
 op
 let vm = v(vf)
