@@ -83,7 +83,7 @@ Ik 0 p0 pulse(0 20u 5p 5p 5p 20p 1)
 
 .save v(clk0) v(clk90) v(clk180) v(clk270) i(Vddt)
 .control
-tran 1p @TSTOP@ 0 1p
+tran 2p @TSTOP@ 0 2p
 set wr_singlescale
 wrdata @OUT@ v(clk0) v(clk90) v(clk180) v(clk270) i(Vddt)
 echo "quad_done = 1"

@@ -54,13 +54,22 @@ one() {
   for k in 0 1 2 3 4 5 6 7; do expr="$expr; s/@T$k@/$(suffix "$draw" $k)/"; done
   sed -e "$expr" osc.sp > "q_$name.sp"
   if ! spice "q_$name.sp" "q_$name.log" 2> "q_$name.err"; then
-    grep -q 'operating point could not be simulated' "q_$name.log" || { cat "q_$name.err" >&2; return 1; }
-    # Newton found no operating point at the ring's mid-point: hold the eight ring nodes at 0.19 V
-    # (about their running mean) for it. Both inputs of every tap then start alike.
-    echo "quad: $name: no operating point; rerun with the ring held at 0.19 V" >&2
-    sed -i 's/^\.control$/.ic v(p0)=0.19 v(p1)=0.19 v(p2)=0.19 v(p3)=0.19 v(n0)=0.19 v(n1)=0.19 v(n2)=0.19 v(n3)=0.19\n.control/' "q_$name.sp"
-    spice "q_$name.sp" "q_$name.log" || return 1
-    touch "$name.held"
+    if grep -q 'operating point could not be simulated' "q_$name.log"; then
+      # Newton found no operating point at the ring's mid-point: hold the eight ring nodes at 0.19 V
+      # (about their running mean) for it. Both inputs of every tap then start alike.
+      echo "quad: $name: no operating point; rerun with the ring held at 0.19 V" >&2
+      sed -i 's/^\.control$/.ic v(p0)=0.19 v(p1)=0.19 v(p2)=0.19 v(p3)=0.19 v(n0)=0.19 v(n1)=0.19 v(n2)=0.19 v(n3)=0.19\n.control/' "q_$name.sp"
+      spice "q_$name.sp" "q_$name.log" || return 1
+      touch "$name.held"
+    elif grep -q 'Timestep too small' "q_$name.log"; then
+      # 2 ps steps moved quad by 0.012 deg, duty by 0.01 % and f by 0.03 % against 1 ps (tt, seed 1)
+      echo "quad: $name: stopped at 2 ps steps; rerun at 1 ps" >&2
+      sed -i 's/^tran 2p \(.*\) 0 2p$/tran 1p \1 0 1p/' "q_$name.sp"
+      spice "q_$name.sp" "q_$name.log" || return 1
+      touch "$name.fine"
+    else
+      cat "q_$name.err" >&2; return 1
+    fi
   fi
   "$bin/quad" run "q_$name.dat" 1.2e-9 "$vdd" > "$name.out" || { echo "quad: no figures from run $name" >&2; return 1; }
   rm -f "q_$name.dat"
@@ -159,3 +168,4 @@ done
 echo "seeds = $(ls mm_*_*.out | sed 's/^mm_[^_]*_//; s/\.out$//' | sort -un | wc -l)"
 echo "sigma_1fin_mv = $sigma"
 echo "runs_ring_held = $(ls | grep -c '\.held$' || true)"
+echo "runs_fine_step = $(ls | grep -c '\.fine$' || true)"
