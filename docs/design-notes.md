@@ -1945,3 +1945,33 @@ separate branches, each against the others' earlier circuits. Hand runs of the j
 - **Quad bench in the CI run of aeabc97 (joined design, tt):** 3.38 deg worst of 30 seeds, duty
   49.66 to 51.20 % at wire 1; 3.54 deg, 49.63 to 51.27 % at wire 2; one run a wire needed the
   ring held for its operating point.
+
+## CI failure at ff -40 C and the CI's length
+
+- **The landing CI of commit 2560741 failed (exit 2 after 80 minutes).** Hand runs of the short
+  benches through `signoff sim` on that commit found the supply bench at ff stopped in its
+  oscillator table: ring.sp found no operating point at ff -40 C, band 4, mid-rail (trouble at
+  the bias's node a), with each tap latch held at 0.6 V. The same point fails at wire 2, and the
+  osc, loop and model benches run that deck at ff too. Cause: the 0.6 V holds of the tap
+  latches (last fix) suit tt -40 C but not ff -40 C, where the high latch nodes sit at 0.735 V.
+  Fix: hold them at the rails (y and u at vdd). The operating point of every ring.sp point was
+  then found at all twelve osc points (tt, ss, ff at -40 and 125 C, wire 1 and 2), where 0.6 V
+  failed at ff -40 C (both wires) and 0.7 V passed everywhere. osc bench at tt 25 C with the fix:
+  7, 7, 7 bands, gain ratio 10.000, check error 0.86 % (hand run, schematic).
+
+CI's length (limit 60 minutes on 8 cores, aim 30). Attempts recorded here, each measured by hand
+on one bench at one corner (schematic):
+
+1. Whole deck at ff at a 2 ps maximum step (ten cycles of the loop bench, deck of the CI run of
+   aeabc97): the step collapses at 0.27 ns, as the ring starts (trouble at the refb buffer's
+   internal node). With method=gear, or rshunt = 1e12 ohm, it collapses at the same time. The
+   ff decks stay at 1 ps.
+2. ring.sp at 2 ps: at tt 25 C 17 % less time, every figure within 0.07 % (7/7/7 bands either
+   way); at ff -40 C the step collapses at the bias's node a (three points). Kept at 1 ps.
+3. ring.sp cut from 3.5 to 2.4 ns: the reduction then found no oscillation at the lowest points
+   (both controls at a rail). Kept at 3.5 ns.
+4. KLU in ring.sp: 7 % less time on one point (the loop decks already use it); not worth the
+   change.
+5. Quad bench at 2 ps: 40 % less CPU on one seed at 3.6, 4.0 and 4.4 GHz (tt), with quad within
+   0.012 deg, duty within 0.01 % and f within 0.03 % of the 1 ps runs. Applied; a run that stops
+   at 2 ps goes again at 1 ps and is counted (runs_fine_step).
