@@ -1945,3 +1945,67 @@ separate branches, each against the others' earlier circuits. Hand runs of the j
 - **Quad bench in the CI run of aeabc97 (joined design, tt):** 3.38 deg worst of 30 seeds, duty
   49.66 to 51.20 % at wire 1; 3.54 deg, 49.63 to 51.27 % at wire 2; one run a wire needed the
   ring held for its operating point.
+
+## Logic flow
+
+dolmen_ctrl is placed and routed by the kit's stock OpenROAD flow scripts (platform asap7) from
+flow/config.mk and flow/constraints.sdc. `make flow` runs it into build/flow, and the flow bench
+(benches/flow/run.sh) runs it again into its own folder and reads the figures from that run's
+reports. Synthesis maps to the slow library (CORNER = WC). Every later step repairs and times two
+corners, slow with the WC and fast with the BC NLDM libraries. The SDC sets a 5 % derate, early
+and late, on cells and nets. A hook at the end of the final report (flow/corners.tcl) writes each
+corner's worst slack per path group to 6_corners.rpt. meas/flow_report.cpp reads that report, the
+stock final report, the SDC the final report timed and the router's markers.
+
+The two clocks are refb (clk_ref) and fdiv, both at 3636 ps. They are unrelated out of lock, so
+every crossing keeps a bound with set_max_delay -ignore_clock_latency and loses its hold check.
+The Gray count from fdiv to the falling refb edge gets half a cycle (1818 ps), which is what the
+logic needs to sample it exactly in lock. The watchdog toggle into fdiv, and rst_n and phase_ok
+into their synchronisers, get one cycle. The register port has 30 % of the period on each side.
+
+Figures from the flow bench by hand on commit 133c7c5, twice with the same figures (extracted layout, the flow's own RC
+extraction; a loaded machine at a load of 8 to 14):
+
+| figure | value | where |
+|---|---|---|
+| worst setup slack | 0.466 ns | slow corner, ref_missing to rdata[3] under the 1818 ps crossing bound |
+| worst hold slack | 0.0225 ns | fast corner, missing_sync[0] to missing_sync[1] (hold margin 20 ps) |
+| detailed-route markers | 0 | 236 after the first iteration, 0 after the fourth |
+| derate | 5 % | early and late |
+| period timed | 3.636 ns | both clocks |
+| area | 185 um^2 at 45 % | 195 flip-flops, 3668 cells with fill and taps |
+| time | 353 and 424 s wall, 568 and 620 s CPU | two runs with four threads, the second with an empty HOME; detailed routing takes 155 s of the first |
+
+A lower utilisation (30 % against 40 %, density 0.45) ran no faster (355 s wall, same machine
+load): routing fell to 129 s and global routing rose to 39 s.
+
+- **The corner hook stopped the final report.** OpenSTA in this OpenROAD has no -corner on
+  report_worst_slack (STA-0562), and report_units cannot be redirected (STA-0564). Fix: the hook
+  prints report_checks -scenes CORNER -format slack_only for setup and hold at each corner, and
+  writes the time unit from sta::unit_scale_suffix. The reader requires both corners with both
+  tables, and the stock report's worst setup slack over all corners must agree with theirs.
+- **A clean route leaves an empty marker file.** The router writes 5_route_drc.rpt with nothing
+  in it when no marker is left, so an empty file alone cannot tell a clean route from a lost
+  one. The reader counts the markers and requires the route log's last "Number of violations"
+  to agree. The marker format in tests/cases/flow_report/drc.rpt is an excerpt of a run of the
+  router stopped after two iterations (44 markers).
+- **The fast corner times some XOR arcs with the slow tables.** The kit's fast SIMPLE library
+  gives the second arc of XOR2, XNOR2 and HAxp5 as non_unate, where the slow one has
+  negative_unate, so OpenSTA cannot pair them (STA-1111 at every read) and falls back to the slow
+  library's arc at the fast corner. Hold slack through those cells at fast is therefore
+  optimistic by up to their slow-minus-fast delay. A reading of the final layout of the same run
+  at the fast corner finds 78 such cells. The three worst hold endpoints in each clock through
+  them have 47.7 to 58.5 ps of slack, and the worst path (timer[1]) has one HAxp5 at 10.5 ps in
+  it, so it holds even with that arc's delay at zero. This was not fixed: it needs a corrected
+  copy of the kit's library.
+- **Not run.** The flow's own DRC in KLayout and its LVS (which fails as installed) were not run.
+
+The planted slip tests/faults/sdc_wrong_reference.patch writes the period for the 225 MHz
+reference (4444 ps). The flow bench on a patched copy by hand gave period_ns = 4.444 against the
+3.636 ns limit (setup slack 0.629 ns, hold 0.0221 ns, 0 markers, 316 s wall), so the row
+flow_period fails.
+
+![Routed dolmen_ctrl](img/ctrl_layout.png)
+
+The routed logic (extracted layout of the flow bench on commit 133c7c5, M1 to M5 over the cell
+outlines), made by flow/plot_layout.py (`make flow-plot FLOW_DIR=...`).

@@ -68,5 +68,6 @@ With the override enabled, the search counts the override band once, sets err_no
 | `make logic-reset` | the reset test in Icarus, printing x_outputs (unknown output bits after reset) |
 | `make logic-reset-fault` | the reset test on a copy with a planted reset fault, which must report 6 unknown bits |
 | `make logic-seq` | the sequence check in Icarus against a divider whose frequency follows the band |
+| `make flow` | the stock OpenROAD flow on asap7 at the slow and fast corners (flow/), into build/flow |
 
 The sequence check covers the first lock, a slip with phase_ok lost, a slow slip with phase_ok high, an acquire timeout, a stopped reference, a stopped divider, the band override and a case where no band fits.
