@@ -1974,7 +1974,10 @@ on one bench at one corner (schematic):
    change.
 5. Quad bench at 2 ps: 40 % less CPU on one seed at 3.6, 4.0 and 4.4 GHz (tt), with quad within
    0.012 deg, duty within 0.01 % and f within 0.03 % of the 1 ps runs. Applied; a run that stops
-   at 2 ps goes again at 1 ps and is counted (runs_fine_step).
+   at 2 ps goes again at 1 ps and is counted (runs_fine_step). The whole quad bench at tt, wire
+   1, at 2 ps (hand run on commit 66c0f57, schematic): 3.358 deg, duty 49.656 to 51.237 %, no run
+   held or repeated, 40 CPU minutes at three runs at once on a machine loaded 8 to 15 (the CI run
+   of aeabc97 at 1 ps: 3.38 deg, 49.66 to 51.20 %).
 
 ## Logic flow
 
