@@ -32,7 +32,8 @@ figures that a plain measure can't give come from C++ in meas/.
 
 Every figure below names its run and says whether it comes from the schematic (hand-written
 SPICE, kit models, ngspice 45) or from the loop model (C++ around the Verilator-built logic, on
-parameters measured from the schematic at the same corner). No layout exists. The corners are the
+parameters measured from the schematic at the same corner). No analog block is drawn; the control
+logic alone is placed and routed, by the kit's stock OpenROAD flow. The corners are the
 locked limits' tt 0.70 V 25 C, ss 0.665 V 125 C and ff 0.735 V -40 C, with R and C at 1.0, 1.2 and
 0.8 x; rows that ask for both temperature ends run each corner at -40 and 125 C. Rows not met or
 not built yet stand on signoff/pending with their reasons.
@@ -79,7 +80,10 @@ fix), which the next CI run checks.
 | range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz, tt 125 C), 7 (4.4 GHz) over the ten points that ran; tt -40 C found no operating point there, and with the latch held (see above) gives 7, 8, 7 at wire 1 and 7, 7, 8 at wire 2 (hand runs) | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of aeabc97 |
 | range_*_2xwire | >= 2 bands each | fewest 6 (3.6 GHz, ff 125 C), 7 (4.0 GHz), 7 (4.4 GHz) | the same, every wire load doubled | osc bench (schematic), CI run of aeabc97 |
 | gain_ratio | 7 to 14 | 9.80 to 10.10 | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of aeabc97 |
-| flow_* | | not built yet (on the pending list) | | |
+| flow_setup, flow_hold | >= 0 ns | 0.466 ns setup (slow library), 0.022 ns hold (fast library), 5 % derate | slow and fast libraries | flow bench (the logic's routed layout, the flow's own RC extraction), hand run under `signoff sim` on commit 27a7864 |
+| flow_violations | 0 markers | 0 | | flow bench, the same run |
+| flow_derate | >= 5 % | 5 % early and late | | flow bench, the same run |
+| flow_period | <= 3.636 ns | 3.636 ns (refb and fdiv) | | flow bench, the same run |
 
 The settling run's error passes zero about 80 ns after the kick and ends its 32 cycles near
 -12 ps (mean PFD-input skew over the last ten cycles -12.1 ps at tt, -13.2 ps at ss and -15.4 ps
