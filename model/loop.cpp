@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <stdexcept>
 
 #include "filter.hpp"
 
@@ -41,9 +42,44 @@ void Loop::start_divider(double next_phase, bool rise) {
     fdiv_ = !rise;
 }
 
-double Loop::frequency() const {
-    return osc_.f(controls_.band, x_[kVc], x_[kVf]) + foff + (drift ? drift(t_) : 0.0);
+void Loop::ramp_to(const Params& to, double start, double length) {
+    if (!(length > 0)) throw std::invalid_argument("ramp_to: the ramp needs a positive length");
+    osc_to_ = std::make_unique<Oscillator>(to);
+    if (osc_to_->bands() != osc_.bands()) throw std::invalid_argument("ramp_to: the two tables have different bands");
+    fine_to_ = std::make_unique<Pump>(to.iv_fine);
+    coarse_to_ = std::make_unique<Pump>(to.iv_coarse);
+    ramp_start_ = start;
+    ramp_length_ = length;
 }
+
+// w = 0 before the ramp, 1 after; tables are (1 - w) from + w to
+double Loop::ramp_weight() const {
+    if (!osc_to_) return 0;
+    return std::clamp((t_ - ramp_start_) / ramp_length_, 0.0, 1.0);
+}
+
+// both interpolants are linear in their table values, so blending them blends the tables
+Loop::Tuning Loop::tuning() const {
+    int band = controls_.band;
+    double vc = x_[kVc], vf = x_[kVf];
+    Tuning from{osc_.f(band, vc, vf), osc_.kc(band, vc, vf), osc_.kf(band, vc, vf)};
+    double w = ramp_weight();
+    if (w == 0) return from;
+    Tuning to{osc_to_->f(band, vc, vf), osc_to_->kc(band, vc, vf), osc_to_->kf(band, vc, vf)};
+    return {(1 - w) * from.f + w * to.f, (1 - w) * from.kc + w * to.kc, (1 - w) * from.kf + w * to.kf};
+}
+
+void Loop::pump_current(const Pump& from, const Pump* to, double v, bool up, bool dn, double& i, double& g) const {
+    from.current(v, up, dn, i, g);
+    double w = ramp_weight();
+    if (w == 0) return;
+    double i_to, g_to;
+    to->current(v, up, dn, i_to, g_to);
+    i = (1 - w) * i + w * i_to;
+    g = (1 - w) * g + w * g_to;
+}
+
+double Loop::frequency() const { return tuning().f + foff + (drift ? drift(t_) : 0.0); }
 
 // dx/dt = M x over the next interval: pumps and oscillator linearised at its start
 void Loop::build(Mat& m) const {
@@ -51,16 +87,16 @@ void Loop::build(Mat& m) const {
     PumpDrive drive;
     drive.v_fine = x_[kVin];
     drive.v_coarse = x_[kVc];
-    fine_.current(x_[kVin], pfd_.up() && ready, pfd_.dn(), drive.i_fine, drive.g_fine);
-    coarse_.current(x_[kVc], pfd_.up() && ready, pfd_.dn(), drive.i_coarse, drive.g_coarse);
+    pump_current(fine_, fine_to_.get(), x_[kVin], pfd_.up() && ready, pfd_.dn(), drive.i_fine, drive.g_fine);
+    pump_current(coarse_, coarse_to_.get(), x_[kVc], pfd_.up() && ready, pfd_.dn(), drive.i_coarse, drive.g_coarse);
     filter_rows(p_, drive, controls_.cal, m);
 
     double vc = x_[kVc], vf = x_[kVf];
-    double kc = osc_.kc(controls_.band, vc, vf), kf = osc_.kf(controls_.band, vc, vf);
+    Tuning osc = tuning();
     m[kPhase].fill(0);
-    m[kPhase][kVc] = kc;
-    m[kPhase][kVf] = kf;
-    m[kPhase][kOne] = frequency() - kc * vc - kf * vf;
+    m[kPhase][kVc] = osc.kc;
+    m[kPhase][kVf] = osc.kf;
+    m[kPhase][kOne] = osc.f + foff + (drift ? drift(t_) : 0.0) - osc.kc * vc - osc.kf * vf;
     m[kOne].fill(0);
 }
 

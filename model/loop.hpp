@@ -3,6 +3,7 @@
 #include <functional>
 #include <limits>
 #include <map>
+#include <memory>
 #include <set>
 #include <vector>
 
@@ -32,6 +33,9 @@ public:
     void set_state(double vq, double vin, double vf, double vc, double phase);
     void set_controls(const Controls& c);
     void start_divider(double next_phase, bool rise);
+
+    // the oscillator and pump tables move linearly from p's to to's over [start, start + length]
+    void ramp_to(const Params& to, double start, double length);
 
     void run_until(double t_end);
 
@@ -71,6 +75,9 @@ private:
     Pfd pfd_;
     Divider divider_;
     Logic* logic_;
+    std::unique_ptr<Oscillator> osc_to_;
+    std::unique_ptr<Pump> fine_to_, coarse_to_;
+    double ramp_start_ = 0, ramp_length_ = 1;
 
     double t_ = 0;
     Vec x_{};
@@ -81,6 +88,12 @@ private:
     std::multimap<double, Event> queue_;
     std::set<double> boundaries_;
 
+    struct Tuning {
+        double f, kc, kf;
+    };
+    double ramp_weight() const;
+    Tuning tuning() const;
+    void pump_current(const Pump& from, const Pump* to, double v, bool up, bool dn, double& i, double& g) const;
     void build(Mat& m) const;
     bool advance(double t_target);
     void clip();

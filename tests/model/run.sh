@@ -1,7 +1,9 @@
 #!/bin/bash
 # Model command-line tests
 # Bad parameter files must fail naming their line; ac's two bandwidths must agree with the
-# proportional path's closed form.
+# proportional path's closed form; drift must land vc where the moved table puts it, lag by the
+# coarse path's ramp error with the drift's sign, and report lost lock when the table moves
+# beyond the coarse reach.
 set -uo pipefail
 cd "$(dirname "$0")/../.."
 model=build/bin/dolmen_model
@@ -73,6 +75,95 @@ else
     if within "$bw_pm" "$bw" 0.10; then pass "bw_pm_mhz $bw_pm within 10 % of bw_mhz $bw"; else fail "bw_pm_mhz $bw_pm against bw_mhz $bw"; fi
     if within "$pm_pm" "$pm" 0.10; then pass "pm_pm_deg $pm_pm within 10 % of pm_deg $pm"; else fail "pm_pm_deg $pm_pm against pm_deg $pm"; fi
 fi
+
+# drift runs on the example table scaled by a factor, as if a die temperature had moved it
+scaled() {  # scaled FACTOR FILE
+    awk -v s="$1" '$1 == "osc" { $5 = sprintf("%.6e", $5 * s) } $1 == "temp" { $2 = 75 } { print }' "$params" > "$2"
+}
+drift_value() { awk -v k="$1" '$1 == k && $2 == "=" { print $3 }' "$2"; }
+within() { awk -v a="$1" -v b="$2" -v r="$3" 'BEGIN { d = a - b; if (d < 0) d = -d; if (b < 0) b = -b; exit !(a != "" && d <= r) }'; }
+
+echo "run: drift, the table 3 % slower over 20 us at 4.0 GHz" >&2
+scaled 0.97 "$work/slow3.txt"
+if ! "$model" drift "$params" "$work/slow3.txt" 250e6 --ramp-us 20 > "$work/slow3.out" 2> "$work/slow3.log"; then
+    fail "drift 3 % slower did not run (see $work/slow3.log)"
+else
+    # band 9 runs 3.998 GHz at mid-rail; f = f9 s (1 + 0.775 gc), gc = 0.3 tanh((vc - vm) / 0.3)
+    want=$(awk 'BEGIN { g = (4e9 / (3.998e9 * 0.97) - 1) / 0.775; x = g / 0.3;
+                        printf "%.5f", 0.3444 + 0.3 * 0.5 * log((1 + x) / (1 - x)) }')
+    got=$(drift_value vc_end_v "$work/slow3.out")
+    if within "$got" "$want" 0.003; then pass "vc_end_v $got within 3 mV of $want"; else fail "vc_end_v '$got' against $want"; fi
+    margin=$(drift_value vc_margin_v "$work/slow3.out")
+    want_margin=$(awk -v v="$want" 'BEGIN { printf "%.5f", 0.5 - v }')
+    if within "$margin" "$want_margin" 0.003; then pass "vc_margin_v $margin within 3 mV of 0.5 V - vc"; else fail "vc_margin_v '$margin' against $want_margin"; fi
+    # tracking error: the coarse pump's mean current Cc dvc/dt is I2 err / Tref
+    start=$(drift_value err_start_ps "$work/slow3.out"); peak=$(drift_value err_peak_ps "$work/slow3.out")
+    ramp=$(awk -v v0="$(drift_value vc_start_v "$work/slow3.out")" -v v1="$got" \
+               'BEGIN { printf "%.3f", 70e-12 * 4e-9 * (v1 - v0) / (29.86e-6 * 20e-6) * 1e12 }')
+    lag=$(awk -v a="$peak" -v b="$start" 'BEGIN { printf "%.3f", a - b }')
+    if within "$lag" "$ramp" "$(awk -v r="$ramp" 'BEGIN { print 0.15 * r }')"; then
+        pass "err_peak_ps - err_start_ps = $lag within 15 % of Cc Tref dvc / (I2 T) = $ramp"
+    else
+        fail "ramp error $lag ps against $ramp ps"
+    fi
+    [ "$(drift_value lock_held "$work/slow3.out")" = 1 ] && [ "$(drift_value searches "$work/slow3.out")" = 0 ] \
+        && pass "lock held, no search" || fail "lock not held or a search in a 3 % drift"
+fi
+
+echo "run: drift, the table 3 % faster: vc falls and the divider runs early" >&2
+scaled 1.03 "$work/fast3.txt"
+if "$model" drift "$params" "$work/fast3.txt" 250e6 --ramp-us 20 > "$work/fast3.out" 2> "$work/fast3.log"; then
+    peak=$(drift_value err_peak_ps "$work/fast3.out"); vc1=$(drift_value vc_end_v "$work/fast3.out")
+    awk -v p="$peak" 'BEGIN { exit !(p < -10) }' && pass "err_peak_ps $peak below -10 ps" || fail "err_peak_ps '$peak' not below -10 ps"
+    awk -v v="$vc1" 'BEGIN { exit !(v < 0.315) }' && pass "vc_end_v $vc1 below 0.315 V" || fail "vc_end_v '$vc1' not below 0.315 V"
+else
+    fail "drift 3 % faster did not run (see $work/fast3.log)"
+fi
+
+echo "run: drift, 11 % slower over 200 us: lock held past the window" >&2
+scaled 0.89 "$work/slow11.txt"
+if "$model" drift "$params" "$work/slow11.txt" 250e6 --ramp-us 200 > "$work/slow11.out" 2> "$work/slow11.log"; then
+    margin=$(drift_value vc_margin_v "$work/slow11.out"); held=$(drift_value lock_held "$work/slow11.out")
+    awk -v m="$margin" 'BEGIN { exit !(m < -0.01) }' && pass "vc_margin_v $margin below -10 mV" || fail "vc_margin_v '$margin' not below -10 mV"
+    [ "$held" = 1 ] && pass "lock held with vc past the window" || fail "lock_held '$held' with vc past the window"
+else
+    fail "drift 11 % slower did not run (see $work/slow11.log)"
+fi
+
+echo "run: drift, 25 % slower: beyond the coarse reach, lock must break" >&2
+scaled 0.75 "$work/slow25.txt"
+if "$model" drift "$params" "$work/slow25.txt" 250e6 --ramp-us 20 > "$work/slow25.out" 2> "$work/slow25.log"; then
+    held=$(drift_value lock_held "$work/slow25.out"); searches=$(drift_value searches "$work/slow25.out")
+    [ "$held" = 0 ] && pass "lock_held 0" || fail "lock_held '$held' after a 25 % drift"
+    awk -v n="$searches" 'BEGIN { exit !(n >= 1) }' && pass "searches $searches" || fail "searches '$searches' after a 25 % drift"
+    [ "$(drift_value band_end "$work/slow25.out")" != "$(drift_value band "$work/slow25.out")" ] \
+        && pass "band changed" || fail "band unchanged after a 25 % drift"
+else
+    fail "drift 25 % slower did not run (see $work/slow25.log)"
+fi
+
+echo "run: drift with bad inputs" >&2
+drift_fails() {  # drift_fails NAME PATTERN ARGS...
+    local name=$1 pattern=$2 out; shift 2
+    if out=$("$model" drift "$@" 2>&1 >/dev/null); then
+        fail "$name: accepted"
+    elif grep -q -- "$pattern" <<< "$out"; then
+        pass "$name: rejected ($(tail -1 <<< "$out"))"
+    else
+        fail "$name: rejected without '$pattern' ($out)"
+    fi
+}
+drift_fails "no --ramp-us" "missing --ramp-us" "$params" "$work/slow3.txt" 250e6
+drift_fails "zero ramp" "must be positive" "$params" "$work/slow3.txt" 250e6 --ramp-us 0
+drift_fails "garbled ramp" "not a number" "$params" "$work/slow3.txt" 250e6 --ramp-us 2x0
+drift_fails "unknown option" "unknown option" "$params" "$work/slow3.txt" 250e6 --ramp-us 20 --hold 3
+sed 's/^vdd .*/vdd 0.665/' "$work/slow3.txt" > "$work/other_vdd.txt"
+drift_fails "second file at another vdd" "differ in corner, vdd or ndiv" "$params" "$work/other_vdd.txt" 250e6 --ramp-us 20
+grep -v '^osc 31 ' "$work/slow3.txt" > "$work/fewer_bands.txt"
+drift_fails "second table one band short" "different bands" "$params" "$work/fewer_bands.txt" 250e6 --ramp-us 20
+sed 's/^lf_coarse cc .*/lf_coarse cc 7O-12/' "$work/slow3.txt" > "$work/garbled_to.txt"
+drift_fails "garbled second file" "garbled_to.txt:.*not a number" "$params" "$work/garbled_to.txt" 250e6 --ramp-us 20
+drift_fails "missing second file" "cannot open" "$params" "$work/none.txt" 250e6 --ramp-us 20
 
 echo "model_cli_failures = $failures"
 [ "$failures" -eq 0 ]
