@@ -1,9 +1,12 @@
 // model_figures: the model bench's figures from the loop model's runs
 //
-// Usage: model_figures {cold|ac} FREF_HZ FILE [{cold|ac} FREF_HZ FILE ...]
+// Usage: model_figures {cold|ac|drift} FREF_HZ FILE [{cold|ac|drift} FREF_HZ FILE ...]
 // Each FILE is one dolmen_model run's stdout (name = number lines). Prints lock_us (worst of the
 // cold starts), bw_min_mhz, bw_max_mhz and pm_min_deg (over the ac runs), then per reference
-// lock_us_<MHz>, band_<MHz>, bw_<MHz>_mhz and pm_<MHz>_deg. A missing run, figure or number fails.
+// lock_us_<MHz>, band_<MHz>, bw_<MHz>_mhz and pm_<MHz>_deg. Drift runs, when given, add
+// drift_lock_held (1 only if every run held), drift_searches (their sum), drift_err_max_ps,
+// drift_vc_margin_v (the least) and per reference drift_err_<MHz>_ps and drift_vc_margin_<MHz>_v.
+// A missing run, figure or number fails.
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -46,11 +49,13 @@ double need(const std::map<std::string, double>& f, const std::string& name, con
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc < 4 || (argc - 1) % 3 != 0) fail("usage: model_figures {cold|ac} FREF_HZ FILE ...");
+    if (argc < 4 || (argc - 1) % 3 != 0) fail("usage: model_figures {cold|ac|drift} FREF_HZ FILE ...");
     struct Cold { int mhz; double lock_us, band; };
     struct Ac { int mhz; double bw, pm; };
+    struct Drift { int mhz; double held, searches, err, margin; };
     std::vector<Cold> cold;
     std::vector<Ac> ac;
+    std::vector<Drift> drift;
     for (int a = 1; a < argc; a += 3) {
         std::string kind = argv[a], path = argv[a + 2];
         double fref = std::atof(argv[a + 1]);
@@ -61,6 +66,11 @@ int main(int argc, char** argv) {
             cold.push_back({mhz, need(f, "lock_us", path), need(f, "band", path)});
         } else if (kind == "ac") {
             ac.push_back({mhz, need(f, "bw_mhz", path), need(f, "pm_deg", path)});
+        } else if (kind == "drift") {
+            double held = need(f, "lock_held", path), searches = need(f, "searches", path);
+            if (held != 0 && held != 1) fail(path + ": lock_held must be 0 or 1");
+            if (searches < 0 || searches != std::floor(searches)) fail(path + ": searches must be a count");
+            drift.push_back({mhz, held, searches, need(f, "err_max_ps", path), need(f, "vc_margin_v", path)});
         } else {
             fail("unknown run kind " + kind);
         }
@@ -88,6 +98,24 @@ int main(int argc, char** argv) {
     for (auto& r : ac) {
         std::printf("bw_%d_mhz = %.4g\n", r.mhz, r.bw);
         std::printf("pm_%d_deg = %.4g\n", r.mhz, r.pm);
+    }
+
+    // temperature ramp: worst over the references, then each
+    if (drift.empty()) return 0;
+    double held = 1, searches = 0, err = drift[0].err, margin = drift[0].margin;
+    for (auto& d : drift) {
+        held = std::fmin(held, d.held);
+        searches += d.searches;
+        err = std::fmax(err, d.err);
+        margin = std::fmin(margin, d.margin);
+    }
+    std::printf("drift_lock_held = %.0f\n", held);
+    std::printf("drift_searches = %.0f\n", searches);
+    std::printf("drift_err_max_ps = %.4g\n", err);
+    std::printf("drift_vc_margin_v = %.4g\n", margin);
+    for (auto& d : drift) {
+        std::printf("drift_err_%d_ps = %.4g\n", d.mhz, d.err);
+        std::printf("drift_vc_margin_%d_v = %.4g\n", d.mhz, d.margin);
     }
     return 0;
 }

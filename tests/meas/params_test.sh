@@ -187,6 +187,33 @@ for f in fig1 fig2; do
   check "$f band_250" "$(get band_250)" 9 0
   check "$f lock_us_275" "$(get lock_us_275)" 5.0 1e-6
 done
+# model figures with drift runs: worst of unequal runs, in both orders
+printf 'lock_held = 1\nsearches = 0\nerr_max_ps = 4.5\nvc_margin_v = 0.08\n' > "$work/d225"
+printf 'lock_held = 0\nsearches = 2\nerr_max_ps = 2000\nvc_margin_v = 0.12\n' > "$work/d250"
+printf 'lock_held = 1\nsearches = 1\nerr_max_ps = 6.5\nvc_margin_v = -0.02\n' > "$work/d275"
+"$figures" cold 225e6 "$work/c225" ac 225e6 "$work/a225" drift 225e6 "$work/d225" drift 250e6 "$work/d250" \
+  drift 275e6 "$work/d275" > "$work/fig3" || { echo "FAIL figures with drift: failed" >&2; fails=$((fails + 1)); }
+"$figures" drift 275e6 "$work/d275" drift 250e6 "$work/d250" drift 225e6 "$work/d225" cold 225e6 "$work/c225" \
+  ac 225e6 "$work/a225" > "$work/fig4" || { echo "FAIL figures with drift: failed" >&2; fails=$((fails + 1)); }
+for f in fig3 fig4; do
+  get() { awk -v k="$1" '$1 == k {print $3}' "$work/$f"; }
+  check "$f drift_lock_held" "$(get drift_lock_held)" 0 0
+  check "$f drift_searches" "$(get drift_searches)" 3 0
+  check "$f drift_err_max_ps" "$(get drift_err_max_ps)" 2000 1e-6
+  check "$f drift_vc_margin_v" "$(get drift_vc_margin_v)" -0.02 1e-6
+  check "$f drift_err_225_ps" "$(get drift_err_225_ps)" 4.5 1e-6
+  check "$f drift_vc_margin_250_v" "$(get drift_vc_margin_250_v)" 0.12 1e-6
+done
+"$figures" cold 225e6 "$work/c225" ac 225e6 "$work/a225" drift 225e6 "$work/d225" drift 275e6 "$work/d275" > "$work/fig5" \
+  || { echo "FAIL figures with drift: failed" >&2; fails=$((fails + 1)); }
+check "fig5 drift_lock_held" "$(awk '$1 == "drift_lock_held" {print $3}' "$work/fig5")" 1 0
+[ -z "$(grep drift "$work/fig1")" ] && echo "ok   no drift figures without drift runs" >&2 \
+  || { echo "FAIL drift figures printed without drift runs" >&2; fails=$((fails + 1)); }
+printf 'lock_held = 1\nerr_max_ps = 4.5\nvc_margin_v = 0.08\n' > "$work/d_nosearch"
+must_fail "figures drift without searches" "$figures" cold 225e6 "$work/c225" ac 225e6 "$work/a225" drift 225e6 "$work/d_nosearch"
+printf 'lock_held = 2\nsearches = 0\nerr_max_ps = 4.5\nvc_margin_v = 0.08\n' > "$work/d_held2"
+must_fail "figures drift lock_held not 0 or 1" "$figures" cold 225e6 "$work/c225" ac 225e6 "$work/a225" drift 225e6 "$work/d_held2"
+
 printf 'band = 7\n' > "$work/c_nolock"
 must_fail "figures missing lock_us" "$figures" cold 225e6 "$work/c_nolock" ac 225e6 "$work/a225"
 printf 'lock_us = nan\nband = 7\n' > "$work/c_nan"
