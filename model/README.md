@@ -47,11 +47,28 @@ estimate's with `make noise-test`).
 | `dolmen_model ac PARAMS FREF_HZ` | the sampled loop at the operating point for 16 x FREF, and the phase-modulation cross-check | band, vc_v, bw_mhz, pm_deg, i1_ua, i2_ua, kf_mhz_per_v, kc_mhz_per_v, bw_pm_mhz, pm_pm_deg |
 | `dolmen_model cold PARAMS FREF_HZ` | power-up with every node at 0 V and dolmen_ctrl acting (bias wait, search, close, acquire, locked), run until the lock flag has held for 2 us (40 us at most) | band, count (COUNT register, the last window), lock_us (the phase error stays within 20 ps from then on), lock_flag_us |
 | `dolmen_model rj PARAMS NOISE FREF_HZ [TABLE [F1_HZ F2_HZ]]` | random jitter at 16 x FREF from the noise benches' spectra, over 1 to 100 MHz or F1 to F2 (an estimate: the kit carries no noise parameters, so BSIM-CMG's defaults are used) | rj_NAME_ps for every source, rj_ps (their root sum of squares); TABLE gets the output phase noise by source, L in dBc/Hz |
+| `dolmen_model drift FROM TO FREF_HZ --ramp-us T [--out FILE]` | a cold start on FROM's tables as in cold, held until the lock flag has been up 2 us; then the oscillator and pump tables move linearly from FROM's to TO's over T, and the loop runs 5 us more | temp_from_c, temp_to_c, band (at lock), band_end, vc_start_v, vc_end_v, vf_end_v, err_start_ps, err_peak_ps (signed), err_max_ps, lock_held, searches, vc_margin_v; FILE has one row a reference cycle from the ramp's start: t_s temp_c err_ps vf_v vc_v band lock |
 | `dolmen_model step PARAMS --fref F --band B --vc V --vf V [--kick-ps K] [--foff-hz D] --cycles N --out FILE` | the closed loop from the given state (pump_en high, cal low, no logic acting), with the first compared fdiv edge K ps late or D Hz added to the oscillator | err_first_ps, err_peak_ps, err_last_ps, vf_excursion_mv, vc_last_v; FILE has one row a reference cycle: t_s err_ps vf_v vc_v |
 
+The drift command models a change of die temperature in lock. FROM and TO are parameter files of
+one corner at two temperatures. With w rising from 0 to 1 over the ramp, the oscillator's f, Kc
+and Kf are (1 - w) times FROM's plus w times TO's, and so are the pump currents and their slopes.
+Both interpolants are linear in their table values, so this equals interpolating a blended table.
+w is held over each interval of the integration (2 ns at most). The other records (filters, cal
+ties, PFD, divider, start-up) are FROM's; TO must have the same corner, vdd, ndiv and bands.
+lock_held is 1 when, at every refb rise from the ramp's start to the end, the lock flag is high,
+the band is the one locked before the ramp and an fdiv rise lies within half a period. searches
+counts the rises of cal (each a new search). err_max_ps is the largest error over the same
+cycles, or half a reference period when a cycle had no fdiv rise within it. vc_margin_v is the
+distance of vc at the end to the nearer edge of the 0.2 to 0.5 V coarse window, negative outside.
+In a steady ramp the coarse pump must carry Cc dvc/dt on average, which takes an error of
+Cc Tref dvc/dt / I2 beside the static one, so a faster ramp gives a larger err_max_ps and the
+same vc_margin_v.
+
 Figures go to stdout as `name = number` lines, progress goes to stderr. A bad parameter file, a
-band that cannot reach the target, a cold start that does not lock in 40 us, or a step run that
-slips a cycle ends the program with a non-zero exit code.
+band that cannot reach the target, a cold start that does not lock in 40 us (in cold and in drift
+before the ramp), or a step run that slips a cycle ends the program with a non-zero exit code. Lock
+lost during a drift ramp is a figure (lock_held = 0), not an error.
 
 ## Parameter file
 
@@ -85,6 +102,10 @@ noise (rad^2/Hz), `fine` and `coarse` a current into the fine pump node or the c
 reference edge (s^2/Hz). Between points the spectrum is interpolated log-log; an offset outside
 a source's points, a name with two kinds or a bad number stops the reader.
 
+benches/model/params_at.sh writes the file of a second temperature for drift: it reruns the pump
+I-V deck and the osc bench on the corner's header with .temp changed, and keeps the other records
+of the corner's file.
+
 tests/cases/params_tt.txt is a hand-made example with the sizes of the first cut, written by
 tests/cases/make_params_tt.sh. It is not a measurement: the model's tests and the logic bench use
 it, and a figure from it says so.
@@ -94,6 +115,8 @@ it, and a figure from it says so.
 The jitter estimate treats every source as independent: the bias's nb noise reaches the pumps
 and the oscillator source together, and that correlation is left out. The loop transfer is the
 linear sampled one, so the pumps' noise is taken as their time-averaged current noise.
-vm is a constant, while on the chip it follows vq/2 as vq charges. Pump leakage with pump_en low
+vm is a constant, while on the chip it follows vq/2 as vq charges. In drift, only the oscillator
+and pump tables follow the temperature: the PFD's offset and overlap, the divider's delay and the
+cal ties stay at FROM's temperature. Pump leakage with pump_en low
 and the cal switches' charge injection are not modelled. The replica divider's load on vq is left
 out of the filter. The ac analysis takes vq as an AC ground (Cq is 80 ohm at 6 MHz).
