@@ -11,6 +11,7 @@ usage="usage: benches/model/params_at.sh RUN_DIR TEMP OUT"
 run=$(cd "${1:?$usage}" && pwd)
 temp=${2:?$usage}
 out=${3:?$usage}
+out=$(cd "$(dirname "$out")" && pwd)/$(basename "$out")
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 bin=$root/build/bin
