@@ -40,3 +40,9 @@ model-test: build/bin/dolmen_model build/bin/model_unit
 build/bin/dolmen_logic_bench: benches/logic/logic_bench.cpp $(MODEL_OBJ) $(VL_LIB) $(wildcard model/*.hpp)
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_OBJ) $(MODEL_LIBS)
+
+# docs/img/drift_tt.png from a signoff run's model bench at tt (make plots RUN=...)
+.PHONY: drift-plot
+plots: drift-plot
+drift-plot:
+	gnuplot -e "dir='$(RUN)/spec/model/tt/work'; out='docs/img/drift_tt.png'; label='model bench'" docs/plots/drift.gp
