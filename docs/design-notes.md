@@ -1945,3 +1945,49 @@ separate branches, each against the others' earlier circuits. Hand runs of the j
 - **Quad bench in the CI run of aeabc97 (joined design, tt):** 3.38 deg worst of 30 seeds, duty
   49.66 to 51.20 % at wire 1; 3.54 deg, 49.63 to 51.27 % at wire 2; one run a wire needed the
   ring held for its operating point.
+
+## Die temperature ramp in the model
+
+Review R6 asks that the coarse window left after the band search hold at least 50 K of die
+temperature drift without a new search. The model's drift command starts the loop cold on one
+temperature's tables, waits until the lock flag has held 2 us, and then blends the oscillator
+table and both pump I-V tables linearly into those of a second temperature over the ramp.
+Because bilinear and piecewise-linear interpolation are linear in the table values, blending the
+two interpolants is the same as interpolating a blended table, so Kc and Kf move with f. The
+model bench runs the pump I-V deck and the osc bench a second time on the corner's header with
+.temp moved by 50 K (up at tt and ff, down at ss, so that the ramp stays within -40 to 125 C) and
+ramps from the cooler to the hotter tables at 225, 250 and 275 MHz. The ramp takes 200 us. The
+tracking error it adds, Cc Tref (dvc/dt) / I2, grows with the rate and is about 1.6 ps at 3.6 GHz
+at tt, while the window left at the end does not depend on the rate.
+
+Figures at tt, 25 to 75 C (hand run of the model bench with the decks of commit 7f4c5e4, model
+on schematic tables; `benches/command.sh model tt`, 16.8 minutes wall, of which the second
+temperature's pump I-V and osc runs took 5.0 minutes and the three drift runs 10 s):
+
+| reference | band | vc at 25 C (V) | vc at 75 C (V) | largest error (ps) | window left (V) |
+|---|---|---|---|---|---|
+| 225 MHz | 7 | 0.341 | 0.309 | 0.90 | 0.109 |
+| 250 MHz | 9 | 0.362 | 0.334 | 0.95 | 0.134 |
+| 275 MHz | 12 | 0.352 | 0.333 | 0.94 | 0.133 |
+
+Lock held through every ramp and no search started. The ring runs faster when hot: in the
+schematic tables at vc = vc(25 C) and vf at vm, band 7 gains 2.5 MHz/K, band 9 1.9 MHz/K and band
+12 1.2 MHz/K, which takes vc down by 0.4 to 0.6 mV/K. The pump currents at mid-rail move by
++0.4 % (fine) and +2.4 % (coarse) over the 50 K. The small steps in the error trace (at 30 and
+50 C in docs/img/drift_tt.png) are where vc crosses a row of the tuning table's 50 mV grid and Kc
+changes.
+
+What went wrong while building it:
+
+- **A 12 % slower table over 100 us lost lock in the test.** The case was meant to leave vc past
+  the window with lock held. The tracking error grows as Kc falls toward the rail, and it reached
+  the lock detector's 30 ps window near vc = 0.51 V, so phase_ok fell and the logic searched again.
+  Fix: the test takes 11 % over 200 us, which ends at vc = 0.524 V with lock held, and a separate
+  case (25 % over 20 us, past the coarse reach) must report the lost lock and the search.
+- **The bench's second parameter file went to the wrong folder.** params_at.sh changes into its
+  work folder before writing, and the bench passed a name relative to the run folder. Fix: the
+  script turns OUT into a full path first.
+
+Only the oscillator and pump tables follow the temperature. The PFD's offset and overlap, the
+divider's delay and the cal ties stay at the corner's own temperature through the ramp (at ss
+that is the hot end, 125 C).
