@@ -1977,6 +1977,23 @@ schematic tables at vc = vc(25 C) and vf at vm, band 7 gains 2.5 MHz/K, band 9 1
 50 C in docs/img/drift_tt.png) are where vc crosses a row of the tuning table's 50 mV grid and Kc
 changes.
 
+The other corners and the falling ramp were run by hand outside the bench (params_at.sh at both
+temperatures, then the drift command with a 200 us ramp; model on schematic tables). Their tables
+come from the decks of commit 7f4c5e4, except the osc bench's ring deck at ff, taken as commit
+4c5e6a7 changed it (the older deck found no operating point at ff -40 C). Their other records
+come from an earlier model bench run at each corner, before the last change of the tap buffer.
+
+| corner, ramp | largest error (ps) | window left (V) | smallest at |
+|---|---|---|---|
+| ss, 75 to 125 C | 1.96 | 0.081 | 4.4 GHz (band 18) |
+| ff, -40 to 10 C | 0.73 | 0.101 | 3.6 GHz (band 5) |
+| tt, 75 to 25 C | 2.46 | 0.119 | 3.6 GHz (band 6) |
+| ss, 125 to 75 C | 4.76 | 0.141 | 3.6 GHz (band 10) |
+| ff, 10 to -40 C | 1.89 | 0.119 | 3.6 GHz (band 4) |
+
+Every run held lock in its band with no search. The least window, 0.081 V at ss 4.4 GHz after
+heating, is about 140 K more of the same drift (vc fell 0.59 mV/K there).
+
 What went wrong while building it:
 
 - **A 12 % slower table over 100 us lost lock in the test.** The case was meant to leave vc past
