@@ -61,6 +61,7 @@ fix), which the next CI run checks.
 | bandwidth_low | >= 4 MHz | 6.19 MHz (tt), 4.27 (ss), 8.80 (ff) | tt, ss, ff | model bench (model), CI run of aeabc97 |
 | bandwidth_high | <= 14 MHz | 7.45 MHz (tt), 5.63 (ss), 11.15 (ff) | tt, ss, ff | model bench (model), CI run of aeabc97 |
 | phase_margin | >= 55 deg | 77.7 deg (tt), 78.7 (ss), 74.8 (ff) | tt, ss, ff | model bench (model), CI run of aeabc97 |
+| drift_lock_held, drift_searches, drift_error, drift_vc_margin (own) | held; 0 searches; <= 20 ps; >= 0 V | held, 0 searches, 0.95 ps, 0.109 V left (tt, 25 to 75 C at 3.6, 4.0 and 4.4 GHz) | tt, ss, ff | model bench: a locked loop through a 50 K die-temperature ramp on the osc and pump tables of both temperatures (model), hand run on commit 7f4c5e4 |
 | random_jitter | <= 5 ps (stretch 4 ps) | 2.33 ps (tt), 2.57 (ss), 2.05 (ff) | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise with BSIM-CMG's default noise parameters (model), CI run of aeabc97 |
 | supply_jitter | <= 10 ps pp | 1.31 ps (tt), 1.45 ps (ss); 0.99 (ff) in a hand run before the redesign | tt, ss, ff | supply bench, whole transistor deck in lock (schematic), CI run of aeabc97 |
 | ref_spur | <= -30 dBc (stretch -35) | -59.3 dBc (tt), -66.9 dBc (ss); -62.9 (ff) in a hand run before the redesign | tt, ss, ff | supply bench (schematic), CI run of aeabc97 |
