@@ -6,12 +6,7 @@ set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 bin=$root/build/bin/flow_report
 cases=$root/tests/cases/flow_report
-[ -x "$bin" ] || { echo "flow_report tests: $bin is missing (make tools)" >&2; exit 1; }
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-fails=0
-ok() { echo "  pass  $1"; }
-bad() { echo "  FAIL  $1"; fails=$((fails + 1)); }
+. "$root/tests/meas/lib.sh"
 
 # run CORNERS FINISH SDC DRC LOG, each a file in cases/ unless a path is given
 run() {
@@ -20,17 +15,6 @@ run() {
   "$bin" "${args[@]}"
 }
 base=(corners.rpt finish.rpt final.sdc drc.rpt route.log)
-
-# expect NAME OUTPUT KEY LOW HIGH
-expect() {
-  local got
-  got=$(sed -n "s/^$3 = //p" <<< "$2")
-  if [ -n "$got" ] && awk -v g="$got" -v a="$4" -v b="$5" 'BEGIN { exit !(g >= a && g <= b) }'; then
-    ok "$1: $3 = $got"
-  else
-    bad "$1: $3 = ${got:-none}, want $4 to $5"
-  fi
-}
 
 echo "flow_report: known answers" >&2
 out=$(run "${base[@]}")

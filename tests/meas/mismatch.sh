@@ -3,12 +3,7 @@
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 bin=$root/build/bin/mismatch
-[ -x "$bin" ] || { echo "mismatch tests: $bin is missing (make tools)" >&2; exit 1; }
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-fails=0
-ok() { echo "  pass  $1"; }
-bad() { echo "  FAIL  $1"; fails=$((fails + 1)); }
+. "$root/tests/meas/lib.sh"
 
 # write a cell of 2000 four-fin and 2000 one-fin devices
 echo "mismatch: writing the cases into $work" >&2

@@ -3,12 +3,7 @@
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 bin=$root/build/bin/quad
-[ -x "$bin" ] || { echo "quad tests: $bin is missing (make tools)" >&2; exit 1; }
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-fails=0
-ok() { echo "  pass  $1"; }
-bad() { echo "  FAIL  $1"; fails=$((fails + 1)); }
+. "$root/tests/meas/lib.sh"
 near() {  # near NAME FILE KEY WANT TOL
   local got
   got=$(awk -v k="$3" '$1 == k { print $3 }' "$2")

@@ -5,12 +5,7 @@
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 bin=$root/build/bin/supply
-[ -x "$bin" ] || { echo "supply tests: $bin is missing (make tools)" >&2; exit 1; }
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-fails=0
-ok() { echo "  pass  $1"; }
-bad() { echo "  FAIL  $1"; fails=$((fails + 1)); }
+. "$root/tests/meas/lib.sh"
 
 # clock FILE F0 A_PS B_PS STRETCH_PS_PER_NS [SKIP_EDGE]: 0.7 V clock, 60 ns, edges 2 ps wide
 clock() {
@@ -24,17 +19,6 @@ clock() {
       printf "%.15e 0\n%.15e 0.7\n%.15e 0.7\n%.15e 0\n", e - 1e-12, e + 1e-12, e + T / 2 - 1e-12, e + T / 2 + 1e-12
     }
   }' > "$1"
-}
-
-# expect NAME OUTPUT KEY LOW HIGH
-expect() {
-  local got
-  got=$(sed -n "s/^$3 = //p" <<< "$2")
-  if [ -n "$got" ] && awk -v g="$got" -v a="$4" -v b="$5" 'BEGIN { exit !(g >= a && g <= b) }'; then
-    ok "$1: $3 = $got"
-  else
-    bad "$1: $3 = ${got:-none}, want $4 to $5"
-  fi
 }
 
 echo "supply: known answers" >&2

@@ -7,13 +7,8 @@ set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 bin=$root/build/bin/wire_report
 case_dir=$root/tests/cases/wire_report
-[ -x "$bin" ] || { echo "wire_report tests: $bin is missing (make tools)" >&2; exit 1; }
 [ -d "$case_dir" ] || { echo "wire_report tests: $case_dir is missing" >&2; exit 1; }
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-fails=0
-ok() { echo "  pass  $1"; }
-bad() { echo "  FAIL  $1"; fails=$((fails + 1)); }
+. "$root/tests/meas/lib.sh"
 
 # expect FIGURE CELLS: the row's wire 1, wire 2, change and both margins, joined by " | "
 expect() {
