@@ -1,23 +1,18 @@
-* cp_coarse: coarse charge pump
-* Current steering, I2 ~ 30 uA. up high sources I2 into out, dn high sinks I2 from out; otherwise
-* each current goes to dump, which a dumpbuf holds at out's voltage (design review, fault R3), so
+* Coarse charge pump (design review, faults R3, R4 and L5)
+* Current steering, I2 ~ 30 uA. Idle currents go to dump, which a dumpbuf holds at out, so
 * the sources never stop and their drains never jump.
-* The up/dn mismatch sets the loop's static phase offset (design review, faults R4 and L5). The
-* up current is not a plain mirror: a replica branch (sink, switch, switch, source, always on)
-* is held by a small OTA with its middle node at out's voltage, and the OTA sets the PMOS gate
-* vbp so the replica PMOS carries exactly the replica sink's current; the live PMOS copies it.
+* The up current comes from a replica branch held by an OTA at out's voltage: the OTA sets
+* vbp so the replica PMOS carries the replica sink's current, and the live PMOS copies it.
 * A cascode would need ~0.1 V more at each rail than vc = 0.2 to 0.5 V leaves at ss (0.665 V).
-* What is left is random: the live sink against the replica sink, and the two PMOS sources. Each
-* is a stack of l=40n devices (a long device whose every segment draws its own offset), and the
-* sinks hang on a local diode stack instead of nb, so that nb keeps its old load and the sink
-* stacks' gate charge never reaches the oscillator's bias line.
+* The remaining mismatch is random, so the sinks and sources are stacks of l=40n devices.
+* The sinks hang on a local diode stack, not on nb, to keep their gate charge off the
+* oscillator's bias line.
 .subckt cp_coarse vdd vss up upb dn dnb nb out dump
-* local reference: copy of nb as the bias diode (l=40n, 6 fins, 30 uA), turned up by a PMOS pair
+* local reference: nb copy, 30 uA
 Nbc  pd   nb   vss  vss nmos_lvt  l=40n nfin=6
 Npd  pd   pd   vdd  vdd pmos_slvt l=40n nfin=24
 Npm  nbs  pd   vdd  vdd pmos_slvt l=40n nfin=24
-* diode stack, 8 x 55 fins: 55 against the sinks' 52 trims I2 back to the first pump's (with 52
-* the sinks ran 5 % high)
+* diode stack: 55 fins against the sinks' 52 trims I2 (52 ran 5 % high)
 Ndk1 nbs  nbs  dk1  vss nmos_lvt  l=40n nfin=55
 Ndk2 dk1  nbs  dk2  vss nmos_lvt  l=40n nfin=55
 Ndk3 dk2  nbs  dk3  vss nmos_lvt  l=40n nfin=55
@@ -26,8 +21,7 @@ Ndk5 dk4  nbs  dk5  vss nmos_lvt  l=40n nfin=55
 Ndk6 dk5  nbs  dk6  vss nmos_lvt  l=40n nfin=55
 Ndk7 dk6  nbs  dk7  vss nmos_lvt  l=40n nfin=55
 Ndk8 dk7  nbs  vss  vss nmos_lvt  l=40n nfin=55
-* sink: 8 x 52 fins. One sigma of the top device moves I2 by 0.66 %, the lower ones less (tt,
-* one device at a time), against 7.8 % for the single 6-fin device it replaces
+* sink stack: one sigma of the top device moves I2 0.66 % (tt), a single 6-fin device 7.8 %
 Nsn1 ns   nbs  sn1  vss nmos_lvt  l=40n nfin=52
 Nsn2 sn1  nbs  sn2  vss nmos_lvt  l=40n nfin=52
 Nsn3 sn2  nbs  sn3  vss nmos_lvt  l=40n nfin=52
@@ -36,13 +30,12 @@ Nsn5 sn4  nbs  sn5  vss nmos_lvt  l=40n nfin=52
 Nsn6 sn5  nbs  sn6  vss nmos_lvt  l=40n nfin=52
 Nsn7 sn6  nbs  sn7  vss nmos_lvt  l=40n nfin=52
 Nsn8 sn7  nbs  vss  vss nmos_lvt  l=40n nfin=52
-* steering switches: slvt, 12 fins, l=20n: ~30 mV drop at 30 uA at ss, 125 C (4 fins gave 93 mV
-* and starved the source at out = 0.5 V); with its gate at vdd the out switch also clamps ns
-* near vdd - Vgs when out is high (a cascode for free)
+* steering switches
+* ~30 mV at ss 125 C; 4 fins dropped 93 mV and starved the source at out = 0.5 V
+* With out high, the out switch also clamps ns near vdd - Vgs, a free cascode.
 Nsno out  dn   ns   vss nmos_slvt l=20n nfin=12
 Nsnd dump dnb  ns   vss nmos_slvt l=20n nfin=12
-* source: PMOS stack at the OTA's gate vbp, slvt, 6 x 144 fins (W/L of the former 24-fin l=40n
-* device, 1.25 uA a fin): Vsg ~0.25 V keeps vbp above the OTA's tail node with out high at ss
+* source stack: W/L of one 24-fin device, Vsg ~0.25 V keeps vbp above the OTA tail at ss
 Nsp1 ps   vbp  sp1  vdd pmos_slvt l=40n nfin=144
 Nsp2 sp1  vbp  sp2  vdd pmos_slvt l=40n nfin=144
 Nsp3 sp2  vbp  sp3  vdd pmos_slvt l=40n nfin=144
@@ -51,7 +44,7 @@ Nsp5 sp4  vbp  sp5  vdd pmos_slvt l=40n nfin=144
 Nsp6 sp5  vbp  vdd  vdd pmos_slvt l=40n nfin=144
 Nspo out  upb  ps   vdd pmos_slvt l=20n nfin=12
 Nspd dump up   ps   vdd pmos_slvt l=20n nfin=12
-* replica branch, 1:1 with the live path, always on
+* replica branch, 1:1, always on
 Nrn1 rn   nbs  rn1  vss nmos_lvt  l=40n nfin=52
 Nrn2 rn1  nbs  rn2  vss nmos_lvt  l=40n nfin=52
 Nrn3 rn2  nbs  rn3  vss nmos_lvt  l=40n nfin=52
@@ -68,19 +61,18 @@ Nrp3 rp2  vbp  rp3  vdd pmos_slvt l=40n nfin=144
 Nrp4 rp3  vbp  rp4  vdd pmos_slvt l=40n nfin=144
 Nrp5 rp4  vbp  rp5  vdd pmos_slvt l=40n nfin=144
 Nrp6 rp5  vbp  vdd  vdd pmos_slvt l=40n nfin=144
-* OTA: rep against out, output vbp; vbp rises when rep > out. Tail nb 1:2 (1 fin, 5 uA);
-* slvt pair, 32 fins each, deep weak inversion: works with its inputs at 0.2 V and keeps its
-* tail node low enough for vbp at 0.5 V; slvt PMOS mirror, 2 fins at 1.25 uA a fin.
+* replica OTA, vbp rises when rep > out
+* tail 5 uA; the pair in deep weak inversion works from 0.2 V and leaves vbp room at 0.5 V
 Not  ot   nb   vss  vss nmos_lvt  l=40n nfin=1
 Noa  oa   rep  ot   vss nmos_slvt l=20n nfin=32
 Nob  vbp  out  ot   vss nmos_slvt l=20n nfin=32
 Nol  oa   oa   vdd  vdd pmos_slvt l=40n nfin=2
 Nom  vbp  oa   vdd  vdd pmos_slvt l=40n nfin=2
-* dominant pole of the replica loop on vbp, to vdd (vbp follows vdd, as the PMOS source should):
-* unity gain ~ gm_ota * (gm_p / g_rep) / Cb ~ 100 MHz, below the pole at rep (~0.6 GHz); a hand
-* estimate, the loop's stability is not yet simulated apart from the pump_mm transient
+* dominant pole to vdd, so vbp follows vdd
+* Unity gain ~100 MHz against ~0.6 GHz at rep is a hand estimate. Only the pump_mm transient
+* has exercised this loop.
 Cb   vbp  vdd  {4p*cfac}
-* wire loads of local nets
+* wire loads
 Cw1   ns   vss  {0.15f*wire}
 Cw2   ps   vss  {0.15f*wire}
 Cw3   rn   vss  {0.15f*wire}

@@ -1,29 +1,24 @@
-* div2: true single-phase clock (TSPC) divide-by-two with active-low reset (the architecture,
-* section Blocks). Four in series divide the 45-degree tap by 16; in is full swing.
-* Yuan-Svensson positive-edge flip-flop with its inverted output q fed back to D, so q toggles on
-* every rising edge of in. Stage 1 (n1) is transparent while in is low, stage 2 (n2) precharges
-* while in is low and evaluates while it is high, stage 3 (q) follows n2 while in is high.
-* The dynamic nodes (n1 low, n2 and q) would leak at 125 C over the half period of the slowest
-* stage (2.2 ns at 225 MHz out), so each has a weak keeper inverter; keepers are rvt, 1 fin at
-* l=60n, so that every switching device (lvt, 2 fins, l=20n) overrides them several times over.
-* Reset: rstb low holds n1 and q high and cuts their pull-downs, so out is high whatever in does
-* and fdiv first rises 16 input edges after the release, or one edge either way when the release
-* falls within about 10 ps of an edge (design review, L4; div2_release bench). In
-* reset n2 still follows in (low while in is high), which is the state right after a rising edge:
-* stages 2 to 4, whose clock is held high, then move nothing at the release, and a dummy in reset
-* loads its clock as before. Forcing q alone would leave n2 high in those stages, and the release
-* would toggle them.
+* TSPC divide-by-two (the architecture, section Blocks)
+* Yuan-Svensson positive-edge flip-flop with q fed back to D, with active-low reset. Four in
+* series divide the 45-degree tap by 16.
+* The dynamic nodes would leak at 125 C over the slowest stage's half period (2.2 ns at
+* 225 MHz out), so each has a weak rvt keeper at l=60n that every switching device overrides.
+* Reset holds n1 and q high, so fdiv first rises 16 input edges after the release, or one edge
+* either way when the release falls within about 10 ps of an edge (design review, L4;
+* div2_release). In reset n2 still follows in, the state right after a rising edge, so the
+* later stages move nothing at the release and a dummy in reset loads its clock as before.
+* Forcing q alone would leave n2 high in those stages, and the release would toggle them.
 .subckt div2 vdd vss rstb in out outb
 * stage 1: n1 = not D while in is low (D = q)
 Np1 x q vdd vdd pmos_lvt l=20n nfin=2
 Np2 n1 in x vdd pmos_lvt l=20n nfin=2
 Nn1 n1 q r1 vss nmos_lvt l=20n nfin=2
-* n1 high in reset: pull-down cut (4 fins keep the stack fast), weak pull-up
+* n1 high in reset, 4 fins keep the stack fast
 Nr1 r1 rstb vss vss nmos_lvt l=20n nfin=4
 Nrp1 n1 rstb vdd vdd pmos_lvt l=20n nfin=1
-* n1 keeper: n1b = not n1, weak inverter back onto n1 (n1 floats while in is high). A keeper
-* gated by n2 or q would fight n1 at the rising edge (both still hold the old state): see the
-* design notes
+* n1 keeper
+* A keeper gated by n2 or q would fight n1 at the rising edge, because both still hold the
+* old state.
 Nk1ip n1b n1 vdd vdd pmos_lvt l=20n nfin=1
 Nk1in n1b n1 vss vss nmos_lvt l=20n nfin=1
 Nk1p n1 n1b vdd vdd pmos_rvt l=60n nfin=1
@@ -32,31 +27,31 @@ Nk1n n1 n1b vss vss nmos_rvt l=60n nfin=1
 Np3 n2 in vdd vdd pmos_lvt l=20n nfin=2
 Nn2 n2 n1 y vss nmos_lvt l=20n nfin=2
 Nn3 y in vss vss nmos_lvt l=20n nfin=2
-* n2 keeper: n2b = not n2, weak inverter back onto n2 (n2 floats while in is high)
+* n2 keeper
 Nk2ip n2b n2 vdd vdd pmos_lvt l=20n nfin=1
 Nk2in n2b n2 vss vss nmos_lvt l=20n nfin=1
 Nk2p n2 n2b vdd vdd pmos_rvt l=60n nfin=1
 Nk2n n2 n2b vss vss nmos_rvt l=60n nfin=1
 * stage 3: q = not n2 while in is high
 Np4 q n2 vdd vdd pmos_lvt l=20n nfin=2
-* q high in reset: pull-down cut at q's end, so that Nn4 (on in) sees low nodes as before the
-* cut and the clock load of a stage in reset stays; 4 fins keep the stack fast
+* q high in reset
+* The cut sits at q's end so that Nn4 sees the same nodes and the clock load stays.
 Nr3 q rstb r3 vss nmos_lvt l=20n nfin=4
 Nrp3 q rstb vdd vdd pmos_lvt l=20n nfin=1
 Nn4 r3 in w vss nmos_lvt l=20n nfin=2
 Nn5 w n2 vss vss nmos_lvt l=20n nfin=2
-* q keeper: qi = not q, weak inverter back onto q (holds q while in is low)
+* q keeper
 Nqip qi q vdd vdd pmos_lvt l=20n nfin=1
 Nqin qi q vss vss nmos_lvt l=20n nfin=1
 Nk3p q qi vdd vdd pmos_rvt l=60n nfin=1
 Nk3n q qi vss vss nmos_rvt l=60n nfin=1
-* outputs: out follows q, outb its complement; 3 fins drive the next stage's clock devices
-* (about 10 fins of gate) or the PFD's fb input and the logic (~5 fF)
+* outputs
+* 3 fins: next stage's clock (~10 fins of gate), or PFD fb and logic (~5 fF)
 Nop out qi vdd vdd pmos_lvt l=20n nfin=3
 Non out qi vss vss nmos_lvt l=20n nfin=3
 Nobp outb q vdd vdd pmos_lvt l=20n nfin=2
 Nobn outb q vss vss nmos_lvt l=20n nfin=2
-* wire load on every local net
+* wire loads
 Cw1 r1 vss {0.15f*wire}
 Cw2 x vss {0.15f*wire}
 Cw3 n1 vss {0.15f*wire}

@@ -1,17 +1,18 @@
-* lockdet: phase lock detector (design review, fault R9)
+* Phase lock detector (design review, fault R9)
 .subckt lockdet vdd vss refb fdiv up dn phase_ok
 
-* refb line, built like the PFD's path from refb to the fall of up (kit flip-flop, then its
-* slvt delay stage), so D tracks that path over process and temperature
-* 3 kit buffers (rvt, as the flip-flop), ~16 ps each at tt
+* refb line
+* Built like the PFD's path from refb to the fall of up, so D tracks it over process and
+* temperature.
+* rvt kit buffers as the flip-flop, ~16 ps each (tt)
 xrb1 vss vdd refb rb1 BUFx2_ASAP7_75t_R
 xrb2 vss vdd rb1 rb2 BUFx2_ASAP7_75t_R
 xrb3 vss vdd rb2 rb3 BUFx2_ASAP7_75t_R
-* 14 of the PFD's delay stages, ~8 ps each at tt
-* D 160 ps against 146 ps from refb to the fall of up (tt); the samplers add ~10 ps
+* 14 PFD delay stages, ~8 ps each (tt)
+* D 160 ps against 146 ps in the PFD (tt); the samplers add ~10 ps
 Nr1p r1 rb3 vdd vdd pmos_slvt l=20n nfin=1
 Nr1n r1 rb3 vss vss nmos_slvt l=20n nfin=1
-* 3-fin gate loads, as in the PFD
+* gate loads, as in the PFD
 Nr1kn vss r1 vss vss nmos_slvt l=20n nfin=3
 Nr1kp vdd r1 vdd vdd pmos_slvt l=20n nfin=3
 Nr2p r2 r1 vdd vdd pmos_slvt l=20n nfin=1
@@ -67,9 +68,9 @@ Nr14n rd r13 vss vss nmos_slvt l=20n nfin=1
 Nr14kn vss rd vss vss nmos_slvt l=20n nfin=3
 Nr14kp vdd rd vdd vdd pmos_slvt l=20n nfin=3
 
-* dn is timed from fdiv, not refb. When fdiv leads, dn ends a fixed time after refb whatever
-* the lead, so a sample at a delayed refb never sees it.
 * fdiv line, the same
+* dn is sampled on delayed fdiv, because when fdiv leads dn ends a fixed time after refb and
+* a sample on delayed refb never sees it.
 xfb1 vss vdd fdiv fb1 BUFx2_ASAP7_75t_R
 xfb2 vss vdd fb1 fb2 BUFx2_ASAP7_75t_R
 xfb3 vss vdd fb2 fb3 BUFx2_ASAP7_75t_R
@@ -138,7 +139,7 @@ xsd vss vdd fd dn qdn DFFHQNx1_ASAP7_75t_R
 xok vss vdd qun qdn okn NAND2xp5_ASAP7_75t_R
 xrt vss vdd refb okn phase_ok DFFHQNx1_ASAP7_75t_R
 
-* wire load
+* wire loads
 Cw1 rb1 vss {0.15f*wire}
 Cw2 rb2 vss {0.15f*wire}
 Cw3 rb3 vss {0.15f*wire}

@@ -1,38 +1,31 @@
-* pfd: tri-state phase-frequency detector (the architecture, section Blocks).
-* Two kit flip-flops with asynchronous set, D tied low: ref rising clears Q (QN = qnu goes high),
-* fb rising raises qnd the same way. up = qnu and not blank, dn = qnd and not blank.
-* Reset: a C-element of qnu and qnd (c rises when both are high, falls only when both are low)
-* through a delay line of our own gates raises blank; blank ends both output pulses at once and
-* pulls both flip-flops' SETN low; blank falls again only after both QN have fallen (the
-* C-element holds it), so SETN stays low until both flip-flops are set, and no output can
-* glitch while the two QN fall at different times.
-* Why the pulse is ended by blank and not by QN: the kit flip-flop's SETN-to-QN (47 / 69 / 33 ps
-* at tt / ss / ff) alone spans x2.1 from ff to ss, and no overlap window of 40-80 ps holds a
-* loop with that spread in it (x2.0 at most); the slvt gates of the delay line spread x1.55
-* (scratch characterisation deck, not kept; design notes). The flip-flop's set now runs in
-* parallel with the pulse and only limits how soon the next edge is seen.
-* en low pulls SETN low: both QN low, so up = dn = 0 (design review, fault R1).
-* Each output pair (up/upb, dn/dnb) is made from one node s = not(up) by two paths (inverter
-* against an always-on transmission gate), with cross-coupled inverters at both levels pulling
-* the complements together, into equal drivers.
+* Phase-frequency detector (the architecture, section Blocks)
+* Two kit flip-flops with asynchronous set and D tied low: ref rising raises qnu, fb rising
+* raises qnd. A C-element of qnu and qnd, through a delay line of slvt gates, raises blank,
+* which ends both pulses at once and sets both flip-flops. Blank falls only after both QN
+* have fallen, so no output can glitch while they fall at different times.
+* Blank ends the pulse, not QN, because the kit flip-flop's SETN-to-QN (47 / 69 / 33 ps at
+* tt / ss / ff) spans x2.1 from ff to ss and no 40-80 ps overlap window holds that spread.
+* The slvt delay line spreads x1.55 (scratch characterisation deck, not kept; design notes).
+* en low holds SETN low, so up = dn = 0 (design review, fault R1).
+* Each output pair is made from one node by an inverter path and a transmission-gate path,
+* with cross-coupled inverters pulling the complements together.
 .subckt pfd vdd vss en ref fb up upb dn dnb
-* ---- state: kit flip-flops, QN high = pump request
+* state, QN high = pump request
 xffu vss vdd ref vss vdd setn qnu DFFASRHQNx1_ASAP7_75t_R
 xffd vss vdd fb  vss vdd setn qnd DFFASRHQNx1_ASAP7_75t_R
-* ---- C-element (inverting, cb): 2-high slvt stacks, 2 fins, so the later QN edge sets it fast
+* C-element (inverting), fast on the later QN edge
 Ncp1 cp1 qnu vdd vdd pmos_slvt l=20n nfin=2
 Ncp2 cb  qnd cp1 vdd pmos_slvt l=20n nfin=2
 Ncn1 cb  qnu cn1 vss nmos_slvt l=20n nfin=2
 Ncn2 cn1 qnd vss vss nmos_slvt l=20n nfin=2
-* c = not cb; weak keeper (rvt, l=40n, 1 fin: a fraction of the stacks' current) holds cb
-* while only one QN is high
+* c and a weak keeper on cb, for while only one QN is high
 Ncip c   cb  vdd vdd pmos_slvt l=20n nfin=2
 Ncin c   cb  vss vss nmos_slvt l=20n nfin=2
 Nckp cb  c   vdd vdd pmos_rvt  l=40n nfin=1
 Nckn cb  c   vss vss nmos_rvt  l=40n nfin=1
-* ---- delay line: four slvt inverters, 1 fin, each loaded by slvt gate capacitors (n to vss,
-* p to vdd) of 3 fins each: gate capacitance tracks the corner with the drive, so a stage spreads
-* x1.55 from ff to ss against x1.75 for the same stage loaded by wire (scratch deck)
+* delay line, gate-loaded
+* Gate load tracks the corner with the drive: x1.55 from ff to ss against x1.75 with wire
+* load (scratch deck).
 Nd1p d1 c  vdd vdd pmos_slvt l=20n nfin=1
 Nd1n d1 c  vss vss nmos_slvt l=20n nfin=1
 Nd2p d2 d1 vdd vdd pmos_slvt l=20n nfin=1
@@ -49,8 +42,8 @@ Nk3n vss d3 vss vss nmos_slvt l=20n nfin=3
 Nk3p vdd d3 vdd vdd pmos_slvt l=20n nfin=3
 Nk4n vss cd vss vss nmos_slvt l=20n nfin=3
 Nk4p vdd cd vdd vdd pmos_slvt l=20n nfin=3
-* ---- bdn = not(c and cd): blank rises one line delay after c, falls one gate after c falls
-* (so SETN is released soon after both flip-flops are set)
+* bdn = not(c and cd)
+* Blank rises one line delay after c but falls one gate after c, to release SETN soon.
 Nbnp1 bdn c  vdd vdd pmos_slvt l=20n nfin=2
 Nbnp2 bdn cd vdd vdd pmos_slvt l=20n nfin=2
 Nbnn1 bdn c  bn1 vss nmos_slvt l=20n nfin=2
@@ -58,30 +51,29 @@ Nbnn2 bn1 cd vss vss nmos_slvt l=20n nfin=2
 * bd = blank
 Nbdp bd bdn vdd vdd pmos_slvt l=20n nfin=2
 Nbdn bd bdn vss vss nmos_slvt l=20n nfin=2
-* ---- setn = not(blank or not en): drives both flip-flops' SETN (~1 fF each), 3 fins
+* setn = not(blank or not en), ~1 fF a flip-flop
 Nenp enb en vdd vdd pmos_slvt l=20n nfin=1
 Nenn enb en vss vss nmos_slvt l=20n nfin=1
 Nsp1 sp1  bd  vdd vdd pmos_slvt l=20n nfin=3
 Nsp2 setn enb sp1 vdd pmos_slvt l=20n nfin=3
 Nsn1 setn bd  vss vss nmos_slvt l=20n nfin=3
 Nsn2 setn enb vss vss nmos_slvt l=20n nfin=3
-* ---- up pair. su = not(qnu and bdn) = not up; slvt NAND, 3 fins (drives two paths)
+* up pair, su = not up
 Nsup1 su qnu vdd vdd pmos_slvt l=20n nfin=3
 Nsup2 su bdn vdd vdd pmos_slvt l=20n nfin=3
 Nsun1 su qnu su1 vss nmos_slvt l=20n nfin=3
 Nsun2 su1 bdn vss vss nmos_slvt l=20n nfin=3
-* path A: inverter (au1 = up), inverter (au2 = not up)
+* path A: au1 = up, au2 = not up
 Nau1p au1 su  vdd vdd pmos_slvt l=20n nfin=2
 Nau1n au1 su  vss vss nmos_slvt l=20n nfin=2
 Nau2p au2 au1 vdd vdd pmos_slvt l=20n nfin=3
 Nau2n au2 au1 vss vss nmos_slvt l=20n nfin=3
-* path B: transmission gate (bu1 = not up, ~ one inverter's delay), inverter (bu2 = up)
+* path B: bu1 = not up, bu2 = up
 Ntup su  vss bu1 vdd pmos_slvt l=20n nfin=2
 Ntun su  vdd bu1 vss nmos_slvt l=20n nfin=2
 Nbu2p bu2 bu1 vdd vdd pmos_slvt l=20n nfin=3
 Nbu2n bu2 bu1 vss vss nmos_slvt l=20n nfin=3
-* cross-coupled inverters, first level (au1 against bu1) and second (au2 against bu2): the
-* earlier path pulls the later one, so the complements cross together
+* cross-coupled pairs: the earlier path pulls the later
 Nxu1p bu1 au1 vdd vdd pmos_slvt l=20n nfin=1
 Nxu1n bu1 au1 vss vss nmos_slvt l=20n nfin=1
 Nxu2p au1 bu1 vdd vdd pmos_slvt l=20n nfin=1
@@ -90,18 +82,17 @@ Nxu3p bu2 au2 vdd vdd pmos_slvt l=20n nfin=2
 Nxu3n bu2 au2 vss vss nmos_slvt l=20n nfin=2
 Nxu4p au2 bu2 vdd vdd pmos_slvt l=20n nfin=2
 Nxu4n au2 bu2 vss vss nmos_slvt l=20n nfin=2
-* drivers: 10 fins each for a pump switch pair (one 120-fin and one 12-fin slvt gate, ~10 fF)
-* plus the lock detector's input on up and dn
+* drivers: two pump switch gates (~10 fF) and the lock detector
 Nup_p up  au2 vdd vdd pmos_slvt l=20n nfin=10
 Nup_n up  au2 vss vss nmos_slvt l=20n nfin=10
 Nupbp upb bu2 vdd vdd pmos_slvt l=20n nfin=10
 Nupbn upb bu2 vss vss nmos_slvt l=20n nfin=10
-* output cross-coupled inverters, 4 fins (see the dn pair)
+* output cross-coupled pair
 Nxu5p upb up  vdd vdd pmos_slvt l=20n nfin=4
 Nxu5n upb up  vss vss nmos_slvt l=20n nfin=4
 Nxu6p up  upb vdd vdd pmos_slvt l=20n nfin=4
 Nxu6n up  upb vss vss nmos_slvt l=20n nfin=4
-* ---- dn pair from qnd, the same as the up pair
+* dn pair, as the up pair
 Nsdp1 sd qnd vdd vdd pmos_slvt l=20n nfin=3
 Nsdp2 sd bdn vdd vdd pmos_slvt l=20n nfin=3
 Nsdn1 sd qnd sd1 vss nmos_slvt l=20n nfin=3
@@ -126,14 +117,14 @@ Ndn_p dn  ad2 vdd vdd pmos_slvt l=20n nfin=10
 Ndn_n dn  ad2 vss vss nmos_slvt l=20n nfin=10
 Ndnbp dnb bd2 vdd vdd pmos_slvt l=20n nfin=10
 Ndnbn dnb bd2 vss vss nmos_slvt l=20n nfin=10
-* output cross-coupled inverters (4 fins against the 10-fin drivers): the two pump switch
-* gates load each pair unequally (an out and a dump switch), and this pair holds the crossings
-* together after the loads
+* output cross-coupled pair
+* The out and dump switch gates load each pair unequally, so this pair holds the crossings
+* together after the loads.
 Nxd5p dnb dn  vdd vdd pmos_slvt l=20n nfin=4
 Nxd5n dnb dn  vss vss nmos_slvt l=20n nfin=4
 Nxd6p dn  dnb vdd vdd pmos_slvt l=20n nfin=4
 Nxd6n dn  dnb vss vss nmos_slvt l=20n nfin=4
-* ---- wire load on every local net
+* wire loads
 Cw1  qnu  vss {0.15f*wire}
 Cw2  qnd  vss {0.15f*wire}
 Cw3  cp1  vss {0.15f*wire}

@@ -1,16 +1,14 @@
-* vco_ring: four pseudo-differential current-starved stages
-* Eight phases p0 p1 p2 p3 n0 n1 n2 n3 at 0 45 90 ... 315 degrees; n_k is the complement of p_k.
-* Stage k (k = 1..3): p_k = not n_(k-1), n_k = not p_(k-1); stage 0 closes the loop with a twist:
-* p0 = not p3, n0 = not n3. Latch inverters cross-couple p_k and n_k; even-mode breakers keep the
-* even loop of eight inverters from resting in p_k = n_k (ring latch bench).
-* Every node carries one main input, one latch input, one latch output, two breaker gates and two
-* tap-buffer inputs: all eight nodes load alike. l = 40n on every device (flicker).
-* The ring loads itself: no node capacitors, so f(vr) is set by the devices alone and hardly moves
-* over the corners, and the fin count sets the current at a given f. A ring with 4 fF node
-* capacitors needed vr ~0.44 V at 4 GHz at ss 125 C, which left the source no headroom, and its
-* f moved with 1/(rfac cfac).
+* Four-stage ring oscillator
+* Pseudo-differential, current-starved, with phases p0 to p3 and n0 to n3 at 0 to 315 degrees
+* (n_k is the complement of p_k). Stage 0 closes the loop with a twist (p0 = not p3,
+* n0 = not n3). Latch inverters cross-couple p_k and n_k, and even-mode breakers keep the even
+* loop of eight inverters from resting in p_k = n_k (ring latch bench).
+* Every node carries the same gates, so all eight load alike. l=40n throughout, for flicker.
+* The ring has no node capacitors, so f(vr) hardly moves over the corners. With 4 fF node
+* capacitors it needed vr ~0.44 V at 4 GHz at ss 125 C, leaving the source no headroom, and f
+* moved with 1/(rfac cfac).
 .subckt vco_ring vr vss p0 p1 p2 p3 n0 n1 n2 n3
-* main inverters: 192 fins each side, ~0.53 mA at 4 GHz (tt); equal P and N fins
+* main inverters, ~0.53 mA at 4 GHz (tt)
 Nm0p p0 p3 vr vr pmos_lvt l=40n nfin=192
 Nm0n p0 p3 vss vss nmos_lvt l=40n nfin=192
 Nm4p n0 n3 vr vr pmos_lvt l=40n nfin=192
@@ -28,7 +26,7 @@ Nm3n p3 n2 vss vss nmos_lvt l=40n nfin=192
 Nm7p n3 p2 vr vr pmos_lvt l=40n nfin=192
 Nm7n n3 p2 vss vss nmos_lvt l=40n nfin=192
 
-* latch inverters: 0.4 of the main inverter, strong enough that p_k = n_k is no resting state
+* latch inverters, 0.4 of the main
 Nl0ap n0 p0 vr vr pmos_lvt l=40n nfin=80
 Nl0an n0 p0 vss vss nmos_lvt l=40n nfin=80
 Nl0bp p0 n0 vr vr pmos_lvt l=40n nfin=80
@@ -46,10 +44,9 @@ Nl3an n3 p3 vss vss nmos_lvt l=40n nfin=80
 Nl3bp p3 n3 vr vr pmos_lvt l=40n nfin=80
 Nl3bn p3 n3 vss vss nmos_lvt l=40n nfin=80
 
-* even-mode breakers: in a latched state p_k = n_k, a stack of two NMOS pulls p_k down when both
-* are high and a stack of two PMOS pulls it up when both are low; the ring's own differential gain
-* does the rest. While running they conduct only near the crossing, in weak inversion.
-* 40 fins, 0.2 of the main inverter; 64 or 96 fins only load the nodes (ring latch bench, ss 125 C)
+* even-mode breakers, 0.2 of the main
+* They pull p_k away from n_k when both sit at one rail, and conduct only weakly near the
+* crossing while running. 64 or 96 fins only loaded the nodes (ring latch bench, ss 125 C).
 Nb0n1 p0 n0 bn0 vss nmos_lvt l=40n nfin=40
 Nb0n2 bn0 p0 vss vss nmos_lvt l=40n nfin=40
 Nb0p1 p0 n0 bp0 vr pmos_lvt l=40n nfin=40
@@ -67,7 +64,7 @@ Nb3n2 bn3 p3 vss vss nmos_lvt l=40n nfin=40
 Nb3p1 p3 n3 bp3 vr pmos_lvt l=40n nfin=40
 Nb3p2 bp3 p3 vr vr pmos_lvt l=40n nfin=40
 
-* wire loads of local nets (the phase nodes are routed inside the block)
+* wire loads
 Cw0 p0 vss {0.15f*wire}
 Cw1 p1 vss {0.15f*wire}
 Cw2 p2 vss {0.15f*wire}
