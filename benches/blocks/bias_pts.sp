@@ -1,23 +1,22 @@
-* bias_pts: band unit current IU and IU*R at one (corner, temperature) point, and over vdd +-5 %
-* (the architecture, section Blocks; design review, fault R6). Run at the six points:
+* Bias current at one point
+* Run at the six points (the architecture, section Blocks; design review, fault R6):
 *   make bench B=bias_pts CORNER=tt|ss|ff TEMP=-40|125
-* IU is read through bench replicas of the two output devices, each with its drain held at its
-* own gate by a bench source, so a replica carries exactly the current of the bias's device.
-* Prints iu_ua, ir_mv (IU x R1, R1 = 49 kohm x rfac, the diode-voltage resistor of the bias),
-* iu_pb_ua (the PMOS side), ir_vlo_mv and ir_vhi_mv (at 0.95 and 1.05 x the corner's vdd),
-* and t_start_ns (time from a 100 ns supply ramp until IU is within 2 % of its final value).
+* IU is read through replicas of the two output devices, each with its drain held at its
+* gate, so a replica carries exactly the bias device's current. ir_mv is IU x R1, and the
+* vlo/vhi figures are at 0.95 and 1.05 x vdd. t_start_ns runs from a 100 ns supply ramp
+* until IU is within 2 % of its final value.
 .include header.spice
 .include cells.spice
 .param rbias=49k
-* the bias's resistor value at this corner, read back by the control block
+* R1 at this corner
 Rval rv 0 {rbias*rfac}
 Vrv rv 0 0
 Vdd vdd 0 dc {vdd} PWL(0 0 100n {vdd})
 xb vdd 0 nb pb bias
-* next stages: gates of the oscillator source and the pumps (a few mirrors on each line)
+* next stages' mirrors
 Nln  vdd nb 0 0 nmos_lvt l=40n nfin=8
 Nlp  0 pb vdd vdd pmos_lvt l=40n nfin=8
-* replicas: nmos_lvt and pmos_lvt, 2 fins, l=40n, drains held at their gates
+* replicas, drains held at their gates
 En   dn 0 nb 0 1
 Nrn  dn nb 0 0 nmos_lvt l=40n nfin=2
 Ep   dp 0 pb 0 1

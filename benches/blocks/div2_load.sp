@@ -1,8 +1,7 @@
-* div2_load bench: the clock charge of one div2 input
-* Three kit buffers, each on its own supply, drive a 4 GHz clock: one unloaded, one into a div2
-* held in reset (a dummy of the top level), one into a running div2 whose out clocks a second
-* stage (the divider's first stage). The charge each loaded buffer draws a cycle beyond the
-* unloaded one is the input's load: q_dummy_fc and q_stage1_fc, and as a capacitance at vdd.
+* Divider input load
+* Three kit buffers on their own supplies drive a 4 GHz clock: one unloaded, one into a div2
+* held in reset (a top-level dummy), one into the divider's running first stage. The charge
+* each loaded buffer draws a cycle beyond the unloaded one is the input's load.
 .include header.spice
 .include cells.spice
 .option abstol=1e-11

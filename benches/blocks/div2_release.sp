@@ -1,15 +1,14 @@
-* div2_release bench: the reset's release against the input's phase
-* Four div2 in series as in the div2 bench, at 7 GHz in, held in reset from power-up while in
-* toggles, released at eight phases across one input period. Each run prints the input periods
-* from the release to the first rising edge of o4 (first_rise_periods_K) and between its first
-* and second rising edges (second_rise_periods_K, 16 when the count is right after the release).
+* Divider reset release
+* The div2 bench's chain at 7 GHz, held in reset from power-up and released at eight phases
+* across one input period. second_rise_periods_K is 16 when the count is right after the
+* release.
 .include header.spice
 .include cells.spice
 .option abstol=1e-11
 .param fin=7e9
 .param tin={1/fin}
 .param k=0
-* release at 1 ns plus k eighths of an input period
+* release at 1 ns plus k/8 of a period
 .param trel={1n+k*tin/8}
 Vdd vdd 0 PWL(0 0 200p {vdd})
 Vss vss 0 0

@@ -1,23 +1,22 @@
-* dumpbuf bench: offset over in = 0.2 to 0.5 V, drive at +-150 uA, step response
+* Dump buffer offset, drive and step
 .include header.spice
 .include cells.spice
-* bias: until the bias block lands, a 10 uA bench current into the reference diode it will hold
-* (nmos_lvt, 2 fins, l=40n), as the architecture's bias distribution describes
+* bias: 10 uA into the reference diode
 vdd  vdd 0 {vdd}
 ib   vdd nb 10u
 Nbr  nb nb 0 0 nmos_lvt l=40n nfin=2
-* device under test, loaded by the cal ties (a few hundred fF) and a test current
+* device under test, cal tie load
 vin  in 0 dc 0.35 pwl(0 0.30 1n 0.30 1.05n 0.40 6n 0.40 6.05n 0.30 11n 0.30)
 xd   vdd 0 nb in out dumpbuf
 cl   out 0 {300f*cfac}
 il   out 0 dc 0
 .control
 set noaskquit
-* quiescent supply current at in = 0.35 V
+* quiescent current at in = 0.35 V
 op
 let iq_ua = -i(vdd)*1e6 - 10
 echo "iq_ua = $&iq_ua"
-* offset over the range, no load current
+* offset over the range
 dc vin 0.2 0.5 0.005
 let off = (v(out)-v(in))*1e3
 meas dc offset_mv_max max off
@@ -25,9 +24,8 @@ meas dc offset_mv_min min off
 let offabs = abs(off)
 meas dc offset_mv_absmax max offabs
 wrdata dumpbuf_offset.txt off
-* drive: out minus in against a load current (il > 0 draws current from out: the buffer
-* sources). +-150 uA (I1/2, fine pump in acquisition) over the fine range 0.25 to 0.45 V;
-* +-30 uA (I2, the coarse pump) at the coarse range ends 0.2 and 0.5 V
+* drive: out - in against load current (il > 0 sources)
+* +-150 uA (I1/2, fine acquisition) over 0.25 to 0.45 V, +-30 uA (I2) at 0.2 and 0.5 V
 foreach vi 0.25 0.35 0.45
   alter vin dc = $vi
   dc il -160u 160u 10u
@@ -46,7 +44,7 @@ foreach vi 0.2 0.5
 end
 alter vin dc = 0.35
 alter il dc = 0
-* step response with 300 fF: 0.30 -> 0.40 -> 0.30 V, 50 ps edges
+* step with 300 fF, 50 ps edges
 tran 2p 11n
 meas tran up_peak max v(out) from=1n to=6n
 meas tran dn_min min v(out) from=6n to=11n
@@ -60,7 +58,7 @@ let ts_up = (t_up - 1n)*1e12
 let ts_dn = (t_dn - 6n)*1e12
 echo "step_t90_up_ps = $&ts_up"
 echo "step_t90_dn_ps = $&ts_dn"
-* the same step with the dump node's light load (5 fF)
+* same step into the dump node's 5 fF
 alter cl = 5f
 tran 2p 11n
 meas tran up_peak_l max v(out) from=1n to=6n

@@ -1,9 +1,8 @@
-* lockdet bench: phase_ok against the phase error
-* The real pfd (en high) drives the lock detector. refb runs at 500 MHz (the detector is timed by
-* edges, not by the rate). fdiv is skewed by t_fdiv - t_refb: 0 for three cycles to settle, then
-* +10, -10, +20, -20, ... +50, -50, +200, -200 ps, each held for two cycles. A positive
-* skew means refb leads (up pulses). phase_ok is read 0.3 ns before the next skew, after the
-* retiming flip-flop has taken the first cycle's samples at this skew.
+* Lock detector window
+* The real pfd drives the detector at 500 MHz, since the detector is timed by edges. fdiv is
+* skewed 0 for three cycles, then +10, -10, +20, -20, ... +50, -50, +200, -200 ps, two cycles
+* each. A positive skew means refb leads. phase_ok is read 0.3 ns before the next skew, after
+* the retiming flip-flop has taken the first samples at this skew.
 .include header.spice
 .include cells.spice
 
@@ -11,7 +10,7 @@
 * meet the current tolerance through them, so the step collapses (design notes).
 .option abstol=1e-11
 
-* supply ramp from 0 (uic, no operating point)
+* supply ramp from 0, no operating point
 Vdd vdd 0 PWL(0 0 200p {vdd})
 Vss vss 0 0
 
@@ -35,18 +34,18 @@ Vfb sfb 0 PWL(
 xbr vss vdd sref refb BUFx2_ASAP7_75t_R
 xbf vss vdd sfb fdiv BUFx2_ASAP7_75t_R
 
-* pfd with its pump switch gates (~4 fF a pin, one fine and one coarse pump)
+* pfd with its pump switch gates (~4 fF a pin)
 xpfd vdd vss vdd refb fdiv up upb dn dnb pfd
 Cup  up  vss {8f*cfac}
 Cupb upb vss {8f*cfac}
 Cdn  dn  vss {8f*cfac}
 Cdnb dnb vss {8f*cfac}
 
-* detector and the logic's input
+* detector and logic input
 xdut vdd vss refb fdiv up dn phase_ok lockdet
 Clog phase_ok vss {2f*cfac}
 
-* skew at the pins and phase_ok, per skew
+* per skew
 .meas tran skew_p0_s trig v(refb) val={vdd/2} rise=2 targ v(fdiv) val={vdd/2} rise=2
 .meas tran phase_ok_v_p0 find v(phase_ok) at=6700p
 .meas tran phase_ok_p0 param='phase_ok_v_p0 > vdd/2 ? 1 : 0'
@@ -86,13 +85,13 @@ Clog phase_ok vss {2f*cfac}
 .meas tran skew_m200_s trig v(refb) val={vdd/2} rise=26 targ v(fdiv) val={vdd/2} rise=26
 .meas tran phase_ok_v_m200 find v(phase_ok) at=54700p
 .meas tran phase_ok_m200 param='phase_ok_v_m200 > vdd/2 ? 1 : 0'
-* the window's two sides at zero skew: refb to the up sampler's clock (D), refb to up's fall (Tf)
+* window sides at zero skew: D and Tf
 .meas tran delay_line_s trig v(refb) val={vdd/2} rise=3 targ v(xdut.rd) val={vdd/2} rise=1 td=5n
 .meas tran up_fall_s trig v(refb) val={vdd/2} rise=3 targ v(up) val={vdd/2} fall=1 td=5n
 
 .control
 echo "lockdet bench: 55 ns transient, 13 skews"
-* 2 ps steps: every phase_ok the same as at 1 ps at ss and ff, skews within 0.02 ps, at half the time
+* 2 ps steps gave every phase_ok as at 1 ps (ss, ff), skews within 0.02 ps, in half the time
 tran 1p 55n 0 2p uic
 echo "lockdet bench: done"
 .endc

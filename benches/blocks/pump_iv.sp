@@ -1,24 +1,24 @@
-* pump_iv bench: up and down current of cp_fine and cp_coarse against out swept 0 to vdd
-* (DC), each pump's dump held by its own dumpbuf at out. Four pump copies: fine with up held
-* on, fine with dn held on, coarse likewise; all outputs on one swept node through 0 V sensors.
-* Writes pump_iv_fine.txt and pump_iv_coarse.txt: columns v, i_up, i_dn (A), for the model.
+* Pump I-V curves
+* Four pump copies (fine and coarse, up held on and dn held on) share one output node swept
+* 0 to vdd, each with its dump held by its own dumpbuf. The curves go to pump_iv_fine.txt and
+* pump_iv_coarse.txt (v, i_up, i_dn in A) for the model.
 .include header.spice
 .include cells.spice
 vdd  vdd 0 {vdd}
-* bias: the bias block's nb (pb unused here)
+* bias
 xbi  vdd 0 nb pb bias
-* logic levels through kit buffers (real drivers): hi = vdd, lo = 0
+* logic levels through kit buffers
 vhi  ahi 0 {vdd}
 vlo  alo 0 0
 xbh  0 vdd ahi hi BUFx2_ASAP7_75t_R
 xbl  0 vdd alo lo BUFx2_ASAP7_75t_R
-* swept output voltage and the current sensors
+* swept output and current sensors
 vsw  swp 0 dc 0.35
 vfu  swp ofu 0
 vfd  swp ofd 0
 vcu  swp ocu 0
 vcd  swp ocd 0
-* fine, up held on: up=hi upb=lo dn=lo dnb=hi
+* fine, up held on
 xfu  vdd 0 hi lo lo hi nb ofu dfu cp_fine
 xbfu vdd 0 nb ofu dfu dumpbuf
 * fine, dn held on
@@ -88,7 +88,8 @@ meas dc coarse_i_dn_050_ua find c_dn_ua_v at=0.50
 meas dc coarse_mismatch_pct_max max mmca from=0.2 to=0.5
 meas dc coarse_mismatch_pct_at_max max mmc from=0.2 to=0.5
 meas dc coarse_mismatch_pct_at_min min mmc from=0.2 to=0.5
-* dump-to-out difference of the dn-on copies (the dumpbuf then sources the whole up current)
+* dump-to-out difference, dn-on copies
+* With dn on, the dumpbuf sources the whole up current.
 meas dc fine_dump_out_mv_max max ddf from=0.25 to=0.45
 meas dc coarse_dump_out_mv_max max ddc from=0.2 to=0.5
 .endc

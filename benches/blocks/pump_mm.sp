@@ -1,19 +1,17 @@
-* pump_mm bench: cp_fine driven by PFD-like pulses at 250 MHz into its real load, the
-* fine loop filter lf_fine (cal low), nb from the bias block, the dump held by a dumpbuf.
-* up and dn both on for tov = 60 ps at every reference edge, driven from the same two buffers:
-* the net charge per cycle is the pump's static offset.
-* Edges through kit buffers from PULSE sources (20 ps); reference edges at 1, 5 and 9 ns.
-* One pump a deck: a deck with two copies ran over 10 minutes (see the design notes).
-* The control block writes the waveforms and runs meas/pump_mm, which prints the figures of
-* the cycles from 4.9 ns on (LABEL_q_fc, LABEL_vbp_*, LABEL_out_pk_mv, LABEL_dump_out_mv_pk,
-* LABEL_power_uw) and a line for each cycle, so a start-up tail shows.
+* Fine pump mismatch
+* cp_fine at 250 MHz into lf_fine (cal low), with its real bias and dumpbuf. up and dn are
+* both on for tov = 60 ps at every reference edge (1, 5 and 9 ns), so the net charge per
+* cycle is the static offset.
+* Each deck holds one pump, because a deck with two copies ran over 10 minutes (design
+* notes). meas/pump_mm prints the figures of the cycles from 4.9 ns on, and a line for each
+* cycle so that a start-up tail shows.
 .include header.spice
 .include cells.spice
 .param tref=4n tov=60p tlead=100p
 vdd  vdd 0 {vdd}
-* own supply for the pump and its dumpbuf, to read their power
+* pump supply, for its power
 vddp vddp 0 {vdd}
-* bias block: nb for the pump's sink and the dumpbuf's tail (pb unused here)
+* bias
 xbi  vdd 0 nb pb bias
 vda  sda 0 pulse(0 {vdd} 1n 20p 20p {tov} {tref})
 vdba sdba 0 pulse({vdd} 0 1n 20p 20p {tov} {tref})
@@ -21,16 +19,15 @@ xb1  0 vdd sda  dn  BUFx2_ASAP7_75t_R
 xb2  0 vdd sdba dnb BUFx2_ASAP7_75t_R
 xp   vddp 0 dn dnb dn dnb nb out dump cp_fine
 xbp  vddp 0 nb out dump dumpbuf
-* load through a 0 V current sensor
+* output current sensor
 vs   out lo 0
-* cal low by a kit tie cell; with cal low vm carries only the off ties' leakage, so it is tied
-* to the filter's own vmref (the unloaded replica divider) rather than through the vm dumpbuf
+* cal low, vm tied to the filter's own vmref
+* With cal low vm carries only the off ties' leakage, so the vm dumpbuf is left out.
 xtl  0 vdd cal TIELOx1_ASAP7_75t_R
 xlf  vdd 0 lo vf vm cal vm lf_fine
-* Start: the operating point of these decks does not converge (gmin and source stepping end in
-* NaN; see the design notes), so the run starts from initial conditions (uic): supplies, logic
-* levels and the slow nodes at their tt operating-point values from a converging one-pump
-* deck (tt only); the rest settle before the first edge at 1 ns.
+* Start from initial conditions (uic), because the operating point of these decks does not
+* converge (design notes). The slow nodes take their tt values from a one-pump deck that
+* converged, and the rest settle before the first edge at 1 ns.
 .ic v(vdd)=0.7 v(vddp)=0.7 v(nb)=0.369 v(xbi.nbi)=0.369 v(pb)=0.293 v(xbi.pbi)=0.293 v(xbi.su)=0.7
 .ic v(dn)=0 v(dnb)=0.7
 .ic v(out)=0.3443 v(lo)=0.3443 v(dump)=0.3443 v(xp.vbp)=0.4557

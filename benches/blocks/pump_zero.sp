@@ -1,18 +1,16 @@
-* pump_zero bench: net charge per reference cycle of both pumps near zero phase error
-* The real pfd drives both pumps and the lock detector, as in dolmen_core; refb and fdiv come from
-* two equal kit buffers, and the deck measures the skew at the PFD's pins (the two pins' loads
-* differ, -0.93 ps at tt with equal sources). Each pump output reaches its filter through a 0 V
-* sensor. Reference edges every 4 ns from 1 ns;
-* fdiv - refb = 0, 0, 0, -10, +10, 0 ps. The first two cycles let the replica loops settle from
-* the initial conditions. Each cycle's charge is taken from 1 ns before its reference edge to
-* 3 ns after it, so leakage between pulses counts as well.
+* Pump charge near zero phase error
+* The real pfd drives both pumps and the lock detector as in dolmen_core. The deck measures
+* the skew at the PFD's pins, because their loads differ (-0.93 ps at tt with equal sources).
+* fdiv - refb is 0, 0, 0, -10, +10, 0 ps at reference edges every 4 ns from 1 ns, and the first
+* two cycles let the replica loops settle. Each cycle's charge runs from 1 ns before its edge
+* to 3 ns after, so leakage between pulses counts.
 .include header.spice
 .include cells.spice
 .param tref=4n
 vdd  vdd 0 {vdd}
 xbi  vdd 0 nb pb bias
 
-* refb and fdiv: equal sources, equal buffers
+* equal sources, equal buffers
 vr   sr 0 pulse(0 {vdd} 1n 20p 20p 1980p {tref})
 vf   sf 0 pwl(0 0 1n 0 1.02n {vdd} 3n {vdd} 3.02n 0
 + 5n 0 5.02n {vdd} 7n {vdd} 7.02n 0
@@ -29,7 +27,7 @@ xtlo 0 vdd cal TIELOx1_ASAP7_75t_R
 xpfd vdd 0 en refb fdiv up upb dn dnb pfd
 xld  vdd 0 refb fdiv up dn phase_ok lockdet
 
-* fine pump into lf_fine; vm tied to the filter's own vmref (cal is low)
+* fine pump, cal low
 xcpf vdd 0 up upb dn dnb nb pfo dumpf cp_fine
 xdbf vdd 0 nb pfo dumpf dumpbuf
 vsf  pfo pf 0
@@ -41,7 +39,7 @@ xdbc vdd 0 nb vco dumpc dumpbuf
 vsc  vco vc 0
 xlfc vc 0 cal vm lf_coarse
 
-* wire loads of the top-level nets
+* top-level wire loads
 cw1 up    0 {0.15f*wire}
 cw2 upb   0 {0.15f*wire}
 cw3 dn    0 {0.15f*wire}
@@ -51,8 +49,7 @@ cw6 vc    0 {0.15f*wire}
 cw7 refb  0 {0.15f*wire}
 cw8 fdiv  0 {0.15f*wire}
 
-* start from tt operating points (uic): supply, bias, vq, filters at mid-rail, vc at the tt lock level,
-* each pump's vbp from the pump_start bench
+* start from tt operating points, vbp from the pump_start bench
 .ic v(vdd)={vdd} v(nb)=0.369 v(xbi.nbi)=0.369 v(pb)=0.293 v(xbi.pbi)=0.293 v(xbi.su)=0.7
 .ic v(xlff.vq)=0.6887 v(vm)=0.3443 v(pf)=0.3443 v(pfo)=0.3443 v(vf)=0.3443 v(dumpf)=0.3443
 .ic v(vc)=0.3606 v(vco)=0.3606 v(dumpc)=0.3606
@@ -74,21 +71,21 @@ meas tran qf1 integ i(vsf) from=8n to=12n
 meas tran qf2 integ i(vsf) from=12n to=16n
 meas tran qf3 integ i(vsf) from=16n to=20n
 meas tran qf4 integ i(vsf) from=20n to=24n
-* pulse widths at the pumps' gates (vdd/2) in the two zero-skew cycles
+* pulse widths at the pump gates, zero-skew cycles
 meas tran wu1 trig v(up) val=th td=8n rise=1 targ v(up) val=th td=8n fall=1
 meas tran wd1 trig v(dn) val=th td=8n rise=1 targ v(dn) val=th td=8n fall=1
 meas tran wu4 trig v(up) val=th td=20n rise=1 targ v(up) val=th td=20n fall=1
 meas tran wd4 trig v(dn) val=th td=20n rise=1 targ v(dn) val=th td=20n fall=1
-* nb's dip at the last pulse, from its level just before
+* nb dip at the last pulse
 meas tran nb_pre find v(nb) at=20.95n
 meas tran nb_min min v(nb) from=20.95n to=22n
-* charge between pulses (leakage and the tails of the switching)
+* charge between pulses
 meas tran qc_idle integ i(vsc) from=22n to=24n
 meas tran qf_idle integ i(vsf) from=22n to=24n
 wrdata pump_zero.txt v(refb) v(fdiv) v(up) v(upb) v(dn) v(dnb) i(vsc) i(vsf) v(nb) v(vc) v(pf)
-* figures: skews in ps, charges in fC. Each pump's zero-charge skew comes from the +-10 ps
-* slope; pin_zero_ps is the skew at which up and dn are equally wide at the gates, so the
-* difference between the two is the pumps' own share (injection, feedthrough, switching).
+* Each pump's zero-charge skew comes from the +-10 ps slope. pin_zero_ps is the skew at which
+* up and dn are equally wide at the gates, so the difference is the pumps' own share
+* (injection, feedthrough, switching).
 let skew_c1_ps = sk1 * 1e12
 let skew_c4_ps = sk4 * 1e12
 let coarse_q0_fc = (qc1 + qc4) / 2 * 1e15

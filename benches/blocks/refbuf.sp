@@ -1,24 +1,23 @@
-* refbuf bench: duty, delay and edges at 250 MHz (the architecture, section Blocks)
-* in from an ideal 50 % pulse through the kit buffer (as from the pad); out loaded as in the
-* design: the PFD (its ref flip-flop), the lock detector and the logic (~10 fF).
+* Reference buffer (the architecture, section Blocks)
+* An ideal 50 % pulse at 250 MHz through a kit buffer, as from the pad, into the real ~10 fF load.
 .include header.spice
 .include cells.spice
-* the kit cell netlists hold 1e-5 ohm resistors: at the default abstol (1 pA) Newton cannot meet
-* the current tolerance through them and the step collapses (design notes)
+* Raise abstol to 10 pA. The kit cell netlists hold 1e-5 ohm resistors, and at 1 pA Newton
+* cannot meet the current tolerance through them (design notes).
 .option abstol=1e-11
 .param fref=250e6
 .param tref={1/fref}
-* supply ramps up from 0 (the run starts from all nodes at 0, uic: no operating point)
+* supply ramp from 0, no operating point
 Vdd vdd 0 PWL(0 0 200p {vdd})
 Vss vss 0 0
 Vin sin 0 PULSE(0 {vdd} 500p 20p 20p {tref/2-20p} {tref})
 xbi vss vdd sin in BUFx2_ASAP7_75t_R
 xdut vdd vss in out refbuf
-* loads: PFD (en low: nothing pumps), lock detector, logic
+* loads: PFD (en low), lock detector, logic
 xpfd vdd vss vss out vss up upb dn dnb pfd
 xld vdd vss out vss up dn phase_ok lockdet
 Clog out vss {10f*cfac}
-* figures from the third cycle on (duty at out, crossings of vdd/2; input duty for reference)
+* figures from the third cycle on
 .meas tran th_in  trig v(in)  val={vdd/2} rise=3 targ v(in)  val={vdd/2} fall=3
 .meas tran tp_in  trig v(in)  val={vdd/2} rise=3 targ v(in)  val={vdd/2} rise=4
 .meas tran th_out trig v(out) val={vdd/2} rise=3 targ v(out) val={vdd/2} fall=3

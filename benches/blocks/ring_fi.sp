@@ -1,11 +1,10 @@
-* ring_fi: ring f(I) and vr(I), ring loaded by its real tap buffers
+* Ring f(I) with its taps
 .include header.spice
 .include cells.spice
-* The ring is fed from vdd by a pmos_lvt mirror (4 : 80, l=40n) of a swept bench current: the
-* bench's stimulus, not the IP (the real source is vco_src). vs measures the ring current.
-* Taps: eight tapbuf on their own supply vddt (its current is the taps' power). Loads as in the
-* architecture, section Blocks: 20 fF lanes on 0/90/180/270; 45 drives a divider (1 fF and a kit
-* flip-flop toggling as a /2); 135/225/315 carry the same divider-like load as dummies.
+* A pmos_lvt mirror (4 : 80) of a swept bench current feeds the ring in place of vco_src, and
+* vs reads the ring current. The eight tap buffers sit on their own supply vddt, for their
+* power, with the loads of the architecture, section Blocks: 20 fF lanes on 0/90/180/270, a
+* divider on 45 (1 fF and a kit flip-flop toggling as a /2), and the same load on the dummies.
 vdd vdd 0 {vdd}
 vddt vddt 0 {vdd}
 iref pd 0 10u
@@ -33,10 +32,9 @@ xd1 0 vddt clk45 q1 q1 DFFHQNx1_ASAP7_75t_R
 xd3 0 vddt clk135 q3 q3 DFFHQNx1_ASAP7_75t_R
 xd5 0 vddt clk225 q5 q5 DFFHQNx1_ASAP7_75t_R
 xd7 0 vddt clk315 q7 q7 DFFHQNx1_ASAP7_75t_R
-* Start from a running state (a snapshot of the travelling wave); the ring latch bench starts
-* from the latched states instead.
+* start from a snapshot of the running wave
 .ic v(p0)=0.4 v(p1)=0.4 v(p2)=0 v(p3)=0 v(n0)=0 v(n1)=0 v(n2)=0.4 v(n3)=0.4 v(vr)=0.4
-* uic: the run starts from the .ic state (nodes not named start at 0), with no operating point.
+* no operating point; nodes not named start at 0
 .tran 1p 6n 0 1p uic
 .control
 let k = 0

@@ -1,14 +1,11 @@
-* ring_latch: the ring must leave both latched states of its even loop unaided
+* Ring escape from the latched states
 .include header.spice
 .include cells.spice
-* The ring's eight inverters form one even loop (p0 -> n1 -> p2 -> n3 -> n0 -> p1 -> n2 -> p3 ->
-* p0), whose static states are p_k = n_k: A (p0=n0=p2=n2 high, p1=n1=p3=n3 low) and B (its
-* complement). Two copies of the ring run side by side in one transient, copy a started in state
-* A and copy b in state B, every ring node set by .ic and nothing else acting; each is fed as in
-* the ring f(I) bench (pmos_lvt mirror, 4 : 80, of a bench current) and loaded by its own eight
-* tap buffers with the lane, divider and dummy loads. Run at the lowest and highest bench
-* currents of the ring f(I) bench. Prints osc_<state><current> (1 = oscillating at the end) and
-* tstart_ns_<state><current> (time to reach half the final swing).
+* The eight inverters form one even loop (p0 -> n1 -> p2 -> n3 -> n0 -> p1 -> n2 -> p3 -> p0)
+* with static states A (p0=n0=p2=n2 high, p1=n1=p3=n3 low) and its complement B. Copy a
+* starts in A and copy b in B, set by .ic alone, each fed and loaded as in the ring f(I)
+* bench, at its lowest and highest currents. osc_<state><current> is 1 when the copy
+* oscillates at the end, and tstart_ns_<state><current> is the time to half the final swing.
 vdd vdd 0 {vdd}
 vddt vddt 0 {vdd}
 * copy a
@@ -63,12 +60,12 @@ clb5 bclk225 0 {1f*cfac}
 xdb5 0 vddt bclk225 bq5 bq5 DFFHQNx1_ASAP7_75t_R
 clb7 bclk315 0 {1f*cfac}
 xdb7 0 vddt bclk315 bq7 bq7 DFFHQNx1_ASAP7_75t_R
-* State A on copy a, state B on copy b (0.4 V is near vr at these currents).
+* 0.4 V is near vr at these currents
 .ic v(ap0)=0.4 v(an0)=0.4 v(ap2)=0.4 v(an2)=0.4 v(ap1)=0 v(an1)=0 v(ap3)=0 v(an3)=0 v(vra)=0.4
 .ic v(bp0)=0 v(bn0)=0 v(bp2)=0 v(bn2)=0 v(bp1)=0.4 v(bn1)=0.4 v(bp3)=0.4 v(bn3)=0.4 v(vrb)=0.4
-* uic: the run starts from the .ic state (nodes not named start at 0), with no operating point.
-* 12 ns: at the 80 uA case the four-times ring runs near 1.1 GHz, and 6 ns left two rising
-* crossings in the last third
+* no operating point; nodes not named start at 0
+* 12 ns, because at 80 uA the ring runs near 1.1 GHz and 6 ns left two rising crossings in
+* the last third.
 .tran 1p 12n 0 1p uic
 .control
 foreach ir 4u 25u

@@ -1,16 +1,12 @@
-* src_supply: supply sensitivity of the oscillator's current
-* The real bias, vco_src and ring with its eight tap buffers, all on one vdd carrying a 10 mV pp,
-* 100 MHz sine. vc sits on its real capacitor (60 pF to vss); vf on 1 pF fed through 6.7 kohm (an
-* equal 13.4 kohm divider) from vq, the RC copy of vdd (400 ohm, 330 pF, as the fine filter's).
-* The band is found by the deck itself: a successive approximation over 2.5 ns runs picks the
-* highest band whose frequency with vc and vf at mid-rail does not exceed 4.0 GHz.
-* The ring current is read at the ring's own vss pin (a bench supply source): it is the current
-* that sets the frequency. Its 100 MHz component over two whole periods of the tone, over its
-* mean and the tone's amplitude, gives dI/I/dV (limit 0.2 /V). didv_src_per_v is the same
-* reduction of the source's own output current.
-* Prints: band_4g0, i_ring_ua, f_ghz (from 20 ring periods), didv_per_v, didv_src_per_v.
-* Band bits are static: each comes from a bench source through 1 kohm (a driver's output
-* resistance); a kit buffer there slows the transient tenfold and has no edge to give.
+* Oscillator current supply sensitivity
+* The real bias, vco_src and ring with its eight tap buffers share one vdd carrying a 10 mV pp,
+* 100 MHz sine. The deck picks the highest band that stays at or below 4.0 GHz with vc and vf
+* at mid-rail, by a successive approximation over 2.5 ns runs.
+* The ring current is read at the ring's own vss pin, because it sets the frequency. Its
+* 100 MHz component over two periods, divided by its mean and the tone, gives dI/I/dV (limit
+* 0.2 /V). didv_src_per_v is the same for the source's output current.
+* Band bits come from bench sources through 1 kohm. A kit buffer there slows the transient
+* tenfold and has no edge to give.
 .include header.spice
 .include cells.spice
 Vdd vdd 0 dc {vdd} sin({vdd} 5m 100meg 5n)
@@ -26,19 +22,19 @@ Rb2 sb2 b2 1k
 Rb3 sb3 b3 1k
 Rb4 sb4 b4 1k
 
-* vc: the coarse capacitor, its DC from a mid-rail bench source through 100 Mohm (tau 6 ms)
+* vc on the coarse capacitor, DC through 100 Mohm (tau 6 ms)
 Cvc vc 0 {60p*cfac}
 Vcm vcm 0 {vdd/2}
 Rvc vcm vc 100meg
 
-* vf: RC copy of vdd, equal divider (6.7 kohm Thevenin) to 1 pF
+* vf: RC copy of vdd, 6.7 kohm Thevenin into 1 pF
 Rq vdd vq {400*rfac}
 Cq vq 0 {330p*cfac}
 R4 vq vf {13.4k*rfac}
 R5 vf 0 {13.4k*rfac}
 Cvf vf 0 {1p*cfac}
 
-* source, ring and tap buffers; both current sensors are bench sources at 0 V
+* source, ring and taps; 0 V current sensors
 Vssr vssr 0 0
 Vsrc vrs vr 0
 xs vdd 0 b0 b1 b2 b3 b4 vc vf nb vrs vco_src
@@ -52,7 +48,7 @@ xt5 vdd 0 n1 p1 clk225 tapbuf
 xt6 vdd 0 n2 p2 clk270 tapbuf
 xt7 vdd 0 n3 p3 clk315 tapbuf
 
-* loads: 20 fF lanes on 0/90/180/270; 2 fF (a divider stage's input) on 45 and on the dummies
+* loads: 20 fF lanes, 2 fF divider inputs
 Cl0 clk0 0 {20f*cfac}
 Cl2 clk90 0 {20f*cfac}
 Cl4 clk180 0 {20f*cfac}
@@ -62,16 +58,16 @@ Cl3 clk135 0 {2f*cfac}
 Cl5 clk225 0 {2f*cfac}
 Cl7 clk315 0 {2f*cfac}
 
-* start from a running state (a snapshot of the travelling wave)
+* start from a snapshot of the running wave
 .ic v(p0)=0.4 v(p1)=0.4 v(p2)=0 v(p3)=0 v(n0)=0 v(n1)=0 v(n2)=0.4 v(n3)=0.4
-* hold each tap's latch at the rails for the operating point (Newton finds none at tt -40 C
-* unheld, nor at ff -40 C held at 0.6 V); released at the transient's start
+* Hold each tap's latch at the rails for the operating point, and release it at the start of
+* the transient. Newton finds none at tt -40 C unheld, nor at ff -40 C held at 0.6 V.
 .ic v(xt0.x)=0 v(xt0.y)={vdd} v(xt0.u)={vdd} v(xt0.w)=0 v(xt1.x)=0 v(xt1.y)={vdd} v(xt1.u)={vdd} v(xt1.w)=0
 .ic v(xt2.x)=0 v(xt2.y)={vdd} v(xt2.u)={vdd} v(xt2.w)=0 v(xt3.x)=0 v(xt3.y)={vdd} v(xt3.u)={vdd} v(xt3.w)=0
 .ic v(xt4.x)=0 v(xt4.y)={vdd} v(xt4.u)={vdd} v(xt4.w)=0 v(xt5.x)=0 v(xt5.y)={vdd} v(xt5.u)={vdd} v(xt5.w)=0
 .ic v(xt6.x)=0 v(xt6.y)={vdd} v(xt6.u)={vdd} v(xt6.w)=0 v(xt7.x)=0 v(xt7.y)={vdd} v(xt7.u)={vdd} v(xt7.w)=0
 .control
-* search the band, MSB first; the search's figures live in the const plot
+* band search, MSB first, into the const plot
 op
 set svdd = "$&v(vdd)"
 setplot const
