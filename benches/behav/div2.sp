@@ -1,9 +1,7 @@
-* div2, behavioural (benches/behav only). Ports: vdd vss rstb in out outb.
-* A master-slave toggle: the master m follows (1 - q) while in is below 0.4 vdd, the slave q
-* follows m while in is above 0.6 vdd (no overlap, so no race); time constant 2 ps. rstb low holds
-* q and m at 1 (out high, outb low), as the transistor div2: the state right after a rising edge,
-* so a stage whose clock is held high moves nothing at the release, and fdiv first rises on the
-* 16th input edge. States are 0..1 V on 1 fF; outputs squared at q = 0.5.
+* Behavioural divide-by-two
+* A master-slave toggle with non-overlapping thresholds (0.4 and 0.6 vdd) and 2 ps time
+* constants. rstb low holds q and m at 1 as in the transistor div2, so fdiv first rises on
+* the 16th input edge after the release.
 .subckt div2 vdd vss rstb in out outb
 Bm   vss m  i = 1f/2p * ( 0.5*(1-tanh((v(in,vss)-0.4*v(vdd,vss))/0.01)) * 0.5*(1+tanh((v(rstb,vss)-0.5*v(vdd,vss))/0.02)) * ((1 - v(q,vss)) - v(m,vss)) + 0.5*(1-tanh((v(rstb,vss)-0.5*v(vdd,vss))/0.02)) * (1 - v(m,vss)) )
 Cm   m   vss 1f
@@ -17,5 +15,5 @@ Co   out vss 5f
 Bob  ob0 vss v = v(vdd,vss) * 0.5*(1-tanh((v(q,vss)-0.5)/0.05))
 Rob  ob0 outb 500
 Cob  outb vss 5f
-* 1 Gohm leaks give each state node a DC path (1 us with 1 fF; states are refreshed each cycle)
+* DC path for each state node, refreshed each cycle
 .ends div2

@@ -1,10 +1,9 @@
-* lockdet, behavioural (benches/behav only). Ports: vdd vss refb fdiv up dn phase_ok.
-* As the transistor block: up is sampled at refb delayed by ~100 ps, dn at fdiv delayed by ~100 ps
-* (the PFD's reset plus a window); phase_ok = both samples low, retimed at the next refb edge.
-* Sampling: master-slave latches as in the behavioural div2 (2 ps time constants, no overlap).
-* Delays: three RC stages of 45 ps each (to half level), each re-squared.
+* Behavioural lock detector
+* As the transistor block, up is sampled at refb and dn at fdiv, each delayed by ~100 ps, and
+* phase_ok (both samples low) is retimed at the next refb edge. The delays are three re-squared
+* RC stages of 45 ps, and the samplers are latches as in the behavioural div2.
 .subckt lockdet vdd vss refb fdiv up dn phase_ok
-* delay lines (0..1 V internal levels)
+* delay lines
 Ba0 a0 vss v = 0.5*(1+tanh((v(refb,vss)-0.5*v(vdd,vss))/0.02))
 Ra1 a0 a1r 1k
 Ca1 a1r vss 45f
@@ -25,7 +24,7 @@ Bb2 b2 vss v = 0.5*(1+tanh((v(b2r,vss)-0.5)/0.02))
 Rb3 b2 b3r 1k
 Cb3 b3r vss 45f
 Bcf cf vss v = 0.5*(1+tanh((v(b3r,vss)-0.5)/0.02))
-* sample up at ck: master ma follows up while ck < 0.4, slave sa follows ma while ck > 0.6
+* sample up at ck
 Bma vss ma i = 1f/2p * 0.5*(1-tanh((v(ck,vss)-0.4)/0.01)) * (0.5*(1+tanh((v(up,vss)-0.5*v(vdd,vss))/0.02)) - v(ma,vss))
 Cma ma vss 1f
 Rlma ma vss 1e9
@@ -49,5 +48,5 @@ Rlsr sr vss 1e9
 Bo  o0 vss v = v(vdd,vss) * 0.5*(1+tanh((v(sr,vss)-0.5)/0.05))
 Ro  o0 phase_ok 500
 Co  phase_ok vss 5f
-* 1 Gohm leaks give each state node a DC path (1 us with 1 fF; states are refreshed each cycle)
+* DC path for each state node, refreshed each cycle
 .ends lockdet

@@ -1,21 +1,19 @@
-* vco_ring, behavioural (benches/behav only). Ports: vr vss p0 p1 p2 p3 n0 n1 n2 n3.
-* An ideal quadrature oscillator at f = v(vr) x 10 GHz/V (the behavioural vco_src's code):
+* Behavioural ring
+* An ideal quadrature oscillator at f = v(vr) x 10 GHz/V:
 *   dx/dt = -w y + a (1 - x^2 - y^2) x,   dy/dt = w x + a (1 - x^2 - y^2) y,   w = 2 pi f
-* (states x, y of amplitude 1 V on 1 pF; a = 2e9 /s holds the amplitude). p_k lags p0 by k x 45 deg
-* and n_k is p_k's complement: p_k = vsw/2 (1 + tanh(8 sin(theta - k pi/4))), theta = atan2(y, x),
-* so a pair (p_k, n_k) crosses exactly at the phase k x 45 deg. vsw = 0.5 V, the ring's swing.
-* Its edges (and those of the behavioural tap buffer, divider and PFD) are sharper than the 2 ps
-* time step, so they start on the step grid: the loop's phase error comes out in steps of 2 ps
-* (design notes, "lf_fine, lf_coarse, behavioural loop").
-* Start it oscillating with .ic on x (e.g. v(xring.x) = 1), as the transistor ring is started
-* from its oscillating mode.
+* with a = 2e9 /s holding the amplitude at 1 V. p_k = vsw/2 (1 + tanh(8 sin(theta - k pi/4)))
+* and n_k is its complement, so each pair crosses exactly at k x 45 deg. vsw = 0.5 V, the
+* ring's swing.
+* These edges are sharper than the 2 ps time step, so the loop's phase error comes out in 2 ps
+* steps (design notes, "lf_fine, lf_coarse, behavioural loop").
+* Start it with .ic on x (v(xring.x) = 1), as the transistor ring starts in its running mode.
 .subckt vco_ring vr vss p0 p1 p2 p3 n0 n1 n2 n3
 .param vsw = 0.5
 Bx  vss x  i = 1p * ( -6.283185307e10*v(vr,vss)*v(y,vss) + 2e9*(1 - v(x,vss)^2 - v(y,vss)^2)*v(x,vss) )
 Cx  x   vss 1p
 By  vss y  i = 1p * (  6.283185307e10*v(vr,vss)*v(x,vss) + 2e9*(1 - v(x,vss)^2 - v(y,vss)^2)*v(y,vss) )
 Cy  y   vss 1p
-* sin(theta - alpha) = (y cos(alpha) - x sin(alpha)) / r; r = 1 in steady state
+* r = 1 in steady state
 Bp0 p0 vss v = 0.5*vsw*(1 + tanh(8*( v(y,vss)*1 - v(x,vss)*0 )))
 Bp1 p1 vss v = 0.5*vsw*(1 + tanh(8*( v(y,vss)*0.70710678 - v(x,vss)*0.70710678 )))
 Bp2 p2 vss v = 0.5*vsw*(1 + tanh(8*( v(y,vss)*0 - v(x,vss)*1 )))
