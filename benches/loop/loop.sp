@@ -1,7 +1,6 @@
-* loop
-* One run of the loop bench at one corner; benches/run.sh fills the @...@ fields. Runs: the
-* oscillator alone (pump_en never rises), the settling run (a copy of the top level whose
-* oscillator and divider are behavioural) and the whole transistor deck.
+* Loop
+* benches/run.sh fills the @...@ fields for each run: the oscillator alone, the settling run
+* with a behavioural oscillator and divider, or the whole transistor deck.
 .include header.spice
 .include cells.spice
 @BEHAV@
@@ -9,15 +8,15 @@
 .param fref=250e6
 .param tref={1/fref}
 
-* supply up from the start, every preset node at its operating point (ic below)
+* supply up, presets at their operating point
 vsup vdd 0 {vdd}
 
-* reference: 20 ps edges through a kit buffer
+* reference through a kit buffer
 vref refsrc 0 pulse(0 {vdd} @TREF0@ 20p 20p {tref/2-20p} {tref})
 xbref 0 vdd refsrc ref_in BUFx2_ASAP7_75t_R
 
-* the logic's outputs: static band and cal through 1 kohm, pump_en and div_rstb through kit
-* buffers, both raised on one refb edge as the sequencer does
+* logic outputs
+* pump_en and div_rstb rise on one refb edge, as the sequencer raises them.
 vb0 b0s 0 {@B0@*vdd}
 vb1 b1s 0 {@B1@*vdd}
 vb2 b2s 0 {@B2@*vdd}
@@ -37,7 +36,7 @@ xbdr 0 vdd drs div_rstb BUFx2_ASAP7_75t_R
 xtop vdd 0 ref_in band0 band1 band2 band3 band4 cal pump_en div_rstb
 + clk0 clk90 clk180 clk270 refb fdiv phase_ok dolmen_top
 
-* lanes and the logic's inputs
+* lanes and logic inputs
 cl0   clk0   0 20f
 cl90  clk90  0 20f
 cl180 clk180 0 20f
@@ -47,11 +46,11 @@ clf   fdiv   0 2f
 clp   phase_ok 0 2f
 @EXTRA@
 
-* presets: the core's and the source's operating point (ic.spice, this call)
+* presets from this call's ic.spice
 .ic v(vdd)=@VDD@
 .include ic.spice
 
-* keep only what is written: a whole deck saved at every node takes gigabytes
+* Save only what is written, because a whole deck saved at every node takes gigabytes.
 .save @SAVE@ i(vsup)
 .option klu
 .tran 1p @TSTOP@ 0 @TMAX@ uic

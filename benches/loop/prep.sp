@@ -1,6 +1,6 @@
-* loop presets
-* Operating point of the loop's analog core and source, the PFD idle (up and dn low), written
-* node by node under the loop deck's names into pre.dat for the loop runs.
+* Loop presets
+* The operating point of the core and source with the PFD idle, written node by node under
+* the loop deck's names into pre.dat.
 .include header.spice
 .include cells.spice
 vsup vdd 0 {vdd}
@@ -18,7 +18,7 @@ xdbc  vdd 0 nb vc dumpc dumpbuf
 vvc vcs 0 @VC0@
 rvc vcs vc 1
 
-* source at the preset band, vr held near the ring's operating point
+* source at the preset band, vr near its operating point
 vb0 b0 0 {@B0@*vdd}
 vb1 b1 0 {@B1@*vdd}
 vb2 b2 0 {@B2@*vdd}

@@ -1,55 +1,54 @@
-* model parameters: filters, cal ties and vm
-* The deck prints raw node voltages as name = value lines; build/bin/params lf turns them into R
-* and C (meas/params.cpp). The filters are linear, so every R and C follows exactly from a few
-* operating points and one AC point each.
+* Filters, cal ties and vm
+* The deck prints raw node voltages, and build/bin/params lf turns them into R and C. The
+* filters are linear, so a few operating points and one AC point each fix every R and C.
 .include header.spice
 .include cells.spice
 .option abstol=1e-11
 .csparam vddv={vdd}
 Vdd vdd 0 {vdd}
 
-* cal levels through kit buffers
+* cal levels
 Vclo clo 0 0
 Vchi chi 0 {vdd}
 xblo 0 vdd clo cal0 BUFx2_ASAP7_75t_R
 xbhi 0 vdd chi cal1 BUFx2_ASAP7_75t_R
 
-* vm as in the loop: replica divider of lf_fine buffered by dumpbuf, cal low
+* vm as in the loop, cal low
 xb   vdd 0 nb pb bias
 xm   vdd 0 inm vfm vmref cal0 vm lf_fine
 xdbm vdd 0 nb vmref vm dumpbuf
 
-* fine filter, cal low: pump current into in, test current into vf, own supply for the vq drop
+* fine filter, cal low, own supply
 Vda  vda 0 {vdd} ac 0
 Iin  0 ina dc 0 ac 1
 Ivf  0 vfa dc 0
 xa   vda 0 ina vfa vmrefa cal0 vma lf_fine
 Vvma vma 0 {vdd/2}
 
-* fine filter, cal low: supply AC into vq
+* fine filter, supply AC into vq
 Vdb  vdb 0 {vdd} ac 1
 xq   vdb 0 inb vfb vmrefb cal0 vmb lf_fine
 Vvmb vmb 0 {vdd/2}
 
-* fine cal tie: cal high, in held at vm, test current into vf
+* fine cal tie, in held at vm
 Vint int 0 {vdd/2}
 Itie 0 vft dc 0
 xt   vdd 0 int vft vmreft cal1 vmt lf_fine
 Vvmt vmt 0 {vdd/2}
 
-* coarse tie: cal high, test current into vc
+* coarse tie
 Itc  0 vct dc 0
 xct  vct 0 cal1 vmc lf_coarse
 Vvmc vmc 0 {vdd/2}
 
-* coarse capacitor: cal low, AC current into vc, a 1 Tohm path to vm for the operating point
+* coarse capacitor, 1 Tohm DC path to vm
 Icc  0 vcc dc 0 ac 1
 Rcc  vcc vmc 1e12
 xcc  vcc 0 cal0 vmc lf_coarse
 
 .control
 set noaskquit
-* measure vm and hold every test instance's vm there
+* hold every test vm at the measured vm
 op
 let vmv = v(vm)
 echo "lf_vm = $&vmv"
@@ -59,7 +58,7 @@ alter Vvmt dc = $&vmv
 alter Vvmc dc = $&vmv
 alter Vint dc = $&vmv
 
-* read the operating points at zero test current
+* operating points at zero test current
 op
 let vdd0 = v(vda)
 let idd0 = -i(Vda)
@@ -76,7 +75,7 @@ echo "lf_vf0 = $&vf0"
 echo "lf_vft0 = $&vft0"
 echo "lf_vct0 = $&vct0"
 
-* step the pump current into in, then the test current into vf (1 uA each)
+* 1 uA steps into in, then vf
 alter Iin dc = 1u
 op
 let vq1 = v(xa.vq)
@@ -102,7 +101,7 @@ alter Ivf dc = 0
 alter Itie dc = 0
 alter Itc dc = 0
 
-* AC at 100 kHz (vq filter) and at 100 MHz (C1, C3 and Cc: vq is a short there)
+* AC at 100 kHz (vq) and 100 MHz (C1, C3, Cc)
 ac lin 1 100k 100k
 let hq = v(xq.vq)
 let hqr = real(hq)

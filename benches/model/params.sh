@@ -1,9 +1,8 @@
 #!/bin/bash
 # Loop model parameters at one corner
 # Usage: benches/model/params.sh RUN_DIR [OSC_DIR]
-# RUN_DIR holds header.spice (the corner's header) and cells.spice (leaf circuits and kit cells);
-# OSC_DIR, if given, is a folder where the osc bench already ran in this call. Writes
-# RUN_DIR/params.txt; exits non-zero, leaving no params.txt, when any run or reduction fails.
+# OSC_DIR is a folder where the osc bench already ran in this call. No params.txt is left
+# when any run or reduction fails.
 set -euo pipefail
 run=$(cd "${1:?usage: benches/model/params.sh RUN_DIR [OSC_DIR]}" && pwd)
 osc_dir=${2:-}
@@ -17,7 +16,7 @@ done
 export SPICE_USERINIT_DIR=${SPICE_USERINIT_DIR:-$root/build/spice}
 rm -f "$run/params.txt"
 
-# corner from signoff's variables, else from the header
+# read the corner
 vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)
 temp=${SIGNOFF_TEMP:-$(sed -n 's/^\.temp *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)}
 process=$(sed -n 's/^\.include .*7nm_\([A-Z]*\)\.pm.*/\1/p' "$run/header.spice" | head -1 | tr A-Z a-z)
@@ -25,8 +24,7 @@ corner=${SIGNOFF_CORNER:-$process}
 [ -n "$vdd" ] && [ -n "$temp" ] && [ -n "$corner" ] || { echo "params: no vdd, temp or corner in header.spice" >&2; exit 1; }
 echo "params: corner $corner, $temp C, vdd $vdd V" >&2
 
-# ngspice in batch mode; a run that aborts can exit 0, so its log is read for errors and for
-# the deck's last line
+# A run that aborts can still exit 0, so read its log for errors and for the deck's last line.
 spice() {  # spice DECK DONE_NAME
   local log=${1%.sp}.log
   ngspice -b "$1" > "$log" 2>&1 || { tail -5 "$log" >&2; echo "params: ngspice failed on $1 (see $PWD/$log)" >&2; exit 1; }
@@ -63,8 +61,7 @@ echo "params: div.sp" >&2
 spice div.sp div_wave_done
 "$bin/params" div div.txt "$vdd" >> $out
 
-# pump start-up from a supply ramp, a block bench of its own (its decks call tools three folders
-# up, as from build/bench/B/C)
+# pump start-up, a block bench whose decks call tools three folders up
 if [ -f "$root/benches/blocks/pump_start.sp" ]; then
   echo "params: pump_start.sp" >&2
   ln -sfn "$bin" bin
@@ -92,7 +89,7 @@ else
 fi
 "$bin/params" osc "$osc_dir/tune3.dat" "$vdd" >> $out
 
-# the file, whole or not at all
+# write the file whole or not at all
 {
   echo "# loop model parameters, written by benches/model/params.sh from block benches at this corner"
   echo "corner $corner"

@@ -1,11 +1,9 @@
 #!/bin/bash
 # Loop model parameters at another temperature
 # Usage: benches/model/params_at.sh RUN_DIR TEMP OUT
-# RUN_DIR holds header.spice, cells.spice and the corner's params.txt (benches/model/params.sh).
-# Runs the pump I-V deck and the osc bench on a copy of the header with .temp set to TEMP, in
-# RUN_DIR/at_TEMP, and writes OUT: params.txt with its temp record, pump I-V rows and oscillator
-# table from TEMP. Filters, cal ties, PFD, divider and start-up records are kept from params.txt.
-# Exits non-zero, leaving no OUT, when any run or reduction fails.
+# RUN_DIR holds header.spice, cells.spice and the corner's params.txt. The pump I-V rows and
+# oscillator table are rerun at TEMP in RUN_DIR/at_TEMP, and every other record is kept. No OUT
+# is left when any run or reduction fails.
 set -euo pipefail
 usage="usage: benches/model/params_at.sh RUN_DIR TEMP OUT"
 run=$(cd "${1:?$usage}" && pwd)
@@ -22,7 +20,7 @@ done
 export SPICE_USERINIT_DIR=${SPICE_USERINIT_DIR:-$root/build/spice}
 rm -f "$out"
 
-# header at TEMP
+# make the header at TEMP
 work=$run/at_$temp
 rm -rf "$work"; mkdir -p "$work"
 [ "$(grep -c '^\.temp ' "$run/header.spice")" = 1 ] || { echo "params_at: header.spice needs exactly one .temp line" >&2; exit 1; }
@@ -51,7 +49,7 @@ ln -s "$run/cells.spice" osc/cells.spice
 bash "$root/benches/osc/run.sh" osc > osc/osc.out
 "$bin/params" osc osc/tune3.dat "$vdd" > osc.records
 
-# the file: params.txt with the tables and temperature swapped
+# swap in the tables and temperature
 {
   echo "# pump I-V and oscillator rows at $temp C, written by benches/model/params_at.sh; the rest from params.txt"
   awk -v t="$temp" '$1 == "temp" { print "temp " t; next } $1 != "iv" && $1 != "osc"' "$run/params.txt"

@@ -1,15 +1,13 @@
-* model parameters: PFD reset overlap and static offset
+* PFD overlap and offset
 .include header.spice
 .include cells.spice
-* the kit cell netlists hold 1e-5 ohm resistors: at the default abstol (1 pA) Newton cannot meet
-* the current tolerance through them and the step collapses (design notes); 10 pA is far below
-* any current that sets a logic edge here
+* Raise abstol to 10 pA. The kit cell netlists hold 1e-5 ohm resistors, and at 1 pA Newton
+* cannot meet the current tolerance through them (design notes). 10 pA is far below any
+* current that sets a logic edge here.
 .option abstol=1e-11
-* ref at 1 GHz (the PFD's figures do not depend on the rate while its pulses are far shorter
-* than the period); fb follows with a set skew per cycle, t_fb - t_ref in ps, cycles 1-8:
-* 0, -20, -10, -5, 0, +5, +10, +20. en rises at 0.6 ns, before the first ref edge.
-* Stimulus: ideal sources through kit buffers (real edges, real source impedance).
-* supply ramps up from 0 (the run starts from all nodes at 0, uic: no operating point)
+* 1 GHz reference, since the figures do not depend on the rate
+* t_fb - t_ref by cycle 1-8: 0, -20, -10, -5, 0, +5, +10, +20 ps; en rises at 0.6 ns
+* supply ramp from 0, no operating point
 Vdd vdd 0 PWL(0 0 200p {vdd})
 Vss vss 0 0
 Vref sref 0 PULSE(0 {vdd} 990p 20p 20p 480p 1n)
@@ -23,11 +21,8 @@ xbr vss vdd sref ref BUFx2_ASAP7_75t_R
 xbf vss vdd sfb fb BUFx2_ASAP7_75t_R
 xbe vss vdd sen en BUFx2_ASAP7_75t_R
 xdut vdd vss en ref fb up upb dn dnb pfd
-* loads: the real next stages. One cp_fine and one cp_coarse take up, upb, dn, dnb on their
-* switch gates (120 + 12 fins of slvt a pin); the lock detector takes up and dn.
-* The pumps' nb comes from the real bias block; their out and dump sit on bench capacitors
-* (20 pF, from mid-rail) standing for the loop filters and the dump followers: the pumps here
-* are loads, their currents are not measured.
+* loads: both pumps' switch gates and the lock detector
+* The pumps' out and dump sit on 20 pF from mid-rail, and their currents are not measured.
 xbi vdd vss nb pb bias
 xpf vdd vss up upb dn dnb nb outf dumpf cp_fine
 xpc vdd vss up upb dn dnb nb outc dumpc cp_coarse
@@ -36,9 +31,9 @@ Cdf dumpf vss {20p*cfac}
 Coc outc  vss {20p*cfac}
 Cdc dumpc vss {20p*cfac}
 xld vdd vss ref fb up dn phase_ok lockdet
-* bias nodes start at their tt operating point (the bias block's filters take ~0.5 us to
-* settle from 0; the switch gates' load barely depends on the pump current), filter and dump
-* nodes at mid-rail
+* start the bias at its tt operating point
+* Its filters take ~0.5 us to settle from 0, and the switch gate load barely depends on the
+* pump current.
 .ic v(nb)=0.369 v(xbi.nbi)=0.369 v(pb)=0.293 v(xbi.pbi)=0.293 v(xbi.su)=0.7
 .ic v(outf)=0.35 v(dumpf)=0.35 v(outc)=0.35 v(dumpc)=0.35
 .csparam vddc={vdd}

@@ -1,7 +1,6 @@
-* model parameters: pump I-V
-* Up and down current of cp_fine and cp_coarse against out swept 0 to vdd (DC), each pump's dump
-* held by its own dumpbuf at out, as benches/blocks/pump_iv.sp. Writes iv.txt: out, fine up,
-* fine dn, coarse up, coarse dn (A, positive as named).
+* Pump I-V
+* As the pump_iv block bench. iv.txt holds out, fine up, fine dn, coarse up and coarse dn, in A
+* and positive as named.
 .include header.spice
 .include cells.spice
 vdd  vdd 0 {vdd}
@@ -20,7 +19,7 @@ vfd  swp ofd 0
 vcu  swp ocu 0
 vcd  swp ocd 0
 
-* one pump copy per current, its switch held on
+* one copy per current, switch held on
 xfu  vdd 0 hi lo lo hi nb ofu dfu cp_fine
 xbfu vdd 0 nb ofu dfu dumpbuf
 xfd  vdd 0 lo hi hi lo nb ofd dfd cp_fine
