@@ -1,14 +1,10 @@
 #!/bin/bash
 # Jitter cross-check: settling run with seeded oscillator noise
 # Usage: benches/noise/crosscheck.sh MODEL_RUN_DIR [TSTOP]
-# MODEL_RUN_DIR is a model bench's run folder of this call (header.spice, cells.spice, params.txt
-# and noise/noise.txt). The loop bench's settling run (every block on transistors but the
-# oscillator and divider, which are behavioural) is run with the oscillator's three main noise
-# sources added to its frequency as seeded trrandom sequences sized from the noise benches: the
-# ring and the source as white frequency noise, the bias as frequency noise low-passed at its
-# fitted corner. The rms of the PFD-input error over the run's second part, its mean and slope
-# removed, is the loop's jitter from those sources; the model gives its estimate of the same
-# sources alongside. Outside CI: about an hour at tt.
+# MODEL_RUN_DIR is a model bench's run folder of this call. The settling run gets the ring,
+# source and bias noise as seeded trrandom frequency sequences sized from the noise benches,
+# and the rms of the PFD-input error over its second part is set beside the model's estimate
+# of the same sources. Outside CI, because it takes about an hour at tt.
 set -euo pipefail
 run=$(cd "${1:?usage: benches/noise/crosscheck.sh MODEL_RUN_DIR [TSTOP]}" && pwd)
 tstop=${2:-1.2u}
@@ -35,7 +31,7 @@ cd "$run/xcheck"
 cp ../header.spice ../cells.spice .
 vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' header.spice | head -1)
 
-# operating point and gains at 4.0 GHz, as the model has them
+# operating point and gains at 4.0 GHz
 "$bin/dolmen_model" ac ../params.txt 250e6 > op.out 2> op.log
 get() { awk -v k="$1" '$1 == k {print $3}' op.out; }
 band=$(get band); vc=$(get vc_v); kf=$(calc "$(get kf_mhz_per_v) * 1e6"); kc=$(calc "$(get kc_mhz_per_v) * 1e6")
@@ -43,10 +39,10 @@ vm=$(awk '$1 == "vm" {print $2}' ../params.txt)
 b=(); for k in 0 1 2 3 4; do b+=("$(( (band >> k) & 1 ))"); done
 say "band $band, vc $vc V, vf $vm V, kc $kc, kf $kf Hz/V"
 
-# noise sizes: frequency noise f^2 S_phi of the noise records at 1 and 10 MHz
+# noise sizes at 1 and 10 MHz
 sphi() { awk -v n="$1" -v f="$2" '$1 == "phase" && $2 == n && $3 + 0 == f + 0 {print $4}' ../noise/noise.txt; }
-# The sequences' step is kept off the reference's grid: a step of 0.4 ns put a trrandom
-# breakpoint on a reference edge and stopped the run there (timestep too small in a PFD flip-flop).
+# Keep the sequence step off the reference grid. A 0.4 ns step put a trrandom breakpoint on a
+# reference edge and stopped the run with timestep too small in a PFD flip-flop.
 ts=0.4013e-9
 for name in ring source bias; do
   for f in 1e6 1e7; do [ -n "$(sphi $name $f)" ] || { say "no $name record at $f Hz"; exit 1; }; done
@@ -66,11 +62,11 @@ spice prep.sp prep.log
 "$bin/loopprep" pre prep_all.txt > pre.dat
 "$bin/loopprep" ic pre.dat --drop xtop.xosc "xtop.vc=$vc" "xtop.xcore.dumpc=$vc" > xcheck.ic
 
-# the settling deck with the noisy behavioural oscillator
+# settling deck, noisy oscillator
 sed '/^xosc /s/ dolmen_osc$/ dolmen_osc_behav/' "$root/circuits/dolmen_top.sp" > dolmen_top_behav.sp
 grep -q '^xosc .* dolmen_osc_behav$' dolmen_top_behav.sp || { say "no xosc line to swap"; exit 1; }
 tcl=$(calc "6e-9 + 25e-12 + 4e-9 * 0.05 / 6.283185307")
-# keep only what is read: every node of a microsecond run filled 6 GB by its middle (tt)
+# Save only what is read, because every node of a microsecond run filled 6 GB by its middle (tt).
 keep=".save v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) vsup#branch"
 behav=".include $here/osc_noise.sp\n.param osc_f0=4e9 osc_vc0=$vc osc_vf0=$vm osc_kc=$kc osc_kf=$kf\n.param noise_ts=$ts noise_sw=$sw noise_sb=$sb noise_fb=$fb"
 sed -e "s/@B0@/${b[0]}/; s/@B1@/${b[1]}/; s/@B2@/${b[2]}/; s/@B3@/${b[3]}/; s/@B4@/${b[4]}/" \
@@ -81,11 +77,11 @@ sed -e "s/@B0@/${b[0]}/; s/@B1@/${b[1]}/; s/@B2@/${b[2]}/; s/@B3@/${b[3]}/; s/@B
 say "settling run with seeded noise, $tstop"
 spice xcheck.sp xcheck.log
 
-# the loop's jitter over the second half, against the model's estimate of the same sources
+# jitter over the second half, against the model
 "$bin/loopmeas" xcheck.dat "$vdd" "$tcl" cycles.dat > settle.out
 from_ns=$(awk -v t="$tstop" 'BEGIN { u = t; sub(/u$/, "", u); print (t ~ /u$/ ? u * 1e3 : t * 1e9) / 3 }')
 "$bin/noise" jitter cycles.dat "$from_ns" | sed 's/^/xcheck_/'
-# the model over the band the window sees: from one over its length to half the reference rate
+# model band: 1/window to half the reference rate
 f1=$(calc "1 / (($(awk -v t="$tstop" 'BEGIN { u = t; sub(/u$/, "", u); print (t ~ /u$/ ? u * 1e3 : t * 1e9) }') - $from_ns) * 1e-9)")
 grep -E '^phase (ring|source|bias) ' ../noise/noise.txt > injected.txt
 "$bin/dolmen_model" rj ../params.txt injected.txt 250e6 model_pn.dat "$f1" 125e6 2> rj.log | sed 's/^/xcheck_model_/'

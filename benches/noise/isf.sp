@@ -1,7 +1,6 @@
-* noise bench: ring ISF by charge kicks
-* The real bias, vco_src and ring with its eight tap buffers and their loads, at the band and vc
-* giving 4.0 GHz with vf at mid-rail. kicks.spice adds one current source of short triangular
-* pulses into one ring node; the run writes p0, n0, vr and the other phases over the whole run.
+* Ring ISF by charge kicks
+* The real bias, source, ring and taps at 4.0 GHz with vf at mid-rail. kicks.spice adds short
+* triangular current pulses into one ring node.
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
@@ -33,7 +32,7 @@ xt5 vdd 0 n1 p1 clk225 tapbuf
 xt6 vdd 0 n2 p2 clk270 tapbuf
 xt7 vdd 0 n3 p3 clk315 tapbuf
 
-* lanes 20 fF; clk45 and the dummies a divider stage's input
+* lanes 20 fF, divider loads elsewhere
 Cl0 clk0 0 {20f*cfac}
 Cl2 clk90 0 {20f*cfac}
 Cl4 clk180 0 {20f*cfac}

@@ -1,6 +1,6 @@
-* noise bench: fine filter, open-loop noise on vf
-* lf_fine in lock: cal low, the pump's port open (the pump is a current source), vm held by an
-* ideal source. The resistors' thermal noise and the off cal ties' noise reach vf.
+* Fine filter noise
+* lf_fine in lock with cal low and the pump port open, vm held ideal. The resistors and the off
+* cal ties reach vf.
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd} ac 1

@@ -1,7 +1,6 @@
-* noise bench: pump output current in lock
-* Each pump's output held where it sits in lock (fine at vm, coarse at the coarse control), its
-* dump held by its own dumpbuf, nb from the real bias. One copy with both switches on (the
-* reset overlap) and one with both steered to dump (the rest of the cycle).
+* Pump noise in lock
+* Each output is held at its lock level with the real bias and dumpbuf. One copy has both
+* switches on (the reset overlap) and one has both steered to dump.
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}

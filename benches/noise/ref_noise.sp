@@ -1,8 +1,7 @@
-* noise bench: refbuf at its switching point
-* The input is held where out crosses vdd/2 (both inverters near their trip points), and the
-* noise is referred to the input; the input's slew there comes from a transient of the refbuf
-* bench's drive (an ideal pulse through the kit buffer). The load is its capacitance, 15 fF
-* (PFD, lock detector and logic): their kit flip-flops stop the DC sweep from converging.
+* Reference buffer noise
+* The input is held where out crosses vdd/2, and the noise is referred to the input with the
+* slew from a transient of the refbuf bench's drive. The 15 fF load stands for the PFD, lock
+* detector and logic, whose kit flip-flops stop the DC sweep from converging.
 .include header.spice
 .include cells.spice
 .csparam vddv={vdd}
@@ -11,7 +10,7 @@ Vin in 0 {vdd/2} ac 1
 xr vdd 0 in out refbuf
 Cl out 0 {15f*cfac}
 
-* drive of the slew run
+* slew run drive
 Vp sp 0 PULSE(0 {vdd} 100p 20p 20p 1.98n 4n)
 xbi 0 vdd sp ip BUFx2_ASAP7_75t_R
 xri vdd 0 ip oi refbuf

@@ -1,8 +1,7 @@
-* noise bench: ring devices at points of the cycle
-* Every port of the ring is held at its voltage at one place in the cycle (snapshots of the
-* ISF run); the current each held node takes is its noise current. The controls below come from
-* snap.spice: one group of three .noise runs a snapshot, the output being the current into p0,
-* into vr, and their difference (for the sign of each device's share in both).
+* Ring device noise over the cycle
+* Every ring port is held at one snapshot of the ISF run, and the current each held node takes
+* is its noise current. snap.spice adds three .noise runs a snapshot, into p0, into vr and
+* their difference, to give the sign of each device's share.
 .include header.spice
 .include cells.spice
 xr vr 0 p0 p1 p2 p3 n0 n1 n2 n3 vco_ring

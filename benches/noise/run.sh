@@ -1,11 +1,9 @@
 #!/bin/bash
 # Noise benches: ring ISF, .noise of the loop's sources
 # Usage: benches/noise/run.sh RUN_DIR PARAMS
-# RUN_DIR holds header.spice and cells.spice; PARAMS is the loop model's parameter file of the same
-# corner (benches/model/params.sh), which gives the operating point at 4.0 GHz (the band the search
-# picks, its vc, vf at vm) and the PFD's reset overlap. Writes RUN_DIR/noise/noise.txt, the model's
-# noise records, and prints the benches' figures. Every spectrum uses BSIM-CMG's default noise
-# parameters (the kit's model cards carry none), so every figure is an estimate.
+# PARAMS is the loop model's parameter file of the same corner, for the 4.0 GHz operating point
+# and the PFD's reset overlap. Note that every spectrum uses BSIM-CMG's default noise
+# parameters, because the kit's model cards carry none, so every figure is an estimate.
 set -euo pipefail
 run=$(cd "${1:?usage: benches/noise/run.sh RUN_DIR PARAMS}" && pwd)
 params=$(cd "$(dirname "${2:?usage: benches/noise/run.sh RUN_DIR PARAMS}")" && pwd)/$(basename "$2")
@@ -18,8 +16,7 @@ done
 export SPICE_USERINIT_DIR=${SPICE_USERINIT_DIR:-$root/build/spice}
 say() { echo "noise: $*" >&2; }
 
-# ngspice in batch mode; a run that aborts can exit 0, so its log is read for errors and for the
-# deck's last line
+# A run that aborts can still exit 0, so read its log for errors and for the deck's last line.
 spice() {  # spice DECK DONE_NAME
   local log=${1%.sp}.log
   ngspice -b "$1" > "$log" 2>&1 || { tail -5 "$log" >&2; say "ngspice failed on $1 (see $PWD/$log)"; return 1; }
@@ -29,7 +26,7 @@ spice() {  # spice DECK DONE_NAME
   fi
   grep -q "^$2 = 1" "$log" || { say "$1 stopped early (see $PWD/$log)"; return 1; }
 }
-# both of two runs, at once
+# two runs at once
 pair() {  # pair DECK1 DONE1 DECK2 DONE2
   spice "$1" "$2" & local a=$!
   spice "$3" "$4" & local b=$!
@@ -46,7 +43,7 @@ cd "$run/noise"
 cp ../header.spice ../cells.spice .
 rm -f noise.txt ./*.raw
 
-# operating point at 4.0 GHz: the model's searched band and vc, vf at vm
+# operating point at 4.0 GHz
 vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' header.spice | head -1)
 "$bin/dolmen_model" ac "$params" 250e6 > op.out 2> op.log || { tail -3 op.log >&2; say "no operating point"; exit 1; }
 band=$(value band op.out); vc=$(value vc_v op.out)
@@ -65,7 +62,7 @@ fill() {  # fill TEMPLATE OUT [SED...]
       "$@" "$here/$in" > "$out"
 }
 
-# kicks: 20 in one run a node, 4.64 cycles of 4.0 GHz apart so their places spread over the cycle
+# kicks: 20 a node, 4.64 cycles apart to spread over the cycle
 first=2.5e-9; spacing=1.16e-9; count=20
 tstop=$(awk -v a=$first -v s=$spacing -v n=$count 'BEGIN { printf "%.4gn", (a + n * s + 1e-9) * 1e9 }')
 kicks() {  # kicks NODE CHARGE > file: 2 ps triangles
@@ -74,7 +71,7 @@ kicks() {  # kicks NODE CHARGE > file: 2 ps triangles
     for (k = 0; k < n; ++k) { t = t0 + k * dt; printf "\n+ %.6e 0 %.6e %.6e %.6e 0", t, t + 1e-12, q / 1e-12, t + 2e-12 }
     print ")" }'
 }
-# charges: a few % of a stage node's swing charge, more on vr, whose capacitance is larger
+# charges: a few % of the swing charge, more on vr
 qp=0.2e-15; qv=0.5e-15
 mkdir -p p0 vr
 for node in p0 vr; do
@@ -94,7 +91,7 @@ f0=$(value f_hz isf_p0.out)
 echo "isf_f_ghz = $(awk -v f="$f0" 'BEGIN { printf "%.6g", f / 1e9 }')"
 rm -f p0/wave.dat vr/wave.dat p0/cells.spice vr/cells.spice
 
-# ring devices at 24 places of the cycle: three .noise runs each
+# ring devices at 24 places of the cycle
 say "ring devices: .noise at 24 snapshots"
 awk 'BEGIN { r = 0 } /^#/ { next } { j = NR - 2; split("p0 p1 p2 p3 n0 n1 n2 n3 vr", n, " ")
   for (m = 1; m <= 9; ++m) printf "alter V%s dc = %s\n", n[m], $(m + 1)
@@ -104,7 +101,7 @@ awk 'BEGIN { r = 0 } /^#/ { next } { j = NR - 2; split("p0 p1 p2 p3 n0 n1 n2 n3 
 sed -e '/@SNAP@/{r snap.spice' -e 'd}' "$here/ring_noise.sp" > ring_noise.sp
 vr=$(awk '!/^#/ { s += $10; n++ } END { printf "%.4f", s / n }' snap.txt)
 
-# source and bias into vr at the ring's mean vr; the pumps in lock
+# source and bias into vr; pumps in lock
 fill src_noise.sp src_noise.sp -e "s/@VR@/$vr/g"
 fill pump_noise.sp pump_noise.sp
 cp "$here/lf_noise.sp" "$here/ref_noise.sp" .

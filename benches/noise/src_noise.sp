@@ -1,7 +1,6 @@
-* noise bench: vco_src and bias, current into vr
-* vco_src at the ISF run's band, vc and vf, with vr held at the ring's mean level. xs takes nb
-* from the real bias; xo takes it from an ideal source at the same level, so xo's noise is the
-* source's own and the difference is the bias's.
+* Source and bias noise into vr
+* vr is held at the ring's mean level. xs takes nb from the real bias and xo from an ideal
+* source, so xo gives the source's own noise and the difference gives the bias's.
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
@@ -16,7 +15,7 @@ Vb4 b4 0 @B4@
 Vc vc 0 @VC@
 Vf vf 0 @VF@
 
-* the two sources into held vr
+* both sources into held vr
 xs vdd 0 b0 b1 b2 b3 b4 vc vf nb vrs vco_src
 xo vdd 0 b0 b1 b2 b3 b4 vc vf nbo vro vco_src
 Vnbo nbo 0 0
