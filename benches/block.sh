@@ -1,7 +1,7 @@
 #!/bin/bash
-# Runs one block bench (benches/blocks/NAME.sp) at one corner, as signoff would run a deck:
-# header.spice and cells.spice in a run folder of its own, one ngspice thread.
+# Block bench at one corner
 # Usage: benches/block.sh NAME CORNER [TEMP] [WIRE]     (or: make bench B=NAME CORNER=tt)
+# The deck runs as signoff would run it, in a run folder of its own with one ngspice thread.
 set -euo pipefail
 name=$1; corner=$2; temp=${3:-}; wire=${4:-1}
 root=$(cd "$(dirname "$0")/.." && pwd)

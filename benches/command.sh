@@ -1,7 +1,7 @@
 #!/bin/bash
 # Command bench by hand
-# Runs a command bench of signoff/dolmen.toml at one corner outside signoff, with the header and
-# netlist that signoff would give it: [TEMP=t] [WIRE=w] benches/command.sh BENCH CORNER [ARGS...]
+# Usage: [TEMP=t] [WIRE=w] benches/command.sh BENCH CORNER [ARGS...]
+# The bench gets the header and netlist that signoff would give it.
 set -euo pipefail
 bench=$1; corner=$2; shift 2
 root=$(cd "$(dirname "$0")/.." && pwd)

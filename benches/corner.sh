@@ -1,6 +1,7 @@
 #!/bin/bash
-# Prints the header of one corner as signoff writes it ($SIGNOFF_HEADER), for block benches run by hand.
-# Usage: benches/corner.sh CORNER [TEMP] [WIRE]. The corner table is the one in the locked limits.
+# Corner header for hand runs
+# Usage: benches/corner.sh CORNER [TEMP] [WIRE]
+# The header matches signoff's $SIGNOFF_HEADER, with the corner table of the locked limits.
 set -eu
 corner=$1
 case "$corner" in

@@ -1,18 +1,19 @@
 #!/bin/bash
 # Flow bench
-# bash benches/flow/run.sh [RUN_DIR]: dolmen_ctrl through the stock flow in RUN_DIR/flow (signoff's
-# folder by default), then its figures from the flow's own reports of that run.
+# Usage: bash benches/flow/run.sh [RUN_DIR]
+# dolmen_ctrl goes through the stock flow in RUN_DIR/flow (signoff's folder by default), and its
+# figures come from that run's own reports.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 dir=$(realpath -m "${1:-${SIGNOFF_DIR:?give RUN_DIR, or run under signoff}}")
 bin=$root/build/bin/flow_report
 [ -x "$bin" ] || { echo "flow: $bin is missing (make tools)" >&2; exit 1; }
 
-# Run the flow
+# run the flow
 mkdir -p "$dir"
 bash "$root/flow/run.sh" "$dir/flow"
 
-# Read its reports
+# read its reports
 echo "flow: reading the final reports, the constraints timed and the router's markers" >&2
 base=asap7/dolmen_ctrl/base
 reports=$dir/flow/reports/$base

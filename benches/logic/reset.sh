@@ -14,7 +14,7 @@ echo "reset: running vvp" >&2
 vvp -n "$out/reset.vvp" > "$out/reset.log"
 cat "$out/reset.log" >&2
 
-# The figure must come from the run itself.
+# read the figure from this run
 line=$(grep -E '^x_outputs = [0-9]+$' "$out/reset.log") || {
     echo "reset: no x_outputs line in $out/reset.log" >&2
     exit 1

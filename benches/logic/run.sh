@@ -1,7 +1,7 @@
 #!/bin/bash
 # Logic bench: dolmen_ctrl around the loop model, then its reset test in Icarus
-# The logic is simulated at one corner, tt, on the example parameters of tests/cases/params_tt.txt
-# (hand-made, not a measurement): the scenarios check the logic's sequences, not the loop's figures.
+# The logic runs at tt only, on the hand-made example parameters of tests/cases/params_tt.txt,
+# because the scenarios check the logic's sequences and not the loop's figures.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 bench=build/bin/dolmen_logic_bench

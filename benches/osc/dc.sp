@@ -1,11 +1,10 @@
-* osc, part 1: the oscillator source's DC current table (the architecture, section Benches).
-* The real bias and vco_src; vr held by a bench source over 0.2-0.65 V (the ring's side of the
-* operating point comes from part 2). For every band: the current into vr over vr x vc
-* (vc 0.2-0.5 V, vf at mid-rail vdd/2), and over vr x vf (vf mid-rail +-0.05 V, vc at mid-rail).
-* Writes dc<band> (vr, vc, I) and df<band> (vr, vf, I); the reduction is meas/osc.cpp.
-* Band bits are static: bench sources through 1 kohm (a driver's output resistance).
-* vr is the outer sweep: with vr inner, its jump back from 0.65 to 0.2 V at each new vc or vf
-* lost the operating point at ss -40 C.
+* Oscillator source DC table
+* The real bias and vco_src with vr held over 0.2-0.65 V (the architecture, section Benches).
+* For every band the current into vr is swept over vr x vc (vc 0.2-0.5 V, vf at vdd/2) and
+* over vr x vf (vf at vdd/2 +-0.05 V, vc at vdd/2). Band bits come from bench sources through
+* 1 kohm.
+* Sweep vr as the outer loop, because with vr inner its jump back from 0.65 to 0.2 V lost the
+* operating point at ss -40 C.
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
@@ -24,8 +23,8 @@ Vc vc 0 {vdd/2}
 Vf vf 0 {vdd/2}
 Vr vr 0 0.4
 xs vdd 0 b0 b1 b2 b3 b4 vc vf nb vr vco_src
-* 500 iterations a sweep point: with the bias's start-up switch the sweep's return to vr = 0.2 V
-* did not converge at ss -40 C in 50
+* 500 iterations a point, because with the bias's start-up switch the return to vr = 0.2 V did
+* not converge in 50 at ss -40 C
 .option itl2=500
 .control
 op

@@ -1,8 +1,7 @@
-* osc, part 3: the source's DC current table over the whole rail, for the loop model.
-* As part 1, with vc and vf each swept from 0 to vdd in 14 steps (the other held at mid-rail
-* vdd/2, which is on both grids) and vr from 25 mV to vdd. Writes dcw<band> (vr, vc, I) and
-* dfw<band> (vr, vf, I); meas/osc.cpp sums the two into tune3.dat. dxw<k> holds the current
-* with both controls at a rail (bands 0, 16, 31), to check that sum.
+* Oscillator source DC table, whole rail
+* As dc.sp, with vc and vf each swept 0 to vdd in 14 steps (the other at vdd/2, on both grids)
+* and vr from 25 mV to vdd. meas/osc sums the two into tune3.dat, and dxw<k> holds both controls
+* at a rail (bands 0, 16, 31) to check that sum.
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
@@ -21,8 +20,8 @@ Vc vc 0 {vdd/2}
 Vf vf 0 {vdd/2}
 Vr vr 0 0.4
 xs vdd 0 b0 b1 b2 b3 b4 vc vf nb vr vco_src
-* 500 iterations a sweep point: with the bias's start-up switch the sweep's return to vr = 0.2 V
-* did not converge at ss -40 C in 50
+* 500 iterations a point, because with the bias's start-up switch the return to vr = 0.2 V did
+* not converge in 50 at ss -40 C
 .option itl2=500
 .control
 op
@@ -53,8 +52,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   wrdata dfw$code v(vr) v(vf) iout
   setplot op1
 end
-* both controls at a rail at once, bands 0, 16 and 31: the check of the sum (dxw<4 band + 2 c + f>,
-* c and f 0 for 0 V, 1 for vdd)
+* both controls at a rail, bands 0, 16 and 31
+* dxw<4 band + 2 c + f>, with c and f 0 for 0 V and 1 for vdd
 foreach code 0 16 31
   let rest = $code
   foreach k 0 1 2 3 4

@@ -1,7 +1,6 @@
-* osc, part 4: transients at the points that decide the range counts.
-* The chain of part 2 (real bias, vco_src, ring, eight tap buffers and their loads) at the
-* (band, vc) points of edges.txt, vf at mid-rail, each run as part 2's; benches/osc/edges.sh
-* fills in the points. Writes edge<k> in part 2's columns.
+* Oscillator range edges
+* The ring.sp chain at the (band, vc) points of edges.txt, with vf at mid-rail. benches/osc/edges.sh
+* fills in the points.
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}

@@ -1,8 +1,8 @@
 #!/bin/bash
-# osc bench, range edges: transients at the points that decide the range counts
+# Oscillator range edges
 # Usage: benches/osc/edges.sh RUN_DIR, after benches/osc/run.sh RUN_DIR (which writes edges.txt).
-# Prints each point's predicted and transient frequency and edge_err_pct, edge_flips (points
-# where the transient lands on the other side of the frequency than the prediction).
+# edge_flips counts the points where the transient lands on the other side of the frequency
+# than the prediction.
 set -euo pipefail
 run=${1:?usage: benches/osc/edges.sh RUN_DIR}
 here=$(cd "$(dirname "$0")" && pwd)

@@ -1,16 +1,13 @@
-* osc, part 2: the ring's side (the architecture, section Benches). The real bias, vco_src and
-* ring, the ring loaded by its eight real tap buffers (20 fF lanes on 0/90/180/270, 2 fF - a
-* divider stage's input - on 45 and on the dummies 135/225/315), at operating points set by band
-* and vc with vf at mid-rail. Each run: 3.5 ns from a snapshot of the travelling wave; the
-* reduction (meas/osc.cpp) measures f, the mean ring current (at the ring's own vss pin, a bench
-* supply source) and the mean vr over whole periods after 1.2 ns.
-*   ring<k>: points spanning the whole current range (band 0 at vc 0.2, band 31 at vc 0.5, and
-*            bands 0 to 12 every second band, 16 and 22 at mid-rail): the ring's vr(I) and f(I).
-*            The points are dense where 3.6 to 4.4 GHz lie at some corner, since the fine gain
-*            there is read from the slope of f(I) between two of them; band 0 at vc 0.5 sat
-*            within 25 uA of band 4 at mid-rail and added nothing
-*   chk<k>:  three points off that set, to check the prediction from the DC table
-* Each file: time, p0, vr, ring current, band, vc, vf. Band bits: bench sources through 1 kohm.
+* Ring frequency and current
+* The real bias, vco_src, ring and tap buffers with their loads (the architecture, section
+* Benches), at points set by band and vc with vf at mid-rail. Each run lasts 3.5 ns from a
+* snapshot of the running wave, and meas/osc reads f, the ring current at the ring's own vss
+* pin and the mean vr over whole periods after 1.2 ns.
+* The ring<k> points span the whole current range. They are dense where 3.6 to 4.4 GHz lie at
+* some corner, because the fine gain there comes from the slope of f(I) between two of them.
+* Band 0 at vc 0.5 sat within 25 uA of band 4 at mid-rail and added nothing. The chk<k> points
+* lie off that set and check the prediction from the DC table.
+* Each file holds time, p0, vr, ring current, band, vc and vf.
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
@@ -47,8 +44,8 @@ Cl3 clk135 0 {2f*cfac}
 Cl5 clk225 0 {2f*cfac}
 Cl7 clk315 0 {2f*cfac}
 .ic v(p0)=0.4 v(p1)=0.4 v(p2)=0 v(p3)=0 v(n0)=0 v(n1)=0 v(n2)=0.4 v(n3)=0.4
-* hold each tap's latch at the rails for the operating point (Newton finds none at tt -40 C
-* unheld, nor at ff -40 C held at 0.6 V); released at the transient's start
+* Hold each tap's latch at the rails for the operating point, and release it at the start of
+* the transient. Newton finds none at tt -40 C unheld, nor at ff -40 C held at 0.6 V.
 .ic v(xt0.x)=0 v(xt0.y)={vdd} v(xt0.u)={vdd} v(xt0.w)=0 v(xt1.x)=0 v(xt1.y)={vdd} v(xt1.u)={vdd} v(xt1.w)=0
 .ic v(xt2.x)=0 v(xt2.y)={vdd} v(xt2.u)={vdd} v(xt2.w)=0 v(xt3.x)=0 v(xt3.y)={vdd} v(xt3.u)={vdd} v(xt3.w)=0
 .ic v(xt4.x)=0 v(xt4.y)={vdd} v(xt4.u)={vdd} v(xt4.w)=0 v(xt5.x)=0 v(xt5.y)={vdd} v(xt5.u)={vdd} v(xt5.w)=0
@@ -57,7 +54,7 @@ Cl7 clk315 0 {2f*cfac}
 op
 let vm = v(vf)
 let vdv = v(vdd)
-* points: name, band, vc (m = mid-rail)
+* name, band, vc (m = mid-rail)
 compose pband values 0   0 2 4 6 8 10 12 16 22 31  6    14   26
 compose pvc   values 0.2 0 0 0 0 0 0  0  0  0  0.5 0.25 0.45 0.3
 foreach sj 0 1 2 3 4 5 6 7 8 9 10 11 12 13

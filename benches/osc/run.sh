@@ -1,10 +1,7 @@
 #!/bin/bash
-# osc bench driver: runs the three decks of benches/osc in a run folder that holds header.spice (a
-# corner's header) and cells.spice (the leaf circuits and kit cells), then the reduction
-# build/bin/osc (meas/osc.cpp; `make tools`). Prints the bench's figures as name = number.
-# Usage: benches/osc/run.sh RUN_DIR [JOBS]   (JOBS: ring runs at once, default 1)
-# Any failure - a missing file or tool, an ngspice error or abort, a reduction that cannot
-# measure - exits non-zero.
+# Oscillator bench
+# Usage: benches/osc/run.sh RUN_DIR [JOBS]
+# RUN_DIR holds header.spice and cells.spice, and JOBS ring runs go at once (default 1).
 set -euo pipefail
 run=${1:?usage: benches/osc/run.sh RUN_DIR [JOBS]}
 jobs=${2:-1}
@@ -21,7 +18,7 @@ cp "$here/dc.sp" "$here/dcw.sp" "$here/ring.sp" "$run/"
 cd "$run"
 rm -f dc[0-9]* df[0-9]* dcw[0-9]* dfw[0-9]* ring[0-9]* chk[0-9]* ring_[0-9]*.sp ring_[0-9]*.log tune.dat tune3.dat
 
-# run DECK NAME: one ngspice run, read for errors and for its last line
+# one ngspice run, read for errors and its last line
 run_deck() {
   ngspice -b $1.sp > $1.log 2>&1 || { tail -20 $1.log >&2; echo "osc: ngspice failed on $1.sp" >&2; return 1; }
   if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' $1.log; then
@@ -35,7 +32,7 @@ for deck in dc dcw; do
   run_deck $deck $deck || exit 1
 done
 
-# ring runs: the deck's points dealt out over JOBS copies of ring.sp
+# deal the ring points over JOBS copies
 echo "osc: ring.sp ($jobs at once)" >&2
 all=$(sed -n 's/^foreach sj //p' ring.sp)
 [ -n "$all" ] || { echo "osc: no point list in ring.sp" >&2; exit 1; }

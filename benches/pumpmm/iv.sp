@@ -1,4 +1,4 @@
-* pumpmm: one seed's up and down currents
+* Pump currents for one seed
 .include header.spice
 .include cells_mm.spice
 vdd  vdd 0 {vdd}
@@ -17,7 +17,7 @@ vfd  swp ofd 0
 vcu  swp ocu 0
 vcd  swp ocd 0
 
-* one offset copy of each pump, up held on in one instance and dn in the other
+* one offset copy a pump, up on in one and dn in the other
 xfu  vdd 0 hi lo lo hi nb ofu dfu cp_fine_m0
 xbfu vdd 0 nb ofu dfu dumpbuf
 xfd  vdd 0 lo hi hi lo nb ofd dfd cp_fine_m0

@@ -1,8 +1,8 @@
 #!/bin/bash
 # Pump mismatch bench
-# benches/pumpmm/run.sh RUN_DIR: RUN_DIR holds header.spice and cells.spice (the leaves and the
-# kit's cells). Prints the worst up/dn mismatch of both pumps over 30 fixed seeds of threshold
-# offset and the static phase offset it gives with the PFD's reset overlap from the same call.
+# Usage: benches/pumpmm/run.sh RUN_DIR
+# RUN_DIR holds header.spice and cells.spice. The worst up/dn mismatch over 30 fixed seeds of
+# threshold offset is turned into a static phase offset with this call's PFD reset overlap.
 set -euo pipefail
 dir=$(cd "${1:?usage: run.sh RUN_DIR}" && pwd)
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -16,7 +16,7 @@ done
 cd "$dir"
 say() { echo "pumpmm: $*" >&2; }
 
-# ngspice in batch mode; an aborted run can exit 0, so its log is read too
+# An aborted run can still exit 0, so read its log too.
 spice() {  # spice DECK LOG
   stdbuf -oL ngspice -b "$1" > "$2" 2>&1 || { say "ngspice failed on $1; see $dir/$2"; tail -5 "$2" >&2; exit 1; }
   if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!|IC on non-existent node' "$2"; then
@@ -33,7 +33,7 @@ overlap=$(sed -n 's/^reset_overlap_ps = \([-+0-9.eE]*\)$/\1/p' pfd.log)
 [ -n "$overlap" ] || { say "no reset overlap in pfd.log"; exit 1; }
 say "reset overlap $overlap ps"
 
-# one DC sweep a seed: sigma 15 mV at one fin
+# one DC sweep a seed, sigma 15 mV at one fin
 sigma=15
 args=()
 for seed in $(seq 1 30); do

@@ -1,4 +1,4 @@
-* quad: ring, tap buffers and lane loads at one band, vc and draw
+* Quadrature run at one band, vc and draw
 .include header.spice
 .include @CELLS@
 
@@ -23,7 +23,7 @@ xb    vdd 0 nb pb bias@M@
 xs    vdd 0 b0 b1 b2 b3 b4 vc vf nb vr vco_src@M@
 xr    vr 0 p0 p1 p2 p3 n0 n1 n2 n3 vco_ring@M@
 
-* taps on their own supply, one draw each
+* taps on their own supply
 xt0   vddt 0 p0 n0 clk0 tapbuf@T0@
 xt45  vddt 0 p1 n1 clk45 tapbuf@T1@
 xt90  vddt 0 p2 n2 clk90 tapbuf@T2@
@@ -66,12 +66,12 @@ Cwd1  d1     0 {0.15f*wire}
 Cwd2  d2     0 {0.15f*wire}
 Cwd3  d3     0 {0.15f*wire}
 
-* Start from the operating point with a kick: every slow node (bias filters, source gates, tap
-* coupling capacitors) then starts where it runs. The ring rests at its mid-point until kicked.
+* Start from the operating point with a kick, so every slow node starts where it runs. The
+* ring rests at its mid-point until kicked.
 Ik 0 p0 pulse(0 20u 5p 5p 5p 20p 1)
 
-* Hold each tap's latches in one state for the operating point: with threshold offsets the
-* latched first stage has no operating point that Newton finds. They are released at the start.
+* Hold each tap's latches in one state for the operating point and release them at the start,
+* because with threshold offsets Newton finds no operating point for the latched first stage.
 .ic v(xt0.x)=0 v(xt0.y)=@VDD@ v(xt0.u)=@VDD@ v(xt0.w)=0
 .ic v(xt45.x)=0 v(xt45.y)=@VDD@ v(xt45.u)=@VDD@ v(xt45.w)=0
 .ic v(xt90.x)=0 v(xt90.y)=@VDD@ v(xt90.u)=@VDD@ v(xt90.w)=0

@@ -1,7 +1,7 @@
 #!/bin/bash
-# quad bench
-# benches/quad/run.sh RUN_DIR, where RUN_DIR holds header.spice and cells.spice. QUAD_JOBS sets
-# how many ngspice runs go at once (4).
+# Quadrature bench
+# Usage: benches/quad/run.sh RUN_DIR
+# RUN_DIR holds header.spice and cells.spice. QUAD_JOBS sets the ngspice runs at once (4).
 set -euo pipefail
 run=${1:?usage: benches/quad/run.sh RUN_DIR}
 here=$(cd "$(dirname "$0")" && pwd)
@@ -29,7 +29,7 @@ cd "$run"
 rm -f src_* ./*.out ./*.dat ./*.held q_*.sp q_*.log q_*.err mm_*.spice mm_jobs.txt
 say "vdd $vdd V, wire $wire, $jobs runs at once"
 
-# ngspice in batch mode; a run that aborts can exit 0, so its log is read too
+# An aborted run can still exit 0, so read its log too.
 spice() {  # spice DECK LOG
   if ! ngspice -b "$1" > "$2" 2>&1; then
     tail -5 "$2" >&2; echo "quad: ngspice failed on $1 (see $PWD/$2)" >&2; return 1
@@ -41,11 +41,11 @@ spice() {  # spice DECK LOG
   grep -q '^quad_[a-z]*_*done = 1' "$2" || { echo "quad: $1 stopped early" >&2; return 1; }
 }
 
-# decks' cells: the plain ones, or a seed's offset copies beside them
+# plain cells or a seed's offset copies
 cells() { [ "$1" = 0 ] && echo cells.spice || echo "cells.spice\n.include mm_$1.spice"; }
 suffix() { [ "$1" = 0 ] || echo "_m$2"; }
 
-# one transient: NAME CODE VC TSTOP DRAW (0 or the seed)
+# one transient: NAME CODE VC TSTOP DRAW
 one() {
   local name=$1 code=$2 vc=$3 tstop=$4 draw=$5 k
   local expr="s|@CELLS@|$(cells "$draw")|; s/@M@/$(suffix "$draw" 0)/g; s/@VC@/$vc/; s/@VDD@/$vdd/g"
@@ -55,14 +55,14 @@ one() {
   sed -e "$expr" osc.sp > "q_$name.sp"
   if ! spice "q_$name.sp" "q_$name.log" 2> "q_$name.err"; then
     if grep -q 'operating point could not be simulated' "q_$name.log"; then
-      # Newton found no operating point at the ring's mid-point: hold the eight ring nodes at 0.19 V
-      # (about their running mean) for it. Both inputs of every tap then start alike.
+      # With no operating point at the ring's mid-point, hold the ring nodes at 0.19 V, about
+      # their running mean, so both inputs of every tap start alike.
       echo "quad: $name: no operating point; rerun with the ring held at 0.19 V" >&2
       sed -i 's/^\.control$/.ic v(p0)=0.19 v(p1)=0.19 v(p2)=0.19 v(p3)=0.19 v(n0)=0.19 v(n1)=0.19 v(n2)=0.19 v(n3)=0.19\n.control/' "q_$name.sp"
       spice "q_$name.sp" "q_$name.log" || return 1
       touch "$name.held"
     elif grep -q 'Timestep too small' "q_$name.log"; then
-      # 2 ps steps moved quad by 0.012 deg, duty by 0.01 % and f by 0.03 % against 1 ps (tt, seed 1)
+      # 2 ps moved quad 0.012 deg, duty 0.01 % and f 0.03 % against 1 ps (tt, seed 1)
       echo "quad: $name: stopped at 2 ps steps; rerun at 1 ps" >&2
       sed -i 's/^tran 2p \(.*\) 0 2p$/tran 1p \1 0 1p/' "q_$name.sp"
       spice "q_$name.sp" "q_$name.log" || return 1
@@ -76,7 +76,7 @@ one() {
   echo "quad: $name (band $code, vc $vc V, draw $draw): $(awk '$1 == "f_hz" {printf "%.4f GHz", $3 * 1e-9}' "$name.out")" >&2
 }
 
-# the source's DC table: DRAW CODES...
+# source DC table: DRAW CODES...
 source_table() {
   local draw=$1; shift
   sed -e "s|@CELLS@|$(cells "$draw")|; s/@M@/$(suffix "$draw" 0)/g; s/@CODES@/$*/; s/@OUT@/src_${draw}_/" \
@@ -88,23 +88,23 @@ source_table() {
 export -f spice cells suffix one source_table
 export bin vdd
 
-# runs in parallel, one per line of stdin
+# parallel runs, one a line of stdin
 batch() { xargs -P "$jobs" -L 1 bash -c '"$@"' job; }
 
-# settle 1.2 ns from the operating point, then five periods
+# settle 1.2 ns, then five periods
 tstop() { awk -v f="$1" 'BEGIN { printf "%.4e", 1.2e-9 + 5 / f }'; }
 
-# source current by band over vc, vr held at 0.4 V
+# source current by band, vr at 0.4 V
 say "source current: 32 bands, vc $vcmin to $vcmax V"
 source_table 0 $(seq 0 31)
 
-# ring frequency at three bands, vc mid-range
+# ring frequency at three bands
 say "ring frequency at bands 2, 15, 29, vc 0.35 V"
 printf 'one probe%s %s 0.35 3.0e-9 0\n' 2 2 15 15 29 29 | batch
 for code in 2 15 29; do echo "probe$code $code 0.35"; done > runs.dat
 points() { while read -r name code vc; do echo "$code $vc $(awk '$1 == "f_hz" {print $3}' "$name.out")"; done < runs.dat; }
 
-# band and vc for each target: secant over the source current, every run shared
+# secant search for band and vc, runs shared
 declare -A chosen
 for round in 1 2 3 4 5; do
   points > points.dat
@@ -124,7 +124,7 @@ for i in 0 1 2; do
   [ -n "${chosen[$i]:-}" ] || { say "no band and vc within $tol of ${targets[$i]} Hz after five rounds"; exit 1; }
 done
 
-# nominal figures: the search's run at each chosen point
+# nominal figures
 for i in 0 1 2; do
   read -r code vc <<< "${chosen[$i]}"
   name=$(awk -v c="$code" -v v="$vc" '$2 == c && $3 + 0 == v + 0 { n = $1 } END { print n }' runs.dat)
@@ -134,7 +134,7 @@ for i in 0 1 2; do
   echo "vc_${labels[$i]} = $vc"
 done
 
-# offset copies, one set a seed, shared by the three frequencies
+# offset copies, one set a seed
 say "threshold offsets: $seeds seeds, $sigma mV at one fin"
 for seed in $(seq 1 $seeds); do
   "$bin/mismatch" "$seed" "$sigma" bias vco_src vco_ring tapbuf:8 < cells.spice 2> /dev/null \
@@ -142,7 +142,7 @@ for seed in $(seq 1 $seeds); do
   grep -q '^\.subckt tapbuf_m7 ' "mm_$seed.spice" || { say "no offset copies for seed $seed"; exit 1; }
 done
 
-# each seed's source retuned to the nominal current (the loop would pull it there)
+# retune each seed to the nominal current, as the loop would
 say "source current of every seed: 32 bands"
 for seed in $(seq 1 $seeds); do echo "source_table $seed $(seq -s ' ' 0 31)"; done | batch
 for seed in $(seq 1 $seeds); do
@@ -156,7 +156,7 @@ done > mm_jobs.txt
 say "mismatch runs: $(wc -l < mm_jobs.txt)"
 batch < mm_jobs.txt
 
-# figures: worst of the draws, worst of each frequency, nominal
+# worst of the draws, of each frequency, nominal
 "$bin/quad" worst mm_*.out | awk '$1 ~ /^(quad|duty)/ { print } $1 ~ /^f_m/ { sub(/^f_/, "f_mm_", $1); print }'
 for i in 0 1 2; do
   "$bin/quad" worst mm_"${labels[$i]}"_*.out | awk -v l="${labels[$i]}" '$1 ~ /^(quad|duty)/ { print $1 "_" l, $2, $3 }'

@@ -1,4 +1,4 @@
-* quad: source current by band over vc
+* Quadrature bench source current
 .include header.spice
 .include @CELLS@
 
