@@ -1,14 +1,11 @@
-// div_meas: figures of the divider bench (four div2 in series) from one ngspice wrdata file.
-// Columns (time, value pairs): in rstb o1 o2 o3 o4 ob4, at the pins.
+// Divider bench figures
 // Usage: div_meas FILE VDD T_COUNT T_RST_LO T_RST_HI TAG
-//   From T_COUNT (after the first reset) to T_RST_LO (or rstb's fall, if earlier: the reset
-//   raises every out, and those edges are not counted) every stage k must see exactly two rising
-//   edges of its input between two rising edges of its output (the count), and o4 exactly 16.
-//   While rstb is low (T_RST_LO + 200 ps to T_RST_HI) o1..o4 must stay above 0.9 vdd and ob4
-//   below vdd/10 (reset holds every out high); after T_RST_HI o4 must count again. The first
-//   rising edge of o4 after rstb's release (its rising vdd/2 crossing after T_RST_LO) is given in
-//   input periods: every stage starts high, so it comes on the 16th rising edge of in.
-// Prints TAG-named `name = number` lines; any failure to measure prints ERROR and exits 1.
+// FILE holds the wrdata columns in rstb o1 o2 o3 o4 ob4.
+// From T_COUNT to T_RST_LO, or to rstb's fall if earlier because reset raises every out, each
+// stage must see exactly two input rises per output period, and o4 exactly 16. While rstb is
+// low o1..o4 must stay above 0.9 vdd and ob4 below vdd/10, and o4 must count again after
+// T_RST_HI. The first rise of o4 after the release is given in input periods, and every stage
+// starts high, so it comes on the 16th rising edge of in.
 #include "common.hpp"
 #include <cmath>
 #include <cstdio>

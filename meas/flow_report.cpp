@@ -1,11 +1,8 @@
 // Flow figures from the flow's reports
-//
-// flow_report CORNERS FINISH SDC DRC ROUTE_LOG
-//   CORNERS: the final step's report of each corner's worst slack per path group (flow/corners.tcl),
-//   in the time unit named on its first line. FINISH: the stock final report, whose worst setup
-//   slack over all corners must agree with the corners' worst. SDC: the constraints the final
-//   report timed, for the clock periods and the derates. DRC: the detailed router's markers,
-//   which must number as many as the route log's last count.
+// Usage: flow_report CORNERS FINISH SDC DRC ROUTE_LOG
+// The stock final report's worst setup slack must agree with the worst of the per-corner
+// report (flow/corners.tcl), and the router's markers must number as many as the route log's
+// last count. The SDC gives the clock periods and derates that the final report timed.
 #include <algorithm>
 #include <array>
 #include <cmath>
@@ -46,7 +43,7 @@ bool to_number(const std::string &s, double &v) {
     return end != s.c_str() && *end == '\0' && std::isfinite(v);
 }
 
-// Corner slacks
+// corner slacks
 struct Corners {
     double ns_per_unit = 0;
     std::map<std::string, std::array<double, 2>> worst;   // corner: setup, hold, in the report's unit
@@ -100,7 +97,7 @@ Corners read_corners(const std::string &path) {
     return c;
 }
 
-// Stock final report: worst setup slack
+// stock final report, worst setup slack
 double read_finish(const std::string &path) {
     const auto lines = read_lines(path);
     static const std::regex value_re(R"(worst slack max (\S+))");
@@ -118,7 +115,7 @@ double read_finish(const std::string &path) {
     throw std::runtime_error(path + ": no section 'finish report_worst_slack'");
 }
 
-// SDC: periods and derates
+// SDC periods and derates
 struct Sdc {
     double period = 0;   // longest, in the SDC's unit
     double derate_pct = INFINITY;
@@ -200,7 +197,7 @@ Sdc read_sdc(const std::string &path) {
     return s;
 }
 
-// Router markers and the route log's last count
+// router markers and the route log's last count
 size_t read_drc(const std::string &path) {
     const auto lines = read_lines(path);
     static const std::regex detail_re(R"(\t(srcs|bbox).*)");

@@ -1,17 +1,11 @@
-// isf: ring impulse sensitivity from charge kicks
-//
+// Ring ISF from charge kicks
 // Usage: isf WAVE CHARGE_C FIRST_S SPACING_S COUNT TABLE [SNAP J]
-//   WAVE     wrdata of the kicked transient: p0, n0, vr, p1, p2, p3, n1, n2, n3
-//   CHARGE_C charge of one kick (a 2 ps triangle whose peak is at its start + 1 ps)
-//   FIRST_S, SPACING_S, COUNT  start of the first kick, spacing, number of kicks
-//   TABLE    written: one row a kick, sorted by place: x (cycles after p0 - n0 rises), h (rad/C)
-//   SNAP J   written: J rows from one cycle before the first kick: x and the nine port voltages
-//            p0 p1 p2 p3 n0 n1 n2 n3 vr at that place
-// Prints f_hz, isf_rms and isf_dc (rad/fC), kicks_used.
-//
-// The phase between two kicks is the line through the rising zero crossings of p0 - n0; the first
-// crossing after each kick is left out, so the amplitude has settled. A kick's phase shift is the
-// difference of the two lines at the kick's centre: positive when the kick advances the ring.
+// A kick is a 2 ps triangle peaking 1 ps after its start. TABLE gets x (cycles after p0 - n0
+// rises) and h (rad/C) for each kick, and SNAP gets the nine port voltages at J places of the
+// cycle before the first kick.
+// The phase between two kicks is the line through the rising zero crossings of p0 - n0. The
+// first crossing after each kick is left out, so the amplitude has settled. A kick's phase
+// shift is the difference of the two lines at its centre, positive when it advances the ring.
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -39,7 +33,7 @@ struct Line {
     bool ok = false;
 };
 
-// least squares through the crossings with index in [from, to)
+// least squares over crossings [from, to)
 Line fit(const std::vector<double>& c, size_t from, size_t to) {
     Line l;
     size_t n = to > from ? to - from : 0;
@@ -56,10 +50,10 @@ Line fit(const std::vector<double>& c, size_t from, size_t to) {
     return l;
 }
 
-// place of t in cycles after the line's crossing, and the line's phase at t (cycles)
+// place of t after the crossing, and phase at t, in cycles
 double phase_at(const Line& l, double t) { return (t - l.a) / l.period; }
 
-// mean and rms over one cycle of samples (x, y) sorted by x, trapezoids closing the cycle
+// mean and rms over one sorted cycle, trapezoids
 void cycle_stats(const std::vector<std::pair<double, double>>& s, double& mean, double& rms) {
     double m = 0, q = 0;
     for (size_t i = 0; i < s.size(); ++i) {
@@ -98,7 +92,7 @@ int main(int argc, char** argv) {
     std::vector<double> c = dolmen::rising_edges(w.t, diff, 0.0);
     if (c.size() < 8) fail("the ring does not run (fewer than 8 crossings)");
 
-    // one line a gap between kicks: from the second crossing after a kick to the next kick
+    // one line a gap, from the second crossing after a kick
     const double width = 2e-12;
     auto first_after = [&](double t) {
         size_t k = 0;
@@ -134,7 +128,7 @@ int main(int argc, char** argv) {
     double period = lines[0].period, mean = 0, rms = 0;
     cycle_stats(table, mean, rms);
 
-    // port voltages at J places of the last whole cycle before the first kick
+    // port voltages before the first kick
     if (argc == 9) {
         int j = int(number(argv[8], "J"));
         if (j < 4) fail("J below 4");
@@ -143,7 +137,7 @@ int main(int argc, char** argv) {
         size_t last = first_after(first) - 1;
         if (last < 1) fail("no whole cycle before the first kick");
         double t0 = c[last - 1], t1 = c[last];
-        // wrdata columns: p0 n0 vr p1 p2 p3 n1 n2 n3 -> ports p0 p1 p2 p3 n0 n1 n2 n3 vr
+        // wrdata p0 n0 vr p1 p2 p3 n1 n2 n3 to ports p0 p1 p2 p3 n0 n1 n2 n3 vr
         const int order[9] = {0, 3, 4, 5, 1, 6, 7, 8, 2};
         snap << "# x p0 p1 p2 p3 n0 n1 n2 n3 vr\n";
         for (int s = 0; s < j; ++s) {

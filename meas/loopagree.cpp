@@ -1,4 +1,4 @@
-// loopagree: the loop model against the transistors
+// Loop model against the transistors
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -23,7 +23,7 @@ struct Cycles {
     std::vector<double> t, err;   // reference edge (s), phase error (ps)
 };
 
-// Header line, then rows "t err vf vc" with t in `unit` seconds and err in ps.
+// header line, then rows "t err vf vc" (err in ps)
 Cycles read_cycles(const std::string& path, const std::string& header, double unit) {
     std::ifstream in(path);
     if (!in) fail("cannot open " + path);
@@ -73,24 +73,23 @@ void figure(const char* name, double x) { std::printf("%s = %.6g\n", name, x); }
 }  // namespace
 
 int main(int argc, char** argv) {
-    // read loopmeas's and the model's per-cycle files
+    // per-cycle files of loopmeas and the model
     if (argc != 3) fail("usage: loopagree SPICE_CYCLES MODEL_CYCLES");
     const Cycles spice = read_cycles(argv[1], "# t_ns phase_err_ps", 1e-9);
     const Cycles model = read_cycles(argv[2], "# t_s err_ps", 1.0);
 
-    // keep the cycles both hold, cycle 0 being each file's first row
+    // common cycles, 0 being each file's first row
     const size_t n = std::min(spice.err.size(), model.err.size());
     if (n < kMinCycles)
         fail(std::to_string(n) + " common cycles; need at least " + std::to_string(kMinCycles));
 
-    // refuse runs at different references, whose cycles do not line up
+    // Refuse runs at different references, because their cycles do not line up.
     const double tspice = median_period(spice, n), tmodel = median_period(model, n);
     if (std::fabs(tmodel / tspice - 1) > kPeriodTolerance)
         fail("reference periods differ: " + std::to_string(tspice * 1e9) + " ns in " + argv[1] + ", " +
              std::to_string(tmodel * 1e9) + " ns in " + argv[2]);
 
-    // Take the largest |err_model - err_spice| over the common cycles, in % of the largest
-    // |err_spice| over them: the agreement of the model's step responses.
+    // agreement: largest |err_model - err_spice| in % of the largest |err_spice|
     double peak = 0, diff = 0;
     size_t worst = 0;
     for (size_t k = 0; k < n; ++k) {

@@ -1,30 +1,10 @@
-// loopmeas: the closed loop's phase error per reference cycle, from an ngspice wrdata file.
-//
-//   loopmeas FILE VDD FROM [CYCLES_OUT]
-//
-// FROM (s) is when the loop closes (pump_en rises): edges before it are not compared, and vf's
-// excursion is taken from then on.
-// FILE holds (time, value) column pairs of, in this order, the PFD inputs refb and fdiv, then the
-// fine and coarse controls vf and vc (`wrdata FILE v(refb) v(fdiv) v(vf) v(vc) ...`; further
-// columns are ignored). Rising edges of refb and fdiv are taken at VDD/2. Each reference edge is
-// paired with the nearest divider edge; the phase error of a cycle is
-//     err = t(fdiv) - t(refb)            (positive: the divider is late, the PFD pumps up)
-// Printed, one `name = number` a line:
-//   kick_ps       |err| of the first pair (the start of the run); kick_sign its sign (+1 / -1)
-//   residual_ps   largest |err| over the last 10 reference cycles (the lock rows' figure)
-//   skew_mean_ps  mean err over the last 10 cycles: the settled PFD-input skew (design review, R4)
-//   vf_peak_mv    largest |vf - vf_final| over the whole run (design review, R5)
-//   vf_final, vc_final   means over the last reference cycle (V)
-//   cycles        reference edges in the file; pairs: those compared
-//   settled       1 when |err| is within 20 ps at the last pair, else 0
-//   settle_ns     (only when settled) time from the first pair after which |err| stays within 20 ps
-//   tref_ns       the reference period (median edge spacing)
-// CYCLES_OUT (optional) gets one row per pair: t_ns phase_err_ps vf vc (vf, vc: means over the
-// cycle that starts at that reference edge), for a plot.
-// It fails (message on stderr starting with "Error:", exit status 1) on an unreadable file, a
-// missing column, fewer than 20 reference edges, fewer than 10 pairs, an unpaired edge (a divider
-// edge farther than half a period from every reference edge, or one left out between pairs: a
-// cycle slip). A run that has not settled is measured all the same: its figures say so.
+// Closed-loop phase error per reference cycle
+// Usage: loopmeas FILE VDD FROM [CYCLES_OUT]
+// FILE holds the wrdata pairs of refb, fdiv, vf and vc first. FROM is when pump_en rises, and
+// edges before it are not compared. Each reference edge is paired with the nearest divider
+// edge, and err = t(fdiv) - t(refb) is positive when the divider is late and the PFD pumps up.
+// An unpaired edge is a cycle slip and fails. A run that has not settled is measured all the
+// same, and its figures say so.
 #include "common.hpp"
 
 #include <algorithm>
@@ -77,15 +57,15 @@ int run(int argc, char** argv) {
     if (R.size() < kMinEdges) fail(std::to_string(R.size()) + " reference edges; need at least 20");
     if (D.empty()) fail("no divider edge");
 
-    // reference period: median spacing of the reference edges
+    // reference period, median edge spacing
     std::vector<double> dR;
     for (size_t i = 1; i < R.size(); ++i) dR.push_back(R[i] - R[i - 1]);
     std::nth_element(dR.begin(), dR.begin() + dR.size() / 2, dR.end());
     const double tref = dR[dR.size() / 2];
 
-    // pairs: from the first reference edge with a divider edge within tref/2, to the last reference
-    // edge that still has half a period of data after it. Reference edges before the first pair
-    // are allowed (the divider held in reset); no divider edge may go unpaired inside the span.
+    // Pair from the first reference edge with a divider edge within tref/2. Reference edges
+    // before it are allowed while the divider is held in reset, but no divider edge may go
+    // unpaired inside the span.
     auto nearest = [&](double x) {
         auto it = std::lower_bound(D.begin(), D.end(), x);
         size_t j = it - D.begin();
@@ -110,7 +90,7 @@ int run(int argc, char** argv) {
     const size_t n = err.size();
     if (n < kLast) fail(std::to_string(n) + " pairs; need at least 10");
 
-    // figures
+    // figures (design review, R4 and R5), residual over the last 10 cycles as the lock rows
     const double kick = err[0];
     double residual = 0, skew = 0;
     for (size_t k = n - kLast; k < n; ++k) {

@@ -1,51 +1,15 @@
-// loopprep
-//   loopprep band TUNE FTARGET
-//       TUNE: rows "band vc f" of the oscillator bench (vf at mid-rail). Prints the band's five
-//       bits (LSB first) and the vc giving FTARGET (in TUNE's unit): of the bands that reach it
-//       with vc in 0.2..0.5 V, the one whose vc lies nearest the window's middle.
-//   loopprep searcherr TUNE VM W
-//       The largest error (in TUNE's unit) that the band search can leave at 3.6, 4.0 and
-//       4.4 GHz: half the band step at vc = VM, and half a count of its W-cycle window.
-//   loopprep oscfit PARAMS F0 VC0 VF0 KC KF VDD
-//       PARAMS (the model's parameter file) with its osc records replaced by the fitted linear
-//       oscillator in every band.
-//   loopprep pre PRINT_ALL
-//       PRINT_ALL: ngspice's `print all` of the preset deck. Writes its node voltages as rows
-//       "node value speed" under the loop deck's names (PRE below), slow for the slow nodes.
-//   loopprep saves PRE
-//       Prints the wrdata vectors that read PRE's slow nodes back, in PRE's order.
-//   loopprep ic PRE [START] [--drop PREFIX] [NODE=V ...]
-//       Writes the .ic lines of every node of PRE (NODE=V sets one), each slow node moved
-//       against its drift in START, wrdata of the `saves` vectors from a start at the presets:
-//       v = want - drift, the drift being v(0.2 ns) - pre, or v(end) - pre for a node that has
-//       come back within half of that by the end. --drop leaves out the nodes that start with
-//       PREFIX.
-//   loopprep fit VDD FTARGET P1 VC1 VF1 TREL1 P2 VC2 VF2 TREL2 P3 VC3 VF3 TREL3
-//       Pk: wrdata of v(clk45) v(fdiv) ... from the oscillator alone (pumps off) at (VCk, VFk),
-//       the divider released at TRELk; P2 moves vc, P3 moves vf. Prints the ring's f (Hz) at P1,
-//       kc and kf (Hz/V), vc_lock (vc giving FTARGET at VF1), and div_delay_s: fdiv's
-//       first rise after the 16th clk45 edge from release, which must lie within two ring
-//       cycles (the divider resets out high).
-//   loopprep flat P VDD
-//       P: a longer oscillator run like P1. Prints flat_pct, the largest change of f over
-//       reference-length windows from 1.5 ns against the last (at least three windows).
-//   loopprep place VDD TREL TREF ERR DREF DDIV P1 VC1 VF1 P2 VC2 VF2 P3 VC3 VF3 VC VF
-//       The whole deck at (VC, VF): clk45 edges from P1 moved linearly by P2 and P3. The
-//       divider is released at the middle of the ring cycle after TREL, so fdiv first rises
-//       DDIV after the 16th clk45 edge; the reference is placed so that the edge it is compared
-//       with leads that fdiv edge by ERR, its source DREF ahead of refb. Prints the source's
-//       delay, pump_en's time (30 ps after the reference edge before) and the release time.
-//   loopprep delay FILE VDD
-//       FILE: wrdata of v(refsrc) v(refb). Prints refb's first rising edge after the supply ramp
-//       less the source's pulse start (its 50 % point, 10 ps into a 20 ps edge).
-//   loopprep tr FILE VDD FROM TREF [CYCLES_OUT]
-//       FILE: wrdata of v(refb) v(fdiv) v(vf) ... of the whole transistor deck, closed at FROM.
-//       Prints tr_edges (fdiv edges in the ten reference cycles from the first compared refb
-//       edge: exactly 10 in lock), tr_err_first_ps, tr_err_last_ps, tr_vf_move_mv (vf's mean
-//       over the ten cycles less its mean over the half period before them) and tr_sign: 1 when
-//       vf moved to cut the first error (up for a late divider) and the error shrank, else 0. A
-//       reference edge with no divider edge within half a period fails. CYCLES_OUT gets the ten
-//       cycles: t_ns phase_err_ps vf.
+// Loop bench preparation
+// Usage: loopprep band TUNE FTARGET
+//        loopprep searcherr TUNE VM W
+//        loopprep oscfit PARAMS F0 VC0 VF0 KC KF VDD
+//        loopprep pre PRINT_ALL
+//        loopprep saves PRE
+//        loopprep ic PRE [START] [--drop PREFIX] [NODE=V ...]
+//        loopprep fit VDD FTARGET P1 VC1 VF1 TREL1 P2 VC2 VF2 TREL2 P3 VC3 VF3 TREL3
+//        loopprep flat P VDD
+//        loopprep place VDD TREL TREF ERR DREF DDIV P1 VC1 VF1 P2 VC2 VF2 P3 VC3 VF3 VC VF
+//        loopprep delay FILE VDD
+//        loopprep tr FILE VDD FROM TREF [CYCLES_OUT]
 #include "common.hpp"
 #include <cmath>
 #include <cstdio>
@@ -153,6 +117,8 @@ static int oscfit(char **argv) {
     return 0;
 }
 
+// Band and vc for FTARGET from the oscillator bench's "band vc f" rows. Of the bands that reach
+// it with vc in 0.2..0.5 V, the one whose vc lies nearest the window's middle is taken.
 static int band(const std::string &path, double target) {
     auto curve = tuning(path);
     int best = -1; double bestvc = 0, bestdist = 1e9;
@@ -240,6 +206,9 @@ static int saves(const std::string &path) {
     return 0;
 }
 
+// .ic lines for every node of PRE, each slow node moved against its drift in START (a run
+// from the presets): v = want - drift, the drift being v(0.2 ns) - pre, or v(end) - pre for a
+// node back within half of that by the end. --drop leaves out nodes starting with PREFIX.
 static int ic(int argc, char **argv) {
     auto pre = presets(argv[2]);
     std::vector<double> drift(pre.size(), 0.0);
@@ -326,6 +295,8 @@ static std::vector<double> edges_at(const OscRun &p1, const OscRun &p2, const Os
     return e;
 }
 
+// Oscillator-alone runs: P2 moves vc and P3 moves vf. div_delay_s, fdiv's first rise after the
+// 16th clk45 edge from release, must lie within two ring cycles, since reset leaves out high.
 static int fit(char **argv) {
     double vdd = number(argv[2]), target = number(argv[3]);
     OscRun p[3];
@@ -374,6 +345,9 @@ static int flat(char **argv) {
     return 0;
 }
 
+// The divider is released at the middle of the ring cycle after TREL, so fdiv first rises
+// DDIV after the 16th clk45 edge. The compared reference edge leads that fdiv edge by ERR, its
+// source DREF ahead of refb, and pump_en rises 30 ps after the reference edge before.
 static int place(char **argv) {
     double vdd = number(argv[2]), trel = number(argv[3]), tref = number(argv[4]);
     double err = number(argv[5]), dref = number(argv[6]), ddiv = number(argv[7]);
@@ -392,6 +366,7 @@ static int place(char **argv) {
     return 0;
 }
 
+// refb's first rise after the ramp, less the source's 50 % point (10 ps into a 20 ps edge)
 static int delay(char **argv) {
     double vdd = number(argv[3]);
     auto w = waves(argv[2], 2);
@@ -403,6 +378,10 @@ static int delay(char **argv) {
     return 0;
 }
 
+// Ten reference cycles of the whole transistor deck from the first compared edge, where lock
+// gives exactly 10 fdiv edges. tr_sign is 1 when vf moved to cut the first error (up for a
+// late divider) and the error shrank. A reference edge with no divider edge within half a
+// period fails.
 static int tr(char **argv, const char *out) {
     double vdd = number(argv[3]), from = number(argv[4]), tref = number(argv[5]);
     auto w = waves(argv[2], 3);
