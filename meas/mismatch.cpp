@@ -1,9 +1,7 @@
 // Threshold mismatch copies
-//
-// mismatch SEED SIGMA_1FIN_MV CELL[:COPIES]... < NETLIST > NETLIST
-// Each named cell is written again as COPIES copies (CELL_m0, CELL_m1, ...), every device line
-// of a copy given delvtrand = sigma / sqrt(nfin) x a normal draw. The netlist is passed through
-// unchanged, so the plain cells stay for the instances a bench leaves alone.
+// Usage: mismatch SEED SIGMA_1FIN_MV CELL[:COPIES]... < NETLIST > NETLIST
+// Every device line of a copy gets delvtrand = sigma / sqrt(nfin) x a normal draw. The netlist
+// is passed through unchanged, so the plain cells stay for the instances a bench leaves alone.
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -21,7 +19,7 @@ static std::string lower(std::string s) {
   return s;
 }
 
-// Box-Muller on mt19937_64 words: the same draws with every standard library
+// Box-Muller on mt19937_64 words, so every standard library gives the same draws
 struct Normal {
   std::mt19937_64 gen;
   bool have = false;

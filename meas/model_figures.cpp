@@ -1,12 +1,7 @@
-// model_figures: the model bench's figures from the loop model's runs
-//
+// Model bench figures
 // Usage: model_figures {cold|ac|drift} FREF_HZ FILE [{cold|ac|drift} FREF_HZ FILE ...]
-// Each FILE is one dolmen_model run's stdout (name = number lines). Prints lock_us (worst of the
-// cold starts), bw_min_mhz, bw_max_mhz and pm_min_deg (over the ac runs), then per reference
-// lock_us_<MHz>, band_<MHz>, bw_<MHz>_mhz and pm_<MHz>_deg. Drift runs, when given, add
-// drift_lock_held (1 only if every run held), drift_searches (their sum), drift_err_max_ps,
-// drift_vc_margin_v (the least) and per reference drift_err_<MHz>_ps and drift_vc_margin_<MHz>_v.
-// A missing run, figure or number fails.
+// Each FILE is one dolmen_model run's stdout. drift_lock_held is 1 only if every drift run
+// held. A missing run, figure or number fails.
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>

@@ -1,28 +1,19 @@
-// noise: the noise benches' spectra, as the loop model's noise records
-//
-//   noise ring F0 ISF_P0 ISF_VR SNAP PREFIX OUT
-//       ring devices: PREFIX<j>_{p,v,pv}.raw, the .noise of the ring held at snapshot j of SNAP
-//       (rows x ...), output the current into p0, into vr, and their difference
-//   noise src F0 ISF_VR TOTAL_RAW SOURCE_RAW OUT
-//       current into vr from vco_src with the real bias (TOTAL) and with nb held (SOURCE)
-//   noise pump NAME DUTY ON_RAW OFF_RAW OUT
-//       a pump's output current with both switches on and with both steered to dump
-//   noise filter RAW OUT          open-loop noise voltage on vf
-//   noise ref SLEW_V_PER_S RAW OUT   refbuf, input-referred at its switching point
-//   noise jitter CYCLES FROM_NS
-//       rms of the phase error per reference cycle (loopmeas's rows t_ns err_ps ...) from FROM_NS
-//       on, its mean and slope removed: prints rj_ps and cycles
-//
-// OUT gets records "KIND NAME F S" (appended): phase (free-running phase noise at F0, rad2/Hz),
-// fine and coarse (A2/Hz into the filter), vf (V2/Hz), ref (s2/Hz of the reference edge). Figures
-// go to stdout as name = number. The kit's model cards carry no noise parameters: every spectrum
-// comes from BSIM-CMG's default noise parameters and is an estimate.
-//
-// The ring's phase follows dphi/dt = sum over nodes m of h_m(x) i_m(t), h from the kicks. At
-// snapshot j each device d gives g_dj = h_p0(x_j) T_p + h_vr(x_j) T_v, with T its share of the
-// current into p0 and vr (the signs from the difference output) and the device's noise at that
-// bias inside T. Slow noise enters through the cycle mean of g; noise near the harmonics
-// (taken at the grid point nearest F0) through the rest of its mean square:
+// Noise records from the noise benches
+// Usage: noise ring F0 ISF_P0 ISF_VR SNAP PREFIX OUT
+//        noise src F0 ISF_VR TOTAL_RAW SOURCE_RAW OUT
+//        noise pump NAME DUTY ON_RAW OFF_RAW OUT
+//        noise filter RAW OUT
+//        noise ref SLEW_V_PER_S RAW OUT
+//        noise jitter CYCLES FROM_NS
+// OUT gets "KIND NAME F S" records appended: phase (free-running phase noise at F0, rad2/Hz),
+// fine and coarse (A2/Hz into the filter), vf (V2/Hz) and ref (s2/Hz of the reference edge).
+// Note that the kit's model cards carry no noise parameters, so every spectrum comes from
+// BSIM-CMG's defaults and is an estimate.
+// The ring's phase follows dphi/dt = sum over nodes m of h_m(x) i_m(t), with h from the kicks.
+// At snapshot j each device d gives g_dj = h_p0(x_j) T_p + h_vr(x_j) T_v, where T is its share
+// of the current into p0 and vr and carries the device's noise at that bias. Slow noise enters
+// through the cycle mean of g, and noise near the harmonics (at the grid point nearest F0)
+// through the rest of its mean square:
 //   S_dphi/dt(f) = 8 sum_d [ mean_j g_dj(f) ]^2 + mean_j g_dj(fw)^2 - [ mean_j g_dj(fw) ]^2
 // The eight stage nodes load alike, so p0's devices stand for all of them.
 #include <algorithm>
@@ -61,7 +52,7 @@ dolmen::Raw raw(const std::string& path) {
     }
 }
 
-// power spectral density of a density vector (V/rtHz -> V2/Hz)
+// PSD of a density vector (V/rtHz to V2/Hz)
 std::vector<double> power(const std::vector<double>& density) {
     std::vector<double> p(density.size());
     for (size_t k = 0; k < p.size(); ++k) p[k] = density[k] * density[k];
@@ -151,7 +142,7 @@ void figures(const std::string& name, const std::vector<double>& f, const std::v
     std::printf("%s_100mhz = %.4g\n", name.c_str(), at(f, s, 1e8));
 }
 
-// the device totals among a spectrum's vectors: onoise_<device> without a noise-type suffix
+// device totals: onoise_<device> without a noise-type suffix
 std::map<std::string, std::vector<double>> devices(const dolmen::Raw& r) {
     static const char* kinds[] = {"_1overf", "_corl", "_id", "_igb", "_igbd", "_igbs", "_igd", "_igs",
                                   "_rd", "_rg", "_rs", "_thermal", "_flicker", "_shot"};
@@ -169,6 +160,8 @@ std::map<std::string, std::vector<double>> devices(const dolmen::Raw& r) {
     return d;
 }
 
+// ring devices: PREFIX<j>_{p,v,pv}.raw hold the .noise of the ring held at snapshot j of SNAP,
+// into p0, into vr and their difference
 int ring(const std::vector<std::string>& a) {
     if (a.size() != 6) fail("usage: noise ring F0 ISF_P0 ISF_VR SNAP PREFIX OUT");
     double f0 = number(a[0], "F0");
@@ -211,7 +204,7 @@ int ring(const std::vector<std::string>& a) {
         }
     }
 
-    // p0's devices: those whose noise reaches p0 at some place in the cycle; g at every frequency
+    // p0's devices that reach p0 somewhere in the cycle; g at every frequency
     std::map<std::string, std::vector<std::vector<double>>> g;
     for (auto& [name, first] : snaps[0]) {
         bool reaches = false;
@@ -256,8 +249,9 @@ int ring(const std::vector<std::string>& a) {
     return 0;
 }
 
-// phase noise at F0 from a current into vr: slow part through the ISF's mean, the rest through its
-// mean square at the harmonics
+// phase noise at F0 from a current into vr
+// The slow part goes through the ISF's mean and the rest through its mean square at the
+// harmonics.
 std::vector<double> vr_phase(const Isf& hv, const std::vector<double>& f, const std::vector<double>& s, double f0) {
     size_t w = nearest(f, f0);
     std::vector<double> p(f.size());
@@ -266,6 +260,7 @@ std::vector<double> vr_phase(const Isf& hv, const std::vector<double>& f, const 
     return p;
 }
 
+// current into vr, with the real bias (TOTAL) and with nb held (SOURCE)
 int src(const std::vector<std::string>& a) {
     if (a.size() != 5) fail("usage: noise src F0 ISF_VR TOTAL_RAW SOURCE_RAW OUT");
     double f0 = number(a[0], "F0");
@@ -285,6 +280,7 @@ int src(const std::vector<std::string>& a) {
     return 0;
 }
 
+// output current, both switches on and both steered to dump
 int pump(const std::vector<std::string>& a) {
     if (a.size() != 5) fail("usage: noise pump NAME DUTY ON_RAW OFF_RAW OUT");
     std::string name = a[0];
@@ -303,6 +299,7 @@ int pump(const std::vector<std::string>& a) {
     return 0;
 }
 
+// open-loop noise voltage on vf
 int filter(const std::vector<std::string>& a) {
     if (a.size() != 2) fail("usage: noise filter RAW OUT");
     dolmen::Raw r = raw(a[0]);
@@ -314,6 +311,7 @@ int filter(const std::vector<std::string>& a) {
     return 0;
 }
 
+// refbuf, input-referred at its switching point
 int reference(const std::vector<std::string>& a) {
     if (a.size() != 3) fail("usage: noise ref SLEW_V_PER_S RAW OUT");
     double slew = number(a[0], "slew");
@@ -329,6 +327,7 @@ int reference(const std::vector<std::string>& a) {
     return 0;
 }
 
+// rms of loopmeas's per-cycle phase error from FROM_NS on, mean and slope removed
 int jitter(const std::vector<std::string>& a) {
     if (a.size() != 2) fail("usage: noise jitter CYCLES FROM_NS");
     double from = number(a[1], "FROM_NS");
@@ -346,7 +345,7 @@ int jitter(const std::vector<std::string>& a) {
     }
     if (t.size() < 20) fail(a[0] + ": fewer than 20 cycles after " + a[1] + " ns");
 
-    // least-squares line, then the rms of what is left
+    // least-squares line, then the rms of the rest
     double n = t.size(), st = 0, se = 0, stt = 0, ste = 0;
     for (size_t k = 0; k < t.size(); ++k) st += t[k], se += e[k], stt += t[k] * t[k], ste += t[k] * e[k];
     double slope = (n * ste - st * se) / (n * stt - st * st), offset = (se - slope * st) / n, sum = 0;

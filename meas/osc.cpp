@@ -1,32 +1,12 @@
-// osc: reduction of the oscillator bench (benches/osc; the architecture, section Benches).
-//
-// In a run folder that holds the two parts' outputs:
-//   dc<b>, df<b>   the source's DC current into vr, I(vr, vc) and I(vr, vf), band b = 0..31
-//   dcw<b>, dfw<b> the same over the whole rail (vc or vf 0..vdd, the other at mid-rail)
-//   dxw<k>         the current with both controls at a rail, bands 0, 16, 31 (k = 4 b + 2 c + f)
-//   ring<k>        transients of the real chain at points spanning the current range
-//   chk<k>         transients at three other points
-// For every band and vc (vf at mid-rail) the operating point is where the source's current at vr
-// meets the ring's measured mean current at that vr; f follows from the ring's measured f(I).
-//
+// Oscillator bench reduction (the architecture, section Benches)
+// Usage: osc VDD [edges]
+// Mid-rail is VDD/2, the value the decks used. For every band and vc, with vf at mid-rail, the
+// operating point is where the source's DC current at vr meets the ring's measured mean current
+// at that vr, and f follows from the ring's measured f(I):
 //   f(band, vc, vf) = f_ring( I* ),  I* : I_src(band, vc, vf; vr) = I_ring(vr)
-//
-// Prints: bands_3g6, bands_4g0, bands_4g4 (bands whose vc = 0.2..0.5 V span holds the frequency,
-// vf at mid-rail), gain_ratio = Kc / Kf at vc = vf = mid-rail in the band nearest 4.0 GHz,
-// kc_mhz_per_v, kf_mhz_per_v, f_min_ghz (lowest band, vc = 0.2 V), f_max_ghz (highest band,
-// vc = 0.5 V), check_err_pct (largest |predicted - transient| / transient at the chk points),
-// ring_points_osc (ring points that oscillate), span_steps_min and span_steps_4g0 (the coarse
-// span over vc 0.2..0.5 V in band steps: the smallest over the bands, and in the band nearest
-// 4.0 GHz). Writes tune.dat: band, vc (V), f (GHz), and from part 3 (dcw<b>, dfw<b>: the source's
-// DC current over the whole rail) tune3.dat: band, vc (V), vf (V), f (GHz), for the loop model.
-// Exits non-zero when a file is missing or unreadable, or when too few points oscillate to
-// build f(I): a bench that cannot measure fails.
-//
-// Also writes edges.txt: the (band, vc) points that decide each count, the counted band with the
-// least margin and the missed band nearest to counting. `osc VDD edges` compares those points'
-// predictions with transients there (edge<k>, benches/osc/edges.sh).
-//
-// Usage: osc VDD [edges]     (the corner's supply; mid-rail vm = VDD/2, the value the decks used)
+// A bench that cannot measure fails, so too few oscillating points to build f(I) exit non-zero.
+// edges.txt holds the (band, vc) points that decide each count, and `osc VDD edges` compares
+// their predictions with transients there.
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -42,7 +22,7 @@ namespace {
     std::exit(1);
 }
 
-// ngspice wrdata: every vector as a (scale, value) column pair on one row.
+// wrdata: (scale, value) column pairs
 std::vector<std::vector<double>> read_rows(const std::string& name, size_t cols) {
     std::ifstream in(name);
     if (!in) fail("missing " + name);
@@ -61,7 +41,7 @@ std::vector<std::vector<double>> read_rows(const std::string& name, size_t cols)
     return rows;
 }
 
-// y(x) by straight lines between sorted knots; outside, the end segment carries on.
+// straight lines between sorted knots, end segments carried on
 double interp(const std::vector<double>& x, const std::vector<double>& y, double at) {
     size_t n = x.size();
     if (n == 1) return y[0];
@@ -71,13 +51,13 @@ double interp(const std::vector<double>& x, const std::vector<double>& y, double
     return y[i - 1] + t * (y[i] - y[i - 1]);
 }
 
-// One transient point of the real chain.
+// one transient point of the real chain
 struct Point {
     double band = 0, vc = 0, vf = 0;
     double i = 0, vr = 0, f = 0;  // mean ring current (A), mean vr (V), frequency (Hz); f = 0: none
 };
 
-// Mean of y over [a, b] by trapezoids on the simulator's own time steps.
+// mean over [a, b] by trapezoids on the simulator's steps
 double mean_over(const std::vector<double>& t, const std::vector<double>& y, double a, double b) {
     double s = 0;
     for (size_t k = 1; k < t.size(); ++k) {
@@ -128,7 +108,7 @@ Point read_point(const std::string& name) {
     return p;
 }
 
-// The source's DC table for one band: current into vr over (vr, x), x = vc or vf.
+// source DC table for one band: I into vr over (vr, x), x = vc or vf
 struct Table {
     std::vector<double> xs;                          // vc or vf values, ascending
     std::vector<std::vector<double>> vr, cur;        // per x: vr ascending, current
@@ -168,7 +148,7 @@ struct Ring {
     double i_dead = -1;          // highest current of a point that did not oscillate (-1: none)
 };
 
-// Operating point: the source's I(vr) meets the ring's I(vr); returns the current there.
+// operating point: the source's I(vr) meets the ring's
 double meet(const std::vector<double>& vr_s, const std::vector<double>& i_s, const Ring& rg) {
     // d(vr) = I_src(vr) - I_ring(vr) falls with vr; find its zero on the source's vr grid
     double prev_v = 0, prev_d = 0;
@@ -190,7 +170,7 @@ double f_of_i(const Ring& rg, double i) {
     return interp(rg.fi, rg.ff, i);
 }
 
-// f at (band table, x) with x between table columns: f at the two columns, then a line.
+// f between table columns, by a line
 double f_at(const Table& tb, const Ring& rg, double x) {
     size_t n = tb.xs.size();
     size_t j = 1;
@@ -264,9 +244,9 @@ int main(int argc, char** argv) {
         return n;
     };
 
-    // The points that decide each count: for every band the margin by which F lies inside its
-    // span (negative: outside), at the span end nearer F; the counted band with the least margin
-    // and the missed band with the least shortfall.
+    // deciding points: each band's margin inside its span at the end nearer F (negative
+    // outside), the counted band with the least margin and the missed band with the least
+    // shortfall
     struct Edge { double F; int band; double vc, fpred; };
     std::vector<Edge> deciding;
     for (double F : {3.6e9, 4.0e9, 4.4e9}) {
@@ -292,7 +272,7 @@ int main(int argc, char** argv) {
         if (out.band >= 0) deciding.push_back(out);
     }
     if (edges) {
-        // transients at the deciding points (benches/osc/edges.sh): edge<k> in the order above
+        // transients at the deciding points, edge<k> in the order above
         double worst = 0;
         int flips = 0;
         for (size_t k = 0; k < deciding.size(); ++k) {
@@ -339,8 +319,8 @@ int main(int argc, char** argv) {
     }
     if (fmin > 1e29) fail("no band oscillates at vc = 0.2 V");
 
-    // coarse span over vc 0.2..0.5 V in band steps (the step at mid-rail to the next band);
-    // the smallest over the bands that oscillate over the whole span, and at band_4g0
+    // coarse span over vc 0.2..0.5 V in band steps at mid-rail
+    // smallest over the bands that oscillate over the whole span, and at band_4g0
     double span_min = 1e30, span_4g0 = 0;
     for (int b = 0; b + 1 < nbands; ++b) {
         if (f[b].front() <= 0) continue;
@@ -352,7 +332,7 @@ int main(int argc, char** argv) {
     }
     if (span_min > 1e29) fail("no band step to measure the coarse span against");
 
-    // check: the prediction against transients off the ring set
+    // prediction against transients off the ring set
     double err = 0;
     for (int k = 0; k < nchk; ++k) {
         Point c = read_point("chk" + std::to_string(nring + k));
@@ -365,10 +345,10 @@ int main(int argc, char** argv) {
         err = std::max(err, e);
     }
 
-    // whole-rail table for the loop model (part 3): the coarse and fine V-to-I are separate
-    // branches into vr, so the source's current is taken as
+    // whole-rail table for the loop model
+    // The coarse and fine V-to-I are separate branches into vr, so the current is taken as
     //   I(vr; vc, vf) = I(vr; vc, mid) + I(vr; mid, vf) - I(vr; mid, mid)
-    // a first cut that leaves out any interaction of the two branches through vr's headroom.
+    // This first cut leaves out any interaction of the two branches through vr's headroom.
     // Outside the ring points' current range f(I) carries on along its end segment (f >= 0).
     FILE* t3 = std::fopen("tune3.dat", "w");
     if (!t3) fail("cannot write tune3.dat");
@@ -394,7 +374,7 @@ int main(int argc, char** argv) {
                 for (size_t r = 0; r < vr.size(); ++r) cur[r] = wc.cur[j][r] + wf.cur[k][r] - wc.cur[jc][r];
                 double fr = std::max(0.0, f_of_i(rg, meet(vr, cur, rg)));
                 std::fprintf(t3, "%d %.5f %.5f %.5f\n", b, wc.xs[j], wf.xs[k], fr * 1e-9);
-                // the same point from part 1, where both cover it
+                // the same point from part 1
                 if (k == jf && wc.xs[j] >= 0.2 - 1e-6 && wc.xs[j] <= 0.5 + 1e-6) {
                     double f1 = f_at(tc[b], rg, wc.xs[j]);
                     if (f1 > 0) worst3 = std::max(worst3, std::fabs(fr - f1) / f1 * 100);

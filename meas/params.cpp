@@ -1,13 +1,11 @@
-// params: the loop model's parameter records from the block benches of one corner
-//
-//   params lf LOG                 lf_fine, lf_coarse, cal_r and vm records from benches/model/lf.sp
-//   params iv FILE                iv fine and iv coarse rows from benches/model/pump_iv.sp
-//   params pfd FILE               pfd record from pfd_meas's output (overlap and gain line)
-//   params div FILE VDD           div record from benches/model/div.sp's waves
-//   params osc FILE VDD           osc rows from the osc bench's tune3.dat
-//   params startup FILE           pump_startup_s record from benches/blocks/pump_start.sp's log
-//
-// Records go to stdout in the model's parameter format (SI units); any input that is missing,
+// Loop model parameters from the block benches
+// Usage: params lf LOG
+//        params iv FILE
+//        params pfd FILE
+//        params div FILE VDD
+//        params osc FILE VDD
+//        params startup FILE
+// Records go to stdout in the model's parameter format, in SI units. An input that is missing,
 // garbled or off its grid exits 1 with the reason on stderr.
 #include "common.hpp"
 #include <cmath>
@@ -33,7 +31,7 @@ double number(const std::string& text, const std::string& what) {
     return x;
 }
 
-// name = value lines of a log; other lines are ignored, a name given twice is an error
+// name = value lines; a name given twice is an error
 std::map<std::string, double> read_values(const std::string& path) {
     std::ifstream in(path);
     if (!in) fail("cannot open " + path);
@@ -63,7 +61,7 @@ void positive(double x, const std::string& what) {
     if (!(x > 0) || !std::isfinite(x)) fail(what + " not positive: " + std::to_string(x));
 }
 
-// Filters and ties. The filters are linear, so each value follows from node equations:
+// Filters and ties are linear, so each value follows from node equations:
 //   Rq:    vq drop over the supply current, cal low (no other path from vdd)
 //   R4,R5: in = k vq with no pump current (k = R5/(R4+R5)), and Rp = R4 || R5 from a pump-current
 //          step with the vq movement taken out; R4 = Rp/k, R5 = Rp/(1-k)
@@ -126,8 +124,8 @@ int lf(const std::string& path) {
     return 0;
 }
 
-// Pump I-V: wrdata pairs (sweep, v(swp)) (sweep, fine up) (sweep, fine dn) (sweep, coarse up)
-// (sweep, coarse dn); currents positive in the direction named. Rows must run from 0 to vdd.
+// pump I-V: wrdata pairs of v(swp), fine up, fine dn, coarse up and coarse dn, each current
+// positive as named, in rows from 0 to vdd
 int iv(const std::string& path, double vdd) {
     dolmen::Waves w;
     try {
@@ -143,7 +141,7 @@ int iv(const std::string& path, double vdd) {
         fail(path + ": sweep does not run from 0 to vdd");
     for (size_t r = 1; r < n; ++r)
         if (!(vo[r] > vo[r - 1])) fail(path + ": output voltage not rising");
-    // mid-rail: both pumps must source and sink in the named direction
+    // at mid-rail both pumps must source and sink as named
     for (int p = 0; p < 2; ++p) {
         double up = 0, dn = 0, best = 1e9;
         for (size_t r = 0; r < n; ++r)
@@ -152,7 +150,7 @@ int iv(const std::string& path, double vdd) {
         positive(up, std::string(p ? "coarse" : "fine") + " up current at mid-rail");
         positive(dn, std::string(p ? "coarse" : "fine") + " down current at mid-rail");
     }
-    // A pump pushing against the rail it drives toward can pass a small reverse current; the
+    // A pump pushing against the rail it drives toward can pass a small reverse current. The
     // format takes magnitudes, so one under 1 % of the mid-rail current is written as 0 and a
     // larger one fails.
     for (int p = 0; p < 2; ++p) {
@@ -172,7 +170,7 @@ int iv(const std::string& path, double vdd) {
     return 0;
 }
 
-// PFD: reset overlap, and the skew at which the net pump time is zero (fdiv late positive):
+// PFD: reset overlap, and the skew of zero net pump time (fdiv late positive)
 // net = gain * skew + offset, so skew0 = -offset / gain.
 int pfd(const std::string& path) {
     auto v = read_values(path);
@@ -184,10 +182,9 @@ int pfd(const std::string& path) {
     return 0;
 }
 
-// Divider: pairs (time, in) (time, rstb) (time, o1) (time, o2) (time, o3) (time, fdiv). Each
-// stage toggles on its input's rising edge, so an fdiv rise is traced back stage by stage to the
-// latest rising edge before it; delay = fdiv rise - that input edge, edges = its index counted
-// from the release of rstb.
+// Divider: each stage toggles on its input's rising edge, so an fdiv rise is traced back stage
+// by stage to the latest rising edge before it. The delay runs from that input edge, and its
+// index is counted from the release of rstb.
 int div(const std::string& path, double vdd) {
     dolmen::Waves w;
     try {
@@ -234,8 +231,8 @@ int div(const std::string& path, double vdd) {
     return 0;
 }
 
-// Oscillator: tune3.dat rows "band vc_V vf_V f_GHz" over band 0..31 and one vc by vf grid from
-// 0 to vdd; every grid point exactly once.
+// oscillator: tune3.dat rows "band vc_V vf_V f_GHz", bands 0..31 on one vc x vf grid from 0 to
+// vdd, every point exactly once
 int osc(const std::string& path, double vdd) {
     std::ifstream in(path);
     if (!in) fail("cannot open " + path);
@@ -283,7 +280,7 @@ int osc(const std::string& path, double vdd) {
     return 0;
 }
 
-// Pump start-up: the slower of the two pumps' up currents (ns in the log).
+// pump start-up: the slower pump's up current
 int startup(const std::string& path) {
     auto v = read_values(path);
     double tf = need(v, "t_up_fine_ns"), tc = need(v, "t_up_coarse_ns");

@@ -1,16 +1,12 @@
-// pfd_meas: figures of the PFD bench from one ngspice wrdata file.
-// Columns (time, value pairs): ref fb en up upb dn dnb, all at the PFD's pins.
+// PFD bench figures
 // Usage: pfd_meas FILE VDD T_EN_HIGH
-//   reset_overlap   = narrowest up or dn pulse in a cycle whose |skew| <= 2 ps (both pumps on)
-//   skew_k          = t_fb(k) - t_ref(k), crossing of vdd/2 at the pins, per cycle after en rises
-//   net_k           = width(up) - width(dn) in that cycle
-//   gain            = least-squares slope of net against skew over |skew| <= 25 ps
-//   gain_resid_max  = largest distance of a point from that line (linearity near zero)
-//   en_low_max      = highest up or dn voltage from 0.8 ns (supply up, ref and fb toggling)
-//                     until en rises (must stay near 0)
-//   pair_skew_max   = largest time between a crossing of up and the matching crossing of upb
-//                     (and dn/dnb): how far the complements are from crossing together
-// Prints `name = number` lines; any failure prints a line starting with ERROR and exits 1.
+// FILE holds the wrdata columns ref fb en up upb dn dnb, at the PFD's pins.
+//   reset_overlap   narrowest up or dn pulse in a cycle with |skew| <= 2 ps
+//   skew_k, net_k   t_fb - t_ref at vdd/2, and width(up) - width(dn), per cycle after en rises
+//   gain            least-squares slope of net against skew over |skew| <= 25 ps
+//   gain_resid_max  largest distance of a point from that line
+//   en_low_max      highest up or dn voltage from 0.8 ns until en rises (must stay near 0)
+//   pair_skew_max   largest time between a crossing of up and the matching one of upb (and dn)
 #include "common.hpp"
 #include <cmath>
 #include <cstdio>
@@ -24,7 +20,7 @@ struct Wave { std::vector<double> t, v; };
 
 static void fail(const std::string& m) { std::printf("ERROR: pfd_meas: %s\n", m.c_str()); std::exit(1); }
 
-// Times where w crosses th; dir = +1 rising, -1 falling (linear interpolation).
+// crossings of th, dir +1 rising or -1 falling
 static std::vector<double> crossings(const Wave& w, double th, int dir) {
   std::vector<double> out;
   for (size_t i = 1; i < w.t.size(); ++i) {
@@ -35,7 +31,7 @@ static std::vector<double> crossings(const Wave& w, double th, int dir) {
   return out;
 }
 
-// First crossing at or after t0 (NAN if none).
+// first crossing at or after t0 (NAN if none)
 static double first_after(const std::vector<double>& c, double t0) {
   for (double x : c) if (x >= t0) return x;
   return NAN;
@@ -73,7 +69,7 @@ int main(int argc, char** argv) {
   int cyc = 0;
   for (double tr : rr) {
     if (tr < t_en) continue;
-    // the fb edge nearest to this ref edge
+    // fb edge nearest this ref edge
     double tf = NAN, best = INFINITY;
     for (double x : fr) if (std::fabs(x - tr) < best) { best = std::fabs(x - tr); tf = x; }
     if (std::isnan(tf) || best > 1e-9) continue;
@@ -112,7 +108,7 @@ int main(int argc, char** argv) {
   std::printf("gain_resid_max_ps = %.2f\n", res * 1e12);
   std::printf("en_low_max_v = %.4f\n", en_low_max);
   std::printf("pair_skew_max_ps = %.2f\n", pair * 1e12);
-  // signed worst of each: upb fall - up rise, upb rise - up fall, dnb fall - dn rise, dnb rise - dn fall
+  // signed worst of each complement pair
   std::printf("pair_skew_up_on_ps = %.2f\npair_skew_up_off_ps = %.2f\n", pk[0] * 1e12, pk[1] * 1e12);
   std::printf("pair_skew_dn_on_ps = %.2f\npair_skew_dn_off_ps = %.2f\n", pk[2] * 1e12, pk[3] * 1e12);
   return 0;
