@@ -1,24 +1,18 @@
-// pump_mm: per-cycle figures of a charge-pump transient (benches pump_mm, pump_mm_coarse).
-// Reads an ngspice wrdata file (single time scale) with columns
-//   t  i  vbp  out  dump  isup
-// i: current from the pump's out into its load (A); vbp: the pump's PMOS gate (the replica
-// OTA's output); isup: current of the pump's and its dumpbuf's supply source (ngspice sign:
-// negative when it delivers).
+// Charge pump transient, per cycle
 // Usage: pump_mm FILE T0 TREF VDD TFROM LABEL
-//   T0: first reference edge; TREF: reference period; TFROM: cycles starting before TFROM are
-//   printed but not used in the figures.
-// A cycle runs from 0.1 ns before its edge to 0.1 ns before the next edge. Per cycle:
-//   q        = integral of i over the cycle (trapezoids)                       [fC]
-//   vbp_pk   = largest |vbp - vbp(cycle start)|                                 [mV]
-//   vbp_ring = after the peak, the largest excursion of vbp beyond its cycle-end value
-//              on the side opposite to the peak (overshoot, ringing)            [mV]
-//   vbp_set  = time from the edge until vbp stays within 0.5 mV of its cycle-end value [ns]
-//   vbp_drift= vbp(cycle end) - vbp(cycle start): a slow tail shows as a drift   [mV]
-//   out_pk   = largest |out - out(cycle start)|                                 [mV]
-//   dump_out = largest |dump - out|                                             [mV]
-// Figures (LABEL_name = value): q averaged over the cycles from TFROM on; the others the
-// worst over those cycles;
-// power = -mean(isup) x VDD over those cycles.
+// FILE holds the wrdata columns t i vbp out dump isup, where i flows from out into the load and
+// isup is the pump and dumpbuf supply (ngspice sign, negative when it delivers). A cycle runs
+// from 0.1 ns before its edge to 0.1 ns before the next. Cycles that start before TFROM are
+// printed but left out of the figures.
+//   q          integral of i over the cycle                                   [fC]
+//   vbp_pk     largest |vbp - vbp(cycle start)|                                [mV]
+//   vbp_ring   largest excursion past the cycle-end value opposite the peak    [mV]
+//   vbp_set    time until vbp stays within 0.5 mV of its cycle-end value       [ns]
+//   vbp_drift  vbp(cycle end) - vbp(cycle start), for a slow tail              [mV]
+//   out_pk     largest |out - out(cycle start)|                                [mV]
+//   dump_out   largest |dump - out|                                            [mV]
+// q is averaged over the cycles from TFROM on and the others are the worst, and power is
+// -mean(isup) x VDD.
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -75,7 +69,7 @@ int main(int argc, char** argv) {
       r.dmax = std::max(r.dmax, std::fabs(vd[i] - vo[i]));
       if (std::fabs(vb[i] - vb1) > 0.5e-3) r.set = t[i] - te;
     }
-    // ringing: after the peak, the largest excursion beyond the cycle-end value on the far side
+    // ringing past the cycle-end value, on the far side
     double ovs = 0;
     for (size_t i = 0; i < t.size(); ++i)
       if (t[i] > tpk && t[i] < tb) {

@@ -1,10 +1,8 @@
 // Pump mismatch over seeds
-//
-// pumpmm OVERLAP_PS SEED:FILE... > figures
-// Each FILE is the wrdata of one seed's DC sweep of out: fine up, fine dn, coarse up, coarse dn
-// currents (A, all positive). The coarse integrator holds its net charge at zero in lock, so a
-// coarse pump whose up current is I_up and down current I_dn settles with the reference leading
-// by overlap x (I_dn / I_up - 1): the static phase offset.
+// Usage: pumpmm OVERLAP_PS SEED:FILE... > figures
+// Each FILE holds one seed's fine up, fine dn, coarse up and coarse dn currents over out (A,
+// all positive). The coarse integrator holds its net charge at zero in lock, so the reference
+// settles leading by overlap x (I_dn / I_up - 1), the static phase offset.
 #include "common.hpp"
 #include <cmath>
 #include <cstdio>
@@ -20,12 +18,12 @@ static bool number(const std::string& s, double& v) {
   return end != s.c_str() && *end == '\0' && std::isfinite(v);
 }
 
-// coarse range (vc) and fine range (vf), volts
+// coarse (vc) and fine (vf) ranges
 constexpr double coarse_lo = 0.2, coarse_hi = 0.5, fine_lo = 0.25, fine_hi = 0.45;
 
 struct Worst { double mm = 0, offset = 0; };
 
-// worst up/dn mismatch (% of the mean) and static offset (s) over [lo, hi]
+// worst up/dn mismatch (% of mean) and static offset (s) over [lo, hi]
 static Worst worst(const dolmen::Waves& w, int up, int dn, double lo, double hi, double overlap,
                    const std::string& name) {
   const double step = w.t.size() > 1 ? w.t[1] - w.t[0] : 0;

@@ -1,19 +1,8 @@
 // Quadrature and duty of the lane clocks
-//
-// quad run FILE TSTART VDD
-//   FILE: ngspice wrdata, one time scale, columns t clk0 clk90 clk180 clk270 i(taps' supply).
-//   Crossings of vdd/2 after TSTART. Prints f_hz, duty_min_pct, duty_max_pct, quad_err_deg, each
-//   lane's phase and the taps' power over whole periods.
-// quad worst RUNFILE...
-//   The figures of many runs (files printed by quad run): lowest and highest duty, largest
-//   quadrature error, lowest and highest frequency, highest taps' power, and the number of runs.
-// quad pick TABLE POINTS TARGET_HZ TOL VCMIN VCMAX
-//   The band and coarse voltage to try next for one target frequency. TABLE holds the source's
-//   DC current (code vc amps); POINTS the runs so far (code vc f_hz). Prints "done CODE VC" when
-//   a run lies within TOL (relative) of the target, else "next CODE VC".
-// quad match TABLE DRAWN CODE VC VCMIN VCMAX
-//   The band and vc at which the source of table DRAWN (a mismatch draw) gives the current that
-//   TABLE's gives at CODE and VC.
+// Usage: quad run FILE TSTART VDD
+//        quad worst RUNFILE...
+//        quad pick TABLE POINTS TARGET_HZ TOL VCMIN VCMAX
+//        quad match TABLE DRAWN CODE VC VCMIN VCMAX
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -36,7 +25,7 @@ static double number(const std::string& s, const char* what) {
   return v;
 }
 
-// Rows of numbers; every row must hold exactly `columns` numbers
+// rows of exactly `columns` numbers
 static std::vector<std::vector<double>> table(const std::string& path, size_t columns) {
   std::ifstream in(path);
   if (!in) fail("cannot read " + path);
@@ -58,6 +47,7 @@ static std::vector<std::vector<double>> table(const std::string& path, size_t co
 }
 
 // ---- run
+// FILE holds the wrdata columns t clk0 clk90 clk180 clk270 and the taps' supply current.
 
 struct Edges { std::vector<double> rise, fall; };
 
@@ -128,7 +118,7 @@ static int run(const std::string& path, double tstart, double vdd) {
   std::printf("quad_err_deg = %.4f\n", err);
   for (int k = 1; k < 4; ++k) std::printf("phase_%d_deg = %.4f\n", 90 * k, phase[k]);
 
-  // taps' power: supply current (into the source's + node, so negative) over whole periods
+  // taps' power over whole periods (supply current negative)
   double charge = 0;
   for (size_t i = 1; i < rows.size(); ++i) {
     const double a = std::max(rows[i - 1][0], r0.front()), b = std::min(rows[i][0], r0.back());
@@ -142,6 +132,7 @@ static int run(const std::string& path, double tstart, double vdd) {
 }
 
 // ---- worst
+// extremes of many runs' figures, and the number of runs
 
 static int worst(int count, char** paths) {
   const char* keys[] = {"f_hz", "duty_min_pct", "duty_max_pct", "quad_err_deg", "taps_mw"};
@@ -177,6 +168,9 @@ static int worst(int count, char** paths) {
 }
 
 // ---- pick, match
+// pick prints "done CODE VC" when a run lies within TOL (relative) of the target, else
+// "next CODE VC". match finds where the source of a mismatch draw gives the current that the
+// nominal table gives at CODE and VC.
 
 // y at x on a polyline through (xs, ys), xs increasing; straight beyond the ends
 static double interp(const std::vector<double>& xs, const std::vector<double>& ys, double x) {
@@ -185,7 +179,7 @@ static double interp(const std::vector<double>& xs, const std::vector<double>& y
   return ys[i - 1] + (ys[i] - ys[i - 1]) * (x - xs[i - 1]) / (xs[i] - xs[i - 1]);
 }
 
-// The source's DC current by band over vc (rows: code vc amps)
+// source DC current by band over vc (rows: code vc amps)
 struct Source {
   std::string path;
   std::map<int, std::vector<double>> vc, amps;
@@ -266,7 +260,7 @@ static int pick(const std::string& table_path, const std::string& points_path, d
   return 0;
 }
 
-// The band and vc at which a second source (a mismatch draw) gives the current of the first at CODE, VC
+// band and vc at which a mismatch draw gives the first source's current at CODE, VC
 static int match(const std::string& nominal_path, const std::string& drawn_path, double code, double vc, double vcmin,
                  double vcmax) {
   if (code != std::floor(code)) fail("match: band code not whole");

@@ -1,13 +1,8 @@
-// ring_fi: frequency, supply node and currents of the ring from one transient.
-// Reads an ngspice wrdata file (single time scale) with columns
-//   t  v(p0)  v(n0)  v(vr)  i(ring supply)  i(tap supply)
-// and prints, for label L:
-//   f_ghz_L   frequency from the rising crossings of p0 - n0 after tstart
-//   vr_L      mean of vr over whole cycles
-//   i_ua_L    mean ring current over whole cycles
-//   itap_ua_L mean tap-buffer supply current over whole cycles
-// f = (n - 1) / (t_n - t_1) over the n rising crossings; means are trapezoid integrals / span.
-// Fewer than 5 crossings (the ring stopped or never started) is an error, never a zero.
+// Ring frequency, supply node and currents
+// FILE holds the wrdata columns t v(p0) v(n0) v(vr) and the ring and tap supply currents.
+// f = (n - 1) / (t_n - t_1) over the n rising crossings of p0 - n0 after tstart, and the means
+// run over whole cycles. Fewer than 5 crossings means the ring stopped or never started, and
+// is an error, never a zero.
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -30,7 +25,7 @@ static std::vector<Row> load(const char* path) {
   return rows;
 }
 
-// Trapezoid mean of column x over [a, b] (rows are in time order).
+// trapezoid mean of column x over [a, b]
 template <class F> static double mean(const std::vector<Row>& v, double a, double b, F x) {
   double s = 0;
   for (size_t k = 1; k < v.size(); ++k) {

@@ -1,13 +1,9 @@
-// ring_start: did the ring leave its start state and oscillate, and when.
-// Reads an ngspice wrdata file (single time scale) with columns
-//   t  v(p0)  v(n0)  v(vr)  ...
-// and prints, for label L:
-//   osc_L        1 if the ring oscillates at the end of the run, else 0
-//   tstart_ns_L  (only when osc_L = 1) first time |p0 - n0| exceeds half the final swing
-// Oscillating: at least 3 rising crossings of p0 - n0 in the last third of the run and a
-// differential peak there above half the mean vr (the run is set long enough for 3 periods at the
-// lowest bench current). tstart is a time, so a run that never started
-// prints no tstart (a missing figure, never a zero).
+// Ring start from a latched state
+// FILE holds the wrdata columns t v(p0) v(n0) v(vr) first. osc_L is 1 when the last third of
+// the run holds at least 3 rising crossings of p0 - n0 and a differential peak above half the
+// mean vr, and the run is long enough for 3 periods at the lowest bench current.
+// tstart_ns_L is the first time |p0 - n0| exceeds half the final swing. A run that never
+// started prints no tstart, a missing figure and never a zero.
 #include <algorithm>
 #include <cmath>
 #include <cstdio>

@@ -1,13 +1,8 @@
-// ring_taps: duty cycle of the four lane clocks and their quadrature error, from one transient.
-// Reads an ngspice wrdata file (single time scale) with columns
-//   t  v(clk0)  v(clk90)  v(clk180)  v(clk270)
-// Usage: ring_taps FILE TSTART VDD LABEL. Threshold vdd/2 (the clocks are rail-to-rail).
-// For each clock: rising and falling crossings after tstart, linear interpolation;
-//   period T   = mean spacing of rising crossings
-//   duty       = mean (fall - previous rise) / T over whole cycles
-// Quadrature: phase of each clock's rising edge after clk0's, 360 * dt / T; error = largest
-// |step - 90 deg| over the four steps 0->90->180->270->0.
-// Prints f_ghz_L, duty_min_pct_L, duty_max_pct_L, quad_err_deg_L. Fewer than 5 edges on any
+// Lane clock duty and quadrature
+// Usage: ring_taps FILE TSTART VDD LABEL
+// FILE holds the wrdata columns t clk0 clk90 clk180 clk270, crossed at vdd/2 after TSTART.
+// Duty is the mean (fall - previous rise) / T over whole cycles. The quadrature error is the
+// largest |step - 90 deg| over the steps 0 -> 90 -> 180 -> 270 -> 0. Fewer than 5 edges on any
 // clock is an error.
 #include <algorithm>
 #include <cmath>
@@ -55,7 +50,7 @@ int main(int argc, char** argv) {
     double d = 100 * s / n / T;
     dmin = std::min(dmin, d); dmax = std::max(dmax, d);
   }
-  // Phase of clock k: mean over clk0 rising edges of the delay to clock k's next rising edge.
+  // phase of clock k: mean delay from clk0's rise to clock k's next rise
   double ph[5];
   ph[0] = 0;
   for (int k = 1; k < 4; ++k) {

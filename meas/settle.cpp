@@ -1,12 +1,9 @@
-// settle: settling times from one ngspice wrdata file (benches pump_start)
+// Settling times
 // Usage: settle FILE MAXNAME NAME:TOL [NAME:TOL ...]
-//   One NAME:TOL per vector of FILE, in order; TOL is a fraction of the final value.
-//   final   = mean of the vector over the last 10 % of the run
-//   t_NAME  = the time at which |v - final| last falls to TOL x |final| (from t = 0)
-// The vector must have settled: over the last 20 % of the run it stays within TOL/4 of final,
-// or the run was too short and nothing is printed.
-// Prints NAME_final and t_NAME_ns for every vector, and MAXNAME = the largest t_NAME_ns.
-// Any failure to measure prints ERROR and exits 1.
+// One NAME:TOL a vector of FILE, TOL a fraction of the final value, which is the mean over the
+// last 10 % of the run. t_NAME is when |v - final| last falls to TOL x |final|. A vector that
+// leaves TOL/4 of final in the last 20 % has not settled, so nothing is printed and the run
+// fails.
 #include "common.hpp"
 #include <cmath>
 #include <cstdio>

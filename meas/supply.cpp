@@ -1,11 +1,9 @@
-// Supply tone: jitter and spur
-//
-// supply FILE VDD FROM SPAN FTONE FREF
-//   FILE: wrdata of v(clk0) first. The rising edges of clk0 in [FROM, FROM + SPAN) are fitted,
-//   by least squares, with a line (the mean period) and sinusoids at FTONE and FREF: the
-//   tone's amplitude A (s) gives 2 A peak to peak; the reference sideband's amplitude gives the
-//   phase deviation 2 pi f0 A_ref and the spur 20 log10(deviation / 2) dBc. SPAN must hold
-//   whole periods of both.
+// Supply tone jitter and spur
+// Usage: supply FILE VDD FROM SPAN FTONE FREF
+// The rising edges of clk0 (FILE's first vector) in [FROM, FROM + SPAN) are fitted by least
+// squares with a line and sinusoids at FTONE and FREF. The tone's amplitude A gives 2 A peak to
+// peak. The reference sideband gives the phase deviation 2 pi f0 A_ref and the spur
+// 20 log10(deviation / 2) dBc. SPAN must hold whole periods of both.
 #include "common.hpp"
 
 #include <cstdio>
@@ -17,7 +15,7 @@ static double number(const char *s) {
     return v;
 }
 
-// least squares: solve (X'X) b = X'y by elimination with partial pivots
+// least squares by elimination with partial pivots
 static std::vector<double> least_squares(const std::vector<std::vector<double>> &x, const std::vector<double> &y) {
     const size_t m = x[0].size();
     std::vector<std::vector<double>> a(m, std::vector<double>(m + 1, 0));
@@ -63,7 +61,7 @@ int main(int argc, char **argv) {
             if (x >= from && x < from + span) t.push_back(x);
         if (t.size() < 16) throw std::runtime_error("fewer than 16 clk0 edges in the span");
 
-        // a line and both tones fitted together (ns): t_k = t0 + T k + tone + reference sideband
+        // line and both tones together (ns): t_k = t0 + T k + tone + reference sideband
         std::vector<std::vector<double>> x;
         std::vector<double> y;
         for (size_t k = 0; k < t.size(); ++k) {

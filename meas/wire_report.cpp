@@ -47,7 +47,7 @@ double number(const std::string& text, const std::string& where) {
     return x;
 }
 
-// Read the one line `name = number` of a log; other lines are progress.
+// the one `name = number` line of a log
 double figure(const Log& log, const std::string& name) {
     std::optional<double> value;
     for (size_t i = 0; i < log.lines.size(); ++i) {
@@ -63,7 +63,7 @@ double figure(const Log& log, const std::string& name) {
     return *value;
 }
 
-// Read `.param NAME=value` from a run's header.
+// `.param NAME=value` from a run's header
 double header_param(const fs::path& folder, const std::string& name) {
     const Log header = read_log(folder / "header.spice");
     const std::regex line("^\\.param\\s+" + name + "\\s*=\\s*(\\S+)\\s*$", std::regex::icase);
@@ -74,7 +74,7 @@ double header_param(const fs::path& folder, const std::string& name) {
     throw std::runtime_error(header.path + ": no .param " + name);
 }
 
-// Open a run's log after checking that its header is at the given wire.
+// open a run's log, its header checked for the wire
 Log open_run(const fs::path& folder, const std::string& log_name, int wire) {
     const double found = header_param(folder, "wire");
     if (found != wire) {
@@ -85,7 +85,7 @@ Log open_run(const fs::path& folder, const std::string& log_name, int wire) {
     return read_log(folder / log_name);
 }
 
-// One figure at one wire, with the point that gave it
+// one figure at one wire, with its point
 struct Value {
     double x = 0;
     std::string at;
@@ -124,7 +124,7 @@ std::string cell(const Value& v, int digits) {
     return v.at.empty() ? fixed(v.x, digits) : fixed(v.x, digits) + " (" + v.at + ")";
 }
 
-// Find the osc bench points, six (corner, temperature) pairs at each wire
+// osc bench points, six (corner, temperature) pairs a wire
 struct Point {
     std::string name;
     Log log;
@@ -169,7 +169,7 @@ std::map<int, std::vector<Point>> osc_points(const fs::path& run) {
     return points;
 }
 
-// Pick the lowest or highest of a figure over points; a tie keeps the first point.
+// lowest or highest over points; a tie keeps the first
 Value pick(const std::vector<Point>& points, const std::string& name, bool lowest) {
     Value best;
     for (size_t i = 0; i < points.size(); ++i) {
@@ -179,7 +179,7 @@ Value pick(const std::vector<Point>& points, const std::string& name, bool lowes
     return best;
 }
 
-// Take the worst of tap_duty's figures, one set a bench current, labelled 1, 2, ...
+// worst of tap_duty, one set a bench current
 struct TapDuty {
     double quad_max = 0, duty_min = 0, duty_max = 0, f_low = 0, f_high = 0;
     int currents = 0;
@@ -211,7 +211,7 @@ TapDuty tap_duty(const Log& log) {
     return t;
 }
 
-// Estimate power at the supply bench's 16 x 250 MHz
+// power at the supply bench's 16 x 250 MHz
 constexpr double supply_bench_ghz = 4.0;
 
 }  // namespace
@@ -226,7 +226,7 @@ int main(int argc, char** argv) {
     try {
         std::vector<Row> rows;
 
-        // Pick the osc bench's worst of six points at each wire
+        // osc bench, worst of six points a wire
         std::cerr << "wire_report: osc bench points in " << (spec / "osc").string() << "\n";
         auto points = osc_points(run);
         const std::string osc_run = "osc bench, fewest or worst of six points";
@@ -249,7 +249,7 @@ int main(int argc, char** argv) {
         rows.push_back({"Highest band at 0.5 V, lowest of the points (GHz)", 4.84, std::nullopt, ">= 4.84 (architecture)",
                         3, pick(points[1], "f_max_ghz", true), pick(points[2], "f_max_ghz", true), osc_run});
 
-        // Read the quad bench at tt, worst of its seeds
+        // quad bench at tt, worst seed
         std::cerr << "wire_report: quad bench at tt\n";
         const Log quad1 = open_run(spec / "quad" / "tt", "command.log", 1);
         const Log quad2 = open_run(spec / "quad" / "tt_wire_2", "command.log", 2);
@@ -263,7 +263,7 @@ int main(int argc, char** argv) {
         rows.push_back({"Duty, highest (%)", std::nullopt, 54.0, "<= 54", 3, {figure(quad1, "duty_max_pct"), ""},
                         {figure(quad2, "duty_max_pct"), ""}, quad_run});
 
-        // Read tap_duty at tt, no mismatch
+        // tap_duty at tt, no mismatch
         std::cerr << "wire_report: tap_duty block bench at tt\n";
         const TapDuty taps1 = tap_duty(open_run(hand / "tap_duty" / "tt_25_w1", "run.log", 1));
         const TapDuty taps2 = tap_duty(open_run(hand / "tap_duty" / "tt_25_w2", "run.log", 2));
@@ -281,14 +281,14 @@ int main(int argc, char** argv) {
         rows.push_back({"Duty, highest, no mismatch (%)", std::nullopt, 54.0, "<= 54", 3, {taps1.duty_max, ""},
                         {taps2.duty_max, ""}, taps_run});
 
-        // Read the model bench's jitter estimate at tt
+        // model bench jitter estimate at tt
         std::cerr << "wire_report: model bench at tt\n";
         const Log model1 = open_run(spec / "model" / "tt", "command.log", 1);
         const Log model2 = open_run(hand / "model" / "tt_w2", "command.log", 2);
         rows.push_back({"Random jitter, estimate (ps rms)", std::nullopt, 5.0, "<= 5", 3, {figure(model1, "rj_ps"), ""},
                         {figure(model2, "rj_ps"), ""}, "model bench, tt, on parameters measured at the wire"});
 
-        // Read vco_src's supply sensitivity and the ring's current at tt
+        // vco_src supply sensitivity and ring current at tt
         std::cerr << "wire_report: src_supply block bench at tt\n";
         const fs::path supply1_dir = hand / "src_supply" / "tt_25_w1", supply2_dir = hand / "src_supply" / "tt_25_w2";
         const Log source1 = open_run(supply1_dir, "run.log", 1), source2 = open_run(supply2_dir, "run.log", 2);
@@ -301,7 +301,7 @@ int main(int argc, char** argv) {
                         source_run});
         rows.push_back({"Ring frequency (GHz)", std::nullopt, std::nullopt, "", 3, {f1, ""}, {f2, ""}, source_run});
 
-        // Add the ring's extra current for the same frequency to the wire-1 power
+        // ring's extra current for the same frequency, added to wire-1 power
         std::cerr << "wire_report: supply bench at tt\n";
         const Log supply1 = open_run(spec / "supply" / "tt", "command.log", 1);
         const double vdd = header_param(supply1_dir, "vdd");
@@ -312,7 +312,7 @@ int main(int argc, char** argv) {
         rows.push_back({"Power (mW)", std::nullopt, 13.0, "<= 13", 3, {power1, ""}, {power1 + 1e-3 * vdd * extra_ua, "estimate"},
                         "supply bench, tt; wire 2 is an estimate (below)"});
 
-        // Print the report
+        // report
         std::printf("# Doubled-wire report\n\n");
         std::printf("Generated by meas/wire_report.cpp (`make report-2xwire`) from the signoff run in %s and the "
                     "hand runs in %s.\n\n",
