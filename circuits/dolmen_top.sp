@@ -1,12 +1,12 @@
-* dolmen_top
+* PLL top level
 .subckt dolmen_top vdd vss ref_in band0 band1 band2 band3 band4 cal pump_en div_rstb
 + clk0 clk90 clk180 clk270 refb fdiv phase_ok
 xcore vdd vss ref_in cal pump_en refb fdiv phase_ok nb vc vf dolmen_core
 xosc  vdd vss band0 band1 band2 band3 band4 vc vf nb div_rstb clk0 clk90 clk180 clk270 fdiv dolmen_osc
 .ends dolmen_top
 
-* Reference, PFD, pumps, filters and bias. The settling run of the loop bench puts a behavioural
-* dolmen_osc beside this level.
+* Analog core
+* The loop bench's settling run places a behavioural dolmen_osc beside this level.
 .subckt dolmen_core vdd vss ref_in cal pump_en refb fdiv phase_ok nb vc vf
 * reference path
 xrefbuf  vdd vss ref_in refb refbuf
@@ -45,7 +45,7 @@ cw_refb  refb  vss {0.15f*wire}
 cw_fdiv  fdiv  vss {0.15f*wire}
 .ends dolmen_core
 
-* Oscillator, tap buffers and the /16 divider
+* Oscillator, tap buffers and /16 divider
 .subckt dolmen_osc vdd vss band0 band1 band2 band3 band4 vc vf nb div_rstb
 + clk0 clk90 clk180 clk270 fdiv
 xsrc     vdd vss band0 band1 band2 band3 band4 vc vf nb vr vco_src
