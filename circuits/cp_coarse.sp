@@ -4,8 +4,9 @@
 * The up current comes from a replica branch held by an OTA at out's voltage: the OTA sets
 * vbp so the replica PMOS carries the replica sink's current, and the live PMOS copies it.
 * A cascode would need ~0.1 V more at each rail than vc = 0.2 to 0.5 V leaves at ss (0.665 V).
-* The remaining mismatch is random, so the sinks and sources are stacks of l=40n devices.
-* The sinks hang on a local diode stack, not on nb, to keep their gate charge off the
+* The remaining mismatch is random, so the sinks and sources are stacks of l=40n devices, as
+* a long device whose every segment draws its own offset. The sinks hang on a local diode
+* stack, not on nb, so that nb keeps its old load and their gate charge stays off the
 * oscillator's bias line.
 .subckt cp_coarse vdd vss up upb dn dnb nb out dump
 * local reference: nb copy, 30 uA

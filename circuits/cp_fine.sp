@@ -1,7 +1,7 @@
 * Fine charge pump (design review, fault R3)
-* Current steering, I1 ~ 300 uA (200 to 400 uA), so that I1 Rp ~ 2 V with Rp ~ 6.7 kohm (the architecture,
-* section Loop equations). Idle currents go to dump, which a dumpbuf holds at out, so the
-* sources never stop and their drains never jump.
+* Current steering, I1 ~ 300 uA (200 to 400 uA), so that I1 Rp ~ 2 V with Rp ~ 6.7 kohm
+* (the architecture, section Loop equations). Idle currents go to dump, which a dumpbuf holds
+* at out, so the sources never stop and their drains never jump.
 * Up/dn mismatch must stay within 5 % over out = 0.25 to 0.45 V. A 1/10 replica branch is held
 * by an OTA at out's voltage, and the live PMOS (x10, same gate and drain voltages) copies the
 * replica sink's current. A cascode would need ~0.1 V more at each rail than that swing leaves

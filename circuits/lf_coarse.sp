@@ -8,5 +8,6 @@
 Cc   vc   vss  {70p*cfac}
 * cal tie, NMOS only because no vdd reaches this block (cal high = vdd)
 * 1.1 to 1.75 kohm at mid-rail (tt, ss): tau 77 to 150 ns, inside the 1 us of bias settling
+* off, the gate sits >= 0.2 V below both terminals
 Ntc  vc   cal  vm   vss nmos_slvt l=20n nfin=8
 .ends lf_coarse

@@ -31,7 +31,8 @@ Nicn calb cal vss vss nmos_lvt l=20n nfin=2
 * cal ties
 * slvt, because mid-rail leaves only 0.35 V of gate drive: 2.3 kohm (tt), 3.3 kohm (ss),
 * lf_fine bench. Kept small so their charge injection at release (~0.1 fC, an unsimulated
-* estimate) moves vf a few mV at most.
+* estimate) moves vf a few mV at most. Off, both gates are 0.35 V beyond their sources, so
+* the leakage is negligible against I1.
 Ntvn vf   cal  vm   vss nmos_slvt l=20n nfin=2
 Ntvp vf   calb vm   vdd pmos_slvt l=20n nfin=2
 Ntin in   cal  vm   vss nmos_slvt l=20n nfin=2

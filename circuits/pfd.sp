@@ -6,6 +6,8 @@
 * Blank ends the pulse, not QN, because the kit flip-flop's SETN-to-QN (47 / 69 / 33 ps at
 * tt / ss / ff) spans x2.1 from ff to ss and no 40-80 ps overlap window holds that spread.
 * The slvt delay line spreads x1.55 (scratch characterisation deck, not kept; design notes).
+* The flip-flop's set runs in parallel with the pulse and only limits how soon the next edge
+* is seen.
 * en low holds SETN low, so up = dn = 0 (design review, fault R1).
 * Each output pair is made from one node by an inverter path and a transmission-gate path,
 * with cross-coupled inverters pulling the complements together.
