@@ -85,7 +85,7 @@ Clog phase_ok vss {2f*cfac}
 .meas tran skew_m200_s trig v(refb) val={vdd/2} rise=26 targ v(fdiv) val={vdd/2} rise=26
 .meas tran phase_ok_v_m200 find v(phase_ok) at=54700p
 .meas tran phase_ok_m200 param='phase_ok_v_m200 > vdd/2 ? 1 : 0'
-* window sides at zero skew: D and Tf
+* window sides at zero skew: refb to the up sampler clock (D) and to up's fall (Tf)
 .meas tran delay_line_s trig v(refb) val={vdd/2} rise=3 targ v(xdut.rd) val={vdd/2} rise=1 td=5n
 .meas tran up_fall_s trig v(refb) val={vdd/2} rise=3 targ v(up) val={vdd/2} fall=1 td=5n
 
