@@ -1,4 +1,5 @@
 // Ring frequency, supply node and currents
+// Usage: ring_fi FILE TSTART LABEL
 // FILE holds the wrdata columns t v(p0) v(n0) v(vr) and the ring and tap supply currents.
 // f = (n - 1) / (t_n - t_1) over the n rising crossings of p0 - n0 after tstart, and the means
 // run over whole cycles. Fewer than 5 crossings means the ring stopped or never started, and

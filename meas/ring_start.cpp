@@ -1,4 +1,5 @@
 // Ring start from a latched state
+// Usage: ring_start FILE LABEL
 // FILE holds the wrdata columns t v(p0) v(n0) v(vr) first. osc_L is 1 when the last third of
 // the run holds at least 3 rising crossings of p0 - n0 and a differential peak above half the
 // mean vr, and the run is long enough for 3 periods at the lowest bench current.
