@@ -124,8 +124,9 @@ The project needs `signoff`, the project's sign-off tool (installed on this mach
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 signoff/pending, the project's list of what is not met or not built yet, with its reason.
 
-The main job takes about seven minutes on one core: the loop model's cold start at tt from its
-own block benches, printing the lock time, the band found and the bandwidth at both range ends:
+The main job takes about 17 minutes on one core: the loop model at tt from its own block benches,
+printing the lock time, the band found, the bandwidth at both range ends, the 50 K temperature
+ramp's figures and the random jitter estimate:
 
     make tools && benches/command.sh model tt
 
@@ -140,10 +141,16 @@ a kick (about an hour, outside CI):
     benches/command.sh pumpmm tt
     make loop-full CORNER=tt
 
-The doubled-wire report (docs/wire_report.md) is generated from a signoff run and about 20
+The doubled-wire report (docs/wire_report.md) is generated from a signoff run and about 30
 minutes of hand runs at tt at both wire loads:
 
     make report-2xwire RUN=build/signoff/dolmen
+
+The control logic through the kit's stock OpenROAD flow (about 7 minutes at four threads), and the
+crossings of the specification's ranges (each block's shortest bench, outside CI):
+
+    make flow
+    make crossings
 
 The tests (what CI runs through `.ci/run`): build everything, run the short tests of the model,
 the logic and the measurement code, run `signoff run` on signoff/dolmen.toml whole, and print the
