@@ -1,11 +1,15 @@
 #!/bin/bash
 # Runs one block bench (benches/blocks/NAME.sp) at one corner, as signoff would run a deck:
 # header.spice and cells.spice in a run folder of its own, one ngspice thread.
-# Usage: benches/block.sh NAME CORNER [TEMP] [WIRE]     (or: make bench B=NAME CORNER=tt)
+# Usage: [VDD=v] [RFAC=r] [CFAC=c] benches/block.sh NAME CORNER [TEMP] [WIRE]
+#        (or: make bench B=NAME CORNER=tt). The overrides reach benches/corner.sh and name the
+# folder. BLOCK_RUN_DIR, when set, is the run folder; it must sit three levels under build/, since
+# the decks call ../../../bin.
 set -euo pipefail
 name=$1; corner=$2; temp=${3:-}; wire=${4:-1}
 root=$(cd "$(dirname "$0")/.." && pwd)
-run=$root/build/bench/$name/$corner${temp:+_$temp}_w$wire
+run=$root/build/bench/$name/$corner${temp:+_$temp}_w$wire${VDD:+_v$VDD}${RFAC:+_r$RFAC}${CFAC:+_c$CFAC}
+run=${BLOCK_RUN_DIR:-$run}
 mkdir -p "$run"
 "$root/benches/corner.sh" "$corner" "$temp" "$wire" > "$run/header.spice"
 cat $(ls "$root"/circuits/*.sp | grep -v /dolmen_top.sp) "$root/build/kit/asap7sc7p5t_R.sp" > "$run/cells.spice"

@@ -1,6 +1,8 @@
 #!/bin/bash
 # Prints the header of one corner as signoff writes it ($SIGNOFF_HEADER), for block benches run by hand.
-# Usage: benches/corner.sh CORNER [TEMP] [WIRE]. The corner table is the one in the locked limits.
+# Usage: [VDD=v] [RFAC=r] [CFAC=c] benches/corner.sh CORNER [TEMP] [WIRE]. The corner table is the
+# one in the locked limits; VDD, RFAC and CFAC, when set, replace the corner's own values (the
+# crossings of the specification's ranges) and are named in the title line.
 set -eu
 corner=$1
 case "$corner" in
@@ -11,8 +13,18 @@ case "$corner" in
 esac
 temp=${2:-$temp}
 wire=${3:-1}
+
+# apply the overrides
+title="$corner, $temp C, wire $wire"
+[ -z "${VDD:-}" ] || { vdd=$VDD; title="$title, vdd $vdd"; }
+[ -z "${RFAC:-}" ] || { rfac=$RFAC; title="$title, rfac $rfac"; }
+[ -z "${CFAC:-}" ] || { cfac=$CFAC; title="$title, cfac $cfac"; }
+for value in "$vdd" "$rfac" "$cfac"; do
+  [[ $value =~ ^[0-9]*\.?[0-9]+$ ]] || { echo "corner.sh: not a number: $value" >&2; exit 2; }
+done
+
 cat <<H
-* $corner, $temp C, wire $wire (benches/corner.sh)
+* $title (benches/corner.sh)
 .include $PDK_ROOT/asap7/models/ngspice/7nm_$proc.pm
 .option seed=1 pivrel=1e-5 abstol=1e-11
 .temp $temp

@@ -1,0 +1,8 @@
+# Block benches at the crossings of the specification's ranges (outside CI, recorded)
+.PHONY: crossings crossings-table
+crossings: tools
+	benches/crossings.sh
+
+# the table again from the run folders of the last call
+crossings-table: tools
+	benches/crossings.sh --table
