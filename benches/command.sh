@@ -1,7 +1,8 @@
 #!/bin/bash
 # Command bench by hand
 # Runs a command bench of signoff/dolmen.toml at one corner outside signoff, with the header and
-# netlist that signoff would give it: [TEMP=t] [WIRE=w] benches/command.sh BENCH CORNER [ARGS...]
+# netlist that signoff would give it:
+# [TEMP=t] [WIRE=w] [VDD=v] [RFAC=r] [CFAC=c] benches/command.sh BENCH CORNER [ARGS...]
 set -euo pipefail
 bench=$1; corner=$2; shift 2
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -11,8 +12,9 @@ case "$corner" in
   ff) vdd=0.735; temp=-40 ;;
   *) echo "command.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
-temp=${TEMP:-$temp}; wire=${WIRE:-1}
-run=$root/build/command/$bench${1:+-$1}/$corner${TEMP:+_$TEMP}${WIRE:+_w$WIRE}
+# apply the overrides (VDD, RFAC and CFAC also reach the header through corner.sh)
+temp=${TEMP:-$temp}; wire=${WIRE:-1}; vdd=${VDD:-$vdd}
+run=$root/build/command/$bench${1:+-$1}/$corner${TEMP:+_$TEMP}${WIRE:+_w$WIRE}${VDD:+_v$VDD}${RFAC:+_r$RFAC}${CFAC:+_c$CFAC}
 rm -rf "$run"; mkdir -p "$run"
 "$root/benches/corner.sh" "$corner" "$temp" "$wire" > "$run/header.spice"
 cat $(ls "$root"/circuits/*.sp | grep -v /dolmen_top.sp) > "$run/netlist.spice"

@@ -4,7 +4,7 @@
 # specification's ranges, three ngspice runs at once, and the oscillator bench beside them one
 # run at a time; then writes docs/crossings.md from the run folders (build/bin/crossings).
 # Usage: benches/crossings.sh [--table]   (make crossings; --table only rewrites the table from
-# the run folders of the last call)
+# the run folders of the last call). A run that never ended shows as failed with exit 255.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$root/docs/crossings.md
@@ -85,6 +85,12 @@ run_osc() {
 }
 
 if [ $table_only = 0 ]; then
+  # mark every run as not finished (exit 255) until it ends
+  for c in $(awk '{ print $1 }' "$runs/cases.txt"); do
+    for b in $benches; do mkdir -p "$runs/$c/$b"; echo 255 > "$runs/$c/$b/status"; done
+  done
+  for c in $osc_cases; do mkdir -p "$runs/$c/osc"; echo 255 > "$runs/$c/osc/status"; done
+
   # start the oscillator runs, one at a time
   ( for c in $osc_cases; do run_osc "$c"; done ) &
   osc_pid=$!
