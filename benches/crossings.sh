@@ -24,7 +24,10 @@ cold   ss  -40 0.665 -   -
 hotlow ff  125 0.665 -   -
 rchigh ff  -40 0.735 1.2 1.2
 rclow  ss  125 0.665 0.8 0.8"
-benches="refbuf pfd pump_iv dumpbuf lf_fine lf_coarse bias_pts src_supply ring_latch tap_duty div2 lockdet pump_start"
+# run order: the typical bias first (the bias rows' reference), then the crossings, then the
+# corners' own points, the longest benches first in each
+benches="div2 pfd lockdet src_supply ring_latch refbuf tap_duty pump_start lf_fine pump_iv dumpbuf lf_coarse bias_pts"
+order="cold hotlow rchigh rclow ss ff tt"
 osc_cases="cold hotlow ss ff"
 
 # fresh run folders, with the commit that the runs are made on
@@ -98,9 +101,11 @@ if [ $table_only = 0 ]; then
   trap 'kill_tree $osc_pid' EXIT
 
   # run the block benches, three at once
-  for c in $(awk '{ print $1 }' "$runs/cases.txt"); do
-    for b in $benches; do echo "$c $b"; done
-  done | xargs -P 3 -L 1 bash -c 'run_block "$0" "$1"'
+  { echo "tt bias_pts"
+    for c in $order; do
+      for b in $benches; do [ "$c $b" = "tt bias_pts" ] || echo "$c $b"; done
+    done
+  } | xargs -P 3 -L 1 bash -c 'run_block "$0" "$1"'
 
   wait $osc_pid
   trap - EXIT
