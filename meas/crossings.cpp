@@ -4,7 +4,8 @@
 // number, '-' for no bound, or CASE.FIGURE*K (a figure of the same bench at another case).
 // A figure is a name, name#k (its k-th line, for names a bench prints more than once) or a/b.
 // RUNS: cases.txt (name corner temp vdd rfac cfac), commit.txt, changed.txt, started.txt,
-// ended.txt, and CASE/BENCH/{status,figures.txt} for each run made.
+// ended.txt, and CASE/BENCH/{status,figures.txt} for each run made. A figures.txt line without
+// '=' is text and is skipped; a line with one must be "name = number".
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -65,7 +66,7 @@ static std::map<std::string, double> read_figures(const std::string& path) {
     for (const auto& line : read_lines(path, true)) {
         ++lineno;
         auto eq = line.find('=');
-        if (eq == std::string::npos) fail(path + ":" + std::to_string(lineno) + ": no '='");
+        if (eq == std::string::npos) continue;   // a bench's text line (osc: its check points)
         std::istringstream name_part(line.substr(0, eq)), value_part(line.substr(eq + 1));
         std::string name, value;
         name_part >> name;
@@ -183,6 +184,8 @@ int main(int argc, char** argv) {
     // judge every cell
     struct Miss { std::string key, bench, figure, case_name, value, limit, text; };
     std::vector<Miss> misses, failures;
+    std::map<std::string, size_t> first_hold;
+    for (size_t i = holds.size(); i-- > 0;) first_hold[holds[i].bench] = i;
     std::map<std::string, Cell> cells;   // key hold index/case
     for (size_t i = 0; i < holds.size(); ++i) {
         const Hold& h = holds[i];
@@ -193,7 +196,7 @@ int main(int argc, char** argv) {
             if (!run.made) {
                 cell.text = "not run";
             } else if (run.status != 0) {
-                cell.text = "run failed (exit " + std::to_string(run.status) + ")";
+                cell.text = run.status == 255 ? "did not finish" : "run failed (exit " + std::to_string(run.status) + ")";
                 cell.failed = true;
             } else {
                 double x, low, high;
@@ -216,7 +219,9 @@ int main(int argc, char** argv) {
                           : has_low > 0 ? ">= " + low_shown : has_high > 0 ? "<= " + high_shown : "";
                 }
             }
-            if (cell.miss || cell.failed) {
+            // a failed run is listed once, under its first held figure
+            bool listed = cell.failed && run.made && run.status != 0 && first_hold[h.bench] != i;
+            if ((cell.miss || cell.failed) && !listed) {
                 // a case named after its corner is that corner's own point, not a crossing
                 std::string key = c.name == c.corner ? "-" : "crossing_" + h.block + "_" + c.name;
                 Miss m{key, h.bench, h.figure, c.name, cell.text, limit, h.text};
@@ -249,7 +254,8 @@ int main(int argc, char** argv) {
         std::printf(".\n");
     }
     std::printf("Wire load is 1 at every case. A figure marked (miss) is outside the limit it is held to;\n");
-    std::printf("\"run failed\" and \"no figure\" are failures, never passes.\n\n");
+    std::printf("\"run failed\", \"did not finish\" and \"no figure\" are failures, never passes; a run that\n");
+    std::printf("failed is listed once among the failures, under its bench's first figure.\n\n");
 
     // cases
     std::printf("## Cases\n\n| case | process | temperature (C) | vdd (V) | rfac | cfac |\n|---|---|---|---|---|---|\n");

@@ -39,7 +39,7 @@ expect "a missing figure" "$(row "$out" gone)" "no figure | no figure | no figur
 misses=$(sed -n '/^## Misses/,/^## Failures/p' <<< "$out")
 expect "a crossing's misses, keyed" "$(grep -c '^| crossing_blk_cold | bench | ' <<< "$misses")" 3
 expect "a corner's own misses, no key" "$(grep -c '^| - | bench | ' <<< "$misses")" 2
-expect "the failures listed" "$(sed -n '/^## Failures/,$p' <<< "$out" | grep -c '^| [-c]')" 9
+expect "the failures listed, a failed run once" "$(sed -n '/^## Failures/,$p' <<< "$out" | grep -c '^| [-c]')" 4
 expect "the commit named" "$(grep -c 'on commit abc1234' <<< "$out")" 1
 
 echo "crossings tests: a bound whose base run failed" >&2
@@ -48,6 +48,12 @@ echo 1 > "$work/base/tt/bench/status"
 out=$("$bin" "$cases/holds.txt" "$work/base")
 expect "base missing" "$(row "$out" ir)" \
   "run failed (exit 1) | 440 (limit's base missing) | 560 (limit's base missing) | run failed (exit 1) | not run"
+
+echo "crossings tests: a run that did not finish" >&2
+cp -r "$cases/runs" "$work/unfinished"
+echo 255 > "$work/unfinished/hot/bench/status"
+out=$("$bin" "$cases/holds.txt" "$work/unfinished")
+expect "did not finish" "$(row "$out" duty)" "50 | 53 | 46.99 (miss) | did not finish | not run"
 
 echo "crossings tests: inputs that must fail" >&2
 cp -r "$cases/runs" "$work/garbled"
