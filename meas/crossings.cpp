@@ -58,10 +58,13 @@ static bool to_number(const std::string& text, double& x) {
     return end != text.c_str() && *end == '\0' && std::isfinite(x);
 }
 
-// Read figures.txt: "name = number [anything]"; a repeated name is also stored as name#k.
+// Read figures.txt: "name = number [anything]". Every line is also stored as name#k (its k-th
+// line); the plain name stands while every line of that name gives the same value (ngspice lists
+// its measures twice).
 static std::map<std::string, double> read_figures(const std::string& path) {
     std::map<std::string, double> figures;
     std::map<std::string, int> seen;
+    std::set<std::string> ambiguous;
     int lineno = 0;
     for (const auto& line : read_lines(path, true)) {
         ++lineno;
@@ -77,7 +80,10 @@ static std::map<std::string, double> read_figures(const std::string& path) {
         int k = ++seen[name];
         figures[name + "#" + std::to_string(k)] = x;
         if (k == 1) figures[name] = x;
-        else figures.erase(name);   // ambiguous once repeated: only name#k is kept
+        else if (!ambiguous.count(name) && figures[name] != x) {
+            figures.erase(name);   // repeated with another value: only name#k is kept
+            ambiguous.insert(name);
+        }
     }
     return figures;
 }

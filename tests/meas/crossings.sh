@@ -33,6 +33,7 @@ out=$("$bin" "$cases/holds.txt" "$cases/runs") || { echo "  FAIL: the written ca
 expect "bounds, both at the edge and past it" "$(row "$out" duty)" \
   "50 | 53 | 46.99 (miss) | run failed (exit 1) | not run"
 expect "the second of a repeated name" "$(row "$out" 'src#2')" "3 | 5 | 6 (miss) | run failed (exit 1) | not run"
+expect "a name repeated with one value" "$(row "$out" shown)" "7 | 7 | 7 | run failed (exit 1) | not run"
 expect "a ratio, not its inverse" "$(row "$out" up/dn)" "0.1 | 0.3 (miss) | 0.2 | run failed (exit 1) | not run"
 expect "a bound from tt, both sides" "$(row "$out" ir)" "500 | 440 (miss) | 560 (miss) | run failed (exit 1) | not run"
 expect "a missing figure" "$(row "$out" gone)" "no figure | no figure | no figure | run failed (exit 1) | not run"
