@@ -5,7 +5,7 @@
 // A figure is a name, name#k (its k-th line, for names a bench prints more than once) or a/b.
 // RUNS: cases.txt (name corner temp vdd rfac cfac), commit.txt, changed.txt, started.txt,
 // ended.txt, and CASE/BENCH/{status,figures.txt} for each run made. A figures.txt line without
-// '=' is text and is skipped; a line with one must be "name = number".
+// '=' is text and is skipped; a held figure whose value is not a number fails its cell.
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -75,8 +75,8 @@ static std::map<std::string, double> read_figures(const std::string& path) {
         name_part >> name;
         value_part >> value;
         double x;
-        if (name.empty() || !to_number(value, x))
-            fail(path + ":" + std::to_string(lineno) + ": not a figure: " + line);
+        if (name.empty()) fail(path + ":" + std::to_string(lineno) + ": no name: " + line);
+        if (!to_number(value, x)) x = NAN;   // held, it fails its cell (ring_latch echoes "4u")
         int k = ++seen[name];
         figures[name + "#" + std::to_string(k)] = x;
         if (k == 1) figures[name] = x;
@@ -177,7 +177,7 @@ int main(int argc, char** argv) {
         if (!case_by_name.count(other)) fail("limit names no case: " + text);
         double base;
         const Run& run = runs[other + "/" + h.bench];
-        if (run.status != 0 || !figure_value(run, figure, base)) {
+        if (run.status != 0 || !figure_value(run, figure, base) || std::isnan(base)) {
             shown = text;
             return -1;   // its base is missing: the check cannot run
         }
@@ -209,6 +209,9 @@ int main(int argc, char** argv) {
                 std::string low_shown, high_shown;
                 if (!figure_value(run, h.figure, x)) {
                     cell.text = "no figure";
+                    cell.failed = true;
+                } else if (std::isnan(x)) {
+                    cell.text = "not a number";
                     cell.failed = true;
                 } else {
                     int has_low = bound(h, h.low, c, low, low_shown);
@@ -260,7 +263,7 @@ int main(int argc, char** argv) {
         std::printf(".\n");
     }
     std::printf("Wire load is 1 at every case. A figure marked (miss) is outside the limit it is held to;\n");
-    std::printf("\"run failed\", \"did not finish\" and \"no figure\" are failures, never passes; a run that\n");
+    std::printf("\"run failed\", \"did not finish\", \"no figure\" and \"not a number\" are failures, never passes; a run that\n");
     std::printf("failed is listed once among the failures, under its bench's first figure.\n\n");
 
     // cases

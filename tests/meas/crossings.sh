@@ -58,8 +58,14 @@ expect "did not finish" "$(row "$out" duty)" "50 | 53 | 46.99 (miss) | did not f
 
 echo "crossings tests: inputs that must fail" >&2
 cp -r "$cases/runs" "$work/garbled"
-echo "duty = fifty" >> "$work/garbled/ss/bench/figures.txt"
-fails_with "garbled figure" "$cases/holds.txt" "$work/garbled"
+echo "duty = fifty" >> "$work/garbled/cold/bench/figures.txt"
+sed -i 's/^up = 30$/up = 3O/' "$work/garbled/ss/bench/figures.txt"
+echo "= 4" >> "$work/garbled/tt/bench/figures.txt"
+fails_with "a line with no name" "$cases/holds.txt" "$work/garbled"
+sed -i '$d' "$work/garbled/tt/bench/figures.txt"
+out=$("$bin" "$cases/holds.txt" "$work/garbled")
+expect "a name repeated with another value, not a number" "$(row "$out" duty)" "50 | 53 | no figure | run failed (exit 1) | not run"
+expect "a ratio's part not a number" "$(row "$out" up/dn)" "0.1 | not a number | 0.2 | run failed (exit 1) | not run"
 cp -r "$cases/runs" "$work/nostatus"
 rm "$work/nostatus/cold/bench/status"
 fails_with "figures without a status" "$cases/holds.txt" "$work/nostatus"
