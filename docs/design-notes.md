@@ -1945,3 +1945,94 @@ separate branches, each against the others' earlier circuits. Hand runs of the j
 - **Quad bench in the CI run of aeabc97 (joined design, tt):** 3.38 deg worst of 30 seeds, duty
   49.66 to 51.20 % at wire 1; 3.54 deg, 49.63 to 51.27 % at wire 2; one run a wire needed the
   ring held for its operating point.
+
+## Crossings
+
+The specification's section Corners asks for each block's shortest bench at the crossings of its
+ranges. `make crossings` (benches/crossings.sh) runs thirteen block benches at seven cases, three
+ngspice runs at once, and the oscillator bench beside them one run at a time, then writes
+docs/crossings.md. Every figure below is from the schematic, `make crossings` on commit 4f3451e
+(02:27 to 04:00 UTC on a loaded machine), unless it is named as a hand run.
+
+| case | point | what it crosses |
+|---|---|---|
+| cold | ss, -40 C, 0.665 V, rfac = cfac = 1.2 | slow and cold |
+| hotlow | ff, 125 C, 0.665 V, rfac = cfac = 0.8 | fast and hot at low supply |
+| rchigh | ff, -40 C, 0.735 V, rfac = cfac = 1.2 | passives slow against fast transistors |
+| rclow | ss, 125 C, 0.665 V, rfac = cfac = 0.8 | passives fast against slow transistors |
+| tt, ss, ff | each corner's own point | the nominal figures beside them |
+
+The benches are the block decks as committed: refbuf, pfd, pump_iv (cp_fine and cp_coarse),
+dumpbuf, lf_fine, lf_coarse, bias_pts, src_supply (vco_src), ring_latch (vco_ring), tap_duty
+(tapbuf), div2, lockdet and pump_start. Each figure is held to a row of the specification, a row
+of signoff/dolmen.toml, or a block budget of the architecture (benches/crossings.txt). The
+oscillator bench ran at cold, hotlow, ss and ff.
+
+What holds at all four crossings: refbuf duty (49.99 to 50.01 %), the PFD's reset overlap
+(44.08 to 69.72 ps, the lowest at rchigh), both pumps' current and mismatch (I1 235 to 356 uA,
+I2 / I1 0.097 to 0.104, mismatch at most 1.04 %, coarse at rclow), lf_fine's vq drop and corner,
+src_supply (0.090 to 0.126 /V), the ring leaving both latched states at 4 and 25 uA, the
+divider's count, reset and first rise (16.33 periods at the least), the lock detector's three
+rows, pump_start, and the range rows at cold (8 / 7 / 8 bands) and hotlow (7 / 7 / 7 bands,
+gain ratio 9.99).
+
+### Misses
+
+- **dumpbuf at hotlow: offset 14.3 mV at in = 0.50 V** (budget 5 mV). Over the sweep the offset
+  is -1.8 mV up to 0.30 V, -2.7 mV at 0.40 V, -5.1 mV at 0.45 V and -14.3 mV at 0.50 V, and
+  sourcing 150 uA at 0.45 V it is -30.8 mV. At the same supply and ss -40 C (cold) the offset
+  is 1.5 mV, and at ff -40 C and 0.735 V 0.9 mV, so the follower runs out of room at the top of
+  the coarse range only where fast, hot devices meet the low supply. Its cause inside the
+  follower was not analysed. The fine pump's dump sits near mid-rail (-2.1 mV there), so the
+  miss touches the coarse pump's dump at vc near 0.5 V. A mend needs headroom in the follower
+  above 0.45 V at 0.665 V.
+- **bias at rclow: I x R 432.4 mV at 0.95 x vdd** against 440.8 to 538.8 mV (+-10 % of tt's
+  489.8 mV). The bench sets 0.95 x the case's supply, so this point is at 0.632 V, below the
+  specification's supply range. At 0.665 V the same case gives 460.4 mV (-6 %), and ss at its own
+  point 446.4 mV at 0.632 V. With R at 0.8 x, IU rises to 11.75 uA and I x R falls 2.3 %
+  against ss. Whether the budget's "and vdd" means the specification's range or +-5 % about
+  each point decides this row.
+
+### Failures (a bench that did not run)
+
+- **lf_coarse at rchigh: no operating point.** The first `op` ends in NaN on the kit buffer that
+  drives cal (gmin and source stepping fail, and the pseudo-transient fallback with them), so
+  the leakage and the capacitance are not measured; the transient after it runs (tie settle
+  357 ns). In hand runs of the same deck at ff -40 C it fails with cfac = 1.2 and passes with
+  cfac = 0.8 or rfac = 1.2 alone, and at rfac = cfac = 1.2 it fails at -40, -30 and 25 C and
+  passes at -20 and 0 C: a numerical failure of the kit cell's operating point, not of the
+  circuit. `.option rshunt=1e12` added to a copy of the deck (hand run at rchigh) lets it run:
+  84 pF, 0.018 nA at 0.5 V. The shunt itself carries 0.5 pA at 0.5 V, 3 % of that leakage.
+- **osc bench at ff -40 C (the corner's own point) stops.** Ring point 3 (band 4, vc at
+  mid-rail) finds no operating point for its transient, with the trouble at the bias's node a;
+  the other points and the operating point of band 0 converge. This is a CI row (the osc bench
+  at ff, -40 C). The same failure repeats in a 10 s hand run of point 3 alone. A copy of ring.sp
+  with `.nodeset` on the bias's nodes at their band-0 operating point (a 0.267, pe 0.444, g
+  0.259, d 0.500, nbi and nb 0.372, pbi and pb 0.318 V) runs every point: 7 / 7 / 7 bands,
+  gain ratio 10.10, Kf 561 MHz/V, f_min 1.66 GHz, f_max 8.05 GHz (hand run on commit 2e2c04c).
+  Those nodeset values hold for ff -40 C only; a mend for every corner could take them from the
+  deck's own first `op`.
+
+### Not covered
+
+- **tap_duty runs below the range.** Its bench currents were chosen before the ring's noise
+  redesign and are picked by the supply, so it ran at 1.59 to 3.08 GHz at every case (tt 1.82
+  to 2.29, ss 2.31 to 3.03, ff 1.59 to 1.97 GHz), never at 3.6 to 4.4 GHz. Its duty (49.6 to
+  50.7 %) and quadrature (at most 0.62 deg) are met there, but the tap buffers at the range's
+  frequencies at the crossings are not shown. The currents must be set again from ring_fi at
+  each point.
+- **dumpbuf does not see rfac.** Its bench biases the follower from a 10 uA bench current, so
+  rclow repeats ss (1.65 mV, 31.8 mV at 150 uA sink) and rchigh repeats ff.
+- pump_start at cold and rchigh gives 991.2 ns, as ss does: vq's settle follows the RC product
+  (1.44 at all three), 9 ns inside the 1000 ns row (pending row vq_start_ss).
+- The oscillator bench at the passive crossings is not part of `make crossings`. Hand runs on
+  commit 2e2c04c with the bench as committed: rclow 7 / 7 / 7 bands, gain ratio 9.99, Kf
+  370 MHz/V; rchigh 7 / 7 / 7 bands, gain ratio 9.95, Kf 400 MHz/V (its ring points all found
+  their operating points).
+
+### Times
+
+One case of the thirteen block benches takes about 55 minutes of run time, summed over its runs,
+at a load near 12: div2, pfd, lockdet, src_supply, ring_latch, refbuf and tap_duty take 3 to 14
+minutes each and the rest seconds. One osc run takes 8 to 10 minutes. The whole call took 93
+minutes.
