@@ -1,11 +1,14 @@
 #!/bin/bash
 # Block bench at one corner
-# Usage: benches/block.sh NAME CORNER [TEMP] [WIRE]     (or: make bench B=NAME CORNER=tt)
-# The deck runs as signoff would run it, in a run folder of its own with one ngspice thread.
+# Usage: [VDD=v] [RFAC=r] [CFAC=c] benches/block.sh NAME CORNER [TEMP] [WIRE]   (or: make bench B=NAME CORNER=tt)
+# The deck runs as signoff would run it, in a run folder of its own with one ngspice thread. The
+# overrides reach benches/corner.sh and name the folder. BLOCK_RUN_DIR, when set, is the run
+# folder; it must sit three levels under build/, since the decks call ../../../bin.
 set -euo pipefail
 name=$1; corner=$2; temp=${3:-}; wire=${4:-1}
 root=$(cd "$(dirname "$0")/.." && pwd)
-run=$root/build/bench/$name/$corner${temp:+_$temp}_w$wire
+run=$root/build/bench/$name/$corner${temp:+_$temp}_w$wire${VDD:+_v$VDD}${RFAC:+_r$RFAC}${CFAC:+_c$CFAC}
+run=${BLOCK_RUN_DIR:-$run}
 mkdir -p "$run"
 "$root/benches/corner.sh" "$corner" "$temp" "$wire" > "$run/header.spice"
 cat $(ls "$root"/circuits/*.sp | grep -v /dolmen_top.sp) "$root/build/kit/asap7sc7p5t_R.sp" > "$run/cells.spice"

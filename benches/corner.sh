@@ -1,7 +1,8 @@
 #!/bin/bash
 # Corner header for hand runs
-# Usage: benches/corner.sh CORNER [TEMP] [WIRE]
-# The header matches signoff's $SIGNOFF_HEADER, with the corner table of the locked limits.
+# Usage: [VDD=v] [RFAC=r] [CFAC=c] benches/corner.sh CORNER [TEMP] [WIRE]
+# The header matches signoff's $SIGNOFF_HEADER, with the corner table of the locked limits. VDD,
+# RFAC and CFAC, when set, replace the corner's own values and are named in the title line.
 set -eu
 corner=$1
 case "$corner" in
@@ -12,8 +13,18 @@ case "$corner" in
 esac
 temp=${2:-$temp}
 wire=${3:-1}
+
+# apply the overrides
+title="$corner, $temp C, wire $wire"
+[ -z "${VDD:-}" ] || { vdd=$VDD; title="$title, vdd $vdd"; }
+[ -z "${RFAC:-}" ] || { rfac=$RFAC; title="$title, rfac $rfac"; }
+[ -z "${CFAC:-}" ] || { cfac=$CFAC; title="$title, cfac $cfac"; }
+for value in "$vdd" "$rfac" "$cfac"; do
+  [[ $value =~ ^[0-9]*\.?[0-9]+$ ]] || { echo "corner.sh: not a number: $value" >&2; exit 2; }
+done
+
 cat <<H
-* $corner, $temp C, wire $wire (benches/corner.sh)
+* $title (benches/corner.sh)
 .include $PDK_ROOT/asap7/models/ngspice/7nm_$proc.pm
 .option seed=1 pivrel=1e-5 abstol=1e-11
 .temp $temp
