@@ -6,10 +6,7 @@ set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 bin=$root/build/bin/crossings
 cases=$root/tests/cases/crossings
-[ -x "$bin" ] || { echo "crossings tests: $bin is missing (make tools)" >&2; exit 1; }
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-fails=0
+. "$root/tests/meas/lib.sh"
 
 # row OUTPUT FIGURE: the table row of one figure, cells after the held-to text
 row() { awk -F' [|] ' -v f="$2" '$1 == "| " f { out = $3; for (k = 4; k <= NF; ++k) out = out " | " $k; print out }' <<< "$1" | sed 's/ |$//'; }
