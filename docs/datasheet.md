@@ -267,6 +267,39 @@ bench, nominal), fine pump with its dump follower 0.28 mW, coarse pump with its 
 reference cycles in lock (Loop, above). The logic is not in that deck, and the architecture's
 budget for it is 0.5 mW.
 
+## Control logic layout
+
+The control logic (dolmen_ctrl) is placed and routed on asap7 by the kit's stock OpenROAD flow
+(`make flow`). It takes 185 um² with 195 flip-flops and routes with no violation. At the 275 MHz
+reference its worst setup slack is 0.466 ns (slow library) and its worst hold slack 22 ps (fast
+library), with a 5 % derate early and late (flow bench under `signoff sim` on commit 27a7864, on
+the routed layout with the flow's own RC extraction). The fast library gives the second arc of
+XOR2, XNOR2 and HAxp5 a different sense than the slow one, so hold through those cells is timed
+with the slow tables there (signoff/pending).
+
+![Routed control logic](img/ctrl_layout.png)
+
+## Die temperature drift
+
+After lock, a 50 K rise of die temperature over 200 us holds lock in the same band with no new
+search at 3.6, 4.0 and 4.4 GHz (model on the osc and pump tables of both temperatures):
+
+| corner, ramp | largest phase error | least coarse window left | run |
+|---|---|---|---|
+| tt, 25 to 75 C | 0.95 ps | 0.109 V | model bench by hand, commit 7f4c5e4 |
+| ff, -40 to 10 C | 0.73 ps | 0.101 V | model bench by hand, commit 4e971ba |
+| ss, 75 to 125 C | 1.96 ps | 0.081 V | model by hand on ss tables, before the tap buffer's merge |
+
+![Temperature ramp at tt](img/drift_tt.png)
+
+## Crossings
+
+Every block's shortest bench also ran at the crossings of the supply, temperature and passive
+ranges (slow and cold, fast and hot at low supply, R and C against the transistors). The table is
+docs/crossings.md (`make crossings`, schematic). The dump follower's offset at the top of the
+coarse range at ff 125 C and 0.665 V, and the bias's I x R with R and C at 0.8 x at ss 125 C
+below the supply range, miss their block budgets there (signoff/pending).
+
 ## Doubled wire loads
 
 The ring and its tap buffers are the blocks most sensitive to parasitics, so their benches are
