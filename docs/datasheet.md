@@ -295,8 +295,8 @@ search at 3.6, 4.0 and 4.4 GHz (model on the osc and pump tables of both tempera
 ## Crossings
 
 Every block's shortest bench also ran at the crossings of the supply, temperature and passive
-ranges (slow and cold, fast and hot at low supply, R and C against the transistors). The table is
-docs/crossings.md (`make crossings`, schematic). The dump follower's offset at the top of the
+ranges (slow and cold, fast and hot at low supply, R and C against the transistors); the
+crossings table, made by `make crossings`, holds every figure (schematic). The dump follower's offset at the top of the
 coarse range at ff 125 C and 0.665 V, and the bias's I x R with R and C at 0.8 x at ss 125 C
 below the supply range, miss their block budgets there (signoff/pending).
 
