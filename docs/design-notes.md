@@ -2199,3 +2199,20 @@ One case of the thirteen block benches takes about 55 minutes of run time, summe
 at a load near 12: div2, pfd, lockdet, src_supply, ring_latch, refbuf and tap_duty take 3 to 14
 minutes each and the rest seconds. One osc run takes 8 to 10 minutes. The whole call took 93
 minutes.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy; the rows that catch them
+were checked by hand on the patched copy (schematic and model):
+
+| fault | slip | row | hand run on the copy |
+|---|---|---|---|
+| vco_src_hold_caps_to_vss | Cbpg and Cbpc returned to vss, not vdd | src_supply_rejection | srcsupply block deck at tt: 7.2 /V against 0.2 /V (0.069 /V clean) |
+| lf_fine_divider_decade | R4 = R5 written 1.34 kohm | bandwidth_low | model bench at tt: 1.52 to 1.68 MHz, phase margin 22.7 deg, rj 8.98 ps; lock still found in 5.7 us |
+| sdc_wrong_reference | the SDC period for the 225 MHz reference, 4444 ps | flow_period | flow bench: 4.444 ns against 3.636 ns |
+| logic_watchdog_sync_reset | the watchdog flops reset on fdiv | logic_reset | logic bench's reset test (Icarus) |
+
+The model's own parameter file with R4 and R5 at a tenth (CI run of aeabc97's tt parameters)
+gave 1.68 / 1.57 MHz and 24.9 / 22.2 deg at 225 / 275 MHz before the patched copy was run; R3
+at ten times only took the phase margin to 64 deg, and C3 at ten times to 59 deg, so neither
+would have been caught by a row.
