@@ -2202,15 +2202,15 @@ minutes.
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy; the rows that catch them
-were checked by hand on the patched copy (schematic and model):
+Each fault is a patch in tests/faults/ that signoff applies to a copy. The three new ones were
+run by hand on a patched copy before they entered the configuration (schematic and model):
 
 | fault | slip | row | hand run on the copy |
 |---|---|---|---|
 | vco_src_hold_caps_to_vss | Cbpg and Cbpc returned to vss, not vdd | src_supply_rejection | srcsupply block deck at tt: 7.2 /V against 0.2 /V (0.069 /V clean) |
 | lf_fine_divider_decade | R4 = R5 written 1.34 kohm | bandwidth_low | model bench at tt: 1.52 to 1.68 MHz, phase margin 22.7 deg, rj 8.98 ps; lock still found in 5.7 us |
 | sdc_wrong_reference | the SDC period for the 225 MHz reference, 4444 ps | flow_period | flow bench: 4.444 ns against 3.636 ns |
-| logic_watchdog_sync_reset | the watchdog flops reset on fdiv | logic_reset | logic bench's reset test (Icarus) |
+| logic_watchdog_sync_reset | the watchdog flops reset on fdiv | logic_reset | caught by signoff's fault check in earlier CI runs (Icarus reset test) |
 
 The model's own parameter file with R4 and R5 at a tenth (CI run of aeabc97's tt parameters)
 gave 1.68 / 1.57 MHz and 24.9 / 22.2 deg at 225 / 275 MHz before the patched copy was run; R3
