@@ -2216,3 +2216,10 @@ The model's own parameter file with R4 and R5 at a tenth (CI run of aeabc97's tt
 gave 1.68 / 1.57 MHz and 24.9 / 22.2 deg at 225 / 275 MHz before the patched copy was run; R3
 at ten times only took the phase margin to 64 deg, and C3 at ten times to 59 deg, so neither
 would have been caught by a row.
+
+- **Two fault patches did not apply in the CI run of 9dca0ab.** The patches for
+  vco_src_hold_caps_to_vss and lf_fine_divider_decade were written before the circuits' comments
+  were restyled, and their context lines no longer matched, so signoff's fault check failed on
+  them (the other two faults were caught, and all 54 rows were met). Fix: both made again on the
+  restyled circuits (commit 9875cd9); every patch in tests/faults/ applies with `patch -p1
+  --dry-run`.
