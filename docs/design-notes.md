@@ -2208,18 +2208,22 @@ run by hand on a patched copy before they entered the configuration (schematic a
 | fault | slip | row | hand run on the copy |
 |---|---|---|---|
 | vco_src_hold_caps_to_vss | Cbpg and Cbpc returned to vss, not vdd | src_supply_rejection | srcsupply block deck at tt: 7.2 /V against 0.2 /V (0.069 /V clean) |
-| lf_fine_divider_decade | R4 = R5 written 1.34 kohm | bandwidth_low | model bench at tt: 1.52 to 1.68 MHz, phase margin 22.7 deg, rj 8.98 ps; lock still found in 5.7 us |
+| lf_fine_divider_sum | R4 = R5 each written as their sum, 26.8 kohm | bandwidth_high | model on the CI run of 9dca0ab's parameters with R4 and R5 doubled: 14.67 MHz (tt), 21.99 MHz (ff) against 14 MHz, phase margin at least 60.6 deg, cold start locks; model bench on the patched copy below |
 | sdc_wrong_reference | the SDC period for the 225 MHz reference, 4444 ps | flow_period | flow bench: 4.444 ns against 3.636 ns |
 | logic_watchdog_sync_reset | the watchdog flops reset on fdiv | logic_reset | caught by signoff's fault check in earlier CI runs (Icarus reset test) |
 
-The model's own parameter file with R4 and R5 at a tenth (CI run of aeabc97's tt parameters)
-gave 1.68 / 1.57 MHz and 24.9 / 22.2 deg at 225 / 275 MHz before the patched copy was run; R3
-at ten times only took the phase margin to 64 deg, and C3 at ten times to 59 deg, so neither
-would have been caught by a row.
+The first model fault wrote R4 = R5 a decade low (1.34 kohm). On the patched copy the model
+bench gave 1.52 MHz and 22.7 deg at tt and 1.07 MHz at ss, but at ff -40 C the model's filter
+deck found no operating point (trouble at its supply source), so the row had no value there and
+signoff's fault check counts a run that fails as no catch. R3 at ten times only took the phase
+margin to 64 deg, and C3 at ten times to 59 deg, so neither would have been caught by a row. The
+divider written as the sum of its two resistors doubles Rp instead, keeps the loop stable and
+the decks' operating points near their own, and fails bandwidth_high at tt and ff.
 
 - **Two fault patches did not apply in the CI run of 9dca0ab.** The patches for
   vco_src_hold_caps_to_vss and lf_fine_divider_decade were written before the circuits' comments
   were restyled, and their context lines no longer matched, so signoff's fault check failed on
   them (the other two faults were caught, and all 54 rows were met). Fix: both made again on the
   restyled circuits (commit 9875cd9); every patch in tests/faults/ applies with `patch -p1
-  --dry-run`.
+  --dry-run`. A run of the fault check alone on that commit then caught vco_src_hold_caps_to_vss
+  (6.47 to 7.28 /V at the three corners) and showed the decade-low divider failing at ff, above.
