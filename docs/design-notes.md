@@ -2208,7 +2208,7 @@ run by hand on a patched copy before they entered the configuration (schematic a
 | fault | slip | row | hand run on the copy |
 |---|---|---|---|
 | vco_src_hold_caps_to_vss | Cbpg and Cbpc returned to vss, not vdd | src_supply_rejection | srcsupply block deck at tt: 7.2 /V against 0.2 /V (0.069 /V clean) |
-| lf_fine_divider_sum | R4 = R5 each written as their sum, 26.8 kohm | bandwidth_high | model on the CI run of 9dca0ab's parameters with R4 and R5 doubled: 14.67 MHz (tt), 21.99 MHz (ff) against 14 MHz, phase margin at least 60.6 deg, cold start locks; model bench on the patched copy below |
+| lf_fine_divider_sum | R4 = R5 each written as their sum, 26.8 kohm | bandwidth_high | model bench on the patched copy (commit fc90f55), every corner ran through: 14.68 MHz (tt), 11.09 (ss), 21.83 (ff) against 14 MHz; phase margin at least 60.8 deg, lock in 4.5 to 4.9 us and held through the drift ramp |
 | sdc_wrong_reference | the SDC period for the 225 MHz reference, 4444 ps | flow_period | flow bench: 4.444 ns against 3.636 ns |
 | logic_watchdog_sync_reset | the watchdog flops reset on fdiv | logic_reset | caught by signoff's fault check in earlier CI runs (Icarus reset test) |
 
