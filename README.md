@@ -84,6 +84,14 @@ fault check failed only because two fault patches no longer applied to the resty
 | flow_derate | >= 5 % | 5 % early and late | | flow bench, CI run of 9dca0ab |
 | flow_period | <= 3.636 ns | 3.636 ns (refb and fdiv) | | flow bench, CI run of 9dca0ab |
 
+Four planted faults (tests/faults/, each a patch that signoff applies to a copy) show that the
+rows catch a designer's slip: vco_src's hold capacitors returned to vss (src_supply_rejection,
+6.5 to 7.3 /V in signoff's fault check on commit 9875cd9), the fine filter's divider written as
+the sum of its resistors (bandwidth_high, 14.68 MHz at tt and 21.83 MHz at ff in hand runs of the
+model bench on the patched copy, commit fc90f55), the SDC period written for the 225 MHz
+reference (flow_period) and the watchdog's reset made synchronous (logic_reset), both caught in
+the CI run of 9dca0ab.
+
 The settling run's error passes zero about 80 ns after the kick and ends its 32 cycles near
 -12 ps (mean PFD-input skew over the last ten cycles -12.1 ps at tt, -13.2 ps at ss and -15.4 ps
 at ff, CI run of 9dca0ab). That is mostly the coarse path's slow tail, not a static offset of the
