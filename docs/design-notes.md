@@ -2174,7 +2174,10 @@ gain ratio 9.99).
   deck's own first `op`. These crossing runs used ring.sp as it was before commit 4c5e6a7, with
   the tap latches held at 0.6 V; that commit holds them at the rails, which finds the operating
   point of every point at all twelve osc points (section "CI failure at ff -40 C and the CI's
-  length"), so the osc figures at cold and hotlow above are from the older holds.
+  length"), so the osc figures at cold and hotlow above are from the older holds. Rerun with the
+  rail holds (hand runs of `benches/command.sh osc` on commit 022ffcf, schematic): cold (ss -40 C,
+  0.665 V) 8 / 7 / 8 bands, gain ratio 9.80; hotlow (ff 125 C, 0.665 V) 7 / 7 / 7 bands, gain
+  ratio 9.99; and the CI run of 9dca0ab ran ff -40 C itself (7 / 7 / 7, 10.10).
 
 ### Not covered
 
