@@ -26,7 +26,7 @@ wire=$(sed -n 's/^\.param wire *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" |
 [ -n "$vdd" ] && [ -n "$wire" ] || { say "no vdd or wire in header.spice"; exit 1; }
 cp "$here/osc.sp" "$here/source.sp" "$run/"
 cd "$run"
-rm -f src_* ./*.out ./*.dat ./*.held q_*.sp q_*.log q_*.err mm_*.spice mm_jobs.txt
+rm -f src_* ./*.out ./*.dat ./*.held ./*.fine q_*.sp q_*.log q_*.err mm_*.spice mm_jobs.txt
 say "vdd $vdd V, wire $wire, $jobs runs at once"
 
 # An aborted run can still exit 0, so read its log too.
