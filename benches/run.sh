@@ -30,26 +30,29 @@ spice() {  # spice DECK LOG
   fi
 }
 
-# The loop's whole transistor deck, shared by the loop and supply benches: the oscillator
-# bench's band and vc for 4.0 GHz, every slow node's operating point and start drift, and three
-# runs of the oscillator alone with the loop's loads (P_LENGTH each) fitted for f, kc, kf and
-# the divider's delay; with FLAT_LENGTH, a fourth run like the first and longer for the flatness.
+# The loop's whole transistor deck, shared by the loop and supply benches: the band and vc for
+# 4.0 GHz, every slow node's operating point and start drift, and three runs of the oscillator
+# alone with the loop's loads (P_LENGTH each) fitted for f, kc, kf and the divider's delay; with
+# FLAT_LENGTH, a fourth run like the first and longer for the flatness. With EDGES, the band
+# search covers 3.6 and 4.4 GHz too, so that lock/lp_tune.dat holds the band steps there.
 say() { echo "$bench [$SIGNOFF_CORNER]: $*" >&2; }
 calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
 # stop the runs still going when the bench exits
 kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
-deck_prep() {  # deck_prep P_LENGTH [FLAT_LENGTH]
+deck_prep() {  # deck_prep P_LENGTH [FLAT_LENGTH [EDGES]]
   trap 'for p in $(jobs -p); do kill_tree "$p"; done' EXIT
   ftarget=4.0e9   # 16 x 250 MHz
   tref=4e-9
   # ff: the step collapses at 2 ps as the ring starts (design notes)
   tmax=2p; [ "$SIGNOFF_CORNER" = ff ] && tmax=1p
 
-  # band and coarse voltage from the oscillator bench
-  say "osc bench: tuning table"
-  mkdir -p osc && cp header.spice cells.spice osc/
-  bash "$root/benches/osc/run.sh" "$dir/osc" 3 > osc.out
-  read -r b0 b1 b2 b3 b4 vc0 <<< "$("$bin/loopprep" band osc/tune.dat 4.0)"
+  # band and coarse voltage by a short search
+  say "band and vc for 4.0 GHz"
+  mkdir -p lock && cp header.spice cells.spice lock/
+  local targets=$ftarget pick=1
+  [ -z "${3:-}" ] || { targets="3.6e9 $ftarget 4.4e9"; pick=2; }
+  point=$(bash "$root/benches/osc/lockpoint.sh" "$dir/lock" 3 "$tmax" $targets) || { echo "run.sh: no band and vc for 4.0 GHz" >&2; exit 1; }
+  read -r b0 b1 b2 b3 b4 vc0 <<< "$(sed -n "${pick}p" <<< "$point")"
   say "band bits (LSB first) $b0 $b1 $b2 $b3 $b4, vc $vc0 V"
 
   # slow nodes' operating points
@@ -126,7 +129,7 @@ case "$bench" in
     grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log | sed -E 's/^([A-Za-z0-9_]+) *= *([-+0-9.eE]+).*/\1 = \2/'
     ;;
   loop)
-    deck_prep 8n 14n
+    deck_prep 8n 14n edges
 
     # the whole-transistor settle (make loop-full; outside CI): a 180 ps kick, 50 cycles
     if [ "${2:-}" = full ]; then
@@ -145,7 +148,7 @@ case "$bench" in
     kick=128e-12   # lands about 165 ps at the PFD inputs (200 ps aimed gave 234 ps at tt, 238 at ss)
     tcl=$(calc "6e-9 + $dref + $kick + $tref * 0.05 / 6.283185307")
     tcf=$(calc "6e-9 + $dref + $tref * 0.05 / 6.283185307")
-    dfs=$(calc "$("$bin/loopprep" searcherr osc/tune.dat "$vf0" 64) * 1e9")   # 64: the logic's count window
+    dfs=$(calc "$("$bin/loopprep" searcherr lock/lp_tune.dat "$vf0" 64) * 1e9")   # 64: the logic's count window
     vcf=$(calc "$vcl - $dfs / $kc")
     say "settling runs: vc $vcl with a ~165 ps kick; vc $vcf ($dfs Hz slow)"
     sed '/^xosc /s/ dolmen_osc$/ dolmen_osc_behav/' dolmen_top.sp > dolmen_top_behav.sp
@@ -185,7 +188,7 @@ case "$bench" in
     # in parallel: the model's parameters at this corner and the frequency step
     say "model parameters; frequency step"
     mkdir -p params && cp header.spice cells.spice params/
-    bash "$root/benches/model/params.sh" "$dir/params" "$dir/osc" & pidp=$!
+    bash "$root/benches/model/params.sh" "$dir/params" none & pidp=$!
     ffirst=4p; [ "$SIGNOFF_CORNER" = ff ] && ffirst=2p
     settle_run settlef 166n "$tcf" "$vcf" $ffirst & pidf=$!   # 40 reference cycles
 

@@ -95,7 +95,7 @@ static int search_error(const std::string &path, double vm, double window) {
     return 0;
 }
 
-// PARAMS with its osc records replaced by the fitted oscillator, f = f0 + kc (vc - vc0) +
+// PARAMS with its osc records, if any, replaced by the fitted oscillator, f = f0 + kc (vc - vc0) +
 // kf (vf - vf0) in every band, on the corners of the rail (the model interpolates bilinearly).
 static int oscfit(char **argv) {
     std::ifstream in(argv[2]);
@@ -103,12 +103,13 @@ static int oscfit(char **argv) {
     double f0 = number(argv[3]), vc0 = number(argv[4]), vf0 = number(argv[5]);
     double kc = number(argv[6]), kf = number(argv[7]), vdd = number(argv[8]);
     std::string line;
-    int osc = 0;
+    bool ndiv = false;
     while (std::getline(in, line)) {
-        if (line.rfind("osc ", 0) == 0) { ++osc; continue; }
+        if (line.rfind("osc ", 0) == 0) continue;
+        if (line.rfind("ndiv ", 0) == 0) ndiv = true;
         std::printf("%s\n", line.c_str());
     }
-    if (osc == 0) fail(std::string(argv[2]) + " holds no osc record");
+    if (!ndiv) fail(std::string(argv[2]) + " holds no ndiv record: not a parameter file");
     std::printf("# osc: the settling run's behavioural oscillator, fitted to the transistor oscillator\n");
     for (int b = 0; b < 32; ++b)
         for (double vc : {0.0, vdd})

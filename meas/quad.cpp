@@ -2,6 +2,7 @@
 // Usage: quad run FILE TSTART VDD
 //        quad worst RUNFILE...
 //        quad pick TABLE POINTS TARGET_HZ TOL VCMIN VCMAX
+//        quad tune TABLE POINTS
 //        quad match TABLE DRAWN CODE VC VCMIN VCMAX
 #include <algorithm>
 #include <cmath>
@@ -219,6 +220,26 @@ struct Source {
   }
 };
 
+// ring f over source current, from every run (rows: code vc f)
+static void ring_curve(const Source& source, const std::vector<std::vector<double>>& points, const std::string& path,
+                       std::vector<double>& ri, std::vector<double>& rf) {
+  std::vector<std::pair<double, double>> ring;
+  for (const auto& p : points) {
+    if (p[0] != std::floor(p[0])) fail(path + ": band code not whole");
+    if (!(p[2] > 0)) fail(path + ": a run with no frequency");
+    ring.push_back({source.current(static_cast<int>(p[0]), p[1]), p[2]});
+  }
+  std::sort(ring.begin(), ring.end());
+  for (const auto& [i, f] : ring) {
+    if (!ri.empty() && i - ri.back() < 1e-3 * i) continue;  // same current twice: keep one
+    ri.push_back(i);
+    rf.push_back(f);
+  }
+  if (ri.size() < 2) fail(path + ": fewer than two runs at distinct currents");
+  for (size_t i = 1; i < rf.size(); ++i)
+    if (!(rf[i] > rf[i - 1])) fail(path + ": the ring's frequency does not rise with its current");
+}
+
 static int pick(const std::string& table_path, const std::string& points_path, double target, double tol,
                 double vcmin, double vcmax) {
   if (!(target > 0) || !(tol > 0) || !(vcmax > vcmin)) fail("pick: target, tolerance or vc range out of order");
@@ -232,31 +253,28 @@ static int pick(const std::string& table_path, const std::string& points_path, d
       if (!best || std::fabs(p[2] - target) < std::fabs((*best)[2] - target)) best = &p;
   if (best) { std::printf("done %d %.5f\n", static_cast<int>((*best)[0]), (*best)[1]); return 0; }
 
-  // ring f over source current, from every run
-  std::vector<std::pair<double, double>> ring;
-  for (const auto& p : points) {
-    if (p[0] != std::floor(p[0])) fail(points_path + ": band code not whole");
-    if (!(p[2] > 0)) fail(points_path + ": a run with no frequency");
-    ring.push_back({source.current(static_cast<int>(p[0]), p[1]), p[2]});
-  }
-  std::sort(ring.begin(), ring.end());
-  std::vector<double> ri, rf;
-  for (const auto& [i, f] : ring) {
-    if (!ri.empty() && i - ri.back() < 1e-3 * i) continue;  // same current twice: keep one
-    ri.push_back(i);
-    rf.push_back(f);
-  }
-  if (ri.size() < 2) fail("pick: fewer than two runs at distinct currents");
-  for (size_t i = 1; i < rf.size(); ++i)
-    if (!(rf[i] > rf[i - 1])) fail("pick: the ring's frequency does not rise with its current");
-
   // current for the target, then its band and vc
+  std::vector<double> ri, rf;
+  ring_curve(source, points, points_path, ri, rf);
   int code;
   double vc;
   if (!source.choose(interp(rf, ri, target), vcmin, vcmax, code, vc))
     fail("pick: no band reaches " + std::to_string(target * 1e-9) + " GHz within vc " + std::to_string(vcmin) + " to " +
          std::to_string(vcmax) + " V");
   std::printf("next %d %.5f\n", code, vc);
+  return 0;
+}
+
+// ---- tune
+// The tuning table "band vc f_GHz" at every band and vc of the source table, the ring's f(I)
+// taken from the runs; it is close only near the runs' currents.
+static int tune(const std::string& table_path, const std::string& points_path) {
+  const Source source(table_path);
+  std::vector<double> ri, rf;
+  ring_curve(source, table(points_path, 3), points_path, ri, rf);
+  for (const auto& [code, vcs] : source.vc)
+    for (size_t k = 0; k < vcs.size(); ++k)
+      std::printf("%d %.4f %.6f\n", code, vcs[k], interp(ri, rf, source.amps.at(code)[k]) * 1e-9);
   return 0;
 }
 
@@ -281,11 +299,13 @@ int main(int argc, char** argv) {
   if (mode == "pick" && argc == 8)
     return pick(argv[2], argv[3], number(argv[4], "target"), number(argv[5], "tolerance"), number(argv[6], "vcmin"),
                 number(argv[7], "vcmax"));
+  if (mode == "tune" && argc == 4) return tune(argv[2], argv[3]);
   if (mode == "match" && argc == 8)
     return match(argv[2], argv[3], number(argv[4], "code"), number(argv[5], "vc"), number(argv[6], "vcmin"),
                  number(argv[7], "vcmax"));
   std::fprintf(stderr,
                "usage: quad run FILE TSTART VDD | quad worst RUNFILE... | "
-               "quad pick TABLE POINTS TARGET_HZ TOL VCMIN VCMAX | quad match TABLE DRAWN CODE VC VCMIN VCMAX\n");
+               "quad pick TABLE POINTS TARGET_HZ TOL VCMIN VCMAX | quad tune TABLE POINTS | "
+               "quad match TABLE DRAWN CODE VC VCMIN VCMAX\n");
   return 2;
 }

@@ -1,12 +1,13 @@
 #!/bin/bash
 # Loop model parameters at one corner
 # Usage: benches/model/params.sh RUN_DIR [OSC_DIR]
-# OSC_DIR is a folder where the osc bench already ran in this call. No params.txt is left
+# OSC_DIR is a folder where the osc bench already ran in this call, or "none" to leave the osc
+# records out (the loop bench puts its fitted oscillator in their place). No params.txt is left
 # when any run or reduction fails.
 set -euo pipefail
 run=$(cd "${1:?usage: benches/model/params.sh RUN_DIR [OSC_DIR]}" && pwd)
 osc_dir=${2:-}
-[ -z "$osc_dir" ] || osc_dir=$(cd "$osc_dir" && pwd)
+[ -z "$osc_dir" ] || [ "$osc_dir" = none ] || osc_dir=$(cd "$osc_dir" && pwd)
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 bin=$root/build/bin
@@ -78,7 +79,9 @@ else
 fi
 
 # oscillator over the whole rail
-if [ -n "$osc_dir" ]; then
+if [ "$osc_dir" = none ]; then
+  echo "params: no osc table; osc records left out" >&2
+elif [ -n "$osc_dir" ]; then
   echo "params: osc table from $osc_dir" >&2
 else
   osc_dir=$run/osc
@@ -87,7 +90,7 @@ else
   cp header.spice cells.spice "$osc_dir/"
   bash "$root/benches/osc/run.sh" "$osc_dir" > "$osc_dir/osc.out"
 fi
-"$bin/params" osc "$osc_dir/tune3.dat" "$vdd" >> $out
+[ "$osc_dir" = none ] || "$bin/params" osc "$osc_dir/tune3.dat" "$vdd" >> $out
 
 # write the file whole or not at all
 {

@@ -168,6 +168,25 @@ must_fail "tr: closed after the last edge" "no divider edge" tr "$work/t_late_up
 awk 'NR == 30 { $4 = "x" } { print }' "$work/t_late_up.dat" > "$work/t_garbled.dat"
 must_fail "tr: garbled value" "t_garbled.dat:30: not a number" tr "$work/t_garbled.dat" 0.7 0.5e-9 4e-9
 
+# oscfit: osc records replaced, or added where there were none; f = f0 + kc dvc + kf dvf
+printf 'corner tt\nndiv 16\nosc 3 0.2 0.35 3.9e9\nosc 4 0.2 0.35 4.1e9\n' > "$work/p_osc.txt"
+printf 'corner tt\nndiv 16\n' > "$work/p_none.txt"
+for f in p_osc p_none; do
+    if "$prep" oscfit "$work/$f.txt" 4e9 0.35 0.35 2e9 3e8 0.7 > "$work/$f.out" 2> "$work/stderr"; then
+        n=$(grep -c '^osc ' "$work/$f.out"); g=$(awk '$1 == "osc" && $2 == 7 && $3 == 0.7 && $4 == 0 { print $5 }' "$work/$f.out")
+        [ "$n" = 128 ] && pass "oscfit $f: $n osc records (128)" || fail "oscfit $f: $n osc records (128)"
+        awk -v g="$g" 'BEGIN { exit !(g > 4.594999e9 && g < 4.595001e9) }' && pass "oscfit $f: band 7 at vc 0.7, vf 0: $g (4.595e9)" \
+            || fail "oscfit $f: band 7 at vc 0.7, vf 0: ${g:-missing} (4.595e9)"
+    else
+        fail "oscfit $f: exit non-zero ($(cat "$work/stderr"))"
+    fi
+done
+printf 'corner tt\nosc 3 0.2 0.35 3.9e9\n' > "$work/p_bad.txt"
+if "$prep" oscfit "$work/p_bad.txt" 4e9 0.35 0.35 2e9 3e8 0.7 > /dev/null 2> "$work/stderr"; then fail "oscfit without ndiv: accepted"
+else pass "oscfit without ndiv: rejected ($(cat "$work/stderr"))"; fi
+if "$prep" oscfit "$work/none.txt" 4e9 0.35 0.35 2e9 3e8 0.7 > /dev/null 2> "$work/stderr"; then fail "oscfit, missing file: accepted"
+else pass "oscfit, missing file: rejected ($(cat "$work/stderr"))"; fi
+
 if (( failures )); then
     echo "loop_prep: $failures failures" >&2
     exit 1

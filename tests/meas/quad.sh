@@ -87,6 +87,16 @@ got=$("$bin" match "$work/src.dat" "$work/src95.dat" 28 0.35 0.2 0.5 2> "$work/e
 got=$("$bin" match "$work/src95.dat" "$work/src.dat" 30 0.35789 0.2 0.5 2> "$work/err")
 [ "$got" = "28 0.35000" ] && ok "match, back: $got (28 0.35000)" || bad "match, back: $got (28 0.35000)"
 
+# tuning table from two runs: f = 1e13 x I at every band and vc
+head -2 "$work/pts.dat" > "$work/pts2.dat"
+"$bin" tune "$work/src.dat" "$work/pts2.dat" > "$work/tune.dat" 2> "$work/err" || bad "tune: rejected ($(head -1 "$work/err"))"
+got=$(awk '$1 == 28 && $2 == 0.35 { print $3 }' "$work/tune.dat")
+[ "$got" = "3.950000" ] && ok "tune: band 28 at 0.35 V: $got GHz (3.95)" || bad "tune: band 28 at 0.35 V: ${got:-missing} GHz (3.95)"
+got=$(awk '$1 == 0 && $2 == 0.2 { print $3 }' "$work/tune.dat")
+[ "$got" = "1.000000" ] && ok "tune: band 0 at 0.2 V: $got GHz (1.0)" || bad "tune: band 0 at 0.2 V: ${got:-missing} GHz (1.0)"
+got=$(wc -l < "$work/tune.dat")
+[ "$got" = 224 ] && ok "tune: $got rows (32 bands x 7 vc)" || bad "tune: $got rows (224)"
+
 # inputs that must fail
 echo "quad: inputs that must fail" >&2
 refuse() {
@@ -112,6 +122,7 @@ awk '$1 == 5 && $2 > 0.3 { $3 = 1e-6 } { print }' "$work/src.dat" > "$work/srcba
 refuse "pick: current falls with vc" pick "$work/srcbad.dat" "$work/pts.dat" 3.95e9 0.002 0.2 0.5
 printf '2 0.35 2.65e9\n15 0.35 1.35e9\n' > "$work/ptsbad.dat"
 refuse "pick: frequency falls with current" pick "$work/src.dat" "$work/ptsbad.dat" 3.95e9 0.002 0.2 0.5
+refuse "tune: frequency falls with current" tune "$work/src.dat" "$work/ptsbad.dat"
 refuse "match: no band gives the current" match "$work/src.dat" "$work/src95.dat" 31 0.5 0.2 0.5
 
 [ "$fails" = 0 ] && echo "quad: all pass" || { echo "quad: $fails failed"; exit 1; }
