@@ -1978,6 +1978,20 @@ on one bench at one corner (schematic):
    1, at 2 ps (hand run on commit 66c0f57, schematic): 3.358 deg, duty 49.656 to 51.237 %, no run
    held or repeated, 40 CPU minutes at three runs at once on a machine loaded 8 to 15 (the CI run
    of aeabc97 at 1 ps: 3.38 deg, 49.66 to 51.20 %).
+6. Band and vc for the loop and supply benches by a short search (benches/osc/lockpoint.sh)
+   in place of the oscillator bench's whole tuning table, which each of the two benches ran at
+   every corner (about 15 CPU minutes and 6 to 8 minutes of each job's critical path). The
+   search uses the quad bench's nominal decks (source DC table over 32 bands, ring transients
+   with the lanes' real loads, secant over f(I) to within 0.2 %). Hand runs on the decks of the
+   CI run of 9dca0ab (schematic), three targets: tt band 9 at vc 0.35940 V (263 CPU s), ss band
+   12 at 0.36325 V (271 s), ff band 7 at 0.33007 V (276 s); the table had given bands 9, 12, 7
+   at 0.3621, 0.3642, 0.3326 V, and the fit of the loop's own oscillator runs put the lock point
+   at 0.35942, 0.36320, 0.33010 V. The loop's frequency step, half a band step plus half a
+   count, from the same runs (`quad tune`): 114.5 / 90.6 / 135.8 MHz against 110.0 / 92.6 /
+   140.9 MHz from the table. At ff -40 C the quad deck found no operating point (NaN, also with
+   the ring held at 0.19 V or 0.25 V, and without the dividers); holding each divider's latches
+   for the operating point cures it, so the search adds those holds. The ff search runs at 1 ps
+   (at 2 ps every probe stopped).
 
 ## Logic flow
 
