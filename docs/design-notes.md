@@ -1989,8 +1989,8 @@ on one bench at one corner (schematic):
    at 0.35942, 0.36320, 0.33010 V. The loop's frequency step, half a band step plus half a
    count, from the same runs (`quad tune`): 114.5 / 90.6 / 135.8 MHz against 110.0 / 92.6 /
    140.9 MHz from the table. At ff -40 C the quad deck found no operating point (NaN, also with
-   the ring held at 0.19 V or 0.25 V, and without the dividers); holding each divider's latches
-   for the operating point cures it, so the search adds those holds. The ff search runs at 1 ps
+   the ring held at 0.19 V or 0.25 V); holding each divider's latches for the operating point
+   cures it, so the search adds those holds. The ff search runs at 1 ps
    (at 2 ps every probe stopped).
 
 ## Logic flow
