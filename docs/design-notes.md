@@ -1992,6 +1992,11 @@ on one bench at one corner (schematic):
    the ring held at 0.19 V or 0.25 V); holding each divider's latches for the operating point
    cures it, so the search adds those holds. The ff search runs at 1 ps
    (at 2 ps every probe stopped).
+7. Whole deck at ff at 2 ps again, with the solver eased instead of the step (the loop bench's
+   ten-cycle deck of commit 2d7dad6, hand runs, schematic): itl4 = 50, gear with itl4 = 100, and
+   trtol = 1 each stopped at the ring's start with NaN at the kit buffer's node that drives cal
+   (cal/xbref). The ff decks stay at 1 ps; this was the third recorded attempt at 2 ps on the
+   whole deck.
 
 ## Logic flow
 
