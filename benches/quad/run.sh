@@ -76,14 +76,16 @@ one() {
   echo "quad: $name (band $code, vc $vc V, draw $draw): $(awk '$1 == "f_hz" {printf "%.4f GHz", $3 * 1e-9}' "$name.out")" >&2
 }
 
-# source DC table: DRAW CODES...
+# source DC table of a draw, 32 bands x 13 vc
 source_table() {
-  local draw=$1; shift
-  sed -e "s|@CELLS@|$(cells "$draw")|; s/@M@/$(suffix "$draw" 0)/g; s/@CODES@/$*/; s/@OUT@/src_${draw}_/" \
+  local draw=$1
+  sed -e "s|@CELLS@|$(cells "$draw")|; s/@M@/$(suffix "$draw" 0)/g; s/@OUT@/src_$draw.txt/" \
     source.sp > "q_src$draw.sp"
   spice "q_src$draw.sp" "q_src$draw.log" || return 1
-  local code
-  for code in "$@"; do awk '{ print $2, $1, $3 }' "src_${draw}_$code"; done > "src$draw.dat"
+  awk '{ print $2, $1, $3 }' "src_$draw.txt" > "src$draw.dat"
+  local rows
+  rows=$(wc -l < "src$draw.dat")
+  [ "$rows" = 416 ] || { echo "quad: source table $draw has $rows rows, not 416" >&2; return 1; }
 }
 export -f spice cells suffix one source_table
 export bin vdd
@@ -96,7 +98,7 @@ tstop() { awk -v f="$1" 'BEGIN { printf "%.4e", 1.2e-9 + 5 / f }'; }
 
 # source current by band, vr at 0.4 V
 say "source current: 32 bands, vc $vcmin to $vcmax V"
-source_table 0 $(seq 0 31)
+source_table 0
 
 # ring frequency at three bands
 say "ring frequency at bands 2, 15, 29, vc 0.35 V"
@@ -144,7 +146,7 @@ done
 
 # retune each seed to the nominal current, as the loop would
 say "source current of every seed: 32 bands"
-for seed in $(seq 1 $seeds); do echo "source_table $seed $(seq -s ' ' 0 31)"; done | batch
+for seed in $(seq 1 $seeds); do echo "source_table $seed"; done | batch
 for seed in $(seq 1 $seeds); do
   for i in 0 1 2; do
     read -r code vc <<< "${chosen[$i]}"
