@@ -81,6 +81,10 @@ Ik 0 p0 pulse(0 20u 5p 5p 5p 20p 1)
 .ic v(xt270.x)=0 v(xt270.y)=@VDD@ v(xt270.u)=@VDD@ v(xt270.w)=0
 .ic v(xt315.x)=0 v(xt315.y)=@VDD@ v(xt315.u)=@VDD@ v(xt315.w)=0
 
+* Newton from zero fails on this deck (every run at tt, either wire), so start with gmin
+* stepping, which starts from zero anyway.
+.option noopiter
+
 .save v(clk0) v(clk90) v(clk180) v(clk270) i(Vddt)
 .control
 tran 2p @TSTOP@ 0 2p
