@@ -2249,3 +2249,79 @@ the decks' operating points near their own, and fails bandwidth_high at tt and f
   restyled circuits (commit 9875cd9); every patch in tests/faults/ applies with `patch -p1
   --dry-run`. A run of the fault check alone on that commit then caught vco_src_hold_caps_to_vss
   (6.47 to 7.28 /V at the three corners) and showed the decade-low divider failing at ff, above.
+
+## The quad bench's CPU
+
+The quad bench runs at tt, wire 1 and wire 2, and in the CI run of 9dca0ab it took about 40 CPU
+minutes a wire. Its decks and checks are unchanged here: 30 seeds, 15 mV at one fin, 3.6, 4.0 and
+4.4 GHz, 1.2 ns to settle and five periods read at a 2 ps maximum step. Two cuts were taken,
+both numerical, and four attempts were not. Deck-level figures below are schematic, from the
+CI run's own decks of seed 1 (q_mm_3g6_1 and q_mm_4g4_1, tt, wire 1) run by hand, and CPU is
+ngspice's user time on a machine shared with other jobs, where the same deck varied by up to 40 %
+between runs. Iteration counts are given where that noise would hide the change.
+
+| attempt | CPU, before | CPU, after | figures | taken |
+|---|---|---|---|---|
+| source table as one nested DC sweep | 22.7 s a table (seed 1) | 1.5 s | same bands and vc (one vc of 90 moved by 10 uV) | yes |
+| no direct Newton at the operating point | 5493 iterations (seed 1, 3.6 GHz) | 5392 | output bit for bit the same | yes |
+| KLU in the transients | 0.85 s factor and solve (seed 1, 3.6 GHz) | 0.59 s, 1.5 % of the run | same to four decimals | no |
+| settle shorter than 1.2 ns | | | duty moves up to 0.07 % | no |
+| ring held at its running mean, shorter settle | | | duty moves 0.03 % at the same settle | no |
+| four periods in place of five | | 10 % fewer steps | duty moves 0.015 % | no |
+
+- **The source tables cost as much as the transients.** Each table ran one `dc` command a band,
+  and every `dc` command starts from zero, where Newton fails on bias and vco_src, so each band
+  went through dynamic gmin stepping: seed 1's table took 33 gmin steppings and 106,819
+  iterations, 22.7 s, and the 31 tables of a call about 12 CPU minutes. Fix: source.sp sweeps vc
+  inside a sweep of one band source, whose bits drive the five band inputs through the same 1k
+  resistors, so each band starts from the last band's solution (3,973 iterations, 1.5 s). All 31
+  tables of the CI run's seeds at wire 1 took 51 s. Against the CI's tables the currents agree
+  within 8.3e-4 at vc = 0.2 V, the first point of a band, where the two paths converge from far
+  apart, and within 3.5e-5 elsewhere (2.9e-5 over vc 0.3 to 0.4 V, where the seeds' points lie).
+  With the new tables the band search, replayed on the CI run's own runs, made the same three
+  picks in each of its rounds, and the 90 seed points kept their bands, with one vc moved by
+  10 uV (seed 2, 4.0 GHz).
+- **The transients' operating point.** Newton from zero failed in all 199 transients of the CI
+  run of 9dca0ab (both wires) and each went on to dynamic gmin stepping. `.option noopiter` goes
+  there first and saves the 100 failed iterations, 1.8 % of a run. On seed 1 at 3.6 and 4.4 GHz
+  the written waveforms were byte for byte those without it.
+- **KLU.** The BSIM-CMG model evaluation takes about 92 % of a transient's analysis time, and
+  factoring and solving about 5 %. KLU cut factoring and solving from 0.85 to 0.59 s (seed 1,
+  3.6 GHz) and from 0.97 to 0.54 s (4.4 GHz), 1.5 to 2.5 % of a run, with the same figures to
+  four decimals. Like attempt 4 of the last section, not worth a change to every deck's
+  numerics. Not taken.
+- **The figures are not settled at 1.2 ns.** A 4.5 ns run of seed 1 at 4.4 GHz with every node
+  saved (old deck) shows the taps' gate nodes (g1, g2) start 30 to 60 mV from their running mean
+  and settle with a time constant near 0.65 ns, the bias resistor against the coupling capacitor
+  and gate. At 1.2 ns they are still 4 to 9 mV away. Read over five periods from a later start,
+  the same run gives:
+
+  | start (ns) | f (GHz) | duty (%) | quadrature error (deg) |
+  |---|---|---|---|
+  | 0.6 | 4.4066 | 50.308 to 51.102 | 1.913 |
+  | 0.8 | 4.4053 | 50.294 to 50.987 | 1.777 |
+  | 1.0 | 4.4043 | 50.239 to 50.920 | 1.724 |
+  | 1.2 (the bench) | 4.4035 | 50.196 to 50.877 | 1.720 |
+  | 2.0 | 4.4021 | 50.142 to 50.816 | 1.719 |
+  | 3.0 | 4.4017 | 50.131 to 50.804 | 1.728 |
+
+  Seed 1 at 3.6 GHz (3.5 ns run) reads 1.547 deg and 50.157 to 50.783 % from 1.2 ns and 1.547
+  deg and 50.109 to 50.732 % from 2.0 ns. So a shorter settle moves duty by more than the
+  numerical noise (0.01 % between 1 ps and 2 ps steps), and the bench's duty reads up to 0.07 %
+  above the value from 3 ns, with f 0.04 % high. Quadrature error is within 0.01 deg of settled.
+  Not taken.
+- **Starting the ring at its running mean.** The ring rests at its mid-point at the operating
+  point (0.238 V, with vr at 0.478 V, seed 1, 4.4 GHz) and runs with a mean near 0.172 V (vr
+  0.353 V), so each tap's coupling capacitor starts with the wrong charge. With the eight ring
+  nodes held at 0.172 V for the operating point (six gates saved), the gates started -19 to
+  +12 mV from their mean at 3.3 ns, g1 and g2 in opposite directions, and were within 1.5 mV by
+  1.2 ns. The figures still moved: 1.694 deg and 50.178 to 50.844 % from 1.2 ns, 1.722 deg and
+  50.132 to 50.806 % from 2.3 ns. From 1.2 ns they differ from the bench's (1.720 deg, 50.196
+  to 50.877 %) by 0.03 deg and 0.03 %, beyond the noise, and a preset that matched each seed's
+  settled state would need a longer run of that seed first. What else settles after the gates
+  was not found. Not taken.
+- **Four periods in place of five.** From the same runs, four periods after 1.2 ns move duty by
+  0.015 % and 0.014 %, quadrature error by 0.006 deg and 0.003 deg and f by 0.006 % and
+  0.008 % (seed 1 at 4.4 and 3.6 GHz), against 10 % fewer steps. The worst of 90 would not stay the same, so not
+  taken. Three periods leave the reduction too few edges.
+
