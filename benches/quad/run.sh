@@ -26,8 +26,18 @@ wire=$(sed -n 's/^\.param wire *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" |
 [ -n "$vdd" ] && [ -n "$wire" ] || { say "no vdd or wire in header.spice"; exit 1; }
 cp "$here/osc.sp" "$here/source.sp" "$run/"
 cd "$run"
-rm -f src_* ./*.out ./*.dat ./*.held ./*.fine q_*.sp q_*.log q_*.err mm_*.spice mm_jobs.txt
+rm -f quad_cells.spice src_* ./*.out ./*.dat ./*.held ./*.fine q_*.sp q_*.log q_*.err mm_*.spice mm_jobs.txt
 say "vdd $vdd V, wire $wire, $jobs runs at once"
+
+# the five cells alone, so a run does not parse the kit's 7 MB
+# ngspice keeps a subcircuit's first definition, and so does this.
+used="bias vco_src vco_ring tapbuf div2"
+awk -v used="$used" 'BEGIN { n = split(used, u); for (i = 1; i <= n; i++) want[u[i]] = 1 }
+  $1 == ".subckt" { on = ($2 in want) && !seen[$2]++ } on { print } $1 == ".ends" { on = 0 }' \
+  cells.spice > quad_cells.spice
+for c in $used; do
+  grep -q "^\.subckt $c " quad_cells.spice || { say "no subcircuit $c in cells.spice"; exit 1; }
+done
 
 # An aborted run can still exit 0, so read its log too.
 spice() {  # spice DECK LOG
@@ -42,7 +52,7 @@ spice() {  # spice DECK LOG
 }
 
 # plain cells or a seed's offset copies
-cells() { [ "$1" = 0 ] && echo cells.spice || echo "cells.spice\n.include mm_$1.spice"; }
+cells() { [ "$1" = 0 ] && echo quad_cells.spice || echo "quad_cells.spice\n.include mm_$1.spice"; }
 suffix() { [ "$1" = 0 ] || echo "_m$2"; }
 
 # one transient: NAME CODE VC TSTOP DRAW
