@@ -2254,16 +2254,18 @@ the decks' operating points near their own, and fails bandwidth_high at tt and f
 
 The quad bench runs at tt, wire 1 and wire 2, and in the CI run of 9dca0ab it took about 40 CPU
 minutes a wire. Its decks and checks are unchanged here: 30 seeds, 15 mV at one fin, 3.6, 4.0 and
-4.4 GHz, 1.2 ns to settle and five periods read at a 2 ps maximum step. Two cuts were taken,
-both numerical, and four attempts were not. Deck-level figures below are schematic, from the
-CI run's own decks of seed 1 (q_mm_3g6_1 and q_mm_4g4_1, tt, wire 1) run by hand, and CPU is
-ngspice's user time on a machine shared with other jobs, where the same deck varied by up to 40 %
-between runs. Iteration counts are given where that noise would hide the change.
+4.4 GHz, 1.2 ns to settle and five periods read at a 2 ps maximum step. Three cuts were taken,
+none of which changes what is simulated, and four attempts were not. Deck-level figures below
+are schematic, from the CI run's own decks of seed 1 (q_mm_3g6_1 and q_mm_4g4_1, tt, wire 1) run
+by hand. CPU is user time on a machine shared with other jobs, where the same deck's CPU varied
+by up to 40 % between runs, so iteration counts are given where that noise would hide the
+change, and the whole bench was timed old and new side by side (below).
 
 | attempt | CPU, before | CPU, after | figures | taken |
 |---|---|---|---|---|
 | source table as one nested DC sweep | 22.7 s a table (seed 1) | 1.5 s | same bands and vc (one vc of 90 moved by 10 uV) | yes |
-| no direct Newton at the operating point | 5493 iterations (seed 1, 3.6 GHz) | 5392 | output bit for bit the same | yes |
+| no direct Newton at the operating point | 5493 iterations (seed 1, 3.6 GHz) | 5392 | output byte for byte the same | yes |
+| decks include the five cells, not the kit | 0.6 to 1.0 s loading a run | 3 ms | output byte for byte the same | yes |
 | KLU in the transients | 0.85 s factor and solve (seed 1, 3.6 GHz) | 0.59 s, 1.5 % of the run | same to four decimals | no |
 | settle shorter than 1.2 ns | | | duty moves up to 0.07 % | no |
 | ring held at its running mean, shorter settle | | | duty moves 0.03 % at the same settle | no |
@@ -2285,6 +2287,11 @@ between runs. Iteration counts are given where that noise would hide the change.
   run of 9dca0ab (both wires) and each went on to dynamic gmin stepping. `.option noopiter` goes
   there first and saves the 100 failed iterations, 1.8 % of a run. On seed 1 at 3.6 and 4.4 GHz
   the written waveforms were byte for byte those without it.
+- **Every run parsed the kit.** cells.spice carries the kit's cell library after the five
+  cells (7.4 MB), and ngspice took 0.6 to 1.0 s a run to load it, in about 130 runs a call. Fix:
+  run.sh copies the five subcircuits into quad_cells.spice (8 kB), keeping the first definition
+  of each as ngspice does, and the decks include that. Loading took 3 ms, and seed 1's waveforms
+  at 3.6 and 4.4 GHz and its source table were byte for byte the same.
 - **KLU.** The BSIM-CMG model evaluation takes about 92 % of a transient's analysis time, and
   factoring and solving about 5 %. KLU cut factoring and solving from 0.85 to 0.59 s (seed 1,
   3.6 GHz) and from 0.97 to 0.54 s (4.4 GHz), 1.5 to 2.5 % of a run, with the same figures to
@@ -2322,6 +2329,7 @@ between runs. Iteration counts are given where that noise would hide the change.
   was not found. Not taken.
 - **Four periods in place of five.** From the same runs, four periods after 1.2 ns move duty by
   0.015 % and 0.014 %, quadrature error by 0.006 deg and 0.003 deg and f by 0.006 % and
-  0.008 % (seed 1 at 4.4 and 3.6 GHz), against 10 % fewer steps. The worst of 90 would not stay the same, so not
-  taken. Three periods leave the reduction too few edges.
+  0.008 % (seed 1 at 4.4 and 3.6 GHz), against 10 % fewer steps. Moves of this size exceed the
+  noise, and the worst of 90 was not rerun with four periods. Not taken. Three periods leave the
+  reduction too few edges.
 
