@@ -1,0 +1,140 @@
+# Quad deck steps
+# Sourced by benches/quad/run.sh and benches/osc/lockpoint.sh. The caller sets tag (its name in
+# messages) and jobs, and may set step (2p) and holds (.ic lines added before .control).
+quad_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+bin=$(cd "$quad_dir/../.." && pwd)/build/bin
+step=${step:-2p}
+holds=${holds:-}
+vcmin=0.2
+vcmax=0.5
+tol=0.002
+say() { echo "$tag: $*" >&2; }
+
+# check the inputs, read vdd, then start the run folder afresh
+prepare() {  # prepare RUN_DIR BINARY...
+  local run=$1 f
+  shift
+  for f in "$run/header.spice" "$run/cells.spice" "$@"; do
+    [ -e "$f" ] || { say "missing $f"; return 1; }
+  done
+  export SPICE_USERINIT_DIR=${SPICE_USERINIT_DIR:-$quad_dir/../../build/spice}
+  vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)
+  [ -n "$vdd" ] || { say "no vdd in header.spice"; return 1; }
+  export vdd
+  cp "$quad_dir/osc.sp" "$quad_dir/source.sp" "$run/"
+  cd "$run"
+  rm -f quad_cells.spice src_* ./*.out ./*.dat ./*.held ./*.fine q_*.sp q_*.log q_*.err mm_*.spice mm_jobs.txt
+  take_cells
+}
+
+# copy the five cells alone, so a run does not parse the kit's 7 MB
+# ngspice keeps a subcircuit's first definition, and so does this.
+take_cells() {
+  local used="bias vco_src vco_ring tapbuf div2" c
+  awk -v used="$used" 'BEGIN { n = split(used, u); for (i = 1; i <= n; i++) want[u[i]] = 1 }
+    $1 == ".subckt" { on = ($2 in want) && !seen[$2]++ } on { print } $1 == ".ends" { on = 0 }' \
+    cells.spice > quad_cells.spice
+  for c in $used; do
+    grep -q "^\.subckt $c " quad_cells.spice || { say "no subcircuit $c in cells.spice"; return 1; }
+  done
+}
+
+# An aborted run can still exit 0, so read its log too.
+spice() {  # spice DECK LOG
+  if ! ngspice -b "$1" > "$2" 2>&1; then
+    tail -5 "$2" >&2; say "ngspice failed on $1 (see $PWD/$2)"; return 1
+  fi
+  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!|IC on non-existent node' "$2"; then
+    grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!|IC on non-existent' "$2" | head -3 >&2
+    say "$1 did not run clean (see $PWD/$2)"; return 1
+  fi
+  grep -q '^quad_[a-z]*_*done = 1' "$2" || { say "$1 stopped early"; return 1; }
+}
+
+# plain cells or a seed's offset copies
+cells() { [ "$1" = 0 ] && echo quad_cells.spice || echo "quad_cells.spice\n.include mm_$1.spice"; }
+suffix() { [ "$1" = 0 ] || echo "_m$2"; }
+
+# one transient: NAME CODE VC TSTOP DRAW
+one() {
+  local name=$1 code=$2 vc=$3 tstop=$4 draw=$5 k
+  local expr="s|@CELLS@|$(cells "$draw")|; s/@M@/$(suffix "$draw" 0)/g; s/@VC@/$vc/; s/@VDD@/$vdd/g"
+  expr="$expr; s/@TSTOP@/$tstop/; s/@OUT@/q_$name.dat/; s/^tran 2p \(.*\) 0 2p$/tran $step \1 0 $step/"
+  for k in 0 1 2 3 4; do expr="$expr; s/@B$k@/$((code >> k & 1))/"; done
+  for k in 0 1 2 3 4 5 6 7; do expr="$expr; s/@T$k@/$(suffix "$draw" $k)/"; done
+  sed -e "$expr" osc.sp > "q_$name.sp"
+  grep -q "^tran $step " "q_$name.sp" && grep -q '^\.control$' "q_$name.sp" \
+    || { say "no tran or .control line to set in osc.sp"; return 1; }
+  [ -z "$holds" ] || sed -i "s/^\.control$/$holds\n.control/" "q_$name.sp"
+  if ! spice "q_$name.sp" "q_$name.log" 2> "q_$name.err"; then
+    if grep -q 'operating point could not be simulated' "q_$name.log"; then
+      # With no operating point at the ring's mid-point, hold the ring nodes at 0.19 V, about
+      # their running mean, so both inputs of every tap start alike.
+      say "$name: no operating point; rerun with the ring held at 0.19 V"
+      sed -i 's/^\.control$/.ic v(p0)=0.19 v(p1)=0.19 v(p2)=0.19 v(p3)=0.19 v(n0)=0.19 v(n1)=0.19 v(n2)=0.19 v(n3)=0.19\n.control/' "q_$name.sp"
+      spice "q_$name.sp" "q_$name.log" || return 1
+      touch "$name.held"
+    elif [ "$step" != 1p ] && grep -q 'Timestep too small' "q_$name.log"; then
+      # 2 ps moved quad 0.012 deg, duty 0.01 % and f 0.03 % against 1 ps (tt, seed 1)
+      say "$name: stopped at $step steps; rerun at 1 ps"
+      sed -i "s/^tran $step \(.*\) 0 $step$/tran 1p \1 0 1p/" "q_$name.sp"
+      spice "q_$name.sp" "q_$name.log" || return 1
+      touch "$name.fine"
+    else
+      cat "q_$name.err" >&2; return 1
+    fi
+  fi
+  "$bin/quad" run "q_$name.dat" 1.2e-9 "$vdd" > "$name.out" || { say "no figures from run $name"; return 1; }
+  rm -f "q_$name.dat"
+  say "$name (band $code, vc $vc V, draw $draw): $(awk '$1 == "f_hz" {printf "%.4f GHz", $3 * 1e-9}' "$name.out")"
+}
+
+# source DC table of a draw, 32 bands x 13 vc
+source_table() {
+  local draw=$1 rows
+  sed -e "s|@CELLS@|$(cells "$draw")|; s/@M@/$(suffix "$draw" 0)/g; s/@OUT@/src_$draw.txt/" \
+    source.sp > "q_src$draw.sp"
+  spice "q_src$draw.sp" "q_src$draw.log" || return 1
+  awk '{ print $2, $1, $3 }' "src_$draw.txt" > "src$draw.dat"
+  rows=$(wc -l < "src$draw.dat")
+  [ "$rows" = 416 ] || { say "source table $draw has $rows rows, not 416"; return 1; }
+}
+export -f say spice cells suffix one source_table
+export tag bin step holds
+
+# parallel runs, one a line of stdin
+batch() { xargs -P "$jobs" -L 1 bash -c '"$@"' job; }
+
+# settle 1.2 ns, then five periods
+tstop() { awk -v f="$1" 'BEGIN { printf "%.4e", 1.2e-9 + 5 / f }'; }
+
+# band and vc for each target, within tol, from the nominal source table (src0.dat)
+# Sets chosen[i] to "code vc" and leaves every run's "name code vc" in runs.dat and its
+# "code vc f" in points.dat.
+search() {  # search TARGET_HZ...
+  local targets=("$@") round todo i verdict name code vc
+  say "ring frequency at bands 2, 15, 29, vc 0.35 V"
+  printf 'one probe%s %s 0.35 3.0e-9 0\n' 2 2 15 15 29 29 | batch
+  for code in 2 15 29; do echo "probe$code $code 0.35"; done > runs.dat
+  declare -gA chosen=()
+
+  # secant rounds, runs shared
+  for round in 1 2 3 4 5; do
+    while read -r name code vc; do echo "$code $vc $(awk '$1 == "f_hz" {print $3}' "$name.out")"; done < runs.dat > points.dat
+    todo=
+    for i in "${!targets[@]}"; do
+      [ -z "${chosen[$i]:-}" ] || continue
+      read -r verdict code vc <<< "$("$bin/quad" pick src0.dat points.dat "${targets[$i]}" "$tol" "$vcmin" "$vcmax")"
+      [ -n "$verdict" ] || { say "no pick for ${targets[$i]} Hz"; return 1; }
+      if [ "$verdict" = done ]; then chosen[$i]="$code $vc"; continue; fi
+      todo="${todo}one s${i}_$round $code $vc $(tstop "${targets[$i]}") 0\n"
+    done
+    [ -n "$todo" ] || break
+    say "search round $round"
+    printf "$todo" | batch
+    printf "$todo" | awk '{ print $2, $3, $4 }' >> runs.dat
+  done
+  for i in "${!targets[@]}"; do
+    [ -n "${chosen[$i]:-}" ] || { say "no band and vc within $tol of ${targets[$i]} Hz after five rounds"; return 1; }
+  done
+}
