@@ -1997,6 +1997,19 @@ on one bench at one corner (schematic):
    trtol = 1 each stopped at the ring's start with NaN at the kit buffer's node that drives cal
    (cal/xbref). The ff decks stay at 1 ps; this was the third recorded attempt at 2 ps on the
    whole deck.
+8. The band search on the quad bench's cut decks. The search and the quad bench now share their
+   deck steps (benches/quad/lib.sh), so the search runs the nested source sweep, the five cells
+   and no direct Newton of section "The quad bench's CPU". Hand runs of
+   `benches/osc/lockpoint.sh` on commit fd8f291 (schematic), with the three targets and the step
+   that benches/run.sh passes, picked the same points as attempt 6: tt band 9 at vc 0.35940 V,
+   ss band 12 at 0.36325 V and ff band 7 at 0.33007 V for 4.0 GHz. The old search run at tt
+   on the same machine made the same three picks (3.6 and 4.4 GHz too), and the two tuning
+   tables (lp_tune.dat) differ by at most 0.39 MHz (band 31 at 0.5 V). CPU was 280, 217 and
+   557 s at tt, ss and ff, three runs at once, with the machine's load average at 5 to 7 on 8
+   cores. The old search at tt took 334 s one run at a time. One ff probe (band 2, 3 ns) run
+   side by side on the new deck, on the new deck with direct Newton and on the old deck took
+   80, 82 and 86 CPU s with the same figures to four decimals, so the ff search's doubling
+   against attempt 6 comes from the load, not the decks.
 
 ## Logic flow
 
@@ -2332,4 +2345,14 @@ change, and the whole bench was timed old and new side by side (below).
   0.008 % (seed 1 at 4.4 and 3.6 GHz), against 10 % fewer steps. Moves of this size exceed the
   noise, and the worst of 90 was not rerun with four periods. Not taken. Three periods leave the
   reduction too few edges.
+- **The whole bench, old and new.** The bench of commit fd8f291, whose steps it now shares with
+  the loop and supply benches' band search (benches/quad/lib.sh), and the bench before the three
+  cuts (commit 0cfa4bf) were run by hand at tt, wire 1 (`benches/command.sh quad tt`,
+  schematic). Both printed the same figures: 3.358 deg, duty 49.656 to 51.237 %, bands 7, 9, 12
+  at 0.33764, 0.35940, 0.35125 V, 30 seeds, no run held or repeated at 1 ps (the README's 3.36
+  deg and 49.66 to 51.24 % from the CI run of 9dca0ab). Of the 90 seed runs, 89 printed the same
+  figures, and seed 2 at 4.0 GHz, whose vc moved 10 uV, moved by 0.0005 deg, 0.0003 % and 33 kHz.
+  The new bench took 2619 CPU s (two runs at once, beside the old one at one run for its first
+  12 minutes) and the old one 3958 CPU s (three runs at once, right after), 34 % less, at a
+  load average of 6 to 8 on 8 cores.
 
