@@ -1814,7 +1814,7 @@ The bench finds its own operating points, so it reruns unchanged on a new ring o
 
 Every transient starts from the operating point, so the bias filters, the source's gates and the
 taps' coupling capacitors start where they run, and the ring is started by a 20 uA, 20 ps kick
-into p0. Figures are read over five periods after 1.2 ns, with a 1 ps maximum step. Duty is read
+into p0. Figures are read over five periods after 1.2 ns, with a 2 ps maximum step (1 ps for a run that stops at 2 ps, attempt 5 of section "CI failure at ff -40 C and the CI's length"). Duty is read
 at vdd/2 on the four lanes. Quadrature error is the largest departure from 90 deg of the four
 rising-edge steps 0-90-180-270-360. The reduction is meas/quad.cpp (tests in tests/meas/quad.sh).
 
