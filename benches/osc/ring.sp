@@ -1,8 +1,10 @@
 * Ring frequency and current
 * The real bias, vco_src, ring and tap buffers with their loads (the architecture, section
-* Benches), at points set by band and vc with vf at mid-rail. Each run lasts 3.5 ns from a
-* snapshot of the running wave, and meas/osc reads f, the ring current at the ring's own vss
-* pin and the mean vr over whole periods after 1.2 ns.
+* Benches), at points set by band and vc with vf at mid-rail. meas/osc reads f, the ring current
+* at the ring's own vss pin and the mean vr over whole periods after 1.2 ns.
+* Each run stops five periods after 1.2 ns at its slowest corner (ss -40 C, wire 2), six for the
+* checks, rounded up to 0.1 ns and at most 3.5 ns. The lowest points keep 3.5 ns, which gave them
+* two to four periods. benches/osc/run.sh sets the maximum step, 2 ps unless a point stopped.
 * The ring<k> points span the whole current range. They are dense where 3.6 to 4.4 GHz lie at
 * some corner, because the fine gain there comes from the slope of f(I) between two of them.
 * Band 0 at vc 0.5 sat within 25 uA of band 4 at mid-rail and added nothing. The chk<k> points
@@ -57,6 +59,8 @@ let vdv = v(vdd)
 * name, band, vc (m = mid-rail)
 compose pband values 0   0 2 4 6 8 10 12 16 22 31  6    14   26
 compose pvc   values 0.2 0 0 0 0 0 0  0  0  0  0.5 0.25 0.45 0.3
+compose pstop values 3.5 3.5 3.5 3.3 3.0 2.8 2.7 2.6 2.4 2.3 2.1 3.5 2.6 2.4
+set maxstep = 2p
 foreach sj 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   let j = $sj
   let rest = pband[j]
@@ -75,14 +79,23 @@ foreach sj 0 1 2 3 4 5 6 7 8 9 10 11 12 13
     alter Vb$k dc=$slv
   end
   set scode = "$&code"
+  let stop = pstop[j]*1e-9
+  set sstop = "$&stop"
   if j < 11
     set fname = ring$sj
   else
     set fname = chk$sj
   end
-  tran 1p 3.5n 0 1p
-  let bandv = 0*time + $scode
-  wrdata $fname v(p0) v(vr) i(Vssr) bandv v(vc) v(vf)
+  tran $maxstep $sstop 0 $maxstep
+  * mark a run that stopped short, and write nothing for it
+  let tend = time[length(time) - 1]
+  if tend < $sstop - 1e-13
+    echo "osc_ring_stopped = $sj"
+  else
+    let bandv = 0*time + $scode
+    wrdata $fname v(p0) v(vr) i(Vssr) bandv v(vc) v(vf)
+    echo "osc_ring_point = $sj"
+  end
   setplot op1
 end
 echo "osc_ring_done = 1"
