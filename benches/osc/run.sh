@@ -88,12 +88,12 @@ else
 fi
 
 # ring points at 2 ps, and a point that stops again at 1 ps
-# Below 0 C at tt and ff they start at 1 ps, because at -40 C 12 (tt) and 14 (ff) of the 14
-# points stopped at 2 ps.
+# Below 25 C at tt and ff they start at 1 ps, because 12 of the 14 points stopped at 2 ps at tt
+# -40 C, and all 14 at ff -40 C and ff 10 C.
 all=$(sed -n 's/^foreach sj //p' ring.sp)
 [ -n "$all" ] || { echo "osc: no point list in ring.sp" >&2; exit 1; }
 step=2p
-if [ "$process" != SS ] && awk -v t="$temp" 'BEGIN { exit !(t < 0) }'; then step=1p; fi
+if [ "$process" != SS ] && awk -v t="$temp" 'BEGIN { exit !(t < 25) }'; then step=1p; fi
 echo "osc: ring.sp at $step ($jobs at once)" >&2
 ring_pass ring_ $step $all || exit 1
 again=$(cat ring_[0-9]*.log | sed -n 's/^osc_ring_stopped = //p' | sort -n | paste -sd ' ')
