@@ -40,30 +40,72 @@ cd "$run"
 cp "$here/lf.sp" "$here/pump_iv.sp" "$here/pfd.sp" "$here/div.sp" .
 out=params.part
 : > $out
+rm -f ./*.records
+
+# PARAMS_JOBS runs at once (default 1, one after another). With two or more, the osc bench
+# starts first with half of them (rounded up), unless OSC_DIR was given, and the block decks
+# share the rest.
+slots=${PARAMS_JOBS:-1}
+[[ "$slots" =~ ^[1-9][0-9]*$ ]] || { echo "params: PARAMS_JOBS must be a whole number, got '$slots'" >&2; exit 1; }
+kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
+trap 'for p in $(jobs -p); do kill_tree "$p"; done' EXIT
+watch=()
+osc_pid=
+if [ "$slots" -ge 2 ] && [ -z "$osc_dir" ]; then
+  osc_dir=$run/osc
+  echo "params: osc bench in $osc_dir ($(((slots + 1) / 2)) ring runs at once), beside the block decks" >&2
+  mkdir -p "$osc_dir"
+  cp header.spice cells.spice "$osc_dir/"
+  bash "$root/benches/osc/run.sh" "$osc_dir" $(((slots + 1) / 2)) > "$osc_dir/osc.out" & osc_pid=$!
+  watch+=($osc_pid)
+  slots=$((slots - (slots + 1) / 2))
+fi
+
+# wait for one of the watched runs; stop at the first that fails
+reap() {
+  local done k
+  wait -n -p done "${watch[@]}" || { echo "params: a run failed" >&2; exit 1; }
+  for k in "${!watch[@]}"; do [ "${watch[$k]}" != "$done" ] || unset 'watch[k]'; done
+  watch=("${watch[@]}")
+  [ "$done" != "$osc_pid" ] || osc_pid=
+}
+# run a block deck's step in the background once a slot is free
+block() {  # block FUNCTION
+  while [ $((${#watch[@]} - (osc_pid ? 1 : 0))) -ge "$slots" ]; do reap; done
+  "$1" & watch+=($!)
+}
 
 # filters, cal ties and vm
-echo "params: lf.sp (filters, cal ties, vm)" >&2
-spice lf.sp lf_done
-"$bin/params" lf lf.log >> $out
+lf() {
+  echo "params: lf.sp (filters, cal ties, vm)" >&2
+  spice lf.sp lf_done
+  "$bin/params" lf lf.log > lf.records
+}
 
 # pump I-V
-echo "params: pump_iv.sp" >&2
-spice pump_iv.sp pump_iv_done
-"$bin/params" iv iv.txt "$vdd" >> $out
+pump_iv() {
+  echo "params: pump_iv.sp" >&2
+  spice pump_iv.sp pump_iv_done
+  "$bin/params" iv iv.txt "$vdd" > iv.records
+}
 
 # PFD overlap and offset
-echo "params: pfd.sp" >&2
-spice pfd.sp pfd_wave_done
-"$bin/pfd_meas" pfd_wave.txt "$vdd" 0.7e-9 > pfd.meas || { cat pfd.meas >&2; exit 1; }
-"$bin/params" pfd pfd.meas >> $out
+pfd() {
+  echo "params: pfd.sp" >&2
+  spice pfd.sp pfd_wave_done
+  "$bin/pfd_meas" pfd_wave.txt "$vdd" 0.7e-9 > pfd.meas || { cat pfd.meas >&2; exit 1; }
+  "$bin/params" pfd pfd.meas > pfd.records
+}
 
 # divider delay and first edge
-echo "params: div.sp" >&2
-spice div.sp div_wave_done
-"$bin/params" div div.txt "$vdd" >> $out
+div() {
+  echo "params: div.sp" >&2
+  spice div.sp div_wave_done
+  "$bin/params" div div.txt "$vdd" > div.records
+}
 
 # pump start-up, a block bench whose decks call tools three folders up
-if [ -f "$root/benches/blocks/pump_start.sp" ]; then
+pump_start() {
   echo "params: pump_start.sp" >&2
   ln -sfn "$bin" bin
   mkdir -p b/pump_start/run
@@ -73,10 +115,21 @@ if [ -f "$root/benches/blocks/pump_start.sp" ]; then
   if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' b/pump_start/run/deck.log; then
     echo "params: pump_start.sp did not run clean (see $run/b/pump_start/run/deck.log)" >&2; exit 1
   fi
-  "$bin/params" startup b/pump_start/run/deck.log >> $out
-else
-  echo "params: benches/blocks/pump_start.sp is not there yet: no pump_startup_s record" >&2
-fi
+  "$bin/params" startup b/pump_start/run/deck.log > startup.records
+}
+
+# the longest deck first
+block pfd
+block div
+[ ! -f "$root/benches/blocks/pump_start.sp" ] || block pump_start
+block lf
+block pump_iv
+while [ ${#watch[@]} -gt 0 ]; do reap; done
+[ -f "$root/benches/blocks/pump_start.sp" ] \
+  || echo "params: benches/blocks/pump_start.sp is not there yet: no pump_startup_s record" >&2
+for name in lf iv pfd div startup; do
+  [ ! -f $name.records ] || cat $name.records >> $out
+done
 
 # oscillator over the whole rail
 if [ "$osc_dir" = none ]; then

@@ -13,15 +13,38 @@ for f in "$bin/dolmen_model" "$bin/model_figures" "$bin/isf" "$bin/noise"; do
   [ -x "$f" ] || { echo "model: missing $f (make tools)" >&2; exit 1; }
 done
 
-# parameters at this corner
-bash "$here/params.sh" "$run" ${2:+"$2"}
-cd "$run"
+# stop the runs still going when the bench exits
+kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
+trap 'for p in $(jobs -p); do kill_tree "$p"; done' EXIT
+# wait until PID has ended; stop at the first run that fails, whichever it is
+declare -A ended
+await() {  # await PID NAME
+  local done
+  while [ -z "${ended[$1]:-}" ]; do
+    wait -n -p done || { echo "model: a run failed while waiting for the $2" >&2; exit 1; }
+    ended[$done]=1
+  done
+}
 
-# tables 50 K away, upward unless that leaves the range
-temp=$(awk '$1 == "temp" { print $2 }' params.txt)
-[ -n "$temp" ] || { echo "model: no temp record in params.txt" >&2; exit 1; }
+# the corner's temperature as params.sh reads it, and the tables' 50 K away, upward unless that
+# leaves the range
+temp=${SIGNOFF_TEMP:-$(sed -n 's/^\.temp *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)}
+[ -n "$temp" ] || { echo "model: no temp in header.spice" >&2; exit 1; }
 other=$(awk -v t="$temp" 'BEGIN { print (t + 50 <= 125) ? t + 50 : t - 50 }')
-bash "$here/params_at.sh" "$run" "$other" params_$other.txt
+
+# MODEL_JOBS ngspice runs at most (default 4): the parameters at this corner first (the osc bench
+# beside the block decks), then the noise benches (two) beside the tables 50 K away (the rest).
+slots=${MODEL_JOBS:-4}
+[[ "$slots" =~ ^[1-9][0-9]*$ ]] && [ "$slots" -ge 3 ] || { echo "model: MODEL_JOBS must be 3 or more, got '$slots'" >&2; exit 1; }
+PARAMS_JOBS=$slots bash "$here/params.sh" "$run" ${2:+"$2"} & params_pid=$!
+await $params_pid "parameters at $temp C"
+cd "$run"
+[ "$(awk '$1 == "temp" { print $2 }' params.txt)" = "$temp" ] || { echo "model: params.txt is not at $temp C" >&2; exit 1; }
+echo "model: noise benches beside the tables at $other C" >&2
+bash "$root/benches/noise/run.sh" "$run" "$run/params.txt" > noise.out & noise_pid=$!
+bash "$here/params_at.sh" tables "$run" "$other" $((slots - 2)) & at_pid=$!
+await $at_pid "tables at $other C"
+bash "$here/params_at.sh" merge "$run" "$other" params_$other.txt
 if awk -v a="$temp" -v b="$other" 'BEGIN { exit !(a < b) }'; then
   cool=params.txt; hot=params_$other.txt
 else
@@ -54,8 +77,8 @@ done
 "$bin/model_figures" "${args[@]}"
 
 # random jitter through the sampled loop at 250 MHz
-echo "model: noise benches" >&2
-bash "$root/benches/noise/run.sh" "$run" "$run/params.txt"
+await $noise_pid "noise benches"
+cat noise.out
 echo "model: random jitter estimate (from BSIM-CMG's default noise parameters; the kit's cards carry none)" >&2
 "$bin/dolmen_model" rj params.txt noise/noise.txt 250e6 phase_noise.dat 2> rj.log \
   || { tail -5 rj.log >&2; echo "model: rj failed" >&2; exit 1; }
