@@ -32,6 +32,10 @@ temp=${SIGNOFF_TEMP:-$(sed -n 's/^\.temp *\([0-9.eE+-]*\).*/\1/p' "$run/header.s
 [ -n "$temp" ] || { echo "model: no temp in header.spice" >&2; exit 1; }
 other=$(awk -v t="$temp" 'BEGIN { print (t + 50 <= 125) ? t + 50 : t - 50 }')
 
+# The osc tables run at 1 ps, because at 2 ps the table moved the 4.0 GHz point's vc by 0.2 mV
+# at tt and the ISF's mean by 6 % with it (design notes).
+export OSC_MAX_STEP=1p
+
 # MODEL_JOBS ngspice runs at most (default 4): the parameters at this corner first (the osc bench
 # beside the block decks), then the noise benches (two) beside the tables 50 K away (the rest).
 slots=${MODEL_JOBS:-4}

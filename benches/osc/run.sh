@@ -3,6 +3,7 @@
 # Usage: benches/osc/run.sh RUN_DIR [JOBS]
 # RUN_DIR holds header.spice and cells.spice, and JOBS ring runs go at once (default 1).
 # runs_fine_step counts the ring points run again at a 1 ps step after they stopped at 2 ps.
+# With OSC_MAX_STEP=1p set, every ring point runs at 1 ps.
 set -euo pipefail
 run=${1:?usage: benches/osc/run.sh RUN_DIR [JOBS]}
 jobs=${2:-1}
@@ -94,6 +95,11 @@ all=$(sed -n 's/^foreach sj //p' ring.sp)
 [ -n "$all" ] || { echo "osc: no point list in ring.sp" >&2; exit 1; }
 step=2p
 if [ "$process" != SS ] && awk -v t="$temp" 'BEGIN { exit !(t < 25) }'; then step=1p; fi
+case "${OSC_MAX_STEP:-}" in
+  "") ;;
+  1p) step=1p ;;
+  *) echo "osc: OSC_MAX_STEP must be 1p or unset, got '$OSC_MAX_STEP'" >&2; exit 1 ;;
+esac
 echo "osc: ring.sp at $step ($jobs at once)" >&2
 ring_pass ring_ $step $all || exit 1
 again=$(cat ring_[0-9]*.log | sed -n 's/^osc_ring_stopped = //p' | sort -n | paste -sd ' ')
