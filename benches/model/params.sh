@@ -28,6 +28,7 @@ echo "params: corner $corner, $temp C, vdd $vdd V" >&2
 # A run that aborts can still exit 0, so read its log for errors and for the deck's last line.
 spice() {  # spice DECK DONE_NAME
   local log=${1%.sp}.log
+  echo "params: $1" >&2
   ngspice -b "$1" > "$log" 2>&1 || { tail -5 "$log" >&2; echo "params: ngspice failed on $1 (see $PWD/$log)" >&2; exit 1; }
   if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' "$log"; then
     grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!' "$log" | head -3 >&2
@@ -76,33 +77,20 @@ block() {  # block FUNCTION
 }
 
 # filters, cal ties and vm
-lf() {
-  echo "params: lf.sp (filters, cal ties, vm)" >&2
-  spice lf.sp lf_done
-  "$bin/params" lf lf.log > lf.records
-}
+lf() { spice lf.sp lf_done; "$bin/params" lf lf.log > lf.records; }
 
 # pump I-V
-pump_iv() {
-  echo "params: pump_iv.sp" >&2
-  spice pump_iv.sp pump_iv_done
-  "$bin/params" iv iv.txt "$vdd" > iv.records
-}
+pump_iv() { spice pump_iv.sp pump_iv_done; "$bin/params" iv iv.txt "$vdd" > iv.records; }
 
 # PFD overlap and offset
 pfd() {
-  echo "params: pfd.sp" >&2
   spice pfd.sp pfd_wave_done
   "$bin/pfd_meas" pfd_wave.txt "$vdd" 0.7e-9 > pfd.meas || { cat pfd.meas >&2; exit 1; }
   "$bin/params" pfd pfd.meas > pfd.records
 }
 
 # divider delay and first edge
-div() {
-  echo "params: div.sp" >&2
-  spice div.sp div_wave_done
-  "$bin/params" div div.txt "$vdd" > div.records
-}
+div() { spice div.sp div_wave_done; "$bin/params" div div.txt "$vdd" > div.records; }
 
 # pump start-up, a block bench whose decks call tools three folders up
 pump_start() {
