@@ -4,7 +4,7 @@
 * at the ring's own vss pin and the mean vr over whole periods after 1.2 ns.
 * Each run stops five periods after 1.2 ns at its slowest corner (ss -40 C, wire 2), six for the
 * checks, rounded up to 0.1 ns and at most 3.5 ns. The lowest points keep 3.5 ns, which gave them
-* two to four periods. benches/osc/run.sh sets the maximum step, 2 ps unless a point stopped.
+* two to four periods. benches/osc/run.sh sets the maximum step by corner.
 * The ring<k> points span the whole current range. They are dense where 3.6 to 4.4 GHz lie at
 * some corner, because the fine gain there comes from the slope of f(I) between two of them.
 * Band 0 at vc 0.5 sat within 25 uA of band 4 at mid-rail and added nothing. The chk<k> points
