@@ -2010,6 +2010,53 @@ on one bench at one corner (schematic):
    side by side on the new deck, on the new deck with direct Newton and on the old deck took
    80, 82 and 86 CPU s with the same figures to four decimals, so the ff search's doubling
    against attempt 6 comes from the load, not the decks.
+9. Osc bench with shorter ring runs: each ring point stops five periods after 1.2 ns at its
+   slowest corner (ss -40 C, wire 2), six for the check points, from 2.1 ns at the top to 3.5 ns
+   for the three lowest points and the first check point. The ring deck runs at 2 ps, and at
+   1 ps below 25 C at tt and ff. A point that stops at 2 ps is run again at 1 ps and counted
+   (runs_fine_step). Hand runs of benches/osc/run.sh, one ring run at a time as in CI, on the
+   decks of commit 0cfa4bf (before) and with this change (after), schematic:
+
+   | point | bands 3.6 / 4.0 / 4.4 GHz | gain ratio | Kf (MHz/V) | f_max (GHz) | check error | CPU before / after |
+   |---|---|---|---|---|---|---|
+   | ff -40 C, wire 1 | 7 / 7 / 7 | 10.099 | 561.3 | 8.0462 | 1.64 % | 575 / 550 s |
+   | ff -40 C, wire 2 | 7 / 7 / 8 | 10.100 | 558.1 | 7.9984 / 7.9983 | 1.64 % | 538 / 474 s |
+   | ss 125 C, wire 1 | 8 / 7 / 7 | 9.992 | 266.2 / 266.0 | 5.7824 / 5.7795 | 0.64 / 0.65 % | 512 / 283 s |
+   | ss 125 C, wire 2 | 7 / 8 / 8 | 9.992 | 264.3 / 264.2 | 5.7360 / 5.7331 | 0.64 / 0.65 % | 488 / 237 s |
+   | tt 25 C, wire 1 | 7 / 7 / 7 | 10.000 | 397.2 / 397.1 | 6.8364 / 6.8318 | 0.86 % | 444 / 295 s |
+   | ff 125 C, wire 1 | 5 / 7 / 7 | 9.981 / 9.979 | 443.8 / 443.5 | 7.5471 / 7.5404 | 0.57 % | 720 / 443 s |
+   | ss -40 C, wire 2 | 8 / 8 / 7 | 9.795 | 374.6 / 374.4 | 6.1766 / 6.1732 | 1.88 / 1.89 % | 742 / 409 s |
+
+   Every band count, gain ratio and band_4g0 is unchanged, and the largest move of any printed
+   figure is 0.09 % (f_max at ff 125 C). No point stopped at 2 ps. The before runs give the
+   figures of the CI run of 9dca0ab where that run is recorded (Kf, gain ratio, f_max, f_min).
+   At ff -40 C the runs stay at 1 ps, so only the shorter stops save time there (4 to 12 %); at
+   2 ps the time falls by a third to a half. The CPU times are from a machine loaded 7 to 12.
+   Not run: tt at -40 and 125 C (both wires), ss -40 C and ff 125 C at their other wire.
+10. Model bench in parallel: MODEL_JOBS ngspice runs at once (3 or more, 4 by default). The osc
+    bench runs beside the block decks with half of them, then the noise benches (two runs) run
+    beside the tables 50 K away, and the first run that fails stops the others. Its osc tables
+    stay at 1 ps with the shorter stops of item 9. Hand runs of benches/model/run.sh with
+    MODEL_JOBS=3 (schematic parameters, model figures) against the CI run of 9dca0ab:
+
+    | figure | tt 25 C | CI, tt | ff -40 C | CI, ff |
+    |---|---|---|---|---|
+    | lock_us, worst of 225, 250, 275 MHz | 4.138 | 4.10 | 4.164 | 4.16 |
+    | bw_min_mhz, bw_max_mhz | 6.188, 7.448 | 6.19, 7.45 | 8.802, 11.15 | 8.80, 11.15 |
+    | pm_min_deg | 77.67 | 77.7 | 74.76 | 74.8 |
+    | drift: held, searches | 1, 0 | held, 0 | 1, 0 | held, 0 |
+    | drift_err_max_ps, drift_vc_margin_v | 0.956, 0.109 | 0.95, 0.109 | 0.734, 0.101 | 0.73, 0.101 |
+    | rj_ps | 2.328 | 2.33 | 2.040 | 2.04 |
+    | wall, CPU | 13 min 49 s, 1779 s | | 13 min 56 s, 1746 s | |
+
+    Every row but lock_us at tt is within one unit of CI's last printed digit. At tt the cold start at
+    225 MHz takes 0.9 % longer (4.138 against 4.102 us) on a table whose f differs from the
+    3.5 ns one by 0.005 % at most (0.002 % on average): the same cold starts on the 25 C table of
+    the before run of item 9 at tt give 4.102 us. The move is the lock time's sensitivity to the
+    table, not a change in the table's accuracy, and it is far from the 10 us limit. On the
+    critical path the parameters take 5 minutes and the osc table 50 K away, one ring run at a
+    time, about 9 of the 14, while the noise benches end after 4 to 5. Not run: the model bench
+    as it was before this change, so its CPU time before is not measured here.
 
 ## Logic flow
 
