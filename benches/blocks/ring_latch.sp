@@ -64,21 +64,32 @@ xdb7 0 vddt bclk315 bq7 bq7 DFFHQNx1_ASAP7_75t_R
 .ic v(ap0)=0.4 v(an0)=0.4 v(ap2)=0.4 v(an2)=0.4 v(ap1)=0 v(an1)=0 v(ap3)=0 v(an3)=0 v(vra)=0.4
 .ic v(bp0)=0 v(bn0)=0 v(bp2)=0 v(bn2)=0 v(bp1)=0.4 v(bn1)=0.4 v(bp3)=0.4 v(bn3)=0.4 v(vrb)=0.4
 * no operating point; nodes not named start at 0
-* 12 ns, because at 80 uA the ring runs near 1.1 GHz and 6 ns left two rising crossings in
-* the last third.
-.tran 1p 12n 0 1p uic
+.option klu
 .control
-foreach ir 4u 25u
-  alter ia dc=$ir
-  alter ib dc=$ir
-  run
-  set wr_singlescale
-  wrdata st_a v(ap0) v(an0) v(vra)
-  wrdata st_b v(bp0) v(bn0) v(vrb)
-  echo ibench_a = $ir
-  shell ../../../bin/ring_start st_a a$ir
-  shell ../../../bin/ring_start st_b b$ir
-  destroy all
-end
+save v(ap0) v(an0) v(vra) v(bp0) v(bn0) v(vrb)
+set wr_singlescale
+
+* 4 uA, 12 ns
+* At 80 uA the ring runs near 1.1 GHz, and 6 ns left two rising crossings in the last third.
+alter ia dc=4u
+alter ib dc=4u
+tran 1p 12n 0 1p uic
+wrdata st_a4u v(ap0) v(an0) v(vra)
+wrdata st_b4u v(bp0) v(bn0) v(vrb)
+echo ibench_a = 4u
+shell ../../../bin/ring_start st_a4u a4u
+shell ../../../bin/ring_start st_b4u b4u
+destroy all
+
+* 25 uA, 4 ns
+* At 500 uA the ring runs near 3.6 GHz, so the last third holds four or five rising crossings.
+alter ia dc=25u
+alter ib dc=25u
+tran 1p 4n 0 1p uic
+wrdata st_a25u v(ap0) v(an0) v(vra)
+wrdata st_b25u v(bp0) v(bn0) v(vrb)
+echo ibench_a = 25u
+shell ../../../bin/ring_start st_a25u a25u
+shell ../../../bin/ring_start st_b25u b25u
 .endc
 .end
