@@ -70,7 +70,8 @@ save v(ap0) v(an0) v(vra) v(bp0) v(bn0) v(vrb)
 set wr_singlescale
 
 * 4 uA, 12 ns
-* At 80 uA the ring runs near 1.1 GHz, and 6 ns left two rising crossings in the last third.
+* At 80 uA the ring runs at 0.77 (ff -40 C) to 1.05 GHz (125 C), so at -40 C the last third of
+* 12 ns holds three rising crossings, the fewest the reduction takes. Do not shorten this run.
 alter ia dc=4u
 alter ib dc=4u
 tran 1p 12n 0 1p uic
@@ -82,7 +83,7 @@ shell ../../../bin/ring_start st_b4u b4u
 destroy all
 
 * 25 uA, 4 ns
-* At 500 uA the ring runs near 3.6 GHz, so the last third holds four or five rising crossings.
+* At 500 uA the ring runs at 3.5 to 3.7 GHz, so the last third holds four or five rising crossings.
 alter ia dc=25u
 alter ib dc=25u
 tran 1p 4n 0 1p uic
