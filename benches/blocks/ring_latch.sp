@@ -70,8 +70,9 @@ save v(ap0) v(an0) v(vra) v(bp0) v(bn0) v(vrb)
 set wr_singlescale
 
 * 4 uA, 12 ns
-* At 80 uA the ring runs at 0.77 (ff -40 C) to 1.05 GHz (125 C), so at -40 C the last third of
-* 12 ns holds three rising crossings, the fewest the reduction takes. Do not shorten this run.
+* At 80 uA the ring runs at 0.77 (ff -40 C) to 1.05 GHz (125 C). At tt and ff -40 C the last
+* third of 12 ns holds three rising crossings, the fewest the reduction takes, so do not
+* shorten this run.
 alter ia dc=4u
 alter ib dc=4u
 tran 1p 12n 0 1p uic
