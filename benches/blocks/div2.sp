@@ -11,6 +11,7 @@
 * cannot meet the current tolerance through them (design notes). 10 pA is far below any
 * current that sets a logic edge here.
 .option abstol=1e-11
+.option klu
 .param fin=7e9
 .param tin={1/fin}
 .param tl={1n+50*tin}

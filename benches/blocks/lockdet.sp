@@ -9,6 +9,7 @@
 * Raise abstol to 10 pA. The kit cell netlists hold 1e-5 ohm resistors, and at 1 pA Newton cannot
 * meet the current tolerance through them, so the step collapses (design notes).
 .option abstol=1e-11
+.option klu
 
 * supply ramp from 0, no operating point
 Vdd vdd 0 PWL(0 0 200p {vdd})
