@@ -26,8 +26,14 @@ spice() {  # spice DECK LOG
 }
 
 # reset overlap from the PFD bench
-say "pfd: reset overlap"
-sed "s|\.\./\.\./\.\./bin/pfd_meas|$bin/pfd_meas|" "$root/benches/blocks/pfd.sp" > pfd.sp
+# The deck runs with KLU and stops at 14 ns, after the second aligned cycle (13 ns). The overlap
+# is the narrower pulse of the two aligned cycles, so the later skews of the 21 ns run never
+# enter it.
+say "pfd: reset overlap, 14 ns"
+sed -e "s|\.\./\.\./\.\./bin/pfd_meas|$bin/pfd_meas|" -e 's|^tran 1p 21n 0 1p uic$|tran 1p 14n 0 1p uic|' \
+  -e '/^\.include cells\.spice$/a .option klu' "$root/benches/blocks/pfd.sp" > pfd.sp
+grep -q '^tran 1p 14n 0 1p uic$' pfd.sp && grep -q '^\.option klu$' pfd.sp \
+  || { say "the PFD deck's tran or include line has changed, so pfd.sp was not cut"; exit 1; }
 spice pfd.sp pfd.log
 overlap=$(sed -n 's/^reset_overlap_ps = \([-+0-9.eE]*\)$/\1/p' pfd.log)
 [ -n "$overlap" ] || { say "no reset overlap in pfd.log"; exit 1; }
