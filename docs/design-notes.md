@@ -2057,6 +2057,24 @@ on one bench at one corner (schematic):
     critical path the parameters take 5 minutes and the osc table 50 K away, one ring run at a
     time, about 9 of the 14, while the noise benches end after 4 to 5. Not run: the model bench
     as it was before this change, so its CPU time before is not measured here.
+11. KLU, six saved vectors and the 25 uA run cut from 12 to 4 ns in ring_latch.sp (ringstart
+    bench). Applied. Runs of `benches/command.sh block ring_latch` on 0cfa4bf and on this change
+    (schematic) took 850 against 358 CPU s at ff -40 C and 933 against 461 s at ss 125 C, with
+    every printed figure the same (osc 1 at both currents and states, tstart to its printed ps).
+12. KLU in lockdet.sp. Applied. At ss 125 C (its slowest corner) 635 against 421 CPU s, every
+    phase_ok decision and the delay line the same, the skews within 1e-17 s (command.sh runs on
+    0cfa4bf and on this change, as for every entry below).
+13. KLU in div2.sp. Applied. At ff -40 C (nearest its limit) 531 against 408 CPU s, every figure
+    the same (first rise 16.74 and 16.31 periods).
+14. KLU in src_supply.sp. Dropped, because at ss 125 C (nearest its limit) it took 348 against
+    339 CPU s. The rejection was 0.134413 /V either way.
+15. The pumpmm bench's PFD deck cut from 21 to 14 ns, with KLU. Applied. The reset overlap is the
+    narrower pulse of the two aligned cycles (5 and 13 ns), so the later skews never enter it. At
+    ss 125 C (nearest its offset limit) the whole bench took 655 against 373 CPU s, with every
+    figure the same (overlap 69.46 ps, offset 3.211 ps, coarse rms 2.5394 %).
+
+Each pair of CPU times above came from two runs at once on a machine loaded 6 to 8, so they are
+inflated alike.
 
 ## Logic flow
 
