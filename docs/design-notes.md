@@ -2059,8 +2059,10 @@ on one bench at one corner (schematic):
     as it was before this change, so its CPU time before is not measured here.
 11. KLU, six saved vectors and the 25 uA run cut from 12 to 4 ns in ring_latch.sp (ringstart
     bench). Applied. Runs of `benches/command.sh block ring_latch` on 0cfa4bf and on this change
-    (schematic) took 850 against 358 CPU s at ff -40 C and 933 against 461 s at ss 125 C, with
-    every printed figure the same (osc 1 at both currents and states, tstart to its printed ps).
+    (schematic) took 850 against 358 CPU s at ff -40 C, 1108 against 514 s at tt -40 C and 933
+    against 461 s at ss 125 C, with every printed figure the same (osc 1 at both currents and
+    states, tstart to its printed ps). The change alone at ss -40 C and tt 125 C gave osc 1 at
+    both currents and states (466 and 476 CPU s). Not run: ff 125 C, and 0cfa4bf at those two.
 12. KLU in lockdet.sp. Applied. At ss 125 C (its slowest corner) 635 against 421 CPU s, every
     phase_ok decision and the delay line the same, the skews within 1e-17 s (command.sh runs on
     0cfa4bf and on this change, as for every entry below).
