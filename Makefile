@@ -46,10 +46,10 @@ test: tools unit-tests
 unit-tests: model-test lint meas-test params-test blocks-meas-test logic-reset-fault
 
 # The README's plots, from a signoff run's folders (default: the last `signoff run`). The tuning
-# curves come from the loop bench's own osc run at tt (25 C), the lock transient from its lock.dat.
+# curves come from the model bench's osc run at tt (25 C), the lock transient from the loop bench.
 RUN ?= build/signoff/dolmen
 plots:
-	gnuplot -e "data='$(RUN)/spec/loop/tt/work/osc/tune.dat'; out='docs/img/tuning_tt.png'; label='loop bench, osc run'" docs/plots/tuning.gp
+	gnuplot -e "data='$(RUN)/spec/model/tt/work/osc/tune.dat'; out='docs/img/tuning_tt.png'; label='model bench, osc run'" docs/plots/tuning.gp
 	gnuplot -e "dir='$(RUN)/spec/loop/tt/work'; out='docs/img/lock_tt.png'" docs/plots/lock.gp
 
 # Parts with make fragments of their own (logic, model, parameters)

@@ -1,6 +1,6 @@
 # Generator of docs/img/tuning_tt.png: the oscillator's tuning curves, f against the coarse control
 # for every band with the fine control at mid-rail, from the osc bench's tune.dat (schematic).
-# make plots RUN=<signoff run folder> feeds it the loop bench's own osc run at tt, 25 C.
+# make plots RUN=<signoff run folder> feeds it the model bench's osc run at tt, 25 C.
 # Usage: gnuplot -e "data='tune.dat'; out='tuning_tt.png'; label='...'" docs/plots/tuning.gp
 set terminal pngcairo size 720,480 font ",10"
 set output out
