@@ -41,60 +41,58 @@ not built yet stand on signoff/pending with their reasons.
 The design changed in this round: the oscillator was redesigned for noise (nb filtered at
 100 kHz, ring and source at four times the current, Kf's spread narrowed), the coarse pump's
 devices were stacked for matching, and the tap buffer's first stage grew to 8 fins. Unless a row
-names another run, its figures are from the fresh-clone CI run of commit 9dca0ab (empty HOME,
-82 minutes on this machine's 8 cores), in which every one of the 54 rows was met; that run's
-fault check failed only because two fault patches no longer applied to the restyled circuits
-(since made again, design notes).
+names another run, its figures are from the fresh-clone CI run of commit a32f926 (empty HOME,
+125 minutes on this machine's 8 cores), in which every one of the 54 rows was met and all four
+planted faults were caught; its last line was SIGNOFF PASS.
 
 | row | limit | figure | corners | run |
 |---|---|---|---|---|
-| lock_tt, lock_corners | residual <= 20 ps | 14.4 ps (tt), 14.6 ps (ss), 15.5 ps (ff) | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic), CI run of 9dca0ab |
-| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 ps (tt), 165.9 ps (ss), 157.7 ps (ff) | tt, ss, ff | loop bench, settling run (schematic), CI run of 9dca0ab |
-| loop_tr_edges (own) | exactly 10 | 10 (tt), 10 (ss), 10 (ff) | tt, ss, ff | loop bench, whole transistor deck (schematic), CI run of 9dca0ab |
-| loop_tr_sign (own) | 1 | 1 (tt: 30.1 ps to 8.0 ps in ten cycles), 1 (ss: 30.0 ps to 17.7 ps), 1 (ff: 30.3 ps to 5.0 ps) | tt, ss, ff | loop bench, whole transistor deck (schematic), CI run of 9dca0ab |
-| loop_osc_flat (own) | <= 0.1 % | 0.019 % (tt), 0.054 % (ss), 0.027 % (ff) | tt, ss, ff | loop bench, oscillator alone (schematic), CI run of 9dca0ab |
-| model_phase_step | <= 20 % | 4.3 % (tt), 4.4 % (ss), 4.4 % (ff) | tt, ss, ff | loop bench: model against the settling run, CI run of 9dca0ab |
-| model_freq_step | <= 20 % | 1.4 % (tt, 110 MHz step), 0.5 % (ss, 93 MHz), 1.6 % (ff) | tt, ss, ff | loop bench: model against the settling run, CI run of 9dca0ab |
-| lock_time | <= 10 us | 4.10 us (tt), 5.11 (ss), 4.16 (ff), worst of 3.6, 4.0, 4.4 GHz | tt, ss, ff | model bench (model), CI run of 9dca0ab |
-| bandwidth_low | >= 4 MHz | 6.19 MHz (tt), 4.27 (ss), 8.80 (ff) | tt, ss, ff | model bench (model), CI run of 9dca0ab |
-| bandwidth_high | <= 14 MHz | 7.45 MHz (tt), 5.63 (ss), 11.15 (ff) | tt, ss, ff | model bench (model), CI run of 9dca0ab |
-| phase_margin | >= 55 deg | 77.7 deg (tt), 78.7 (ss), 74.8 (ff) | tt, ss, ff | model bench (model), CI run of 9dca0ab |
-| drift_lock_held, drift_searches, drift_error, drift_vc_margin (own) | held; 0 searches; <= 20 ps; >= 0 V | held with no search at every corner; largest error 0.95 ps (tt, 25 to 75 C), 1.96 ps (ss, 75 to 125 C), 0.73 ps (ff, -40 to 10 C); coarse window left 0.109, 0.081, 0.101 V | tt, ss, ff | model bench: a locked loop through a 50 K die-temperature ramp on the osc and pump tables of both temperatures (model), CI run of 9dca0ab |
-| random_jitter | <= 5 ps (stretch 4 ps) | 2.33 ps (tt), 2.57 (ss), 2.04 (ff) | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise with BSIM-CMG's default noise parameters (model), CI run of 9dca0ab |
-| supply_jitter | <= 10 ps pp | 1.31 ps (tt), 1.45 (ss), 1.23 (ff) | tt, ss, ff | supply bench, whole transistor deck in lock (schematic), CI run of 9dca0ab |
-| ref_spur | <= -30 dBc (stretch -35) | -59.3 dBc (tt), -66.9 (ss), -53.1 (ff) | tt, ss, ff | supply bench (schematic), CI run of 9dca0ab |
-| power | <= 13 mW | 1.65 mW at tt, averaged over ten reference cycles in lock (the transistor deck; the logic is not in it, its budget is 0.5 mW); 1.44 mW (ss), 2.07 mW (ff) | tt | supply bench (schematic), CI run of 9dca0ab |
-| quad_error | <= 4 deg | 3.36 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 3.55 deg with every wire load doubled (stretch row) | tt | quad bench (schematic, 2 ps steps), CI run of 9dca0ab |
-| duty_low, duty_high | 46 to 54 % | 49.66 to 51.24 %; 49.64 to 51.28 % at wire 2 (stretch rows) | tt | quad bench (schematic), CI run of 9dca0ab |
-| mismatch_seeds, mismatch_sigma | 30 seeds; 15 mV | 30; 15 mV at one fin, over sqrt(nfin) | tt | quad bench, CI run of 9dca0ab |
-| logic_failures, logic_scenarios | 0 failed; >= 6 run | 0 of 8 | tt | logic bench (model on example parameters), CI run of 9dca0ab |
-| logic_reset | 0 unknown bits | 0 | tt | logic bench, Icarus, CI run of 9dca0ab |
-| pump_offset (own) | <= 5 ps | 2.84 ps (tt), 3.21 (ss), 2.63 (ff) at the worst of 30 seeds | tt, ss, ff | pumpmm bench (schematic), CI run of 9dca0ab |
-| pump_coarse_mm_rms (own) | <= 3 % | 2.48 % (tt), 2.54 (ss), 2.85 (ff) | tt, ss, ff | pumpmm bench (schematic), CI run of 9dca0ab |
-| src_supply_rejection (own) | <= 0.2 /V | 0.092 (tt), 0.134 (ss 125 C), 0.086 /V (ff -40 C) | tt, ss, ff | srcsupply bench (src_supply block deck, schematic), CI run of 9dca0ab |
-| pump_start (own) | <= 1000 ns | 688.4 ns (tt), 991.2 ns (ss, vq), 440.7 ns (ff), the same at -40 and 125 C | tt, ss, ff at -40 and 125 C | pumpstart bench (schematic), CI run of 9dca0ab |
-| div2_first_rise_7g, _3g2 (own) | >= 15 input periods | 16.74 and 16.31 at the least (ff) | tt, ss, ff | div2 bench (schematic), CI run of 9dca0ab |
-| lockdet_fdiv_leads, lockdet_refb_leads, lockdet_aligned (own) | 0 at +-50 ps; 1 aligned | met at every corner | tt, ss, ff | lockdet bench with the real pfd (schematic), CI run of 9dca0ab |
-| ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at all six points | tt, ss, ff at -40 and 125 C | ringstart bench (schematic, 12 ns runs), CI run of 9dca0ab |
-| range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz, tt 125 C), 7 (4.4 GHz) | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of 9dca0ab |
-| range_*_2xwire | >= 2 bands each | fewest 6 (3.6 GHz, ff 125 C), 7 (4.0 GHz), 7 (4.4 GHz) | the same, every wire load doubled | osc bench (schematic), CI run of 9dca0ab |
-| gain_ratio | 7 to 14 | 9.80 to 10.10 | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of 9dca0ab |
-| flow_setup, flow_hold | >= 0 ns | 0.466 ns setup (slow library), 0.022 ns hold (fast library), 5 % derate | slow and fast libraries | flow bench (the logic's routed layout, the flow's own RC extraction), CI run of 9dca0ab |
-| flow_violations | 0 markers | 0 | | flow bench, CI run of 9dca0ab |
-| flow_derate | >= 5 % | 5 % early and late | | flow bench, CI run of 9dca0ab |
-| flow_period | <= 3.636 ns | 3.636 ns (refb and fdiv) | | flow bench, CI run of 9dca0ab |
+| lock_tt, lock_corners | residual <= 20 ps | 14.4 ps (tt), 14.6 ps (ss), 15.6 ps (ff) | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic), CI run of a32f926 |
+| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 ps (tt), 165.9 ps (ss), 157.7 ps (ff) | tt, ss, ff | loop bench, settling run (schematic), CI run of a32f926 |
+| loop_tr_edges (own) | exactly 10 | 10 (tt), 10 (ss), 10 (ff) | tt, ss, ff | loop bench, whole transistor deck (schematic), CI run of a32f926 |
+| loop_tr_sign (own) | 1 | 1 (tt: 30.0 ps to 5.6 ps in ten cycles), 1 (ss: 30.0 ps to 15.8 ps), 1 (ff: 30.0 ps to 4.7 ps) | tt, ss, ff | loop bench, whole transistor deck (schematic), CI run of a32f926 |
+| loop_osc_flat (own) | <= 0.1 % | 0.018 % (tt), 0.057 % (ss), 0.026 % (ff) | tt, ss, ff | loop bench, oscillator alone (schematic), CI run of a32f926 |
+| model_phase_step | <= 20 % | 4.3 % (tt), 4.4 % (ss), 4.4 % (ff) | tt, ss, ff | loop bench: model against the settling run, CI run of a32f926 |
+| model_freq_step | <= 20 % | 1.3 % (tt, 115 MHz step), 0.5 % (ss, 91 MHz), 1.7 % (ff, 136 MHz) | tt, ss, ff | loop bench: model against the settling run, CI run of a32f926 |
+| lock_time | <= 10 us | 4.14 us (tt), 5.08 (ss), 4.16 (ff), worst of 3.6, 4.0, 4.4 GHz | tt, ss, ff | model bench (model), CI run of a32f926 |
+| bandwidth_low | >= 4 MHz | 6.19 MHz (tt), 4.27 (ss), 8.80 (ff) | tt, ss, ff | model bench (model), CI run of a32f926 |
+| bandwidth_high | <= 14 MHz | 7.45 MHz (tt), 5.63 (ss), 11.15 (ff) | tt, ss, ff | model bench (model), CI run of a32f926 |
+| phase_margin | >= 55 deg | 77.7 deg (tt), 78.7 (ss), 74.8 (ff) | tt, ss, ff | model bench (model), CI run of a32f926 |
+| drift_lock_held, drift_searches, drift_error, drift_vc_margin (own) | held; 0 searches; <= 20 ps; >= 0 V | held with no search at every corner; largest error 0.95 ps (tt, 25 to 75 C), 1.96 ps (ss, 75 to 125 C), 0.73 ps (ff, -40 to 10 C); coarse window left 0.109, 0.081, 0.101 V | tt, ss, ff | model bench: a locked loop through a 50 K die-temperature ramp on the osc and pump tables of both temperatures (model), CI run of a32f926 |
+| random_jitter | <= 5 ps (stretch 4 ps) | 2.33 ps (tt), 2.57 (ss), 2.04 (ff) | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise with BSIM-CMG's default noise parameters (model), CI run of a32f926 |
+| supply_jitter | <= 10 ps pp | 1.33 ps (tt), 1.44 (ss), 1.23 (ff) | tt, ss, ff | supply bench, whole transistor deck in lock (schematic), CI run of a32f926 |
+| ref_spur | <= -30 dBc (stretch -35) | -61.7 dBc (tt), -66.1 (ss), -53.7 (ff) | tt, ss, ff | supply bench (schematic), CI run of a32f926 |
+| power | <= 13 mW | 1.65 mW at tt, averaged over ten reference cycles in lock (the transistor deck; the logic is not in it, its budget is 0.5 mW); 1.44 mW (ss), 2.07 mW (ff) | tt | supply bench (schematic), CI run of a32f926 |
+| quad_error | <= 4 deg | 3.36 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 3.55 deg with every wire load doubled (stretch row) | tt | quad bench (schematic, 2 ps steps), CI run of a32f926 |
+| duty_low, duty_high | 46 to 54 % | 49.66 to 51.24 %; 49.64 to 51.28 % at wire 2 (stretch rows) | tt | quad bench (schematic), CI run of a32f926 |
+| mismatch_seeds, mismatch_sigma | 30 seeds; 15 mV | 30; 15 mV at one fin, over sqrt(nfin) | tt | quad bench, CI run of a32f926 |
+| logic_failures, logic_scenarios | 0 failed; >= 6 run | 0 of 8 | tt | logic bench (model on example parameters), CI run of a32f926 |
+| logic_reset | 0 unknown bits | 0 | tt | logic bench, Icarus, CI run of a32f926 |
+| pump_offset (own) | <= 5 ps | 2.84 ps (tt), 3.21 (ss), 2.63 (ff) at the worst of 30 seeds | tt, ss, ff | pumpmm bench (schematic), CI run of a32f926 |
+| pump_coarse_mm_rms (own) | <= 3 % | 2.48 % (tt), 2.54 (ss), 2.85 (ff) | tt, ss, ff | pumpmm bench (schematic), CI run of a32f926 |
+| src_supply_rejection (own) | <= 0.2 /V | 0.092 (tt), 0.134 (ss 125 C), 0.086 /V (ff -40 C) | tt, ss, ff | srcsupply bench (src_supply block deck, schematic), CI run of a32f926 |
+| pump_start (own) | <= 1000 ns | 688.4 ns (tt), 991.2 ns (ss, vq), 440.7 ns (ff), the same at -40 and 125 C | tt, ss, ff at -40 and 125 C | pumpstart bench (schematic), CI run of a32f926 |
+| div2_first_rise_7g, _3g2 (own) | >= 15 input periods | 16.74 and 16.31 at the least (ff) | tt, ss, ff | div2 bench (schematic), CI run of a32f926 |
+| lockdet_fdiv_leads, lockdet_refb_leads, lockdet_aligned (own) | 0 at +-50 ps; 1 aligned | met at every corner | tt, ss, ff | lockdet bench with the real pfd (schematic), CI run of a32f926 |
+| ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at all six points | tt, ss, ff at -40 and 125 C | ringstart bench (schematic, 12 ns runs, 4 ns at 25 uA), CI run of a32f926 |
+| range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz, tt 125 C), 7 (4.4 GHz) | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of a32f926 |
+| range_*_2xwire | >= 2 bands each | fewest 6 (3.6 GHz, ff 125 C), 7 (4.0 GHz), 7 (4.4 GHz) | the same, every wire load doubled | osc bench (schematic), CI run of a32f926 |
+| gain_ratio | 7 to 14 | 9.80 to 10.10 | tt, ss, ff at -40 and 125 C | osc bench (schematic), CI run of a32f926 |
+| flow_setup, flow_hold | >= 0 ns | 0.466 ns setup (slow library), 0.022 ns hold (fast library), 5 % derate | slow and fast libraries | flow bench (the logic's routed layout, the flow's own RC extraction), CI run of a32f926 |
+| flow_violations | 0 markers | 0 | | flow bench, CI run of a32f926 |
+| flow_derate | >= 5 % | 5 % early and late | | flow bench, CI run of a32f926 |
+| flow_period | <= 3.636 ns | 3.636 ns (refb and fdiv) | | flow bench, CI run of a32f926 |
 
 Four planted faults (tests/faults/, each a patch that signoff applies to a copy) show that the
-rows catch a designer's slip: vco_src's hold capacitors returned to vss (src_supply_rejection,
-6.5 to 7.3 /V in signoff's fault check on commit 9875cd9), the fine filter's divider written as
-the sum of its resistors (bandwidth_high, 14.68 MHz at tt and 21.83 MHz at ff in hand runs of the
-model bench on the patched copy, commit fc90f55), the SDC period written for the 225 MHz
-reference (flow_period) and the watchdog's reset made synchronous (logic_reset), both caught in
-the CI run of 9dca0ab.
+rows catch a designer's slip, each caught in the fault check of the CI run of a32f926: vco_src's
+hold capacitors returned to vss (src_supply_rejection, 6.47 to 7.28 /V against 0.2), the fine
+filter's divider written as the sum of its resistors (bandwidth_high, 14.68 MHz at tt and
+21.83 MHz at ff against 14, model bench on the patched copy), the SDC period written for the
+225 MHz reference (flow_period) and the watchdog's reset made synchronous (logic_reset).
 
 The settling run's error passes zero about 80 ns after the kick and ends its 32 cycles near
 -12 ps (mean PFD-input skew over the last ten cycles -12.1 ps at tt, -13.2 ps at ss and -15.4 ps
-at ff, CI run of 9dca0ab). That is mostly the coarse path's slow tail, not a static offset of the
+at ff, CI run of a32f926). That is mostly the coarse path's slow tail, not a static offset of the
 pumps: the PFD and pumps balance within +0.5 to +0.9 ps of zero skew (pump_zero block bench), and
 the same tt settling deck carried to 636 ns reaches -7.4 ps and is still shrinking (design notes,
 "Pump matching and static offset"; on the pending list as static_offset). The whole-transistor
@@ -105,23 +103,21 @@ oscillator runs about 0.07 % fast with the pumps switching, not isolated yet.
 
 ![Lock transient at tt](docs/img/lock_tt.png)
 
-Lock transient at tt, 25 C (schematic, loop bench by hand on commit 17434d7, before this round's
-redesign): the settling run's phase error and controls per reference cycle after a 162 ps kick,
-and the whole transistor deck's ten cycles started in lock. Made by docs/plots/lock.gp
-(`make plots`).
+Lock transient at tt, 25 C (schematic, loop bench of the CI run of commit a32f926): the
+settling run's phase error and controls per reference cycle after a 162 ps kick, and the whole
+transistor deck's ten cycles started in lock. Made by docs/plots/lock.gp (`make plots`).
 
 ![Tuning curves at tt](docs/img/tuning_tt.png)
 
-Tuning curves at tt, 25 C (schematic; the osc run inside the loop bench of the CI run of commit
-aeabc97, the redesigned oscillator): f against the coarse control for the 32 bands, fine control
-at mid-rail; the dashed lines are 3.6, 4.0 and 4.4 GHz. Made by docs/plots/tuning.gp
-(`make plots`).
+Tuning curves at tt, 25 C (schematic; the osc run inside the model bench of the CI run of
+commit a32f926): f against the coarse control for the 32 bands, fine control at mid-rail; the
+dashed lines are 3.6, 4.0 and 4.4 GHz. Made by docs/plots/tuning.gp (`make plots`).
 
 ![Phase noise by source at tt](docs/img/phase_noise_tt.png)
 
 Output phase noise by source at tt, 4.0 GHz (model estimate on the noise benches' spectra,
 BSIM-CMG's default noise parameters since the kit's cards carry none; model bench of the CI run
-of commit aeabc97). Made by docs/plots/phase_noise.gp (`make plots`).
+of commit a32f926). Made by docs/plots/phase_noise.gp (`make plots`).
 
 ## Using it
 
@@ -178,7 +174,7 @@ checks (rtl/README.md):
 - doc/design_review.rst: the design review table: each fault found in the plan, in the first loop
   and since, with its severity, its fix and the test or run that covers it.
 - docs/wire_report.md: each margin of the ring and its tap buffers at wire 1 and with every wire
-  load doubled (generated by meas/wire_report.cpp from the CI run of 9dca0ab and the hand runs
+  load doubled (generated by meas/wire_report.cpp from the CI run of a32f926 and the hand runs
   of `make wire2-runs` on commit 8032ab9).
 - docs/crossings.md: every block's shortest bench at the crossings of the specification's ranges
   (generated by `make crossings`; outside CI, its misses are on the pending list).

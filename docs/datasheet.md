@@ -139,7 +139,7 @@ the noise redesign, schematic).
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
 | fdiv's first rise after release | 17.00 / 16.43 | 17.42 / 16.63 (17.78 / 16.79 at wire 2) | 16.74 / 16.31 input periods | div2 bench at 7 / 3.2 GHz in, hand runs (schematic) |
-| lock from a valid reference, search included, worst of 3.6, 4.0 and 4.4 GHz | 4.10 us | 5.11 us | 4.16 us | model bench, CI run of aeabc97 (model) |
+| lock from a valid reference, search included, worst of 3.6, 4.0 and 4.4 GHz | 4.14 us | 5.08 us | 4.16 us | model bench, CI run of a32f926 (model) |
 | the same before the noise redesign | 4.55 us | 4.88 us | 4.58 us | model bench, hand runs on the first circuits (model) |
 
 The lock time is when the phase error comes within 20 ps and stays there. The lock flag rises
@@ -164,18 +164,18 @@ testbench, 250 MHz) lock falls and lol rises within 300 ns of the reference stop
 |---|---|---|---|---|---|
 | fine-path bandwidth, lowest / highest of both range ends | 4 to 14 MHz | 6.19 / 7.45 MHz | 4.27 / 5.63 MHz | 8.80 / 11.15 MHz | model bench (model) |
 | phase margin, lowest of both ends | >= 55 deg | 77.7 deg | 78.7 deg | 74.8 deg | model bench (model) |
-| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | <= 10 us | 4.10 us | 5.11 us | 4.16 us | model bench (model) |
-| random jitter 1 to 100 MHz at 4.0 GHz (estimate, BSIM-CMG default noise parameters) | <= 5 ps rms | 2.33 ps | 2.57 ps | 2.05 ps | model bench (model on ISF and .noise) |
-| kick / largest error over the last ten cycles | >= 150 ps / <= 20 ps | 162.4 / 14.4 ps | 165.9 / 14.6 ps | 157.7 / 15.5 ps | loop bench, settling run (schematic) |
+| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | <= 10 us | 4.14 us | 5.08 us | 4.16 us | model bench (model) |
+| random jitter 1 to 100 MHz at 4.0 GHz (estimate, BSIM-CMG default noise parameters) | <= 5 ps rms | 2.33 ps | 2.57 ps | 2.04 ps | model bench (model on ISF and .noise) |
+| kick / largest error over the last ten cycles | >= 150 ps / <= 20 ps | 162.4 / 14.4 ps | 165.9 / 14.6 ps | 157.7 / 15.6 ps | loop bench, settling run (schematic) |
 | mean PFD-input skew over the last ten cycles | | -12.1 ps | -13.2 ps | -15.4 ps | loop bench, settling run (schematic) |
-| model against the settling run: kick / frequency step | <= 20 % | 4.3 / 1.4 % (110 MHz step) | 4.4 / 0.5 % (93 MHz step) | 4.4 / 1.6 % | loop bench (model against schematic) |
-| whole transistor deck, ten cycles from lock: divider edges, phase error | 10 edges (project's row) | 10, 30.1 to 8.0 ps | 10, 30.0 to 17.7 ps | 10, 30.3 to 5.0 ps | loop bench, whole transistor deck (schematic) |
-| oscillator alone, largest frequency change from its start | <= 0.1 % (project's row) | 0.019 % | 0.054 % | 0.027 % | loop bench, oscillator alone (schematic) |
+| model against the settling run: kick / frequency step | <= 20 % | 4.3 / 1.3 % (115 MHz step) | 4.4 / 0.5 % (91 MHz step) | 4.4 / 1.7 % (136 MHz step) | loop bench (model against schematic) |
+| whole transistor deck, ten cycles from lock: divider edges, phase error | 10 edges (project's row) | 10, 30.0 to 5.6 ps | 10, 30.0 to 15.8 ps | 10, 30.0 to 4.7 ps | loop bench, whole transistor deck (schematic) |
+| oscillator alone, largest frequency change from its start | <= 0.1 % (project's row) | 0.018 % | 0.057 % | 0.026 % | loop bench, oscillator alone (schematic) |
 | oscillator f, kc, kf at the bench's preset | | 4.015 GHz, 3.73 GHz/V, 376 MHz/V | | | loop bench, oscillator alone (schematic) |
-| supply tone 10 mV pp at 100 MHz: jitter / reference spur | <= 10 ps pp / <= -30 dBc | 1.31 ps pp / -59.3 dBc | 1.45 ps pp / -66.9 dBc | 1.23 ps pp / -53.1 dBc | supply bench (schematic) |
+| supply tone 10 mV pp at 100 MHz: jitter / reference spur | <= 10 ps pp / <= -30 dBc | 1.33 ps pp / -61.7 dBc | 1.44 ps pp / -66.1 dBc | 1.23 ps pp / -53.7 dBc | supply bench (schematic) |
 | whole transistor deck's supply power in lock | <= 13 mW at tt | 1.65 mW | 1.44 mW | 2.07 mW | supply bench (schematic) |
 
-The figures are from the fresh-clone CI run of commit 9dca0ab (model, loop and supply benches), except the
+The figures are from the fresh-clone CI run of commit a32f926 (model, loop and supply benches), except the
 oscillator's preset row (a hand run of the redesigned oscillator before the tap buffer's merge,
 design notes) and where the row says first cut (a hand run on the circuits before the noise
 redesign). The settling run's skew is mostly the coarse integrator's slow tail, not a static
@@ -197,8 +197,8 @@ model bench on commit 4b62e49 before the tap buffer's merge):
 
 | figure | specification | wire 1 | wire 2 | run |
 |---|---|---|---|---|
-| quadrature error, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz | <= 4 deg | 3.38 deg | 3.54 deg | quad bench at tt, CI run of aeabc97 (schematic) |
-| duty, worst of 30 seeds | 46 to 54 % | 49.66 to 51.20 % | 49.63 to 51.27 % | quad bench at tt, CI run of aeabc97 (schematic) |
+| quadrature error, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz | <= 4 deg | 3.36 deg | 3.55 deg | quad bench at tt, CI run of a32f926 (schematic) |
+| duty, worst of 30 seeds | 46 to 54 % | 49.66 to 51.24 % | 49.64 to 51.28 % | quad bench at tt, CI run of a32f926 (schematic) |
 | quadrature error without mismatch | | 0.27 deg | | quad bench at tt, hand run of the joined design (schematic) |
 
 The seeds are threshold offsets of 15 mV at one fin over the square root of the fins, on every
@@ -213,13 +213,10 @@ tap_duty gives the ss and ff figures without mismatch (Blocks, below).
 | Kc, Kf at the band nearest 4.0 GHz | 4024.1 MHz/V, 400.0 MHz/V | 2709.8 MHz/V, 271.2 MHz/V | 5751.0 MHz/V, 576.9 MHz/V | the same runs |
 | lowest / highest frequency over all bands | 1.7356 / 7.0488 GHz | 1.8041 / 5.9551 GHz | 1.7764 / 8.2992 GHz | the same runs |
 
-Over every corner at both temperature ends, the CI run of aeabc97 (osc bench, schematic) found at
+Over every corner at both temperature ends, the CI run of a32f926 (osc bench, schematic) found at
 least 5 bands reaching 3.6 GHz (ff 125 C), 6 reaching 4.0 GHz (tt 125 C) and 7 reaching 4.4 GHz
-at wire 1, and 6, 7 and 7 at wire 2, against 2 in the specification. The gain ratio Kc/Kf was
-9.80 to 10.10. Those figures cover ten of the twelve points, because the ring runs found no
-operating point at tt -40 C. With each tap's latch held for the operating point, tt -40 C gives 7,
-8 and 7 bands at wire 1 and 7, 7 and 8 at wire 2 (hand runs with the decks of commit d6b327c,
-schematic). On the joined design the lowest band reaches down to 2.44 GHz at ff 125 C, wire 1,
+at wire 1, and 6, 7 and 7 at wire 2, against 2 in the specification, at all twelve points. The
+gain ratio Kc/Kf was 9.80 to 10.10. On the joined design the lowest band reaches down to 2.44 GHz at ff 125 C, wire 1,
 and the highest up to 5.74 GHz at ss 125 C, wire 2 (osc bench, hand runs on commit 3736499,
 schematic).
 
@@ -286,11 +283,14 @@ search at 3.6, 4.0 and 4.4 GHz (model on the osc and pump tables of both tempera
 
 | corner, ramp | largest phase error | least coarse window left | run |
 |---|---|---|---|
-| tt, 25 to 75 C | 0.95 ps | 0.109 V | model bench by hand, commit 7f4c5e4 |
-| ff, -40 to 10 C | 0.73 ps | 0.101 V | model bench by hand, commit 4e971ba |
-| ss, 75 to 125 C | 1.96 ps | 0.081 V | model by hand on ss tables, before the tap buffer's merge |
+| tt, 25 to 75 C | 0.96 ps | 0.109 V | model bench, CI run of a32f926 |
+| ff, -40 to 10 C | 0.73 ps | 0.101 V | model bench, CI run of a32f926 |
+| ss, 75 to 125 C | 1.95 ps | 0.081 V | model bench, CI run of a32f926 |
 
 ![Temperature ramp at tt](img/drift_tt.png)
+
+The ramp at tt (model bench of the CI run of commit a32f926), made by docs/plots/drift.gp
+(`make plots`).
 
 ## Crossings
 

@@ -2078,6 +2078,20 @@ on one bench at one corner (schematic):
 Each pair of CPU times above came from two runs at once on a machine loaded 6 to 8, so they are
 inflated alike.
 
+16. Attempts 6 and 8 to 15 together, in the fresh-clone CI run of commit a32f926 (empty HOME):
+    every one of the 54 rows met and all four faults caught, SIGNOFF PASS, in 125 minutes. The rows took 105 minutes against 76 in the CI run
+    of 9dca0ab, although each bench's CPU fell. The ff loop bench is the critical path: it began
+    only at 27 minutes, behind the osc bench's twelve points (ff -40 C at wire 2 took 18
+    minutes), and then took 76 minutes against 54, because the model bench's four runs a corner
+    and the quad bench's three a wire kept the load average at 20 to 30 on the 8 cores from 25
+    to 75 minutes. Every loop and supply job took about 1.5 times as long as in the CI run of
+    9dca0ab (loop 61 / 60 / 76 minutes, supply 48 / 47 / 62 at tt / ss / ff). The fault check
+    then reran the model bench at three corners (16 minutes in all). So cutting the other benches' CPU
+    did not shorten the run while they ran beside the critical path in parallel; the loop and
+    supply benches' ngspice runs need the cores first (for example the other benches' runs at a
+    lower priority, or the model bench one run at a time again). That was not run in this
+    session.
+
 ## Logic flow
 
 dolmen_ctrl is placed and routed by the kit's stock OpenROAD flow scripts (platform asap7) from
