@@ -2090,7 +2090,10 @@ inflated alike.
     did not shorten the run while they ran beside the critical path in parallel; the loop and
     supply benches' ngspice runs need the cores first (for example the other benches' runs at a
     lower priority, or the model bench one run at a time again). That was not run in this
-    session.
+    session. The two ff benches alone, side by side on the otherwise idle machine (hand runs on
+    commit 06b1246, `benches/command.sh loop ff` and `supply ff`, schematic): loop 28.6 minutes
+    wall, 4370 CPU s; supply 28.2 minutes, 2282 CPU s; every figure as in the CI run. So the
+    critical path needs about half an hour when it has the cores it asks for.
 
 ## Logic flow
 
