@@ -20,6 +20,8 @@ cat "$SIGNOFF_NETLIST" "$kit" > "$dir/work/cells.spice"
 cd "$dir/work"
 dir=$dir/work
 vdd=$SIGNOFF_VDD
+. "$root/benches/lib.sh"
+case "$bench" in loop|supply) ;; *) lower_priority ;; esac
 
 # ngspice in batch mode; a run that aborts can exit 0, so its log is read for errors too.
 spice() {  # spice DECK LOG
@@ -37,10 +39,8 @@ spice() {  # spice DECK LOG
 # search covers 3.6 and 4.4 GHz too, so that lock/lp_tune.dat holds the band steps there.
 say() { echo "$bench [$SIGNOFF_CORNER]: $*" >&2; }
 calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
-# stop the runs still going when the bench exits
-kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
 deck_prep() {  # deck_prep P_LENGTH [FLAT_LENGTH [EDGES]]
-  trap 'for p in $(jobs -p); do kill_tree "$p"; done' EXIT
+  stop_runs_on_exit
   ftarget=4.0e9   # 16 x 250 MHz
   tref=4e-9
   # ff: the step collapses at 2 ps as the ring starts (design notes)
@@ -287,3 +287,4 @@ case "$bench" in
   *)
     echo "run.sh: unknown bench $bench" >&2; exit 2 ;;
 esac
+print_cpu "$dir/cpu.times"

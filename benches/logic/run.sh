@@ -4,6 +4,8 @@
 # because the scenarios check the logic's sequences and not the loop's figures.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
+. benches/lib.sh
+lower_priority
 bench=build/bin/dolmen_logic_bench
 params=tests/cases/params_tt.txt
 [ -x "$bench" ] || { echo "logic: $bench is missing (make tools)" >&2; exit 1; }
@@ -15,3 +17,5 @@ echo "logic: scenarios around the loop model (example parameters at tt)" >&2
 
 echo "logic: reset test" >&2
 bash benches/logic/reset.sh
+mkdir -p build
+print_cpu "${SIGNOFF_DIR:-build}/cpu.times"

@@ -48,8 +48,8 @@ rm -f ./*.records
 # share the rest.
 slots=${PARAMS_JOBS:-1}
 [[ "$slots" =~ ^[1-9][0-9]*$ ]] || { echo "params: PARAMS_JOBS must be a whole number, got '$slots'" >&2; exit 1; }
-kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
-trap 'for p in $(jobs -p); do kill_tree "$p"; done' EXIT
+. "$here/../lib.sh"
+stop_runs_on_exit
 watch=()
 osc_pid=
 if [ "$slots" -ge 2 ] && [ -z "$osc_dir" ]; then

@@ -13,9 +13,8 @@ for f in "$bin/dolmen_model" "$bin/model_figures" "$bin/isf" "$bin/noise"; do
   [ -x "$f" ] || { echo "model: missing $f (make tools)" >&2; exit 1; }
 done
 
-# stop the runs still going when the bench exits
-kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
-trap 'for p in $(jobs -p); do kill_tree "$p"; done' EXIT
+. "$here/../lib.sh"
+stop_runs_on_exit
 # wait until PID has ended; stop at the first run that fails, whichever it is
 declare -A ended
 await() {  # await PID NAME

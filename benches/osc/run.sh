@@ -22,9 +22,8 @@ cp "$here/dc.sp" "$here/dcw.sp" "$here/ring.sp" "$run/"
 cd "$run"
 rm -f dc[0-9]* df[0-9]* dcw[0-9]* dfw[0-9]* ring[0-9]* chk[0-9]* ring_[0-9]*.sp ring_[0-9]*.log ring_f[0-9]*.sp ring_f[0-9]*.log tune.dat tune3.dat
 
-# stop the runs still going when the bench exits
-kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
-trap 'for p in $(jobs -p); do kill_tree "$p"; done' EXIT
+. "$here/../lib.sh"
+stop_runs_on_exit
 
 # wait for N background runs, and return at the first that fails
 wait_all() {  # wait_all N

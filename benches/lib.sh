@@ -1,0 +1,15 @@
+# Bench helpers, sourced by the command benches
+
+# stop the runs still going when the bench exits
+kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
+stop_runs_on_exit() { trap 'for p in $(jobs -p); do kill_tree "$p"; done' EXIT; }
+
+# behind the loop and supply benches, whose ff runs set the CI's end
+lower_priority() { renice -n 10 -p $$ > /dev/null; }
+
+# CPU of the bench and all its ended runs, and its wall time
+print_cpu() {  # print_cpu FILE (bash's times, written there: no subshell)
+  times > "$1"
+  awk -v wall="$SECONDS" 'function s(x, a) { split(x, a, "m"); return a[1] * 60 + a[2] }
+    NR == 2 { printf "cpu_s = %.1f\nwall_s = %d\n", s($1) + s($2), wall }' "$1"
+}
