@@ -8,7 +8,7 @@ KIT_R := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 MEAS_SRC := $(wildcard meas/*.cpp)
 MEAS_BIN := $(patsubst meas/%.cpp,build/bin/%,$(MEAS_SRC))
 
-.PHONY: all tools bench test unit-tests plots clean loop-full
+.PHONY: all tools bench test unit-tests plots clean loop-full ci-time
 all: tools
 
 tools: build/kit/asap7sc7p5t_R.sp build/spice/.spiceinit $(MEAS_BIN)
@@ -51,6 +51,10 @@ RUN ?= build/signoff/dolmen
 plots:
 	gnuplot -e "data='$(RUN)/spec/model/tt/work/osc/tune.dat'; out='docs/img/tuning_tt.png'; label='model bench, osc run'" docs/plots/tuning.gp
 	gnuplot -e "dir='$(RUN)/spec/loop/tt/work'; out='docs/img/lock_tt.png'" docs/plots/lock.gp
+
+# The README's CI time table, from a signoff run's report and bench logs
+ci-time:
+	python3 docs/ci_time.py $(RUN) "$(RUN_NAME)"
 
 # Parts with make fragments of their own (logic, model, parameters)
 -include $(wildcard mk/*.mk)

@@ -101,7 +101,10 @@ in reset. A successive approximation over the five band bits is followed by a co
 neighbour of the best band not yet counted, and the band whose count is nearest W is kept. To close
 the loop, cal is dropped with the divider held in reset, and after CLOSE_WAIT cycles pump_en is
 raised and div_rstb released on the same refb edge. Because the divider resets with its output
-high, fdiv first rises 16 input periods later, in phase with the next refb edge. Lock is asserted
+high, fdiv first rises 16 input periods after the release plus the divider's own delay (137, 174
+and 234 ps at ff, tt and ss, div.sp in the model bench, schematic). At ss that delay is about one
+oscillator period, so the loop closes with fdiv up to that far behind the next refb edge, and the
+acquisition takes that error out with the rest. Lock is asserted
 at the end of a window that counts exactly W fdiv edges, once phase_ok has been high for the last
 64 cycles.
 

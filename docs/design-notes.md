@@ -1748,7 +1748,10 @@ from the tt run.
 | rj refbuf | 0.0002 ps | 0.0003 ps | 0.0001 ps |
 | **rj total (model.rj_ps)** | **6.60 ps** | **8.61 ps** | **5.94 ps** |
 
-The random jitter row (5 ps at the worst corner) is not met on these circuits: 8.61 ps at ss,
+These figures are from the circuits before the oscillator noise redesign (section "Oscillator
+noise redesign"), on which the random jitter row is met: 2.33, 2.57 and 2.04 ps at tt, ss and ff
+(model bench of the fresh-clone CI run of a32f926, BSIM-CMG's default noise parameters). On the
+circuits of dac12c3 the row (5 ps at the worst corner) was not met: 8.61 ps at ss,
 where the loop's bandwidth is lowest (3.19 MHz) and passes most of the oscillator's noise. The
 bias's nb line is the largest source at every corner and the source's own devices come second, as
 review L6 found; the ring is near its 2 ps budget (1.68 to 2.38 ps). The bias's noise current is

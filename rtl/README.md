@@ -14,7 +14,7 @@ dolmen_ctrl is the PLL's control logic. It runs on refb (clk_ref, 225 to 275 MHz
 
 During the search, cal holds both controls at mid-rail and the PFD is held in reset. Each band is given SETTLE cycles and then fdiv is counted over a window of WINDOW refb cycles. A successive approximation over the five band bits (a higher code gives a higher frequency) is followed by a count of each neighbour of the best band not yet counted, so a search takes at most seven windows. The band whose count is nearest WINDOW is kept. If it misses WINDOW by more than COARSE_SPAN counts, err_noband is asserted and the search starts again with the controls still held. Otherwise err_noband is cleared and the loop is closed.
 
-To close the loop, cal is dropped and the divider is held in reset. After CLOSE_WAIT cycles, pump_en is raised and div_rstb released on the same refb edge. The divider resets with its output high, so fdiv first rises one reference period after release, in phase with the next refb edge.
+To close the loop, cal is dropped and the divider is held in reset. After CLOSE_WAIT cycles, pump_en is raised and div_rstb released on the same refb edge. The divider resets with its output high, so fdiv first rises one reference period after release plus the divider's own delay (137 to 234 ps from ff to ss, about one oscillator period at ss). The close therefore starts with fdiv up to that far behind the next refb edge, an error that the acquisition removes.
 
 fdiv is counted by a Gray-coded counter clocked by fdiv. The count is sampled on the falling refb edge, which is half a cycle from every fdiv edge when the loop is locked, so the count is exact in lock. Lock is asserted at the end of a window that counts exactly WINDOW edges, when phase_ok has been high for the last LOCK_RUN cycles.
 
