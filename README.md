@@ -166,6 +166,18 @@ checks (rtl/README.md):
     make bench B=pump_iv CORNER=ss TEMP=125
     make lint logic-reset logic-seq
 
+## CI time
+
+Each command bench prints its CPU seconds (cpu_s, every run it starts included) and wall time
+(wall_s) at its end. signoff runs at most eight bench jobs at once, one bench at one corner and
+temperature point each, in the order in which the rows first name the benches. The benches other
+than loop and supply run at a lower priority (nice 10), so the loop and supply benches' runs,
+whose ff decks set the end of the run, get the cores first. The table below is made from a
+signoff run's report and bench logs by `make ci-time RUN=build/signoff/dolmen RUN_NAME="..."`.
+
+<!-- ci-time: made by docs/ci_time.py -->
+<!-- ci-time end -->
+
 ## Documents
 
 - docs/datasheet.md: operating conditions, ports, registers, start-up, the figures per corner with
