@@ -97,6 +97,7 @@ int main(int argc, char** argv) {
   Normal draw(static_cast<std::uint64_t>(seed_v));
   const std::regex nfin_re("\\bnfin\\s*=\\s*([0-9.eE+-]+)", std::regex::icase);
   const std::regex dvt_re("\\bdelvtrand\\s*=", std::regex::icase);
+  const std::regex comment_re("\\s+[$;]");
   int devices = 0;
   std::cout << "* offset copies: seed " << argv[1] << ", " << argv[2] << " mV at one fin\n";
   for (const auto& [cell, copies] : wanted) {
@@ -118,18 +119,23 @@ int main(int argc, char** argv) {
       for (const auto& l : it->second) {
         const char c = static_cast<char>(std::tolower(static_cast<unsigned char>(l.empty() ? ' ' : l[0])));
         if (c != 'n' && c != 'm') { std::cout << l << "\n"; continue; }
-        if (std::regex_search(l, dvt_re)) {
+        // The kit's lines end in $X=... $Y=... comments, and ngspice drops all of a line after
+        // them, so the offset goes in before the comment.
+        std::smatch cm;
+        const auto cut = std::regex_search(l, cm, comment_re) ? static_cast<size_t>(cm.position(0)) : l.size();
+        const std::string device = l.substr(0, cut), comment = l.substr(cut);
+        if (std::regex_search(device, dvt_re)) {
           std::fprintf(stderr, "mismatch: %s already carries delvtrand: %s\n", cell.c_str(), l.c_str()); return 1;
         }
         std::smatch m;
         double nfin;
-        if (!std::regex_search(l, m, nfin_re) || !number(m[1].str().c_str(), nfin) || nfin < 1) {
+        if (!std::regex_search(device, m, nfin_re) || !number(m[1].str().c_str(), nfin) || nfin < 1) {
           std::fprintf(stderr, "mismatch: device without nfin in %s: %s\n", cell.c_str(), l.c_str()); return 1;
         }
         const double dv = sigma_mv * 1e-3 / std::sqrt(nfin) * draw.next();
         char buf[64];
         std::snprintf(buf, sizeof buf, " delvtrand=%.6e", dv);
-        std::cout << l << buf << "\n";
+        std::cout << device << buf << comment << "\n";
         ++in_cell;
       }
       std::cout << ".ends\n";

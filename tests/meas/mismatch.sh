@@ -42,6 +42,46 @@ b=$(sed -n '/^\.subckt pair_m1/,/^\.ends/p' "$work/out.sp" | grep -o 'delvtrand=
 "$bin" 11 15 pair:2 < "$work/cells.sp" 2> /dev/null | cmp -s - "$work/out.sp" && ok "seed 11 repeats" || bad "seed 11 repeats"
 "$bin" 12 15 pair:2 < "$work/cells.sp" 2> /dev/null | cmp -s - "$work/out.sp" && bad "seed 12 differs from 11" || ok "seed 12 differs from 11"
 
+# kit lines: the offset sits before the $X comment, which ngspice drops with the rest of the line
+echo "mismatch: kit cell lines" >&2
+"$bin" 11 15 kit_lines < "$root/tests/cases/mismatch/kit_lines.sp" > "$work/kit.sp" 2> "$work/err" || bad "kit lines: a plain run exits 0"
+sed -n '/^\.subckt kit_lines_m0/,/^\.ends/p' "$work/kit.sp" | grep '^N' > "$work/kit_devices"
+n=$(wc -l < "$work/kit_devices")
+before=$(grep -Ec '^[^$]* delvtrand=[-+0-9.eE]+ \$X=[0-9.]+ +\$Y=[0-9.]+$' "$work/kit_devices")
+[ "$n" = 12 ] && [ "$before" = 12 ] && ok "kit lines: delvtrand before the comment on $before of $n" \
+  || bad "kit lines: delvtrand before the comment on $before of $n (12)"
+
+# a seeded kit inverter in ngspice: its output at mid input moves
+echo "mismatch: a seeded kit inverter in ngspice" >&2
+kit=$root/build/kit/asap7sc7p5t_R.sp
+if [ ! -s "$kit" ] || ! command -v ngspice > /dev/null; then
+  bad "seeded inverter: no kit netlist ($kit) or no ngspice"
+else
+  "$bin" 11 15 INVx1_ASAP7_75t_R < "$kit" > "$work/cells.spice" 2> "$work/err" || bad "seeded inverter: mismatch exits 0"
+  "$root/benches/corner.sh" tt 25 1 > "$work/header.spice"
+  cat > "$work/inv.sp" << 'DECK'
+* Seeded kit inverter
+.include header.spice
+.include cells.spice
+vdd vdd 0 0.7
+vin a 0 0.35
+xplain 0 vdd a yp INVx1_ASAP7_75t_R
+xseeded 0 vdd a ys INVx1_ASAP7_75t_R_m0
+.control
+op
+echo "plain_v = $&v(yp)"
+echo "seeded_v = $&v(ys)"
+.endc
+.end
+DECK
+  ( cd "$work" && SPICE_USERINIT_DIR=$root/build/spice ngspice -b inv.sp > inv.log 2>&1 )
+  read -r vp vs <<< "$(awk '$1 == "plain_v" { p = $3 } $1 == "seeded_v" { s = $3 } END { print p, s }' "$work/inv.log")"
+  if [ -z "$vp" ] || [ -z "$vs" ]; then bad "seeded inverter: no operating point (see inv.log)"
+  elif awk -v p="$vp" -v s="$vs" 'BEGIN { d = p - s; exit !(d > 0.005 || d < -0.005) }'; then
+    ok "seeded inverter: $vs V against $vp V unseeded"
+  else bad "seeded inverter: $vs V against $vp V unseeded (the offset was lost)"; fi
+fi
+
 # inputs that must fail
 echo "mismatch: inputs that must fail" >&2
 refuse() {
