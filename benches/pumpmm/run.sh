@@ -1,13 +1,15 @@
 #!/bin/bash
 # Pump mismatch bench
-# Usage: benches/pumpmm/run.sh RUN_DIR
-# RUN_DIR holds header.spice and cells.spice. The worst up/dn mismatch over 30 fixed seeds of
-# threshold offset is turned into a static phase offset with this call's PFD reset overlap.
+# Usage: SIGNOFF_VDD=v benches/pumpmm/run.sh RUN_DIR
+# RUN_DIR holds header.spice and cells.spice. Over 30 fixed seeds of threshold offset on the
+# pumps and the PFD, the worst static phase offset: the coarse pump's up/dn mismatch with the
+# seed's own up and dn pulse widths at zero skew.
 set -euo pipefail
 dir=$(cd "${1:?usage: run.sh RUN_DIR}" && pwd)
+vdd=${SIGNOFF_VDD:?run by signoff, or set SIGNOFF_VDD}
 root=$(cd "$(dirname "$0")/../.." && pwd)
 bin=$root/build/bin
-for tool in pfd_meas mismatch pumpmm; do
+for tool in mismatch pumpmm; do
   [ -x "$bin/$tool" ] || { echo "pumpmm: $bin/$tool is missing (make tools)" >&2; exit 1; }
 done
 for f in header.spice cells.spice; do
@@ -25,34 +27,34 @@ spice() {  # spice DECK LOG
   fi
 }
 
-# reset overlap from the PFD bench
-# The deck runs with KLU and stops at 14 ns, after the second aligned cycle (13 ns). The overlap
-# is the narrower pulse of the two aligned cycles, so the later skews of the 21 ns run never
-# enter it.
-say "pfd: reset overlap, 14 ns"
-sed -e "s|\.\./\.\./\.\./bin/pfd_meas|$bin/pfd_meas|" -e 's|^tran 1p 21n 0 1p uic$|tran 1p 14n 0 1p uic|' \
-  -e '/^\.include cells\.spice$/a .option klu' "$root/benches/blocks/pfd.sp" > pfd.sp
-grep -q '^tran 1p 14n 0 1p uic$' pfd.sp && grep -q '^\.option klu$' pfd.sp \
-  || { say "the PFD deck's tran or include line has changed, so pfd.sp was not cut"; exit 1; }
-spice pfd.sp pfd.log
-overlap=$(sed -n 's/^reset_overlap_ps = \([-+0-9.eE]*\)$/\1/p' pfd.log)
-[ -n "$overlap" ] || { say "no reset overlap in pfd.log"; exit 1; }
-say "reset overlap $overlap ps"
+# The seed's cells: both pumps, the PFD and one copy of the kit flip-flop for each of its two
+# flip-flops, so that the two draw apart. Seed 0 at 0 mV is the nominal circuit.
+copies() {  # copies SEED SIGMA DIR
+  mkdir -p "$3"
+  "$bin/mismatch" "$1" "$2" cp_coarse cp_fine pfd DFFASRHQNx1_ASAP7_75t_R:2 < cells.spice > "$3/cells_mm.spice" 2> "$3/mismatch.log" \
+    || { cat "$3/mismatch.log" >&2; exit 1; }
+  sed -i -E '/^\.subckt pfd_m0 /,/^\.ends/{s/^(xffu .* )DFFASRHQNx1_ASAP7_75t_R$/\1dffasrhqnx1_asap7_75t_r_m0/; s/^(xffd .* )DFFASRHQNx1_ASAP7_75t_R$/\1dffasrhqnx1_asap7_75t_r_m1/}' "$3/cells_mm.spice"
+  [ "$(sed -n '/^\.subckt pfd_m0 /,/^\.ends/p' "$3/cells_mm.spice" | grep -Ec '^xff[ud] .* dffasrhqnx1_asap7_75t_r_m[01]$')" = 2 ] \
+    || { say "seed $1: the PFD's flip-flops were not given their copies"; exit 1; }
+  cp header.spice "$root/benches/pumpmm/iv.sp" "$root/benches/pumpmm/pfd.sp" "$3/"
+}
 
-# one DC sweep a seed, sigma 15 mV at one fin
+# nominal PFD: its reset overlap
+say "nominal PFD, 0.52 ns"
+copies 0 0 nominal
+( cd nominal && spice pfd.sp pfd.log )
+
+# one DC sweep and one PFD edge a seed, sigma 15 mV at one fin
 sigma=15
 args=()
 for seed in $(seq 1 30); do
   say "seed $seed of 30"
-  mkdir -p "seed$seed"
-  "$bin/mismatch" "$seed" "$sigma" cp_coarse cp_fine < cells.spice > "seed$seed/cells_mm.spice" 2> "seed$seed/mismatch.log" \
-    || { cat "seed$seed/mismatch.log" >&2; exit 1; }
-  cp header.spice "$root/benches/pumpmm/iv.sp" "seed$seed/"
-  ( cd "seed$seed" && spice iv.sp iv.log )
-  args+=("$seed:seed$seed/iv.txt")
+  copies "$seed" "$sigma" "seed$seed"
+  ( cd "seed$seed" && spice iv.sp iv.log && spice pfd.sp pfd.log )
+  args+=("$seed:seed$seed/iv.txt:seed$seed/pfd.txt")
 done
 
 say "reduce"
-"$bin/pumpmm" "$overlap" "${args[@]}" > pumpmm.out || { cat pumpmm.out >&2; exit 1; }
+"$bin/pumpmm" "$vdd" nominal/pfd.txt "${args[@]}" > pumpmm.out || { cat pumpmm.out >&2; exit 1; }
 cat pumpmm.out
 echo "sigma_1fin_mv = $sigma"
