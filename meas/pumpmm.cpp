@@ -24,7 +24,7 @@ static bool number(const std::string& s, double& v) {
 constexpr double coarse_lo = 0.2, coarse_hi = 0.5, fine_lo = 0.25, fine_hi = 0.45;
 
 struct Worst { double mm = 0, offset = 0; };
-struct Widths { double up = 0, dn = 0; };
+struct Widths { double up = 0, dn = 0, skew = 0; };
 
 // first crossing of th after t0, rising (dir +1) or falling (-1); NAN if none
 static double cross(const dolmen::Waves& w, int k, double th, int dir, double t0) {
@@ -36,7 +36,7 @@ static double cross(const dolmen::Waves& w, int k, double th, int dir, double t0
   return NAN;
 }
 
-// up and dn pulse widths at vdd/2 after the aligned ref and fb edges
+// up and dn pulse widths at vdd/2 after the aligned ref and fb edges, and their skew
 static Widths widths(const std::string& file, double vdd) {
   dolmen::Waves w;
   try { w = dolmen::read_wrdata(file); } catch (const std::exception& e) { fail(e.what()); }
@@ -48,7 +48,7 @@ static Widths widths(const std::string& file, double vdd) {
   const double ur = cross(w, 2, th, 1, t0), uf = cross(w, 2, th, -1, ur);
   const double dr = cross(w, 3, th, 1, t0), df = cross(w, 3, th, -1, dr);
   if (std::isnan(ur) || std::isnan(uf) || std::isnan(dr) || std::isnan(df)) fail(file + ": an up or dn pulse is not whole");
-  return {uf - ur, df - dr};
+  return {uf - ur, df - dr, tf - tr};
 }
 
 // worst up/dn mismatch (% of mean) and static offset (s) over [lo, hi]
@@ -63,7 +63,7 @@ static Worst worst(const dolmen::Waves& w, int up, int dn, double lo, double hi,
     if (w.t[i] < lo - 1e-9 || w.t[i] > hi + 1e-9) continue;
     const double iu = w.v[up][i], id = w.v[dn][i];
     if (!(iu > 0) || !(id > 0)) fail(name + ": a current is not positive at " + std::to_string(w.t[i]) + " V");
-    const double mm = 100 * (iu - id) / ((iu + id) / 2), off = pw.dn * id / iu - pw.up;
+    const double mm = 100 * (iu - id) / ((iu + id) / 2), off = pw.skew + pw.dn * id / iu - pw.up;
     if (std::fabs(mm) > std::fabs(r.mm)) r.mm = mm;
     if (std::fabs(off) > std::fabs(r.offset)) r.offset = off;
     ++points;
@@ -97,9 +97,9 @@ int main(int argc, char** argv) {
     if (w.signals() != 4) fail(file + ": expected 4 vectors (fine up, fine dn, coarse up, coarse dn)");
     const Widths pw = widths(pfd, vdd);
     const Worst c = worst(w, 2, 3, coarse_lo, coarse_hi, pw, file);
-    const Worst cp = worst(w, 2, 3, coarse_lo, coarse_hi, {overlap, overlap}, file);
+    const Worst cp = worst(w, 2, 3, coarse_lo, coarse_hi, {overlap, overlap, 0}, file);
     const Worst f = worst(w, 0, 1, fine_lo, fine_hi, pw, file);
-    const double net = pw.up - pw.dn;
+    const double net = pw.up - pw.dn - pw.skew;
     std::fprintf(stderr, "pumpmm: %s %.3f %.3f %.3f %.3f\n", seed.c_str(), c.mm, f.mm, net * 1e12, c.offset * 1e12);
     if (std::fabs(c.mm) > std::fabs(cw.mm)) { cw.mm = c.mm; c_seed = seed; }
     if (std::fabs(c.offset) > std::fabs(cw.offset)) { cw.offset = c.offset; o_seed = seed; }
@@ -118,7 +118,8 @@ int main(int argc, char** argv) {
   std::printf("fine_mm_pct = %.4f\n", std::fabs(fw.mm));
   std::printf("fine_mm_seed = %s\n", f_seed.empty() ? "0" : f_seed.c_str());
   std::printf("overlap_ps = %.2f\n", overlap * 1e12);
-  std::printf("pfd_net_nominal_ps = %.3f\n", (nom.up - nom.dn) * 1e12);
+  std::printf("pfd_net_nominal_ps = %.3f\n", (nom.up - nom.dn - nom.skew) * 1e12);
+  std::printf("pfd_skew_nominal_ps = %.3f\n", nom.skew * 1e12);
   std::printf("pfd_net_rms_ps = %.3f\n", std::sqrt(net2 / seeds) * 1e12);
   std::printf("pfd_net_worst_ps = %.3f\n", net_worst * 1e12);
   std::printf("pfd_net_seed = %s\n", p_seed.empty() ? "0" : p_seed.c_str());

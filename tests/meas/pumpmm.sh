@@ -32,6 +32,7 @@ pfd "$work/p50.txt" 50 50
 pfd "$work/p52.txt" 52 50
 pfd "$work/p48.txt" 48 50
 pfd "$work/late.txt" 50 50 105
+pfd "$work/skew1.txt" 51 50 101
 pfd "$work/open.txt" 50 400
 
 echo "pumpmm: known answers" >&2
@@ -68,6 +69,9 @@ near "$(get offset_signed_ps "$work/d.out")" 3 0.01 && ok "dn 10 % high, up 2 ps
 near "$(get offset_pumps_ps "$work/d.out")" 5 0.01 && ok "pumps alone: 5 ps" || bad "pumps alone $(get offset_pumps_ps "$work/d.out") (5)"
 "$bin" 0.7 "$work/p50.txt" 1:"$work/a.txt":"$work/p48.txt" > "$work/e.out" 2> /dev/null || bad "dn 10 % high, up 2 ps narrower exits 0"
 near "$(get offset_signed_ps "$work/e.out")" 7 0.01 && ok "dn 10 % high, up 2 ps narrower: 55 - 48 = +7 ps" || bad "offset $(get offset_signed_ps "$work/e.out") (+7)"
+"$bin" 0.7 "$work/p50.txt" 1:"$work/c.txt":"$work/skew1.txt" > "$work/g.out" 2> /dev/null || bad "fb 1 ps late exits 0"
+near "$(get offset_signed_ps "$work/g.out")" 0 0.01 && near "$(get pfd_net_worst_ps "$work/g.out")" 0 0.01 \
+  && ok "fb 1 ps late at the pins, up 1 ps wider: balanced at zero skew" || bad "offset $(get offset_signed_ps "$work/g.out") (0)"
 "$bin" 0.7 "$work/p48.txt" 1:"$work/c.txt":"$work/p50.txt" > "$work/f.out" 2> /dev/null || bad "a narrow nominal exits 0"
 near "$(get overlap_ps "$work/f.out")" 48 0.01 && near "$(get pfd_net_nominal_ps "$work/f.out")" -2 0.01 \
   && ok "nominal overlap is the narrower pulse: 48 ps, up - dn -2 ps" || bad "overlap $(get overlap_ps "$work/f.out") (48)"
