@@ -67,7 +67,10 @@ Cl7 clk315 0 {2f*cfac}
 .ic v(xt4.x)=0 v(xt4.y)={vdd} v(xt4.u)={vdd} v(xt4.w)=0 v(xt5.x)=0 v(xt5.y)={vdd} v(xt5.u)={vdd} v(xt5.w)=0
 .ic v(xt6.x)=0 v(xt6.y)={vdd} v(xt6.u)={vdd} v(xt6.w)=0 v(xt7.x)=0 v(xt7.y)={vdd} v(xt7.u)={vdd} v(xt7.w)=0
 .control
+* keep only what the figures read
+save v(vdd) v(p0) v(n0) i(vssr) i(vsrc)
 * band search, MSB first, into the const plot
+* A 2 ps step is 125 a cycle at 4 GHz; at 4 and 5 ps the ring stalled after the snapshot (ss 125 C).
 op
 set svdd = "$&v(vdd)"
 setplot const
@@ -86,7 +89,7 @@ foreach k 4 3 2 1 0
   end
   let ta = 0
   let tb = 0
-  tran 1p 2.5n 0 1p
+  tran 2p 2.5n 0 2p
   meas tran ta when v(p0)=v(n0) rise=2
   meas tran tb when v(p0)=v(n0) rise=5
   * a ring too slow for three periods counts as below 4.0 GHz
@@ -116,7 +119,7 @@ end
 echo "band_4g0 = $&code"
 
 * tone run
-tran 1p 25n 0 1p
+tran 2p 25n 0 2p
 let ir = i(Vssr)
 let isr = i(Vsrc)
 let w = 2*pi*1e8
