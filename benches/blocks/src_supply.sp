@@ -5,8 +5,6 @@
 * The ring current is read at the ring's own vss pin, because it sets the frequency. Its
 * 100 MHz component over two periods, divided by its mean and the tone, gives dI/I/dV (limit
 * 0.2 /V). didv_src_per_v is the same for the source's output current.
-* Band bits come from bench sources through 1 kohm. A kit buffer there slows the transient
-* tenfold and has no edge to give.
 .include header.spice
 .include cells.spice
 Vdd vdd 0 dc {vdd} sin({vdd} 5m 100meg 5n)
@@ -16,11 +14,12 @@ Vb1 sb1 0 0
 Vb2 sb2 0 0
 Vb3 sb3 0 0
 Vb4 sb4 0 0
-Rb0 sb0 b0 1k
-Rb1 sb1 b1 1k
-Rb2 sb2 b2 1k
-Rb3 sb3 b3 1k
-Rb4 sb4 b4 1k
+* band bits through kit buffers on the toned vdd, as from the logic
+xbb0 0 vdd sb0 b0 BUFx2_ASAP7_75t_R
+xbb1 0 vdd sb1 b1 BUFx2_ASAP7_75t_R
+xbb2 0 vdd sb2 b2 BUFx2_ASAP7_75t_R
+xbb3 0 vdd sb3 b3 BUFx2_ASAP7_75t_R
+xbb4 0 vdd sb4 b4 BUFx2_ASAP7_75t_R
 
 * vc on the coarse capacitor, DC through 100 Mohm (tau 6 ms)
 Cvc vc 0 {60p*cfac}
