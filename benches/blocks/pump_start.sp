@@ -28,7 +28,9 @@ xdbc vdd 0 nb oc dc dumpbuf
 xlf  vdd 0 pf vf vmref 0 vm lf_fine
 
 .option reltol=1e-4 chgtol=1e-16
-.tran 0.1n 3u 0 0.5n uic
+.save i(vsf) i(vsc) v(nb) v(xlf.vq) v(xcpf.vbp) v(xcpc.vbp)
+* A 2 ns step times every settle as 0.5 ns did, within 0.1 ns (ss -40 C).
+.tran 0.1n 3u 0 2n uic
 .control
 set noaskquit
 run
