@@ -69,11 +69,17 @@ Cl7 clk315 0 {2f*cfac}
 * keep only what the figures read
 save v(vdd) v(p0) v(n0) i(vssr) i(vsrc)
 * band search, MSB first, into the const plot
-* A 2 ps step is 125 a cycle at 4 GHz; at 4 and 5 ps the ring stalled after the snapshot (ss 125 C).
 op
 set svdd = "$&v(vdd)"
 setplot const
 let vdv = $svdd
+* Step 2 ps, 125 a cycle at 4 GHz, and 1 ps at ff (vdd 0.735 V), where the step collapses at
+* 2 ps as the ring starts. At 4 and 5 ps the ring stalled after the snapshot (ss 125 C).
+let tmx = 2e-12
+if vdv > 0.72
+  let tmx = 1e-12
+end
+set stp = "$&tmx"
 let code = 0
 foreach k 4 3 2 1 0
   setplot const
@@ -88,7 +94,7 @@ foreach k 4 3 2 1 0
   end
   let ta = 0
   let tb = 0
-  tran 2p 2.5n 0 2p
+  tran $stp 2.5n 0 $stp
   meas tran ta when v(p0)=v(n0) rise=2
   meas tran tb when v(p0)=v(n0) rise=5
   * a ring too slow for three periods counts as below 4.0 GHz
@@ -118,7 +124,7 @@ end
 echo "band_4g0 = $&code"
 
 * tone run
-tran 2p 25n 0 2p
+tran $stp 25n 0 $stp
 let ir = i(Vssr)
 let isr = i(Vsrc)
 let w = 2*pi*1e8
