@@ -1268,14 +1268,37 @@ one fin over the square root of the fins, drawn by meas/mismatch for every devic
 
 ### The pumpmm bench
 
-benches/pumpmm/run.sh runs the pfd block bench for the reset overlap, then one DC sweep of out
-(0.15 to 0.55 V) for each of 30 fixed seeds. Each sweep holds one offset copy of each pump twice,
-up held on in one instance and dn in the other, so both currents come from the same draws.
-meas/pumpmm prints the worst up/dn mismatch of the coarse pump over vc 0.2 to 0.5 V and of the
-fine pump over 0.25 to 0.45 V, and the static offset overlap x (I_dn / I_up - 1) at the worst
-seed. The coarse path integrates, so in lock its net charge is zero and the phase settles where
-this offset puts it. The fine path has a DC path to mid-rail (R4, R5), so its mismatch moves vf
-and leaves the phase alone. A tt run takes about 6 minutes, most of it the pfd bench.
+benches/pumpmm/run.sh draws 30 fixed seeds of threshold offset over both pumps, the PFD and the
+PFD's two flip-flops, each flip-flop its own copy of the kit cell so that the two draw apart. For
+each seed it runs one DC sweep of out (0.15 to 0.55 V) and one 0.52 ns transient of the PFD. The
+sweep holds one offset copy of each pump twice, up held on in one instance and dn in the other,
+so both currents come from the same draws. In the transient, ref and fb rise together once, with
+the PFD block bench's loads (the seed's pumps, the bias and the lock detector). meas/pumpmm takes
+the up and dn widths and the skew s = t_fb - t_ref at the PFD's pins, and prints the worst up/dn
+mismatch of the coarse pump over vc 0.2 to 0.5 V and of the fine pump over 0.25 to 0.45 V, and
+the static offset s + w_dn I_dn / I_up - w_up at the worst seed. The coarse path integrates, so
+in lock its net charge is zero and the phase settles where this offset puts it. The fine path
+has a DC path to mid-rail (R4, R5), so its mismatch moves vf and leaves the phase alone. The
+same transient of the nominal circuit gives the reset overlap. The offset of the pumps alone,
+overlap x (I_dn / I_up - 1), is still printed (offset_pumps_ps); it was the bench's figure
+until the PFD was seeded.
+
+- **The mismatch tool lost delvtrand on kit cell lines (design review T8).** The kit's cell
+  netlists end each device line with `$X=... $Y=...` comments, and ngspice drops the rest of a
+  line after them, so the offset appended at the line's end was lost without a message. Fix:
+  meas/mismatch puts it before the first `$` or `;` comment. Test: tests/meas/mismatch.sh on
+  typed lines of the kit's DFFASRHQNx1 and on a seeded kit inverter in ngspice (0.071 V against
+  0.253 V unseeded at mid input, tt). The quad bench's cells (bias, vco_src, vco_ring, tapbuf)
+  and the pumps carry no such comments, so their seeds are unchanged: the tool's output is the
+  same byte for byte before and after the fix for seeds 1, 7 and 30.
+- **pump_offset misses 5 ps with the PFD seeded.** The worst of 30 seeds is 8.84 ps at ss
+  125 C and 5.91 ps at tt, where the pumps alone give 3.18 and 2.81 ps; ff -40 C meets it
+  with 4.58 ps (attempt 25 of
+  section "CI failure at ff -40 C and the CI's length", schematic). Cause: the PFD's own up - dn
+  at zero skew at its pins, -1.97 ps (ss) and -1.14 ps (tt) on the nominal circuit, and 3.47
+  and 2.45 ps at one sigma over the seeds, from its flip-flops and its own devices. The lock
+  detector's unequal load on up and dn is part of the nominal figure. Fix: not made; the row
+  stays in the pending list.
 
 ### cp_coarse: from 12.6 to 2.5 % rms
 
@@ -2094,6 +2117,56 @@ inflated alike.
     commit 06b1246, `benches/command.sh loop ff` and `supply ff`, schematic): loop 28.6 minutes
     wall, 4370 CPU s; supply 28.2 minutes, 2282 CPU s; every figure as in the CI run. So the
     critical path needs about half an hour when it has the cores it asks for.
+
+25. The pumpmm bench with the PFD seeded (design review T8). Applied, at a CPU cost. Each seed now
+    also offsets the PFD and its two flip-flops and runs one 0.52 ns PFD transient (section "The
+    pumpmm bench"), which replaces the 14 ns nominal PFD run. `benches/command.sh pumpmm ss` on
+    e3f3b37 took 344.5 CPU s: overlap 69.46 ps, offset 3.211 ps (seed 21), coarse 2.5394 % rms and
+    4.7320 % worst, fine 16.9282 %. On 66dd19d it took 526.1 CPU s: overlap 68.87 ps, offset 8.836
+    ps (seed 16), the pumps alone 3.184 ps, coarse and fine as before. The PFD's up - dn at zero
+    skew is -1.974 ps on the nominal circuit and -2.56 ps mean, 3.47 ps at one sigma and -9.134 ps
+    worst (seed 16) over the seeds. At tt (same command, 520.2 CPU s): overlap 53.43 ps, offset
+    5.908 ps (seed 18), pumps alone 2.810 ps, coarse 2.4812 % rms, PFD up - dn -1.137 ps nominal,
+    -1.52 ps mean and 2.45 ps at one sigma. At ff (522.3 CPU s): overlap 43.65 ps, offset 4.581 ps
+    (seed 18), pumps alone 2.593 ps, coarse 2.8519 % rms, PFD up - dn -0.983 ps nominal, -1.28 ps
+    mean and 1.74 ps at one sigma. The CPU is the 31 PFD transients, about 13 s each at ss: 4197
+    equations, with about 480 BSIM-CMG devices loaded at every 1 ps step. Tried and not kept, on one
+    seed at tt: a 2 or 5 ps maximum step moved up - dn by 0.26 and 0.72 ps from the 1 ps step (0.5
+    ps moved it 0.10 ps); without the lock detector the transient cost half, but the lock detector's
+    unequal load on ref, fb, up and dn moved up - dn by 1.56 ps (the pin skew went from -0.97 ps to
+    0); an operating point in place of the supply ramp was not found (Newton fails on the kit
+    buffers). A 1.2 ns transient with two aligned edges gave up - dn within 0.05 ps of this bench's
+    one edge (tt). At ss the nominal circuit's -1.97 ps compares with -1.41 and -1.10 ps in the two
+    aligned cycles of the 14 ns PFD deck (pin skew subtracted), so at ss this bench may read the
+    offset up to 0.9 ps high. A second aligned edge 0.5 ns later (-1.90 ps) and the bias preset at
+    its ss operating point (-2.01 ps) each moved the nominal figure by under 0.1 ps, so the short
+    start is not the cause, and the cause was not found.
+26. src_supply at a 2 ps step (125 a cycle at 4 GHz) with five saved vectors. Applied at tt and ss.
+    `benches/command.sh block ss src_supply` on e3f3b37 took 371.0 CPU s: band 12, 3.92756 GHz,
+    551.642 uA, 0.134413 /V (source 0.0873612). On b65cb69 it took 213.9 CPU s: band 12, 3.92668
+    GHz, 551.643 uA, 0.134538 /V (source 0.0873185). At 4 and 5 ps (scratch runs of the deck at ss)
+    the ring stalled after its snapshot: the search picked bands 17 and 31 and the tone run gave no
+    figure. At ff -40 C the 2 ps step failed (timestep too small at the bias's node a as the ring
+    starts) with the bits quiet or buffered, where e3f3b37's 1 ps ran, so c0c9bd8 keeps 1 ps at ff.
+    The deck picks it from the supply (0.735 V).
+27. src_supply with the band bits through kit buffers on the toned vdd (design review T7). Applied.
+    `benches/command.sh block ss src_supply` on c95741a took 276.5 CPU s: band 12, 3.92694 GHz,
+    0.143719 /V (source 0.108152), 6.8 % above quiet bits at the same step. On c0c9bd8 at ff: 471.0
+    CPU s, band 5, 3.79082 GHz, 0.0912966 /V (source 0.0617798). At tt on c0c9bd8: 229.8 CPU s, band
+    9, 3.97593 GHz, 0.101711 /V (source 0.0711767), against 345.5 CPU s and 0.0924653 /V (source
+    0.0484589) with quiet bits at 1 ps on e3f3b37: the buffered bits raise the ring's figure 10 %
+    and the source's 47 % at tt. The slow start that the deck's old comment named did not show: a 5
+    ns check at ss took the same 2508 steps and 8163 Newton iterations with and without the buffers,
+    and the buffers' 30 devices added about a quarter to the load time. The planted fault
+    vco_src_hold_caps_to_vss, on a patched copy of c0c9bd8, `benches/command.sh block tt
+    src_supply`: 7.208 /V against 0.2 /V, so it is still caught (237.6 CPU s). An earlier try of the
+    fault at ff on c95741a stopped on the 2 ps step of attempt 26.
+28. pump_start at a 2 ns maximum step with six saved vectors. Applied. `TEMP=-40 benches/command.sh
+    block ss pump_start` on e3f3b37 took 13.5 CPU s: t_start 991.2 ns (vq), up fine 489.1, up coarse
+    494.0, nb 290.8 ns, vbp 0.395052 and 0.393506 V. On 4262622 it took 6.0 CPU s with every figure
+    the same but nb at 290.7 ns. The other five points on 4262622: 688.4 ns at tt -40 and 125 C,
+    991.2 at ss 125 C, 440.7 at ff -40 C and 440.6 at ff 125 C (5.4 to 7.0 CPU s each), as in the CI
+    run of a32f926. A 5 ns step took 4.0 CPU s and moved vq to 991.1 ns; not taken.
 
 ## Logic flow
 
