@@ -2148,19 +2148,25 @@ inflated alike.
     the ring stalled after its snapshot: the search picked bands 17 and 31 and the tone run gave no
     figure. At ff -40 C the 2 ps step failed (timestep too small at the bias's node a as the ring
     starts) with the bits quiet or buffered, where e3f3b37's 1 ps ran, so c0c9bd8 keeps 1 ps at ff.
-    The deck picks it from the supply (0.735 V).
+    The deck picks it from the supply (0.735 V). At ff 1.5 ps stalled the ring as 4 and 5 ps did
+    (the search picked band 23; scratch run), so ff stays at 1 ps: `benches/command.sh block ff
+    src_supply` took 370.0 CPU s on e3f3b37 (band 5, 3.79067 GHz, 0.0855139 /V, source 0.0472424)
+    and 471.0 CPU s on c0c9bd8 with the buffers of attempt 27, which makes ff the bench's slowest
+    point.
 27. src_supply with the band bits through kit buffers on the toned vdd (design review T7). Applied.
     `benches/command.sh block ss src_supply` on c95741a took 276.5 CPU s: band 12, 3.92694 GHz,
     0.143719 /V (source 0.108152), 6.8 % above quiet bits at the same step. On c0c9bd8 at ff: 471.0
-    CPU s, band 5, 3.79082 GHz, 0.0912966 /V (source 0.0617798). At tt on c0c9bd8: 229.8 CPU s, band
-    9, 3.97593 GHz, 0.101711 /V (source 0.0711767), against 345.5 CPU s and 0.0924653 /V (source
-    0.0484589) with quiet bits at 1 ps on e3f3b37: the buffered bits raise the ring's figure 10 %
-    and the source's 47 % at tt. The slow start that the deck's old comment named did not show: a 5
-    ns check at ss took the same 2508 steps and 8163 Newton iterations with and without the buffers,
-    and the buffers' 30 devices added about a quarter to the load time. The planted fault
+    CPU s, band 5, 3.79082 GHz, 0.0912966 /V (source 0.0617798), against 0.0855139 /V (source
+    0.0472424) with quiet bits on e3f3b37. At tt on c0c9bd8: 229.8 CPU s, band 9, 3.97593 GHz,
+    0.101711 /V (source 0.0711767), against 345.5 CPU s and 0.0924653 /V (source 0.0484589) with
+    quiet bits at 1 ps on e3f3b37: the buffered bits raise the ring's figure 10 % and the source's
+    47 % at tt. The slow start that the deck's old comment named did not show: a 5 ns check at ss
+    took the same 2508 steps and 8163 Newton iterations with and without the buffers, and the
+    buffers' 30 devices added about a quarter to the load time. The planted fault
     vco_src_hold_caps_to_vss, on a patched copy of c0c9bd8, `benches/command.sh block tt
-    src_supply`: 7.208 /V against 0.2 /V, so it is still caught (237.6 CPU s). An earlier try of the
-    fault at ff on c95741a stopped on the 2 ps step of attempt 26.
+    src_supply`: 7.208 /V against 0.2 /V, so it is still caught (237.6 CPU s); at ff on the same
+    copy, 6.46805 /V (475.2 CPU s). An earlier try of the fault at ff on c95741a stopped on the 2 ps
+    step of attempt 26.
 28. pump_start at a 2 ns maximum step with six saved vectors. Applied. `TEMP=-40 benches/command.sh
     block ss pump_start` on e3f3b37 took 13.5 CPU s: t_start 991.2 ns (vq), up fine 489.1, up coarse
     494.0, nb 290.8 ns, vbp 0.395052 and 0.393506 V. On 4262622 it took 6.0 CPU s with every figure
