@@ -1297,8 +1297,10 @@ until the PFD was seeded.
   section "CI failure at ff -40 C and the CI's length", schematic). Cause: the PFD's own up - dn
   at zero skew at its pins, -1.97 ps (ss) and -1.14 ps (tt) on the nominal circuit, and 3.47
   and 2.45 ps at one sigma over the seeds, from its flip-flops and its own devices. The lock
-  detector's unequal load on up and dn is part of the nominal figure. Fix: not made; the row
-  stays in the pending list.
+  detector's unequal load on up and dn is part of the nominal figure. The flip-flops alone miss
+  it too: a scratch copy of the bench (commit 4598d79) that seeds only the pumps and the two
+  flip-flops gave 6.37 ps at tt and 10.40 ps at ss (seed 29), with up - dn at 1.89 and 2.72 ps a
+  sigma. Fix: not made; the row stays in the pending list.
 
 ### cp_coarse: from 12.6 to 2.5 % rms
 
