@@ -5,8 +5,6 @@
 * The ring current is read at the ring's own vss pin, because it sets the frequency. Its
 * 100 MHz component over two periods, divided by its mean and the tone, gives dI/I/dV (limit
 * 0.2 /V). didv_src_per_v is the same for the source's output current.
-* Band bits come from bench sources through 1 kohm. A kit buffer there slows the transient
-* tenfold and has no edge to give.
 .include header.spice
 .include cells.spice
 Vdd vdd 0 dc {vdd} sin({vdd} 5m 100meg 5n)
@@ -16,11 +14,12 @@ Vb1 sb1 0 0
 Vb2 sb2 0 0
 Vb3 sb3 0 0
 Vb4 sb4 0 0
-Rb0 sb0 b0 1k
-Rb1 sb1 b1 1k
-Rb2 sb2 b2 1k
-Rb3 sb3 b3 1k
-Rb4 sb4 b4 1k
+* band bits through kit buffers on the toned vdd, as from the logic
+xbb0 0 vdd sb0 b0 BUFx2_ASAP7_75t_R
+xbb1 0 vdd sb1 b1 BUFx2_ASAP7_75t_R
+xbb2 0 vdd sb2 b2 BUFx2_ASAP7_75t_R
+xbb3 0 vdd sb3 b3 BUFx2_ASAP7_75t_R
+xbb4 0 vdd sb4 b4 BUFx2_ASAP7_75t_R
 
 * vc on the coarse capacitor, DC through 100 Mohm (tau 6 ms)
 Cvc vc 0 {60p*cfac}
@@ -67,11 +66,20 @@ Cl7 clk315 0 {2f*cfac}
 .ic v(xt4.x)=0 v(xt4.y)={vdd} v(xt4.u)={vdd} v(xt4.w)=0 v(xt5.x)=0 v(xt5.y)={vdd} v(xt5.u)={vdd} v(xt5.w)=0
 .ic v(xt6.x)=0 v(xt6.y)={vdd} v(xt6.u)={vdd} v(xt6.w)=0 v(xt7.x)=0 v(xt7.y)={vdd} v(xt7.u)={vdd} v(xt7.w)=0
 .control
+* keep only what the figures read
+save v(vdd) v(p0) v(n0) i(vssr) i(vsrc)
 * band search, MSB first, into the const plot
 op
 set svdd = "$&v(vdd)"
 setplot const
 let vdv = $svdd
+* Step 2 ps, 125 a cycle at 4 GHz, and 1 ps at ff (vdd 0.735 V), where the step collapses at
+* 2 ps as the ring starts. At 4 and 5 ps the ring stalled after the snapshot (ss 125 C).
+let tmx = 2e-12
+if vdv > 0.72
+  let tmx = 1e-12
+end
+set stp = "$&tmx"
 let code = 0
 foreach k 4 3 2 1 0
   setplot const
@@ -86,7 +94,7 @@ foreach k 4 3 2 1 0
   end
   let ta = 0
   let tb = 0
-  tran 1p 2.5n 0 1p
+  tran $stp 2.5n 0 $stp
   meas tran ta when v(p0)=v(n0) rise=2
   meas tran tb when v(p0)=v(n0) rise=5
   * a ring too slow for three periods counts as below 4.0 GHz
@@ -116,7 +124,7 @@ end
 echo "band_4g0 = $&code"
 
 * tone run
-tran 1p 25n 0 1p
+tran $stp 25n 0 $stp
 let ir = i(Vssr)
 let isr = i(Vsrc)
 let w = 2*pi*1e8
