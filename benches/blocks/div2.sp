@@ -32,14 +32,17 @@ x4 vdd vss rstb o3 o4 ob4 div2
 xlf vss vdd o4 vdd vdd vdd lq DFFASRHQNx1_ASAP7_75t_R
 Clog o4 vss {5f*cfac}
 .control
+save v(in) v(rstb) v(o1) v(o2) v(o3) v(o4) v(ob4)
+* 200 steps an input cycle
 * run 1: 7 GHz, tl = 8.143 ns, th = 9.143 ns
-tran 0.5p 12n 0 0.5p uic
+tran 0.7p 12n 0 0.7p uic
 wrdata div_max.txt v(in) v(rstb) v(o1) v(o2) v(o3) v(o4) v(ob4)
 shell ../../../bin/div_meas div_max.txt $&vddc 1e-9 8.143e-9 9.143e-9 max
 * run 2: 3.2 GHz, tl = 16.625 ns, th = 17.625 ns
 alterparam fin=3.2e9
 reset
-tran 0.5p 23.2n 0 0.5p uic
+save v(in) v(rstb) v(o1) v(o2) v(o3) v(o4) v(ob4)
+tran 1.5p 23.2n 0 1.5p uic
 wrdata div_min.txt v(in) v(rstb) v(o1) v(o2) v(o3) v(o4) v(ob4)
 shell ../../../bin/div_meas div_min.txt $&vddc 1e-9 16.625e-9 17.625e-9 min
 .endc

@@ -2095,6 +2095,15 @@ inflated alike.
     wall, 4370 CPU s; supply 28.2 minutes, 2282 CPU s; every figure as in the CI run. So the
     critical path needs about half an hour when it has the cores it asks for.
 
+19. div2 bench: each run at 200 steps an input cycle (0.7 ps at 7 GHz, 1.5 ps at 3.2 GHz, from
+    0.5 ps for both) and only the seven vectors it writes saved. Applied. At ff -40 C (its slowest
+    point) 409.1 against 195.9 CPU s, with every printed figure the same (divide by 16, no count
+    errors, reset holds at 0.7349 V), and the first rise at 16.7415 against 16.7417 periods
+    (7 GHz) and 16.3112 against 16.3122 (3.2 GHz), read from the written waveforms to four
+    decimals. At ff 125 C the change alone gave 16.87 and 16.37 periods, every check met, in
+    242.3 CPU s. Runs of `benches/command.sh block ff div2` (and `TEMP=125`) on e3f3b37 and on
+    this change, schematic, one run at a time on a machine loaded 8 to 12.
+
 ## Logic flow
 
 dolmen_ctrl is placed and routed by the kit's stock OpenROAD flow scripts (platform asap7) from
