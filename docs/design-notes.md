@@ -2095,6 +2095,19 @@ inflated alike.
     wall, 4370 CPU s; supply 28.2 minutes, 2282 CPU s; every figure as in the CI run. So the
     critical path needs about half an hour when it has the cores it asks for.
 
+17. ringstart bench (ring_latch.sp): a longer step and one copy a run. Neither taken. Before:
+    479.4 CPU s at tt -40 C (its slowest point), osc 1 at both states and currents, tstart
+    0.246, 0.267, 0.132 and 0.102 ns (a4u, b4u, a25u, b25u). The 4 uA run at 4 ps (200 steps
+    a cycle at 1.05 GHz) stopped with the step collapsed at the mirror's gate node (pd) at 1.3
+    and 0.6 ns, and at 2 ps at 5.7 and 1.2 ns. The deck as it is, both copies, stopped the same
+    way at 2 ps (pda, 4.2 ns). One copy a run, its state set by .ic parameters through
+    alterparam and reset, at 1 ps took 462 CPU s with every figure the same (tstart 0.247 and
+    0.133 ns for a4u and a25u). The 12 ns run holds 12,012 points, every one at the 1 ps
+    ceiling, so its time scales as devices times points and two half decks cost what the whole
+    one does. The bench stays at 1 ps and 12 ns, which its crossing count needs. Runs of
+    `TEMP=-40 benches/command.sh block tt ring_latch` on e3f3b37, and of the changed decks by
+    hand in that run's folder (`ngspice -b`), schematic.
+
 19. div2 bench: each run at 200 steps an input cycle (0.7 ps at 7 GHz, 1.5 ps at 3.2 GHz, from
     0.5 ps for both) and only the seven vectors it writes saved. Applied. At ff -40 C (its slowest
     point) 409.1 against 195.9 CPU s, with every printed figure the same (divide by 16, no count
