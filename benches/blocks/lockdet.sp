@@ -92,8 +92,10 @@ Clog phase_ok vss {2f*cfac}
 
 .control
 echo "lockdet bench: 55 ns transient, 13 skews"
-* 2 ps steps gave every phase_ok as at 1 ps (ss, ff), skews within 0.02 ps, in half the time
-tran 1p 55n 0 2p uic
+save v(refb) v(fdiv) v(up) v(phase_ok) v(xdut.rd)
+* At 10 ps the step collapsed on the first edge (ss 125 C). 5 ps gave every phase_ok as at
+* 2 ps, the skews within 0.33 ps and the delay line 2.7 ps longer, in half the time.
+tran 5p 55n 0 5p uic
 echo "lockdet bench: done"
 .endc
 .end

@@ -2108,6 +2108,23 @@ inflated alike.
     `TEMP=-40 benches/command.sh block tt ring_latch` on e3f3b37, and of the changed decks by
     hand in that run's folder (`ngspice -b`), schematic.
 
+18. lockdet bench at a 5 ps step (400 steps a 2 ns reference cycle, from 2 ps), with only the
+    five vectors its measures read saved. Applied. At 10 ps the step collapsed on the first
+    edge, at the refb buffer's internal gate (3.19 ns, ss 125 C). Runs of
+    `benches/command.sh block ss lockdet` (and `TEMP=-40`) on e3f3b37 and on this change,
+    schematic:
+
+    | point | CPU before / after | phase_ok high to | D (ps) | Tf (ps) | skews |
+    |---|---|---|---|---|---|
+    | ss 125 C | 448.0 / 222.0 s | +-30 ps, either way | 213.0 / 215.7 | 196.9 / 198.3 | within 0.32 ps |
+    | ss -40 C | 485.6 / 178.9 s | +-20 ps, either way | 185.1 / 188.3 | 173.5 / 175.1 | within 0.40 ps |
+
+    Every phase_ok decision and level is the same. D and Tf, the window's sides at zero skew,
+    read 1.4 to 3.2 ps longer, beyond the 0.8 ps that 1 and 2 ps steps differed by: both run
+    through a chain of about 17 stages, and each stage's edge, integrated at 5 ps, reads about
+    0.2 ps late. The window moves by less than 1.6 ps either way, against at least 10 ps between
+    its side and the +-50 ps of the rows.
+
 19. div2 bench: each run at 200 steps an input cycle (0.7 ps at 7 GHz, 1.5 ps at 3.2 GHz, from
     0.5 ps for both) and only the seven vectors it writes saved. Applied. At ff -40 C (its slowest
     point) 409.1 against 195.9 CPU s, with every printed figure the same (divide by 16, no count
