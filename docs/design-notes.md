@@ -2122,8 +2122,8 @@ inflated alike.
     Every phase_ok decision and level is the same. D and Tf, the window's sides at zero skew,
     read 1.4 to 3.2 ps longer, beyond the 0.8 ps that 1 and 2 ps steps differed by: both run
     through a chain of about 17 stages, and each stage's edge, integrated at 5 ps, reads about
-    0.2 ps late. The window moves by less than 1.6 ps either way, against at least 10 ps between
-    its side and the +-50 ps of the rows.
+    0.2 ps late. D less Tf, the window's width, grows by 1.3 and 1.6 ps, against at least 10 ps
+    between the last skew read high and the +-50 ps of the rows.
 
 19. div2 bench: each run at 200 steps an input cycle (0.7 ps at 7 GHz, 1.5 ps at 3.2 GHz, from
     0.5 ps for both) and only the seven vectors it writes saved. Applied. At ff -40 C (its slowest
