@@ -2134,6 +2134,21 @@ inflated alike.
     242.3 CPU s. Runs of `benches/command.sh block ff div2` (and `TEMP=125`) on e3f3b37 and on
     this change, schematic, one run at a time on a machine loaded 8 to 12.
 
+20. Quad bench: where a run's CPU goes. No cut taken. One of its mismatch runs (seed 1's offset
+    copies at tt, wire 1, band 9 and vc 0.3594 V, 2.45 ns, the bench's own deck with `rusage
+    all` added, run by hand on e3f3b37, schematic) took 31.6 s: evaluating the devices (matrix
+    load) 29.2 s, factoring and solving 1.5 s, and the operating point 404 of the 5187
+    iterations, about 1.4 s. The transient took 1239 points, 14 more than 2.45 ns holds at the
+    2 ps ceiling, with none rejected and 3.9 iterations a point. So a run costs its 465 devices
+    times the points the step rule sets, and what is left to cut is devices or the operating
+    point. Every device is a load the bench keeps on purpose: the four lanes, the divider on
+    clk45 with its later stages, and the three dividers held in reset on 135, 225 and 315
+    degrees (203 of the 465 devices are the seven dividers). A nodeset from the nominal run
+    could shorten the operating point, at most 4 % of a run, for one more deck a frequency; the
+    30 seeds' source tables take about 2 % (51 s a wire). Neither is worth a change whose
+    effect the machine's noise (up to 40 % between runs of one deck) would hide. Not run: the
+    whole bench, since nothing changed.
+
 ## Logic flow
 
 dolmen_ctrl is placed and routed by the kit's stock OpenROAD flow scripts (platform asap7) from
