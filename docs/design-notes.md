@@ -2131,7 +2131,9 @@ inflated alike.
     errors, reset holds at 0.7349 V), and the first rise at 16.7415 against 16.7417 periods
     (7 GHz) and 16.3112 against 16.3122 (3.2 GHz), read from the written waveforms to four
     decimals. At ff 125 C the change alone gave 16.87 and 16.37 periods, every check met, in
-    242.3 CPU s. Runs of `benches/command.sh block ff div2` (and `TEMP=125`) on e3f3b37 and on
+    242.3 CPU s. At tt and ss (25 and 125 C) it gave 17.00 and 16.43, and 17.42 and 16.63
+    periods, every check met, as in the block benches at the crossings (commit 4f3451e), in
+    215.0 and 222.0 CPU s (two runs at once, load 10 to 14). Runs of `benches/command.sh block ff div2` (and `TEMP=125`) on e3f3b37 and on
     this change, schematic, one run at a time on a machine loaded 8 to 12.
 
 20. Quad bench: where a run's CPU goes. No cut taken. One of its mismatch runs (seed 1's offset
