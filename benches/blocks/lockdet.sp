@@ -93,9 +93,9 @@ Clog phase_ok vss {2f*cfac}
 .control
 echo "lockdet bench: 55 ns transient, 13 skews"
 save v(refb) v(fdiv) v(up) v(phase_ok) v(xdut.rd)
-* At 10 ps the step collapsed on the first edge (ss 125 C). 5 ps gave every phase_ok as at
-* 2 ps, the skews within 0.33 ps and the delay line 2.7 ps longer, in half the time.
-tran 5p 55n 0 5p uic
+* At 4 and 5 ps the step collapsed on the first edge (ff -40 C). 3 ps gave every phase_ok as at
+* 2 ps (design notes).
+tran 3p 55n 0 3p uic
 echo "lockdet bench: done"
 .endc
 .end
