@@ -2108,33 +2108,38 @@ inflated alike.
     `TEMP=-40 benches/command.sh block tt ring_latch` on e3f3b37, and of the changed decks by
     hand in that run's folder (`ngspice -b`), schematic.
 
-18. lockdet bench at a 5 ps step (400 steps a 2 ns reference cycle, from 2 ps), with only the
-    five vectors its measures read saved. Applied. At 10 ps the step collapsed on the first
-    edge, at the refb buffer's internal gate (3.19 ns, ss 125 C). Runs of
-    `benches/command.sh block ss lockdet` (and `TEMP=-40`) on e3f3b37 and on this change,
-    schematic:
+18. lockdet bench at a 3 ps step (from 2 ps), with only the five vectors its measures read
+    saved. Applied. At 10 ps the step collapsed on the first edge at ss 125 C, at the refb
+    buffer's internal gate (xbr, 3.19 ns). At 5 ps every phase_ok was as at 2 ps at ss 125 C
+    and ss -40 C (222.0 against 448.0 CPU s and 178.9 against 485.6 s), but D and Tf read 1.4 to
+    3.2 ps long, and at ff -40 C the step collapsed at the same node (1.13 ns), as it did at
+    4 ps (1.16 ns). At 3 ps, runs of `benches/command.sh block CORNER lockdet` on e3f3b37 and on
+    this change (ff after: that run's deck by hand, `ngspice -b` at nice 10), schematic:
 
     | point | CPU before / after | phase_ok high to | D (ps) | Tf (ps) | skews |
     |---|---|---|---|---|---|
-    | ss 125 C | 448.0 / 222.0 s | +-30 ps, either way | 213.0 / 215.7 | 196.9 / 198.3 | within 0.32 ps |
-    | ss -40 C | 485.6 / 178.9 s | +-20 ps, either way | 185.1 / 188.3 | 173.5 / 175.1 | within 0.40 ps |
+    | ss 125 C | 448.0 / 320.4 s | +-30 ps, either way | 213.0 / 213.6 | 196.9 / 197.3 | within 0.07 ps |
+    | ff -40 C | 510.2 / 318.1 s | +-20 ps, either way | 127.0 / 128.1 | 113.1 / 113.7 | within 0.05 ps |
+    | tt 25 C | 508.7 / 336.2 s | +-20 ps, either way | 161.0 / 162.0 | 146.6 / 147.1 | within 0.08 ps |
 
     Every phase_ok decision and level is the same. D and Tf, the window's sides at zero skew,
-    read 1.4 to 3.2 ps longer, beyond the 0.8 ps that 1 and 2 ps steps differed by: both run
-    through a chain of about 17 stages, and each stage's edge, integrated at 5 ps, reads about
-    0.2 ps late. D less Tf, the window's width, grows by 1.3 and 1.6 ps, against at least 10 ps
-    between the last skew read high and the +-50 ps of the rows.
+    run through a chain of about 17 stages and read up to 1.1 ps long (1 and 2 ps steps
+    differed by 0.8 ps, section "lockdet bench at 2 ps steps"). D less Tf, the window's width,
+    grows by 0.3 to 0.5 ps, against at least 10 ps between the last skew read high and the
+    +-50 ps of the rows. The bench is slowest at ff and tt, not ss. Two runs at once, load 10
+    to 14.
 
 19. div2 bench: each run at 200 steps an input cycle (0.7 ps at 7 GHz, 1.5 ps at 3.2 GHz, from
-    0.5 ps for both) and only the seven vectors it writes saved. Applied. At ff -40 C (its slowest
-    point) 409.1 against 195.9 CPU s, with every printed figure the same (divide by 16, no count
-    errors, reset holds at 0.7349 V), and the first rise at 16.7415 against 16.7417 periods
-    (7 GHz) and 16.3112 against 16.3122 (3.2 GHz), read from the written waveforms to four
-    decimals. At ff 125 C the change alone gave 16.87 and 16.37 periods, every check met, in
-    242.3 CPU s. At tt and ss (25 and 125 C) it gave 17.00 and 16.43, and 17.42 and 16.63
-    periods, every check met, as in the block benches at the crossings (commit 4f3451e), in
-    215.0 and 222.0 CPU s (two runs at once, load 10 to 14). Runs of `benches/command.sh block ff div2` (and `TEMP=125`) on e3f3b37 and on
-    this change, schematic, one run at a time on a machine loaded 8 to 12.
+    0.5 ps for both) and only the seven vectors it writes saved. Applied. At ff -40 C (its
+    slowest point) 409.1 against 195.9 CPU s, with every printed figure the same (divide by 16,
+    no count errors, reset holds at 0.7349 V), and the first rise at 16.7415 against 16.7417
+    periods (7 GHz) and 16.3112 against 16.3122 (3.2 GHz), read from the written waveforms to
+    four decimals. Runs of `benches/command.sh block ff div2` on e3f3b37 and on this change,
+    schematic, one run at a time on a machine loaded 8 to 12. At ff 125 C (`TEMP=125`) the
+    change alone gave 16.87 and 16.37 periods, every check met, in 242.3 CPU s. At tt and ss
+    (25 and 125 C) it gave 17.00 and 16.43, and 17.42 and 16.63 periods, every check met, as in
+    the block benches at the crossings (commit 4f3451e), in 215.0 and 222.0 CPU s (two runs at
+    once, load 10 to 14).
 
 20. Quad bench: where a run's CPU goes. No cut taken. One of its mismatch runs (seed 1's offset
     copies at tt, wire 1, band 9 and vc 0.3594 V, 2.45 ns, the bench's own deck with `rusage
