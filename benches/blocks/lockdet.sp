@@ -93,8 +93,8 @@ Clog phase_ok vss {2f*cfac}
 .control
 echo "lockdet bench: 55 ns transient, 13 skews"
 save v(refb) v(fdiv) v(up) v(phase_ok) v(xdut.rd)
-* At 4 and 5 ps the step collapsed on the first edge (ff -40 C). 3 ps gave every phase_ok as at
-* 2 ps (design notes).
+* 3 ps keeps every phase_ok of 2 ps. At 4 and 5 ps the step collapses on the first edge at
+* ff -40 C.
 tran 3p 55n 0 3p uic
 echo "lockdet bench: done"
 .endc
