@@ -2127,7 +2127,9 @@ inflated alike.
     differed by 0.8 ps, section "lockdet bench at 2 ps steps"). D less Tf, the window's width,
     grows by 0.3 to 0.5 ps, against at least 10 ps between the last skew read high and the
     +-50 ps of the rows. The bench is slowest at ff and tt, not ss. Two runs at once, load 10
-    to 14.
+    to 14. The four other cases of the block benches at the crossings (cold, hotlow, rchigh,
+    rclow, with command.sh's TEMP, VDD, RFAC and CFAC) ran at 3 ps without a stop, each with
+    phase_ok high aligned and low at +-50 ps, in 264 to 312 CPU s.
 
 19. div2 bench: each run at 200 steps an input cycle (0.7 ps at 7 GHz, 1.5 ps at 3.2 GHz, from
     0.5 ps for both) and only the seven vectors it writes saved. Applied. At ff -40 C (its
@@ -2139,7 +2141,9 @@ inflated alike.
     change alone gave 16.87 and 16.37 periods, every check met, in 242.3 CPU s. At tt and ss
     (25 and 125 C) it gave 17.00 and 16.43, and 17.42 and 16.63 periods, every check met, as in
     the block benches at the crossings (commit 4f3451e), in 215.0 and 222.0 CPU s (two runs at
-    once, load 10 to 14).
+    once, load 10 to 14). Its other four cases there (cold, hotlow, rchigh, rclow) gave that
+    run's first rises too (17.20 and 16.52, 16.96 and 16.41, 16.77 and 16.33, 17.35 and 16.59),
+    every check met, in 154 to 227 CPU s.
 
 20. Quad bench: where a run's CPU goes. No cut taken. One of its mismatch runs (seed 1's offset
     copies at tt, wire 1, band 9 and vc 0.3594 V, 2.45 ns, the bench's own deck with `rusage
