@@ -92,8 +92,10 @@ Clog phase_ok vss {2f*cfac}
 
 .control
 echo "lockdet bench: 55 ns transient, 13 skews"
-* 2 ps steps gave every phase_ok as at 1 ps (ss, ff), skews within 0.02 ps, in half the time
-tran 1p 55n 0 2p uic
+save v(refb) v(fdiv) v(up) v(phase_ok) v(xdut.rd)
+* 3 ps keeps every phase_ok of 2 ps. At 4 and 5 ps the step collapses on the first edge at
+* ff -40 C.
+tran 3p 55n 0 3p uic
 echo "lockdet bench: done"
 .endc
 .end

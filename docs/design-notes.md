@@ -2123,6 +2123,71 @@ inflated alike.
     wall, 4370 CPU s; supply 28.2 minutes, 2282 CPU s; every figure as in the CI run. So the
     critical path needs about half an hour when it has the cores it asks for.
 
+17. ringstart bench (ring_latch.sp): a longer step and one copy a run. Neither taken. Before:
+    479.4 CPU s at tt -40 C (its slowest point), osc 1 at both states and currents, tstart
+    0.246, 0.267, 0.132 and 0.102 ns (a4u, b4u, a25u, b25u). The 4 uA run at 4 ps (200 steps
+    a cycle at 1.05 GHz) stopped with the step collapsed at the mirror's gate node (pd) at 1.3
+    and 0.6 ns, and at 2 ps at 5.7 and 1.2 ns. The deck as it is, both copies, stopped the same
+    way at 2 ps (pda, 4.2 ns). One copy a run, its state set by .ic parameters through
+    alterparam and reset, at 1 ps took 462 CPU s with every figure the same (tstart 0.247 and
+    0.133 ns for a4u and a25u). The 12 ns run holds 12,012 points, every one at the 1 ps
+    ceiling, so its time scales as devices times points and two half decks cost what the whole
+    one does. The bench stays at 1 ps and 12 ns, which its crossing count needs. Runs of
+    `TEMP=-40 benches/command.sh block tt ring_latch` on e3f3b37, and of the changed decks by
+    hand in that run's folder (`ngspice -b`), schematic.
+
+18. lockdet bench at a 3 ps step (from 2 ps), with only the five vectors its measures read
+    saved. Applied. At 10 ps the step collapsed on the first edge at ss 125 C, at the refb
+    buffer's internal gate (xbr, 3.19 ns). At 5 ps every phase_ok was as at 2 ps at ss 125 C
+    and ss -40 C (222.0 against 448.0 CPU s and 178.9 against 485.6 s), but D and Tf read 1.4 to
+    3.2 ps long, and at ff -40 C the step collapsed at the same node (1.13 ns), as it did at
+    4 ps (1.16 ns). At 3 ps, runs of `benches/command.sh block CORNER lockdet` on e3f3b37 and on
+    this change (ff after: that run's deck by hand, `ngspice -b` at nice 10), schematic:
+
+    | point | CPU before / after | phase_ok high to | D (ps) | Tf (ps) | skews |
+    |---|---|---|---|---|---|
+    | ss 125 C | 448.0 / 320.4 s | +-30 ps, either way | 213.0 / 213.6 | 196.9 / 197.3 | within 0.07 ps |
+    | ff -40 C | 510.2 / 318.1 s | +-20 ps, either way | 127.0 / 128.1 | 113.1 / 113.7 | within 0.05 ps |
+    | tt 25 C | 508.7 / 336.2 s | +-20 ps, either way | 161.0 / 162.0 | 146.6 / 147.1 | within 0.08 ps |
+
+    Every phase_ok decision and level is the same. D and Tf, the window's sides at zero skew,
+    run through a chain of about 17 stages and read up to 1.1 ps long (1 and 2 ps steps
+    differed by 0.8 ps, section "lockdet bench at 2 ps steps"). D less Tf, the window's width,
+    grows by 0.3 to 0.5 ps, against at least 10 ps between the last skew read high and the
+    +-50 ps of the rows. The bench is slowest at ff and tt, not ss. Two runs at once, load 10
+    to 14. The four other cases of the block benches at the crossings (cold, hotlow, rchigh,
+    rclow, with command.sh's TEMP, VDD, RFAC and CFAC) ran at 3 ps without a stop, each with
+    phase_ok high aligned and low at +-50 ps, in 264 to 312 CPU s.
+
+19. div2 bench: each run at 200 steps an input cycle (0.7 ps at 7 GHz, 1.5 ps at 3.2 GHz, from
+    0.5 ps for both) and only the seven vectors it writes saved. Applied. At ff -40 C (its
+    slowest point) 409.1 against 195.9 CPU s, with every printed figure the same (divide by 16,
+    no count errors, reset holds at 0.7349 V), and the first rise at 16.7415 against 16.7417
+    periods (7 GHz) and 16.3112 against 16.3122 (3.2 GHz), read from the written waveforms to
+    four decimals. Runs of `benches/command.sh block ff div2` on e3f3b37 and on this change,
+    schematic, one run at a time on a machine loaded 8 to 12. At ff 125 C (`TEMP=125`) the
+    change alone gave 16.87 and 16.37 periods, every check met, in 242.3 CPU s. At tt and ss
+    (25 and 125 C) it gave 17.00 and 16.43, and 17.42 and 16.63 periods, every check met, as in
+    the block benches at the crossings (commit 4f3451e), in 215.0 and 222.0 CPU s (two runs at
+    once, load 10 to 14). Its other four cases there (cold, hotlow, rchigh, rclow) gave that
+    run's first rises too (17.20 and 16.52, 16.96 and 16.41, 16.77 and 16.33, 17.35 and 16.59),
+    every check met, in 154 to 227 CPU s.
+
+20. Quad bench: where a run's CPU goes. No cut taken. One of its mismatch runs (seed 1's offset
+    copies at tt, wire 1, band 9 and vc 0.3594 V, 2.45 ns, the bench's own deck with `rusage
+    all` added, run by hand on e3f3b37, schematic) took 31.6 s: evaluating the devices (matrix
+    load) 29.2 s, factoring and solving 1.5 s, and the operating point 404 of the 5187
+    iterations, about 1.4 s. The transient took 1239 points, 14 more than 2.45 ns holds at the
+    2 ps ceiling, with none rejected and 3.9 iterations a point. So a run costs its 465 devices
+    times the points the step rule sets, and what is left to cut is devices or the operating
+    point. Every device is a load the bench keeps on purpose: the four lanes, the divider on
+    clk45 with its later stages, and the three dividers held in reset on 135, 225 and 315
+    degrees (203 of the 465 devices are the seven dividers). A nodeset from the nominal run
+    could shorten the operating point, at most 4 % of a run, for one more deck a frequency; the
+    30 seeds' source tables take about 2 % (51 s a wire). Neither is worth a change whose
+    effect the machine's noise (up to 40 % between runs of one deck) would hide. Not run: the
+    whole bench, since nothing changed.
+
 25. The pumpmm bench with the PFD seeded (design review T8). Applied, at a CPU cost. Each seed now
     also offsets the PFD and its two flip-flops and runs one 0.52 ns PFD transient (section "The
     pumpmm bench"), which replaces the 14 ns nominal PFD run. `benches/command.sh pumpmm ss` on
@@ -2178,6 +2243,7 @@ inflated alike.
     the same but nb at 290.7 ns. The other five points on 4262622: 688.4 ns at tt -40 and 125 C,
     991.2 at ss 125 C, 440.7 at ff -40 C and 440.6 at ff 125 C (5.4 to 7.0 CPU s each), as in the CI
     run of a32f926. A 5 ns step took 4.0 CPU s and moved vq to 991.1 ns; not taken.
+
 
 ## Logic flow
 
