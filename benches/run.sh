@@ -115,7 +115,7 @@ deck_prep() {  # deck_prep P_LENGTH [FLAT_LENGTH [EDGES]]
 
 case "$bench" in
   osc)
-    bash "$root/benches/osc/run.sh" "$dir"
+    bash "$root/benches/osc/run.sh" "$dir" 1 rows
     ;;
   block)
     # A block bench deck of benches/blocks/, run as by hand (benches/block.sh) but on signoff's

@@ -1,10 +1,13 @@
 // Oscillator bench reduction (the architecture, section Benches)
-// Usage: osc VDD [edges]
+// Usage: osc VDD [all|rows|table|next|edges]
 // Mid-rail is VDD/2, the value the decks used. For every band and vc, with vf at mid-rail, the
 // operating point is where the source's DC current at vr meets the ring's measured mean current
 // at that vr, and f follows from the ring's measured f(I):
 //   f(band, vc, vf) = f_ring( I* ),  I* : I_src(band, vc, vf; vr) = I_ring(vr)
 // A bench that cannot measure fails, so too few oscillating points to build f(I) exit non-zero.
+// all: every figure from every ring and check point. rows: the range counts and gains from ring
+// points that reach below 3.6 and above 4.4 GHz, and next: the ring points to run for them.
+// table: tune3.dat and tune.dat from every ring point. ring.log lists the points that ran.
 // edges.txt holds the (band, vc) points that decide each count, and `osc VDD edges` compares
 // their predictions with transients there.
 #include <algorithm>
@@ -149,16 +152,24 @@ struct Ring {
 };
 
 // operating point: the source's I(vr) meets the ring's
+// Both curves are lines between their knots (the table's vr grid, the ring points), so their
+// difference is a line between the union of the knots, and its zero is exact. On the table's
+// grid alone a crossing between two grid points took the ring's line as straight over 25 mV,
+// three ring points wide. The ring's end segments carry on past its points.
 double meet(const std::vector<double>& vr_s, const std::vector<double>& i_s, const Ring& rg) {
-    // d(vr) = I_src(vr) - I_ring(vr) falls with vr; find its zero on the source's vr grid
+    std::vector<double> vs(vr_s);
+    for (double v : rg.vr)
+        if (v > vr_s.front() && v < vr_s.back()) vs.push_back(v);
+    std::sort(vs.begin(), vs.end());
+    // d(vr) = I_src(vr) - I_ring(vr) falls with vr; its first zero
     double prev_v = 0, prev_d = 0;
-    for (size_t k = 0; k < vr_s.size(); ++k) {
-        double d = i_s[k] - interp(rg.vr, rg.i, vr_s[k]);
+    for (size_t k = 0; k < vs.size(); ++k) {
+        double d = interp(vr_s, i_s, vs[k]) - interp(rg.vr, rg.i, vs[k]);
         if (k > 0 && prev_d > 0 && d <= 0) {
-            double v = prev_v + prev_d * (vr_s[k] - prev_v) / (prev_d - d);
+            double v = prev_v + prev_d * (vs[k] - prev_v) / (prev_d - d);
             return interp(rg.vr, rg.i, v);
         }
-        prev_v = vr_s[k];
+        prev_v = vs[k];
         prev_d = d;
     }
     return -1;  // no crossing inside the table's vr range
@@ -181,18 +192,155 @@ double f_at(const Table& tb, const Ring& rg, double x) {
     return f0 + t * (f1 - f0);
 }
 
+// whole-rail table for the loop model: tune3.dat, and in a table run tune.dat from its slice at
+// vf = mid-rail; with PART1, its difference from part 1
+void tune3(const Ring& rg, double vm, const std::vector<Table>* part1) {
+    const int nbands = 32;
+    // whole-rail table for the loop model
+    // The coarse and fine V-to-I are separate branches into vr, so the current is taken as
+    //   I(vr; vc, vf) = I(vr; vc, mid) + I(vr; mid, vf) - I(vr; mid, mid)
+    // This first cut leaves out any interaction of the two branches through vr's headroom.
+    // Outside the ring points' current range f(I) carries on along its end segment (f >= 0).
+    FILE* t3 = std::fopen("tune3.dat", "w");
+    FILE* td = part1 ? nullptr : std::fopen("tune.dat", "w");
+    if (!part1 && !td) fail("cannot write tune.dat");
+    if (td) std::fprintf(td, "# band vc_V f_GHz   (osc bench, part 3 at vf mid-rail %.4f V; f = 0: no oscillation)\n", vm);
+    if (!t3) fail("cannot write tune3.dat");
+    std::fprintf(t3, "# band vc_V vf_V f_GHz   (osc bench, part 3: I(vc, mid) + I(mid, vf) - I(mid, mid);"
+                     " f = 0: no oscillation)\n");
+    double worst3 = 0, worst_sum = 0;
+    for (int b = 0; b < nbands; ++b) {
+        Table wc = read_table("dcw" + std::to_string(b));
+        Table wf = read_table("dfw" + std::to_string(b));
+        auto mid = [&](const Table& tb) {
+            for (size_t j = 0; j < tb.xs.size(); ++j)
+                if (std::fabs(tb.xs[j] - vm) < 1e-6) return j;
+            fail("part 3 grid has no mid-rail column");
+        };
+        size_t jc = mid(wc), jf = mid(wf);
+        const std::vector<double>& vr = wc.vr[jc];
+        for (auto* tb : {&wc, &wf})
+            for (size_t j = 0; j < tb->xs.size(); ++j)
+                if (tb->vr[j] != vr) fail("part 3 tables on different vr grids");
+        for (size_t j = 0; j < wc.xs.size(); ++j)
+            for (size_t k = 0; k < wf.xs.size(); ++k) {
+                std::vector<double> cur(vr.size());
+                for (size_t r = 0; r < vr.size(); ++r) cur[r] = wc.cur[j][r] + wf.cur[k][r] - wc.cur[jc][r];
+                double fr = std::max(0.0, f_of_i(rg, meet(vr, cur, rg)));
+                std::fprintf(t3, "%d %.5f %.5f %.5f\n", b, wc.xs[j], wf.xs[k], fr * 1e-9);
+                if (td && k == jf) std::fprintf(td, "%d %.4f %.5f\n", b, wc.xs[j], fr * 1e-9);
+                // the same point from part 1
+                if (part1 && k == jf && wc.xs[j] >= 0.2 - 1e-6 && wc.xs[j] <= 0.5 + 1e-6) {
+                    double f1 = f_at((*part1)[b], rg, wc.xs[j]);
+                    if (f1 > 0) worst3 = std::max(worst3, std::fabs(fr - f1) / f1 * 100);
+                }
+            }
+        std::fflush(t3);
+
+        // the sum against the source with both controls at a rail (bands 0, 16, 31)
+        if (b != 0 && b != 16 && b != 31) continue;
+        for (int c = 0; c < 2; ++c)
+            for (int d = 0; d < 2; ++d) {
+                std::string name = "dxw" + std::to_string(4 * b + 2 * c + d);
+                auto rows = read_rows(name, 8);  // scale vr: vc, vf, band, I
+                double vc = rows[0][1], vf = rows[0][3];
+                if (std::lround(rows[0][5]) != b || std::fabs(vc - c * 2 * vm) > 1e-6 || std::fabs(vf - d * 2 * vm) > 1e-6)
+                    fail(name + " is not at its band and rail point");
+                if (rows.size() != vr.size()) fail(name + " not on part 3's vr grid");
+                std::vector<double> direct, sum;
+                size_t j = 0, k = 0;
+                while (j < wc.xs.size() && std::fabs(wc.xs[j] - vc) > 1e-6) ++j;
+                while (k < wf.xs.size() && std::fabs(wf.xs[k] - vf) > 1e-6) ++k;
+                if (j == wc.xs.size() || k == wf.xs.size()) fail(name + ": rail point not on part 3's grid");
+                for (size_t r = 0; r < vr.size(); ++r) {
+                    if (std::fabs(rows[r][0] - vr[r]) > 1e-9) fail(name + " not on part 3's vr grid");
+                    direct.push_back(rows[r][7]);
+                    sum.push_back(wc.cur[j][r] + wf.cur[k][r] - wc.cur[jc][r]);
+                }
+                double fd = std::max(0.0, f_of_i(rg, meet(vr, direct, rg)));
+                double fs = std::max(0.0, f_of_i(rg, meet(vr, sum, rg)));
+                if (!(fd > 0)) fail(name + ": no oscillation with both controls at a rail");
+                double e = (fs - fd) / fd * 100;
+                std::fprintf(stderr, "osc: tune3 sum check band %d vc %.3f vf %.3f: f_sum_ghz %.4f f_direct_ghz %.4f err_pct %.3f\n",
+                             b, vc, vf, fs * 1e-9, fd * 1e-9, e);
+                worst_sum = std::max(worst_sum, std::fabs(e));
+            }
+    }
+    std::fclose(t3);
+    if (td) std::fclose(td);
+    if (part1)
+        std::fprintf(stderr, "osc: tune3.dat against part 1 at vf mid-rail, vc 0.2-0.5 V: largest difference %.3f %%\n",
+                     worst3);
+    std::fprintf(stderr, "osc: tune3.dat's sum against both controls at a rail: largest difference %.3f %%\n",
+                 worst_sum);
+}
+
+// ring points that ran: "osc_ring_point = K" in ring.log, ascending
+std::vector<int> points_run() {
+    std::ifstream in("ring.log");
+    if (!in) fail("missing ring.log");
+    std::vector<int> ks;
+    std::string line;
+    const std::string key = "osc_ring_point = ";
+    while (std::getline(in, line))
+        if (line.compare(0, key.size(), key) == 0) ks.push_back(std::stoi(line.substr(key.size())));
+    std::sort(ks.begin(), ks.end());
+    ks.erase(std::unique(ks.begin(), ks.end()), ks.end());
+    return ks;
+}
+
+// ring.sp's point list: "compose NAME values ..."
+std::vector<double> deck_list(const std::string& name) {
+    std::ifstream in("ring.sp");
+    if (!in) fail("missing ring.sp");
+    std::string line, w;
+    while (std::getline(in, line)) {
+        std::istringstream ls(line);
+        std::string c, n, v;
+        if (!(ls >> c >> n >> v) || c != "compose" || n != name || v != "values") continue;
+        std::vector<double> xs;
+        double x;
+        while (ls >> x) xs.push_back(x);
+        return xs;
+    }
+    fail("no " + name + " in ring.sp");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-    const bool edges = argc == 3 && std::string(argv[2]) == "edges";
-    if (argc != 2 && !edges) fail("usage: osc VDD [edges]");
+    const std::string mode = argc == 3 ? argv[2] : "all";
+    if (argc < 2 || argc > 3 ||
+        (mode != "all" && mode != "rows" && mode != "table" && mode != "next" && mode != "edges"))
+        fail("usage: osc VDD [all|rows|table|next|edges]");
+    const bool edges = mode == "edges", whole = mode == "all" || mode == "table";
     const double vm = 0.5 * std::atof(argv[1]);
     if (!(vm > 0.2 && vm < 0.5)) fail("mid-rail out of range");
     const int nbands = 32, nring = 11, nchk = 3;
+    const double f_low = 3.6e9, f_high = 4.4e9;
+
+    // the ring points that ran: every one for the whole rail, else one unbroken run of them
+    std::vector<int> ring_ks, chk_ks;
+    if (mode != "next" || std::ifstream("ring.log"))
+        for (int k : points_run()) (k < nring ? ring_ks : chk_ks).push_back(k);
+    if (whole && static_cast<int>(ring_ks.size()) != nring) fail("the whole rail needs all 11 ring points");
+    if (mode == "all" && static_cast<int>(chk_ks.size()) != nchk) fail("missing check points");
+    if (!ring_ks.empty() && ring_ks.back() - ring_ks.front() + 1 != static_cast<int>(ring_ks.size()))
+        fail("the ring points run leave a gap");
+
+    // first round: bands 8 and 10 at mid-rail, next to 4.0 GHz at tt
+    if (mode == "next" && ring_ks.empty()) {
+        std::printf("5 6\n");
+        return 0;
+    }
 
     // the ring's side
     std::vector<Point> pts;
-    for (int k = 0; k < nring; ++k) pts.push_back(read_point("ring" + std::to_string(k)));
+    for (int k : ring_ks) {
+        pts.push_back(read_point("ring" + std::to_string(k)));
+        std::fprintf(stderr, "osc: ring point %d: band %.0f vc %.3f: f %.4f GHz, %.1f uA, vr %.4f V\n", k,
+                     pts.back().band, pts.back().vc, pts.back().f * 1e-9, pts.back().i * 1e6, pts.back().vr);
+    }
     Ring rg;
     std::vector<Point> osc;
     for (auto& p : pts) {
@@ -201,8 +349,8 @@ int main(int argc, char** argv) {
         else
             rg.i_dead = std::max(rg.i_dead, p.i);
     }
-    if (!edges) std::printf("ring_points_osc = %zu\n", osc.size());
-    if (osc.size() < 4) fail("fewer than 4 ring points oscillate: no f(I)");
+    if (!edges && mode != "next") std::printf("ring_points_osc = %zu\n", osc.size());
+    if (osc.size() < (whole ? 4u : 2u)) fail("too few ring points oscillate: no f(I)");
     std::sort(osc.begin(), osc.end(), [](const Point& a, const Point& b) { return a.vr < b.vr; });
     for (auto& p : osc) rg.vr.push_back(p.vr), rg.i.push_back(p.i);
     std::sort(osc.begin(), osc.end(), [](const Point& a, const Point& b) { return a.i < b.i; });
@@ -210,17 +358,62 @@ int main(int argc, char** argv) {
     for (size_t k = 1; k < rg.vr.size(); ++k)
         if (rg.i[k] <= rg.i[k - 1]) fail("ring current not rising with vr: no load line");
 
+    // A range run needs ring points below 3.6 and above 4.4 GHz. Between them every figure comes
+    // from the same points as on the whole rail; outside them only the side of F is used.
+    const double f_first = pts.front().f, f_last = pts.back().f;
+    const bool below = f_first <= f_low, above = f_last >= f_high;
+
+    // whole-rail table for the loop model, and tune.dat at vf = mid-rail from it
+    if (mode == "table") {
+        tune3(rg, vm, nullptr);
+        return 0;
+    }
+
     // the source's side, and the grid at vf = mid-rail
     std::vector<Table> tc, tf;
     for (int b = 0; b < nbands; ++b) {
         tc.push_back(read_table("dc" + std::to_string(b)));
-        tf.push_back(read_table("df" + std::to_string(b)));
+        if (mode != "next") tf.push_back(read_table("df" + std::to_string(b)));
     }
+
+    // next ring points: outward from those run, on the ring's end segments so far, down to the
+    // first predicted below 1.02 x 3.6 GHz and up to the first above 1.02 x 4.4 GHz. The
+    // segments bend down (f rises slower than I), so a prediction runs high on either side.
+    if (mode == "next") {
+        const std::vector<double> pband = deck_list("pband"), pvc = deck_list("pvc");
+        if (static_cast<int>(pband.size()) < nring || pvc.size() != pband.size()) fail("ring.sp's point list is short");
+        auto predicted = [&](int k) {
+            int b = static_cast<int>(pband[k]);
+            if (b < 0 || b >= nbands) fail("ring.sp's point list leaves the bands");
+            return f_at(tc[b], rg, pvc[k] == 0 ? vm : pvc[k]);
+        };
+        std::vector<int> more;
+        if (!below) {
+            if (ring_ks.front() == 0) fail("the lowest ring point runs above 3.6 GHz");
+            for (int k = ring_ks.front() - 1; k >= 0; --k) {
+                more.push_back(k);
+                if (predicted(k) <= 1.02 * f_low) break;
+            }
+        }
+        if (!above) {
+            if (ring_ks.back() == nring - 1) fail("the highest ring point runs below 4.4 GHz");
+            for (int k = ring_ks.back() + 1; k < nring; ++k) {
+                more.push_back(k);
+                if (predicted(k) >= 1.02 * f_high) break;
+            }
+        }
+        std::sort(more.begin(), more.end());
+        for (size_t k = 0; k < more.size(); ++k) std::printf(k ? " %d" : "%d", more[k]);
+        std::printf("\n");
+        return 0;
+    }
+    if (mode == "rows" && !(below && above)) fail("the ring points run do not reach 3.6 and 4.4 GHz");
+
     const std::vector<double>& vcs = tc[0].xs;
     std::vector<std::vector<double>> f(nbands, std::vector<double>(vcs.size()));
     for (int b = 0; b < nbands; ++b)
         for (size_t j = 0; j < vcs.size(); ++j) f[b][j] = f_of_i(rg, meet(tc[b].vr[j], tc[b].cur[j], rg));
-    if (!edges) {
+    if (mode == "all") {
         FILE* td = std::fopen("tune.dat", "w");
         if (!td) fail("cannot write tune.dat");
         std::fprintf(td, "# band vc_V f_GHz   (osc bench, vf at mid-rail %.4f V; f = 0: no oscillation)\n", vm);
@@ -311,6 +504,28 @@ int main(int argc, char** argv) {
     double kc = (f_at(tc[best], rg, vm + dv) - f_at(tc[best], rg, vm - dv)) / (2 * dv);
     double kf = (f_at(tf[best], rg, vm + dv) - f_at(tf[best], rg, vm - dv)) / (2 * dv);
     if (!(kf > 0) || !(kc > 0)) fail("oscillator gain not positive at mid-rail");
+    // the table columns that the gains read lie between the ring points' frequencies
+    for (const Table* tb : {&tc[best], &tf[best]})
+        for (double x : {vm - dv, vm + dv}) {
+            size_t j = 1;
+            while (j < tb->xs.size() - 1 && tb->xs[j] < x) ++j;
+            double t = (x - tb->xs[j - 1]) / (tb->xs[j] - tb->xs[j - 1]);
+            for (size_t i : {j - 1, j}) {
+                if (std::fabs(i == j ? t : 1 - t) < 1e-9) continue;
+                double fc = f_of_i(rg, meet(tb->vr[i], tb->cur[i], rg));
+                if (!(fc >= rg.ff.front() && fc <= rg.ff.back())) fail("the gains lie outside the ring points run");
+            }
+        }
+    if (mode == "rows") {
+        std::printf("bands_3g6 = %d\n", count(3.6e9));
+        std::printf("bands_4g0 = %d\n", count(4.0e9));
+        std::printf("bands_4g4 = %d\n", count(4.4e9));
+        std::printf("gain_ratio = %.3f\n", kc / kf);
+        std::printf("band_4g0 = %d\n", best);
+        std::printf("kc_mhz_per_v = %.1f\n", kc * 1e-6);
+        std::printf("kf_mhz_per_v = %.1f\n", kf * 1e-6);
+        return 0;
+    }
 
     double fmin = 1e30, fmax = 0;
     for (int b = 0; b < nbands; ++b) {
@@ -345,77 +560,7 @@ int main(int argc, char** argv) {
         err = std::max(err, e);
     }
 
-    // whole-rail table for the loop model
-    // The coarse and fine V-to-I are separate branches into vr, so the current is taken as
-    //   I(vr; vc, vf) = I(vr; vc, mid) + I(vr; mid, vf) - I(vr; mid, mid)
-    // This first cut leaves out any interaction of the two branches through vr's headroom.
-    // Outside the ring points' current range f(I) carries on along its end segment (f >= 0).
-    FILE* t3 = std::fopen("tune3.dat", "w");
-    if (!t3) fail("cannot write tune3.dat");
-    std::fprintf(t3, "# band vc_V vf_V f_GHz   (osc bench, part 3: I(vc, mid) + I(mid, vf) - I(mid, mid);"
-                     " f = 0: no oscillation)\n");
-    double worst3 = 0, worst_sum = 0;
-    for (int b = 0; b < nbands; ++b) {
-        Table wc = read_table("dcw" + std::to_string(b));
-        Table wf = read_table("dfw" + std::to_string(b));
-        auto mid = [&](const Table& tb) {
-            for (size_t j = 0; j < tb.xs.size(); ++j)
-                if (std::fabs(tb.xs[j] - vm) < 1e-6) return j;
-            fail("part 3 grid has no mid-rail column");
-        };
-        size_t jc = mid(wc), jf = mid(wf);
-        const std::vector<double>& vr = wc.vr[jc];
-        for (auto* tb : {&wc, &wf})
-            for (size_t j = 0; j < tb->xs.size(); ++j)
-                if (tb->vr[j] != vr) fail("part 3 tables on different vr grids");
-        for (size_t j = 0; j < wc.xs.size(); ++j)
-            for (size_t k = 0; k < wf.xs.size(); ++k) {
-                std::vector<double> cur(vr.size());
-                for (size_t r = 0; r < vr.size(); ++r) cur[r] = wc.cur[j][r] + wf.cur[k][r] - wc.cur[jc][r];
-                double fr = std::max(0.0, f_of_i(rg, meet(vr, cur, rg)));
-                std::fprintf(t3, "%d %.5f %.5f %.5f\n", b, wc.xs[j], wf.xs[k], fr * 1e-9);
-                // the same point from part 1
-                if (k == jf && wc.xs[j] >= 0.2 - 1e-6 && wc.xs[j] <= 0.5 + 1e-6) {
-                    double f1 = f_at(tc[b], rg, wc.xs[j]);
-                    if (f1 > 0) worst3 = std::max(worst3, std::fabs(fr - f1) / f1 * 100);
-                }
-            }
-        std::fflush(t3);
-
-        // the sum against the source with both controls at a rail (bands 0, 16, 31)
-        if (b != 0 && b != 16 && b != 31) continue;
-        for (int c = 0; c < 2; ++c)
-            for (int d = 0; d < 2; ++d) {
-                std::string name = "dxw" + std::to_string(4 * b + 2 * c + d);
-                auto rows = read_rows(name, 8);  // scale vr: vc, vf, band, I
-                double vc = rows[0][1], vf = rows[0][3];
-                if (std::lround(rows[0][5]) != b || std::fabs(vc - c * 2 * vm) > 1e-6 || std::fabs(vf - d * 2 * vm) > 1e-6)
-                    fail(name + " is not at its band and rail point");
-                if (rows.size() != vr.size()) fail(name + " not on part 3's vr grid");
-                std::vector<double> direct, sum;
-                size_t j = 0, k = 0;
-                while (j < wc.xs.size() && std::fabs(wc.xs[j] - vc) > 1e-6) ++j;
-                while (k < wf.xs.size() && std::fabs(wf.xs[k] - vf) > 1e-6) ++k;
-                if (j == wc.xs.size() || k == wf.xs.size()) fail(name + ": rail point not on part 3's grid");
-                for (size_t r = 0; r < vr.size(); ++r) {
-                    if (std::fabs(rows[r][0] - vr[r]) > 1e-9) fail(name + " not on part 3's vr grid");
-                    direct.push_back(rows[r][7]);
-                    sum.push_back(wc.cur[j][r] + wf.cur[k][r] - wc.cur[jc][r]);
-                }
-                double fd = std::max(0.0, f_of_i(rg, meet(vr, direct, rg)));
-                double fs = std::max(0.0, f_of_i(rg, meet(vr, sum, rg)));
-                if (!(fd > 0)) fail(name + ": no oscillation with both controls at a rail");
-                double e = (fs - fd) / fd * 100;
-                std::fprintf(stderr, "osc: tune3 sum check band %d vc %.3f vf %.3f: f_sum_ghz %.4f f_direct_ghz %.4f err_pct %.3f\n",
-                             b, vc, vf, fs * 1e-9, fd * 1e-9, e);
-                worst_sum = std::max(worst_sum, std::fabs(e));
-            }
-    }
-    std::fclose(t3);
-    std::fprintf(stderr, "osc: tune3.dat against part 1 at vf mid-rail, vc 0.2-0.5 V: largest difference %.3f %%\n",
-                 worst3);
-    std::fprintf(stderr, "osc: tune3.dat's sum against both controls at a rail: largest difference %.3f %%\n",
-                 worst_sum);
+    tune3(rg, vm, &tc);
 
     std::printf("bands_3g6 = %d\n", count(3.6e9));
     std::printf("bands_4g0 = %d\n", count(4.0e9));

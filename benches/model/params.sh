@@ -57,7 +57,7 @@ if [ "$slots" -ge 2 ] && [ -z "$osc_dir" ]; then
   echo "params: osc bench in $osc_dir ($(((slots + 1) / 2)) ring runs at once), beside the block decks" >&2
   mkdir -p "$osc_dir"
   cp header.spice cells.spice "$osc_dir/"
-  bash "$root/benches/osc/run.sh" "$osc_dir" $(((slots + 1) / 2)) > "$osc_dir/osc.out" & osc_pid=$!
+  bash "$root/benches/osc/run.sh" "$osc_dir" $(((slots + 1) / 2)) table > "$osc_dir/osc.out" & osc_pid=$!
   watch+=($osc_pid)
   slots=$((slots - (slots + 1) / 2))
 fi
@@ -109,14 +109,13 @@ pump_start() {
 # the longest deck first
 block pfd
 block div
-[ ! -f "$root/benches/blocks/pump_start.sp" ] || block pump_start
+block pump_start
 block lf
 block pump_iv
 while [ ${#watch[@]} -gt 0 ]; do reap; done
-[ -f "$root/benches/blocks/pump_start.sp" ] \
-  || echo "params: benches/blocks/pump_start.sp is not there yet: no pump_startup_s record" >&2
 for name in lf iv pfd div startup; do
-  [ ! -f $name.records ] || cat $name.records >> $out
+  [ -s $name.records ] || { echo "params: no $name records" >&2; exit 1; }
+  cat $name.records >> $out
 done
 
 # oscillator over the whole rail
@@ -129,7 +128,7 @@ else
   echo "params: osc bench in $osc_dir" >&2
   mkdir -p "$osc_dir"
   cp header.spice cells.spice "$osc_dir/"
-  bash "$root/benches/osc/run.sh" "$osc_dir" > "$osc_dir/osc.out"
+  bash "$root/benches/osc/run.sh" "$osc_dir" 1 table > "$osc_dir/osc.out"
 fi
 [ "$osc_dir" = none ] || "$bin/params" osc "$osc_dir/tune3.dat" "$vdd" >> $out
 

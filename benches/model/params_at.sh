@@ -60,7 +60,7 @@ tables() {
   mkdir -p osc
   cp header.spice osc/
   ln -s "$run/cells.spice" osc/cells.spice
-  bash "$root/benches/osc/run.sh" osc "$jobs" > osc/osc.out
+  bash "$root/benches/osc/run.sh" osc "$jobs" table > osc/osc.out
   "$bin/params" osc osc/tune3.dat "$vdd" > osc.records
   cd "$run"
 }

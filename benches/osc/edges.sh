@@ -8,7 +8,7 @@ run=${1:?usage: benches/osc/edges.sh RUN_DIR}
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 bin=$root/build/bin/osc
-for f in "$run/edges.txt" "$run/tune.dat" "$bin"; do
+for f in "$run/edges.txt" "$run/ring.log" "$bin"; do
   [ -e "$f" ] || { echo "osc edges: missing $f (run benches/osc/run.sh first)" >&2; exit 1; }
 done
 export SPICE_USERINIT_DIR=${SPICE_USERINIT_DIR:-$root/build/spice}

@@ -1,12 +1,19 @@
 #!/bin/bash
 # Oscillator bench
-# Usage: benches/osc/run.sh RUN_DIR [JOBS]
-# RUN_DIR holds header.spice and cells.spice, and JOBS ring runs go at once (default 1).
+# Usage: benches/osc/run.sh RUN_DIR [JOBS] [all|rows|table]
+# RUN_DIR holds header.spice and cells.spice, and JOBS ngspice runs go at once (default 1).
+# all: both source tables, every ring and check point, every figure. rows: the part-1 table and
+# the ring points from below 3.6 to above 4.4 GHz, for the range counts and gains. table: the
+# whole-rail table and every ring point, for tune3.dat and tune.dat (the loop model).
 # runs_fine_step counts the ring points run again at a 1 ps step after they stopped at 2 ps.
 # With OSC_MAX_STEP=1p set, every ring point runs at 1 ps.
 set -euo pipefail
-run=${1:?usage: benches/osc/run.sh RUN_DIR [JOBS]}
+usage="usage: benches/osc/run.sh RUN_DIR [JOBS] [all|rows|table]"
+run=${1:?$usage}
 jobs=${2:-1}
+mode=${3:-all}
+[[ "$jobs" =~ ^[1-9][0-9]*$ ]] || { echo "osc: JOBS must be a whole number, got '$jobs'" >&2; exit 1; }
+case "$mode" in all | rows | table) ;; *) echo "$usage" >&2; exit 1 ;; esac
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 bin=$root/build/bin/osc
@@ -20,7 +27,8 @@ process=$(sed -n 's/^\.include .*7nm_\([A-Z]*\)\.pm.*/\1/p' "$run/header.spice" 
 [ -n "$vdd" ] && [ -n "$temp" ] && [ -n "$process" ] || { echo "osc: no vdd, temp or process in header.spice" >&2; exit 1; }
 cp "$here/dc.sp" "$here/dcw.sp" "$here/ring.sp" "$run/"
 cd "$run"
-rm -f dc[0-9]* df[0-9]* dcw[0-9]* dfw[0-9]* ring[0-9]* chk[0-9]* ring_[0-9]*.sp ring_[0-9]*.log ring_f[0-9]*.sp ring_f[0-9]*.log tune.dat tune3.dat
+rm -f dc[0-9]* df[0-9]* dcw[0-9]* dfw[0-9]* dxw[0-9]* ring[0-9]* chk[0-9]* ring_*.sp ring_*.log ring.log \
+  tune.dat tune3.dat edges.txt
 
 . "$here/../lib.sh"
 stop_runs_on_exit
@@ -61,37 +69,72 @@ run_ring() {  # run_ring NAME POINTS...
     || { echo "osc: $name.sp stopped where it marked no point (see $run/$name.log)" >&2; return 1; }
 }
 
-# deal points over JOBS copies of ring.sp at one step
-ring_pass() {  # ring_pass PREFIX STEP POINTS...
-  local prefix=$1 step=$2 k points; shift 2
-  for ((k = 0; k < jobs && k < $#; k++)); do
-    points=$(tr ' ' '\n' <<< "$*" | awk -v k=$k -v n=$jobs 'NF && (NR - 1) % n == k' | paste -sd ' ')
-    sed -e "s/^foreach sj .*/foreach sj $points/" -e "s/^set maxstep = .*/set maxstep = $step/" ring.sp > ${prefix}$k.sp
-    grep -q "^foreach sj $points\$" ${prefix}$k.sp && grep -q "^set maxstep = $step\$" ${prefix}$k.sp \
-      || { echo "osc: no point list or step to set in ring.sp" >&2; return 1; }
-    run_ring ${prefix}$k $points &
-  done
-  wait_all $k
+# ring.sp with its point list and step set
+ring_deck() {  # ring_deck NAME STEP POINTS...
+  local name=$1 step=$2; shift 2
+  sed -e "s/^foreach sj .*/foreach sj $*/" -e "s/^set maxstep = .*/set maxstep = $step/" ring.sp > $name.sp
+  grep -q "^foreach sj $*\$" $name.sp && grep -q "^set maxstep = $step\$" $name.sp \
+    || { echo "osc: no point list or step to set in ring.sp" >&2; return 1; }
+  run_ring $name "$@"
 }
 
-# source tables, both at once when JOBS allows
-if [ "$jobs" -ge 2 ]; then
-  echo "osc: dc.sp and dcw.sp" >&2
-  run_deck dc dc &
-  run_deck dcw dcw &
-  wait_all 2 || exit 1
-else
-  for deck in dc dcw; do
-    echo "osc: $deck.sp" >&2
-    run_deck $deck $deck || exit 1
-  done
-fi
+# Deal points over DECKS ring decks by their stop times, the longest first, each to the deck
+# with the least so far. With LEAD set, deck 0 runs that deck first and starts LEAD_NS behind.
+deal() {  # deal DECKS POINTS... -> one line of points a deck
+  local stops
+  stops=$(sed -n 's/^compose pstop values //p' ring.sp)
+  [ -n "$stops" ] || { echo "osc: no stop times in ring.sp" >&2; return 1; }
+  awk -v n="$1" -v pts="${*:2}" -v stops="$stops" -v lead="${lead_ns:-0}" 'BEGIN {
+    split(stops, s, " "); m = split(pts, p, " ")
+    for (k = 0; k < n; ++k) load[k] = 0
+    load[0] = lead
+    for (a = 1; a <= m; ++a) for (b = a + 1; b <= m; ++b) if (s[p[b] + 1] > s[p[a] + 1]) { t = p[a]; p[a] = p[b]; p[b] = t }
+    for (a = 1; a <= m; ++a) { best = 0; for (k = 1; k < n; ++k) if (load[k] < load[best]) best = k
+      load[best] += s[p[a] + 1]; list[best] = list[best] " " p[a] }
+    for (k = 0; k < n; ++k) { sub(/^ /, "", list[k]); print list[k] } }'
+}
 
-# ring points at 2 ps, and a point that stops again at 1 ps
-# Below 25 C at tt and ff they start at 1 ps, because 12 of the 14 points stopped at 2 ps at tt
-# -40 C, and all 14 at ff -40 C and ff 10 C.
-all=$(sed -n 's/^foreach sj //p' ring.sp)
-[ -n "$all" ] || { echo "osc: no point list in ring.sp" >&2; exit 1; }
+# ring points over the decks at the step, then those that stopped again at 1 ps
+passes=0
+fine=0
+ring_pass() {  # ring_pass POINTS...
+  local decks=$(( jobs < $# ? jobs : $# )) k=0 points prefix again started=0 dealt
+  passes=$((passes + 1)); prefix=ring_$passes
+  dealt=$(deal $decks "$@") || return 1
+  while IFS= read -r points; do
+    if [ $k = 0 ] && [ -n "${lead:-}" ]; then
+      { $lead && { [ -z "$points" ] || ring_deck ${prefix}_0 $step $points; }; } &
+      started=$((started + 1))
+    elif [ -n "$points" ]; then
+      ring_deck ${prefix}_$k $step $points &
+      started=$((started + 1))
+    fi
+    k=$((k + 1))
+  done <<< "$dealt"
+  [ $k = $decks ] || { echo "osc: points not dealt" >&2; return 1; }
+  wait_all $started || return 1
+  lead=; lead_ns=0
+  again=$(cat ${prefix}_*.log | sed -n 's/^osc_ring_stopped = //p' | sort -n | paste -sd ' ')
+  [ -n "$again" ] || return 0
+  [ $step != 1p ] || { echo "osc: points $again stopped at 1 ps" >&2; return 1; }
+  echo "osc: points $again stopped at 2 ps; again at 1 ps" >&2
+  fine=$((fine + $(wc -w <<< "$again")))
+  k=0
+  for points in $(tr ' ' '\n' <<< "$again" | awk -v n=$jobs '{ d[(NR - 1) % n] = d[(NR - 1) % n] "," $1 }
+      END { for (k in d) print substr(d[k], 2) }'); do
+    ring_deck ${prefix}f_$k 1p ${points//,/ } &
+    k=$((k + 1))
+  done
+  wait_all $k || return 1
+  for point in $again; do
+    grep -qx "osc_ring_point = $point" ${prefix}f_*.log || { echo "osc: point $point stopped at 1 ps" >&2; return 1; }
+  done
+}
+# every point's log lines, for meas/osc
+gather() { cat ring_*.log > ring.log; }
+
+# Ring points run at 2 ps, and at 1 ps below 25 C at tt and ff, because 12 of the 14 points
+# stopped at 2 ps at tt -40 C, and all 14 at ff -40 C and ff 10 C.
 step=2p
 if [ "$process" != SS ] && awk -v t="$temp" 'BEGIN { exit !(t < 25) }'; then step=1p; fi
 case "${OSC_MAX_STEP:-}" in
@@ -99,17 +142,63 @@ case "${OSC_MAX_STEP:-}" in
   1p) step=1p ;;
   *) echo "osc: OSC_MAX_STEP must be 1p or unset, got '$OSC_MAX_STEP'" >&2; exit 1 ;;
 esac
-echo "osc: ring.sp at $step ($jobs at once)" >&2
-ring_pass ring_ $step $all || exit 1
-again=$(cat ring_[0-9]*.log | sed -n 's/^osc_ring_stopped = //p' | sort -n | paste -sd ' ')
-if [ -n "$again" ]; then
-  [ $step != 1p ] || { echo "osc: points $again stopped at 1 ps" >&2; exit 1; }
-  echo "osc: points $again stopped at 2 ps; again at 1 ps" >&2
-  ring_pass ring_f 1p $again || exit 1
-  for k in $again; do
-    grep -qx "osc_ring_point = $k" ring_f[0-9]*.log || { echo "osc: point $k stopped at 1 ps" >&2; exit 1; }
-  done
-fi
-cat ring_[0-9]*.log $(ls ring_f[0-9]*.log 2> /dev/null) > ring.log
-"$bin" "$vdd"
-echo "runs_fine_step = $(wc -w <<< "$again")"
+all=$(sed -n 's/^foreach sj //p' ring.sp)
+[ -n "$all" ] || { echo "osc: no point list in ring.sp" >&2; exit 1; }
+
+case "$mode" in
+  all)
+    # source tables, both at once when JOBS allows, then every point
+    if [ "$jobs" -ge 2 ]; then
+      echo "osc: dc.sp and dcw.sp" >&2
+      run_deck dc dc &
+      run_deck dcw dcw &
+      wait_all 2 || exit 1
+    else
+      for deck in dc dcw; do
+        echo "osc: $deck.sp" >&2
+        run_deck $deck $deck || exit 1
+      done
+    fi
+    echo "osc: ring.sp at $step ($jobs at once)" >&2
+    ring_pass $all || exit 1
+    gather
+    "$bin" "$vdd"
+    ;;
+  rows)
+    # dc.sp's vc columns at the ends and around mid-rail only. The first ring points beside it
+    # when JOBS allows; then out from them, from the table's prediction, until they reach below
+    # 3.6 and above 4.4 GHz.
+    sed -i 's/^set window = 0$/set window = 1/' dc.sp
+    grep -q '^set window = 1$' dc.sp || { echo "osc: no column window to set in dc.sp" >&2; exit 1; }
+    points=$("$bin" "$vdd" next) || exit 1
+    if [ "$jobs" -ge 2 ]; then
+      echo "osc: dc.sp beside ring points $points at $step" >&2
+      lead="run_deck dc dc"; lead_ns=8
+      ring_pass $points || exit 1
+    else
+      echo "osc: dc.sp" >&2
+      run_deck dc dc || exit 1
+      echo "osc: ring points $points at $step" >&2
+      ring_pass $points || exit 1
+    fi
+    gather
+    while :; do
+      points=$("$bin" "$vdd" next 2> next.log) || { cat next.log >&2; exit 1; }
+      [ -n "$points" ] || break
+      echo "osc: ring points $points at $step" >&2
+      ring_pass $points || exit 1
+      gather
+    done
+    "$bin" "$vdd" rows
+    ;;
+  table)
+    # dcw.sp ahead of the first deck's points: it takes about as long as 8 ns of ring at 1 ps
+    points=$(tr ' ' '\n' <<< "$all" | awk '$1 < 11' | paste -sd ' ')
+    echo "osc: dcw.sp and ring points $points at $step ($jobs at once)" >&2
+    lead="run_deck dcw dcw"; lead_ns=8
+    ring_pass $points || exit 1
+    gather
+    "$bin" "$vdd" table
+    ;;
+esac
+echo "runs_fine_step = $fine"

@@ -1,5 +1,5 @@
 #!/bin/bash
-# Tests of the osc reduction's whole-rail table and range edges (build/bin/osc)
+# Tests of the osc reduction: whole-rail table, range runs and edges (build/bin/osc)
 # A synthetic run folder with a known answer: the ring draws I = 1 mS (vr - 0.2 V) and runs at
 # f = 20 GHz/mA x I; the source gives A(band, vc, vf) - 0.1 mS (vr - 0.4 V) with
 # A = 100 uA + 5 uA band + 200 uA (vc - vm) + 20 uA (vf - vm), so
@@ -41,6 +41,7 @@ for spec in "11 6 0.25" "12 14 0.45" "13 26 0.3"; do
   vr=$(awk -v b="$2" -v vc="$3" 'BEGIN { a = 100e-6 + 5e-6 * b + 200e-6 * (vc - 0.35); printf "%.6f", (a + 240e-6) / 1.1e-3 }')
   point "$work/chk$1" "$vr" "$2" "$3" 0.35
 done
+seq 0 13 | sed 's/^/osc_ring_point = /' > "$work/ring.log"
 
 # source tables: rows "vr vr x x i" pairs as ngspice's wrdata (x inner, vr outer)
 table() {  # table FILE BAND AXIS(vc|vf) X0 X1 STEP VR0 VR1 VRSTEP
@@ -114,6 +115,38 @@ check "edge_flips" "$(awk '$1 == "edge_flips" {print $3}' "$work/edges.out")" 1 
 point "$work/edge1" 0.4 3 0.2 0.35
 (cd "$work" && "$osc" $vdd edges > /dev/null 2>&1) && { echo "FAIL osc edges: accepted a transient off its point" >&2; fails=$((fails + 1)); } \
   || echo "ok   osc edges: refused a transient off its point" >&2
+
+# a range run: ring points 2 to 5 (3.2 to 5.0 GHz) give the whole run's rows
+cp -r "$work" "$work.rows"
+cp "$root/benches/osc/ring.sp" "$work.rows/"
+seq 3 5 | sed 's/^/osc_ring_point = /' > "$work.rows/ring.log"
+check "next from points 3 to 5" "$(cd "$work.rows" && "$osc" $vdd next 2> /dev/null)" 2 0
+seq 2 5 | sed 's/^/osc_ring_point = /' > "$work.rows/ring.log"
+check "next from points 2 to 5" "$(cd "$work.rows" && "$osc" $vdd next 2> /dev/null | wc -w)" 0 0
+(cd "$work.rows" && "$osc" $vdd rows > rows.out 2> rows.err) || { cat "$work.rows/rows.err" >&2; echo "FAIL osc rows: failed" >&2; fails=$((fails + 1)); }
+for name in bands_3g6 bands_4g0 bands_4g4 gain_ratio band_4g0 kc_mhz_per_v kf_mhz_per_v; do
+  check "rows $name" "$(awk -v k=$name '$1 == k {print $3}' "$work.rows/rows.out")" "$(awk -v k=$name '$1 == k {print $3}' "$work/osc.out")" 0
+done
+seq 3 5 | sed 's/^/osc_ring_point = /' > "$work.rows/ring.log"
+(cd "$work.rows" && "$osc" $vdd rows > /dev/null 2>&1) && { echo "FAIL osc rows: accepted points above 3.6 GHz" >&2; fails=$((fails + 1)); } \
+  || echo "ok   osc rows: refused points above 3.6 GHz" >&2
+printf 'osc_ring_point = %s\n' 2 3 5 > "$work.rows/ring.log"
+(cd "$work.rows" && "$osc" $vdd rows > /dev/null 2>&1) && { echo "FAIL osc rows: accepted a gap" >&2; fails=$((fails + 1)); } \
+  || echo "ok   osc rows: refused a gap" >&2
+rm -rf "$work.rows"
+
+# a table run: tune3.dat as the whole run's, and tune.dat from its slice at mid-rail
+cp -r "$work" "$work.table"
+rm "$work.table"/dc[0-9]* "$work.table"/df[0-9]* "$work.table"/chk* "$work.table/tune.dat" "$work.table/tune3.dat"
+seq 0 10 | sed 's/^/osc_ring_point = /' > "$work.table/ring.log"
+(cd "$work.table" && "$osc" $vdd table > /dev/null 2> table.err) || { cat "$work.table/table.err" >&2; echo "FAIL osc table: failed" >&2; fails=$((fails + 1)); }
+cmp -s "$work/tune3.dat" "$work.table/tune3.dat" && echo "ok   table tune3.dat as the whole run's" >&2 \
+  || { echo "FAIL table tune3.dat differs from the whole run's" >&2; fails=$((fails + 1)); }
+check "table tune band 9 vc 0.3" "$(awk '$1 == 9 && $2 == 0.3000 {print $3}' "$work.table/tune.dat")" "$(fknown 9 0.3 0.35)" 1e-4
+sed -i '/= 7$/d' "$work.table/ring.log"
+(cd "$work.table" && "$osc" $vdd table > /dev/null 2>&1) && { echo "FAIL osc table: accepted a missing ring point" >&2; fails=$((fails + 1)); } \
+  || echo "ok   osc table: refused a missing ring point" >&2
+rm -rf "$work.table"
 
 # a missing or garbled part-3 table fails
 cp -r "$work" "$work.miss"
