@@ -35,13 +35,6 @@ let fhi = vm + 0.0501
 set svm = "$&vm"
 set sflo = "$&flo"
 set sfhi = "$&fhi"
-* vc columns: every 25 mV over 0.2-0.5 V, or with window = 1 the two ends and the columns
-* around mid-rail +-25 mV, all that the range counts and gains read
-set window = 0
-let wlo = 0.2 + 0.025*floor((vm - 0.225)/0.025 + 1e-6)
-let whi = 0.2 + 0.025*ceil((vm - 0.175)/0.025 - 1e-6) + 0.0001
-set swlo = "$&wlo"
-set swhi = "$&whi"
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let rest = $code
   foreach k 0 1 2 3 4
@@ -53,23 +46,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   end
   alter Vc dc=$svm
   alter Vf dc=$svm
-  if $window = 0
-    dc Vc 0.2 0.5001 0.025 Vr 0.2 0.65 0.025
-    let iout = i(Vr)
-    wrdata dc$code v(vr) v(vc) iout
-  else
-    dc Vc 0.2 0.2001 0.025 Vr 0.2 0.65 0.025
-    let iout = i(Vr)
-    wrdata dc$code v(vr) v(vc) iout
-    set appendwrite
-    dc Vc $swlo $swhi 0.025 Vr 0.2 0.65 0.025
-    let iout = i(Vr)
-    wrdata dc$code v(vr) v(vc) iout
-    dc Vc 0.5 0.5001 0.025 Vr 0.2 0.65 0.025
-    let iout = i(Vr)
-    wrdata dc$code v(vr) v(vc) iout
-    unset appendwrite
-  end
+  dc Vc 0.2 0.5001 0.025 Vr 0.2 0.65 0.025
+  let iout = i(Vr)
+  wrdata dc$code v(vr) v(vc) iout
   dc Vf $sflo $sfhi 0.025 Vr 0.2 0.65 0.025
   let iout = i(Vr)
   wrdata df$code v(vr) v(vf) iout

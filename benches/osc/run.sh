@@ -165,11 +165,8 @@ case "$mode" in
     "$bin" "$vdd"
     ;;
   rows)
-    # dc.sp's vc columns at the ends and around mid-rail only. The first ring points beside it
-    # when JOBS allows; then out from them, from the table's prediction, until they reach below
-    # 3.6 and above 4.4 GHz.
-    sed -i 's/^set window = 0$/set window = 1/' dc.sp
-    grep -q '^set window = 1$' dc.sp || { echo "osc: no column window to set in dc.sp" >&2; exit 1; }
+    # The first ring points beside dc.sp when JOBS allows; then out from them, from the
+    # table's prediction, until they reach below 3.6 and above 4.4 GHz.
     points=$("$bin" "$vdd" next) || exit 1
     if [ "$jobs" -ge 2 ]; then
       echo "osc: dc.sp beside ring points $points at $step" >&2
