@@ -194,18 +194,17 @@ double f_at(const Table& tb, const Ring& rg, double x) {
 
 // whole-rail table for the loop model: tune3.dat, and in a table run tune.dat from its slice at
 // vf = mid-rail; with PART1, its difference from part 1
+// The coarse and fine V-to-I are separate branches into vr, so the current is taken as
+//   I(vr; vc, vf) = I(vr; vc, mid) + I(vr; mid, vf) - I(vr; mid, mid)
+// This first cut leaves out any interaction of the two branches through vr's headroom.
+// Outside the ring points' current range f(I) carries on along its end segment (f >= 0).
 void tune3(const Ring& rg, double vm, const std::vector<Table>* part1) {
     const int nbands = 32;
-    // whole-rail table for the loop model
-    // The coarse and fine V-to-I are separate branches into vr, so the current is taken as
-    //   I(vr; vc, vf) = I(vr; vc, mid) + I(vr; mid, vf) - I(vr; mid, mid)
-    // This first cut leaves out any interaction of the two branches through vr's headroom.
-    // Outside the ring points' current range f(I) carries on along its end segment (f >= 0).
     FILE* t3 = std::fopen("tune3.dat", "w");
+    if (!t3) fail("cannot write tune3.dat");
     FILE* td = part1 ? nullptr : std::fopen("tune.dat", "w");
     if (!part1 && !td) fail("cannot write tune.dat");
     if (td) std::fprintf(td, "# band vc_V f_GHz   (osc bench, part 3 at vf mid-rail %.4f V; f = 0: no oscillation)\n", vm);
-    if (!t3) fail("cannot write tune3.dat");
     std::fprintf(t3, "# band vc_V vf_V f_GHz   (osc bench, part 3: I(vc, mid) + I(mid, vf) - I(mid, mid);"
                      " f = 0: no oscillation)\n");
     double worst3 = 0, worst_sum = 0;
@@ -293,7 +292,7 @@ std::vector<int> points_run() {
 std::vector<double> deck_list(const std::string& name) {
     std::ifstream in("ring.sp");
     if (!in) fail("missing ring.sp");
-    std::string line, w;
+    std::string line;
     while (std::getline(in, line)) {
         std::istringstream ls(line);
         std::string c, n, v;

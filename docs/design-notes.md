@@ -2095,6 +2095,56 @@ inflated alike.
     wall, 4370 CPU s; supply 28.2 minutes, 2282 CPU s; every figure as in the CI run. So the
     critical path needs about half an hour when it has the cores it asks for.
 
+33. The osc reduction's operating point. meas/osc took the zero of I_src - I_ring as a line
+    between the source table's vr points, 25 mV apart, where the ring points lie 6 to 11 mV
+    apart in vr; so the ring's bending load line was read as straight across about three of its
+    points. Both curves are now lines between their own points and the zero is taken on the
+    union of the two sets, which is exact for them. The same simulations (the before runs of item
+    34, commit e3f3b37, schematic) reduced both ways:
+
+    | figure | ff -40 C, wire 2: old / new | ss -40 C, wire 2: old / new |
+    |---|---|---|
+    | bands 3.6 / 4.0 / 4.4 GHz | 7 / 7 / 8, 7 / 7 / 7 | 8 / 8 / 7, 8 / 8 / 8 |
+    | gain ratio | 10.100, 9.982 | 9.795, 9.988 |
+    | Kc, Kf (MHz/V) | 5636.4 and 558.1, 5051.2 and 506.0 | 3667.1 and 374.4, 3400.0 and 340.4 |
+    | check_err_pct | 1.64, 0.29 | 1.89, 0.39 |
+    | span_steps_min | 6.18, 7.09 | 6.27, 7.13 |
+
+    f_min and f_max are the same either way. Transients of the ring.sp chain at ff -40 C, wire 2,
+    band 6 (band_4g0), with vc and then vf at mid-rail -25 and +25 mV (1 ps, 3.5 ns, 8 or 9
+    periods; a hand deck from ring.sp) gave Kc 5045.0 MHz/V and Kf 503.3 MHz/V, ratio 10.024.
+    The new reduction lies 0.1 and 0.5 % from them, the old one 11.7 and 10.9 % above. The two
+    counts that moved hang on one band edge each that the old reduction put within 0.03 and
+    0.15 % of 4.4 GHz: band 12 at vc 0.2 V at ff (4.3989 GHz old, 4.4287 new) and band 13 at
+    0.5 V at ss (4.3934 old, 4.4206 new). Every range row keeps seven or more bands.
+34. Osc bench, rows run for signoff. benches/run.sh runs `benches/osc/run.sh DIR 1 rows`: the
+    part-1 table (dc.sp) and ring points walked out from bands 8 and 10 at mid-rail until one
+    runs below 3.6 and one above 4.4 GHz, each round's points predicted from the table and the
+    ring's end segments. With the reduction of item 33 the counts and gains read only ring points
+    between those two, so they are the same as from all eleven points; tests/meas/osc_test.sh
+    checks that, and the range run fails when its points do not reach both ends. The whole-rail
+    table (dcw.sp), the check points, f_min, f_max, span_steps_min and check_err_pct stay in the
+    all run (the default, which benches/crossings.sh runs). Runs of `TEMP=-40 WIRE=2
+    benches/command.sh osc ff` and `osc ss`, two at once, schematic, on e3f3b37 (before) and
+    16ae1d9 (after):
+
+    | point | bands 3.6 / 4.0 / 4.4 GHz | gain ratio | Kf (MHz/V) | ring points | CPU, wall |
+    |---|---|---|---|---|---|
+    | ff -40 C, wire 2, before | 7 / 7 / 8 | 10.100 | 558.1 | 11 and 3 checks | 551.8 s, 604 s |
+    | ff -40 C, wire 2, after | 7 / 7 / 7 | 9.982 | 506.0 | 4 (bands 4 to 10) | 180.2 s, 181 s |
+    | ss -40 C, wire 2, before | 8 / 8 / 7 | 9.795 | 374.4 | 11 and 3 checks | 394.5 s, 397 s |
+    | ss -40 C, wire 2, after | 8 / 8 / 8 | 9.988 | 340.4 | 5 (bands 8 to 22) | 120.6 s, 121 s |
+
+    The ring points that both runs share gave the same f, current and vr to the printed digits,
+    and the after figures are those of the new reduction on the before runs' data (item 33), so
+    every move in this table is the reduction's. Of the rest, dc.sp takes about 50 s and each
+    ring point 30 s at 1 ps (ff -40 C) or 16 s at 2 ps. No point stopped at 2 ps. Not run: the
+    other ten osc points after the change.
+35. dc.sp with its vc columns cut to the two ends and those around mid-rail +-25 mV, as three
+    sweeps a band: dropped. It took 85 and 113 s at ff and ss -40 C, wire 2, against 51 and 49 s
+    for the one whole sweep in the after runs of item 34 on the same loaded machine, since each
+    sweep starts again from vr = 0.2 V.
+
 ## Logic flow
 
 dolmen_ctrl is placed and routed by the kit's stock OpenROAD flow scripts (platform asap7) from
