@@ -2116,7 +2116,11 @@ inflated alike.
     The new reduction lies 0.1 and 0.5 % from them, the old one 11.7 and 10.9 % above. The two
     counts that moved hang on one band edge each that the old reduction put within 0.03 and
     0.15 % of 4.4 GHz: band 12 at vc 0.2 V at ff (4.3989 GHz old, 4.4287 new) and band 13 at
-    0.5 V at ss (4.3934 old, 4.4206 new). Every range row keeps seven or more bands.
+    0.5 V at ss (4.3934 old, 4.4206 new). Transients there (`benches/osc/edges.sh` on the after
+    folders of item 34) run at 4.4306 and 4.4295 GHz, so the old counts were wrong by one band
+    and the new ones right. The six deciding points of each run lie within 0.09 % (ff) and 0.21 %
+    (ss) of their transients, none on the other side of its frequency. Every range row keeps
+    seven or more bands.
 34. Osc bench, rows run for signoff. benches/run.sh runs `benches/osc/run.sh DIR 1 rows`: the
     part-1 table (dc.sp) and ring points walked out from bands 8 and 10 at mid-rail until one
     runs below 3.6 and one above 4.4 GHz, each round's points predicted from the table and the
@@ -2138,12 +2142,58 @@ inflated alike.
     The ring points that both runs share gave the same f, current and vr to the printed digits,
     and the after figures are those of the new reduction on the before runs' data (item 33), so
     every move in this table is the reduction's. Of the rest, dc.sp takes about 50 s and each
-    ring point 30 s at 1 ps (ff -40 C) or 16 s at 2 ps. No point stopped at 2 ps. Not run: the
-    other ten osc points after the change.
+    ring point 30 s at 1 ps (ff -40 C) or 16 s at 2 ps. No point stopped at 2 ps. The range's two
+    far ends, after the change only (same commit and command): ss 125 C, wire 2, ran bands 8 to
+    22 (3.43 to 4.83 GHz) and gave 7 / 8 / 8 bands, gain ratio 9.992, in 116.1 CPU s; ff 125 C,
+    wire 1, ran band 0 at mid-rail to band 10 (3.27 to 5.05 GHz) and gave 5 / 6 / 7 bands, gain
+    ratio 9.920, in 170.5 CPU s. Not run: the other eight osc points after the change.
 35. dc.sp with its vc columns cut to the two ends and those around mid-rail +-25 mV, as three
     sweeps a band: dropped. It took 85 and 113 s at ff and ss -40 C, wire 2, against 51 and 49 s
     for the one whole sweep in the after runs of item 34 on the same loaded machine, since each
     sweep starts again from vr = 0.2 V.
+36. Model bench with the osc bench's table run. Both osc tables (the corner's and the one 50 K
+    away) now run `benches/osc/run.sh DIR N table`: dcw.sp ahead of the first ring deck and the
+    eleven ring points, without dc.sp or the three check points, which no model record reads;
+    tune.dat, the tuning curves' data, is tune3.dat at vf = mid-rail. The table 50 K away takes the
+    osc bench's own step (2 ps with a 1 ps repeat, 1 ps below 25 C at tt and ff), because only the
+    drift rows read it; the corner's table stays at 1 ps for the ISF's operating point (item 10).
+    With the reduction of item 33 the tables move: at tt, on the before run's own simulations,
+    tune3.dat moves by 0.35 % on average and 1.26 % at most (band 1, vc 0.40 V, vf 0.25 V), and
+    the 4.0 GHz point from 0.362599 to 0.356925 V. The ISF run at that point then runs at
+    4.00355 GHz against 4.02516 GHz before, so the new table puts 4.0 GHz 0.09 % off against
+    0.63 %. The model's Kf at 3.6, 4.0 and 4.4 GHz goes from 376.7, 386.3 and 312.6 MHz/V to
+    396.2, 364.9 and 348.4 MHz/V, now falling steadily with f as the ring's f(I) bends. Runs of
+    `MODEL_JOBS=3 benches/command.sh model CORNER` pinned to two cores (`taskset -c 6,7`, three
+    runs sharing them), schematic, on e3f3b37 (before) and 5505b92 (after):
+
+    | figure | tt before | tt after | ff -40 C before | ff -40 C after |
+    |---|---|---|---|---|
+    | lock_us, worst of 225, 250, 275 MHz | 4.138 | 4.213 | 4.164 | 4.213 |
+    | bw_min_mhz, bw_max_mhz | 6.188, 7.448 | 6.891, 7.83 | 8.802, 11.15 | 9.946, 11.28 |
+    | pm_min_deg | 77.67 | 77.31 | 74.76 | 74.68 |
+    | drift: held, searches | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+    | drift_err_max_ps, drift_vc_margin_v | 0.9555, 0.1091 | 0.9884, 0.1036 | 0.7335, 0.1008 | 0.7111, 0.1414 |
+    | isf_f_ghz, isf_p0_rms, isf_p0_dc | 4.02516, 0.02799, 0.01983 | 4.00355, 0.02357, 0.01401 | 4.02826, 0.02524, 0.01347 | 4.00078, 0.02429, 0.01398 |
+    | rj_ps | 2.328 | 2.296 | 2.040 | 2.006 |
+    | CPU, wall | 1654 s, 1025 s | 1363 s, 711 s | 1995 s, 1152 s | 1685 s, 953 s |
+
+    The before runs give the figures of item 10. At tt the same model steps on the before run's
+    simulations with only the new reduction give lock 4.213 us, bandwidth 6.891 and 7.83 MHz,
+    margin 77.31 deg, drift error 0.9883 ps and vc margin 0.1034 V, so every move of the model's
+    rows there is the reduction's, and the 2 ps table at 75 C moved the drift figures by 0.0001
+    ps and 0.2 mV. At ff the cold start at 225 MHz now ends in band 4 against 5 before, which
+    moves the drift's vc margin there from 0.1008 to 0.1421 V; the lowest bandwidth rises from
+    8.802 to 9.946 MHz with Kf at 4.4 GHz, as at tt. The ISF runs land 0.02 % from 4.0 GHz at ff
+    against 0.71 % before. At tt the p0 ISF moved by 16 % (rms) and 29 % (mean) for a 0.5 %
+    shift of the run's frequency, more than the ISF itself should change. A likely cause is its
+    sampling: with the kicks 4.64 cycles apart, such a shift slides the 20 kick phases by up to
+    half a cycle, and 20 places a cycle resolve an ISF with eightfold ripple only coarsely. The
+    random jitter moved 1.4 % (the ring's share 1.263 to 1.092 ps, the source's 1.848 to
+    1.905 ps). Where the time goes now, from the files' times in the after run at tt (three runs
+    sharing two cores): the corner's osc table and the block decks 5.2 minutes side by side, then
+    the two ISF runs 6 minutes, beside the table at 75 C (dcw.sp 96 s, then a ring point every 20
+    to 30 s at 2 ps). The ISF runs (26.7 ns each at 1 ps) are now the longest part and set the
+    bench's length. Not run: the model bench at ss and at four runs at once.
 
 ## Logic flow
 
