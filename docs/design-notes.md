@@ -2193,7 +2193,11 @@ inflated alike.
     sharing two cores): the corner's osc table and the block decks 5.2 minutes side by side, then
     the two ISF runs 6 minutes, beside the table at 75 C (dcw.sp 96 s, then a ring point every 20
     to 30 s at 2 ps). The ISF runs (26.7 ns each at 1 ps) are now the longest part and set the
-    bench's length. Not run: the model bench at ss and at four runs at once.
+    bench's length. At ss 125 C, after only (same commit and command; the fresh-clone CI run of
+    a32f926 in brackets): lock 5.427 us (5.08), bandwidth 4.413 and 5.419 MHz (4.27 and 5.63),
+    phase margin 78.99 deg (78.7), drift held with no search, 2.216 ps and 0.0793 V, rj 2.673 ps
+    (2.57), 1243 CPU s and 656 s wall. The lowest bandwidth, nearest its 4 MHz limit, rose. Not
+    run: the model bench before the change at ss, and any model run at four runs at once.
 
 ## Logic flow
 
