@@ -62,8 +62,8 @@ fill() {  # fill TEMPLATE OUT [SED...]
       "$@" "$here/$in" > "$out"
 }
 
-# kicks: 20 a node, 4.64 cycles apart to spread over the cycle
-first=2.5e-9; spacing=1.16e-9; count=20
+# kicks: 20 a node, 3.64 cycles apart to spread over the cycle
+first=2.5e-9; spacing=0.91e-9; count=20
 tstop=$(awk -v a=$first -v s=$spacing -v n=$count 'BEGIN { printf "%.4gn", (a + n * s + 1e-9) * 1e9 }')
 kicks() {  # kicks NODE CHARGE > file: 2 ps triangles
   awk -v node="$1" -v q="$2" -v t0=$first -v dt=$spacing -v n=$count 'BEGIN {

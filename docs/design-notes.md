@@ -581,7 +581,9 @@ buffers with lane and divider loads: 11 points spanning the current range, 3 che
 build/bin/osc (meas/osc.cpp): each grid point's operating point is where the source's I(vr)
 meets the ring's measured mean I(vr), and f follows from the ring's measured f(I). check_err_pct
 is the largest difference between that prediction and a transient at the three check points
-(band 6 vc 0.25, band 14 vc 0.45, band 26 vc 0.3). About 4.5 min of one CPU a point.
+(band 6 vc 0.25, band 14 vc 0.45, band 26 vc 0.3). About 4.5 min of one CPU a point. That is the
+all run, which benches/crossings.sh makes. Signoff's osc bench makes the rows run and the model
+bench the table run (section "CI failure at ff -40 C and the CI's length", items 33 to 36).
 
 Failures of the bench on the way:
 - **ss -40 C: the DC table lost its operating point** ("timestep too small", node xb.a) when the
