@@ -1671,8 +1671,9 @@ figure is an estimate from them.
 
 - **Ring ISF (benches/noise/isf.sp, schematic).** The real bias, vco_src and ring with its eight
   tap buffers and their loads, at the band and vc that the model's search picks for 4.0 GHz, vf at
-  vm. One transient a node kind takes 20 kicks of 2 ps (0.2 fC on p0, 0.5 fC on vr) 4.64 cycles
-  apart. meas/isf.cpp fits a line through the zero crossings of p0 - n0 between kicks (the first
+  vm. One transient a node kind takes 20 kicks of 2 ps (0.2 fC on p0, 0.5 fC on vr) 3.64 cycles
+  apart (4.64 until item 37 of section "CI failure at ff -40 C and the CI's length").
+  meas/isf.cpp fits a line through the zero crossings of p0 - n0 between kicks (the first
   crossing after a kick is left out) and reads each kick's phase step at its centre. The eight
   stage nodes load alike, so p0 stands for all of them.
 - **Ring devices (benches/noise/ring_noise.sp).** The ring alone with its nine ports held at their
@@ -2188,8 +2189,9 @@ inflated alike.
     8.802 to 9.946 MHz with Kf at 4.4 GHz, as at tt. The ISF runs land 0.02 % from 4.0 GHz at ff
     against 0.71 % before. At tt the p0 ISF moved by 16 % (rms) and 29 % (mean) for a 0.5 %
     shift of the run's frequency, more than the ISF itself should change. A likely cause is its
-    sampling: with the kicks 4.64 cycles apart, such a shift slides the 20 kick phases by up to
-    half a cycle, and 20 places a cycle resolve an ISF with eightfold ripple only coarsely. The
+    sampling: with the kicks 4.64 cycles apart in these runs, such a shift slides the 20 kick
+    phases by up to half a cycle, and 20 places a cycle resolve an ISF with eightfold ripple only
+    coarsely. The
     random jitter moved 1.4 % (the ring's share 1.263 to 1.092 ps, the source's 1.848 to
     1.905 ps). Where the time goes now, from the files' times in the after run at tt (three runs
     sharing two cores): the corner's osc table and the block decks 5.2 minutes side by side, then
@@ -2200,6 +2202,26 @@ inflated alike.
     phase margin 78.99 deg (78.7), drift held with no search, 2.216 ps and 0.0793 V, rj 2.673 ps
     (2.57), 1243 CPU s and 656 s wall. The lowest bandwidth, nearest its 4 MHz limit, rose. Not
     run: the model bench before the change at ss, and any model run at four runs at once.
+37. ISF kicks 3.64 cycles apart (0.91 ns) against 4.64 (1.16 ns) in benches/noise/run.sh. The
+    fraction of a cycle between kicks stays 0.64, so the 20 kicks fall at the same places of the
+    cycle, and each run takes 21.7 ns against 26.7 ns. Between two kicks three or four rising
+    crossings remain, two or three after the one left out. Hand reruns of the two ISF decks with
+    the new kicks in the folders of item 36's after runs (same band, vc and decks; the ring's
+    .noise and the model's rj step rerun there on them), against those runs:
+
+    | figure | tt: 4.64 / 3.64 cycles | ff -40 C: 4.64 / 3.64 cycles |
+    |---|---|---|
+    | isf_p0_rms, isf_p0_dc | 0.023572, 0.014015 / 0.023747, 0.014072 | 0.024293, 0.013984 / 0.024123, 0.013949 |
+    | isf_vr_rms | 0.028982 / 0.028966 | 0.029715 / 0.029688 |
+    | rj_ring_ps, rj_ps | 1.092, 2.2964 / 1.100, 2.2993 | 0.9533, 2.0063 / 0.9477, 2.0022 |
+
+    The p0 ISF moves by 0.7 % and the random jitter by 0.1 and 0.2 %, less than twice the kick
+    charge moved the ISF (0.7 to 1.3 %, section "Random jitter estimate"). The two runs, side by
+    side, took 202 and 220 s of wall each against about 6 minutes for the 26.7 ns runs beside a
+    third run in item 36. The whole model bench on 0e51b62 at tt, run as in item 36, printed the
+    figures of item 36's after run at tt but for the ISF's and rj, which are those of the hand
+    rerun above (isf_p0 0.023747 and 0.014072, rj 2.29932 ps), in 1183 CPU s and 605 s wall
+    against 1363 s and 711 s. Not run: the whole model bench on 0e51b62 at ff and ss.
 
 ## Logic flow
 
