@@ -2215,10 +2215,10 @@ inflated alike.
     | isf_vr_rms | 0.028982 / 0.028966 | 0.029715 / 0.029688 |
     | rj_ring_ps, rj_ps | 1.092, 2.2964 / 1.100, 2.2993 | 0.9533, 2.0063 / 0.9477, 2.0022 |
 
-    The p0 ISF moves by 0.7 % and the random jitter by 0.1 and 0.2 %, less than twice the kick
-    charge moved the ISF (0.7 to 1.3 %, section "Random jitter estimate"). The two runs, side by
-    side, took 202 and 220 s of wall each against about 6 minutes for the 26.7 ns runs beside a
-    third run in item 36. The whole model bench on 0e51b62 at tt, run as in item 36, printed the
+    The p0 ISF moves by 0.7 % and the random jitter by 0.1 and 0.2 %, no more than twice the
+    kick charge moved the ISF (0.7 to 1.3 %, section "Random jitter estimate"). Each pair of
+    runs took 202 s (tt) and 220 s (ff) of wall side by side, against about 6 minutes for the
+    26.7 ns runs beside a third run in item 36. The whole model bench on 0e51b62 at tt, run as in item 36, printed the
     figures of item 36's after run at tt but for the ISF's and rj, which are those of the hand
     rerun above (isf_p0 0.023747 and 0.014072, rj 2.29932 ps), in 1183 CPU s and 605 s wall
     against 1363 s and 711 s. Not run: the whole model bench on 0e51b62 at ff and ss.
