@@ -581,7 +581,9 @@ buffers with lane and divider loads: 11 points spanning the current range, 3 che
 build/bin/osc (meas/osc.cpp): each grid point's operating point is where the source's I(vr)
 meets the ring's measured mean I(vr), and f follows from the ring's measured f(I). check_err_pct
 is the largest difference between that prediction and a transient at the three check points
-(band 6 vc 0.25, band 14 vc 0.45, band 26 vc 0.3). About 4.5 min of one CPU a point.
+(band 6 vc 0.25, band 14 vc 0.45, band 26 vc 0.3). About 4.5 min of one CPU a point. That is the
+all run, which benches/crossings.sh makes. Signoff's osc bench makes the rows run and the model
+bench the table run (section "CI failure at ff -40 C and the CI's length", items 33 to 36).
 
 Failures of the bench on the way:
 - **ss -40 C: the DC table lost its operating point** ("timestep too small", node xb.a) when the
@@ -1694,8 +1696,9 @@ figure is an estimate from them.
 
 - **Ring ISF (benches/noise/isf.sp, schematic).** The real bias, vco_src and ring with its eight
   tap buffers and their loads, at the band and vc that the model's search picks for 4.0 GHz, vf at
-  vm. One transient a node kind takes 20 kicks of 2 ps (0.2 fC on p0, 0.5 fC on vr) 4.64 cycles
-  apart. meas/isf.cpp fits a line through the zero crossings of p0 - n0 between kicks (the first
+  vm. One transient a node kind takes 20 kicks of 2 ps (0.2 fC on p0, 0.5 fC on vr) 3.64 cycles
+  apart (4.64 until item 37 of section "CI failure at ff -40 C and the CI's length").
+  meas/isf.cpp fits a line through the zero crossings of p0 - n0 between kicks (the first
   crossing after a kick is left out) and reads each kick's phase step at its centre. The eight
   stage nodes load alike, so p0 stands for all of them.
 - **Ring devices (benches/noise/ring_noise.sp).** The ring alone with its nine ports held at their
@@ -2243,6 +2246,131 @@ inflated alike.
     the same but nb at 290.7 ns. The other five points on 4262622: 688.4 ns at tt -40 and 125 C,
     991.2 at ss 125 C, 440.7 at ff -40 C and 440.6 at ff 125 C (5.4 to 7.0 CPU s each), as in the CI
     run of a32f926. A 5 ns step took 4.0 CPU s and moved vq to 991.1 ns; not taken.
+
+33. The osc reduction's operating point. meas/osc took the zero of I_src - I_ring as a line
+    between the source table's vr points, 25 mV apart, where the ring points lie 6 to 11 mV
+    apart in vr; so the ring's bending load line was read as straight across about three of its
+    points. Both curves are now lines between their own points and the zero is taken on the
+    union of the two sets, which is exact for them. The same simulations (the before runs of item
+    34, commit e3f3b37, schematic) reduced both ways:
+
+    | figure | ff -40 C, wire 2: old / new | ss -40 C, wire 2: old / new |
+    |---|---|---|
+    | bands 3.6 / 4.0 / 4.4 GHz | 7 / 7 / 8, 7 / 7 / 7 | 8 / 8 / 7, 8 / 8 / 8 |
+    | gain ratio | 10.100, 9.982 | 9.795, 9.988 |
+    | Kc, Kf (MHz/V) | 5636.4 and 558.1, 5051.2 and 506.0 | 3667.1 and 374.4, 3400.0 and 340.4 |
+    | check_err_pct | 1.64, 0.29 | 1.89, 0.39 |
+    | span_steps_min | 6.18, 7.09 | 6.27, 7.13 |
+
+    f_min and f_max are the same either way. Transients of the ring.sp chain at ff -40 C, wire 2,
+    band 6 (band_4g0), with vc and then vf at mid-rail -25 and +25 mV (1 ps, 3.5 ns, 8 or 9
+    periods; a hand deck from ring.sp) gave Kc 5045.0 MHz/V and Kf 503.3 MHz/V, ratio 10.024.
+    The new reduction lies 0.1 and 0.5 % from them, the old one 11.7 and 10.9 % above. The two
+    counts that moved hang on one band edge each that the old reduction put within 0.03 and
+    0.15 % of 4.4 GHz: band 12 at vc 0.2 V at ff (4.3989 GHz old, 4.4287 new) and band 13 at
+    0.5 V at ss (4.3934 old, 4.4206 new). Transients there (`benches/osc/edges.sh` on the after
+    folders of item 34) run at 4.4306 and 4.4295 GHz, so the old counts were wrong by one band
+    and the new ones right. The six deciding points of each run lie within 0.09 % (ff) and 0.21 %
+    (ss) of their transients, none on the other side of its frequency. Every range row keeps
+    seven or more bands.
+34. Osc bench, rows run for signoff. benches/run.sh runs `benches/osc/run.sh DIR 1 rows`: the
+    part-1 table (dc.sp) and ring points walked out from bands 8 and 10 at mid-rail until one
+    runs below 3.6 and one above 4.4 GHz, each round's points predicted from the table and the
+    ring's end segments. With the reduction of item 33 the counts and gains read only ring points
+    between those two, so they are the same as from all eleven points; tests/meas/osc_test.sh
+    checks that, and the range run fails when its points do not reach both ends. The whole-rail
+    table (dcw.sp), the check points, f_min, f_max, span_steps_min and check_err_pct stay in the
+    all run (the default, which benches/crossings.sh runs). Runs of `TEMP=-40 WIRE=2
+    benches/command.sh osc ff` and `osc ss`, two at once, schematic, on e3f3b37 (before) and
+    16ae1d9 (after):
+
+    | point | bands 3.6 / 4.0 / 4.4 GHz | gain ratio | Kf (MHz/V) | ring points | CPU, wall |
+    |---|---|---|---|---|---|
+    | ff -40 C, wire 2, before | 7 / 7 / 8 | 10.100 | 558.1 | 11 and 3 checks | 551.8 s, 604 s |
+    | ff -40 C, wire 2, after | 7 / 7 / 7 | 9.982 | 506.0 | 4 (bands 4 to 10) | 180.2 s, 181 s |
+    | ss -40 C, wire 2, before | 8 / 8 / 7 | 9.795 | 374.4 | 11 and 3 checks | 394.5 s, 397 s |
+    | ss -40 C, wire 2, after | 8 / 8 / 8 | 9.988 | 340.4 | 5 (bands 8 to 22) | 120.6 s, 121 s |
+
+    The ring points that both runs share gave the same f, current and vr to the printed digits,
+    and the after figures are those of the new reduction on the before runs' data (item 33), so
+    every move in this table is the reduction's. Of the rest, dc.sp takes about 50 s and each
+    ring point 30 s at 1 ps (ff -40 C) or 16 s at 2 ps. No point stopped at 2 ps. The range's two
+    far ends, after the change only (same commit and command): ss 125 C, wire 2, ran bands 8 to
+    22 (3.43 to 4.83 GHz) and gave 7 / 8 / 8 bands, gain ratio 9.992, in 116.1 CPU s; ff 125 C,
+    wire 1, ran band 0 at mid-rail to band 10 (3.27 to 5.05 GHz) and gave 5 / 6 / 7 bands, gain
+    ratio 9.920, in 170.5 CPU s. Not run: the other eight osc points after the change.
+35. dc.sp with its vc columns cut to the two ends and those around mid-rail +-25 mV, as three
+    sweeps a band: dropped. It took 85 and 113 s at ff and ss -40 C, wire 2, against 51 and 49 s
+    for the one whole sweep in the after runs of item 34 on the same loaded machine, since each
+    sweep starts again from vr = 0.2 V.
+36. Model bench with the osc bench's table run. Both osc tables (the corner's and the one 50 K
+    away) now run `benches/osc/run.sh DIR N table`: dcw.sp ahead of the first ring deck and the
+    eleven ring points, without dc.sp or the three check points, which no model record reads;
+    tune.dat, the tuning curves' data, is tune3.dat at vf = mid-rail. The table 50 K away takes the
+    osc bench's own step (2 ps with a 1 ps repeat, 1 ps below 25 C at tt and ff), because only the
+    drift rows read it; the corner's table stays at 1 ps for the ISF's operating point (item 10).
+    With the reduction of item 33 the tables move: at tt, on the before run's own simulations,
+    tune3.dat moves by 0.35 % on average and 1.26 % at most (band 1, vc 0.40 V, vf 0.25 V), and
+    the 4.0 GHz point from 0.362599 to 0.356925 V. The ISF run at that point then runs at
+    4.00355 GHz against 4.02516 GHz before, so the new table puts 4.0 GHz 0.09 % off against
+    0.63 %. The model's Kf at 3.6, 4.0 and 4.4 GHz goes from 376.7, 386.3 and 312.6 MHz/V to
+    396.2, 364.9 and 348.4 MHz/V, now falling steadily with f as the ring's f(I) bends. Runs of
+    `MODEL_JOBS=3 benches/command.sh model CORNER` pinned to two cores (`taskset -c 6,7`, three
+    runs sharing them), schematic, on e3f3b37 (before) and 5505b92 (after):
+
+    | figure | tt before | tt after | ff -40 C before | ff -40 C after |
+    |---|---|---|---|---|
+    | lock_us, worst of 225, 250, 275 MHz | 4.138 | 4.213 | 4.164 | 4.213 |
+    | bw_min_mhz, bw_max_mhz | 6.188, 7.448 | 6.891, 7.83 | 8.802, 11.15 | 9.946, 11.28 |
+    | pm_min_deg | 77.67 | 77.31 | 74.76 | 74.68 |
+    | drift: held, searches | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+    | drift_err_max_ps, drift_vc_margin_v | 0.9555, 0.1091 | 0.9884, 0.1036 | 0.7335, 0.1008 | 0.7111, 0.1414 |
+    | isf_f_ghz, isf_p0_rms, isf_p0_dc | 4.02516, 0.02799, 0.01983 | 4.00355, 0.02357, 0.01401 | 4.02826, 0.02524, 0.01347 | 4.00078, 0.02429, 0.01398 |
+    | rj_ps | 2.328 | 2.296 | 2.040 | 2.006 |
+    | CPU, wall | 1654 s, 1025 s | 1363 s, 711 s | 1995 s, 1152 s | 1685 s, 953 s |
+
+    The before runs give the figures of item 10. At tt the same model steps on the before run's
+    simulations with only the new reduction give lock 4.213 us, bandwidth 6.891 and 7.83 MHz,
+    margin 77.31 deg, drift error 0.9883 ps and vc margin 0.1034 V, so every move of the model's
+    rows there is the reduction's, and the 2 ps table at 75 C moved the drift figures by 0.0001
+    ps and 0.2 mV. At ff the cold start at 225 MHz now ends in band 4 against 5 before, which
+    moves the drift's vc margin there from 0.1008 to 0.1421 V; the lowest bandwidth rises from
+    8.802 to 9.946 MHz with Kf at 4.4 GHz, as at tt. The ISF runs land 0.02 % from 4.0 GHz at ff
+    against 0.71 % before. At tt the p0 ISF moved by 16 % (rms) and 29 % (mean) for a 0.5 %
+    shift of the run's frequency, more than the ISF itself should change. A likely cause is its
+    sampling: with the kicks 4.64 cycles apart in these runs, such a shift slides the 20 kick
+    phases by up to half a cycle, and 20 places a cycle resolve an ISF with eightfold ripple only
+    coarsely. The
+    random jitter moved 1.4 % (the ring's share 1.263 to 1.092 ps, the source's 1.848 to
+    1.905 ps). Where the time goes now, from the files' times in the after run at tt (three runs
+    sharing two cores): the corner's osc table and the block decks 5.2 minutes side by side, then
+    the two ISF runs 6 minutes, beside the table at 75 C (dcw.sp 96 s, then a ring point every 20
+    to 30 s at 2 ps). The ISF runs (26.7 ns each at 1 ps) are now the longest part and set the
+    bench's length. At ss 125 C, after only (same commit and command; the fresh-clone CI run of
+    a32f926 in brackets): lock 5.427 us (5.08), bandwidth 4.413 and 5.419 MHz (4.27 and 5.63),
+    phase margin 78.99 deg (78.7), drift held with no search, 2.216 ps and 0.0793 V, rj 2.673 ps
+    (2.57), 1243 CPU s and 656 s wall. The lowest bandwidth, nearest its 4 MHz limit, rose. Not
+    run: the model bench before the change at ss, and any model run at four runs at once.
+37. ISF kicks 3.64 cycles apart (0.91 ns) against 4.64 (1.16 ns) in benches/noise/run.sh. The
+    fraction of a cycle between kicks stays 0.64, so the 20 kicks fall at the same places of the
+    cycle, and each run takes 21.7 ns against 26.7 ns. Between two kicks three or four rising
+    crossings remain, two or three after the one left out. Hand reruns of the two ISF decks with
+    the new kicks in the folders of item 36's after runs (same band, vc and decks; the ring's
+    .noise and the model's rj step rerun there on them), against those runs:
+
+    | figure | tt: 4.64 / 3.64 cycles | ff -40 C: 4.64 / 3.64 cycles |
+    |---|---|---|
+    | isf_p0_rms, isf_p0_dc | 0.023572, 0.014015 / 0.023747, 0.014072 | 0.024293, 0.013984 / 0.024123, 0.013949 |
+    | isf_vr_rms | 0.028982 / 0.028966 | 0.029715 / 0.029688 |
+    | rj_ring_ps, rj_ps | 1.092, 2.2964 / 1.100, 2.2993 | 0.9533, 2.0063 / 0.9477, 2.0022 |
+
+    The p0 ISF moves by 0.7 % and the random jitter by 0.1 and 0.2 %, no more than twice the
+    kick charge moved the ISF (0.7 to 1.3 %, section "Random jitter estimate"). Each pair of
+    runs took 202 s (tt) and 220 s (ff) of wall side by side, against about 6 minutes for the
+    26.7 ns runs beside a third run in item 36. The whole model bench on 0e51b62 at tt, run as in item 36, printed the
+    figures of item 36's after run at tt but for the ISF's and rj, which are those of the hand
+    rerun above (isf_p0 0.023747 and 0.014072, rj 2.29932 ps), in 1183 CPU s and 605 s wall
+    against 1363 s and 711 s. Not run: the whole model bench on 0e51b62 at ff and ss.
 
 
 ## Logic flow
