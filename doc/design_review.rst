@@ -339,11 +339,109 @@ dolmen-clock design review
      - pivrel=1e-5 and abstol=1e-11 in the sign-off's spice options and in the header that
        every block bench run by hand gets.
      - Every bench that holds a kit cell.
+   * - T1
+     - The oscillator follows supply tones below the loop bandwidth. The band bias takes a
+       supply term by design (1.4 /V at DC), which nb's 100 kHz filter removes only above the
+       coarse zero, and the fine node's level vq/2 follows vdd below vq's 1.2 MHz corner. A
+       10 mV pp tone near 0.3 to 1 MHz gives about 20 to 60 ps pp by hand estimate through
+       the loop, against the 10 ps row, which is read at 100 MHz only (1.33 ps pp at tt).
+     - high
+     - Not built yet: a band current with no vdd term and a fine gain referred to the fine
+       node's own level, with the supply jitter swept over 0.1 to 100 MHz in the model.
+     - Not built yet. The supply bench covers 100 MHz only.
+   * - T2
+     - The logic's self-checking bench passes only on the hand-made example parameters. On
+       the parameter files that a CI run measured it fails 2 of 8 scenarios at tt and 2 at ss.
+     - medium
+     - Not built yet: the repairs of T3 to T5 and the scenarios run on the measured
+       parameters at tt, ss and ff.
+     - Not built yet. The logic bench runs on the example parameters.
+   * - T3
+     - The reference watchdog samples refb's toggle on fdiv, so with fdiv near half of refb it
+       aliases: ref_missing restarts the search about every 100 ns, err_noband never rises and
+       lol chatters (a 600 MHz reference at tt, the no-band scenario's own).
+     - high
+     - Not built yet: count refb edges over a window of fdiv cycles.
+     - Not built yet: the no-band scenario on measured parameters and a sweep of the divide
+       ratio through 0.5.
+   * - T4
+     - A 64-cycle count resolves 1.6 % while adjacent bands are about 2.5 % apart at ss, so
+       two bands can both fall within a count of the target (ss, 260 MHz: band 14 where the
+       nearest is 15). The model's ac and rj figures assume the nearest band.
+     - high
+     - Not built yet: a unique, nearest pick, and the model's figures at the band the search
+       picks.
+     - Not built yet: cold starts at references off the grid at every corner.
+   * - T5
+     - The lock flag can rise before the error is within 20 ps (ss, 260 MHz: flag at
+       4.428 us at 20.4 ps, lock at 4.443 us), since lockdet's window is 30 ps at tt.
+     - low
+     - Not built yet: a flag that rises after lock at every corner, or the datasheet
+       corrected.
+     - Not built yet: the flag against the 20 ps lock time in the model.
+   * - T6
+     - The jitter estimate rests on BSIM-CMG's default noise parameters, since the kit's
+       cards carry none: flicker 100 x below BSIM4's defaults and long-channel thermal noise.
+       The ring's figure of merit then reaches -165.6 dB at tt, at the thermal bound, and
+       with BSIM4's default flicker the estimate at ss is 5.22 ps against the 5 ps row.
+     - high
+     - Not built yet: a stated conservative noise basis on the noise benches' own model
+       copies, and margin bought in the source.
+     - Not built yet. model.rj_ps is on BSIM-CMG's defaults (README, random_jitter).
+   * - T7
+     - The supply and srcsupply decks drive the band bits from quiet sources, while on the
+       chip the logic drives them from the tone-carrying vdd: the 100 MHz rejection read
+       0.047 against 0.076 /V at tt.
+     - medium
+     - The band bits go through kit buffers on the tone-carrying vdd in both decks.
+     - supply bench (supply_jitter, ref_spur) and srcsupply bench (src_supply_rejection) at
+       tt, ss and ff. With the bits buffered the source's rejection reads 0.1017, 0.1437 and
+       0.0913 /V at tt, ss and ff against 0.0925, 0.1345 and 0.0855 with quiet bits (hand
+       runs, schematic).
+   * - T8
+     - The mismatch tool appended delvtrand after the kit netlists' trailing $ comments,
+       where ngspice drops it without a message, and the pumpmm bench left the PFD's
+       flip-flops unseeded. Both flip-flops seeded move the zero-net skew by 2.2 ps at one
+       sigma (tt).
+     - medium
+     - delvtrand goes before any comment, and the pumpmm bench seeds each of the PFD's two
+       flip-flops as its own copy.
+     - The mismatch tool's test on typed kit cell lines and a seeded kit inverter in ngspice
+       (make unit-tests). pumpmm bench, row pump_offset at tt, ss and ff: with the PFD seeded
+       it reads 5.91, 8.84 and 4.58 ps against 5 (hand runs, schematic), so the row stands on
+       the pending list until the PFD is repaired. The lock detector is not seeded.
+   * - T9
+     - Records out of date: the close is not in phase with the next refb edge at ss, where
+       the divider's 234 ps delay is about one oscillator period; range_mismatch quoted the
+       first-cut ring; the design notes' jitter table said "not met"; the model's reset
+       pulse never reset the Verilator logic.
+     - low
+     - The datasheet, the logic's README, the pending row and the jitter notes corrected.
+       The model's reset edge is not built yet.
+     - Reading of the documents. The model's reset: not built yet.
+   * - T10
+     - The settling run's residual (14.4, 14.6 and 15.6 ps at tt, ss and ff against 20) is
+       the coarse path's tail, partly from the fine pump's compression at large error (75 %
+       of its charge at 100 ps), and passes 20 ps at a temperature point that no row runs.
+     - medium
+     - Not built yet: a fine path linear over the kick and the split chosen for a 10 ps
+       residual with 60 degrees of phase margin.
+     - Loop bench, lock_tt and lock_corners (settling run, schematic).
+   * - T11
+     - The loop bench could not run at ss -40 C: its band search found no operating point of
+       the quad deck at bands 20 to 24 and 29, and the first failing probe ended the bench.
+     - medium
+     - Each probe starts from the previous band's solution, and a probe that fails is
+       retried.
+     - make loop-corners (loop bench at ss -40 C and ff 125 C, outside CI), recorded in the
+       design notes.
 
 R1 to R9 were found in the plan before design work, S1 and S2 in a second reading of the plan,
 and L1 to L7 in the first loop to land, with every leaf on transistors and the loop not yet
 locked. The failing cases of R1 to R9 are worked from the plan's own numbers, not simulated.
-F1 to F11 come from the runs recorded since, in the design notes and on the pending list. The
+F1 to F11 come from the runs recorded since, in the design notes and on the pending list. T1 to
+T11 were found in a review of the built design, signed off at 928153e, by reading the circuits,
+decks and logic, by block runs at one corner and by the loop model on a CI run's parameter files. The
 changes made since L1 to L7 (the oscillator's noise redesign, the PFD's second cut, the stacked
 coarse pump, the 8-fin tap buffer and the lock detector on the PFD's delay stages) have no review
 of their own on record.
