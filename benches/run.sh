@@ -96,16 +96,37 @@ deck_prep() {  # deck_prep P_LENGTH [FLAT_LENGTH [EDGES]]
   fill p1 "$1" 1 2.50n 1n "$osave"
   fill p2 "$1" 1 2.58n 1n "$osave"
   fill p3 "$1" 1 2.66n 1n "$osave" "" "vfx vfxs 0 $vf3\nrfx vfxs xtop.vf 10"
-  # and P1 to FLAT_LENGTH beside them, for the flatness only (read later)
+  # With FLAT_LENGTH, P1 runs on to it for the flatness (p4.dat, read later) and writes its first
+  # P_LENGTH as p1.dat on the way: the same steps as a run that ends there, bar the last point.
   if [ -n "${2:-}" ]; then
     cp p1.ic p4.ic
     fill p4 "$2" 1 2.50n 1n "$osave"
+    sed -i "s/^run\$/stop when time > $1\nrun\nwrdata p1.dat $osave\nshell touch p1.done\ndelete all\nresume/" p4.sp
+    grep -q '^shell touch p1.done$' p4.sp || { echo "run.sh: no run line to split in p4.sp" >&2; exit 1; }
+    rm -f p1.done
     spice p4.sp p4.log & pid4=$!
+  else
+    spice p1.sp p1.log & pid1=$!
   fi
-  spice p1.sp p1.log & pid1=$!
   spice p2.sp p2.log & pid2=$!
   spice p3.sp p3.log & pid3=$!
-  wait $pid1 && wait $pid2 && wait $pid3 || { echo "run.sh: an oscillator run failed" >&2; exit 1; }
+  if [ -n "${2:-}" ]; then
+    local plen
+    plen=$(sed 's/n$/e-9/' <<< "$1")
+    until [ -e p1.done ]; do
+      kill -0 $pid4 2> /dev/null || { wait $pid4 || true; echo "run.sh: the oscillator run p4 ended before $1" >&2; exit 1; }
+      sleep 1
+    done
+    if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!|IC on non-existent node' p4.log; then
+      echo "run.sh: p4 reported an error before $1; see $dir/p4.log" >&2; exit 1
+    fi
+    awk -v t="$plen" '$1 <= t * (1 + 1e-9) { print; last = $1 } END { exit !(last >= t * (1 - 1e-9)) }' p1.dat > p1.cut \
+      || { echo "run.sh: p4's data end before $1" >&2; exit 1; }
+    mv p1.cut p1.dat
+    wait $pid2 && wait $pid3 || { echo "run.sh: an oscillator run failed" >&2; exit 1; }
+  else
+    wait $pid1 && wait $pid2 && wait $pid3 || { echo "run.sh: an oscillator run failed" >&2; exit 1; }
+  fi
   "$bin/loopprep" fit "$vdd" "$ftarget" p1.dat "$vc0" "$vf0" 2.5e-9 p2.dat "$vc2" "$vf0" 2.58e-9 \
       p3.dat "$vc0" "$vf3" 2.66e-9 > fit.out
   sed 's/^/osc_/' fit.out
@@ -254,18 +275,21 @@ case "$bench" in
 
     # the whole transistor deck in lock from the fit's lock point, the reference placed on the
     # divider's first edge, with a 10 mV pp, 100 MHz tone on vdd from the start
-    say "whole transistor deck in lock: vc $vcl, 10 mV pp at 100 MHz on vdd, 40 ns"
+    say "whole transistor deck in lock: vc $vcl, 10 mV pp at 100 MHz on vdd, band bits buffered on it, 40 ns"
     read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 0 "$dref" "$ddiv" \
         p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$vcl" "$vf0")"
     tcmp=$(calc "$ten - 30e-12 + $tref")   # the first compared reference edge
     tend=$(calc "$tcmp + 40e-9")           # four tone periods, ten reference cycles
     "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vcl" "xtop.xcore.dumpc=$vcl" > supply.ic
     fill supply "$(calc "$tend + 0.3e-9")" "$ten" "$tdr" "$tref0" "v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(clk0)"
+    # band bits through kit buffers on the tone's vdd, as the logic drives them
     sed -i -e 's/^vsup vdd 0 {vdd}$/vsup vdd 0 sin({vdd} 5m 100e6)/' \
+        -e 's/^rb\([0-4]\) b\([0-4]\)s band\([0-4]\) 1k$/xbb\1 0 vdd b\2s band\3 BUFx2_ASAP7_75t_R/' \
         -e "s/^meas tran i_vdd avg i(vsup) .*/meas tran i_vdd avg i(vsup) from=$tcmp to=$tend/" \
         -e 's/^wrdata supply.dat .*/&\nwrdata clk0.dat v(clk0)/' supply.sp
-    grep -q '^vsup vdd 0 sin' supply.sp && grep -q "from=$tcmp to=$tend" supply.sp && grep -q '^wrdata clk0.dat' supply.sp \
-      || { echo "run.sh: no supply line, power measure or clk0 file to set in supply.sp" >&2; exit 1; }
+    grep -q '^vsup vdd 0 sin' supply.sp && [ "$(grep -c '^xbb[0-4] 0 vdd b[0-4]s band[0-4] BUFx2_ASAP7_75t_R$' supply.sp)" = 5 ] \
+      && grep -q "from=$tcmp to=$tend" supply.sp && grep -q '^wrdata clk0.dat' supply.sp \
+      || { echo "run.sh: no supply line, band bit buffers, power measure or clk0 file to set in supply.sp" >&2; exit 1; }
     spice supply.sp supply.log
     sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/power_mw = \1/p' supply.log
     "$bin/supply" clk0.dat "$vdd" "$tcmp" 40e-9 100e6 250e6
