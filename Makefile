@@ -8,7 +8,7 @@ KIT_R := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 MEAS_SRC := $(wildcard meas/*.cpp)
 MEAS_BIN := $(patsubst meas/%.cpp,build/bin/%,$(MEAS_SRC))
 
-.PHONY: all tools bench test unit-tests plots clean loop-full
+.PHONY: all tools bench test unit-tests plots clean loop-full loop-corners
 all: tools
 
 tools: build/kit/asap7sc7p5t_R.sp build/spice/.spiceinit $(MEAS_BIN)
@@ -58,3 +58,8 @@ plots:
 # The whole-transistor settle from a kick (outside CI: about an hour a corner)
 loop-full: tools
 	benches/command.sh loop $(CORNER) full
+
+# The loop bench at the two far temperature points of the corners (outside CI)
+loop-corners: tools
+	TEMP=-40 benches/command.sh loop ss
+	TEMP=125 benches/command.sh loop ff

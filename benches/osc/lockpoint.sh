@@ -27,6 +27,14 @@ for d in xdiv1 xdiv2 xdiv3 xdiv4 xd135 xd225 xd315; do
 done
 holds=${holds#\\n}
 
+# At ss -40 C the dividers' stack nodes that no conducting device sets (x, r1, y, r3, w) leave
+# Newton no operating point at some bands, so a run that finds none holds them too.
+more_holds=
+for d in xdiv1 xdiv2 xdiv3 xdiv4 xd135 xd225 xd315; do
+  more_holds="$more_holds\\n.ic v($d.x)=$vdd v($d.r1)=0 v($d.y)=0 v($d.r3)=0 v($d.w)=0"
+done
+more_holds=${more_holds#\\n}
+
 # source current by band, vr at 0.4 V
 say "source current: 32 bands, vc $vcmin to $vcmax V"
 source_table 0

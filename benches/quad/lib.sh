@@ -1,10 +1,12 @@
 # Quad deck steps
 # Sourced by benches/quad/run.sh and benches/osc/lockpoint.sh. The caller sets tag (its name in
-# messages) and jobs, and may set step (2p) and holds (.ic lines added before .control).
+# messages) and jobs, and may set step (2p), holds (.ic lines added before .control) and
+# more_holds (.ic lines added when a run finds no operating point, before the ring's hold).
 quad_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 bin=$(cd "$quad_dir/../.." && pwd)/build/bin
 step=${step:-2p}
 holds=${holds:-}
+more_holds=${more_holds:-}
 vcmin=0.2
 vcmax=0.5
 tol=0.002
@@ -23,7 +25,7 @@ prepare() {  # prepare RUN_DIR BINARY...
   export vdd
   cp "$quad_dir/osc.sp" "$quad_dir/source.sp" "$run/"
   cd "$run"
-  rm -f quad_cells.spice src_* ./*.out ./*.dat ./*.held ./*.fine q_*.sp q_*.log q_*.err mm_*.spice mm_jobs.txt
+  rm -f quad_cells.spice src_* ./*.out ./*.dat ./*.held ./*.more ./*.fine q_*.sp q_*.log q_*.err mm_*.spice mm_jobs.txt
   take_cells
 }
 
@@ -66,7 +68,15 @@ one() {
   grep -q "^tran $step " "q_$name.sp" && grep -q '^\.control$' "q_$name.sp" \
     || { say "no tran or .control line to set in osc.sp"; return 1; }
   [ -z "$holds" ] || sed -i "s/^\.control$/$holds\n.control/" "q_$name.sp"
-  if ! spice "q_$name.sp" "q_$name.log" 2> "q_$name.err"; then
+  local ok=0
+  spice "q_$name.sp" "q_$name.log" 2> "q_$name.err" && ok=1
+  if [ $ok = 0 ] && [ -n "$more_holds" ] && grep -q 'operating point could not be simulated' "q_$name.log"; then
+    say "$name: no operating point; rerun with more nodes held"
+    sed -i "s/^\.control$/$more_holds\n.control/" "q_$name.sp"
+    touch "$name.more"
+    spice "q_$name.sp" "q_$name.log" 2> "q_$name.err" && ok=1
+  fi
+  if [ $ok = 0 ]; then
     if grep -q 'operating point could not be simulated' "q_$name.log"; then
       # With no operating point at the ring's mid-point, hold the ring nodes at 0.19 V, about
       # their running mean, so both inputs of every tap start alike.
@@ -100,7 +110,7 @@ source_table() {
   [ "$rows" = 416 ] || { say "source table $draw has $rows rows, not 416"; return 1; }
 }
 export -f say spice cells suffix one source_table
-export tag bin step holds
+export tag bin step holds more_holds
 
 # parallel runs, one a line of stdin
 batch() { xargs -P "$jobs" -L 1 bash -c '"$@"' job; }
