@@ -43,7 +43,7 @@ deck_prep() {  # deck_prep P_LENGTH [FLAT_LENGTH [EDGES]]
   stop_runs_on_exit
   ftarget=4.0e9   # 16 x 250 MHz
   tref=4e-9
-  # ff: the step collapses at 2 ps as the ring starts (design notes)
+  # ff: at 2 ps the step collapses where the fastest devices switch nearly unloaded nodes (design notes)
   tmax=2p; [ "$SIGNOFF_CORNER" = ff ] && tmax=1p
 
   # band and coarse voltage by a short search
