@@ -2095,6 +2095,119 @@ inflated alike.
     wall, 4370 CPU s; supply 28.2 minutes, 2282 CPU s; every figure as in the CI run. So the
     critical path needs about half an hour when it has the cores it asks for.
 
+41. Whole deck at ff at 2 ps, started with the ring already running: the fourth attempt at 2 ps,
+    after three that eased the solver. A 1 ps run of the loop bench's p1 deck to 0.9 ns (ring
+    running, divider in reset, reference low) wrote every node, and the same deck then started from
+    those voltages (.ic on every node but the models' internal ones, uic) at 2 ps. It stopped at
+    0.151 ns with "trouble with node xbref.n_m0_g", as from the cold start. Saving every node over
+    the last 20 ps showed what fails: the dummy output e of tap buffer xt90, loaded only by its own
+    drains and 0.15 fF of wire, swung 0.44 V within one step and overshot vdd, and the next solution
+    put e at 8 V and the tap's latch nodes at 1 to 4 V before the step collapsed. The node that
+    ngspice names is not the one that fails. So the ring's start is not the cause: at ff -40 C the
+    strongest devices switch nearly unloaded nodes (the taps' dummy outputs, the kit cells'
+    parasitic nodes) within one 2 ps step, Newton takes 10 to 36 iterations a point against 3.3 at
+    1 ps, and the step collapses. From the same start at 2 ps, xmu = 0.45 stopped at 80 ps (at
+    xt0.e), gear at 0.31 ns, and rshunt = 1e9 or 1e12 ohm and cshunt = 1e-18 F by 0.15 ns; 1.5 ps
+    from the cold start stopped at 0.80 ns. Two settings ran a 2 ns test: chgtol = 1e-16 at 2 ps
+    (the step control then sees the femtofarad nodes) took 75 CPU s and 1.5 ps from the running
+    start 71 s, against 85 s at 1 ps (one run each, machine loaded 10 to 11 on 8 cores). That is
+    12 to 16 % less, too little for a step that may still stop later in a 45 ns deck, so the ff
+    decks stay at 1 ps. A real load on the taps' dummy outputs would change the tap buffer, a
+    circuit of every bench; it was not tried here. Hand runs on the decks of commit e3f3b37
+    (schematic).
+42. Loop bench: p1 and p4 as one run. p4 was p1's deck and presets run on to 14 ns for the flatness,
+    beside p1 itself. Now p4 alone runs, stops at 8 ns to write p1.dat (ngspice's stop, wrdata and
+    resume; the bench waits for the file) and goes on to 14 ns, so the fit starts as early as before
+    and one 8 ns whole deck goes. The data to 8 ns are the same as a run that ends there: in the
+    before run p4's first 8044 rows matched p1's byte for byte, and after the change p1.dat's last
+    row (8.0 ns) is the old p1's to every digit. At ff -40 C (`benches/command.sh loop ff`,
+    schematic, before on commit e3f3b37 and after on 02876c0) every figure that both runs printed is
+    the same to its last digit: band 7 (bits 1 1 1 0 0) at vc 0.33007 V, f 3.999645 GHz, Kc 4.750800
+    GHz/V, Kf 499.6621 MHz/V, vc_lock 0.330145 V, divider delay 134.1854 ps, release margin 89.63
+    ps, flat_pct 0.0262 over 3 windows. The settling runs and the whole deck are built from those
+    same inputs, so their decks are unchanged. p1's run takes about 6.2 CPU minutes (the supply
+    bench's p1, the same deck 1.1 mV away in vc) and p4 with the split took 10.4, against 5.9 and
+    6.0 for p2 and p3 beside it. Neither run reached its end: the before run's whole deck lost its
+    folder when the after run started in the same one (it was stopped at 29.0 CPU minutes), and the
+    after run was stopped in its settling runs to give the supply runs of attempt 43 the cores (load
+    14 on 8). So cpu_s and the later figures of this commit are not measured here. They are the
+    before run's (kick 157.663 ps, residual 15.5752 ps, agree_phase_pct 4.44075, agree_freq_pct
+    1.68959, freq_step_mhz 135.762), and for the whole deck those of the CI run of a32f926, whose
+    decks are unchanged (tr_edges 10, tr_sign 1 with the error from 30.0 to 4.7 ps). The cut is 8 ns
+    of the loop bench's 87 ns of whole deck (start, p1 to p4 and the ten cycles), about 6 CPU
+    minutes at ff and less at tt and ss, where the step is 2 ps.
+43. Supply bench: the band bits through kit buffers (BUFx2) on the tone-carrying vdd, as the logic
+    drives them (design review T7), in place of quiet sources through 1 kohm. The oscillator-alone
+    runs and the fit keep the quiet bits, since there vdd carries no tone. At ff -40 C
+    (`benches/command.sh supply ff`, schematic, before on commit e3f3b37 and after on 02876c0; both
+    runs picked band 7 at vc 0.33116 V and fit the lock point at 0.330137 V):
+
+    | figure | before | after |
+    |---|---|---|
+    | sj_pp_ps (supply jitter, 10 mV pp at 100 MHz) | 1.2286 | 1.0808 |
+    | spur_dbc (reference spur) | -53.70 | -53.23 |
+    | power_mw | 2.0666 | 2.0666 |
+    | error_pp_ps | 2.2432 | 2.1987 |
+    | f_out_ghz | 3.999525 | 3.999579 |
+    | lock_edges, lock_err_first_ps, lock_err_last_ps | 10, 1.080, 2.398 | 10, 1.511, 2.502 |
+    | cpu_s, wall_s | 3723.5, 4074 | 3662.3, 3462 |
+
+    The buffered bits lowered the supply jitter by 0.148 ps pp (12 %) and raised the reference spur
+    by 0.47 dB, with power the same to 0.1 uW. The deck is deterministic, so the move is the
+    change's own, but it mixes two effects: the tone that the three high bits (bits 0 to 2 of band
+    7) now carry on the source's switch gates, and a different start, since the bits now rise
+    through the buffers instead of through 1 kohm (the first compared error moved from 1.080 to
+    1.511 ps). The review's reading was of the source's current alone at tt (0.047 against 0.076
+    /V), not of the loop in lock. A run with the same buffers on a quiet vdd would part the two
+    effects; it was not made. The supply deck took 34.9 against 36.3 CPU minutes, within the load's
+    spread. Not run: tt and ss, and the srcsupply bench's deck, which T7 also names and which is not
+    this bench's.
+44. Band search at the far temperature points (design review T11). At ss -40 C the probe's operating
+    point was NaN at band 29 (and at 26 and 27 in single runs) with any hold of the latches or the
+    ring. Found by taking blocks out: the oscillator with its taps alone converged, and adding the
+    three dummy dividers (held in reset) failed, with or without their latch holds. Holding each
+    divider's stack nodes (x, r1, y, r3 and w, which no conducting device sets in the held state, so
+    that only leakage fixes them, least of all at ss -40 C) cured it. A probe that finds no
+    operating point is now run again with those held as well (benches/osc/lockpoint.sh sets the
+    extra holds; benches/quad/lib.sh adds them only on that failure, before the ring hold and the 1
+    ps rerun, so the quad bench's own decks and every run that converges are as before). Hand runs
+    of `benches/osc/lockpoint.sh` for 3.6, 4.0 and 4.4 GHz on commit 419964a (schematic, one run at
+    a time): at ss -40 C probe29 and round 1's band 11 needed the holds, and the search picked bands
+    11, 14 and 17 (4.0004 GHz at band 14, vc 0.33532 V) in two rounds; at ff 125 C (1 ps) no run
+    needed them, bands 2, 4 and 6 (vc 0.34696, 0.35078, 0.36306 V); at tt -40 C probe29 needed them
+    too, every run stopped at 2 ps and was run again at 1 ps, and the search picked bands 7, 10 and
+    12 (vc 0.36747, 0.34409, 0.36664 V). Since the ring decks stop at 2 ps at tt -40 C as at ff -40
+    C, a loop bench there would need the 1 ps step, which benches/run.sh sets by the corner's name
+    (ff) alone; at ss -40 C no run stopped at 2 ps. At tt 125 C no run needed the holds or 1 ps, and
+    the search picked bands 5, 8 and 11 (vc 0.35167, 0.33821, 0.33802 V). With ss 125 C and ff -40 C
+    from CI, the search has now found every probe's operating point at all six temperature points
+    (tt, ss and ff at -40 and 125 C). `make loop-corners` runs the loop bench at ss -40 C and
+    ff 125 C (outside CI). It was not run in this session: the two runs need about 1.5 hours on a
+    machine this loaded.
+45. Where the ff loop and supply benches' CPU goes (each ngspice run's CPU time sampled every 5 s
+    from the runs of attempts 42 and 43, machine loaded 10 to 13 on 8 cores):
+
+    | part | loop bench | supply bench |
+    |---|---|---|
+    | band search: source table and nine ring runs, three at once | 8.8 | 8.7 |
+    | operating points, start (1.5 ns whole deck) | 1.1 | 1.1 |
+    | p1, p2, p3 (8 ns whole deck each) | 6.2, 5.9, 6.0 | 6.2, 6.2, 6.2 |
+    | p4 (14 ns whole deck; with p1 inside it after attempt 42) | 10.4 | |
+    | model parameters (params.sh: pfd 2.4, div 0.7, pump start 0.3) | 3.5 | |
+    | settle: kick, 136 ns, behavioural oscillator, 3 ps | 13.3 | |
+    | settlef: frequency step, 166 ns, behavioural oscillator, 2 ps | 26.1 | |
+    | tr: ten cycles, 47 ns whole deck | over 29.0 (stopped) | |
+    | supply: 44 ns whole deck | | 36.3 |
+
+    CPU minutes per ngspice run. The ten-cycle deck, the supply deck and the two settling runs
+    are most of each bench, and each is a figure's own run at the step that its corner needs, so
+    none was cut. At ff the settling runs keep the steps that their own stops set (4 ps stopped
+    at the pumps' first pulse, 3 ps the frequency step at 119 ns). One further cut is
+    open: the supply bench reads no figure from p3 (its lock point and placement are at vf0, where
+    p3's term is zero), but the fit uses p3's release for the divider's delay when it lies
+    farthest from a clk45 edge, so dropping p3 there moves the placement; it needs a fit of two
+    runs and its own before and after, not done here. Not measured: the same parts at tt and ss.
+
 ## Logic flow
 
 dolmen_ctrl is placed and routed by the kit's stock OpenROAD flow scripts (platform asap7) from
