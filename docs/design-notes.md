@@ -2185,11 +2185,11 @@ inflated alike.
     ff 125 C (outside CI). It was not run in this session: the two runs need about 1.5 hours on a
     machine this loaded.
 45. Where the ff loop and supply benches' CPU goes (each ngspice run's CPU time sampled every 5 s
-    from the runs of attempts 42 and 43, machine loaded 10 to 13 on 8 cores):
+    from the runs of attempts 42 and 43, machine loaded 6 to 14 on 8 cores):
 
     | part | loop bench | supply bench |
     |---|---|---|
-    | band search: source table and nine ring runs, three at once | 8.8 | 8.7 |
+    | band search: source table and ring runs (nine; five for the supply's one target) | 8.8 | 5.5 |
     | operating points, start (1.5 ns whole deck) | 1.1 | 1.1 |
     | p1, p2, p3 (8 ns whole deck each) | 6.2, 5.9, 6.0 | 6.2, 6.2, 6.2 |
     | p4 (14 ns whole deck; with p1 inside it after attempt 42) | 10.4 | |
