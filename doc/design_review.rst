@@ -395,7 +395,9 @@ dolmen-clock design review
      - medium
      - The band bits go through kit buffers on the tone-carrying vdd in both decks.
      - supply bench (supply_jitter, ref_spur) and srcsupply bench (src_supply_rejection) at
-       tt, ss and ff. With the bits buffered the source's rejection reads 0.1017, 0.1437 and
+       tt, ss and ff. At ff the supply bench read 1.08 against 1.23 ps pp and -53.2 against
+       -53.7 dBc (hand runs, attempt 43; the move mixes the tone on the bits and a changed
+       start). With the bits buffered the source's rejection reads 0.1017, 0.1437 and
        0.0913 /V at tt, ss and ff against 0.0925, 0.1345 and 0.0855 with quiet bits (hand
        runs, schematic).
    * - T8
@@ -431,10 +433,13 @@ dolmen-clock design review
      - The loop bench could not run at ss -40 C: its band search found no operating point of
        the quad deck at bands 20 to 24 and 29, and the first failing probe ended the bench.
      - medium
-     - Each probe starts from the previous band's solution, and a probe that fails is
-       retried.
-     - make loop-corners (loop bench at ss -40 C and ff 125 C, outside CI), recorded in the
-       design notes.
+     - The three dummy dividers left the probe's operating point undefined at ss -40 C. A
+       probe that finds no operating point is run again with each divider's stack nodes held
+       as well, so the quad bench's own decks and every probe that converges are unchanged.
+     - Band search by hand (benches/osc/lockpoint.sh) at ss -40 C, ff 125 C, tt -40 C and
+       tt 125 C: every probe found its operating point, two at ss -40 C through the retry
+       (design notes, attempt 44, schematic). make loop-corners runs the whole loop bench at
+       ss -40 C and ff 125 C outside CI; it has not been run yet.
 
 R1 to R9 were found in the plan before design work, S1 and S2 in a second reading of the plan,
 and L1 to L7 in the first loop to land, with every leaf on transistors and the loop not yet
