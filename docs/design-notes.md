@@ -2486,6 +2486,21 @@ inflated alike.
     runs and its own before and after, not done here. Not measured: the same parts at tt and ss.
 
 
+46. The order and priority of the CI's bench jobs. A signoff run of this configuration with every
+    bench's command replaced by a 6 s sleep (a scratch copy outside the project, run by hand)
+    showed that signoff runs at most eight bench jobs at once, one bench at one corner and
+    temperature point each, queued in the order in which the rows first name the benches: osc
+    (12 jobs), quad (2), model (3), loop (3), supply (3), logic, flow, ringstart (6), lockdet
+    (3), div2 (3), pumpstart (6), pumpmm (3) and srcsupply (3). The fault check follows the rows
+    and reruns its benches at every corner. So the ff loop bench is the 20th job and the ff
+    supply bench the 23rd, and each waits for a slot behind the osc, quad and model jobs, whose
+    own runs (three or four at once a job) then share the cores with it. Every bench now runs
+    its ngspice at a lower priority than the critical path: nice 10 for every bench but loop and
+    supply, nice 5 for loop and supply at tt and ss, and nice 0 for loop and supply at ff
+    (benches/lib.sh, benches/run.sh). The osc jobs, first in the queue, were cut to about a third
+    (item 34). The effect is measured in the fresh-clone CI run below.
+
+
 ## Logic flow
 
 dolmen_ctrl is placed and routed by the kit's stock OpenROAD flow scripts (platform asap7) from
