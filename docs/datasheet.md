@@ -216,10 +216,13 @@ tap_duty gives the ss and ff figures without mismatch (Blocks, below).
 | Kc, Kf at the band nearest 4.0 GHz | 4024.1 MHz/V, 400.0 MHz/V | 2709.8 MHz/V, 271.2 MHz/V | 5751.0 MHz/V, 576.9 MHz/V | the same runs |
 | lowest / highest frequency over all bands | 1.7356 / 7.0488 GHz | 1.8041 / 5.9551 GHz | 1.7764 / 8.2992 GHz | the same runs |
 
-Over every corner at both temperature ends, the CI run of a32f926 (osc bench, schematic) found at
-least 5 bands reaching 3.6 GHz (ff 125 C), 6 reaching 4.0 GHz (tt 125 C) and 7 reaching 4.4 GHz
-at wire 1, and 6, 7 and 7 at wire 2, against 2 in the specification, at all twelve points. The
-gain ratio Kc/Kf was 9.80 to 10.10. On the joined design the lowest band reaches down to 2.44 GHz at ff 125 C, wire 1,
+The Kc and Kf figures above come from the osc bench's first reduction, which read the ring's
+operating point on the source's 25 mV grid and gave both gains 11 to 12 % high; transients of the
+ring put them within 0.5 % of the present reduction (design notes, attempt 33). With it, the
+fresh-clone CI run of 52845db (osc bench, schematic) found Kc and Kf of 2616.7 and 261.9 MHz/V at
+ss 125 C and 5081.7 and 509.1 MHz/V at ff -40 C, at least 5 bands reaching 3.6 GHz (ff 125 C),
+6 reaching 4.0 GHz (ff 125 C) and 7 reaching 4.4 GHz at wire 1, and 6, 7 and 7 at wire 2,
+against 2 in the specification, at all twelve points, with the gain ratio Kc/Kf at 9.92 to 9.99. On the joined design the lowest band reaches down to 2.44 GHz at ff 125 C, wire 1,
 and the highest up to 5.74 GHz at ss 125 C, wire 2 (osc bench, hand runs on commit 3736499,
 schematic).
 
@@ -238,7 +241,7 @@ wire 1 unless noted (schematic):
 | cp_coarse | up / dn current at 0.35 V (bias block) | 29.7 / 29.7 uA | 24.5 / 24.5 uA | 38.8 / 38.8 uA | pump_iv |
 | cp_coarse | up/dn mismatch, vc 0.2 to 0.5 V | 0.019 % | 0.28 % | 0.012 % | pump_iv |
 | cp_coarse | random up/dn mismatch, 30 seeds, rms / worst | 2.48 / 5.40 % | 2.54 / 4.73 % | 2.85 / 6.12 % | pumpmm |
-| cp_coarse | static phase offset at the worst seed | 2.84 ps | 3.21 ps | 2.63 ps | pumpmm |
+| cp_coarse and pfd | static phase offset at the worst of 30 seeds, pumps, PFD and its flip-flops seeded (limit 5 ps) | 5.91 ps (not met) | 8.84 ps (not met) | 4.58 ps | pumpmm bench, CI run of 52845db; pumps alone 2.84, 3.21, 2.63 ps in the CI run of a32f926 |
 | pfd + pumps | skew at zero coarse charge a cycle | +0.49 ps | +0.54 ps | +0.93 ps | pump_zero |
 | dumpbuf | offset, in 0.2 to 0.5 V | 0.86 mV | 1.65 mV | 0.90 mV | dumpbuf |
 | dumpbuf | error at +-150 uA, in 0.25 to 0.45 V | <= 6.0 mV | 25 to 42 mV (open) | <= 2.3 mV | dumpbuf |
@@ -247,7 +250,7 @@ wire 1 unless noted (schematic):
 | lockdet | phase_ok window edge (high inside, low outside) | 20 to 30 ps | 30 to 40 ps | 20 to 30 ps | lockdet |
 | lf_fine | vq drop / vq corner | 1.62 % / 1.19 MHz | 1.62 % / 0.82 MHz | 1.62 % / 1.85 MHz | lf_fine |
 | lf_coarse | Cc | 70 pF | 84 pF | 56 pF | lf_coarse |
-| vco_src | dI/I over dVDD at 100 MHz (limit 0.2 /V) | 0.069 /V | 0.102 /V | 0.063 /V | src_supply |
+| vco_src | dI/I over dVDD at 100 MHz, band bits through kit buffers on vdd (limit 0.2 /V) | 0.102 /V | 0.144 /V | 0.091 /V | srcsupply bench, CI run of 52845db |
 | vco_ring + tapbuf | tap duty, no mismatch, 3.6/4.0/4.4 GHz | 50.34 to 50.61 % (quad bench, nominal) | 49.37 to 49.74 % | 50.47 to 50.73 % | tap_duty |
 | vco_ring + tapbuf | quadrature error, no mismatch | 0.28 deg (quad bench, nominal) | <= 0.19 deg | <= 0.26 deg | tap_duty |
 | vco_ring | leaves both latched states (4 and 25 uA bench current) | yes | yes | yes | ring_latch |

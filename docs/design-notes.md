@@ -2498,7 +2498,26 @@ inflated alike.
     its ngspice at a lower priority than the critical path: nice 10 for every bench but loop and
     supply, nice 5 for loop and supply at tt and ss, and nice 0 for loop and supply at ff
     (benches/lib.sh, benches/run.sh). The osc jobs, first in the queue, were cut to about a third
-    (item 34). The effect is measured in the fresh-clone CI run below.
+    (item 34). The fresh-clone CI run of 52845db (empty HOME, SIGNOFF OPEN with pump_offset on
+    the pending list, every other row met and all four faults caught) measured each bench's CPU
+    (cpu_s) and replaces the per-bench figures estimated in the items above. Its table is in the
+    README, section CI time (`make ci-time`). In CPU minutes: loop 221 (tt 61, ss 64, ff 96),
+    supply 106 (29, 28, 49), quad 83, model 58, ringstart 40, pumpmm 22, osc 28, flow 15,
+    lockdet 14, srcsupply 13, div2 10, pumpstart 0.6 and logic 0.05, 701 for the rows and the
+    fault check together (the fault check 90: the model bench 60, srcsupply 15, the flow 15).
+    The whole .ci/run took 706 CPU minutes and 99 minutes of wall time, against 670 and 116 to
+    125 minutes before this round. The wall time fell by the osc jobs' cut (the queue's first
+    twelve jobs ended at 7 minutes) and the fault check's shorter model bench (15 against 16
+    minutes), but the priorities went wrong in one place: the model jobs at nice 10 beside the
+    loop benches at nice 0 and 5 took 37 to 39 minutes for 18 to 21 CPU minutes each, and they
+    hold three of the eight slots ahead of the supply bench in the queue. So the ff supply bench
+    started at 40 minutes, not about 12, and set the rows' end at 81 minutes (49 CPU minutes in
+    41 minutes of wall). The ff loop bench, started at 5 minutes at nice 0, took 39 minutes
+    (96 CPU minutes, against 73 alone on an idle machine: CPU time itself grows on a loaded
+    machine, so the total did not fall although every cut bench took less). Next: the benches
+    ahead of the supply bench in the queue (quad, model) must not be starved by it, since their
+    slots decide when it starts; the model bench at the loop's own priority would free them by
+    about 12 minutes.
 
 
 ## Logic flow
