@@ -2519,6 +2519,18 @@ inflated alike.
     slots decide when it starts; the model bench at the loop's own priority would free them by
     about 12 minutes.
 
+    The rows of that run beside those of the CI run of a32f926 (README, Results): the loop,
+    quad, pumpstart, div2, lockdet, ringstart and flow rows and the coarse pump's rms give the
+    same figures to their printed digits. The rows that moved, each by a change of this round:
+    the model's lock time, bandwidth, phase margin, drift and random jitter through the osc
+    reduction's exact operating point (items 33 and 36: bandwidth_low 6.19, 4.27, 8.80 to 6.89,
+    4.41, 9.95 MHz, the table's 4.0 GHz point 5.7 mV lower in vc at tt); the gain ratio (9.80 to
+    10.10 before, 9.92 to 9.99 now) and the ff 125 C count for 4.0 GHz (6 now, as tt 125 C was)
+    by the same reduction; the supply jitter (1.33, 1.44, 1.23 to 1.13, 1.27, 1.08 ps) and the
+    reference spur by the buffered band bits (item 43); the source's rejection (0.092, 0.134,
+    0.086 to 0.102, 0.144, 0.091 /V) by the same (item 27); and pump_offset (2.84, 3.21, 2.63 to
+    5.91, 8.84, 4.58 ps) by the seeded PFD (item 25), which leaves it unmet at tt and ss.
+
 
 ## Logic flow
 
