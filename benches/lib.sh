@@ -4,7 +4,7 @@
 kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
 stop_runs_on_exit() { trap 'for p in $(jobs -p); do kill_tree "$p"; done' EXIT; }
 
-# behind the loop and supply benches' ff runs, which set the CI's end
+# behind the benches that set the CI's end
 lower_priority() { renice -n "${1:-10}" -p $$ > /dev/null; }
 
 # CPU of the bench and all its ended runs, and its wall time

@@ -21,7 +21,9 @@ cd "$dir/work"
 dir=$dir/work
 vdd=$SIGNOFF_VDD
 . "$root/benches/lib.sh"
-case "$bench:$SIGNOFF_CORNER" in loop:ff|supply:ff) ;; loop:*|supply:*) lower_priority 5 ;; *) lower_priority ;; esac
+# The benches queued up to the supply bench keep full priority, so that their slots free early;
+# the rest fill the cores behind them.
+case "$bench" in osc|quad|model|loop|supply) ;; *) lower_priority ;; esac
 
 # ngspice in batch mode; a run that aborts can exit 0, so its log is read for errors too.
 spice() {  # spice DECK LOG
