@@ -1,13 +1,15 @@
 // Ring start from a latched state
-// Usage: ring_start FILE LABEL
-// FILE holds the wrdata columns t v(p0) v(n0) v(vr) first. osc_L is 1 when the last third of
-// the run holds at least 3 rising crossings of p0 - n0 and a differential peak above half the
-// mean vr, and the run is long enough for 3 periods at the lowest bench current.
+// Usage: ring_start FILE LABEL [WINDOW_NS]
+// FILE holds the wrdata columns t v(p0) v(n0) v(vr) first. osc_L is 1 when the run's last
+// WINDOW_NS (its last third if none is given) holds at least 3 rising crossings of p0 - n0 and
+// a differential peak above half the mean vr there. The deck sets the window to 3 periods or
+// more of the slowest ring at its current.
 // tstart_ns_L is the first time |p0 - n0| exceeds half the final swing. A run that never
 // started prints no tstart, a missing figure and never a zero.
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <sstream>
 #include <string>
@@ -16,7 +18,7 @@
 struct Row { double t, p, n, vr; };
 
 int main(int argc, char** argv) {
-  if (argc != 3) { std::fprintf(stderr, "Error: usage: ring_start FILE LABEL\n"); return 2; }
+  if (argc != 3 && argc != 4) { std::fprintf(stderr, "Error: usage: ring_start FILE LABEL [WINDOW_NS]\n"); return 2; }
   std::ifstream in(argv[1]);
   std::vector<Row> v;
   std::string line;
@@ -26,7 +28,10 @@ int main(int argc, char** argv) {
     if (s >> r.t >> r.p >> r.n >> r.vr) v.push_back(r);
   }
   if (v.size() < 100) { std::printf("Error: ring_start: %s has %zu rows\n", argv[1], v.size()); return 1; }
-  const double tend = v.back().t, tq = tend * 2.0 / 3.0;
+  const double tend = v.back().t;
+  const double window = argc == 4 ? std::atof(argv[3]) * 1e-9 : tend / 3.0;
+  if (!(window > 0 && window < tend)) { std::printf("Error: ring_start: window %s ns outside the run\n", argv[3]); return 1; }
+  const double tq = tend - window;
   int ups = 0;
   double peak = 0, vrsum = 0;
   int nq = 0;

@@ -69,29 +69,30 @@ xdb7 0 vddt bclk315 bq7 bq7 DFFHQNx1_ASAP7_75t_R
 save v(ap0) v(an0) v(vra) v(bp0) v(bn0) v(vrb)
 set wr_singlescale
 
-* 4 uA, 12 ns
-* At 80 uA the ring runs at 0.77 (ff -40 C) to 1.05 GHz (125 C). At tt and ff -40 C the last
-* third of 12 ns holds three rising crossings, the fewest the reduction takes, so do not
-* shorten this run.
+* 4 uA, 6 ns
+* At 80 uA the ring runs at 0.77 (ff -40 C) to 1.05 GHz (125 C) and starts within 1.2 ns (ss
+* 125 C), so the last 4 ns hold three rising crossings at full swing, the fewest the reduction
+* takes. Run at 1 ps: at 2 and 4 ps the step collapses (tt -40 C).
 alter ia dc=4u
 alter ib dc=4u
-tran 1p 12n 0 1p uic
+tran 1p 6n 0 1p uic
 wrdata st_a4u v(ap0) v(an0) v(vra)
 wrdata st_b4u v(bp0) v(bn0) v(vrb)
 echo ibench_a = 4u
-shell ../../../bin/ring_start st_a4u a4u
-shell ../../../bin/ring_start st_b4u b4u
+shell ../../../bin/ring_start st_a4u a4u 4
+shell ../../../bin/ring_start st_b4u b4u 4
 destroy all
 
-* 25 uA, 4 ns
-* At 500 uA the ring runs at 3.5 to 3.7 GHz, so the last third holds four or five rising crossings.
+* 25 uA, 2 ns
+* At 500 uA the ring runs at 3.5 to 3.7 GHz and starts within 0.26 ns, so the last 1 ns holds
+* three rising crossings.
 alter ia dc=25u
 alter ib dc=25u
-tran 1p 4n 0 1p uic
+tran 1p 2n 0 1p uic
 wrdata st_a25u v(ap0) v(an0) v(vra)
 wrdata st_b25u v(bp0) v(bn0) v(vrb)
 echo ibench_a = 25u
-shell ../../../bin/ring_start st_a25u a25u
-shell ../../../bin/ring_start st_b25u b25u
+shell ../../../bin/ring_start st_a25u a25u 1
+shell ../../../bin/ring_start st_b25u b25u 1
 .endc
 .end
