@@ -1,4 +1,5 @@
 * Lock detector window
+* Run by hand for the window's edge to 10 ps; the lockdet bench runs only the rows' skews.
 * The real pfd drives the detector at 500 MHz, since the detector is timed by edges. fdiv is
 * skewed 0 for three cycles, then +10, -10, +20, -20, ... +50, -50, +200, -200 ps, two cycles
 * each. A positive skew means refb leads. phase_ok is read 0.3 ns before the next skew, after
