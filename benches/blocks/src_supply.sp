@@ -1,7 +1,7 @@
 * Oscillator current supply sensitivity
 * The real bias, vco_src and ring with its eight tap buffers share one vdd carrying a 10 mV pp,
 * 100 MHz sine. The deck picks the highest band that stays at or below 4.0 GHz with vc and vf
-* at mid-rail, by a successive approximation over 2.5 ns runs.
+* at mid-rail, by a successive approximation over 1.8 ns runs.
 * The ring current is read at the ring's own vss pin, because it sets the frequency. Its
 * 100 MHz component over two periods, divided by its mean and the tone, gives dI/I/dV (limit
 * 0.2 /V). didv_src_per_v is the same for the source's output current.
@@ -67,19 +67,35 @@ Cl7 clk315 0 {2f*cfac}
 .ic v(xt6.x)=0 v(xt6.y)={vdd} v(xt6.u)={vdd} v(xt6.w)=0 v(xt7.x)=0 v(xt7.y)={vdd} v(xt7.u)={vdd} v(xt7.w)=0
 .control
 * keep only what the figures read
-save v(vdd) v(p0) v(n0) i(vssr) i(vsrc)
-* band search, MSB first, into the const plot
-op
-set svdd = "$&v(vdd)"
-setplot const
-let vdv = $svdd
-* Step 2 ps, 125 a cycle at 4 GHz, and 1 ps at ff (vdd 0.735 V), where the step collapses at
-* 2 ps as the ring starts. At 4 and 5 ps the ring stalled after the snapshot (ss 125 C).
-let tmx = 2e-12
-if vdv > 0.72
+save v(p0) v(n0) i(vssr) i(vsrc)
+* Step by the corner's name, as the loop decks take it: 2 ps, 125 a cycle at 4 GHz, and 1 ps at
+* ff, where the step collapses at 2 ps as the ring starts. At 4 and 5 ps the ring stalled after
+* the snapshot (ss 125 C).
+set corner = none
+setcs corner = "$SIGNOFF_CORNER"
+let tmx = 0
+strcmp differs "$corner" "ff"
+if $differs = 0
   let tmx = 1e-12
 end
+strcmp differs "$corner" "tt"
+if $differs = 0
+  let tmx = 2e-12
+end
+strcmp differs "$corner" "ss"
+if $differs = 0
+  let tmx = 2e-12
+end
+if tmx = 0
+  echo "Error: src_supply: SIGNOFF_CORNER [$corner] is none of tt, ss and ff"
+  quit 1
+end
 set stp = "$&tmx"
+echo "src_supply: corner $corner, step $stp s"
+
+* band search, MSB first, into the const plot
+setplot const
+let vdv = $&vddc
 let code = 0
 foreach k 4 3 2 1 0
   setplot const
@@ -94,10 +110,10 @@ foreach k 4 3 2 1 0
   end
   let ta = 0
   let tb = 0
-  tran $stp 2.5n 0 $stp
+  * The latest fifth rise of the three corners' probes came at 1.37 ns (ss, band 8).
+  tran $stp 1.8n 0 $stp
   meas tran ta when v(p0)=v(n0) rise=2
   meas tran tb when v(p0)=v(n0) rise=5
-  * a ring too slow for three periods counts as below 4.0 GHz
   if tb > ta
     let fprobe = 3/(tb - ta)
   else
@@ -151,4 +167,5 @@ echo "f_ghz = $&f_ghz"
 echo "didv_per_v = $&didv_per_v"
 echo "didv_src_per_v = $&didv_src_per_v"
 .endc
+.csparam vddc={vdd}
 .end
