@@ -9,7 +9,7 @@ dir=$(cd "${1:?usage: run.sh RUN_DIR}" && pwd)
 vdd=${SIGNOFF_VDD:?run by signoff, or set SIGNOFF_VDD}
 root=$(cd "$(dirname "$0")/../.." && pwd)
 bin=$root/build/bin
-for tool in mismatch pumpmm; do
+for tool in cell_subset mismatch pumpmm; do
   [ -x "$bin/$tool" ] || { echo "pumpmm: $bin/$tool is missing (make tools)" >&2; exit 1; }
 done
 for f in header.spice cells.spice; do
@@ -27,11 +27,16 @@ spice() {  # spice DECK LOG
   fi
 }
 
+# Keep only the cells that the two decks use. Each of the 62 runs parsed the kit's whole library
+# (0.9 s a run), and each seed's copies were drawn from it.
+"$bin/cell_subset" pfd bias cp_fine cp_coarse dumpbuf lockdet BUFx2_ASAP7_75t_R < cells.spice > cells_used.spice 2> cells_used.log \
+  || { cat cells_used.log >&2; exit 1; }
+
 # The seed's cells: both pumps, the PFD and one copy of the kit flip-flop for each of its two
 # flip-flops, so that the two draw apart. Seed 0 at 0 mV is the nominal circuit.
 copies() {  # copies SEED SIGMA DIR
   mkdir -p "$3"
-  "$bin/mismatch" "$1" "$2" cp_coarse cp_fine pfd DFFASRHQNx1_ASAP7_75t_R:2 < cells.spice > "$3/cells_mm.spice" 2> "$3/mismatch.log" \
+  "$bin/mismatch" "$1" "$2" cp_coarse cp_fine pfd DFFASRHQNx1_ASAP7_75t_R:2 < cells_used.spice > "$3/cells_mm.spice" 2> "$3/mismatch.log" \
     || { cat "$3/mismatch.log" >&2; exit 1; }
   sed -i -E '/^\.subckt pfd_m0 /,/^\.ends/{s/^(xffu .* )DFFASRHQNx1_ASAP7_75t_R$/\1dffasrhqnx1_asap7_75t_r_m0/; s/^(xffd .* )DFFASRHQNx1_ASAP7_75t_R$/\1dffasrhqnx1_asap7_75t_r_m1/}' "$3/cells_mm.spice"
   [ "$(sed -n '/^\.subckt pfd_m0 /,/^\.ends/p' "$3/cells_mm.spice" | grep -Ec '^xff[ud] .* dffasrhqnx1_asap7_75t_r_m[01]$')" = 2 ] \
