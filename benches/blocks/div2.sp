@@ -33,16 +33,17 @@ xlf vss vdd o4 vdd vdd vdd lq DFFASRHQNx1_ASAP7_75t_R
 Clog o4 vss {5f*cfac}
 .control
 save v(in) v(rstb) v(o1) v(o2) v(o3) v(o4) v(ob4)
-* 200 steps an input cycle
+* 50 steps an input cycle at 7 GHz, and 3 ps at 3.2 GHz, the longest step the kit cells
+* held at ff -40 C in the lockdet bench
 * run 1: 7 GHz, tl = 8.143 ns, th = 9.143 ns
-tran 0.7p 12n 0 0.7p uic
+tran 2.8p 12n 0 2.8p uic
 wrdata div_max.txt v(in) v(rstb) v(o1) v(o2) v(o3) v(o4) v(ob4)
 shell ../../../bin/div_meas div_max.txt $&vddc 1e-9 8.143e-9 9.143e-9 max
 * run 2: 3.2 GHz, tl = 16.625 ns, th = 17.625 ns
 alterparam fin=3.2e9
 reset
 save v(in) v(rstb) v(o1) v(o2) v(o3) v(o4) v(ob4)
-tran 1.5p 23.2n 0 1.5p uic
+tran 2p 23.2n 0 2p uic
 wrdata div_min.txt v(in) v(rstb) v(o1) v(o2) v(o3) v(o4) v(ob4)
 shell ../../../bin/div_meas div_min.txt $&vddc 1e-9 16.625e-9 17.625e-9 min
 .endc
