@@ -14,7 +14,7 @@ mkdir -p "$run"
 cat $(ls "$root"/circuits/*.sp | grep -v /dolmen_top.sp) "$root/build/kit/asap7sc7p5t_R.sp" > "$run/cells.spice"
 cp "$root/benches/blocks/$name.sp" "$run/deck.sp"
 cd "$run"
-SIGNOFF_CORNER=$corner SPICE_USERINIT_DIR=$root/build/spice stdbuf -oL ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+SIGNOFF_CORNER=$corner SIGNOFF_TEMP=$(sed -n 's/^\.temp *//p' header.spice) SPICE_USERINIT_DIR=$root/build/spice stdbuf -oL ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' run.log; then
   grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!' run.log | head -5; echo "see $run/run.log" >&2; exit 1
 fi
