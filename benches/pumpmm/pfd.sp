@@ -3,12 +3,13 @@
 .include cells_mm.spice
 * abstol 10 pA, as in the PFD block bench: the kit cells' 1e-5 ohm resistors
 .option abstol=1e-11 klu
-* supply ramp from 0; en at 0.15 ns; ref and fb together at 0.25 ns
-Vdd vdd 0 PWL(0 0 100p {vdd})
+* supply ramp from 0; en at 80 ps; ref and fb together at 150 ps
+* An edge 100 ps later moved up - dn by 0.02 ps (ss 125 C).
+Vdd vdd 0 PWL(0 0 50p {vdd})
 Vss vss 0 0
-Vref sref 0 PWL(0 0 240p 0 260p {vdd})
-Vfb  sfb  0 PWL(0 0 240p 0 260p {vdd})
-Ven  sen  0 PWL(0 0 140p 0 160p {vdd})
+Vref sref 0 PWL(0 0 140p 0 160p {vdd})
+Vfb  sfb  0 PWL(0 0 140p 0 160p {vdd})
+Ven  sen  0 PWL(0 0 70p 0 90p {vdd})
 xbr vss vdd sref ref BUFx2_ASAP7_75t_R
 xbf vss vdd sfb fb BUFx2_ASAP7_75t_R
 xbe vss vdd sen en BUFx2_ASAP7_75t_R
@@ -29,8 +30,8 @@ xld vdd vss ref fb up dn phase_ok lockdet
 .ic v(outf)=0.35 v(dumpf)=0.35 v(outc)=0.35 v(dumpc)=0.35
 .control
 set noaskquit
-* both pulses end by 0.47 ns at ss 125 C
-tran 1p 520p 0 1p uic
+* both pulses end by 0.37 ns at ss 125 C
+tran 1p 420p 0 1p uic
 wrdata pfd.txt v(ref) v(fb) v(up) v(dn)
 .endc
 .end
