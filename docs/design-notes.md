@@ -1272,7 +1272,7 @@ one fin over the square root of the fins, drawn by meas/mismatch for every devic
 
 benches/pumpmm/run.sh draws 30 fixed seeds of threshold offset over both pumps, the PFD and the
 PFD's two flip-flops, each flip-flop its own copy of the kit cell so that the two draw apart. For
-each seed it runs one DC sweep of out (0.15 to 0.55 V) and one 0.52 ns transient of the PFD. The
+each seed it runs one DC sweep of out (0.15 to 0.55 V) and one 0.42 ns transient of the PFD. The
 sweep holds one offset copy of each pump twice, up held on in one instance and dn in the other,
 so both currents come from the same draws. In the transient, ref and fb rise together once, with
 the PFD block bench's loads (the seed's pumps, the bias and the lock detector). meas/pumpmm takes
@@ -2531,6 +2531,146 @@ inflated alike.
     0.086 to 0.102, 0.144, 0.091 /V) by the same (item 27); and pump_offset (2.84, 3.21, 2.63 to
     5.91, 8.84, 4.58 ps) by the seeded PFD (item 25), which leaves it unmet at tt and ss.
 
+69. ringstart bench (ring_latch.sp): the 4 uA run cut from 12 to 6 ns and the 25 uA run from 4 to
+    2 ns, each read over a fixed window at its end (4 and 1 ns, three periods or more of the
+    slowest ring at that current, 1.29 and 0.29 ns at ff -40 C) in place of its last third.
+    Applied. In the CI run of 52845db every ring had started by 1.20 ns (ss 125 C, state A, the
+    latest) and swung fully from 1.5 ns on, so the old window at 8 to 12 ns only waited. The new
+    reduction (ring_start with a window) on that run's own waveforms, cut at 6 and 2 ns, gave osc 1
+    at all 24 runs and every tstart within 1 ps of CI's, and the largest swing in the new window
+    lies within 1.3 % of the old window's at every run (ss 125 C, state B, the most). The window
+    still asks for three rising crossings at more than half of vr, so a ring that starts later
+    than about 2 ns now reads 0 rather than 1. At ff 125 C, CI's slowest ringstart job (423.1 CPU
+    s there), `TEMP=125 benches/command.sh block ff ring_latch` on ceae826 (schematic) gave osc 1
+    at both states and currents, tstart 1.101, 0.841, 0.206 and 0.242 ns (a4u, b4u, a25u, b25u),
+    the CI run's figures, in 224.5 CPU s.
+70. ringstart at 2 ps, but for tt and ff below 25 C, as the osc bench takes its step. Applied.
+    The deck reads SIGNOFF_CORNER and SIGNOFF_TEMP (ngspice's setcs keeps the variable's case;
+    with plain set, ngspice looks the name up in lower case and finds nothing) and fails with an
+    error line on a corner or temperature it does not know. benches/block.sh now passes both for
+    hand runs, the temperature from the header. Runs of the deck at 2 ps (`benches/block.sh`, the
+    deck of 93a2c8c with its step set to 2 ps, schematic), each with osc 1 at both states and
+    currents and every tstart within 2 ps of the 1 ps run: ff 125 C 1.102, 0.842, 0.206, 0.242 ns
+    (92.7 CPU s); ss 125 C 1.200, 0.848, 0.244, 0.254 ns (104.2 s); tt 125 C 1.148, 0.850, 0.220,
+    0.246 ns (107.7 s); ss -40 C 0.521, 0.293, 0.135, 0.109 ns (123.5 s); tt 25 C 0.497, 0.333,
+    0.147, 0.121 ns (99.3 s, a crossings case, not a CI point). At ff -40 C the 25 uA run at 2 ps
+    stopped at 0.167 ns with the step collapsed at the mirror's gate (pda), as the 4 uA run did
+    at tt -40 C in attempt 17, so those two keep 1 ps. On 93a2c8c, `TEMP=125 benches/command.sh
+    block ff ring_latch` gave the 2 ps figures above in 134.0 CPU s (load 5 to 6 on 8 cores), and
+    `TEMP=-40 benches/command.sh block ff ring_latch` at 1 ps gave osc 1 and tstart 0.180, 0.255,
+    0.131 and 0.097 ns, the CI run's, in 228.3 CPU s (386.7 in CI). So the six jobs should take
+    about 100 to 135 CPU s at 125 C and ss -40 C and about 230 s at tt and ff -40 C, against 380
+    to 423 s in CI. Not run: tt -40 C after the change. A 1 ns run of the 4 uA deck at ff -40 C
+    with `rusage all` took 1014 points at 2.7 Newton iterations each, 4653 equations, 15.1 of its
+    19.1 s loading the devices: the cost is devices times points, as in attempt 17, so the rest
+    of ringstart's time can only go with fewer devices or a longer step. At -40 C the step is
+    held by what attempt 41 found (the taps' nearly unloaded dummy outputs). If a load lands on
+    them, 2 ps at tt and ff -40 C is worth trying again.
+71. lockdet bench: only the rows' skews. Applied. The deck ran 13 skews over 55 ns for the
+    window's edge to 10 ps, but signoff reads phase_ok at 0, +50 and -50 ps only. The bench now
+    runs zero skew for three cycles, then +50 and -50 ps for two cycles each (15 ns), and the old
+    deck stays as benches/blocks/lockdet_window.sp for hand runs. The samplers take a fresh sample
+    every cycle and the retiming flip-flop one cycle later, so the skews before a reading do not
+    set it. At ss 125 C, its slowest CI job and the point whose window edge (30 to 40 ps) lies
+    nearest 50 ps, `benches/command.sh block ss lockdet` on 25cc74d (schematic) gave phase_ok 1,
+    0 and 0 at 0, +50 and -50 ps, as CI, with D 213.6495 ps and Tf 197.2790 ps, the same to the
+    last digit, and the skews at the pins within 0.003 ps of CI's, in 86.8 CPU s against 295.7 s
+    in CI. A first cut with zero skew again between +50 and -50 ps (19 ns) gave the same figures
+    in 118.5 s.
+72. srcsupply bench (src_supply.sp): the step from the corner's name, shorter band probes and one
+    operating point fewer. Applied. The deck took 1 ps when vdd was above 0.72 V, a stand-in for
+    ff; benches/run.sh picks the loop decks' step by the corner's name. It now reads
+    SIGNOFF_CORNER (setcs, as in item 70) and fails with an error line when the corner is none of
+    tt, ss and ff. The CI points are unchanged by this; among the crossings cases, hotlow (ff 125
+    C at 0.665 V) now runs at 1 ps where the stand-in gave 2 ps. Each band probe runs 1.8 ns
+    against 2.5 ns: its frequency comes from the second to the fifth crossing, and the latest
+    fifth crossing of the 15 probes in the CI run came at 1.37 ns (ss, band 8). A probe without
+    it fails the bench, as before (ngspice's failed measure is an error line). The transient's
+    steps do not depend on its stop time here, so a shorter probe makes the same decisions. The
+    deck's own op, which only read vdd, gave way to a .csparam. At ff -40 C, the bench's slowest
+    point: before, 52845db's deck with each probe's times and the tone's waveforms written out (a
+    scratch copy run by `ngspice -b` in a folder made as command.sh makes it) took 442.7 CPU s;
+    after, `benches/command.sh block ff src_supply` on 72bb82f took 401.4 s. Both gave band 5,
+    every probe's crossing times, 560.098 uA, 3.79082 GHz, 0.0912966 /V and 0.0617798 /V (source),
+    the CI run's figures to the last digit. The planted fault vco_src_hold_caps_to_vss on a copy
+    of 72bb82f (`benches/command.sh block tt src_supply` there) gave 7.20835 /V, the CI fault
+    run's figure, against the 0.2 /V limit, in 207.1 CPU s. An op of this deck takes about 2 s at
+    ff (571 Newton iterations with gmin stepping), and a 1 ns transient at 1 ps 12.8 s (3.3
+    iterations a point, 1153 equations), so the 34 ns of transient at 1 ps are the bench's cost.
+73. srcsupply with one tone period (5 to 15 ns) in place of two: not taken. From the before run's
+    tone waveforms at ff (item 72), the rejection over 5 to 25 ns is 0.0925 /V in a reduction
+    outside ngspice (0.0913 from the deck's own measures), over 5 to 15 ns 0.0954 /V and over 15
+    to 25 ns 0.0897 /V. The two periods differ by 6 %, so one period would move the figure by
+    about 3 % and be the less settled reading. It would have saved 10 of the 34 ns.
+74. div2 bench at 50 steps an input cycle at 7 GHz (2.8 ps) and 2 ps at 3.2 GHz (156 a cycle),
+    from 200 a cycle (0.7 and 1.5 ps). Applied. At 3 ps the 3.2 GHz run stopped at ff -40 C at
+    2.70 ns with the step collapsed in the input buffer (xbi), so it keeps 2 ps; the 7 GHz run
+    ran at 2 and 2.8 ps. Runs of `benches/command.sh block CORNER div2` on 5471ef6 (schematic),
+    every count and reset check met, first rise at 7 and 3.2 GHz in input periods, against the
+    CI run of 52845db:
+
+    | point | first rise 7 GHz | first rise 3.2 GHz | CPU after / CI |
+    |---|---|---|---|
+    | ff -40 C | 16.75 / 16.74 | 16.31 / 16.31 | 88.3 / 190.4 s |
+    | tt 25 C | 17.01 / 17.00 | 16.43 / 16.43 | 76.9 / 185.3 s |
+    | ss 125 C | 17.42 / 17.42 | 16.63 / 16.63 | 74.5 / 195.7 s |
+
+    The crossings cases cold (ss -40 C, 0.665 V) and hotlow (ff 125 C, 0.665 V) gave 17.21 and
+    16.52, and 16.97 and 16.41 periods, against 17.20 and 16.52, and 16.96 and 16.41 in attempt
+    19. The 7 GHz figure reads 0.01 period (1.4 ps) later at three of five points, the coarser
+    step's delay through four stages, against 1.7 periods of margin to the row's 15.
+75. The kit's whole cell library in each deck: measured, and cut where it counts. cells.spice is
+    signoff's netlist followed by the kit's library (7.4 MB, 1859 subcircuits with their
+    parasitic ones). ngspice spends about 0.9 s a run reading and expanding it (netlist loading
+    0.70 to 0.88 s and subcircuit expansion 0.22 s in `rusage all` of the pumpmm PFD deck and of
+    src_supply.sp at ff), and a nearly empty deck with it took 0.66 CPU s. That is under 1 % of
+    the ringstart, lockdet, div2 and srcsupply runs, one ngspice call each, so their decks keep
+    cells.spice and benches/run.sh needs no change. The pumpmm bench made 62 calls and drew each
+    seed's copies from the whole library (meas/mismatch, 0.4 s a seed). It now keeps only the
+    cells its two decks use, 53 of 1859 (0.5 MB), by the new meas/cell_subset, which passes the
+    named cells and every cell they call in the netlist's order, so ngspice still keeps each
+    cell's first definition. For seed 16 at ss 125 C the subset gave iv.txt and pfd.txt equal
+    byte for byte to the CI run's, and the iv run took 1.0 CPU s against 1.9 s. `benches/command.sh
+    pumpmm ss` on f0b624f gave every figure of the CI run of 52845db (overlap 68.87 ps, offset
+    8.836 ps at seed 16, pumps alone 3.184 ps, coarse 2.5394 % rms and 4.7320 % worst, fine
+    16.9282 %) in 362.4 CPU s against 437.9 s in CI, at a load of 5 to 6 on 8 cores.
+76. pumpmm's PFD deck with its start 100 ps sooner: the supply ramps over 50 ps (from 100), en
+    rises at 80 ps (from 150) and ref and fb at 150 ps (from 250), and the run stops at 0.42 ns
+    (from 0.52; every pulse had ended by 0.47 ns at ss 125 C). Applied. Of the old run's 547
+    points, about 250 came before the edge, all at the 1 ps ceiling. The nominal deck took 447
+    points and 1348 Newton iterations against 547 and 1650. At ss 125 C the nominal circuit's up
+    - dn moved by 0.023 ps (68.868 to 68.835 ps up, 72.226 to 72.216 ps dn) and seed 16's by
+    0.023 ps the other way (scratch runs of the two decks on the CI run's seed folders). Attempt
+    25 found the start sets the figure to about 0.1 ps (the bias preset at its ss point moved it
+    0.04 ps, a second edge 0.5 ns later 0.07 ps), so the new start is settled as well as the old
+    one. `benches/command.sh pumpmm CORNER` on 37ee6b5 (schematic), against the CI run of
+    52845db:
+
+    | figure | ss 125 C | CI, ss | ff -40 C | CI, ff | tt 25 C | CI, tt |
+    |---|---|---|---|---|---|---|
+    | offset_ps (worst seed) | 8.814 (16) | 8.836 (16) | 4.602 (18) | 4.581 (18) | 5.932 (18) | 5.908 (18) |
+    | offset_pumps_ps | 3.182 | 3.184 | 2.593 | 2.593 | 2.809 | 2.810 |
+    | overlap_ps | 68.83 | 68.87 | 43.64 | 43.65 | 53.42 | 53.43 |
+    | pfd_net_nominal_ps | -1.998 | -1.974 | -1.002 | -0.983 | -1.163 | -1.137 |
+    | pfd_net_rms_ps, pfd_net_worst_ps | 4.318, -9.112 | 4.314, -9.134 | 2.170, -4.247 | 2.159, -4.226 | 2.891, -5.909 | 2.878, -5.883 |
+    | coarse rms and worst, fine worst (%) | 2.5394, 4.7320, 16.9282 | the same | 2.8519, 6.1234, 24.2509 | the same | 2.4812, 5.4002, 20.6233 | the same |
+    | CPU | 347.9 s | 437.9 s | 348.0 s | 456.8 s | 259.5 s | 450.6 s |
+
+    The PFD's net up - dn at zero skew moves by -0.02 to -0.03 ps at every corner and the offset
+    by 0.02 ps, the worst seed the same; the pump figures come from the DC decks and do not move.
+    pump_offset stays met at ff (4.60 ps) and unmet at tt and ss. The three runs' CPU times
+    (load 5 to 7 on 8 cores, one run of this bench at a time) spread by a third with the
+    machine's load, so the cut itself is better read from the points and iterations above.
+77. Where the short block benches stand, from the after runs above (CPU s a job, against the CI
+    run of 52845db): ringstart 93 to 134 at 125 C and ss -40 C and 228 at ff -40 C (380 to 423;
+    tt -40 C not run), pumpmm 260 to 350 (438 to 457), srcsupply 401 at ff (443 by hand before,
+    354 in CI; tt and ss not run) and its fault run 207 at tt (258), lockdet 87 at ss (277 to
+    296), div2 75 to 88 (185 to 196). Over the 90 s aimed at: ringstart at tt and ff -40 C (1 ps,
+    and the 4 uA run's three periods of a 0.77 GHz ring), srcsupply and its fault rerun (34 ns of
+    transient at 1 ps at ff and at 2 ps elsewhere, all of it a figure's run), and pumpmm (31 PFD
+    transients of about 450 points at 1 ps with 4197 equations, each a seed the row names). The
+    PFD transient was tried at 2 and 5 ps in attempt 25 and moved up - dn by 0.26 and 0.72 ps,
+    too much for a row 5 ps wide.
 
 ## Logic flow
 
