@@ -2594,9 +2594,13 @@ inflated alike.
     every probe's crossing times, 560.098 uA, 3.79082 GHz, 0.0912966 /V and 0.0617798 /V (source),
     the CI run's figures to the last digit. The planted fault vco_src_hold_caps_to_vss on a copy
     of 72bb82f (`benches/command.sh block tt src_supply` there) gave 7.20835 /V, the CI fault
-    run's figure, against the 0.2 /V limit, in 207.1 CPU s. An op of this deck takes about 2 s at
-    ff (571 Newton iterations with gmin stepping), and a 1 ns transient at 1 ps 12.8 s (3.3
-    iterations a point, 1153 equations), so the 34 ns of transient at 1 ps are the bench's cost.
+    run's figure, against the 0.2 /V limit, in 207.1 CPU s. At ss 125 C, nearest the limit,
+    `benches/command.sh block ss src_supply` on 72bb82f gave band 12, 3.92694 GHz, 0.143719 /V and
+    0.108152 /V (source), the CI run's figures, in 209.1 CPU s against 198.6 s in CI: at 2 ps the
+    probes' cut is 3.5 of 37.5 ns, less than the spread of CPU times with the machine's load
+    (5 to 7 on 8 cores here). An op of this deck takes about 2 s at ff (571 Newton iterations
+    with gmin stepping), and a 1 ns transient at 1 ps 12.8 s (3.3 iterations a point, 1153
+    equations), so the 34 ns of transient at 1 ps are the bench's cost.
 73. srcsupply with one tone period (5 to 15 ns) in place of two: not taken. From the before run's
     tone waveforms at ff (item 72), the rejection over 5 to 25 ns is 0.0925 /V in a reduction
     outside ngspice (0.0913 from the deck's own measures), over 5 to 15 ns 0.0954 /V and over 15
@@ -2664,7 +2668,7 @@ inflated alike.
 77. Where the short block benches stand, from the after runs above (CPU s a job, against the CI
     run of 52845db): ringstart 93 to 134 at 125 C and ss -40 C and 228 at ff -40 C (380 to 423;
     tt -40 C not run), pumpmm 260 to 350 (438 to 457), srcsupply 401 at ff (443 by hand before,
-    354 in CI; tt and ss not run) and its fault run 207 at tt (258), lockdet 87 at ss (277 to
+    354 in CI) and 209 at ss (199), its fault run 207 at tt (258), lockdet 87 at ss (277 to
     296), div2 75 to 88 (185 to 196). Over the 90 s aimed at: ringstart at tt and ff -40 C (1 ps,
     and the 4 uA run's three periods of a 0.77 GHz ring), srcsupply and its fault rerun (34 ns of
     transient at 1 ps at ff and at 2 ps elsewhere, all of it a figure's run), and pumpmm (31 PFD
