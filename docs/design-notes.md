@@ -2560,10 +2560,12 @@ inflated alike.
     `TEMP=-40 benches/command.sh block ff ring_latch` at 1 ps gave osc 1 and tstart 0.180, 0.255,
     0.131 and 0.097 ns, the CI run's, in 228.3 CPU s (386.7 in CI). So the six jobs should take
     about 100 to 135 CPU s at 125 C and ss -40 C and about 230 s at tt and ff -40 C, against 380
-    to 423 s in CI. Not run: tt -40 C after the change. A 1 ns run of the 4 uA deck at ff -40 C
-    with `rusage all` took 1014 points at 2.7 Newton iterations each, 4653 equations, 15.1 of its
-    19.1 s loading the devices: the cost is devices times points, as in attempt 17, so the rest
-    of ringstart's time can only go with fewer devices or a longer step. At -40 C the step is
+    to 423 s in CI. `TEMP=-40 benches/command.sh block tt ring_latch` on 93a2c8c (1 ps) gave osc 1
+    and tstart 0.246, 0.267, 0.132 and 0.102 ns, the CI run's, in 223.4 CPU s (399.6 in CI). A
+    1 ns run of the 4 uA deck at ff -40 C with `rusage all` took 1014 points at 2.7 Newton
+    iterations each, 4653 equations, 15.1 of its 19.1 s loading the devices: the cost is devices
+    times points, as in attempt 17, so the rest of ringstart's time can only go with fewer
+    devices or a longer step. At -40 C the step is
     held by what attempt 41 found (the taps' nearly unloaded dummy outputs). If a load lands on
     them, 2 ps at tt and ff -40 C is worth trying again.
 71. lockdet bench: only the rows' skews. Applied. The deck ran 13 skews over 55 ns for the
@@ -2666,8 +2668,8 @@ inflated alike.
     (load 5 to 7 on 8 cores, one run of this bench at a time) spread by a third with the
     machine's load, so the cut itself is better read from the points and iterations above.
 77. Where the short block benches stand, from the after runs above (CPU s a job, against the CI
-    run of 52845db): ringstart 93 to 134 at 125 C and ss -40 C and 228 at ff -40 C (380 to 423;
-    tt -40 C not run), pumpmm 260 to 350 (438 to 457), srcsupply 401 at ff (443 by hand before,
+    run of 52845db): ringstart 93 to 134 at 125 C and ss -40 C and 223 and 228 at tt and ff -40 C
+    (380 to 423), pumpmm 260 to 350 (438 to 457), srcsupply 401 at ff (443 by hand before,
     354 in CI) and 209 at ss (199), its fault run 207 at tt (258), lockdet 87 at ss (277 to
     296), div2 75 to 88 (185 to 196). Over the 90 s aimed at: ringstart at tt and ff -40 C (1 ps,
     and the 4 uA run's three periods of a 0.77 GHz ring), srcsupply and its fault rerun (34 ns of
