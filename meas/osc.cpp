@@ -1,5 +1,5 @@
 // Oscillator bench reduction (the architecture, section Benches)
-// Usage: osc VDD [all|rows|table|next|edges]
+// Usage: osc VDD [all|rows|table|next|edges|span], osc VDD next span
 // Mid-rail is VDD/2, the value the decks used. For every band and vc, with vf at mid-rail, the
 // operating point is where the source's DC current at vr meets the ring's measured mean current
 // at that vr, and f follows from the ring's measured f(I):
@@ -7,7 +7,9 @@
 // A bench that cannot measure fails, so too few oscillating points to build f(I) exit non-zero.
 // all: every figure from every ring and check point. rows: the range counts and gains from ring
 // points that reach below 3.6 and above 4.4 GHz, and next: the ring points to run for them.
-// table: tune3.dat and tune.dat from every ring point. ring.log lists the points that ran.
+// table: tune3.dat and tune.dat from every ring point. span: the same from ring points that
+// reach below 3.6 and above 4.4 GHz, and next span: the ring points to run for them, predicted
+// from the whole-rail table. ring.log lists the points that ran.
 // edges.txt holds the (band, vc) points that decide each count, and `osc VDD edges` compares
 // their predictions with transients there.
 #include <algorithm>
@@ -308,10 +310,11 @@ std::vector<double> deck_list(const std::string& name) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    const std::string mode = argc == 3 ? argv[2] : "all";
-    if (argc < 2 || argc > 3 ||
-        (mode != "all" && mode != "rows" && mode != "table" && mode != "next" && mode != "edges"))
-        fail("usage: osc VDD [all|rows|table|next|edges]");
+    const std::string mode = argc >= 3 ? argv[2] : "all";
+    const bool span = (argc == 3 && mode == "span") || (argc == 4 && mode == "next" && std::string(argv[3]) == "span");
+    if (argc < 2 || argc > 4 || (argc == 4 && !span) ||
+        (mode != "all" && mode != "rows" && mode != "table" && mode != "next" && mode != "edges" && mode != "span"))
+        fail("usage: osc VDD [all|rows|table|next|edges|span] or osc VDD next span");
     const bool edges = mode == "edges", whole = mode == "all" || mode == "table";
     const double vm = 0.5 * std::atof(argv[1]);
     if (!(vm > 0.2 && vm < 0.5)) fail("mid-rail out of range");
@@ -367,11 +370,16 @@ int main(int argc, char** argv) {
         tune3(rg, vm, nullptr);
         return 0;
     }
+    if (mode == "span") {
+        if (!(below && above)) fail("the ring points run do not reach 3.6 and 4.4 GHz");
+        tune3(rg, vm, nullptr);
+        return 0;
+    }
 
-    // the source's side, and the grid at vf = mid-rail
+    // the source's side, and the grid at vf = mid-rail; a span run predicts from the whole rail
     std::vector<Table> tc, tf;
     for (int b = 0; b < nbands; ++b) {
-        tc.push_back(read_table("dc" + std::to_string(b)));
+        tc.push_back(read_table((span ? "dcw" : "dc") + std::to_string(b)));
         if (mode != "next") tf.push_back(read_table("df" + std::to_string(b)));
     }
 
@@ -515,7 +523,8 @@ int main(int argc, char** argv) {
                 if (!(fc >= rg.ff.front() && fc <= rg.ff.back())) fail("the gains lie outside the ring points run");
             }
         }
-    if (mode == "rows") {
+    // the range counts and gains, as the rows read them
+    auto print_rows = [&]() {
         std::printf("bands_3g6 = %d\n", count(3.6e9));
         std::printf("bands_4g0 = %d\n", count(4.0e9));
         std::printf("bands_4g4 = %d\n", count(4.4e9));
@@ -523,6 +532,9 @@ int main(int argc, char** argv) {
         std::printf("band_4g0 = %d\n", best);
         std::printf("kc_mhz_per_v = %.1f\n", kc * 1e-6);
         std::printf("kf_mhz_per_v = %.1f\n", kf * 1e-6);
+    };
+    if (mode == "rows") {
+        print_rows();
         return 0;
     }
 
@@ -561,13 +573,7 @@ int main(int argc, char** argv) {
 
     tune3(rg, vm, &tc);
 
-    std::printf("bands_3g6 = %d\n", count(3.6e9));
-    std::printf("bands_4g0 = %d\n", count(4.0e9));
-    std::printf("bands_4g4 = %d\n", count(4.4e9));
-    std::printf("gain_ratio = %.3f\n", kc / kf);
-    std::printf("band_4g0 = %d\n", best);
-    std::printf("kc_mhz_per_v = %.1f\n", kc * 1e-6);
-    std::printf("kf_mhz_per_v = %.1f\n", kf * 1e-6);
+    print_rows();
     std::printf("f_min_ghz = %.4f\n", fmin * 1e-9);
     std::printf("f_max_ghz = %.4f\n", fmax * 1e-9);
     std::printf("span_steps_min = %.2f\n", span_min);
