@@ -1,19 +1,21 @@
 #!/bin/bash
 # Oscillator bench
-# Usage: benches/osc/run.sh RUN_DIR [JOBS] [all|rows|table]
+# Usage: benches/osc/run.sh RUN_DIR [JOBS] [all|rows|table|span]
 # RUN_DIR holds header.spice and cells.spice, and JOBS ngspice runs go at once (default 1).
 # all: both source tables, every ring and check point, every figure. rows: the part-1 table and
 # the ring points from below 3.6 to above 4.4 GHz, for the range counts and gains. table: the
-# whole-rail table and every ring point, for tune3.dat and tune.dat (the loop model).
+# whole-rail table and every ring point, for tune3.dat and tune.dat (the loop model). span: the
+# whole-rail table and the ring points from below 3.6 to above 4.4 GHz, for a tune3.dat that
+# holds only around the locks (the drift rows).
 # runs_fine_step counts the ring points run again at a 1 ps step after they stopped at 2 ps.
 # With OSC_MAX_STEP=1p set, every ring point runs at 1 ps.
 set -euo pipefail
-usage="usage: benches/osc/run.sh RUN_DIR [JOBS] [all|rows|table]"
+usage="usage: benches/osc/run.sh RUN_DIR [JOBS] [all|rows|table|span]"
 run=${1:?$usage}
 jobs=${2:-1}
 mode=${3:-all}
 [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || { echo "osc: JOBS must be a whole number, got '$jobs'" >&2; exit 1; }
-case "$mode" in all | rows | table) ;; *) echo "$usage" >&2; exit 1 ;; esac
+case "$mode" in all | rows | table | span) ;; *) echo "$usage" >&2; exit 1 ;; esac
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 bin=$root/build/bin/osc
@@ -119,13 +121,14 @@ ring_pass() {  # ring_pass POINTS...
   [ $step != 1p ] || { echo "osc: points $again stopped at 1 ps" >&2; return 1; }
   echo "osc: points $again stopped at 2 ps; again at 1 ps" >&2
   fine=$((fine + $(wc -w <<< "$again")))
-  k=0
-  for points in $(tr ' ' '\n' <<< "$again" | awk -v n=$jobs '{ d[(NR - 1) % n] = d[(NR - 1) % n] "," $1 }
-      END { for (k in d) print substr(d[k], 2) }'); do
-    ring_deck ${prefix}f_$k 1p ${points//,/ } &
+  decks=$(wc -w <<< "$again"); [ $decks -le $jobs ] || decks=$jobs
+  dealt=$(deal $decks $again) || return 1
+  k=0; started=0
+  while IFS= read -r points; do
+    [ -z "$points" ] || { ring_deck ${prefix}f_$k 1p $points & started=$((started + 1)); }
     k=$((k + 1))
-  done
-  wait_all $k || return 1
+  done <<< "$dealt"
+  wait_all $started || return 1
   for point in $again; do
     grep -qx "osc_ring_point = $point" ${prefix}f_*.log || { echo "osc: point $point stopped at 1 ps" >&2; return 1; }
   done
@@ -196,6 +199,23 @@ case "$mode" in
     ring_pass $points || exit 1
     gather
     "$bin" "$vdd" table
+    ;;
+  span)
+    # dcw.sp beside the first ring points; then out from them, as in rows, on the whole-rail
+    # table's prediction
+    points=$("$bin" "$vdd" next span) || exit 1
+    echo "osc: dcw.sp and ring points $points at $step ($jobs at once)" >&2
+    lead="run_deck dcw dcw"; lead_ns=8
+    ring_pass $points || exit 1
+    gather
+    while :; do
+      points=$("$bin" "$vdd" next span 2> next.log) || { cat next.log >&2; exit 1; }
+      [ -n "$points" ] || break
+      echo "osc: ring points $points at $step" >&2
+      ring_pass $points || exit 1
+      gather
+    done
+    "$bin" "$vdd" span
     ;;
 esac
 echo "runs_fine_step = $fine"
