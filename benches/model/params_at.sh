@@ -7,6 +7,8 @@
 # TEMP in RUN_DIR/at_TEMP (tables, JOBS ring runs at once), and OUT takes every other record from
 # RUN_DIR/params.txt (merge); the first form does both in turn. The tables need no params.txt,
 # so they can run beside params.sh. No OUT is left when any run or reduction fails.
+# The oscillator table at TEMP reads only the ring points from below 3.6 to above 4.4 GHz, so it
+# holds around the locks and not over the whole rail (the drift rows read no more).
 set -euo pipefail
 usage="usage: benches/model/params_at.sh [tables|merge] RUN_DIR TEMP [OUT] [JOBS]"
 mode=both
@@ -60,7 +62,7 @@ tables() {
   mkdir -p osc
   cp header.spice osc/
   ln -s "$run/cells.spice" osc/cells.spice
-  bash "$root/benches/osc/run.sh" osc "$jobs" table > osc/osc.out
+  bash "$root/benches/osc/run.sh" osc "$jobs" span > osc/osc.out
   "$bin/params" osc osc/tune3.dat "$vdd" > osc.records
   cd "$run"
 }
