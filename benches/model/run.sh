@@ -31,15 +31,14 @@ temp=${SIGNOFF_TEMP:-$(sed -n 's/^\.temp *\([0-9.eE+-]*\).*/\1/p' "$run/header.s
 [ -n "$temp" ] || { echo "model: no temp in header.spice" >&2; exit 1; }
 other=$(awk -v t="$temp" 'BEGIN { print (t + 50 <= 125) ? t + 50 : t - 50 }')
 
-# The osc table at the corner runs at 1 ps, because at 2 ps it moved the 4.0 GHz point's vc by
-# 0.2 mV at tt and the ISF's mean by 6 % with it (design notes). The table 50 K away feeds only
-# the drift rows, so its step is the osc bench's own.
+# Both osc tables take the osc bench's own step (2 ps, 1 ps below 25 C at tt and ff), at least
+# 60 steps a cycle at the highest ring point (7.5 GHz at ff 125 C).
 
 # MODEL_JOBS ngspice runs at most (default 4): the parameters at this corner first (the osc bench
 # beside the block decks), then the noise benches (two) beside the tables 50 K away (the rest).
 slots=${MODEL_JOBS:-4}
 [[ "$slots" =~ ^[1-9][0-9]*$ ]] && [ "$slots" -ge 3 ] || { echo "model: MODEL_JOBS must be 3 or more, got '$slots'" >&2; exit 1; }
-OSC_MAX_STEP=1p PARAMS_JOBS=$slots bash "$here/params.sh" "$run" ${2:+"$2"} & params_pid=$!
+PARAMS_JOBS=$slots bash "$here/params.sh" "$run" ${2:+"$2"} & params_pid=$!
 await $params_pid "parameters at $temp C"
 cd "$run"
 [ "$(awk '$1 == "temp" { print $2 }' params.txt)" = "$temp" ] || { echo "model: params.txt is not at $temp C" >&2; exit 1; }
