@@ -46,7 +46,8 @@ Cl7 clk315 0 {2f*cfac}
 .ic v(p0)=0.4 v(p1)=0.4 v(p2)=0 v(p3)=0 v(n0)=0 v(n1)=0 v(n2)=0.4 v(n3)=0.4
 .control
 set wr_vecnames
-tran 1p @TSTOP@ 0 1p
+* 200 steps a cycle up to 4.03 GHz
+tran 1.24p @TSTOP@ 0 1.24p
 wrdata @OUT@ v(p0) v(n0) v(vr) v(p1) v(p2) v(p3) v(n1) v(n2) v(n3)
 echo "isf_done = 1"
 .endc
