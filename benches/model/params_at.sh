@@ -8,7 +8,8 @@
 # RUN_DIR/params.txt (merge); the first form does both in turn. The tables need no params.txt,
 # so they can run beside params.sh. No OUT is left when any run or reduction fails.
 # The oscillator table at TEMP reads only the ring points from below 3.6 to above 4.4 GHz, so it
-# holds around the locks and not over the whole rail (the drift rows read no more).
+# holds around the locks and not over the whole rail. The ramp reads it around the locks, and a
+# cold start on it (the cooler table at ss) moved the drift error by 0.1 % (design notes).
 set -euo pipefail
 usage="usage: benches/model/params_at.sh [tables|merge] RUN_DIR TEMP [OUT] [JOBS]"
 mode=both
