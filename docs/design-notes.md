@@ -2531,6 +2531,153 @@ inflated alike.
     0.086 to 0.102, 0.144, 0.091 /V) by the same (item 27); and pump_offset (2.84, 3.21, 2.63 to
     5.91, 8.84, 4.58 ps) by the seeded PFD (item 25), which leaves it unmet at tt and ss.
 
+55. Where the model bench's CPU goes. Each ngspice run of `MODEL_JOBS=3 benches/command.sh model
+    tt` timed on its own (user and system CPU by /usr/bin/time), on commit 4dc21c7, whose decks are
+    those of the CI run of 52845db (schematic, machine loaded 2 to 6 on 8 cores):
+
+    | part | CPU (s) |
+    |---|---|
+    | PFD deck (pfd.sp, 8.8 ns at 2 ps) | 143.9 |
+    | divider deck (div.sp, 10 ns at 2 ps) | 45.2 |
+    | pump start-up, lf.sp, pump_iv.sp | 15.9 |
+    | osc table at 25 C: dcw.sp | 74.0 |
+    | osc table at 25 C: eleven ring points at 1 ps (31.7 ns) | 304.2 |
+    | at 75 C: pump_iv.sp, dcw.sp | 52.8 |
+    | at 75 C: eleven ring points at 2 ps | 160.3 |
+    | ISF runs, p0 and vr (21.7 ns each at 1 ps) | 368.4 |
+    | .noise decks (ring, source, pumps, filter, refbuf) | 19.8 |
+    | sum | 1184.4 |
+
+    The run's own end failed: benches/osc/run.sh was edited while the table at 75 C ran from it,
+    and bash read on from the wrong place. Every deck above had ended by then. The figures before
+    are those of the CI run of 52845db (1123.6 CPU s at tt there).
+56. dcw.sp as one nested sweep, the band on one source as in the quad bench's source table. Not
+    taken. The scratch deck (every band and vc point on one swept source, vr outer) took 70.8 CPU s
+    against 74.0 and still ran 69 gmin steppings against 76, since ngspice starts the operating
+    point again at every step of the outer sweep. The cost is the 27,000 DC points (about 2.6 ms
+    each), not the starts.
+57. The table 50 K away from the ring points that span 3.6 to 4.4 GHz. Applied. The ramp reads
+    that table only at the locked bands, around the lock. benches/osc/run.sh's new span
+    mode runs dcw.sp beside two ring points and walks out from them, as the rows mode does, until
+    one point runs below 3.6 and one above 4.4 GHz, predicting from the whole-rail table. meas/osc
+    writes tune3.dat from those points, with f(I) carried on along its end segments beyond them.
+    The drift model was run on the before run's own simulations with the 75 C table rebuilt from
+    points 3 to 7, 3 to 8, 2 to 8, 2 to 9, 1 to 9 and 2 to 10 of its eleven. Each gave every drift
+    output (band, vc at both ends, vf, start and peak error, margin) the same as the whole table to
+    six digits. On the after corner table the whole and the span table at 75 C also gave the same
+    six digits. At tt the walk ran points 5 and 6, then 4 and 7, then 3 (five points, 14.4 ns at
+    2 ps, 52.4 CPU s against 160.3 for eleven). At ss the table 50 K away (75 C) is the cooler
+    one, so the drift's own cold start runs on it, and its acquisition crosses the end segments.
+    The same check on the simulations of the CI run of 52845db at ss (its 75 C table rebuilt
+    from points 5 to 9, which the walk picks there) kept every band, start vc and margin, and
+    moved the error at 225 MHz from 2.21555 to 2.21295 ps and at 275 MHz from 1.5718 to 1.57268
+    ps. Those errors are the lock's residual at the ramp's start, which follows the acquisition's
+    path. At ss the walk ran points 5 and 6, then 7 to 9 (66.2 CPU s).
+58. The corner's osc table at the osc bench's own step: 2 ps at tt and ss, 1 ps below 25 C at tt
+    and ff, from 1 ps everywhere. Applied. 2 ps is 73 steps a cycle at the highest ring point at
+    tt (6.83 GHz) and 66 at ff 125 C. It had stayed at 1 ps because at 2 ps the 4.0 GHz point's vc
+    moved 0.2 mV and the ISF's mean 6 % with it (item 36), a sampling effect of the kicks that item
+    37's spacing reduced. At tt the eleven ring points' f fell by 0 to 0.069 % at 2 ps (most at
+    6.8 GHz), with current and vr the same to their printed digits. tune3.dat moved
+    by 0.031 % on average and 0.074 % at most (band 31, both controls at vdd). The model's figures
+    from the two tables (its `ac` runs at 3.6, 4.0 and 4.4 GHz):
+
+    | figure | 1 ps (CI run of 52845db) | 2 ps (after) |
+    |---|---|---|
+    | band, vc (V) at 3.6 GHz | 7, 0.334475 | 7, 0.334604 |
+    | band, vc (V) at 4.0 GHz | 9, 0.356925 | 9, 0.357095 |
+    | band, vc (V) at 4.4 GHz | 12, 0.347971 | 12, 0.348236 |
+    | Kc (MHz/V) at 3.6 / 4.0 / 4.4 GHz | 3932.81 / 3845.16 / 3487.45 | 3931.21 / 3843.41 / 3484.45 |
+    | Kf (MHz/V) at 3.6 / 4.0 / 4.4 GHz | 396.162 / 364.907 / 348.416 | 395.898 / 364.789 / 348.214 |
+    | bandwidth (MHz) at 3.6 / 4.4 GHz | 7.83049 / 6.89143 | 7.8253 / 6.88744 |
+    | phase margin (deg) at 3.6 / 4.4 GHz | 77.3148 / 79.182 | 77.3193 / 79.1857 |
+
+    Every gain moved by 0.09 % or less and each lock point by 0.1 to 0.3 mV. The ring points took
+    161.8 CPU s against 304.2. The moves that this brings to the lock time and drift rows are in
+    item 61.
+59. ISF runs at a 1.24 ps step from 1 ps: 200 steps a cycle up to 4.03 GHz, the least the rules
+    allow for a jitter figure. Applied. Both ISF decks of the before run rerun side by side at
+    1.25 ps and at 1 ps (scratch copies of that run's folder): p0 ISF rms 0.0237136 against
+    0.0237472, mean 0.0140948 against 0.014072, vr rms 0.0289636 against 0.0289664, f 4.003429
+    against 4.003549 GHz. With the ring's .noise rerun on the new snapshots, rj moved from 2.29932
+    to 2.29732 ps (ring share 1.10007 to 1.09608). The moves lie within what doubling the kick
+    charge moved (0.7 to 1.3 %, section "Random jitter estimate"). CPU 166 and 174 s against 227
+    and 230 s.
+60. ISF runs with fewer kicks. Not taken. The before run's 1 ps waves cut after kick N and reduced
+    again (the same as runs of N kicks, which end 1 ns after their last kick):
+
+    | kicks | p0 rms, mean | vr rms, mean | rj (ps) |
+    |---|---|---|---|
+    | 20 (as run) | 0.0237472, 0.0140720 | 0.0289664, 0.0289501 | 2.29932 |
+    | 16 | 0.0238718, 0.0142151 | 0.0286645, 0.0286010 | 2.29009 |
+    | 12 | 0.0217400, 0.0119781 | 0.0280105, 0.0273811 | |
+    | 10 | 0.0221056, 0.0120387 | 0.0280055, 0.0278297 | |
+    | 8 | 0.0198171, 0.0126332 | 0.0273014, 0.0270610 | |
+
+    The ISF carries the ring's eightfold ripple, so the 20 places a cycle are about the fewest
+    that resolve it: at 16 the ring's share moved 2.1 % (1.10007 to 1.12328 ps) for 17 % less
+    time, and at 12 and fewer the p0 mean fell 15 %.
+61. The whole model bench after items 57 to 59, against the CI run of 52845db (same decks before
+    the change). Runs of `MODEL_JOBS=3 benches/command.sh model CORNER` on commit 9821cdf, one
+    corner at a time, schematic parameters and model figures, machine loaded 6 to 8 on 8 cores:
+
+    | figure | tt: CI / after | ss 125 C: CI / after | ff -40 C: CI / after |
+    |---|---|---|---|
+    | lock_us (225 / 250 / 275 MHz) | 4.213 / 3.916 / 3.785, 4.222 / 3.912 / 3.909 | 5.427 / 4.236 / 3.982, 5.4 / 4.212 / 3.924 | 4.213 / 3.936 / 3.575, the same |
+    | bands at 225 / 250 / 275 MHz | 7 / 9 / 12, 7 / 9 / 12 | 10 / 13 / 17, 10 / 13 / 17 | 4 / 6 / 8, the same |
+    | bw_min_mhz, bw_max_mhz | 6.891, 7.83, 6.887, 7.825 | 4.413, 5.419, 4.404, 5.414 | 9.946, 11.28, the same |
+    | pm_min_deg | 77.31, 77.32 | 78.99, 78.99 | 74.68, the same |
+    | drift held, searches | 1, 0, 1, 0 | 1, 0, 1, 0 | 1, 0, the same |
+    | drift_err_max_ps, drift_vc_margin_v | 0.9884, 0.1036, 0.9543, 0.1036 | 2.216, 0.07934, 2.213, 0.07974 | 0.7111, 0.1414, the same |
+    | isf_f_ghz, isf_p0_rms | 4.00355, 0.023747, 4.00408, 0.023639 | 4.00625, 0.023168, 4.00707, 0.023203 | 4.00078, 0.024123, 4.00073, 0.024218 |
+    | rj_ps | 2.29932, 2.29897 | 2.66696, 2.67255 | 2.0022, 2.00086 |
+    | cpu_s, wall_s | 1123.6, 2281, 775.0, 316 | 1106.7, 2220, 697.5, 299 | 1272.0, 2336, 1042.0, 391 |
+
+    The bands and the drift's holds and searches are the same everywhere. The gains and the
+    bandwidth moved by 0.2 % or less (item 58), the lowest bandwidth at ss, nearest its 4 MHz
+    limit, from 4.413 to 4.404 MHz. Two rows moved more, both through the lock's residual. At tt
+    the cold start at 275 MHz took 3.909 us against 3.785, and the drift error there, which is the
+    error left at the ramp's start, fell from 0.9884 to 0.9543 ps. The model on the after run's
+    25 C table gave the same 0.954254 ps with the 75 C table of the before run (all eleven points)
+    as with its own, so the move is the 25 C table's (item 58), not item 57's. Item 10 found the
+    lock time as sensitive (0.9 % for a table 0.005 % away). At ss the lock times moved by 0.5 to
+    1.5 % the same way, and the drift error by 0.003 ps, which is the span's (item 57). At ff both
+    tables keep 1 ps (the osc
+    bench's step below 25 C), so only the ISF's step and the span moved anything there, and every
+    row but rj is the same to its printed digit. rj moved by 0.2 % or less at every corner.
+
+    The CPU before is the CI run's, which ran at nice 10 on a machine loaded 20 to 30. Against item
+    55's own run at tt, the decks this change left alone (PFD, divider, both dcw.sp, the small
+    decks and the .noise decks) took 294 against 352 CPU s, so the load was lighter, and the
+    changed parts took 465 against 833 s: the ring points at 25 C 161.8 against 304.2, at 75 C
+    52.4 against 160.3, the ISF runs 250.7 against 368.4. Where the after runs' CPU goes (s):
+
+    | part | tt | ss 125 C | ff -40 C |
+    |---|---|---|---|
+    | PFD, divider, small decks | 168.3 | 161.0 | 192.4 |
+    | dcw.sp at the corner and 50 K away | 107.6 | 93.3 | 137.8 |
+    | ring points at the corner | 161.8 (2 ps) | 107.9 (2 ps) | 314.9 (1 ps) |
+    | ring points 50 K away (span) | 52.4 (2 ps, 5 points) | 66.2 (2 ps, 5 points) | 113.4 (1 ps, 5 points) |
+    | ISF runs | 250.7 | 238.5 | 242.6 |
+    | .noise decks | 18.4 | 14.5 | 20.8 |
+
+    The aim of 6 CPU minutes a corner is not reached. The ISF runs, the PFD and divider decks and
+    the ff tables at 1 ps are most of what is left. The ring deck at 1.5 ps at ff -40 C (scratch
+    copy of the after run's deck, points 0, 5 and 10) stopped at point 10 with the step too small,
+    so the ff tables stay at 1 ps. Not tried: the PFD and divider decks (189 CPU s at tt), which
+    params.sh also runs for the loop bench. A cut there moves the loop bench's model figures too,
+    and needs that bench's own runs before and after (about an hour of CPU a corner).
+62. Two mends in the osc bench, its figures unchanged. meas/osc printed the seven range and gain
+    figures from two copies of the same lines, in the rows and the all mode. One printing step now
+    serves both. ring_pass ran the points that stopped at 2 ps again at 1 ps through its own
+    modulo split in awk. It now deals them over the decks with deal, by stop time, as the first
+    pass does. `TEMP=125 benches/command.sh osc tt` on f6df706 printed the CI run's figures to the
+    last digit (7 / 7 / 7 bands, gain ratio 9.926, band_4g0 8, Kc 3335.8 and Kf 336.1 MHz/V, no
+    point at 1 ps) in 100.8 CPU s (CI: 108.8). The 1 ps rerun was run on a scratch copy with the
+    step rule taken out, so that every point at ff -40 C ran at 2 ps first, two decks at once
+    (`TEMP=-40 benches/command.sh osc ff`): every point stopped at 2 ps, deal put each of the two
+    rounds' pairs on two 1 ps decks, and the figures were the CI run's (7 / 7 / 7, gain ratio
+    9.982, band_4g0 6, Kc 5081.7 and Kf 509.1 MHz/V) with runs_fine_step 4, in 225.6 CPU s.
 
 ## Logic flow
 
