@@ -227,7 +227,11 @@ void tune3(const Ring& rg, double vm, const std::vector<Table>* part1) {
             for (size_t k = 0; k < wf.xs.size(); ++k) {
                 std::vector<double> cur(vr.size());
                 for (size_t r = 0; r < vr.size(); ++r) cur[r] = wc.cur[j][r] + wf.cur[k][r] - wc.cur[jc][r];
-                double fr = std::max(0.0, f_of_i(rg, meet(vr, cur, rg)));
+                double im = meet(vr, cur, rg);
+                if (im < 0)
+                    fail("no crossing of the source and the ring within part 3's vr at band " + std::to_string(b) +
+                         ", vc " + std::to_string(wc.xs[j]) + ", vf " + std::to_string(wf.xs[k]));
+                double fr = std::max(0.0, f_of_i(rg, im));
                 std::fprintf(t3, "%d %.5f %.5f %.5f\n", b, wc.xs[j], wf.xs[k], fr * 1e-9);
                 if (td && k == jf) std::fprintf(td, "%d %.4f %.5f\n", b, wc.xs[j], fr * 1e-9);
                 // the same point from part 1

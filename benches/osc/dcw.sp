@@ -1,7 +1,9 @@
 * Oscillator source DC table, whole rail
 * As dc.sp, with vc and vf each swept 0 to vdd in 14 steps (the other at vdd/2, on both grids)
-* and vr from 25 mV to vdd. meas/osc sums the two into tune3.dat, and dxw<k> holds both controls
-* at a rail (bands 0, 16, 31) to check that sum.
+* and vr from 0.15 to 0.55 V. meas/osc sums the two into tune3.dat, and dxw<k> holds both
+* controls at a rail (bands 0, 16, 31) to check that sum.
+* Every crossing with the ring's load line lay within 0.225 to 0.475 V in the model bench's six
+* tables (tt, ss, ff and 50 K away), and meas/osc fails on one outside the sweep.
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
@@ -32,7 +34,6 @@ let stop = vdv + step / 2
 set svm = "$&vm"
 set sstep = "$&step"
 set sstop = "$&stop"
-set svdd = "$&vdv"
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let rest = $code
   foreach k 0 1 2 3 4
@@ -44,10 +45,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   end
   alter Vc dc=$svm
   alter Vf dc=$svm
-  dc Vc 0 $sstop $sstep Vr 0.025 $svdd 0.025
+  dc Vc 0 $sstop $sstep Vr 0.15 0.5501 0.025
   let iout = i(Vr)
   wrdata dcw$code v(vr) v(vc) iout
-  dc Vf 0 $sstop $sstep Vr 0.025 $svdd 0.025
+  dc Vf 0 $sstop $sstep Vr 0.15 0.5501 0.025
   let iout = i(Vr)
   wrdata dfw$code v(vr) v(vf) iout
   setplot op1
@@ -71,7 +72,7 @@ foreach code 0 16 31
       set sf = "$&vfv"
       alter Vc dc=$sc
       alter Vf dc=$sf
-      dc Vr 0.025 $svdd 0.025
+      dc Vr 0.15 0.5501 0.025
       let iout = i(Vr)
       let bandv = 0*v(vr) + $code
       let idx = 4*$code + 2*$c + $f
