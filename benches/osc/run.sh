@@ -29,7 +29,7 @@ process=$(sed -n 's/^\.include .*7nm_\([A-Z]*\)\.pm.*/\1/p' "$run/header.spice" 
 [ -n "$vdd" ] && [ -n "$temp" ] && [ -n "$process" ] || { echo "osc: no vdd, temp or process in header.spice" >&2; exit 1; }
 cp "$here/dc.sp" "$here/dcw.sp" "$here/ring.sp" "$run/"
 cd "$run"
-rm -f dc[0-9]* df[0-9]* dcw[0-9]* dfw[0-9]* dxw[0-9]* ring[0-9]* chk[0-9]* ring_*.sp ring_*.log ring.log \
+rm -f dc[0-9]* df[0-9]* dcw dfw dcw[0-9]* dfw[0-9]* dxw[0-9]* ring[0-9]* chk[0-9]* ring_*.sp ring_*.log ring.log \
   tune.dat tune3.dat edges.txt
 
 . "$here/../lib.sh"
@@ -49,6 +49,17 @@ run_deck() {
     echo "osc: $1.sp did not run clean (see $run/$1.log)" >&2; return 1
   fi
   grep -q "^osc_$2_done = 1" $1.log || { echo "osc: $1.sp stopped early" >&2; return 1; }
+}
+
+# dcw.sp writes each control's sweep over every band as one file; one file a band for meas/osc
+dcw_table() {
+  local name
+  run_deck dcw dcw || return 1
+  for name in dcw dfw; do
+    awk -v name=$name 'NF != 8 || $8 < -0.5 || $8 > 31.5 { exit 1 }
+      { print $1, $2, $3, $4, $5, $6 > (name int($8 + 0.5)) }' $name \
+      || { echo "osc: bad row in $name from dcw.sp" >&2; return 1; }
+  done
 }
 
 # A ring deck at 2 ps may stop short of a point's end. It then marks the point and goes on, so
@@ -154,13 +165,13 @@ case "$mode" in
     if [ "$jobs" -ge 2 ]; then
       echo "osc: dc.sp and dcw.sp" >&2
       run_deck dc dc &
-      run_deck dcw dcw &
+      dcw_table &
       wait_all 2 || exit 1
     else
-      for deck in dc dcw; do
-        echo "osc: $deck.sp" >&2
-        run_deck $deck $deck || exit 1
-      done
+      echo "osc: dc.sp" >&2
+      run_deck dc dc || exit 1
+      echo "osc: dcw.sp" >&2
+      dcw_table || exit 1
     fi
     echo "osc: ring.sp at $step ($jobs at once)" >&2
     ring_pass $all || exit 1
@@ -195,7 +206,7 @@ case "$mode" in
     # dcw.sp ahead of the first deck's points: it takes about as long as 8 ns of ring at 1 ps
     points=$(tr ' ' '\n' <<< "$all" | awk '$1 < 11' | paste -sd ' ')
     echo "osc: dcw.sp and ring points $points at $step ($jobs at once)" >&2
-    lead="run_deck dcw dcw"; lead_ns=8
+    lead=dcw_table; lead_ns=8
     ring_pass $points || exit 1
     gather
     "$bin" "$vdd" table
@@ -205,7 +216,7 @@ case "$mode" in
     # table's prediction
     points=$("$bin" "$vdd" next span) || exit 1
     echo "osc: dcw.sp and ring points $points at $step ($jobs at once)" >&2
-    lead="run_deck dcw dcw"; lead_ns=8
+    lead=dcw_table; lead_ns=8
     ring_pass $points || exit 1
     gather
     while :; do

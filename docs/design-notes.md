@@ -1122,8 +1122,7 @@ tt), not the pump's drains or the V-to-I gates, which belong to other blocks.
 The osc bench's part 1 covers vc 0.2 to 0.5 V with vf at mid-rail, and vf only 50 mV either side.
 The model needs f(band, vc, vf) over the whole rail, because the pumps clip vf and vc there in
 acquisition. Part 3 (benches/osc/dcw.sp) sweeps vc and vf each from 0 to vdd in 14 steps, the
-other at mid-rail, with vr from 0.15 to 0.55 V (from 25 mV to vdd before item 56 of section "CI
-failure at ff -40 C and the CI's length"). The coarse and fine V-to-I are separate branches
+other at mid-rail, with vr from 25 mV to vdd. The coarse and fine V-to-I are separate branches
 into vr, so the source's current is taken as I(vr; vc, mid) + I(vr; mid, vf) - I(vr; mid, mid).
 This first cut leaves out any interaction of the two branches through vr's headroom. Part 3 also
 sweeps vr with both controls at a rail at once (vc and vf each 0 or vdd, bands 0, 16 and 31), and
