@@ -2551,11 +2551,27 @@ inflated alike.
     The run's own end failed: benches/osc/run.sh was edited while the table at 75 C ran from it,
     and bash read on from the wrong place. Every deck above had ended by then. The figures before
     are those of the CI run of 52845db (1123.6 CPU s at tt there).
-56. dcw.sp as one nested sweep, the band on one source as in the quad bench's source table. Not
-    taken. The scratch deck (every band and vc point on one swept source, vr outer) took 70.8 CPU s
-    against 74.0 and still ran 69 gmin steppings against 76, since ngspice starts the operating
-    point again at every step of the outer sweep. The cost is the 27,000 DC points (about 2.6 ms
-    each), not the starts.
+56. dcw.sp as one sweep of one source. Applied. The deck ran 64 dc commands (one a band and
+    control) and 12 for the rail checks, each starting from zero through gmin stepping. Now one
+    swept source x sets vr, band and grid step through behavioural sources, each step of x moving
+    one of them by one step, back and forth, so every point starts from its neighbour: 15 starts in
+    place of 76. Side by side at ff -40 C (scratch copies of the after run's folder of item 61)
+    the old deck took 75.8 CPU s and the new one 49.4. Three tries on the way were not taken. A
+    nested sweep, the band on one source as in the quad bench's source table, took 70.8 against
+    74.0 CPU s with 69 starts, since ngspice starts again at every step of an outer sweep. A vr
+    sweep cut to 0.15 to 0.55 V gave every one of the CI run's six model tables (tt, ss and ff at
+    the corner and 50 K away) byte for byte the same tune3.dat, but took 49.0 against 48.0 CPU s,
+    since the starts and not the points were the cost. A first one-sweep deck whose sources read
+    each other's nodes stopped at its first vr step, where the Newton step saw a stale band, so
+    every source now reads x alone. meas/osc now fails on a table point with no crossing inside
+    the vr sweep, where it wrote f = 0 (no table of that CI run held f = 0). The new path moves the
+    source's currents within the solver's tolerance, since each point starts from a different
+    neighbour: at tt by 2.3e-5 on average and at most 0.17 % (band 0, vc 0), and tune3.dat by at
+    most 1.0 MHz (0.03 %). The whole bench at tt on 86a50ce printed item 61's after figures to
+    their last digit, but for lock_us_275 (3.913 against 3.909 us) and the drift errors (0.8630,
+    0.9327 and 0.9546 against 0.8632, 0.9326 and 0.9543 ps at 225, 250 and 275 MHz), the lock's
+    sensitivity of item 61, in 772.0 CPU s. The deck ran clean at ss 125 and 75 C, ff -40 and 10 C
+    and ss -40 C at wire 2.
 57. The table 50 K away from the ring points that span 3.6 to 4.4 GHz. Applied. The ramp reads
     that table only at the locked bands, around the lock. benches/osc/run.sh's new span
     mode runs dcw.sp beside two ring points and walks out from them, as the rows mode does, until
@@ -2660,6 +2676,12 @@ inflated alike.
     | ring points 50 K away (span) | 52.4 (2 ps, 5 points) | 66.2 (2 ps, 5 points) | 113.4 (1 ps, 5 points) |
     | ISF runs | 250.7 | 238.5 | 242.6 |
     | .noise decks | 18.4 | 14.5 | 20.8 |
+
+    The dcw.sp rows are the old deck's. Item 56 came after these runs and cut it by about a third
+    (26.9 CPU s at tt). The planted fault lf_fine_divider_sum on a patched copy of f1726d8 (same
+    decks as 9821cdf), `MODEL_JOBS=3 benches/command.sh model tt`, gave bw_max_mhz 15.41 against
+    the specification's 14 (CI run of 52845db: 15.42), so bandwidth_high still catches it, in
+    920.5 CPU s (CI: 1231.3).
 
     The aim of 6 CPU minutes a corner is not reached. The ISF runs, the PFD and divider decks and
     the ff tables at 1 ps are most of what is left. The ring deck at 1.5 ps at ff -40 C (scratch
