@@ -2699,7 +2699,11 @@ inflated alike.
     step rule taken out, so that every point at ff -40 C ran at 2 ps first, two decks at once
     (`TEMP=-40 benches/command.sh osc ff`): every point stopped at 2 ps, deal put each of the two
     rounds' pairs on two 1 ps decks, and the figures were the CI run's (7 / 7 / 7, gain ratio
-    9.982, band_4g0 6, Kc 5081.7 and Kf 509.1 MHz/V) with runs_fine_step 4, in 225.6 CPU s.
+    9.982, band_4g0 6, Kc 5081.7 and Kf 509.1 MHz/V) with runs_fine_step 4, in 225.6 CPU s. The
+    all mode, as benches/crossings.sh runs it (`benches/osc/run.sh DIR 2 all` at tt 125 C, wire 1,
+    on 6fab2c0, with the one-sweep dcw.sp of item 56), printed the same seven figures as the rows
+    run above from the shared step, f_min 2.0390 and f_max 6.6260 GHz and check error 0.28 %, with
+    tune3.dat within 0.035 % of part 1, in 271.6 CPU s. Not run: the all mode before the change.
 
 ## Logic flow
 
