@@ -203,10 +203,10 @@ case "$mode" in
     "$bin" "$vdd" rows
     ;;
   table)
-    # dcw.sp ahead of the first deck's points: it takes about as long as 8 ns of ring at 1 ps
+    # dcw.sp ahead of the first deck's points: it takes about as long as 5 ns of ring at 1 ps
     points=$(tr ' ' '\n' <<< "$all" | awk '$1 < 11' | paste -sd ' ')
     echo "osc: dcw.sp and ring points $points at $step ($jobs at once)" >&2
-    lead=dcw_table; lead_ns=8
+    lead=dcw_table; lead_ns=5
     ring_pass $points || exit 1
     gather
     "$bin" "$vdd" table
@@ -216,7 +216,7 @@ case "$mode" in
     # table's prediction
     points=$("$bin" "$vdd" next span) || exit 1
     echo "osc: dcw.sp and ring points $points at $step ($jobs at once)" >&2
-    lead=dcw_table; lead_ns=8
+    lead=dcw_table; lead_ns=5
     ring_pass $points || exit 1
     gather
     while :; do
