@@ -2571,7 +2571,10 @@ inflated alike.
     their last digit, but for lock_us_275 (3.913 against 3.909 us) and the drift errors (0.8630,
     0.9327 and 0.9546 against 0.8632, 0.9326 and 0.9543 ps at 225, 250 and 275 MHz), the lock's
     sensitivity of item 61, in 772.0 CPU s. The deck ran clean at ss 125 and 75 C, ff -40 and 10 C
-    and ss -40 C at wire 2.
+    and ss -40 C at wire 2. On 8c908d7, where dcw.sp leads the first ring deck as 5 ns of ring in
+    place of 8, the same command at tt printed every figure as on 86a50ce, in 891.1 CPU s. Its PFD
+    deck, the same in both, took 138.8 against 99.3 CPU s, which is the spread of this shared
+    machine between runs.
 57. The table 50 K away from the ring points that span 3.6 to 4.4 GHz. Applied. The ramp reads
     that table only at the locked bands, around the lock. benches/osc/run.sh's new span
     mode runs dcw.sp beside two ring points and walks out from them, as the rows mode does, until
