@@ -2574,7 +2574,11 @@ inflated alike.
     and ss -40 C at wire 2. On 8c908d7, where dcw.sp leads the first ring deck as 5 ns of ring in
     place of 8, the same command at tt printed every figure as on 86a50ce, in 891.1 CPU s. Its PFD
     deck, the same in both, took 138.8 against 99.3 CPU s, which is the spread of this shared
-    machine between runs.
+    machine between runs. At ff -40 C on 8c908d7 (`MODEL_JOBS=3 benches/command.sh model ff`)
+    every figure was that of item 61's after run but the bandwidth (9.942 and 11.27 against 9.946
+    and 11.28 MHz), lock_us_250 (3.94 against 3.936 us), the drift error at 225 MHz (0.7103
+    against 0.7104 ps) and rj (2.00122 against 2.00086 ps), in 1005.8 CPU s. Its two dcw.sp runs
+    took 35.6 and 33.7 CPU s against 79.1 and 58.7 there.
 57. The table 50 K away from the ring points that span 3.6 to 4.4 GHz. Applied. The ramp reads
     that table only at the locked bands, around the lock. benches/osc/run.sh's new span
     mode runs dcw.sp beside two ring points and walks out from them, as the rows mode does, until
