@@ -2599,8 +2599,9 @@ inflated alike.
 58. The corner's osc table at the osc bench's own step: 2 ps at tt and ss, 1 ps below 25 C at tt
     and ff, from 1 ps everywhere. Applied. 2 ps is 73 steps a cycle at the highest ring point at
     tt (6.83 GHz) and 66 at ff 125 C. It had stayed at 1 ps because at 2 ps the 4.0 GHz point's vc
-    moved 0.2 mV and the ISF's mean 6 % with it (item 36), a sampling effect of the kicks that item
-    37's spacing reduced. At tt the eleven ring points' f fell by 0 to 0.069 % at 2 ps (most at
+    moved 0.2 mV and the ISF's mean 6 % with it (item 36), likely through the kicks' places in the
+    cycle. With item 37's kicks the 4.0 GHz point moved 0.17 mV here and the p0 ISF's rms 0.46 %
+    and mean 0.1 % (item 61, ISF step included). At tt the eleven ring points' f fell by 0 to 0.069 % at 2 ps (most at
     6.8 GHz), with current and vr the same to their printed digits. tune3.dat moved
     by 0.031 % on average and 0.074 % at most (band 31, both controls at vdd). The model's figures
     from the two tables (its `ac` runs at 3.6, 4.0 and 4.4 GHz):
