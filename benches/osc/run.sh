@@ -1,19 +1,21 @@
 #!/bin/bash
 # Oscillator bench
-# Usage: benches/osc/run.sh RUN_DIR [JOBS] [all|rows|table]
+# Usage: benches/osc/run.sh RUN_DIR [JOBS] [all|rows|table|span]
 # RUN_DIR holds header.spice and cells.spice, and JOBS ngspice runs go at once (default 1).
 # all: both source tables, every ring and check point, every figure. rows: the part-1 table and
 # the ring points from below 3.6 to above 4.4 GHz, for the range counts and gains. table: the
-# whole-rail table and every ring point, for tune3.dat and tune.dat (the loop model).
+# whole-rail table and every ring point, for tune3.dat and tune.dat (the loop model). span: the
+# whole-rail table and the ring points from below 3.6 to above 4.4 GHz, for a tune3.dat that
+# holds only around the locks (the drift rows).
 # runs_fine_step counts the ring points run again at a 1 ps step after they stopped at 2 ps.
 # With OSC_MAX_STEP=1p set, every ring point runs at 1 ps.
 set -euo pipefail
-usage="usage: benches/osc/run.sh RUN_DIR [JOBS] [all|rows|table]"
+usage="usage: benches/osc/run.sh RUN_DIR [JOBS] [all|rows|table|span]"
 run=${1:?$usage}
 jobs=${2:-1}
 mode=${3:-all}
 [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || { echo "osc: JOBS must be a whole number, got '$jobs'" >&2; exit 1; }
-case "$mode" in all | rows | table) ;; *) echo "$usage" >&2; exit 1 ;; esac
+case "$mode" in all | rows | table | span) ;; *) echo "$usage" >&2; exit 1 ;; esac
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 bin=$root/build/bin/osc
@@ -27,7 +29,7 @@ process=$(sed -n 's/^\.include .*7nm_\([A-Z]*\)\.pm.*/\1/p' "$run/header.spice" 
 [ -n "$vdd" ] && [ -n "$temp" ] && [ -n "$process" ] || { echo "osc: no vdd, temp or process in header.spice" >&2; exit 1; }
 cp "$here/dc.sp" "$here/dcw.sp" "$here/ring.sp" "$run/"
 cd "$run"
-rm -f dc[0-9]* df[0-9]* dcw[0-9]* dfw[0-9]* dxw[0-9]* ring[0-9]* chk[0-9]* ring_*.sp ring_*.log ring.log \
+rm -f dc[0-9]* df[0-9]* dcw dfw dcw[0-9]* dfw[0-9]* dxw[0-9]* ring[0-9]* chk[0-9]* ring_*.sp ring_*.log ring.log \
   tune.dat tune3.dat edges.txt
 
 . "$here/../lib.sh"
@@ -47,6 +49,17 @@ run_deck() {
     echo "osc: $1.sp did not run clean (see $run/$1.log)" >&2; return 1
   fi
   grep -q "^osc_$2_done = 1" $1.log || { echo "osc: $1.sp stopped early" >&2; return 1; }
+}
+
+# dcw.sp writes each control's sweep over every band as one file; one file a band for meas/osc
+dcw_table() {
+  local name
+  run_deck dcw dcw || return 1
+  for name in dcw dfw; do
+    awk -v name=$name 'NF != 8 || $8 < -0.5 || $8 > 31.5 { exit 1 }
+      { print $1, $2, $3, $4, $5, $6 > (name int($8 + 0.5)) }' $name \
+      || { echo "osc: bad row in $name from dcw.sp" >&2; return 1; }
+  done
 }
 
 # A ring deck at 2 ps may stop short of a point's end. It then marks the point and goes on, so
@@ -119,13 +132,14 @@ ring_pass() {  # ring_pass POINTS...
   [ $step != 1p ] || { echo "osc: points $again stopped at 1 ps" >&2; return 1; }
   echo "osc: points $again stopped at 2 ps; again at 1 ps" >&2
   fine=$((fine + $(wc -w <<< "$again")))
-  k=0
-  for points in $(tr ' ' '\n' <<< "$again" | awk -v n=$jobs '{ d[(NR - 1) % n] = d[(NR - 1) % n] "," $1 }
-      END { for (k in d) print substr(d[k], 2) }'); do
-    ring_deck ${prefix}f_$k 1p ${points//,/ } &
+  decks=$(wc -w <<< "$again"); [ $decks -le $jobs ] || decks=$jobs
+  dealt=$(deal $decks $again) || return 1
+  k=0; started=0
+  while IFS= read -r points; do
+    [ -z "$points" ] || { ring_deck ${prefix}f_$k 1p $points & started=$((started + 1)); }
     k=$((k + 1))
-  done
-  wait_all $k || return 1
+  done <<< "$dealt"
+  wait_all $started || return 1
   for point in $again; do
     grep -qx "osc_ring_point = $point" ${prefix}f_*.log || { echo "osc: point $point stopped at 1 ps" >&2; return 1; }
   done
@@ -151,13 +165,13 @@ case "$mode" in
     if [ "$jobs" -ge 2 ]; then
       echo "osc: dc.sp and dcw.sp" >&2
       run_deck dc dc &
-      run_deck dcw dcw &
+      dcw_table &
       wait_all 2 || exit 1
     else
-      for deck in dc dcw; do
-        echo "osc: $deck.sp" >&2
-        run_deck $deck $deck || exit 1
-      done
+      echo "osc: dc.sp" >&2
+      run_deck dc dc || exit 1
+      echo "osc: dcw.sp" >&2
+      dcw_table || exit 1
     fi
     echo "osc: ring.sp at $step ($jobs at once)" >&2
     ring_pass $all || exit 1
@@ -189,13 +203,30 @@ case "$mode" in
     "$bin" "$vdd" rows
     ;;
   table)
-    # dcw.sp ahead of the first deck's points: it takes about as long as 8 ns of ring at 1 ps
+    # dcw.sp ahead of the first deck's points: it takes about as long as 5 ns of ring at 1 ps
     points=$(tr ' ' '\n' <<< "$all" | awk '$1 < 11' | paste -sd ' ')
     echo "osc: dcw.sp and ring points $points at $step ($jobs at once)" >&2
-    lead="run_deck dcw dcw"; lead_ns=8
+    lead=dcw_table; lead_ns=5
     ring_pass $points || exit 1
     gather
     "$bin" "$vdd" table
+    ;;
+  span)
+    # dcw.sp beside the first ring points; then out from them, as in rows, on the whole-rail
+    # table's prediction
+    points=$("$bin" "$vdd" next span) || exit 1
+    echo "osc: dcw.sp and ring points $points at $step ($jobs at once)" >&2
+    lead=dcw_table; lead_ns=5
+    ring_pass $points || exit 1
+    gather
+    while :; do
+      points=$("$bin" "$vdd" next span 2> next.log) || { cat next.log >&2; exit 1; }
+      [ -n "$points" ] || break
+      echo "osc: ring points $points at $step" >&2
+      ring_pass $points || exit 1
+      gather
+    done
+    "$bin" "$vdd" span
     ;;
 esac
 echo "runs_fine_step = $fine"
