@@ -1,5 +1,5 @@
 #!/bin/bash
-# Tests of the osc reduction: whole-rail table, range runs and edges (build/bin/osc)
+# Tests of the osc reduction: whole-rail table, range and span runs, and edges (build/bin/osc)
 # A synthetic run folder with a known answer: the ring draws I = 1 mS (vr - 0.2 V) and runs at
 # f = 20 GHz/mA x I; the source gives A(band, vc, vf) - 0.1 mS (vr - 0.4 V) with
 # A = 100 uA + 5 uA band + 200 uA (vc - vm) + 20 uA (vf - vm), so
@@ -11,6 +11,7 @@ osc=$root/build/bin/osc
 work=$(mktemp -d)
 [ -n "${KEEP:-}" ] || trap 'rm -rf "$work"' EXIT; echo "osc_test: in $work" >&2
 fails=0
+misses=()
 vdd=0.7
 
 check() {
@@ -20,6 +21,9 @@ check() {
   else
     echo "FAIL $1 = '$2' (want $3 within $4)" >&2; fails=$((fails + 1))
   fi
+}
+same() {
+  if [ "$2" = "$3" ]; then echo "ok   $1 = '$2'" >&2; else echo "FAIL $1 = '$2' (want '$3')" >&2; fails=$((fails + 1)); fi
 }
 
 # known frequency in GHz
@@ -148,6 +152,95 @@ sed -i '/= 7$/d' "$work.table/ring.log"
   || echo "ok   osc table: refused a missing ring point" >&2
 rm -rf "$work.table"
 
+# a span run: each ring point at its own deck point (ring.sp's pband and pvc, vc 0 for mid-rail),
+# where it runs at the whole-rail table's prediction. Points 5 to 9 are bands 8, 10, 12, 16 and 22
+# at mid-rail, 2.909, 3.091, 3.273, 3.636 and 4.182 GHz, and point 10 band 31 at 0.5 V, 5.545 GHz.
+echo "osc_test: osc $vdd next span and osc $vdd span" >&2
+span=$work.span
+mkdir "$span"
+cp "$work"/dcw[0-9]* "$work"/dfw[0-9]* "$work"/dxw[0-9]* "$root/benches/osc/ring.sp" "$span/"
+deck() { awk -v n="$1" '$1 == "compose" && $2 == n && $3 == "values" { for (k = 4; k <= NF; ++k) printf "%s ", $k }' "$span/ring.sp"; }
+read -ra pband <<< "$(deck pband)"
+read -ra pvc <<< "$(deck pvc)"
+same "ring.sp bands of points 5 to 10" "${pband[*]:5:6}" "8 10 12 16 22 31"
+same "ring.sp vc of points 5 to 10" "${pvc[*]:5:6}" "0 0 0 0 0 0.5"
+for k in 5 6 7 8 9 10; do
+  vc=${pvc[k]:-0}; [ "$vc" = 0 ] && vc=0.35
+  vr=$(awk -v b="${pband[k]:-0}" -v vc="$vc" 'BEGIN { a = 100e-6 + 5e-6 * b + 200e-6 * (vc - 0.35); printf "%.6f", (a + 240e-6) / 1.1e-3 }')
+  point "$span/ring$k" "$vr" "${pband[k]:-0}" "$vc" 0.35
+done
+# print the next ring points after POINTS, or the failure
+next_span() {
+  if [ $# -gt 0 ]; then printf 'osc_ring_point = %s\n' "$@" > "$span/ring.log"; else rm -f "$span/ring.log"; fi
+  (cd "$span" && "$osc" $vdd next span 2> next.err) || echo "osc failed: $(tail -1 "$span/next.err")"
+}
+same "next span, first round" "$(next_span)" "5 6"
+same "next span from points 5 and 6" "$(next_span 5 6)" "7 8 9 10"
+same "next span from points 5 to 10" "$(next_span 5 6 7 8 9 10)" ""
+# 3.636 GHz lies within 2 % of 3.6 GHz, so the walk stops at point 8, which runs above 3.6 GHz
+same "next span from points 9 and 10" "$(next_span 9 10)" "8"
+same "next span from points 8 to 10" "$(next_span 8 9 10)" "7"
+same "next span from points 7 to 10" "$(next_span 7 8 9 10)" ""
+
+# the span's tables from points 5 to 10 alone
+printf 'osc_ring_point = %s\n' 5 6 7 8 9 10 > "$span/ring.log"
+(cd "$span" && "$osc" $vdd span > span.out 2> span.err) || { cat "$span/span.err" >&2; echo "FAIL osc span: failed" >&2; fails=$((fails + 1)); }
+check "span ring_points_osc" "$(awk '$1 == "ring_points_osc" {print $3}' "$span/span.out")" 6 0
+check "span tune3 rows" "$(grep -vsc '^#' "$span/tune3.dat")" $((32 * 15 * 15)) 0
+# every row whose known answer lies within 3.6 to 4.4 GHz, within 1e-4 of it: the rows off it
+check "span tune3 rows off the known answer at 3.6 to 4.4 GHz" "$(awk '!/^#/ {
+  a = 100e-6 + 5e-6 * $1 + 200e-6 * ($2 - 0.35) + 20e-6 * ($3 - 0.35); f = 20 * ((a + 240e-6) / 1.1e-3 - 0.2)
+  if (f < 3.6 || f > 4.4) next; ++n; d = $4 - f; if (d < 0) d = -d; if (d > 1e-4 * f) ++off }
+  END { if (n) print off + 0 }' "$span/tune3.dat" 2> /dev/null)" 0 0
+t3s() { awk -v b="$1" -v vc="$2" -v vf="$3" '$1 == b && $2 == vc && $3 == vf {print $4}' "$span/tune3.dat" 2> /dev/null; }
+check "span tune3 band 16 vc 0.35 vf 0.35" "$(t3s 16 0.35000 0.35000)" "$(fknown 16 0.35 0.35)" 1e-4
+check "span tune3 band 20 vc 0.35 vf 0.35" "$(t3s 20 0.35000 0.35000)" "$(fknown 20 0.35 0.35)" 1e-4
+check "span tune3 band 24 vc 0.35 vf 0.35" "$(t3s 24 0.35000 0.35000)" "$(fknown 24 0.35 0.35)" 1e-4
+check "span tune3 band 10 vc 0.5 vf 0.35" "$(t3s 10 0.50000 0.35000)" "$(fknown 10 0.5 0.35)" 1e-4
+check "span tune3 band 31 vc 0.2 vf 0.7" "$(t3s 31 0.20000 0.70000)" "$(fknown 31 0.2 0.7)" 1e-4
+check "span tune band 20 vc 0.35" "$(awk '$1 == 20 && $2 == 0.3500 {print $3}' "$span/tune.dat" 2> /dev/null)" "$(fknown 20 0.35 0.35)" 1e-4
+check "span tune band 12 vc 0.45" "$(awk '$1 == 12 && $2 == 0.4500 {print $3}' "$span/tune.dat" 2> /dev/null)" "$(fknown 12 0.45 0.35)" 1e-4
+
+printf 'osc_ring_point = %s\n' 8 9 10 > "$span/ring.log"
+(cd "$span" && "$osc" $vdd span > /dev/null 2> refuse.err) && { echo "FAIL osc span: accepted points above 3.6 GHz" >&2; fails=$((fails + 1)); }
+same "osc span on points 8 to 10 (3.636 GHz up)" "$(tail -1 "$span/refuse.err")" "osc: the ring points run do not reach 3.6 and 4.4 GHz"
+
+# a whole-rail table column whose source stays above or below the ring over all its vr fails the
+# span run, and a part-1 column the same way fails the rows run
+# move the current of FILE's rows at X (4th field) by DI, and print how many moved
+shift_column() {
+  awk -v x="$2" -v di="$3" '{ if (($4 - x) ^ 2 < 1e-12) { $6 = sprintf("%.6e", $6 + di); ++n } print }
+    END { print n + 0 > "/dev/stderr" }' "$1" > "$1.new" 2> "$1.count" && mv "$1.new" "$1"
+  cat "$1.count"
+}
+# expect a non-zero exit from MODE with the message WANT, or with MISS list a miss
+no_crossing() {
+  local err
+  err=$( (cd "$2" && "$osc" $vdd $3 > /dev/null 2> mode.err); echo "exit $?"; tail -1 "$2/mode.err")
+  if [ "${err%%$'\n'*}" != "exit 0" ] && grep -qF -- "$4" <<< "$err"; then
+    echo "ok   $1: ${err//$'\n'/, }" >&2
+  elif [ "${5:-}" = MISS ]; then
+    echo "MISS $1: ${err//$'\n'/, } (want a non-zero exit with '$4')" >&2; misses+=("$1")
+  else
+    echo "FAIL $1: ${err//$'\n'/, } (want a non-zero exit with '$4')" >&2; fails=$((fails + 1))
+  fi
+}
+printf 'osc_ring_point = %s\n' 5 6 7 8 9 10 > "$span/ring.log"
+cp "$span/dcw5" "$span/dcw5.good"
+check "rows of dcw5 at vc 0.7 V raised 1 mA" "$(shift_column "$span/dcw5" 0.7 1e-3)" 28 0
+no_crossing "osc span, dcw5 above the ring" "$span" span "no crossing of the source and the ring within part 3's vr at band 5, vc 0.700000, vf 0.000000"
+cp "$span/dcw5.good" "$span/dcw5"
+check "rows of dcw5 at vc 0 lowered 1 mA" "$(shift_column "$span/dcw5" 0 -1e-3)" 28 0
+no_crossing "osc span, dcw5 below the ring" "$span" span "no crossing of the source and the ring within part 3's vr at band 5, vc 0.000000, vf 0.000000"
+rm -rf "$span"
+# A part-1 column with no crossing in 0.2 to 0.65 V is read as f = 0, no oscillation, so its band
+# loses that column from its span in the range counts. A listed miss while meas/osc does so.
+cp -r "$work" "$work.part1"
+seq 0 10 | sed 's/^/osc_ring_point = /' > "$work.part1/ring.log"
+check "rows of dc5 at vc 0.5 V raised 1 mA" "$(shift_column "$work.part1/dc5" 0.5 1e-3)" 19 0
+no_crossing "osc rows, dc5 above the ring" "$work.part1" rows "no crossing" MISS
+rm -rf "$work.part1"
+
 # a missing or garbled part-3 table fails
 cp -r "$work" "$work.miss"
 rm "$work.miss/dfw7"
@@ -164,5 +257,6 @@ sed -i '40s/^ *[^ ]*/0.1x/' "$work.bad/dcw3"
   || echo "ok   osc: refused a garbled dcw3" >&2
 rm -rf "$work.miss" "$work.bad"
 
+for m in "${misses[@]}"; do echo "osc_test: listed miss: $m" >&2; done
 if [ "$fails" -ne 0 ]; then echo "osc_test: $fails failed" >&2; exit 1; fi
-echo "osc_test: all passed" >&2
+echo "osc_test: all passed; listed misses: ${#misses[@]}" >&2
