@@ -188,8 +188,10 @@ double f_at(const Table& tb, const Ring& rg, double x) {
     size_t n = tb.xs.size();
     size_t j = 1;
     while (j < n - 1 && tb.xs[j] < x) ++j;
-    double f0 = f_of_i(rg, meet(tb.vr[j - 1], tb.cur[j - 1], rg));
-    double f1 = f_of_i(rg, meet(tb.vr[j], tb.cur[j], rg));
+    double i0 = meet(tb.vr[j - 1], tb.cur[j - 1], rg), i1 = meet(tb.vr[j], tb.cur[j], rg);
+    if (i0 < 0 || i1 < 0) fail("no crossing of the source and the ring within the table's vr near " + std::to_string(x));
+    double f0 = f_of_i(rg, i0);
+    double f1 = f_of_i(rg, i1);
     double t = (x - tb.xs[j - 1]) / (tb.xs[j] - tb.xs[j - 1]);
     return f0 + t * (f1 - f0);
 }
@@ -423,7 +425,13 @@ int main(int argc, char** argv) {
     const std::vector<double>& vcs = tc[0].xs;
     std::vector<std::vector<double>> f(nbands, std::vector<double>(vcs.size()));
     for (int b = 0; b < nbands; ++b)
-        for (size_t j = 0; j < vcs.size(); ++j) f[b][j] = f_of_i(rg, meet(tc[b].vr[j], tc[b].cur[j], rg));
+        for (size_t j = 0; j < vcs.size(); ++j) {
+            double im = meet(tc[b].vr[j], tc[b].cur[j], rg);
+            if (im < 0)
+                fail("no crossing of the source and the ring within part 1's vr at band " + std::to_string(b) +
+                     ", vc " + std::to_string(vcs[j]));
+            f[b][j] = f_of_i(rg, im);
+        }
     if (mode == "all") {
         FILE* td = std::fopen("tune.dat", "w");
         if (!td) fail("cannot write tune.dat");
