@@ -233,12 +233,11 @@ cp "$span/dcw5.good" "$span/dcw5"
 check "rows of dcw5 at vc 0 lowered 1 mA" "$(shift_column "$span/dcw5" 0 -1e-3)" 28 0
 no_crossing "osc span, dcw5 below the ring" "$span" span "no crossing of the source and the ring within part 3's vr at band 5, vc 0.000000, vf 0.000000"
 rm -rf "$span"
-# A part-1 column with no crossing in 0.2 to 0.65 V is read as f = 0, no oscillation, so its band
-# loses that column from its span in the range counts. A listed miss while meas/osc does so.
+# a part-1 column with no crossing in 0.2 to 0.65 V fails
 cp -r "$work" "$work.part1"
 seq 0 10 | sed 's/^/osc_ring_point = /' > "$work.part1/ring.log"
 check "rows of dc5 at vc 0.5 V raised 1 mA" "$(shift_column "$work.part1/dc5" 0.5 1e-3)" 19 0
-no_crossing "osc rows, dc5 above the ring" "$work.part1" rows "no crossing" MISS
+no_crossing "osc rows, dc5 above the ring" "$work.part1" rows "no crossing of the source and the ring within part 1's vr at band 5, vc 0.500000"
 rm -rf "$work.part1"
 
 # a missing or garbled part-3 table fails
