@@ -1,12 +1,14 @@
 # Quad deck steps
 # Sourced by benches/quad/run.sh and benches/osc/lockpoint.sh. The caller sets tag (its name in
 # messages) and jobs, and may set step (2p), holds (.ic lines added before .control) and
-# more_holds (.ic lines added when a run finds no operating point, before the ring's hold).
+# more_holds (.ic lines added when a run finds no operating point, before the ring's hold), and
+# save_state (keep each nominal run's last point for the warm runs).
 quad_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 bin=$(cd "$quad_dir/../.." && pwd)/build/bin
 step=${step:-2p}
 holds=${holds:-}
 more_holds=${more_holds:-}
+save_state=${save_state:-}
 vcmin=0.2
 vcmax=0.5
 tol=0.002
@@ -23,9 +25,10 @@ prepare() {  # prepare RUN_DIR BINARY...
   vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)
   [ -n "$vdd" ] || { say "no vdd in header.spice"; return 1; }
   export vdd
-  cp "$quad_dir/osc.sp" "$quad_dir/source.sp" "$run/"
+  cp "$quad_dir/osc.sp" "$quad_dir/source.sp" "$quad_dir/warm.sp" "$quad_dir/taps.sp" "$run/"
   cd "$run"
-  rm -f quad_cells.spice src_* ./*.out ./*.dat ./*.held ./*.more ./*.fine q_*.sp q_*.log q_*.err mm_*.spice mm_jobs.txt
+  rm -f quad_cells.spice src_* ./*.out ./*.dat ./*.held ./*.more ./*.fine ./*.state ./*.nodeset ./*.stepped \
+    q_*.sp q_*.log q_*.err mm_*.spice mm_jobs.txt
   take_cells
 }
 
@@ -57,6 +60,12 @@ spice() {  # spice DECK LOG
 cells() { [ "$1" = 0 ] && echo quad_cells.spice || echo "quad_cells.spice\n.include mm_$1.spice"; }
 suffix() { [ "$1" = 0 ] || echo "_m$2"; }
 
+# the running state: ring, its supply, lanes and every tap's inner nodes
+taps="xt0 xt45 xt90 xt135 xt180 xt225 xt270 xt315"
+state_nodes="p0 p1 p2 p3 n0 n1 n2 n3 vr clk0 clk45 clk90 clk135 clk180 clk225 clk270 clk315
+  $(for t in $taps; do printf '%s.g1 %s.g2 %s.x %s.y %s.u %s.w %s.e ' $t $t $t $t $t $t $t; done)"
+state_vectors=$(for n in $state_nodes; do printf 'v(%s) ' "$n"; done)
+
 # one transient: NAME CODE VC TSTOP DRAW
 one() {
   local name=$1 code=$2 vc=$3 tstop=$4 draw=$5 k
@@ -68,6 +77,8 @@ one() {
   grep -q "^tran $step " "q_$name.sp" && grep -q '^\.control$' "q_$name.sp" \
     || { say "no tran or .control line to set in osc.sp"; return 1; }
   [ -z "$holds" ] || sed -i "s/^\.control$/$holds\n.control/" "q_$name.sp"
+  [ -z "$save_state" ] || sed -i -e "s/^\.save .*/& $state_vectors/" \
+    -e "s/^wrdata .*/&\nwrdata q_$name.state.dat $state_vectors/" "q_$name.sp"
   local ok=0
   spice "q_$name.sp" "q_$name.log" 2> "q_$name.err" && ok=1
   if [ $ok = 0 ] && [ -n "$more_holds" ] && grep -q 'operating point could not be simulated' "q_$name.log"; then
@@ -96,6 +107,12 @@ one() {
   fi
   "$bin/quad" run "q_$name.dat" 1.2e-9 "$vdd" > "$name.out" || { say "no figures from run $name"; return 1; }
   rm -f "q_$name.dat"
+  if [ -n "$save_state" ]; then
+    tail -1 "q_$name.state.dat" | awk -v nodes="$state_nodes" '{ n = split(nodes, v)
+      if (NF != n + 1) exit 1; for (i = 1; i <= n; i++) print v[i], $(i + 1) }' > "$name.state" \
+      || { say "no state from run $name"; return 1; }
+    rm -f "q_$name.state.dat"
+  fi
   say "$name (band $code, vc $vc V, draw $draw): $(awk '$1 == "f_hz" {printf "%.4f GHz", $3 * 1e-9}' "$name.out")"
 }
 
@@ -109,8 +126,67 @@ source_table() {
   rows=$(wc -l < "src$draw.dat")
   [ "$rows" = 416 ] || { say "source table $draw has $rows rows, not 416"; return 1; }
 }
-export -f say spice cells suffix one source_table
-export tag bin step holds more_holds
+# trip points of a draw's eight taps
+tap_trips() {  # tap_trips DRAW
+  local draw=$1 k expr="s|@CELLS@|$(cells "$1")|; s/@VDD@/$vdd/g; s/@OUT@/taps$1.dat/"
+  for k in 0 1 2 3 4 5 6 7; do expr="$expr; s/@T$k@/$(suffix "$draw" $k)/"; done
+  sed -e "$expr" taps.sp > "q_taps$draw.sp"
+  spice "q_taps$draw.sp" "q_taps$draw.log" || return 1
+  awk 'NF != 9 { exit 1 }' "taps$draw.dat" || { say "no trip points of draw $draw"; return 1; }
+}
+
+# one transient from a nominal run's state: NAME CODE VC TSTOP DRAW STATE [NODESET]
+# Each tap's gates move by its trip point's offset from the nominal one. The nodeset, the
+# nominal warm run's operating point, spares the gmin stepping. A run that finds no
+# operating point with it goes again without it.
+warm() {
+  local name=$1 code=$2 vc=$3 tstop=$4 draw=$5 state=$6 nodeset=${7:-} k
+  local expr="s|@CELLS@|$(cells "$draw")|; s/@M@/$(suffix "$draw" 0)/g; s/@VC@/$vc/"
+  expr="$expr; s/@TSTOP@/$tstop/; s/@OUT@/q_$name.dat/; s/^tran 2p \(.*\) 0 2p$/tran $step \1 0 $step/"
+  for k in 0 1 2 3 4; do expr="$expr; s/@B$k@/$((code >> k & 1))/"; done
+  for k in 0 1 2 3 4 5 6 7; do expr="$expr; s/@T$k@/$(suffix "$draw" $k)/"; done
+  awk -v taps="$taps" 'FNR == 1 { f++ }
+    f == 1 { for (i = 2; i <= NF; i++) nominal[i - 1] = $i; next }
+    f == 2 { n = split(taps, t); for (i = 1; i <= n; i++) shift[t[i]] = $(i + 1) - nominal[i]; next }
+    { split($1, p, "."); v = $2; if (p[2] == "g1" || p[2] == "g2") v += shift[p[1]]
+      printf ".ic v(%s)=%.6f\n", $1, v }' taps0.dat "taps$draw.dat" "$state" > "q_$name.ic"
+  sed -e "$expr" warm.sp > "q_$name.sp"
+  grep -q "^tran $step " "q_$name.sp" && grep -q '^@STATE@$' "q_$name.sp" \
+    || { say "no tran or state line to set in warm.sp"; return 1; }
+  { cat "q_$name.ic"; [ -z "$nodeset" ] || cat "$nodeset"; } > "q_$name.start"
+  sed -i -e "/^@STATE@$/r q_$name.start" -e '/^@STATE@$/d' "q_$name.sp"
+  local ok=0
+  spice "q_$name.sp" "q_$name.log" 2> "q_$name.err" && ok=1
+  if [ $ok = 0 ] && [ -n "$nodeset" ] && grep -q 'operating point could not be simulated' "q_$name.log"; then
+    say "$name: no operating point from the nodeset; rerun without it"
+    sed -i '/^\.nodeset /d' "q_$name.sp"
+    touch "$name.stepped"
+    spice "q_$name.sp" "q_$name.log" 2> "q_$name.err" && ok=1
+  fi
+  if [ $ok = 0 ]; then
+    if [ "$step" != 1p ] && grep -q 'Timestep too small' "q_$name.log"; then
+      say "$name: stopped at $step steps; rerun at 1 ps"
+      sed -i "s/^tran $step \(.*\) 0 $step$/tran 1p \1 0 1p/" "q_$name.sp"
+      spice "q_$name.sp" "q_$name.log" || return 1
+      touch "$name.fine"
+    else
+      cat "q_$name.err" >&2; return 1
+    fi
+  fi
+  "$bin/quad" run "q_$name.dat" "$settle" "$vdd" > "$name.out" || { say "no figures from run $name"; return 1; }
+  rm -f "q_$name.dat"
+  say "$name (band $code, vc $vc V, draw $draw): $(awk '$1 == "f_hz" {printf "%.4f GHz", $3 * 1e-9}' "$name.out")"
+}
+
+# a run's operating point as .nodeset lines, the held and source-driven nodes left out
+nodeset_of() {  # nodeset_of LOG STATE
+  awk 'FNR == 1 { f++ } f == 1 { held[$1] = 1; next }
+    /^Initial Transient Solution/ { on = 1; next } on && /^No\. of Data Rows/ { exit }
+    on && NF == 2 && $1 !~ /#branch$/ && $1 !~ /^(vdd|vddt|vc|vf|s?b[0-4])$/ && !($1 in held) && $2 + 0 == $2 {
+      printf ".nodeset v(%s)=%s\n", $1, $2 }' "$2" "$1"
+}
+export -f say spice cells suffix one source_table tap_trips warm
+export tag bin step holds more_holds save_state taps state_nodes state_vectors
 
 # parallel runs, one a line of stdin
 batch() { xargs -P "$jobs" -L 1 bash -c '"$@"' job; }
