@@ -2,13 +2,15 @@
 # Sourced by benches/quad/run.sh and benches/osc/lockpoint.sh. The caller sets tag (its name in
 # messages) and jobs, and may set step (2p), holds (.ic lines added before .control) and
 # more_holds (.ic lines added when a run finds no operating point, before the ring's hold), and
-# save_state (keep each nominal run's last point for the warm runs).
+# save_state (keep each nominal run's last point for the warm runs) and deck (osc.sp, or quad.sp
+# with its dividers as their clock loads).
 quad_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 bin=$(cd "$quad_dir/../.." && pwd)/build/bin
 step=${step:-2p}
 holds=${holds:-}
 more_holds=${more_holds:-}
 save_state=${save_state:-}
+deck=${deck:-osc.sp}
 vcmin=0.2
 vcmax=0.5
 tol=0.002
@@ -25,7 +27,7 @@ prepare() {  # prepare RUN_DIR BINARY...
   vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)
   [ -n "$vdd" ] || { say "no vdd in header.spice"; return 1; }
   export vdd
-  cp "$quad_dir/osc.sp" "$quad_dir/source.sp" "$quad_dir/warm.sp" "$quad_dir/taps.sp" "$run/"
+  cp "$quad_dir/osc.sp" "$quad_dir/source.sp" "$quad_dir/quad.sp" "$quad_dir/taps.sp" "$run/"
   cd "$run"
   rm -f quad_cells.spice src_* ./*.out ./*.dat ./*.held ./*.more ./*.fine ./*.state ./*.nodeset ./*.stepped \
     q_*.sp q_*.log q_*.err mm_*.spice mm_jobs.txt
@@ -56,6 +58,18 @@ spice() {  # spice DECK LOG
   grep -q '^quad_[a-z]*_*done = 1' "$2" || { say "$1 stopped early"; return 1; }
 }
 
+# Start from the operating point with a kick, so every slow node starts where it runs. The
+# ring rests at its mid-point until kicked. Each tap's latches are held in one state for the
+# operating point and released at the start, because with threshold offsets Newton finds no
+# operating point for the latched first stage. Newton from zero fails on this deck, so the
+# operating point starts with gmin stepping.
+cold_start() {
+  local t
+  echo "Ik 0 p0 pulse(0 20u 5p 5p 5p 20p 1)"
+  for t in $taps; do echo ".ic v($t.x)=0 v($t.y)=$vdd v($t.u)=$vdd v($t.w)=0"; done
+  echo ".option noopiter"
+}
+
 # plain cells or a seed's offset copies
 cells() { [ "$1" = 0 ] && echo quad_cells.spice || echo "quad_cells.spice\n.include mm_$1.spice"; }
 suffix() { [ "$1" = 0 ] || echo "_m$2"; }
@@ -73,9 +87,13 @@ one() {
   expr="$expr; s/@TSTOP@/$tstop/; s/@OUT@/q_$name.dat/; s/^tran 2p \(.*\) 0 2p$/tran $step \1 0 $step/"
   for k in 0 1 2 3 4; do expr="$expr; s/@B$k@/$((code >> k & 1))/"; done
   for k in 0 1 2 3 4 5 6 7; do expr="$expr; s/@T$k@/$(suffix "$draw" $k)/"; done
-  sed -e "$expr" osc.sp > "q_$name.sp"
+  sed -e "$expr" "$deck" > "q_$name.sp"
   grep -q "^tran $step " "q_$name.sp" && grep -q '^\.control$' "q_$name.sp" \
-    || { say "no tran or .control line to set in osc.sp"; return 1; }
+    || { say "no tran or .control line to set in $deck"; return 1; }
+  if grep -q '^@START@$' "q_$name.sp"; then
+    cold_start > "q_$name.start"
+    sed -i -e "/^@START@$/r q_$name.start" -e '/^@START@$/d' "q_$name.sp"
+  fi
   [ -z "$holds" ] || sed -i "s/^\.control$/$holds\n.control/" "q_$name.sp"
   [ -z "$save_state" ] || sed -i -e "s/^\.save .*/& $state_vectors/" \
     -e "s/^wrdata .*/&\nwrdata q_$name.state.dat $state_vectors/" "q_$name.sp"
@@ -150,11 +168,11 @@ warm() {
     f == 2 { n = split(taps, t); for (i = 1; i <= n; i++) shift[t[i]] = $(i + 1) - nominal[i]; next }
     { split($1, p, "."); v = $2; if (p[2] == "g1" || p[2] == "g2") v += shift[p[1]]
       printf ".ic v(%s)=%.6f\n", $1, v }' taps0.dat "taps$draw.dat" "$state" > "q_$name.ic"
-  sed -e "$expr" warm.sp > "q_$name.sp"
-  grep -q "^tran $step " "q_$name.sp" && grep -q '^@STATE@$' "q_$name.sp" \
-    || { say "no tran or state line to set in warm.sp"; return 1; }
+  sed -e "$expr" quad.sp > "q_$name.sp"
+  grep -q "^tran $step " "q_$name.sp" && grep -q '^@START@$' "q_$name.sp" \
+    || { say "no tran or start line to set in quad.sp"; return 1; }
   { cat "q_$name.ic"; [ -z "$nodeset" ] || cat "$nodeset"; } > "q_$name.start"
-  sed -i -e "/^@STATE@$/r q_$name.start" -e '/^@STATE@$/d' "q_$name.sp"
+  sed -i -e "/^@START@$/r q_$name.start" -e '/^@START@$/d' "q_$name.sp"
   local ok=0
   spice "q_$name.sp" "q_$name.log" 2> "q_$name.err" && ok=1
   if [ $ok = 0 ] && [ -n "$nodeset" ] && grep -q 'operating point could not be simulated' "q_$name.log"; then
@@ -185,8 +203,8 @@ nodeset_of() {  # nodeset_of LOG STATE
     on && NF == 2 && $1 !~ /#branch$/ && $1 !~ /^(vdd|vddt|vc|vf|s?b[0-4])$/ && !($1 in held) && $2 + 0 == $2 {
       printf ".nodeset v(%s)=%s\n", $1, $2 }' "$2" "$1"
 }
-export -f say spice cells suffix one source_table tap_trips warm
-export tag bin step holds more_holds save_state taps state_nodes state_vectors
+export -f say spice cells suffix cold_start one source_table tap_trips warm
+export tag bin step holds more_holds save_state deck taps state_nodes state_vectors
 
 # parallel runs, one a line of stdin
 batch() { xargs -P "$jobs" -L 1 bash -c '"$@"' job; }

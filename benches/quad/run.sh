@@ -12,6 +12,7 @@ labels=(3g6 4g0 4g4)
 targets=(3.6e9 4.0e9 4.4e9)
 tag=quad
 save_state=1
+deck=quad.sp
 . "$(dirname "$0")/lib.sh"
 # warm runs: figures from SETTLE on, over PERIODS
 export settle=${QUAD_SETTLE:-0.5e-9}

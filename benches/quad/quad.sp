@@ -1,4 +1,4 @@
-* Quadrature run from the running state
+* Quadrature run, dividers as their clock loads
 .include header.spice
 .include @CELLS@
 
@@ -62,10 +62,8 @@ Cw135 clk135 0 {0.15f*wire}
 Cw225 clk225 0 {0.15f*wire}
 Cw315 clk315 0 {0.15f*wire}
 
-* Start from the nominal run's last point: ring, taps and lanes held there for the operating
-* point and released at the start. Each tap's gates are moved by its own trip point's offset,
-* so that every coupling capacitor starts with the charge it carries while running.
-@STATE@
+* start: from rest with a kick, or from a running state
+@START@
 
 .save v(clk0) v(clk90) v(clk180) v(clk270) i(Vddt)
 .control
