@@ -1,9 +1,9 @@
 # Quad deck steps
 # Sourced by benches/quad/run.sh and benches/osc/lockpoint.sh. The caller sets tag (its name in
-# messages) and jobs, and may set step (2p), holds (.ic lines added before .control) and
-# more_holds (.ic lines added when a run finds no operating point, before the ring's hold), and
-# save_state (keep each nominal run's last point for the warm runs) and deck (osc.sp, or quad.sp
-# with its dividers as their clock loads).
+# messages) and jobs, and may set step (2p), holds (.ic lines added before .control),
+# more_holds (.ic lines added when a run finds no operating point, before the ring's hold),
+# deck (osc.sp, or quad.sp with the dividers as their clock loads) and save_state (each run
+# keeps its last point, from which warm runs start).
 quad_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 bin=$(cd "$quad_dir/../.." && pwd)/build/bin
 step=${step:-2p}
@@ -58,11 +58,10 @@ spice() {  # spice DECK LOG
   grep -q '^quad_[a-z]*_*done = 1' "$2" || { say "$1 stopped early"; return 1; }
 }
 
-# Start from the operating point with a kick, so every slow node starts where it runs. The
-# ring rests at its mid-point until kicked. Each tap's latches are held in one state for the
-# operating point and released at the start, because with threshold offsets Newton finds no
-# operating point for the latched first stage. Newton from zero fails on this deck, so the
-# operating point starts with gmin stepping.
+# Start quad.sp from rest: the ring sits at its mid-point until a kick. Each tap's latches are
+# held in one state for the operating point and released at the start, because with threshold
+# offsets Newton finds no operating point for the latched first stage. Newton from zero fails
+# on this deck, so the operating point starts with gmin stepping.
 cold_start() {
   local t
   echo "Ik 0 p0 pulse(0 20u 5p 5p 5p 20p 1)"
@@ -167,7 +166,9 @@ warm() {
     f == 1 { for (i = 2; i <= NF; i++) nominal[i - 1] = $i; next }
     f == 2 { n = split(taps, t); for (i = 1; i <= n; i++) shift[t[i]] = $(i + 1) - nominal[i]; next }
     { split($1, p, "."); v = $2; if (p[2] == "g1" || p[2] == "g2") v += shift[p[1]]
-      printf ".ic v(%s)=%.6f\n", $1, v }' taps0.dat "taps$draw.dat" "$state" > "q_$name.ic"
+      printf ".ic v(%s)=%.6f\n", $1, v }' taps0.dat "taps$draw.dat" "$state" > "q_$name.ic" \
+    && [ "$(wc -l < "q_$name.ic")" = "$(echo $state_nodes | wc -w)" ] \
+    || { say "$name: no state from $state and the trip points of draws 0 and $draw"; return 1; }
   sed -e "$expr" quad.sp > "q_$name.sp"
   grep -q "^tran $step " "q_$name.sp" && grep -q '^@START@$' "q_$name.sp" \
     || { say "no tran or start line to set in quad.sp"; return 1; }

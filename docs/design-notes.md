@@ -1826,9 +1826,9 @@ model bench at tt.
 
 `benches/quad/run.sh RUN_DIR` runs at the corner and wire of the header it is given (signoff runs
 it at tt, wire 1 and wire 2). Its deck is the oscillator as in dolmen_osc: bias, vco_src, the ring
-and the eight tap buffers, with 20 fF lanes on 0/90/180/270, the /16 divider running on 45 and a
-div2 held in reset on each of 135/225/315. vf sits at mid-rail. The taps have their own supply
-source, so the taps' power (lane loads included) is read from the same runs.
+and the eight tap buffers, with 20 fF lanes on 0/90/180/270. The /16 divider on 45 and the div2
+held in reset on each of 135/225/315 are there as their clock loads. vf sits at mid-rail. The taps
+have their own supply source, so the taps' power (lane loads included) is read from the same runs.
 
 The bench finds its own operating points, so it reruns unchanged on a new ring or source:
 
@@ -1843,9 +1843,16 @@ The bench finds its own operating points, so it reruns unchanged on a new ring o
    gives the band and vc at which its source delivers the nominal current, and the three runs
    are made there.
 
-Every transient starts from the operating point, so the bias filters, the source's gates and the
-taps' coupling capacitors start where they run, and the ring is started by a 20 uA, 20 ps kick
-into p0. Figures are read over five periods after 1.2 ns, with a 2 ps maximum step (1 ps for a run that stops at 2 ps, attempt 5 of section "CI failure at ff -40 C and the CI's length"). Duty is read
+The search's transients start from the operating point with the ring at rest, and a 20 uA, 20 ps
+kick into p0 starts it. Each of them keeps its last point. The nominal run and the seed runs at a
+frequency then start from the chosen search run's last point: the ring, its supply, the lanes and
+every tap's inner nodes are held there for the operating point and released at the start, with each
+tap's gates moved by the offset of its own trip point (a small operating-point deck of the draw's
+eight taps). The seed runs take the nominal run's operating point as a nodeset. Their figures are
+read over 4.2 periods from 0.5 ns, with a 2 ps maximum step (1 ps for a run that stops at 2 ps,
+attempt 5 of section "CI failure at ff -40 C and the CI's length", and attempts 63 to 68 there for
+the start and the read). The bench's deck (benches/quad/quad.sp) gives each divider's clock input
+its charge as a 0.43 fF capacitor on clk45, clk135, clk225 and clk315. Duty is read
 at vdd/2 on the four lanes. Quadrature error is the largest departure from 90 deg of the four
 rising-edge steps 0-90-180-270-360. The reduction is meas/quad.cpp (tests in tests/meas/quad.sh).
 
@@ -2531,6 +2538,155 @@ inflated alike.
     0.086 to 0.102, 0.144, 0.091 /V) by the same (item 27); and pump_offset (2.84, 3.21, 2.63 to
     5.91, 8.84, 4.58 ps) by the seeded PFD (item 25), which leaves it unmet at tt and ss.
 
+63. Quad bench: how far a seed's run is from settled when the bench reads it. Cold runs of the CI
+    run's own decks (52845db, tt, wire 1, schematic), run on to 6 ns (seed 1 to 8 ns) by hand with
+    `ngspice -b`, read over five periods from 1.2 ns (the bench) and from 3 ns on (settled), with
+    the range of five-period windows started between 2.5 and 4.5 ns:
+
+    | seed, f | from 1.2 ns: quad (deg), duty (%) | from 3 ns: quad, duty | windows 2.5 to 4.5 ns: quad, duty low, duty high |
+    |---|---|---|---|
+    | 1, 4.4 GHz | 1.720, 50.196 to 50.877 | 1.725, 50.129 to 50.804 | 1.721 to 1.728, 50.128 to 50.134, 50.802 to 50.809 |
+    | 9, 4.4 GHz | 3.358, 50.036 to 51.193 | 3.301, 50.024 to 51.122 | 3.284 to 3.309, 50.021 to 50.032, 51.119 to 51.128 |
+    | 7, 4.4 GHz | 1.002, 50.015 to 51.238 | 0.997, 50.007 to 51.154 | 0.984 to 1.012, 50.003 to 50.011, 51.150 to 51.158 |
+    | 13, 4.4 GHz | 1.943, 49.725 to 50.226 | 2.276, 49.806 to 50.441 | 2.252 to 2.280, 49.804 to 49.808, 50.426 to 50.444 |
+    | 9, 4.0 GHz | 3.293, 50.000 to 51.128 | 3.208, 49.995 to 51.067 | 3.202 to 3.214, 49.992 to 49.997, 51.067 to 51.071 |
+    | 9, 3.6 GHz | 3.215, 49.950 to 51.074 | 3.130, 49.959 to 51.013 | 3.130 to 3.135, 49.959 to 49.960, 51.013 to 51.016 |
+    | 21, 3.6 GHz | 1.917, 49.656 to 50.334 | 1.997, 49.597 to 50.342 | 1.994 to 1.998, 49.592 to 49.603, 50.338 to 50.344 |
+
+    Seeds 9, 7 and 21 set the CI's worst quadrature error and duty, and seed 13 the largest move
+    found. So the bench read up to 0.33 deg and 0.22 % away from the settled figures, more than
+    the 0.01 deg and 0.07 % that section "The quad bench's CPU" found on seed 1 alone. Saving the
+    slow nodes of seed 1 at 4.4 GHz shows why: the ring rests at 0.238 V and runs with a mean
+    near 0.172 V, so every tap's coupling capacitor must lose that difference through its 50
+    kohm bias resistors and the replica (about 0.65 ns), whose trip point itself sags 9 mV under
+    that current. The settled windows still differ by up to 0.03 deg and 0.01 % among themselves,
+    with no trend from 2.5 to 4.5 ns, and that spread is taken as the figures' noise below.
+
+64. Quad bench: seed runs started from a running state. Applied. A seed run now holds every
+    node whose settling the figures wait for at the last point of a running nominal run (the ring
+    nodes, vr, the eight clocks and each tap's g1, g2, x, y, u, w and e), as .ic lines, so that
+    the operating point is found around them and they are released at the start, with no kick.
+    A tap's gate runs at its replica's trip point on average, so a seed's g1 and g2 start moved by
+    its own trip point less the nominal one, from an operating-point deck of the draw's eight taps
+    alone (benches/quad/taps.sp, 0.07 s). Seed 1 at 4.4 GHz (whole deck, hand runs), read over five
+    periods from the start time:
+
+    | start | from 0 ns: quad, duty | from 0.4 ns | from 0.8 ns |
+    |---|---|---|---|
+    | seed 1's own state at 3.9 ns | 1.727, 50.128 to 50.802 | 1.732, 50.130 to 50.803 | 1.727, 50.130 to 50.803 |
+    | nominal state at 3.9 ns | 1.677, 50.109 to 50.763 | 1.696, 50.116 to 50.785 | 1.713, 50.122 to 50.793 |
+    | nominal state at 3.9 ns, gates moved by the trip points | 1.693, 50.138 to 50.796 | 1.706, 50.132 to 50.802 | 1.717, 50.130 to 50.802 |
+    | the same from the nominal's end at 2.34 ns (taken) | 1.697, 50.144 to 50.801 | 1.718, 50.139 to 50.803 | 1.723, 50.131 to 50.805 |
+
+    From its own state a seed is settled at once. From the nominal's, the gate shift brings duty
+    within 0.01 % by 0.4 ns, and the rest settles over about 0.5 ns. A seed's own ring and tap
+    offsets, which the preset does not know, are the likely cause (not checked). The nominal search
+    run that the bench already makes at each frequency ends at 1.2 ns plus five periods, and its
+    last point served as well as a 3.9 ns one (the last two rows), so no extra run is needed. The
+    seed runs read from 0.5 ns. In the bench run of f34a3bc the seven points of item 63 then read
+    1.715, 3.303, 1.000, 2.276, 3.207, 3.130 and 1.995 deg, duty low 50.136, 50.028, 50.005, 49.811,
+    49.994, 49.960 and 49.594 %, and duty high 50.804, 51.126, 51.157, 50.445, 51.072, 51.017 and
+    50.341 %: within the settled windows or at most 0.006 deg and 0.003 % outside them, where the
+    bench had been up to 0.33 deg and 0.22 % away.
+
+65. Quad bench: the dividers as their clock loads. Applied. The figures read the four lanes, and
+    the dividers load only the other four taps (the /16 divider on clk45, and a div2 held in
+    reset on each of clk135, clk225 and clk315): 203 of the deck's 465 devices. Seed 1 at 4.4 GHz,
+    the start of item 64 (hand runs, schematic):
+
+    | deck | CPU (2 ns, one run each) | from 0.4 ns: f (GHz), quad (deg), duty (%), taps' power (mW) |
+    |---|---|---|
+    | seven dividers | 20.4 s | 4.400958, 1.7176, 50.1393 to 50.8025, 0.48322 |
+    | the first stage on clk45 alone | 11.9 s | 4.401055, 1.7157, 50.1388 to 50.8015, 0.48046 |
+    | no dividers | 11.2 s | 4.401103, 1.7167, 50.1387 to 50.8014, 0.47970 |
+
+    The lanes' figures move by 0.002 deg and 0.001 %, within the noise of item 63, and the taps'
+    power falls by the charge the held dividers drew from their taps: 2.76 uW at 0.7 V and
+    4.40 GHz, 0.43 fF each. So benches/quad/quad.sp puts 0.43 fF on each of clk45, clk135,
+    clk225 and clk315 in place of the dividers (against the first stage on clk45: 0.001 deg,
+    0.0004 % and 0.05 % of the taps' power on seeds 9 and 1). Without the dividers the deck
+    also runs at 5.5 to 6 CPU s a nanosecond against 11.7. The bench's band search runs on this
+    deck too, started from rest as before (tt, band 12, vc 0.35125 V: 4.401541 against 4.401424
+    GHz on the whole deck, 9.2 against about 25 CPU s). benches/osc/lockpoint.sh keeps the whole
+    deck (osc.sp).
+
+66. Quad bench: 4.2 periods read in place of five. Applied. With the start of item 64 the figure
+    no longer drifts within the run, so the window only averages the grid noise of item 63. Over
+    windows started every 0.1 ns in seed 1's settled run, quad spread 1.719 to 1.732 deg over 4.2
+    periods and 1.720 to 1.732 over five (1.721 to 1.727 over eight), and duty by 0.003 to 0.004 %
+    either way. From 0.5 ns on warm runs of the deck with the divider's first stage on clk45, 4.2
+    periods against five moved quad by at most 0.004 deg and duty by 0.003 % (seeds 9 at 3.6, 4.0
+    and 4.4 GHz, 21 at 3.6, 7 and 1 at 4.4).
+    4.2 periods leave every lane four rising edges, the least the reduction takes.
+
+67. Quad bench: the operating point of a seed run from the nominal's. Applied. With the state
+    held, gmin stepping still took 499 of a 2 ns run's 4483 iterations and 2.4 of its 13.4 s. The
+    nominal warm run's own operating point, given to each seed run as .nodeset lines for every
+    node not held (bias, source and dividers), let direct Newton converge in 9 iterations with
+    the same waveform (every figure to its fourth decimal, seed 1 at 4.4 GHz). A run whose
+    operating point is not found this way runs again without them, and the bench prints how
+    many did (runs_op_stepped).
+
+    Looked at and not taken. Several seeds in one deck, or the three frequencies in one run: a
+    run's CPU is its devices times its points (item 20), so one deck of several copies costs what
+    the copies do, its Newton steps wait for the slowest copy, and a change of band or vc within
+    a run needs a fresh settle. The step stays 2 ps: 139, 125 and 114 steps a cycle at 3.6, 4.0
+    and 4.4 GHz, fewer than the 200 a jitter figure takes. The quadrature error and duty are
+    mean edge spacings over four periods, read at vdd/2 by linear interpolation, and 2 ps
+    against 1 ps moved them by 0.012 deg and 0.01 % (attempt 5). On this bench's deck and start
+    (seed 9 at 4.4 GHz, hand runs) 1 ps moved quad by 0.010 deg, duty by 0.003 % and f by 0.02 %
+    against 2 ps, for 1.9 times the CPU. Both are within the noise of item 63 (up to 0.03 deg)
+    and under 1 % of the 4 deg limit. 200 steps a cycle would cost up to 1.75 times
+    the runs.
+
+68. The quad bench, whole, before and after items 64 to 67 (tt, schematic). Before: the CI run of
+    52845db (same circuits, same search decks and seeds). After: `QUAD_JOBS=1 benches/command.sh
+    quad tt` and `WIRE=2 QUAD_JOBS=1 benches/command.sh quad tt` on commit dce9efa, one ngspice
+    run at a time, on a machine loaded 5 to 8 by other work.
+
+    | figure | CI, wire 1 | after, wire 1 | CI, wire 2 | after, wire 2 |
+    |---|---|---|---|---|
+    | band, vc for 3.6 GHz | 7, 0.33764 V | 7, 0.33763 V | 7, 0.34648 V | 7, 0.34811 V |
+    | band, vc for 4.0 GHz | 9, 0.35940 V | 9, 0.35937 V | 10, 0.33177 V | 10, 0.33159 V |
+    | band, vc for 4.4 GHz | 12, 0.35125 V | 12, 0.35122 V | 12, 0.36499 V | 12, 0.36495 V |
+    | quadrature error, 30 seeds (deg) | 3.358 | 3.302 | 3.552 | 3.414 |
+    | the same at 3.6, 4.0, 4.4 GHz | 3.215, 3.293, 3.358 | 3.130, 3.206, 3.302 | 3.354, 3.436, 3.552 | 3.265, 3.356, 3.414 |
+    | duty, 30 seeds (%) | 49.656 to 51.237 | 49.595 to 51.157 | 49.635 to 51.276 | 49.569 to 51.197 |
+    | seeds' frequencies (GHz) | 3.5913 to 4.4108 | 3.5889 to 4.4084 | 3.5850 to 4.4109 | 3.5891 to 4.4085 |
+    | quadrature error, nominal (deg) | 0.274 | 0.196 | 0.277 | 0.188 |
+    | duty, nominal (%) | 50.320 to 50.520 | 50.314 to 50.453 | 50.330 to 50.535 | 50.326 to 50.461 |
+    | nominal f (GHz) | 3.6066, 4.0022, 4.4014 | 3.6043, 3.9999, 4.3990 | 3.6007, 4.0026, 4.4014 | 3.6047, 3.9998, 4.3987 |
+    | taps' power, nominal (mW) | 0.4835 | 0.4823 | 0.5024 | 0.5013 |
+    | runs held, at 1 ps, op stepped | 0, 0, - | 0, 0, 0 | 1, 0, - | 0, 0, 0 |
+    | cpu_s, wall_s | 2514.9, 3313 | 721.1, 723 | 2454.4, 3329 | 930.9, 939 |
+
+    Every seed, frequency and row is kept, with the same bands. The search on the lighter deck moved
+    the picked vc by 10 to 30 uV at wire 1. At wire 2 it ended a round earlier at 3.6 GHz: its
+    second run read 3.6071 GHz, within the search's 0.2 %, where the whole deck's read 3.6097 GHz
+    and took a third (3.6007 GHz). So that point's vc is 1.6 mV higher and its runs about 0.1 %
+    faster, and the other two moved by 40 and 180 uV. The worst quadrature error fell by 0.056 deg
+    at wire 1 and 0.138 deg at wire 2, duty low by 0.061 and 0.066 % and duty high by 0.080 and
+    0.079 %. Per run, against the CI (the run of f34a3bc, which picked the CI's own points), quad
+    moved by -0.11 to +0.33 deg, duty by -0.10 to +0.22 % and f by -0.08 to +0.02 %, -0.055 % on
+    average, at wire 1, and by -0.14 to +0.37 deg, -0.20 to +0.24 % and -0.08 to +0.03 % at wire 2.
+    These are the reads of item 63 reaching the settled figures: at all seven points checked there,
+    the new runs land within the settled windows or at most 0.006 deg and 0.003 % outside them. The
+    worst runs are the same ones (seed 9 at 4.4 GHz for quad, 21 at 3.6 GHz for duty low and 7 at
+    4.4 GHz for duty high at wire 1). The nominal figures move the same way and for the same cause
+    (0.274 to 0.196 deg at wire 1, f 0.06 % and the taps' power 0.25 % lower; in item 63's run of
+    seed 1 the taps' power fell 0.4 % from the 1.2 ns read to the settled one).
+
+    The bench's CPU fell from 2515 to 721 s at wire 1 (12.0 minutes) and from 2454 to 931 s at wire
+    2 (15.5 minutes). Wire 2 ran while the machine was busier: every step took 1.3 to 1.5 times as
+    long as at wire 1, and the two runs' decks of seed 9 at 4.4 GHz, run back to back by hand
+    afterwards, took 6.97 and 6.92 CPU s (735 points, 2857 and 2776 iterations). At wire 1 the
+    search took 99 s (211 s on the whole deck in the run of f34a3bc), the nominal runs 27 s, the
+    source tables and trip points 67 s and the 90 seed runs 529 s, 5.9 s each. The CI's CPU was
+    taken at four runs at once on a load of 20 to 30, these at one run at a time on a load of 5 to
+    8, but the CI's decks cost here what they cost there (seed 1 at 4.4 GHz, 2.34 ns: about 27 s by
+    hand, against the CI's 24 s a run on average), so the comparison holds to about 10 %. The run of
+    f34a3bc (search on the whole deck) gave 3.303 deg and 49.594 to 51.157 % in 841 s at wire 1, and
+    3.412 deg and 49.570 to 51.197 % in 1030 s at wire 2.
 
 ## Logic flow
 
@@ -2877,3 +3033,7 @@ change, and the whole bench was timed old and new side by side (below).
   12 minutes) and the old one 3958 CPU s (three runs at once, right after), 34 % less, at a
   load average of 6 to 8 on 8 cores.
 
+Attempts 63 to 68 of section "CI failure at ff -40 C and the CI's length" later took the shorter
+settle, a running start and fewer periods after all: from a rest start the bench read up to
+0.33 deg and 0.22 % away from the settled figures (seed 13 at 4.4 GHz), and a start from the
+nominal run's running state reads them within the runs' own noise from 0.5 ns.
