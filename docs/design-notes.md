@@ -2610,34 +2610,33 @@ inflated alike.
     GHz on the whole deck, 9.2 against about 25 CPU s). benches/osc/lockpoint.sh keeps the whole
     deck (osc.sp).
 
-66. Quad bench: 4.2 periods read in place of five. Applied. With the start of item 64 the figure
-    no longer drifts within the run, so the window only averages the grid noise of item 63. Over
-    windows started every 0.1 ns in seed 1's settled run, quad spread 1.719 to 1.732 deg over 4.2
-    periods and 1.720 to 1.732 over five (1.721 to 1.727 over eight), and duty by 0.003 to 0.004 %
-    either way. From 0.5 ns on warm runs of the deck with the divider's first stage on clk45, 4.2
-    periods against five moved quad by at most 0.004 deg and duty by 0.003 % (seeds 9 at 3.6, 4.0
-    and 4.4 GHz, 21 at 3.6, 7 and 1 at 4.4).
-    4.2 periods leave every lane four rising edges, the least the reduction takes.
+66. Quad bench: 4.2 periods read in place of five. Applied. With the start of item 64 the figure no
+    longer drifts within the run, so the window only averages the noise of item 63. Over windows
+    started every 0.1 ns in seed 1's settled run, quad spread 1.719 to 1.732 deg over 4.2 periods
+    and 1.720 to 1.732 over five (1.721 to 1.727 over eight), and duty by 0.003 to 0.004 % either
+    way. From 0.5 ns on warm runs of the deck with the divider's first stage on clk45, 4.2 periods
+    against five moved quad by at most 0.004 deg and duty by 0.003 % (seeds 9 at 3.6, 4.0 and 4.4
+    GHz, 21 at 3.6, 7 and 1 at 4.4). 4.2 periods leave every lane four rising edges, the least the
+    reduction takes.
 
-67. Quad bench: the operating point of a seed run from the nominal's. Applied. With the state
-    held, gmin stepping still took 499 of a 2 ns run's 4483 iterations and 2.4 of its 13.4 s. The
-    nominal warm run's own operating point, given to each seed run as .nodeset lines for every
-    node not held (bias, source and dividers), let direct Newton converge in 9 iterations with
-    the same waveform (every figure to its fourth decimal, seed 1 at 4.4 GHz). A run whose
-    operating point is not found this way runs again without them, and the bench prints how
+67. Quad bench: the operating point of a seed run from the nominal's. Applied. With the state held,
+    gmin stepping still took 499 of a 2 ns run's 4483 iterations and 2.4 of its 13.4 s. The nominal
+    warm run's own operating point, given to each seed run as .nodeset lines for every node not held
+    (bias, source and, in that test, the divider on clk45), let direct Newton converge in 9
+    iterations with the same waveform (every figure to its fourth decimal, seed 1 at 4.4 GHz). A run
+    whose operating point is not found this way runs again without them, and the bench prints how
     many did (runs_op_stepped).
 
-    Looked at and not taken. Several seeds in one deck, or the three frequencies in one run: a
-    run's CPU is its devices times its points (item 20), so one deck of several copies costs what
-    the copies do, its Newton steps wait for the slowest copy, and a change of band or vc within
-    a run needs a fresh settle. The step stays 2 ps: 139, 125 and 114 steps a cycle at 3.6, 4.0
-    and 4.4 GHz, fewer than the 200 a jitter figure takes. The quadrature error and duty are
-    mean edge spacings over four periods, read at vdd/2 by linear interpolation, and 2 ps
-    against 1 ps moved them by 0.012 deg and 0.01 % (attempt 5). On this bench's deck and start
-    (seed 9 at 4.4 GHz, hand runs) 1 ps moved quad by 0.010 deg, duty by 0.003 % and f by 0.02 %
-    against 2 ps, for 1.9 times the CPU. Both are within the noise of item 63 (up to 0.03 deg)
-    and under 1 % of the 4 deg limit. 200 steps a cycle would cost up to 1.75 times
-    the runs.
+    Looked at and not taken. Several seeds in one deck, or the three frequencies in one run: a run's
+    CPU is its devices times its points (item 20), so one deck of several copies costs what the
+    copies do, its Newton steps wait for the slowest copy, and a change of band or vc within a run
+    needs a fresh settle. The step stays 2 ps: 139, 125 and 114 steps a cycle at 3.6, 4.0 and 4.4
+    GHz, fewer than the 200 a jitter figure takes. The quadrature error and duty are mean edge
+    spacings over four periods, read at vdd/2 by linear interpolation, and 2 ps against 1 ps moved
+    them by 0.012 deg and 0.01 % (attempt 5). On this bench's deck and start (seed 9 at 4.4 GHz,
+    hand runs) 1 ps moved quad by 0.010 deg, duty by 0.003 % and f by 0.02 % against 2 ps, for 1.9
+    times the CPU. Both are within the noise of item 63 (up to 0.03 deg) and under 1 % of the 4 deg
+    limit. 200 steps a cycle would cost up to 1.75 times the runs.
 
 68. The quad bench, whole, before and after items 64 to 67 (tt, schematic). Before: the CI run of
     52845db (same circuits, same search decks and seeds). After: `QUAD_JOBS=1 benches/command.sh
