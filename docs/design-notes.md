@@ -2685,7 +2685,9 @@ inflated alike.
     8, but the CI's decks cost here what they cost there (seed 1 at 4.4 GHz, 2.34 ns: about 27 s by
     hand, against the CI's 24 s a run on average), so the comparison holds to about 10 %. The run of
     f34a3bc (search on the whole deck) gave 3.303 deg and 49.594 to 51.157 % in 841 s at wire 1, and
-    3.412 deg and 49.570 to 51.197 % in 1030 s at wire 2.
+    3.412 deg and 49.570 to 51.197 % in 1030 s at wire 2. A rerun at wire 1 on d8b413e, whose only
+    change to the bench is a check that a warm run's state covers every held node, printed the same
+    figures, each of the 90 runs' byte for byte, in 806 CPU s.
 
 ## Logic flow
 
