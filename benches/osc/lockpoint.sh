@@ -20,19 +20,16 @@ tag=lockpoint
 prepare "$run" "$bin/quad"
 
 # Hold every divider's latches for the operating point, released at the start: at ff -40 C
-# Newton finds no operating point with them free.
+# Newton finds no operating point with them free. At ss -40 C the dividers' stack nodes that no
+# conducting device sets (x, r1, y, r3, w) leave Newton no operating point at some bands, so a run
+# that finds none holds them too.
 holds=
-for d in xdiv1 xdiv2 xdiv3 xdiv4 xd135 xd225 xd315; do
-  holds="$holds\\n.ic v($d.q)=$vdd v($d.qi)=0 v($d.n1)=$vdd v($d.n1b)=0 v($d.n2)=$vdd v($d.n2b)=0"
-done
-holds=${holds#\\n}
-
-# At ss -40 C the dividers' stack nodes that no conducting device sets (x, r1, y, r3, w) leave
-# Newton no operating point at some bands, so a run that finds none holds them too.
 more_holds=
 for d in xdiv1 xdiv2 xdiv3 xdiv4 xd135 xd225 xd315; do
+  holds="$holds\\n.ic v($d.q)=$vdd v($d.qi)=0 v($d.n1)=$vdd v($d.n1b)=0 v($d.n2)=$vdd v($d.n2b)=0"
   more_holds="$more_holds\\n.ic v($d.x)=$vdd v($d.r1)=0 v($d.y)=0 v($d.r3)=0 v($d.w)=0"
 done
+holds=${holds#\\n}
 more_holds=${more_holds#\\n}
 
 # source current by band, vr at 0.4 V
