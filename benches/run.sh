@@ -43,8 +43,7 @@ deck_prep() {  # deck_prep P_LENGTH [FLAT_LENGTH [EDGES]]
   stop_runs_on_exit
   ftarget=4.0e9   # 16 x 250 MHz
   tref=4e-9
-  # ff: at 2 ps the step collapses where the fastest devices switch nearly unloaded nodes (design notes)
-  tmax=2p; [ "$SIGNOFF_CORNER" = ff ] && tmax=1p
+  tmax=2p
 
   # band and coarse voltage by a short search
   say "band and vc for 4.0 GHz"

@@ -40,6 +40,8 @@ N5p out w vdd vdd pmos_lvt l=20n nfin=12
 N5n out w vss vss nmos_lvt l=20n nfin=10
 N6p e u vdd vdd pmos_lvt l=20n nfin=12
 N6n e u vss vss nmos_lvt l=20n nfin=10
+* dummy lane, as out's 20 fF: u and w see the same Miller load, and e no 2 ps swing
+Cde e vss {20f*cfac}
 * wire loads
 Cwvb vb vss {0.15f*wire}
 Cwg1 g1 vss {0.15f*wire}
