@@ -35,7 +35,8 @@ spice() {  # spice DECK LOG
 # The loop's whole transistor deck, shared by the loop and supply benches: the band and vc for
 # 4.0 GHz, every slow node's operating point and start drift, and three runs of the oscillator
 # alone with the loop's loads (P_LENGTH each) fitted for f, kc, kf and the divider's delay; with
-# FLAT_LENGTH, a fourth run like the first and longer for the flatness. With EDGES, the band
+# FLAT_LENGTH, a fourth run like the first and longer for the flatness. The supply bench reads
+# nothing away from vf0, so it runs no third run and gets no kf. With EDGES, the band
 # search covers 3.6 and 4.4 GHz too, so that lock/lp_tune.dat holds the band steps there.
 say() { echo "$bench [$SIGNOFF_CORNER]: $*" >&2; }
 calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
@@ -86,15 +87,22 @@ deck_prep() {  # deck_prep P_LENGTH [FLAT_LENGTH [EDGES]]
 
   # the oscillator alone with the loop's loads (pumps off): f, kc, kf, flatness, divider delay
   vc2=$(calc "$vc0 + 0.015"); vf3=$(calc "$vf0 + 0.05")
-  say "oscillator alone: three runs (vc $vc0, vc $vc2, vf $vf3)"
+  local vfrun=1 p3fit=()
+  [ "$bench" != supply ] || vfrun=
   osave="v(xtop.xosc.clk45) v(fdiv) v(refb) v(xtop.nb) v(xtop.vc) v(xtop.vf)"
   "$bin/loopprep" ic pre.dat start.dat > p1.ic
   "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vc2" "xtop.xcore.dumpc=$vc2" > p2.ic
-  "$bin/loopprep" ic pre.dat start.dat "xtop.vf=$vf3" "xtop.xcore.pf=$vf3" "xtop.xcore.dumpf=$vf3" > p3.ic
   # releases a third of a ring cycle apart: one lies well between two clk45 edges
   fill p1 "$1" 1 2.50n 1n "$osave"
   fill p2 "$1" 1 2.58n 1n "$osave"
-  fill p3 "$1" 1 2.66n 1n "$osave" "" "vfx vfxs 0 $vf3\nrfx vfxs xtop.vf 10"
+  if [ -n "$vfrun" ]; then
+    say "oscillator alone: three runs (vc $vc0, vc $vc2, vf $vf3)"
+    "$bin/loopprep" ic pre.dat start.dat "xtop.vf=$vf3" "xtop.xcore.pf=$vf3" "xtop.xcore.dumpf=$vf3" > p3.ic
+    fill p3 "$1" 1 2.66n 1n "$osave" "" "vfx vfxs 0 $vf3\nrfx vfxs xtop.vf 10"
+    p3fit=(p3.dat "$vc0" "$vf3" 2.66e-9)
+  else
+    say "oscillator alone: two runs (vc $vc0, vc $vc2)"
+  fi
   # With FLAT_LENGTH, P1 runs on to it for the flatness (p4.dat, read later) and writes its first
   # P_LENGTH as p1.dat on the way: the same steps as a run that ends there, bar the last point.
   if [ -n "${2:-}" ]; then
@@ -108,7 +116,8 @@ deck_prep() {  # deck_prep P_LENGTH [FLAT_LENGTH [EDGES]]
     spice p1.sp p1.log & pid1=$!
   fi
   spice p2.sp p2.log & pid2=$!
-  spice p3.sp p3.log & pid3=$!
+  pid3=
+  [ -z "$vfrun" ] || { spice p3.sp p3.log & pid3=$!; }
   if [ -n "${2:-}" ]; then
     local plen
     plen=$(sed 's/n$/e-9/' <<< "$1")
@@ -122,12 +131,12 @@ deck_prep() {  # deck_prep P_LENGTH [FLAT_LENGTH [EDGES]]
     awk -v t="$plen" '$1 <= t * (1 + 1e-9) { print; last = $1 } END { exit !(last >= t * (1 - 1e-9)) }' p1.dat > p1.cut \
       || { echo "run.sh: p4's data end before $1" >&2; exit 1; }
     mv p1.cut p1.dat
-    wait $pid2 && wait $pid3 || { echo "run.sh: an oscillator run failed" >&2; exit 1; }
+    wait $pid2 && { [ -z "$pid3" ] || wait $pid3; } || { echo "run.sh: an oscillator run failed" >&2; exit 1; }
   else
-    wait $pid1 && wait $pid2 && wait $pid3 || { echo "run.sh: an oscillator run failed" >&2; exit 1; }
+    wait $pid1 && wait $pid2 && { [ -z "$pid3" ] || wait $pid3; } || { echo "run.sh: an oscillator run failed" >&2; exit 1; }
   fi
   "$bin/loopprep" fit "$vdd" "$ftarget" p1.dat "$vc0" "$vf0" 2.5e-9 p2.dat "$vc2" "$vf0" 2.58e-9 \
-      p3.dat "$vc0" "$vf3" 2.66e-9 > fit.out
+      "${p3fit[@]}" > fit.out
   sed 's/^/osc_/' fit.out
   get() { awk -v k="$1" '$1 == k {print $3}' fit.out; }
   f1=$(get f_hz); kc=$(get kc_hz_per_v); kf=$(get kf_hz_per_v); vcl=$(get vc_lock); ddiv=$(get div_delay_s)
@@ -276,7 +285,7 @@ case "$bench" in
     # divider's first edge, with a 10 mV pp, 100 MHz tone on vdd from the start
     say "whole transistor deck in lock: vc $vcl, 10 mV pp at 100 MHz on vdd, band bits buffered on it, 40 ns"
     read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 0 "$dref" "$ddiv" \
-        p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$vcl" "$vf0")"
+        p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" "$vcl" "$vf0")"
     tcmp=$(calc "$ten - 30e-12 + $tref")   # the first compared reference edge
     tend=$(calc "$tcmp + 40e-9")           # four tone periods, ten reference cycles
     "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vcl" "xtop.xcore.dumpc=$vcl" > supply.ic

@@ -5,9 +5,9 @@
 //        loopprep pre PRINT_ALL
 //        loopprep saves PRE
 //        loopprep ic PRE [START] [--drop PREFIX] [NODE=V ...]
-//        loopprep fit VDD FTARGET P1 VC1 VF1 TREL1 P2 VC2 VF2 TREL2 P3 VC3 VF3 TREL3
+//        loopprep fit VDD FTARGET P1 VC1 VF1 TREL1 P2 VC2 VF2 TREL2 [P3 VC3 VF3 TREL3]
 //        loopprep flat P VDD
-//        loopprep place VDD TREL TREF ERR DREF DDIV P1 VC1 VF1 P2 VC2 VF2 P3 VC3 VF3 VC VF
+//        loopprep place VDD TREL TREF ERR DREF DDIV P1 VC1 VF1 P2 VC2 VF2 [P3 VC3 VF3] VC VF
 //        loopprep delay FILE VDD
 //        loopprep tr FILE VDD FROM TREF [CYCLES_OUT]
 #include "common.hpp"
@@ -283,39 +283,42 @@ static double mean_freq(const std::vector<double> &e, size_t a, size_t b) {
 }
 
 // Edges at (vc, vf), linear in both from P1, P2 (vc moved) and P3 (vf moved); index by index.
-static std::vector<double> edges_at(const OscRun &p1, const OscRun &p2, const OscRun &p3, double vc, double vf) {
-    size_t n = std::min({p1.clk.size(), p2.clk.size(), p3.clk.size()});
+// Without P3, vf must be P1's.
+static std::vector<double> edges_at(const OscRun &p1, const OscRun &p2, const OscRun *p3, double vc, double vf) {
+    if (!p3 && vf != p1.vf) fail("vf moved from P1's without a run that moves it (P3)");
+    size_t n = std::min(p1.clk.size(), p2.clk.size());
+    if (p3) n = std::min(n, p3->clk.size());
     std::vector<double> e(n);
     double tvco = (p1.clk.back() - p1.clk.front()) / (p1.clk.size() - 1);
     // the same start: the first edges line up, later ones part at the runs' frequency difference
-    if (std::fabs(p2.clk[0] - p1.clk[0]) > tvco / 4 || std::fabs(p3.clk[0] - p1.clk[0]) > tvco / 4)
+    if (std::fabs(p2.clk[0] - p1.clk[0]) > tvco / 4 || (p3 && std::fabs(p3->clk[0] - p1.clk[0]) > tvco / 4))
         fail("the oscillator runs do not start alike: their first clk45 edges lie a quarter cycle apart");
-    for (size_t i = 0; i < n; ++i)
-        e[i] = p1.clk[i] + (vc - p1.vc) * (p2.clk[i] - p1.clk[i]) / (p2.vc - p1.vc)
-                         + (vf - p1.vf) * (p3.clk[i] - p1.clk[i]) / (p3.vf - p1.vf);
+    for (size_t i = 0; i < n; ++i) {
+        e[i] = p1.clk[i] + (vc - p1.vc) * (p2.clk[i] - p1.clk[i]) / (p2.vc - p1.vc);
+        if (p3) e[i] += (vf - p1.vf) * (p3->clk[i] - p1.clk[i]) / (p3->vf - p1.vf);
+    }
     return e;
 }
 
-// Oscillator-alone runs: P2 moves vc and P3 moves vf. div_delay_s, fdiv's first rise after the
-// 16th clk45 edge from release, must lie within two ring cycles, since reset leaves out high.
-static int fit(char **argv) {
+// Oscillator-alone runs: P2 moves vc and P3, if given, vf. div_delay_s, fdiv's first rise after
+// the 16th clk45 edge from release, must lie within two ring cycles, since reset leaves out high.
+static int fit(int runs, char **argv) {
     double vdd = number(argv[2]), target = number(argv[3]);
     OscRun p[3];
     double trel[3];
-    for (int k = 0; k < 3; ++k) {
+    for (int k = 0; k < runs; ++k) {
         p[k] = osc_run(argv[4 + 4 * k], vdd, kStart, number(argv[5 + 4 * k]), number(argv[6 + 4 * k]));
         trel[k] = number(argv[7 + 4 * k]);
     }
-    if (p[1].vc == p[0].vc || p[2].vf == p[0].vf) fail("P2 must move vc and P3 vf");
+    if (p[1].vc == p[0].vc || (runs == 3 && p[2].vf == p[0].vf)) fail("P2 must move vc and P3 vf");
     const auto &e = p[0].clk;
     double f1 = mean_freq(e, 0, e.size() - 1);
     double f2 = mean_freq(p[1].clk, 0, p[1].clk.size() - 1);
-    double f3 = mean_freq(p[2].clk, 0, p[2].clk.size() - 1);
 
     // divider: fdiv's first rise against the 16th clk45 edge after release, from the run whose
     // release lies farthest from a clk45 edge
     double best_margin = -1, ddiv = 0;
-    for (int k = 0; k < 3; ++k) {
+    for (int k = 0; k < runs; ++k) {
         const auto &c = p[k].clk;
         size_t j = std::lower_bound(c.begin(), c.end(), trel[k]) - c.begin();
         if (j == 0 || j + 15 >= c.size()) fail("release outside an oscillator run");
@@ -326,9 +329,15 @@ static int fit(char **argv) {
     double tvco = 1 / f1;
     if (ddiv <= 0 || ddiv > 2 * tvco)
         fail("fdiv's first rise is not 16 clk45 edges after release (" + std::to_string(ddiv * 1e12) + " ps after the 16th)");
-    double kc = (f2 - f1) / (p[1].vc - p[0].vc), kf = (f3 - f1) / (p[2].vf - p[0].vf);
-    if (!(kc > 0) || !(kf > 0)) fail("the oscillator's gains are not positive");
-    std::printf("f_hz = %.6e\nkc_hz_per_v = %.6e\nkf_hz_per_v = %.6e\n", f1, kc, kf);
+    double kc = (f2 - f1) / (p[1].vc - p[0].vc);
+    if (!(kc > 0)) fail("the oscillator's gains are not positive");
+    std::printf("f_hz = %.6e\nkc_hz_per_v = %.6e\n", f1, kc);
+    if (runs == 3) {
+        double f3 = mean_freq(p[2].clk, 0, p[2].clk.size() - 1);
+        double kf = (f3 - f1) / (p[2].vf - p[0].vf);
+        if (!(kf > 0)) fail("the oscillator's gains are not positive");
+        std::printf("kf_hz_per_v = %.6e\n", kf);
+    }
     std::printf("vc_lock = %.6f\ndiv_delay_s = %.6e\nrelease_margin_s = %.3e\n", p[0].vc + (target - f1) / kc, ddiv, best_margin);
     return 0;
 }
@@ -349,13 +358,14 @@ static int flat(char **argv) {
 // The divider is released at the middle of the ring cycle after TREL, so fdiv first rises
 // DDIV after the 16th clk45 edge. The compared reference edge leads that fdiv edge by ERR, its
 // source DREF ahead of refb, and pump_en rises 30 ps after the reference edge before.
-static int place(char **argv) {
+static int place(int runs, char **argv) {
     double vdd = number(argv[2]), trel = number(argv[3]), tref = number(argv[4]);
     double err = number(argv[5]), dref = number(argv[6]), ddiv = number(argv[7]);
     OscRun p[3];
-    for (int k = 0; k < 3; ++k)
+    for (int k = 0; k < runs; ++k)
         p[k] = osc_run(argv[8 + 3 * k], vdd, kStart, number(argv[9 + 3 * k]), number(argv[10 + 3 * k]));
-    auto e = edges_at(p[0], p[1], p[2], number(argv[17]), number(argv[18]));
+    int at = 8 + 3 * runs;
+    auto e = edges_at(p[0], p[1], runs == 3 ? &p[2] : nullptr, number(argv[at]), number(argv[at + 1]));
     size_t j = std::lower_bound(e.begin(), e.end(), trel) - e.begin();
     if (j == 0 || j + 15 >= e.size()) fail("release time outside the oscillator run");
     double tdr = 0.5 * (e[j - 1] + e[j]);
@@ -427,8 +437,8 @@ static int run(int argc, char **argv) {
     if (mode == "pre" && argc == 3) return pre(argv[2]);
     if (mode == "searcherr" && argc == 5) return search_error(argv[2], number(argv[3]), number(argv[4]));
     if (mode == "oscfit" && argc == 9) return oscfit(argv);
-    if (mode == "fit" && argc == 16) return fit(argv);
-    if (mode == "place" && argc == 19) return place(argv);
+    if (mode == "fit" && (argc == 12 || argc == 16)) return fit(argc == 16 ? 3 : 2, argv);
+    if (mode == "place" && (argc == 16 || argc == 19)) return place(argc == 19 ? 3 : 2, argv);
     if (mode == "flat" && argc == 4) return flat(argv);
     if (mode == "tr" && (argc == 6 || argc == 7)) return tr(argv, argc == 7 ? argv[6] : nullptr);
     if (mode == "delay" && argc == 4) return delay(argv);
