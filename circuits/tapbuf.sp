@@ -40,7 +40,7 @@ N5p out w vdd vdd pmos_lvt l=20n nfin=12
 N5n out w vss vss nmos_lvt l=20n nfin=10
 N6p e u vdd vdd pmos_lvt l=20n nfin=12
 N6n e u vss vss nmos_lvt l=20n nfin=10
-* dummy lane, as out's 20 fF: u and w see the same Miller load, and e no 2 ps swing
+* dummy lane as on out: u sees w's Miller load; unloaded, e outran a 2 ps step at ff
 Cde e vss {20f*cfac}
 * wire loads
 Cwvb vb vss {0.15f*wire}
