@@ -2606,7 +2606,15 @@ inflated alike.
     (0.7 %) and the spur by 0.13 dB, both far inside their rows (10 ps, -30 dBc) and well below
     the 0.148 ps and 0.47 dB that the band bits' buffers moved them (item 43). They mix the
     step (item 9 found 2 ps against 1 ps moves a ring's figures by up to 0.09 %) and the taps'
-    larger current on the toned supply. Wall time by part: band search 2.4 minutes,
+    larger current on the toned supply. To part them, the after run's supply deck (new tap
+    buffer, same placement) was run again at 1 ps by hand (`ngspice -b` in a copy of its folder,
+    the bench's own supply and loopprep reads; 1863 CPU s): sj_pp_ps 1.0990, spur_dbc -55.02,
+    power_mw 2.3492, f_out_ghz 3.999633, error_pp_ps 2.4807, lock errors 0.993 and 1.264 ps. So
+    the taps' load alone moved the supply jitter from 1.0808 to 1.0990 ps (+1.7 %) and the spur
+    from -53.23 to -55.02 dBc, and the step from 1 to 2 ps moved them back by 0.025 ps (2.3 %)
+    and 1.66 dB. The spur, about 55 dB under the carrier, is the figure most sensitive to the
+    step; both steps leave it over 18 dB inside its row, and tt and ss have run this deck at
+    2 ps throughout. Wall time by part: band search 2.4 minutes,
     operating points and start 0.8, p1 to p3 3.6, the supply deck 17.9 (about 31 at 1 ps in the
     CI run).
 
