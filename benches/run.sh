@@ -186,12 +186,12 @@ case "$bench" in
     lsave="v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)"
     # No ring edges here, so 4 ps steps; at 5 and 10 ps a kit buffer stopped the run (tt). At ff
     # 4 ps stopped at the pumps' first pulse and 3 ps the frequency step at 119 ns, so there the
-    # kick starts at 3 ps and the frequency step at 2 ps. A run that stops is repeated at 2 ps,
-    # then at the ring's step.
+    # kick starts at 3 ps and the frequency step at 2 ps. A run that stops is repeated at each
+    # finer step of 2 and 1 ps.
     settle_run() {  # settle_run NAME TSTOP TCLOSE VC FIRST_STEP
       "$bin/loopprep" ic pre.dat start.dat --drop xtop.xosc "xtop.vc=$4" "xtop.xcore.dumpc=$4" > "$1.ic"
       local keep=$tmax step
-      for step in $5 2p $keep; do
+      for step in $(printf '%s\n' "$5" 2p 1p | awk '!seen[$0]++'); do
         tmax=$step
         fill "$1" "$2" "$3" "$3" 2n "$lsave" "$behav"
         if ( spice "$1.sp" "$1.log" ) 2> "$1.err"; then tmax=$keep; return 0; fi
