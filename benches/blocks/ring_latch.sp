@@ -69,38 +69,8 @@ xdb7 0 vddt bclk315 bq7 bq7 DFFHQNx1_ASAP7_75t_R
 save v(ap0) v(an0) v(vra) v(bp0) v(bn0) v(vrb)
 set wr_singlescale
 
-* Step by corner and temperature, as the osc bench takes it: 1 ps at tt and ff below 25 C, where
-* 2 ps collapses (tt -40 C at 4 uA, ff -40 C at 25 uA), and 2 ps elsewhere.
-set corner = none
-setcs corner = "$SIGNOFF_CORNER"
-setcs celsius = "$SIGNOFF_TEMP"
-strcmp differs "$celsius" ""
-if $differs = 0
-  echo "Error: ring_latch: SIGNOFF_TEMP is not set"
-  quit 1
-end
-let tc = $celsius
-let known = 0
-let tmx = 2e-12
-strcmp differs "$corner" "ss"
-if $differs = 0
-  let known = 1
-end
-foreach c tt ff
-  strcmp differs "$corner" "$c"
-  if $differs = 0
-    let known = 1
-    if tc < 25
-      let tmx = 1e-12
-    end
-  end
-end
-if known = 0
-  echo "Error: ring_latch: SIGNOFF_CORNER [$corner] is none of tt, ss and ff"
-  quit 1
-end
-set stp = "$&tmx"
-echo "ring_latch: corner $corner, $celsius C, step $stp s"
+* 2 ps at every corner: with the taps' dummy lane it no longer collapses at -40 C
+set stp = 2p
 
 * 4 uA, 6 ns
 * At 80 uA the ring runs at 0.77 (ff -40 C) to 1.05 GHz (125 C) and starts within 1.2 ns (ss

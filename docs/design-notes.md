@@ -2553,6 +2553,143 @@ inflated alike.
     0.086 to 0.102, 0.144, 0.091 /V) by the same (item 27); and pump_offset (2.84, 3.21, 2.63 to
     5.91, 8.84, 4.58 ps) by the seeded PFD (item 25), which leaves it unmet at tt and ss.
 
+47. Tap buffer: a dummy lane on the dummy output, and the whole ff decks at 2 ps (the fifth
+    attempt at 2 ps, the first to change the circuit instead of the solver). Item 41 found the
+    first node to fail: the dummy output e of a tap buffer, loaded by its own drains and 0.15 fF,
+    swinging 0.44 V in one 2 ps step. e now carries a 20 fF dummy lane like the real output's
+    (circuits/tapbuf.sp, Cde; section "vco_ring, tapbuf"), which also gives the two second-stage
+    nodes u and w the same Miller load. With it the loop bench's p1 deck of the CI run of 52845db
+    at ff -40 C ran its 8 ns at 2 ps (211 CPU s, against about 6.2 CPU minutes at 1 ps in item
+    45), and so did its 1.5 ns start deck (43 CPU s). No other deck stopped after that, so no
+    other node needed a change: the band search's ring runs, the start deck, p1 to p4, the
+    ten-cycle deck and the supply deck all ran at 2 ps in the bench runs of items 48 and 49, and
+    benches/run.sh no longer sets 1 ps at ff. The osc bench's ring deck (ring.sp, two points of
+    the ff -40 C job of the CI run, by hand with the new tap buffer) also ran at 2 ps, in 31 CPU
+    s; that bench still sets 1 ps below 25 C. The tap buffer is in every bench with the
+    oscillator. Before (commit ac5f673) and after (commit bce33e7), `benches/command.sh osc tt`
+    and `benches/command.sh block CORNER tap_duty`, schematic:
+
+    | figure | before | after |
+    |---|---|---|
+    | osc tt 25 C: bands 3.6 / 4.0 / 4.4 GHz, gain ratio, band_4g0 | 7 / 7 / 8, 10.000, 9 | 7 / 7 / 8, 10.000, 9 |
+    | osc tt 25 C: Kc, Kf (MHz/V), runs_fine_step | 3790.3, 379.0, 0 | 3790.4, 379.0, 0 |
+    | tap duty tt 25 C: duty min to max (%), third current | 50.198 to 50.257 | 50.195 to 50.254 |
+    | tap duty tt 25 C: quad error (deg), three currents | 0.137, 0.148, 0.157 | 0.136, 0.147, 0.156 |
+    | tap duty ff -40 C: duty min to max (%), first current | 50.046 to 50.598 | 50.039 to 50.592 |
+    | tap duty ff -40 C: quad error (deg), three currents | 0.623, 0.597, 0.565 | 0.622, 0.598, 0.565 |
+    | CPU s: osc tt, tap duty tt, tap duty ff | 92.7, 313.9, 333.6 | 76.5, 286.4, 330.9 |
+
+    The ring's frequency at each bench current is the same to its printed digit, duty moves by
+    0.003 to 0.007 % and the quadrature error by 0.001 deg, against the tap's own 0.1 to 0.6 deg
+    and the bench's 46 to 54 % rows. The quad bench (its own decks at tt, not run here) should
+    move by as little, duty within about 0.01 % and the quadrature error within about 0.01 deg
+    of its last figures (3.358 deg, 49.656 to 51.237 %). The taps draw about
+    0.28 mW more at 4 GHz (eight times 20 fF x cfac at vdd squared times f), which the supply
+    bench's power shows (item 48). The tap duty bench's currents give 1.6 to 2.3 GHz on this
+    ring, not the 3.6 to 4.4 GHz its comments name; they are set in its deck, which is another
+    bench's.
+
+48. Supply bench at ff -40 C with every whole deck at 2 ps (item 47's tap buffer). Before: the
+    CI run of 52845db (same decks at 1 ps, its job at nice 0 beside the other benches). After:
+    `benches/command.sh supply ff` on commit bce33e7 with the runs of items 47 and 50 beside it
+    (two at most; load 5 to 9 on 8 cores), schematic:
+
+    | figure | before (1 ps) | after (2 ps) |
+    |---|---|---|
+    | band search: band, vc for 4.0 GHz | 7, 0.33116 V | 7, 0.33124 V |
+    | probes at bands 2, 15, 29 (GHz) | 3.0184, 5.4956, 7.3412 | 3.0183, 5.4936, 7.3366 |
+    | osc_f_hz, osc_kc_hz_per_v | 4.004867e9, 4.757060e9 | 4.004919e9, 4.759753e9 |
+    | osc_vc_lock, osc_div_delay_s | 0.330137, 134.21 ps | 0.330207, 134.86 ps |
+    | sj_pp_ps (supply jitter) | 1.0808 | 1.0736 |
+    | spur_dbc | -53.23 | -53.36 |
+    | power_mw | 2.0666 | 2.3506 |
+    | f_out_ghz, error_pp_ps | 3.999579, 2.1987 | 3.999581, 2.2008 |
+    | lock_edges, lock_err_first_ps, lock_err_last_ps | 10, 1.511, 2.502 | 10, 1.566, 2.387 |
+    | cpu_s, wall_s | 2967.8, 2325 | 1998.5, 1488 |
+
+    No run stopped and none was repeated at 1 ps. The power rises by 0.284 mW, the eight dummy
+    lanes' 8 x 16 fF x 0.735 V squared x 4 GHz (0.277 mW). The supply jitter falls by 0.007 ps
+    (0.7 %) and the spur by 0.13 dB, both far inside their rows (10 ps, -30 dBc) and well below
+    the 0.148 ps and 0.47 dB that the band bits' buffers moved them (item 43). They mix the
+    step (item 9 found 2 ps against 1 ps moves a ring's figures by up to 0.09 %) and the taps'
+    larger current on the toned supply. To part them, the after run's supply deck (new tap
+    buffer, same placement) was run again at 1 ps by hand (`ngspice -b` in a copy of its folder,
+    the bench's own supply and loopprep reads; 1863 CPU s): sj_pp_ps 1.0990, spur_dbc -55.02,
+    power_mw 2.3492, f_out_ghz 3.999633, error_pp_ps 2.4807, lock errors 0.993 and 1.264 ps. So
+    the taps' load alone moved the supply jitter from 1.0808 to 1.0990 ps (+1.7 %) and the spur
+    from -53.23 to -55.02 dBc, and the step from 1 to 2 ps moved them back by 0.025 ps (2.3 %)
+    and 1.66 dB. The spur, about 55 dB under the carrier, is the figure most sensitive to the
+    step; both steps leave it over 18 dB inside its row, and tt and ss have run this deck at
+    2 ps throughout. Wall time by part: band search 2.4 minutes,
+    operating points and start 0.8, p1 to p3 3.6, the supply deck 17.9 (about 31 at 1 ps in the
+    CI run).
+
+49. Loop bench at ff -40 C with every whole deck at 2 ps (item 47). Before: the CI run of
+    52845db (1 ps). After: `benches/command.sh loop ff` on commit 6bab7d7 (whose supply change,
+    item 51, leaves the loop bench's decks as they were), alone but for other helpers' runs
+    (load 6 to 10 on 8 cores), schematic:
+
+    | figure | before (1 ps) | after (2 ps) |
+    |---|---|---|
+    | band search: bands and vc for 3.6 / 4.0 / 4.4 GHz | 5 / 7 / 9 at 0.33300 / 0.33007 / 0.33297 V | 5 / 7 / 9 at 0.33301 / 0.33014 / 0.33317 V |
+    | osc_f_hz, osc_kc_hz_per_v, osc_kf_hz_per_v | 3.999645e9, 4.750800e9, 4.996621e8 | 3.999581e9, 4.755411e9, 5.002504e8 |
+    | osc_vc_lock, osc_div_delay_s, osc_flat_pct | 0.330145, 134.19 ps, 0.0262 | 0.330228, 134.82 ps, 0.0231 |
+    | kick_ps, residual_ps, settled, settle_ns | 157.663, 15.5752, 1, 32 | 157.812, 15.5707, 1, 32 |
+    | freq_kick_ps, freq_residual_ps, freq_settled | 170.03, 1084.01, 0 | 169.963, 1080.5, 0 |
+    | agree_phase_pct, agree_freq_pct, freq_step_mhz | 4.44075, 1.68959, 135.762 | 4.43736, 1.69213, 135.556 |
+    | power_mw (ten-cycle deck) | 2.0739 | 2.3585 |
+    | tr_edges, tr_err_first_ps, tr_err_last_ps, tr_vf_move_mv | 10, 29.990, 4.706, 7.366 | 10, 30.007, 4.361, 7.266 |
+    | cpu_s, wall_s | 5771.2, 2359 | 4535.5, 1778 |
+
+    No run stopped and none was repeated at 1 ps. CPU minutes by run (sampled every 5 s): tr
+    17.2 (over 29.0 at 1 ps, item 45), p4 6.1 (10.4), settle 12.7 and settlef 22.0 (their steps
+    unchanged, 13.3 and 26.1). Wall time by part: band search 2.5 minutes, operating points and
+    start 0.8, p1's 8 ns inside p4 3.6, then the settling runs and the ten-cycle deck side by
+    side, the ten-cycle deck ending after 18.2 minutes and the frequency step after 23.0. So the
+    frequency-step settling run (2 ps, behavioural oscillator) is now this bench's critical path,
+    and item 50 did not shorten it. The oscillator's fitted gains move by 0.1 % (Kc 0.10 %, Kf
+    0.12 %), about what 2 ps against 1 ps moved the ring's figures in item 9 (up to 0.09 %), with
+    the taps' load added. The settling figures follow by 0.3 % or less (freq_residual_ps 0.3 %,
+    the kick and the agreements 0.1 to 0.2 %), and the frequency step stays unsettled at ff in
+    both runs (freq_settled 0). The ten-cycle deck's last error moves from 4.71 to 4.36 ps,
+    against a 30 ps start and the 100 ps lock window: it starts 0.08 mV higher in vc, at another
+    step, and its taps draw 0.28 mW more, which the power shows.
+
+50. The settling runs at ff at the tt step (4 ps). They have no tap buffer (the behavioural
+    oscillator and divider stand in for dolmen_osc), so item 47 cannot reach them. The kick run
+    of the CI run of 52845db at ff (settle.sp, 136 ns) at a 4 ps maximum step stopped at
+    10.10 ns, where ngspice names the bench's reference buffer (xbref.n_m0_s). Saving every node
+    from 9.9 ns showed the PFD's up and upb switching by 0.33 V a step at the pumps' first pulse,
+    and no node swinging past the rails. That is the PFD driving the pumps' switch gates, not an unloaded
+    node, so no sound load change was found in the time left, and the settling runs keep 3 ps
+    (kick) and 2 ps (frequency step) at ff. Hand run (`ngspice -b`, schematic) in a copy of that
+    run's folder.
+
+51. Supply bench: the fit on two oscillator runs (item 45's open cut). The bench's lock point
+    and placement are at vf0, where the third run's (p3, vf moved) term is zero, so it gave only
+    kf, which the bench never reads, and a third release for the divider's delay. The delay is
+    read from the run whose release lies farthest from a clk45 edge, and in all six loop and
+    supply jobs of the CI run of 52845db and in item 48 that run was p1 or p2: `loopprep fit` on
+    their p1 and p2 alone gives the same f, Kc, vc_lock, divider delay and release margin to
+    every printed digit (margins 86 to 116 ps). Releases 80 ps apart, as p1's and p2's are,
+    leave one of them at least 40 ps from a clk45 edge at 4 GHz, and the fit still fails when
+    fdiv's first rise is not 16 edges after release. So the supply bench now runs p1 and p2 only
+    (benches/run.sh; loopprep fit and place take P3 as optional, and place without it requires
+    vf at P1's). The loop bench keeps all three, for kf. Before: item 48's after run (commit
+    bce33e7). After: `benches/command.sh supply ff` on commit 6bab7d7, schematic. The placement
+    (reference at 2.556355 ns, pump_en at 2.618882 ns, divider release at 2.579260 ns) and the
+    supply deck are the same, and so is every figure to its last digit (sj_pp_ps 1.0736,
+    spur_dbc -53.36, power_mw 2.3506, f_out_ghz 3.999581, error_pp_ps 2.2008, lock_edges 10,
+    lock errors 1.566 and 2.387 ps; f, Kc, vc_lock, divider delay and release margin as in item
+    48). CPU 1829.3 against 1998.5 s; wall 1557 against 1488 s, with item 48's 1 ps supply deck
+    running beside it (load 7 to 10). p3 was one 8 ns whole deck at 2 ps beside p1 and p2, about
+    3 CPU minutes, and not on the bench's critical path, so it saves CPU and no wall time.
+
+52. benches/osc/lockpoint.sh built the latch holds and the stack holds in two loops over the
+    same seven dividers; one loop now builds both. The two strings, built by the old and new
+    lines with vdd at 0.735 V, are the same byte for byte (same md5), so the band search's decks
+    are unchanged; the band searches of items 48, 49 and 51 ran on it (commit ac5f673).
+
 55. Where the model bench's CPU goes. Each ngspice run of `MODEL_JOBS=3 benches/command.sh model
     tt` timed on its own (user and system CPU by /usr/bin/time), on commit 4dc21c7, whose decks are
     those of the CI run of 52845db (schematic, machine loaded 2 to 6 on 8 cores):
@@ -3033,143 +3170,30 @@ inflated alike.
     PFD transient was tried at 2 and 5 ps in attempt 25 and moved up - dn by 0.26 and 0.72 ps,
     too much for a row 5 ps wide.
 
-47. Tap buffer: a dummy lane on the dummy output, and the whole ff decks at 2 ps (the fifth
-    attempt at 2 ps, the first to change the circuit instead of the solver). Item 41 found the
-    first node to fail: the dummy output e of a tap buffer, loaded by its own drains and 0.15 fF,
-    swinging 0.44 V in one 2 ps step. e now carries a 20 fF dummy lane like the real output's
-    (circuits/tapbuf.sp, Cde; section "vco_ring, tapbuf"), which also gives the two second-stage
-    nodes u and w the same Miller load. With it the loop bench's p1 deck of the CI run of 52845db
-    at ff -40 C ran its 8 ns at 2 ps (211 CPU s, against about 6.2 CPU minutes at 1 ps in item
-    45), and so did its 1.5 ns start deck (43 CPU s). No other deck stopped after that, so no
-    other node needed a change: the band search's ring runs, the start deck, p1 to p4, the
-    ten-cycle deck and the supply deck all ran at 2 ps in the bench runs of items 48 and 49, and
-    benches/run.sh no longer sets 1 ps at ff. The osc bench's ring deck (ring.sp, two points of
-    the ff -40 C job of the CI run, by hand with the new tap buffer) also ran at 2 ps, in 31 CPU
-    s; that bench still sets 1 ps below 25 C. The tap buffer is in every bench with the
-    oscillator. Before (commit ac5f673) and after (commit bce33e7), `benches/command.sh osc tt`
-    and `benches/command.sh block CORNER tap_duty`, schematic:
+78. ringstart at 2 ps at -40 C too, with the taps' dummy lane (item 47). Item 70 kept 1 ps at tt
+    and ff below 25 C, where 2 ps stopped at 0.167 ns. With the dummy lane the same deck ran at
+    2 ps at both (`benches/block.sh` on a copy of ring_latch.sp with the step forced, commit
+    5969ad6 with item 47 merged, schematic). Start times (ns) of the rings a and b at 4 and 25 uA:
 
-    | figure | before | after |
-    |---|---|---|
-    | osc tt 25 C: bands 3.6 / 4.0 / 4.4 GHz, gain ratio, band_4g0 | 7 / 7 / 8, 10.000, 9 | 7 / 7 / 8, 10.000, 9 |
-    | osc tt 25 C: Kc, Kf (MHz/V), runs_fine_step | 3790.3, 379.0, 0 | 3790.4, 379.0, 0 |
-    | tap duty tt 25 C: duty min to max (%), third current | 50.198 to 50.257 | 50.195 to 50.254 |
-    | tap duty tt 25 C: quad error (deg), three currents | 0.137, 0.148, 0.157 | 0.136, 0.147, 0.156 |
-    | tap duty ff -40 C: duty min to max (%), first current | 50.046 to 50.598 | 50.039 to 50.592 |
-    | tap duty ff -40 C: quad error (deg), three currents | 0.623, 0.597, 0.565 | 0.622, 0.598, 0.565 |
-    | CPU s: osc tt, tap duty tt, tap duty ff | 92.7, 313.9, 333.6 | 76.5, 286.4, 330.9 |
+    | point | 1 ps, CI run of 52845db | 1 ps, dummy lane | 2 ps, dummy lane |
+    |---|---|---|---|
+    | ff -40 C | 0.180, 0.255, 0.131, 0.097 | 0.180, 0.255, 0.131, 0.097 | 0.181, 0.255, 0.131, 0.099 |
+    | tt -40 C | 0.246, 0.267, 0.132, 0.102 | not run | 0.247, 0.269, 0.133, 0.103 |
 
-    The ring's frequency at each bench current is the same to its printed digit, duty moves by
-    0.003 to 0.007 % and the quadrature error by 0.001 deg, against the tap's own 0.1 to 0.6 deg
-    and the bench's 46 to 54 % rows. The quad bench (its own decks at tt, not run here) should
-    move by as little, duty within about 0.01 % and the quadrature error within about 0.01 deg
-    of its last figures (3.358 deg, 49.656 to 51.237 %). The taps draw about
-    0.28 mW more at 4 GHz (eight times 20 fF x cfac at vdd squared times f), which the supply
-    bench's power shows (item 48). The tap duty bench's currents give 1.6 to 2.3 GHz on this
-    ring, not the 3.6 to 4.4 GHz its comments name; they are set in its deck, which is another
-    bench's.
+    Every ring starts, each start within 2 ps (one step) of the 1 ps run, and the dummy lane
+    moved none at 1 ps. Applied: ring_latch.sp now runs 2 ps at every corner.
+    `TEMP=-40 benches/command.sh block ff ring_latch` then took 129.2 CPU s (228.3 at 1 ps in
+    item 70, 386.7 in the CI run), with the figures of the last column.
 
-48. Supply bench at ff -40 C with every whole deck at 2 ps (item 47's tap buffer). Before: the
-    CI run of 52845db (same decks at 1 ps, its job at nice 0 beside the other benches). After:
-    `benches/command.sh supply ff` on commit bce33e7 with the runs of items 47 and 50 beside it
-    (two at most; load 5 to 9 on 8 cores), schematic:
-
-    | figure | before (1 ps) | after (2 ps) |
-    |---|---|---|
-    | band search: band, vc for 4.0 GHz | 7, 0.33116 V | 7, 0.33124 V |
-    | probes at bands 2, 15, 29 (GHz) | 3.0184, 5.4956, 7.3412 | 3.0183, 5.4936, 7.3366 |
-    | osc_f_hz, osc_kc_hz_per_v | 4.004867e9, 4.757060e9 | 4.004919e9, 4.759753e9 |
-    | osc_vc_lock, osc_div_delay_s | 0.330137, 134.21 ps | 0.330207, 134.86 ps |
-    | sj_pp_ps (supply jitter) | 1.0808 | 1.0736 |
-    | spur_dbc | -53.23 | -53.36 |
-    | power_mw | 2.0666 | 2.3506 |
-    | f_out_ghz, error_pp_ps | 3.999579, 2.1987 | 3.999581, 2.2008 |
-    | lock_edges, lock_err_first_ps, lock_err_last_ps | 10, 1.511, 2.502 | 10, 1.566, 2.387 |
-    | cpu_s, wall_s | 2967.8, 2325 | 1998.5, 1488 |
-
-    No run stopped and none was repeated at 1 ps. The power rises by 0.284 mW, the eight dummy
-    lanes' 8 x 16 fF x 0.735 V squared x 4 GHz (0.277 mW). The supply jitter falls by 0.007 ps
-    (0.7 %) and the spur by 0.13 dB, both far inside their rows (10 ps, -30 dBc) and well below
-    the 0.148 ps and 0.47 dB that the band bits' buffers moved them (item 43). They mix the
-    step (item 9 found 2 ps against 1 ps moves a ring's figures by up to 0.09 %) and the taps'
-    larger current on the toned supply. To part them, the after run's supply deck (new tap
-    buffer, same placement) was run again at 1 ps by hand (`ngspice -b` in a copy of its folder,
-    the bench's own supply and loopprep reads; 1863 CPU s): sj_pp_ps 1.0990, spur_dbc -55.02,
-    power_mw 2.3492, f_out_ghz 3.999633, error_pp_ps 2.4807, lock errors 0.993 and 1.264 ps. So
-    the taps' load alone moved the supply jitter from 1.0808 to 1.0990 ps (+1.7 %) and the spur
-    from -53.23 to -55.02 dBc, and the step from 1 to 2 ps moved them back by 0.025 ps (2.3 %)
-    and 1.66 dB. The spur, about 55 dB under the carrier, is the figure most sensitive to the
-    step; both steps leave it over 18 dB inside its row, and tt and ss have run this deck at
-    2 ps throughout. Wall time by part: band search 2.4 minutes,
-    operating points and start 0.8, p1 to p3 3.6, the supply deck 17.9 (about 31 at 1 ps in the
-    CI run).
-
-49. Loop bench at ff -40 C with every whole deck at 2 ps (item 47). Before: the CI run of
-    52845db (1 ps). After: `benches/command.sh loop ff` on commit 6bab7d7 (whose supply change,
-    item 51, leaves the loop bench's decks as they were), alone but for other helpers' runs
-    (load 6 to 10 on 8 cores), schematic:
-
-    | figure | before (1 ps) | after (2 ps) |
-    |---|---|---|
-    | band search: bands and vc for 3.6 / 4.0 / 4.4 GHz | 5 / 7 / 9 at 0.33300 / 0.33007 / 0.33297 V | 5 / 7 / 9 at 0.33301 / 0.33014 / 0.33317 V |
-    | osc_f_hz, osc_kc_hz_per_v, osc_kf_hz_per_v | 3.999645e9, 4.750800e9, 4.996621e8 | 3.999581e9, 4.755411e9, 5.002504e8 |
-    | osc_vc_lock, osc_div_delay_s, osc_flat_pct | 0.330145, 134.19 ps, 0.0262 | 0.330228, 134.82 ps, 0.0231 |
-    | kick_ps, residual_ps, settled, settle_ns | 157.663, 15.5752, 1, 32 | 157.812, 15.5707, 1, 32 |
-    | freq_kick_ps, freq_residual_ps, freq_settled | 170.03, 1084.01, 0 | 169.963, 1080.5, 0 |
-    | agree_phase_pct, agree_freq_pct, freq_step_mhz | 4.44075, 1.68959, 135.762 | 4.43736, 1.69213, 135.556 |
-    | power_mw (ten-cycle deck) | 2.0739 | 2.3585 |
-    | tr_edges, tr_err_first_ps, tr_err_last_ps, tr_vf_move_mv | 10, 29.990, 4.706, 7.366 | 10, 30.007, 4.361, 7.266 |
-    | cpu_s, wall_s | 5771.2, 2359 | 4535.5, 1778 |
-
-    No run stopped and none was repeated at 1 ps. CPU minutes by run (sampled every 5 s): tr
-    17.2 (over 29.0 at 1 ps, item 45), p4 6.1 (10.4), settle 12.7 and settlef 22.0 (their steps
-    unchanged, 13.3 and 26.1). Wall time by part: band search 2.5 minutes, operating points and
-    start 0.8, p1's 8 ns inside p4 3.6, then the settling runs and the ten-cycle deck side by
-    side, the ten-cycle deck ending after 18.2 minutes and the frequency step after 23.0. So the
-    frequency-step settling run (2 ps, behavioural oscillator) is now this bench's critical path,
-    and item 50 did not shorten it. The oscillator's fitted gains move by 0.1 % (Kc 0.10 %, Kf
-    0.12 %), about what 2 ps against 1 ps moved the ring's figures in item 9 (up to 0.09 %), with
-    the taps' load added. The settling figures follow by 0.3 % or less (freq_residual_ps 0.3 %,
-    the kick and the agreements 0.1 to 0.2 %), and the frequency step stays unsettled at ff in
-    both runs (freq_settled 0). The ten-cycle deck's last error moves from 4.71 to 4.36 ps,
-    against a 30 ps start and the 100 ps lock window: it starts 0.08 mV higher in vc, at another
-    step, and its taps draw 0.28 mW more, which the power shows.
-
-50. The settling runs at ff at the tt step (4 ps). They have no tap buffer (the behavioural
-    oscillator and divider stand in for dolmen_osc), so item 47 cannot reach them. The kick run
-    of the CI run of 52845db at ff (settle.sp, 136 ns) at a 4 ps maximum step stopped at
-    10.10 ns, where ngspice names the bench's reference buffer (xbref.n_m0_s). Saving every node
-    from 9.9 ns showed the PFD's up and upb switching by 0.33 V a step at the pumps' first pulse,
-    and no node swinging past the rails. That is the PFD driving the pumps' switch gates, not an unloaded
-    node, so no sound load change was found in the time left, and the settling runs keep 3 ps
-    (kick) and 2 ps (frequency step) at ff. Hand run (`ngspice -b`, schematic) in a copy of that
-    run's folder.
-
-51. Supply bench: the fit on two oscillator runs (item 45's open cut). The bench's lock point
-    and placement are at vf0, where the third run's (p3, vf moved) term is zero, so it gave only
-    kf, which the bench never reads, and a third release for the divider's delay. The delay is
-    read from the run whose release lies farthest from a clk45 edge, and in all six loop and
-    supply jobs of the CI run of 52845db and in item 48 that run was p1 or p2: `loopprep fit` on
-    their p1 and p2 alone gives the same f, Kc, vc_lock, divider delay and release margin to
-    every printed digit (margins 86 to 116 ps). Releases 80 ps apart, as p1's and p2's are,
-    leave one of them at least 40 ps from a clk45 edge at 4 GHz, and the fit still fails when
-    fdiv's first rise is not 16 edges after release. So the supply bench now runs p1 and p2 only
-    (benches/run.sh; loopprep fit and place take P3 as optional, and place without it requires
-    vf at P1's). The loop bench keeps all three, for kf. Before: item 48's after run (commit
-    bce33e7). After: `benches/command.sh supply ff` on commit 6bab7d7, schematic. The placement
-    (reference at 2.556355 ns, pump_en at 2.618882 ns, divider release at 2.579260 ns) and the
-    supply deck are the same, and so is every figure to its last digit (sj_pp_ps 1.0736,
-    spur_dbc -53.36, power_mw 2.3506, f_out_ghz 3.999581, error_pp_ps 2.2008, lock_edges 10,
-    lock errors 1.566 and 2.387 ps; f, Kc, vc_lock, divider delay and release margin as in item
-    48). CPU 1829.3 against 1998.5 s; wall 1557 against 1488 s, with item 48's 1 ps supply deck
-    running beside it (load 7 to 10). p3 was one 8 ns whole deck at 2 ps beside p1 and p2, about
-    3 CPU minutes, and not on the bench's critical path, so it saves CPU and no wall time.
-
-52. benches/osc/lockpoint.sh built the latch holds and the stack holds in two loops over the
-    same seven dividers; one loop now builds both. The two strings, built by the old and new
-    lines with vdd at 0.735 V, are the same byte for byte (same md5), so the band search's decks
-    are unchanged; the band searches of items 48, 49 and 51 ran on it (commit ac5f673).
-
+79. srcsupply at 2 ps at ff, with the taps' dummy lane: not taken. `benches/block.sh` at ff
+    -40 C on a copy of src_supply.sp with 2 ps (commit 5969ad6, schematic) ran to its end, but
+    its 1.8 ns band probes picked band 6 (f 3.9958 GHz, didv_per_v 0.08904) where the 1 ps
+    deck, same commit, picked band 5 (3.7908 GHz, 0.09168; the CI run of 52845db 0.09130, band
+    5). The row's figure is read at the picked band, so a step that moves the pick moves the
+    figure by another band's rejection (3 %), more than the step may. The deck keeps 1 ps at ff.
+    Found on the way, not changed: the 1 ps probes pick band 5 although its 25 ns run gives
+    3.79 GHz against band 6's 4.00 GHz; the probes' 1.8 ns from the deck's start read the ring
+    before it settles.
 
 ## Logic flow
 
