@@ -2684,6 +2684,16 @@ inflated alike.
     lines with vdd at 0.735 V, are the same byte for byte (same md5), so the band search's decks
     are unchanged; the band searches of items 48, 49 and 51 ran on it (commit ac5f673).
 
+53. The settling runs' fallback. A settling run that stops is run again at finer steps. Its
+    last fallback was the ring's step, so with item 47 it became 2 ps at ff too, and a stop at
+    2 ps would have been repeated at 2 ps. Each run now falls back to 2 ps and then 1 ps, each
+    step once, at every corner (at tt and ss the list was 4, 2 and again 2 ps). No settling run
+    stopped in the runs of item 49 or of this item, so the decks are those of item 49.
+    `benches/command.sh loop ff` on commit 8646f95 (schematic) printed item 49's figures to their
+    last digit through the band search, the fit and the kick's settling run (band 7 at vc
+    0.33014 V, vc_lock 0.330228, kick 157.812 ps, residual 15.5707 ps, tr_rerun 0), with no stop
+    in any run; its frequency step and ten-cycle deck had not ended when this was written.
+
 
 ## Logic flow
 
