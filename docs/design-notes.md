@@ -2694,7 +2694,7 @@ inflated alike.
     0.33014 V, vc_lock 0.330228, kick 157.812 ps, residual 15.5707 ps, tr_rerun 0), with no stop
     in any run, and so did its frequency step and ten-cycle deck (tr_err_last_ps 4.361,
     freq_residual_ps 1080.5). cpu_s 4893.6, wall_s 1943, against 4535.5 and 1778 in item 49, on
-    a machine loaded more.
+    a machine loaded more (cpu_ratio, a ratio of CPU times, 220446 against 186412).
 
 
 ## Logic flow
