@@ -2690,6 +2690,18 @@ inflated alike.
     lines with vdd at 0.735 V, are the same byte for byte (same md5), so the band search's decks
     are unchanged; the band searches of items 48, 49 and 51 ran on it (commit ac5f673).
 
+53. The settling runs' fallback. A settling run that stops is run again at finer steps. Its
+    last fallback was the ring's step, so with item 47 it became 2 ps at ff too, and a stop at
+    2 ps would have been repeated at 2 ps. Each run now falls back to 2 ps and then 1 ps, each
+    step once, at every corner (at tt and ss the list was 4, 2 and again 2 ps). No settling run
+    stopped in the runs of item 49 or of this item, so the decks are those of item 49.
+    `benches/command.sh loop ff` on commit 8646f95 (schematic) printed item 49's figures to their
+    last digit through the band search, the fit and the kick's settling run (band 7 at vc
+    0.33014 V, vc_lock 0.330228, kick 157.812 ps, residual 15.5707 ps, tr_rerun 0), with no stop
+    in any run, and so did its frequency step and ten-cycle deck (tr_err_last_ps 4.361,
+    freq_residual_ps 1080.5). cpu_s 4893.6, wall_s 1943, against 4535.5 and 1778 in item 49, on
+    a machine loaded more (cpu_ratio, a ratio of CPU times, 220446 against 186412).
+
 55. Where the model bench's CPU goes. Each ngspice run of `MODEL_JOBS=3 benches/command.sh model
     tt` timed on its own (user and system CPU by /usr/bin/time), on commit 4dc21c7, whose decks are
     those of the CI run of 52845db (schematic, machine loaded 2 to 6 on 8 cores):
