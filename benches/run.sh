@@ -291,6 +291,8 @@ case "$bench" in
     tcmp=$(calc "$ten - 30e-12 + $tref")   # the first compared reference edge
     tend=$(calc "$tcmp + 40e-9")           # four tone periods, ten reference cycles
     "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vcl" "xtop.xcore.dumpc=$vcl" > supply.ic
+    # 1.25 ps: 200 steps a cycle at 4 GHz, for a jitter figure
+    tmax=1.25p
     fill supply "$(calc "$tend + 0.3e-9")" "$ten" "$tdr" "$tref0" "v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(clk0)"
     # band bits through kit buffers on the tone's vdd, as the logic drives them
     sed -i -e 's/^vsup vdd 0 {vdd}$/vsup vdd 0 sin({vdd} 5m 100e6)/' \
