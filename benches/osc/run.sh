@@ -24,9 +24,7 @@ for f in "$run/header.spice" "$run/cells.spice" "$bin"; do
 done
 export SPICE_USERINIT_DIR=${SPICE_USERINIT_DIR:-$root/build/spice}
 vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)
-temp=$(sed -n 's/^\.temp *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)
-process=$(sed -n 's/^\.include .*7nm_\([A-Z]*\)\.pm.*/\1/p' "$run/header.spice" | head -1)
-[ -n "$vdd" ] && [ -n "$temp" ] && [ -n "$process" ] || { echo "osc: no vdd, temp or process in header.spice" >&2; exit 1; }
+[ -n "$vdd" ] || { echo "osc: no vdd in header.spice" >&2; exit 1; }
 cp "$here/dc.sp" "$here/dcw.sp" "$here/ring.sp" "$run/"
 cd "$run"
 rm -f dc[0-9]* df[0-9]* dcw dfw dcw[0-9]* dfw[0-9]* dxw[0-9]* ring[0-9]* chk[0-9]* ring_*.sp ring_*.log ring.log \
@@ -147,10 +145,9 @@ ring_pass() {  # ring_pass POINTS...
 # every point's log lines, for meas/osc
 gather() { cat ring_*.log > ring.log; }
 
-# Ring points run at 2 ps, and at 1 ps below 25 C at tt and ff, because 12 of the 14 points
-# stopped at 2 ps at tt -40 C, and all 14 at ff -40 C and ff 10 C.
+# Ring points run at 2 ps at every corner. They stopped there at tt and ff below 25 C until
+# the tap buffer's dummy output got its lane's load; a point that still stops runs again at 1 ps.
 step=2p
-if [ "$process" != SS ] && awk -v t="$temp" 'BEGIN { exit !(t < 25) }'; then step=1p; fi
 case "${OSC_MAX_STEP:-}" in
   "") ;;
   1p) step=1p ;;
