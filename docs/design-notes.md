@@ -3169,7 +3169,29 @@ inflated alike.
     same seven dividers; one loop now builds both. The two strings, built by the old and new
     lines with vdd at 0.735 V, are the same byte for byte (same md5), so the band search's decks
     are unchanged; the band searches of items 48, 49 and 51 ran on it (commit ac5f673).
+80. Osc bench: ring points at 2 ps at every corner. Applied. The bench ran them at 1 ps at tt
+    and ff below 25 C, where they stopped at 2 ps (item 58) until the tap buffer's dummy output
+    got its lane's load (item 47). Before: commit cdff78f, `TEMP=-40 benches/command.sh osc ff`
+    and `TEMP=-40 benches/command.sh osc tt` (wire 1), run side by side. After: commit bce6c43,
+    the same commands, one after the other. Schematic:
 
+    | figure | ff -40 C: 1 ps / 2 ps | tt -40 C: 1 ps / 2 ps |
+    |---|---|---|
+    | ring points, runs_fine_step | 4, 0 / 4, 0 | 5, 0 / 5, 0 |
+    | bands 3.6 / 4.0 / 4.4 GHz, band_4g0 | 7 / 7 / 7, 6 / the same | 7 / 8 / 7, 10 / the same |
+    | gain ratio | 9.982 / 9.982 | 9.976 / 9.976 |
+    | Kc, Kf (MHz/V) | 5081.7, 509.1 / 5076.6, 508.6 | 4140.2, 415.0 / 4137.2, 414.7 |
+    | ring f (GHz), lowest to highest point | 3.5811, 3.9991, 4.3889, 4.7545 / 3.5810, 3.9987, 4.3879, 4.7532 | 3.3615, 3.7098, 4.0369, 4.3460, 4.9171 / 3.3613, 3.7095, 4.0364, 4.3454, 4.9157 |
+    | cpu_s, wall_s | 160.4, 168 / 109.9, 116 | 167.4, 175 / 158.1, 159 |
+
+    No point stopped at 2 ps, so none ran again at 1 ps. Each ring frequency fell by 0.003 to
+    0.028 %, most at the highest point, with current and vr the same to their printed digits
+    but for 0.1 mV of vr at two points. That is within what 2 ps gave at tt 25 C (up to 0.069 %,
+    item 58). Kc and Kf fell by 0.10 % at ff and 0.07 % at tt, against up to 0.09 % at tt 25 C
+    in item 58, and their ratio kept its digits. The two ring decks took 64 against 116 s of wall
+    time at ff and 81 against 115 at tt (single runs, file times). dc.sp, which the change
+    leaves alone, took 76 against 58 s in the tt after run, which is the machine's load (5 to 9
+    on 8 cores), so the tt job's total fell by less than its ring decks.
 
 ## Logic flow
 
