@@ -3192,6 +3192,37 @@ inflated alike.
     time at ff and 81 against 115 at tt (single runs, file times). dc.sp, which the change
     leaves alone, took 76 against 58 s in the tt after run, which is the machine's load (5 to 9
     on 8 cores), so the tt job's total fell by less than its ring decks.
+81. Model bench at ff -40 C with both osc tables at 2 ps (item 80). Applied. Before: commit
+    cdff78f (1 ps at ff, the tap buffer of item 47). After: commit bce6c43. Each
+    `MODEL_JOBS=3 benches/command.sh model ff`, one after the other, machine loaded 5 to 9 on
+    8 cores. Beside them, the run on 8c908d7 (item 56), before the tap buffer's dummy lane.
+    Schematic parameters, model figures:
+
+    | figure | 8c908d7, 1 ps | cdff78f, 1 ps | bce6c43, 2 ps |
+    |---|---|---|---|
+    | lock_us (225 / 250 / 275 MHz) | 4.213 / 3.94 / 3.575 | 4.191 / 3.94 / 3.575 | 4.196 / 3.904 / 3.564 |
+    | bands at 225 / 250 / 275 MHz | 4 / 6 / 8 | 4 / 6 / 8 | 4 / 6 / 8 |
+    | bw_min_mhz, bw_max_mhz, pm_min_deg | 9.942, 11.27, 74.68 | 9.942, 11.27, 74.68 | 9.925, 11.27, 74.68 |
+    | drift held, searches | 1, 0 | 1, 0 | 1, 0 |
+    | drift_err_max_ps, drift_vc_margin_v | 0.7111, 0.1414 | 0.7111, 0.1414 | 0.7136, 0.1416 |
+    | isf_f_ghz, isf_p0_rms | 4.00073, 0.024218 | 4.00074, 0.0243127 | 4.0011, 0.0247615 |
+    | rj_ring_ps, rj_ps | not read, 2.00122 | 0.949815, 1.99995 | 0.97179, 2.01535 |
+    | cpu_s, wall_s | 1005.8 | 1093.0, 399 | 1023.0, 404 |
+
+    All eleven ring points at -40 C and the five at 10 C ran at 2 ps, none again at 1 ps. The
+    -40 C points' f fell by 0 to 0.075 %, most at the 8.04 GHz point (62 steps a cycle), past
+    the loop's range, and by 0.061 % at 6.57 GHz. Current and vr kept their printed digits but
+    for 0.1 uA or 0.1 mV at three points. The bands, the drift's holds and searches and the
+    highest bandwidth kept their digits. The lowest bandwidth moved 0.17 % and the lock times by
+    up to 0.9 % (250 MHz), the lock's sensitivity to its table (item 61). The lock point of the
+    noise runs moved 0.07 mV in vc (0.368427 to 0.368498 V), and with it the p0 ISF's rms by
+    1.8 %, the ring's share of rj by 2.3 % and rj by 0.77 %. That is more than the 0.2 % that
+    the 2 ps table moved rj at tt and ss in item 61, and within the 0.7 to 1.3 % that doubling
+    the kick charge moved it (item 59). The ISF runs keep their own 1.24 ps step, so the move is
+    the ISF's sensitivity to where its kicks fall in the cycle (items 36 and 58), not a change
+    in the ring. rj stays at 2.0 ps against the specification's 5 ps. The ring decks took 209
+    against 290 s at -40 C and 104 against 150 s at 10 C (file times, both tables), and the
+    bench 70 CPU s less in all.
 
 ## Logic flow
 
