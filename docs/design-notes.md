@@ -3212,7 +3212,7 @@ inflated alike.
     All eleven ring points at -40 C and the five at 10 C ran at 2 ps, none again at 1 ps. The
     -40 C points' f fell by 0 to 0.075 %, most at the 8.04 GHz point (62 steps a cycle), past
     the loop's range, and by 0.061 % at 6.57 GHz. Current and vr kept their printed digits but
-    for 0.1 uA or 0.1 mV at three points. The bands, the drift's holds and searches and the
+    for 0.1 uA at two points. The bands, the drift's holds and searches and the
     highest bandwidth kept their digits. The lowest bandwidth moved 0.17 % and the lock times by
     up to 0.9 % (250 MHz), the lock's sensitivity to its table (item 61). The lock point of the
     noise runs moved 0.07 mV in vc (0.368427 to 0.368498 V), and with it the p0 ISF's rms by
