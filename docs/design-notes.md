@@ -3191,7 +3191,12 @@ inflated alike.
     in item 58, and their ratio kept its digits. The two ring decks took 64 against 116 s of wall
     time at ff and 81 against 115 at tt (single runs, file times). dc.sp, which the change
     leaves alone, took 76 against 58 s in the tt after run, which is the machine's load (5 to 9
-    on 8 cores), so the tt job's total fell by less than its ring decks.
+    on 8 cores), so the tt job's total fell by less than its ring decks. At wire 2 only the after
+    runs were made (`WIRE=2 TEMP=-40 benches/command.sh osc ff` and `... osc tt`, bce6c43, side
+    by side), and no point stopped at 2 ps there either. Against the CI run of 52845db (1 ps,
+    before the dummy lane) the bands and band_4g0 are the same, the gain ratio 9.984 against
+    9.982 at ff and 9.977 against 9.976 at tt, Kc 5049.1 against 5051.2 and 4109.4 against
+    4111.7 MHz/V, in 139.7 and 152.8 CPU s against 156.7 and 191.2.
 81. Model bench at ff -40 C with both osc tables at 2 ps (item 80). Applied. Before: commit
     cdff78f (1 ps at ff, the tap buffer of item 47). After: commit bce6c43. Each
     `MODEL_JOBS=3 benches/command.sh model ff`, one after the other, machine loaded 5 to 9 on
