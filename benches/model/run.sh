@@ -31,8 +31,8 @@ temp=${SIGNOFF_TEMP:-$(sed -n 's/^\.temp *\([0-9.eE+-]*\).*/\1/p' "$run/header.s
 [ -n "$temp" ] || { echo "model: no temp in header.spice" >&2; exit 1; }
 other=$(awk -v t="$temp" 'BEGIN { print (t + 50 <= 125) ? t + 50 : t - 50 }')
 
-# Both osc tables take the osc bench's own step (2 ps, 1 ps below 25 C at tt and ff), at least
-# 60 steps a cycle at the highest ring point (7.5 GHz at ff 125 C).
+# Both osc tables take the osc bench's own step, 2 ps at every corner: at least 62 steps a cycle
+# at the highest ring point (8.04 GHz at ff -40 C).
 
 # MODEL_JOBS ngspice runs at most (default 4): the parameters at this corner first (the osc bench
 # beside the block decks), then the noise benches (two) beside the tables 50 K away (the rest).
