@@ -4,9 +4,6 @@
 kill_tree() { local c; for c in $(pgrep -P "$1"); do kill_tree "$c"; done; kill "$1" 2> /dev/null || true; }
 stop_runs_on_exit() { trap 'for p in $(jobs -p); do kill_tree "$p"; done' EXIT; }
 
-# behind the benches that set the CI's end
-lower_priority() { renice -n "${1:-10}" -p $$ > /dev/null; }
-
 # CPU of the bench and all its ended runs, and its wall time
 print_cpu() {  # print_cpu FILE (bash's times, written there: no subshell)
   times > "$1"

@@ -21,9 +21,6 @@ cd "$dir/work"
 dir=$dir/work
 vdd=$SIGNOFF_VDD
 . "$root/benches/lib.sh"
-# The benches queued up to the supply bench keep full priority, so that their slots free early;
-# the rest fill the cores behind them.
-case "$bench" in osc|quad|model|loop|supply) ;; *) lower_priority ;; esac
 
 # ngspice in batch mode; a run that aborts can exit 0, so its log is read for errors too.
 spice() {  # spice DECK LOG
@@ -165,8 +162,10 @@ case "$bench" in
     # the whole-transistor settle (make loop-full; outside CI): a 180 ps kick, 50 cycles
     if [ "${2:-}" = full ]; then
       say "whole transistor deck: vc $vcl, 180 ps kick, 50 cycles"
-      read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 180e-12 "$dref" "$ddiv" \
-          p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$vcl" "$vf0")"
+      place=$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 180e-12 "$dref" "$ddiv" \
+          p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$vcl" "$vf0") \
+        || { echo "run.sh: no placement of the reference and the release" >&2; exit 1; }
+      read -r tref0 ten tdr <<< "$place"
       "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vcl" "xtop.xcore.dumpc=$vcl" > full.ic
       fill full "$(calc "$tdr + 4.5e-9 + 50 * $tref")" "$ten" "$tdr" "$tref0" "v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(phase_ok)"
       spice full.sp full.log
@@ -207,8 +206,10 @@ case "$bench" in
     # ten cycles of the whole transistor deck from lock: run beside the settling run, from the
     # fit's lock point; the settling run's settled point must confirm it (below)
     tr_run() {  # tr_run VC
-      read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 30e-12 "$dref" "$ddiv" \
-          p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$1" "$vf0")"
+      place=$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 30e-12 "$dref" "$ddiv" \
+          p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" p3.dat "$vc0" "$vf3" "$1" "$vf0") \
+        || { echo "run.sh: no placement of the reference and the release" >&2; exit 1; }
+      read -r tref0 ten tdr <<< "$place"
       "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$1" "xtop.xcore.dumpc=$1" > tr.ic
       fill tr "$(calc "$tdr + 4.5e-9 + 10.1 * $tref")" "$ten" "$tdr" "$tref0" "$lsave"
       spice tr.sp tr.log & pidt=$!
@@ -286,8 +287,10 @@ case "$bench" in
     # the whole transistor deck in lock from the fit's lock point, the reference placed on the
     # divider's first edge, with a 10 mV pp, 100 MHz tone on vdd from the start
     say "whole transistor deck in lock: vc $vcl, 10 mV pp at 100 MHz on vdd, band bits buffered on it, 40 ns"
-    read -r tref0 ten tdr <<< "$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 0 "$dref" "$ddiv" \
-        p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" "$vcl" "$vf0")"
+    place=$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 0 "$dref" "$ddiv" \
+        p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" "$vcl" "$vf0") \
+      || { echo "run.sh: no placement of the reference and the release" >&2; exit 1; }
+    read -r tref0 ten tdr <<< "$place"
     tcmp=$(calc "$ten - 30e-12 + $tref")   # the first compared reference edge
     tend=$(calc "$tcmp + 40e-9")           # four tone periods, ten reference cycles
     "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vcl" "xtop.xcore.dumpc=$vcl" > supply.ic

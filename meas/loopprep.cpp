@@ -286,16 +286,23 @@ static double mean_freq(const std::vector<double> &e, size_t a, size_t b) {
 // Without P3, vf must be P1's.
 static std::vector<double> edges_at(const OscRun &p1, const OscRun &p2, const OscRun *p3, double vc, double vf) {
     if (!p3 && vf != p1.vf) fail("vf moved from P1's without a run that moves it (P3)");
-    size_t n = std::min(p1.clk.size(), p2.clk.size());
-    if (p3) n = std::min(n, p3->clk.size());
-    std::vector<double> e(n);
     double tvco = (p1.clk.back() - p1.clk.front()) / (p1.clk.size() - 1);
+    // Drop the edges before the latest run's first: an edge just past the counts' start in one
+    // run can fall just before it in another (ss, 4 ps apart).
+    double t0 = std::max(p1.clk[0], p2.clk[0]);
+    if (p3) t0 = std::max(t0, p3->clk[0]);
+    auto from = [&](const std::vector<double> &c) { return after(c, t0 - tvco / 2); };
+    std::vector<double> a = from(p1.clk), b = from(p2.clk), c = p3 ? from(p3->clk) : std::vector<double>();
+    size_t n = std::min(a.size(), b.size());
+    if (p3) n = std::min(n, c.size());
+    if (n < 20) fail("fewer than 20 clk45 edges common to the oscillator runs");
+    std::vector<double> e(n);
     // the same start: the first edges line up, later ones part at the runs' frequency difference
-    if (std::fabs(p2.clk[0] - p1.clk[0]) > tvco / 4 || (p3 && std::fabs(p3->clk[0] - p1.clk[0]) > tvco / 4))
+    if (std::fabs(b[0] - a[0]) > tvco / 4 || (p3 && std::fabs(c[0] - a[0]) > tvco / 4))
         fail("the oscillator runs do not start alike: their first clk45 edges lie a quarter cycle apart");
     for (size_t i = 0; i < n; ++i) {
-        e[i] = p1.clk[i] + (vc - p1.vc) * (p2.clk[i] - p1.clk[i]) / (p2.vc - p1.vc);
-        if (p3) e[i] += (vf - p1.vf) * (p3->clk[i] - p1.clk[i]) / (p3->vf - p1.vf);
+        e[i] = a[i] + (vc - p1.vc) * (b[i] - a[i]) / (p2.vc - p1.vc);
+        if (p3) e[i] += (vf - p1.vf) * (c[i] - a[i]) / (p3->vf - p1.vf);
     }
     return e;
 }

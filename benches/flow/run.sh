@@ -6,7 +6,6 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 . "$root/benches/lib.sh"
-lower_priority
 dir=$(realpath -m "${1:-${SIGNOFF_DIR:?give RUN_DIR, or run under signoff}}")
 bin=$root/build/bin/flow_report
 [ -x "$bin" ] || { echo "flow: $bin is missing (make tools)" >&2; exit 1; }

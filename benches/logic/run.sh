@@ -5,7 +5,6 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 . benches/lib.sh
-lower_priority
 bench=build/bin/dolmen_logic_bench
 params=tests/cases/params_tt.txt
 [ -x "$bench" ] || { echo "logic: $bench is missing (make tools)" >&2; exit 1; }
