@@ -37,11 +37,12 @@ def jobs_under(spec_dir):
                     m = re.match(r"^(cpu_s|wall_s) = ([-+0-9.eE]+)\s*$", line)
                     if m:
                         figures[m.group(1)] = float(m.group(2))
-            if "cpu_s" not in figures or "wall_s" not in figures:
-                fail(f"{log} prints no cpu_s or wall_s")
-            jobs.append({"bench": bench, "point": point_name(point), "cpu": figures["cpu_s"],
-                         "wall": figures["wall_s"], "start": os.path.getmtime(cmd),
-                         "end": os.path.getmtime(log)})
+            # a job that failed or was stopped prints no cpu_s: listed, its CPU not counted
+            ended = "cpu_s" in figures and "wall_s" in figures
+            start, end = os.path.getmtime(cmd), os.path.getmtime(log)
+            jobs.append({"bench": bench, "point": point_name(point), "cpu": figures["cpu_s"] if ended else 0.0,
+                         "wall": figures["wall_s"] if ended else 0.0, "start": start,
+                         "end": end if ended else start, "ended": ended})
     return jobs
 
 
@@ -69,7 +70,10 @@ def table(run, name):
     benches = sorted({j["bench"] for j in rows}, key=lambda b: min(j["start"] for j in rows if j["bench"] == b))
     for bench in benches:
         jobs = sorted((j for j in rows if j["bench"] == bench), key=lambda j: j["start"])
-        each = ", ".join(f"{j['point']}: {j['cpu']:.0f}" for j in jobs)
+        each = ", ".join(f"{j['point']}: {j['cpu']:.0f}" if j["ended"] else f"{j['point']}: no cpu_s" for j in jobs)
+        if not any(j["ended"] for j in jobs):
+            out.append(f"| {bench} | {len(jobs)} | {each} | | none ended | started at {(min(j['start'] for j in jobs) - t0) / 60:.1f} |")
+            continue
         out.append(f"| {bench} | {len(jobs)} | {each} | {sum(j['cpu'] for j in jobs):.0f} | "
                    f"{max(j['wall'] for j in jobs) / 60:.1f} | "
                    f"{(min(j['start'] for j in jobs) - t0) / 60:.1f} to {(max(j['end'] for j in jobs) - t0) / 60:.1f} |")
@@ -77,7 +81,7 @@ def table(run, name):
         if not jobs:
             out.append(f"| fault {fault} | 0 | no bench job | 0 | | |")
             continue
-        each = ", ".join(f"{j['bench']} {j['point']}: {j['cpu']:.0f}" for j in jobs)
+        each = ", ".join(f"{j['bench']} {j['point']}: {j['cpu']:.0f}" if j["ended"] else f"{j['bench']} {j['point']}: no cpu_s" for j in jobs)
         out.append(f"| fault {fault} | {len(jobs)} | {each} | {sum(j['cpu'] for j in jobs):.0f} | "
                    f"{max(j['wall'] for j in jobs) / 60:.1f} | "
                    f"{(min(j['start'] for j in jobs) - t0) / 60:.1f} to {(max(j['end'] for j in jobs) - t0) / 60:.1f} |")
@@ -93,6 +97,10 @@ def table(run, name):
                f"{(row_cpu + fault_cpu) / 60:.0f} CPU minutes in all. The rows end with "
                f"{last['bench']} at {last['point']} ({(last['end'] - t0) / 60:.1f} minutes after the first job "
                f"started). Verdict {report.get('verdict')}; {name}.")
+    unended = [j for j in rows + [j for jobs in faults.values() for j in jobs] if not j["ended"]]
+    if unended:
+        out[-1] += (" Jobs that printed no cpu_s (failed or stopped), their CPU not counted: "
+                    + ", ".join(f"{j['bench']} {j['point']}" for j in unended) + ".")
     return "\n".join(out) + "\n"
 
 

@@ -38,54 +38,56 @@ locked limits' tt 0.70 V 25 C, ss 0.665 V 125 C and ff 0.735 V -40 C, with R and
 0.8 x; rows that ask for both temperature ends run each corner at -40 and 125 C. Rows not met or
 not built yet stand on signoff/pending with their reasons.
 
-This round cut the CI's CPU and brought three benches closer to the chip: the osc bench runs
-only the ring points that the range rows read and finds the operating point exactly where the
-source's and the ring's curves meet (the old reduction read Kc and Kf 11 to 12 % high), the
-supply and srcsupply decks drive the band bits through kit buffers on the tone-carrying supply,
-and the pumpmm bench seeds the PFD and each of its two flip-flops. Unless a row names another
-run, its figures are from the fresh-clone CI run of commit 52845db (empty HOME, this machine's 8
-cores; section CI time), in which 53 of the 54 rows were met and pump_offset, on the pending
-list, was not; its last line was SIGNOFF OPEN. The column a32f926 gives the figures of the
-fresh-clone CI run of a32f926 (SIGNOFF PASS), before this round; docs/design-notes.md, section
-"CI failure at ff -40 C and the CI's length", explains each move.
+This round gave the tap buffers a dummy lane on their dummy outputs (20 fF, as on the real
+lanes), which lets every whole transistor deck run at 2 ps at ff -40 C, and cut the quad, model,
+osc, ringstart, lockdet, div2 and pumpmm benches; the supply deck now runs at 1.25 ps, 200 steps a
+cycle for its jitter figure. Unless a row names another run, its figures are from the
+fresh-clone CI run of commit f777742 (empty HOME, this machine's 8 cores; section CI time). That
+run ended SIGNOFF ERROR: the loop bench failed at ss (its placement of the reference, mended on
+8e54e9c) and the flow bench was stopped by its time limit (starved at nice 10, mended on the same
+commit), so the loop rows at ss and the flow rows give the figures of the fresh-clone CI run of
+52845db, whose loop decks at ss and flow are the same but for the taps' dummy lane. Commit 8e54e9c
+has not had a whole CI run. The column a32f926 gives the figures of the fresh-clone CI run of
+a32f926 (SIGNOFF PASS), before the last two rounds; docs/design-notes.md, section "CI failure at
+ff -40 C and the CI's length", explains each move.
 
 | row | limit | figure | a32f926 | corners | bench |
 |---|---|---|---|---|---|
-| lock_tt, lock_corners | residual <= 20 ps | 14.35 (tt), 14.61 (ss), 15.58 ps (ff) | 14.4, 14.6, 15.6 | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic) |
-| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 (tt), 165.9 (ss), 157.7 ps (ff) | the same | tt, ss, ff | loop bench, settling run (schematic) |
-| loop_tr_edges | exactly 10 | 10 at every corner | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
-| loop_tr_sign | 1 | 1 at every corner (tt: 30.0 ps to 5.6 ps in ten cycles) | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
-| loop_osc_flat (own) | <= 0.1 % | 0.018 (tt), 0.057 (ss), 0.026 % (ff) | the same | tt, ss, ff | loop bench, oscillator alone (schematic) |
-| model_phase_step | <= 20 % | 4.3 (tt), 4.4 (ss), 4.4 % (ff) | the same | tt, ss, ff | loop bench: model against the settling run |
-| model_freq_step | <= 20 % | 1.3 (tt, 115 MHz step), 0.5 (ss, 91 MHz), 1.7 % (ff, 136 MHz) | the same | tt, ss, ff | loop bench: model against the settling run |
-| lock_time | <= 10 us | 4.21 (tt), 5.43 (ss), 4.21 us (ff), worst of 3.6, 4.0, 4.4 GHz | 4.14, 5.08, 4.16 | tt, ss, ff | model bench (model) |
-| bandwidth_low | >= 4 MHz | 6.89 (tt), 4.41 (ss), 9.95 MHz (ff) | 6.19, 4.27, 8.80 | tt, ss, ff | model bench (model) |
-| bandwidth_high | <= 14 MHz | 7.83 (tt), 5.42 (ss), 11.28 MHz (ff) | 7.45, 5.63, 11.15 | tt, ss, ff | model bench (model) |
+| lock_tt, lock_corners | residual <= 20 ps | 14.35 (tt), 14.61 (ss, 52845db), 15.57 ps (ff) | 14.4, 14.6, 15.6 | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic) |
+| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 (tt), 165.9 (ss), 157.8 ps (ff) | 162.4, 165.9, 157.7 | tt, ss, ff | loop bench, settling run (schematic) |
+| loop_tr_edges | exactly 10 | 10 at tt and ff; 10 at ss (52845db) | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
+| loop_tr_sign | 1 | 1 at tt and ff, 1 at ss (52845db) (tt: 30.0 ps to 5.6 ps in ten cycles) | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
+| loop_osc_flat (own) | <= 0.1 % | 0.018 (tt), 0.057 (ss, 52845db), 0.023 % (ff) | 0.018, 0.057, 0.026 | tt, ss, ff | loop bench, oscillator alone (schematic) |
+| model_phase_step | <= 20 % | 4.3 (tt), 4.4 (ss, 52845db), 4.4 % (ff) | the same | tt, ss, ff | loop bench: model against the settling run |
+| model_freq_step | <= 20 % | 1.3 (tt, 115 MHz step), 0.5 (ss, 91 MHz, 52845db), 1.7 % (ff, 136 MHz) | the same | tt, ss, ff | loop bench: model against the settling run |
+| lock_time | <= 10 us | 4.22 (tt), 5.41 (ss), 4.20 us (ff), worst of 3.6, 4.0, 4.4 GHz | 4.14, 5.08, 4.16 | tt, ss, ff | model bench (model) |
+| bandwidth_low | >= 4 MHz | 6.89 (tt), 4.40 (ss), 9.93 MHz (ff) | 6.19, 4.27, 8.80 | tt, ss, ff | model bench (model) |
+| bandwidth_high | <= 14 MHz | 7.83 (tt), 5.41 (ss), 11.27 MHz (ff) | 7.45, 5.63, 11.15 | tt, ss, ff | model bench (model) |
 | phase_margin | >= 55 deg | 77.3 (tt), 79.0 (ss), 74.7 deg (ff) | 77.7, 78.7, 74.8 | tt, ss, ff | model bench (model) |
-| drift_lock_held, drift_searches, drift_error, drift_vc_margin (own) | held; 0 searches; <= 20 ps; >= 0 V | held with no search at every corner; largest error 0.99 (tt), 2.22 (ss), 0.71 ps (ff); coarse window left 0.104, 0.079, 0.141 V | held, 0; 0.95, 1.96, 0.73 ps; 0.109, 0.081, 0.101 V | tt, ss, ff | model bench: a locked loop through a 50 K die-temperature ramp on the osc and pump tables of both temperatures (model) |
-| random_jitter | <= 5 ps (stretch 4 ps) | 2.30 (tt), 2.67 (ss), 2.00 ps (ff) | 2.33, 2.57, 2.04 | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise with BSIM-CMG's default noise parameters (model) |
-| supply_jitter | <= 10 ps pp | 1.13 (tt), 1.27 (ss), 1.08 ps (ff) | 1.33, 1.44, 1.23 | tt, ss, ff | supply bench, whole transistor deck in lock, band bits through kit buffers (schematic) |
-| ref_spur | <= -30 dBc (stretch -35) | -60.9 (tt), -66.4 (ss), -53.2 dBc (ff) | -61.7, -66.1, -53.7 | tt, ss, ff | supply bench (schematic) |
-| power | <= 13 mW | 1.65 mW at tt, averaged over ten reference cycles in lock (the transistor deck; the logic is not in it, its budget is 0.5 mW) | 1.65 | tt | supply bench (schematic) |
-| quad_error | <= 4 deg | 3.36 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 3.55 deg with every wire load doubled (stretch row) | the same | tt | quad bench (schematic, 2 ps steps) |
-| duty_low, duty_high | 46 to 54 % | 49.66 to 51.24 %; 49.63 to 51.28 % at wire 2 (stretch rows) | the same | tt | quad bench (schematic) |
+| drift_lock_held, drift_searches, drift_error, drift_vc_margin (own) | held; 0 searches; <= 20 ps; >= 0 V | held with no search at every corner; largest error 0.99 (tt), 2.22 (ss), 0.71 ps (ff); coarse window left 0.104, 0.080, 0.142 V | held, 0; 0.95, 1.96, 0.73 ps; 0.109, 0.081, 0.101 V | tt, ss, ff | model bench: a locked loop through a 50 K die-temperature ramp on the osc and pump tables of both temperatures (model) |
+| random_jitter | <= 5 ps (stretch 4 ps) | 2.30 (tt), 2.67 (ss), 2.02 ps (ff) | 2.33, 2.57, 2.04 | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise with BSIM-CMG's default noise parameters (model) |
+| supply_jitter | <= 10 ps pp | 1.16 (tt), 1.31 (ss), 1.10 ps (ff), at 1.25 ps steps | 1.33, 1.44, 1.23 | tt, ss, ff | supply bench, whole transistor deck in lock, band bits through kit buffers (schematic) |
+| ref_spur | <= -30 dBc (stretch -35) | -64.1 (tt), -68.7 (ss), -54.7 dBc (ff) | -61.7, -66.1, -53.7 | tt, ss, ff | supply bench (schematic) |
+| power | <= 13 mW | 1.97 mW at tt, averaged over ten reference cycles in lock, the taps' dummy lanes included (the transistor deck; the logic is not in it, its budget is 0.5 mW) | 1.65 | tt | supply bench (schematic) |
+| quad_error | <= 4 deg | 3.31 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 3.41 deg with every wire load doubled (stretch row) | 3.36, 3.55 | tt | quad bench (schematic, 2 ps steps, each seed from the nominal run's running state) |
+| duty_low, duty_high | 46 to 54 % | 49.59 to 51.15 %; 49.56 to 51.19 % at wire 2 (stretch rows) | 49.66 to 51.24, 49.63 to 51.28 | tt | quad bench (schematic) |
 | mismatch_seeds, mismatch_sigma | 30 seeds; 15 mV | 30; 15 mV at one fin, over sqrt(nfin) | the same | tt | quad bench |
 | logic_failures, logic_scenarios | 0 failed; >= 6 run | 0 of 8 | the same | tt | logic bench (model on example parameters) |
 | logic_reset | 0 unknown bits | 0 | the same | tt | logic bench, Icarus |
-| pump_offset (own) | <= 5 ps | **5.91 (tt), 8.84 (ss): not met**; 4.58 ps (ff), worst of 30 seeds with the PFD and its flip-flops seeded | 2.84, 3.21, 2.63 (pumps alone) | tt, ss, ff | pumpmm bench (schematic); on the pending list |
+| pump_offset (own) | <= 5 ps | **5.93 (tt), 8.81 (ss): not met**; 4.60 ps (ff), worst of 30 seeds with the PFD and its flip-flops seeded | 2.84, 3.21, 2.63 (pumps alone) | tt, ss, ff | pumpmm bench (schematic); on the pending list |
 | pump_coarse_mm_rms (own) | <= 3 % | 2.48 (tt), 2.54 (ss), 2.85 % (ff) | the same | tt, ss, ff | pumpmm bench (schematic) |
-| src_supply_rejection (own) | <= 0.2 /V | 0.102 (tt), 0.144 (ss), 0.091 /V (ff), band bits through kit buffers | 0.092, 0.134, 0.086 (quiet bits) | tt, ss, ff | srcsupply bench (src_supply block deck, schematic) |
+| src_supply_rejection (own) | <= 0.2 /V | 0.101 (tt), 0.144 (ss), 0.092 /V (ff), band bits through kit buffers | 0.092, 0.134, 0.086 (quiet bits) | tt, ss, ff | srcsupply bench (src_supply block deck, schematic) |
 | pump_start (own) | <= 1000 ns | 688.4 (tt), 991.2 (ss, vq), 440.7 ns (ff), the same within 0.1 ns at -40 and 125 C | the same | tt, ss, ff at -40 and 125 C | pumpstart bench (schematic) |
-| div2_first_rise_7g, _3g2 (own) | >= 15 input periods | 16.74 and 16.31 at the least (ff) | the same | tt, ss, ff | div2 bench (schematic) |
+| div2_first_rise_7g, _3g2 (own) | >= 15 input periods | 16.75 and 16.31 at the least (ff) | 16.74 and 16.31 | tt, ss, ff | div2 bench (schematic) |
 | lockdet_fdiv_leads, lockdet_refb_leads, lockdet_aligned (own) | 0 at +-50 ps; 1 aligned | met at every corner | the same | tt, ss, ff | lockdet bench with the real pfd (schematic) |
-| ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at all six points | the same | tt, ss, ff at -40 and 125 C | ringstart bench (schematic, 12 ns runs, 4 ns at 25 uA) |
+| ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at all six points | the same | tt, ss, ff at -40 and 125 C | ringstart bench (schematic, 6 ns runs, 2 ns at 25 uA, 2 ps steps) |
 | range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz, ff 125 C), 7 (4.4 GHz) | 5, 6, 7 | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
 | range_*_2xwire | >= 2 bands each | fewest 6 (3.6 GHz, ff 125 C), 7 (4.0 GHz), 7 (4.4 GHz) | 6, 7, 7 | the same, every wire load doubled | osc bench (schematic) |
 | gain_ratio | 7 to 14 | 9.92 to 9.99 | 9.80 to 10.10 | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
-| flow_setup, flow_hold | >= 0 ns | 0.466 ns setup (slow library), 0.022 ns hold (fast library), 5 % derate | the same | slow and fast libraries | flow bench (the logic's routed layout, the flow's own RC extraction) |
-| flow_violations | 0 markers | 0 | the same | | flow bench |
-| flow_derate | >= 5 % | 5 % early and late | the same | | flow bench |
-| flow_period | <= 3.636 ns | 3.636 ns (refb and fdiv) | the same | | flow bench |
+| flow_setup, flow_hold | >= 0 ns | 0.466 ns setup (slow library), 0.022 ns hold (fast library), 5 % derate (52845db) | the same | slow and fast libraries | flow bench (the logic's routed layout, the flow's own RC extraction) |
+| flow_violations | 0 markers | 0 (52845db) | the same | | flow bench |
+| flow_derate | >= 5 % | 5 % early and late (52845db) | the same | | flow bench |
+| flow_period | <= 3.636 ns | 3.636 ns (refb and fdiv; 52845db) | the same | | flow bench |
 
 Four planted faults (tests/faults/, each a patch that signoff applies to a copy) show that the
 rows catch a designer's slip, each caught in the fault check of the CI run of a32f926: vco_src's
@@ -130,7 +132,7 @@ The project needs `signoff`, the project's sign-off tool (installed on this mach
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 signoff/pending, the project's list of what is not met or not built yet, with its reason.
 
-The main job takes about 19 CPU minutes (1124 s at tt in the CI run of 52845db, four runs at once): the loop model at tt from its own block benches,
+The main job takes about 16 CPU minutes (985 s at tt in the CI run of f777742, four runs at once): the loop model at tt from its own block benches,
 printing the lock time, the band found, the bandwidth at both range ends, the 50 K temperature
 ramp's figures and the random jitter estimate:
 
@@ -174,42 +176,44 @@ checks (rtl/README.md):
 
 Each command bench prints its CPU seconds (cpu_s, every run it starts included) and wall time
 (wall_s) at its end. signoff runs at most eight bench jobs at once, one bench at one corner and
-temperature point each, in the order in which the rows first name the benches. The benches other
-than loop and supply run at a lower priority (nice 10), so the loop and supply benches' runs,
-whose ff decks set the end of the run, get the cores first. The table below is made from a
+temperature point each, in the order in which the rows first name the benches. The benches
+queued up to the supply bench (osc, quad, model, loop and supply) run at full priority, so that
+the jobs ahead of the supply bench free their slots early, and the benches queued after them run
+at nice 10 and fill the cores behind them. The table below is made from a
 signoff run's report and bench logs by `make ci-time RUN=build/signoff/dolmen RUN_NAME="..."`.
 
 <!-- ci-time: made by docs/ci_time.py -->
 | bench | jobs | CPU s a job | CPU s | longest job (min) | started to ended (min) |
 |---|---|---|---|---|---|
-| osc | 12 | tt 125 C: 109, tt -40 C wire 2: 191, ff -40 C: 176, tt -40 C: 197, tt 125 C wire 2: 102, ss -40 C: 119, ss 125 C: 87, ff 125 C: 149, ss -40 C wire 2: 129, ss 125 C wire 2: 95, ff -40 C wire 2: 157, ff 125 C wire 2: 140 | 1651 | 5.3 | 0.0 to 7.1 |
-| quad | 2 | tt: 2515, tt wire 2: 2454 | 4969 | 55.5 | 2.5 to 58.5 |
-| model | 3 | tt: 1124, ss: 1107, ff: 1272 | 3502 | 38.9 | 3.4 to 42.4 |
-| loop | 3 | tt: 3657, ss: 3812, ff: 5771 | 13241 | 46.4 | 4.4 to 53.0 |
-| supply | 3 | tt: 1755, ss: 1663, ff: 2968 | 6386 | 38.8 | 40.5 to 81.2 |
-| logic | 1 | tt: 3 | 3 | 0.3 | 46.4 to 46.7 |
-| flow | 1 | tt: 924 | 924 | 16.5 | 46.7 to 63.3 |
-| ringstart | 6 | tt -40 C: 400, tt 125 C: 413, ss -40 C: 421, ss 125 C: 382, ff -40 C: 387, ff 125 C: 423 | 2425 | 12.1 | 50.6 to 70.3 |
-| lockdet | 3 | tt: 277, ss: 296, ff: 293 | 866 | 5.0 | 63.8 to 70.9 |
-| div2 | 3 | tt: 185, ss: 196, ff: 190 | 571 | 3.3 | 68.4 to 72.4 |
-| pumpstart | 6 | tt -40 C: 7, tt 125 C: 5, ss -40 C: 6, ss 125 C: 6, ff -40 C: 6, ff 125 C: 6 | 36 | 0.1 | 69.2 to 69.8 |
-| pumpmm | 3 | tt: 451, ss: 438, ff: 457 | 1345 | 7.6 | 69.8 to 78.4 |
-| srcsupply | 3 | tt: 209, ss: 199, ff: 354 | 762 | 5.9 | 70.9 to 77.6 |
-| fault lf_fine_divider_sum | 3 | model ff: 1179, model ss: 1204, model tt: 1231 | 3614 | 8.9 | 81.2 to 95.8 |
-| fault logic_watchdog_sync_reset | 1 | logic tt: 5 | 5 | 0.1 | 82.0 to 82.1 |
-| fault sdc_wrong_reference | 1 | flow tt: 900 | 900 | 9.8 | 81.2 to 91.0 |
-| fault vco_src_hold_caps_to_vss | 3 | srcsupply ff: 398, srcsupply ss: 232, srcsupply tt: 258 | 888 | 7.6 | 81.2 to 93.7 |
+| osc | 12 | ss 125 C: 109, ss -40 C: 144, tt -40 C: 171, ff 125 C: 173, ff -40 C: 135, tt -40 C wire 2: 160, tt 125 C: 123, tt 125 C wire 2: 129, ss -40 C wire 2: 150, ss 125 C wire 2: 109, ff -40 C wire 2: 139, ff 125 C wire 2: 173 | 1714 | 6.7 | 0.0 to 8.9 |
+| quad | 2 | tt: 1017, tt wire 2: 1012 | 2028 | 13.8 | 2.4 to 16.5 |
+| model | 3 | tt: 985, ss: 924, ff: 1014 | 2923 | 15.9 | 3.0 to 21.2 |
+| loop | 3 | tt: 4254, ss: no cpu_s, ff: 5151 | 9405 | 55.2 | 6.4 to 64.1 |
+| supply | 3 | tt: 2436, ss: 2329, ff: 2519 | 7283 | 53.7 | 15.8 to 71.8 |
+| logic | 1 | tt: 5 | 5 | 1.5 | 19.0 to 20.5 |
+| flow | 1 | tt: no cpu_s | | none ended | started at 20.5 |
+| ringstart | 6 | tt -40 C: 139, tt 125 C: 130, ss -40 C: 132, ss 125 C: 127, ff -40 C: 135, ff 125 C: 138 | 801 | 30.9 | 21.2 to 59.5 |
+| lockdet | 3 | tt: 87, ss: 92, ff: 90 | 269 | 2.0 | 56.8 to 59.7 |
+| div2 | 3 | tt: 124, ss: 119, ff: 116 | 358 | 2.2 | 58.6 to 61.6 |
+| pumpstart | 6 | tt -40 C: 7, tt 125 C: 6, ss -40 C: 6, ss 125 C: 6, ff -40 C: 7, ff 125 C: 6 | 38 | 0.1 | 59.7 to 60.5 |
+| pumpmm | 3 | tt: 374, ss: 369, ff: 374 | 1116 | 6.8 | 60.5 to 68.1 |
+| srcsupply | 3 | tt: 209, ss: 200, ff: 346 | 755 | 5.9 | 61.6 to 71.1 |
+| fault lf_fine_divider_sum | 3 | model ff: 956, model ss: 802, model tt: 860 | 2618 | 5.8 | 71.9 to 83.1 |
+| fault logic_watchdog_sync_reset | 1 | logic tt: 5 | 5 | 0.2 | 73.1 to 73.3 |
+| fault sdc_wrong_reference | 1 | flow tt: 998 | 998 | 12.1 | 71.9 to 84.0 |
+| fault vco_src_hold_caps_to_vss | 3 | srcsupply ff: 359, srcsupply ss: 224, srcsupply tt: 219 | 802 | 6.8 | 71.9 to 84.9 |
 
-Rows 81.2 minutes and fault check 14.7 minutes of wall time; bench CPU 36683 s for the rows and 5406 s for the fault check, 701 CPU minutes in all. The rows end with supply at ff (81.2 minutes after the first job started). Verdict OPEN; fresh-clone CI run of 52845db with an empty HOME, 98.7 minutes from .ci/run's start to its end (5922 s), SIGNOFF OPEN with pump_offset on the pending list, 706 CPU minutes for the whole of .ci/run (bash's times).
+Rows 71.8 minutes and fault check 13.1 minutes of wall time; bench CPU 26696 s for the rows and 4424 s for the fault check, 519 CPU minutes in all. The rows end with supply at ff (71.8 minutes after the first job started). Verdict FAIL; fresh-clone CI run of f777742 with an empty HOME, 88.4 minutes from .ci/run's start to its end (5304 s), SIGNOFF FAIL (the loop bench at ss and the flow bench failed, both mended on 8e54e9c), 598 CPU minutes for the whole of .ci/run (bash's times). Jobs that printed no cpu_s (failed or stopped), their CPU not counted: flow tt, loop ss.
 <!-- ci-time end -->
 
-That run took 99 minutes, inside the 120 minutes in which a CI run must end but not the 60 that
-this project aims at, and its CPU did not fall (706 against 670 CPU minutes). The cuts of this
-round saved CPU in the osc, lockdet, div2, srcsupply and model benches, but the priorities
-starved the model bench (37 to 39 minutes for 18 to 21 CPU minutes), which holds three of the eight
-slots ahead of the supply bench in signoff's queue, so the ff supply bench started only at 40
-minutes and set the end of the rows. The design notes, section "CI failure at ff -40 C and the
-CI's length", give the next steps; ci_time stays on the pending list.
+That run ended SIGNOFF FAIL. Its rows took 72 minutes, against 81 for 52845db, still over the
+60 minutes that the CI must end within. Two benches failed in it, each mended on commit 8e54e9c,
+which has not had a whole CI run: the loop bench at ss stopped at its placement of the reference
+(the oscillator runs' clk45 edges are now aligned before their starts are compared), and the
+flow bench, at nice 10 under a load of about 22 runs on 8 cores, did not finish within its
+30-minute limit (every bench now runs at full priority). The supply deck's step fell from 2 to
+1.25 ps for its jitter figure, which cost more CPU than the cuts saved elsewhere; ci_time stays
+on the pending list with the next steps.
 
 ## Documents
 

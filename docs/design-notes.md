@@ -3268,6 +3268,45 @@ inflated alike.
     bench 70 CPU s less in all.
 
 
+84. The fresh-clone CI run of f777742 (empty HOME), with items 47 to 81 and the priorities of
+    commit f87dc61 (osc, quad, model, loop and supply at full priority, the benches queued after
+    them at nice 10). It ended SIGNOFF FAIL, 41 of 54 rows passed and 3 of 4 faults caught (the flow's
+    could not be judged), with its rows in 72 minutes (4309 s; 81 for 52845db), the whole .ci/run
+    in 88.4 minutes (5304 s) and 598 CPU minutes (706 for 52845db). Two benches failed:
+
+    - The loop bench at ss. `loopprep place` stopped with "the oscillator runs do not start
+      alike": p1's first clk45 edge after the counts' start (1.5 ns) lay at 1.501 ns, and p2's
+      and p3's matching edges at 1.497 ns, just before it, so their first counted edges were the
+      next ones, a cycle later. The bench read the placement through a here-string, so the
+      failure was lost, the ten-cycle deck ran with an empty placement, and the bench ended on
+      `loopprep tr` ("not a number"). Fix (commit 8e54e9c): the placement drops each run's edges
+      before the latest run's first edge, less half a cycle, and then compares the starts; and
+      the bench ends at once when the placement fails. On that run's own p1 to p3 files the new
+      `loopprep place` gives the same placement to every digit for loop tt and ff and supply tt,
+      ss and ff (err 30 ps and 0), and at loop ss 2.641816, 2.718753 and 2.623501 ns, within 2 ps
+      of the supply bench's placement at ss.
+    - The flow bench. It started at 21 minutes at nice 10 beside about 22 runs at full priority,
+      got 8 % of a core in placement, and signoff stopped it at its 30-minute limit. The
+      ringstart job at tt -40 C, started at the same time, took 31 of its 45 minutes for 139 CPU
+      s. So nice 10 starves a job past its limit under that load, and nice 5 would still leave
+      the ff srcsupply job (346 CPU s) near its 30 minutes. Every bench now runs at full
+      priority (commit 8e54e9c).
+
+    CPU s a job against the CI run of 52845db: quad 1017 and 1012 (2515, 2454), model 985, 924,
+    1014 (1124, 1107, 1272), loop tt 4254 (3657) and ff 5151 (5771), supply 2436, 2329, 2519
+    (1755, 1663, 2968; the supply deck now at 1.25 ps at every corner), ringstart 127 to 139
+    (382 to 423), lockdet about 87 (277 to 296), div2 116 to 124 (185 to 196), pumpmm 369 to 374
+    (438 to 457), srcsupply 209, 200, 346 (209, 199, 354). The machine ran up to 22 runs at once
+    on 8 cores, since each job queued up to the supply bench starts up to four, and every run's
+    CPU time grows with that load (loop tt 4254 against 3657 s with the same decks but the taps'
+    dummy lane). Rows that moved against 52845db, each by a change of this round: power at tt
+    1.65 to 1.97 mW and the supply jitter (1.13, 1.27, 1.08 to 1.16, 1.31, 1.10 ps) and spur by
+    the taps' dummy lanes and the 1.25 ps step (items 47 and 48); the quad figures by the seed
+    runs' settled start (item 63: 3.36 to 3.31 deg, 3.55 to 3.41 at wire 2); pump_offset by the
+    PFD deck's earlier start (item 76, 0.02 ps); the model's lock time, lowest bandwidth and rj
+    by the tables at 2 ps (items 58, 61 and 81). The range and gain rows, ringstart, div2,
+    lockdet and pumpstart kept their figures. Not run: a whole CI of 8e54e9c.
+
 ## Logic flow
 
 dolmen_ctrl is placed and routed by the kit's stock OpenROAD flow scripts (platform asap7) from
