@@ -165,18 +165,18 @@ testbench, 250 MHz) lock falls and lol rises within 300 ns of the reference stop
 
 | figure | specification | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| fine-path bandwidth, lowest / highest of both range ends | 4 to 14 MHz | 6.19 / 7.45 MHz | 4.27 / 5.63 MHz | 8.80 / 11.15 MHz | model bench (model) |
-| phase margin, lowest of both ends | >= 55 deg | 77.7 deg | 78.7 deg | 74.8 deg | model bench (model) |
-| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | <= 10 us | 4.14 us | 5.08 us | 4.16 us | model bench (model) |
-| random jitter 1 to 100 MHz at 4.0 GHz (estimate, BSIM-CMG default noise parameters) | <= 5 ps rms | 2.33 ps | 2.57 ps | 2.04 ps | model bench (model on ISF and .noise) |
+| fine-path bandwidth, lowest / highest of both range ends | 4 to 14 MHz | 6.89 / 7.83 MHz | 4.40 / 5.41 MHz | 9.93 / 11.27 MHz | model bench, CI run of f777742 (model) |
+| phase margin, lowest of both ends | >= 55 deg | 77.3 deg | 79.0 deg | 74.7 deg | model bench, CI run of f777742 (model) |
+| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | <= 10 us | 4.22 us | 5.41 us | 4.20 us | model bench, CI run of f777742 (model) |
+| random jitter 1 to 100 MHz at 4.0 GHz (estimate, BSIM-CMG default noise parameters) | <= 5 ps rms | 2.30 ps | 2.67 ps | 2.02 ps | model bench, CI run of f777742 (model on ISF and .noise) |
 | kick / largest error over the last ten cycles | >= 150 ps / <= 20 ps | 162.4 / 14.4 ps | 165.9 / 14.6 ps | 157.7 / 15.6 ps | loop bench, settling run (schematic) |
 | mean PFD-input skew over the last ten cycles | | -12.1 ps | -13.2 ps | -15.4 ps | loop bench, settling run (schematic) |
 | model against the settling run: kick / frequency step | <= 20 % | 4.3 / 1.3 % (115 MHz step) | 4.4 / 0.5 % (91 MHz step) | 4.4 / 1.7 % (136 MHz step) | loop bench (model against schematic) |
 | whole transistor deck, ten cycles from lock: divider edges, phase error | 10 edges (project's row) | 10, 30.0 to 5.6 ps | 10, 30.0 to 15.8 ps | 10, 30.0 to 4.7 ps | loop bench, whole transistor deck (schematic) |
 | oscillator alone, largest frequency change from its start | <= 0.1 % (project's row) | 0.018 % | 0.057 % | 0.026 % | loop bench, oscillator alone (schematic) |
 | oscillator f, kc, kf at the bench's preset | | 4.015 GHz, 3.73 GHz/V, 376 MHz/V | | | loop bench, oscillator alone (schematic) |
-| supply tone 10 mV pp at 100 MHz: jitter / reference spur | <= 10 ps pp / <= -30 dBc | 1.33 ps pp / -61.7 dBc | 1.44 ps pp / -66.1 dBc | 1.23 ps pp / -53.7 dBc | supply bench (schematic) |
-| whole transistor deck's supply power in lock | <= 13 mW at tt | 1.65 mW | 1.44 mW | 2.07 mW | supply bench (schematic) |
+| supply tone 10 mV pp at 100 MHz: jitter / reference spur | <= 10 ps pp / <= -30 dBc | 1.16 ps pp / -64.1 dBc | 1.31 ps pp / -68.7 dBc | 1.10 ps pp / -54.7 dBc | supply bench at 1.25 ps steps, CI run of f777742 (schematic) |
+| whole transistor deck's supply power in lock | <= 13 mW at tt | 1.97 mW | 1.77 mW | 2.35 mW | supply bench, CI run of f777742, the taps' dummy lanes included (schematic) |
 
 The figures are from the fresh-clone CI run of commit a32f926 (model, loop and supply benches), except the
 oscillator's preset row (a hand run of the redesigned oscillator before the tap buffer's merge,
