@@ -3305,7 +3305,10 @@ inflated alike.
     runs' settled start (item 63: 3.36 to 3.31 deg, 3.55 to 3.41 at wire 2); pump_offset by the
     PFD deck's earlier start (item 76, 0.02 ps); the model's lock time, lowest bandwidth and rj
     by the tables at 2 ps (items 58, 61 and 81). The range and gain rows, ringstart, div2,
-    lockdet and pumpstart kept their figures. Not run: a whole CI of 8e54e9c.
+    lockdet and pumpstart kept their figures. Not run: a whole CI of 8e54e9c. The flow bench on
+    8e54e9c, by hand at full priority beside the loop bench at ss (`bash benches/flow/run.sh DIR`),
+    gave the figures of 52845db (setup 0.466 ns, hold 0.022 ns, 0 markers, 5 % derate, period
+    3.636 ns) in 734 CPU s and 6.1 minutes.
 
 ## Logic flow
 
