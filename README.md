@@ -43,7 +43,7 @@ lanes), which lets every whole transistor deck run at 2 ps at ff -40 C, and cut 
 osc, ringstart, lockdet, div2 and pumpmm benches; the supply deck now runs at 1.25 ps, 200 steps a
 cycle for its jitter figure. Unless a row names another run, its figures are from the
 fresh-clone CI run of commit f777742 (empty HOME, this machine's 8 cores; section CI time). That
-run ended SIGNOFF ERROR: the loop bench failed at ss (its placement of the reference, mended on
+run ended SIGNOFF FAIL: the loop bench failed at ss (its placement of the reference, mended on
 8e54e9c) and the flow bench was stopped by its time limit (starved at nice 10, mended on the same
 commit), so the loop rows at ss and the flow rows give the figures of the fresh-clone CI run of
 52845db, whose loop decks at ss and flow are the same but for the taps' dummy lane. Commit 8e54e9c
@@ -54,7 +54,7 @@ ff -40 C and the CI's length", explains each move.
 | row | limit | figure | a32f926 | corners | bench |
 |---|---|---|---|---|---|
 | lock_tt, lock_corners | residual <= 20 ps | 14.35 (tt), 14.61 (ss, 52845db), 15.57 ps (ff) | 14.4, 14.6, 15.6 | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic) |
-| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 (tt), 165.9 (ss), 157.8 ps (ff) | 162.4, 165.9, 157.7 | tt, ss, ff | loop bench, settling run (schematic) |
+| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 (tt), 165.9 (ss, 52845db), 157.8 ps (ff) | 162.4, 165.9, 157.7 | tt, ss, ff | loop bench, settling run (schematic) |
 | loop_tr_edges | exactly 10 | 10 at tt and ff; 10 at ss (52845db) | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
 | loop_tr_sign | 1 | 1 at tt and ff, 1 at ss (52845db) (tt: 30.0 ps to 5.6 ps in ten cycles) | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
 | loop_osc_flat (own) | <= 0.1 % | 0.018 (tt), 0.057 (ss, 52845db), 0.023 % (ff) | 0.018, 0.057, 0.026 | tt, ss, ff | loop bench, oscillator alone (schematic) |
