@@ -45,21 +45,22 @@ cycle for its jitter figure. Unless a row names another run, its figures are fro
 fresh-clone CI run of commit f777742 (empty HOME, this machine's 8 cores; section CI time). That
 run ended SIGNOFF FAIL: the loop bench failed at ss (its placement of the reference, mended on
 8e54e9c) and the flow bench was stopped by its time limit (starved at nice 10, mended on the same
-commit), so the loop rows at ss and the flow rows give the figures of the fresh-clone CI run of
-52845db, whose loop decks at ss and flow are the same but for the taps' dummy lane. Commit 8e54e9c
+commit), so the loop rows at ss give the figures of a hand run of the loop bench at ss on 8e54e9c
+(`benches/command.sh loop ss`) and the flow rows those of the fresh-clone CI run of 52845db
+(a hand run of the flow bench on 8e54e9c gave the same figures). Commit 8e54e9c
 has not had a whole CI run. The column a32f926 gives the figures of the fresh-clone CI run of
 a32f926 (SIGNOFF PASS), before the last two rounds; docs/design-notes.md, section "CI failure at
 ff -40 C and the CI's length", explains each move.
 
 | row | limit | figure | a32f926 | corners | bench |
 |---|---|---|---|---|---|
-| lock_tt, lock_corners | residual <= 20 ps | 14.35 (tt), 14.61 (ss, 52845db), 15.57 ps (ff) | 14.4, 14.6, 15.6 | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic) |
-| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 (tt), 165.9 (ss, 52845db), 157.8 ps (ff) | 162.4, 165.9, 157.7 | tt, ss, ff | loop bench, settling run (schematic) |
-| loop_tr_edges | exactly 10 | 10 at tt and ff; 10 at ss (52845db) | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
-| loop_tr_sign | 1 | 1 at tt and ff, 1 at ss (52845db) (tt: 30.0 ps to 5.6 ps in ten cycles) | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
-| loop_osc_flat (own) | <= 0.1 % | 0.018 (tt), 0.057 (ss, 52845db), 0.023 % (ff) | 0.018, 0.057, 0.026 | tt, ss, ff | loop bench, oscillator alone (schematic) |
-| model_phase_step | <= 20 % | 4.3 (tt), 4.4 (ss, 52845db), 4.4 % (ff) | the same | tt, ss, ff | loop bench: model against the settling run |
-| model_freq_step | <= 20 % | 1.3 (tt, 115 MHz step), 0.5 (ss, 91 MHz, 52845db), 1.7 % (ff, 136 MHz) | the same | tt, ss, ff | loop bench: model against the settling run |
+| lock_tt, lock_corners | residual <= 20 ps | 14.35 (tt), 14.83 (ss, hand run of 8e54e9c), 15.57 ps (ff) | 14.4, 14.6, 15.6 | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic) |
+| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 (tt), 165.9 (ss, hand run of 8e54e9c), 157.8 ps (ff) | 162.4, 165.9, 157.7 | tt, ss, ff | loop bench, settling run (schematic) |
+| loop_tr_edges | exactly 10 | 10 at every corner (ss: hand run of 8e54e9c) | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
+| loop_tr_sign | 1 | 1 at every corner (ss: hand run of 8e54e9c; tt: 30.0 ps to 5.6 ps in ten cycles) | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
+| loop_osc_flat (own) | <= 0.1 % | 0.018 (tt), 0.069 (ss, hand run of 8e54e9c), 0.023 % (ff) | 0.018, 0.057, 0.026 | tt, ss, ff | loop bench, oscillator alone (schematic) |
+| model_phase_step | <= 20 % | 4.3 (tt), 4.3 (ss, hand run of 8e54e9c), 4.4 % (ff) | the same | tt, ss, ff | loop bench: model against the settling run |
+| model_freq_step | <= 20 % | 1.3 (tt, 115 MHz step), 0.5 (ss, 91 MHz, hand run of 8e54e9c), 1.7 % (ff, 136 MHz) | the same | tt, ss, ff | loop bench: model against the settling run |
 | lock_time | <= 10 us | 4.22 (tt), 5.41 (ss), 4.20 us (ff), worst of 3.6, 4.0, 4.4 GHz | 4.14, 5.08, 4.16 | tt, ss, ff | model bench (model) |
 | bandwidth_low | >= 4 MHz | 6.89 (tt), 4.40 (ss), 9.93 MHz (ff) | 6.19, 4.27, 8.80 | tt, ss, ff | model bench (model) |
 | bandwidth_high | <= 14 MHz | 7.83 (tt), 5.41 (ss), 11.27 MHz (ff) | 7.45, 5.63, 11.15 | tt, ss, ff | model bench (model) |

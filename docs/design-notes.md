@@ -3309,6 +3309,12 @@ inflated alike.
     8e54e9c, by hand at full priority beside the loop bench at ss (`bash benches/flow/run.sh DIR`),
     gave the figures of 52845db (setup 0.466 ns, hold 0.022 ns, 0 markers, 5 % derate, period
     3.636 ns) in 734 CPU s and 6.1 minutes.
+    The loop bench at ss on 8e54e9c (`benches/command.sh loop ss`, schematic) placed the
+    reference at the mended alignment and ran to its end: kick 165.933 ps, residual 14.8339 ps
+    (14.6145 in the CI run of 52845db), flatness 0.0686 % (0.0574), ten-cycle deck 10 edges
+    from 29.972 to 18.085 ps (29.969 to 15.844), agreements 4.343 and 0.500 % (4.367 and
+    0.507), power 1.777 mW, in 3553 CPU s and 21 minutes alone. The flatness and the last
+    error moved with the taps' dummy lane and the 2 ps placement, within their rows.
 
 ## Logic flow
 
