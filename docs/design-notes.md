@@ -3314,7 +3314,7 @@ inflated alike.
     (14.6145 in the CI run of 52845db), flatness 0.0686 % (0.0574), ten-cycle deck 10 edges
     from 29.972 to 18.085 ps (29.969 to 15.844), agreements 4.343 and 0.500 % (4.367 and
     0.507), power 1.777 mW, in 3553 CPU s and 21 minutes alone. The flatness and the last
-    error moved with the taps' dummy lane and the 2 ps placement, within their rows.
+    error moved with the taps' dummy lane, within their rows.
 
 ## Logic flow
 
