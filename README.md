@@ -177,10 +177,9 @@ checks (rtl/README.md):
 
 Each command bench prints its CPU seconds (cpu_s, every run it starts included) and wall time
 (wall_s) at its end. signoff runs at most eight bench jobs at once, one bench at one corner and
-temperature point each, in the order in which the rows first name the benches. The benches
-queued up to the supply bench (osc, quad, model, loop and supply) run at full priority, so that
-the jobs ahead of the supply bench free their slots early, and the benches queued after them run
-at nice 10 and fill the cores behind them. The table below is made from a
+temperature point each, in the order in which the rows first name the benches. Every bench runs
+at full priority since commit 8e54e9c. The run below had the benches queued after the supply
+bench at nice 10, which starved the flow bench past its time limit. The table below is made from a
 signoff run's report and bench logs by `make ci-time RUN=build/signoff/dolmen RUN_NAME="..."`.
 
 <!-- ci-time: made by docs/ci_time.py -->
