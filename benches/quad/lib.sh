@@ -79,14 +79,29 @@ state_nodes="p0 p1 p2 p3 n0 n1 n2 n3 vr clk0 clk45 clk90 clk135 clk180 clk225 cl
   $(for t in $taps; do printf '%s.g1 %s.g2 %s.x %s.y %s.u %s.w %s.e ' $t $t $t $t $t $t $t; done)"
 state_vectors=$(for n in $state_nodes; do printf 'v(%s) ' "$n"; done)
 
-# one transient: NAME CODE VC TSTOP DRAW
-one() {
+# a run's deck from its template: NAME CODE VC TSTOP DRAW
+deck_expr() {
   local name=$1 code=$2 vc=$3 tstop=$4 draw=$5 k
   local expr="s|@CELLS@|$(cells "$draw")|; s/@M@/$(suffix "$draw" 0)/g; s/@VC@/$vc/; s/@VDD@/$vdd/g"
   expr="$expr; s/@TSTOP@/$tstop/; s/@OUT@/q_$name.dat/; s/^tran 2p \(.*\) 0 2p$/tran $step \1 0 $step/"
   for k in 0 1 2 3 4; do expr="$expr; s/@B$k@/$((code >> k & 1))/"; done
   for k in 0 1 2 3 4 5 6 7; do expr="$expr; s/@T$k@/$(suffix "$draw" $k)/"; done
-  sed -e "$expr" "$deck" > "q_$name.sp"
+  echo "$expr"
+}
+
+# run a deck that stopped at the step again at 1 ps
+# 2 ps moved quad 0.012 deg, duty 0.01 % and f 0.03 % against 1 ps (tt, seed 1)
+fine_rerun() {  # fine_rerun NAME
+  say "$1: stopped at $step steps; rerun at 1 ps"
+  sed -i "s/^tran $step \(.*\) 0 $step$/tran 1p \1 0 1p/" "q_$1.sp"
+  spice "q_$1.sp" "q_$1.log" || return 1
+  touch "$1.fine"
+}
+
+# one transient: NAME CODE VC TSTOP DRAW
+one() {
+  local name=$1 code=$2 vc=$3 tstop=$4 draw=$5
+  sed -e "$(deck_expr "$@")" "$deck" > "q_$name.sp"
   grep -q "^tran $step " "q_$name.sp" && grep -q '^\.control$' "q_$name.sp" \
     || { say "no tran or .control line to set in $deck"; return 1; }
   if grep -q '^@START@$' "q_$name.sp"; then
@@ -113,11 +128,7 @@ one() {
       spice "q_$name.sp" "q_$name.log" || return 1
       touch "$name.held"
     elif [ "$step" != 1p ] && grep -q 'Timestep too small' "q_$name.log"; then
-      # 2 ps moved quad 0.012 deg, duty 0.01 % and f 0.03 % against 1 ps (tt, seed 1)
-      say "$name: stopped at $step steps; rerun at 1 ps"
-      sed -i "s/^tran $step \(.*\) 0 $step$/tran 1p \1 0 1p/" "q_$name.sp"
-      spice "q_$name.sp" "q_$name.log" || return 1
-      touch "$name.fine"
+      fine_rerun "$name" || return 1
     else
       cat "q_$name.err" >&2; return 1
     fi
@@ -157,11 +168,7 @@ tap_trips() {  # tap_trips DRAW
 # nominal warm run's operating point, spares the gmin stepping. A run that finds no
 # operating point with it goes again without it.
 warm() {
-  local name=$1 code=$2 vc=$3 tstop=$4 draw=$5 state=$6 nodeset=${7:-} k
-  local expr="s|@CELLS@|$(cells "$draw")|; s/@M@/$(suffix "$draw" 0)/g; s/@VC@/$vc/"
-  expr="$expr; s/@TSTOP@/$tstop/; s/@OUT@/q_$name.dat/; s/^tran 2p \(.*\) 0 2p$/tran $step \1 0 $step/"
-  for k in 0 1 2 3 4; do expr="$expr; s/@B$k@/$((code >> k & 1))/"; done
-  for k in 0 1 2 3 4 5 6 7; do expr="$expr; s/@T$k@/$(suffix "$draw" $k)/"; done
+  local name=$1 code=$2 vc=$3 tstop=$4 draw=$5 state=$6 nodeset=${7:-}
   awk -v taps="$taps" 'FNR == 1 { f++ }
     f == 1 { for (i = 2; i <= NF; i++) nominal[i - 1] = $i; next }
     f == 2 { n = split(taps, t); for (i = 1; i <= n; i++) shift[t[i]] = $(i + 1) - nominal[i]; next }
@@ -169,7 +176,7 @@ warm() {
       printf ".ic v(%s)=%.6f\n", $1, v }' taps0.dat "taps$draw.dat" "$state" > "q_$name.ic" \
     && [ "$(wc -l < "q_$name.ic")" = "$(echo $state_nodes | wc -w)" ] \
     || { say "$name: no state from $state and the trip points of draws 0 and $draw"; return 1; }
-  sed -e "$expr" quad.sp > "q_$name.sp"
+  sed -e "$(deck_expr "$@")" quad.sp > "q_$name.sp"
   grep -q "^tran $step " "q_$name.sp" && grep -q '^@START@$' "q_$name.sp" \
     || { say "no tran or start line to set in quad.sp"; return 1; }
   { cat "q_$name.ic"; [ -z "$nodeset" ] || cat "$nodeset"; } > "q_$name.start"
@@ -184,10 +191,7 @@ warm() {
   fi
   if [ $ok = 0 ]; then
     if [ "$step" != 1p ] && grep -q 'Timestep too small' "q_$name.log"; then
-      say "$name: stopped at $step steps; rerun at 1 ps"
-      sed -i "s/^tran $step \(.*\) 0 $step$/tran 1p \1 0 1p/" "q_$name.sp"
-      spice "q_$name.sp" "q_$name.log" || return 1
-      touch "$name.fine"
+      fine_rerun "$name" || return 1
     else
       cat "q_$name.err" >&2; return 1
     fi
@@ -204,7 +208,7 @@ nodeset_of() {  # nodeset_of LOG STATE
     on && NF == 2 && $1 !~ /#branch$/ && $1 !~ /^(vdd|vddt|vc|vf|s?b[0-4])$/ && !($1 in held) && $2 + 0 == $2 {
       printf ".nodeset v(%s)=%s\n", $1, $2 }' "$2" "$1"
 }
-export -f say spice cells suffix cold_start one source_table tap_trips warm
+export -f say spice cells suffix cold_start deck_expr fine_rerun one source_table tap_trips warm
 export tag bin step holds more_holds save_state deck taps state_nodes state_vectors
 
 # parallel runs, one a line of stdin
