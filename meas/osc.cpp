@@ -177,6 +177,13 @@ double meet(const std::vector<double>& vr_s, const std::vector<double>& i_s, con
     return -1;  // no crossing inside the table's vr range
 }
 
+// the same, failing where the curves do not cross; WHERE names the point
+double meet_at(const std::vector<double>& vr_s, const std::vector<double>& i_s, const Ring& rg, const std::string& where) {
+    double i = meet(vr_s, i_s, rg);
+    if (i < 0) fail("no crossing of the source and the ring within " + where);
+    return i;
+}
+
 double f_of_i(const Ring& rg, double i) {
     if (i < 0) return 0;
     if (rg.i_dead >= 0 && i <= rg.i_dead) return 0;  // at or below a point that did not start
@@ -188,10 +195,9 @@ double f_at(const Table& tb, const Ring& rg, double x) {
     size_t n = tb.xs.size();
     size_t j = 1;
     while (j < n - 1 && tb.xs[j] < x) ++j;
-    double i0 = meet(tb.vr[j - 1], tb.cur[j - 1], rg), i1 = meet(tb.vr[j], tb.cur[j], rg);
-    if (i0 < 0 || i1 < 0) fail("no crossing of the source and the ring within the table's vr near " + std::to_string(x));
-    double f0 = f_of_i(rg, i0);
-    double f1 = f_of_i(rg, i1);
+    const std::string near = "the table's vr near " + std::to_string(x);
+    double f0 = f_of_i(rg, meet_at(tb.vr[j - 1], tb.cur[j - 1], rg, near));
+    double f1 = f_of_i(rg, meet_at(tb.vr[j], tb.cur[j], rg, near));
     double t = (x - tb.xs[j - 1]) / (tb.xs[j] - tb.xs[j - 1]);
     return f0 + t * (f1 - f0);
 }
@@ -229,10 +235,8 @@ void tune3(const Ring& rg, double vm, const std::vector<Table>* part1) {
             for (size_t k = 0; k < wf.xs.size(); ++k) {
                 std::vector<double> cur(vr.size());
                 for (size_t r = 0; r < vr.size(); ++r) cur[r] = wc.cur[j][r] + wf.cur[k][r] - wc.cur[jc][r];
-                double im = meet(vr, cur, rg);
-                if (im < 0)
-                    fail("no crossing of the source and the ring within part 3's vr at band " + std::to_string(b) +
-                         ", vc " + std::to_string(wc.xs[j]) + ", vf " + std::to_string(wf.xs[k]));
+                double im = meet_at(vr, cur, rg, "part 3's vr at band " + std::to_string(b) + ", vc " +
+                                    std::to_string(wc.xs[j]) + ", vf " + std::to_string(wf.xs[k]));
                 double fr = std::max(0.0, f_of_i(rg, im));
                 std::fprintf(t3, "%d %.5f %.5f %.5f\n", b, wc.xs[j], wf.xs[k], fr * 1e-9);
                 if (td && k == jf) std::fprintf(td, "%d %.4f %.5f\n", b, wc.xs[j], fr * 1e-9);
@@ -425,13 +429,9 @@ int main(int argc, char** argv) {
     const std::vector<double>& vcs = tc[0].xs;
     std::vector<std::vector<double>> f(nbands, std::vector<double>(vcs.size()));
     for (int b = 0; b < nbands; ++b)
-        for (size_t j = 0; j < vcs.size(); ++j) {
-            double im = meet(tc[b].vr[j], tc[b].cur[j], rg);
-            if (im < 0)
-                fail("no crossing of the source and the ring within part 1's vr at band " + std::to_string(b) +
-                     ", vc " + std::to_string(vcs[j]));
-            f[b][j] = f_of_i(rg, im);
-        }
+        for (size_t j = 0; j < vcs.size(); ++j)
+            f[b][j] = f_of_i(rg, meet_at(tc[b].vr[j], tc[b].cur[j], rg,
+                                         "part 1's vr at band " + std::to_string(b) + ", vc " + std::to_string(vcs[j])));
     if (mode == "all") {
         FILE* td = std::fopen("tune.dat", "w");
         if (!td) fail("cannot write tune.dat");
