@@ -67,24 +67,24 @@ def table(run, name):
     # one line a bench, its jobs in start order
     out = ["| bench | jobs | CPU s a job | CPU s | longest job (min) | started to ended (min) |",
            "|---|---|---|---|---|---|"]
+    def line(label, jobs, name):
+        each = ", ".join(f"{name(j)}: {j['cpu']:.0f}" if j["ended"] else f"{name(j)}: no cpu_s" for j in jobs)
+        start = (min(j["start"] for j in jobs) - t0) / 60
+        if not any(j["ended"] for j in jobs):
+            return f"| {label} | {len(jobs)} | {each} | | none ended | started at {start:.1f} |"
+        return (f"| {label} | {len(jobs)} | {each} | {sum(j['cpu'] for j in jobs):.0f} | "
+                f"{max(j['wall'] for j in jobs) / 60:.1f} | "
+                f"{start:.1f} to {(max(j['end'] for j in jobs) - t0) / 60:.1f} |")
+
     benches = sorted({j["bench"] for j in rows}, key=lambda b: min(j["start"] for j in rows if j["bench"] == b))
     for bench in benches:
         jobs = sorted((j for j in rows if j["bench"] == bench), key=lambda j: j["start"])
-        each = ", ".join(f"{j['point']}: {j['cpu']:.0f}" if j["ended"] else f"{j['point']}: no cpu_s" for j in jobs)
-        if not any(j["ended"] for j in jobs):
-            out.append(f"| {bench} | {len(jobs)} | {each} | | none ended | started at {(min(j['start'] for j in jobs) - t0) / 60:.1f} |")
-            continue
-        out.append(f"| {bench} | {len(jobs)} | {each} | {sum(j['cpu'] for j in jobs):.0f} | "
-                   f"{max(j['wall'] for j in jobs) / 60:.1f} | "
-                   f"{(min(j['start'] for j in jobs) - t0) / 60:.1f} to {(max(j['end'] for j in jobs) - t0) / 60:.1f} |")
+        out.append(line(bench, jobs, lambda j: j["point"]))
     for fault, jobs in faults.items():
         if not jobs:
             out.append(f"| fault {fault} | 0 | no bench job | 0 | | |")
             continue
-        each = ", ".join(f"{j['bench']} {j['point']}: {j['cpu']:.0f}" if j["ended"] else f"{j['bench']} {j['point']}: no cpu_s" for j in jobs)
-        out.append(f"| fault {fault} | {len(jobs)} | {each} | {sum(j['cpu'] for j in jobs):.0f} | "
-                   f"{max(j['wall'] for j in jobs) / 60:.1f} | "
-                   f"{(min(j['start'] for j in jobs) - t0) / 60:.1f} to {(max(j['end'] for j in jobs) - t0) / 60:.1f} |")
+        out.append(line(f"fault {fault}", jobs, lambda j: f"{j['bench']} {j['point']}"))
 
     # totals and the end of the run
     row_cpu = sum(j["cpu"] for j in rows)
