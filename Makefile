@@ -36,9 +36,11 @@ clean:
 	rm -rf build
 
 # The README's test command: everything built, then signoff run whole; the pending list is printed
-# whatever the verdict, and the verdict's exit code is kept.
+# whatever the verdict, and the verdict's exit code is kept. All 23 jobs of the long benches start
+# at once (-j 24), so that the loop and supply benches start with the first; their ngspice runs
+# share the cores through one slot a core (benches/lib.sh), not by the number of jobs.
 test: tools unit-tests
-	signoff run signoff/dolmen.toml; rc=$$?; \
+	signoff run signoff/dolmen.toml -j 24; rc=$$?; \
 	echo "== signoff/pending (what is not met or not built yet, with its reason)"; \
 	cat signoff/pending; exit $$rc
 

@@ -10,3 +10,24 @@ print_cpu() {  # print_cpu FILE (bash's times, written there: no subshell)
   awk -v wall="$SECONDS" 'function s(x, a) { split(x, a, "m"); return a[1] * 60 + a[2] }
     NR == 2 { printf "cpu_s = %.1f\nwall_s = %d\n", s($1) + s($2), wall }' "$1"
 }
+
+# One run a core over every bench at once: signoff starts the jobs together, so a run of the
+# long benches waits here for a free slot (a lock file under build/slots) and holds it to its end.
+export slots=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)/build/slots
+slot() {  # slot COMMAND...
+  local n=${RUN_SLOTS:-$(nproc)} i fd rc
+  [[ "$n" =~ ^[1-9][0-9]*$ ]] || { echo "slot: RUN_SLOTS must be a whole number, got '$n'" >&2; return 2; }
+  mkdir -p "$slots"
+  while :; do
+    for ((i = 1; i <= n; i++)); do
+      exec {fd}> "$slots/$i"
+      if flock -n "$fd"; then
+        rc=0; "$@" {fd}>&- || rc=$?
+        exec {fd}>&-
+        return $rc
+      fi
+      exec {fd}>&-
+    done
+    sleep 1
+  done
+}

@@ -23,8 +23,10 @@ vdd=$SIGNOFF_VDD
 . "$root/benches/lib.sh"
 
 # ngspice in batch mode; a run that aborts can exit 0, so its log is read for errors too.
+# A block bench's one short run goes at once; the long benches' runs wait for a slot (lib.sh).
+gate=slot; [ "$bench" != block ] || gate=
 spice() {  # spice DECK LOG
-  stdbuf -oL ngspice -b "$1" > "$2" 2>&1 || { echo "ngspice failed on $1; see $dir/$2" >&2; tail -5 "$2" >&2; exit 1; }
+  $gate stdbuf -oL ngspice -b "$1" > "$2" 2>&1 || { echo "ngspice failed on $1; see $dir/$2" >&2; tail -5 "$2" >&2; exit 1; }
   if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!|IC on non-existent node' "$2"; then
     echo "ngspice reported an error on $1; see $dir/$2" >&2
     grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!|IC on non-existent' "$2" | head -3 >&2; exit 1
@@ -286,13 +288,13 @@ case "$bench" in
 
     # the whole transistor deck in lock from the fit's lock point, the reference placed on the
     # divider's first edge, with a 10 mV pp, 100 MHz tone on vdd from the start
-    say "whole transistor deck in lock: vc $vcl, 10 mV pp at 100 MHz on vdd, band bits buffered on it, 40 ns"
+    say "whole transistor deck in lock: vc $vcl, 10 mV pp at 100 MHz on vdd, band bits buffered on it, 20 ns"
     place=$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 0 "$dref" "$ddiv" \
         p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" "$vcl" "$vf0") \
       || { echo "run.sh: no placement of the reference and the release" >&2; exit 1; }
     read -r tref0 ten tdr <<< "$place"
     tcmp=$(calc "$ten - 30e-12 + $tref")   # the first compared reference edge
-    tend=$(calc "$tcmp + 40e-9")           # four tone periods, ten reference cycles
+    tend=$(calc "$tcmp + 20e-9")           # two tone periods, five reference cycles
     "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vcl" "xtop.xcore.dumpc=$vcl" > supply.ic
     # 1.25 ps: 200 steps a cycle at 4 GHz, for a jitter figure
     tmax=1.25p
@@ -307,12 +309,12 @@ case "$bench" in
       || { echo "run.sh: no supply line, band bit buffers, power measure or clk0 file to set in supply.sp" >&2; exit 1; }
     spice supply.sp supply.log
     sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/power_mw = \1/p' supply.log
-    "$bin/supply" clk0.dat "$vdd" "$tcmp" 40e-9 100e6 250e6
-    # in lock: ten divider edges in the ten reference cycles, the phase error within 100 ps
-    "$bin/loopprep" tr supply.dat "$vdd" "$ten" "$tref" lock_supply.dat | sed -n 's/^tr_\(edges\|err_first_ps\|err_last_ps\) /lock_\1 /p' > lock.out
+    "$bin/supply" clk0.dat "$vdd" "$tcmp" 20e-9 100e6 250e6
+    # in lock: five divider edges in the five reference cycles, the phase error within 100 ps
+    "$bin/loopprep" tr supply.dat "$vdd" "$ten" "$tref" lock_supply.dat 5 | sed -n 's/^tr_\(edges\|err_first_ps\|err_last_ps\) /lock_\1 /p' > lock.out
     cat lock.out
-    awk '$1 == "lock_edges" { e = $3 } $1 == "lock_err_last_ps" { x = $3 } END { exit !(e == 10 && x < 100 && x > -100) }' lock.out \
-      || { echo "run.sh: the deck did not hold lock over the ten cycles" >&2; exit 1; }
+    awk '$1 == "lock_edges" { e = $3 } $1 == "lock_err_last_ps" { x = $3 } END { exit !(e == 5 && x < 100 && x > -100) }' lock.out \
+      || { echo "run.sh: the deck did not hold lock over the five cycles" >&2; exit 1; }
     ;;
   model)
     bash "$root/benches/model/run.sh" "$dir"

@@ -9,7 +9,7 @@
 //        loopprep flat P VDD
 //        loopprep place VDD TREL TREF ERR DREF DDIV P1 VC1 VF1 P2 VC2 VF2 [P3 VC3 VF3] VC VF
 //        loopprep delay FILE VDD
-//        loopprep tr FILE VDD FROM TREF [CYCLES_OUT]
+//        loopprep tr FILE VDD FROM TREF [CYCLES_OUT [CYCLES]]
 #include "common.hpp"
 #include <cmath>
 #include <cstdio>
@@ -396,11 +396,11 @@ static int delay(char **argv) {
     return 0;
 }
 
-// Ten reference cycles of the whole transistor deck from the first compared edge, where lock
-// gives exactly 10 fdiv edges. tr_sign is 1 when vf moved to cut the first error (up for a
-// late divider) and the error shrank. A reference edge with no divider edge within half a
-// period fails.
-static int tr(char **argv, const char *out) {
+// N reference cycles (ten unless given) of the whole transistor deck from the first compared
+// edge, where lock gives exactly N fdiv edges. tr_sign is 1 when vf moved to cut the first error
+// (up for a late divider) and the error shrank. A reference edge with no divider edge within
+// half a period fails.
+static int tr(char **argv, const char *out, size_t n) {
     double vdd = number(argv[3]), from = number(argv[4]), tref = number(argv[5]);
     auto w = waves(argv[2], 3);
     auto R = after(dolmen::rising_edges(w.t, w.v[0], vdd / 2), from);
@@ -409,8 +409,8 @@ static int tr(char **argv, const char *out) {
     // the first compared reference edge: the one nearest the first divider edge
     size_t i0 = 0;
     while (i0 + 1 < R.size() && std::fabs(R[i0 + 1] - D[0]) < std::fabs(R[i0] - D[0])) ++i0;
-    if (R.size() < i0 + 11) fail("fewer than ten reference cycles after the first compared edge");
-    double t0 = R[i0] - tref / 2, t1 = R[i0 + 10] - tref / 2;
+    if (R.size() < i0 + n + 1) fail("fewer than " + std::to_string(n) + " reference cycles after the first compared edge");
+    double t0 = R[i0] - tref / 2, t1 = R[i0 + n] - tref / 2;
     int edges = 0;
     for (double d : D) edges += d >= t0 && d < t1;
     auto err = [&](size_t i) {
@@ -418,10 +418,10 @@ static int tr(char **argv, const char *out) {
         if (k == D.size() || D[k] >= R[i] + tref / 2) fail("no divider edge within half a period of a reference edge");
         return D[k] - R[i];
     };
-    double e0 = err(i0), e9 = err(i0 + 9);
-    // vf's move: its mean over the ten cycles against its idle level in the half period before
+    double e0 = err(i0), e9 = err(i0 + n - 1);
+    // vf's move: its mean over the N cycles against its idle level in the half period before
     double idle = dolmen::mean_over(w.t, w.v[2], R[i0] - tref / 2, R[i0]);
-    double move = dolmen::mean_over(w.t, w.v[2], R[i0], R[i0 + 10]) - idle;
+    double move = dolmen::mean_over(w.t, w.v[2], R[i0], R[i0 + n]) - idle;
     bool sign = move * e0 > 0 && std::fabs(e9) < std::fabs(e0);
     std::printf("tr_edges = %d\ntr_err_first_ps = %.3f\ntr_err_last_ps = %.3f\n", edges, e0 * 1e12, e9 * 1e12);
     std::printf("tr_vf_move_mv = %.3f\ntr_sign = %d\n", move * 1e3, sign ? 1 : 0);
@@ -429,7 +429,7 @@ static int tr(char **argv, const char *out) {
         std::FILE *f = std::fopen(out, "w");
         if (!f) fail(std::string("cannot write ") + out);
         std::fprintf(f, "# t_ns phase_err_ps vf  (loopprep tr, from %s)\n", argv[2]);
-        for (size_t i = i0; i < i0 + 10; ++i)
+        for (size_t i = i0; i < i0 + n; ++i)
             std::fprintf(f, "%.4f %.3f %.6f\n", R[i] * 1e9, err(i) * 1e12, dolmen::mean_over(w.t, w.v[2], R[i], R[i + 1]));
         std::fclose(f);
     }
@@ -447,9 +447,13 @@ static int run(int argc, char **argv) {
     if (mode == "fit" && (argc == 12 || argc == 16)) return fit(argc == 16 ? 3 : 2, argv);
     if (mode == "place" && (argc == 16 || argc == 19)) return place(argc == 19 ? 3 : 2, argv);
     if (mode == "flat" && argc == 4) return flat(argv);
-    if (mode == "tr" && (argc == 6 || argc == 7)) return tr(argv, argc == 7 ? argv[6] : nullptr);
+    if (mode == "tr" && argc >= 6 && argc <= 8) {
+        double n = argc == 8 ? number(argv[7]) : 10;
+        if (n < 2 || n != std::floor(n)) fail("tr: CYCLES must be a whole number of 2 or more");
+        return tr(argv, argc >= 7 ? argv[6] : nullptr, static_cast<size_t>(n));
+    }
     if (mode == "delay" && argc == 4) return delay(argv);
-    fail("usage: loopprep band TUNE F | ic PRE [RAMP] [--drop P] [N=V..] | fit ... | place ... | tr FILE VDD FROM TREF");
+    fail("usage: loopprep band TUNE F | ic PRE [RAMP] [--drop P] [N=V..] | fit ... | place ... | tr FILE VDD FROM TREF [OUT [CYCLES]]");
 }
 
 int main(int argc, char **argv) {

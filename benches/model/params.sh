@@ -29,7 +29,7 @@ echo "params: corner $corner, $temp C, vdd $vdd V" >&2
 spice() {  # spice DECK DONE_NAME
   local log=${1%.sp}.log
   echo "params: $1" >&2
-  ngspice -b "$1" > "$log" 2>&1 || { tail -5 "$log" >&2; echo "params: ngspice failed on $1 (see $PWD/$log)" >&2; exit 1; }
+  slot ngspice -b "$1" > "$log" 2>&1 || { tail -5 "$log" >&2; echo "params: ngspice failed on $1 (see $PWD/$log)" >&2; exit 1; }
   if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' "$log"; then
     grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!' "$log" | head -3 >&2
     echo "params: $1 did not run clean (see $PWD/$log)" >&2; exit 1
@@ -99,7 +99,7 @@ pump_start() {
   mkdir -p b/pump_start/run
   cp header.spice cells.spice b/pump_start/run/
   cp "$root/benches/blocks/pump_start.sp" b/pump_start/run/deck.sp
-  (cd b/pump_start/run && ngspice -b deck.sp > deck.log 2>&1) || { echo "params: ngspice failed on pump_start.sp" >&2; exit 1; }
+  (cd b/pump_start/run && slot ngspice -b deck.sp > deck.log 2>&1) || { echo "params: ngspice failed on pump_start.sp" >&2; exit 1; }
   if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' b/pump_start/run/deck.log; then
     echo "params: pump_start.sp did not run clean (see $run/b/pump_start/run/deck.log)" >&2; exit 1
   fi

@@ -27,6 +27,7 @@ fi
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 bin=$root/build/bin
+. "$here/../lib.sh"
 for f in "$run/header.spice" "$run/cells.spice" "$bin/params" "$bin/osc"; do
   [ -e "$f" ] || { echo "params_at: missing $f" >&2; exit 1; }
 done
@@ -51,7 +52,7 @@ tables() {
   # pump I-V
   echo "params_at: pump_iv.sp at $temp C" >&2
   cp "$here/pump_iv.sp" .
-  ngspice -b pump_iv.sp > pump_iv.log 2>&1 || { tail -5 pump_iv.log >&2; echo "params_at: ngspice failed on pump_iv.sp" >&2; exit 1; }
+  slot ngspice -b pump_iv.sp > pump_iv.log 2>&1 || { tail -5 pump_iv.log >&2; echo "params_at: ngspice failed on pump_iv.sp" >&2; exit 1; }
   if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' pump_iv.log; then
     echo "params_at: pump_iv.sp did not run clean (see $work/pump_iv.log)" >&2; exit 1
   fi

@@ -10,6 +10,7 @@ params=$(cd "$(dirname "${2:?usage: benches/noise/run.sh RUN_DIR PARAMS}")" && p
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 bin=$root/build/bin
+. "$here/../lib.sh"
 for f in "$run/header.spice" "$run/cells.spice" "$params" "$bin/isf" "$bin/noise" "$bin/dolmen_model"; do
   [ -e "$f" ] || { echo "noise: missing $f" >&2; exit 1; }
 done
@@ -19,7 +20,7 @@ say() { echo "noise: $*" >&2; }
 # A run that aborts can still exit 0, so read its log for errors and for the deck's last line.
 spice() {  # spice DECK DONE_NAME
   local log=${1%.sp}.log
-  ngspice -b "$1" > "$log" 2>&1 || { tail -5 "$log" >&2; say "ngspice failed on $1 (see $PWD/$log)"; return 1; }
+  slot ngspice -b "$1" > "$log" 2>&1 || { tail -5 "$log" >&2; say "ngspice failed on $1 (see $PWD/$log)"; return 1; }
   if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' "$log"; then
     grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!' "$log" | head -3 >&2
     say "$1 did not run clean (see $PWD/$log)"; return 1

@@ -41,7 +41,7 @@ wait_all() {  # wait_all N
 
 # one ngspice run, read for errors and its last line
 run_deck() {
-  ngspice -b $1.sp > $1.log 2>&1 || { tail -20 $1.log >&2; echo "osc: ngspice failed on $1.sp" >&2; return 1; }
+  slot ngspice -b $1.sp > $1.log 2>&1 || { tail -20 $1.log >&2; echo "osc: ngspice failed on $1.sp" >&2; return 1; }
   if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' $1.log; then
     grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!' $1.log | head -5 >&2
     echo "osc: $1.sp did not run clean (see $run/$1.log)" >&2; return 1
@@ -65,7 +65,7 @@ dcw_table() {
 # ngspice ends the batch with "Error: incomplete or empty netlist" and exit code 1.
 run_ring() {  # run_ring NAME POINTS...
   local name=$1 point errors='^(Error|ERROR)|failed!'; shift
-  ngspice -b $name.sp > $name.log 2>&1 || grep -q '^osc_ring_stopped = ' $name.log \
+  slot ngspice -b $name.sp > $name.log 2>&1 || grep -q '^osc_ring_stopped = ' $name.log \
     || { tail -20 $name.log >&2; echo "osc: ngspice failed on $name.sp" >&2; return 1; }
   if grep -v '^Error: incomplete or empty netlist$' $name.log | grep -Eq "$errors" \
      || { ! grep -q '^osc_ring_stopped = ' $name.log && grep -Eq "$errors" $name.log; }; then

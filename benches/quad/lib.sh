@@ -5,6 +5,7 @@
 # deck (osc.sp, or quad.sp with the dividers as their clock loads) and save_state (each run
 # keeps its last point, from which warm runs start).
 quad_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+. "$quad_dir/../lib.sh"
 bin=$(cd "$quad_dir/../.." && pwd)/build/bin
 step=${step:-2p}
 holds=${holds:-}
@@ -48,7 +49,7 @@ take_cells() {
 
 # An aborted run can still exit 0, so read its log too.
 spice() {  # spice DECK LOG
-  if ! ngspice -b "$1" > "$2" 2>&1; then
+  if ! slot ngspice -b "$1" > "$2" 2>&1; then
     tail -5 "$2" >&2; say "ngspice failed on $1 (see $PWD/$2)"; return 1
   fi
   if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!|IC on non-existent node' "$2"; then
@@ -208,7 +209,7 @@ nodeset_of() {  # nodeset_of LOG STATE
     on && NF == 2 && $1 !~ /#branch$/ && $1 !~ /^(vdd|vddt|vc|vf|s?b[0-4])$/ && !($1 in held) && $2 + 0 == $2 {
       printf ".nodeset v(%s)=%s\n", $1, $2 }' "$2" "$1"
 }
-export -f say spice cells suffix cold_start deck_expr fine_rerun one source_table tap_trips warm
+export -f slot say spice cells suffix cold_start deck_expr fine_rerun one source_table tap_trips warm
 export tag bin step holds more_holds save_state deck taps state_nodes state_vectors
 
 # parallel runs, one a line of stdin
