@@ -138,6 +138,8 @@ expect "early, vf up" "tr_vf_move_mv=10 tr_sign=0" 1e-3 tr "$work/t_early_up.dat
 tr_waves "$work/t_grows.dat" "$grows" 0.37
 expect "late, vf up, error grows" "tr_err_first_ps=30 tr_err_last_ps=40 tr_sign=0" 1e-3 \
     tr "$work/t_grows.dat" 0.7 0.5e-9 4e-9
+expect "five cycles (the supply deck)" "tr_edges=5 tr_err_first_ps=30 tr_err_last_ps=19 tr_vf_move_mv=4 tr_sign=1" 1e-3 \
+    tr "$work/t_late_up.dat" 0.7 0.5e-9 4e-9 "$work/t5.out" 5
 expect "closed at 8.5 ns: cycles 2 to 11" \
     "tr_edges=10 tr_err_first_ps=24 tr_err_last_ps=10 tr_vf_move_mv=12 tr_sign=1" 1e-3 \
     tr "$work/t_late_up.dat" 0.7 8.5e-9 4e-9
@@ -163,7 +165,8 @@ must_fail "tr: missing file" "cannot open" tr "$work/none.dat" 0.7 0.5e-9 4e-9
 tr_waves "$work/t_two.dat" "$late" 0.37 -1 -1 2
 must_fail "tr: vf column missing" "too few columns" tr "$work/t_two.dat" 0.7 0.5e-9 4e-9
 tr_waves "$work/t_short.dat" "30 27 24 21 19 17 15 14 13 12" 0.37
-must_fail "tr: ten reference edges" "fewer than ten reference cycles" tr "$work/t_short.dat" 0.7 0.5e-9 4e-9
+must_fail "tr: ten reference edges" "fewer than 10 reference cycles" tr "$work/t_short.dat" 0.7 0.5e-9 4e-9
+must_fail "tr: a cycle count below 2" "CYCLES must be a whole number" tr "$work/t_late_up.dat" 0.7 0.5e-9 4e-9 "$work/t5.out" 1
 must_fail "tr: closed after the last edge" "no divider edge" tr "$work/t_late_up.dat" 0.7 70e-9 4e-9
 awk 'NR == 30 { $4 = "x" } { print }' "$work/t_late_up.dat" > "$work/t_garbled.dat"
 must_fail "tr: garbled value" "t_garbled.dat:30: not a number" tr "$work/t_garbled.dat" 0.7 0.5e-9 4e-9
