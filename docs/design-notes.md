@@ -3315,6 +3315,39 @@ inflated alike.
     from 29.972 to 18.085 ps (29.969 to 15.844), agreements 4.343 and 0.500 % (4.367 and
     0.507), power 1.777 mW, in 3553 CPU s and 21 minutes alone. The flatness and the last
     error moved with the taps' dummy lane, within their rows.
+85. Runs a core. In the CI run of f777742 the same decks took far more CPU than alone: the
+    loop bench's kick run at tt 1332 CPU s (its settle.cpu) against 636 s in a hand run of
+    ab8c572 beside the supply and model benches (8 runs on 8 cores; per-run CPU read from `ps`
+    every 3 s), the quad bench 1017 against 721 to 855 s, the model bench 985 against 709 s. Up
+    to 22 runs shared 8 cores there, and a run's CPU time grows with the runs that share its
+    core's caches. Change (commit 8ec96b1): every ngspice run of the loop, supply, model, quad
+    and osc benches takes a slot, one of `nproc` lock files under build/slots, and holds it to
+    its end (`slot` in benches/lib.sh); a block bench's one short run and the pumpmm bench's do
+    not wait, so their short time limits (5 to 45 minutes) cannot lapse in the queue. signoff
+    runs with -j 24, so that all 23 jobs of the long benches start at once: the supply bench had
+    started 15.8 minutes into the run of f777742, behind 20 jobs. Hand runs on the slots: quad
+    at tt 855 CPU s, 4.1 minutes, beside the supply bench (quad_err_deg 3.310, duty 49.589 to
+    51.147 %, the CI run's figures); osc at ss 125 C 87 CPU s (109 in that CI run), bands 8, 7, 7,
+    gain ratio 9.992.
+86. Supply deck over two tone periods. The sideband and the spur are fitted on clk0's edges
+    (meas/supply); 20 ns holds two tone periods and five reference cycles, the least that holds
+    whole periods of both. On the clk0 files of the CI run of f777742 the first 20 ns of each
+    40 ns window give sj_pp 1.167, 1.292 and 1.172 ps (40 ns: 1.162, 1.310, 1.101) and spurs
+    -66.0, -71.9 and -56.9 dBc (-64.1, -68.7, -54.7) at tt, ss and ff; the second 20 ns give
+    1.060, 1.311, 0.935 ps. The moves are the window's own spread, about 0.1 ps and 3 dB, against
+    10 ps and -30 dBc. Change (commit 8ec96b1): the deck ends 20 ns after the first compared edge,
+    and the lock check reads five divider edges in five reference cycles (`loopprep tr` takes a
+    cycle count). Before, at tt on ab8c572 (hand run, 40 ns): 2111 CPU s, 31 minutes, the deck
+    alone 1498 s; sj_pp 1.1620 ps, spur -64.08 dBc, power 1.969 mW, 10 edges.
+87. Settling run at a larger step (not applied). The loop bench's two settling runs take 636
+    and 791 CPU s at tt, at 4 ps, with about one step in 4 ps through the run. On the kick deck
+    of the CI run of f777742 (tt): at 10 and 20 ps the step collapses about 50 ps in, at the
+    reference buffer's input (xbref, a kit BUFx2 whose nodes start at 0 V under uic); the same
+    with itl4=100, with method=gear and with abstol 1e-10 or 1e-9; without uic the operating
+    point fails (the PFD's flip-flops). Breakpoints every 2 ps over the first 300 ps carry it
+    past the start at 10 ps, but it collapses again at 10.3 ns at the same buffer, and over the
+    first 6 ns it took 1268 steps and 41 CPU s against about 1500 steps at 4 ps. The settling
+    runs stay at 4 ps.
 
 ## Logic flow
 
