@@ -15,7 +15,8 @@ print_cpu() {  # print_cpu FILE (bash's times, written there: no subshell)
 # long benches waits here for a free slot (a lock file under build/slots) and holds it to its end.
 export slots=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)/build/slots
 slot() {  # slot COMMAND...
-  local n=${RUN_SLOTS:-$(nproc)} i fd rc
+  # signoff sets OMP_NUM_THREADS=1 in its jobs, and nproc counts that, not the cores
+  local n=${RUN_SLOTS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)} i fd rc
   [[ "$n" =~ ^[1-9][0-9]*$ ]] || { echo "slot: RUN_SLOTS must be a whole number, got '$n'" >&2; return 2; }
   mkdir -p "$slots"
   while :; do
