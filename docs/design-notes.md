@@ -3349,6 +3349,18 @@ inflated alike.
     first 6 ns it took 1268 steps and 41 CPU s against about 1500 steps at 4 ps. The settling
     runs stay at 4 ps.
 
+## Supply rejection and noise basis
+
+Review findings T1 (the oscillator follows supply tones below the loop bandwidth), T6 (the jitter
+estimate rests on BSIM-CMG's default noise parameters) and T10 (the settling residual is the
+coarse path's tail). Attempts are numbered within each part.
+
+### Band bias without a supply term
+
+### Fine path against the mid-rail copy, and its range over the kick
+
+### Rejection, supply jitter and the noise basis in the benches and the model
+
 ## Logic flow
 
 dolmen_ctrl is placed and routed by the kit's stock OpenROAD flow scripts (platform asap7) from
