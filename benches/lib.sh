@@ -11,13 +11,17 @@ print_cpu() {  # print_cpu FILE (bash's times, written there: no subshell)
     NR == 2 { printf "cpu_s = %.1f\nwall_s = %d\n", s($1) + s($2), wall }' "$1"
 }
 
-# One run a core over every bench at once: signoff starts the jobs together, so a run of the
-# long benches waits here for a free slot (a lock file under build/slots) and holds it to its end.
+# One run a core over every bench at once: signoff starts the jobs together, so a run waits here
+# for a free slot (a lock file under build/slots) and holds it to its end. A block bench's one run
+# (SLOT_SHORT=1) looks five times as often and goes ahead after two minutes without a slot, so
+# that its job's short time limit (5 to 45 minutes) cannot lapse in the queue. The pumpmm bench's
+# 61 short runs in a row do not wait at all.
 export slots=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)/build/slots
 slot() {  # slot COMMAND...
   # signoff sets OMP_NUM_THREADS=1 in its jobs, and nproc counts that, not the cores
-  local n=${RUN_SLOTS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)} i fd rc
+  local n=${RUN_SLOTS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)} i fd rc poll=1 cap= start=$SECONDS
   [[ "$n" =~ ^[1-9][0-9]*$ ]] || { echo "slot: RUN_SLOTS must be a whole number, got '$n'" >&2; return 2; }
+  [ -z "${SLOT_SHORT:-}" ] || { poll=0.2; cap=120; }
   mkdir -p "$slots"
   while :; do
     for ((i = 1; i <= n; i++)); do
@@ -29,6 +33,11 @@ slot() {  # slot COMMAND...
       fi
       exec {fd}>&-
     done
-    sleep 1
+    # a short run past its wait
+    if [ -n "$cap" ] && [ $((SECONDS - start)) -ge "$cap" ]; then
+      rc=0; "$@" || rc=$?
+      return $rc
+    fi
+    sleep "$poll"
   done
 }

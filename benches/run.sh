@@ -23,10 +23,10 @@ vdd=$SIGNOFF_VDD
 . "$root/benches/lib.sh"
 
 # ngspice in batch mode; a run that aborts can exit 0, so its log is read for errors too.
-# A block bench's one short run goes at once; the long benches' runs wait for a slot (lib.sh).
-gate=slot; [ "$bench" != block ] || gate=
+# Every run waits for a slot (lib.sh); a block bench's one short run waits at most two minutes.
+[ "$bench" != block ] || export SLOT_SHORT=1
 spice() {  # spice DECK LOG
-  $gate stdbuf -oL ngspice -b "$1" > "$2" 2>&1 || { echo "ngspice failed on $1; see $dir/$2" >&2; tail -5 "$2" >&2; exit 1; }
+  slot stdbuf -oL ngspice -b "$1" > "$2" 2>&1 || { echo "ngspice failed on $1; see $dir/$2" >&2; tail -5 "$2" >&2; exit 1; }
   if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!|IC on non-existent node' "$2"; then
     echo "ngspice reported an error on $1; see $dir/$2" >&2
     grep -E '^(Error|ERROR)|Timestep too small|aborted|failed!|IC on non-existent' "$2" | head -3 >&2; exit 1
