@@ -3338,7 +3338,10 @@ inflated alike.
     10 ps and -30 dBc. Change (commit 8ec96b1): the deck ends 20 ns after the first compared edge,
     and the lock check reads five divider edges in five reference cycles (`loopprep tr` takes a
     cycle count). Before, at tt on ab8c572 (hand run, 40 ns): 2111 CPU s, 31 minutes, the deck
-    alone 1498 s; sj_pp 1.1620 ps, spur -64.08 dBc, power 1.969 mW, 10 edges.
+    alone 1498 s; sj_pp 1.1620 ps, spur -64.08 dBc, power 1.969 mW, 10 edges. After, at tt on
+    4a77e43 (hand run, 20 ns, beside a whole CI run from 06:28): sj_pp 1.1667 ps, spur
+    -66.02 dBc, power 1.969 mW, 5 edges, first and last error 0.992 and -3.773 ps, 1475 CPU s
+    and 29.5 minutes under that load.
 87. Settling run at a larger step (not applied). The loop bench's two settling runs take 636
     and 791 CPU s at tt, at 4 ps, with about one step in 4 ps through the run. On the kick deck
     of the CI run of f777742 (tt): at 10 and 20 ps the step collapses about 50 ps in, at the
