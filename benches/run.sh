@@ -25,6 +25,7 @@ vdd=$SIGNOFF_VDD
 # ngspice in batch mode; a run that aborts can exit 0, so its log is read for errors too.
 # Every run waits for a slot (lib.sh); a block bench's one short run waits at most two minutes.
 [ "$bench" != block ] || export SLOT_SHORT=1
+case "$bench" in loop|supply) export SLOT_POLL=0.2 ;; esac
 spice() {  # spice DECK LOG
   slot stdbuf -oL ngspice -b "$1" > "$2" 2>&1 || { echo "ngspice failed on $1; see $dir/$2" >&2; tail -5 "$2" >&2; exit 1; }
   if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!|IC on non-existent node' "$2"; then
