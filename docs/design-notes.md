@@ -3349,8 +3349,13 @@ inflated alike.
     with itl4=100, with method=gear and with abstol 1e-10 or 1e-9; without uic the operating
     point fails (the PFD's flip-flops). Breakpoints every 2 ps over the first 300 ps carry it
     past the start at 10 ps, but it collapses again at 10.3 ns at the same buffer, and over the
-    first 6 ns it took 1268 steps and 41 CPU s against about 1500 steps at 4 ps. The settling
-    runs stay at 4 ps.
+    first 6 ns it took 1268 steps and 41 CPU s against about 1500 steps at 4 ps. With those
+    breakpoints and trtol 1 or 2, or at 6 ps, it collapses at 6.2 to 10.3 ns, again at xbref;
+    with the three stimulus buffers replaced by 1 kohm from their sources it collapses at
+    ref_in, the IP's own refbuf input, near the reference edges. Where a larger step ran, it
+    took about as much CPU per simulated ns as 4 ps (1692 steps and 62 CPU s over 10 ns at
+    10 ps, against about 2500 steps and 45 s at 4 ps), since each step needed more Newton
+    iterations. The settling runs stay at 4 ps; their cost is the transistor core's, not the step.
 
 ## Supply rejection and noise basis
 
