@@ -17,16 +17,16 @@ print_cpu() {  # print_cpu FILE (bash's times, written there: no subshell)
 # that its job's short time limit (5 to 45 minutes) cannot lapse in the queue. The pumpmm bench's
 # 61 short runs in a row do not wait at all. The loop and supply benches' runs (SLOT_POLL=0.2)
 # look as often, so their long decks start first and the other benches' runs fill in behind.
-export slots=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)/build/slots
+export run_slots_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)/build/slots
 slot() {  # slot COMMAND...
   # signoff sets OMP_NUM_THREADS=1 in its jobs, and nproc counts that, not the cores
   local n=${RUN_SLOTS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)} i fd rc poll=${SLOT_POLL:-1} cap= start=$SECONDS
   [[ "$n" =~ ^[1-9][0-9]*$ ]] || { echo "slot: RUN_SLOTS must be a whole number, got '$n'" >&2; return 2; }
   [ -z "${SLOT_SHORT:-}" ] || { poll=0.2; cap=120; }
-  mkdir -p "$slots"
+  mkdir -p "$run_slots_dir"
   while :; do
     for ((i = 1; i <= n; i++)); do
-      exec {fd}> "$slots/$i"
+      exec {fd}> "$run_slots_dir/$i"
       if flock -n "$fd"; then
         rc=0; "$@" {fd}>&- || rc=$?
         exec {fd}>&-
