@@ -176,11 +176,15 @@ checks (rtl/README.md):
 ## CI time
 
 Each command bench prints its CPU seconds (cpu_s, every run it starts included) and wall time
-(wall_s) at its end. signoff runs at most eight bench jobs at once, one bench at one corner and
-temperature point each, in the order in which the rows first name the benches. Every bench runs
-at full priority since commit 8e54e9c. The run below had the benches queued after the supply
-bench at nice 10, which starved the flow bench past its time limit. The table below is made from a
-signoff run's report and bench logs by `make ci-time RUN=build/signoff/dolmen RUN_NAME="..."`.
+(wall_s) at its end. signoff starts up to 24 bench jobs at once (`-j 24`, one bench at one corner
+and temperature point each, in the order in which the rows first name the benches), so that all
+23 jobs of the osc, quad, model, loop and supply benches start together. Their ngspice runs then
+share the cores through run slots, one a core (`slot` in benches/lib.sh): a run waits for a free
+slot and holds it to its end. The loop and supply benches' runs look for a slot five times as
+often as the others, so their long decks start first; a block bench's one run looks as often
+and goes ahead after two minutes without a slot, and the pumpmm bench's short runs do not wait.
+The table below is made from a signoff run's report and bench logs by
+`make ci-time RUN=build/signoff/dolmen RUN_NAME="..."`.
 
 <!-- ci-time: made by docs/ci_time.py -->
 | bench | jobs | CPU s a job | CPU s | longest job (min) | started to ended (min) |
