@@ -3,9 +3,10 @@
 # Usage: benches/osc/lockpoint.sh RUN_DIR JOBS STEP FTARGET...
 # RUN_DIR holds header.spice and cells.spice. Prints "b0 b1 b2 b3 b4 vc" (band bits LSB first) a
 # target: the band whose vc for it lies nearest the middle of 0.2 to 0.5 V with vf at mid-rail,
-# found within 0.2 % by the quad bench's nominal decks (the source's DC table over 32 bands, then
-# ring transients with the lanes' real loads, searched by secant over the ring's f(I)). Leaves
-# lp_tune.dat, the "band vc f_GHz" table of every band from the same runs, close near the targets.
+# found within 0.2 % by the quad bench's nominal deck (the source's DC table over 32 bands, then
+# ring transients with the lanes' real loads and the dividers as their clock loads, searched by
+# secant over the ring's f(I)). Leaves lp_tune.dat, the "band vc f_GHz" table of every band from
+# the same runs, close near the targets.
 set -euo pipefail
 usage="usage: benches/osc/lockpoint.sh RUN_DIR JOBS STEP FTARGET..."
 [ $# -ge 4 ] || { echo "$usage" >&2; exit 1; }
@@ -18,19 +19,6 @@ targets=("$@")
 tag=lockpoint
 . "$(dirname "$0")/../quad/lib.sh"
 prepare "$run" "$bin/quad"
-
-# Hold every divider's latches for the operating point, released at the start: at ff -40 C
-# Newton finds no operating point with them free. At ss -40 C the dividers' stack nodes that no
-# conducting device sets (x, r1, y, r3, w) leave Newton no operating point at some bands, so a run
-# that finds none holds them too.
-holds=
-more_holds=
-for d in xdiv1 xdiv2 xdiv3 xdiv4 xd135 xd225 xd315; do
-  holds="$holds\\n.ic v($d.q)=$vdd v($d.qi)=0 v($d.n1)=$vdd v($d.n1b)=0 v($d.n2)=$vdd v($d.n2b)=0"
-  more_holds="$more_holds\\n.ic v($d.x)=$vdd v($d.r1)=0 v($d.y)=0 v($d.r3)=0 v($d.w)=0"
-done
-holds=${holds#\\n}
-more_holds=${more_holds#\\n}
 
 # source current by band, vr at 0.4 V
 say "source current: 32 bands, vc $vcmin to $vcmax V"

@@ -1,17 +1,12 @@
 # Quad deck steps
 # Sourced by benches/quad/run.sh and benches/osc/lockpoint.sh. The caller sets tag (its name in
-# messages) and jobs, and may set step (2p), holds (.ic lines added before .control),
-# more_holds (.ic lines added when a run finds no operating point, before the ring's hold),
-# deck (osc.sp, or quad.sp with the dividers as their clock loads) and save_state (each run
-# keeps its last point, from which warm runs start).
+# messages) and jobs, and may set step (2p) and save_state (each run keeps its last point, from
+# which warm runs start). Every run is quad.sp, the dividers as their clock loads.
 quad_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 . "$quad_dir/../lib.sh"
 bin=$(cd "$quad_dir/../.." && pwd)/build/bin
 step=${step:-2p}
-holds=${holds:-}
-more_holds=${more_holds:-}
 save_state=${save_state:-}
-deck=${deck:-osc.sp}
 vcmin=0.2
 vcmax=0.5
 tol=0.002
@@ -28,9 +23,9 @@ prepare() {  # prepare RUN_DIR BINARY...
   vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | head -1)
   [ -n "$vdd" ] || { say "no vdd in header.spice"; return 1; }
   export vdd
-  cp "$quad_dir/osc.sp" "$quad_dir/source.sp" "$quad_dir/quad.sp" "$quad_dir/taps.sp" "$run/"
+  cp "$quad_dir/source.sp" "$quad_dir/quad.sp" "$quad_dir/taps.sp" "$run/"
   cd "$run"
-  rm -f quad_cells.spice src_* ./*.out ./*.dat ./*.held ./*.more ./*.fine ./*.state ./*.nodeset ./*.stepped \
+  rm -f quad_cells.spice src_* ./*.out ./*.dat ./*.held ./*.fine ./*.state ./*.nodeset ./*.stepped \
     q_*.sp q_*.log q_*.err mm_*.spice mm_jobs.txt
   take_cells
 }
@@ -102,24 +97,15 @@ fine_rerun() {  # fine_rerun NAME
 # one transient: NAME CODE VC TSTOP DRAW
 one() {
   local name=$1 code=$2 vc=$3 tstop=$4 draw=$5
-  sed -e "$(deck_expr "$@")" "$deck" > "q_$name.sp"
-  grep -q "^tran $step " "q_$name.sp" && grep -q '^\.control$' "q_$name.sp" \
-    || { say "no tran or .control line to set in $deck"; return 1; }
-  if grep -q '^@START@$' "q_$name.sp"; then
-    cold_start > "q_$name.start"
-    sed -i -e "/^@START@$/r q_$name.start" -e '/^@START@$/d' "q_$name.sp"
-  fi
-  [ -z "$holds" ] || sed -i "s/^\.control$/$holds\n.control/" "q_$name.sp"
+  sed -e "$(deck_expr "$@")" quad.sp > "q_$name.sp"
+  grep -q "^tran $step " "q_$name.sp" && grep -q '^\.control$' "q_$name.sp" && grep -q '^@START@$' "q_$name.sp" \
+    || { say "no tran, .control or start line to set in quad.sp"; return 1; }
+  cold_start > "q_$name.start"
+  sed -i -e "/^@START@$/r q_$name.start" -e '/^@START@$/d' "q_$name.sp"
   [ -z "$save_state" ] || sed -i -e "s/^\.save .*/& $state_vectors/" \
     -e "s/^wrdata .*/&\nwrdata q_$name.state.dat $state_vectors/" "q_$name.sp"
   local ok=0
   spice "q_$name.sp" "q_$name.log" 2> "q_$name.err" && ok=1
-  if [ $ok = 0 ] && [ -n "$more_holds" ] && grep -q 'operating point could not be simulated' "q_$name.log"; then
-    say "$name: no operating point; rerun with more nodes held"
-    sed -i "s/^\.control$/$more_holds\n.control/" "q_$name.sp"
-    touch "$name.more"
-    spice "q_$name.sp" "q_$name.log" 2> "q_$name.err" && ok=1
-  fi
   if [ $ok = 0 ]; then
     if grep -q 'operating point could not be simulated' "q_$name.log"; then
       # With no operating point at the ring's mid-point, hold the ring nodes at 0.19 V, about
@@ -210,7 +196,7 @@ nodeset_of() {  # nodeset_of LOG STATE
       printf ".nodeset v(%s)=%s\n", $1, $2 }' "$2" "$1"
 }
 export -f slot say spice cells suffix cold_start deck_expr fine_rerun one source_table tap_trips warm
-export tag bin step holds more_holds save_state deck taps state_nodes state_vectors
+export tag bin step save_state taps state_nodes state_vectors
 
 # parallel runs, one a line of stdin
 batch() { xargs -P "$jobs" -L 1 bash -c '"$@"' job; }
