@@ -7,7 +7,7 @@
 # whole-rail table and every ring point, for tune3.dat and tune.dat (the loop model). span: the
 # whole-rail table and the ring points from below 3.6 to above 4.4 GHz, for a tune3.dat that
 # holds only around the locks (the drift rows).
-# runs_fine_step counts the ring points run again at a 1 ps step after they stopped at 2 ps.
+# runs_fine_step counts the ring points run again at a 1 ps step after they stopped at 2 or 3 ps.
 # With OSC_MAX_STEP=1p set, every ring point runs at 1 ps.
 set -euo pipefail
 usage="usage: benches/osc/run.sh RUN_DIR [JOBS] [all|rows|table|span]"
@@ -128,7 +128,7 @@ ring_pass() {  # ring_pass POINTS...
   again=$(cat ${prefix}_*.log | sed -n 's/^osc_ring_stopped = //p' | sort -n | paste -sd ' ')
   [ -n "$again" ] || return 0
   [ $step != 1p ] || { echo "osc: points $again stopped at 1 ps" >&2; return 1; }
-  echo "osc: points $again stopped at 2 ps; again at 1 ps" >&2
+  echo "osc: points $again stopped at $step; again at 1 ps" >&2
   fine=$((fine + $(wc -w <<< "$again")))
   decks=$(wc -w <<< "$again"); [ $decks -le $jobs ] || decks=$jobs
   dealt=$(deal $decks $again) || return 1
@@ -147,7 +147,10 @@ gather() { cat ring_*.log > ring.log; }
 
 # Ring points run at 2 ps at every corner. They stopped there at tt and ff below 25 C until
 # the tap buffer's dummy output got its lane's load; a point that still stops runs again at 1 ps.
+# The rows read f alone, from points below 5.1 GHz at every corner, so they run at 3 ps: 66 steps
+# a cycle at 5.1 GHz, where trap needs 50.
 step=2p
+[ "$mode" != rows ] || step=3p
 case "${OSC_MAX_STEP:-}" in
   "") ;;
   1p) step=1p ;;
