@@ -2,7 +2,7 @@
 # Quadrature bench
 # Usage: benches/quad/run.sh RUN_DIR
 # RUN_DIR holds header.spice and cells.spice. QUAD_JOBS sets the ngspice runs at once (4).
-# QUAD_SETTLE and QUAD_PERIODS set where the warm runs' figures are read (0.5 ns, 4.2 periods).
+# QUAD_SETTLE and QUAD_PERIODS set where the warm runs' figures are read (0.3 ns, 4.2 periods).
 set -euo pipefail
 run=${1:?usage: benches/quad/run.sh RUN_DIR}
 jobs=${QUAD_JOBS:-4}
@@ -12,10 +12,9 @@ labels=(3g6 4g0 4g4)
 targets=(3.6e9 4.0e9 4.4e9)
 tag=quad
 save_state=1
-deck=quad.sp
 . "$(dirname "$0")/lib.sh"
 # warm runs: figures from SETTLE on, over PERIODS
-export settle=${QUAD_SETTLE:-0.5e-9}
+export settle=${QUAD_SETTLE:-0.3e-9}
 periods=${QUAD_PERIODS:-4.2}
 warm_stop() { awk -v s="$settle" -v n="$periods" -v f="$1" 'BEGIN { printf "%.4e", s + n / f }'; }
 
