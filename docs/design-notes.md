@@ -3356,6 +3356,124 @@ inflated alike.
     took about as much CPU per simulated ns as 4 ps (1692 steps and 62 CPU s over 10 ns at
     10 ps, against about 2500 steps and 45 s at 4 ps), since each step needed more Newton
     iterations. The settling runs stay at 4 ps; their cost is the transistor core's, not the step.
+100. Band search on the quad bench's deck. Applied. benches/osc/lockpoint.sh, which the loop and
+    supply benches run first at each corner, searched on osc.sp, the oscillator with its seven
+    dividers (the /16 divider on clk45 and three held in reset), at about 11.7 CPU s a
+    nanosecond. It now runs quad.sp, whose dividers are their clock loads (item 65: f within
+    0.003 % of the whole deck at half its CPU). The dividers' latch and stack holds of item 44
+    go with them, and so does benches/quad/osc.sp. Before: commit 8811b70, after: the decks of
+    commit 87b6fe7, each `bash benches/osc/lockpoint.sh DIR JOBS 2p 3.6e9 4.0e9 4.4e9` on the header
+    and cells of the loop bench's ff job in the CI run of f777742 (ff -40 C, wire 1, the
+    slowest search in that run), JOBS 2 before and 1 after, beside other helpers' runs (load 6
+    to 13 on 8 cores). Schematic:
+
+    | figure | before (osc.sp) | after (quad.sp) |
+    |---|---|---|
+    | probes, bands 2, 15, 29 at 0.35 V (GHz) | 3.0183, 5.4936, 7.3366 | 3.0183, 5.4935, 7.3366 |
+    | round 1 vc at bands 5, 7, 9 (V) | 0.34909, 0.35207, 0.35583 | 0.34909, 0.35208, 0.35584 |
+    | picked band, vc (V) for 3.6 GHz | 5, 0.33301 (3.6034 GHz) | 5, 0.33301 (3.6034 GHz) |
+    | the same for 4.0 GHz | 7, 0.33014 (4.0001 GHz) | 7, 0.33014 (4.0022 GHz) |
+    | the same for 4.4 GHz | 9, 0.33317 (4.4022 GHz) | 9, 0.33318 (4.4022 GHz) |
+    | runs, CPU s | 9, 302.7 | 9, 124.3 |
+
+    The search picked the same bands and vc to 0.01 mV. The run at band 7 read 4.0022 against
+    4.0001 GHz, within the 0.2 % tolerance and within the spread of a cold run read from 1.2 ns
+    (the quad bench's own search read 4.0022 GHz where its warm run gave 3.9999, CI run of
+    f777742). lp_tune.dat, which the loop bench reads for its frequency step, moved by at most
+    0.047 % (band 7, vc 0.325 V), and `loopprep searcherr` on it by 134.15 to 134.45 MHz. At
+    ss -40 C (`benches/corner.sh ss -40 1`, after, one run at a time) every probe found its
+    operating point with no hold, round 2's run at band 14 found none and ran again with the
+    ring held at 0.19 V, and the search picked bands 11, 14 and 17 (vc 0.33618, 0.33527,
+    0.34452 V), the bands of item 44 (band 14 at 0.33532 V there), in 89.7 CPU s. The ff runs
+    before and after both lost their printed lines, because lockpoint.sh was edited while bash
+    still read it; the figures above are from their logs, and lp_tune.dat from `quad tune` on
+    their points. The ss -40 C run printed its lines. Not run: the loop and supply benches on the new search.
+101. Osc bench rows at 3 ps. Applied. The rows (range counts, gain ratio, band_4g0, Kc and Kf)
+    read f alone, from ring points that reach just past 3.6 and 4.4 GHz: at most 5.05 GHz over
+    the twelve jobs of the CI run of f777742. At 3 ps that is 66 steps a cycle, where trap needs
+    50 for frequency; 4 ps would give 49.5. The table and span modes (the model bench) keep
+    2 ps, since their points reach 7 GHz. Before: commit 8811b70, after: commit 4b65d2b, each
+    `benches/osc/run.sh DIR 1 rows` on the header and cells of the CI run's ff 125 C wire 2 job
+    (173 CPU s there, the slowest), beside other helpers' runs (load 6 to 13). Schematic:
+
+    | figure | before (2 ps) | after (3 ps) |
+    |---|---|---|
+    | ring points, runs_fine_step | 6, 0 | 6, 0 |
+    | ring f (GHz), bands 0 to 10 at mid-rail | 3.2528, 3.6771, 4.0579, 4.4047, 4.7236, 5.0189 | 3.2519, 3.6759, 4.0563, 4.4026, 4.7209, 5.0157 |
+    | bands 3.6 / 4.0 / 4.4 GHz, band_4g0 | 6 / 7 / 7, 4 | 6 / 7 / 7, 4 |
+    | gain ratio | 9.920 | 9.921 |
+    | Kc, Kf (MHz/V) | 4108.2, 414.1 | 4103.5, 413.6 |
+    | cpu_s (bash's times) | 136.2 | 84.6 |
+
+    Current and vr kept every printed digit. Each ring frequency fell by 0.028 to 0.064 %, most
+    at the highest point, and Kc and Kf by 0.11 and 0.12 %, the size of the 1 to 2 ps move of
+    item 80 (up to 0.028 % and 0.10 %). dc.sp, which the change leaves alone, took 39 s of the
+    before run. At tt and ff -40 C, where ring points stopped at 2 ps before item 80, see
+    item 102.
+102. Osc bench source table at 50 mV steps of vr. Applied. dc.sp swept vr from 0.2 to 0.65 V in
+    25 mV steps under each band's vc and vf sweeps. The source's current is nearly linear in vr,
+    and meas/osc meets it with the ring's load line by linear interpolation. On the tables of
+    item 101's after run, every second vr row alone gave every row's figure but gain ratio
+    9.920 (9.921), Kc 4103.7 (4103.5) and Kf 413.7 (413.6 MHz/V); every third row moved the gain
+    ratio to 9.917. Change (commit d4553fb): 50 mV steps, half the points. The whole bench
+    (`benches/osc/run.sh DIR 1 rows`, ff 125 C wire 2 as in item 101) gave those figures, and its
+    tables matched the decimated ones to 35 pA. CPU: dc.sp before and after, one after the other
+    on the same folder, 42.1 and 36.8 s (load 15 on 8 cores); each of the 64 sweeps costs about
+    as much to start as its points, so halving the points saves 13 %. The whole bench took 105.7
+    CPU s at that load, against 84.6 for item 101's after run at load 6 to 13, so the load moves
+    a job's CPU more than this change. At tt and ff -40 C (`benches/corner.sh tt -40 1` and
+    `ff -40 1`, commit d4553fb, side by side):
+103. Quad bench: seed runs read from 0.3 ns. Applied. Of the bench's CPU, the 90 seed runs
+    take about 80 % (7.2 to 8.6 CPU s each, from the CI run's decks run alone), the band search's
+    nine cold runs and three nominal runs about 15 %, the 31 source tables (1.5 s each) and tap
+    trip points (0.1 s) the rest. The seed runs were read from 0.5 ns over 4.2 periods (items 64
+    and 66), a third of each run before the window. On the CI run's decks of f777742 (tt, wire 1,
+    run to their end by hand), windows of 4.2 periods started at 0.3 against 0.5 ns:
+
+    | seed, f | quad (deg): 0.3 / 0.5 ns | duty low (%) | duty high (%) |
+    |---|---|---|---|
+    | 9, 4.4 GHz | 3.3204 / 3.3104 | 50.0201 / 50.0197 | 51.1324 / 51.1248 |
+    | 7, 4.4 GHz | 1.0094 / 1.0094 | 49.9965 / 50.0013 | 51.1523 / 51.1471 |
+    | 13, 4.4 GHz | 2.2677 / 2.2645 | 49.8126 / 49.8108 | 50.4400 / 50.4393 |
+    | 9, 4.0 GHz | 3.2157 / 3.2003 | 49.9929 / 49.9885 | 51.0715 / 51.0681 |
+    | 9, 3.6 GHz | 3.1322 / 3.1256 | 49.9567 / 49.9561 | 51.0183 / 51.0138 |
+    | 21, 3.6 GHz | 1.9906 / 1.9965 | 49.5930 / 49.5894 | 50.3349 / 50.3374 |
+
+    The moves, at most 0.015 deg and 0.005 %, are within the settled windows' spread of item
+    63 (0.03 deg and 0.01 %). From 0.2 ns they grew to 0.020 deg. Change (commit 80c267f): the
+    seed and nominal warm runs end 0.3 ns plus 4.2 periods after their start. Before: commit
+    80c267f with QUAD_SETTLE=0.5e-9 (the decks of 8811b70), after: commit 80c267f, each
+    `QUAD_JOBS=1 bash benches/quad/run.sh DIR` on the header and cells of the CI run's tt wire 1
+    job, partly side by side, load 4 to 15. Schematic:
+
+    | figure | before (0.5 ns) | after (0.3 ns) | CI run of f777742 |
+    |---|---|---|---|
+    | bands, vc (V) | 7, 9, 12; 0.33762, 0.35936, 0.35123 | the same | the same |
+    | quad_err_deg (3.6 / 4.0 / 4.4 GHz) | 3.310 (3.126, 3.200, 3.310) | 3.320 (3.132, 3.216, 3.320) | 3.310 |
+    | duty (%) | 49.589 to 51.147 | 49.593 to 51.152 | 49.589 to 51.147 |
+    | nominal quad, duty | 0.195, 50.310 to 50.447 | 0.188, 50.313 to 50.448 | 0.195 |
+    | f_mm min, max (GHz) | 3.5889, 4.4084 | 3.5889, 4.4086 | the same as before |
+    | held, fine, stepped runs | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+    | CPU s | 620.0 | 492.2 | 1016.7 |
+
+    The quadrature error rose by 0.010 deg and duty by up to 0.005 %, as in the hand reads,
+    against the row's 4 deg. The seed runs are 12 to 14 % shorter; the rest of the 21 % fall is
+    the machine's load, which was higher in the before run. Not run: wire 2 (the same decks with
+    doubled wire loads). Tried and not taken: a larger step (the quadrature and duty are edge
+    timing to 0.01 deg, at 114 to 139 steps a cycle at 2 ps, under the 200 that jitter takes), and
+    fewer periods (4.2 leave the reduction its least four rising edges).
+    | figure | tt -40 C: CI run of f777742 / after | ff -40 C: CI run / after |
+    |---|---|---|
+    | ring points, runs_fine_step | 5, 0 / 5, 0 | 4, 0 / 4, 0 |
+    | ring f (GHz), lowest to highest point | 3.3613, 3.7095, 4.0364, 4.3454, 4.9157 / 3.3605, 3.7085, 4.0351, 4.3439, 4.9137 | 3.5810, 3.9987, 4.3879, 4.7532 / 3.5801, 3.9977, 4.3869, 4.7518 |
+    | bands 3.6 / 4.0 / 4.4 GHz, band_4g0 | 7 / 8 / 7, 10 / the same | 7 / 7 / 7, 6 / the same |
+    | gain ratio | 9.976 / 9.980 | 9.982 / 9.982 |
+    | Kc, Kf (MHz/V) | 4137.2, 414.7 / 4135.5, 414.4 | 5076.6, 508.6 / 5076.1, 508.5 |
+    | cpu_s | 171.3 / 105.2 | 134.6 / 87.3 |
+
+    No point stopped at 3 ps, so none ran again at 1 ps. The ring frequencies fell by 0.02 to
+    0.04 %, the gain ratio at tt -40 C rose by 0.04 %, and the counts and band_4g0 kept their
+    values. The CI run's CPU was taken at a load of up to 22 runs on 8 cores (item 85).
 
 ## Supply rejection and noise basis
 
