@@ -5,17 +5,19 @@
 * cannot meet the current tolerance through them (design notes). 10 pA is far below any
 * current that sets a logic edge here.
 .option abstol=1e-11
-* 1 GHz reference, since the figures do not depend on the rate
+* 2 GHz reference, since each cycle's pulses end within 0.2 ns
+* Against a 1 GHz deck the offset moved 0.15 ps at ss, less than the pulses' own drift over
+* the cycles (design notes).
 * t_fb - t_ref by cycle 1-8: 0, -20, -10, -5, 0, +5, +10, +20 ps; en rises at 0.6 ns
 * supply ramp from 0, no operating point
 Vdd vdd 0 PWL(0 0 200p {vdd})
 Vss vss 0 0
-Vref sref 0 PULSE(0 {vdd} 990p 20p 20p 480p 1n)
+Vref sref 0 PULSE(0 {vdd} 990p 20p 20p 230p 500p)
 Vfb sfb 0 PWL(
-+ 0 0 990p 0 1010p {vdd} 1490p {vdd} 1510p 0 1970p 0 1990p {vdd} 2470p {vdd} 2490p 0
-+ 2980p 0 3000p {vdd} 3480p {vdd} 3500p 0 3985p 0 4005p {vdd} 4485p {vdd} 4505p 0
-+ 4990p 0 5010p {vdd} 5490p {vdd} 5510p 0 5995p 0 6015p {vdd} 6495p {vdd} 6515p 0
-+ 7000p 0 7020p {vdd} 7500p {vdd} 7520p 0 8010p 0 8030p {vdd} 8510p {vdd} 8530p 0 )
++ 0 0 990p 0 1010p {vdd} 1240p {vdd} 1260p 0 1470p 0 1490p {vdd} 1720p {vdd} 1740p 0 1980p 0
++ 2000p {vdd} 2230p {vdd} 2250p 0 2485p 0 2505p {vdd} 2735p {vdd} 2755p 0 2990p 0 3010p {vdd}
++ 3240p {vdd} 3260p 0 3495p 0 3515p {vdd} 3745p {vdd} 3765p 0 4000p 0 4020p {vdd} 4250p {vdd}
++ 4270p 0 4510p 0 4530p {vdd} 4760p {vdd} 4780p 0 )
 Ven sen 0 PWL(0 0 590p 0 610p {vdd})
 xbr vss vdd sref ref BUFx2_ASAP7_75t_R
 xbf vss vdd sfb fb BUFx2_ASAP7_75t_R
@@ -39,7 +41,7 @@ xld vdd vss ref fb up dn phase_ok lockdet
 .csparam vddc={vdd}
 .control
 * a 2 ps step moved overlap and offset 0.2 ps from a 1 ps step (tt)
-tran 2p 8.8n 0 2p uic
+tran 2p 4.81n 0 2p uic
 wrdata pfd_wave.txt v(ref) v(fb) v(en) v(up) v(upb) v(dn) v(dnb)
 echo "pfd_wave_done = 1"
 .endc

@@ -4,7 +4,8 @@
 * at the ring's own vss pin and the mean vr over whole periods after 1.2 ns.
 * Each run stops five periods after 1.2 ns at its slowest corner (ss -40 C, wire 2), six for the
 * checks, rounded up to 0.1 ns and at most 3.5 ns. The lowest points keep 3.5 ns, which gave them
-* two to four periods. benches/osc/run.sh sets the maximum step by corner.
+* two to four periods. benches/osc/run.sh sets the maximum step by corner, and a point's own step
+* in pstep (ps) takes over where it is larger.
 * The ring<k> points span the whole current range. They are dense where 3.6 to 4.4 GHz lie at
 * some corner, because the fine gain there comes from the slope of f(I) between two of them.
 * Band 0 at vc 0.5 sat within 25 uA of band 4 at mid-rail and added nothing. The chk<k> points
@@ -60,6 +61,7 @@ let vdv = v(vdd)
 compose pband values 0   0 2 4 6 8 10 12 16 22 31  6    14   26
 compose pvc   values 0.2 0 0 0 0 0 0  0  0  0  0.5 0.25 0.45 0.3
 compose pstop values 3.5 3.5 3.5 3.3 3.0 2.8 2.7 2.6 2.4 2.3 2.1 3.5 2.6 2.4
+compose pstep values 0   0   0   0   0   0   0   0   0   0   0   0   0   0
 set maxstep = 2p
 foreach sj 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   let j = $sj
@@ -86,7 +88,12 @@ foreach sj 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   else
     set fname = chk$sj
   end
-  tran $maxstep $sstop 0 $maxstep
+  let tstep = pstep[j]*1e-12
+  if tstep < $maxstep
+    let tstep = $maxstep
+  end
+  set sstep = "$&tstep"
+  tran $sstep $sstop 0 $sstep
   * mark a run that stopped short, and write nothing for it
   let tend = time[length(time) - 1]
   if tend < $sstop - 1e-13

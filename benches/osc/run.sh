@@ -80,12 +80,17 @@ run_ring() {  # run_ring NAME POINTS...
     || { echo "osc: $name.sp stopped where it marked no point (see $run/$name.log)" >&2; return 1; }
 }
 
-# ring.sp with its point list and step set
+# ring.sp with its point list and step set, and the table's stops and steps in a table run
+# A point run again at 1 ps keeps the table's stop but not its own step.
 ring_deck() {  # ring_deck NAME STEP POINTS...
-  local name=$1 step=$2; shift 2
-  sed -e "s/^foreach sj .*/foreach sj $*/" -e "s/^set maxstep = .*/set maxstep = $step/" ring.sp > $name.sp
+  local name=$1 step=$2 steps=${table_steps:-}; shift 2
+  [ $step != 1p ] || steps=
+  sed -e "s/^foreach sj .*/foreach sj $*/" -e "s/^set maxstep = .*/set maxstep = $step/" \
+    ${table_stops:+-e "s/^compose pstop values .*/compose pstop values $table_stops/"} \
+    ${steps:+-e "s/^compose pstep values .*/compose pstep values $steps/"} ring.sp > $name.sp
   grep -q "^foreach sj $*\$" $name.sp && grep -q "^set maxstep = $step\$" $name.sp \
-    || { echo "osc: no point list or step to set in ring.sp" >&2; return 1; }
+    && grep -q "^compose pstop values ${table_stops:-}" $name.sp && grep -q "^compose pstep values ${steps:-}" $name.sp \
+    || { echo "osc: no point list, step, stops or steps to set in ring.sp" >&2; return 1; }
   run_ring $name "$@"
 }
 
@@ -93,7 +98,7 @@ ring_deck() {  # ring_deck NAME STEP POINTS...
 # with the least so far. With LEAD set, deck 0 runs that deck first and starts LEAD_NS behind.
 deal() {  # deal DECKS POINTS... -> one line of points a deck
   local stops
-  stops=$(sed -n 's/^compose pstop values //p' ring.sp)
+  stops=${table_stops:-$(sed -n 's/^compose pstop values //p' ring.sp)}
   [ -n "$stops" ] || { echo "osc: no stop times in ring.sp" >&2; return 1; }
   awk -v n="$1" -v pts="${*:2}" -v stops="$stops" -v lead="${lead_ns:-0}" 'BEGIN {
     split(stops, s, " "); m = split(pts, p, " ")
@@ -155,6 +160,15 @@ case "${OSC_MAX_STEP:-}" in
 esac
 all=$(sed -n 's/^foreach sj //p' ring.sp)
 [ -n "$all" ] || { echo "osc: no point list in ring.sp" >&2; exit 1; }
+
+# The loop model's tables read two whole periods a point, so their runs stop three periods after
+# 1.2 ns at the slowest corner (the lowest points keep 3.5 ns). Each point steps at about a
+# hundredth of its period at ff 10 C, its fastest in those tables, and at 2 ps at the least.
+table_stops= table_steps=
+if [ $mode = table ] || [ $mode = span ]; then
+  table_stops="3.5 3.5 3.5 2.5 2.3 2.2 2.1 2.1 2.0 1.9 1.8 3.5 2.6 2.4"
+  table_steps="5.5 3.4 2.9 2.6 2.3 2.1 0 0 0 0 0 0 0 0"
+fi
 
 case "$mode" in
   all)
