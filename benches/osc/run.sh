@@ -80,10 +80,10 @@ run_ring() {  # run_ring NAME POINTS...
     || { echo "osc: $name.sp stopped where it marked no point (see $run/$name.log)" >&2; return 1; }
 }
 
-# ring.sp with its point list and step set, and the table's stops and steps in a table run
-# A point run again at 1 ps keeps the table's stop but not its own step.
+# ring.sp with its point list and step set, and in a table run the table's stops and the points'
+# own steps (own_steps, empty for a point run again)
 ring_deck() {  # ring_deck NAME STEP POINTS...
-  local name=$1 step=$2 steps=${table_steps:-}; shift 2
+  local name=$1 step=$2 steps=${own_steps:-}; shift 2
   [ $step != 1p ] || steps=
   sed -e "s/^foreach sj .*/foreach sj $*/" -e "s/^set maxstep = .*/set maxstep = $step/" \
     ${table_stops:+-e "s/^compose pstop values .*/compose pstop values $table_stops/"} \
@@ -131,21 +131,32 @@ ring_pass() {  # ring_pass POINTS...
   wait_all $started || return 1
   lead=; lead_ns=0
   again=$(cat ${prefix}_*.log | sed -n 's/^osc_ring_stopped = //p' | sort -n | paste -sd ' ')
+  if [ -n "$again" ] && [ -n "$table_steps" ] && [ $step != 1p ]; then
+    echo "osc: points $again stopped at their own steps; again at $step" >&2
+    own_steps=
+    rerun ${prefix}o $step $again || return 1
+    own_steps=$table_steps
+    again=$(cat ${prefix}o_*.log | sed -n 's/^osc_ring_stopped = //p' | sort -n | paste -sd ' ')
+  fi
   [ -n "$again" ] || return 0
   [ $step != 1p ] || { echo "osc: points $again stopped at 1 ps" >&2; return 1; }
   echo "osc: points $again stopped at 2 ps; again at 1 ps" >&2
   fine=$((fine + $(wc -w <<< "$again")))
-  decks=$(wc -w <<< "$again"); [ $decks -le $jobs ] || decks=$jobs
-  dealt=$(deal $decks $again) || return 1
-  k=0; started=0
-  while IFS= read -r points; do
-    [ -z "$points" ] || { ring_deck ${prefix}f_$k 1p $points & started=$((started + 1)); }
-    k=$((k + 1))
-  done <<< "$dealt"
-  wait_all $started || return 1
+  rerun ${prefix}f 1p $again || return 1
   for point in $again; do
     grep -qx "osc_ring_point = $point" ${prefix}f_*.log || { echo "osc: point $point stopped at 1 ps" >&2; return 1; }
   done
+}
+# points run again over as many decks as points, up to JOBS
+rerun() {  # rerun PREFIX STEP POINTS...
+  local prefix=$1 rstep=$2 decks k=0 started=0 points dealt; shift 2
+  decks=$#; [ $decks -le $jobs ] || decks=$jobs
+  dealt=$(deal $decks "$@") || return 1
+  while IFS= read -r points; do
+    [ -z "$points" ] || { ring_deck ${prefix}_$k $rstep $points & started=$((started + 1)); }
+    k=$((k + 1))
+  done <<< "$dealt"
+  wait_all $started
 }
 # every point's log lines, for meas/osc
 gather() { cat ring_*.log > ring.log; }
@@ -164,11 +175,13 @@ all=$(sed -n 's/^foreach sj //p' ring.sp)
 # The loop model's tables read two whole periods a point, so their runs stop three periods after
 # 1.2 ns at the slowest corner (the lowest points keep 3.5 ns). Each point steps at about a
 # hundredth of its period at ff 10 C, its fastest in those tables, and at 2 ps at the least.
+# A point that stops at its own step runs again at 2 ps (point 0 at ff -40 C, at the bias's node a).
 table_stops= table_steps=
 if [ $mode = table ] || [ $mode = span ]; then
   table_stops="3.5 3.5 3.5 2.5 2.3 2.2 2.1 2.1 2.0 1.9 1.8 3.5 2.6 2.4"
   table_steps="5.5 3.4 2.9 2.6 2.3 2.1 0 0 0 0 0 0 0 0"
 fi
+own_steps=$table_steps
 
 case "$mode" in
   all)
@@ -216,7 +229,7 @@ case "$mode" in
   table)
     # dcw.sp ahead of the first deck's points: it takes about as long as 5 ns of ring at 1 ps
     points=$(tr ' ' '\n' <<< "$all" | awk '$1 < 11' | paste -sd ' ')
-    echo "osc: dcw.sp and ring points $points at $step ($jobs at once)" >&2
+    echo "osc: dcw.sp and ring points $points at their own steps, $step at the least ($jobs at once)" >&2
     lead=dcw_table; lead_ns=5
     ring_pass $points || exit 1
     gather
@@ -226,14 +239,14 @@ case "$mode" in
     # dcw.sp beside the first ring points; then out from them, as in rows, on the whole-rail
     # table's prediction
     points=$("$bin" "$vdd" next span) || exit 1
-    echo "osc: dcw.sp and ring points $points at $step ($jobs at once)" >&2
+    echo "osc: dcw.sp and ring points $points at their own steps, $step at the least ($jobs at once)" >&2
     lead=dcw_table; lead_ns=5
     ring_pass $points || exit 1
     gather
     while :; do
       points=$("$bin" "$vdd" next span 2> next.log) || { cat next.log >&2; exit 1; }
       [ -n "$points" ] || break
-      echo "osc: ring points $points at $step" >&2
+      echo "osc: ring points $points at their own steps, $step at the least" >&2
       ring_pass $points || exit 1
       gather
     done
