@@ -3356,6 +3356,69 @@ inflated alike.
     took about as much CPU per simulated ns as 4 ps (1692 steps and 62 CPU s over 10 ns at
     10 ps, against about 2500 steps and 45 s at 4 ps), since each step needed more Newton
     iterations. The settling runs stay at 4 ps; their cost is the transistor core's, not the step.
+110. The model's ring points at the step that trap needs (not taken). A scratch run of ring.sp
+    at ss 125 C (decks of 8811b70) ran points 0, 2, 4, 6, 8 and 10 at 12, 6.3, 5, 4.2, 3.4 and
+    2.4 ps, 50 steps a cycle at ff -40 C, the fastest of the model's corners then known. The
+    points took 300 to 883 steps against 1058 to 1758 at 2 ps, but f fell by 0.21, 0.13, 0.12,
+    0.10, 0.07 and 0.03 %, each more than the 0.07 % that 2 ps moved it from 1 ps (item 80).
+111. The model's oscillator tables: ring runs to two whole periods, at a step of about a
+    hundredth of a period. Applied (commits 72e8628 and 99cf883). Every ring run of the model's
+    tables took the 2 ps ceiling throughout (1758 steps in 3.5 ns), so its CPU follows its length
+    over its step. meas/osc reads whole periods after 1.2 ns and needs two; the osc bench's stops
+    give five at the slowest corner. Cut to three periods after 1.2 ns at the slowest corner, the
+    before run's waveforms at ss 125 C gave f within 0.035 % of the whole runs. The table and span
+    runs of benches/osc/run.sh (the model's tables only) now stop points 3 to 10 at 2.5 down to
+    1.8 ns in place of 3.3 down to 2.1 ns, while points 0 to 2 keep 3.5 ns. Each point steps at
+    about a hundredth of its period at ff 10 C, the fastest of the model's tables, and 2 ps at the
+    least: 5.5, 3.4, 2.9, 2.6, 2.3 and 2.1 ps for points 0 to 5. Point 0 stopped at 5.5 ps at
+    ff -40 C (timestep too small at 2.17 ns, at the bias's node a, as in item 2), so a point that
+    stops at its own step now runs again at 2 ps, and then at 1 ps as before. The osc bench's
+    rows are run as before. At ss 125 C the eleven points' f moved by -0.04 % (point 0) to
+    +0.02 %, their current by 0.3 uA at most and vr by 0.1 mV at one point. Of tune3.dat's 7200
+    entries every one moved by -0.064 to +0.001 %, and the 999 between 3.5 and 4.5 GHz at vc 0.2
+    to 0.5 V by -0.015 to -0.004 %.
+112. The model's PFD deck at a 2 GHz reference. Applied (commit 72e8628). The eight cycles' pulses
+    end within 0.2 ns of their edges, so the deck runs them 0.5 ns apart, in 4.81 ns in place of
+    8.8 ns, at the same 2 ps step. At ss 125 C (benches/model/pfd.sp alone, on the before run's
+    header and netlist) the overlap stayed 69.12 ps, the gain went from 1.0383 to 1.0336 and the
+    offset from 1.474 to 1.625 ps. The pulse widths drift through either deck, since it starts
+    the bias at its tt point and the bias's filters settle over about 0.5 us. At 1 GHz, cycles 0
+    and 4 (the same skew) differ by 0.43 ps in up. The 2 GHz deck reads that drift 1.8 ns sooner,
+    and its offset lies 0.15 ps nearer the start, less than the 0.2 ps that the 2 ps step moved it
+    at tt. The model's drift error is the error left at the ramp's start and follows the offset one
+    for one (item 113), in the pessimistic direction. The loop bench's agreement reads the same
+    deck (params.sh). The loop model on the CI run of f777742's loop files at tt, with the offset
+    raised by 0.15 ps, gave agree_phase_pct 4.33 against 4.23 (limit 20).
+113. The model bench at ss 125 C before and after items 111 and 112. Before: commit 8811b70,
+    `RUN_SLOTS=2 benches/command.sh model ss`, whose every figure is that of the CI run of
+    f777742. After: commit 72e8628, `TEMP=125 RUN_SLOTS=2 benches/command.sh model ss` (the
+    corner's own temperature; TEMP only names the folder). Commit 99cf883 changes nothing at ss,
+    where no point stopped. Schematic parameters, model figures, each run with two ngspice runs at
+    once on a machine that carried 10 to 15 other runs:
+
+    | figure | before | after |
+    |---|---|---|
+    | lock_us (225 / 250 / 275 MHz) | 5.413 / 4.212 / 3.92 | 5.391 / 4.188 / 3.949 |
+    | bands at 225 / 250 / 275 MHz | 10 / 13 / 17 | 10 / 13 / 17 |
+    | bw_min_mhz, bw_max_mhz, pm_min_deg | 4.404, 5.414, 78.99 | 4.402, 5.416, 78.99 |
+    | drift held, searches | 1, 0 | 1, 0 |
+    | drift_err_max_ps, drift_vc_margin_v | 2.216, 0.07973 | 2.364, 0.07982 |
+    | pfd overlap, offset (ps) | 69.12, 1.474 | 69.12, 1.625 |
+    | isf_f_ghz, isf_p0_rms | 4.00705, 0.0232136 | 4.00728, 0.0233184 |
+    | rj_ring_ps, rj_ps | 1.42094, 2.6739 | 1.43018, 2.67833 |
+    | ring steps (both tables), PFD steps | 22378, 4556 | 16060, 2573 |
+    | cpu_s, wall_s | 726.0, 749 | 458.2, 625 |
+
+    The bands, the drift's holds and searches and the phase margin kept their digits, and the
+    bandwidths moved by 0.05 % or less. The lock times moved by -0.6 to +0.7 %, the lock's
+    sensitivity to its table (items 61 and 81, 0.9 % for 0.075 %). The drift error rose by 0.148
+    to 0.152 ps at each of the three frequencies, the PFD offset's 0.151 ps (item 112). rj moved
+    by 0.17 % through the ISF's lock point (item 81). The 50 K table (75 C) moved by -0.030 to
+    +0.006 %. Against the runs' own counts, the ring runs took 28 % fewer steps and the PFD deck
+    44 % fewer. The PFD deck alone took 103.2 CPU s at 1 GHz and 66.1 s at 2 GHz, run side by
+    side, and item 110's scratch ring run took 12 ms a step. So the cuts account for about 37 s
+    (PFD) and 75 s (6318 ring steps) of the bench's 268 s less CPU, and the rest is the machine's
+    load, which set the before run's CPU 197 s under the CI run's 923.6 s with the same decks.
 
 ## Supply rejection and noise basis
 
