@@ -156,6 +156,12 @@ case "$bench" in
     mkdir -p b/"$name"/run && mv header.spice cells.spice b/"$name"/run/
     cd b/"$name"/run
     cp "$root/benches/blocks/$name.sp" deck.sp
+    # keep only the cells the deck calls
+    used=$(awk '/^\+/ && x { bad = 1 } { x = /^[xX]/ }
+      x { for (i = NF; i > 1; i--) if ($i !~ /=/) { print $i; break } } END { exit bad }' deck.sp | sort -u) \
+      || { echo "run.sh: $name.sp continues an instance line; cells cannot be picked" >&2; exit 1; }
+    "$bin/cell_subset" $used < cells.spice > cells_used.spice 2> cells_used.log || { cat cells_used.log >&2; exit 1; }
+    mv cells_used.spice cells.spice
     spice deck.sp run.log
     grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+' run.log | sed -E 's/^([A-Za-z0-9_]+) *= *([-+0-9.eE]+).*/\1 = \2/'
     ;;

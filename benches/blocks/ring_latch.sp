@@ -69,16 +69,14 @@ xdb7 0 vddt bclk315 bq7 bq7 DFFHQNx1_ASAP7_75t_R
 save v(ap0) v(an0) v(vra) v(bp0) v(bn0) v(vrb)
 set wr_singlescale
 
-* 2 ps at every corner: with the taps' dummy lane it no longer collapses at -40 C
-set stp = 2p
-
 * 4 uA, 6 ns
 * At 80 uA the ring runs at 0.77 (ff -40 C) to 1.05 GHz (125 C) and starts within 1.2 ns (ss
 * 125 C), so the last 4 ns hold three rising crossings at full swing, the fewest the reduction
-* takes.
+* takes. 4 ps is over 230 steps a cycle; at 5 ps the step collapsed at the mirror's gate (pda,
+* ff -40 C).
 alter ia dc=4u
 alter ib dc=4u
-tran $stp 6n 0 $stp uic
+tran 4p 6n 0 4p uic
 wrdata st_a4u v(ap0) v(an0) v(vra)
 wrdata st_b4u v(bp0) v(bn0) v(vrb)
 echo ibench_a = 4u
@@ -88,10 +86,10 @@ destroy all
 
 * 25 uA, 2 ns
 * At 500 uA the ring runs at 3.5 to 3.7 GHz and starts within 0.26 ns, so the last 1 ns holds
-* three rising crossings.
+* three rising crossings. 3 ps is over 90 steps a cycle.
 alter ia dc=25u
 alter ib dc=25u
-tran $stp 2n 0 $stp uic
+tran 3p 2n 0 3p uic
 wrdata st_a25u v(ap0) v(an0) v(vra)
 wrdata st_b25u v(bp0) v(bn0) v(vrb)
 echo ibench_a = 25u
