@@ -33,8 +33,8 @@ xlf vss vdd o4 vdd vdd vdd lq DFFASRHQNx1_ASAP7_75t_R
 Clog o4 vss {5f*cfac}
 .control
 save v(in) v(rstb) v(o1) v(o2) v(o3) v(o4) v(ob4)
-* 50 steps an input cycle at 7 GHz, and 3 ps at 3.2 GHz, the longest step the kit cells
-* held at ff -40 C in the lockdet bench
+* 2.8 ps in both runs: 50 steps an input cycle at 7 GHz, 112 at 3.2 GHz. At 3 ps the
+* 3.2 GHz run stopped at ff -40 C with the step collapsed in the input buffer.
 * run 1: 7 GHz, tl = 8.143 ns, th = 9.143 ns
 tran 2.8p 12n 0 2.8p uic
 wrdata div_max.txt v(in) v(rstb) v(o1) v(o2) v(o3) v(o4) v(ob4)
@@ -43,7 +43,7 @@ shell ../../../bin/div_meas div_max.txt $&vddc 1e-9 8.143e-9 9.143e-9 max
 alterparam fin=3.2e9
 reset
 save v(in) v(rstb) v(o1) v(o2) v(o3) v(o4) v(ob4)
-tran 2p 23.2n 0 2p uic
+tran 2.8p 23.2n 0 2.8p uic
 wrdata div_min.txt v(in) v(rstb) v(o1) v(o2) v(o3) v(o4) v(ob4)
 shell ../../../bin/div_meas div_min.txt $&vddc 1e-9 16.625e-9 17.625e-9 min
 .endc
