@@ -31,7 +31,7 @@ xld vdd vss ref fb up dn phase_ok lockdet
 .control
 set noaskquit
 * both pulses end by 0.37 ns at ss 125 C
-tran 1p 420p 0 1p uic
+tran 1p 400p 0 1p uic
 wrdata pfd.txt v(ref) v(fb) v(up) v(dn)
 .endc
 .end

@@ -45,7 +45,7 @@ copies() {  # copies SEED SIGMA DIR
 }
 
 # nominal PFD: its reset overlap
-say "nominal PFD, 0.42 ns"
+say "nominal PFD, 0.40 ns"
 copies 0 0 nominal
 ( cd nominal && spice pfd.sp pfd.log )
 
