@@ -3357,6 +3357,80 @@ inflated alike.
     10 ps, against about 2500 steps and 45 s at 4 ps), since each step needed more Newton
     iterations. The settling runs stay at 4 ps; their cost is the transistor core's, not the step.
 
+90. ringstart (ring_latch.sp) at 4 ps in the 4 uA run and 3 ps in the 25 uA run, from 2 ps.
+    Applied (commit a565c76). attempt 70 found the cost to be devices times points, and 2 ps is
+    over 480 steps a cycle of the 0.77 to 1.05 GHz ring at 4 uA. 4 ps leaves over 230 and 3 ps
+    over 90 at 3.5 to 3.7 GHz. Before: `TEMP=-40 benches/command.sh block tt ring_latch` on
+    8811b70, the slowest ringstart job of the CI run of f777742 (139.2 CPU s there). After: the
+    same command on a565c76. The other five points ran as `benches/block.sh ring_latch CORNER
+    TEMP` runs it, on the deck of a565c76, against the CI run of f777742 (2 ps). Start times in
+    ns of the rings a and b at 4 and 25 uA, schematic:
+
+    | point | 2 ps | 4 and 3 ps | CPU s, 2 ps / 4 and 3 ps |
+    |---|---|---|---|
+    | tt -40 C | 0.247, 0.269, 0.133, 0.103 | 0.250, 0.270, 0.133, 0.103 | 134.2 / 48.9 |
+    | ff -40 C | 0.181, 0.255, 0.131, 0.099 | 0.181, 0.257, 0.133, 0.097 | 134.7 (CI) / 59.3 |
+    | ss -40 C | 0.521, 0.293, 0.135, 0.109 | 0.522, 0.294, 0.134, 0.110 | 131.9 (CI) / 61.0 |
+    | tt 125 C | 1.148, 0.850, 0.220, 0.246 | 1.148, 0.852, 0.219, 0.246 | 130.5 (CI) / 46.4 |
+    | ss 125 C | 1.200, 0.848, 0.244, 0.254 | 1.201, 0.849, 0.244, 0.256 | 126.6 (CI) / 71.5 |
+    | ff 125 C | 1.102, 0.842, 0.206, 0.242 | 1.104, 0.844, 0.207, 0.243 | 138.3 (CI) / 61.6 |
+
+    Every ring oscillates at every point, as before, and every start moved by 3 ps or less, less
+    than one step of the new runs. The points fell from 4024 to 2191. The hand runs' load was 6
+    to 16 on 8 cores. Tried on the way and not taken: a variable step (at most 10 ps at 4 uA and
+    3 ps at 25 uA) collapsed in the 4 uA run at ff -40 C (0.20 ns, at the mirror's gate pda) and
+    at tt -40 C (0.43 ns, at a breaker's inner node); a fixed 5 ps at 4 uA collapsed at ff -40 C
+    (0.60 ns, pda). 4 ps ran at all six points, but with one step of margin: a crossings case
+    outside the six may still stop there.
+91. Block benches with only the cells their deck calls. Applied (commit a565c76). benches/run.sh
+    now passes each block deck's cells.spice through meas/cell_subset, with the cells named by
+    the deck's instance lines, as the pumpmm bench does (item 75). ring_latch.sp keeps 18 of
+    1866 cells (0.2 MB of 7.4). It saves the 0.7 to 0.9 s that ngspice spent reading the whole
+    library, in each of the 21 block jobs. A deck whose instance line runs on to a '+' line, or
+    that names a cell that no netlist defines, now stops the bench with an error.
+92. div2 bench: the 3.2 GHz run at 2.8 ps, from 2 ps (112 steps an input cycle against 156).
+    Applied (commit c03e36b). Attempt 74 found that 3 ps stopped that run at ff -40 C (the input
+    buffer, 2.70 ns); 2.5 and 2.8 ps both ran there. The 7 GHz run keeps 2.8 ps. Before:
+    `benches/command.sh block tt div2` on 8811b70, the slowest div2 job of the CI run of f777742
+    (123.5 CPU s there). After: the same command on c03e36b. ff and ss ran as `benches/block.sh
+    div2 CORNER` runs them, on the deck of c03e36b, against the CI run of f777742. Schematic:
+
+    | point | first rise 7 GHz | first rise 3.2 GHz | points | CPU s |
+    |---|---|---|---|---|
+    | tt 25 C, before / after | 17.01 / 17.01 | 16.43 / 16.43 | 17700 / 14293 | 122.1 / 75.9 |
+    | ff -40 C, CI / after | 16.75 / 16.75 | 16.31 / 16.31 | 17700 / 14293 | 115.8 / 62.1 |
+    | ss 125 C, CI / after | 17.42 / 17.42 | 16.63 / 16.63 | 17700 / 14293 | 119.0 / 70.6 |
+
+    Every count and reset check was met at each point, with 42 and 43 periods checked, and the
+    reset levels moved by 0.1 mV at most. The points fell by 19 %. The CPU fell by more, but
+    the before run had a load of about 6 on 8 cores and the after runs 15 to 17, so the points
+    are the better measure of the cut. At ff -40 C, 2.5 ps gave the same figures too. Not run: the crossings
+    cases (cold, hotlow, rchigh, rclow) at 2.8 ps.
+93. lockdet bench at a variable step: not taken. The deck runs 15 ns at a fixed 3 ps, about
+    5000 points, most of them between edges where nothing moves. With the step left to the
+    truncation error under a ceiling of 20 ps it stopped at ff -40 C at 0.107 ns, and under 6
+    ps at 0.287 ns, each with the step collapsed at the gate node of the reference buffer (xbr,
+    a kit BUFx2 whose input net has femtofarad-scale parasitics). The bench keeps 3 ps and
+    only loads fewer cells (item 91). `benches/command.sh block ss lockdet` on c03e36b, its
+    slowest CI point (92.2 CPU s in the CI run of f777742): phase_ok 1, 0 and 0 at 0, +50 and -50 ps, D 213.6495 ps and Tf 197.2790 ps, the CI run's
+    figures to the last digit, in 72.5 CPU s at a load of about 17 on 8 cores.
+94. pumpmm's PFD deck stops at 0.40 ns, from 0.42. Applied (commit 30700a4). Every pulse of
+    the 31 runs a corner had ended by 0.370 ns in the CI run of f777742 (ss, the latest), and
+    the reduction reads only the pulses' widths, so the last 20 ps of each run only waited. The
+    steps up to 0.40 ns are the same, so the figures are too. Before: `benches/command.sh pumpmm
+    tt` on a565c76 (the deck of 8811b70), the slowest pumpmm job of that CI run (374.0 CPU
+    s there). After: the same command with the change. Every figure
+    printed the same to the last digit (offset 5.932 ps at seed 18, pumps alone 2.809 ps, overlap
+    53.42 ps, coarse 2.4812 % rms and 5.4002 % worst, fine 20.6233 %). Each PFD run fell from
+    447 to 426 points (5 %). CPU 253.8 s before and 301.9 s after, the after run at a load of
+    about 17 against about 8, so only the points measure the cut.
+    Tried and not taken: the edges 50 ps sooner (en at 50 ps, ref and fb at 100 ps) and a
+    0.37 ns stop moved the nominal circuit's net up - dn at ss 125 C from -3.381 to -1.713 ps
+    and seed 16's from -10.469 to -6.894 ps (widths at vdd/2 from the deck's own files), since
+    en then rises as the supply ramp ends. The edges 20 ps sooner with en where it is moved the
+    nominal by 0.036 ps for 20 points of 447. A row 5 ps wide with the figure near 5 to 9 ps
+    takes neither.
+
 ## Supply rejection and noise basis
 
 Review findings T1 (the oscillator follows supply tones below the loop bandwidth), T6 (the jitter
