@@ -439,7 +439,8 @@ dolmen-clock design review
      - Band search by hand (benches/osc/lockpoint.sh) at ss -40 C, ff 125 C, tt -40 C and
        tt 125 C: every probe found its operating point, two at ss -40 C through the retry
        (design notes, attempt 44, schematic). make loop-corners runs the whole loop bench at
-       ss -40 C and ff 125 C outside CI; it has not been run yet.
+       ss -40 C and ff 125 C outside CI; it ran to its end on commit 8811b70, but its figures
+       were not kept, so they are not on record yet.
 
 R1 to R9 were found in the plan before design work, S1 and S2 in a second reading of the plan,
 and L1 to L7 in the first loop to land, with every leaf on transistors and the loop not yet
