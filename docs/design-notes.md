@@ -2482,9 +2482,8 @@ inflated alike.
     from CI, the search has now found every probe's operating point at all six temperature points
     (tt, ss and ff at -40 and 125 C). `make loop-corners` runs the loop bench at ss -40 C and
     ff 125 C (outside CI). It ran to its end on commit 8811b70 (65 minutes of wall time, 7369 CPU
-    s for both benches, beside other runs), so both far points now pass the band search and every
-    loop run; its figures were kept only in the machine's temporary folder, which did not survive,
-    so they are not on record and the target is to be run again.
+    s for both benches, beside other runs); its figures were kept only in the machine's temporary
+    folder, which did not survive, so they are not on record and the target is to be run again.
 45. Where the ff loop and supply benches' CPU goes (each ngspice run's CPU time sampled every 5 s
     from the runs of attempts 42 and 43, machine loaded 6 to 14 on 8 cores):
 
