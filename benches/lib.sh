@@ -18,9 +18,28 @@ print_cpu() {  # print_cpu FILE (bash's times, written there: no subshell)
 # 61 short runs in a row do not wait at all. The loop and supply benches' runs (SLOT_POLL=0.2)
 # look as often, so their long decks start first and the other benches' runs fill in behind.
 export run_slots_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)/build/slots
+
+# Slots: the cores, at most 8. signoff sets OMP_NUM_THREADS=1 in its jobs, and nproc counts that,
+# so it is unset here. A container's CPU quota is not in nproc, so the cgroup's is read too. Eight
+# is the CI machine's count: with more runs than cores each run's CPU time grew about twice
+# (CI runs of 52845db and f777742 against that of 9b3b535).
+run_slot_count() {
+  local n q p
+  n=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+  if [ -r /sys/fs/cgroup/cpu.max ]; then
+    read -r q p < /sys/fs/cgroup/cpu.max
+  elif [ -r /sys/fs/cgroup/cpu/cpu.cfs_quota_us ] && [ -r /sys/fs/cgroup/cpu/cpu.cfs_period_us ]; then
+    q=$(< /sys/fs/cgroup/cpu/cpu.cfs_quota_us); p=$(< /sys/fs/cgroup/cpu/cpu.cfs_period_us)
+  fi
+  if [[ "${q:-}" =~ ^[0-9]+$ ]] && [[ "${p:-}" =~ ^[1-9][0-9]*$ ]] && [ $((q / p)) -lt "$n" ]; then
+    n=$((q / p)); [ "$n" -ge 1 ] || n=1
+  fi
+  [ "$n" -le 8 ] || n=8
+  echo "$n"
+}
+
 slot() {  # slot COMMAND...
-  # signoff sets OMP_NUM_THREADS=1 in its jobs, and nproc counts that, not the cores
-  local n=${RUN_SLOTS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)} i fd rc poll=${SLOT_POLL:-1} cap= start=$SECONDS
+  local n=${RUN_SLOTS:-$(run_slot_count)} i fd rc poll=${SLOT_POLL:-1} cap= start=$SECONDS
   [[ "$n" =~ ^[1-9][0-9]*$ ]] || { echo "slot: RUN_SLOTS must be a whole number, got '$n'" >&2; return 2; }
   [ -z "${SLOT_SHORT:-}" ] || { poll=0.2; cap=120; }
   mkdir -p "$run_slots_dir"

@@ -195,7 +195,7 @@ nodeset_of() {  # nodeset_of LOG STATE
     on && NF == 2 && $1 !~ /#branch$/ && $1 !~ /^(vdd|vddt|vc|vf|s?b[0-4])$/ && !($1 in held) && $2 + 0 == $2 {
       printf ".nodeset v(%s)=%s\n", $1, $2 }' "$2" "$1"
 }
-export -f slot say spice cells suffix cold_start deck_expr fine_rerun one source_table tap_trips warm
+export -f slot run_slot_count say spice cells suffix cold_start deck_expr fine_rerun one source_table tap_trips warm
 export tag bin step save_state taps state_nodes state_vectors
 
 # parallel runs, one a line of stdin
