@@ -38,40 +38,34 @@ locked limits' tt 0.70 V 25 C, ss 0.665 V 125 C and ff 0.735 V -40 C, with R and
 0.8 x; rows that ask for both temperature ends run each corner at -40 and 125 C. Rows not met or
 not built yet stand on signoff/pending with their reasons.
 
-This round gave the tap buffers a dummy lane on their dummy outputs (20 fF, as on the real
-lanes), which lets every whole transistor deck run at 2 ps at ff -40 C, and cut the quad, model,
-osc, ringstart, lockdet, div2 and pumpmm benches; the supply deck now runs at 1.25 ps, 200 steps a
-cycle for its jitter figure. Unless a row names another run, its figures are from the
-fresh-clone CI run of commit f777742 (empty HOME, this machine's 8 cores; section CI time). That
-run ended SIGNOFF FAIL: the loop bench failed at ss (its placement of the reference, mended on
-8e54e9c) and the flow bench was stopped by its time limit (starved at nice 10, mended on the same
-commit), so the loop rows at ss give the figures of a hand run of the loop bench at ss on 8e54e9c
-(`benches/command.sh loop ss`) and the flow rows those of the fresh-clone CI run of 52845db
-(a hand run of the flow bench on 8e54e9c gave the same figures). Commit 8e54e9c
-has not had a whole CI run. The column a32f926 gives the figures of the fresh-clone CI run of
-a32f926 (SIGNOFF PASS), before the last two rounds; docs/design-notes.md, section "CI failure at
-ff -40 C and the CI's length", explains each move.
+Unless a row names another run, its figures are from the fresh-clone CI run of commit 9b3b535
+(empty HOME, this machine's 8 cores; SIGNOFF OPEN in 35 minutes, only pump_offset open; section CI
+time). The column a32f926 gives the figures of the fresh-clone CI run of a32f926 (SIGNOFF PASS),
+before the last three rounds, which cut the benches' CPU, gave the tap buffers a dummy lane (every
+whole transistor deck at 2 ps at ff -40 C), ran the supply deck at 1.25 ps over two tone periods
+with its band bits on vdd, and seeded the PFD's flip-flops in the pumpmm bench. The design notes,
+sections "CI failure at ff -40 C and the CI's length" and "The quad bench's CPU", explain each move.
 
 | row | limit | figure | a32f926 | corners | bench |
 |---|---|---|---|---|---|
-| lock_tt, lock_corners | residual <= 20 ps | 14.35 (tt), 14.83 (ss, hand run of 8e54e9c), 15.57 ps (ff) | 14.4, 14.6, 15.6 | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic) |
-| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 (tt), 165.9 (ss, hand run of 8e54e9c), 157.8 ps (ff) | 162.4, 165.9, 157.7 | tt, ss, ff | loop bench, settling run (schematic) |
-| loop_tr_edges | exactly 10 | 10 at every corner (ss: hand run of 8e54e9c) | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
-| loop_tr_sign | 1 | 1 at every corner (ss: hand run of 8e54e9c; tt: 30.0 ps to 5.6 ps in ten cycles) | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
-| loop_osc_flat (own) | <= 0.1 % | 0.018 (tt), 0.069 (ss, hand run of 8e54e9c), 0.023 % (ff) | 0.018, 0.057, 0.026 | tt, ss, ff | loop bench, oscillator alone (schematic) |
-| model_phase_step | <= 20 % | 4.3 (tt), 4.3 (ss, hand run of 8e54e9c), 4.4 % (ff) | the same | tt, ss, ff | loop bench: model against the settling run |
-| model_freq_step | <= 20 % | 1.3 (tt, 115 MHz step), 0.5 (ss, 91 MHz, hand run of 8e54e9c), 1.7 % (ff, 136 MHz) | the same | tt, ss, ff | loop bench: model against the settling run |
-| lock_time | <= 10 us | 4.22 (tt), 5.41 (ss), 4.20 us (ff), worst of 3.6, 4.0, 4.4 GHz | 4.14, 5.08, 4.16 | tt, ss, ff | model bench (model) |
-| bandwidth_low | >= 4 MHz | 6.89 (tt), 4.40 (ss), 9.93 MHz (ff) | 6.19, 4.27, 8.80 | tt, ss, ff | model bench (model) |
-| bandwidth_high | <= 14 MHz | 7.83 (tt), 5.41 (ss), 11.27 MHz (ff) | 7.45, 5.63, 11.15 | tt, ss, ff | model bench (model) |
+| lock_tt, lock_corners | residual <= 20 ps | 14.33 (tt), 14.83 (ss), 15.57 ps (ff) | 14.4, 14.6, 15.6 | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic) |
+| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 (tt), 165.9 (ss), 157.8 ps (ff) | 162.4, 165.9, 157.7 | tt, ss, ff | loop bench, settling run (schematic) |
+| loop_tr_edges | exactly 10 | 10 at every corner | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
+| loop_tr_sign | 1 | 1 at every corner | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
+| loop_osc_flat (own) | <= 0.1 % | 0.017 (tt), 0.068 (ss), 0.023 % (ff) | 0.018, 0.057, 0.026 | tt, ss, ff | loop bench, oscillator alone (schematic) |
+| model_phase_step | <= 20 % | 4.4 (tt), 4.4 (ss), 4.5 % (ff) | 4.3, 4.3, 4.4 | tt, ss, ff | loop bench: model against the settling run |
+| model_freq_step | <= 20 % | 1.4 (tt), 0.5 (ss), 1.7 % (ff) | 1.3, 0.5, 1.7 | tt, ss, ff | loop bench: model against the settling run |
+| lock_time | <= 10 us | 4.22 (tt), 5.39 (ss), 4.20 us (ff), worst of 3.6, 4.0, 4.4 GHz | 4.14, 5.08, 4.16 | tt, ss, ff | model bench (model) |
+| bandwidth_low | >= 4 MHz | 6.89 (tt), 4.40 (ss), 9.94 MHz (ff) | 6.19, 4.27, 8.80 | tt, ss, ff | model bench (model) |
+| bandwidth_high | <= 14 MHz | 7.83 (tt), 5.42 (ss), 11.27 MHz (ff) | 7.45, 5.63, 11.15 | tt, ss, ff | model bench (model) |
 | phase_margin | >= 55 deg | 77.3 (tt), 79.0 (ss), 74.7 deg (ff) | 77.7, 78.7, 74.8 | tt, ss, ff | model bench (model) |
-| drift_lock_held, drift_searches, drift_error, drift_vc_margin (own) | held; 0 searches; <= 20 ps; >= 0 V | held with no search at every corner; largest error 0.99 (tt), 2.22 (ss), 0.71 ps (ff); coarse window left 0.104, 0.080, 0.142 V | held, 0; 0.95, 1.96, 0.73 ps; 0.109, 0.081, 0.101 V | tt, ss, ff | model bench: a locked loop through a 50 K die-temperature ramp on the osc and pump tables of both temperatures (model) |
-| random_jitter | <= 5 ps (stretch 4 ps) | 2.30 (tt), 2.67 (ss), 2.02 ps (ff) | 2.33, 2.57, 2.04 | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise with BSIM-CMG's default noise parameters (model) |
-| supply_jitter | <= 10 ps pp | 1.16 (tt), 1.31 (ss), 1.10 ps (ff), at 1.25 ps steps | 1.33, 1.44, 1.23 | tt, ss, ff | supply bench, whole transistor deck in lock, band bits through kit buffers (schematic) |
-| ref_spur | <= -30 dBc (stretch -35) | -64.1 (tt), -68.7 (ss), -54.7 dBc (ff) | -61.7, -66.1, -53.7 | tt, ss, ff | supply bench (schematic) |
-| power | <= 13 mW | 1.97 mW at tt, averaged over ten reference cycles in lock, the taps' dummy lanes included (the transistor deck; the logic is not in it, its budget is 0.5 mW) | 1.65 | tt | supply bench (schematic) |
-| quad_error | <= 4 deg | 3.31 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 3.41 deg with every wire load doubled (stretch row) | 3.36, 3.55 | tt | quad bench (schematic, 2 ps steps, each seed from the nominal run's running state) |
-| duty_low, duty_high | 46 to 54 % | 49.59 to 51.15 %; 49.56 to 51.19 % at wire 2 (stretch rows) | 49.66 to 51.24, 49.63 to 51.28 | tt | quad bench (schematic) |
+| drift_lock_held, drift_searches, drift_error, drift_vc_margin (own) | held; 0 searches; <= 20 ps; >= 0 V | held with no search at every corner; largest error 1.07 (tt), 2.36 (ss), 0.82 ps (ff); coarse window left 0.104, 0.080, 0.142 V | held, 0; 0.95, 1.96, 0.73 ps; 0.109, 0.081, 0.101 V | tt, ss, ff | model bench: a locked loop through a 50 K die-temperature ramp on the osc and pump tables of both temperatures (model) |
+| random_jitter | <= 5 ps (stretch 4 ps) | 2.30 (tt), 2.68 (ss), 2.01 ps (ff) | 2.33, 2.57, 2.04 | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise with BSIM-CMG's default noise parameters (model) |
+| supply_jitter | <= 10 ps pp | 1.17 (tt), 1.29 (ss), 1.17 ps (ff), at 1.25 ps steps | 1.33, 1.44, 1.23 | tt, ss, ff | supply bench, whole transistor deck in lock, band bits through kit buffers (schematic) |
+| ref_spur | <= -30 dBc (stretch -35) | -66.0 (tt), -71.9 (ss), -56.9 dBc (ff) | -61.7, -66.1, -53.7 | tt, ss, ff | supply bench (schematic) |
+| power | <= 13 mW | 1.97 mW at tt, averaged over five reference cycles in lock, the taps' dummy lanes included (the transistor deck; the logic is not in it, its budget is 0.5 mW) | 1.65 | tt | supply bench (schematic) |
+| quad_error | <= 4 deg | 3.32 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 3.41 deg with every wire load doubled (stretch row) | 3.36, 3.55 | tt | quad bench (schematic, 2 ps steps, each seed from the nominal run's running state) |
+| duty_low, duty_high | 46 to 54 % | 49.59 to 51.15 %; 49.57 to 51.20 % at wire 2 (stretch rows) | 49.66 to 51.24, 49.63 to 51.28 | tt | quad bench (schematic) |
 | mismatch_seeds, mismatch_sigma | 30 seeds; 15 mV | 30; 15 mV at one fin, over sqrt(nfin) | the same | tt | quad bench |
 | logic_failures, logic_scenarios | 0 failed; >= 6 run | 0 of 8 | the same | tt | logic bench (model on example parameters) |
 | logic_reset | 0 unknown bits | 0 | the same | tt | logic bench, Icarus |
@@ -81,14 +75,14 @@ ff -40 C and the CI's length", explains each move.
 | pump_start (own) | <= 1000 ns | 688.4 (tt), 991.2 (ss, vq), 440.7 ns (ff), the same within 0.1 ns at -40 and 125 C | the same | tt, ss, ff at -40 and 125 C | pumpstart bench (schematic) |
 | div2_first_rise_7g, _3g2 (own) | >= 15 input periods | 16.75 and 16.31 at the least (ff) | 16.74 and 16.31 | tt, ss, ff | div2 bench (schematic) |
 | lockdet_fdiv_leads, lockdet_refb_leads, lockdet_aligned (own) | 0 at +-50 ps; 1 aligned | met at every corner | the same | tt, ss, ff | lockdet bench with the real pfd (schematic) |
-| ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at all six points | the same | tt, ss, ff at -40 and 125 C | ringstart bench (schematic, 6 ns runs, 2 ns at 25 uA, 2 ps steps) |
+| ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at all six points | the same | tt, ss, ff at -40 and 125 C | ringstart bench (schematic, 6 ns runs at 4 ps steps, 2 ns at 3 ps at 25 uA) |
 | range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz, ff 125 C), 7 (4.4 GHz) | 5, 6, 7 | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
 | range_*_2xwire | >= 2 bands each | fewest 6 (3.6 GHz, ff 125 C), 7 (4.0 GHz), 7 (4.4 GHz) | 6, 7, 7 | the same, every wire load doubled | osc bench (schematic) |
 | gain_ratio | 7 to 14 | 9.92 to 9.99 | 9.80 to 10.10 | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
-| flow_setup, flow_hold | >= 0 ns | 0.466 ns setup (slow library), 0.022 ns hold (fast library), 5 % derate (52845db) | the same | slow and fast libraries | flow bench (the logic's routed layout, the flow's own RC extraction) |
-| flow_violations | 0 markers | 0 (52845db) | the same | | flow bench |
-| flow_derate | >= 5 % | 5 % early and late (52845db) | the same | | flow bench |
-| flow_period | <= 3.636 ns | 3.636 ns (refb and fdiv; 52845db) | the same | | flow bench |
+| flow_setup, flow_hold | >= 0 ns | 0.466 ns setup (slow library), 0.022 ns hold (fast library), 5 % derate | the same | slow and fast libraries | flow bench (the logic's routed layout, the flow's own RC extraction) |
+| flow_violations | 0 markers | 0 | the same | | flow bench |
+| flow_derate | >= 5 % | 5 % early and late | the same | | flow bench |
+| flow_period | <= 3.636 ns | 3.636 ns (refb and fdiv) | the same | | flow bench |
 
 Four planted faults (tests/faults/, each a patch that signoff applies to a copy) show that the
 rows catch a designer's slip, each caught in the fault check of the CI run of a32f926: vco_src's
@@ -179,8 +173,8 @@ Each command bench prints its CPU seconds (cpu_s, every run it starts included) 
 (wall_s) at its end. signoff starts up to 24 bench jobs at once (`-j 24`, one bench at one corner
 and temperature point each, in the order in which the rows first name the benches), so that all
 23 jobs of the osc, quad, model, loop and supply benches start together. Their ngspice runs then
-share the cores through run slots, one a core (`slot` in benches/lib.sh): a run waits for a free
-slot and holds it to its end. The loop and supply benches' runs look for a slot five times as
+share the cores through run slots, one a core and at most 8 (`slot` in benches/lib.sh): a run
+waits for a free slot and holds it to its end. The loop and supply benches' runs look for a slot five times as
 often as the others, so their long decks start first; a block bench's one run looks as often
 and goes ahead after two minutes without a slot, and the pumpmm bench's short runs do not wait.
 The table below is made from a signoff run's report and bench logs by
@@ -189,35 +183,34 @@ The table below is made from a signoff run's report and bench logs by
 <!-- ci-time: made by docs/ci_time.py -->
 | bench | jobs | CPU s a job | CPU s | longest job (min) | started to ended (min) |
 |---|---|---|---|---|---|
-| osc | 12 | ss 125 C: 109, ss -40 C: 144, tt -40 C: 171, ff 125 C: 173, ff -40 C: 135, tt -40 C wire 2: 160, tt 125 C: 123, tt 125 C wire 2: 129, ss -40 C wire 2: 150, ss 125 C wire 2: 109, ff -40 C wire 2: 139, ff 125 C wire 2: 173 | 1714 | 6.7 | 0.0 to 8.9 |
-| quad | 2 | tt: 1017, tt wire 2: 1012 | 2028 | 13.8 | 2.4 to 16.5 |
-| model | 3 | tt: 985, ss: 924, ff: 1014 | 2923 | 15.9 | 3.0 to 21.2 |
-| loop | 3 | tt: 4254, ss: no cpu_s, ff: 5151 | 9405 | 55.2 | 6.4 to 64.1 |
-| supply | 3 | tt: 2436, ss: 2329, ff: 2519 | 7283 | 53.7 | 15.8 to 71.8 |
-| logic | 1 | tt: 5 | 5 | 1.5 | 19.0 to 20.5 |
-| flow | 1 | tt: no cpu_s | | none ended | started at 20.5 |
-| ringstart | 6 | tt -40 C: 139, tt 125 C: 130, ss -40 C: 132, ss 125 C: 127, ff -40 C: 135, ff 125 C: 138 | 801 | 30.9 | 21.2 to 59.5 |
-| lockdet | 3 | tt: 87, ss: 92, ff: 90 | 269 | 2.0 | 56.8 to 59.7 |
-| div2 | 3 | tt: 124, ss: 119, ff: 116 | 358 | 2.2 | 58.6 to 61.6 |
-| pumpstart | 6 | tt -40 C: 7, tt 125 C: 6, ss -40 C: 6, ss 125 C: 6, ff -40 C: 7, ff 125 C: 6 | 38 | 0.1 | 59.7 to 60.5 |
-| pumpmm | 3 | tt: 374, ss: 369, ff: 374 | 1116 | 6.8 | 60.5 to 68.1 |
-| srcsupply | 3 | tt: 209, ss: 200, ff: 346 | 755 | 5.9 | 61.6 to 71.1 |
-| fault lf_fine_divider_sum | 3 | model ff: 956, model ss: 802, model tt: 860 | 2618 | 5.8 | 71.9 to 83.1 |
-| fault logic_watchdog_sync_reset | 1 | logic tt: 5 | 5 | 0.2 | 73.1 to 73.3 |
-| fault sdc_wrong_reference | 1 | flow tt: 998 | 998 | 12.1 | 71.9 to 84.0 |
-| fault vco_src_hold_caps_to_vss | 3 | srcsupply ff: 359, srcsupply ss: 224, srcsupply tt: 219 | 802 | 6.8 | 71.9 to 84.9 |
+| osc | 12 | tt -40 C: 81, ss -40 C: 55, tt -40 C wire 2: 56, tt 125 C: 53, tt 125 C wire 2: 46, ff -40 C: 66, ss -40 C wire 2: 52, ff 125 C: 70, ss 125 C: 34, ss 125 C wire 2: 49, ff 125 C wire 2: 76, ff -40 C wire 2: 54 | 694 | 22.1 | 0.0 to 22.1 |
+| quad | 2 | tt wire 2: 387, tt: 363 | 750 | 25.9 | 0.0 to 25.8 |
+| logic | 1 | tt: 2 | 2 | 0.1 | 0.0 to 0.0 |
+| model | 3 | ff: 357, ss: 351, tt: 337 | 1046 | 24.1 | 0.0 to 24.1 |
+| loop | 3 | tt: 1921, ff: 2220, ss: 1997 | 6137 | 29.2 | 0.0 to 29.3 |
+| supply | 3 | ff: 762, ss: 730, tt: 749 | 2242 | 25.1 | 0.0 to 25.2 |
+| flow | 1 | tt: 394 | 394 | 5.2 | 0.0 to 5.2 |
+| ringstart | 6 | tt -40 C: 28, tt 125 C: 33, ss -40 C: 34, ss 125 C: 29, ff -40 C: 36, ff 125 C: 33 | 193 | 1.2 | 0.8 to 3.6 |
+| lockdet | 3 | tt: 34, ss: 36, ff: 32 | 102 | 1.2 | 2.9 to 4.4 |
+| div2 | 3 | tt: 39, ss: 46, ff: 38 | 123 | 2.2 | 3.5 to 5.8 |
+| pumpstart | 6 | tt -40 C: 9, tt 125 C: 8, ss -40 C: 8, ss 125 C: 3, ff -40 C: 9, ff 125 C: 5 | 41 | 2.1 | 4.3 to 7.3 |
+| pumpmm | 3 | tt: 172, ss: 160, ff: 186 | 518 | 5.3 | 5.8 to 11.6 |
+| srcsupply | 3 | tt: 98, ss: 91, ff: 180 | 370 | 6.2 | 6.5 to 13.5 |
+| fault lf_fine_divider_sum | 3 | model ff: 331, model ss: 288, model tt: 313 | 932 | 3.5 | 29.3 to 32.8 |
+| fault logic_watchdog_sync_reset | 1 | logic tt: 2 | 2 | 0.1 | 30.0 to 30.0 |
+| fault sdc_wrong_reference | 1 | flow tt: 385 | 385 | 4.2 | 29.3 to 33.5 |
+| fault vco_src_hold_caps_to_vss | 3 | srcsupply ff: 143, srcsupply ss: 80, srcsupply tt: 82 | 305 | 3.4 | 29.3 to 32.6 |
 
-Rows 71.8 minutes and fault check 13.1 minutes of wall time; bench CPU 26696 s for the rows and 4424 s for the fault check, 519 CPU minutes in all. The rows end with supply at ff (71.8 minutes after the first job started). Verdict FAIL; fresh-clone CI run of f777742 with an empty HOME, 88.4 minutes from .ci/run's start to its end (5304 s), SIGNOFF FAIL (the loop bench at ss and the flow bench failed, both mended on 8e54e9c), 598 CPU minutes for the whole of .ci/run (bash's times). Jobs that printed no cpu_s (failed or stopped), their CPU not counted: flow tt, loop ss.
+Rows 29.3 minutes and fault check 4.2 minutes of wall time; bench CPU 12613 s for the rows and 1624 s for the fault check, 237 CPU minutes in all. The rows end with loop at ff (29.3 minutes after the first job started). Verdict OPEN; fresh-clone CI run of 9b3b535 with an empty HOME, 34.9 minutes from .ci/run's start to its end (2091 s), SIGNOFF OPEN (pump_offset open), 240 CPU minutes for the whole of .ci/run (bash's times).
 <!-- ci-time end -->
 
-That run ended SIGNOFF FAIL. Its rows took 72 minutes, against 81 for 52845db, still over the
-60 minutes that the CI must end within. Two benches failed in it, each mended on commit 8e54e9c,
-which has not had a whole CI run: the loop bench at ss stopped at its placement of the reference
-(the oscillator runs' clk45 edges are now aligned before their starts are compared), and the
-flow bench, at nice 10 under a load of about 22 runs on 8 cores, did not finish within its
-30-minute limit (every bench now runs at full priority). The supply deck's step fell from 2 to
-1.25 ps for its jitter figure, which cost more CPU than the cuts saved elsewhere; ci_time stays
-on the pending list with the next steps.
+That run is well inside the 60 minutes that CI must end within: the rows took 29 minutes, the
+fault check 4, and building and packages 2. Against the CI run of f777742 (88 minutes, 598 CPU
+minutes) the benches were cut (design notes, attempts 85 to 114), and the run slots keep the
+runs at one a core, where before up to 22 ran on 8 cores and each run's CPU time about doubled
+(loop at tt 4254 CPU s then, 1921 now, with the same decks). The loop bench at ff is the last job
+of the rows; it starts its settling runs and its ten-cycle whole transistor deck after about 9
+minutes of band search and oscillator runs, and the tr deck is its longest run.
 
 ## Documents
 

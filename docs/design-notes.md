@@ -3619,6 +3619,31 @@ inflated alike.
     en then rises as the supply ramp ends. The edges 20 ps sooner with en where it is moved the
     nominal by 0.036 ps for 20 points of 447. A row 5 ps wide with the figure near 5 to 9 ps
     takes neither.
+115. The fresh-clone CI run of 9b3b535 (empty HOME; the benches of 4ed4d0f, with items 85 to 114):
+    SIGNOFF OPEN, 53 of 54 rows met (pump_offset open, on the pending list) and 4 of 4 faults
+    caught, in 34.9 minutes from .ci/run's start to its end (2091 s; rows 29.3, fault check 4.2)
+    and 240 CPU minutes for the whole .ci/run (bash's times), against 88.4 minutes and 598 CPU
+    minutes for f777742. CPU s a job (the README's table has every job): loop 1921, 1997, 2220
+    (tt, ss, ff), supply 749, 731, 762, model 337, 351, 357, quad 363 and 387, osc 34 to 81,
+    flow 394, pumpmm 160 to 186, srcsupply 91 to 180, ringstart 28 to 36, div2 38 to 46, lockdet
+    32 to 36, pumpstart 3 to 9; fault check: model 288 to 331, srcsupply 80 to 143, flow 385.
+    The loop, supply and quad decks are those of f777742 but for the supply's 20 ns window and
+    the band search, so most of their fall is the run slots (item 85): loop tt 4254 to 1921 CPU s.
+    The loop bench at ff ends the rows: its band search and oscillator runs take about 9 minutes,
+    then its tr deck about 20. Every row kept its figure within its bench's noise against
+    f777742 and 8e54e9c's hand runs, but for the moves of items 86, 100 to 103 and 111 to 114:
+    supply jitter 1.17, 1.29, 1.17 ps and spur -66.0, -71.9, -56.9 dBc (the 20 ns window),
+    quad 3.32 deg (3.31), lock time at ss 5.39 us (5.41), drift error 1.07, 2.36, 0.82 ps (0.99,
+    2.22, 0.71; the PFD deck's offset). The README's table sets each row beside a32f926.
+    A CI run of 4ed4d0f on the CI service's machine (the same benches) exited 2 after 97.6
+    minutes with 647 CPU minutes (630 user, 17 system); the part of its output on record holds
+    only the pending list and make's error, so the row or job that failed is not known. Its CPU,
+    2.7 times this run's, is what the runs took when more of them shared the cores than there
+    were cores (item 85), as if the slots had not held the runs to 8 there: nproc reports the
+    processors that a process may use, not a container's CPU quota. The slots are now at most 8
+    and at most the cgroup's quota when one is set (commit 0c546a9), and the pumpstart job's
+    time limit (its run takes seconds, after up to two minutes' wait for a slot) is 15 minutes
+    and the flow's 60, so that a loaded machine does not stop them; neither was seen to fail.
 
 ## Supply rejection and noise basis
 
