@@ -9,7 +9,8 @@ namespace model {
 Logic::Logic() : context_(new VerilatedContext), top_(new Vdolmen_ctrl(context_.get())) {
     top_->clk_ref = 0;
     top_->fdiv = 0;
-    top_->rst_n = 0;
+    // start out of reset, so that reset(true) gives the flops a real asserting edge
+    top_->rst_n = 1;
     top_->phase_ok = 0;
     top_->sel = top_->we = 0;
     top_->addr = top_->wdata = 0;

@@ -4,6 +4,7 @@
 
 module dolmen_ctrl #(
     parameter int WINDOW          = 64,    // count window W in refb cycles (8 to 128)
+    parameter int LONG_WINDOW     = 256,   // refb cycles of the tie-break count
     parameter int BIAS_WAIT       = 300,   // refb cycles from reset to search
     parameter int SETTLE          = 32,    // refb cycles after a band change
     parameter int CLOSE_WAIT      = 8,     // refb cycles with cal low before pump_en
@@ -11,7 +12,7 @@ module dolmen_ctrl #(
     parameter int LOCK_RUN        = 64,    // phase_ok cycles needed for lock
     parameter int LOL_RUN         = 8,     // phase_ok lost cycles for loss of lock
     parameter int COARSE_SPAN     = 4,     // counts the best band may miss W by
-    parameter int WATCHDOG        = 16     // fdiv cycles without refb for loss of lock
+    parameter int WATCHDOG        = 16     // fdiv cycles without refb edges, out of tracking
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -33,8 +34,10 @@ module dolmen_ctrl #(
 
     localparam int CW = 10;
     localparam int TW = $clog2(BIAS_WAIT + ACQUIRE_TIMEOUT + SETTLE + CLOSE_WAIT + 1);
-    localparam int KW = $clog2(WINDOW + 1);
+    localparam int KW = $clog2(LONG_WINDOW + 1);
     localparam int RW = $clog2(LOCK_RUN + LOL_RUN + 1);
+    localparam int TIE_SPAN = 2;  // counts a window may be off at each of two bands
+    localparam int FLUSH    = 3;  // refb cycles of the fdiv count's pipeline
 
     typedef enum logic [3:0] {
         BIAS      = 4'd0,
@@ -45,14 +48,17 @@ module dolmen_ctrl #(
         PICK      = 4'd5,
         CLOSE     = 4'd6,
         ACQUIRE   = 4'd7,
-        LOCKED    = 4'd8
+        LOCKED    = 4'd8,
+        HOLD      = 4'd9
     } state_t;
 
-    typedef enum logic [1:0] {
-        STEP_SAR  = 2'd0,
-        STEP_LOW  = 2'd1,
-        STEP_HIGH = 2'd2,
-        STEP_ONE  = 2'd3
+    typedef enum logic [2:0] {
+        STEP_SAR    = 3'd0,
+        STEP_LOW    = 3'd1,
+        STEP_HIGH   = 3'd2,
+        STEP_ONE    = 3'd3,
+        STEP_LONG   = 3'd4,
+        STEP_SECOND = 3'd5
     } step_t;
 
     // Release reset on refb
@@ -106,16 +112,40 @@ module dolmen_ctrl #(
         if (!rst_ref_n) fdiv_count <= '0;
         else            fdiv_count <= from_gray(gray_hold);
 
-    // Toggle on refb for the watchdog
-    logic ref_toggle;
+    // Count refb edges in Gray code for the watchdog
+    logic [2:0] ref_edges, ref_edges_next, ref_gray;
+
+    assign ref_edges_next = ref_edges + 1'b1;
 
     always_ff @(posedge clk_ref or negedge rst_ref_n)
-        if (!rst_ref_n) ref_toggle <= 1'b0;
-        else            ref_toggle <= ~ref_toggle;
+        if (!rst_ref_n) begin
+            ref_edges <= '0;
+            ref_gray  <= '0;
+        end else begin
+            ref_edges <= ref_edges_next;
+            ref_gray  <= ref_edges_next ^ (ref_edges_next >> 1);
+        end
 
-    // Watchdog on fdiv. It needs no refb edge to raise ref_missing, which is why lock and lol
-    // are gated by it directly.
+    // Tracking states, for the watchdog
+    logic watch_pumps, watch_lock;
+
+    // Sample the count on the falling fdiv edge, half a cycle from every refb edge in lock
+    logic [2:0] ref_sample;
+
+    always_ff @(negedge fdiv or negedge rst_n)
+        if (!rst_n) ref_sample <= '0;
+        else        ref_sample <= ref_gray;
+
+    // Watchdog on fdiv. A count that has not moved over one fdiv cycle means no refb edge in it,
+    // at any refb rate up to 7 x fdiv. In lock one silent cycle is a missing edge; while the
+    // pumps run fdiv may be a few % fast, so it takes two; elsewhere WATCHDOG. It needs no refb
+    // edge to raise ref_missing, which is why pump_en, lock and lol are gated by it directly.
     localparam int WW = $clog2(WATCHDOG + 1);
+
+    logic [1:0]    pumps_sync, lock_sync;
+    logic [WW-1:0] limit;
+
+    assign limit = lock_sync[1] ? WW'(1) : pumps_sync[1] ? WW'(2) : WW'(WATCHDOG);
 
     logic [2:0]    toggle_sync;
     logic [WW-1:0] quiet;
@@ -125,27 +155,44 @@ module dolmen_ctrl #(
             toggle_sync <= '0;
             quiet       <= '0;
             ref_missing <= 1'b0;
+            pumps_sync  <= '0;
+            lock_sync   <= '0;
         end else begin
-            toggle_sync <= {toggle_sync[1:0], ref_toggle};
-            if (toggle_sync[2] != toggle_sync[1]) begin
+            pumps_sync  <= {pumps_sync[0], watch_pumps};
+            lock_sync   <= {lock_sync[0], watch_lock};
+            toggle_sync <= ref_sample;
+            if (ref_sample != toggle_sync) begin
                 quiet       <= '0;
                 ref_missing <= 1'b0;
-            end else if (quiet == WW'(WATCHDOG - 1)) begin
+            end else if (quiet + 1'b1 >= limit) begin
                 ref_missing <= 1'b1;
             end else begin
                 quiet <= quiet + 1'b1;
             end
         end
 
-    // ref_missing rise seen by refb. Its first edge back always samples it high, because
-    // clearing it takes that edge's toggle and two fdiv edges.
-    logic [2:0] missing_sync;
+    // ref_missing seen by refb, on both edges. The first rising edge back always samples it
+    // high, because clearing it takes that edge's count and two fdiv edges. In lock that rise
+    // meets fdiv's, and the falling edge half a cycle later samples it cleanly.
+    logic       missing_rise, missing_fall;
+    logic [1:0] missing_sync;
+    logic       ref_hold;
+
+    always_ff @(negedge clk_ref or negedge rst_ref_n)
+        if (!rst_ref_n) missing_fall <= 1'b0;
+        else            missing_fall <= ref_missing;
 
     always_ff @(posedge clk_ref or negedge rst_ref_n)
-        if (!rst_ref_n) missing_sync <= '0;
-        else            missing_sync <= {missing_sync[1:0], ref_missing};
+        if (!rst_ref_n) begin
+            missing_rise <= 1'b0;
+            missing_sync <= '0;
+        end else begin
+            missing_rise <= ref_missing;
+            missing_sync <= {missing_sync[0], missing_rise | missing_fall};
+        end
 
-    assign ref_lost = missing_sync[1] & ~missing_sync[2];
+    assign ref_lost = missing_sync[0] & ~missing_sync[1];
+    assign ref_hold = ref_missing | missing_rise | missing_fall | (|missing_sync);
 
     // Synchronise phase_ok
     logic [1:0] phase_sync;
@@ -187,23 +234,27 @@ module dolmen_ctrl #(
     logic [31:0]   tried, tried_n;
     logic [4:0]    best_band, best_band_n;
     logic [CW-1:0] best_miss, best_miss_n;
+    logic [4:0]    second_band, second_band_n;
+    logic [CW-1:0] second_miss, second_miss_n;
+    logic [CW-1:0] long_miss, long_miss_n;
     logic          err_q, err_n;
     logic          lock_q, lock_n;
     logic          lol_q, lol_n;
-    logic          win_start;
+    logic          pump_q;
+    logic          win_start, win_stop;
 
     // Count over the window
-    logic          win_busy;
+    logic          win_busy, win_long, win_long_n;
     logic [KW-1:0] win_tick;
     logic [CW-1:0] win_mark;
     logic [CW-1:0] last_count;
     logic          win_done;
-    logic [CW-1:0] win_count, win_miss;
+    logic [CW-1:0] win_count, win_miss, win_target;
 
-    assign win_done  = win_busy && win_tick == KW'(WINDOW - 1);
-    assign win_count = fdiv_count - win_mark;
-    assign win_miss  = win_count >= CW'(WINDOW) ? win_count - CW'(WINDOW)
-                                                : CW'(WINDOW) - win_count;
+    assign win_target = win_long ? CW'(LONG_WINDOW) : CW'(WINDOW);
+    assign win_done   = win_busy && win_tick == KW'(win_target - 1'b1);
+    assign win_count  = fdiv_count - win_mark;
+    assign win_miss   = win_count >= win_target ? win_count - win_target : win_target - win_count;
 
     // Count phase_ok runs
     logic [RW-1:0] good_run, lost_run;
@@ -213,7 +264,7 @@ module dolmen_ctrl #(
     assign lost_full = lost_run >= RW'(LOL_RUN);
 
     // Pick the next state
-    logic [4:0] pick_band;
+    logic [4:0]    pick_band;
     logic [CW-1:0] pick_miss;
     logic [4:0] accepted;
     logic       tracking;
@@ -229,10 +280,15 @@ module dolmen_ctrl #(
         tried_n     = tried;
         best_band_n = best_band;
         best_miss_n = best_miss;
+        second_band_n = second_band;
+        second_miss_n = second_miss;
+        long_miss_n = long_miss;
         err_n       = err_q;
         lock_n      = lock_q;
         lol_n       = lol_q;
         win_start   = 1'b0;
+        win_stop    = 1'b0;
+        win_long_n  = 1'b0;
 
         // Take the best band so far, this count included
         pick_band = best_band;
@@ -252,6 +308,8 @@ module dolmen_ctrl #(
                 tried_n     = '0;
                 best_miss_n = '1;
                 best_band_n = 5'd16;
+                second_miss_n = '1;
+                second_band_n = 5'd16;
                 sar_code_n  = '0;
                 sar_bit_n   = 3'd4;
                 if (override_en) begin
@@ -267,16 +325,27 @@ module dolmen_ctrl #(
 
             SETTLE_ST:
                 if (timer == TW'(SETTLE - 1)) begin
-                    win_start = 1'b1;
-                    state_n   = COUNT;
+                    win_start  = 1'b1;
+                    win_long_n = step == STEP_LONG || step == STEP_SECOND;
+                    state_n    = COUNT;
                 end
 
+            // Keep the best two bands; the long counts only compare those two
             COUNT:
                 if (win_done) begin
-                    tried_n[band_q] = 1'b1;
-                    best_band_n     = pick_band;
-                    best_miss_n     = pick_miss;
-                    timer_n         = '0;
+                    timer_n = '0;
+                    if (step != STEP_LONG && step != STEP_SECOND) begin
+                        tried_n[band_q] = 1'b1;
+                        best_band_n     = pick_band;
+                        best_miss_n     = pick_miss;
+                        if (win_miss >= best_miss && win_miss < second_miss) begin
+                            second_band_n = band_q;
+                            second_miss_n = win_miss;
+                        end else if (win_miss < best_miss) begin
+                            second_band_n = best_band;
+                            second_miss_n = best_miss;
+                        end
+                    end
                     case (step)
                         STEP_SAR:
                             if (sar_bit != 3'd0) begin
@@ -295,6 +364,17 @@ module dolmen_ctrl #(
                         end
                         STEP_HIGH, STEP_ONE:
                             state_n = PICK;
+                        STEP_LONG: begin
+                            long_miss_n = win_miss;
+                            band_n      = second_band;
+                            step_n      = STEP_SECOND;
+                            state_n     = SETTLE_ST;
+                        end
+                        default: begin
+                            if (win_miss < long_miss) best_band_n = band_q;
+                            step_n  = STEP_ONE;
+                            state_n = PICK;
+                        end
                     endcase
                 end
 
@@ -316,13 +396,21 @@ module dolmen_ctrl #(
                 end
             end
 
-            // Keep the best band. If none fits, flag it and search again with cal held.
+            // Keep the best band. If none fits, flag it and search again with cal held. If the
+            // second best is within the two counts that one window cannot resolve, count both
+            // again over LONG_WINDOW and keep the nearer.
             PICK: begin
                 band_n  = best_band;
                 err_n   = best_miss > CW'(COARSE_SPAN);
                 timer_n = '0;
-                if (err_n) state_n = START;
-                else       state_n = CLOSE;
+                if (err_n) begin
+                    state_n = START;
+                end else if (step != STEP_ONE && second_miss <= best_miss + CW'(TIE_SPAN)) begin
+                    step_n  = STEP_LONG;
+                    state_n = SETTLE_ST;
+                end else begin
+                    state_n = CLOSE;
+                end
             end
 
             CLOSE:
@@ -348,18 +436,51 @@ module dolmen_ctrl #(
                     state_n = START;
                 end
 
+            // Controls held after a missing reference: close again if the band still counts.
+            // The window waits for the fdiv count's pipeline to refill.
+            HOLD:
+                if (!win_busy && timer == TW'(FLUSH)) begin
+                    win_start = 1'b1;
+                end else if (win_done) begin
+                    timer_n = '0;
+                    if (win_miss <= CW'(1)) state_n = CLOSE;
+                    else                    state_n = START;
+                end
+
             default:
                 state_n = START;
         endcase
 
-        // Missing reference and register writes restart the search.
-        if (state != BIAS && (ref_lost || restart)) begin
-            if (state == LOCKED && ref_lost) lol_n = 1'b1;
+        // A missing reference holds the controls once the loop is closed and restarts the
+        // search before that. Register writes restart the search.
+        if (state != BIAS && ref_lost) begin
+            if (state == LOCKED) lol_n = 1'b1;
+            lock_n     = 1'b0;
+            win_start  = 1'b0;
+            win_long_n = 1'b0;
+            timer_n    = '0;
+            if (state == CLOSE || tracking || state == HOLD) begin
+                win_stop = 1'b1;
+                state_n  = HOLD;
+            end else begin
+                state_n = START;
+            end
+        end
+        if (state != BIAS && restart) begin
             lock_n    = 1'b0;
             win_start = 1'b0;
             state_n   = START;
         end
     end
+
+    always_ff @(posedge clk_ref or negedge rst_ref_n)
+        if (!rst_ref_n) begin
+            watch_pumps <= 1'b0;
+            watch_lock  <= 1'b0;
+        end else begin
+            watch_pumps <= state_n == ACQUIRE || state_n == LOCKED || state_n == HOLD;
+            watch_lock  <= state_n == LOCKED;
+        end
 
     always_ff @(posedge clk_ref or negedge rst_ref_n)
         if (!rst_ref_n) begin
@@ -373,11 +494,14 @@ module dolmen_ctrl #(
             tried     <= '0;
             best_band <= 5'd16;
             best_miss <= '1;
+            second_band <= 5'd16;
+            second_miss <= '1;
+            long_miss <= '1;
             err_q     <= 1'b0;
             lock_q    <= 1'b0;
             lol_q     <= 1'b0;
             cal       <= 1'b1;
-            pump_en   <= 1'b0;
+            pump_q    <= 1'b0;
             div_rstb  <= 1'b0;
         end else begin
             state     <= state_n;
@@ -390,29 +514,35 @@ module dolmen_ctrl #(
             tried     <= tried_n;
             best_band <= best_band_n;
             best_miss <= best_miss_n;
+            second_band <= second_band_n;
+            second_miss <= second_miss_n;
+            long_miss <= long_miss_n;
             err_q     <= err_n;
             lock_q    <= lock_n;
             lol_q     <= lol_n;
 
             // Close: cal drops first, then pump_en and div_rstb change on one edge.
-            cal      <= !(state_n == CLOSE || state_n == ACQUIRE || state_n == LOCKED);
-            pump_en  <= state_n == ACQUIRE || state_n == LOCKED;
+            cal      <= !(state_n == CLOSE || state_n == ACQUIRE || state_n == LOCKED || state_n == HOLD);
+            pump_q   <= state_n == ACQUIRE || state_n == LOCKED;
             div_rstb <= !(state_n == BIAS || state_n == CLOSE);
         end
 
     always_ff @(posedge clk_ref or negedge rst_ref_n)
         if (!rst_ref_n) begin
             win_busy <= 1'b0;
+            win_long <= 1'b0;
             win_tick <= '0;
             win_mark <= '0;
-        end else if (state_n == START) begin
+        end else if (state_n == START || win_stop) begin
             win_busy <= 1'b0;
         end else if (win_start) begin
             win_busy <= 1'b1;
+            win_long <= win_long_n;
             win_tick <= '0;
             win_mark <= fdiv_count;
         end else if (win_done) begin
             win_busy <= tracking && (state_n == ACQUIRE || state_n == LOCKED);
+            win_long <= 1'b0;
             win_tick <= '0;
             win_mark <= fdiv_count;
         end else if (win_busy) begin
@@ -440,8 +570,9 @@ module dolmen_ctrl #(
 
     // Drive the outputs
     assign band       = band_q;
-    assign lock       = lock_q & ~ref_missing;
-    assign lol        = lol_q | ref_missing;
+    assign pump_en    = pump_q & ~ref_hold;
+    assign lock       = lock_q & ~ref_hold;
+    assign lol        = lol_q | ref_hold;
     assign err_noband = err_q;
 
     logic [7:0] count_low, count_high;

@@ -115,9 +115,10 @@ void lock_at(Result& r, const Params& p, double fref) {
 
     LockTimes lt = lock_times(b.loop, 0);
     const Controls& c = b.loop.controls();
-    r.detail << "band " << c.band << " (nearest " << op.band << "), phase lock " << lt.phase * 1e6 << " us, flag "
-             << lt.flag * 1e6 << " us, count " << b.count() << ", vf and vc within " << worst * 1e3
-             << " mV of vm over " << search_cycles << " search cycles";
+    double picked = osc.f(c.band, p.vm, p.vm) / op.target - 1, nearest = osc.f(op.band, p.vm, p.vm) / op.target - 1;
+    r.detail << "band " << c.band << " (" << picked * 100 << " %), nearest " << op.band << " (" << nearest * 100
+             << " %), phase lock " << lt.phase * 1e6 << " us, flag " << lt.flag * 1e6 << " us, count " << b.count()
+             << ", vf and vc within " << worst * 1e3 << " mV of vm over " << search_cycles << " search cycles";
     r.expect(search_cycles > 0 && worst <= 10e-3, "vf and vc within 10 mV of vm throughout the search");
     r.expect(c.lock && lt.flag > 0, "lock held for 2 us");
     r.expect(lt.phase > 0 && lt.phase <= kLockLimit, "phase error within 20 ps by 10 us");
@@ -125,6 +126,74 @@ void lock_at(Result& r, const Params& p, double fref) {
     r.expect(c.band == op.band, "the band nearest the target");
     r.expect(!c.err_noband && !c.lol, "no err_noband, no lol");
     r.expect(b.count() == kWindow, "COUNT reads the window");
+}
+
+// a reference far above every band, with fdiv near `ratio` x refb in the top band
+void no_band_at(Result& r, const Params& p, double ratio) {
+    Oscillator osc(p);
+    int top = osc.bands() - 1;
+    double fref = osc.f(top, p.vm, p.vm) / p.ndiv / ratio;
+    Bench b(p, fref);
+    double t_err = b.run_until(30e-6, [](const Loop& l) { return l.controls().err_noband; });
+    r.detail << "refb " << fref / 1e6 << " MHz";
+    r.expect(t_err > 0, "err_noband within 30 us");
+    if (t_err < 0) return;
+    size_t mark = b.loop.samples.size();
+    b.loop.run_until(t_err + 10e-6);
+    bool closed = false, moved = false, lol = false;
+    for (const Sample& s : b.loop.samples) closed = closed || s.pump_en || s.lock;
+    for (const Sample& s : b.loop.samples) lol = lol || s.lol;
+    for (size_t n = mark + 1; n < b.loop.samples.size(); ++n)
+        moved = moved || b.loop.samples[n].band != b.loop.samples[n - 1].band;
+    r.detail << ", err_noband at " << t_err * 1e6 << " us";
+    r.expect(!closed, "pump_en and lock stay low");
+    r.expect(!lol, "no lol with the reference present");
+    r.expect(moved, "the search runs again after err_noband");
+    r.expect(b.loop.controls().err_noband, "err_noband still set 10 us later");
+}
+
+// `edges` reference edges missing in lock: pumps held, no new search, lock again
+void gap_at(Result& r, const Params& p, int edges) {
+    Bench b(p, 250e6);
+    double t_lock = b.run_until(20e-6, locked);
+    r.expect(t_lock > 0, "first lock");
+    if (t_lock < 0) return;
+    b.loop.run_until(t_lock + 1e-6);
+    int band0 = b.loop.controls().band;
+    double period = b.loop.reference.period;
+    // the next rise is already queued, so the gap starts after it
+    double from = b.loop.ref_rises.back() + period * 1.75;
+    double to = from + edges * period;
+    double vc0 = b.loop.state()[kVc];
+    b.loop.reference.gaps.push_back({from, to});
+    size_t mark = b.loop.samples.size();
+
+    // pumps off within two periods of the first missing edge
+    double t_off = -1;
+    while (b.loop.time() < from + 3 * period) {
+        b.loop.run_until(b.loop.time() + period / 20);
+        if (t_off < 0 && !b.loop.controls().pump_en) t_off = b.loop.time();
+    }
+    double t_relock = b.run_until(to + 20e-6, locked);
+    bool searched = false;
+    double vc_low = vc0, vc_high = vc0;
+    for (size_t n = mark; n < b.loop.samples.size(); ++n) {
+        searched = searched || b.loop.samples[n].cal || b.loop.samples[n].band != band0;
+        vc_low = std::min(vc_low, b.loop.samples[n].vc);
+        vc_high = std::max(vc_high, b.loop.samples[n].vc);
+    }
+    r.expect(t_off > 0 && t_off - (from + period / 4) <= 2 * period, "pump_en low within two periods of the first missing edge");
+    r.expect(t_relock > 0, "lock again after the reference returns");
+    r.expect(!searched, "no new search, the band kept");
+    r.expect(vc_high - vc_low <= 20e-3, "vc within 20 mV through the gap and the close");
+    if (t_relock < 0) return;
+    b.loop.run_until(t_relock + 2e-6);
+    LockTimes lt = lock_times(b.loop, to);
+    r.detail << "lock " << t_lock * 1e6 << " us, pumps off " << (t_off - from - period / 4) * 1e9
+             << " ns after the first missing edge, vc " << vc_low << " to " << vc_high << " V, flag "
+             << (t_relock - to) * 1e6 << " us after the return, phase " << (lt.phase - to) * 1e6 << " us";
+    r.expect(lt.phase > 0 && lt.flag >= lt.phase, "lock flag no earlier than phase lock");
+    r.expect(!b.loop.controls().lol, "lol cleared on relock");
 }
 
 }  // namespace
@@ -149,6 +218,13 @@ int main(int argc, char** argv) {
     scenarios.push_back({"lock_4g0", [&](Result& r) { lock_at(r, p, 250e6); }});
     scenarios.push_back({"lock_4g4", [&](Result& r) { lock_at(r, p, 275e6); }});
 
+    // cold starts off the 25 MHz grid: the band against the nearest, the flag against lock
+    for (double fref : {230e6, 237.5e6, 242.5e6, 257.5e6, 260e6, 265e6, 270e6}) {
+        std::ostringstream name;
+        name << "lock_" << fref / 1e6 << "mhz";
+        scenarios.push_back({name.str(), [&p, fref](Result& r) { lock_at(r, p, fref); }});
+    }
+
     // a reference far above every band: err_noband, no close, the search keeps running
     scenarios.push_back({"no_band", [&](Result& r) {
         Bench b(p, 600e6);
@@ -166,6 +242,17 @@ int main(int argc, char** argv) {
         r.expect(moved, "the search runs again after err_noband");
         r.expect(b.loop.controls().err_noband, "err_noband still set 10 us later");
     }});
+
+    // no band, fdiv near half of refb in the top band: the ratio swept through 0.5
+    for (double ratio : {0.47, 0.49, 0.5, 0.51, 0.53}) {
+        std::ostringstream name;
+        name << "no_band_half_" << ratio;
+        scenarios.push_back({name.str(), [&p, ratio](Result& r) { no_band_at(r, p, ratio); }});
+    }
+
+    // gaps of a few and of many reference edges in lock
+    scenarios.push_back({"gap_3", [&](Result& r) { gap_at(r, p, 3); }});
+    scenarios.push_back({"gap_100", [&](Result& r) { gap_at(r, p, 100); }});
 
     // reference removed for 1 us, then restored
     scenarios.push_back({"lol_relock", [&](Result& r) {
