@@ -1,6 +1,8 @@
 // Operating point for a reference: the searched band, vc there, vf at vm
 #include "operating.hpp"
 
+#include "logic.hpp"
+#include "loop.hpp"
 #include "pump.hpp"
 
 #include <stdexcept>
@@ -8,11 +10,33 @@
 
 namespace model {
 
+int searched_band(const Params& p, double fref) {
+    constexpr double kLongest = 30e-6;
+
+    // power-up with the logic acting, until cal drops to close the loop
+    Logic logic;
+    logic.reset(true);
+    logic.reset(false);
+    Loop loop(p, &logic);
+    loop.reference.period = 1 / fref;
+    loop.reference.first = 1 / fref;
+    loop.up_ready = p.pump_startup;
+    bool searching = false;
+    while (loop.time() < kLongest) {
+        loop.run_until(loop.time() + 10e-9);
+        const Controls& c = loop.controls();
+        if (c.err_noband) break;
+        if (c.div_rstb) searching = true;
+        if (searching && !c.cal) return c.band;
+    }
+    throw std::runtime_error("the search found no band for " + std::to_string(p.ndiv * fref / 1e9) + " GHz");
+}
+
 OperatingPoint operating_point(const Params& p, const Oscillator& osc, double fref) {
     OperatingPoint op;
     op.fref = fref;
     op.target = p.ndiv * fref;
-    op.band = osc.nearest_band(op.target, p.vm);
+    op.band = searched_band(p, fref);
     op.vf = p.vm;
     if (!osc.solve_vc(op.band, op.target, op.vf, op.vc))
         throw std::runtime_error("band " + std::to_string(op.band) + " does not reach " +

@@ -12,7 +12,10 @@ struct OperatingPoint {
     double vc, vf;
 };
 
-// throws when the nearest band cannot reach the target with vc on the rail
+// the band dolmen_ctrl's search picks from power-up; throws on err_noband
+int searched_band(const Params& p, double fref);
+
+// throws when the searched band cannot reach the target with vc on the rail
 OperatingPoint operating_point(const Params& p, const Oscillator& osc, double fref);
 
 // the loop's gains there: oscillator slopes, the pumps' mean up/dn currents, filters, N, Tref

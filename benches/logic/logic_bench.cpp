@@ -10,7 +10,6 @@
 #include "filter.hpp"
 #include "logic.hpp"
 #include "loop.hpp"
-#include "operating.hpp"
 #include "osc.hpp"
 #include "params.hpp"
 #include "settle.hpp"
@@ -96,7 +95,8 @@ LockTimes lock_times(const Loop& loop, double since) {
 // lock from power-up at 16 x fref, checked end to end
 void lock_at(Result& r, const Params& p, double fref) {
     Oscillator osc(p);
-    OperatingPoint op = operating_point(p, osc, fref);
+    double target = p.ndiv * fref;
+    int nearest_band = osc.nearest_band(target, p.vm);
     Bench b(p, fref);
 
     // controls against vm while STATUS says search (states 1 to 5)
@@ -115,15 +115,15 @@ void lock_at(Result& r, const Params& p, double fref) {
 
     LockTimes lt = lock_times(b.loop, 0);
     const Controls& c = b.loop.controls();
-    double picked = osc.f(c.band, p.vm, p.vm) / op.target - 1, nearest = osc.f(op.band, p.vm, p.vm) / op.target - 1;
-    r.detail << "band " << c.band << " (" << picked * 100 << " %), nearest " << op.band << " (" << nearest * 100
+    double picked = osc.f(c.band, p.vm, p.vm) / target - 1, nearest = osc.f(nearest_band, p.vm, p.vm) / target - 1;
+    r.detail << "band " << c.band << " (" << picked * 100 << " %), nearest " << nearest_band << " (" << nearest * 100
              << " %), phase lock " << lt.phase * 1e6 << " us, flag " << lt.flag * 1e6 << " us, count " << b.count()
              << ", vf and vc within " << worst * 1e3 << " mV of vm over " << search_cycles << " search cycles";
     r.expect(search_cycles > 0 && worst <= 10e-3, "vf and vc within 10 mV of vm throughout the search");
     r.expect(c.lock && lt.flag > 0, "lock held for 2 us");
     r.expect(lt.phase > 0 && lt.phase <= kLockLimit, "phase error within 20 ps by 10 us");
     r.expect(lt.flag >= lt.phase, "lock flag no earlier than phase lock");
-    r.expect(c.band == op.band, "the band nearest the target");
+    r.expect(c.band == nearest_band, "the band nearest the target");
     r.expect(!c.err_noband && !c.lol, "no err_noband, no lol");
     r.expect(b.count() == kWindow, "COUNT reads the window");
 }

@@ -9,7 +9,7 @@ run=$(cd "${1:?usage: benches/model/run.sh RUN_DIR [OSC_DIR]}" && pwd)
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 bin=$root/build/bin
-for f in "$bin/dolmen_model" "$bin/model_figures" "$bin/isf" "$bin/noise"; do
+for f in "$bin/dolmen_model" "$bin/dolmen_logic_bench" "$bin/model_figures" "$bin/isf" "$bin/noise"; do
   [ -x "$f" ] || { echo "model: missing $f (make tools)" >&2; exit 1; }
 done
 
@@ -42,6 +42,18 @@ PARAMS_JOBS=$slots bash "$here/params.sh" "$run" ${2:+"$2"} & params_pid=$!
 await $params_pid "parameters at $temp C"
 cd "$run"
 [ "$(awk '$1 == "temp" { print $2 }' params.txt)" = "$temp" ] || { echo "model: params.txt is not at $temp C" >&2; exit 1; }
+
+# the logic's scenarios on this corner's parameters
+echo "model: logic scenarios on params.txt" >&2
+"$bin/dolmen_logic_bench" params.txt > logic.out 2> logic.log \
+  || { tail -5 logic.log >&2; echo "model: logic scenarios failed to run" >&2; exit 1; }
+grep '^scenario .*: FAIL' logic.log >&2 || true
+run_count=$(sed -n 's/^scenarios_run = \([0-9][0-9]*\)$/\1/p' logic.out)
+fail_count=$(sed -n 's/^scenarios_failed = \([0-9][0-9]*\)$/\1/p' logic.out)
+[ -n "$run_count" ] && [ -n "$fail_count" ] || { echo "model: no scenario counts in logic.out" >&2; exit 1; }
+echo "logic_scenarios = $run_count"
+echo "logic_failures = $fail_count"
+
 echo "model: noise benches beside the tables at $other C" >&2
 bash "$root/benches/noise/run.sh" "$run" "$run/params.txt" > noise.out & noise_pid=$!
 bash "$here/params_at.sh" tables "$run" "$other" $((slots - 2)) & at_pid=$!
