@@ -9,12 +9,21 @@ namespace model {
 Logic::Logic() : context_(new VerilatedContext), top_(new Vdolmen_ctrl(context_.get())) {
     top_->clk_ref = 0;
     top_->fdiv = 0;
-    // start out of reset, so that reset(true) gives the flops a real asserting edge
     top_->rst_n = 1;
     top_->phase_ok = 0;
     top_->sel = top_->we = 0;
     top_->addr = top_->wdata = 0;
     top_->eval();
+
+    // Clock the reset synchroniser high, so that reset(true) gives every flop an asserting edge.
+    // Verilator zeroes the flops and acts on edges only, so a reset held from the start would
+    // leave the refb domain at zero, not at its reset values.
+    for (int n = 0; n < 2; ++n) {
+        top_->clk_ref = 1;
+        top_->eval();
+        top_->clk_ref = 0;
+        top_->eval();
+    }
 }
 
 Logic::~Logic() { top_->final(); }

@@ -7,7 +7,9 @@
 #include "closed.hpp"
 #include "expm.hpp"
 #include "filter.hpp"
+#include "logic.hpp"
 #include "loop.hpp"
+#include "operating.hpp"
 #include "osc.hpp"
 #include "params.hpp"
 #include "pfd.hpp"
@@ -190,6 +192,23 @@ int main() {
         check(settled_from({0, std::nan(""), 0, 0}, on, 20e-12) == 2, "a missing fdiv edge counts as not locked");
         check(peak({-5, 10}) == 10 && peak({10, -5}) == 10, "peak +10 in both orders");
         check(peak({5, -10}) == -10 && peak({-10, 5}) == -10, "peak -10 in both orders, sign kept");
+    }
+
+    std::cerr << "unit: the logic's reset pulse\n";
+    {
+        // the reset values (band 16, cal high) differ from Verilator's zeroed flops
+        Logic logic;
+        logic.reset(true);
+        Controls held = logic.outputs();
+        check(held.band == 16 && held.cal && !held.pump_en, "reset asserted: band 16, cal high, pumps off");
+        logic.reset(false);
+        check(logic.outputs().band == 16 && logic.outputs().cal, "reset released: the same until refb runs");
+    }
+
+    std::cerr << "unit: the search picks the nearest band (tt example, 4.0 GHz)\n";
+    {
+        Oscillator osc(p);
+        check(searched_band(p, 250e6) == osc.nearest_band(4e9, p.vm), "searched band is the nearest");
     }
 
     std::cout << "unit_failures = " << failures << "\n";
