@@ -139,9 +139,11 @@ module dolmen_ctrl_seq_tb;
         if (!ok) failures++;
     endtask
 
+    // Read outputs 1 ps after they change: lock, lol and pump_en are gated after their flops,
+    // so each settles a step after the flop outputs of its edge.
     task automatic wait_lock(input real limit_ns, output bit ok);
         fork
-            begin wait (lock === 1'b1); ok = 1'b1; end
+            begin wait (lock === 1'b1); #0.001 ok = 1'b1; end
             begin #(limit_ns); ok = 1'b0; end
         join_any
         disable fork;
@@ -189,6 +191,7 @@ module dolmen_ctrl_seq_tb;
         #1000;
         unlock();
         wait (lol === 1'b1);
+        #0.001;
         check("lol on slip", !lock);
         wait_lock(15000.0, ok);
         check("relock after slip", ok && !lol);
@@ -201,7 +204,7 @@ module dolmen_ctrl_seq_tb;
         unlock();
         phase_ok = 1'b1;
         fork
-            begin wait (lol === 1'b1); ok = 1'b1; end
+            begin wait (lol === 1'b1); #0.001 ok = 1'b1; end
             begin #(4 * WINDOW * REF_PERIOD); ok = 1'b0; end
         join_any
         disable fork;
@@ -216,6 +219,7 @@ module dolmen_ctrl_seq_tb;
         write_reg(4'h0, 8'd0);
         wait (pump_en === 1'b1);
         wait (cal === 1'b1);
+        #0.001;
         check("acquire times out back to search", !pump_en && !lock);
         acquire_ns = 300.0;
         wait_lock(15000.0, ok);
@@ -239,6 +243,7 @@ module dolmen_ctrl_seq_tb;
         unlock();
         mode = STOPPED;
         wait (lol === 1'b1);
+        #0.001;
         check("lol with the divider stopped", !lock);
         wait (err_noband === 1'b1);
         check("err_noband with the divider stopped", 1'b1);
