@@ -9,7 +9,7 @@ module dolmen_ctrl #(
     parameter int SETTLE          = 32,    // refb cycles after a band change
     parameter int CLOSE_WAIT      = 8,     // refb cycles with cal low before pump_en
     parameter int ACQUIRE_TIMEOUT = 1024,  // refb cycles in acquire before a new search
-    parameter int LOCK_RUN        = 64,    // phase_ok cycles needed for lock
+    parameter int LOCK_RUN        = 256,   // phase_ok cycles needed for lock
     parameter int LOL_RUN         = 8,     // phase_ok lost cycles for loss of lock
     parameter int COARSE_SPAN     = 4,     // counts the best band may miss W by
     parameter int WATCHDOG        = 16     // fdiv cycles without refb edges, out of tracking
