@@ -168,15 +168,17 @@ void gap_at(Result& r, const Params& p, int edges) {
     b.loop.reference.gaps.push_back({from, to});
     size_t mark = b.loop.samples.size();
 
-    // pumps off within two periods of the first missing edge
+    // pumps off within two periods of the first missing edge; vc through the gap
     double t_off = -1;
-    while (b.loop.time() < from + 3 * period) {
+    double vc_low = vc0, vc_high = vc0;
+    while (b.loop.time() < to + 3 * period) {
         b.loop.run_until(b.loop.time() + period / 20);
         if (t_off < 0 && !b.loop.controls().pump_en) t_off = b.loop.time();
+        vc_low = std::min(vc_low, b.loop.state()[kVc]);
+        vc_high = std::max(vc_high, b.loop.state()[kVc]);
     }
     double t_relock = b.run_until(to + 20e-6, locked);
     bool searched = false;
-    double vc_low = vc0, vc_high = vc0;
     for (size_t n = mark; n < b.loop.samples.size(); ++n) {
         searched = searched || b.loop.samples[n].cal || b.loop.samples[n].band != band0;
         vc_low = std::min(vc_low, b.loop.samples[n].vc);
