@@ -353,32 +353,43 @@ dolmen-clock design review
      - The logic's self-checking bench passes only on the hand-made example parameters. On
        the parameter files that a CI run measured it fails 2 of 8 scenarios at tt and 2 at ss.
      - medium
-     - Not built yet: the repairs of T3 to T5 and the scenarios run on the measured
-       parameters at tt, ss and ff.
-     - Not built yet. The logic bench runs on the example parameters.
+     - The repairs of T3 to T5. The model bench runs the logic's scenarios on the parameters
+       it has just measured, at tt, ss and ff, with rows model_logic_failures (0) and
+       model_logic_scenarios (22).
+     - Model bench, logic scenarios: 0 of 22 failed at tt, ss and ff on the parameters of the
+       CI run of 9b3b535, hand runs of the logic bench on aa8c4c2 (model); the logic of
+       2984631 failed 8, 8 and 6 of the same 22. Model bench at tt on aa8c4c2: 0 of 22.
    * - T3
      - The reference watchdog samples refb's toggle on fdiv, so with fdiv near half of refb it
        aliases: ref_missing restarts the search about every 100 ns, err_noband never rises and
        lol chatters (a 600 MHz reference at tt, the no-band scenario's own).
      - high
-     - Not built yet: count refb edges over a window of fdiv cycles.
-     - Not built yet: the no-band scenario on measured parameters and a sweep of the divide
-       ratio through 0.5.
+     - The watchdog counts refb edges in a 3-bit Gray count sampled on fdiv's falling edge and
+       raises ref_missing after fdiv cycles in which the count did not move, so it sees any
+       refb rate up to 7 x fdiv. A missing reference now holds the controls with the pumps
+       off at once, and closes again without a search if one window still counts W.
+     - Logic scenarios no_band and no_band_half_0.47 to no_band_half_0.53 (fdiv over refb
+       swept through 0.5 in the top band), gap_3, gap_100 and lol_relock, at tt, ss and ff
+       (model, measured parameters).
    * - T4
      - A 64-cycle count resolves 1.6 % while adjacent bands are about 2.5 % apart at ss, so
        two bands can both fall within a count of the target (ss, 260 MHz: band 14 where the
        nearest is 15). The model's ac and rj figures assume the nearest band.
      - high
-     - Not built yet: a unique, nearest pick, and the model's figures at the band the search
-       picks.
-     - Not built yet: cold starts at references off the grid at every corner.
+     - When the second-best band counts within two of the best, both are counted again over
+       256 cycles and the nearer is kept. ac and rj run the logic's search from power-up and
+       use the band it picks.
+     - Logic scenarios lock_3g6, lock_4g0, lock_4g4 and seven cold starts off the 25 MHz grid
+       (230 to 270 MHz), each band checked against the nearest, at tt, ss and ff (model,
+       measured parameters). model_unit checks the searched band at 4.0 GHz.
    * - T5
      - The lock flag can rise before the error is within 20 ps (ss, 260 MHz: flag at
        4.428 us at 20.4 ps, lock at 4.443 us), since lockdet's window is 30 ps at tt.
      - low
-     - Not built yet: a flag that rises after lock at every corner, or the datasheet
-       corrected.
-     - Not built yet: the flag against the 20 ps lock time in the model.
+     - The flag waits for 256 cycles of phase_ok in place of 64. Under a frequency ramp the
+       error can stay between 20 and 30 ps, which the datasheet states.
+     - Every lock scenario checks the flag against the 20 ps lock time, slow_slip under a
+       4 MHz/us ramp included (model, measured parameters at tt, ss and ff).
    * - T6
      - The jitter estimate rests on BSIM-CMG's default noise parameters, since the kit's
        cards carry none: flicker 100 x below BSIM4's defaults and long-channel thermal noise.

@@ -57,8 +57,8 @@ dolmen_ctrl, clocked by refb. You connect the pins of the same name between them
 | addr[3:0], wdata[7:0] | input | register address and write data |
 | rdata[7:0] | output | read data, combinational on addr |
 | band[4:0], cal, pump_en, div_rstb | output | to dolmen_top |
-| lock | output | loop locked |
-| lol | output | loss of lock, held until lock returns |
+| lock | output | loop locked, low at once while refb is missing |
+| lol | output | loss of lock, held until lock returns, high at once while refb is missing |
 | err_noband | output | the best band missed the target by more than COARSE_SPAN |
 
 ## Registers
@@ -82,14 +82,15 @@ The sequencer's parameters are set when the logic is built:
 | parameter | default | unit | meaning |
 |---|---|---|---|
 | WINDOW | 64 | refb cycles | count window W (8 to 128) |
+| LONG_WINDOW | 256 | refb cycles | window of the tie-break count of the two best bands |
 | BIAS_WAIT | 300 | refb cycles | wait from reset to the first search |
 | SETTLE | 32 | refb cycles | wait after each band change before counting |
 | CLOSE_WAIT | 8 | refb cycles | cal low and divider in reset before pump_en |
 | ACQUIRE_TIMEOUT | 1024 | refb cycles | acquire time before a new search |
-| LOCK_RUN | 64 | refb cycles | phase_ok run needed for lock |
+| LOCK_RUN | 256 | refb cycles | phase_ok run needed for lock |
 | LOL_RUN | 8 | refb cycles | phase_ok low run that ends lock |
 | COARSE_SPAN | 4 | counts | largest miss of the best band without err_noband |
-| WATCHDOG | 16 | fdiv cycles | refb silence that ends lock |
+| WATCHDOG | 16 | fdiv cycles | refb silence that raises ref_missing outside acquire, lock and hold |
 
 ## Start-up
 
@@ -98,7 +99,9 @@ below are measured from the start of a 0.5 ns supply ramp.
 
 The sequencer first waits for the bias. It then searches the bands with cal high and the PFD held
 in reset. A successive approximation over the five band bits is followed by a count of each
-neighbour of the best band not yet counted, and the band whose count is nearest W is kept. To close
+neighbour of the best band not yet counted, and the band whose count is nearest W is kept. One
+window resolves 1.6 %, while adjacent bands can be 2.5 % apart (ss), so when the second-best band
+counts within two of the best, both are counted again over 256 cycles and the nearer is kept. To close
 the loop, cal is dropped with the divider held in reset, and after CLOSE_WAIT cycles pump_en is
 raised and div_rstb released on the same refb edge. Because the divider resets with its output
 high, fdiv first rises 16 input periods after the release plus the divider's own delay (137, 174
@@ -106,15 +109,16 @@ and 234 ps at ff, tt and ss, div.sp in the model bench, schematic). At ss that d
 oscillator period, so the loop closes with fdiv up to that far behind the next refb edge, and the
 acquisition takes that error out with the rest. Lock is asserted
 at the end of a window that counts exactly W fdiv edges, once phase_ok has been high for the last
-64 cycles.
+256 cycles.
 
 | state (STATUS[7:4]) | cal | pump_en | div_rstb | length | at 275 MHz | at 225 MHz |
 |---|---|---|---|---|---|---|
 | bias wait (0) | 1 | 0 | 0 | 300 cycles | 1.09 us | 1.33 us |
-| search (1 to 5) | 1 | 0 | 1 | at most 7 bands, each 32 cycles of settling and a 64-cycle window | about 2.4 us | about 3.0 us |
+| search (1 to 5) | 1 | 0 | 1 | at most 7 bands, each 32 cycles of settling and a 64-cycle window, then at most 2 bands with 32 and 256 cycles | about 4.5 us | about 5.6 us |
 | close (6) | 0 | 0 | 0 | 8 cycles | 29 ns | 36 ns |
 | acquire (7) | 0 | 1 | 1 | until lock, at most 1024 cycles | 3.72 us | 4.55 us |
 | locked (8) | 0 | 1 | 1 | until loss of lock | | |
+| hold (9) | 0 | 0 | 1 | after a missing reference: 3 cycles and a 64-cycle window | 0.24 us | 0.30 us |
 
 The bias wait must cover the start-up of the bias and the pumps at the slowest corner. The
 pumpstart bench ramps the supply from 0 with every node at 0 V and times each pump's up current to
@@ -145,8 +149,13 @@ the noise redesign, schematic).
 | lock from a valid reference, search included, worst of 3.6, 4.0 and 4.4 GHz | 4.14 us | 5.08 us | 4.16 us | model bench, CI run of a32f926 (model) |
 | the same before the noise redesign | 4.55 us | 4.88 us | 4.58 us | model bench, hand runs on the first circuits (model) |
 
-The lock time is when the phase error comes within 20 ps and stays there. The lock flag rises
-after it.
+The lock time is when the phase error comes within 20 ps and stays there. The figures above are
+from before the search's tie-break count, which adds up to 2.3 us at 250 MHz (section Loop). The
+lock flag rises after the lock time. lockdet's window is 30 ps at tt (20 to 40 ps over the
+corners, section Blocks), wider than the lock time's 20 ps, so the flag waits for 256 cycles of
+phase_ok, long enough for the coarse path's slow tail to come within 20 ps in every scenario of
+the logic bench. Under a frequency ramp the tracking error can stay between 20 and 30 ps, and the
+flag then means only that the error is inside lockdet's window.
 
 ## Loss of lock
 
@@ -154,12 +163,34 @@ after it.
 |---|---|
 | a window in lock that does not count exactly W edges | the end of that window |
 | phase_ok low | LOL_RUN (8) consecutive refb cycles |
-| refb missing | WATCHDOG (16) fdiv cycles, counted on fdiv, so no refb edge is needed |
 
 Each cause drops lock, asserts lol and starts a new search. lol stays high until lock returns. A
 stopped divider counts zero in every window, so lock is lost and the searches that follow end
-with err_noband. In the logic's sequence check (Icarus, against a divider written in the
-testbench, 250 MHz) lock falls and lol rises within 300 ns of the reference stopping.
+with err_noband.
+
+### Missing reference
+
+The logic counts refb edges in fdiv's clock domain and raises ref_missing (STATUS[3]) after fdiv
+cycles with no refb edge in them: one in lock, two in acquire and hold, WATCHDOG (16) in the bias
+wait and the search. The count does not alias at any refb rate up to 7 x fdiv, which covers a
+reference far above every band. ref_missing drops pump_en and lock and raises lol at once, with
+no refb edge, so the pumps stop within a period of the first missing edge and vc stays where the
+loop left it.
+
+When refb returns in close, acquire, lock or hold, the controls stay held for one 64-cycle
+window. If that window counts within one of W, the loop closes again on the same band, with no
+search. Otherwise, and whenever refb returns during the bias wait or the search, a new search
+starts. lol stays high until lock returns.
+
+| gap in lock at 4.0 GHz | pumps off after the first missing edge | vc moved (tt, ss, ff) | lock time / flag after refb returns (tt, ss, ff) |
+|---|---|---|---|
+| 3 edges | 4.2 ns | 1.7, 1.2, 2.9 mV | 0.53, 0.45, 0.63 us / 1.61 us |
+| 100 edges | 4.2 ns | 1.7, 1.2, 2.9 mV | 0.61, 0.43, 0.67 us / 1.61 us |
+
+The gaps come from the logic scenarios gap_3 and gap_100 on commit 63f0fd3, run by hand on the
+parameters that the CI run of 9b3b535 measured at each corner (model). The logic before the hold
+(commit 2984631, the same scenarios) left the pumps on through the gap: 100 edges pulled vc down
+to 0.19, 0.21 and 0.10 V (tt, ss, ff), and each gap started a new search.
 
 ## Loop
 
