@@ -150,7 +150,8 @@ the noise redesign, schematic).
 | the same before the noise redesign | 4.55 us | 4.88 us | 4.58 us | model bench, hand runs on the first circuits (model) |
 
 The lock time is when the phase error comes within 20 ps and stays there. The figures above are
-from before the search's tie-break count, which adds up to 2.3 us at 250 MHz (section Loop). The
+from before the search's tie-break count, which adds up to 2.3 us at 250 MHz and 2.6 us at
+225 MHz (section Loop gives the lock time with it). The
 lock flag rises after the lock time. lockdet's window is 30 ps at tt (20 to 40 ps over the
 corners, section Blocks), wider than the lock time's 20 ps, so the flag waits for 256 cycles of
 phase_ok, long enough for the coarse path's slow tail to come within 20 ps in every scenario of
@@ -198,7 +199,7 @@ to 0.19, 0.21 and 0.10 V (tt, ss, ff), and each gap started a new search.
 |---|---|---|---|---|---|
 | fine-path bandwidth, lowest / highest of both range ends | 4 to 14 MHz | 6.89 / 7.83 MHz | 4.40 / 5.41 MHz | 9.93 / 11.27 MHz | model bench, CI run of f777742 (model) |
 | phase margin, lowest of both ends | >= 55 deg | 77.3 deg | 79.0 deg | 74.7 deg | model bench, CI run of f777742 (model) |
-| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | <= 10 us | 4.22 us | 5.41 us | 4.20 us | model bench, CI run of f777742 (model) |
+| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | <= 10 us | 6.23 us | 7.76 us | 6.76 us | model bench, hand runs on the code of 63f0fd3, with the search's tie-break count (model) |
 | random jitter 1 to 100 MHz at 4.0 GHz (estimate, BSIM-CMG default noise parameters) | <= 5 ps rms | 2.30 ps | 2.67 ps | 2.02 ps | model bench, CI run of f777742 (model on ISF and .noise) |
 | kick / largest error over the last ten cycles | >= 150 ps / <= 20 ps | 162.4 / 14.4 ps | 165.9 / 14.6 ps | 157.7 / 15.6 ps | loop bench, settling run (schematic) |
 | mean PFD-input skew over the last ten cycles | | -12.1 ps | -13.2 ps | -15.4 ps | loop bench, settling run (schematic) |

@@ -931,6 +931,83 @@ The logic is one module in rtl/dolmen_ctrl.sv, described with its register map a
 - **With the loop model.** `dolmen_model cold tests/cases/params_tt.txt FREF` (model, the model's example tt parameters, this logic verilated, on the merge of the model into this branch) from power-up: at 225 MHz the search picks band 7, the phase error settles at 4.32 us and lock rises at 4.67 us; at 250 MHz band 9, 3.22 and 3.69 us; at 275 MHz band 11, 3.27 and 3.59 us. In each the flag rises after the phase error has settled.
 - **Not done.** The scenario bench around the loop model, timing through the kit's OpenROAD flow, and the logic's power are not run here.
 
+### Measured parameters (review T2 to T5)
+
+The logic bench's scenarios were run on the parameter files that the fresh-clone CI run of
+9b3b535 measured (its model bench's params.txt at tt, ss and ff), with `build/bin/dolmen_logic_bench
+PARAMS`. Every figure here is from the loop model around the verilated logic.
+
+150. Baseline. On commit 2984631 the eight scenarios failed once at tt (no_band: no err_noband in
+    30 us), twice at ss (lock_3g6: band 10 at +2.18 % where band 9 is at -1.20 %, and the flag
+    13 ns before the 20 ps lock; slow_slip: the flag before the 20 ps lock) and not at ff. The
+    same logic with the scenarios added below failed 8, 8 and 6 of 22.
+151. Watchdog that counts refb edges (T3). The refb toggle, sampled on fdiv's rising edge, looks
+    still whenever fdiv is near half of refb, so ref_missing restarted the search and err_noband
+    never rose. Fix: refb drives a 3-bit Gray count, fdiv samples it on its falling edge (half a
+    cycle from refb's edges in lock), and ref_missing rises after fdiv cycles in which it did
+    not move: one in lock, two in acquire and hold, WATCHDOG (16) elsewhere. The count sees any
+    refb rate up to 7 x fdiv. no_band and no_band_half_0.47 to _0.53 (fdiv over refb in the top
+    band) pass at tt, ss and ff. The old watchdog failed 0.49 to 0.53 at every corner. The
+    planted sync-reset fault still applies and gives x_outputs = 6.
+152. Tie-break count of the two best bands (T4). A 64-cycle window cannot rank two bands that
+    both count within one of W. Fix: when the second-best band's miss is within two counts of
+    the best's, both are counted again over 256 cycles and the nearer is kept. All ten cold
+    starts (225, 230, 237.5, 242.5, 250, 257.5, 260, 265, 270 and 275 MHz) pick the band nearest
+    by the table at every corner. The old search picked band 8 (-2.12 %) for 242.5 MHz at tt,
+    where band 9 is at +1.81 %. The search grows by up to two settles and two long windows
+    (2.3 us at 250 MHz). ac and rj now run the logic's search from power-up (searched_band in
+    model/operating.cpp) and use the band it picks.
+153. Hold on a missing reference. The first hold counted its window from the edge that saw the
+    reference return. The fdiv count is sampled through a three-stage pipeline that stalls
+    without refb, so that window took in the fdiv edges of the gap, counted 66 and started a
+    search (gap_3 at tt). Fix: the window starts three cycles later. pump_en and lock are gated
+    by ref_missing and by its samples on both refb edges, so that the pumps stay off until the
+    hold state has taken over.
+154. Sequence check (Icarus). With pump_en, lock and lol now gated after their flops, three
+    checks read them in the same step as the flops changed and failed (lol on slip, relock after
+    slip, acquire timeout). Fix in the testbench: read 1 ps later. Its slip moves fdiv by half a
+    cycle at once, which the watchdog in lock takes for a missing edge, so that step now ends
+    through the hold. `make logic-seq`: 0 failures.
+155. The model's reset. Logic started with rst_n low, so reset(true) gave no edge. Verilator
+    zeroes the flops and acts on edges only, so the refb domain sat at zeros (band 0, cal low)
+    until refb's first edges reset it. Fix: the constructor clocks the reset synchroniser high,
+    so that the reset pulse reaches every flop. model_unit checks band 16 and cal high in reset,
+    and fails with the old constructor.
+156. Lock flag (T5). With LOCK_RUN = 64, slow_slip at ss relocked under its 4 MHz/us ramp with the
+    flag at 93.84 us and an error of -22.0 ps, inside 20 ps only from 94.2 us, on the coarse
+    path's slow tail toward a -17.5 ps tracking error. LOCK_RUN = 96 and 128 still failed there.
+    LOCK_RUN = 256 passes every scenario at every corner. It delays the flag by 0.77 us at
+    250 MHz and leaves the lock time, which is read from the phase error, as it was. Under a
+    steeper ramp the error can sit between 20 and 30 ps, so the datasheet says what the flag
+    means there.
+157. Model bench with the scenarios (T2), `MODEL_JOBS=3 PARAMS_JOBS=2 RUN_SLOTS=2
+    benches/command.sh model CORNER` on the code of 63f0fd3 (tt started on aa8c4c2, whose logic
+    bench differed only in reading vc at refb edges in the gap scenarios, and was rebuilt to
+    63f0fd3's before its step ran; ss and ff on e67fc6c, which adds documents only). Schematic
+    parameters, model figures, against the fresh-clone CI run of 9b3b535:
+
+    | figure | tt before / after | ss before / after | ff before / after |
+    |---|---|---|---|
+    | logic_scenarios, logic_failures | not run / 22, 0 | not run / 22, 0 | not run / 22, 0 |
+    | lock_us at 225 / 250 / 275 MHz | 4.218 / 3.912 / 3.916, then 4.222 / 6.232 / 5.935 | 5.391 / 4.188 / 3.949, then 7.764 / 6.528 / 6.036 | 4.204 / 3.936 / 3.549, then 6.76 / 6.232 / 5.662 |
+    | bands at 225 / 250 / 275 MHz | 7 / 9 / 12, the same | 10 / 13 / 17, then 9 / 13 / 17 | 4 / 6 / 8, the same |
+    | bw_min_mhz, bw_max_mhz, pm_min_deg | 6.887, 7.828, 77.32, the same | 4.402, 5.416, 78.99, the same | 9.939, 11.27, 74.69, the same |
+    | drift held, searches | 1, 0, the same | 1, 0, the same | 1, 0, the same |
+    | drift_err_max_ps, drift_vc_margin_v | 1.066, 0.1037, then 0.9904, 0.1037 | 2.364, 0.07982, then 1.788, 0.07982 | 0.8198, 0.1417, then 0.8164, 0.1417 |
+    | rj_ps | 2.29807, the same | 2.67833, the same | 2.01415, the same |
+
+    The lock time grows where the tie-break count runs (by 2.3 us at 250 MHz and 2.6 us at
+    225 MHz), and stays within the 10 us row at every corner, 7.76 us at ss the worst. At ss and
+    225 MHz the search now picks band 9, the nearest, where the CI run's picked 10. The ac and
+    rj figures did not move, because they had assumed the nearest band, which the search now
+    picks. The drift error at ss fell with the band, and moved by less than 0.08 ps elsewhere
+    with the later start of its ramp.
+158. Flow bench on the new logic: `bash benches/flow/run.sh build/flowrun` on aa8c4c2 (whose RTL is
+    that of 63f0fd3). Setup slack 0.207 ns (slow library), hold slack 0.021 ns (fast library),
+    0 route markers, period 3.636 ns, 5 % derate, against 0.466 ns and 0.022 ns in the CI run of
+    9b3b535. The run on the logic with LOCK_RUN = 64 gave 0.201 and 0.023 ns. The tie-break's
+    window arithmetic and the wider state took 0.26 ns of setup slack.
+
 ## Loop model (model/) and the logic bench
 
 Every figure in this section is from the model on the hand-made example parameters at tt
