@@ -14,7 +14,7 @@ set_timing_derate -late 1.05
 # Crossings
 # The two clocks are unrelated out of lock, so only the data path is bounded. The Gray count
 # must settle within half a cycle, from an fdiv edge to the falling refb edge that samples it.
-# The watchdog toggle and ref_missing go through synchronisers and need one cycle.
+# The watchdog's refb count and ref_missing go through synchronisers and need one cycle.
 set_max_delay -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks refb] [expr {$period / 2}]
 set_max_delay -ignore_clock_latency -from [get_clocks refb] -to [get_clocks fdiv] $period
 set_false_path -hold -from [get_clocks fdiv] -to [get_clocks refb]

@@ -137,9 +137,10 @@ module dolmen_ctrl #(
         else        ref_sample <= ref_gray;
 
     // Watchdog on fdiv. A count that has not moved over one fdiv cycle means no refb edge in it,
-    // at any refb rate up to 7 x fdiv. In lock one silent cycle is a missing edge; while the
-    // pumps run fdiv may be a few % fast, so it takes two; elsewhere WATCHDOG. It needs no refb
-    // edge to raise ref_missing, which is why pump_en, lock and lol are gated by it directly.
+    // at any refb rate up to 7 x fdiv. In lock one such cycle is a missing edge. While the pumps
+    // run, fdiv may be a few % fast and leave one cycle empty, so it takes two, and WATCHDOG
+    // elsewhere. It needs no refb edge to raise ref_missing, which is why pump_en, lock and lol
+    // are gated by it directly.
     localparam int WW = $clog2(WATCHDOG + 1);
 
     logic [1:0]    pumps_sync, lock_sync;
@@ -279,16 +280,16 @@ module dolmen_ctrl #(
         centre_n    = centre;
         tried_n     = tried;
         best_band_n = best_band;
-        best_miss_n = best_miss;
+        best_miss_n   = best_miss;
         second_band_n = second_band;
         second_miss_n = second_miss;
-        long_miss_n = long_miss;
-        err_n       = err_q;
-        lock_n      = lock_q;
-        lol_n       = lol_q;
-        win_start   = 1'b0;
-        win_stop    = 1'b0;
-        win_long_n  = 1'b0;
+        long_miss_n   = long_miss;
+        err_n         = err_q;
+        lock_n        = lock_q;
+        lol_n         = lol_q;
+        win_start     = 1'b0;
+        win_stop      = 1'b0;
+        win_long_n    = 1'b0;
 
         // Take the best band so far, this count included
         pick_band = best_band;
@@ -305,13 +306,13 @@ module dolmen_ctrl #(
                 if (timer == TW'(BIAS_WAIT - 1)) state_n = START;
 
             START: begin
-                tried_n     = '0;
-                best_miss_n = '1;
-                best_band_n = 5'd16;
+                tried_n       = '0;
+                best_miss_n   = '1;
+                best_band_n   = 5'd16;
                 second_miss_n = '1;
                 second_band_n = 5'd16;
-                sar_code_n  = '0;
-                sar_bit_n   = 3'd4;
+                sar_code_n    = '0;
+                sar_bit_n     = 3'd4;
                 if (override_en) begin
                     band_n = override_band;
                     step_n = STEP_ONE;
@@ -330,7 +331,7 @@ module dolmen_ctrl #(
                     state_n    = COUNT;
                 end
 
-            // Keep the best two bands; the long counts only compare those two
+            // Keep the best two bands, which the long counts then compare
             COUNT:
                 if (win_done) begin
                     timer_n = '0;
@@ -473,6 +474,7 @@ module dolmen_ctrl #(
         end
     end
 
+    // Tell the watchdog the state
     always_ff @(posedge clk_ref or negedge rst_ref_n)
         if (!rst_ref_n) begin
             watch_pumps <= 1'b0;
@@ -493,10 +495,10 @@ module dolmen_ctrl #(
             centre    <= 5'd16;
             tried     <= '0;
             best_band <= 5'd16;
-            best_miss <= '1;
+            best_miss   <= '1;
             second_band <= 5'd16;
             second_miss <= '1;
-            long_miss <= '1;
+            long_miss   <= '1;
             err_q     <= 1'b0;
             lock_q    <= 1'b0;
             lol_q     <= 1'b0;
@@ -513,16 +515,17 @@ module dolmen_ctrl #(
             centre    <= centre_n;
             tried     <= tried_n;
             best_band <= best_band_n;
-            best_miss <= best_miss_n;
+            best_miss   <= best_miss_n;
             second_band <= second_band_n;
             second_miss <= second_miss_n;
-            long_miss <= long_miss_n;
+            long_miss   <= long_miss_n;
             err_q     <= err_n;
             lock_q    <= lock_n;
             lol_q     <= lol_n;
 
             // Close: cal drops first, then pump_en and div_rstb change on one edge.
-            cal      <= !(state_n == CLOSE || state_n == ACQUIRE || state_n == LOCKED || state_n == HOLD);
+            cal      <= !(state_n == CLOSE || state_n == ACQUIRE || state_n == LOCKED
+                          || state_n == HOLD);
             pump_q   <= state_n == ACQUIRE || state_n == LOCKED;
             div_rstb <= !(state_n == BIAS || state_n == CLOSE);
         end
