@@ -141,8 +141,10 @@ void no_band_at(Result& r, const Params& p, double ratio) {
     size_t mark = b.loop.samples.size();
     b.loop.run_until(t_err + 10e-6);
     bool closed = false, moved = false, lol = false;
-    for (const Sample& s : b.loop.samples) closed = closed || s.pump_en || s.lock;
-    for (const Sample& s : b.loop.samples) lol = lol || s.lol;
+    for (const Sample& s : b.loop.samples) {
+        closed = closed || s.pump_en || s.lock;
+        lol = lol || s.lol;
+    }
     for (size_t n = mark + 1; n < b.loop.samples.size(); ++n)
         moved = moved || b.loop.samples[n].band != b.loop.samples[n - 1].band;
     r.detail << ", err_noband at " << t_err * 1e6 << " us";
@@ -184,7 +186,8 @@ void gap_at(Result& r, const Params& p, int edges) {
         vc_low = std::min(vc_low, b.loop.samples[n].vc);
         vc_high = std::max(vc_high, b.loop.samples[n].vc);
     }
-    r.expect(t_off > 0 && t_off - (from + period / 4) <= 2 * period, "pump_en low within two periods of the first missing edge");
+    r.expect(t_off > 0 && t_off - (from + period / 4) <= 2 * period,
+             "pump_en low within two periods of the first missing edge");
     r.expect(t_relock > 0, "lock again after the reference returns");
     r.expect(!searched, "no new search, the band kept");
     r.expect(vc_high - vc_low <= 20e-3, "vc within 20 mV through the gap and the close");
