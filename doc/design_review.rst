@@ -356,9 +356,9 @@ dolmen-clock design review
      - The repairs of T3 to T5. The model bench runs the logic's scenarios on the parameters
        it has just measured, at tt, ss and ff, with rows model_logic_failures (0) and
        model_logic_scenarios (22).
-     - Model bench, logic scenarios: 0 of 22 failed at tt, ss and ff on the parameters of the
-       CI run of 9b3b535, hand runs of the logic bench on aa8c4c2 (model); the logic of
-       2984631 failed 8, 8 and 6 of the same 22. Model bench at tt on aa8c4c2: 0 of 22.
+     - Model bench, rows model_logic_failures and model_logic_scenarios: 0 of 22 failed at
+       tt, ss and ff (hand runs on 877366e, model). On the parameters of the CI run of
+       9b3b535 the logic of 2984631 failed 8, 8 and 6 of the same 22 (logic bench by hand).
    * - T3
      - The reference watchdog samples refb's toggle on fdiv, so with fdiv near half of refb it
        aliases: ref_missing restarts the search about every 100 ns, err_noband never rises and

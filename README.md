@@ -61,7 +61,7 @@ ff -40 C and the CI's length", explains each move.
 | loop_osc_flat (own) | <= 0.1 % | 0.018 (tt), 0.069 (ss, hand run of 8e54e9c), 0.023 % (ff) | 0.018, 0.057, 0.026 | tt, ss, ff | loop bench, oscillator alone (schematic) |
 | model_phase_step | <= 20 % | 4.3 (tt), 4.3 (ss, hand run of 8e54e9c), 4.4 % (ff) | the same | tt, ss, ff | loop bench: model against the settling run |
 | model_freq_step | <= 20 % | 1.3 (tt, 115 MHz step), 0.5 (ss, 91 MHz, hand run of 8e54e9c), 1.7 % (ff, 136 MHz) | the same | tt, ss, ff | loop bench: model against the settling run |
-| lock_time | <= 10 us | 4.22 (tt), 5.41 (ss), 4.20 us (ff), worst of 3.6, 4.0, 4.4 GHz; with the search's tie-break count, 6.23 (tt), 7.76 (ss), 6.76 us (ff) (hand runs of the model bench on the code of 63f0fd3) | 4.14, 5.08, 4.16 | tt, ss, ff | model bench (model) |
+| lock_time | <= 10 us | 4.22 (tt), 5.41 (ss), 4.20 us (ff), worst of 3.6, 4.0, 4.4 GHz; with the search's tie-break count, 6.23 (tt), 7.76 (ss), 6.76 us (ff) (hand runs of the model bench on 877366e) | 4.14, 5.08, 4.16 | tt, ss, ff | model bench (model) |
 | bandwidth_low | >= 4 MHz | 6.89 (tt), 4.40 (ss), 9.93 MHz (ff) | 6.19, 4.27, 8.80 | tt, ss, ff | model bench (model) |
 | bandwidth_high | <= 14 MHz | 7.83 (tt), 5.41 (ss), 11.27 MHz (ff) | 7.45, 5.63, 11.15 | tt, ss, ff | model bench (model) |
 | phase_margin | >= 55 deg | 77.3 (tt), 79.0 (ss), 74.7 deg (ff) | 77.7, 78.7, 74.8 | tt, ss, ff | model bench (model) |
@@ -73,8 +73,8 @@ ff -40 C and the CI's length", explains each move.
 | quad_error | <= 4 deg | 3.31 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 3.41 deg with every wire load doubled (stretch row) | 3.36, 3.55 | tt | quad bench (schematic, 2 ps steps, each seed from the nominal run's running state) |
 | duty_low, duty_high | 46 to 54 % | 49.59 to 51.15 %; 49.56 to 51.19 % at wire 2 (stretch rows) | 49.66 to 51.24, 49.63 to 51.28 | tt | quad bench (schematic) |
 | mismatch_seeds, mismatch_sigma | 30 seeds; 15 mV | 30; 15 mV at one fin, over sqrt(nfin) | the same | tt | quad bench |
-| logic_failures, logic_scenarios | 0 failed; >= 6 run | 0 of 8; 0 of 22 on 63f0fd3 (hand run) | the same | tt | logic bench (model on example parameters) |
-| model_logic_failures, model_logic_scenarios (own) | 0 failed; >= 22 run | 0 of 22 at tt, ss and ff (hand runs of the model bench on the code of 63f0fd3) | not run | tt, ss, ff | model bench: the logic's scenarios on the parameters it measured (model) |
+| logic_failures, logic_scenarios | 0 failed; >= 6 run | 0 of 8; 0 of 22 on 877366e (hand run) | the same | tt | logic bench (model on example parameters) |
+| model_logic_failures, model_logic_scenarios (own) | 0 failed; >= 22 run | 0 of 22 at tt, ss and ff (hand runs of the model bench on 877366e) | not run | tt, ss, ff | model bench: the logic's scenarios on the parameters it measured (model) |
 | logic_reset | 0 unknown bits | 0 | the same | tt | logic bench, Icarus |
 | pump_offset (own) | <= 5 ps | **5.93 (tt), 8.81 (ss): not met**; 4.60 ps (ff), worst of 30 seeds with the PFD and its flip-flops seeded | 2.84, 3.21, 2.63 (pumps alone) | tt, ss, ff | pumpmm bench (schematic); on the pending list |
 | pump_coarse_mm_rms (own) | <= 3 % | 2.48 (tt), 2.54 (ss), 2.85 % (ff) | the same | tt, ss, ff | pumpmm bench (schematic) |
@@ -86,7 +86,7 @@ ff -40 C and the CI's length", explains each move.
 | range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz, ff 125 C), 7 (4.4 GHz) | 5, 6, 7 | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
 | range_*_2xwire | >= 2 bands each | fewest 6 (3.6 GHz, ff 125 C), 7 (4.0 GHz), 7 (4.4 GHz) | 6, 7, 7 | the same, every wire load doubled | osc bench (schematic) |
 | gain_ratio | 7 to 14 | 9.92 to 9.99 | 9.80 to 10.10 | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
-| flow_setup, flow_hold | >= 0 ns | 0.466 ns setup (slow library), 0.022 ns hold (fast library), 5 % derate (52845db); 0.207 and 0.021 ns on the logic of 63f0fd3 (hand run on aa8c4c2) | the same | slow and fast libraries | flow bench (the logic's routed layout, the flow's own RC extraction) |
+| flow_setup, flow_hold | >= 0 ns | 0.466 ns setup (slow library), 0.022 ns hold (fast library), 5 % derate (52845db); 0.207 and 0.021 ns on 877366e (hand run) | the same | slow and fast libraries | flow bench (the logic's routed layout, the flow's own RC extraction) |
 | flow_violations | 0 markers | 0 (52845db) | the same | | flow bench |
 | flow_derate | >= 5 % | 5 % early and late (52845db) | the same | | flow bench |
 | flow_period | <= 3.636 ns | 3.636 ns (refb and fdiv; 52845db) | the same | | flow bench |

@@ -175,8 +175,8 @@ The logic counts refb edges in fdiv's clock domain and raises ref_missing (STATU
 cycles with no refb edge in them: one in lock, two in acquire and hold, WATCHDOG (16) in the bias
 wait and the search. The count does not alias at any refb rate up to 7 x fdiv, which covers a
 reference far above every band. ref_missing drops pump_en and lock and raises lol at once, with
-no refb edge, so the pumps stop within a period of the first missing edge and vc stays where the
-loop left it.
+no refb edge, so the pumps stop about one period after the first missing edge and vc moves by a
+few mV at most (table below).
 
 When refb returns in close, acquire, lock or hold, the controls stay held for one 64-cycle
 window. If that window counts within one of W, the loop closes again on the same band, with no
@@ -188,7 +188,7 @@ starts. lol stays high until lock returns.
 | 3 edges | 4.2 ns | 1.7, 1.2, 2.9 mV | 0.53, 0.45, 0.63 us / 1.61 us |
 | 100 edges | 4.2 ns | 1.7, 1.2, 2.9 mV | 0.61, 0.43, 0.67 us / 1.61 us |
 
-The gaps come from the logic scenarios gap_3 and gap_100 on commit 63f0fd3, run by hand on the
+The gaps come from the logic scenarios gap_3 and gap_100 on commit 877366e, run by hand on the
 parameters that the CI run of 9b3b535 measured at each corner (model). The logic before the hold
 (commit 2984631, the same scenarios) left the pumps on through the gap: 100 edges pulled vc down
 to 0.19, 0.21 and 0.10 V (tt, ss, ff), and each gap started a new search.
@@ -199,7 +199,7 @@ to 0.19, 0.21 and 0.10 V (tt, ss, ff), and each gap started a new search.
 |---|---|---|---|---|---|
 | fine-path bandwidth, lowest / highest of both range ends | 4 to 14 MHz | 6.89 / 7.83 MHz | 4.40 / 5.41 MHz | 9.93 / 11.27 MHz | model bench, CI run of f777742 (model) |
 | phase margin, lowest of both ends | >= 55 deg | 77.3 deg | 79.0 deg | 74.7 deg | model bench, CI run of f777742 (model) |
-| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | <= 10 us | 6.23 us | 7.76 us | 6.76 us | model bench, hand runs on the code of 63f0fd3, with the search's tie-break count (model) |
+| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | <= 10 us | 6.23 us | 7.76 us | 6.76 us | model bench, hand runs on 877366e, with the search's tie-break count (model) |
 | random jitter 1 to 100 MHz at 4.0 GHz (estimate, BSIM-CMG default noise parameters) | <= 5 ps rms | 2.30 ps | 2.67 ps | 2.02 ps | model bench, CI run of f777742 (model on ISF and .noise) |
 | kick / largest error over the last ten cycles | >= 150 ps / <= 20 ps | 162.4 / 14.4 ps | 165.9 / 14.6 ps | 157.7 / 15.6 ps | loop bench, settling run (schematic) |
 | mean PFD-input skew over the last ten cycles | | -12.1 ps | -13.2 ps | -15.4 ps | loop bench, settling run (schematic) |

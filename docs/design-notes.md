@@ -981,10 +981,9 @@ PARAMS`. Every figure here is from the loop model around the verilated logic.
     steeper ramp the error can sit between 20 and 30 ps, so the datasheet says what the flag
     means there.
 157. Model bench with the scenarios (T2), `MODEL_JOBS=3 PARAMS_JOBS=2 RUN_SLOTS=2
-    benches/command.sh model CORNER` on the code of 63f0fd3 (tt started on aa8c4c2, whose logic
-    bench differed only in reading vc at refb edges in the gap scenarios, and was rebuilt to
-    63f0fd3's before its step ran; ss and ff on e67fc6c, which adds documents only). Schematic
-    parameters, model figures, against the fresh-clone CI run of 9b3b535:
+    benches/command.sh model CORNER` on commit 877366e, one corner after another. Schematic
+    parameters, model figures, against the fresh-clone CI run of 9b3b535 (earlier runs on the
+    logic of 63f0fd3, whose RTL differs only in comments, gave every figure the same):
 
     | figure | tt before / after | ss before / after | ff before / after |
     |---|---|---|---|
@@ -1002,11 +1001,11 @@ PARAMS`. Every figure here is from the loop model around the verilated logic.
     rj figures did not move, because they had assumed the nearest band, which the search now
     picks. The drift error at ss fell with the band, and moved by less than 0.08 ps elsewhere
     with the later start of its ramp.
-158. Flow bench on the new logic: `bash benches/flow/run.sh build/flowrun` on aa8c4c2 (whose RTL is
-    that of 63f0fd3). Setup slack 0.207 ns (slow library), hold slack 0.021 ns (fast library),
-    0 route markers, period 3.636 ns, 5 % derate, against 0.466 ns and 0.022 ns in the CI run of
-    9b3b535. The run on the logic with LOCK_RUN = 64 gave 0.201 and 0.023 ns. The tie-break's
-    window arithmetic and the wider state took 0.26 ns of setup slack.
+158. Flow bench on the new logic: `bash benches/flow/run.sh build/flowrun` on 877366e. Setup slack
+    0.207 ns (slow library), hold slack 0.021 ns (fast library), 0 route markers, period
+    3.636 ns, 5 % derate, against 0.466 ns and 0.022 ns in the CI run of 9b3b535. A run on
+    aa8c4c2 gave the same, and one on the logic with LOCK_RUN = 64 gave 0.201 and 0.023 ns. The
+    tie-break's window arithmetic and the wider state took 0.26 ns of setup slack.
 
 ## Loop model (model/) and the logic bench
 
