@@ -1005,7 +1005,9 @@ PARAMS`. Every figure here is from the loop model around the verilated logic.
     0.207 ns (slow library), hold slack 0.021 ns (fast library), 0 route markers, period
     3.636 ns, 5 % derate, against 0.466 ns and 0.022 ns in the CI run of 9b3b535. A run on
     aa8c4c2 gave the same, and one on the logic with LOCK_RUN = 64 gave 0.201 and 0.023 ns. The
-    tie-break's window arithmetic and the wider state took 0.26 ns of setup slack.
+    worst setup path (6_finish.rpt) now starts at missing_fall, ref_missing's sample on the
+    falling refb edge, and runs through lol's gate to rdata[1] (STATUS lol), so it has half a
+    cycle less the 30 % output delay.
 
 ## Loop model (model/) and the logic bench
 
