@@ -67,7 +67,8 @@ sections "CI failure at ff -40 C and the CI's length" and "The quad bench's CPU"
 | quad_error | <= 4 deg | 3.32 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 3.41 deg with every wire load doubled (stretch row) | 3.36, 3.55 | tt | quad bench (schematic, 2 ps steps, each seed from the nominal run's running state) |
 | duty_low, duty_high | 46 to 54 % | 49.59 to 51.15 %; 49.57 to 51.20 % at wire 2 (stretch rows) | 49.66 to 51.24, 49.63 to 51.28 | tt | quad bench (schematic) |
 | mismatch_seeds, mismatch_sigma | 30 seeds; 15 mV | 30; 15 mV at one fin, over sqrt(nfin) | the same | tt | quad bench |
-| logic_failures, logic_scenarios | 0 failed; >= 6 run | 0 of 8 | the same | tt | logic bench (model on example parameters) |
+| logic_failures, logic_scenarios | 0 failed; >= 6 run | 0 of 22 (hand run on 877366e) | 0 of 8 | tt | logic bench (model on example parameters) |
+| model_logic_failures, model_logic_scenarios (own) | 0 failed; >= 22 run | 0 of 22 at tt, ss and ff (hand runs of the model bench on 877366e) | not run | tt, ss, ff | model bench: the logic's scenarios on the parameters it measured (model) |
 | logic_reset | 0 unknown bits | 0 | the same | tt | logic bench, Icarus |
 | pump_offset (own) | <= 5 ps | **5.93 (tt), 8.81 (ss): not met**; 4.60 ps (ff), worst of 30 seeds with the PFD and its flip-flops seeded | 2.84, 3.21, 2.63 (pumps alone) | tt, ss, ff | pumpmm bench (schematic); on the pending list |
 | pump_coarse_mm_rms (own) | <= 3 % | 2.48 (tt), 2.54 (ss), 2.85 % (ff) | the same | tt, ss, ff | pumpmm bench (schematic) |
