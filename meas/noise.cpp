@@ -5,6 +5,7 @@
 //        noise filter RAW OUT
 //        noise ref SLEW_V_PER_S RAW OUT
 //        noise jitter CYCLES FROM_NS
+//        noise fom F0 POWER_W NOISE
 // OUT gets "KIND NAME F S" records appended: phase (free-running phase noise at F0, rad2/Hz),
 // fine and coarse (A2/Hz into the filter), vf (V2/Hz) and ref (s2/Hz of the reference edge).
 // Note that the kit's model cards carry no noise parameters, so every spectrum comes from
@@ -327,6 +328,32 @@ int reference(const std::vector<std::string>& a) {
     return 0;
 }
 
+// ring figure of merit at 10 MHz from the free-running ring's record in NOISE
+//   FOM = L(df) - 20 log10(f0 / df) + 10 log10(P / 1 mW), with L = S_phi / 2
+int fom(const std::vector<std::string>& a) {
+    if (a.size() != 3) fail("usage: noise fom F0 POWER_W NOISE");
+    double f0 = number(a[0], "F0"), watts = number(a[1], "POWER_W");
+    if (f0 <= 0 || watts <= 0) fail("F0 and POWER_W must be positive");
+    std::ifstream in(a[2]);
+    if (!in) fail("cannot open " + a[2]);
+    std::vector<double> f, s;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string kind, name, fw, sw;
+        if (!(words >> kind >> name >> fw >> sw)) fail(a[2] + ": bad row: " + line);
+        if (kind != "phase" || name != "ring") continue;
+        f.push_back(number(fw, a[2]));
+        s.push_back(number(sw, a[2]));
+    }
+    if (f.size() < 2) fail(a[2] + ": no ring phase record");
+    const double df = 10e6;
+    double l = 10 * std::log10(at(f, s, df) / 2);
+    std::printf("ring_fom_db = %.2f\nring_fom_power_mw = %.4g\n", l - 20 * std::log10(f0 / df) + 10 * std::log10(watts / 1e-3),
+                watts * 1e3);
+    return 0;
+}
+
 // rms of loopmeas's per-cycle phase error from FROM_NS on, mean and slope removed
 int jitter(const std::vector<std::string>& a) {
     if (a.size() != 2) fail("usage: noise jitter CYCLES FROM_NS");
@@ -357,7 +384,7 @@ int jitter(const std::vector<std::string>& a) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc < 2) fail("usage: noise ring|src|pump|filter|ref ...");
+    if (argc < 2) fail("usage: noise ring|src|pump|filter|ref|jitter|fom ...");
     std::string what = argv[1];
     std::vector<std::string> a(argv + 2, argv + argc);
     if (what == "ring") return ring(a);
@@ -366,5 +393,6 @@ int main(int argc, char** argv) {
     if (what == "filter") return filter(a);
     if (what == "ref") return reference(a);
     if (what == "jitter") return jitter(a);
+    if (what == "fom") return fom(a);
     fail("unknown part " + what);
 }

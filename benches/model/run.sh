@@ -2,7 +2,8 @@
 # Model bench: parameters from block benches at the corner, then the loop model
 # Usage: benches/model/run.sh RUN_DIR [OSC_DIR]
 # RUN_DIR holds header.spice and cells.spice. Note that rj_ps is an estimate from the ring's ISF
-# and the blocks' .noise with BSIM-CMG's default noise parameters.
+# and the blocks' .noise on the noise basis of benches/noise/run.sh; rj_default_ps is the same
+# estimate on BSIM-CMG's default noise parameters.
 # phase_noise.dat holds the output phase noise by source at 4.0 GHz, for the plot.
 set -euo pipefail
 run=$(cd "${1:?usage: benches/model/run.sh RUN_DIR [OSC_DIR]}" && pwd)
@@ -81,6 +82,9 @@ done
 # random jitter through the sampled loop at 250 MHz
 await $noise_pid "noise benches"
 cat noise.out
-echo "model: random jitter estimate (from BSIM-CMG's default noise parameters; the kit's cards carry none)" >&2
+echo "model: random jitter estimate on the noise basis, then on BSIM-CMG's defaults (the kit's cards carry none)" >&2
 "$bin/dolmen_model" rj params.txt noise/noise.txt 250e6 phase_noise.dat 2> rj.log \
   || { tail -5 rj.log >&2; echo "model: rj failed" >&2; exit 1; }
+"$bin/dolmen_model" rj params.txt noise/default/noise.txt 250e6 > rj_default.out 2> rj_default.log \
+  || { tail -5 rj_default.log >&2; echo "model: rj on the defaults failed" >&2; exit 1; }
+sed 's/^rj_/rj_default_/' rj_default.out

@@ -2,8 +2,9 @@
 # Noise benches: ring ISF, .noise of the loop's sources
 # Usage: benches/noise/run.sh RUN_DIR PARAMS
 # PARAMS is the loop model's parameter file of the same corner, for the 4.0 GHz operating point
-# and the PFD's reset overlap. Note that every spectrum uses BSIM-CMG's default noise
-# parameters, because the kit's model cards carry none, so every figure is an estimate.
+# and the PFD's reset overlap. The kit's model cards carry no noise parameters, so the .noise
+# decks run twice: on the noise basis below (noise/noise.txt) and on BSIM-CMG's defaults
+# (noise/default/noise.txt). Every figure is an estimate.
 set -euo pipefail
 run=$(cd "${1:?usage: benches/noise/run.sh RUN_DIR PARAMS}" && pwd)
 params=$(cd "$(dirname "${2:?usage: benches/noise/run.sh RUN_DIR PARAMS}")" && pwd)/$(basename "$2")
@@ -38,11 +39,30 @@ pair() {  # pair DECK1 DONE1 DECK2 DONE2
 }
 value() { awk -v k="$1" '$1 == k {print $3; exit}' "$2"; }
 
-say "the kit's model cards carry no noise parameters: every spectrum uses BSIM-CMG's defaults, an estimate"
+# Noise basis
+# BSIM-CMG's flicker defaults are 100 x below BSIM4's and its channel thermal noise is the
+# long-channel charge-based one, so the basis takes BSIM4's flicker defaults for each type and
+# three times that thermal noise (a gamma of 2 against long-channel theory's 2/3).
+basis_nmos="noia = 6.25e41 noib = 3.125e26 noic = 8.75e9 ntnoi = 3"
+basis_pmos="noia = 6.188e40 noib = 1.5e25 noic = 8.75e9 ntnoi = 3"
+
+say "the kit's model cards carry no noise parameters: the .noise decks run on the noise basis and on BSIM-CMG's defaults, both estimates"
 mkdir -p "$run/noise"
 cd "$run/noise"
 cp ../header.spice ../cells.spice .
-rm -f noise.txt ./*.raw
+rm -rf noise.txt ./*.raw default
+mkdir default
+cp header.spice cells.spice default/
+
+# copy the corner's cards with the basis added to each of the eight models
+cards=$(sed -n 's/^\.include \(.*\/7nm_[A-Z]*\.pm\) *$/\1/p' header.spice)
+[ -n "$cards" ] && [ -f "$cards" ] || { say "no model cards included in header.spice"; exit 1; }
+awk -v n="$basis_nmos" -v p="$basis_pmos" '{ print }
+  /^\.model / && $NF == "1" { print "+" n; ++k }
+  /^\.model / && $NF == "-1" { print "+" p; ++k }
+  END { exit k != 8 }' "$cards" > cards.pm || { say "$cards: expected 8 models"; exit 1; }
+sed "s#^\.include .*/7nm_[A-Z]*\.pm *\$#.include $PWD/cards.pm#" header.spice > basis.spice
+grep -q "^\.include $PWD/cards.pm\$" basis.spice || { say "basis.spice does not include cards.pm"; exit 1; }
 
 # operating point at 4.0 GHz
 vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' header.spice | head -1)
@@ -93,35 +113,52 @@ echo "isf_f_ghz = $(awk -v f="$f0" 'BEGIN { printf "%.6g", f / 1e9 }')"
 rm -f p0/wave.dat vr/wave.dat p0/cells.spice vr/cells.spice
 
 # ring devices at 24 places of the cycle
-say "ring devices: .noise at 24 snapshots"
 awk 'BEGIN { r = 0 } /^#/ { next } { j = NR - 2; split("p0 p1 p2 p3 n0 n1 n2 n3 vr", n, " ")
   for (m = 1; m <= 9; ++m) printf "alter V%s dc = %s\n", n[m], $(m + 1)
   split("v(op) v(ov) v(op,ov)", o, " "); split("p v pv", s, " ")
   for (m = 1; m <= 3; ++m) { ++r; printf "noise %s Vp0 dec 5 1e5 1e10 1\nsetplot noise%d\nwrite ring%d_%s.raw\n", o[m], 2 * r - 1, j, s[m] } }' \
   snap.txt > snap.spice
-sed -e '/@SNAP@/{r snap.spice' -e 'd}' "$here/ring_noise.sp" > ring_noise.sp
 vr=$(awk '!/^#/ { s += $10; n++ } END { printf "%.4f", s / n }' snap.txt)
-
-# source and bias into vr; pumps in lock
-fill src_noise.sp src_noise.sp -e "s/@VR@/$vr/g"
-fill pump_noise.sp pump_noise.sp
-cp "$here/lf_noise.sp" "$here/ref_noise.sp" .
-say "ring, vco_src and bias (vr $vr V)"
-pair ring_noise.sp ring_noise_done src_noise.sp src_noise_done || exit 1
-say "pumps, fine filter"
-pair pump_noise.sp pump_noise_done lf_noise.sp lf_noise_done || exit 1
-say "refbuf"
-spice ref_noise.sp ref_noise_done || exit 1
-
-# noise records for the model
+top=$PWD
 duty=$(awk -v o="$overlap" 'BEGIN { printf "%.6g", o * 250e6 }')
-slew=$(sed -n 's/^ref_slew = \([-+0-9.eE]*\).*/\1/p' ref_noise.log)
-[ -n "$slew" ] || { say "no input slew in ref_noise.log"; exit 1; }
-"$bin/noise" ring "$f0" isf_p0.txt isf_vr.txt snap.txt ring noise.txt
-"$bin/noise" src "$f0" isf_vr.txt src_total.raw src_own.raw noise.txt
-"$bin/noise" pump fine "$duty" pump_fine_on.raw pump_fine_off.raw noise.txt
-"$bin/noise" pump coarse "$duty" pump_coarse_on.raw pump_coarse_off.raw noise.txt
-"$bin/noise" filter lf_vf.raw noise.txt
-"$bin/noise" ref "$slew" ref_in.raw noise.txt
-rm -f ring[0-9]*_*.raw
-say "wrote $run/noise/noise.txt"
+
+# .noise decks in DIR on HEADER, then their noise records in DIR/noise.txt
+spectra() {  # spectra DIR HEADER NAME
+  local dir=$1 header=$2 name=$3
+  ( cd "$dir"
+    rm -f noise.txt
+    local inc="s#^\.include header\.spice\$#.include $header#"
+    sed -e "/@SNAP@/{r $top/snap.spice" -e 'd}' -e "$inc" "$here/ring_noise.sp" > ring_noise.sp
+    fill src_noise.sp src_noise.sp -e "s/@VR@/$vr/g" -e "$inc"
+    fill pump_noise.sp pump_noise.sp -e "$inc"
+    sed -e "$inc" "$here/lf_noise.sp" > lf_noise.sp
+    sed -e "$inc" "$here/ref_noise.sp" > ref_noise.sp
+    say "$name: ring, vco_src and bias (vr $vr V)"
+    pair ring_noise.sp ring_noise_done src_noise.sp src_noise_done || exit 1
+    say "$name: pumps, fine filter, refbuf"
+    pair pump_noise.sp pump_noise_done lf_noise.sp lf_noise_done || exit 1
+    spice ref_noise.sp ref_noise_done || exit 1
+
+    local slew
+    slew=$(sed -n 's/^ref_slew = \([-+0-9.eE]*\).*/\1/p' ref_noise.log)
+    [ -n "$slew" ] || { say "no input slew in $dir/ref_noise.log"; exit 1; }
+    "$bin/noise" ring "$f0" $top/isf_p0.txt $top/isf_vr.txt $top/snap.txt ring noise.txt || exit 1
+    "$bin/noise" src "$f0" $top/isf_vr.txt src_total.raw src_own.raw noise.txt || exit 1
+    "$bin/noise" pump fine "$duty" pump_fine_on.raw pump_fine_off.raw noise.txt || exit 1
+    "$bin/noise" pump coarse "$duty" pump_coarse_on.raw pump_coarse_off.raw noise.txt || exit 1
+    "$bin/noise" filter lf_vf.raw noise.txt || exit 1
+    "$bin/noise" ref "$slew" ref_in.raw noise.txt || exit 1
+    rm -f ring[0-9]*_*.raw )
+}
+spectra "$top" "$top/basis.spice" basis > basis.out || exit 1
+spectra "$top/default" "$top/default/header.spice" default > default.out || exit 1
+cat basis.out
+sed 's/^/default_/' default.out
+
+# ring figure of merit at 10 MHz, power as ring current x vr
+iring=$(sed -n 's/^src_i_vr = \([-+0-9.eE]*\).*/\1/p' src_noise.log)
+[ -n "$iring" ] || { say "no ring current in src_noise.log"; exit 1; }
+power=$(awk -v i="$iring" -v v="$vr" 'BEGIN { printf "%.6g", i * v }')
+"$bin/noise" fom "$f0" "$power" noise.txt
+"$bin/noise" fom "$f0" "$power" default/noise.txt | sed -n 's/^ring_fom_db/ring_fom_default_db/p'
+say "wrote $run/noise/noise.txt (basis) and $run/noise/default/noise.txt"

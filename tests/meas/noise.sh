@@ -8,6 +8,8 @@
 #           and 1e13 on vr, both constant: 8 (3e13 - 1e13)^2 S / (2 pi f)^2; the sum of the two
 #           ISFs would give four times that
 #   ref:    input-referred 1e-9 V/rtHz at a slew of 1e10 V/s: 1e-38 s2/Hz
+#   fom:    ring phase 1e-11 rad2/Hz at 10 MHz from 4 GHz on 2 mW:
+#           10 log10(0.5e-11) - 20 log10(400) + 10 log10(2) = -162.04 dB
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 noise=$root/build/bin/noise
@@ -74,6 +76,15 @@ near ring_devices_p0 "$(awk '$1 == "ring_devices_p0" {print $3}' <<< "$out")" 1 
 raw "$work/ref.raw" "onoise_spectrum=1 inoise_spectrum=1e-9"
 "$noise" ref 1e10 "$work/ref.raw" "$work/out.txt" > /dev/null || bad "ref failed"
 near "refbuf edge at 1 MHz" "$(rec ref refbuf 1e6)" 1e-38 1e-3
+
+printf 'phase source 1e6 1\nphase ring 1e6 1e-9\nphase ring 1e8 1e-13\n' > "$work/fom.txt"
+out=$("$noise" fom 4e9 2e-3 "$work/fom.txt") || bad "fom failed"
+near ring_fom_db "$(awk '$1 == "ring_fom_db" {print $3}' <<< "$out")" -162.04 1e-4
+near ring_fom_power_mw "$(awk '$1 == "ring_fom_power_mw" {print $3}' <<< "$out")" 2 1e-6
+grep -v ring "$work/fom.txt" > "$work/fom_none.txt"
+"$noise" fom 4e9 2e-3 "$work/fom_none.txt" 2> /dev/null && bad "fom without a ring record accepted" || ok "fom without a ring record refused"
+sed 's/1e-13/x/' "$work/fom.txt" > "$work/fom_bad.txt"
+"$noise" fom 4e9 2e-3 "$work/fom_bad.txt" 2> /dev/null && bad "garbled fom record accepted" || ok "garbled fom record refused"
 
 # jitter: a ramp plus +-3 ps alternating from 100 ns on gives 3 ps; the rows before are left out
 awk 'BEGIN { for (k = 0; k < 200; ++k) { t = 4 * k; e = (t < 100 ? 500 : 0.01 * t + (k % 2 ? 3 : -3)); print t, e, 0.35, 0.35 } }' > "$work/cycles.dat"
