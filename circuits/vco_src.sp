@@ -2,22 +2,23 @@
 * NMOS sinks referenced to vss sum into one PMOS diode (pg) that follows vdd, and a cascoded,
 * degenerated 1:2 copy feeds the ring's supply vr. The controls see only gates, and their
 * capacitors go to vss, so a vdd tone does not move the converter currents.
-* Band unit: 4 fins of nb (2 IU) in the sum, 4 IU in the ring. The fine V-to-I is a 1/10 copy
-* of the coarse one, so the gain ratio is 10 at every corner.
+* Band unit: 7 fins of nb at l=80n (2 IU) in the sum, 4 IU in the ring. The fine V-to-I is a
+* 1/10 copy of the coarse one, so the gain ratio is 10 at every corner.
 * Sizes are 4 x the first cut (ring ~0.53 mA at 4 GHz, tt), because the source's noise is
 * mostly white and its share falls as the current rises.
 .subckt vco_src vdd vss band0 band1 band2 band3 band4 vc vf nb vr
 * band sinks
-Nk0  kd  nb  s0  vss nmos_lvt l=40n nfin=4
-Nk1  kd  nb  s1  vss nmos_lvt l=40n nfin=8
-Nk2  kd  nb  s2  vss nmos_lvt l=40n nfin=16
-Nk3  kd  nb  s3  vss nmos_lvt l=40n nfin=32
-Nk4  kd  nb  s4  vss nmos_lvt l=40n nfin=64
+* l=80n against flicker: 7 fins carry what 4 did at l=40n (2 IU)
+Nk0  kd  nb  s0  vss nmos_lvt l=80n nfin=7
+Nk1  kd  nb  s1  vss nmos_lvt l=80n nfin=14
+Nk2  kd  nb  s2  vss nmos_lvt l=80n nfin=28
+Nk3  kd  nb  s3  vss nmos_lvt l=80n nfin=56
+Nk4  kd  nb  s4  vss nmos_lvt l=80n nfin=112
 * fixed base: 3 units, so with the cascode bias's IU the lowest band reaches 0.9 x 3.6 GHz
 * at the fastest point
-Nkb  kd  nb  sb  vss nmos_lvt l=40n nfin=12
+Nkb  kd  nb  sb  vss nmos_lvt l=80n nfin=21
 
-* band switches: 3 fins a sink fin, so every bit drops alike
+* band switches: 12 fins a unit, so every bit drops alike
 Ns0  s0  band0 vss vss nmos_lvt l=20n nfin=12
 Ns1  s1  band1 vss vss nmos_lvt l=20n nfin=24
 Ns2  s2  band2 vss vss nmos_lvt l=20n nfin=48
@@ -27,12 +28,15 @@ Nsb  sb  vdd   vss vss nmos_lvt l=20n nfin=36
 
 * common cascode: pg follows vdd, which the sinks' drains would turn into band current
 * Vgs ~0.3 V at the top band puts kd ~0.15 V above vss
-Nkc  pg  vk  kd  vss nmos_slvt l=40n nfin=128
+Nkc  pg  vkf kd  vss nmos_slvt l=40n nfin=128
 * cascode gate, ~10 uA
 Nvk  vk  vk  vss vss nmos_lvt l=40n nfin=1
 Ncp  vk  pk  vdd vdd pmos_lvt l=40n nfin=4
 * without it DIBL moved vk 0.13 V per volt of vdd at 100 MHz
 Cvk  vk  vss {2p*cfac}
+* low-pass at 200 kHz: the flicker of Nvk, Nbk and Ncp on vk reached the band current
+Rvf  vk  vkf {200k*rfac}
+Cvf  vkf vss {4p*cfac}
 Npb  pk  pk  vdd vdd pmos_lvt l=40n nfin=4
 Nbk  pk  nb  vss vss nmos_lvt l=40n nfin=2
 
@@ -82,4 +86,5 @@ Cws2 s2  vss {0.15f*wire}
 Cws3 s3  vss {0.15f*wire}
 Cws4 s4  vss {0.15f*wire}
 Cwsb sb  vss {0.15f*wire}
+Cwvf vkf vss {0.15f*wire}
 .ends
