@@ -66,7 +66,7 @@ ff -40 C and the CI's length", explains each move.
 | bandwidth_high | <= 14 MHz | 7.83 (tt), 5.41 (ss), 11.27 MHz (ff) | 7.45, 5.63, 11.15 | tt, ss, ff | model bench (model) |
 | phase_margin | >= 55 deg | 77.3 (tt), 79.0 (ss), 74.7 deg (ff) | 77.7, 78.7, 74.8 | tt, ss, ff | model bench (model) |
 | drift_lock_held, drift_searches, drift_error, drift_vc_margin (own) | held; 0 searches; <= 20 ps; >= 0 V | held with no search at every corner; largest error 0.99 (tt), 2.22 (ss), 0.71 ps (ff); coarse window left 0.104, 0.080, 0.142 V | held, 0; 0.95, 1.96, 0.73 ps; 0.109, 0.081, 0.101 V | tt, ss, ff | model bench: a locked loop through a 50 K die-temperature ramp on the osc and pump tables of both temperatures (model) |
-| random_jitter | <= 5 ps (stretch 4 ps) | 2.30 (tt), 2.67 (ss), 2.02 ps (ff) | 2.33, 2.57, 2.04 | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise with BSIM-CMG's default noise parameters (model) |
+| random_jitter | <= 5 ps (stretch 4 ps) | 3.79 (tt), 4.37 (ss; stretch row missed), 3.24 ps (ff) on the noise basis; 2.23, 2.47, 1.99 ps on BSIM-CMG's defaults (hand runs of `benches/command.sh model CORNER` on commit 780ea03) | 2.33, 2.57, 2.04 (BSIM-CMG's defaults) | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise (model) |
 | supply_jitter | <= 10 ps pp | 1.16 (tt), 1.31 (ss), 1.10 ps (ff), at 1.25 ps steps | 1.33, 1.44, 1.23 | tt, ss, ff | supply bench, whole transistor deck in lock, band bits through kit buffers (schematic) |
 | ref_spur | <= -30 dBc (stretch -35) | -64.1 (tt), -68.7 (ss), -54.7 dBc (ff) | -61.7, -66.1, -53.7 | tt, ss, ff | supply bench (schematic) |
 | power | <= 13 mW | 1.97 mW at tt, averaged over ten reference cycles in lock, the taps' dummy lanes included (the transistor deck; the logic is not in it, its budget is 0.5 mW) | 1.65 | tt | supply bench (schematic) |
@@ -89,6 +89,23 @@ ff -40 C and the CI's length", explains each move.
 | flow_violations | 0 markers | 0 (52845db) | the same | | flow bench |
 | flow_derate | >= 5 % | 5 % early and late (52845db) | the same | | flow bench |
 | flow_period | <= 3.636 ns | 3.636 ns (refb and fdiv; 52845db) | the same | | flow bench |
+
+The random jitter is an estimate, and it is judged on a stated noise basis. The kit's model
+cards carry no noise parameters, and BSIM-CMG's defaults give flicker 100 times below BSIM4's
+defaults and the long-channel channel noise, on which the ring alone would beat the thermal
+bound of a ring oscillator. The noise benches therefore run on their own copy of the corner's
+cards with BSIM4's default flicker coefficients and three times the channel thermal noise
+(docs/datasheet.md, section Noise basis). The model bench prints the figure on BSIM-CMG's
+defaults beside it (rj_default_ps), each source's share on both, and the ring's figure of merit
+(ring_fom_db, -162.2 dB at tt on the basis, with the power it counts, ring_fom_power_mw).
+
+vco_src's band sinks now run at l=80n and its cascode gate line is filtered at 200 kHz, which
+cut the source's flicker (commit 780ea03). Hand runs on that commit, schematic unless marked:
+range rows fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz) and 6 bands (4.4 GHz, ff), gain ratio 9.81
+to 10.00 (`benches/command.sh osc CORNER` at -40 and 125 C, wire 1; the 2 x wire rows were not
+rerun); src_supply_rejection 0.106 /V at tt (`benches/block.sh src_supply tt`); lock time 4.45,
+4.79, 4.33 us, bandwidth 6.80 to 7.98, 4.67 to 5.46, 9.81 to 11.20 MHz, phase margin 77.1, 79.1,
+74.7 deg, drift held with no search at every corner (model bench at tt, ss, ff, model).
 
 Four planted faults (tests/faults/, each a patch that signoff applies to a copy) show that the
 rows catch a designer's slip, each caught in the fault check of the CI run of a32f926: vco_src's
@@ -122,9 +139,10 @@ dashed lines are 3.6, 4.0 and 4.4 GHz. Made by docs/plots/tuning.gp (`make plots
 
 ![Phase noise by source at tt](docs/img/phase_noise_tt.png)
 
-Output phase noise by source at tt, 4.0 GHz (model estimate on the noise benches' spectra,
-BSIM-CMG's default noise parameters since the kit's cards carry none; model bench of the CI run
-of commit a32f926). Made by docs/plots/phase_noise.gp (`make plots`).
+Output phase noise by source at tt, 4.0 GHz (model estimate on the noise benches' spectra, on
+the noise basis; hand run of `benches/command.sh model tt` on commit 780ea03). The bias's curve
+ends near 60 MHz, where its share (the source's total less its own) falls to nothing. Made by
+docs/plots/phase_noise.gp (`make plots`).
 
 ## Using it
 

@@ -165,10 +165,11 @@ testbench, 250 MHz) lock falls and lol rises within 300 ns of the reference stop
 
 | figure | specification | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| fine-path bandwidth, lowest / highest of both range ends | 4 to 14 MHz | 6.89 / 7.83 MHz | 4.40 / 5.41 MHz | 9.93 / 11.27 MHz | model bench, CI run of f777742 (model) |
-| phase margin, lowest of both ends | >= 55 deg | 77.3 deg | 79.0 deg | 74.7 deg | model bench, CI run of f777742 (model) |
-| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | <= 10 us | 4.22 us | 5.41 us | 4.20 us | model bench, CI run of f777742 (model) |
-| random jitter 1 to 100 MHz at 4.0 GHz (estimate, BSIM-CMG default noise parameters) | <= 5 ps rms | 2.30 ps | 2.67 ps | 2.02 ps | model bench, CI run of f777742 (model on ISF and .noise) |
+| fine-path bandwidth, lowest / highest of both range ends | 4 to 14 MHz | 6.80 / 7.98 MHz | 4.67 / 5.46 MHz | 9.81 / 11.20 MHz | model bench, hand runs on commit 780ea03 (model) |
+| phase margin, lowest of both ends | >= 55 deg | 77.1 deg | 79.1 deg | 74.7 deg | model bench, hand runs on commit 780ea03 (model) |
+| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | <= 10 us | 4.45 us | 4.79 us | 4.33 us | model bench, hand runs on commit 780ea03 (model) |
+| random jitter 1 to 100 MHz at 4.0 GHz (estimate, noise basis) | <= 5 ps rms (stretch 4 ps) | 3.79 ps | 4.37 ps | 3.24 ps | model bench, hand runs on commit 780ea03 (model on ISF and .noise) |
+| the same on BSIM-CMG's default noise parameters | | 2.23 ps | 2.47 ps | 1.99 ps | the same runs |
 | kick / largest error over the last ten cycles | >= 150 ps / <= 20 ps | 162.4 / 14.4 ps | 165.9 / 14.6 ps | 157.7 / 15.6 ps | loop bench, settling run (schematic) |
 | mean PFD-input skew over the last ten cycles | | -12.1 ps | -13.2 ps | -15.4 ps | loop bench, settling run (schematic) |
 | model against the settling run: kick / frequency step | <= 20 % | 4.3 / 1.3 % (115 MHz step) | 4.4 / 0.5 % (91 MHz step) | 4.4 / 1.7 % (136 MHz step) | loop bench (model against schematic) |
@@ -186,15 +187,37 @@ offset of the pumps (design notes, section Pump matching and static offset). The
 settle (`make loop-full`, hand run at tt on commit 17434d7, before the noise redesign) sits near
 -29 ps, 29.6 ps at most over its last ten of 50 cycles, so it did not come within 20 ps.
 
-The random jitter splits by source as follows (model estimate, BSIM-CMG default noise parameters,
-model bench on commit 4b62e49 before the tap buffer's merge):
+### Noise basis
 
-| source | tt | ss | ff |
+The kit's model cards carry no noise parameters. The noise benches therefore run on their own
+copy of the corner's cards with the parameters below added to every model, and the random jitter
+row is judged on that basis. BSIM-CMG's own defaults give flicker 100 times lower and the
+long-channel channel noise, on which the ring alone would beat the thermal bound of a ring
+oscillator (about -165 dB). The figure on those defaults is printed beside it.
+
+| parameter | NMOS | PMOS | source |
 |---|---|---|---|
-| ring | 1.06 ps | 1.49 ps | 0.91 ps |
-| vco_src | 1.90 ps | 2.19 ps | 1.62 ps |
-| bias | 0.58 ps | 0.63 ps | 0.53 ps |
-| total | 2.26 ps | 2.73 ps | 1.94 ps |
+| NOIA | 6.25e41 | 6.188e40 | BSIM4's default |
+| NOIB | 3.125e26 | 1.5e25 | BSIM4's default |
+| NOIC | 8.75e9 | 8.75e9 | BSIM4's default |
+| NTNOI | 3 | 3 | channel thermal noise at a gamma of 2 (long-channel theory 2/3), an assumed short-channel factor |
+
+The random jitter splits by source as follows (model estimate, model bench by hand on commit
+780ea03; each share integrated alone, the total their root sum of squares):
+
+| source | tt | ss | ff | tt, BSIM-CMG's defaults |
+|---|---|---|---|---|
+| ring | 1.92 ps | 2.43 ps | 1.68 ps | 1.10 ps |
+| vco_src | 3.14 ps | 3.51 ps | 2.62 ps | 1.82 ps |
+| bias | 0.78 ps | 0.73 ps | 0.77 ps | 0.64 ps |
+| fine pump | 0.50 ps | 0.55 ps | 0.44 ps | 0.18 ps |
+| fine filter | 0.13 ps | 0.14 ps | 0.12 ps | 0.13 ps |
+| coarse pump, refbuf | under 0.05 ps | under 0.05 ps | under 0.05 ps | under 0.03 ps |
+| total | 3.79 ps | 4.37 ps | 3.24 ps | 2.23 ps |
+
+The ring's figure of merit, L(10 MHz) - 20 log10(f0 / 10 MHz) + 10 log10(P / 1 mW) with P its
+current times vr, is -162.2, -161.6 and -161.6 dB on the basis at tt, ss and ff (-167.0, -166.4
+and -166.4 dB on BSIM-CMG's defaults), at 0.195, 0.191 and 0.209 mW.
 
 ## Quadrature and duty
 
@@ -225,6 +248,10 @@ ss 125 C and 5081.7 and 509.1 MHz/V at ff -40 C, at least 5 bands reaching 3.6 G
 against 2 in the specification, at all twelve points, with the gain ratio Kc/Kf at 9.92 to 9.99. On the joined design the lowest band reaches down to 2.44 GHz at ff 125 C, wire 1,
 and the highest up to 5.74 GHz at ss 125 C, wire 2 (osc bench, hand runs on commit 3736499,
 schematic).
+With vco_src's long band sinks and filtered cascode gate (commit 780ea03) the osc bench by hand at
+wire 1 found at least 5, 6 and 6 bands reaching 3.6, 4.0 and 4.4 GHz (all at ff), the gain
+ratio at 9.81 to 10.00, and Kc and Kf of 2683.4 and 273.4 MHz/V at ss 125 C and 5000.8 and
+500.9 MHz/V at ff -40 C (schematic). Wire 2 was not rerun.
 
 ## Blocks
 

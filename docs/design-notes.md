@@ -1835,6 +1835,56 @@ model bench at tt.
 - The ring's figure assumes the eight stage nodes are alike and that the ISF of vr repeats every
   eighth of a cycle. Kicks and snapshots sample the cycle at 20 and 24 places.
 
+### Margin on the noise basis
+
+On the noise basis (section "Supply rejection and noise basis", item 140) the row was missed at
+ss, 6.24 ps, and vco_src's own noise gave 5.63 ps of it. A .noise run of the source alone with a
+device summary (its own share, nb held, ss, band 13) split its current noise at 1 MHz as follows:
+the cascode gate line vk 55 % (Nvk 37 %, Nbk 16 %, Ncp 2 %), the band sinks 36 % (Nk3 18 %,
+Nk2 9 %, Nkb 7 %, Nk0 2 %) and the rest under 10 %, nearly all flicker. At 10 MHz the sinks
+(45 %) and the output mirror's thermal noise (Npd 17 %, Npo 9 %, Rsd 5 %) led. Items 141 to 143
+were each tried by swapping vco_src in the cells of the CI run's ss folder (commit 9b3b535) and
+rerunning only the source's .noise deck, with the ring, pumps and the operating point of that
+run; the source current they name is the one into vr held at 0.336 V, band 13 (0.570 mA before).
+
+141. A low-pass on the cascode gate of Nkc, the sinks' common cascode. Applied. vk is a 1-fin
+    diode fed by a small PMOS mirror, and its flicker moved kd and with it the sinks' drains.
+    100 kohm and 2 pF (800 kHz) gave 5.26 ps and 200 kohm and 4 pF (200 kHz) 5.16 ps at ss,
+    with vk's share at 1 MHz down to 1 %. Nbc's gate (the mirror cascode's bias) stays on vk: the
+    filter on it too moved the source's share by 0.01 ps, and its line is the context of the
+    fault patch tests/faults/vco_src_hold_caps_to_vss.patch.
+142. The band sinks at a longer channel. Applied in the second form. With 141 (200 kohm, 4 pF):
+    l = 80n at twice the fins gave 4.60 ps, but the current rose 11 % at the same band (0.635 mA),
+    since the long device carries more than half the current a fin at the same gate voltage;
+    l = 60n at twice the fins gave 4.99 ps and 29 % more current. l = 80n at 7/4 of the fins
+    (7, 14, 28, 56, 112 and a 21-fin base) gave **4.49 ps** at 2 % more current (0.583 mA), with
+    the source at 3.61 ps; tt 3.80 ps and ff 3.25 ps in the same way.
+143. Not tried, left for the next margin: the output mirror's degeneration (Rsd, Rso), whose
+    headroom is tightest at ss, the pc bias Nbb (9 % at 1 MHz after 141 and 142), and more current
+    in the ring and source, which moves every tuning row. The 4 ps stretch row needs the ring's
+    share at ss (2.50 ps) down as well.
+144. The rows that 141 and 142 move, on commit 780ea03 (schematic unless marked model), against
+    the fresh-clone CI run of 9b3b535:
+
+    | row | before (CI, 9b3b535) | after (hand runs, 780ea03) | run |
+    |---|---|---|---|
+    | range_3g6 / 4g0 / 4g4, fewest bands | 5 / 6 / 7 | 5 / 6 / 6 (ff) | `TEMP=-40` and `TEMP=125 RUN_SLOTS=2 benches/command.sh osc CORNER`, tt, ss, ff |
+    | gain_ratio | 9.92 to 9.99 | 9.81 to 10.00 | the same |
+    | band_4g0 at tt 25 C (model's search) | 9 | 9 | model bench |
+    | src_supply_rejection, tt | 0.101 /V | 0.106 /V | `benches/block.sh src_supply tt` |
+    | lock_time, tt / ss / ff | 4.22 / 5.39 / 4.20 us | 4.45 / 4.79 / 4.33 us | `MODEL_JOBS=3 PARAMS_JOBS=2 RUN_SLOTS=2 benches/command.sh model CORNER` (model) |
+    | bandwidth lowest, highest | 6.89, 7.83 / 4.40, 5.42 / 9.94, 11.27 MHz | 6.80, 7.98 / 4.67, 5.46 / 9.81, 11.20 MHz | the same (model) |
+    | phase_margin | 77.3 / 79.0 / 74.7 deg | 77.1 / 79.1 / 74.7 deg | the same (model) |
+    | drift error, coarse window left | 1.07, 2.36, 0.82 ps; 0.104, 0.080, 0.142 V | 1.02, 2.38, 0.82 ps; 0.104, 0.081, 0.123 V | the same (model) |
+    | **random_jitter on the basis** | 4.80 / **6.24** / 3.76 ps (item 140) | **3.79 / 4.37 / 3.24 ps** | the same (model) |
+    | random jitter on BSIM-CMG's defaults | 2.30 / 2.68 / 2.01 ps | 2.23 / 2.47 / 1.99 ps | the same (model) |
+    | source's share on the basis | 4.29 / 5.63 / 3.25 ps | 3.14 / 3.51 / 2.62 ps | the same (model) |
+
+    The row is met at every corner on the basis; the 4 ps stretch row is missed at ss. The
+    source's band unit carries about 2 % more current, so at some points the search picks one band
+    lower (osc bench band_4g0 at ss 125 C 13 to 12). The band sinks' gate area grows 3.5 x and the
+    filter adds 4 pF. The 2 x wire range rows were not rerun.
+
 ## Quadrature and duty under mismatch
 
 ### The quad bench
@@ -3631,6 +3681,45 @@ coarse path's tail). Attempts are numbered within each part.
 ### Fine path against the mid-rail copy, and its range over the kick
 
 ### Rejection, supply jitter and the noise basis in the benches and the model
+
+The kit's model cards carry no noise parameters, so .noise on them uses BSIM-CMG's defaults:
+flicker coefficients (NOIA, NOIB, NOIC) exactly 100 times below BSIM4's NMOS defaults, and the
+charge-based channel noise of TNOIMOD = 0, which gives long-channel theory's gamma of 2/3. On
+them the ring alone reached a figure of merit of -167.0 dB at tt and -166.3 dB at ss, beyond the
+thermal bound of about -165 dB (review T6). The noise benches now run on a basis set from the
+models' documented defaults, not from the result, on their own copy of the corner's model cards
+(benches/noise/run.sh writes it into the run folder; the kit's files are not touched):
+
+| parameter | NMOS | PMOS | BSIM-CMG default | reason |
+|---|---|---|---|---|
+| NOIA | 6.25e41 | 6.188e40 | 6.25e39 | BSIM4's default for the type |
+| NOIB | 3.125e26 | 1.5e25 | 3.125e24 | BSIM4's default for the type |
+| NOIC | 8.75e9 | 8.75e9 | 8.75e7 | BSIM4's default |
+| NTNOI | 3 | 3 | 1 | channel thermal noise at a gamma of 2, a short-channel factor assumed, not fitted |
+
+The BSIM4 values are those of ngspice's BSIM4 model setup; the BSIM-CMG values are those of the
+kit's BSIM-CMG 111 Verilog-A source. The .noise decks run twice, once on the basis
+(noise/noise.txt, which gives rj_ps) and once on the kit's cards as they are
+(noise/default/noise.txt, which gives rj_default_ps). The ISF runs are transients, on which the
+noise parameters have no effect, so they run once. The ring's figure of merit is
+L(10 MHz) - 20 log10(f0 / 10 MHz) + 10 log10(P / 1 mW), with P the ring's current (the source's
+current into vr held at its mean level) times that mean level.
+
+140. The random jitter row on the noise basis, circuits unchanged (commit a60a319). The noise
+    bench and `dolmen_model rj` by hand on the parameter files of the model bench of the
+    fresh-clone CI run of 9b3b535 (model on ISF and .noise):
+
+    | | tt | ss | ff |
+    |---|---|---|---|
+    | rj on the basis | 4.80 ps | **6.24 ps** | 3.76 ps |
+    | of it: ring / source / bias / fine pump | 1.92 / 4.29 / 0.79 / 0.50 ps | 2.50 / 5.63 / 0.83 / 0.54 ps | 1.68 / 3.25 / 0.75 / 0.44 ps |
+    | rj on BSIM-CMG's defaults | 2.30 ps | 2.68 ps | 2.01 ps |
+    | ring FOM on the basis / defaults | -162.2 / -167.0 dB | -161.5 / -166.3 dB | -161.6 / -166.4 dB |
+    | ring power counted | 0.195 mW | 0.191 mW | 0.209 mW |
+
+    The figures on the defaults are the CI run's own, so the two sets differ only in the cards.
+    The ring's share grows by the thermal factor (1.73 x in ps), and the source's by 2.2 to 2.6 x,
+    since its devices are small and their flicker now leads. The row was missed at ss.
 
 ## Logic flow
 
