@@ -105,7 +105,8 @@ range rows fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz) and 6 bands (4.4 GHz, ff), 
 to 10.00 (`benches/command.sh osc CORNER` at -40 and 125 C, wire 1; the 2 x wire rows were not
 rerun); src_supply_rejection 0.106 /V at tt (`benches/block.sh src_supply tt`); lock time 4.45,
 4.79, 4.33 us, bandwidth 6.80 to 7.98, 4.67 to 5.46, 9.81 to 11.20 MHz, phase margin 77.1, 79.1,
-74.7 deg, drift held with no search at every corner (model bench at tt, ss, ff, model).
+74.7 deg, drift held with no search at every corner (model bench at tt, ss, ff, model); power
+1.97 mW, supply jitter 1.05 ps pp and spur -67.5 dBc at tt (`benches/command.sh supply tt`).
 
 Four planted faults (tests/faults/, each a patch that signoff applies to a copy) show that the
 rows catch a designer's slip, each caught in the fault check of the CI run of a32f926: vco_src's

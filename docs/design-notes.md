@@ -1884,6 +1884,25 @@ run; the source current they name is the one into vr held at 0.336 V, band 13 (0
     source's band unit carries about 2 % more current, so at some points the search picks one band
     lower (osc bench band_4g0 at ss 125 C 13 to 12). The band sinks' gate area grows 3.5 x and the
     filter adds 4 pF. The 2 x wire range rows were not rerun.
+    The supply bench at tt on the same commit (`RUN_SLOTS=2 benches/command.sh supply tt`,
+    schematic) gave 1.969 mW (1.969 mW in the CI run), supply jitter 1.05 ps pp (1.17) and a
+    reference spur of -67.5 dBc (-66.0).
+145. For the 4 ps stretch row at ss: the sinks at l = 160n (13, 26, 52, 104, 208 fins and a
+    40-fin base, the current within 1 % of item 142's) and the output mirror's degeneration
+    doubled (Rsd 200 ohm, Rso 100 ohm). Not applied. The source-only rerun of items 141 to 143
+    gave 4.01 ps at ss (4.51 ps for item 142's circuit in the same rerun, which the model bench
+    put at 4.37 ps). The osc bench by hand at ss -40 C stopped: the operating point of its first
+    ring point (ring_1_0.sp, ring nodes held by .ic) failed gmin and source stepping. The
+    same deck runs with the sinks at l = 160n and either 100 and 50 ohm or 150 and 75 ohm.
+146. The same sinks with Rsd 150 ohm and Rso 75 ohm. Not applied. The osc bench ran at every
+    corner and both temperatures (fewest 5, 6 and 6 bands, gain ratio 9.80 to 10.00) and
+    src_supply gave 0.0999 /V at tt, but the model bench at ss stopped in its oscillator tables
+    at 75 C: the DC sweep of dcw.sp found no operating point (timestep too small at vr = 0.025 V,
+    node xb.a of the bias). Its model bench at tt ran: 3.47 ps on the basis (source 3.14 to
+    2.73 ps), lock time 4.71 us. The source-only rerun gave about 4.1 ps at ss, so the stretch
+    row would have stayed near its limit. These runs were on 780ea03's tree with the change
+    uncommitted. Both trials leave the design of item 144. The benches' operating points must
+    hold with the longer sinks before the next try.
 
 ## Quadrature and duty under mismatch
 
@@ -3701,7 +3720,9 @@ The BSIM4 values are those of ngspice's BSIM4 model setup; the BSIM-CMG values a
 kit's BSIM-CMG 111 Verilog-A source. The .noise decks run twice, once on the basis
 (noise/noise.txt, which gives rj_ps) and once on the kit's cards as they are
 (noise/default/noise.txt, which gives rj_default_ps). The ISF runs are transients, on which the
-noise parameters have no effect, so they run once. The ring's figure of merit is
+noise parameters have no effect, so they run once; the second set of .noise decks adds about 40 s
+to the model bench (tt, unloaded). The cross-check (benches/noise/crosscheck.sh) injects the
+basis's spectra. The ring's figure of merit is
 L(10 MHz) - 20 log10(f0 / 10 MHz) + 10 log10(P / 1 mW), with P the ring's current (the source's
 current into vr held at its mean level) times that mean level.
 
