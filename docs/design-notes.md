@@ -3720,8 +3720,9 @@ The BSIM4 values are those of ngspice's BSIM4 model setup; the BSIM-CMG values a
 kit's BSIM-CMG 111 Verilog-A source. The .noise decks run twice, once on the basis
 (noise/noise.txt, which gives rj_ps) and once on the kit's cards as they are
 (noise/default/noise.txt, which gives rj_default_ps). The ISF runs are transients, on which the
-noise parameters have no effect, so they run once; the second set of .noise decks adds about 40 s
-to the model bench (tt, unloaded). The cross-check (benches/noise/crosscheck.sh) injects the
+noise parameters have no effect, so they run once. The whole noise bench, both sets, took 75 s
+of wall time at tt by hand (two ngspice runs at a time), and the model bench 175 to 210 s at
+each corner (item 144's runs). The cross-check (benches/noise/crosscheck.sh) injects the
 basis's spectra. The ring's figure of merit is
 L(10 MHz) - 20 log10(f0 / 10 MHz) + 10 log10(P / 1 mW), with P the ring's current (the source's
 current into vr held at its mean level) times that mean level.
