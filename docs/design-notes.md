@@ -3802,6 +3802,45 @@ coarse path's tail). Attempts are numbered within each part.
 
 ### Fine path against the mid-rail copy, and its range over the kick
 
+### Settling tail (review T10)
+
+The settling run's residual was 14.33, 14.83 and 15.57 ps at tt, ss and ff (CI run of 9b3b535)
+against the 20 ps row and a 10 ps aim. The model with ideal pumps leaves -6.2 ps over the same
+cycles. Schematic figures from hand runs in the worktree of the change; model figures from the
+model bench on the same circuits.
+
+160. C1 of lf_fine from 80 to 240 fF. The fine pump's charge at a 100 ps lead
+    (`benches/block.sh pump_mm_pe tt`) rises from 22.47 fC (76 % of I1 x 100 ps) to 28.08 fC
+    (95 %), and the pump node's jump falls from 257 to 108 mV; 160 fF gave 26.83 fC and 400 fF
+    28.85 fC. The filter's lower pole falls from 132 to 75 MHz (tt) and from 92 to 52 MHz with R
+    and C at 1.2 x, about 10 wc, below the 12 wc of review fault R7. Model bench on the circuits
+    of 9b3b535 with this C1: phase margin 74.33 / 76.01 / 71.94 degrees (tt / ss / ff; 77.32,
+    78.99, 74.69 before), bandwidth within 0.2 %, lock 4.57 / 4.72 / 4.69 us. Loop bench at tt
+    (`benches/command.sh loop tt`): residual 12.60 ps (14.33), kick 162.38 ps, 10 edges, sign 1,
+    agreement 3.93 and 1.30 %. The error now follows the model's for the first dozen cycles
+    (139.7 against 138.0 ps after one cycle) but still passes zero about two cycles sooner and
+    ends near -12.6 ps where the model levels at -6.2 ps, so most of the rest is not the pump's
+    compression. Applied.
+161. Cc of lf_coarse from 70 to 140 pF beside item 160, halving wz/wc. Loop bench: residual 8.09 /
+    7.95 / 8.99 ps (tt / ss / ff), kick 162.37 / 165.93 / 157.86 ps, 10 edges and sign 1 at
+    every corner, agreement 2.94 / 2.79 / 3.48 % (kick) and 0.99 / 0.50 / 1.71 % (frequency
+    step), flatness unchanged. Model bench (logic of 9b3b535): phase margin 75.6 / 77.4 / 73.3
+    degrees, lock 5.69 / 7.01 / 5.43 us, drift error 3.21 / 5.70 / 1.32 ps. With the logic of
+    review T2 to T5 (tie-break count, watchdog that acts on one missing edge in lock) the model
+    bench at ss failed: its cold start at 250 MHz closed on band 12 and searched again every 4 to
+    9 us until its 40 us end, and 9 of the 22 scenarios failed. The cause was not isolated in
+    this round; a cycle slip during the slower coarse settling, read as a missing reference, is
+    the likely one. Not applied.
+162. Item 160 alone with the new logic and the noise redesign of vco_src (model bench, hand runs
+    on the merge of both): lock 7.85 / 7.75 / 6.49 us, phase margin 74.09 / 76.11 / 71.98
+    degrees, drift error 0.97 / 1.83 / 0.82 ps, rj on the noise basis 3.88 / 4.47 / 3.31 ps. The
+    one scenario that fails at ss fails without item 160 too (item 163). The loop bench with
+    item 160 alone was run at tt only (item 160); its residual at ss and ff comes from the next
+    CI run.
+163. The aim of 10 ps is met only with item 161, which the new logic does not take yet. The next
+    step is to find why the cold start at ss does not hold its close with Cc at 140 pF, or to
+    split wz/wc by the coarse pump's current instead (its mismatch rows then need a rerun).
+
 ### Rejection, supply jitter and the noise basis in the benches and the model
 
 The kit's model cards carry no noise parameters, so .noise on them uses BSIM-CMG's defaults:
