@@ -396,9 +396,12 @@ dolmen-clock design review
        The ring's figure of merit then reaches -165.6 dB at tt, at the thermal bound, and
        with BSIM4's default flicker the estimate at ss is 5.22 ps against the 5 ps row.
      - high
-     - Not built yet: a stated conservative noise basis on the noise benches' own model
-       copies, and margin bought in the source.
-     - Not built yet. model.rj_ps is on BSIM-CMG's defaults (README, random_jitter).
+     - The noise benches run on their own copy of the cards with BSIM4's default flicker
+       coefficients and three times the channel thermal noise, and random_jitter is judged on
+       that; the band sinks at l=80n and a filtered cascode gate cut the source's flicker
+       (design notes, items 140 to 146). The 4 ps stretch row is missed at ss.
+     - Model bench: random_jitter on the basis, with rj_default_ps, the shares and
+       ring_fom_db printed beside it (model).
    * - T7
      - The supply and srcsupply decks drive the band bits from quiet sources, while on the
        chip the logic drives them from the tone-carrying vdd: the 100 MHz rejection read
@@ -437,9 +440,12 @@ dolmen-clock design review
        the coarse path's tail, partly from the fine pump's compression at large error (75 %
        of its charge at 100 ps), and passes 20 ps at a temperature point that no row runs.
      - medium
-     - Not built yet: a fine path linear over the kick and the split chosen for a 10 ps
-       residual with 60 degrees of phase margin.
-     - Loop bench, lock_tt and lock_corners (settling run, schematic).
+     - In part: C1 at 240 fF keeps the fine pump within 95 % of its charge at 100 ps (76 %
+       before), residual 12.6 ps at tt, phase margin 72 degrees or more (design notes, items
+       160 and 162). Cc at 140 pF met the 10 ps aim at every corner (8.1, 7.9, 9.0 ps) but
+       broke the new logic's cold start at ss, so it was not taken (item 161).
+     - Loop bench, lock_tt and lock_corners (settling run, schematic); model bench,
+       phase_margin.
    * - T11
      - The loop bench could not run at ss -40 C: its band search found no operating point of
        the quad deck at bands 20 to 24 and 29, and the first failing probe ended the bench.
