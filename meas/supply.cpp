@@ -1,9 +1,10 @@
 // Supply tone jitter and spur
-// Usage: supply FILE VDD FROM SPAN FTONE FREF
+// Usage: supply FILE VDD FROM SPAN FTONE FREF [AMP_V]
 // The rising edges of clk0 (FILE's first vector) in [FROM, FROM + SPAN) are fitted by least
 // squares with a line and sinusoids at FTONE and FREF. The tone's amplitude A gives 2 A peak to
 // peak. The reference sideband gives the phase deviation 2 pi f0 A_ref and the spur
-// 20 log10(deviation / 2) dBc. SPAN must hold whole periods of both.
+// 20 log10(deviation / 2) dBc. SPAN must hold whole periods of both. With AMP_V, the amplitude
+// of the supply tone, the frequency tone 2 pi FTONE A / AMP_V is printed as df/f per volt.
 #include "common.hpp"
 
 #include <cstdio>
@@ -47,9 +48,11 @@ static bool whole(double span, double f) {
 
 int main(int argc, char **argv) {
     try {
-        if (argc != 7) throw std::runtime_error("usage: supply FILE VDD FROM SPAN FTONE FREF");
+        if (argc != 7 && argc != 8) throw std::runtime_error("usage: supply FILE VDD FROM SPAN FTONE FREF [AMP_V]");
         const double vdd = number(argv[2]), from = number(argv[3]), span = number(argv[4]);
         const double ftone = number(argv[5]), fref = number(argv[6]);
+        const double amp = argc == 8 ? number(argv[7]) : 0;
+        if (argc == 8 && !(amp > 0)) throw std::runtime_error("AMP_V must be above 0");
         if (!whole(span, ftone) || !whole(span, fref))
             throw std::runtime_error("the span holds no whole number of tone and reference periods");
         auto w = dolmen::read_wrdata(argv[1]);
@@ -86,6 +89,7 @@ int main(int argc, char **argv) {
         std::printf("edges = %zu\nf_out_ghz = %.6f\n", t.size(), f0 / 1e9);
         std::printf("sj_pp_ps = %.4f\n", 2 * a_tone * 1e12);
         std::printf("spur_dbc = %.2f\n", 20 * std::log10(std::max(dev / 2, 1e-12)));
+        if (amp > 0) std::printf("tone_df_f_per_v = %.6g\n", 2 * M_PI * ftone * a_tone / amp);
         std::printf("error_pp_ps = %.4f\n",
                     (*std::max_element(e.begin(), e.end()) - *std::min_element(e.begin(), e.end())) * 1e12);
         return 0;

@@ -11,7 +11,8 @@ int main(int argc, char** argv) {
         "       dolmen_model step PARAMS --fref F --band B --vc V --vf V [--kick-ps K] [--foff-hz D]"
         " --cycles N --out FILE\n"
         "       dolmen_model rj PARAMS NOISE FREF_HZ [TABLE [F1_HZ F2_HZ]]\n"
-        "       dolmen_model drift PARAMS_FROM PARAMS_TO FREF_HZ --ramp-us T [--out FILE]\n";
+        "       dolmen_model drift PARAMS_FROM PARAMS_TO FREF_HZ --ramp-us T [--out FILE]\n"
+        "       dolmen_model sj PARAMS REJECTION FREF_HZ\n";
     if (argc < 2) {
         std::cerr << usage;
         return 2;
@@ -24,6 +25,7 @@ int main(int argc, char** argv) {
         if (command == "step") return model::run_step(args);
         if (command == "rj") return model::run_rj(args);
         if (command == "drift") return model::run_drift(args);
+        if (command == "sj") return model::run_sj(args);
         std::cerr << "dolmen_model: unknown command '" << command << "'\n" << usage;
         return 2;
     } catch (const std::exception& e) {

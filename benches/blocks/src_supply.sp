@@ -1,13 +1,10 @@
-* Oscillator current supply sensitivity
-* The real bias, vco_src and ring with its eight tap buffers share one vdd carrying a 10 mV pp,
-* 100 MHz sine. The deck picks the highest band that stays at or below 4.0 GHz with vc and vf
-* at mid-rail, by a successive approximation over 1.8 ns runs.
-* The ring current is read at the ring's own vss pin, because it sets the frequency. Its
-* 100 MHz component over two periods, divided by its mean and the tone, gives dI/I/dV (limit
-* 0.2 /V). didv_src_per_v is the same for the source's output current.
+* Oscillator supply rejection
 .include header.spice
 .include cells.spice
-Vdd vdd 0 dc {vdd} sin({vdd} 5m 100meg 5n)
+* 10 mV pp at 100 MHz from 5 ns
+Vdd vdd0 0 dc {vdd} ac 1 sin({vdd} 5m 100meg 5n)
+* static step
+Vstep vdd vdd0 0
 xb vdd 0 nb pb bias
 Vb0 sb0 0 0
 Vb1 sb1 0 0
@@ -27,7 +24,9 @@ Vcm vcm 0 {vdd/2}
 Rvc vcm vc 100meg
 
 * vf: RC copy of vdd, 6.7 kohm Thevenin into 1 pF
-Rq vdd vq {400*rfac}
+* vq's own feed, held against the step and the .ac
+Vqs vqs vdd 0 ac 1 180
+Rq vqs vq {400*rfac}
 Cq vq 0 {330p*cfac}
 R4 vq vf {13.4k*rfac}
 R5 vf 0 {13.4k*rfac}
@@ -36,6 +35,9 @@ Cvf vf 0 {1p*cfac}
 * source, ring and taps; 0 V current sensors
 Vssr vssr 0 0
 Vsrc vrs vr 0
+* vr hold for the .ac only
+Rrh vrs vrh 1e15
+Vrh vrh 0 0
 xs vdd 0 b0 b1 b2 b3 b4 vc vf nb vrs vco_src
 xr vr vssr p0 p1 p2 p3 n0 n1 n2 n3 vco_ring
 xt0 vdd 0 p0 n0 clk0 tapbuf
@@ -67,7 +69,7 @@ Cl7 clk315 0 {2f*cfac}
 .ic v(xt6.x)=0 v(xt6.y)={vdd} v(xt6.u)={vdd} v(xt6.w)=0 v(xt7.x)=0 v(xt7.y)={vdd} v(xt7.u)={vdd} v(xt7.w)=0
 .control
 * keep only what the figures read
-save v(p0) v(n0) i(vssr) i(vsrc)
+save v(p0) v(n0) v(vr) i(vssr) i(vsrc) i(vrh)
 * Step by the corner's name, as the loop decks take it: 2 ps, 125 a cycle at 4 GHz, and 1 ps at
 * ff, where the step collapses at 2 ps as the ring starts. At 4 and 5 ps the ring stalled after
 * the snapshot (ss 125 C).
@@ -166,6 +168,75 @@ echo "i_ring_ua = $&i_ring_ua"
 echo "f_ghz = $&f_ghz"
 echo "didv_per_v = $&didv_per_v"
 echo "didv_src_per_v = $&didv_src_per_v"
+
+* pre-tone window: nominal f and source current
+meas tran tn1 when v(p0)=v(n0) rise=3
+meas tran tn2 when v(p0)=v(n0) rise=15
+meas tran isn avg isr from=$&tn1 to=$&tn2
+let fnom = 12/(tn2 - tn1)
+meas tran vrm avg v(vr) from=5n to=25n
+set sfn = "$&fnom"
+set sisn = "$&isn"
+set svrm = "$&vrm"
+
+* frequency tone from the edges of p0 - n0
+let dd = v(p0) - v(n0) + $&vddc/2
+wrdata fm.dat dd
+shell ../../../bin/supply fm.dat $&vddc 5e-9 20e-9 100e6 50e6 5e-3 | grep -E '^tone_df_f_per_v'
+destroy
+
+* static run: vdd 10 mV up
+* vq is held here and in the .ac, because the model adds its path itself.
+alter Vstep dc = 0.01
+alter Vqs dc = -0.01
+tran $stp 4.6n 0 $stp
+meas tran ts1 when v(p0)=v(n0) rise=3
+meas tran ts2 when v(p0)=v(n0) rise=15
+meas tran iss avg i(Vsrc) from=$&ts1 to=$&ts2
+let fst = 12/(ts2 - ts1)
+let dfdi = (fst - $sfn)/(iss - $sisn)
+let rej_dc_tr = (fst/$sfn - 1)/0.01
+let di_dc_tr = (iss/$sisn - 1)/0.01
+let kvr_ghz_per_ma = dfdi/1e12
+let f_nom_ghz = $sfn/1e9
+echo "f_nom_ghz = $&f_nom_ghz"
+echo "kvr_ghz_per_ma = $&kvr_ghz_per_ma"
+echo "osc_rej_dc_tr = $&rej_dc_tr"
+echo "src_di_dc_tr = $&di_dc_tr"
+set sdfdi = "$&dfdi"
+destroy
+alter Vstep dc = 0
+alter Vqs dc = 0
+
+* .ac of the source into vr held at its running mean
+* The source current times the static run's df/dI gives df/f. The ring is not the .ac load,
+* because its operating point is the stalled ring, not the running one.
+alter Rrh = 1e-3
+alter Vrh dc = $svrm
+ac dec 10 1e3 1e8
+let isrc = i(Vsrc) + i(Vrh)
+let di = mag(isrc)/abs($sisn)
+let rej = mag(isrc)*$sdfdi/$sfn
+let rdeg = 180/pi*cph(isrc)
+meas ac src_di_1k find di at=1e3
+meas ac src_di_100m find di at=1e8
+meas ac osc_rej_1k find rej at=1e3
+meas ac osc_rej_100k find rej at=1e5
+meas ac osc_rej_300k find rej at=3e5
+meas ac osc_rej_1m find rej at=1e6
+meas ac osc_rej_3m find rej at=3e6
+meas ac osc_rej_10m find rej at=1e7
+meas ac osc_rej_30m find rej at=3e7
+meas ac osc_rej_100m find rej at=1e8
+meas ac osc_deg_1k find rdeg at=1e3
+meas ac osc_deg_100k find rdeg at=1e5
+meas ac osc_deg_300k find rdeg at=3e5
+meas ac osc_deg_1m find rdeg at=1e6
+meas ac osc_deg_3m find rdeg at=3e6
+meas ac osc_deg_10m find rdeg at=1e7
+meas ac osc_deg_30m find rdeg at=3e7
+meas ac osc_deg_100m find rdeg at=1e8
+wrdata rej.dat rej rdeg
 .endc
 .csparam vddc={vdd}
 .end

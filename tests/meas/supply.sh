@@ -1,7 +1,8 @@
 #!/bin/bash
 # supply tests
 # Clocks written by awk with their edges moved by known sinusoids: A at 100 MHz gives 2 A pp;
-# B at 250 MHz on a 4 GHz clock gives 20 log10(pi f0 B) dBc.
+# B at 250 MHz on a 4 GHz clock gives 20 log10(pi f0 B) dBc; A on a 5 mV tone gives 2 pi 100 MHz
+# A / 5 mV of df/f per volt.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 bin=$root/build/bin/supply
@@ -28,6 +29,8 @@ expect "5 ps at 100 MHz" "$out" sj_pp_ps 9.9 10.1
 expect "0.2 ps at 250 MHz" "$out" spur_dbc -52.2 -51.8
 expect "4 GHz" "$out" f_out_ghz 3.9999 4.0001
 expect "160 edges" "$out" edges 160 160
+out=$("$bin" "$work/a.dat" 0.7 10e-9 40e-9 100e6 250e6 5e-3)
+expect "5 ps at 100 MHz on a 5 mV tone: 0.628 /V" "$out" tone_df_f_per_v 0.622 0.634
 clock "$work/b.dat" 4e9 1 0.02 3
 out=$("$bin" "$work/b.dat" 0.7 10e-9 40e-9 100e6 250e6)
 expect "1 ps on a slower clock" "$out" sj_pp_ps 1.98 2.02
@@ -50,6 +53,7 @@ clock "$work/s.dat" 4e9 5 0.2 0 80
 refuse "an edge lost" "$work/s.dat" 0.7 10e-9 40e-9 100e6 250e6
 sed '50s/.*/1.2e-08 x/' "$work/a.dat" > "$work/g.dat"
 refuse "garbled row" "$work/g.dat" 0.7 10e-9 40e-9 100e6 250e6
+refuse "tone amplitude of 0" "$work/a.dat" 0.7 10e-9 40e-9 100e6 250e6 0
 refuse "five arguments" "$work/a.dat" 0.7 10e-9 40e-9 100e6
 
 [ "$fails" = 0 ] && echo "supply: all pass" || { echo "supply: $fails failed"; exit 1; }
