@@ -293,35 +293,49 @@ case "$bench" in
   supply)
     deck_prep 8n
 
+    # the tone: 100 MHz over 20 ns for the rows; with "tone NS" (make loop-tone, outside CI)
+    # 10 MHz over NS, and below 100 ns a stub that only runs the deck
+    ftone=100e6; span=20e-9; stub=
+    if [ "${2:-}" = tone ]; then
+      ftone=10e6; span=$(calc "${3:?usage: run.sh supply tone NS} * 1e-9")
+      awk -v s="$span" 'BEGIN { exit !(s < 100e-9) }' && stub=1
+    fi
+
     # the whole transistor deck in lock from the fit's lock point, the reference placed on the
-    # divider's first edge, with a 10 mV pp, 100 MHz tone on vdd from the start
-    say "whole transistor deck in lock: vc $vcl, 10 mV pp at 100 MHz on vdd, band bits buffered on it, 20 ns"
+    # divider's first edge, with a 10 mV pp tone on vdd from the start
+    say "whole transistor deck in lock: vc $vcl, 10 mV pp at $ftone Hz on vdd, band bits buffered on it, $span s"
     place=$("$bin/loopprep" place "$vdd" 2.5e-9 "$tref" 0 "$dref" "$ddiv" \
         p1.dat "$vc0" "$vf0" p2.dat "$vc2" "$vf0" "$vcl" "$vf0") \
       || { echo "run.sh: no placement of the reference and the release" >&2; exit 1; }
     read -r tref0 ten tdr <<< "$place"
     tcmp=$(calc "$ten - 30e-12 + $tref")   # the first compared reference edge
-    tend=$(calc "$tcmp + 20e-9")           # two tone periods, five reference cycles
+    tend=$(calc "$tcmp + $span")           # whole tone periods and reference cycles
     "$bin/loopprep" ic pre.dat start.dat "xtop.vc=$vcl" "xtop.xcore.dumpc=$vcl" > supply.ic
     # 1.25 ps: 200 steps a cycle at 4 GHz, for a jitter figure
     tmax=1.25p
     fill supply "$(calc "$tend + 0.3e-9")" "$ten" "$tdr" "$tref0" "v(refb) v(fdiv) v(xtop.vf) v(xtop.vc) v(clk0)"
     # band bits through kit buffers on the tone's vdd, as the logic drives them
-    sed -i -e 's/^vsup vdd 0 {vdd}$/vsup vdd 0 sin({vdd} 5m 100e6)/' \
+    sed -i -e "s/^vsup vdd 0 {vdd}\$/vsup vdd 0 sin({vdd} 5m $ftone)/" \
         -e 's/^rb\([0-4]\) b\([0-4]\)s band\([0-4]\) 1k$/xbb\1 0 vdd b\2s band\3 BUFx2_ASAP7_75t_R/' \
         -e "s/^meas tran i_vdd avg i(vsup) .*/meas tran i_vdd avg i(vsup) from=$tcmp to=$tend/" \
         -e 's/^wrdata supply.dat .*/&\nwrdata clk0.dat v(clk0)/' supply.sp
-    grep -q '^vsup vdd 0 sin' supply.sp && [ "$(grep -c '^xbb[0-4] 0 vdd b[0-4]s band[0-4] BUFx2_ASAP7_75t_R$' supply.sp)" = 5 ] \
+    grep -q "^vsup vdd 0 sin({vdd} 5m $ftone)" supply.sp && [ "$(grep -c '^xbb[0-4] 0 vdd b[0-4]s band[0-4] BUFx2_ASAP7_75t_R$' supply.sp)" = 5 ] \
       && grep -q "from=$tcmp to=$tend" supply.sp && grep -q '^wrdata clk0.dat' supply.sp \
       || { echo "run.sh: no supply line, band bit buffers, power measure or clk0 file to set in supply.sp" >&2; exit 1; }
     spice supply.sp supply.log
+    if [ -n "$stub" ]; then
+      say "stub: the deck ran to $tend s; no jitter figure"
+      echo "tone_stub_ns = $(calc "$tend * 1e9")"
+      exit 0
+    fi
     sed -n 's/^power_mw *= *\([-+0-9.eE]*\).*/power_mw = \1/p' supply.log
-    "$bin/supply" clk0.dat "$vdd" "$tcmp" 20e-9 100e6 250e6
-    # in lock: five divider edges in the five reference cycles, the phase error within 100 ps
-    "$bin/loopprep" tr supply.dat "$vdd" "$ten" "$tref" lock_supply.dat 5 | sed -n 's/^tr_\(edges\|err_first_ps\|err_last_ps\) /lock_\1 /p' > lock.out
+    "$bin/supply" clk0.dat "$vdd" "$tcmp" "$span" "$ftone" 250e6
+    # in lock: a divider edge in every reference cycle, the phase error within 100 ps
+    ncyc=$(awk -v s="$span" -v t="$tref" 'BEGIN { printf "%d", s / t + 0.5 }')
+    "$bin/loopprep" tr supply.dat "$vdd" "$ten" "$tref" lock_supply.dat "$ncyc" | sed -n 's/^tr_\(edges\|err_first_ps\|err_last_ps\) /lock_\1 /p' > lock.out
     cat lock.out
-    awk '$1 == "lock_edges" { e = $3 } $1 == "lock_err_last_ps" { x = $3 } END { exit !(e == 5 && x < 100 && x > -100) }' lock.out \
-      || { echo "run.sh: the deck did not hold lock over the five cycles" >&2; exit 1; }
+    awk -v n="$ncyc" '$1 == "lock_edges" { e = $3 } $1 == "lock_err_last_ps" { x = $3 } END { exit !(e == n && x < 100 && x > -100) }' lock.out \
+      || { echo "run.sh: the deck did not hold lock over the $ncyc cycles" >&2; exit 1; }
     ;;
   model)
     bash "$root/benches/model/run.sh" "$dir"

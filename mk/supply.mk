@@ -9,3 +9,19 @@ build/bin/sj_unit: tests/model/sj_unit.cpp $(MODEL_OBJ) $(VL_LIB) $(wildcard mod
 sj-test: build/bin/sj_unit
 	@mkdir -p build/model-test
 	build/bin/sj_unit
+
+# One transistor loop run at tt with a 10 mV pp, 10 MHz tone on vdd for TONE_NS (outside CI;
+# about 14 CPU s a simulated ns), beside the model's 10 MHz figure from a model bench run at tt.
+# loop-tone-stub runs the same deck for 2 ns and prints no figure.
+MODEL_RUN ?= build/command/model/tt/work
+TONE_NS ?= 200
+loop-tone: tools
+	@test -s $(MODEL_RUN)/sj.out || { echo "loop-tone: no $(MODEL_RUN)/sj.out; run benches/command.sh model tt first" >&2; exit 1; }
+	benches/command.sh supply tt tone $(TONE_NS) | tee build/loop_tone.out
+	@awk '$$1 == "sj_pp_ps" { print "loop_tone_pp_ps = " $$3 }' build/loop_tone.out | grep . \
+	  || { echo "loop-tone: no sj_pp_ps from the loop run" >&2; exit 1; }
+	@awk '$$1 == "sj_10m_pp_ps" { print "model_10m_pp_ps = " $$3 }' $(MODEL_RUN)/sj.out | grep . \
+	  || { echo "loop-tone: no sj_10m_pp_ps in $(MODEL_RUN)/sj.out" >&2; exit 1; }
+
+loop-tone-stub: tools
+	benches/command.sh supply tt tone 2

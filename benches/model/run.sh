@@ -108,5 +108,6 @@ if grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|failed!' supply/supply.log |
   echo "model: supply.sp did not run clean (see $run/supply/supply.log)" >&2; exit 1
 fi
 awk 'NF == 4 { print $1, $2, $4 }' supply/rej.dat > supply/rejection.txt
-"$bin/dolmen_model" sj params.txt supply/rejection.txt 250e6 2> sj.log \
+"$bin/dolmen_model" sj params.txt supply/rejection.txt 250e6 > sj.out 2> sj.log \
   || { tail -5 sj.log >&2; echo "model: sj failed" >&2; exit 1; }
+cat sj.out
