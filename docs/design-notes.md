@@ -3632,6 +3632,77 @@ coarse path's tail). Attempts are numbered within each part.
 
 ### Rejection, supply jitter and the noise basis in the benches and the model
 
+The srcsupply bench keeps its 100 MHz ring-current row and now also gives the whole
+oscillator's rejection, df/f per volt of vdd, from 1 kHz to 100 MHz at the band it picks. A 1 kHz
+tone cannot be a transient, so the curve is an .ac of vco_src's output current (with the bias and
+the band bits through kit buffers on vdd) into vr held at the ring's running mean, times the
+ring's df/dI. The df/dI comes from a static run with vdd 10 mV up against the tone run's first
+5 ns, which has no tone yet. vq is held in the static run and the .ac, so the curve leaves out
+vq's path, which the model adds from lf_fine's own network. The ring is not the .ac load, because
+its DC operating point is the stalled ring (p0 = n0 at 0.21 V at tt), not the running one.
+
+The model bench runs the same .ac (benches/model/supply.sp) at the noise benches' operating
+point, takes the ring's df/dI from their ISF (kvr), and `dolmen_model sj` puts the sum of the
+oscillator's rejection and Kf times vq's path (vf per volt of vdd with no pump current) through
+1 / (s (1 + Ls)). Its row sj_sweep is the worst of the seven tones for a 10 mV pp tone at 4.0 GHz.
+
+130. srcsupply bench: rejection at every tone. `benches/block.sh src_supply CORNER` on the deck of
+    7b99a37 (schematic; the tt run printed df/dI in the wrong unit, fixed on that commit, the
+    rest is the same deck). df/f per volt from the .ac, with the transient checks:
+
+    | figure | tt | ss | ff |
+    |---|---|---|---|
+    | band, f (GHz) | 9, 3.976 | 9, 3.927 | 5, 3.791 |
+    | didv_per_v (row, limit 0.2 /V) | 0.101 | 0.144 | 0.092 |
+    | df/f per volt at 1 kHz / 100 kHz / 300 kHz | 0.709 / 0.502 / 0.239 | 0.804 / 0.471 / 0.234 | 0.622 / 0.523 / 0.292 |
+    | df/f per volt at 1 / 3 / 10 MHz | 0.113 / 0.088 / 0.068 | 0.158 / 0.131 / 0.099 | 0.114 / 0.071 / 0.056 |
+    | df/f per volt at 30 / 100 MHz | 0.057 / 0.043 | 0.086 / 0.060 | 0.046 / 0.040 |
+    | static run: df/f per volt (DC) | 0.708 | 0.797 | 0.622 |
+    | source dI/I per volt, DC: .ac / static run | 1.148 / 1.145 | 1.391 / 1.378 | 0.931 / 0.931 |
+    | source dI/I per volt, 100 MHz: .ac / tone run | 0.069 / 0.071 | 0.104 / 0.108 | 0.059 / 0.061 |
+    | df/f per volt, 100 MHz, from the tone run's edges | 0.014 | 0.035 | 0.023 |
+    | ring df/dI (GHz/mA): static run / noise benches' ISF | 4.36 / 4.60 | 4.12 / 4.22 | 4.52 / 4.73 |
+    | CPU s (a loaded machine) | 88 | 85 | 161 |
+
+    The .ac agrees with the transients on the source current at DC (within 1 %) and at 100 MHz
+    (within 4 %). The ring's frequency tone at 100 MHz, fitted to the edges of the tone run
+    (meas/supply with the tone's amplitude), is only 0.33 (tt), 0.58 (ss) and 0.57 (ff) of the
+    .ac current times df/dI, so the curve is high at 30 and 100 MHz. Why the ring does not
+    follow its current there has not been found. The low tones, which set the row, rest on the
+    DC end, where the static run agrees.
+131. Model: supply jitter and the row sj_sweep (max 10 ps pp): not met. `MODEL_JOBS=3
+    PARAMS_JOBS=2 RUN_SLOTS=2 benches/command.sh model CORNER` on d3dae95 (model, on the
+    schematic's parameters at the corner), 10 mV pp, ps pp:
+
+    | tone (MHz) | 0.1 | 0.3 | 1 | 3 | 10 | 30 | 100 |
+    |---|---|---|---|---|---|---|---|
+    | tt | 33.6 | **41.2** | 33.3 | 22.7 | 10.9 | 3.6 | 0.76 |
+    | ss | 66.4 | **73.0** | 62.3 | 44.2 | 17.5 | 5.5 | 1.07 |
+    | ff | 17.9 | **27.8** | 24.8 | 16.4 | 8.4 | 3.1 | 0.74 |
+
+    The oscillator's own term is most of it: at 0.3 MHz its df/f is 0.249 /V at tt against
+    0.044 /V through vq's path. The worst tone is 0.3 MHz at every corner, above the coarse zero
+    (about 0.36 MHz) and far below the bandwidth. The cause is the band bias's vdd term, which
+    nb's filter removes only above about 100 kHz. The bias redesign follows, so the row stands on
+    signoff/pending. The supply deck (transistors, 100 MHz tone) gives 1.17 ps pp at tt where the
+    model gives 0.76 ps, so at 100 MHz the loop's other blocks add to the oscillator's share.
+    The model bench's CPU was 305.7, 299.1 and 336.2 s at tt, ss and ff (CI run of 9b3b535:
+    337.2, 351.2 and 357.4 s, a more loaded machine); the supply deck costs about a second.
+132. make loop-tone: the supply bench's deck with a 10 mV pp, 10 MHz tone (`benches/run.sh
+    supply tone NS`), printed beside the model's 10 MHz figure. `make loop-tone-stub` on d3dae95 built the deck with the tone line and the band
+    bits' kit buffers on vdd and ran it to 8.64 ns (2 ns after the first compared reference
+    edge), 6.5 CPU minutes with the preparation runs, and printed no jitter figure, as a stub
+    should. The 200 ns run has not
+    been run.
+
+Failures on the way, each fixed in the same commit:
+
+- A `let` on a vector of a plot already destroyed, and a current left out of `save`, each end in
+  ngspice's "RHS invalid", and every later measure fails. The deck keeps its scalars as strings
+  across plots and saves i(vrh).
+- The model's supply deck first wrote a band level as `1*0.70`, which is not a SPICE number.
+  The script now writes the level itself.
+
 ## Logic flow
 
 dolmen_ctrl is placed and routed by the kit's stock OpenROAD flow scripts (platform asap7) from
