@@ -3647,8 +3647,7 @@ oscillator's rejection and Kf times vq's path (vf per volt of vdd with no pump c
 1 / (s (1 + Ls)). Its row sj_sweep is the worst of the seven tones for a 10 mV pp tone at 4.0 GHz.
 
 130. srcsupply bench: rejection at every tone. `benches/block.sh src_supply CORNER` on the deck of
-    7b99a37 (schematic; the tt run printed df/dI in the wrong unit, fixed on that commit, the
-    rest is the same deck). df/f per volt from the .ac, with the transient checks:
+    7b99a37 (schematic). df/f per volt from the .ac, with the transient checks:
 
     | figure | tt | ss | ff |
     |---|---|---|---|
