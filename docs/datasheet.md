@@ -187,6 +187,12 @@ offset of the pumps (design notes, section Pump matching and static offset). The
 settle (`make loop-full`, hand run at tt on commit 17434d7, before the noise redesign) sits near
 -29 ps, 29.6 ps at most over its last ten of 50 cycles, so it did not come within 20 ps.
 
+The loop suppresses a supply tone least between its coarse zero (about 0.36 MHz at tt) and its
+bandwidth, and the oscillator follows vdd there through the band bias, so a tone near 0.3 MHz
+gives the most jitter. The plot is made by `make sj-plot` from the model bench's runs.
+
+![Supply jitter by tone](img/sj_sweep.png)
+
 The random jitter splits by source as follows (model estimate, BSIM-CMG default noise parameters,
 model bench on commit 4b62e49 before the tap buffer's merge):
 
