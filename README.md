@@ -151,6 +151,11 @@ a kick (about an hour, outside CI):
     benches/command.sh pumpmm tt
     make loop-full CORNER=tt
 
+The whole transistor deck in lock under a 10 MHz supply tone for 200 ns, beside the model's figure
+at that tone (outside CI, after a model bench run at tt, about an hour of CPU; not run yet):
+
+    make loop-tone
+
 The doubled-wire report (docs/wire_report.md) is generated from a signoff run and about 30
 minutes of hand runs at tt at both wire loads:
 
