@@ -152,7 +152,7 @@ a kick (about an hour, outside CI):
     make loop-full CORNER=tt
 
 The whole transistor deck in lock under a 10 MHz supply tone for 200 ns, beside the model's figure
-at that tone (outside CI, after a model bench run at tt, about an hour of CPU; not run yet):
+at that tone (outside CI, after a model bench run at tt; an estimated one to two CPU hours, not run yet):
 
     make loop-tone
 
