@@ -11,7 +11,8 @@ sj-test: build/bin/sj_unit
 	build/bin/sj_unit
 
 # One transistor loop run at tt with a 10 mV pp, 10 MHz tone on vdd for TONE_NS (outside CI;
-# about 14 CPU s a simulated ns), beside the model's 10 MHz figure from a model bench run at tt.
+# an estimated one to two CPU hours at 200 ns), beside the model's 10 MHz figure from a model
+# bench run at tt.
 # loop-tone-stub runs the same deck for 2 ns and prints no figure.
 MODEL_RUN ?= build/command/model/tt/work
 TONE_NS ?= 200
