@@ -40,14 +40,16 @@ Rrh vrs vrh 1e15
 Vrh vrh 0 0
 xs vdd 0 b0 b1 b2 b3 b4 vc vf nb vrs vco_src
 xr vr vssr p0 p1 p2 p3 n0 n1 n2 n3 vco_ring
-xt0 vdd 0 p0 n0 clk0 tapbuf
-xt1 vdd 0 p1 n1 clk45 tapbuf
-xt2 vdd 0 p2 n2 clk90 tapbuf
-xt3 vdd 0 p3 n3 clk135 tapbuf
-xt4 vdd 0 n0 p0 clk180 tapbuf
-xt5 vdd 0 n1 p1 clk225 tapbuf
-xt6 vdd 0 n2 p2 clk270 tapbuf
-xt7 vdd 0 n3 p3 clk315 tapbuf
+* the taps' own feed, stepped alone in the taps' run
+Vtap vddt vdd 0
+xt0 vddt 0 p0 n0 clk0 tapbuf
+xt1 vddt 0 p1 n1 clk45 tapbuf
+xt2 vddt 0 p2 n2 clk90 tapbuf
+xt3 vddt 0 p3 n3 clk135 tapbuf
+xt4 vddt 0 n0 p0 clk180 tapbuf
+xt5 vddt 0 n1 p1 clk225 tapbuf
+xt6 vddt 0 n2 p2 clk270 tapbuf
+xt7 vddt 0 n3 p3 clk315 tapbuf
 
 * loads: 20 fF lanes, 2 fF divider inputs
 Cl0 clk0 0 {20f*cfac}
@@ -185,6 +187,19 @@ wrdata fm.dat dd
 shell ../../../bin/supply fm.dat $&vddc 5e-9 20e-9 100e6 50e6 5e-3 | grep -E '^tone_df_f_per_v'
 destroy
 
+* taps' run: the taps' vdd 10 mV up, the rest quiet
+alter Vtap dc = 0.01
+tran $stp 4.6n 0 $stp
+meas tran tt1 when v(p0)=v(n0) rise=3
+meas tran tt2 when v(p0)=v(n0) rise=15
+let fta = 12/(tt2 - tt1)
+let taps_dc = (fta/$sfn - 1)/0.01
+echo "osc_taps_dc_per_v = $&taps_dc"
+set sfta = "$&fta"
+set staps = "$&taps_dc"
+destroy
+alter Vtap dc = 0
+
 * static run: vdd 10 mV up
 * vq is held here and in the .ac, because the model adds its path itself.
 alter Vstep dc = 0.01
@@ -194,7 +209,8 @@ meas tran ts1 when v(p0)=v(n0) rise=3
 meas tran ts2 when v(p0)=v(n0) rise=15
 meas tran iss avg i(Vsrc) from=$&ts1 to=$&ts2
 let fst = 12/(ts2 - ts1)
-let dfdi = (fst - $sfn)/(iss - $sisn)
+* the ring's df/dI without the taps' share
+let dfdi = (fst - $sfta)/(iss - $sisn)
 let rej_dc_tr = (fst/$sfn - 1)/0.01
 let di_dc_tr = (iss/$sisn - 1)/0.01
 let kvr_ghz_per_ma = dfdi/1e12
@@ -209,15 +225,16 @@ alter Vstep dc = 0
 alter Vqs dc = 0
 
 * .ac of the source into vr held at its running mean
-* The source current times the static run's df/dI gives df/f. The ring is not the .ac load,
-* because its operating point is the stalled ring, not the running one.
+* The source current times the ring's df/dI, plus the taps' term, gives df/f. The ring is not
+* the .ac load, because its operating point is the stalled ring, not the running one.
 alter Rrh = 1e-3
 alter Vrh dc = $svrm
 ac dec 10 1e3 1e8
 let isrc = i(Vsrc) + i(Vrh)
 let di = mag(isrc)/abs($sisn)
-let rej = mag(isrc)*$sdfdi/$sfn
-let rdeg = 180/pi*cph(isrc)
+let rejc = isrc*$sdfdi/$sfn + $staps
+let rej = mag(rejc)
+let rdeg = 180/pi*cph(rejc)
 meas ac src_di_1k find di at=1e3
 meas ac src_di_100m find di at=1e8
 meas ac osc_rej_1k find rej at=1e3
