@@ -86,7 +86,8 @@ echo "model: random jitter estimate (from BSIM-CMG's default noise parameters; t
   || { tail -5 rj.log >&2; echo "model: rj failed" >&2; exit 1; }
 
 # supply jitter: the source's .ac into held vr at the noise benches' operating point and ring
-# slope, then the loop at 250 MHz
+# slope, the taps' own term from two short ring runs, then the loop at 250 MHz
+# The ring runs at 1 ps at ff, where 2 ps collapses as it starts (srcsupply bench).
 echo "model: supply rejection at 4.0 GHz and supply jitter" >&2
 mkdir -p supply
 cp header.spice cells.spice supply/
@@ -99,7 +100,9 @@ kvr=$(awk '$1 == "kvr_ghz_per_ma" { print $3 * 1e12 }' noise.out)
 f0=$(awk '$1 == "isf_f_ghz" { print $3 * 1e9 }' noise.out)
 [ -n "$vdd" ] && [ -n "$band" ] && [ -n "$vc" ] && [ -n "$vm" ] && [ -n "$vr" ] && [ -n "$kvr" ] && [ -n "$f0" ] \
   || { echo "model: no vdd, band, vc, vm, vr, ring slope or f0 for the supply deck" >&2; exit 1; }
-sed -e "s/@VC@/$vc/; s/@VF@/$vm/; s/@VR@/$vr/; s/@KVR@/$kvr/; s/@F0@/$f0/" \
+step=2p
+[ "$(awk '$1 == "corner" { print $2 }' params.txt)" != ff ] || step=1p
+sed -e "s/@VC@/$vc/; s/@VF@/$vm/; s/@VR@/$vr/; s/@KVR@/$kvr/; s/@F0@/$f0/; s/@STEP@/$step/g" \
     $(for k in 0 1 2 3 4; do echo "-e s/@B$k@/$( (( (band >> k) & 1 )) && echo "$vdd" || echo 0)/"; done) \
     "$here/supply.sp" > supply/supply.sp
 ( cd supply && SPICE_USERINIT_DIR=${SPICE_USERINIT_DIR:-$root/build/spice} slot ngspice -b supply.sp > supply.log 2>&1 ) \
@@ -107,6 +110,7 @@ sed -e "s/@VC@/$vc/; s/@VF@/$vm/; s/@VR@/$vr/; s/@KVR@/$kvr/; s/@F0@/$f0/" \
 if grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|failed!' supply/supply.log || ! grep -q '^supply_done = 1' supply/supply.log; then
   echo "model: supply.sp did not run clean (see $run/supply/supply.log)" >&2; exit 1
 fi
+grep -E '^supply_taps_dc_per_v = ' supply/supply.log
 awk 'NF == 4 { print $1, $2, $4 }' supply/rej.dat > supply/rejection.txt
 "$bin/dolmen_model" sj params.txt supply/rejection.txt 250e6 > sj.out 2> sj.log \
   || { tail -5 sj.log >&2; echo "model: sj failed" >&2; exit 1; }
