@@ -3666,9 +3666,9 @@ oscillator's rejection and Kf times vq's path (vf per volt of vdd with no pump c
     The .ac agrees with the transients on the source current at DC (within 1 %) and at 100 MHz
     (within 4 %). The ring's frequency tone at 100 MHz, fitted to the edges of the tone run
     (meas/supply with the tone's amplitude), is only 0.33 (tt), 0.58 (ss) and 0.57 (ff) of the
-    .ac current times df/dI, so the curve is high at 30 and 100 MHz. Why the ring does not
-    follow its current there has not been found. The low tones, which set the row, rest on the
-    DC end, where the static run agrees.
+    .ac current times df/dI, so the curve is high at 30 and 100 MHz. The cause is the taps'
+    own supply term (attempt 133). The low tones, which set the row, rest on the DC end, where
+    the static run agrees.
 131. Model: supply jitter and the row sj_sweep (max 10 ps pp): not met. `MODEL_JOBS=3
     PARAMS_JOBS=2 RUN_SLOTS=2 benches/command.sh model CORNER` on d3dae95 (model, on the
     schematic's parameters at the corner), 10 mV pp, ps pp:
@@ -3693,6 +3693,33 @@ oscillator's rejection and Kf times vq's path (vf per volt of vdd with no pump c
     edge), 6.5 CPU minutes with the preparation runs, and printed no jitter figure, as a stub
     should. The 200 ns run has not
     been run.
+
+133. srcsupply bench: the taps' own supply term. Two variants of the deck by hand at tt on
+    7b99a37, with the taps on a vdd of their own, found that term. With only the taps' vdd
+    carrying the 100 MHz tone the ring's frequency tone was 0.047 /V, and with only the taps' vdd
+    10 mV up the ring ran 0.050 /V slow. The static run had folded that into the ring's df/dI,
+    and at 100 MHz it cancels most of the source's path. The deck now steps the taps' feed
+    alone (Vtap), keeps it out of df/dI and adds it to the .ac curve. `benches/block.sh
+    src_supply CORNER` on 8c3b134 (schematic), df/f per volt:
+
+    | figure | tt | ss | ff |
+    |---|---|---|---|
+    | taps' term at DC | -0.050 | -0.042 | -0.052 |
+    | ring df/dI without it (GHz/mA), against the ISF | 4.67 / 4.60 | 4.33 / 4.22 | 4.90 / 4.73 |
+    | 1 kHz / 100 kHz / 300 kHz | 0.709 / 0.499 / 0.228 | 0.805 / 0.465 / 0.215 | 0.622 / 0.522 / 0.287 |
+    | 1 / 3 / 10 MHz | 0.086 / 0.051 / 0.030 | 0.129 / 0.100 / 0.065 | 0.098 / 0.040 / 0.019 |
+    | 30 / 100 MHz | 0.016 / 0.0072 | 0.050 / 0.023 | 0.0081 / 0.010 |
+    | 100 MHz from the tone run's edges | 0.014 | 0.035 | 0.023 |
+    | didv_per_v (row) | 0.101499 | 0.143532 | 0.091714 |
+    | CPU s | 116 | 112 | 188 |
+
+    The ring's df/dI now agrees with the noise benches' ISF within 4 %, and the DC end with the
+    static run within 1 %. At 100 MHz the curve is now 0.5 (tt), 0.65 (ss) and 0.45 (ff) of the
+    tone run's edges, since two terms of near equal size cancel there; the row's tones are far
+    below. The row src_supply_rejection moved in its fourth digit at ff (0.091678 to 0.091714),
+    from the new 0 V source. The bench's CPU rose by about a quarter with the taps' run.
+    `dolmen_model sj` on the model bench's parameters of d3dae95 and these curves gives 37.3 (tt),
+    63.1 (ss) and 24.8 ps pp (ff) at 0.3 MHz.
 
 Failures on the way, each fixed in the same commit:
 
