@@ -68,7 +68,7 @@ ff -40 C and the CI's length", explains each move.
 | drift_lock_held, drift_searches, drift_error, drift_vc_margin (own) | held; 0 searches; <= 20 ps; >= 0 V | held with no search at every corner; largest error 0.99 (tt), 2.22 (ss), 0.71 ps (ff); coarse window left 0.104, 0.080, 0.142 V | held, 0; 0.95, 1.96, 0.73 ps; 0.109, 0.081, 0.101 V | tt, ss, ff | model bench: a locked loop through a 50 K die-temperature ramp on the osc and pump tables of both temperatures (model) |
 | random_jitter | <= 5 ps (stretch 4 ps) | 2.30 (tt), 2.67 (ss), 2.02 ps (ff) | 2.33, 2.57, 2.04 | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise with BSIM-CMG's default noise parameters (model) |
 | supply_jitter | <= 10 ps pp | 1.16 (tt), 1.31 (ss), 1.10 ps (ff), at 1.25 ps steps | 1.33, 1.44, 1.23 | tt, ss, ff | supply bench, whole transistor deck in lock, band bits through kit buffers (schematic) |
-| sj_sweep (own) | <= 10 ps pp | **41.2 (tt), 73.0 (ss), 27.8 ps pp (ff), each at 0.3 MHz: not met** | not built | tt, ss, ff | model bench, hand runs of d3dae95: a 10 mV pp vdd tone at 0.1 to 100 MHz through the sampled loop, on the oscillator's rejection from an .ac of its source (model); on the pending list |
+| sj_sweep (own) | <= 10 ps pp | **36.6 (tt), 64.6 (ss), 25.2 ps pp (ff), each at 0.3 MHz: not met** | not built | tt, ss, ff | model bench, hand runs of 7cd7f20: a 10 mV pp vdd tone at 0.1 to 100 MHz through the sampled loop, on the oscillator's rejection from an .ac of its source and the taps' own term (model); on the pending list |
 | ref_spur | <= -30 dBc (stretch -35) | -64.1 (tt), -68.7 (ss), -54.7 dBc (ff) | -61.7, -66.1, -53.7 | tt, ss, ff | supply bench (schematic) |
 | power | <= 13 mW | 1.97 mW at tt, averaged over ten reference cycles in lock, the taps' dummy lanes included (the transistor deck; the logic is not in it, its budget is 0.5 mW) | 1.65 | tt | supply bench (schematic) |
 | quad_error | <= 4 deg | 3.31 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 3.41 deg with every wire load doubled (stretch row) | 3.36, 3.55 | tt | quad bench (schematic, 2 ps steps, each seed from the nominal run's running state) |

@@ -176,7 +176,7 @@ testbench, 250 MHz) lock falls and lol rises within 300 ns of the reference stop
 | oscillator alone, largest frequency change from its start | <= 0.1 % (project's row) | 0.018 % | 0.057 % | 0.026 % | loop bench, oscillator alone (schematic) |
 | oscillator f, kc, kf at the bench's preset | | 4.015 GHz, 3.73 GHz/V, 376 MHz/V | | | loop bench, oscillator alone (schematic) |
 | supply tone 10 mV pp at 100 MHz: jitter / reference spur | <= 10 ps pp / <= -30 dBc | 1.16 ps pp / -64.1 dBc | 1.31 ps pp / -68.7 dBc | 1.10 ps pp / -54.7 dBc | supply bench at 1.25 ps steps, CI run of f777742 (schematic) |
-| supply tone 10 mV pp, worst of 0.1 to 100 MHz (at 0.3 MHz at every corner) | <= 10 ps pp (project's row) | **41.2 ps pp** | **73.0 ps pp** | **27.8 ps pp** | model bench, hand runs of d3dae95 (model); not met |
+| supply tone 10 mV pp, worst of 0.1 to 100 MHz (at 0.3 MHz at every corner) | <= 10 ps pp (project's row) | **36.6 ps pp** | **64.6 ps pp** | **25.2 ps pp** | model bench, hand runs of 7cd7f20 (model); not met |
 | whole transistor deck's supply power in lock | <= 13 mW at tt | 1.97 mW | 1.77 mW | 2.35 mW | supply bench, CI run of f777742, the taps' dummy lanes included (schematic) |
 
 The figures are from the fresh-clone CI run of commit a32f926 (model, loop and supply benches), except the
@@ -222,7 +222,7 @@ tap_duty gives the ss and ff figures without mismatch (Blocks, below).
 | bands reaching 3.6 / 4.0 / 4.4 GHz, wire 1 | 7 / 7 / 8 | 8 / 7 / 8 | 7 / 7 / 7 | osc bench, hand runs of the noise redesign before the tap buffer's merge (schematic) |
 | Kc, Kf at the band nearest 4.0 GHz | 4024.1 MHz/V, 400.0 MHz/V | 2709.8 MHz/V, 271.2 MHz/V | 5751.0 MHz/V, 576.9 MHz/V | the same runs |
 | lowest / highest frequency over all bands | 1.7356 / 7.0488 GHz | 1.8041 / 5.9551 GHz | 1.7764 / 8.2992 GHz | the same runs |
-| oscillator df/f per volt of vdd at 1 kHz / 0.3 / 1 / 10 / 100 MHz, vq held | | 0.71 / 0.24 / 0.11 / 0.068 / 0.043 | 0.80 / 0.23 / 0.16 / 0.099 / 0.060 | 0.62 / 0.29 / 0.11 / 0.056 / 0.040 | srcsupply bench, hand runs of 7b99a37 (.ac of the source times the ring's df/dI, schematic) |
+| oscillator df/f per volt of vdd at 1 kHz / 0.3 / 1 / 10 / 100 MHz, vq held | | 0.71 / 0.23 / 0.086 / 0.030 / 0.0072 | 0.80 / 0.22 / 0.13 / 0.065 / 0.023 | 0.62 / 0.29 / 0.098 / 0.019 / 0.010 | srcsupply bench, hand runs of 8c3b134 (.ac of the source times the ring's df/dI, plus the taps' own term, schematic) |
 
 The Kc and Kf figures above come from the osc bench's first reduction, which read the ring's
 operating point on the source's 25 mV grid and gave both gains 11 to 12 % high; transients of the

@@ -3721,6 +3721,25 @@ oscillator's rejection and Kf times vq's path (vf per volt of vdd with no pump c
     `dolmen_model sj` on the model bench's parameters of d3dae95 and these curves gives 37.3 (tt),
     63.1 (ss) and 24.8 ps pp (ff) at 0.3 MHz.
 
+134. Model bench with the taps' term: sj_sweep still not met. The model's supply deck now runs
+    the ring and taps twice for 4.6 ns (nominal, and the taps' vdd 10 mV up alone) and adds the
+    taps' term to the source's .ac curve. `MODEL_JOBS=3 PARAMS_JOBS=2 RUN_SLOTS=2
+    benches/command.sh model CORNER` on 7cd7f20 (model), 10 mV pp, ps pp:
+
+    | tone (MHz) | 0.1 | 0.3 | 1 | 3 | 10 | 30 | 100 |
+    |---|---|---|---|---|---|---|---|
+    | tt (taps' term -0.050 /V) | 31.2 | **36.6** | 25.5 | 14.3 | 4.94 | 1.00 | 0.13 |
+    | ss (-0.041 /V) | 62.4 | **64.6** | 50.4 | 33.1 | 11.3 | 3.14 | 0.42 |
+    | ff (-0.052 /V) | 16.6 | **25.2** | 20.1 | 11.2 | 3.96 | 0.79 | 0.18 |
+
+    The worst tone is still 0.3 MHz, 2.5 to 6.5 times the row. The model's 10 MHz figure at tt
+    (4.94 ps pp) is about twice what the review's transistor loop run gave over 200 ns (2.49 ps
+    pp, still growing), and at 100 MHz the model (0.13 ps pp) is far below the supply bench's
+    1.17 ps pp, so other blocks than the oscillator carry most of the 100 MHz figure. CPU 339.6,
+    352.2 and 374.9 s at tt, ss and ff (305.7, 299.1 and 336.2 s without the ring runs, same
+    machine, other helpers' runs beside them; the CI run of 9b3b535 gave 337.2, 351.2 and
+    357.4 s).
+
 Failures on the way, each fixed in the same commit:
 
 - A `let` on a vector of a plot already destroyed, and a current left out of `save`, each end in
