@@ -107,7 +107,7 @@ sed -e "s/@VC@/$vc/; s/@VF@/$vm/; s/@VR@/$vr/; s/@KVR@/$kvr/; s/@F0@/$f0/; s/@ST
     "$here/supply.sp" > supply/supply.sp
 ( cd supply && SPICE_USERINIT_DIR=${SPICE_USERINIT_DIR:-$root/build/spice} slot ngspice -b supply.sp > supply.log 2>&1 ) \
   || { tail -5 supply/supply.log >&2; echo "model: ngspice failed on supply.sp" >&2; exit 1; }
-if grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|failed!' supply/supply.log || ! grep -q '^supply_done = 1' supply/supply.log; then
+if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' supply/supply.log || ! grep -q '^supply_done = 1' supply/supply.log; then
   echo "model: supply.sp did not run clean (see $run/supply/supply.log)" >&2; exit 1
 fi
 grep -E '^supply_taps_dc_per_v = ' supply/supply.log

@@ -3688,12 +3688,13 @@ oscillator's rejection and Kf times vq's path (vf per volt of vdd with no pump c
     The model bench's CPU was 305.7, 299.1 and 336.2 s at tt, ss and ff (CI run of 9b3b535:
     337.2, 351.2 and 357.4 s, a more loaded machine); the supply deck costs about a second.
 132. make loop-tone: the supply bench's deck with a 10 mV pp, 10 MHz tone (`benches/run.sh
-    supply tone NS`), printed beside the model's 10 MHz figure. `make loop-tone-stub` on d3dae95 built the deck with the tone line and the band
-    bits' kit buffers on vdd and ran it to 8.64 ns (2 ns after the first compared reference
-    edge), 6.5 CPU minutes with the preparation runs, and printed no jitter figure, as a stub
-    should. The 200 ns run has not
-    been run.
-
+    supply tone NS`), printed beside the model's 10 MHz figure. `make loop-tone-stub` on d3dae95
+    built the deck with the tone line and the band bits' kit buffers on vdd and ran it to
+    8.64 ns (2 ns after the first compared reference edge), in 6.5 CPU minutes with the
+    preparation runs, and printed no jitter figure, as a stub should. The 200 ns run has not
+    been run. The rows' path is unchanged: `RUN_SLOTS=2 benches/command.sh supply tt` on
+    ed5dc32 gave the CI run of 9b3b535's figures to the last digit (1.1666 ps pp, -65.98 dBc,
+    1.969 mW, 5 edges) in 757.2 CPU s.
 133. srcsupply bench: the taps' own supply term. Two variants of the deck by hand at tt on
     7b99a37, with the taps on a vdd of their own, found that term. With only the taps' vdd
     carrying the 100 MHz tone the ring's frequency tone was 0.047 /V, and with only the taps' vdd
