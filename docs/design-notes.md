@@ -3720,7 +3720,8 @@ oscillator's rejection and Kf times vq's path (vf per volt of vdd with no pump c
     below. The row src_supply_rejection moved in its fourth digit at ff (0.091678 to 0.091714),
     from the new 0 V source. The bench's CPU rose by about a quarter with the taps' run.
     `dolmen_model sj` on the model bench's parameters of d3dae95 and these curves gives 37.3 (tt),
-    63.1 (ss) and 24.8 ps pp (ff) at 0.3 MHz.
+    63.1 (ss) and 24.8 ps pp (ff) at 0.3 MHz. With the fault vco_src_hold_caps_to_vss patched
+    into a copy of the circuits, the deck of 83c0e87 ran clean at tt and gave 7.21 /V on the row.
 
 134. Model bench with the taps' term: sj_sweep still not met. The model's supply deck now runs
     the ring and taps twice for 4.6 ns (nominal, and the taps' vdd 10 mV up alone) and adds the
