@@ -62,6 +62,7 @@ sections "CI failure at ff -40 C and the CI's length" and "The quad bench's CPU"
 | drift_lock_held, drift_searches, drift_error, drift_vc_margin (own) | held; 0 searches; <= 20 ps; >= 0 V | held with no search at every corner; largest error 1.07 (tt), 2.36 (ss), 0.82 ps (ff); coarse window left 0.104, 0.080, 0.142 V | held, 0; 0.95, 1.96, 0.73 ps; 0.109, 0.081, 0.101 V | tt, ss, ff | model bench: a locked loop through a 50 K die-temperature ramp on the osc and pump tables of both temperatures (model) |
 | random_jitter | <= 5 ps (stretch 4 ps) | 3.79 (tt), 4.37 (ss; stretch row missed), 3.24 ps (ff) on the noise basis; 2.23, 2.47, 1.99 ps on BSIM-CMG's defaults (hand runs of `benches/command.sh model CORNER` on commit 780ea03) | 2.33, 2.57, 2.04 (BSIM-CMG's defaults) | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise (model) |
 | supply_jitter | <= 10 ps pp | 1.17 (tt), 1.29 (ss), 1.17 ps (ff), at 1.25 ps steps | 1.33, 1.44, 1.23 | tt, ss, ff | supply bench, whole transistor deck in lock, band bits through kit buffers (schematic) |
+| sj_sweep (own) | <= 10 ps pp | **36.6 (tt), 64.6 (ss), 25.2 ps pp (ff), each at 0.3 MHz: not met** | not built | tt, ss, ff | model bench, hand runs of 7cd7f20: a 10 mV pp vdd tone at 0.1 to 100 MHz through the sampled loop, on the oscillator's rejection from an .ac of its source and the taps' own term (model); on the pending list |
 | ref_spur | <= -30 dBc (stretch -35) | -66.0 (tt), -71.9 (ss), -56.9 dBc (ff) | -61.7, -66.1, -53.7 | tt, ss, ff | supply bench (schematic) |
 | power | <= 13 mW | 1.97 mW at tt, averaged over five reference cycles in lock, the taps' dummy lanes included (the transistor deck; the logic is not in it, its budget is 0.5 mW) | 1.65 | tt | supply bench (schematic) |
 | quad_error | <= 4 deg | 3.32 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 3.41 deg with every wire load doubled (stretch row) | 3.36, 3.55 | tt | quad bench (schematic, 2 ps steps, each seed from the nominal run's running state) |
@@ -163,6 +164,11 @@ a kick (about an hour, outside CI):
     WIRE=2 benches/command.sh quad tt
     benches/command.sh pumpmm tt
     make loop-full CORNER=tt
+
+The whole transistor deck in lock under a 10 MHz supply tone for 200 ns, beside the model's figure
+at that tone (outside CI, after a model bench run at tt; an estimated one to two CPU hours, not run yet):
+
+    make loop-tone
 
 The doubled-wire report (docs/wire_report.md) is generated from a signoff run and about 30
 minutes of hand runs at tt at both wire loads:
