@@ -43,6 +43,9 @@ Rst  vdd  st   {2meg*rfac}
 Nsd  st   nbi  vss vss nmos_lvt l=40n nfin=2
 * rvt: pA of leakage into pe with st low
 Nst  pe   st   vss vss nmos_rvt l=40n nfin=1
+* At zero current pe has no DC path, and the operating point failed without one (model bench,
+* lf at ff -40 C, dcw at ss 75 C). 0.4 nA.
+Rpe  pe   vss  {1g*rfac}
 * gate-line filters
 * Each filter capacitor goes to the rail its gate is referenced to, so a vdd tone does not
 * reach the mirrors.
