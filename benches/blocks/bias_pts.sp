@@ -2,12 +2,12 @@
 * Run at the six points (the architecture, section Blocks; design review, fault R6):
 *   make bench B=bias_pts CORNER=tt|ss|ff TEMP=-40|125
 * IU is read through replicas of the two output devices, each with its drain held at its
-* gate, so a replica carries exactly the bias device's current. ir_mv is IU x 8 R1 (Vgs1), and the
+* gate, so a replica carries exactly the bias device's current. ir_mv is IU x R1, and the
 * vlo/vhi figures are at 0.95 and 1.05 x vdd. t_start_ns runs from a 100 ns supply ramp
 * until IU is within 2 % of its final value.
 .include header.spice
 .include cells.spice
-.param rbias=25k
+.param rbias=49k
 * R1 at this corner
 Rval rv 0 {rbias*rfac}
 Vrv rv 0 0

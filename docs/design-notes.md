@@ -3628,7 +3628,117 @@ coarse path's tail). Attempts are numbered within each part.
 
 ### Band bias without a supply term
 
+The bias in circuits/ is still the one with the supply term (IU R1 = (vdd + Vd)/2). A bias
+without it was designed and verified on most rows (commits 0aaf20c and f5e7aef), but the
+model bench's filter deck then found no operating point at tt and ff, so circuits/bias.sp was
+restored to that of commit 2984631. The design and its figures are kept here.
+
+The candidate sets 8 IU = Vgs1/R1 + Ib, with nothing taken from vdd. N1 and N2 hold Vgs1 over
+R1 as before. N1b, at a tenth of N1's current density with its drain on g, sinks Ib = dVgs/Rh,
+which rises with temperature while Vgs1 falls 0.27 mV/K, so IU stays within 4 % over -40 to
+125 C at each corner and process is left to the bands. Without the R2 branch the loop also rests
+at zero current, so a start-up leg (Rst, Nsd, Nst) pulls pe down until nbi rises.
+
+What vdd still reaches is DIBL in the PMOS copies. Their drains sit at fixed voltages (d, nbi)
+while their sources move with vdd, and the summing diode's Vsd does not move. In the kit's
+models this is 0.6 /V of current at 0.19 V of Vsd and 0.23 /V at 0.33 V, the same at l=100n,
+300n and 1 um. A cascode does not fit, because two PMOS above nbi (0.34 to 0.39 V) leave about
+0.3 V at 0.665 V. The candidate therefore returns 7 IU through Npx, a copy with the same error,
+into R1, where it takes the error out of N2. Rx sets Npx's Vsd equal to Np3's so that their
+DIBL matches, and N2 is wide (96 fins) so that d sits low and Np1 has 0.3 V of Vsd.
+
+The bias_psr block bench measures the band current's rejection. It runs the real bias and
+vco_src at band 16 with vc and vf held from vss at vdd/2 and vr at 0.39 V (the ring's level
+near 4 GHz). It prints the .ac of the source current per volt of vdd, the same for IU alone (a
+replica) and for a second source on a quiet copy of nb (vco_src's own share), and the source
+current's change from -40 to 125 C. Figures are from the schematic, `benches/block.sh bias_psr
+CORNER`, 0.7 to 2.6 CPU s a corner.
+
+| dI/I per V of vdd, or % | tt, bias of 2984631 | tt, 0aaf20c | ss, 2984631 | ss, 0aaf20c | ff, 2984631 | ff, 0aaf20c |
+|---|---|---|---|---|---|---|
+| IU at 1 kHz | 1.415 | 0.070 | 1.570 | 0.106 | 1.314 | 0.047 |
+| source current at 1 kHz | 1.284 | 0.251 | 1.585 | 0.542 | 1.146 | 0.161 |
+| source current at 100 kHz | 0.912 | 0.225 | 0.960 | 0.490 | 0.964 | 0.152 |
+| source current at 300 kHz | 0.445 | 0.203 | 0.545 | 0.468 | 0.539 | 0.134 |
+| source current at 1 MHz | 0.231 | 0.196 | 0.429 | 0.455 | 0.218 | 0.126 |
+| source current at 10 MHz | 0.146 | 0.147 | 0.316 | 0.344 | 0.112 | 0.106 |
+| source current at 100 MHz | 0.098 | 0.100 | 0.248 | 0.272 | 0.070 | 0.069 |
+| source on a quiet nb at 1 kHz | 0.186 | 0.190 | 0.386 | 0.418 | 0.127 | 0.124 |
+| source current, -40 to 125 C | +9.7 % | +6.1 % | +8.4 % | +5.7 % | +10.0 % | +6.4 % |
+
+With the candidate, the source's rejection below 1 MHz is mostly vco_src's own (the quiet-nb
+row). Its cascode gate vk moves 83 mV per volt of vdd, because the PMOS copy Ncp that feeds Nvk
+has the same DIBL, kd follows vk, and the band sinks have 1.25 /V of drain conductance at tt (a
+scratch .ac of vco_src with nb held, on 0aaf20c, not kept).
+
+bias_pts on 0aaf20c (R = 8 R1 = 25 kohm x rfac): IU 10.21 / 9.87 uA at tt -40 / 125 C, 8.76 /
+8.56 uA at ss, 12.51 / 12.08 uA at ff; I x R 241.7 to 262.9 mV over the six points, +-4.2 %
+(the bias in circuits/: +-5.1 %), and +-0.25 % over vdd +-5 % (+-4.9 %); IU within 2 % 45 to
+188 ns after a 100 ns ramp. IU is 7 % higher at ss 125 C and 4 % lower at ff -40 C than now.
+
+Rows on 0aaf20c, hand runs (schematic), against the fresh-clone CI run of 9b3b535:
+
+| row | tt | ss | ff | run |
+|---|---|---|---|---|
+| bands at 3.6 / 4.0 / 4.4 GHz, -40 C | 7 / 7 / 7 (CI 7 / 8 / 7) | 7 / 7 / 7 (7 / 7 / 8) | 8 / 8 / 8 (7 / 7 / 7) | `TEMP=-40 RUN_SLOTS=2 benches/command.sh osc CORNER`, 61, 50, 57 CPU s |
+| bands, 125 C | 7 / 7 / 7 (7 / 7 / 7) | 7 / 7 / 7 (8 / 7 / 7) | 6 / 7 / 7 (5 / 6 / 7) | the same at 125 C, 38, 25, 50 CPU s |
+| bands, wire 2 | | 7 / 7 / 7 at -40 and 125 C (8 / 8 / 8, 7 / 8 / 8) | 6 / 7 / 7 at 125 C (6 / 7 / 7) | WIRE=2, 48, 26, 57 CPU s |
+| gain ratio | 9.977, 9.923 | 9.910, 9.813 | 9.977, 9.923 | the same runs (CI 9.92 to 9.99) |
+| src_supply_rejection (0.2 /V) | 0.1036 (0.1015) | 0.1424 (0.1435) | 0.0924 (0.0917) | `benches/block.sh src_supply CORNER`, 75, 76, 152 CPU s |
+| pump_start (1000 ns) | 688.4 | 991.2 | 440.6 ns, both temperatures | `benches/block.sh pump_start CORNER T`; vq sets it, as in CI |
+| nb within 0.1 %, -40 / 125 C | 183.5 / 195.9 | 272.5 / 299.7 | 117.0 / 123.9 ns | the same runs' waveforms through meas's settle |
+| model: lock, bandwidth, margin | 3.996 us, 6.97 to 8.01 MHz, 77.17 deg (CI 4.218, 6.89 to 7.83, 77.32) | on f5e7aef: 4.736 us, 4.91 to 5.88 MHz, 78.73 deg (5.391, 4.40 to 5.42, 78.99) | no operating point | `MODEL_JOBS=3 PARAMS_JOBS=2 RUN_SLOTS=2 benches/command.sh model CORNER`, 338 and 299 CPU s |
+| model: drift error, vc margin, rj | 1.128 ps, 0.102 V, 2.278 ps (1.066, 0.104, 2.298) | on f5e7aef: 2.412 ps, 0.105 V, 2.538 ps (2.364, 0.080, 2.678) | | the same runs |
+
+Attempts:
+
+120. Before: the bias of commit 2984631, the first columns above.
+121. Vgs1/R1 alone (R1 = 25 kohm, R2 branch removed, start-up leg added): IU at 1 kHz 0.39
+    (tt), 0.61 (ss), 0.26 /V (ff), source current 0.50, 0.87, 0.33 /V, IU down 13 % from -40 to
+    125 C at tt (bias_psr and bias_pts on 2984631 with the variant, not committed). What was
+    left is the copies' DIBL: 14 %/V through Np1 and Vgs1, 22 %/V through Np3.
+122. Failed: a cascode under the summing diode (gate on g), so that every copy's Vsd would follow
+    vdd alike. With slvt, 0.093 /V at tt but 0.32 /V at ss, where the cascode had 0.06 V of Vsd.
+    With lvt, the diode went into triode at tt, 0.92 /V. Cause: the diode's Vsg (0.23 to 0.3 V)
+    cannot hold two saturated devices. No fix at 0.665 V.
+123. Failed: cascodes on Np1 and Np3 with their gate from a resistor or two PMOS diodes. IU fell to
+    5.7 to 6.0 uA at ss and 8.3 uA at ff 125 C, 0.48 /V at ss. Cause: two PMOS above nbi leave
+    each about 0.1 V. No fix.
+124. No effect: the PMOS copies at l=300n and 1 um, 0.37 /V at tt against 0.39.
+125. Npx (3 IU, then 7 IU) back into R1: 0.25 and 0.22 /V at tt; with N2 at 96 fins 0.127; with
+    Rx, IU at 1 kHz 0.061, 0.100, 0.039 /V, but IU fell 17 % from -40 to 125 C and I x R spread
+    +-12.3 % against the architecture's +-10 % (not committed).
+126. N1b and Rh, a PTAT sink on g (commit 0aaf20c): the tables above. The model bench met every
+    row at tt, and stopped at ss (osc's dcw deck at 75 C) and ff (lf.sp at -40 C): no operating
+    point, gmin and source stepping failed.
+127. Failed: a 1 Gohm DC path from pe to vss (commit f5e7aef), since pe has none at zero current.
+    The model bench then met every row at ss, but lf.sp found no operating point at tt and ff.
+    Scratch runs of lf.sp (ff -40 C) and dcw.sp (ss 75 C) with 800 Mohm, 1 and 2 Gohm on pe and N2
+    at 24 to 96 fins passed or failed with no pattern, and without the start-up leg dcw failed
+    throughout. Cause: not found; the Newton path of those decks is marginal (the old bias
+    also needs gmin stepping there), and the new loop, with its zero-current state and large
+    weak-inversion devices (N1b 200 fins, N2 96, Npx 84), tips it. Not applied: circuits/bias.sp
+    is the one of 2984631 again. Next: a start-up that keeps a DC path in every Newton step (a
+    small always-on current into the loop that carries no vdd term), smaller devices at the same
+    densities, and the model bench's lf.sp, the osc bench's dcw.sp and the loop's prep deck as
+    the convergence test at all six points before any row.
+
 ### Fine path against the mid-rail copy, and its range over the kick
+
+128. The fine V-to-I against vm, on a scratch copy of the tree (not committed). A replica of Nf
+    and Rf on vm sinks the same current through a PMOS diode whose 1:1 copy feeds pg, so the
+    sum carries I(vf) - I(vm) and only vf - vm moves the ring. Nf and Rf are unchanged, so the
+    fine gain should be too (not measured), and the copy's Vsd equals the diode's, so their DIBL
+    matches. The port was
+    carried through dolmen_top (vmref of dolmen_core), dolmen_osc, the behavioural oscillators
+    and every deck that instantiates vco_src. A block deck with vf and vm from lf_fine's own RC
+    copy and dividers (vc held, band 16, vr at 0.39 V) gave the source current per volt of vdd,
+    before / after, on the bias of attempt 125: 0.292 / 0.244 at 1 kHz, 0.227 / 0.195 at 1 MHz
+    (tt), 0.529 / 0.482 and 0.422 / 0.398 (ss), 0.210 / 0.161 and 0.172 / 0.130 /V (ff). The
+    fine path's share (about 0.05 /V) goes, and what is left is the source's own. It was not
+    run through the osc, model, quad, noise or loop benches, because the bias it was built on is
+    not applied. Its replica adds the thermal noise of vmref's 67 kohm divider at the fine gain,
+    about 0.25 ps rms after the loop at tt (a hand estimate, not simulated).
 
 ### Rejection, supply jitter and the noise basis in the benches and the model
 
