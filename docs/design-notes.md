@@ -3911,6 +3911,7 @@ Attempts:
     run through the osc, model, quad, noise or loop benches, because the bias it was built on is
     not applied. Its replica adds the thermal noise of vmref's 67 kohm divider at the fine gain,
     about 0.25 ps rms after the loop at tt (a hand estimate, not simulated).
+
 ### Settling tail (review T10)
 
 The settling run's residual was 14.33, 14.83 and 15.57 ps at tt, ss and ff (CI run of 9b3b535)
