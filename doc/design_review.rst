@@ -346,9 +346,15 @@ dolmen-clock design review
        10 mV pp tone near 0.3 to 1 MHz gives about 20 to 60 ps pp by hand estimate through
        the loop, against the 10 ps row, which is read at 100 MHz only (1.33 ps pp at tt).
      - high
-     - Not built yet: a band current with no vdd term and a fine gain referred to the fine
-       node's own level, with the supply jitter swept over 0.1 to 100 MHz in the model.
-     - Not built yet. The supply bench covers 100 MHz only.
+     - Measured, not fixed yet. The srcsupply bench gives the oscillator's rejection from 1 kHz
+       to 100 MHz and the model its supply jitter by tone: 38.3 ps pp at 0.3 MHz at tt (hand
+       run of the model bench on 15d9445), on the pending list as sj_sweep. A bias without the
+       vdd term cut the band current's rejection from 1.4 to under 0.11 /V but lost the model
+       bench's operating points, and a fine gain against vm was built on a scratch copy only
+       (design notes, items 120 to 128); vco_src's own rejection, 0.13 to 0.39 /V at 1 kHz,
+       is left even with a quiet bias.
+     - Model bench, sj_sweep (model); srcsupply bench, rejection by tone (schematic); make
+       loop-tone, a transistor loop run with a 10 MHz tone (outside CI, not run yet).
    * - T2
      - The logic's self-checking bench passes only on the hand-made example parameters. On
        the parameter files that a CI run measured it fails 2 of 8 scenarios at tt and 2 at ss.
