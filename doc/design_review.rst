@@ -348,7 +348,7 @@ dolmen-clock design review
      - high
      - Measured, not fixed yet. The srcsupply bench gives the oscillator's rejection from 1 kHz
        to 100 MHz and the model its supply jitter by tone: 38.3 ps pp at 0.3 MHz at tt (hand
-       run of the model bench on 15d9445), on the pending list as sj_sweep. A bias without the
+       run of the model bench on 8373d3d), on the pending list as sj_sweep. A bias without the
        vdd term cut the band current's rejection from 1.4 to under 0.11 /V but lost the model
        bench's operating points, and a fine gain against vm was built on a scratch copy only
        (design notes, items 120 to 128); vco_src's own rejection, 0.13 to 0.39 /V at 1 kHz,
