@@ -18,8 +18,8 @@ R5   in   vss  {13.4k*rfac}
 * lower pole 75 MHz (tt), 52 MHz with R and C at 1.2 x
 C1   in   vss  {240f*cfac}
 * second section to vf
-* R3 >> Rp and C3 << C1 keep the lower pole above 12 wc and give the smallest vf step per
-* pump charge (about 3.4 mV per fC). C3 is 20 x the gate and switch loads on vf.
+* R3 >> Rp and C3 << C1 keep the second pole well above the first and the step that a pump
+* pulse leaves on vf small. C3 is 20 x the gate and switch loads on vf.
 R3   in   vf   {15k*rfac}
 C3   vf   vss  {40f*cfac}
 * replica divider, buffered into vm outside
