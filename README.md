@@ -38,53 +38,66 @@ locked limits' tt 0.70 V 25 C, ss 0.665 V 125 C and ff 0.735 V -40 C, with R and
 0.8 x; rows that ask for both temperature ends run each corner at -40 and 125 C. Rows not met or
 not built yet stand on signoff/pending with their reasons.
 
-Unless a row names another run, its figures are from the fresh-clone CI run of commit 9b3b535
-(empty HOME, this machine's 8 cores; SIGNOFF OPEN in 35 minutes, only pump_offset open; section CI
-time). The column a32f926 gives the figures of the fresh-clone CI run of a32f926 (SIGNOFF PASS),
-before the last three rounds, which cut the benches' CPU, gave the tap buffers a dummy lane (every
-whole transistor deck at 2 ps at ff -40 C), ran the supply deck at 1.25 ps over two tone periods
-with its band bits on vdd, and seeded the PFD's flip-flops in the pumpmm bench. The design notes,
-sections "CI failure at ff -40 C and the CI's length" and "The quad bench's CPU", explain each move.
+Unless a row names another run, its figures are from the fresh-clone CI run of commit a51089f
+(empty HOME, this machine's 8 cores; SIGNOFF OPEN in 35 minutes; section CI time). Three rows are
+open on the pending list: pump_offset, sj_sweep and model_logic_failures at ss. The column
+a32f926 gives the figures of the fresh-clone CI run of a32f926 (SIGNOFF PASS), before the last
+four rounds. Those cut the benches' CPU, gave the tap buffers a dummy lane (every whole
+transistor deck at 2 ps at ff -40 C), ran the supply deck at 1.25 ps over two tone periods with
+its band bits on vdd, seeded the PFD's flip-flops in the pumpmm bench, repaired the logic's
+watchdog, search and lock flag (review T2 to T5), set the random jitter on a stated noise basis
+and cut the source's flicker (T6), raised the fine filter's C1 from 80 to 240 fF against the
+kick's tail (T10), and added the supply jitter by tone (T1). The design notes explain each move:
+sections "CI failure at ff -40 C and the CI's length", "Control logic (dolmen_ctrl)" and "Supply
+rejection and noise basis".
 
 | row | limit | figure | a32f926 | corners | bench |
 |---|---|---|---|---|---|
-| lock_tt, lock_corners | residual <= 20 ps | 14.33 (tt), 14.83 (ss), 15.57 ps (ff) | 14.4, 14.6, 15.6 | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic) |
-| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 (tt), 165.9 (ss), 157.8 ps (ff) | 162.4, 165.9, 157.7 | tt, ss, ff | loop bench, settling run (schematic) |
+| lock_tt, lock_corners | residual <= 20 ps | 12.39 (tt), 12.82 (ss), 12.81 ps (ff) | 14.4, 14.6, 15.6 | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic) |
+| lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 (tt), 165.9 (ss), 157.9 ps (ff) | 162.4, 165.9, 157.7 | tt, ss, ff | loop bench, settling run (schematic) |
 | loop_tr_edges | exactly 10 | 10 at every corner | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
-| loop_tr_sign | 1 | 1 at every corner | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
-| loop_osc_flat (own) | <= 0.1 % | 0.017 (tt), 0.068 (ss), 0.023 % (ff) | 0.018, 0.057, 0.026 | tt, ss, ff | loop bench, oscillator alone (schematic) |
-| model_phase_step | <= 20 % | 4.4 (tt), 4.4 (ss), 4.5 % (ff) | 4.3, 4.3, 4.4 | tt, ss, ff | loop bench: model against the settling run |
-| model_freq_step | <= 20 % | 1.4 (tt), 0.5 (ss), 1.7 % (ff) | 1.3, 0.5, 1.7 | tt, ss, ff | loop bench: model against the settling run |
-| lock_time | <= 10 us | 4.22 (tt), 5.39 (ss), 4.20 us (ff), worst of 3.6, 4.0, 4.4 GHz | 4.14, 5.08, 4.16 | tt, ss, ff | model bench (model) |
-| bandwidth_low | >= 4 MHz | 6.89 (tt), 4.40 (ss), 9.94 MHz (ff) | 6.19, 4.27, 8.80 | tt, ss, ff | model bench (model) |
-| bandwidth_high | <= 14 MHz | 7.83 (tt), 5.42 (ss), 11.27 MHz (ff) | 7.45, 5.63, 11.15 | tt, ss, ff | model bench (model) |
-| phase_margin | >= 55 deg | 77.3 (tt), 79.0 (ss), 74.7 deg (ff) | 77.7, 78.7, 74.8 | tt, ss, ff | model bench (model) |
-| drift_lock_held, drift_searches, drift_error, drift_vc_margin (own) | held; 0 searches; <= 20 ps; >= 0 V | held with no search at every corner; largest error 1.07 (tt), 2.36 (ss), 0.82 ps (ff); coarse window left 0.104, 0.080, 0.142 V | held, 0; 0.95, 1.96, 0.73 ps; 0.109, 0.081, 0.101 V | tt, ss, ff | model bench: a locked loop through a 50 K die-temperature ramp on the osc and pump tables of both temperatures (model) |
-| random_jitter | <= 5 ps (stretch 4 ps) | 3.79 (tt), 4.37 (ss; stretch row missed), 3.24 ps (ff) on the noise basis; 2.23, 2.47, 1.99 ps on BSIM-CMG's defaults (hand runs of `benches/command.sh model CORNER` on commit 780ea03) | 2.33, 2.57, 2.04 (BSIM-CMG's defaults) | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise (model) |
-| supply_jitter | <= 10 ps pp | 1.17 (tt), 1.29 (ss), 1.17 ps (ff), at 1.25 ps steps | 1.33, 1.44, 1.23 | tt, ss, ff | supply bench, whole transistor deck in lock, band bits through kit buffers (schematic) |
-| sj_sweep (own) | <= 10 ps pp | **36.6 (tt), 64.6 (ss), 25.2 ps pp (ff), each at 0.3 MHz: not met** | not built | tt, ss, ff | model bench, hand runs of 7cd7f20: a 10 mV pp vdd tone at 0.1 to 100 MHz through the sampled loop, on the oscillator's rejection from an .ac of its source and the taps' own term (model); on the pending list |
-| ref_spur | <= -30 dBc (stretch -35) | -66.0 (tt), -71.9 (ss), -56.9 dBc (ff) | -61.7, -66.1, -53.7 | tt, ss, ff | supply bench (schematic) |
+| loop_tr_sign | 1 | 1 at every corner (tt: 30.0 ps to 3.4 ps in ten cycles) | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
+| loop_osc_flat (own) | <= 0.1 % | 0.032 (tt), 0.080 (ss), 0.014 % (ff) | 0.018, 0.057, 0.026 | tt, ss, ff | loop bench, oscillator alone (schematic) |
+| model_phase_step | <= 20 % | 3.9 (tt), 3.8 (ss), 4.2 % (ff) | 4.3, 4.3, 4.4 | tt, ss, ff | loop bench: model against the settling run |
+| model_freq_step | <= 20 % | 1.2 (tt), 0.5 (ss), 1.3 % (ff) | 1.3, 0.5, 1.7 | tt, ss, ff | loop bench: model against the settling run |
+| lock_time | <= 10 us | 7.85 (tt), 7.75 (ss), 6.49 us (ff), worst of 3.6, 4.0, 4.4 GHz, the search's tie-break count included | 4.14, 5.08, 4.16 | tt, ss, ff | model bench (model) |
+| bandwidth_low | >= 4 MHz | 6.80 (tt), 4.67 (ss), 9.81 MHz (ff) | 6.19, 4.27, 8.80 | tt, ss, ff | model bench (model) |
+| bandwidth_high | <= 14 MHz | 7.97 (tt), 5.45 (ss), 11.19 MHz (ff) | 7.45, 5.63, 11.15 | tt, ss, ff | model bench (model) |
+| phase_margin | >= 55 deg | 74.1 (tt), 76.1 (ss), 72.0 deg (ff) | 77.7, 78.7, 74.8 | tt, ss, ff | model bench (model) |
+| drift_lock_held, drift_searches, drift_error, drift_vc_margin (own) | held; 0 searches; <= 20 ps; >= 0 V | held with no search at every corner; largest error 0.97 (tt), 1.83 (ss), 0.82 ps (ff); coarse window left 0.104, 0.081, 0.123 V | held, 0; 0.95, 1.96, 0.73 ps; 0.109, 0.081, 0.101 V | tt, ss, ff | model bench: a locked loop through a 50 K die-temperature ramp on the osc and pump tables of both temperatures (model) |
+| random_jitter | <= 5 ps (stretch 4 ps) | 3.88 (tt), 4.47 (ss; stretch row missed), 3.31 ps (ff) on the noise basis; 2.29, 2.53, 2.04 ps on BSIM-CMG's defaults | 2.33, 2.57, 2.04 (BSIM-CMG's defaults) | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise (model) |
+| supply_jitter | <= 10 ps pp | 0.99 (tt), 1.22 (ss), 1.05 ps (ff), at 1.25 ps steps | 1.33, 1.44, 1.23 | tt, ss, ff | supply bench, whole transistor deck in lock, band bits through kit buffers (schematic) |
+| sj_sweep (own) | <= 10 ps pp | **38.3 (tt, at 0.3 MHz), 59.1 (ss, at 0.1 MHz), 26.8 ps pp (ff, at 0.3 MHz): not met** | not built | tt, ss, ff | model bench: a 10 mV pp vdd tone at 0.1 to 100 MHz through the sampled loop, on the oscillator's rejection from an .ac of its source and the taps' own term (model); on the pending list |
+| ref_spur | <= -30 dBc (stretch -35) | -76.0 (tt), -71.7 (ss), -66.4 dBc (ff) | -61.7, -66.1, -53.7 | tt, ss, ff | supply bench (schematic) |
 | power | <= 13 mW | 1.97 mW at tt, averaged over five reference cycles in lock, the taps' dummy lanes included (the transistor deck; the logic is not in it, its budget is 0.5 mW) | 1.65 | tt | supply bench (schematic) |
 | quad_error | <= 4 deg | 3.32 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 3.41 deg with every wire load doubled (stretch row) | 3.36, 3.55 | tt | quad bench (schematic, 2 ps steps, each seed from the nominal run's running state) |
 | duty_low, duty_high | 46 to 54 % | 49.59 to 51.15 %; 49.57 to 51.20 % at wire 2 (stretch rows) | 49.66 to 51.24, 49.63 to 51.28 | tt | quad bench (schematic) |
 | mismatch_seeds, mismatch_sigma | 30 seeds; 15 mV | 30; 15 mV at one fin, over sqrt(nfin) | the same | tt | quad bench |
-| logic_failures, logic_scenarios | 0 failed; >= 6 run | 0 of 22 (hand run on 877366e) | 0 of 8 | tt | logic bench (model on example parameters) |
-| model_logic_failures, model_logic_scenarios (own) | 0 failed; >= 22 run | 0 of 22 at tt, ss and ff (hand runs of the model bench on 877366e) | not run | tt, ss, ff | model bench: the logic's scenarios on the parameters it measured (model) |
+| logic_failures, logic_scenarios | 0 failed; >= 6 run | 0 of 22 | 0 of 8 | tt | logic bench (model on example parameters) |
+| model_logic_failures, model_logic_scenarios (own) | 0 failed; >= 22 run | 0 of 22 at tt and ff; **1 of 22 at ss: not met** (lock_257.5mhz, a near-tie of two bands) | not built | tt, ss, ff | model bench: the logic's scenarios on the parameters it measured (model); on the pending list |
 | logic_reset | 0 unknown bits | 0 | the same | tt | logic bench, Icarus |
 | pump_offset (own) | <= 5 ps | **5.93 (tt), 8.81 (ss): not met**; 4.60 ps (ff), worst of 30 seeds with the PFD and its flip-flops seeded | 2.84, 3.21, 2.63 (pumps alone) | tt, ss, ff | pumpmm bench (schematic); on the pending list |
 | pump_coarse_mm_rms (own) | <= 3 % | 2.48 (tt), 2.54 (ss), 2.85 % (ff) | the same | tt, ss, ff | pumpmm bench (schematic) |
-| src_supply_rejection (own) | <= 0.2 /V | 0.101 (tt), 0.144 (ss), 0.092 /V (ff), band bits through kit buffers | 0.092, 0.134, 0.086 (quiet bits) | tt, ss, ff | srcsupply bench (src_supply block deck, schematic) |
-| pump_start (own) | <= 1000 ns | 688.4 (tt), 991.2 (ss, vq), 440.7 ns (ff), the same within 0.1 ns at -40 and 125 C | the same | tt, ss, ff at -40 and 125 C | pumpstart bench (schematic) |
+| src_supply_rejection (own) | <= 0.2 /V | 0.106 (tt), 0.147 (ss), 0.095 /V (ff), band bits through kit buffers | 0.092, 0.134, 0.086 (quiet bits) | tt, ss, ff | srcsupply bench (src_supply block deck, schematic) |
+| pump_start (own) | <= 1000 ns | 688.4 (tt), 991.3 (ss, vq), 440.7 ns (ff), the same within 0.1 ns at -40 and 125 C | 688.4, 991.2, 440.7 | tt, ss, ff at -40 and 125 C | pumpstart bench (schematic) |
 | div2_first_rise_7g, _3g2 (own) | >= 15 input periods | 16.75 and 16.31 at the least (ff) | 16.74 and 16.31 | tt, ss, ff | div2 bench (schematic) |
 | lockdet_fdiv_leads, lockdet_refb_leads, lockdet_aligned (own) | 0 at +-50 ps; 1 aligned | met at every corner | the same | tt, ss, ff | lockdet bench with the real pfd (schematic) |
 | ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at all six points | the same | tt, ss, ff at -40 and 125 C | ringstart bench (schematic, 6 ns runs at 4 ps steps, 2 ns at 3 ps at 25 uA) |
-| range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz, ff 125 C), 7 (4.4 GHz) | 5, 6, 7 | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
-| range_*_2xwire | >= 2 bands each | fewest 6 (3.6 GHz, ff 125 C), 7 (4.0 GHz), 7 (4.4 GHz) | 6, 7, 7 | the same, every wire load doubled | osc bench (schematic) |
-| gain_ratio | 7 to 14 | 9.92 to 9.99 | 9.80 to 10.10 | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
-| flow_setup, flow_hold | >= 0 ns | 0.466 ns setup (slow library), 0.022 ns hold (fast library), 5 % derate | the same | slow and fast libraries | flow bench (the logic's routed layout, the flow's own RC extraction) |
+| range_3g6, range_4g0, range_4g4 | >= 2 bands each | fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz, ff -40 C), 6 (4.4 GHz, ff -40 C) | 5, 6, 7 | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
+| range_*_2xwire | >= 2 bands each | fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz), 6 (4.4 GHz) | 6, 7, 7 | the same, every wire load doubled | osc bench (schematic) |
+| gain_ratio | 7 to 14 | 9.81 to 10.00 | 9.80 to 10.10 | tt, ss, ff at -40 and 125 C | osc bench (schematic) |
+| flow_setup, flow_hold | >= 0 ns | 0.207 ns setup (slow library; the watchdog's refb count sampled on fdiv's falling edge), 0.021 ns hold (fast library), 5 % derate | 0.466, 0.022 | slow and fast libraries | flow bench (the logic's routed layout, the flow's own RC extraction) |
 | flow_violations | 0 markers | 0 | the same | | flow bench |
 | flow_derate | >= 5 % | 5 % early and late | the same | | flow bench |
 | flow_period | <= 3.636 ns | 3.636 ns (refb and fdiv) | the same | | flow bench |
+
+The lock time grew by about 2.5 us, since the search counts its two best bands again over 256
+cycles when they lie within two counts of each other (review T4), and by about 0.5 us more at tt
+with the larger C1. The settling residual fell by 2 to 3 ps with C1 (design notes, items 160 to
+163), and the spur by 10 to 19 dB. The supply jitter row is read at 100 MHz only; sj_sweep, the
+worst of seven tones from 0.1 to 100 MHz, is 3 to 6 times over its 10 ps, mostly from the band
+bias's supply term and vco_src's own rejection below the loop bandwidth (review T1, not fixed
+yet).
 
 The random jitter is an estimate, and it is judged on a stated noise basis. The kit's model
 cards carry no noise parameters, and BSIM-CMG's defaults give flicker 100 times below BSIM4's
@@ -93,31 +106,23 @@ bound of a ring oscillator. The noise benches therefore run on their own copy of
 cards with BSIM4's default flicker coefficients and three times the channel thermal noise
 (docs/datasheet.md, section Noise basis). The model bench prints the figure on BSIM-CMG's
 defaults beside it (rj_default_ps), each source's share on both, and the ring's figure of merit
-(ring_fom_db, -162.2 dB at tt on the basis, with the power it counts, ring_fom_power_mw).
-
-vco_src's band sinks now run at l=80n and its cascode gate line is filtered at 200 kHz, which
-cut the source's flicker (commit 780ea03). Hand runs on that commit, schematic unless marked:
-range rows fewest 5 (3.6 GHz, ff 125 C), 6 (4.0 GHz) and 6 bands (4.4 GHz, ff), gain ratio 9.81
-to 10.00 (`benches/command.sh osc CORNER` at -40 and 125 C, wire 1; the 2 x wire rows were not
-rerun); src_supply_rejection 0.106 /V at tt (`benches/block.sh src_supply tt`); lock time 4.45,
-4.79, 4.33 us, bandwidth 6.80 to 7.98, 4.67 to 5.46, 9.81 to 11.20 MHz, phase margin 77.1, 79.1,
-74.7 deg, drift held with no search at every corner (model bench at tt, ss, ff, model); power
-1.97 mW, supply jitter 1.05 ps pp and spur -67.5 dBc at tt (`benches/command.sh supply tt`).
+(ring_fom_db, -162.2 dB at tt on the basis, with the power it counts, ring_fom_power_mw). The
+source's band sinks run at l=80n and its cascode gate line is filtered at 200 kHz, against its
+flicker (commit 780ea03).
 
 Four planted faults (tests/faults/, each a patch that signoff applies to a copy) show that the
-rows catch a designer's slip, each caught in the fault check of the CI run of a32f926: vco_src's
-hold capacitors returned to vss (src_supply_rejection, 6.47 to 7.28 /V against 0.2), the fine
-filter's divider written as the sum of its resistors (bandwidth_high, 14.68 MHz at tt and
-21.83 MHz at ff against 14, model bench on the patched copy), the SDC period written for the
-225 MHz reference (flow_period) and the watchdog's reset made synchronous (logic_reset).
+rows catch a designer's slip, each caught in the fault check of the CI run of a51089f: vco_src's
+hold capacitors returned to vss (src_supply_rejection, 6.28 to 7.42 /V against 0.2), the fine
+filter's divider written as the sum of its resistors (bandwidth_high, 21.3 MHz at ff against 14,
+model bench on the patched copy), the SDC period written for the 225 MHz reference (flow_period,
+4.444 ns) and the watchdog's reset made synchronous (logic_reset, 6 unknown bits).
 
-The settling run's error passes zero about 80 ns after the kick and ends its 32 cycles near
--12 ps (mean PFD-input skew over the last ten cycles -12.1 ps at tt, -13.2 ps at ss and -15.4 ps
-at ff, CI run of a32f926). That is mostly the coarse path's slow tail, not a static offset of the
+The settling run's residual is mostly the coarse path's slow tail, not a static offset of the
 pumps: the PFD and pumps balance within +0.5 to +0.9 ps of zero skew (pump_zero block bench), and
-the same tt settling deck carried to 636 ns reaches -7.4 ps and is still shrinking (design notes,
-"Pump matching and static offset"; on the pending list as static_offset). The whole-transistor
-settle from a 180 ps kick (`make loop-full CORNER=tt`, outside CI, hand run on commit 17434d7,
+the model with ideal pumps leaves -6.2 ps over the same cycles. With the coarse capacitor doubled
+the residual fell to 8 to 9 ps at every corner, but the new logic's cold start at ss then did not
+hold its close, so that change waits (design notes, item 161; static_offset on the pending list).
+The whole-transistor settle from a 180 ps kick (`make loop-full CORNER=tt`, outside CI, hand run on commit 17434d7,
 before the redesign): after 50 cycles the error sits at -29 ps (largest over the last ten cycles
 29.6 ps), so the whole transistor loop did not settle within 20 ps there; the transistor
 oscillator runs about 0.07 % fast with the pumps switching, not isolated yet.
@@ -148,9 +153,10 @@ The project needs `signoff`, the project's sign-off tool (installed on this mach
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 signoff/pending, the project's list of what is not met or not built yet, with its reason.
 
-The main job takes about 16 CPU minutes (985 s at tt in the CI run of f777742, four runs at once): the loop model at tt from its own block benches,
-printing the lock time, the band found, the bandwidth at both range ends, the 50 K temperature
-ramp's figures and the random jitter estimate:
+The main job takes about 7 CPU minutes (400 s at tt in the CI run of a51089f, four runs at once):
+the loop model at tt from its own block benches, printing the lock time, the band found, the
+bandwidth at both range ends, the 50 K temperature ramp's figures, the random jitter estimate,
+the supply jitter by tone and the logic's scenarios on the measured parameters:
 
     make tools && benches/command.sh model tt
 
@@ -209,32 +215,35 @@ The table below is made from a signoff run's report and bench logs by
 <!-- ci-time: made by docs/ci_time.py -->
 | bench | jobs | CPU s a job | CPU s | longest job (min) | started to ended (min) |
 |---|---|---|---|---|---|
-| osc | 12 | tt -40 C: 81, ss -40 C: 55, tt -40 C wire 2: 56, tt 125 C: 53, tt 125 C wire 2: 46, ff -40 C: 66, ss -40 C wire 2: 52, ff 125 C: 70, ss 125 C: 34, ss 125 C wire 2: 49, ff 125 C wire 2: 76, ff -40 C wire 2: 54 | 694 | 22.1 | 0.0 to 22.1 |
-| quad | 2 | tt wire 2: 387, tt: 363 | 750 | 25.9 | 0.0 to 25.8 |
-| logic | 1 | tt: 2 | 2 | 0.1 | 0.0 to 0.0 |
-| model | 3 | ff: 357, ss: 351, tt: 337 | 1046 | 24.1 | 0.0 to 24.1 |
-| loop | 3 | tt: 1921, ff: 2220, ss: 1997 | 6137 | 29.2 | 0.0 to 29.3 |
-| supply | 3 | ff: 762, ss: 730, tt: 749 | 2242 | 25.1 | 0.0 to 25.2 |
-| flow | 1 | tt: 394 | 394 | 5.2 | 0.0 to 5.2 |
-| ringstart | 6 | tt -40 C: 28, tt 125 C: 33, ss -40 C: 34, ss 125 C: 29, ff -40 C: 36, ff 125 C: 33 | 193 | 1.2 | 0.8 to 3.6 |
-| lockdet | 3 | tt: 34, ss: 36, ff: 32 | 102 | 1.2 | 2.9 to 4.4 |
-| div2 | 3 | tt: 39, ss: 46, ff: 38 | 123 | 2.2 | 3.5 to 5.8 |
-| pumpstart | 6 | tt -40 C: 9, tt 125 C: 8, ss -40 C: 8, ss 125 C: 3, ff -40 C: 9, ff 125 C: 5 | 41 | 2.1 | 4.3 to 7.3 |
-| pumpmm | 3 | tt: 172, ss: 160, ff: 186 | 518 | 5.3 | 5.8 to 11.6 |
-| srcsupply | 3 | tt: 98, ss: 91, ff: 180 | 370 | 6.2 | 6.5 to 13.5 |
-| fault lf_fine_divider_sum | 3 | model ff: 331, model ss: 288, model tt: 313 | 932 | 3.5 | 29.3 to 32.8 |
-| fault logic_watchdog_sync_reset | 1 | logic tt: 2 | 2 | 0.1 | 30.0 to 30.0 |
-| fault sdc_wrong_reference | 1 | flow tt: 385 | 385 | 4.2 | 29.3 to 33.5 |
-| fault vco_src_hold_caps_to_vss | 3 | srcsupply ff: 143, srcsupply ss: 80, srcsupply tt: 82 | 305 | 3.4 | 29.3 to 32.6 |
+| osc | 12 | tt -40 C: 59, tt -40 C wire 2: 71, tt 125 C: 43, tt 125 C wire 2: 59, ss -40 C wire 2: 64, ss -40 C: 62, ss 125 C wire 2: 44, ss 125 C: 37, ff 125 C: 57, ff 125 C wire 2: 68, ff -40 C: 56, ff -40 C wire 2: 52 | 671 | 22.2 | 0.0 to 22.2 |
+| quad | 2 | tt: 358, tt wire 2: 364 | 722 | 25.9 | 0.0 to 25.9 |
+| logic | 1 | tt: 4 | 4 | 0.1 | 0.0 to 0.1 |
+| model | 3 | ff: 480, tt: 400, ss: 377 | 1257 | 24.9 | 0.0 to 24.9 |
+| loop | 3 | tt: 1881, ss: 1970, ff: 1986 | 5838 | 29.3 | 0.0 to 29.3 |
+| supply | 3 | ff: 780, ss: 704, tt: 726 | 2210 | 20.0 | 0.0 to 20.0 |
+| flow | 1 | tt: 455 | 455 | 6.0 | 0.1 to 6.1 |
+| ringstart | 6 | tt -40 C: 32, tt 125 C: 36, ss -40 C: 35, ss 125 C: 36, ff -40 C: 42, ff 125 C: 43 | 224 | 3.0 | 2.1 to 6.1 |
+| lockdet | 3 | tt: 39, ss: 38, ff: 41 | 118 | 2.4 | 3.6 to 7.4 |
+| div2 | 3 | tt: 52, ss: 36, ff: 35 | 123 | 3.5 | 5.9 to 9.3 |
+| pumpstart | 6 | tt -40 C: 2, tt 125 C: 4, ss -40 C: 8, ss 125 C: 2, ff -40 C: 4, ff 125 C: 5 | 26 | 2.1 | 6.1 to 8.2 |
+| pumpmm | 3 | tt: 186, ss: 181, ff: 189 | 556 | 5.4 | 6.7 to 12.3 |
+| srcsupply | 3 | tt: 127, ss: 128, ff: 212 | 467 | 6.0 | 7.4 to 13.6 |
+| fault lf_fine_divider_sum | 3 | model ff: 380, model ss: 317, model tt: 341 | 1038 | 4.3 | 29.4 to 33.7 |
+| fault logic_watchdog_sync_reset | 1 | logic tt: 3 | 3 | 0.1 | 30.0 to 30.1 |
+| fault sdc_wrong_reference | 1 | flow tt: 378 | 378 | 4.3 | 29.4 to 33.7 |
+| fault vco_src_hold_caps_to_vss | 3 | srcsupply ff: 180, srcsupply ss: 101, srcsupply tt: 100 | 381 | 4.0 | 29.4 to 33.3 |
 
-Rows 29.3 minutes and fault check 4.2 minutes of wall time; bench CPU 12613 s for the rows and 1624 s for the fault check, 237 CPU minutes in all. The rows end with loop at ff (29.3 minutes after the first job started). Verdict OPEN; fresh-clone CI run of 9b3b535 with an empty HOME, 34.9 minutes from .ci/run's start to its end (2091 s), SIGNOFF OPEN (pump_offset open), 240 CPU minutes for the whole of .ci/run (bash's times).
+Rows 29.3 minutes and fault check 4.4 minutes of wall time; bench CPU 12671 s for the rows and 1800 s for the fault check, 241 CPU minutes in all. The rows end with loop at ff (29.3 minutes after the first job started). Verdict OPEN; fresh-clone CI run of a51089f with an empty HOME, 35.2 minutes from .ci/run's start to its end (2113 s), SIGNOFF OPEN (pump_offset, sj_sweep and model_logic_failures open), 244 CPU minutes for the whole of .ci/run (bash's times).
 <!-- ci-time end -->
 
 That run is well inside the 60 minutes that CI must end within: the rows took 29 minutes, the
 fault check 4, and building and packages 2. Against the CI run of f777742 (88 minutes, 598 CPU
 minutes) the benches were cut (design notes, attempts 85 to 114), and the run slots keep the
 runs at one a core, where before up to 22 ran on 8 cores and each run's CPU time about doubled
-(loop at tt 4254 CPU s then, 1921 now, with the same decks). The loop bench at ff is the last job
+(loop at tt 4254 CPU s then, 1921 in the CI run of 9b3b535, with the same decks). Against that
+run (34.9 minutes, 240 CPU minutes) the model bench rose by about 60 s a corner with the noise
+decks on two bases, the supply rejection run and the logic's scenarios, and the srcsupply bench
+by about 30 s with its rejection by tone. The loop bench at ff is the last job
 of the rows; it starts its settling runs and its ten-cycle whole transistor deck after about 9
 minutes of band search and oscillator runs, and the tr deck is its longest run.
 
