@@ -3791,6 +3791,15 @@ inflated alike.
     and at most the cgroup's quota when one is set (commit 0c546a9), and the pumpstart job's
     time limit (its run takes seconds, after up to two minutes' wait for a slot) is 15 minutes
     and the flow's 60, so that a loaded machine does not stop them; neither was seen to fail.
+116. The fresh-clone CI run of a51089f (empty HOME), with item 115's slots and time limits, the
+    logic of review T2 to T5, the noise basis and vco_src's flicker cut (T6), the supply jitter
+    by tone (T1, measurement) and lf_fine's C1 at 240 fF (T10): SIGNOFF OPEN in 35.2 minutes
+    (2113 s; rows 29.3, fault check 4.4) and 244 CPU minutes, 54 of 57 rows met and 4 of 4
+    faults caught. Open, each on the pending list: pump_offset (as before), sj_sweep (new, 26.8
+    to 59.1 ps pp) and model_logic_failures (new, 1 of 22 at ss). CPU s a job against item 115:
+    model 400, 377, 480 (337, 351, 357), srcsupply 127, 128, 212 (98, 91, 180), loop 1881, 1970,
+    1986, supply 726, 704, 780, quad 358 and 364, flow 455, the rest within 10 s. The loop bench
+    at ff still ends the rows at 29.3 minutes.
 
 ## Supply rejection and noise basis
 
