@@ -146,12 +146,12 @@ the noise redesign, schematic).
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
 | fdiv's first rise after release | 17.00 / 16.43 | 17.42 / 16.63 (17.78 / 16.79 at wire 2) | 16.74 / 16.31 input periods | div2 bench at 7 / 3.2 GHz in, hand runs (schematic) |
-| lock from a valid reference, search included, worst of 3.6, 4.0 and 4.4 GHz | 4.14 us | 5.08 us | 4.16 us | model bench, CI run of a32f926 (model) |
+| lock from a valid reference, search included, worst of 3.6, 4.0 and 4.4 GHz | 7.85 us | 7.75 us | 6.49 us | model bench, CI run of a51089f, with the search's tie-break count (model) |
+| the same before the tie-break count | 4.14 us | 5.08 us | 4.16 us | model bench, CI run of a32f926 (model) |
 | the same before the noise redesign | 4.55 us | 4.88 us | 4.58 us | model bench, hand runs on the first circuits (model) |
 
-The lock time is when the phase error comes within 20 ps and stays there. The figures above are
-from before the search's tie-break count, which adds up to 2.3 us at 250 MHz and 2.6 us at
-225 MHz (section Loop gives the lock time with it). The
+The lock time is when the phase error comes within 20 ps and stays there. The search's
+tie-break count adds up to 2.3 us at 250 MHz and 2.6 us at 225 MHz. The
 lock flag rises after the lock time. lockdet's window is 30 ps at tt (20 to 40 ps over the
 corners, section Blocks), wider than the lock time's 20 ps, so the flag waits for 256 cycles of
 phase_ok, long enough for the coarse path's slow tail to come within 20 ps in every scenario of
@@ -197,25 +197,24 @@ to 0.19, 0.21 and 0.10 V (tt, ss, ff), and each gap started a new search.
 
 | figure | specification | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| fine-path bandwidth, lowest / highest of both range ends | 4 to 14 MHz | 6.80 / 7.98 MHz | 4.67 / 5.46 MHz | 9.81 / 11.20 MHz | model bench, hand runs on commit 780ea03 (model) |
-| phase margin, lowest of both ends | >= 55 deg | 77.1 deg | 79.1 deg | 74.7 deg | model bench, hand runs on commit 780ea03 (model) |
-| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | <= 10 us | 6.23 us | 7.76 us | 6.76 us | model bench, hand runs on 877366e, with the search's tie-break count (model) |
-| random jitter 1 to 100 MHz at 4.0 GHz (estimate, noise basis) | <= 5 ps rms (stretch 4 ps) | 3.79 ps | 4.37 ps | 3.24 ps | model bench, hand runs on commit 780ea03 (model on ISF and .noise) |
-| the same on BSIM-CMG's default noise parameters | | 2.23 ps | 2.47 ps | 1.99 ps | the same runs |
-| kick / largest error over the last ten cycles | >= 150 ps / <= 20 ps | 162.4 / 14.4 ps | 165.9 / 14.6 ps | 157.7 / 15.6 ps | loop bench, settling run (schematic) |
-| mean PFD-input skew over the last ten cycles | | -12.1 ps | -13.2 ps | -15.4 ps | loop bench, settling run (schematic) |
-| model against the settling run: kick / frequency step | <= 20 % | 4.3 / 1.3 % (115 MHz step) | 4.4 / 0.5 % (91 MHz step) | 4.4 / 1.7 % (136 MHz step) | loop bench (model against schematic) |
-| whole transistor deck, ten cycles from lock: divider edges, phase error | 10 edges (project's row) | 10, 30.0 to 5.6 ps | 10, 30.0 to 15.8 ps | 10, 30.0 to 4.7 ps | loop bench, whole transistor deck (schematic) |
-| oscillator alone, largest frequency change from its start | <= 0.1 % (project's row) | 0.018 % | 0.057 % | 0.026 % | loop bench, oscillator alone (schematic) |
-| oscillator f, kc, kf at the bench's preset | | 4.015 GHz, 3.73 GHz/V, 376 MHz/V | | | loop bench, oscillator alone (schematic) |
-| supply tone 10 mV pp at 100 MHz: jitter / reference spur | <= 10 ps pp / <= -30 dBc | 1.16 ps pp / -64.1 dBc | 1.31 ps pp / -68.7 dBc | 1.10 ps pp / -54.7 dBc | supply bench at 1.25 ps steps, CI run of f777742 (schematic) |
-| supply tone 10 mV pp, worst of 0.1 to 100 MHz (at 0.3 MHz at every corner) | <= 10 ps pp (project's row) | **36.6 ps pp** | **64.6 ps pp** | **25.2 ps pp** | model bench, hand runs of 7cd7f20 (model); not met |
-| whole transistor deck's supply power in lock | <= 13 mW at tt | 1.97 mW | 1.77 mW | 2.35 mW | supply bench, CI run of f777742, the taps' dummy lanes included (schematic) |
+| fine-path bandwidth, lowest / highest of both range ends | 4 to 14 MHz | 6.80 / 7.97 MHz | 4.67 / 5.45 MHz | 9.81 / 11.19 MHz | model bench, CI run of a51089f (model) |
+| phase margin, lowest of both ends | >= 55 deg | 74.1 deg | 76.1 deg | 72.0 deg | model bench, CI run of a51089f (model) |
+| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | <= 10 us | 7.85 us | 7.75 us | 6.49 us | model bench, CI run of a51089f, with the search's tie-break count (model) |
+| random jitter 1 to 100 MHz at 4.0 GHz (estimate, noise basis) | <= 5 ps rms (stretch 4 ps) | 3.88 ps | 4.47 ps | 3.31 ps | model bench, CI run of a51089f (model on ISF and .noise) |
+| the same on BSIM-CMG's default noise parameters | | 2.29 ps | 2.53 ps | 2.04 ps | the same runs |
+| kick / largest error over the last ten cycles | >= 150 ps / <= 20 ps | 162.4 / 12.4 ps | 165.9 / 12.8 ps | 157.9 / 12.8 ps | loop bench, settling run, CI run of a51089f (schematic) |
+| mean PFD-input skew over the last ten cycles | | -11.2 ps | -12.0 ps | -12.7 ps | loop bench, settling run, CI run of a51089f (schematic) |
+| model against the settling run: kick / frequency step | <= 20 % | 3.9 / 1.2 % (115 MHz step) | 3.8 / 0.5 % (97 MHz step) | 4.2 / 1.3 % (146 MHz step) | loop bench, CI run of a51089f (model against schematic) |
+| whole transistor deck, ten cycles from lock: divider edges, phase error | 10 edges (project's row) | 10, 30.0 to 3.4 ps | 10, 30.0 to 16.2 ps | 10, 30.0 to -1.0 ps | loop bench, whole transistor deck, CI run of a51089f (schematic) |
+| oscillator alone, largest frequency change from its start | <= 0.1 % (project's row) | 0.032 % | 0.080 % | 0.014 % | loop bench, oscillator alone, CI run of a51089f (schematic) |
+| oscillator f, kc, kf at the bench's preset | | 3.999 GHz, 3.52 GHz/V, 361 MHz/V | 4.000 GHz, 2.31 GHz/V, 231 MHz/V | 4.000 GHz, 4.87 GHz/V, 500 MHz/V | loop bench, oscillator alone, CI run of a51089f (schematic) |
+| supply tone 10 mV pp at 100 MHz: jitter / reference spur | <= 10 ps pp / <= -30 dBc | 0.99 ps pp / -76.0 dBc | 1.22 ps pp / -71.7 dBc | 1.05 ps pp / -66.4 dBc | supply bench at 1.25 ps steps, CI run of a51089f (schematic) |
+| supply tone 10 mV pp, worst of 0.1 to 100 MHz | <= 10 ps pp (project's row) | **38.3 ps pp** (0.3 MHz) | **59.1 ps pp** (0.1 MHz) | **26.8 ps pp** (0.3 MHz) | model bench, CI run of a51089f (model); not met |
+| whole transistor deck's supply power in lock | <= 13 mW at tt | 1.97 mW | 1.77 mW | 2.35 mW | supply bench, CI run of a51089f, the taps' dummy lanes included (schematic) |
 
-The figures are from the fresh-clone CI run of commit a32f926 (model, loop and supply benches), except the
-oscillator's preset row (a hand run of the redesigned oscillator before the tap buffer's merge,
-design notes) and where the row says first cut (a hand run on the circuits before the noise
-redesign). The settling run's skew is mostly the coarse integrator's slow tail, not a static
+The settling run's residual fell from 14.4, 14.6 and 15.6 ps (CI run of a32f926) when lf_fine's
+C1 went from 80 to 240 fF, which keeps the fine pump linear over the kick at a cost of about 3
+degrees of phase margin (design notes, section Supply rejection and noise basis). The settling run's skew is mostly the coarse integrator's slow tail, not a static
 offset of the pumps (design notes, section Pump matching and static offset). The whole-transistor
 settle (`make loop-full`, hand run at tt on commit 17434d7, before the noise redesign) sits near
 -29 ps, 29.6 ps at most over its last ten of 50 cycles, so it did not come within 20 ps.
@@ -262,9 +261,9 @@ and -166.4 dB on BSIM-CMG's defaults), at 0.195, 0.191 and 0.209 mW.
 
 | figure | specification | wire 1 | wire 2 | run |
 |---|---|---|---|---|
-| quadrature error, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz | <= 4 deg | 3.31 deg | 3.41 deg | quad bench at tt, CI run of f777742 (schematic) |
-| duty, worst of 30 seeds | 46 to 54 % | 49.59 to 51.15 % | 49.56 to 51.19 % | quad bench at tt, CI run of f777742 (schematic) |
-| quadrature error without mismatch | | 0.20 deg | 0.19 deg | quad bench at tt, CI run of f777742 (schematic) |
+| quadrature error, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz | <= 4 deg | 3.32 deg | 3.41 deg | quad bench at tt, CI run of a51089f (schematic) |
+| duty, worst of 30 seeds | 46 to 54 % | 49.59 to 51.15 % | 49.57 to 51.19 % | quad bench at tt, CI run of a51089f (schematic) |
+| quadrature error without mismatch | | 0.19 deg | 0.18 deg | quad bench at tt, CI run of a51089f (schematic) |
 
 The seeds are threshold offsets of 15 mV at one fin over the square root of the fins, on every
 device of bias, vco_src, the ring and the eight tap buffers. The quad bench runs at tt only, and
@@ -291,7 +290,8 @@ schematic).
 With vco_src's long band sinks and filtered cascode gate (commit 780ea03) the osc bench by hand at
 wire 1 found at least 5, 6 and 6 bands reaching 3.6, 4.0 and 4.4 GHz (all at ff), the gain
 ratio at 9.81 to 10.00, and Kc and Kf of 2683.4 and 273.4 MHz/V at ss 125 C and 5000.8 and
-500.9 MHz/V at ff -40 C (schematic). Wire 2 was not rerun.
+500.9 MHz/V at ff -40 C (schematic). The fresh-clone CI run of a51089f gave the same at wire 1,
+and at least 5, 6 and 6 bands at wire 2 (osc bench, schematic).
 
 ## Blocks
 
@@ -308,7 +308,7 @@ wire 1 unless noted (schematic):
 | cp_coarse | up / dn current at 0.35 V (bias block) | 29.7 / 29.7 uA | 24.5 / 24.5 uA | 38.8 / 38.8 uA | pump_iv |
 | cp_coarse | up/dn mismatch, vc 0.2 to 0.5 V | 0.019 % | 0.28 % | 0.012 % | pump_iv |
 | cp_coarse | random up/dn mismatch, 30 seeds, rms / worst | 2.48 / 5.40 % | 2.54 / 4.73 % | 2.85 / 6.12 % | pumpmm |
-| cp_coarse and pfd | static phase offset at the worst of 30 seeds, pumps, PFD and its flip-flops seeded (limit 5 ps) | 5.91 ps (not met) | 8.84 ps (not met) | 4.58 ps | pumpmm bench, CI run of 52845db; pumps alone 2.84, 3.21, 2.63 ps in the CI run of a32f926 |
+| cp_coarse and pfd | static phase offset at the worst of 30 seeds, pumps, PFD and its flip-flops seeded (limit 5 ps) | 5.93 ps (not met) | 8.81 ps (not met) | 4.60 ps | pumpmm bench, CI run of a51089f; pumps alone 2.84, 3.21, 2.63 ps in the CI run of a32f926 |
 | pfd + pumps | skew at zero coarse charge a cycle | +0.49 ps | +0.54 ps | +0.93 ps | pump_zero |
 | dumpbuf | offset, in 0.2 to 0.5 V | 0.86 mV | 1.65 mV | 0.90 mV | dumpbuf |
 | dumpbuf | error at +-150 uA, in 0.25 to 0.45 V | <= 6.0 mV | 25 to 42 mV (open) | <= 2.3 mV | dumpbuf |
@@ -316,8 +316,9 @@ wire 1 unless noted (schematic):
 | pfd | worst up/upb, dn/dnb skew | 2.17 ps | 2.25 ps | 2.74 ps | pfd |
 | lockdet | phase_ok window edge (high inside, low outside) | 20 to 30 ps | 30 to 40 ps | 20 to 30 ps | lockdet |
 | lf_fine | vq drop / vq corner | 1.62 % / 1.19 MHz | 1.62 % / 0.82 MHz | 1.62 % / 1.85 MHz | lf_fine |
+| lf_fine | C1, and the lower filter pole | 240 fF, 75 MHz | 288 fF, 52 MHz | 192 fF, 118 MHz | hand calculation from the filter's R and C |
 | lf_coarse | Cc | 70 pF | 84 pF | 56 pF | lf_coarse |
-| vco_src | dI/I over dVDD at 100 MHz, band bits through kit buffers on vdd (limit 0.2 /V) | 0.102 /V | 0.144 /V | 0.091 /V | srcsupply bench, CI run of 52845db |
+| vco_src | dI/I over dVDD at 100 MHz, band bits through kit buffers on vdd (limit 0.2 /V) | 0.106 /V | 0.147 /V | 0.095 /V | srcsupply bench, CI run of a51089f |
 | vco_ring + tapbuf | tap duty, no mismatch, 3.6/4.0/4.4 GHz | 50.31 to 50.45 % (quad bench, nominal, CI run of f777742) | 49.37 to 49.74 % | 50.47 to 50.73 % | tap_duty |
 | vco_ring + tapbuf | quadrature error, no mismatch | 0.20 deg (quad bench, nominal, CI run of f777742) | <= 0.19 deg | <= 0.26 deg | tap_duty |
 | vco_ring | leaves both latched states (4 and 25 uA bench current) | yes | yes | yes | ring_latch |
@@ -356,9 +357,9 @@ search at 3.6, 4.0 and 4.4 GHz (model on the osc and pump tables of both tempera
 
 | corner, ramp | largest phase error | least coarse window left | run |
 |---|---|---|---|
-| tt, 25 to 75 C | 0.96 ps | 0.109 V | model bench, CI run of a32f926 |
-| ff, -40 to 10 C | 0.73 ps | 0.101 V | model bench, CI run of a32f926 |
-| ss, 75 to 125 C | 1.95 ps | 0.081 V | model bench, CI run of a32f926 |
+| tt, 25 to 75 C | 0.97 ps | 0.104 V | model bench, CI run of a51089f |
+| ff, -40 to 10 C | 0.82 ps | 0.123 V | model bench, CI run of a51089f |
+| ss, 75 to 125 C | 1.83 ps | 0.081 V | model bench, CI run of a51089f |
 
 ![Temperature ramp at tt](img/drift_tt.png)
 
