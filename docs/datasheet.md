@@ -316,7 +316,7 @@ wire 1 unless noted (schematic):
 | pfd | worst up/upb, dn/dnb skew | 2.17 ps | 2.25 ps | 2.74 ps | pfd |
 | lockdet | phase_ok window edge (high inside, low outside) | 20 to 30 ps | 30 to 40 ps | 20 to 30 ps | lockdet |
 | lf_fine | vq drop / vq corner | 1.62 % / 1.19 MHz | 1.62 % / 0.82 MHz | 1.62 % / 1.85 MHz | lf_fine |
-| lf_fine | C1, and the lower filter pole | 240 fF, 75 MHz | 288 fF, 52 MHz | 192 fF, 118 MHz | hand calculation from the filter's R and C |
+| lf_fine | C1, and the lower filter pole | 240 fF, 75 MHz | 288 fF, 52 MHz | 192 fF, 118 MHz | computed from the filter's R and C, with 20 fF of drains and wire on C1 |
 | lf_coarse | Cc | 70 pF | 84 pF | 56 pF | lf_coarse |
 | vco_src | dI/I over dVDD at 100 MHz, band bits through kit buffers on vdd (limit 0.2 /V) | 0.106 /V | 0.147 /V | 0.095 /V | srcsupply bench, CI run of a51089f |
 | vco_ring + tapbuf | tap duty, no mismatch, 3.6/4.0/4.4 GHz | 50.31 to 50.45 % (quad bench, nominal, CI run of f777742) | 49.37 to 49.74 % | 50.47 to 50.73 % | tap_duty |
