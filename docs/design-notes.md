@@ -3956,9 +3956,16 @@ model bench on the same circuits.
     one scenario that fails at ss fails without item 160 too (item 163). The loop bench with
     item 160 alone was run at tt only (item 160); its residual at ss and ff comes from the next
     CI run.
-163. The aim of 10 ps is met only with item 161, which the new logic does not take yet. The next
-    step is to find why the cold start at ss does not hold its close with Cc at 140 pF, or to
-    split wz/wc by the coarse pump's current instead (its mismatch rows then need a rerun).
+163. The aim of 10 ps is met only with item 161, which the new logic does not take yet. The loop
+    model's cold start at 250 MHz on the parameter file of the CI run of a51089f at ss, with
+    only lf_coarse's cc raised from 84 to 168 pF (`dolmen_model cold`, model), closes on band 12
+    at 6 us and searches again 4 us later, then every 8.75 us to its 40 us end; with 84 pF it
+    locks at 7.75 us. The 4 us is the logic's ACQUIRE_TIMEOUT of 1024 reference cycles, within
+    which the lock flag now needs 256 cycles of phase_ok in a row (64 before review T5's
+    repair), and the slower coarse tail keeps the error outside lockdet's window too long. A
+    longer acquire window would take Cc at 140 pF, but the lock time at ss would then come near
+    its 10 us row (7.75 us now, and the larger Cc added 1.6 us in item 161), so the split by the
+    coarse pump's current (its mismatch rows then need a rerun) is the other way to try.
 
 ### Rejection, supply jitter and the noise basis in the benches and the model
 
