@@ -243,7 +243,9 @@ runs at one a core, where before up to 22 ran on 8 cores and each run's CPU time
 (loop at tt 4254 CPU s then, 1921 in the CI run of 9b3b535, with the same decks). Against that
 run (34.9 minutes, 240 CPU minutes) the model bench rose by about 60 s a corner with the noise
 decks on two bases, the supply rejection run and the logic's scenarios, and the srcsupply bench
-by about 30 s with its rejection by tone. The loop bench at ff is the last job
+by about 30 s with its rejection by tone. A second fresh-clone run, of 98c455e (docs, the pending
+list and a comment in lf_fine after a51089f), gave every row the same figure and verdict in
+36.1 minutes and 257 CPU minutes. The loop bench at ff is the last job
 of the rows; it starts its settling runs and its ten-cycle whole transistor deck after about 9
 minutes of band search and oscillator runs, and the tr deck is its longest run.
 
