@@ -339,6 +339,12 @@ dolmen-clock design review
      - pivrel=1e-5 and abstol=1e-11 in the sign-off's spice options and in the header that
        every block bench run by hand gets.
      - Every bench that holds a kit cell.
+   * - F12
+     - An override band that misses W by more than COARSE_SPAN raises err_noband and is
+       counted again, so the loop stays open, where the documents said that it closes.
+     - low
+     - Datasheet and logic README corrected.
+     - None. The logic is unchanged.
    * - T1
      - The oscillator follows supply tones below the loop bandwidth. The band bias takes a
        supply term by design (1.4 /V at DC), which nb's 100 kHz filter removes only above the
@@ -468,7 +474,7 @@ dolmen-clock design review
 R1 to R9 were found in the plan before design work, S1 and S2 in a second reading of the plan,
 and L1 to L7 in the first loop to land, with every leaf on transistors and the loop not yet
 locked. The failing cases of R1 to R9 are worked from the plan's own numbers, not simulated.
-F1 to F11 come from the runs recorded since, in the design notes and on the pending list. T1 to
+F1 to F12 come from the runs and readings recorded since, in the design notes and on the pending list. T1 to
 T11 were found in a review of the built design, signed off at 928153e, by reading the circuits,
 decks and logic, by block runs at one corner and by the loop model on a CI run's parameter files. The
 changes made since L1 to L7 (the oscillator's noise redesign, the PFD's second cut, the stacked

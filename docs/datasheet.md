@@ -65,7 +65,9 @@ dolmen_ctrl, clocked by refb. You connect the pins of the same name between them
 
 Writes take effect at a rising clk_ref edge with sel and we high. A write to CTRL or OVERRIDE
 starts a new search, so a new override applies at once. With the override enabled the search
-counts only the override band, sets err_noband from that count, and closes the loop on it.
+counts only the override band and sets err_noband from that count. If the band misses W by at
+most COARSE_SPAN counts, the loop closes on it. Otherwise the loop stays open with cal high and
+the PFD held in reset, and the band is counted again until CTRL or OVERRIDE is written.
 
 | address | name | access | bits | reset |
 |---|---|---|---|---|

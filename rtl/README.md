@@ -72,7 +72,7 @@ Writes take effect at a rising clk_ref edge with sel and we high. rdata follows 
 | 0x5 | COUNT_HIGH | read | [1:0] last window count [9:8] | 0x00 |
 | 0x6 to 0xF | | read | reads 0 | 0x00 |
 
-With the override enabled, the search counts the override band once, sets err_noband from that count, and closes the loop on that band.
+With the override enabled, the search counts only the override band and sets err_noband from that count. If the band misses W by at most COARSE_SPAN counts, the loop closes on it. Otherwise the loop stays open with cal high and the PFD held in reset, and the band is counted again until CTRL or OVERRIDE is written.
 
 ## Checks
 
