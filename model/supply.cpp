@@ -2,11 +2,13 @@
 #include "supply.hpp"
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
+#include <string>
 
 #include "commands.hpp"
 #include "filter.hpp"
@@ -83,6 +85,19 @@ double supply_jitter_pp(const LoopGain& g, std::complex<double> rejection, doubl
     return vpp * std::abs(t);
 }
 
+// a tone's figure name: MHz to three digits with m for the point (0m126, 12m6, 100m)
+std::string tone_name(double tone) {
+    char text[16];
+    double mhz = tone / 1e6;
+    int decimals = mhz < 1 ? 3 : mhz < 10 ? 2 : mhz < 100 ? 1 : 0;
+    std::snprintf(text, sizeof text, "%.*f", decimals, mhz);
+    std::string name = text;
+    auto dot = name.find('.');
+    if (dot == std::string::npos) return name + "m";
+    name[dot] = 'm';
+    return name;
+}
+
 int run_sj(const Args& args) {
     if (args.size() != 3) throw std::runtime_error("usage: dolmen_model sj PARAMS REJECTION FREF_HZ");
     double fref = number_arg(args[2], "FREF_HZ");
@@ -97,19 +112,18 @@ int run_sj(const Args& args) {
     double fout = p.ndiv * fref;
     std::cerr << "sj: " << fout / 1e9 << " GHz in band " << op.band << ", 10 mV pp on vdd\n";
 
-    // each tone, then the worst
+    // ten tones a decade from 0.1 to 100 MHz, then the worst
     const double vpp = 10e-3;
-    const double tones[] = {0.1e6, 0.3e6, 1e6, 3e6, 10e6, 30e6, 100e6};
-    const char* names[] = {"0m1", "0m3", "1m", "3m", "10m", "30m", "100m"};
     double worst = 0, worst_f = 0;
-    for (int k = 0; k < 7; ++k) {
-        double pp = supply_jitter_pp(g, rej.at(tones[k]), tones[k], vpp, fout);
-        double vq = std::abs(g.kf * vq_path(g.fine, 2 * M_PI * tones[k]) / fout);
-        std::cout << "sj_" << names[k] << "_pp_ps = " << pp * 1e12 << "\n";
-        std::cout << "sj_" << names[k] << "_rej_per_v = " << std::abs(rej.at(tones[k])) << "\n";
-        std::cout << "sj_" << names[k] << "_vq_per_v = " << vq << "\n";
-        if (pp > worst) worst = pp, worst_f = tones[k];
+    for (int k = 0; k <= 30; ++k) {
+        double tone = 0.1e6 * std::pow(10.0, k / 10.0);
+        double pp = supply_jitter_pp(g, rej.at(tone), tone, vpp, fout);
+        std::cout << "sj_" << tone_name(tone) << "_pp_ps = " << pp * 1e12 << "\n";
+        if (pp > worst) worst = pp, worst_f = tone;
     }
+    double vq = std::abs(g.kf * vq_path(g.fine, 2 * M_PI * worst_f) / fout);
+    std::cout << "sj_sweep_rej_per_v = " << std::abs(rej.at(worst_f)) << "\n";
+    std::cout << "sj_sweep_vq_per_v = " << vq << "\n";
     std::cout << "sj_sweep_pp_ps = " << worst * 1e12 << "\n";
     std::cout << "sj_sweep_worst_mhz = " << worst_f / 1e6 << "\n";
     return 0;

@@ -11,7 +11,7 @@ set yrange [0.3:200]
 set grid
 set key top right noenhanced
 limit = 10
-tones(c) = sprintf("< awk '/^sj_[0-9m]+_pp_ps/ { f = $1; sub(/^sj_/, \"\", f); sub(/_pp_ps$/, \"\", f); sub(/^0m/, \"0.\", f); sub(/m$/, \"\", f); print f, $3 }' %s/%s/work/sj.out", dir, c)
+tones(c) = sprintf("< awk '/^sj_[0-9m]+_pp_ps/ { f = $1; sub(/^sj_/, \"\", f); sub(/_pp_ps$/, \"\", f); sub(/m/, \".\", f); print f, $3 }' %s/%s/work/sj.out", dir, c)
 plot tones("tt") using 1:2 with linespoints lw 2 pt 7 title "tt 25 C", \
      tones("ss") using 1:2 with linespoints lw 2 pt 5 title "ss 125 C", \
      tones("ff") using 1:2 with linespoints lw 2 pt 9 title "ff -40 C", \
