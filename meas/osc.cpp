@@ -7,7 +7,7 @@
 // A bench that cannot measure fails, so too few oscillating points to build f(I) exit non-zero.
 // all: every figure from every ring and check point. rows: the range counts and gains from ring
 // points that reach below 3.6 and above 4.4 GHz, and next: the ring points to run for them.
-// table: tune3.dat and tune.dat from every ring point. span: the same from ring points that
+// table: tune3.dat, tune.dat and ring.dat from every ring point. span: the same from ring points that
 // reach below 3.6 and above 4.4 GHz, and next span: the ring points to run for them, predicted
 // from the whole-rail table. ring.log lists the points that ran.
 // edges.txt holds the (band, vc) points that decide each count, and `osc VDD edges` compares
@@ -203,13 +203,18 @@ double f_at(const Table& tb, const Ring& rg, double x) {
 }
 
 // whole-rail table for the loop model: tune3.dat, and in a table run tune.dat from its slice at
-// vf = mid-rail; with PART1, its difference from part 1
+// vf = mid-rail; with PART1, its difference from part 1; ring.dat, the ring's f(I) points
 // The coarse and fine V-to-I are separate branches into vr, so the current is taken as
 //   I(vr; vc, vf) = I(vr; vc, mid) + I(vr; mid, vf) - I(vr; mid, mid)
 // This first cut leaves out any interaction of the two branches through vr's headroom.
 // Outside the ring points' current range f(I) carries on along its end segment (f >= 0).
 void tune3(const Ring& rg, double vm, const std::vector<Table>* part1) {
     const int nbands = 32;
+    FILE* tr = std::fopen("ring.dat", "w");
+    if (!tr) fail("cannot write ring.dat");
+    std::fprintf(tr, "# I_A f_Hz   (osc bench: the ring points that oscillate, by current)\n");
+    for (size_t k = 0; k < rg.fi.size(); ++k) std::fprintf(tr, "%.6e %.6e\n", rg.fi[k], rg.ff[k]);
+    std::fclose(tr);
     FILE* t3 = std::fopen("tune3.dat", "w");
     if (!t3) fail("cannot write tune3.dat");
     FILE* td = part1 ? nullptr : std::fopen("tune.dat", "w");

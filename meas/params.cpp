@@ -5,6 +5,8 @@
 //        params div FILE VDD
 //        params osc FILE VDD
 //        params startup FILE
+//        params bandstart FILE
+//        params ring FILE
 // Records go to stdout in the model's parameter format, in SI units. An input that is missing,
 // garbled or off its grid exits 1 with the reason on stderr.
 #include "common.hpp"
@@ -290,6 +292,74 @@ int startup(const std::string& path) {
     return 0;
 }
 
+// band current start-up: wrdata rows "t ratio", resampled onto a 20 ns grid from 0 to the end
+// The ring-like load puts ripple on the current, so each record is the mean over its own cell.
+int bandstart(const std::string& path) {
+    dolmen::Waves w;
+    try {
+        w = dolmen::read_wrdata(path);
+    } catch (const std::exception& e) {
+        fail(e.what());
+    }
+    if (w.signals() != 1) fail(path + ": expected 1 vector (the band current's ratio to its final value)");
+    const std::vector<double>& t = w.t;
+    const std::vector<double>& ratio = w.v[0];
+    size_t n = t.size();
+    if (n < 10) fail(path + ": fewer than 10 rows");
+    if (std::fabs(t.front()) > 1e-15) fail(path + ": does not start at t = 0");
+    for (size_t r = 1; r < n; ++r)
+        if (!(t[r] > t[r - 1])) fail(path + ": time not rising at row " + std::to_string(r + 1));
+    for (size_t r = 0; r < n; ++r)
+        if (!(ratio[r] > 0)) fail(path + ": ratio not positive at row " + std::to_string(r + 1));
+    if (std::fabs(ratio.back() - 1) > 1e-3)
+        fail(path + ": last ratio " + std::to_string(ratio.back()) + " is not within 0.1 % of 1");
+
+    // one record a cell, the last at the table's end
+    const double cell = 20e-9, end = t.back();
+    if (end < 5 * cell) fail(path + ": shorter than five 20 ns cells");
+    std::vector<double> at;
+    for (long k = 0; k * cell < end - 0.5 * cell; ++k) at.push_back(k * cell);
+    at.push_back(end);
+    for (double x : at) {
+        double a = std::max(0.0, x - cell / 2), b = std::min(end, x + cell / 2);
+        std::printf("band_start %.6g %.6g\n", x, dolmen::mean_over(t, ratio, a, b));
+    }
+    return 0;
+}
+
+// ring exponent d ln f / d ln I: a least-squares line through the osc bench's ring points
+int ring(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) fail("cannot open " + path);
+    std::vector<double> x, y;
+    std::string line;
+    int lineno = 0;
+    while (std::getline(in, line)) {
+        ++lineno;
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream ls(line);
+        std::string a, b, extra;
+        std::string at = path + ":" + std::to_string(lineno);
+        if (!(ls >> a >> b) || (ls >> extra)) fail(at + ": not two fields");
+        double i = number(a, at), f = number(b, at);
+        positive(i, at + ": ring current");
+        positive(f, at + ": ring frequency");
+        x.push_back(std::log(i));
+        y.push_back(std::log(f));
+    }
+    size_t n = x.size();
+    if (n < 3) fail(path + ": fewer than 3 ring points");
+    double mx = 0, my = 0;
+    for (size_t k = 0; k < n; ++k) mx += x[k] / n, my += y[k] / n;
+    double sxx = 0, sxy = 0;
+    for (size_t k = 0; k < n; ++k) sxx += (x[k] - mx) * (x[k] - mx), sxy += (x[k] - mx) * (y[k] - my);
+    if (!(sxx > 0)) fail(path + ": every ring point at one current");
+    double a = sxy / sxx;
+    if (!(a > 0 && a < 3)) fail(path + ": ring exponent " + std::to_string(a) + " outside 0 to 3");
+    std::printf("ring_exponent %.4f\n", a);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -300,5 +370,7 @@ int main(int argc, char** argv) {
     if (a.size() == 3 && a[0] == "div") return div(a[1], number(a[2], "vdd"));
     if (a.size() == 3 && a[0] == "osc") return osc(a[1], number(a[2], "vdd"));
     if (a.size() == 2 && a[0] == "startup") return startup(a[1]);
-    fail("usage: params lf LOG | iv FILE VDD | pfd FILE | div FILE VDD | osc FILE VDD | startup FILE");
+    if (a.size() == 2 && a[0] == "bandstart") return bandstart(a[1]);
+    if (a.size() == 2 && a[0] == "ring") return ring(a[1]);
+    fail("usage: params lf LOG | iv FILE VDD | pfd FILE | div FILE VDD | osc FILE VDD | startup FILE | bandstart FILE | ring FILE");
 }

@@ -28,7 +28,7 @@ vdd=$(sed -n 's/^\.param vdd *= *\([0-9.eE+-]*\).*/\1/p' "$run/header.spice" | h
 cp "$here/dc.sp" "$here/dcw.sp" "$here/ring.sp" "$run/"
 cd "$run"
 rm -f dc[0-9]* df[0-9]* dcw dfw dcw[0-9]* dfw[0-9]* dxw[0-9]* ring[0-9]* chk[0-9]* ring_*.sp ring_*.log ring.log \
-  tune.dat tune3.dat edges.txt
+  tune.dat tune3.dat ring.dat edges.txt
 
 . "$here/../lib.sh"
 stop_runs_on_exit

@@ -146,6 +146,11 @@ seq 0 10 | sed 's/^/osc_ring_point = /' > "$work.table/ring.log"
 (cd "$work.table" && "$osc" $vdd table > /dev/null 2> table.err) || { cat "$work.table/table.err" >&2; echo "FAIL osc table: failed" >&2; fails=$((fails + 1)); }
 cmp -s "$work/tune3.dat" "$work.table/tune3.dat" && echo "ok   table tune3.dat as the whole run's" >&2 \
   || { echo "FAIL table tune3.dat differs from the whole run's" >&2; fails=$((fails + 1)); }
+# ring.dat: the ring points by current, f = 20 GHz/mA x I, so an exponent of 1
+check "table ring.dat points" "$(grep -vc '^#' "$work.table/ring.dat")" 11 0
+check "table ring.dat f over I" "$(awk '!/^#/ {print $2 / $1; exit}' "$work.table/ring.dat")" 2e13 1e-4
+check "table ring.dat by current" "$(awk '!/^#/ { if (n++ && $1 <= i) bad++; i = $1 } END {print bad + 0}' "$work.table/ring.dat")" 0 0
+check "table ring exponent" "$("$root/build/bin/params" ring "$work.table/ring.dat" | awk '{print $2}')" 1 1e-4
 check "table tune band 9 vc 0.3" "$(awk '$1 == 9 && $2 == 0.3000 {print $3}' "$work.table/tune.dat")" "$(fknown 9 0.3 0.35)" 1e-4
 sed -i '/= 7$/d' "$work.table/ring.log"
 (cd "$work.table" && "$osc" $vdd table > /dev/null 2>&1) && { echo "FAIL osc table: accepted a missing ring point" >&2; fails=$((fails + 1)); } \

@@ -166,6 +166,51 @@ check startup_fine_slower "$("$params" startup "$work/st2" | awk '{print $2}')" 
 printf 't_up_fine_ns = 150\n' > "$work/st3"
 must_fail "startup missing coarse" "$params" startup "$work/st3"
 
+# bandstart: ratio (1 - 0.5 e) + 0.02 e sin(2 pi 100 MHz t + 1), e = exp(-t / 1 us), to 8 us on a
+# 0.5 ns grid; each 20 ns cell's mean takes the ripple out (sampled at the grid it would be 0.017 e off)
+echo "params_test: bandstart" >&2
+bs_case() {  # bs_case FILE END_US
+  awk -v end="$2" 'BEGIN { for (k = 0; k * 0.5e-9 <= end * 1e-6 + 1e-15; ++k) { t = k * 0.5e-9
+    e = exp(-t / 1e-6); printf "%.6e %.8e\n", t, 1 - 0.5 * e + 0.02 * e * sin(2 * 3.14159265358979 * 1e8 * t + 1) } }' > "$1"
+}
+bs_case "$work/bs.txt" 8
+"$params" bandstart "$work/bs.txt" > "$work/bs.out" || { echo "FAIL bandstart: reduction failed" >&2; fails=$((fails + 1)); }
+bs_at() { awk -v t="$1" '$1 == "band_start" && ($2 - t) ^ 2 < 1e-24 {print $3}' "$work/bs.out"; }
+check bandstart_records "$(grep -c '^band_start ' "$work/bs.out")" 401 0
+check bandstart_first_t "$(awk '$1 == "band_start" {print $2; exit}' "$work/bs.out")" 0 0
+check bandstart_last_t "$(awk '$1 == "band_start" {t = $2} END {print t}' "$work/bs.out")" 8e-6 1e-9
+check bandstart_at_0 "$(bs_at 0)" "$(awk 'BEGIN { printf "%.6f", 1 - 0.5 * 1e-6 * (1 - exp(-10e-9 / 1e-6)) / 10e-9 }')" 3e-3
+check bandstart_at_1us "$(bs_at 1e-6)" "$(awk 'BEGIN { printf "%.6f", 1 - 0.5 * exp(-1) }')" 1e-4
+check bandstart_at_3us "$(bs_at 3e-6)" "$(awk 'BEGIN { printf "%.6f", 1 - 0.5 * exp(-3) }')" 1e-4
+check bandstart_rising "$(awk '$1 == "band_start" { if (n++ && $2 <= t) bad++; t = $2 } END {print bad + 0}' "$work/bs.out")" 0 0
+must_fail "bandstart missing file" "$params" bandstart "$work/none.txt"
+sed '200s/^ *[^ ]*/2.1e-9x/' "$work/bs.txt" > "$work/bs_bad.txt"
+must_fail "bandstart garbled row" "$params" bandstart "$work/bs_bad.txt"
+awk 'NR == 300 { print } { print }' "$work/bs.txt" > "$work/bs_twice.txt"
+must_fail "bandstart time not rising" "$params" bandstart "$work/bs_twice.txt"
+awk 'NR == 400 { $2 = 0 } { print }' "$work/bs.txt" > "$work/bs_zero.txt"
+must_fail "bandstart ratio zero" "$params" bandstart "$work/bs_zero.txt"
+awk 'NR == 400 { $2 = -0.2 } { print }' "$work/bs.txt" > "$work/bs_neg.txt"
+must_fail "bandstart ratio negative" "$params" bandstart "$work/bs_neg.txt"
+bs_case "$work/bs_short.txt" 5
+must_fail "bandstart last ratio 0.34 % short of 1" "$params" bandstart "$work/bs_short.txt"
+awk '{ print $1, $2, $1, $2 }' "$work/bs.txt" > "$work/bs_two.txt"
+must_fail "bandstart two vectors" "$params" bandstart "$work/bs_two.txt"
+
+# ring: f = 4 GHz (I / 0.5 mA)^0.7 at 0.1 to 1 mA; the columns swapped would give 1 / 0.7
+echo "params_test: ring" >&2
+awk 'BEGIN { print "# I_A f_Hz"; for (k = 1; k <= 10; ++k) { i = 1e-4 * k; printf "%.6e %.6e\n", i, 4e9 * (i / 5e-4) ^ 0.7 } }' > "$work/ring.dat"
+check ring_exponent "$("$params" ring "$work/ring.dat" | awk '$1 == "ring_exponent" {print $2}')" 0.7 1e-3
+must_fail "ring missing file" "$params" ring "$work/none.dat"
+sed '4s/ .*/ 2.1e9x/' "$work/ring.dat" > "$work/ring_bad.dat"
+must_fail "ring garbled f" "$params" ring "$work/ring_bad.dat"
+sed '4s/ .*/ 0/' "$work/ring.dat" > "$work/ring_zero.dat"
+must_fail "ring point with no frequency" "$params" ring "$work/ring_zero.dat"
+head -3 "$work/ring.dat" > "$work/ring_two.dat"
+must_fail "ring two points" "$params" ring "$work/ring_two.dat"
+awk '!/^#/ { printf "%.6e %.6e\n", $1, 4e9 * ($1 / 5e-4) ^ 3.5 }' "$work/ring.dat" > "$work/ring_steep.dat"
+must_fail "ring exponent 3.5" "$params" ring "$work/ring_steep.dat"
+
 # model figures: worst of unequal runs, in both orders
 echo "params_test: model figures" >&2
 figures=$root/build/bin/model_figures
