@@ -3,6 +3,7 @@
 #include <iostream>
 #include <stdexcept>
 
+#include "cold.hpp"
 #include "commands.hpp"
 #include "filter.hpp"
 #include "logic.hpp"
@@ -18,7 +19,21 @@ constexpr double kLockError = 20e-12;
 constexpr double kHoldAfterFlag = 2e-6;
 constexpr double kLongest = 40e-6;
 
+// reset pulse before the loop reads the outputs
+Logic& released(Logic& logic) {
+    logic.reset(true);
+    logic.reset(false);
+    return logic;
+}
+
 }  // namespace
+
+ColdStart::ColdStart(const Params& p, double fref) : loop(p, &released(logic)) {
+    loop.reference.period = 1 / fref;
+    loop.reference.first = 1 / fref;
+    loop.up_ready = p.pump_startup;
+    loop.band_start = {p.band_start_t, p.band_start_ratio, p.ring_exponent};
+}
 
 int run_cold(const Args& args) {
     if (args.size() != 2) throw std::runtime_error("usage: dolmen_model cold PARAMS FREF_HZ");
@@ -27,14 +42,9 @@ int run_cold(const Args& args) {
     std::cerr << "cold: reading " << args[0] << "\n";
     Params p = read_params(args[0]);
 
-    // power-up: every node at 0 V, a valid reference from t = 0, reset released at once
-    Logic logic;
-    logic.reset(true);
-    logic.reset(false);
-    Loop loop(p, &logic);
-    loop.reference.period = 1 / fref;
-    loop.reference.first = 1 / fref;
-    loop.up_ready = p.pump_startup;
+    ColdStart cold(p, fref);
+    Loop& loop = cold.loop;
+    Logic& logic = cold.logic;
 
     // run until the flag has held a while
     std::cerr << "cold: " << p.ndiv * fref / 1e9 << " GHz from power-up\n";

@@ -7,6 +7,7 @@
 #include <map>
 #include <stdexcept>
 
+#include "cold.hpp"
 #include "commands.hpp"
 #include "filter.hpp"
 #include "logic.hpp"
@@ -53,13 +54,8 @@ int run_drift(const Args& args) {
         throw std::runtime_error("the two parameter files differ in corner, vdd or ndiv");
 
     // cold start on the first tables, as cold does
-    Logic logic;
-    logic.reset(true);
-    logic.reset(false);
-    Loop loop(from, &logic);
-    loop.reference.period = 1 / fref;
-    loop.reference.first = 1 / fref;
-    loop.up_ready = from.pump_startup;
+    ColdStart cold(from, fref);
+    Loop& loop = cold.loop;
     std::cerr << "drift: " << from.ndiv * fref / 1e9 << " GHz from power-up at " << from.temp << " C\n";
     double t = 0;
     while (!(loop.lock_rose >= 0 && t > loop.lock_rose + kHoldAfterFlag)) {

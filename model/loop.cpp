@@ -58,15 +58,17 @@ double Loop::ramp_weight() const {
     return std::clamp((t_ - ramp_start_) / ramp_length_, 0.0, 1.0);
 }
 
-// both interpolants are linear in their table values, so blending them blends the tables
-Loop::Tuning Loop::tuning() const {
+// both interpolants are linear in their table values, so blending them blends the tables; the
+// band current's start-up is read at start_at
+Loop::Tuning Loop::tuning(double start_at) const {
     int band = controls_.band;
     double vc = x_[kVc], vf = x_[kVf];
+    double s = band_start.scale(start_at);
     Tuning from{osc_.f(band, vc, vf), osc_.kc(band, vc, vf), osc_.kf(band, vc, vf)};
     double w = ramp_weight();
-    if (w == 0) return from;
+    if (w == 0) return {s * from.f, s * from.kc, s * from.kf};
     Tuning to{osc_to_->f(band, vc, vf), osc_to_->kc(band, vc, vf), osc_to_->kf(band, vc, vf)};
-    return {(1 - w) * from.f + w * to.f, (1 - w) * from.kc + w * to.kc, (1 - w) * from.kf + w * to.kf};
+    return {s * ((1 - w) * from.f + w * to.f), s * ((1 - w) * from.kc + w * to.kc), s * ((1 - w) * from.kf + w * to.kf)};
 }
 
 void Loop::pump_current(const Pump& from, const Pump* to, double v, bool up, bool dn, double& i, double& g) const {
@@ -79,10 +81,10 @@ void Loop::pump_current(const Pump& from, const Pump* to, double v, bool up, boo
     g = (1 - w) * g + w * g_to;
 }
 
-double Loop::frequency() const { return tuning().f + foff + (drift ? drift(t_) : 0.0); }
+double Loop::frequency() const { return tuning(t_).f + foff + (drift ? drift(t_) : 0.0); }
 
 // dx/dt = M x over the next interval: pumps and oscillator linearised at its start
-void Loop::build(Mat& m) const {
+void Loop::build(Mat& m, double start_at) const {
     bool ready = t_ >= up_ready;
     PumpDrive drive;
     drive.v_fine = x_[kVin];
@@ -92,7 +94,7 @@ void Loop::build(Mat& m) const {
     filter_rows(p_, drive, controls_.cal, m);
 
     double vc = x_[kVc], vf = x_[kVf];
-    Tuning osc = tuning();
+    Tuning osc = tuning(start_at);
     m[kPhase].fill(0);
     m[kPhase][kVc] = osc.kc;
     m[kPhase][kVf] = osc.kf;
@@ -108,12 +110,16 @@ void Loop::clip() {
 bool Loop::advance(double t_target) {
     while (t_ < t_target) {
         Mat m;
-        build(m);
+        build(m, t_);
         Vec slope = times(m, x_);
         double rate = std::max({std::fabs(slope[kVq]), std::fabs(slope[kVin]), std::fabs(slope[kVf]),
                                 std::fabs(slope[kVc])});
         double h = std::min(t_target - t_, kLongestStep);
         if (rate > 0) h = std::min(h, std::max(kStepVolts / rate, kShortestStep));
+
+        // Read the start-up at the interval's middle. Read at its start, a ratio rising 0.4 a
+        // microsecond put the phase 0.05 % behind over 2 ns intervals, half a count of a window.
+        if (!band_start.t.empty() && t_ < band_start.t.back()) build(m, t_ + h / 2);
 
         Vec next = times(expm(m, h), x_);
         bool counting = divider_.running() && t_ < divider_stops;

@@ -45,6 +45,7 @@ public:
     std::function<double(double)> drift;            // Hz added at time t (a slow drift)
     double divider_stops = std::numeric_limits<double>::infinity();
     double up_ready = 0;                            // no up current before this (pump start-up)
+    BandStart band_start;                           // the oscillator's start-up (cold start only)
     std::function<void(Loop&, long)> on_ref_rise;   // after the logic has seen refb rise n
 
     // lockdet: phase_ok when the last pair was within this skew (its D - Tr at tt)
@@ -92,9 +93,9 @@ private:
         double f, kc, kf;
     };
     double ramp_weight() const;
-    Tuning tuning() const;
+    Tuning tuning(double start_at) const;
     void pump_current(const Pump& from, const Pump* to, double v, bool up, bool dn, double& i, double& g) const;
-    void build(Mat& m) const;
+    void build(Mat& m, double start_at) const;
     bool advance(double t_target);
     void clip();
     void schedule_ref();

@@ -1,7 +1,7 @@
 // Operating point for a reference: the searched band, vc there, vf at vm
 #include "operating.hpp"
 
-#include "logic.hpp"
+#include "cold.hpp"
 #include "loop.hpp"
 #include "pump.hpp"
 
@@ -14,13 +14,8 @@ int searched_band(const Params& p, double fref) {
     constexpr double kLongest = 30e-6;
 
     // power-up with the logic acting, until cal drops to close the loop
-    Logic logic;
-    logic.reset(true);
-    logic.reset(false);
-    Loop loop(p, &logic);
-    loop.reference.period = 1 / fref;
-    loop.reference.first = 1 / fref;
-    loop.up_ready = p.pump_startup;
+    ColdStart cold(p, fref);
+    Loop& loop = cold.loop;
     bool searching = false;
     while (loop.time() < kLongest) {
         loop.run_until(loop.time() + 10e-9);

@@ -101,4 +101,13 @@ bool Oscillator::solve_vc(int band, double target, double vf, double& vc) const 
     return true;
 }
 
+double BandStart::scale(double at) const {
+    if (t.empty() || at > t.back()) return 1;
+    size_t k = std::upper_bound(t.begin(), t.end(), at) - t.begin();
+    if (k == 0) return std::pow(ratio.front(), exponent);
+    if (k == t.size()) return std::pow(ratio.back(), exponent);
+    double w = (at - t[k - 1]) / (t[k] - t[k - 1]);
+    return std::pow(ratio[k - 1] + w * (ratio[k] - ratio[k - 1]), exponent);
+}
+
 }  // namespace model

@@ -28,4 +28,13 @@ private:
     void cell(double v, const std::vector<double>& grid, size_t& k, double& w) const;
 };
 
+// The band current's start-up: f, Kc and Kf times ratio(t)^A, ratio linear between the rows and
+// 1 after the last; no effect when empty
+struct BandStart {
+    std::vector<double> t, ratio;
+    double exponent = 0;
+
+    double scale(double at) const;
+};
+
 }  // namespace model

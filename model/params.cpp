@@ -62,7 +62,7 @@ void positive(const Line& line, double x, const std::string& what) {
 
 }  // namespace
 
-Params read_params(const std::string& path) {
+Params read_params(const std::string& path, bool start_up) {
     std::ifstream in(path);
     if (!in) throw std::runtime_error("cannot open parameter file " + path);
 
@@ -83,7 +83,7 @@ Params read_params(const std::string& path) {
         // keep a repeated single record out: the second one would silently win
         std::string key = tag;
         if (tag == "cal_r" || tag == "iv") key += " " + (line.words.size() > 1 ? line.words[1] : "");
-        bool repeatable = tag == "iv" || tag == "osc";
+        bool repeatable = tag == "iv" || tag == "osc" || tag == "band_start";
         if (!repeatable && seen.count(key)) line.fail("repeated record '" + key + "'");
         seen.insert(key);
 
@@ -136,6 +136,17 @@ Params read_params(const std::string& path) {
             line.expect_fields(2);
             p.pump_startup = line.number_at(1);
             if (p.pump_startup < 0) line.fail("pump_startup_s must not be negative");
+        } else if (tag == "band_start") {
+            line.expect_fields(3);
+            double t = line.number_at(1), ratio = line.number_at(2);
+            if (!p.band_start_t.empty() && t <= p.band_start_t.back()) line.fail("band_start times must rise");
+            positive(line, ratio, "band_start ratio");
+            p.band_start_t.push_back(t);
+            p.band_start_ratio.push_back(ratio);
+        } else if (tag == "ring_exponent") {
+            line.expect_fields(2);
+            p.ring_exponent = line.number_at(1);
+            if (!(p.ring_exponent > 0 && p.ring_exponent < 3)) line.fail("ring_exponent must lie between 0 and 3");
         } else if (tag == "iv") {
             line.expect_fields(5);
             IvTable* t = nullptr;
@@ -160,9 +171,10 @@ Params read_params(const std::string& path) {
     }
 
     // every record present
-    const std::vector<std::string> needed = {
+    std::vector<std::string> needed = {
         "corner", "temp", "vdd", "vm", "ndiv", "lf_fine", "lf_coarse", "cal_r fine", "cal_r coarse",
         "pfd", "div", "pump_startup_s", "iv fine", "iv coarse", "osc"};
+    if (start_up) needed.insert(needed.end(), {"band_start", "ring_exponent"});
     for (const auto& k : needed)
         if (!seen.count(k)) throw std::runtime_error(path + ": missing record '" + k + "'");
 

@@ -31,11 +31,14 @@ struct Params {
     double div_delay = 0;
     int div_first_rise = 0;
     double pump_startup = 0;
+    std::vector<double> band_start_t, band_start_ratio;  // band current over its final value
+    double ring_exponent = 0;                            // d ln f / d ln I of the ring
     IvTable iv_fine, iv_coarse;
     std::vector<OscPoint> osc;
 };
 
-// Throws std::runtime_error naming the file and line of a garbled or missing record
-Params read_params(const std::string& path);
+// Throws std::runtime_error naming the file and line of a garbled or missing record. A loop
+// started in lock (step) needs no start-up records, so with start_up false they may be absent.
+Params read_params(const std::string& path, bool start_up = true);
 
 }  // namespace model

@@ -51,8 +51,9 @@ int run_step(const Args& args) {
     int band = static_cast<int>(band_value);
     long cycles = static_cast<long>(cycles_value);
 
+    // the loop starts in lock, so the start-up records may be absent (the loop bench's file)
     std::cerr << "step: reading " << args[0] << "\n";
-    Params p = read_params(args[0]);
+    Params p = read_params(args[0], false);
     Oscillator osc(p);
     if (band >= osc.bands()) throw std::runtime_error("--band beyond the table's bands");
     if (vc < 0 || vc > p.vdd || vf < 0 || vf > p.vdd) throw std::runtime_error("--vc and --vf must lie in 0 to vdd");

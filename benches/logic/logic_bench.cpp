@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "cold.hpp"
 #include "filter.hpp"
 #include "logic.hpp"
 #include "loop.hpp"
@@ -37,23 +38,9 @@ struct Result {
     }
 };
 
-// reset pulse at power-up, before the loop reads the outputs
-Logic* after_reset(Logic& logic) {
-    logic.reset(true);
-    logic.reset(false);
-    return &logic;
-}
-
-// the loop from power-up with the logic out of reset, reference from t = 0
-struct Bench {
-    Logic logic;
-    Loop loop;
-
-    Bench(const Params& p, double fref) : loop(p, after_reset(logic)) {
-        loop.reference.period = 1 / fref;
-        loop.reference.first = 1 / fref;
-        loop.up_ready = p.pump_startup;
-    }
+// the loop from power-up, as the model's cold start
+struct Bench : ColdStart {
+    using ColdStart::ColdStart;
 
     // run in steps until cond holds or t_end; returns the time it first held, -1 if never
     double run_until(double t_end, const std::function<bool(const Loop&)>& cond) {

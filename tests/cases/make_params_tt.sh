@@ -2,7 +2,8 @@
 # Example loop parameters at tt
 # Writes params_tt.txt beside this script. The values are a hand-made example with the sizes of the
 # first cut (filters from lf_fine and lf_coarse, I1 300 uA, I2 30 uA, Kf 310 MHz/V and Kc 3.1 GHz/V
-# at 4 GHz, 172 MHz a band), not a measurement of any block.
+# at 4 GHz, 172 MHz a band) and an example start-up of the band current, not a measurement of any
+# block.
 set -euo pipefail
 out=$(dirname "$0")/params_tt.txt
 echo "make_params_tt: writing $out" >&2
@@ -22,6 +23,14 @@ awk 'BEGIN {
   print "pfd overlap_s 54e-12 offset_s 2e-12"
   print "div delay_s 45e-12 first_rise_edges 16"
   print "pump_startup_s 0.2e-6"
+
+  # oscillator start-up, an example too: the band current within 1 % by 0.6 us, ahead of the first
+  # count window of the search, and a ring exponent between the linear and square-root laws
+  print "ring_exponent 0.7"
+  for (k = 0; k <= 75; k++) {
+    t = k * 20e-9
+    printf "band_start %.3g %.6f\n", t, 1 - 0.5 * exp(-t / 0.15e-6)
+  }
 
   # pumps: flat in mid-rail, falling to zero at the rail they push toward; coarse down 3 % low
   for (k = 0; k <= 28; k++) {
