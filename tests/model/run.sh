@@ -1,9 +1,9 @@
 #!/bin/bash
 # Model command-line tests
-# Bad parameter files must fail naming their line; ac's two bandwidths must agree with the
-# proportional path's closed form; drift must land vc where the moved table puts it, lag by the
-# coarse path's ramp error with the drift's sign, and report lost lock when the table moves
-# beyond the coarse reach.
+# Bad parameter files must fail naming their line, and only step may go without the start-up
+# records; ac's two bandwidths must agree with the proportional path's closed form; drift must land
+# vc where the moved table puts it, lag by the coarse path's ramp error with the drift's sign, and
+# report lost lock when the table moves beyond the coarse reach.
 set -uo pipefail
 cd "$(dirname "$0")/../.."
 model=build/bin/dolmen_model
@@ -47,6 +47,39 @@ must_fail "osc grid with a hole" "osc grid incomplete at band 5" "$work/hole.txt
 must_fail "missing file" "cannot open" "$work/none.txt"
 awk '!/^iv fine 0.700 /' "$params" > "$work/short_iv.txt"
 must_fail "fine I-V table short of vdd" "iv fine must run from 0 to vdd" "$work/short_iv.txt"
+
+echo "run: bad start-up records" >&2
+grep -v '^band_start' "$params" > "$work/no_start.txt"
+must_fail "missing band_start" "missing record 'band_start'" "$work/no_start.txt"
+grep -v '^ring_exponent' "$params" > "$work/no_exponent.txt"
+must_fail "missing ring_exponent" "missing record 'ring_exponent'" "$work/no_exponent.txt"
+sed 's/^ring_exponent .*/ring_exponent 3.5/' "$params" > "$work/steep.txt"
+line=$(grep -n '^ring_exponent' "$work/steep.txt" | cut -d: -f1)
+must_fail "ring_exponent 3.5" "steep.txt:$line: ring_exponent must lie between 0 and 3" "$work/steep.txt"
+sed 's/^ring_exponent .*/ring_exponent -0.7/' "$params" > "$work/negative.txt"
+must_fail "ring_exponent -0.7" "ring_exponent must lie between 0 and 3" "$work/negative.txt"
+awk '/^band_start 2e-08 / { held = $0; next } { print } held && /^band_start 4e-08 / { print held; held = "" }' "$params" > "$work/swapped.txt"
+line=$(grep -n '^band_start 2e-08 ' "$work/swapped.txt" | cut -d: -f1)
+must_fail "band_start rows out of order" "swapped.txt:$line: band_start times must rise" "$work/swapped.txt"
+sed 's/^band_start 4e-08 .*/band_start 4e-08 0/' "$params" > "$work/zero_ratio.txt"
+must_fail "band_start ratio 0" "band_start ratio must be positive" "$work/zero_ratio.txt"
+sed 's/^band_start 4e-08 .*/band_start 4e-08 0.6x/' "$params" > "$work/garbled_start.txt"
+line=$(grep -n '^band_start 4e-08 ' "$work/garbled_start.txt" | cut -d: -f1)
+must_fail "garbled band_start" "garbled_start.txt:$line: not a number" "$work/garbled_start.txt"
+sed 's/^band_start 4e-08 .*/band_start 4e-08/' "$params" > "$work/short_start.txt"
+must_fail "band_start with one field" "'band_start' takes 2 fields" "$work/short_start.txt"
+# step starts in lock, so it takes a file without them (the loop bench's); cold does not
+grep -v '^band_start\|^ring_exponent' "$params" > "$work/in_lock.txt"
+if "$model" step "$work/in_lock.txt" --fref 250e6 --band 9 --vc 0.345 --vf 0.3444 --cycles 10 --out "$work/in_lock.dat" > /dev/null 2>&1; then
+    pass "step without start-up records: accepted"
+else
+    fail "step without start-up records: rejected"
+fi
+if "$model" cold "$work/in_lock.txt" 250e6 > /dev/null 2>&1; then
+    fail "cold without start-up records: accepted"
+else
+    pass "cold without start-up records: rejected"
+fi
 
 echo "run: step with a missing option" >&2
 if "$model" step "$params" --fref 250e6 --band 9 --vc 0.345 --vf 0.3444 --cycles 10 2>/dev/null; then

@@ -5,6 +5,7 @@
 #include <string>
 
 #include "closed.hpp"
+#include "cold.hpp"
 #include "expm.hpp"
 #include "filter.hpp"
 #include "logic.hpp"
@@ -209,6 +210,71 @@ int main() {
     {
         Oscillator osc(p);
         check(searched_band(p, 250e6) == osc.nearest_band(4e9, p.vm), "searched band is the nearest");
+    }
+
+    std::cerr << "unit: the band current's start-up scales the oscillator\n";
+    {
+        // ratio 0.5, 0.9, 1 at 0, 1, 2 us; A = 0.7
+        BandStart start{{0, 1e-6, 2e-6}, {0.5, 0.9, 1.0}, 0.7};
+        check(near(start.scale(0), 0.615572, 1e-6), "at the first row: 0.5^0.7 = 0.6156 (got " + std::to_string(start.scale(0)) + ")");
+        check(near(start.scale(1e-6), 0.928902, 1e-6), "at a row: 0.9^0.7 = 0.9289 (got " + std::to_string(start.scale(1e-6)) + ")");
+        check(near(start.scale(0.5e-6), 0.779056, 1e-6), "halfway between rows: 0.7^0.7 = 0.7792 (got " + std::to_string(start.scale(0.5e-6)) + ")");
+        check(near(start.scale(1.75e-6), std::pow(0.975, 0.7), 1e-9), "a quarter before the last row: 0.975^0.7");
+        check(start.scale(2.5e-6) == 1 && BandStart{}.scale(0) == 1, "1 after the table and with no table");
+
+        // the loop's frequency and phase, band 9 held at vm by the cal ties
+        Loop loop(p, nullptr);
+        loop.reference.period = 4e-9;
+        loop.reference.first = 4e-9;
+        loop.band_start = start;
+        loop.set_state(vq_dc(p), p.vm, p.vm, p.vm, 0);
+        Controls c;
+        c.band = 9;
+        c.cal = true;
+        loop.set_controls(c);
+        double f9 = Oscillator(p).f(9, p.vm, p.vm);
+        check(near(loop.frequency(), 0.615572 * f9, 1e-5 * f9), "loop frequency at power-up: f9 0.5^0.7");
+        loop.run_until(0.5e-6);
+        check(near(loop.frequency(), 0.779056 * f9, 1e-5 * f9), "loop frequency at 0.5 us: f9 0.7^0.7 (got " +
+              std::to_string(loop.frequency() / f9) + " f9, vc " + std::to_string(loop.state()[kVc]) + ", vf " + std::to_string(loop.state()[kVf]) + ")");
+        double cycles = 0;
+        for (int k = 0; k < 5000; ++k) cycles += f9 * start.scale((k + 0.5) * 1e-10) * 1e-10;
+        check(near(loop.state()[kPhase], cycles, 1e-5 * cycles), "phase over 0.5 us: the scaled frequency's integral, " +
+              std::to_string(cycles) + " cycles (got " + std::to_string(loop.state()[kPhase]) + ")");
+        loop.run_until(3e-6);
+        check(near(loop.frequency(), f9, 1e-5 * f9), "loop frequency after the table: f9 (got " + std::to_string(loop.frequency() / f9) + " f9)");
+    }
+
+    std::cerr << "unit: a cold start with the oscillator starved through its first windows\n";
+    {
+        // 0.6^0.7 = 0.699 of the table until 6 us: band 19 runs 4.00 GHz then, where 9 is nearest
+        auto cold_start = [&](double ratio, int& first_band, double& lock_s) {
+            Params q = p;
+            q.band_start_t = {0, 6e-6, 6.02e-6};
+            q.band_start_ratio = {ratio, ratio, 1.0};
+            ColdStart cold(q, 250e6);
+            first_band = -1;
+            bool searching = false;
+            while (cold.loop.time() < 40e-6 && !(cold.loop.lock_rose >= 0 && cold.loop.time() > cold.loop.lock_rose + 2e-6)) {
+                cold.loop.run_until(cold.loop.time() + 10e-9);
+                const Controls& now = cold.loop.controls();
+                if (now.div_rstb) searching = true;
+                if (searching && !now.cal && first_band < 0) first_band = now.band;
+            }
+            std::vector<double> err = phase_errors(cold.loop);
+            std::vector<bool> enabled;
+            for (size_t n = 0; n < err.size(); ++n) enabled.push_back(cold.loop.samples[n].pump_en);
+            long from = settled_from(err, enabled, 20e-12);
+            lock_s = from < 0 ? -1 : cold.loop.ref_rises[from];
+        };
+        int band_full, band_starved;
+        double lock_full, lock_starved;
+        cold_start(1.0, band_full, lock_full);
+        cold_start(0.6, band_starved, lock_starved);
+        check(band_full == 9, "ratio 1: the first search picks band 9 (got " + std::to_string(band_full) + ")");
+        check(band_starved == 19, "ratio 0.6: the first search picks band 19 (got " + std::to_string(band_starved) + ")");
+        check(lock_full > 0 && lock_starved > lock_full + 1e-6, "ratio 0.6: lock " + std::to_string(lock_starved * 1e6) +
+              " us, over 1 us later than with ratio 1 (" + std::to_string(lock_full * 1e6) + " us)");
     }
 
     std::cout << "unit_failures = " << failures << "\n";
