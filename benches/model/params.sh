@@ -1,9 +1,9 @@
 #!/bin/bash
 # Loop model parameters at one corner
 # Usage: benches/model/params.sh RUN_DIR [OSC_DIR]
-# OSC_DIR is a folder where the osc bench already ran in this call, or "none" to leave the osc
-# records out (the loop bench puts its fitted oscillator in their place). No params.txt is left
-# when any run or reduction fails.
+# OSC_DIR is a folder where the osc bench already ran in this call, or "none" to leave the osc,
+# ring_exponent and band_start records out (the loop bench puts its fitted oscillator in their
+# place). No params.txt is left when any run or reduction fails.
 set -euo pipefail
 run=$(cd "${1:?usage: benches/model/params.sh RUN_DIR [OSC_DIR]}" && pwd)
 osc_dir=${2:-}
@@ -93,9 +93,9 @@ pfd() {
 div() { spice div.sp div_wave_done; "$bin/params" div div.txt "$vdd" > div.records; }
 
 # pump start-up, a block bench whose decks call tools three folders up
+ln -sfn "$bin" bin
 pump_start() {
   echo "params: pump_start.sp" >&2
-  ln -sfn "$bin" bin
   mkdir -p b/pump_start/run
   cp header.spice cells.spice b/pump_start/run/
   cp "$root/benches/blocks/pump_start.sp" b/pump_start/run/deck.sp
@@ -106,14 +106,36 @@ pump_start() {
   "$bin/params" startup b/pump_start/run/deck.log > startup.records
 }
 
+# band current start-up, the same way
+band_start() {
+  local deck=b/band_start/run
+  echo "params: band_start.sp" >&2
+  mkdir -p $deck
+  cp header.spice cells.spice $deck/
+  cp "$root/benches/blocks/band_start.sp" $deck/deck.sp
+  (cd $deck && slot ngspice -b deck.sp > deck.log 2>&1) || { echo "params: ngspice failed on band_start.sp (see $run/$deck/deck.log)" >&2; exit 1; }
+  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' $deck/deck.log; then
+    echo "params: band_start.sp did not run clean (see $run/$deck/deck.log)" >&2; exit 1
+  fi
+  grep -q '^band_start_done = 1' $deck/deck.log || { echo "params: band_start.sp stopped early (see $run/$deck/deck.log)" >&2; exit 1; }
+  "$bin/params" bandstart $deck/band_start.txt > bandstart.records
+  echo "params: band current start-up, $(grep -E '^band_short(_dip)?_pct = ' $deck/deck.log | paste -sd ' ')" >&2
+}
+
+# The loop bench's step starts in lock on a fitted oscillator, so without the osc bench the
+# oscillator's start-up is left out with its table.
+records="lf iv pfd div startup"
+[ "$osc_dir" = none ] || records="$records bandstart"
+
 # the longest deck first
 block pfd
 block div
+[ "$osc_dir" = none ] || block band_start
 block pump_start
 block lf
 block pump_iv
 while [ ${#watch[@]} -gt 0 ]; do reap; done
-for name in lf iv pfd div startup; do
+for name in $records; do
   [ -s $name.records ] || { echo "params: no $name records" >&2; exit 1; }
   cat $name.records >> $out
 done
@@ -130,7 +152,10 @@ else
   cp header.spice cells.spice "$osc_dir/"
   bash "$root/benches/osc/run.sh" "$osc_dir" 1 table > "$osc_dir/osc.out"
 fi
-[ "$osc_dir" = none ] || "$bin/params" osc "$osc_dir/tune3.dat" "$vdd" >> $out
+if [ "$osc_dir" != none ]; then
+  "$bin/params" osc "$osc_dir/tune3.dat" "$vdd" >> $out
+  "$bin/params" ring "$osc_dir/ring.dat" >> $out
+fi
 
 # write the file whole or not at all
 {
