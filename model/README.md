@@ -16,7 +16,7 @@ Each file holds one part of the loop.
 |---|---|
 | filter.cpp | vq = RC copy of vdd (Rq, Cq); the pump node (C1) held at vq/2 by R4 and R5; R3-C3 to vf; Cc for vc; the cal ties of the pump node, vf and vc to vm through their on-resistances; Zf(s) = Z_in(s) / (1 + s R3 C3) with Z_in the Thevenin resistance R4 \|\| R5 beside C1 and the R3-C3 branch |
 | pump.cpp | up current sourced into the output and down current sunk from it, each from the measured I-V table against the output's own voltage, linear between rows and flat beyond the rail; linearised over an interval as i + g (v - v0) |
-| osc.cpp | f(band, vc, vf), bilinear in vc and vf for each band; Kc and Kf are the interpolant's partial derivatives |
+| osc.cpp | f(band, vc, vf), bilinear in vc and vf for each band; Kc and Kf are the interpolant's partial derivatives; from power-up f, Kc and Kf are each multiplied by r(t)^A, with r the band current over its final value (band_start, linear between rows, 1 after the last) and A the ring's d ln f / d ln I (ring_exponent) |
 | loop.cpp | state x = (vq, vin, vf, vc, phase, 1) with dx/dt = M x over an interval, phase' = f0 + Kc (vc - vc0) + Kf (vf - vf0); x(t) = exp(M t) x(0); a divider threshold is found by Newton's method on the closed form; vin, vf and vc clip at 0 and vdd |
 | expm.cpp | exp(M t) by scaling and squaring with a Taylor series |
 | pfd.cpp | tri-state PFD; pump_en low holds it in reset, and a refb edge that raises pump_en is not seen; both outputs stay on for the reset overlap after the second edge; the static offset delays the refb side (offset > 0, fdiv late in lock) or the fdiv side |
@@ -31,11 +31,13 @@ Each file holds one part of the loop.
 | noise.cpp | the noise benches' spectra, one source a name, each with the point where it enters the loop |
 | jitter.cpp | output phase noise of each source through the sampled loop Ls at the operating point for 16 x fref: oscillator phase times \|1/(1 + Ls)\|^2; a current into the fine pump node through 2 pi Kf Zf(s) / s, into Cc through 2 pi Kc / (s^2 Cc), a voltage on vf through 2 pi Kf / s, each then times \|1/(1 + Ls)\|^2; a reference edge time times (2 pi N fref)^2 \|Ls/(1 + Ls)\|^2. Random jitter is the root of the output phase noise integrated over 1 to 100 MHz, over 2 pi N fref |
 
-The lock detector is modelled by its window: phase_ok is high at a refb rise when the last edge pair
-at the PFD completed within 1.5 reference periods and its skew is within 30 ps, the lockdet
+The lock detector is modelled by its window: phase_ok is high at a refb rise when the last edge
+pair at the PFD completed within 1.5 reference periods and its skew is within 30 ps, the lockdet
 circuit's D - Tr at tt. The pumps give no up current before pump_startup_s after power-up (cold
-start only). The phase error is err = t(fdiv rise) - t(refb rise), taken with the fdiv rise nearest
-each refb rise, so it is positive when the divider is late.
+start only). Every run from power-up (cold, drift, the operating point's search and the logic
+bench) takes both start-ups, and step starts in lock without them. The phase error is err = t(fdiv
+rise) - t(refb rise), taken with the fdiv rise nearest each refb rise, so it is positive when the
+divider is late.
 
 ## Running it
 
@@ -74,8 +76,9 @@ lost during a drift ramp is a figure (lock_held = 0), not an error.
 
 One corner a file, written by benches/model/params.sh from the block benches of that corner.
 The file is plain text with `#` comments and one record a line, the first word being its tag. Units
-are SI. Every record below must be present. A record that is missing, repeated (except iv and osc),
-misspelt or has a field that is not a number stops the reader, which names the file and line.
+are SI. Every record below must be present, except that step reads a file without band_start and
+ring_exponent. A record that is missing, repeated (except iv, osc and band_start), misspelt or has
+a field that is not a number stops the reader, which names the file and line.
 
 | record | fields |
 |---|---|
@@ -91,6 +94,8 @@ misspelt or has a field that is not a number stops the reader, which names the f
 | `pfd overlap_s T offset_s T` | reset overlap (both pumps on); static offset of the PFD inputs, positive when fdiv is late in lock |
 | `div delay_s T first_rise_edges N` | clk45 edge to fdiv edge; input edges from div_rstb release to the first fdiv rise |
 | `pump_startup_s T` | supply ramp start to the slower pump's up current within 5 % of final |
+| `band_start T RATIO` | one row per time from the supply ramp's start, rising; the oscillator source's band current over its final value, greater than 0 (band_start block bench, the mean over 20 ns) |
+| `ring_exponent A` | the ring's d ln f / d ln I, 0 < A < 3 (a least-squares line through the osc bench's ring points on log axes) |
 | `iv fine V IUP IDN` | one row per output voltage, rising from 0 to vdd; IUP sourced into out, IDN sunk from out, both positive, A |
 | `iv coarse V IUP IDN` | the same for the coarse pump |
 | `osc BAND VC VF F` | f in Hz on a full grid: every band from 0 up, each vc and vf from 0 to vdd |
