@@ -11,20 +11,19 @@
 namespace model {
 
 int searched_band(const Params& p, double fref) {
-    constexpr double kLongest = 30e-6;
+    constexpr double kLongest = 40e-6;
 
-    // power-up with the logic acting, until cal drops to close the loop
+    // Power-up with the logic acting, until the lock flag rises. A band closed on while the
+    // oscillator still starts can fail its acquire, so the first close is not taken.
     ColdStart cold(p, fref);
     Loop& loop = cold.loop;
-    bool searching = false;
     while (loop.time() < kLongest) {
         loop.run_until(loop.time() + 10e-9);
         const Controls& c = loop.controls();
         if (c.err_noband) break;
-        if (c.div_rstb) searching = true;
-        if (searching && !c.cal) return c.band;
+        if (c.lock) return c.band;
     }
-    throw std::runtime_error("the search found no band for " + std::to_string(p.ndiv * fref / 1e9) + " GHz");
+    throw std::runtime_error("the search locked on no band for " + std::to_string(p.ndiv * fref / 1e9) + " GHz");
 }
 
 OperatingPoint operating_point(const Params& p, const Oscillator& osc, double fref) {

@@ -25,7 +25,7 @@ Each file holds one part of the loop.
 | logic.cpp | dolmen_ctrl on refb and fdiv; the register bus |
 | sampled.cpp | L(s) = [Kf I1 Zf(s) + Kc I2 / (s Cc)] / (N s) and Ls(s) = L(s) exp(-s Tref / 2); bandwidth where \|Ls\| = 1, phase margin = 180 deg + arg Ls there |
 | phasemod.cpp | the cross-check: the event-driven loop with the reference's phase modulated by 2 ps at up to 17 frequencies around the expected bandwidth; L = -(E + R) / E from the DFT of the phase error E and of the modulation R over eight whole periods after 6 us of settling |
-| operating.cpp | the operating point for a reference: the band whose f at vc = vf = vm is nearest 16 x fref (what the search picks), vc giving 16 x fref there with vf at vm |
+| operating.cpp | the operating point for a reference: the band that dolmen_ctrl locks in from power-up, vc giving 16 x fref there with vf at vm |
 | closed.cpp | a closed loop started from a given band, vc and vf, with the first compared fdiv edge a chosen time after refb |
 | settle.cpp | lock time (first cycle from which the error stays within the limit with the pumps enabled) and the peak error |
 | noise.cpp | the noise benches' spectra, one source a name, each with the point where it enters the loop |
