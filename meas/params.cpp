@@ -310,7 +310,7 @@ int bandstart(const std::string& path) {
     for (size_t r = 1; r < n; ++r)
         if (!(t[r] > t[r - 1])) fail(path + ": time not rising at row " + std::to_string(r + 1));
     for (size_t r = 0; r < n; ++r)
-        if (!(ratio[r] > 0)) fail(path + ": ratio not positive at row " + std::to_string(r + 1));
+        if (ratio[r] < 0) fail(path + ": ratio negative at row " + std::to_string(r + 1));
     if (std::fabs(ratio.back() - 1) > 1e-3)
         fail(path + ": last ratio " + std::to_string(ratio.back()) + " is not within 0.1 % of 1");
 
@@ -320,9 +320,12 @@ int bandstart(const std::string& path) {
     std::vector<double> at;
     for (long k = 0; k * cell < end - 0.5 * cell; ++k) at.push_back(k * cell);
     at.push_back(end);
+    // The supply starts at 0 V, so the current can be 0 at the first rows, but not over a cell.
     for (double x : at) {
         double a = std::max(0.0, x - cell / 2), b = std::min(end, x + cell / 2);
-        std::printf("band_start %.6g %.6g\n", x, dolmen::mean_over(t, ratio, a, b));
+        double mean = dolmen::mean_over(t, ratio, a, b);
+        if (!(mean > 0)) fail(path + ": ratio not positive over the cell at " + std::to_string(x * 1e9) + " ns");
+        std::printf("band_start %.6g %.6g\n", x, mean);
     }
     return 0;
 }

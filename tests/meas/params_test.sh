@@ -188,8 +188,13 @@ sed '200s/^ *[^ ]*/2.1e-9x/' "$work/bs.txt" > "$work/bs_bad.txt"
 must_fail "bandstart garbled row" "$params" bandstart "$work/bs_bad.txt"
 awk 'NR == 300 { print } { print }' "$work/bs.txt" > "$work/bs_twice.txt"
 must_fail "bandstart time not rising" "$params" bandstart "$work/bs_twice.txt"
-awk 'NR == 400 { $2 = 0 } { print }' "$work/bs.txt" > "$work/bs_zero.txt"
-must_fail "bandstart ratio zero" "$params" bandstart "$work/bs_zero.txt"
+awk 'NR == 1 { $2 = 0 } { print }' "$work/bs.txt" > "$work/bs_first0.txt"
+"$params" bandstart "$work/bs_first0.txt" > "$work/bs_first0.out" || { echo "FAIL bandstart: refused a zero first row" >&2; fails=$((fails + 1)); }
+# the first 0.5 ns trapezoid loses half its first row, over the 10 ns of the first cell
+check bandstart_first_row_zero "$(awk '$1 == "band_start" {print $3; exit}' "$work/bs_first0.out")" \
+  "$(awk -v m="$(bs_at 0)" 'NR == 1 { printf "%.6f", m - 0.5 * $2 * 0.5e-9 / 10e-9 }' "$work/bs.txt")" 1e-4
+awk '$1 < 30e-9 { $2 = 0 } { print }' "$work/bs.txt" > "$work/bs_zero.txt"
+must_fail "bandstart ratio zero over a cell" "$params" bandstart "$work/bs_zero.txt"
 awk 'NR == 400 { $2 = -0.2 } { print }' "$work/bs.txt" > "$work/bs_neg.txt"
 must_fail "bandstart ratio negative" "$params" bandstart "$work/bs_neg.txt"
 bs_case "$work/bs_short.txt" 5
