@@ -127,10 +127,10 @@ band_start() {
 records="lf iv pfd div startup"
 [ "$osc_dir" = none ] || records="$records bandstart"
 
-# the longest deck first
+# the longest deck first (band_start's 13.6 us at 1 ns steps)
+[ "$osc_dir" = none ] || block band_start
 block pfd
 block div
-[ "$osc_dir" = none ] || block band_start
 block pump_start
 block lf
 block pump_iv
