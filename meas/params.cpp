@@ -306,7 +306,8 @@ int bandstart(const std::string& path) {
     const std::vector<double>& ratio = w.v[0];
     size_t n = t.size();
     if (n < 10) fail(path + ": fewer than 10 rows");
-    if (std::fabs(t.front()) > 1e-15) fail(path + ": does not start at t = 0");
+    // ngspice's first written row can follow t = 0 by a step (5 ps in the band_start deck)
+    if (!(t.front() >= 0 && t.front() < 1e-9)) fail(path + ": does not start within 1 ns of t = 0");
     for (size_t r = 1; r < n; ++r)
         if (!(t[r] > t[r - 1])) fail(path + ": time not rising at row " + std::to_string(r + 1));
     for (size_t r = 0; r < n; ++r)

@@ -193,6 +193,11 @@ awk 'NR == 1 { $2 = 0 } { print }' "$work/bs.txt" > "$work/bs_first0.txt"
 # the first 0.5 ns trapezoid loses half its first row, over the 10 ns of the first cell
 check bandstart_first_row_zero "$(awk '$1 == "band_start" {print $3; exit}' "$work/bs_first0.out")" \
   "$(awk -v m="$(bs_at 0)" 'NR == 1 { printf "%.6f", m - 0.5 * $2 * 0.5e-9 / 10e-9 }' "$work/bs.txt")" 1e-4
+awk 'NR > 1' "$work/bs.txt" > "$work/bs_late.txt"
+"$params" bandstart "$work/bs_late.txt" > "$work/bs_late.out" || { echo "FAIL bandstart: refused a table from 0.5 ns" >&2; fails=$((fails + 1)); }
+check bandstart_from_0.5ns "$(awk '$1 == "band_start" && $2 == 0 {print $3}' "$work/bs_late.out")" "$(bs_at 0)" 2e-3
+awk '$1 >= 1e-9' "$work/bs.txt" > "$work/bs_later.txt"
+must_fail "bandstart from 1 ns" "$params" bandstart "$work/bs_later.txt"
 awk '$1 < 30e-9 { $2 = 0 } { print }' "$work/bs.txt" > "$work/bs_zero.txt"
 must_fail "bandstart ratio zero over a cell" "$params" bandstart "$work/bs_zero.txt"
 awk 'NR == 400 { $2 = -0.2 } { print }' "$work/bs.txt" > "$work/bs_neg.txt"
