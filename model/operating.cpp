@@ -13,17 +13,18 @@ namespace model {
 int searched_band(const Params& p, double fref) {
     constexpr double kLongest = 40e-6;
 
-    // Power-up with the logic acting, until the lock flag rises. A band closed on while the
-    // oscillator still starts can fail its acquire, so the first close is not taken.
+    // Power-up with the logic acting, until the lock flag rises. While the oscillator still
+    // starts, a close can fail its acquire and a search can end in err_noband, and the logic
+    // searches again, so neither the first close nor the first err_noband is taken.
     ColdStart cold(p, fref);
     Loop& loop = cold.loop;
     while (loop.time() < kLongest) {
         loop.run_until(loop.time() + 10e-9);
         const Controls& c = loop.controls();
-        if (c.err_noband) break;
         if (c.lock) return c.band;
     }
-    throw std::runtime_error("the search locked on no band for " + std::to_string(p.ndiv * fref / 1e9) + " GHz");
+    throw std::runtime_error("the search locked on no band for " + std::to_string(p.ndiv * fref / 1e9) + " GHz in " +
+                             std::to_string(kLongest * 1e6) + " us" + (loop.controls().err_noband ? " (err_noband set)" : ""));
 }
 
 OperatingPoint operating_point(const Params& p, const Oscillator& osc, double fref) {

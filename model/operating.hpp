@@ -12,7 +12,7 @@ struct OperatingPoint {
     double vc, vf;
 };
 
-// the band dolmen_ctrl locks in from power-up; throws on err_noband or no lock in 40 us
+// the band dolmen_ctrl locks in from power-up; throws when it does not lock in 40 us
 int searched_band(const Params& p, double fref);
 
 // throws when the searched band cannot reach the target with vc on the rail
