@@ -117,11 +117,15 @@ it, and a figure from it says so.
 
 ## What it leaves out
 
-The jitter estimate treats every source as independent: the bias's nb noise reaches the pumps
-and the oscillator source together, and that correlation is left out. The loop transfer is the
-linear sampled one, so the pumps' noise is taken as their time-averaged current noise.
-vm is a constant, while on the chip it follows vq/2 as vq charges. In drift, only the oscillator
-and pump tables follow the temperature: the PFD's offset and overlap, the divider's delay and the
-cal ties stay at FROM's temperature. Pump leakage with pump_en low
-and the cal switches' charge injection are not modelled. The replica divider's load on vq is left
-out of the filter. The ac analysis takes vq as an AC ground (Cq is 80 ohm at 6 MHz).
+The jitter estimate treats every source as independent: the bias's nb noise reaches the pumps and
+the oscillator source together, and that correlation is left out. The loop transfer is the linear
+sampled one, so the pumps' noise is taken as their time-averaged current noise. vm is a constant,
+while on the chip it follows vq/2 as vq charges. In drift, only the oscillator and pump tables
+follow the temperature: the PFD's offset and overlap, the divider's delay and the cal ties stay at
+FROM's temperature. The file of the second temperature keeps the corner's band_start and
+ring_exponent, so at ss, whose drift starts from the 75 C file, the cold start takes the start-up
+measured at 125 C. The band current's start-up is measured at band 16, into a resistor at the
+ring's vr/I, and is applied to every band, and A is one line through every ring point, while the
+ring's local slope falls as its current rises. Pump leakage with pump_en low and the cal switches'
+charge injection are not modelled. The replica divider's load on vq is left out of the filter. The
+ac analysis takes vq as an AC ground (Cq is 80 ohm at 6 MHz).
