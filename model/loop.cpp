@@ -83,7 +83,8 @@ void Loop::pump_current(const Pump& from, const Pump* to, double v, bool up, boo
 
 double Loop::frequency() const { return tuning(t_).f + foff + (drift ? drift(t_) : 0.0); }
 
-// dx/dt = M x over the next interval: pumps and oscillator linearised at its start
+// dx/dt = M x over the next interval: pumps and oscillator linearised at its start, the
+// oscillator's start-up read at start_at
 void Loop::build(Mat& m, double start_at) const {
     bool ready = t_ >= up_ready;
     PumpDrive drive;
