@@ -1,7 +1,7 @@
 // Operating point for a reference: the searched band, vc there, vf at vm
 #include "operating.hpp"
 
-#include "logic.hpp"
+#include "cold.hpp"
 #include "loop.hpp"
 #include "pump.hpp"
 
@@ -11,25 +11,20 @@
 namespace model {
 
 int searched_band(const Params& p, double fref) {
-    constexpr double kLongest = 30e-6;
+    constexpr double kLongest = 40e-6;
 
-    // power-up with the logic acting, until cal drops to close the loop
-    Logic logic;
-    logic.reset(true);
-    logic.reset(false);
-    Loop loop(p, &logic);
-    loop.reference.period = 1 / fref;
-    loop.reference.first = 1 / fref;
-    loop.up_ready = p.pump_startup;
-    bool searching = false;
+    // Power-up with the logic acting, until the lock flag rises. While the oscillator still
+    // starts, a close can fail its acquire and a search can end in err_noband, and the logic
+    // searches again, so neither the first close nor the first err_noband is taken.
+    ColdStart cold(p, fref);
+    Loop& loop = cold.loop;
     while (loop.time() < kLongest) {
         loop.run_until(loop.time() + 10e-9);
         const Controls& c = loop.controls();
-        if (c.err_noband) break;
-        if (c.div_rstb) searching = true;
-        if (searching && !c.cal) return c.band;
+        if (c.lock) return c.band;
     }
-    throw std::runtime_error("the search found no band for " + std::to_string(p.ndiv * fref / 1e9) + " GHz");
+    throw std::runtime_error("the search locked on no band for " + std::to_string(p.ndiv * fref / 1e9) + " GHz in " +
+                             std::to_string(kLongest * 1e6) + " us" + (loop.controls().err_noband ? " (err_noband set)" : ""));
 }
 
 OperatingPoint operating_point(const Params& p, const Oscillator& osc, double fref) {
