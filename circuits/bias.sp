@@ -53,6 +53,9 @@ Rsu  vdd  su   {600k*rfac}
 Csu  su   vss  {1p*cfac}
 Nsip sun  su   vdd vdd pmos_lvt l=20n nfin=1
 Nsin sun  su   vss vss nmos_lvt l=20n nfin=1
+* re-arm: a dip drains Csu into vdd (to 0.03-0.16 V in 200 ns); through Rsu alone su held
+* 0.5 V
+Nsud vdd  vdd  su   vdd pmos_slvt l=20n nfin=2
 * ~2 kohm on: 8 ns into Cfn
 Nsw  nbi  sun  nb  vss nmos_slvt l=20n nfin=12
 * wire loads

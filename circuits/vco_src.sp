@@ -39,6 +39,19 @@ Rvf  vk  vkf {200k*rfac}
 Cvf  vkf vss {4p*cfac}
 Npb  pk  pk  vdd vdd pmos_lvt l=40n nfin=4
 Nbk  pk  nb  vss vss nmos_lvt l=40n nfin=2
+* vkf start-up bypass
+* Through Rvf alone vkf takes microseconds, and the band sinks starve until it settles. The
+* switch ties vkf to vk until st has charged, then opens for good. Decks that preset this
+* block's nodes must preset st at vdd too.
+* opens at 0.76-0.91 us (tt), 1.12-1.34 us (ss), 0.48-0.58 us (ff), after vk is within 1 mV
+Rst  vdd st  {1.4meg*rfac}
+Cst  st  vss {1p*cfac}
+Nstp stn st  vdd vdd pmos_lvt l=20n nfin=1
+Nstn stn st  vss vss nmos_lvt l=20n nfin=1
+* re-arm: a dip drains Cst into vdd (to 0.04-0.17 V in 200 ns)
+Nstd vdd vdd st  vdd pmos_slvt l=20n nfin=2
+* 32 fins for ~0.24 V of gate drive at ss; off, its gate sits at vss
+Nvs  vk  stn vkf vss nmos_slvt l=20n nfin=32
 
 * coarse V-to-I, from vc = 0.2 V, gain ~1/(Rc + 1/gm)
 Nc   pg  vc  cs  vss nmos_slvt l=40n nfin=40
@@ -87,4 +100,6 @@ Cws3 s3  vss {0.15f*wire}
 Cws4 s4  vss {0.15f*wire}
 Cwsb sb  vss {0.15f*wire}
 Cwvf vkf vss {0.15f*wire}
+Cwst st  vss {0.15f*wire}
+Cwsn stn vss {0.15f*wire}
 .ends
