@@ -1,9 +1,7 @@
-* Band current start-up (design review, the band current's start-up)
-* The supply rises from 0 in 0.5 ns with every node at 0 V, in the band search's state: cal
-* high, so vc and vf sit at vm, both pumps steered to their dumps (up = dn low), band 16. After
-* 12 us vdd dips to 0 V for 200 ns and returns. ratio is the source's output current over its
-* value at the end of the cold start. The first count window opens 1227.3 ns after the ramp
-* (20 ns, then 332 cycles at 275 MHz), and again after the supply's return.
+* Band current start-up
+* Search state from a supply ramp at 0 V: cal high, pumps on their dumps, band 16, then a 200 ns
+* dip at 12 us. The first count window opens 1227.3 ns after each rise (20 ns, then 332 cycles
+* at 275 MHz).
 .include header.spice
 .include cells.spice
 vsup vdd 0 dc {vdd} pwl(0 0 0.5n {vdd} 12u {vdd} 12.0005u 0 12.2005u 0 12.201u {vdd})
@@ -24,7 +22,7 @@ xdbc vdd 0 nb vc dumpc dumpbuf
 xsrc vdd 0 0 0 0 0 vdd vc vf nb vr vco_src
 
 * ring stand-in: its vr/I at band 16 with vc = vf = vm, set below
-* A resistor, because the ring over microseconds costs too much. The 4 ns ring runs at the
+* A resistor, because the ring over microseconds costs too much. 8 ns ring runs at the
 * corners' end temperatures gave 482 and 405 ohm (tt), 626 and 528 (ss), 361 and 306 (ff) at
 * -40 and 125 C; between them it is taken linear in temperature.
 vsrc vr vrl 0
