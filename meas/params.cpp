@@ -126,15 +126,19 @@ int lf(const std::string& path) {
     return 0;
 }
 
-// pump I-V: wrdata pairs of v(swp), fine up, fine dn, coarse up and coarse dn, each current
-// positive as named, in rows from 0 to vdd
-int iv(const std::string& path, double vdd) {
-    dolmen::Waves w;
+// a wrdata file, or fail with the reader's reason
+dolmen::Waves waves(const std::string& path) {
     try {
-        w = dolmen::read_wrdata(path);
+        return dolmen::read_wrdata(path);
     } catch (const std::exception& e) {
         fail(e.what());
     }
+}
+
+// pump I-V: wrdata pairs of v(swp), fine up, fine dn, coarse up and coarse dn, each current
+// positive as named, in rows from 0 to vdd
+int iv(const std::string& path, double vdd) {
+    dolmen::Waves w = waves(path);
     if (w.signals() != 5) fail(path + ": expected 5 vectors (v, fine up, fine dn, coarse up, coarse dn)");
     size_t n = w.t.size();
     if (n < 20) fail(path + ": fewer than 20 rows");
@@ -188,12 +192,7 @@ int pfd(const std::string& path) {
 // by stage to the latest rising edge before it. The delay runs from that input edge, and its
 // index is counted from the release of rstb.
 int div(const std::string& path, double vdd) {
-    dolmen::Waves w;
-    try {
-        w = dolmen::read_wrdata(path);
-    } catch (const std::exception& e) {
-        fail(e.what());
-    }
+    dolmen::Waves w = waves(path);
     if (w.signals() != 6) fail(path + ": expected 6 vectors (in, rstb, o1, o2, o3, fdiv)");
     std::vector<std::vector<double>> rise(6);
     for (int k = 0; k < 6; ++k) rise[k] = dolmen::rising_edges(w.t, w.v[k], vdd / 2);
@@ -295,12 +294,7 @@ int startup(const std::string& path) {
 // band current start-up: wrdata rows "t ratio", resampled onto a 20 ns grid from 0 to the end
 // The ring-like load puts ripple on the current, so each record is the mean over its own cell.
 int bandstart(const std::string& path) {
-    dolmen::Waves w;
-    try {
-        w = dolmen::read_wrdata(path);
-    } catch (const std::exception& e) {
-        fail(e.what());
-    }
+    dolmen::Waves w = waves(path);
     if (w.signals() != 1) fail(path + ": expected 1 vector (the band current's ratio to its final value)");
     const std::vector<double>& t = w.t;
     const std::vector<double>& ratio = w.v[0];
