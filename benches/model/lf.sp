@@ -56,7 +56,10 @@ alter Vvma dc = $&vmv
 alter Vvmb dc = $&vmv
 alter Vvmt dc = $&vmv
 alter Vvmc dc = $&vmv
-alter Vint dc = $&vmv
+* Vint 1 uV off vm: with both ends of in's tie at one ideal voltage its Vds is exactly 0, and
+* the matrix is singular (ntip) at tt
+let vint = vmv + 1e-6
+alter Vint dc = $&vint
 
 * operating points at zero test current
 op
