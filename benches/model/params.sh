@@ -92,34 +92,29 @@ pfd() {
 # divider delay and first edge
 div() { spice div.sp div_wave_done; "$bin/params" div div.txt "$vdd" > div.records; }
 
-# pump start-up, a block bench whose decks call tools three folders up
+# a block bench deck in its own folder, since its decks call tools three folders up
 ln -sfn "$bin" bin
-pump_start() {
-  echo "params: pump_start.sp" >&2
-  mkdir -p b/pump_start/run
-  cp header.spice cells.spice b/pump_start/run/
-  cp "$root/benches/blocks/pump_start.sp" b/pump_start/run/deck.sp
-  (cd b/pump_start/run && slot ngspice -b deck.sp > deck.log 2>&1) || { echo "params: ngspice failed on pump_start.sp" >&2; exit 1; }
-  if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' b/pump_start/run/deck.log; then
-    echo "params: pump_start.sp did not run clean (see $run/b/pump_start/run/deck.log)" >&2; exit 1
-  fi
-  "$bin/params" startup b/pump_start/run/deck.log > startup.records
-}
-
-# band current start-up, the same way
-band_start() {
-  local deck=b/band_start/run
-  echo "params: band_start.sp" >&2
+block_deck() {  # block_deck NAME [DONE_NAME]
+  local deck=b/$1/run
+  echo "params: $1.sp" >&2
   mkdir -p $deck
   cp header.spice cells.spice $deck/
-  cp "$root/benches/blocks/band_start.sp" $deck/deck.sp
-  (cd $deck && slot ngspice -b deck.sp > deck.log 2>&1) || { echo "params: ngspice failed on band_start.sp (see $run/$deck/deck.log)" >&2; exit 1; }
+  cp "$root/benches/blocks/$1.sp" $deck/deck.sp
+  (cd $deck && slot ngspice -b deck.sp > deck.log 2>&1) || { echo "params: ngspice failed on $1.sp (see $run/$deck/deck.log)" >&2; exit 1; }
   if grep -Eq '^(Error|ERROR)|Timestep too small|simulation\(s\) aborted|failed!' $deck/deck.log; then
-    echo "params: band_start.sp did not run clean (see $run/$deck/deck.log)" >&2; exit 1
+    echo "params: $1.sp did not run clean (see $run/$deck/deck.log)" >&2; exit 1
   fi
-  grep -q '^band_start_done = 1' $deck/deck.log || { echo "params: band_start.sp stopped early (see $run/$deck/deck.log)" >&2; exit 1; }
-  "$bin/params" bandstart $deck/band_start.txt > bandstart.records
-  echo "params: band current start-up, $(grep -E '^band_short(_dip)?_pct = ' $deck/deck.log | paste -sd ' ')" >&2
+  [ -z "${2:-}" ] || grep -q "^$2 = 1" $deck/deck.log || { echo "params: $1.sp stopped early (see $run/$deck/deck.log)" >&2; exit 1; }
+}
+
+# pump start-up
+pump_start() { block_deck pump_start; "$bin/params" startup b/pump_start/run/deck.log > startup.records; }
+
+# band current start-up
+band_start() {
+  block_deck band_start band_start_done
+  "$bin/params" bandstart b/band_start/run/band_start.txt > bandstart.records
+  echo "params: band current start-up, $(grep -E '^band_short(_dip)?_pct = ' b/band_start/run/deck.log | paste -sd ' ')" >&2
 }
 
 # The loop bench's step starts in lock on a fitted oscillator, so without the osc bench the
