@@ -345,6 +345,12 @@ dolmen-clock design review
      - low
      - Datasheet and logic README corrected.
      - None. The logic is unchanged.
+   * - F13
+     - At ss the search counted while vco_src's band current was 41 % short, picked wrong
+       bands and locked in 12.2 us (model).
+     - high
+     - A start-up bypass of vkf's filter. Both timers re-arm after a dip.
+     - bandstart rows, model bench lock_time.
    * - T1
      - The oscillator follows supply tones below the loop bandwidth. The band bias takes a
        supply term by design (1.4 /V at DC), which nb's 100 kHz filter removes only above the
@@ -474,8 +480,8 @@ dolmen-clock design review
 R1 to R9 were found in the plan before design work, S1 and S2 in a second reading of the plan,
 and L1 to L7 in the first loop to land, with every leaf on transistors and the loop not yet
 locked. The failing cases of R1 to R9 are worked from the plan's own numbers, not simulated.
-F1 to F12 come from the runs and readings recorded since, in the design notes and on the pending list. T1 to
-T11 were found in a review of the built design, signed off at 928153e, by reading the circuits,
+F1 to F13 come from the runs and readings recorded since, in the design notes and on the
+pending list. T1 to T11 were found in a review of the built design, signed off at 928153e, by reading the circuits,
 decks and logic, by block runs at one corner and by the loop model on a CI run's parameter files. The
 changes made since L1 to L7 (the oscillator's noise redesign, the PFD's second cut, the stacked
 coarse pump, the 8-fin tap buffer and the lock detector on the PFD's delay stages) have no review

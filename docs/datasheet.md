@@ -122,8 +122,8 @@ at the end of a window that counts exactly W fdiv edges, once phase_ok has been 
 | locked (8) | 0 | 1 | 1 | until loss of lock | | |
 | hold (9) | 0 | 0 | 1 | after a missing reference: 3 cycles and a 64-cycle window | 0.24 us | 0.30 us |
 
-The bias wait must cover the start-up of the bias and the pumps at the slowest corner. The
-pumpstart bench ramps the supply from 0 with every node at 0 V and times each pump's up current to
+The bias wait must cover the start-up of the bias, the pumps and the oscillator's band current
+at the slowest corner. The pumpstart bench ramps the supply from 0 with every node at 0 V and times each pump's up current to
 within 5 % of its final value, nb (the band unit current's gate line) to within 0.1 % and lf_fine's
 vq to within 0.5 %. All runs are by hand (schematic), on the design of their day:
 
@@ -140,10 +140,33 @@ vq to within 0.5 %. All runs are by hand (schematic), on the design of their day
 The fine pump's column is from the runs after the start-up bypass of nb's filter, the coarse
 pump's from the runs of the stacked coarse pump, and the nb column from the runs of the
 oscillator's noise redesign (160 kohm, 10 pF filter), except where marked. vq is the same in all
-of them. No pumpstart run of the joined design is recorded yet. vq at ss sets the longest time,
-991 ns, so the 300-cycle wait covers it by 0.10 us at 275 MHz. The band unit current comes within
-2 % 50 to 208 ns after the end of a 100 ns supply ramp over the six points (bias_pts, hand runs of
-the noise redesign, schematic).
+of them. vq at ss sets the longest time, 991 ns, so the 300-cycle wait covers it by 0.10 us at
+275 MHz. The band unit current comes within 2 % 50 to 208 ns after the end of a 100 ns supply
+ramp over the six points (bias_pts, hand runs of the noise redesign, schematic).
+
+The band current that the search counts is vco_src's output, which also waits on the source's
+cascode gate. Its 200 kohm, 4 pF filter is bypassed at power-up until a local timer runs out, as
+nb's is, and both timers are drained when vdd falls, so that they act again after a supply dip.
+The bandstart bench ramps the supply from 0 V in the search's state (cal high, both pumps on their
+dumps, band 16) and reads the band current 1227.3 ns later, when the first count window opens at
+275 MHz, and again 1227.3 ns after a 200 ns dip of vdd to 0 V. The ring is replaced by a resistor
+at its own vr/I at band 16:
+
+| point | short at the first window | short after the dip | within 1 % / 0.1 % | vkf's bypass opens |
+|---|---|---|---|---|
+| tt -40 C | -0.008 % | 0.008 % | | 913 ns |
+| tt 25 C | -0.008 % | 0.009 % | 583 / 851 ns | 912 ns |
+| tt 125 C | 0.000 % | 0.010 % | | 758 ns |
+| ss -40 C | 0.100 % | 0.099 % | | 1336 ns |
+| ss 125 C | 0.152 % | 0.103 % | 876 / 1312 ns | 1121 ns |
+| ff -40 C | -0.008 % | 0.002 % | | 578 ns |
+| ff 125 C | -0.012 % | 0.003 % | | 482 ns |
+
+These are block-bench runs by hand on commit 03225ae (schematic); the CI run's figures are in
+the README. The model's cold start scales the oscillator by the measured band current's ratio to
+its final value, to the power of the ring's current exponent (0.64 at ss 125 C), so the lock
+times below count this start-up. At ss -40 C vkf's bypass opens inside the first window, after vk
+has settled, so the band current does not move when it opens.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|

@@ -4478,3 +4478,73 @@ Attempts 63 to 68 of section "CI failure at ff -40 C and the CI's length" later 
 settle, a running start and fewer periods after all: from a rest start the bench read up to
 0.33 deg and 0.22 % away from the settled figures (seed 13 at 4.4 GHz), and a start from the
 nominal run's running state reads them within the runs' own noise from 0.5 ns.
+
+## Band current at start-up
+
+The model's cold start took the oscillator's settled tuning table and delayed only the pumps, so
+its lock time left out the time the ring needs to reach its band current. No bench timed the
+band current through vco_src: pumpstart times nb, vq and the pump currents, and bias_pts the band
+unit current, and the filter on vco_src's cascode gate (Rvf and Cvf) came after those runs.
+Figures below are from the band_start block bench (`benches/block.sh band_start CORNER TEMP`,
+schematic) and the model bench at ss (`signoff sim signoff/dolmen.toml model --corner ss`,
+MODEL_JOBS=3, model), run in the worktrees of the change on this machine.
+
+164. The bench. benches/blocks/band_start.sp ramps the supply from 0 V in 0.5 ns in the search's
+    state (bias, both pumps on their dumps, the vm follower, both filters with cal high, vco_src
+    at band 16) and reads the source's output current 1227.3 ns later, when the first count
+    window opens at 275 MHz, and again 1227.3 ns after a 200 ns dip to 0 V. The ring stands in
+    as a resistor at its vr/I at band 16 (8 ns ring runs at each corner's end temperatures, 306
+    to 626 ohm); the review's 700 ohm read 39.7 % at ss 125 C against 41.4 % on the stand-in.
+    At 2 ns maximum steps the run stopped at tt -40 C as nb's bypass opened; 1 ns runs through,
+    and 0.5 ns gives the same figures. On 03225ae's parent (c4fbad8) the shortfall was 26.4 /
+    23.0 / 18.2 % at tt -40 / 25 / 125 C, 61.4 / 41.4 % at ss -40 / 125 C and 5.7 / 4.9 % at ff
+    -40 / 125 C, and 13.2 to 14.5 % after the dip at every point. At ss 125 C the current came
+    within 1 % at 4.53 us and within 0.1 % at 7.13 us (tt 25 C: 3.12 and 4.82 us).
+165. The model counts it. params.sh runs the band_start deck and writes its ratio as band_start
+    records on a 20 ns grid. While the table runs, the oscillator's f, kc and kf are the table's
+    times ratio(t)^A, with A the ring's current exponent, a least-squares fit of ln f on ln I
+    over the osc bench's own ring points in the same call (0.638 at ss 125 C, 11 points, 1.73 to
+    5.84 GHz; the local slope falls from 0.71 to 0.57 along them). On the circuits of c4fbad8
+    the model bench at ss gave lock 6.54 / 10.42 / 12.19 us at 225 / 250 / 275 MHz, so
+    lock_time was missed. At 275 MHz the first search closed on band 24, ran out its acquire
+    window and locked on band 16 after a second search. At 250 MHz the first search ended in
+    err_noband and the second locked on band 12. Nine of the 22 logic scenarios failed.
+    - The ratio is read at the middle of each model interval. Read at its start, a ratio rising
+      0.4 a microsecond left the phase 0.05 % behind over 2 ns intervals, half a count of a
+      window.
+    - The operating point of ac, rj and sj is the band that the loop locks in from power-up.
+      The first close or the first err_noband is not taken, since both can come from a starved
+      first search.
+166. Fix, vkf's start-up bypass. An NMOS switch (slvt, 32 fins) ties vkf to vk until a local RC
+    timer (1.4 Mohm, 1 pF) has charged past its inverter's threshold, as nb's bypass in the bias
+    does. Attempts: 900 kohm with an 8-fin switch read 0.83 % at ss 125 C, since the switch
+    opened at 0.77 us while vk still rose (vkf 10 mV low) and 8 fins left vkf 2 to 4 mV behind
+    vk on about 0.24 V of gate drive. 1.2 Mohm with 32 fins read 0.22 %, and its srcsupply probe
+    found no operating point in one band at ff -40 C. 1.4 Mohm with 32 fins reads 0.15 % and is
+    applied. The switch opens at 0.91 us at tt 25 C, 1.12 to 1.34 us at ss and 0.48 to 0.58 us
+    at ff, after vk has come within 1 mV (0.61, 0.89 to 0.96 and 0.35 to 0.39 us).
+167. Fix, re-arming after a dip. su, the timer of nb's bypass, discharged only through Rsu and
+    held 0.50 V over a 200 ns dip, so nb came back 24 mV low and recovered through Rfn. A slvt
+    PMOS diode (2 fins) from su and from vco_src's st into vdd drains each timer to 0.03 to
+    0.17 V in the dip, so both bypasses act again when vdd returns. Its leakage at 125 C shortens
+    each timer by about a tenth.
+168. Result on 03225ae: the shortfall at the first window is -0.012 to 0.152 % over tt, ss and
+    ff at -40 and 125 C (worst ss 125 C) and after the dip 0.002 to 0.103 %. At ss 125 C the
+    current is within 1 % at 876 ns and within 0.1 % at 1312 ns (tt 25 C: 583 and 851 ns). In
+    normal operation no figure moved: srcsupply 0.1058 / 0.1475 / 0.0946 /V (a51089f: 0.106,
+    0.147, 0.095), pumpstart 688.5 / 991.3 / 440.7 ns, the osc bench at tt at -40 and 125 C
+    with both wire loads the same bands and gain ratio as before, the settled band current
+    within 6 ppm, and a .noise of the source on BSIM-CMG's defaults within 10 ppm from 1 kHz
+    to 1 MHz. The planted fault vco_src_hold_caps_to_vss still reads 7.42 /V at tt. The model
+    bench at ss on these circuits: lock 6.46 / 7.73 / 6.68 us at 225 / 250 / 275 MHz on bands 9,
+    12 and 16 (the nearest), 0 of 22 logic scenarios failed, bandwidth 4.67 to 5.45 MHz, phase
+    margin 76.1 degrees.
+169. The model bench's filter deck at tt. In the first CI run with the re-arming diodes
+    (fresh-clone run of 293cafb, stopped), benches/model/lf.sp's second operating point at tt
+    failed gmin and source stepping and fell through to a transient operating point that had
+    not ended after 27 minutes. Cause: its cal-tie test holds both ends of in's tie switch at
+    one ideal voltage, so that switch's Vds is exactly 0 and the matrix is singular (n.xt.ntip);
+    the deck already needed source stepping there, and the bias's new diode tipped it over. Fix:
+    Vint 1 uV off vm. The deck then converges at tt, ss and ff, with the fault patch
+    lf_fine_divider_sum too (hand runs on that CI run's headers). The tie resistance comes from a
+    difference at one in, so the offset drops out. 1 mV off failed again at tt.
