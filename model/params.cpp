@@ -140,7 +140,7 @@ Params read_params(const std::string& path, bool start_up) {
             line.expect_fields(3);
             double t = line.number_at(1), ratio = line.number_at(2);
             if (!p.band_start_t.empty() && t <= p.band_start_t.back()) line.fail("band_start times must rise");
-            positive(line, ratio, "band_start ratio");
+            if (!(ratio >= 0)) line.fail("band_start ratio must not be negative");
             p.band_start_t.push_back(t);
             p.band_start_ratio.push_back(ratio);
         } else if (tag == "ring_exponent") {

@@ -198,10 +198,17 @@ awk 'NR > 1' "$work/bs.txt" > "$work/bs_late.txt"
 check bandstart_from_0.5ns "$(awk '$1 == "band_start" && $2 == 0 {print $3}' "$work/bs_late.out")" "$(bs_at 0)" 2e-3
 awk '$1 >= 1e-9' "$work/bs.txt" > "$work/bs_later.txt"
 must_fail "bandstart from 1 ns" "$params" bandstart "$work/bs_later.txt"
+# no current over the first 30 ns, once as 0 and once as -1e-5 of final: the first cell reads 0
 awk '$1 < 30e-9 { $2 = 0 } { print }' "$work/bs.txt" > "$work/bs_zero.txt"
-must_fail "bandstart ratio zero over a cell" "$params" bandstart "$work/bs_zero.txt"
+"$params" bandstart "$work/bs_zero.txt" > "$work/bs_zero.out" || { echo "FAIL bandstart: refused no current over a cell" >&2; fails=$((fails + 1)); }
+check bandstart_zero_cell "$(awk '$1 == "band_start" && $2 == 0 {print $3}' "$work/bs_zero.out")" 0 0
+awk '$1 < 30e-9 { $2 = -1e-5 } { print }' "$work/bs.txt" > "$work/bs_tiny.txt"
+"$params" bandstart "$work/bs_tiny.txt" > "$work/bs_tiny.out" || { echo "FAIL bandstart: refused -1e-5 of final" >&2; fails=$((fails + 1)); }
+check bandstart_tiny_negative "$(awk '$1 == "band_start" && $2 == 0 {print $3}' "$work/bs_tiny.out")" 0 0
 awk 'NR == 400 { $2 = -0.2 } { print }' "$work/bs.txt" > "$work/bs_neg.txt"
 must_fail "bandstart ratio negative" "$params" bandstart "$work/bs_neg.txt"
+awk 'NR == 400 { $2 = -2e-3 } { print }' "$work/bs.txt" > "$work/bs_neg2m.txt"
+must_fail "bandstart ratio -0.2 % of final" "$params" bandstart "$work/bs_neg2m.txt"
 bs_case "$work/bs_short.txt" 5
 must_fail "bandstart last ratio 0.34 % short of 1" "$params" bandstart "$work/bs_short.txt"
 awk '{ print $1, $2, $1, $2 }' "$work/bs.txt" > "$work/bs_two.txt"

@@ -61,8 +61,8 @@ must_fail "ring_exponent -0.7" "ring_exponent must lie between 0 and 3" "$work/n
 awk '/^band_start 2e-08 / { held = $0; next } { print } held && /^band_start 4e-08 / { print held; held = "" }' "$params" > "$work/swapped.txt"
 line=$(grep -n '^band_start 2e-08 ' "$work/swapped.txt" | cut -d: -f1)
 must_fail "band_start rows out of order" "swapped.txt:$line: band_start times must rise" "$work/swapped.txt"
-sed 's/^band_start 4e-08 .*/band_start 4e-08 0/' "$params" > "$work/zero_ratio.txt"
-must_fail "band_start ratio 0" "band_start ratio must be positive" "$work/zero_ratio.txt"
+sed 's/^band_start 4e-08 .*/band_start 4e-08 -0.01/' "$params" > "$work/negative_ratio.txt"
+must_fail "band_start ratio negative" "band_start ratio must not be negative" "$work/negative_ratio.txt"
 sed 's/^band_start 4e-08 .*/band_start 4e-08 0.6x/' "$params" > "$work/garbled_start.txt"
 line=$(grep -n '^band_start 4e-08 ' "$work/garbled_start.txt" | cut -d: -f1)
 must_fail "garbled band_start" "garbled_start.txt:$line: not a number" "$work/garbled_start.txt"

@@ -94,7 +94,7 @@ a field that is not a number stops the reader, which names the file and line.
 | `pfd overlap_s T offset_s T` | reset overlap (both pumps on); static offset of the PFD inputs, positive when fdiv is late in lock |
 | `div delay_s T first_rise_edges N` | clk45 edge to fdiv edge; input edges from div_rstb release to the first fdiv rise |
 | `pump_startup_s T` | supply ramp start to the slower pump's up current within 5 % of final |
-| `band_start T RATIO` | one row per time from the supply ramp's start, rising; the oscillator source's band current over its final value, greater than 0 (band_start block bench, the mean over 20 ns) |
+| `band_start T RATIO` | one row per time from the supply ramp's start, rising; the oscillator source's band current over its final value, 0 or more (band_start block bench, the mean over 20 ns; under 0.1 % of final either way reads as 0) |
 | `ring_exponent A` | the ring's d ln f / d ln I, 0 < A < 3 (a least-squares line through the osc bench's ring points on log axes) |
 | `iv fine V IUP IDN` | one row per output voltage, rising from 0 to vdd; IUP sourced into out, IDN sunk from out, both positive, A |
 | `iv coarse V IUP IDN` | the same for the coarse pump |
