@@ -79,8 +79,8 @@ rejection and noise basis".
 | pump_offset (own) | <= 5 ps | **5.93 (tt), 8.81 (ss): not met**; 4.60 ps (ff), worst of 30 seeds with the PFD and its flip-flops seeded | 2.84, 3.21, 2.63 (pumps alone) | tt, ss, ff | pumpmm bench (schematic); on the pending list |
 | pump_coarse_mm_rms (own) | <= 3 % | 2.48 (tt), 2.54 (ss), 2.85 % (ff) | the same | tt, ss, ff | pumpmm bench (schematic) |
 | src_supply_rejection (own) | <= 0.2 /V | 0.106 (tt), 0.147 (ss), 0.095 /V (ff), band bits through kit buffers | 0.092, 0.134, 0.086 (quiet bits) | tt, ss, ff | srcsupply bench (src_supply block deck, schematic) |
-| band_start (own) | <= 1 % | -0.012 to 0.152 % (worst ss 125 C): the band current's shortfall 1227.3 ns after a 0.5 ns supply ramp, when the first count window opens at 275 MHz | 41.4 (ss 125 C) and 61.4 % (ss -40 C) before vkf's start-up bypass (hand runs of c4fbad8) | tt, ss, ff at -40 and 125 C | bandstart bench (schematic), fresh-clone CI run of 026369f, stopped before its end (section CI time) |
-| band_start_dip (own) | <= 1 % | 0.002 to 0.103 % (worst ss 125 C), the same 1227.3 ns after a 200 ns dip of vdd to 0 V | 13.2 to 14.5 % before the timers re-armed (hand runs of c4fbad8) | tt, ss, ff at -40 and 125 C | bandstart bench (schematic), the same run |
+| band_start (own) | <= 1 % | -0.012 to 0.152 % (worst ss 125 C): the band current's shortfall 1227.3 ns after a 0.5 ns supply ramp, when the first count window opens at 275 MHz (41.4 % at ss 125 C and 61.4 % at ss -40 C before vkf's start-up bypass, hand runs of c4fbad8) | not built | tt, ss, ff at -40 and 125 C | bandstart bench (schematic), fresh-clone CI run of 026369f, stopped before its end (section CI time) |
+| band_start_dip (own) | <= 1 % | 0.002 to 0.103 % (worst ss 125 C), the same 1227.3 ns after a 200 ns dip of vdd to 0 V (13.2 to 14.5 % before the timers re-armed, hand runs of c4fbad8) | not built | tt, ss, ff at -40 and 125 C | bandstart bench (schematic), the same run |
 | pump_start (own) | <= 1000 ns | 688.4 (tt), 991.3 (ss, vq), 440.7 ns (ff), the same within 0.1 ns at -40 and 125 C | 688.4, 991.2, 440.7 | tt, ss, ff at -40 and 125 C | pumpstart bench (schematic) |
 | div2_first_rise_7g, _3g2 (own) | >= 15 input periods | 16.75 and 16.31 at the least (ff) | 16.74 and 16.31 | tt, ss, ff | div2 bench (schematic) |
 | lockdet_fdiv_leads, lockdet_refb_leads, lockdet_aligned (own) | 0 at +-50 ps; 1 aligned | met at every corner | the same | tt, ss, ff | lockdet bench with the real pfd (schematic) |
