@@ -232,24 +232,38 @@ int div(const std::string& path, double vdd) {
     return 0;
 }
 
-// oscillator: tune3.dat rows "band vc_V vf_V f_GHz", bands 0..31 on one vc x vf grid from 0 to
-// vdd, every point exactly once
-int osc(const std::string& path, double vdd) {
+// a text table's rows of exactly n fields, blank and '#' lines skipped, each with its "path:line"
+struct Row {
+    std::vector<std::string> fields;
+    std::string at;
+};
+std::vector<Row> rows(const std::string& path, size_t n, const std::string& count) {
     std::ifstream in(path);
     if (!in) fail("cannot open " + path);
-    std::map<int, std::map<std::pair<long, long>, double>> grid;
-    std::vector<double> vcs, vfs;
-    auto key = [](double x) { return std::lround(x * 1e5); };
+    std::vector<Row> out;
     std::string line;
     int lineno = 0;
     while (std::getline(in, line)) {
         ++lineno;
         if (line.empty() || line[0] == '#') continue;
         std::istringstream ls(line);
-        std::string a[4], extra;
-        if (!(ls >> a[0] >> a[1] >> a[2] >> a[3]) || (ls >> extra))
-            fail(path + ":" + std::to_string(lineno) + ": not four fields");
-        std::string at = path + ":" + std::to_string(lineno);
+        Row row{{}, path + ":" + std::to_string(lineno)};
+        for (std::string w; ls >> w;) row.fields.push_back(w);
+        if (row.fields.size() != n) fail(row.at + ": not " + count + " fields");
+        out.push_back(row);
+    }
+    return out;
+}
+
+// oscillator: tune3.dat rows "band vc_V vf_V f_GHz", bands 0..31 on one vc x vf grid from 0 to
+// vdd, every point exactly once
+int osc(const std::string& path, double vdd) {
+    std::map<int, std::map<std::pair<long, long>, double>> grid;
+    std::vector<double> vcs, vfs;
+    auto key = [](double x) { return std::lround(x * 1e5); };
+    for (const Row& row : rows(path, 4, "four")) {
+        const auto& a = row.fields;
+        const std::string& at = row.at;
         double band = number(a[0], at), vc = number(a[1], at), vf = number(a[2], at), f = number(a[3], at);
         if (band != std::floor(band) || band < 0 || band > 31) fail(at + ": band out of 0..31");
         if (f < 0) fail(at + ": negative frequency");
@@ -329,19 +343,10 @@ int bandstart(const std::string& path) {
 
 // ring exponent d ln f / d ln I: a least-squares line through the osc bench's ring points
 int ring(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) fail("cannot open " + path);
     std::vector<double> x, y;
-    std::string line;
-    int lineno = 0;
-    while (std::getline(in, line)) {
-        ++lineno;
-        if (line.empty() || line[0] == '#') continue;
-        std::istringstream ls(line);
-        std::string a, b, extra;
-        std::string at = path + ":" + std::to_string(lineno);
-        if (!(ls >> a >> b) || (ls >> extra)) fail(at + ": not two fields");
-        double i = number(a, at), f = number(b, at);
+    for (const Row& row : rows(path, 2, "two")) {
+        const std::string& at = row.at;
+        double i = number(row.fields[0], at), f = number(row.fields[1], at);
         positive(i, at + ": ring current");
         positive(f, at + ": ring frequency");
         x.push_back(std::log(i));
