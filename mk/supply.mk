@@ -27,8 +27,9 @@ loop-tone: tools
 loop-tone-stub: tools
 	benches/command.sh supply tt tone 2
 
-# docs/img/sj_sweep.png from a signoff run's model bench at the three corners (make plots RUN=...)
+# docs/img/sj_sweep.png from a signoff run's model bench at the three corners (make plots RUN=... RUN_NAME=...)
+comma := ,
 .PHONY: sj-plot
 plots: sj-plot
 sj-plot:
-	gnuplot -e "dir='$(RUN)/spec/model'; out='docs/img/sj_sweep.png'; label='model bench'" docs/plots/sj_sweep.gp
+	gnuplot -e "dir='$(RUN)/spec/model'; out='docs/img/sj_sweep.png'; label='model bench$(if $(RUN_NAME),$(comma) $(RUN_NAME))'" docs/plots/sj_sweep.gp

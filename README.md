@@ -38,50 +38,53 @@ locked limits' tt 0.70 V 25 C, ss 0.665 V 125 C and ff 0.735 V -40 C, with R and
 0.8 x; rows that ask for both temperature ends run each corner at -40 and 125 C. Rows not met or
 not built yet stand on signoff/pending with their reasons.
 
-Unless a row names another run, its figures are from the fresh-clone CI run of commit a51089f
-(empty HOME, this machine's 8 cores; SIGNOFF OPEN in 35 minutes; section CI time). Three rows are
-open on the pending list: pump_offset, sj_sweep and model_logic_failures at ss. The column
+Unless a row names another run, its figures are from the fresh-clone CI run of commit b0dd843
+(empty HOME, this machine's 8 cores; section CI time). That run ended SIGNOFF FAIL, and only from a
+stale pending row: model_logic_failures was met at every corner, so its row was dropped from the
+pending list (66a508c), which leaves two rows open on it, sj_sweep and pump_offset. The column
 a32f926 gives the figures of the fresh-clone CI run of a32f926 (SIGNOFF PASS), before the last
-four rounds. Those cut the benches' CPU, gave the tap buffers a dummy lane (every whole
-transistor deck at 2 ps at ff -40 C), ran the supply deck at 1.25 ps over two tone periods with
-its band bits on vdd, seeded the PFD's flip-flops in the pumpmm bench, repaired the logic's
-watchdog, search and lock flag (review T2 to T5), set the random jitter on a stated noise basis
-and cut the source's flicker (T6), raised the fine filter's C1 from 80 to 240 fF against the
-kick's tail (T10), and added the supply jitter by tone (T1). The design notes explain each move:
-sections "CI failure at ff -40 C and the CI's length", "Control logic (dolmen_ctrl)" and "Supply
-rejection and noise basis".
+rounds. Those cut the benches' CPU, gave the tap buffers a dummy lane (every whole transistor
+deck at 2 ps at ff -40 C), ran the supply deck at 1.25 ps over two tone periods with its band
+bits on vdd, seeded the PFD's flip-flops in the pumpmm bench, repaired the logic's watchdog,
+search and lock flag (review T2 to T5), set the random jitter on a stated noise basis and cut the
+source's flicker (T6), raised the fine filter's C1 from 80 to 240 fF against the kick's tail
+(T10), added the supply jitter by tone (T1), and gave vco_src's cascode gate filter a start-up
+bypass that re-arms after a supply dip, with the band start-up rows and the model's cold start
+on the measured band current. The design notes explain each move: sections "CI failure at ff -40
+C and the CI's length", "Control logic (dolmen_ctrl)", "Supply rejection and noise basis" and "Band
+current at start-up".
 
 | row | limit | figure | a32f926 | corners | bench |
 |---|---|---|---|---|---|
-| lock_tt, lock_corners | residual <= 20 ps | 12.39 (tt), 12.82 (ss), 12.81 ps (ff) | 14.4, 14.6, 15.6 | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic) |
+| lock_tt, lock_corners | residual <= 20 ps | 12.38 (tt), 12.81 (ss), 12.79 ps (ff) | 14.4, 14.6, 15.6 | tt, ss, ff | loop bench, settling run (behavioural oscillator and divider fitted at the corner; schematic) |
 | lock_tt_kick, lock_corners_kick | kick >= 150 ps | 162.4 (tt), 165.9 (ss), 157.9 ps (ff) | 162.4, 165.9, 157.7 | tt, ss, ff | loop bench, settling run (schematic) |
 | loop_tr_edges | exactly 10 | 10 at every corner | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
-| loop_tr_sign | 1 | 1 at every corner (tt: 30.0 ps to 3.4 ps in ten cycles) | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
-| loop_osc_flat (own) | <= 0.1 % | 0.032 (tt), 0.080 (ss), 0.014 % (ff) | 0.018, 0.057, 0.026 | tt, ss, ff | loop bench, oscillator alone (schematic) |
-| model_phase_step | <= 20 % | 3.9 (tt), 3.8 (ss), 4.2 % (ff) | 4.3, 4.3, 4.4 | tt, ss, ff | loop bench: model against the settling run |
+| loop_tr_sign | 1 | 1 at every corner (tt: 30.0 ps to 3.5 ps in ten cycles) | the same | tt, ss, ff | loop bench, whole transistor deck (schematic) |
+| loop_osc_flat (own) | <= 0.1 % | 0.032 (tt), 0.081 (ss), 0.010 % (ff) | 0.018, 0.057, 0.026 | tt, ss, ff | loop bench, oscillator alone (schematic) |
+| model_phase_step | <= 20 % | 3.9 (tt), 3.8 (ss), 4.1 % (ff) | 4.3, 4.3, 4.4 | tt, ss, ff | loop bench: model against the settling run |
 | model_freq_step | <= 20 % | 1.2 (tt), 0.5 (ss), 1.3 % (ff) | 1.3, 0.5, 1.7 | tt, ss, ff | loop bench: model against the settling run |
-| lock_time | <= 10 us | 7.85 (tt), 7.75 (ss), 6.49 us (ff), worst of 3.6, 4.0, 4.4 GHz, the search's tie-break count included | 4.14, 5.08, 4.16 | tt, ss, ff | model bench (model) |
+| lock_time | <= 10 us | 7.86 (tt), 7.73 (ss), 6.48 us (ff), worst of 3.6, 4.0, 4.4 GHz, the search's tie-break count and the band current's measured start-up included | 4.14, 5.08, 4.16 | tt, ss, ff | model bench (model) |
 | bandwidth_low | >= 4 MHz | 6.80 (tt), 4.67 (ss), 9.81 MHz (ff) | 6.19, 4.27, 8.80 | tt, ss, ff | model bench (model) |
 | bandwidth_high | <= 14 MHz | 7.97 (tt), 5.45 (ss), 11.19 MHz (ff) | 7.45, 5.63, 11.15 | tt, ss, ff | model bench (model) |
 | phase_margin | >= 55 deg | 74.1 (tt), 76.1 (ss), 72.0 deg (ff) | 77.7, 78.7, 74.8 | tt, ss, ff | model bench (model) |
 | drift_lock_held, drift_searches, drift_error, drift_vc_margin (own) | held; 0 searches; <= 20 ps; >= 0 V | held with no search at every corner; largest error 0.97 (tt), 1.83 (ss), 0.82 ps (ff); coarse window left 0.104, 0.081, 0.123 V | held, 0; 0.95, 1.96, 0.73 ps; 0.109, 0.081, 0.101 V | tt, ss, ff | model bench: a locked loop through a 50 K die-temperature ramp on the osc and pump tables of both temperatures (model) |
 | random_jitter | <= 5 ps (stretch 4 ps) | 3.88 (tt), 4.47 (ss; stretch row missed), 3.31 ps (ff) on the noise basis; 2.29, 2.53, 2.04 ps on BSIM-CMG's defaults | 2.33, 2.57, 2.04 (BSIM-CMG's defaults) | tt, ss, ff | model bench: an estimate from the ring's ISF and the blocks' .noise (model) |
 | supply_jitter | <= 10 ps pp | 0.99 (tt), 1.22 (ss), 1.05 ps (ff), at 1.25 ps steps | 1.33, 1.44, 1.23 | tt, ss, ff | supply bench, whole transistor deck in lock, band bits through kit buffers (schematic) |
-| sj_sweep (own) | <= 10 ps pp | **38.3 (tt, at 0.3 MHz), 59.1 (ss, at 0.1 MHz), 26.8 ps pp (ff, at 0.3 MHz): not met** | not built | tt, ss, ff | model bench: a 10 mV pp vdd tone at 0.1 to 100 MHz through the sampled loop, on the oscillator's rejection from an .ac of its source and the taps' own term (model); on the pending list |
-| ref_spur | <= -30 dBc (stretch -35) | -76.0 (tt), -71.7 (ss), -66.4 dBc (ff) | -61.7, -66.1, -53.7 | tt, ss, ff | supply bench (schematic) |
+| sj_sweep | <= 10 ps pp | **40.2 (tt, at 0.20 MHz), 61.3 (ss, at 0.16 MHz), 26.8 ps pp (ff, at 0.32 MHz): not met**, worst of 31 tones, ten a decade | not built | tt, ss, ff | model bench: a 10 mV pp vdd tone at 0.1 to 100 MHz through the sampled loop, on the oscillator's rejection from an .ac of its source and the taps' own term (model); on the pending list |
+| ref_spur | <= -30 dBc (stretch -35) | -76.0 (tt), -71.8 (ss), -66.4 dBc (ff) | -61.7, -66.1, -53.7 | tt, ss, ff | supply bench (schematic) |
 | power | <= 13 mW | 1.97 mW at tt, averaged over five reference cycles in lock, the taps' dummy lanes included (the transistor deck; the logic is not in it, its budget is 0.5 mW) | 1.65 | tt | supply bench (schematic) |
-| quad_error | <= 4 deg | 3.32 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 3.41 deg with every wire load doubled (stretch row) | 3.36, 3.55 | tt | quad bench (schematic, 2 ps steps, each seed from the nominal run's running state) |
-| duty_low, duty_high | 46 to 54 % | 49.59 to 51.15 %; 49.57 to 51.20 % at wire 2 (stretch rows) | 49.66 to 51.24, 49.63 to 51.28 | tt | quad bench (schematic) |
+| quad_error | <= 4 deg | 2.83 deg, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz; 2.94 deg with every wire load doubled (stretch row); the seeds' draws moved with vco_src's new devices (3.32 and 3.41 deg in the CI run of a51089f) | 3.36, 3.55 | tt | quad bench (schematic, 2 ps steps, each seed from the nominal run's running state) |
+| duty_low, duty_high | 46 to 54 % | 49.65 to 51.24 %; 49.63 to 51.30 % at wire 2 (stretch rows) | 49.66 to 51.24, 49.63 to 51.28 | tt | quad bench (schematic) |
 | mismatch_seeds, mismatch_sigma | 30 seeds; 15 mV | 30; 15 mV at one fin, over sqrt(nfin) | the same | tt | quad bench |
 | logic_failures, logic_scenarios | 0 failed; >= 6 run | 0 of 22 | 0 of 8 | tt | logic bench (model on example parameters) |
-| model_logic_failures, model_logic_scenarios (own) | 0 failed; >= 22 run | 0 of 22 at tt and ff; **1 of 22 at ss: not met** (lock_257.5mhz, a near-tie of two bands) | not built | tt, ss, ff | model bench: the logic's scenarios on the parameters it measured (model); on the pending list |
+| model_logic_failures, model_logic_scenarios | 0 failed; >= 22 run | 0 of 22 at tt, ss and ff | not built | tt, ss, ff | model bench: the logic's scenarios on the parameters it measured (model) |
 | logic_reset | 0 unknown bits | 0 | the same | tt | logic bench, Icarus |
-| pump_offset (own) | <= 5 ps | **5.93 (tt), 8.81 (ss): not met**; 4.60 ps (ff), worst of 30 seeds with the PFD and its flip-flops seeded | 2.84, 3.21, 2.63 (pumps alone) | tt, ss, ff | pumpmm bench (schematic); on the pending list |
+| pump_offset | <= 5 ps | **5.93 (tt), 8.81 (ss): not met**; 4.60 ps (ff), worst of 30 seeds with the PFD and its flip-flops seeded | 2.84, 3.21, 2.63 (pumps alone) | tt, ss, ff | pumpmm bench (schematic; pumps alone 2.81, 3.18, 2.59 ps); on the pending list |
 | pump_coarse_mm_rms (own) | <= 3 % | 2.48 (tt), 2.54 (ss), 2.85 % (ff) | the same | tt, ss, ff | pumpmm bench (schematic) |
 | src_supply_rejection (own) | <= 0.2 /V | 0.106 (tt), 0.147 (ss), 0.095 /V (ff), band bits through kit buffers | 0.092, 0.134, 0.086 (quiet bits) | tt, ss, ff | srcsupply bench (src_supply block deck, schematic) |
-| band_start (own) | <= 1 % | -0.012 to 0.152 % (worst ss 125 C): the band current's shortfall 1227.3 ns after a 0.5 ns supply ramp, when the first count window opens at 275 MHz (41.4 % at ss 125 C and 61.4 % at ss -40 C before vkf's start-up bypass, hand runs of c4fbad8) | not built | tt, ss, ff at -40 and 125 C | bandstart bench (schematic), fresh-clone CI run of 026369f, stopped before its end (section CI time) |
-| band_start_dip (own) | <= 1 % | 0.002 to 0.103 % (worst ss 125 C), the same 1227.3 ns after a 200 ns dip of vdd to 0 V (13.2 to 14.5 % before the timers re-armed, hand runs of c4fbad8) | not built | tt, ss, ff at -40 and 125 C | bandstart bench (schematic), the same run |
-| pump_start (own) | <= 1000 ns | 688.4 (tt), 991.3 (ss, vq), 440.7 ns (ff), the same within 0.1 ns at -40 and 125 C | 688.4, 991.2, 440.7 | tt, ss, ff at -40 and 125 C | pumpstart bench (schematic) |
+| band_start (own) | <= 1 % | -0.012 to 0.152 % (worst ss 125 C): the band current's shortfall 1227.3 ns after a 0.5 ns supply ramp, when the first count window opens at 275 MHz (41.4 % at ss 125 C and 61.4 % at ss -40 C before vkf's start-up bypass, hand runs of c4fbad8) | not built | tt, ss, ff at -40 and 125 C | bandstart bench (schematic) |
+| band_start_dip (own) | <= 1 % | 0.002 to 0.103 % (worst ss 125 C), the same 1227.3 ns after a 200 ns dip of vdd to 0 V (13.2 to 14.5 % before the timers re-armed, hand runs of c4fbad8) | not built | tt, ss, ff at -40 and 125 C | bandstart bench (schematic) |
+| pump_start (own) | <= 1000 ns | 688.5 (tt), 991.3 (ss, vq), 440.7 ns (ff), the same at -40 and 125 C | 688.4, 991.2, 440.7 | tt, ss, ff at -40 and 125 C | pumpstart bench (schematic) |
 | div2_first_rise_7g, _3g2 (own) | >= 15 input periods | 16.75 and 16.31 at the least (ff) | 16.74 and 16.31 | tt, ss, ff | div2 bench (schematic) |
 | lockdet_fdiv_leads, lockdet_refb_leads, lockdet_aligned (own) | 0 at +-50 ps; 1 aligned | met at every corner | the same | tt, ss, ff | lockdet bench with the real pfd (schematic) |
 | ring_start_a4u, _a25u, _b4u, _b25u (own) | 1 | 1 at all six points | the same | tt, ss, ff at -40 and 125 C | ringstart bench (schematic, 6 ns runs at 4 ps steps, 2 ns at 3 ps at 25 uA) |
@@ -95,11 +98,13 @@ rejection and noise basis".
 
 The lock time grew by about 2.5 us, since the search counts its two best bands again over 256
 cycles when they lie within two counts of each other (review T4), and by about 0.5 us more at tt
-with the larger C1. The settling residual fell by 2 to 3 ps with C1 (design notes, items 160 to
-163), and the spur by 10 to 19 dB. The supply jitter row is read at 100 MHz only; sj_sweep, the
-worst of seven tones from 0.1 to 100 MHz, is 3 to 6 times over its 10 ps, mostly from the band
-bias's supply term and vco_src's own rejection below the loop bandwidth (review T1, not fixed
-yet).
+with the larger C1. Counting the band current's start-up left it within 0.02 us of the run before
+it, since vkf's bypass brings that current within 0.2 % of final before the first count window
+(on the circuits before the bypass the model gave 12.19 us at ss, hand run). The settling residual fell by 2 to
+3 ps with C1 (design notes, items 160 to 163), and the spur by 10 to 19 dB. The supply jitter row
+is read at 100 MHz only; sj_sweep, the worst of 31 tones from 0.1 to 100 MHz, is 2.7 to 6.1 times
+over its 10 ps, mostly from the band bias's supply term and vco_src's own rejection below the
+loop bandwidth (review T1, not fixed yet).
 
 The random jitter is an estimate, and it is judged on a stated noise basis. The kit's model
 cards carry no noise parameters, and BSIM-CMG's defaults give flicker 100 times below BSIM4's
@@ -113,7 +118,7 @@ source's band sinks run at l=80n and its cascode gate line is filtered at 200 kH
 flicker (commit 780ea03).
 
 Four planted faults (tests/faults/, each a patch that signoff applies to a copy) show that the
-rows catch a designer's slip, each caught in the fault check of the CI run of a51089f: vco_src's
+rows catch a designer's slip, each caught in the fault check of the CI run of b0dd843: vco_src's
 hold capacitors returned to vss (src_supply_rejection, 6.28 to 7.42 /V against 0.2), the fine
 filter's divider written as the sum of its resistors (bandwidth_high, 21.3 MHz at ff against 14,
 model bench on the patched copy), the SDC period written for the 225 MHz reference (flow_period,
@@ -155,7 +160,8 @@ The project needs `signoff`, the project's sign-off tool (installed on this mach
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 signoff/pending, the project's list of what is not met or not built yet, with its reason.
 
-The main job takes about 7 CPU minutes (400 s at tt in the CI run of a51089f, four runs at once):
+The main job takes 7 to 15 CPU minutes (400 s at tt in the CI run of a51089f and 883 s in that of
+b0dd843, each with every core busy):
 the loop model at tt from its own block benches, printing the lock time, the band found, the
 bandwidth at both range ends, the 50 K temperature ramp's figures, the random jitter estimate,
 the supply jitter by tone and the logic's scenarios on the measured parameters:
@@ -217,39 +223,41 @@ The table below is made from a signoff run's report and bench logs by
 <!-- ci-time: made by docs/ci_time.py -->
 | bench | jobs | CPU s a job | CPU s | longest job (min) | started to ended (min) |
 |---|---|---|---|---|---|
-| osc | 12 | tt -40 C: 59, tt -40 C wire 2: 71, tt 125 C: 43, tt 125 C wire 2: 59, ss -40 C wire 2: 64, ss -40 C: 62, ss 125 C wire 2: 44, ss 125 C: 37, ff 125 C: 57, ff 125 C wire 2: 68, ff -40 C: 56, ff -40 C wire 2: 52 | 671 | 22.2 | 0.0 to 22.2 |
-| quad | 2 | tt: 358, tt wire 2: 364 | 722 | 25.9 | 0.0 to 25.9 |
-| logic | 1 | tt: 4 | 4 | 0.1 | 0.0 to 0.1 |
-| model | 3 | ff: 480, tt: 400, ss: 377 | 1257 | 24.9 | 0.0 to 24.9 |
-| loop | 3 | tt: 1881, ss: 1970, ff: 1986 | 5838 | 29.3 | 0.0 to 29.3 |
-| supply | 3 | ff: 780, ss: 704, tt: 726 | 2210 | 20.0 | 0.0 to 20.0 |
-| flow | 1 | tt: 455 | 455 | 6.0 | 0.1 to 6.1 |
-| ringstart | 6 | tt -40 C: 32, tt 125 C: 36, ss -40 C: 35, ss 125 C: 36, ff -40 C: 42, ff 125 C: 43 | 224 | 3.0 | 2.1 to 6.1 |
-| lockdet | 3 | tt: 39, ss: 38, ff: 41 | 118 | 2.4 | 3.6 to 7.4 |
-| div2 | 3 | tt: 52, ss: 36, ff: 35 | 123 | 3.5 | 5.9 to 9.3 |
-| pumpstart | 6 | tt -40 C: 2, tt 125 C: 4, ss -40 C: 8, ss 125 C: 2, ff -40 C: 4, ff 125 C: 5 | 26 | 2.1 | 6.1 to 8.2 |
-| pumpmm | 3 | tt: 186, ss: 181, ff: 189 | 556 | 5.4 | 6.7 to 12.3 |
-| srcsupply | 3 | tt: 127, ss: 128, ff: 212 | 467 | 6.0 | 7.4 to 13.6 |
-| fault lf_fine_divider_sum | 3 | model ff: 380, model ss: 317, model tt: 341 | 1038 | 4.3 | 29.4 to 33.7 |
-| fault logic_watchdog_sync_reset | 1 | logic tt: 3 | 3 | 0.1 | 30.0 to 30.1 |
-| fault sdc_wrong_reference | 1 | flow tt: 378 | 378 | 4.3 | 29.4 to 33.7 |
-| fault vco_src_hold_caps_to_vss | 3 | srcsupply ff: 180, srcsupply ss: 101, srcsupply tt: 100 | 381 | 4.0 | 29.4 to 33.3 |
+| osc | 12 | ff 125 C: 90, ss 125 C: 158, tt 125 C: 93, ss -40 C: 126, ss -40 C wire 2: 172, tt -40 C: 121, ff -40 C: 153, ff -40 C wire 2: 165, ss 125 C wire 2: 103, tt -40 C wire 2: 131, tt 125 C wire 2: 96, ff 125 C wire 2: 94 | 1501 | 56.1 | 0.0 to 56.1 |
+| quad | 2 | tt: 806, tt wire 2: 750 | 1555 | 60.9 | 0.0 to 60.9 |
+| logic | 1 | tt: 7 | 7 | 0.3 | 0.0 to 0.3 |
+| model | 3 | tt: 883, ff: 988, ss: 994 | 2865 | 60.4 | 0.0 to 60.4 |
+| loop | 3 | tt: 4038, ss: 4649, ff: 4714 | 13401 | 62.0 | 0.0 to 62.1 |
+| supply | 3 | ss: 1658, tt: 1487, ff: 1632 | 4777 | 61.4 | 0.0 to 61.4 |
+| flow | 1 | tt: 946 | 946 | 15.7 | 0.3 to 16.0 |
+| pumpmm | 3 | tt: 321, ss: 303, ff: 328 | 952 | 10.3 | 5.9 to 17.2 |
+| ringstart | 6 | tt -40 C: 63, tt 125 C: 67, ss -40 C: 70, ss 125 C: 79, ff -40 C: 69, ff 125 C: 82 | 429 | 4.4 | 8.0 to 15.4 |
+| lockdet | 3 | tt: 84, ss: 86, ff: 84 | 254 | 4.3 | 12.2 to 17.0 |
+| div2 | 3 | tt: 97, ss: 96, ff: 74 | 267 | 3.5 | 14.4 to 18.8 |
+| pumpstart | 6 | tt -40 C: 11, tt 125 C: 9, ss -40 C: 11, ss 125 C: 6, ff -40 C: 12, ff 125 C: 11 | 59 | 2.1 | 15.9 to 19.1 |
+| bandstart | 6 | tt -40 C: 32, tt 125 C: 31, ss -40 C: 50, ss 125 C: 48, ff -40 C: 55, ff 125 C: 29 | 244 | 3.2 | 17.1 to 20.8 |
+| srcsupply | 3 | tt: 255, ss: 233, ff: 443 | 931 | 10.9 | 18.1 to 29.7 |
+| fault lf_fine_divider_sum | 3 | model ff: 957, model ss: 793, model tt: 826 | 2575 | 11.0 | 62.1 to 73.1 |
+| fault logic_watchdog_sync_reset | 1 | logic tt: 10 | 10 | 0.3 | 63.6 to 63.9 |
+| fault sdc_wrong_reference | 1 | flow tt: 937 | 937 | 10.4 | 62.1 to 72.5 |
+| fault vco_src_hold_caps_to_vss | 3 | srcsupply ff: 454, srcsupply ss: 232, srcsupply tt: 232 | 918 | 10.1 | 62.1 to 72.2 |
 
-Rows 29.3 minutes and fault check 4.4 minutes of wall time; bench CPU 12671 s for the rows and 1800 s for the fault check, 241 CPU minutes in all. The rows end with loop at ff (29.3 minutes after the first job started). Verdict OPEN; fresh-clone CI run of a51089f with an empty HOME, 35.2 minutes from .ci/run's start to its end (2113 s), SIGNOFF OPEN (pump_offset, sj_sweep and model_logic_failures open), 244 CPU minutes for the whole of .ci/run (bash's times).
+Rows 62.1 minutes and fault check 11.1 minutes of wall time; bench CPU 28189 s for the rows and 4441 s for the fault check, 544 CPU minutes in all. The rows end with loop at tt (62.1 minutes after the first job started). Verdict FAIL; fresh-clone CI run of b0dd843 with an empty HOME, 76.2 minutes from .ci/run's start to its end (4570 s), SIGNOFF FAIL from one stale pending row (model_logic_failures, met at every corner; the row was dropped in 66a508c), 551 CPU minutes for the whole of .ci/run (bash's times).
 <!-- ci-time end -->
 
-That run is well inside the 60 minutes that CI must end within: the rows took 29 minutes, the
-fault check 4, and building and packages 2. Against the CI run of f777742 (88 minutes, 598 CPU
-minutes) the benches were cut (design notes, attempts 85 to 114), and the run slots keep the
-runs at one a core, where before up to 22 ran on 8 cores and each run's CPU time about doubled
-(loop at tt 4254 CPU s then, 1921 in the CI run of 9b3b535, with the same decks). Against that
-run (34.9 minutes, 240 CPU minutes) the model bench rose by about 60 s a corner with the noise
-decks on two bases, the supply rejection run and the logic's scenarios, and the srcsupply bench
-by about 30 s with its rejection by tone. A second fresh-clone run, of 98c455e (docs, the pending
-list and a comment in lf_fine after a51089f), gave every row the same figure and verdict in
-36.1 minutes and 257 CPU minutes. The loop bench at ff is the last job
-of the rows; it starts its settling runs and its ten-cycle whole transistor deck after about 9
-minutes of band search and oscillator runs, and the tr deck is its longest run.
+That run is over the 60 minutes that CI is kept under (it must end within 120): the rows took 62
+minutes, the fault check 11, and building and packages 3. Every bench took 2 to 2.3 times its CPU
+of the fresh-clone CI run of a51089f (35.2 minutes, 244 CPU minutes), the unchanged ones too:
+div2 267 against 123 CPU s, logic 7 against 4, the flow at four threads 946 against 455. The new
+bandstart bench adds 244 CPU s to the 544 minutes. On the idle machine the div2 bench at tt took
+75 CPU s by hand on 2026-12-23 (52 in the CI run of a51089f). The rows' CPU over the 8 cores is 59
+minutes, so the rows end when the cores' work is done, and only less CPU would end them sooner.
+Against the CI run of f777742 (88 minutes, 598 CPU minutes) the benches were cut (design notes,
+attempts 85 to 114), and the run slots keep the runs at one a core, where before up to 22 ran on
+8 cores and each run's CPU time about doubled (loop at tt 4254 CPU s then, 1921 in the CI run of
+9b3b535, with the same decks). The loop bench is the last job of the rows; it starts its settling
+runs and its ten-cycle whole transistor deck after its band search and oscillator runs, and the
+tr deck is its longest run.
 
 ## Documents
 

@@ -123,26 +123,23 @@ at the end of a window that counts exactly W fdiv edges, once phase_ok has been 
 | hold (9) | 0 | 0 | 1 | after a missing reference: 3 cycles and a 64-cycle window | 0.24 us | 0.30 us |
 
 The bias wait must cover the start-up of the bias, the pumps and the oscillator's band current
-at the slowest corner. The pumpstart bench ramps the supply from 0 with every node at 0 V and times each pump's up current to
-within 5 % of its final value, nb (the band unit current's gate line) to within 0.1 % and lf_fine's
-vq to within 0.5 %. All runs are by hand (schematic), on the design of their day:
+at the slowest corner. The pumpstart bench ramps the supply from 0 with every node at 0 V and times
+each pump's up current to within 5 % of its final value, nb (the band unit current's gate line) to
+within 0.1 % and lf_fine's vq to within 0.5 % (pumpstart bench, fresh-clone CI run of b0dd843,
+schematic):
 
 | point | fine up current | coarse up current | nb | vq |
 |---|---|---|---|---|
-| tt -40 C | not run | 317 ns | 177.7 ns | 688.4 ns |
-| tt 25 C | 284.6 ns | 290 ns | 172.2 ns (before the noise redesign) | 688.4 ns |
-| tt 125 C | not run | 243 ns | 203.4 ns | 688.4 ns |
-| ss -40 C | 483.0 ns | 488 ns | 290.8 ns | 991.2 ns |
-| ss 125 C | 363.4 ns | 371 ns | 318.4 ns | 991.2 ns |
-| ff -40 C | 190.0 ns | 194 ns | 106.9 ns | 440.7 ns |
-| ff 125 C | 145.1 ns | 150 ns | 125.5 ns | 440.7 ns |
+| tt -40 C | 315.6 ns | 320.2 ns | 177.6 ns | 688.5 ns |
+| tt 125 C | 239.6 ns | 246.0 ns | 203.6 ns | 688.5 ns |
+| ss -40 C | 489.1 ns | 494.0 ns | 290.7 ns | 991.3 ns |
+| ss 125 C | 369.2 ns | 376.3 ns | 318.7 ns | 991.3 ns |
+| ff -40 C | 191.7 ns | 195.5 ns | 106.8 ns | 440.7 ns |
+| ff 125 C | 147.3 ns | 152.1 ns | 125.6 ns | 440.7 ns |
 
-The fine pump's column is from the runs after the start-up bypass of nb's filter, the coarse
-pump's from the runs of the stacked coarse pump, and the nb column from the runs of the
-oscillator's noise redesign (160 kohm, 10 pF filter), except where marked. vq is the same in all
-of them. vq at ss sets the longest time, 991 ns, so the 300-cycle wait covers it by 0.10 us at
-275 MHz. The band unit current comes within 2 % 50 to 208 ns after the end of a 100 ns supply
-ramp over the six points (bias_pts, hand runs of the noise redesign, schematic).
+vq at ss sets the longest time, 991 ns, so the 300-cycle wait covers it by 0.10 us at 275 MHz.
+The band unit current comes within 2 % 50 to 208 ns after the end of a 100 ns supply ramp over
+the six points (bias_pts block bench, hand runs of the noise redesign, schematic).
 
 The band current that the search counts is vco_src's output, which also waits on the source's
 cascode gate. Its 200 kohm, 4 pF filter is bypassed at power-up until a local timer runs out, as
@@ -150,28 +147,30 @@ nb's is, and both timers are drained when vdd falls, so that they act again afte
 The bandstart bench ramps the supply from 0 V in the search's state (cal high, both pumps on their
 dumps, band 16) and reads the band current 1227.3 ns later, when the first count window opens at
 275 MHz, and again 1227.3 ns after a 200 ns dip of vdd to 0 V. The ring is replaced by a resistor
-at its own vr/I at band 16:
+at its own vr/I at band 16. Shortfall below the final value, and time from the ramp until the
+current stays within 1 % and 0.1 % of it (bandstart bench, fresh-clone CI run of b0dd843,
+schematic):
 
-| point | short at the first window | short after the dip | within 1 % / 0.1 % | vkf's bypass opens |
-|---|---|---|---|---|
-| tt -40 C | -0.008 % | 0.008 % | | 913 ns |
-| tt 25 C | -0.008 % | 0.009 % | 583 / 851 ns | 912 ns |
-| tt 125 C | 0.000 % | 0.010 % | | 758 ns |
-| ss -40 C | 0.100 % | 0.099 % | | 1336 ns |
-| ss 125 C | 0.152 % | 0.103 % | 876 / 1312 ns | 1121 ns |
-| ff -40 C | -0.008 % | 0.002 % | | 578 ns |
-| ff 125 C | -0.012 % | 0.003 % | | 482 ns |
+| point | short at the first window | short after the dip | within 1 % / 0.1 % |
+|---|---|---|---|
+| tt -40 C | -0.008 % | 0.008 % | 574 / 844 ns |
+| tt 125 C | 0.000 % | 0.010 % | 589 / 876 ns |
+| ss -40 C | 0.100 % | 0.099 % | 852 / 1227 ns |
+| ss 125 C | 0.152 % | 0.103 % | 876 / 1312 ns |
+| ff -40 C | -0.008 % | 0.002 % | 363 / 540 ns |
+| ff 125 C | -0.012 % | 0.003 % | 372 / 551 ns |
 
-These are block-bench runs by hand on commit 03225ae (schematic); the CI run's figures are in
-the README. The model's cold start scales the oscillator by the measured band current's ratio to
-its final value, to the power of the ring's current exponent (0.64 at ss 125 C), so the lock
-times below count this start-up. At ss -40 C vkf's bypass opens inside the first window, after vk
-has settled, so the band current does not move when it opens.
+vkf's bypass opens 482 ns (ff 125 C) to 1336 ns (ss -40 C) after the ramp (bandstart block bench,
+hand runs on commit 03225ae, schematic). At ss -40 C it opens inside the first window, after vk
+has settled, so the band current does not move when it opens. The model's cold start scales the
+oscillator by the measured band current's ratio to its final value, to the power of the ring's
+current exponent (0.68, 0.64 and 0.72 at tt, ss and ff, fitted in the same CI run), so the lock times below count this start-up.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| fdiv's first rise after release | 17.00 / 16.43 | 17.42 / 16.63 (17.78 / 16.79 at wire 2) | 16.74 / 16.31 input periods | div2 bench at 7 / 3.2 GHz in, hand runs (schematic) |
-| lock from a valid reference, search included, worst of 3.6, 4.0 and 4.4 GHz | 7.85 us | 7.75 us | 6.49 us | model bench, CI run of a51089f, with the search's tie-break count (model) |
+| fdiv's first rise after release | 17.01 / 16.43 | 17.42 / 16.63 (17.78 / 16.79 at wire 2, hand runs) | 16.75 / 16.31 input periods | div2 bench at 7 / 3.2 GHz in, fresh-clone CI run of b0dd843 (schematic) |
+| lock from a valid reference, search included, worst of 3.6, 4.0 and 4.4 GHz | 7.86 us | 7.73 us | 6.48 us | model bench, fresh-clone CI run of b0dd843, with the search's tie-break count and the band current's start-up (model) |
+| the same before the band current's start-up was counted | 7.85 us | 7.75 us | 6.49 us | model bench, CI run of a51089f (model) |
 | the same before the tie-break count | 4.14 us | 5.08 us | 4.16 us | model bench, CI run of a32f926 (model) |
 | the same before the noise redesign | 4.55 us | 4.88 us | 4.58 us | model bench, hand runs on the first circuits (model) |
 
@@ -182,6 +181,10 @@ corners, section Blocks), wider than the lock time's 20 ps, so the flag waits fo
 phase_ok, long enough for the coarse path's slow tail to come within 20 ps in every scenario of
 the logic bench. Under a frequency ramp the tracking error can stay between 20 and 30 ps, and the
 flag then means only that the error is inside lockdet's window.
+
+Per reference at 225, 250 and 275 MHz (model bench, fresh-clone CI run of b0dd843, model): tt
+7.86, 6.23 and 6.36 us on bands 6, 9 and 12; ss 6.46, 7.73 and 6.68 us on bands 9, 12 and 16;
+ff 4.41, 6.48 and 5.94 us on bands 4, 6 and 8.
 
 ## Loss of lock
 
@@ -222,20 +225,20 @@ to 0.19, 0.21 and 0.10 V (tt, ss, ff), and each gap started a new search.
 
 | figure | specification | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| fine-path bandwidth, lowest / highest of both range ends | 4 to 14 MHz | 6.80 / 7.97 MHz | 4.67 / 5.45 MHz | 9.81 / 11.19 MHz | model bench, CI run of a51089f (model) |
-| phase margin, lowest of both ends | >= 55 deg | 74.1 deg | 76.1 deg | 72.0 deg | model bench, CI run of a51089f (model) |
-| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | <= 10 us | 7.85 us | 7.75 us | 6.49 us | model bench, CI run of a51089f, with the search's tie-break count (model) |
-| random jitter 1 to 100 MHz at 4.0 GHz (estimate, noise basis) | <= 5 ps rms (stretch 4 ps) | 3.88 ps | 4.47 ps | 3.31 ps | model bench, CI run of a51089f (model on ISF and .noise) |
+| fine-path bandwidth, lowest / highest of both range ends | 4 to 14 MHz | 6.80 / 7.97 MHz | 4.67 / 5.45 MHz | 9.81 / 11.19 MHz | model bench, fresh-clone CI run of b0dd843 (model) |
+| phase margin, lowest of both ends | >= 55 deg | 74.1 deg | 76.1 deg | 72.0 deg | model bench, fresh-clone CI run of b0dd843 (model) |
+| lock time, search included, worst of 3.6, 4.0, 4.4 GHz | <= 10 us | 7.86 us | 7.73 us | 6.48 us | model bench, fresh-clone CI run of b0dd843, with the search's tie-break count and the band current's start-up (model) |
+| random jitter 1 to 100 MHz at 4.0 GHz (estimate, noise basis) | <= 5 ps rms (stretch 4 ps) | 3.88 ps | 4.47 ps | 3.31 ps | model bench, fresh-clone CI run of b0dd843 (model on ISF and .noise) |
 | the same on BSIM-CMG's default noise parameters | | 2.29 ps | 2.53 ps | 2.04 ps | the same runs |
-| kick / largest error over the last ten cycles | >= 150 ps / <= 20 ps | 162.4 / 12.4 ps | 165.9 / 12.8 ps | 157.9 / 12.8 ps | loop bench, settling run, CI run of a51089f (schematic) |
-| mean PFD-input skew over the last ten cycles | | -11.2 ps | -12.0 ps | -12.7 ps | loop bench, settling run, CI run of a51089f (schematic) |
-| model against the settling run: kick / frequency step | <= 20 % | 3.9 / 1.2 % (115 MHz step) | 3.8 / 0.5 % (97 MHz step) | 4.2 / 1.3 % (146 MHz step) | loop bench, CI run of a51089f (model against schematic) |
-| whole transistor deck, ten cycles from lock: divider edges, phase error | 10 edges (project's row) | 10, 30.0 to 3.4 ps | 10, 30.0 to 16.2 ps | 10, 30.0 to -1.0 ps | loop bench, whole transistor deck, CI run of a51089f (schematic) |
-| oscillator alone, largest frequency change from its start | <= 0.1 % (project's row) | 0.032 % | 0.080 % | 0.014 % | loop bench, oscillator alone, CI run of a51089f (schematic) |
-| oscillator f, kc, kf at the bench's preset | | 3.999 GHz, 3.52 GHz/V, 361 MHz/V | 4.000 GHz, 2.31 GHz/V, 231 MHz/V | 4.000 GHz, 4.87 GHz/V, 500 MHz/V | loop bench, oscillator alone, CI run of a51089f (schematic) |
-| supply tone 10 mV pp at 100 MHz: jitter / reference spur | <= 10 ps pp / <= -30 dBc | 0.99 ps pp / -76.0 dBc | 1.22 ps pp / -71.7 dBc | 1.05 ps pp / -66.4 dBc | supply bench at 1.25 ps steps, CI run of a51089f (schematic) |
-| supply tone 10 mV pp, worst of 0.1 to 100 MHz | <= 10 ps pp (project's row) | **38.3 ps pp** (0.3 MHz) | **59.1 ps pp** (0.1 MHz) | **26.8 ps pp** (0.3 MHz) | model bench, CI run of a51089f (model); not met |
-| whole transistor deck's supply power in lock | <= 13 mW at tt | 1.97 mW | 1.77 mW | 2.35 mW | supply bench, CI run of a51089f, the taps' dummy lanes included (schematic) |
+| kick / largest error over the last ten cycles | >= 150 ps / <= 20 ps | 162.4 / 12.4 ps | 165.9 / 12.8 ps | 157.9 / 12.8 ps | loop bench, settling run, fresh-clone CI run of b0dd843 (schematic) |
+| mean PFD-input skew over the last ten cycles | | -11.2 ps | -12.0 ps | -12.6 ps | loop bench, settling run, fresh-clone CI run of b0dd843 (schematic) |
+| model against the settling run: kick / frequency step | <= 20 % | 3.9 / 1.2 % (115 MHz step) | 3.8 / 0.5 % (97 MHz step) | 4.1 / 1.3 % (145 MHz step) | loop bench, fresh-clone CI run of b0dd843 (model against schematic) |
+| whole transistor deck, ten cycles from lock: divider edges, phase error | 10 edges (project's row) | 10, 30.0 to 3.5 ps | 10, 30.0 to 16.2 ps | 10, 29.9 to -1.1 ps | loop bench, whole transistor deck, fresh-clone CI run of b0dd843 (schematic) |
+| oscillator alone, largest frequency change from its start | <= 0.1 % (project's row) | 0.032 % | 0.081 % | 0.010 % | loop bench, oscillator alone, fresh-clone CI run of b0dd843 (schematic) |
+| oscillator f, kc, kf at the bench's preset | | 3.999 GHz, 3.52 GHz/V, 361 MHz/V | 4.000 GHz, 2.31 GHz/V, 231 MHz/V | 4.000 GHz, 4.87 GHz/V, 500 MHz/V | loop bench, oscillator alone, fresh-clone CI run of b0dd843 (schematic) |
+| supply tone 10 mV pp at 100 MHz: jitter / reference spur | <= 10 ps pp / <= -30 dBc | 0.99 ps pp / -76.0 dBc | 1.22 ps pp / -71.8 dBc | 1.05 ps pp / -66.4 dBc | supply bench at 1.25 ps steps, fresh-clone CI run of b0dd843 (schematic) |
+| supply tone 10 mV pp, worst of 31 tones from 0.1 to 100 MHz | <= 10 ps pp (project's row) | **40.2 ps pp** (0.20 MHz) | **61.3 ps pp** (0.16 MHz) | **26.8 ps pp** (0.32 MHz) | model bench, fresh-clone CI run of b0dd843 (model); not met |
+| whole transistor deck's supply power in lock | <= 13 mW at tt | 1.97 mW | 1.77 mW | 2.35 mW | supply bench, fresh-clone CI run of b0dd843, the taps' dummy lanes included (schematic) |
 
 The settling run's residual fell from 14.4, 14.6 and 15.6 ps (CI run of a32f926) when lf_fine's
 C1 went from 80 to 240 fF, which keeps the fine pump linear over the kick at a cost of about 3
@@ -245,8 +248,9 @@ settle (`make loop-full`, hand run at tt on commit 17434d7, before the noise red
 -29 ps, 29.6 ps at most over its last ten of 50 cycles, so it did not come within 20 ps.
 
 The loop suppresses a supply tone least between its coarse zero (about 0.36 MHz at tt) and its
-bandwidth, and the oscillator follows vdd there through the band bias, so a tone near 0.3 MHz
-gives the most jitter. The plot is made by `make sj-plot` from the model bench's runs.
+bandwidth, and the oscillator follows vdd there through the band bias, so a tone at 0.16 to
+0.32 MHz gives the most jitter. The plot (model bench of the fresh-clone CI run of b0dd843,
+model) is made from a signoff run by `make sj-plot RUN=... RUN_NAME=...`.
 
 ![Supply jitter by tone](img/sj_sweep.png)
 
@@ -286,13 +290,15 @@ and -166.4 dB on BSIM-CMG's defaults), at 0.195, 0.191 and 0.209 mW.
 
 | figure | specification | wire 1 | wire 2 | run |
 |---|---|---|---|---|
-| quadrature error, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz | <= 4 deg | 3.32 deg | 3.41 deg | quad bench at tt, CI run of a51089f (schematic) |
-| duty, worst of 30 seeds | 46 to 54 % | 49.59 to 51.15 % | 49.57 to 51.19 % | quad bench at tt, CI run of a51089f (schematic) |
-| quadrature error without mismatch | | 0.19 deg | 0.18 deg | quad bench at tt, CI run of a51089f (schematic) |
+| quadrature error, worst of 30 seeds at 3.6, 4.0 and 4.4 GHz | <= 4 deg | 2.83 deg | 2.94 deg | quad bench at tt, fresh-clone CI run of b0dd843 (schematic) |
+| duty, worst of 30 seeds | 46 to 54 % | 49.65 to 51.24 % | 49.63 to 51.30 % | quad bench at tt, fresh-clone CI run of b0dd843 (schematic) |
+| quadrature error without mismatch | | 0.19 deg | 0.18 deg | quad bench at tt, fresh-clone CI run of b0dd843 (schematic) |
 
 The seeds are threshold offsets of 15 mV at one fin over the square root of the fins, on every
 device of bias, vco_src, the ring and the eight tap buffers. The quad bench runs at tt only, and
-tap_duty gives the ss and ff figures without mismatch (Blocks, below).
+tap_duty gives the ss and ff figures without mismatch (Blocks, below). The seeds draw their
+offsets in device order, so the devices of vco_src's start-up bypass gave the ring and the taps
+new draws: the CI run of a51089f, before them, read 3.32 and 3.41 deg.
 
 ## Oscillator
 
@@ -315,8 +321,8 @@ schematic).
 With vco_src's long band sinks and filtered cascode gate (commit 780ea03) the osc bench by hand at
 wire 1 found at least 5, 6 and 6 bands reaching 3.6, 4.0 and 4.4 GHz (all at ff), the gain
 ratio at 9.81 to 10.00, and Kc and Kf of 2683.4 and 273.4 MHz/V at ss 125 C and 5000.8 and
-500.9 MHz/V at ff -40 C (schematic). The fresh-clone CI run of a51089f gave the same at wire 1,
-and at least 5, 6 and 6 bands at wire 2 (osc bench, schematic).
+500.9 MHz/V at ff -40 C (schematic). The fresh-clone CI runs of a51089f and b0dd843 gave the same
+bands and gain ratio at wire 1, and at least 5, 6 and 6 bands at wire 2 (osc bench, schematic).
 
 ## Blocks
 
@@ -333,7 +339,7 @@ wire 1 unless noted (schematic):
 | cp_coarse | up / dn current at 0.35 V (bias block) | 29.7 / 29.7 uA | 24.5 / 24.5 uA | 38.8 / 38.8 uA | pump_iv |
 | cp_coarse | up/dn mismatch, vc 0.2 to 0.5 V | 0.019 % | 0.28 % | 0.012 % | pump_iv |
 | cp_coarse | random up/dn mismatch, 30 seeds, rms / worst | 2.48 / 5.40 % | 2.54 / 4.73 % | 2.85 / 6.12 % | pumpmm |
-| cp_coarse and pfd | static phase offset at the worst of 30 seeds, pumps, PFD and its flip-flops seeded (limit 5 ps) | 5.93 ps (not met) | 8.81 ps (not met) | 4.60 ps | pumpmm bench, CI run of a51089f; pumps alone 2.84, 3.21, 2.63 ps in the CI run of a32f926 |
+| cp_coarse and pfd | static phase offset at the worst of 30 seeds, pumps, PFD and its flip-flops seeded (limit 5 ps) | 5.93 ps (not met) | 8.81 ps (not met) | 4.60 ps | pumpmm bench, fresh-clone CI run of b0dd843; pumps alone 2.81, 3.18, 2.59 ps in the same runs |
 | pfd + pumps | skew at zero coarse charge a cycle | +0.49 ps | +0.54 ps | +0.93 ps | pump_zero |
 | dumpbuf | offset, in 0.2 to 0.5 V | 0.86 mV | 1.65 mV | 0.90 mV | dumpbuf |
 | dumpbuf | error at +-150 uA, in 0.25 to 0.45 V | <= 6.0 mV | 25 to 42 mV (open) | <= 2.3 mV | dumpbuf |
@@ -343,7 +349,7 @@ wire 1 unless noted (schematic):
 | lf_fine | vq drop / vq corner | 1.62 % / 1.19 MHz | 1.62 % / 0.82 MHz | 1.62 % / 1.85 MHz | lf_fine |
 | lf_fine | C1, and the lower filter pole | 240 fF, 75 MHz | 288 fF, 52 MHz | 192 fF, 118 MHz | computed from the filter's R and C, with 20 fF of drains and wire on C1 |
 | lf_coarse | Cc | 70 pF | 84 pF | 56 pF | lf_coarse |
-| vco_src | dI/I over dVDD at 100 MHz, band bits through kit buffers on vdd (limit 0.2 /V) | 0.106 /V | 0.147 /V | 0.095 /V | srcsupply bench, CI run of a51089f |
+| vco_src | dI/I over dVDD at 100 MHz, band bits through kit buffers on vdd (limit 0.2 /V) | 0.106 /V | 0.147 /V | 0.095 /V | srcsupply bench, fresh-clone CI run of b0dd843 |
 | vco_ring + tapbuf | tap duty, no mismatch, 3.6/4.0/4.4 GHz | 50.31 to 50.45 % (quad bench, nominal, CI run of f777742) | 49.37 to 49.74 % | 50.47 to 50.73 % | tap_duty |
 | vco_ring + tapbuf | quadrature error, no mismatch | 0.20 deg (quad bench, nominal, CI run of f777742) | <= 0.19 deg | <= 0.26 deg | tap_duty |
 | vco_ring | leaves both latched states (4 and 25 uA bench current) | yes | yes | yes | ring_latch |
@@ -382,9 +388,9 @@ search at 3.6, 4.0 and 4.4 GHz (model on the osc and pump tables of both tempera
 
 | corner, ramp | largest phase error | least coarse window left | run |
 |---|---|---|---|
-| tt, 25 to 75 C | 0.97 ps | 0.104 V | model bench, CI run of a51089f |
-| ff, -40 to 10 C | 0.82 ps | 0.123 V | model bench, CI run of a51089f |
-| ss, 75 to 125 C | 1.83 ps | 0.081 V | model bench, CI run of a51089f |
+| tt, 25 to 75 C | 0.97 ps | 0.104 V | model bench, fresh-clone CI run of b0dd843 |
+| ff, -40 to 10 C | 0.82 ps | 0.123 V | model bench, fresh-clone CI run of b0dd843 |
+| ss, 75 to 125 C | 1.83 ps | 0.081 V | model bench, fresh-clone CI run of b0dd843 |
 
 ![Temperature ramp at tt](img/drift_tt.png)
 

@@ -4548,3 +4548,9 @@ MODEL_JOBS=3, model), run in the worktrees of the change on this machine.
     Vint 1 uV off vm. The deck then converges at tt, ss and ff, with the fault patch
     lf_fine_divider_sum too (hand runs on that CI run's headers). The tie resistance comes from a
     difference at one in, so the offset drops out. 1 mV off failed again at tt.
+170. The fresh-clone CI run of b0dd843 (schematic and model, every corner): band_start -0.012 to
+    0.152 % and band_start_dip 0.002 to 0.103 %, within 1 % 363 to 876 ns after the ramp (ff
+    -40 to ss 125 C); lock_time 7.86 / 7.73 / 6.48 us (tt / ss / ff) on ring exponents 0.68 /
+    0.64 / 0.72; 0 of 22 logic scenarios failed at each corner; random jitter 3.88 / 4.47 /
+    3.31 ps. The quad bench read 2.83 deg (3.32 before): the mismatch seeds draw in device
+    order, and vco_src's new devices gave the ring and the taps new draws.
